@@ -1,0 +1,132 @@
+# odax specification file: every number that a check uses.
+#
+# Read by tcl/odax/spec.tcl, which evaluates this file in a safe Tcl
+# interpreter and takes the variables below as one dict.  Units: microns for
+# geometry, volts, degrees C, ns, pF, pW, fJ (internal power is pJ per the
+# Liberty's leakage/energy units below).  A limit named here is the
+# specification's limit; the checks take it from here and nowhere else.
+
+set kit ihp-sg13g2
+set library odax
+
+# ---------------------------------------------------------------------------
+# Row template.  Measured from the kit's sg13g2_inv_1 by spec/measure_row.py
+# (KLayout Python on libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds):
+#  - cell box from prBoundary (189/4);
+#  - rail: the Metal1 (8/0) piece that holds the cell's bottom (VSS) or top
+#    (VDD) edge, taken in every column 5 dbu apart across the cell, the least
+#    extent over all columns (so the pin stubs that drop from the rails are not
+#    counted);
+#  - NWell (31/0) bounding box.
+# Site and track figures are read from the kit's sg13g2_tech.lef (SITE
+# CoreSite, LAYER Metal1 PITCH).  tests/test_spec.tcl re-runs the measurement
+# and compares it with these numbers.
+set row {
+    height        3.78
+    site_name     CoreSite
+    site_width    0.48
+    tracks        9
+    track_pitch   0.42
+    rail_width    0.44
+    vss_rail_y    {-0.22 0.22}
+    vdd_rail_y    {3.56 4.00}
+    nwell_y       {1.75 4.17}
+    nwell_overhang 0.24
+    measured_from sg13g2_inv_1
+}
+
+# ---------------------------------------------------------------------------
+# Corners.  model: section of the kit's cornerMOSlv.lib.  libname: the part
+# of the Liberty file name after "odax_", as the kit names its files.
+set corners {
+    typ  {model mos_tt vdd 1.20 temp 25  libname typ_1p20V_25C}
+    slow {model mos_ss vdd 1.08 temp 125 libname slow_1p08V_125C}
+    fast {model mos_ff vdd 1.32 temp -40 libname fast_1p32V_m40C}
+}
+# Corners that CI characterises and checks now (fast is on UNMET.md).
+set ci_corners {typ slow}
+# Temperatures of `make temps`.
+set temps {-40 27 125 150}
+# Temperatures a user may give to `char -temp`: any value in this range.
+set temp_range {-55 175}
+
+# VOL and VOH limits, for each corner and temperature: a settled low output
+# must be at or below vol, a settled high output at or above voh (volts).
+# Set at 10 % of the corner's supply from each rail.
+set levels {
+    typ,-40  {vol 0.120 voh 1.080}
+    typ,25   {vol 0.120 voh 1.080}
+    typ,27   {vol 0.120 voh 1.080}
+    typ,125  {vol 0.120 voh 1.080}
+    typ,150  {vol 0.120 voh 1.080}
+    slow,-40 {vol 0.108 voh 0.972}
+    slow,27  {vol 0.108 voh 0.972}
+    slow,125 {vol 0.108 voh 0.972}
+    slow,150 {vol 0.108 voh 0.972}
+    fast,-40 {vol 0.132 voh 1.188}
+    fast,27  {vol 0.132 voh 1.188}
+    fast,125 {vol 0.132 voh 1.188}
+    fast,150 {vol 0.132 voh 1.188}
+}
+
+# ---------------------------------------------------------------------------
+# Characterisation.  Axes and thresholds as the kit's sg13g2_stdcell Liberty.
+set char {
+    slews     {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    loads     {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    delay_pct 50
+    slew_lo_pct 20
+    slew_hi_pct 80
+    report_slew 0.0966
+    report_load 0.0234
+}
+
+# ---------------------------------------------------------------------------
+# Tolerances.
+#  liberty: a regenerated Liberty figure may move from the committed one by
+#    the larger of rel and the absolute figure for its kind.
+#  resim: an independent re-simulation of one arc must land within the larger
+#    of rel and abs_ns of the Liberty table.
+#  lvs_mos_rel: the netgen setup's MOS W/L tolerance, measured: with W 740n in
+#    the CDL, 745n in the layout netlist matched and 750n was flagged.
+set tolerance {
+    liberty_rel    0.01
+    liberty_abs    {time 0.0005 cap 0.00005 energy 0.00005 leakage 0.5}
+    resim_rel      0.05
+    resim_abs_ns   0.002
+    lvs_mos_rel    0.01
+}
+
+# ---------------------------------------------------------------------------
+# Cells of the product requirements (section 2).  inputs/outputs in Liberty
+# pin order; function: Liberty boolean syntax over the input names.
+set cells {
+    odax_ha_1   {phase 1 inputs {A B} outputs {S CO} function {S {A^B} CO {A&B}}}
+    odax_fa_1   {phase 1 inputs {A B CI} outputs {S CO} function {S {A^B^CI} CO {(A&B)|(A&CI)|(B&CI)}}}
+    odax_fapn_1 {phase 1 inputs {A B CI} outputs {S CO} function {S {A^B^CI} CO {(A&B)|(A&CI)|(B&CI)}}}
+    odax_xor3_1 {phase 1 inputs {A B C} outputs {X} function {X {A^B^C}}}
+    odax_csmx_1 {phase 1 inputs {D0 D1 C0 C1 S} outputs {X CO} function {X {(S&D1)|(!S&D0)} CO {(S&C1)|(!S&C0)}}}
+    odax_fa_2   {phase 2 inputs {A B CI} outputs {S CO} function {S {A^B^CI} CO {(A&B)|(A&CI)|(B&CI)}}}
+    odax_fa_4   {phase 2 inputs {A B CI} outputs {S CO} function {S {A^B^CI} CO {(A&B)|(A&CI)|(B&CI)}}}
+    odax_ha_2   {phase 2 inputs {A B} outputs {S CO} function {S {A^B} CO {A&B}}}
+    odax_csmx_2 {phase 2 inputs {D0 D1 C0 C1 S} outputs {X CO} function {X {(S&D1)|(!S&D0)} CO {(S&C1)|(!S&C0)}}}
+    odax_xnor3_1 {phase 2 inputs {A B C} outputs {X} function {X {!(A^B^C)}}}
+    odax_maj3_1 {phase 2 inputs {A B C} outputs {X} function {X {(A&B)|(A&C)|(B&C)}}}
+    odax_maji3_1 {phase 2 inputs {A B C} outputs {Y} function {Y {!((A&B)|(A&C)|(B&C))}}}
+    odax_gp_1   {phase 2 inputs {GH PH GL PL} outputs {G P} function {G {GH|(PH&GL)} P {PH&PL}}}
+    odax_fapnx_1 {phase 2 inputs {A B CI} outputs {S CO} function {S {A^B^CI} CO {(A&B)|(A&CI)|(B&CI)}}}
+    odax_cmp42_1 {phase 3 inputs {X1 X2 X3 X4 CIN} outputs {S C COUT} function {}}
+    odax_fa17_1 {phase 3 inputs {A B CI} outputs {S CO} function {S {A^B^CI} CO {(A&B)|(A&CI)|(B&CI)}}}
+    odax_gdimx_1 {phase 3 inputs {A B C} outputs {Y} function {}}
+}
+
+# Kit cells that make the kit-built equivalent of each odax cell, for the
+# datasheet comparison.
+set kit_equivalent {
+    odax_ha_1 {sg13g2_xor2_1 sg13g2_and2_1}
+}
+
+# ---------------------------------------------------------------------------
+# Blocks.  Filled in by the block flow: SDC figures, derates, limits and the
+# corner/RC pairs that OpenSTA and OpenROAD use.
+set blocks {}

@@ -1,0 +1,167 @@
+# odax common helpers: paths, errors, tool and file checks, command runs.
+namespace eval odax {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+# Where this copy of the project lives (the folder that holds bin/ and tcl/).
+proc odax::root {} {
+    variable root
+    return $root
+}
+
+# One-line error on stderr and a non-zero exit.  Every user-facing failure of
+# bin/odax.tcl goes through here.
+proc odax::die {msg} {
+    puts stderr "odax: error: $msg"
+    exit 1
+}
+
+# Error that a caller (a step or a test) may catch; bin/odax.tcl turns it into
+# one line on stderr and exit 1.
+proc odax::fail {msg} {
+    return -code error -errorcode {ODAX FAIL} $msg
+}
+
+proc odax::need_tool {args} {
+    foreach t $args {
+        if {[auto_execok $t] eq ""} {
+            odax::fail "missing tool: $t (not on PATH)"
+        }
+    }
+}
+
+proc odax::need_file {args} {
+    foreach f $args {
+        if {![file isfile $f]} {
+            odax::fail "missing input file: $f"
+        }
+    }
+}
+
+proc odax::need_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        odax::fail "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+# The kit root: $PDK_ROOT/ihp-sg13g2 (the kit name comes from the spec).
+proc odax::pdk {} {
+    set root [odax::need_env PDK_ROOT]
+    set kit [odax::spec kit]
+    set d [file join $root $kit]
+    if {![file isdirectory $d]} {
+        odax::fail "kit $kit not found under PDK_ROOT ($d)"
+    }
+    return $d
+}
+
+# Build folder for generated files (ignored by git).
+proc odax::build {args} {
+    set d [file join [odax::root] build {*}$args]
+    file mkdir $d
+    return $d
+}
+
+# Run an external command, output to a log file; returns the exit code.
+# Never raises on a non-zero exit: the caller judges the outcome.
+proc odax::run {log args} {
+    set rc [catch {exec {*}$args >& $log} msg opts]
+    if {$rc == 0} { return 0 }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} {
+        return [lindex $ec 2]
+    }
+    # could not start, or killed by a signal
+    set fh [open $log a]
+    puts $fh "odax::run: $msg ($ec)"
+    close $fh
+    return 255
+}
+
+proc odax::read_file {path} {
+    set fh [open $path r]
+    set data [read $fh]
+    close $fh
+    return $data
+}
+
+proc odax::write_file {path data} {
+    file mkdir [file dirname $path]
+    set fh [open $path w]
+    puts -nonewline $fh $data
+    close $fh
+}
+
+# Cells that have a layout source in cells/<cell>/<cell>.mag.
+proc odax::built_cells {} {
+    set out {}
+    foreach c [dict keys [odax::spec cells]] {
+        if {[file isfile [file join [odax::root] cells $c $c.mag]]} {
+            lappend out $c
+        }
+    }
+    return $out
+}
+
+# Checks a cell name given by a user: known to the spec and drawn.
+proc odax::check_cell {cell} {
+    if {![dict exists [odax::spec cells] $cell]} {
+        odax::fail "unknown cell: $cell"
+    }
+    set mag [file join [odax::root] cells $cell $cell.mag]
+    set cdl [file join [odax::root] cells $cell $cell.cdl]
+    if {![file isfile $mag]} {
+        odax::fail "cell $cell has no layout yet (missing $mag)"
+    }
+    if {![file isfile $cdl]} {
+        odax::fail "cell $cell has no schematic (missing $cdl)"
+    }
+    return $cell
+}
+
+proc odax::check_corner {corner} {
+    if {![dict exists [odax::spec corners] $corner]} {
+        odax::fail "unknown corner: $corner (known: [join [dict keys [odax::spec corners]] {, }])"
+    }
+    return [dict get [odax::spec corners] $corner]
+}
+
+proc odax::check_temp {temp} {
+    if {![string is double -strict $temp]} {
+        odax::fail "temperature is not a number: $temp"
+    }
+    lassign [odax::spec temp_range] lo hi
+    if {$temp < $lo || $temp > $hi} {
+        odax::fail "temperature $temp C is outside the specification's range $lo..$hi C"
+    }
+    return $temp
+}
+
+# Liberty file name part for a corner at a temperature, as the kit names its
+# files: typ_1p20V_25C, fast_1p32V_m40C.
+proc odax::libname {corner {temp {}}} {
+    set c [odax::check_corner $corner]
+    if {$temp eq ""} { set temp [dict get $c temp] }
+    set v [string map {. p} [format %.2f [dict get $c vdd]]]
+    set t [expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
+    return "${corner}_${v}V_${t}C"
+}
+
+# Port order of a cell's module in the committed Verilog model
+# (verilog/odax.v): the order that a netlist instantiating the cell by
+# position must follow.
+proc odax::verilog_ports {cell {vfile {}}} {
+    if {$vfile eq ""} { set vfile [file join [odax::root] verilog odax.v] }
+    odax::need_file $vfile
+    set txt [odax::read_file $vfile]
+    if {![regexp "module\\s+$cell\\s*\\((\[^)\]*)\\)" $txt -> ports]} {
+        odax::fail "no module $cell in $vfile"
+    }
+    set out {}
+    foreach p [split $ports ,] {
+        set p [string trim $p]
+        if {$p ne ""} { lappend out $p }
+    }
+    return $out
+}

@@ -1,0 +1,96 @@
+# Test helpers shared by tests/test_*.tcl.  Loaded by tests/run.tcl into the
+# interpreter of each test file.
+package require odax
+
+namespace eval t {
+    variable results {}
+    variable root [odax::root]
+}
+
+# test name body: the case passes when body returns, fails when it raises.
+proc test {name body} {
+    set t0 [clock milliseconds]
+    set rc [catch {uplevel 1 $body} msg opts]
+    set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    if {$rc == 1} {
+        lappend ::t::results [list $name fail [lindex [split $msg \n] 0] $secs]
+        if {[info exists ::env(ODAX_DEBUG)]} { puts [dict get $opts -errorinfo] }
+    } else {
+        lappend ::t::results [list $name pass "" $secs]
+    }
+}
+
+proc check {cond {what {}}} {
+    if {![uplevel 1 [list expr $cond]]} {
+        if {$what eq ""} { set what "condition false: $cond" }
+        error $what
+    }
+}
+
+# The script must raise an error (a check that is meant to fail on this
+# input).  Returns the error message.
+proc must_raise {script} {
+    if {![catch {uplevel 1 $script} msg]} {
+        error "expected a failure, but it passed"
+    }
+    return $msg
+}
+
+# Runs bin/odax.tcl of a project copy (default: this one).  Returns a dict
+# rc, out, err.
+proc odax_cmd {args} {
+    set dir $::t::root
+    if {[lindex $args 0] eq "-dir"} {
+        set args [lassign $args - dir]
+    }
+    set envs {}
+    if {[lindex $args 0] eq "-env"} {
+        set args [lassign $args - envs]
+    }
+    set out [file join [odax::build tmp] cmd.[pid].out]
+    set err [file join [odax::build tmp] cmd.[pid].err]
+    set saved [array get ::env]
+    foreach {k v} $envs {
+        if {$v eq "-unset-"} { unset -nocomplain ::env($k) } else { set ::env($k) $v }
+    }
+    set rc [catch {exec [info nameofexecutable] [file join $dir bin odax.tcl] {*}$args >$out 2>$err} msg opts]
+    array unset ::env
+    array set ::env $saved
+    set code 0
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}]
+    }
+    return [dict create rc $code out [odax::read_file $out] err [odax::read_file $err]]
+}
+
+# A scratch copy of the project's sources (no .git, no build/) for damaged
+# copies and for regeneration checks.  Returns its path.
+proc project_copy {{tag copy}} {
+    set dst [file join [odax::build tmp] $tag]
+    file delete -force $dst
+    file mkdir $dst
+    foreach item [glob -nocomplain -directory $::t::root -tails *] {
+        if {$item in {build}} { continue }
+        file copy [file join $::t::root $item] [file join $dst $item]
+    }
+    foreach item {.gitignore} {
+        if {[file exists [file join $::t::root $item]]} {
+            file copy [file join $::t::root $item] [file join $dst $item]
+        }
+    }
+    return $dst
+}
+
+# Applies a patch from tests/cases to a copy; fails if it does not apply.
+proc apply_patch {dir patch} {
+    set p [file join $::t::root tests cases $patch]
+    if {![file isfile $p]} { error "missing patch $p" }
+    if {[catch {exec patch -p1 --forward --batch -d $dir -i $p} msg]} {
+        error "patch $patch does not apply: $msg"
+    }
+}
+
+proc sh {args} {
+    return [exec {*}$args]
+}
