@@ -20,6 +20,7 @@ if {$sub ni $steps} {
     odax::die "unknown command: $sub (known: [join $steps {, }])"
 }
 set rc [catch {
+    odax::spec kit
     set f [file join $here .. tcl odax $sub.tcl]
     if {![file isfile $f]} {
         odax::fail "step $sub is not built yet (missing tcl/odax/$sub.tcl)"

@@ -1,8 +1,9 @@
 # Measures the row template from the kit's sg13g2_inv_1 (KLayout Python).
 # Run: $PYTHON_EXE spec/measure_row.py  -> prints Tcl dict pairs, in microns.
 # Read: the kit GDS libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds, cell sg13g2_inv_1.
-#  - rail width: height of the Metal1 (8/0) box that spans the full cell width
-#    at the bottom edge (VSS) and at the top edge (VDD);
+#  - rails: the Metal1 (8/0) piece that holds the bottom (VSS) or top (VDD)
+#    cell edge, in every column 5 dbu apart; the least extent over all
+#    columns (the pin stubs that drop from the rails are not counted);
 #  - NWell (31/0) bounding box;
 #  - cell box from prBoundary (189/4).
 import os, sys

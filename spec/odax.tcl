@@ -18,9 +18,10 @@ set library odax
 #    extent over all columns (so the pin stubs that drop from the rails are not
 #    counted);
 #  - NWell (31/0) bounding box.
-# Site and track figures are read from the kit's sg13g2_tech.lef (SITE
-# CoreSite, LAYER Metal1 PITCH).  tests/test_spec.tcl re-runs the measurement
-# and compares it with these numbers.
+# Site and track figures are read from the kit's LEF files: SITE CoreSite in
+# sg13g2_stdcell.lef, LAYER Metal1 PITCH in sg13g2_tech.lef.
+# tests/test_10_spec.tcl re-runs the measurement and reads the LEF files, and
+# compares both with these numbers.
 set row {
     height        3.78
     site_name     CoreSite

@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# odax set-up on a fresh machine of the `chip` kind: installs the Debian
+# packages the project uses when they are missing, then checks that the EDA
+# tools and the kit that the machine image carries are there.  Exits non-zero
+# with one line naming what is missing.
+set -u
+need_apt=()
+for pkg in tcl tcllib patch make; do
+    dpkg -s "$pkg" >/dev/null 2>&1 || need_apt+=("$pkg")
+done
+if [ ${#need_apt[@]} -gt 0 ]; then
+    if [ "$(id -u)" != 0 ]; then
+        echo "odax: error: missing Debian packages ${need_apt[*]} and not root to install them" >&2
+        exit 1
+    fi
+    export DEBIAN_FRONTEND=noninteractive
+    apt-get update -qq >/dev/null && apt-get install -y -qq "${need_apt[@]}" >/dev/null || {
+        echo "odax: error: apt-get install ${need_apt[*]} failed" >&2; exit 1; }
+fi
+# Tools from the machine image (not served by the registries at the versions
+# the kit needs): their absence is an error, never a skip.
+for tool in tclsh magic netgen klayout ngspice yosys openroad sta iverilog vvp make patch md5sum; do
+    command -v "$tool" >/dev/null 2>&1 || { echo "odax: error: missing tool: $tool" >&2; exit 1; }
+done
+[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] || {
+    echo "odax: error: kit ihp-sg13g2 not found under PDK_ROOT='${PDK_ROOT:-}'" >&2; exit 1; }
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || {
+    echo "odax: error: OpenROAD-flow-scripts not found at FLOW_HOME='${FLOW_HOME:-}'" >&2; exit 1; }
+[ -n "${PYTHON_EXE:-}" ] && "$PYTHON_EXE" -c 'import klayout.db' 2>/dev/null || {
+    echo "odax: error: PYTHON_EXE='${PYTHON_EXE:-}' has no klayout module" >&2; exit 1; }
+echo 'package require fileutil' | tclsh >/dev/null 2>&1 || {
+    echo "odax: error: tcllib not found by tclsh" >&2; exit 1; }
+echo "odax: set-up complete"

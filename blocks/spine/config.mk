@@ -1,0 +1,43 @@
+# ORFS design configuration of the spine block (ihp-sg13g2 platform).
+# `tclsh bin/odax.tcl block spine` sets ODAX_ROOT (the project folder) and
+# runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this file>` from the run
+# folder build/blocks/spine/.  The numbers below are the specification's
+# (blocks section of the specification file); tcl/odax/block.tcl compares
+# them with it before the flow starts.
+ifeq ($(ODAX_ROOT),)
+$(error ODAX_ROOT is not set: run this flow through bin/odax.tcl block spine)
+endif
+
+export DESIGN_NAME     = spine
+export DESIGN_NICKNAME = spine
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES = $(ODAX_ROOT)/blocks/spine/spine.v
+export SDC_FILE      = $(ODAX_ROOT)/blocks/spine/constraint.sdc
+
+# odax cells: LEF and GDS from `bin/odax.tcl views`, Liberty from
+# `bin/odax.tcl char`.  The block instantiates them by name; DONT_USE keeps
+# the mapper and the resizer from using them for other logic.
+export ADDITIONAL_LEFS      = $(ODAX_ROOT)/lef/odax_ha_1.lef
+export ADDITIONAL_GDS       = $(ODAX_ROOT)/build/cells/odax_ha_1/odax_ha_1.gds
+export ADDITIONAL_TYP_LIBS  = $(ODAX_ROOT)/lib/odax_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(ODAX_ROOT)/lib/odax_slow_1p08V_125C.lib
+
+# sg13g2_dfrbpq_* out so that the flops map to sg13g2_dfrbp_1.
+export DONT_USE_CELLS += odax_ha_1 sg13g2_dfrbpq_1 sg13g2_dfrbpq_2
+
+# Fill cells only: the kit's decaps break Metal1 spacing (M1.b) in the kit
+# DRC when placed in this flow.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Floorplan (microns).  The platform's power ring needs CORE_MARGIN 17.5 and
+# a core of about 54 um or more on each side.
+export DIE_AREA      = 0 0 100 100
+export CORE_AREA     = 20 20 80 80
+export PLACE_DENSITY = 0.60
+
+# One RC set: the platform's setRC.tcl for estimates during the flow, and
+# OpenRCX with these rules for the routed SPEF (6_final.spef).
+export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
+
+export TNS_END_PERCENT = 100

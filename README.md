@@ -1,0 +1,54 @@
+# odax
+
+Open datapath cells (adders, three-input XORs, majority gates, carry-select
+muxes) for the IHP SG13G2 130 nm open process, drawn by hand in Magic, that
+drop into the kit's sg13g2_stdcell rows. Written in Tcl.
+
+Status: one cell, `odax_ha_1` (half adder), goes through every sign-off step
+(layout, views, kit DRC, LVS, characterisation at the typ and slow corners,
+functional check after extraction, independent re-simulation, a routed block).
+Everything else of the product requirements is on `UNMET.md`.
+
+## The two commands
+
+On a fresh machine of the `chip` kind (tools and the ihp-sg13g2 kit from the
+machine image; `bin/setup.sh` installs the Debian packages it needs):
+
+    make all     # main job: views, DRC/LVS checks, Liberty (typ, slow), block
+    make test    # the test suite; ends with "N passed, N failed"
+
+CI runs `bash .ci/run`, which does the set-up, runs `make test`, prints
+`UNMET.md` and ends with the `N passed, N failed` line.
+
+## Commands a user types
+
+    tclsh bin/odax.tcl views odax_ha_1           # Magic batch: GDS, LVS and parasitic netlists, LEF
+    tclsh bin/odax.tcl check odax_ha_1           # kit run_drc.py (cell and abutment array), netgen LVS
+    tclsh bin/odax.tcl char -corner slow -temp 125   # one ngspice session, Liberty for that corner
+    tclsh bin/odax.tcl func odax_ha_1 -corner typ    # extracted netlist against the Verilog model
+    tclsh bin/odax.tcl block spine               # Yosys, OpenROAD, OpenSTA, merged DRC and LVS
+
+A wrong cell, corner, temperature or block name, a missing tool or a missing
+input file gives one line on stderr and a non-zero exit, and overwrites no
+committed file.
+
+## Where things are
+
+| folder | what |
+|---|---|
+| `spec/odax.tcl` | the specification file: row template (with how it was measured), corners, VOL/VOH limits, tolerances, cells, blocks |
+| `cells/<cell>/` | a cell's sources: the Magic layout `.mag` and the hand-written `.cdl` |
+| `lef/`, `lib/`, `verilog/`, `cdl/` | committed views, named like the kit's `libs.ref/sg13g2_stdcell/` folders |
+| `tcl/odax/` | the Tcl package behind `bin/odax.tcl`, a file per step |
+| `magic/` | Magic batch scripts |
+| `blocks/<name>/` | block RTL, SDC and ORFS config.mk |
+| `tests/` | `run.tcl` (runner), `test_*.tcl`, `cases/` (inputs written here, incl. the damaged-copy patches), `fixtures/` (files from elsewhere) |
+| `docs/` | reports, each figure naming the command and commit that made it |
+| `build/` | generated files (GDS, extraction, logs, runs); never committed |
+
+## Tools
+
+magic, netgen, klayout, ngspice 45 with the kit models, yosys, openroad,
+sta, iverilog, OpenROAD-flow-scripts in `$FLOW_HOME`, `$PYTHON_EXE` with the
+klayout module for the kit's run_drc.py and run_lvs.py. All are taken from
+the machine image, where they lie; none is copied into this repository.
