@@ -3,7 +3,9 @@
 #   tclsh bin/odax.tcl views <cell>
 #   tclsh bin/odax.tcl check <cell>
 #   tclsh bin/odax.tcl char -corner <corner> ?-temp <C>?
+#   tclsh bin/odax.tcl func <cell> ?-corner <corner>? ?-temp <C>?
 #   tclsh bin/odax.tcl block <block>
+#   tclsh bin/odax.tcl report odax_ha_1
 # Any error: one line on stderr, exit 1, no committed file written.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. tcl]
@@ -14,7 +16,7 @@ proc usage {} {
 }
 
 set argv_ [lassign $argv sub]
-set steps {views check char block func}
+set steps {views check char func block report}
 if {$sub ni $steps} {
     if {$sub eq ""} { usage }
     odax::die "unknown command: $sub (known: [join $steps {, }])"
