@@ -1,0 +1,97 @@
+# Checks a cell's LEF pins against its GDS (KLayout Python).
+# Usage: $PYTHON_EXE klayout/lef_pins.py CELL.lef CELL.gds CELL
+# For every PIN of the MACRO: each Metal1 RECT of its PORT must lie inside
+# the cell's Metal1 (8/0), and the merged Metal1 shape that holds it must
+# carry a text label with the pin's name (Metal1 text, 8/25 or 8/2 or 8/0).
+# Prints one line per pin ("pin NAME ok" or "pin NAME FAIL: why") and a last
+# line "lef_pins: PASS" or "lef_pins: FAIL"; exit 0 only on PASS.  A LEF
+# without the macro or without pins is a failure.
+import re, sys
+import klayout.db as db
+
+if len(sys.argv) != 4:
+    sys.exit("usage: lef_pins.py CELL.lef CELL.gds CELL")
+leff, gdsf, cell = sys.argv[1:]
+try:
+    lef = open(leff).read()
+except OSError as e:
+    print("lef_pins: FAIL: cannot read %s: %s" % (leff, e)); sys.exit(1)
+m = re.search(r"^MACRO\s+%s\s*$(.*?)^END\s+%s\s*$" % (cell, cell), lef, re.M | re.S)
+if not m:
+    print("lef_pins: FAIL: no MACRO %s in %s" % (cell, leff)); sys.exit(1)
+macro = m.group(1)
+pins = {}
+for pm in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", macro, re.M | re.S):
+    name, body = pm.group(1), pm.group(2)
+    rects = []
+    layer = None
+    for line in body.splitlines():
+        t = line.split()
+        if not t:
+            continue
+        if t[0] == "LAYER":
+            layer = t[1]
+        elif t[0] == "RECT":
+            if layer != "Metal1":
+                continue
+            try:
+                x1, y1, x2, y2 = [float(v) for v in t[1:5]]
+            except ValueError:
+                print("lef_pins: FAIL: pin %s: unreadable RECT line: %s" % (name, line.strip())); sys.exit(1)
+            rects.append((x1, y1, x2, y2))
+        elif t[0] in ("POLYGON",):
+            print("lef_pins: FAIL: pin %s: POLYGON ports are not read" % name); sys.exit(1)
+    pins[name] = rects
+if not pins:
+    print("lef_pins: FAIL: MACRO %s has no pins" % cell); sys.exit(1)
+
+ly = db.Layout()
+try:
+    ly.read(gdsf)
+except Exception as e:
+    print("lef_pins: FAIL: cannot read %s: %s" % (gdsf, e)); sys.exit(1)
+top = ly.cell(cell)
+if top is None:
+    print("lef_pins: FAIL: no cell %s in %s" % (cell, gdsf)); sys.exit(1)
+dbu = ly.dbu
+li = ly.find_layer(8, 0)
+if li is None:
+    print("lef_pins: FAIL: no Metal1 (8/0) in %s" % gdsf); sys.exit(1)
+m1 = db.Region(top.begin_shapes_rec(li)).merged()
+labels = []
+for dt in (25, 2, 0):
+    lt = ly.find_layer(8, dt)
+    if lt is None:
+        continue
+    it = top.begin_shapes_rec(lt)
+    while not it.at_end():
+        s = it.shape()
+        if s.is_text():
+            p = s.text.trans.disp.to_p() if hasattr(s.text.trans.disp, "to_p") else db.Point(s.text.x, s.text.y)
+            p = it.trans() * p
+            labels.append((s.text.string, p))
+        it.next()
+
+ok = True
+for name, rects in sorted(pins.items()):
+    why = None
+    if not rects:
+        why = "no Metal1 RECT"
+    for r in rects:
+        b = db.Box(int(round(r[0] / dbu)), int(round(r[1] / dbu)), int(round(r[2] / dbu)), int(round(r[3] / dbu)))
+        rr = db.Region(b)
+        if not (rr - m1).is_empty():
+            why = "RECT %g %g %g %g is not inside Metal1" % r
+            break
+        shape = m1.interacting(rr)
+        named = [l for l in labels if l[0] == name and shape.interacting(db.Region(db.Box(l[1], l[1]).enlarged(1))).count() > 0]
+        if not named:
+            why = "the Metal1 under RECT %g %g %g %g carries no label %s" % (r + (name,))
+            break
+    if why:
+        ok = False
+        print("pin %s FAIL: %s" % (name, why))
+    else:
+        print("pin %s ok (%d rects)" % (name, len(rects)))
+print("lef_pins: %s" % ("PASS" if ok else "FAIL"))
+sys.exit(0 if ok else 1)

@@ -1,0 +1,254 @@
+# odax views <cell>: Magic batch run (magic/views.tcl) that writes the GDS,
+# the LVS netlist, the parasitic netlist and the LEF of one cell into
+# build/cells/<cell>/, then the committed views lef/<cell>.lef and
+# cdl/odax.cdl.  Committed files are written only after every output has
+# been found and read back; a failure leaves them as they were.
+namespace eval odax::views {
+    # Guard against a hung Magic run (seconds).  Not a limit of any check.
+    variable magic_timeout 600
+}
+
+proc odax::views::main {args} {
+    if {[llength $args] != 1} {
+        odax::fail "usage: odax.tcl views <cell>"
+    }
+    set cell [odax::check_cell [lindex $args 0]]
+    set out [build $cell]
+    install $cell $out
+    return $out
+}
+
+# The expected port order of a cell's .subckt: outputs, inputs (both in the
+# specification's order), then VDD VSS.
+proc odax::views::expected_ports {cell} {
+    set c [odax::spec cells $cell]
+    return [concat [dict get $c outputs] [dict get $c inputs] VDD VSS]
+}
+
+# Source files whose change makes the build outputs stale.
+proc odax::views::sources {cell} {
+    set r [odax::root]
+    return [list \
+        [file join $r cells $cell $cell.mag] \
+        [file join $r magic views.tcl] \
+        [file join $r tcl odax views.tcl]]
+}
+
+proc odax::views::outputs {cell} {
+    set d [file join [odax::root] build cells $cell]
+    set out {}
+    foreach f [list $cell.gds ${cell}_lvs.spice ${cell}_pex.spice $cell.lef] {
+        lappend out [file join $d $f]
+    }
+    return $out
+}
+
+# 1 when an output is missing or older than a source.
+proc odax::views::stale {cell} {
+    set newest 0
+    foreach s [sources $cell] {
+        if {![file exists $s]} { return 1 }
+        set newest [expr {max($newest, [file mtime $s])}]
+    }
+    foreach o [outputs $cell] {
+        if {![file isfile $o] || [file size $o] == 0} { return 1 }
+        if {[file mtime $o] < $newest} { return 1 }
+    }
+    return 0
+}
+
+# The command that starts Magic in batch mode with the kit's rc file.
+proc odax::views::magic_cmd {script} {
+    variable magic_timeout
+    odax::need_tool magic timeout
+    set rc [file join [odax::pdk] libs.tech magic ihp-sg13g2.magicrc]
+    odax::need_file $rc $script
+    return [list timeout $magic_timeout magic -dnull -noconsole -rcfile $rc $script]
+}
+
+# Runs a Magic batch script with ODAX_* environment variables from envd;
+# the script prints `marker` when it finished.  Fails on a non-zero exit,
+# an ODAX-ERROR line, or a missing marker.
+proc odax::views::run_magic {script log envd marker} {
+    set cmd [magic_cmd $script]
+    set saved {}
+    foreach {k v} $envd {
+        if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
+        set ::env($k) $v
+    }
+    set rc [catch {odax::run $log {*}$cmd < /dev/null} code]
+    foreach {k v} $envd {
+        if {[dict exists $saved $k]} { set ::env($k) [dict get $saved $k] } else { unset -nocomplain ::env($k) }
+    }
+    if {$rc} { odax::fail "magic did not run: $code" }
+    set text [odax::read_file $log]
+    if {[regexp -line {^ODAX-ERROR: (.*)$} $text -> why]} {
+        odax::fail "magic [file tail $script] failed: $why (log $log)"
+    }
+    if {$code != 0} {
+        odax::fail "magic [file tail $script] exited with code $code (log $log)"
+    }
+    if {![regexp -line "^$marker\$" $text]} {
+        odax::fail "magic [file tail $script] stopped before its end (log $log)"
+    }
+}
+
+# Port list of `.subckt name` in a SPICE/CDL text (continuation lines
+# joined); fails when the subcircuit is not there.
+proc odax::views::subckt_ports {text name {what netlist}} {
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        set w [regexp -inline -all {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $name} {
+            set ports {}
+            foreach p [lrange $w 2 end] {
+                if {[string match *=* $p]} { break }
+                lappend ports $p
+            }
+            return $ports
+        }
+    }
+    odax::fail "$what has no .subckt $name"
+}
+
+# Device lines (first word starting with `letter`) inside .subckt name.
+proc odax::views::device_lines {text name letter} {
+    regsub -all {\n\+} $text { } text
+    set in 0
+    set out {}
+    foreach line [split $text \n] {
+        set w [string tolower [lindex [regexp -inline -all {\S+} $line] 0]]
+        if {$w eq ".subckt"} { set in [expr {[lindex $line 1] eq $name}]; continue }
+        if {$w eq ".ends"} { set in 0; continue }
+        if {$in && [string match -nocase "$letter*" $w]} { lappend out $line }
+    }
+    return $out
+}
+
+# Magic writes the poly under a pin into the LEF pin and obstruction; the
+# router does not use GatPoly (a masterslice layer), and the kit's LEF
+# gives Metal1 only.  Drops every `LAYER GatPoly ;` group.
+proc odax::views::lef_clean {text} {
+    set out {}
+    set skip 0
+    foreach line [split $text \n] {
+        set t [string trim $line]
+        if {[regexp {^LAYER\s+(\S+)\s*;$} $t -> layer]} {
+            set skip [expr {$layer eq "GatPoly"}]
+            if {$skip} { continue }
+        } elseif {$skip && [string match "RECT *" $t]} {
+            continue
+        } else {
+            set skip 0
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# Reads back a cell's LEF: macro, class, site, symmetry, size and a pin on
+# Metal1 for every port.
+proc odax::views::check_lef {text cell} {
+    if {![regexp "MACRO $cell\\s" $text]} { odax::fail "LEF has no MACRO $cell" }
+    foreach {re what} {
+        {CLASS CORE ;} "CLASS CORE"
+        {SITE CoreSite ;} "SITE CoreSite"
+        {SYMMETRY X Y ;} "SYMMETRY X Y"
+    } {
+        if {[string first $re $text] < 0} { odax::fail "LEF of $cell lacks $what" }
+    }
+    if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $text -> w h]} {
+        odax::fail "LEF of $cell has no SIZE"
+    }
+    set row [odax::spec row]
+    if {abs($h - [dict get $row height]) > 1e-6} {
+        odax::fail "LEF of $cell: height $h is not the row height [dict get $row height]"
+    }
+    set sites [expr {$w / [dict get $row site_width]}]
+    if {abs($sites - round($sites)) > 1e-6} {
+        odax::fail "LEF of $cell: width $w is not a whole number of sites"
+    }
+    foreach p [expected_ports $cell] {
+        if {![regexp "PIN $p\\s.*?LAYER Metal1 ;.*?END $p\\s" $text]} {
+            odax::fail "LEF of $cell: pin $p has no Metal1 shape"
+        }
+    }
+    if {[string first GatPoly $text] >= 0} { odax::fail "LEF of $cell still holds GatPoly" }
+}
+
+# cdl/odax.cdl: a header and the hand-written CDL of every drawn cell, in
+# the specification's order.
+proc odax::views::cdl_library {} {
+    set txt "* odax CDL library: the hand-written schematic of every drawn cell,\n"
+    append txt "* in the specification's cell order, copied from cells/<cell>/<cell>.cdl.\n"
+    append txt "* Written by `tclsh bin/odax.tcl views <cell>`: edit the cell's own CDL.\n"
+    foreach c [odax::built_cells] {
+        set f [file join [odax::root] cells $c $c.cdl]
+        odax::need_file $f
+        append txt "\n" [string trim [odax::read_file $f] \n] "\n"
+    }
+    return $txt
+}
+
+# Runs Magic and reads back every output in build/cells/<cell>/.
+proc odax::views::build {cell} {
+    set mag [file join [odax::root] cells $cell $cell.mag]
+    odax::need_file $mag
+    set out [odax::build cells $cell]
+    foreach f [list $cell.gds ${cell}_lvs.spice ${cell}_pex.spice $cell.lef ${cell}_magic.lef] {
+        file delete -force [file join $out $f]
+    }
+    file delete -force [file join $out lvs] [file join $out pex]
+    run_magic [file join [odax::root] magic views.tcl] [file join $out views.log] \
+        [list ODAX_CELL $cell ODAX_MAG $mag ODAX_OUT $out] ODAX-VIEWS-DONE
+
+    foreach f [list $cell.gds ${cell}_lvs.spice ${cell}_pex.spice $cell.lef] {
+        set p [file join $out $f]
+        if {![file isfile $p] || [file size $p] == 0} {
+            odax::fail "magic wrote no $f for $cell (log [file join $out views.log])"
+        }
+    }
+    set want [expected_ports $cell]
+    set lvs [odax::read_file [file join $out ${cell}_lvs.spice]]
+    set got [subckt_ports $lvs $cell "LVS netlist of $cell"]
+    if {$got ne $want} {
+        odax::fail "LVS netlist of $cell has ports {$got}, expected {$want}"
+    }
+    set ndev [llength [device_lines $lvs $cell M]]
+    if {$ndev == 0} { odax::fail "LVS netlist of $cell has no devices" }
+
+    set pex [odax::read_file [file join $out ${cell}_pex.spice]]
+    set got [subckt_ports $pex $cell "parasitic netlist of $cell"]
+    if {$got ne $want} {
+        odax::fail "parasitic netlist of $cell has ports {$got}, expected {$want}"
+    }
+    set x [device_lines $pex $cell X]
+    if {[llength $x] != $ndev} {
+        odax::fail "parasitic netlist of $cell has [llength $x] X devices, the LVS netlist $ndev"
+    }
+    if {[llength [device_lines $pex $cell M]] > 0} {
+        odax::fail "parasitic netlist of $cell has M devices (the kit models are subcircuits)"
+    }
+    if {[llength [device_lines $pex $cell C]] == 0} {
+        odax::fail "parasitic netlist of $cell has no capacitors"
+    }
+    if {[llength [device_lines $pex $cell R]] == 0} {
+        odax::fail "parasitic netlist of $cell has no resistors (extresist)"
+    }
+
+    set raw [file join $out ${cell}_magic.lef]
+    file rename -force [file join $out $cell.lef] $raw
+    set lef [lef_clean [odax::read_file $raw]]
+    check_lef $lef $cell
+    odax::write_file [file join $out $cell.lef] $lef
+    odax::write_file [file join $out odax.cdl] [cdl_library]
+    return $out
+}
+
+# Copies the checked LEF and the CDL library to their committed places.
+proc odax::views::install {cell out} {
+    set r [odax::root]
+    file mkdir [file join $r lef] [file join $r cdl]
+    file copy -force [file join $out $cell.lef] [file join $r lef $cell.lef]
+    file copy -force [file join $out odax.cdl] [file join $r cdl odax.cdl]
+}

@@ -1,0 +1,358 @@
+# The check step (tcl/odax/check.tcl): kit DRC on the cell and on the
+# abutment array, netgen LVS of the cell and of the array.
+#  - the real cell passes all four gates;
+#  - damaged copies (patches in tests/cases): a Metal1 space below M1.b
+#    fails both DRC gates with M1.b reported; one device's W just past the
+#    netgen tolerance fails LVS, and just inside it passes; S and CO swapped
+#    in the .SUBCKT line pass the cell LVS (pins by name) and fail the array
+#    LVS (instances by position);
+#  - the verdict parsers fail on truncated or garbled reports, and on each
+#    term of their verdicts;
+#  - a wrong name, a missing layout or a missing tool: one line on stderr,
+#    a non-zero exit, committed views untouched.
+#  - the XOR against the kit cells passes on the real cell and finds a kit
+#    cell, as it is and mirrored under another name.
+# Run time: two full checks (four kit DRC runs, two at a time on 3 CPUs,
+# 70-100 s per check on this machine) plus seconds for the rest: about
+# 3 minutes in all.
+
+source [file join $::t::root tcl odax views.tcl]
+source [file join $::t::root tcl odax check.tcl]
+set cell odax_ha_1
+set cases [file join $::t::root tests cases]
+
+proc sums {dir} {
+    set out {}
+    foreach d {lef cdl} {
+        foreach f [lsort [glob -nocomplain -directory [file join $dir $d] *]] {
+            lappend out [file tail $f] [lindex [exec md5sum $f] 0]
+        }
+    }
+    return $out
+}
+
+proc one_line_error {r} {
+    check {[dict get $r rc] != 0} "exit code was 0"
+    set lines [split [string trim [dict get $r err]] \n]
+    check {[llength $lines] == 1} "stderr has [llength $lines] lines: [dict get $r err]"
+    check {[string match "odax: error: *" [lindex $lines 0]]} "stderr line: [lindex $lines 0]"
+}
+
+# Verdict lines of a check run: dict title -> {verdict detail}.
+proc verdicts {out} {
+    set d {}
+    foreach line [split $out \n] {
+        if {[regexp {^(DRC cell|DRC array|LVS cell|LVS array|XOR kit)\s+(PASS|FAIL|NOT RUN)\s*(.*)$} $line -> g v rest]} {
+            dict set d $g [list $v $rest]
+        }
+    }
+    return $d
+}
+
+proc verdict {vd gate} {
+    check {[dict exists $vd $gate]} "no verdict line for $gate"
+    return [lindex [dict get $vd $gate] 0]
+}
+
+proc cdl_w {text dev} {
+    regexp -line "^$dev\\s.*\\sw=(\[0-9.\]+)(n|u)" $text -> v u
+    return [expr {$u eq "u" ? $v * 1000.0 : $v}]
+}
+
+# ---------------------------------------------------------------------------
+# Verdict parsers on report text (tests/cases)
+test check.drc_parser {
+    check {[odax::check::drc_parse [odax::read_file $cases/drc_clean_lyrdb.xml]] eq {}} "clean report"
+    check {[odax::check::drc_parse [odax::read_file $cases/drc_m1b_lyrdb.xml]] eq {M1.b}} "one M1.b item"
+    set m [must_raise {odax::check::drc_parse [odax::read_file $cases/drc_truncated_lyrdb.xml]}]
+    check {[string match "*not a complete*" $m]} $m
+    must_raise {odax::check::drc_parse [odax::read_file $cases/drc_garbled_lyrdb.xml]}
+    must_raise {odax::check::drc_parse ""}
+    # a whole report whose items section is cut in the middle of an item
+    set t [odax::read_file $cases/drc_m1b_lyrdb.xml]
+    regsub {</item>} $t {} t
+    must_raise {odax::check::drc_parse $t}
+}
+
+test check.drc_verdict_terms {
+    # both terms: exit code 0 and no item
+    check {[dict get [odax::check::drc_verdict 0 {}] verdict] eq "PASS"}
+    # one item with exit code 0: fails on the item count
+    check {[dict get [odax::check::drc_verdict 0 {M1.b}] verdict] eq "FAIL"}
+    # no item with exit code 1: fails on the exit code
+    check {[dict get [odax::check::drc_verdict 1 {}] verdict] eq "FAIL"}
+    set v [odax::check::drc_verdict 1 {M1.b M1.b Cnt.b}]
+    check {[dict get $v verdict] eq "FAIL" && [dict get $v count] == 3}
+    check {[lsort [dict get $v rules]] eq {Cnt.b M1.b}} [dict get $v rules]
+}
+
+test check.drc_missing_report {
+    set dir [file join [odax::build tmp] check_norep]
+    file delete -force $dir
+    file mkdir $dir
+    set job [dict create rundir $dir log [file join $dir run_drc.out] chan [open |true r] error {}]
+    set v [odax::check::drc_finish $job]
+    check {[dict get $v verdict] eq "FAIL"} "a run without a report passed"
+    check {[string match "*no report database*" [dict get $v detail]]} [dict get $v detail]
+    # a report that does not parse
+    file copy -force $cases/drc_truncated_lyrdb.xml [file join $dir x_full.lyrdb]
+    set job [dict create rundir $dir log [file join $dir run_drc.out] chan [open |true r] error {}]
+    set v [odax::check::drc_finish $job]
+    check {[dict get $v verdict] eq "FAIL"} "a cut report passed"
+}
+
+test check.netgen_parser {
+    set p [odax::check::netgen_verdict [odax::read_file $cases/netgen_match.out]]
+    check {[dict get $p verdict] eq "PASS"} "a clean netgen report failed: [dict get $p detail]"
+    foreach {f why} {
+        netgen_property_errors    "real report: W 1.34 % off (match uniquely, then property errors)"
+        netgen_match_then_property "netgen_match.out plus the line: Property errors were found."
+        netgen_subcell_property   "real hierarchical report: a subcell with property errors, top level matches"
+        netgen_pin_mismatch       "real report: top level failed pin matching"
+        netgen_subckt_nomatch     "netgen_match.out with its subcircuit line made a mismatch, final result still match"
+        netgen_truncated          "netgen_match.out cut before the final result"
+        netgen_garbled            "not a netgen report"
+    } {
+        set v [odax::check::netgen_verdict [odax::read_file $cases/$f.out]]
+        check {[dict get $v verdict] eq "FAIL"} "$f passed ($why)"
+    }
+    set v [odax::check::netgen_verdict ""]
+    check {[dict get $v verdict] eq "FAIL"} "an empty report passed"
+}
+
+test check.xor_verdict_terms {
+    set ok "kit sg13g2_inv_1 differs\nkit_xor: checked 84\nkit_xor: PASS\n"
+    check {[dict get [odax::check::xor_verdict 0 $ok] verdict] eq "PASS"}
+    # an EQUAL line
+    set eq "kit sg13g2_inv_1 EQUAL FN\nkit_xor: checked 84\nkit_xor: PASS\n"
+    check {[dict get [odax::check::xor_verdict 0 $eq] verdict] eq "FAIL"}
+    # a non-zero exit code
+    check {[dict get [odax::check::xor_verdict 1 $ok] verdict] eq "FAIL"}
+    # no kit cell compared, or no count
+    check {[dict get [odax::check::xor_verdict 0 "kit_xor: checked 0\nkit_xor: PASS\n"] verdict] eq "FAIL"}
+    check {[dict get [odax::check::xor_verdict 0 "kit_xor: PASS\n"] verdict] eq "FAIL"}
+    # cut before its last line, or garbled
+    check {[dict get [odax::check::xor_verdict 0 "kit sg13g2_inv_1 differs\nkit_xor: checked 84\n"] verdict] eq "FAIL"}
+    check {[dict get [odax::check::xor_verdict 0 "Traceback (most recent call last):\n"] verdict] eq "FAIL"}
+}
+
+# A kit cell as it is, and a kit cell mirrored left-right under another
+# name, must each be found equal to a kit cell.
+test check.xor_finds_kit_copies {
+    set kit [odax::check::kit]
+    set dir [file join [odax::build tmp] check_xor]
+    file mkdir $dir
+    set v [odax::check::xor_gate sg13g2_inv_1 [dict get $kit gds] [file join $dir inv] $kit]
+    check {[dict get $v verdict] eq "FAIL"} "the kit's own inv_1 passed"
+    check {[string match "*sg13g2_inv_1 (N)*" [dict get $v detail]]} [dict get $v detail]
+    set fake [file join $dir odax_fake_1.gds]
+    exec $::env(PYTHON_EXE) -c [join [list \
+        "import klayout.db as db" \
+        "k = db.Layout(); k.read('[dict get $kit gds]')" \
+        "o = db.Layout(); o.dbu = k.dbu; c = o.create_cell('odax_fake_1'); s = k.cell('sg13g2_nand2_1')" \
+        "w = db.Region(s.begin_shapes_rec(k.find_layer(189, 4))).bbox().width()" \
+        "for li in k.layer_indexes():" \
+        "    c.shapes(o.layer(k.get_info(li))).insert(db.Region(s.begin_shapes_rec(li)).transformed(db.Trans(db.Trans.M90, w, 0)))" \
+        "o.write('$fake')"] \n]
+    set v [odax::check::xor_gate odax_fake_1 $fake [file join $dir fake] $kit]
+    check {[dict get $v verdict] eq "FAIL"} "a mirrored nand2_1 passed"
+    check {[string match "*sg13g2_nand2_1 (FN)*" [dict get $v detail]]} [dict get $v detail]
+}
+
+# Equal means equal on all three layers: a copy of inv_1 with one small
+# rectangle added on a single layer (Activ, GatPoly or Metal1) differs.
+test check.xor_one_layer_differs {
+    set kit [odax::check::kit]
+    set dir [file join [odax::build tmp] check_xor1]
+    file mkdir $dir
+    foreach {ln name} {1 activ 5 gatpoly 8 metal1} {
+        set g [file join $dir odax_near_$name.gds]
+        exec $::env(PYTHON_EXE) -c [join [list \
+            "import klayout.db as db" \
+            "k = db.Layout(); k.read('[dict get $kit gds]')" \
+            "o = db.Layout(); o.dbu = k.dbu; c = o.create_cell('odax_near_1'); s = k.cell('sg13g2_inv_1')" \
+            "for li in k.layer_indexes():" \
+            "    c.shapes(o.layer(k.get_info(li))).insert(db.Region(s.begin_shapes_rec(li)))" \
+            "c.shapes(o.layer($ln, 0)).insert(db.Box(100, 1900, 260, 2060))" \
+            "o.write('$g')"] \n]
+        set v [odax::check::xor_gate odax_near_1 $g [file join $dir $name] $kit]
+        check {[dict get $v verdict] eq "PASS"} "inv_1 with one $name rectangle added was found equal: [dict get $v detail]"
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Position LVS reference: the odax cell is placed in the Verilog port order.
+test check.array_reference_by_position {
+    set cdl ".SUBCKT odax_ha_1 CO S A B VDD VSS\nMN0 S A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n"
+    set kit ".SUBCKT sg13g2_inv_1 Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n"
+    set ref [odax::check::array_reference odax_ha_1 top \
+        {{h0 odax_ha_1 N 0 0} {k0 sg13g2_inv_1 N 5.28 0}} {{h0_S 0 0 1 1} {VDD 0 0 1 1}} \
+        $cdl $kit {S CO A B}]
+    check {[regexp -line {^Xh0 h0_S h0_CO h0_A h0_B VDD VSS odax_ha_1$} $ref]} "odax instance not by Verilog position"
+    check {[regexp -line {^Xk0 k0_Y k0_A VDD VSS sg13g2_inv_1$} $ref]} "kit instance not in the kit CDL order"
+    check {[regexp -line {^\.SUBCKT top h0_S VDD$} $ref]} "top ports"
+}
+
+test check.array_plan_abuts {
+    set widths {odax_ha_1 5.28 sg13g2_inv_1 1.44 sg13g2_nand2_1 1.92 sg13g2_fill_1 0.48}
+    set pins {S {4.695 0.52 5.02 3.05} VDD {0 3.56 5.28 4.0}}
+    lassign [odax::check::array_plan odax_ha_1 $widths $pins] insts labels
+    set orients {}
+    foreach i $insts {
+        lassign $i name c o x y
+        if {$c eq "odax_ha_1"} { lappend orients $o }
+    }
+    foreach o {N FN FS S} { check {$o in $orients} "no odax instance in orientation $o" }
+    foreach k {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_fill_1} {
+        check {[lsearch -index 1 $insts $k] >= 0} "no $k"
+    }
+    # h2 is mirrored: its S label sits at the left of its slot
+    set l [lsearch -inline -index 0 $labels h2_S]
+    check {$l eq {h2_S 12.260 0.520 12.585 3.050}} "mirrored label $l"
+    set l [lsearch -inline -index 0 $labels h4_S]
+    check {$l eq {h4_S 6.615 4.510 6.940 7.040}} "flipped label $l"
+}
+
+# ---------------------------------------------------------------------------
+# Command-line errors
+test check.unknown_cell {
+    set before [sums $::t::root]
+    set r [odax_cmd check nokit_ha_1]
+    one_line_error $r
+    check {[string match "*nokit_ha_1*" [dict get $r err]]}
+    check {[sums $::t::root] eq $before} "committed views changed"
+}
+
+test check.bad_option {
+    one_line_error [odax_cmd check $cell -only nokit]
+}
+
+test check.missing_mag {
+    set d [project_copy check_nomag]
+    file delete [file join $d cells $cell $cell.mag]
+    set before [sums $d]
+    set r [odax_cmd -dir $d check $cell]
+    one_line_error $r
+    check {[string match "*$cell.mag*" [dict get $r err]]} [dict get $r err]
+    check {[sums $d] eq $before}
+}
+
+test check.no_magic {
+    set d [project_copy check_nomagic]
+    set keep {}
+    foreach p [split $::env(PATH) :] {
+        if {$p ne "" && ![file executable [file join $p magic]]} { lappend keep $p }
+    }
+    set before [sums $d]
+    set r [odax_cmd -dir $d -env [list PATH [join $keep :]] check $cell]
+    one_line_error $r
+    check {[string match "*magic*" [dict get $r err]]} [dict get $r err]
+    check {[sums $d] eq $before}
+}
+
+test check.no_python {
+    set d [project_copy check_nopython]
+    set r [odax_cmd -dir $d -env {PYTHON_EXE -unset-} check $cell]
+    one_line_error $r
+    check {[string match "*PYTHON_EXE*" [dict get $r err]]} [dict get $r err]
+}
+
+# ---------------------------------------------------------------------------
+# The real cell: all four gates pass.
+test check.real_cell_passes {
+    set r [odax_cmd check $cell]
+    set vd [verdicts [dict get $r out]]
+    check {[dict get $r rc] == 0} "check failed: [dict get $r err] [dict get $r out]"
+    foreach g {{DRC cell} {DRC array} {LVS cell} {LVS array} {XOR kit}} {
+        check {[verdict $vd $g] eq "PASS"} "$g: [dict get $vd $g]"
+    }
+    set rpt [file join $::t::root build cells $cell check.rpt]
+    check {[file isfile $rpt]} "no check.rpt"
+    check {[regexp -all -line {PASS} [odax::read_file $rpt]] == 5} "check.rpt"
+}
+
+# The other side of M1.b: the real cell holds Metal1 spaces of exactly the
+# rule's value (read from the kit's DRC rule table), and it passes both DRC
+# gates in check.real_cell_passes.
+test check.real_cell_metal1_at_rule {
+    set json [file join [odax::pdk] libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
+    odax::need_file $json
+    regexp {"M1_b":\s*([0-9.]+)} [odax::read_file $json] -> rule
+    set gds [file join $::t::root build cells $cell $cell.gds]
+    check {[file isfile $gds]} "no $gds (check.real_cell_passes builds it)"
+    set out [exec $::env(PYTHON_EXE) -c [join [list \
+        "import klayout.db as db" \
+        "l = db.Layout(); l.read('$gds'); c = l.cell('$cell')" \
+        "r = db.Region(c.begin_shapes_rec(l.find_layer(8, 0))).merged()" \
+        "d = int(round($rule / l.dbu))" \
+        "print(r.space_check(d).count(), r.space_check(d + 5).count())"] \n]]
+    lassign $out below at
+    check {$below == 0} "$below Metal1 spaces below $rule um"
+    check {$at > 0} "no Metal1 space at $rule um: the just-inside side is not shown"
+}
+
+# A Metal1 space of 0.175 um, one grid step below M1.b: both DRC gates fail
+# and name M1.b; LVS passes.
+test check.fault_m1_spacing {
+    set d [project_copy check_m1]
+    apply_patch $d fault_m1_spacing.patch
+    set r [odax_cmd -dir $d check $cell]
+    set vd [verdicts [dict get $r out]]
+    check {[dict get $r rc] != 0} "check passed a Metal1 space below the rule"
+    check {[verdict $vd {DRC cell}] eq "FAIL"} "DRC cell: [dict get $vd {DRC cell}]"
+    check {[verdict $vd {DRC array}] eq "FAIL"} "DRC array: [dict get $vd {DRC array}]"
+    foreach g {{DRC cell} {DRC array}} {
+        check {[string match "*(M1.b x*" [lindex [dict get $vd $g] 1]]} "$g does not report M1.b: [dict get $vd $g]"
+    }
+    check {[verdict $vd {LVS cell}] eq "PASS"} "LVS cell"
+    check {[verdict $vd {LVS array}] eq "PASS"} "LVS array"
+}
+
+# The LVS faults touch the CDL only: the layout is the real cell's, whose
+# DRC gates pass in check.real_cell_passes.  These runs take the LVS gates.
+proc lvs_copy {tag patch} {
+    set d [project_copy $tag]
+    apply_patch $d $patch
+    foreach f [list cells/$::cell/$::cell.mag magic/views.tcl] {
+        check {[odax::read_file [file join $d $f]] eq [odax::read_file [file join $::t::root $f]]} \
+            "$patch changes $f, not only the schematic"
+    }
+    return $d
+}
+
+test check.fault_lvs_w_past_tolerance {
+    set d [lvs_copy check_w750 fault_lvs_w.patch]
+    set rel [odax::spec tolerance lvs_mos_rel]
+    set w0 [cdl_w [odax::read_file [file join $::t::root cells $cell $cell.cdl]] MN2]
+    set w1 [cdl_w [odax::read_file [file join $d cells $cell $cell.cdl]] MN2]
+    check {abs($w1 - $w0) / $w0 > $rel} "patch W $w1 n is not past the tolerance $rel of $w0 n"
+    set r [odax_cmd -dir $d check $cell -only lvs]
+    set vd [verdicts [dict get $r out]]
+    check {[dict get $r rc] != 0} "check passed W $w1 n against a drawn $w0 n"
+    check {[verdict $vd {LVS cell}] eq "FAIL"} "LVS cell: [dict get $vd {LVS cell}]"
+    check {[string match -nocase "*property errors*" [lindex [dict get $vd {LVS cell}] 1]]} [dict get $vd {LVS cell}]
+}
+
+test check.lvs_w_inside_tolerance {
+    set d [lvs_copy check_w745 lvs_w_inside.patch]
+    set rel [odax::spec tolerance lvs_mos_rel]
+    set w0 [cdl_w [odax::read_file [file join $::t::root cells $cell $cell.cdl]] MN2]
+    set w1 [cdl_w [odax::read_file [file join $d cells $cell $cell.cdl]] MN2]
+    check {$w1 != $w0 && abs($w1 - $w0) / $w0 < $rel} "patch W $w1 n is not inside the tolerance $rel of $w0 n"
+    set r [odax_cmd -dir $d check $cell -only lvs]
+    set vd [verdicts [dict get $r out]]
+    check {[dict get $r rc] == 0} "check failed W $w1 n, inside the tolerance: [dict get $r err]"
+    check {[verdict $vd {LVS cell}] eq "PASS"}
+    check {[verdict $vd {LVS array}] eq "PASS"}
+}
+
+test check.fault_port_swap {
+    set d [lvs_copy check_swap fault_port_swap.patch]
+    set ports [odax::views::subckt_ports [odax::read_file [file join $d cells $cell $cell.cdl]] $cell]
+    check {$ports eq {CO S A B VDD VSS}} "patched ports $ports"
+    set r [odax_cmd -dir $d check $cell -only lvs]
+    set vd [verdicts [dict get $r out]]
+    check {[dict get $r rc] != 0} "check passed S and CO swapped in the .SUBCKT line"
+    check {[verdict $vd {LVS cell}] eq "PASS"} "LVS cell (pins by name): [dict get $vd {LVS cell}]"
+    check {[verdict $vd {LVS array}] eq "FAIL"} "LVS array: [dict get $vd {LVS array}]"
+}
