@@ -1,4 +1,4 @@
-# odax check <cell> ?-only drc|lvs|xor?: the sign-off gates of one cell
+# odax check <cell> ?-only drc|lvs|xor|lef?: the sign-off gates of one cell
 # (all of them unless -only picks one kind).
 #   DRC cell    the kit's run_drc.py (--no_density) on the cell's GDS
 #   DRC array   the same on an abutment array: the cell beside itself and
@@ -13,6 +13,9 @@
 #   XOR kit     klayout/kit_xor.py: Activ, GatPoly and Metal1 of the cell
 #               XORed against every kit cell in four orientations; a kit
 #               cell with all three XORs empty is a copy and fails the gate
+#   LEF pins    klayout/lef_pins.py: every Metal1 RECT of every PIN in the
+#               committed lef/<cell>.lef lies on the GDS's Metal1, on the
+#               shape that carries that pin's label
 # The views step runs first when its outputs are missing or older than the
 # sources.  The two DRC runs go concurrently.  A gate that cannot run fails.
 # Writes build/cells/<cell>/check.rpt and prints one verdict line per gate;
@@ -21,8 +24,8 @@
 # name only, as in a placed row whose rails the power grid joins; Magic
 # reports this as a label on two unconnected nodes (abut.log).
 namespace eval odax::check {
-    variable gates {drc_cell drc_array lvs_cell lvs_array xor_kit}
-    variable titles {drc_cell {DRC cell} drc_array {DRC array} lvs_cell {LVS cell} lvs_array {LVS array} xor_kit {XOR kit}}
+    variable gates {drc_cell drc_array lvs_cell lvs_array xor_kit lef_pins}
+    variable titles {drc_cell {DRC cell} drc_array {DRC array} lvs_cell {LVS cell} lvs_array {LVS array} xor_kit {XOR kit} lef_pins {LEF pins}}
     # Guards against hung tools (seconds).  Not limits of any check.
     variable drc_timeout 1200
     variable netgen_timeout 300
@@ -31,7 +34,7 @@ namespace eval odax::check {
     variable cores 3
 }
 
-# odax check <cell> ?-only drc|lvs|xor?
+# odax check <cell> ?-only drc|lvs|xor|lef?
 proc odax::check::main {args} {
     variable gates
     set only {}
@@ -41,17 +44,17 @@ proc odax::check::main {args} {
         switch -- $a {
             -only {
                 set args [lassign $args only]
-                if {$only ni {drc lvs xor}} { odax::fail "check: -only takes drc, lvs or xor, not '$only'" }
+                if {$only ni {drc lvs xor lef}} { odax::fail "check: -only takes drc, lvs, xor or lef, not '$only'" }
             }
             default {
                 if {$cell ne "" || [string match -* $a]} {
-                    odax::fail "usage: odax.tcl check <cell> ?-only drc|lvs|xor?"
+                    odax::fail "usage: odax.tcl check <cell> ?-only drc|lvs|xor|lef?"
                 }
                 set cell $a
             }
         }
     }
-    if {$cell eq ""} { odax::fail "usage: odax.tcl check <cell> ?-only drc|lvs|xor?" }
+    if {$cell eq ""} { odax::fail "usage: odax.tcl check <cell> ?-only drc|lvs|xor|lef?" }
     odax::check_cell $cell
     set run {}
     foreach g $gates {
@@ -97,7 +100,7 @@ proc odax::check::python {} {
 proc odax::check::run {cell gates} {
     odax::need_tool magic netgen timeout
     set kit [kit]
-    if {[lsearch -glob $gates drc*] >= 0 || "xor_kit" in $gates} { python }
+    if {[lsearch -glob $gates drc*] >= 0 || "xor_kit" in $gates || "lef_pins" in $gates} { python }
     source [file join [odax::root] tcl odax views.tcl]
     if {[odax::views::stale $cell]} {
         puts "views $cell: build outputs missing or older than the sources; running views"
@@ -147,6 +150,10 @@ proc odax::check::run {cell gates} {
 
         if {"xor_kit" in $gates} {
             dict set res xor_kit [xor_gate $cell [file join $dir $cell.gds] [file join $dir xor_kit] $kit]
+        }
+
+        if {"lef_pins" in $gates} {
+            dict set res lef_pins [lef_gate $cell [file join $dir $cell.gds] [file join $dir lef_pins]]
         }
     } emsg eopts]
 
@@ -336,6 +343,35 @@ proc odax::check::xor_verdict {rc text} {
         return [dict create verdict FAIL detail "kit_xor.py: exit code $rc, last line: $last"]
     }
     return [dict create verdict PASS detail "differs from all $n kit cells"]
+}
+
+# ---------------------------------------------------------------------------
+# LEF pins against the GDS
+proc odax::check::lef_gate {cell gds dir} {
+    file delete -force $dir
+    file mkdir $dir
+    set lef [file join [odax::root] lef $cell.lef]
+    foreach f [list $gds $lef [file join [odax::root] klayout lef_pins.py]] {
+        if {![file isfile $f]} { return [dict create verdict FAIL detail "missing $f"] }
+    }
+    set log [file join $dir lef_pins.out]
+    set rc [odax::run $log [python] [file join [odax::root] klayout lef_pins.py] $lef $gds $cell]
+    return [lef_verdict $rc [odax::read_file $log]]
+}
+
+# Pass only with exit code 0, an "ok" line for every pin, no FAIL line and
+# the closing PASS line.
+proc odax::check::lef_verdict {rc text} {
+    set bad [regexp -all -inline -line {^pin \S+ FAIL: .*$} $text]
+    if {[llength $bad]} {
+        return [dict create verdict FAIL detail [lindex $bad 0]]
+    }
+    set n [llength [regexp -all -inline -line {^pin \S+ ok } $text]]
+    set last [lindex [split [string trim $text] \n] end]
+    if {$rc != 0 || $n == 0 || $last ne "lef_pins: PASS"} {
+        return [dict create verdict FAIL detail "lef_pins.py: exit code $rc, $n pins ok, last line: $last"]
+    }
+    return [dict create verdict PASS detail "$n pins on their labelled Metal1"]
 }
 
 # ---------------------------------------------------------------------------
