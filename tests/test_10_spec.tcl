@@ -69,11 +69,18 @@ test spec.row_matches_tech_lef {
     set d [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef]
     set sc [odax::read_file [file join $d sg13g2_stdcell.lef]]
     set lef [odax::read_file [file join $d sg13g2_tech.lef]]
-    check {[regexp {SITE\s+CoreSite.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $sc -> sw sh]} "no CoreSite in the kit LEF"
+    # (the SITE block is found first, then its SIZE line: a single regexp
+    # with a lazy .*? after a greedy \s+ is greedy as a whole in Tcl)
+    set at [string first "SITE  CoreSite" $sc]
+    if {$at < 0} { regexp -indices {SITE\s+CoreSite} $sc m; set at [lindex $m 0] }
+    set siteblock [string range $sc $at [string first "END  CoreSite" $sc $at]]
+    check {[regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $siteblock -> sw sh]} "no CoreSite SIZE in the kit LEF"
     set row [odax::spec row]
     check {[near $sw [dict get $row site_width]]} "site width $sw"
     check {[near $sh [dict get $row height]]} "site height $sh"
-    check {[regexp {LAYER Metal1.*?PITCH\s+([0-9.]+)} $lef -> pitch]}
+    set at [string first "LAYER Metal1" $lef]
+    check {$at >= 0} "no LAYER Metal1 in the tech LEF"
+    check {[regexp {PITCH\s+([0-9.]+)} [string range $lef $at [expr {$at + 400}]] -> pitch]} "no Metal1 PITCH"
     check {[near $pitch [dict get $row track_pitch]]} "Metal1 pitch $pitch"
     check {[dict get $row tracks] == round($sh / $pitch)} "tracks"
 }

@@ -14,7 +14,7 @@ test unmet.lists_every_undrawn_cell {
 
 test unmet.no_drawn_cell_listed_as_undrawn {
     # the "Cells not built" section must not name a drawn cell
-    regexp {## Cells not built[^\n]*\n(.*?)\n## } $unmet -> section
+    regexp {## Cells not built[^\n]*?\n(.*?)\n## } $unmet -> section
     foreach cell [odax::built_cells] {
         check {![regexp "\\m$cell\\M" [regsub {Only \w+ is drawn} $section {}]]} "$cell is drawn but listed as not built"
     }

@@ -98,25 +98,33 @@ proc odax::report::leak_in_state {body state} {
     return [lindex $hits 0]
 }
 
+# SIZE of a MACRO in a LEF file, read line by line.
 proc odax::report::lef_area {leffile cell} {
     odax::need_file $leffile
-    set txt [odax::read_file $leffile]
-    if {![regexp "MACRO\\s+$cell\\M.*?SIZE\\s+(\[0-9.\]+)\\s+BY\\s+(\[0-9.\]+)" $txt -> w h]} {
-        error "no SIZE for $cell in $leffile"
+    set in 0
+    foreach line [split [odax::read_file $leffile] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[lindex $w 0] eq "MACRO"} { set in [expr {[lindex $w 1] eq $cell}]; continue }
+        if {$in && [lindex $w 0] eq "SIZE" && [lindex $w 2] eq "BY"} {
+            return [list [lindex $w 1] [lindex $w 3]]
+        }
+        if {$in && [lindex $w 0] eq "END" && [lindex $w 1] eq $cell} { break }
     }
-    return [list $w $h]
+    error "no SIZE for $cell in $leffile"
 }
 
+# Number of MOS devices in a .SUBCKT of a CDL file, read line by line.
 proc odax::report::cdl_devices {cdlfile cell} {
     odax::need_file $cdlfile
-    set txt [odax::read_file $cdlfile]
-    if {![regexp -nocase "\\n\\.SUBCKT\\s+$cell\\s\[^\\n\]*\\n(.*?)\\n\\.ENDS" "\n$txt" -> body]} {
-        error "no subckt $cell in $cdlfile"
+    set in 0; set n 0; set found 0
+    foreach line [split [odax::read_file $cdlfile] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        set k [string toupper [lindex $w 0]]
+        if {$k eq ".SUBCKT"} { set in [expr {[lindex $w 1] eq $cell}]; if {$in} { set found 1 }; continue }
+        if {$k eq ".ENDS"} { if {$in} break; continue }
+        if {$in && [regexp -nocase {^[MX]} $k] && [regexp {\msg13_(lv|hv)_(nmos|pmos)\M} $line]} { incr n }
     }
-    set n 0
-    foreach line [split $body \n] {
-        if {[regexp -nocase {^\s*[MX]\S*\s.*sg13_(lv|hv)_(nmos|pmos)} $line]} { incr n }
-    }
+    if {!$found} { error "no subckt $cell in $cdlfile" }
     return $n
 }
 
@@ -135,8 +143,8 @@ proc odax::report::main {args} {
     set cell [lindex $args 0]
     if {$cell ne "odax_ha_1"} { odax::fail "report is built for odax_ha_1 only (got '$cell')" }
     odax::check_cell $cell
-    set out [file join [odax::root] docs spine.md]
-    if {[lindex $args 1] eq "-out"} { set out [lindex $args 2] }
+    set dest [file join [odax::root] docs spine.md]
+    if {[lindex $args 1] eq "-out"} { set dest [lindex $args 2] }
     set root [odax::root]
     set kitref [file join [odax::pdk] libs.ref sg13g2_stdcell]
     set slew [odax::spec char report_slew]
@@ -226,7 +234,7 @@ proc odax::report::main {args} {
     lappend L "Energy per transition and the fast corner are not reported here yet (UNMET.md)."
     set tmp [file join [odax::build report] spine.md]
     odax::write_file $tmp "[join $L \n]\n"
-    file mkdir [file dirname $out]
-    file copy -force $tmp $out
-    puts "report: wrote $out"
+    file mkdir [file dirname $dest]
+    file copy -force $tmp $dest
+    puts "report: wrote $dest"
 }
