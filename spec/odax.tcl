@@ -90,12 +90,27 @@ set char {
 #    of rel and abs_ns of the Liberty table.
 #  lvs_mos_rel: the netgen setup's MOS W/L tolerance, measured: with W 740n in
 #    the CDL, 745n in the layout netlist matched and 750n was flagged.
+#  The independent bench (tests/bench, tests/test_60_indep.tcl) against the
+#  Liberty at the report point, each relative to the bench's figure:
+#  resim_energy_rel: internal energy (floor: liberty_abs energy).  The bench
+#    and the Liberty came within 0.1 % on odax_ha_1 at typ; 5 % still sees a
+#    factor of 2 and a rise/fall swap (the two differ by 40 % or more there).
+#  resim_cap_rel: input pin capacitance and its ranges.  Came within 1.7 %
+#    (the range ends), 0.4 % (the means); 3 % still sees a factor of 2 and the
+#    least put for the greatest (7 % apart on pin A).
+#  leak_rel: leakage per input state and cell_leakage_power, from the bench's
+#    own .op run against the Liberty.  Both are .op solutions of one netlist
+#    and came within 0.01 %; 2 % leaves room for solver settings and still
+#    sees a factor of 2 and swapped states 6 % or more apart.
 set tolerance {
     liberty_rel    0.01
     liberty_abs    {time 0.0005 cap 0.00005 energy 0.00005 leakage 0.5}
     resim_rel      0.05
     resim_abs_ns   0.002
     lvs_mos_rel    0.01
+    resim_energy_rel 0.05
+    resim_cap_rel  0.03
+    leak_rel       0.02
 }
 
 # ---------------------------------------------------------------------------
@@ -128,6 +143,49 @@ set kit_equivalent {
 }
 
 # ---------------------------------------------------------------------------
-# Blocks.  Filled in by the block flow: SDC figures, derates, limits and the
-# corner/RC pairs that OpenSTA and OpenROAD use.
-set blocks {}
+# Blocks.  `bin/odax.tcl block <name>` takes a name from here and, before the
+# flow starts, compares blocks/<name>/constraint.sdc and config.mk with these
+# values (tcl/odax/block.tcl); tests/test_70_block.tcl plants one value just
+# off of each kind and expects the comparison to fail.  Units: ns, pF, um.
+#  odax_cells: odax cells the RTL instantiates by name (kept out of the
+#    mapper with DONT_USE_CELLS); registers: the only flop cell allowed.
+#  clock/input_delay/output_delay/clock_uncertainty/driving_cell/output_load:
+#    the SDC figures.  derate: set_timing_derate -early / -late (cell and net
+#    delays, data and clock).  limits: set_max_transition,
+#    set_max_capacitance, set_max_fanout on the design; the kit Liberty's own
+#    default_max_fanout is 8, so a larger fanout limit would not be the one
+#    OpenSTA applies.
+#  die_area/core_area (x0 y0 x1 y1, core on the 0.48 x 3.78 site grid) and
+#    place_density: the floorplan.
+#  flow_corner: the Liberty corner OpenROAD optimises with (the platform's
+#    LIB_FILES); the platform's setRC.tcl is the one RC set for its estimates.
+#  corner_rc: for each OpenSTA corner, the Liberty (kit and odax files named
+#    with this corner part) and the RC: the routed SPEF, one extraction by
+#    OpenRCX with the platform's rules file named here.  The platform has one
+#    RC set, so both corners pair with the same SPEF.
+#  timeout_s: a step still running after this many seconds is stopped and
+#    fails (a guard, not a figure that is judged).
+set blocks {
+    spine {
+        top          spine
+        odax_cells   {odax_ha_1}
+        registers    sg13g2_dfrbp_1
+        clock        {name clk port clk period 5.0}
+        input_delay  1.0
+        output_delay 1.0
+        clock_uncertainty 0.10
+        driving_cell {sg13g2_buf_2 X}
+        output_load  0.010
+        derate       {early 0.95 late 1.05}
+        limits       {max_transition 1.0 max_capacitance 0.20 max_fanout 8}
+        die_area     {0 0 100 100}
+        core_area    {20.16 22.68 79.68 79.38}
+        place_density 0.60
+        flow_corner  typ
+        corner_rc {
+            typ  {liberty typ_1p20V_25C   rcx_rules rcx_patterns.rules spef 6_final.spef}
+            slow {liberty slow_1p08V_125C rcx_rules rcx_patterns.rules spef 6_final.spef}
+        }
+        timeout_s    {flow 1200 drc 600 lvs 300 sta 300}
+    }
+}

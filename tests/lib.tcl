@@ -49,13 +49,17 @@ proc odax_cmd {args} {
     }
     set out [file join [odax::build tmp] cmd.[pid].out]
     set err [file join [odax::build tmp] cmd.[pid].err]
-    set saved [array get ::env]
+    # restore only the variables set here: `array unset ::env` cuts the env
+    # array off from the process environment for every later exec
+    set saved {}
     foreach {k v} $envs {
+        if {[info exists ::env($k)]} { dict set saved $k [list 1 $::env($k)] } else { dict set saved $k {0 {}} }
         if {$v eq "-unset-"} { unset -nocomplain ::env($k) } else { set ::env($k) $v }
     }
     set rc [catch {exec [info nameofexecutable] [file join $dir bin odax.tcl] {*}$args >$out 2>$err} msg opts]
-    array unset ::env
-    array set ::env $saved
+    dict for {k sv} $saved {
+        if {[lindex $sv 0]} { set ::env($k) [lindex $sv 1] } else { unset -nocomplain ::env($k) }
+    }
     set code 0
     if {$rc} {
         set ec [dict get $opts -errorcode]

@@ -26,18 +26,19 @@ export ADDITIONAL_SLOW_LIBS = $(ODAX_ROOT)/lib/odax_slow_1p08V_125C.lib
 # sg13g2_dfrbpq_* out so that the flops map to sg13g2_dfrbp_1.
 export DONT_USE_CELLS += odax_ha_1 sg13g2_dfrbpq_1 sg13g2_dfrbpq_2
 
-# Fill cells only: the kit's decaps break Metal1 spacing (M1.b) in the kit
-# DRC when placed in this flow.
+# Fill cells only, no decap cells: the kit's decaps placed by this flow were
+# reported to give Metal1 spacing (M1.b) errors in the kit DRC.  A run of
+# this block with decaps, kit cells standing in for odax_ha_1, passed the
+# kit DRC, so that report is not reproduced here.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Floorplan (microns).  The platform's power ring needs CORE_MARGIN 17.5 and
 # a core of about 54 um or more on each side.
 export DIE_AREA      = 0 0 100 100
-export CORE_AREA     = 20 20 80 80
+export CORE_AREA     = 20.16 22.68 79.68 79.38
 export PLACE_DENSITY = 0.60
 
-# One RC set: the platform's setRC.tcl for estimates during the flow, and
-# OpenRCX with these rules for the routed SPEF (6_final.spef).
-export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
+# RC: the platform's one RC set, setRC.tcl for estimates during the flow and
+# its RCX_RULES for OpenRCX, which writes the routed SPEF (6_final.spef).
 
 export TNS_END_PERCENT = 100

@@ -13,4 +13,4 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 set_max_transition 1.0 [current_design]
 set_max_capacitance 0.20 [current_design]
-set_max_fanout 16 [current_design]
+set_max_fanout 8 [current_design]

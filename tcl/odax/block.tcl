@@ -1,0 +1,883 @@
+# Step `block`: a routed block through Yosys, OpenROAD (ORFS, ihp-sg13g2
+# platform, with the odax LEF, Liberty and GDS added), the kit's KLayout DRC
+# and LVS on the merged GDS, and OpenSTA at each CI corner.  Usage:
+#   tclsh bin/odax.tcl block <block>
+# The block name must be in the specification's `blocks`.  Run folder:
+# build/blocks/<block>/ (emptied at the start of each run); report:
+# build/blocks/<block>/block.rpt.  Every verdict is read from a tool's report
+# text; a missing or unreadable report is a failure.
+
+namespace eval odax::block {}
+
+# ---------------------------------------------------------------------------
+# Inputs
+
+# The block's entry of the specification (or of a given spec dict).
+proc odax::block::spec_entry {block {spec {}}} {
+    if {$spec eq ""} {
+        set blocks [odax::spec blocks]
+    } else {
+        set blocks [dict get $spec blocks]
+    }
+    if {![dict exists $blocks $block]} {
+        set known [join [dict keys $blocks] {, }]
+        if {$known eq ""} { set known none }
+        odax::fail "unknown block: $block (known: $known)"
+    }
+    return [dict get $blocks $block]
+}
+
+proc odax::block::check_tools {} {
+    odax::need_tool yosys openroad sta klayout make timeout
+    set py [odax::need_env PYTHON_EXE]
+    if {[auto_execok $py] eq ""} {
+        odax::fail "missing tool: PYTHON_EXE ($py) is not executable"
+    }
+    set fh [odax::need_env FLOW_HOME]
+    if {![file isfile [file join $fh Makefile]]} {
+        odax::fail "FLOW_HOME ($fh) holds no ORFS Makefile"
+    }
+    set pf [file join $fh platforms [odax::spec kit]]
+    if {![file isdirectory $pf]} {
+        odax::fail "ORFS has no [odax::spec kit] platform ($pf)"
+    }
+    odax::pdk
+}
+
+# Kit files the checks read.
+proc odax::block::kit_files {} {
+    set ref [file join [odax::pdk] libs.ref sg13g2_stdcell]
+    set d [dict create \
+        cdl [file join $ref cdl sg13g2_stdcell.cdl] \
+        drc [file join [odax::pdk] libs.tech klayout tech drc run_drc.py] \
+        lvs [file join [odax::pdk] libs.tech klayout tech lvs run_lvs.py]]
+    foreach c [odax::spec ci_corners] {
+        dict set d lib,$c [file join $ref lib sg13g2_stdcell_[odax::libname $c].lib]
+    }
+    return $d
+}
+
+# The odax views the block needs, each checked to exist and to hold every
+# odax cell of the block.  Returns a dict of paths.
+proc odax::block::odax_inputs {b {root {}}} {
+    if {$root eq ""} { set root [odax::root] }
+    set cells [dict get $b odax_cells]
+    set d [dict create lef {} gds {} cdl [file join $root cdl odax.cdl] \
+               verilog [file join $root verilog odax.v]]
+    foreach cell $cells {
+        dict lappend d lef [file join $root lef $cell.lef]
+    }
+    foreach c [odax::spec ci_corners] {
+        dict set d lib,$c [file join $root lib odax_[odax::libname $c].lib]
+    }
+    foreach cell $cells {
+        dict lappend d gds [file join $root build cells $cell $cell.gds]
+    }
+    # order of the checks: LEF, Liberty, CDL, Verilog, GDS
+    foreach f [dict get $d lef] { odax::need_file $f }
+    foreach c [odax::spec ci_corners] { odax::need_file [dict get $d lib,$c] }
+    odax::need_file [dict get $d cdl] [dict get $d verilog]
+    foreach f [dict get $d gds] { odax::need_file $f }
+    foreach cell $cells {
+        set lef [file join $root lef $cell.lef]
+        if {![regexp -line "^\\s*MACRO\\s+$cell\\s*$" [odax::read_file $lef]]} {
+            odax::fail "$lef has no MACRO $cell"
+        }
+        foreach c [odax::spec ci_corners] {
+            set lib [dict get $d lib,$c]
+            if {![regexp "cell\\s*\\(\\s*\"?$cell\"?\\s*\\)" [odax::read_file $lib]]} {
+                odax::fail "$lib has no cell $cell"
+            }
+        }
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" [odax::read_file [dict get $d cdl]]]} {
+            odax::fail "[dict get $d cdl] has no .subckt $cell"
+        }
+        odax::verilog_ports $cell [dict get $d verilog]
+        set gds [file join $root build cells $cell $cell.gds]
+        if {[file size $gds] == 0} { odax::fail "$gds is empty" }
+    }
+    return $d
+}
+
+proc odax::block::block_files {block {root {}}} {
+    if {$root eq ""} { set root [odax::root] }
+    set dir [file join $root blocks $block]
+    set d [dict create dir $dir config [file join $dir config.mk] \
+               sdc [file join $dir constraint.sdc] rtl [file join $dir $block.v]]
+    odax::need_file [dict get $d config] [dict get $d sdc] [dict get $d rtl]
+    return $d
+}
+
+# ---------------------------------------------------------------------------
+# The block's constraints and floorplan against the specification
+
+proc odax::block::num {what v} {
+    if {![string is double -strict $v]} {
+        odax::fail "$what: '$v' is not a number"
+    }
+    return $v
+}
+
+proc odax::block::same {what got want} {
+    if {[llength $got] != [llength $want]} {
+        odax::fail "$what is '$got', the specification says '$want'"
+    }
+    foreach g $got w $want {
+        if {[string is double -strict $w]} {
+            odax::block::num $what $g
+            if {$g != $w} {
+                odax::fail "$what is $got, the specification says $want"
+            }
+        } elseif {$g ne $w} {
+            odax::fail "$what is '$got', the specification says '$want'"
+        }
+    }
+}
+
+# SDC lines as a list (comments and blank lines dropped, continuation lines
+# joined).
+proc odax::block::sdc_lines {text} {
+    set text [string map [list "\\\n" " "] $text]
+    set out {}
+    foreach l [split $text \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "#"} { continue }
+        lappend out [regsub -all {\s+} $l " "]
+    }
+    return $out
+}
+
+# Reads the SDC and compares every figure with the block's specification
+# entry b.  Every line must be one of the forms below, each form once (the
+# derate once per side); a line of any other form fails the check.
+proc odax::block::check_sdc {sdcfile b} {
+    odax::need_file $sdcfile
+    set clk [dict get $b clock]
+    set cname [dict get $clk name]
+    set cport [dict get $clk port]
+    set N {([-+0-9.eE]+)}
+    set W {([A-Za-z_][A-Za-z0-9_]*)}
+    set notclk "\\\[delete_from_list \\\[all_inputs\\\] \\\[get_ports $W\\\]\\\]"
+    set forms [list \
+        current_design "^current_design $W$" \
+        create_clock   "^create_clock -name $W -period $N \\\[get_ports $W\\\]$" \
+        uncertainty    "^set_clock_uncertainty $N \\\[get_clocks $W\\\]$" \
+        input_delay    "^set_input_delay $N -clock $W $notclk$" \
+        output_delay   "^set_output_delay $N -clock $W \\\[all_outputs\\\]$" \
+        driving_cell   "^set_driving_cell -lib_cell $W -pin $W $notclk$" \
+        load           "^set_load $N \\\[all_outputs\\\]$" \
+        derate_early   "^set_timing_derate -early $N$" \
+        derate_late    "^set_timing_derate -late $N$" \
+        max_transition "^set_max_transition $N \\\[current_design\\\]$" \
+        max_capacitance "^set_max_capacitance $N \\\[current_design\\\]$" \
+        max_fanout     "^set_max_fanout $N \\\[current_design\\\]$" ]
+    set got {}
+    foreach l [odax::block::sdc_lines [odax::read_file $sdcfile]] {
+        set hit 0
+        foreach {key re} $forms {
+            set m [regexp -inline $re $l]
+            if {$m eq ""} { continue }
+            if {[dict exists $got $key]} {
+                odax::fail "[file tail $sdcfile]: '$key' is set twice ($l)"
+            }
+            dict set got $key [lrange $m 1 end]
+            set hit 1
+            break
+        }
+        if {!$hit} {
+            odax::fail "[file tail $sdcfile]: line not known to the specification check: $l"
+        }
+    }
+    foreach {key re} $forms {
+        if {![dict exists $got $key]} {
+            odax::fail "[file tail $sdcfile]: no '$key' line"
+        }
+    }
+    set f [file tail $sdcfile]
+    odax::block::same "$f: current_design" [dict get $got current_design] [dict get $b top]
+    lassign [dict get $got create_clock] n p port
+    odax::block::same "$f: clock name" $n $cname
+    odax::block::same "$f: clock period" $p [dict get $clk period]
+    odax::block::same "$f: clock port" $port $cport
+    lassign [dict get $got uncertainty] v n
+    odax::block::same "$f: clock uncertainty" $v [dict get $b clock_uncertainty]
+    odax::block::same "$f: clock of the uncertainty" $n $cname
+    lassign [dict get $got input_delay] v n port
+    odax::block::same "$f: input delay" $v [dict get $b input_delay]
+    odax::block::same "$f: clock of the input delay" $n $cname
+    odax::block::same "$f: clock port left out of the input delay" $port $cport
+    lassign [dict get $got output_delay] v n
+    odax::block::same "$f: output delay" $v [dict get $b output_delay]
+    odax::block::same "$f: clock of the output delay" $n $cname
+    lassign [dict get $got driving_cell] cell pin port
+    odax::block::same "$f: driving cell" [list $cell $pin] [dict get $b driving_cell]
+    odax::block::same "$f: clock port left out of the driving cell" $port $cport
+    odax::block::same "$f: output load" [dict get $got load] [dict get $b output_load]
+    odax::block::same "$f: derate -early" [dict get $got derate_early] [dict get $b derate early]
+    odax::block::same "$f: derate -late" [dict get $got derate_late] [dict get $b derate late]
+    foreach k {max_transition max_capacitance max_fanout} {
+        odax::block::same "$f: $k" [dict get $got $k] [dict get $b limits $k]
+    }
+    return $got
+}
+
+# make variables of a config.mk: name -> value (last `export X = v` or
+# `X = v` wins; += appends).  Only plain assignments are read.
+proc odax::block::mk_vars {text} {
+    set text [string map [list "\\\n" " "] $text]
+    set d {}
+    foreach l [split $text \n] {
+        if {[regexp {^\s*(?:export\s+)?([A-Z_][A-Z0-9_]*)\s*(\+=|\?=|:=|=)\s*(.*?)\s*$} $l -> k op v]} {
+            set v [regsub -all {\s+} $v " "]
+            if {$op eq "+=" && [dict exists $d $k]} {
+                dict set d $k "[dict get $d $k] $v"
+            } else {
+                dict set d $k $v
+            }
+        }
+    }
+    return $d
+}
+
+# Compares the floorplan of config.mk and its use of the odax cells with the
+# block's specification entry b.
+proc odax::block::check_config {cfgfile b} {
+    odax::need_file $cfgfile
+    set f [file tail $cfgfile]
+    set v [odax::block::mk_vars [odax::read_file $cfgfile]]
+    foreach {var key} {DIE_AREA die_area CORE_AREA core_area PLACE_DENSITY place_density
+                       DESIGN_NAME top} {
+        if {![dict exists $v $var]} { odax::fail "$f: no $var" }
+        odax::block::same "$f: $var" [dict get $v $var] [dict get $b $key]
+    }
+    if {![dict exists $v DONT_USE_CELLS]} { odax::fail "$f: no DONT_USE_CELLS" }
+    set dont [dict get $v DONT_USE_CELLS]
+    foreach c [concat [dict get $b odax_cells] sg13g2_dfrbpq_1 sg13g2_dfrbpq_2] {
+        if {$c ni $dont} { odax::fail "$f: $c is not in DONT_USE_CELLS" }
+    }
+    if {[dict get $b registers] in $dont} {
+        odax::fail "$f: the register cell [dict get $b registers] is in DONT_USE_CELLS"
+    }
+    foreach var {ADDITIONAL_LEFS ADDITIONAL_GDS ADDITIONAL_TYP_LIBS ADDITIONAL_SLOW_LIBS} {
+        if {![dict exists $v $var]} { odax::fail "$f: no $var" }
+    }
+    foreach c [dict get $b odax_cells] {
+        foreach {var want} [list ADDITIONAL_LEFS $c.lef ADDITIONAL_GDS $c.gds] {
+            set tails [lmap p [dict get $v $var] {file tail $p}]
+            if {$want ni $tails} { odax::fail "$f: $var lacks $want" }
+        }
+    }
+    foreach {var corner} {ADDITIONAL_TYP_LIBS typ ADDITIONAL_SLOW_LIBS slow} {
+        set want odax_[dict get $b corner_rc $corner liberty].lib
+        set tails [lmap p [dict get $v $var] {file tail $p}]
+        if {$tails ne [list $want]} {
+            odax::fail "$f: $var is [join $tails], the specification's $corner corner gives $want"
+        }
+    }
+    return $v
+}
+
+# The corner/RC pairs of the specification entry against what a run used:
+#  - each CI corner has a pair, its Liberty name is that corner's name in the
+#    specification's corners, and all pairs name the same rules file and
+#    SPEF (the platform has one RC set, so there is one extraction);
+#  - the flow logs read only the flow corner's Liberty files and the
+#    platform's setRC.tcl, and OpenRCX read the rules file named;
+#  - the OpenSTA script reads, for each corner, the kit and odax Liberty of
+#    that corner and the SPEF named.
+# logs: text of the flow logs (all of them); rcxlog: text of 6_report.log;
+# sta: text of the generated OpenSTA script.  Returns a short summary.
+proc odax::block::check_corner_rc {b logs rcxlog sta} {
+    set pairs [dict get $b corner_rc]
+    set rules {}; set spefs {}
+    foreach c [odax::spec ci_corners] {
+        if {![dict exists $pairs $c]} { odax::fail "corner_rc has no pair for corner $c" }
+        set p [dict get $pairs $c]
+        foreach k {liberty rcx_rules spef} {
+            if {![dict exists $p $k]} { odax::fail "corner_rc $c has no $k" }
+        }
+        if {[dict get $p liberty] ne [odax::libname $c]} {
+            odax::fail "corner_rc pairs corner $c with Liberty [dict get $p liberty]; the specification's corner $c is [odax::libname $c]"
+        }
+        lappend rules [dict get $p rcx_rules]
+        lappend spefs [dict get $p spef]
+    }
+    if {[llength [lsort -unique $rules]] != 1 || [llength [lsort -unique $spefs]] != 1} {
+        odax::fail "corner_rc pairs name more than one RC set ([lsort -unique $rules] / [lsort -unique $spefs]); the platform has one"
+    }
+    # flow: Liberty files and RC of the OpenROAD steps
+    set fc [dict get $b flow_corner]
+    if {![dict exists $pairs $fc]} { odax::fail "flow_corner $fc has no corner_rc pair" }
+    set flib [dict get $pairs $fc liberty]
+    set read {}
+    foreach {- f} [regexp -all -inline -line {^read_liberty\s+(\S+)\s*$} $logs] {
+        lappend read [file tail $f]
+    }
+    set read [lsort -unique $read]
+    if {$read eq ""} { odax::fail "the flow logs show no read_liberty" }
+    set want [lsort [concat sg13g2_stdcell_$flib.lib \
+                  [lmap c [dict get $b odax_cells] {list odax_$flib.lib}]]]
+    set want [lsort -unique $want]
+    if {$read ne $want} {
+        odax::fail "the flow read Liberty [join $read {, }]; the specification's flow corner $fc gives [join $want {, }]"
+    }
+    if {![regexp -line {^source\s+\S*/setRC\.tcl\s*$} $logs]} {
+        odax::fail "the flow logs show no source of the platform's setRC.tcl"
+    }
+    set rx [regexp -all -inline -line {Reading extraction model file (\S+)} $rcxlog]
+    if {[llength $rx] != 2} {
+        odax::fail "6_report.log shows [expr {[llength $rx]/2}] OpenRCX rules files, not one"
+    }
+    odax::block::same "OpenRCX rules file" [file tail [lindex $rx 1]] [lindex $rules 0]
+    # OpenSTA: Liberty and SPEF per corner
+    set sd {}
+    foreach {- k c f} [regexp -all -inline -line {^(read_liberty|read_spef) -corner (\S+) (\S+)$} $sta] {
+        dict lappend sd $k,$c [file tail $f]
+    }
+    foreach c [odax::spec ci_corners] {
+        set lib [dict get $pairs $c liberty]
+        set want [lsort [concat sg13g2_stdcell_$lib.lib [lmap x [dict get $b odax_cells] {list odax_$lib.lib}]]]
+        set want [lsort -unique $want]
+        set got {}
+        if {[dict exists $sd read_liberty,$c]} { set got [lsort [dict get $sd read_liberty,$c]] }
+        if {$got ne $want} {
+            odax::fail "OpenSTA corner $c reads Liberty [join $got {, }]; the specification pairs it with [join $want {, }]"
+        }
+        set got {}
+        if {[dict exists $sd read_spef,$c]} { set got [dict get $sd read_spef,$c] }
+        odax::block::same "OpenSTA corner $c SPEF" $got [dict get $pairs $c spef]
+    }
+    foreach k [dict keys $sd] {
+        set c [lindex [split $k ,] 1]
+        if {$c ni [odax::spec ci_corners]} { odax::fail "OpenSTA script reads files for corner $c, not a CI corner" }
+    }
+    return "flow: $flib Liberty with setRC.tcl; SPEF by OpenRCX with [lindex $rules 0]; OpenSTA: [join [lmap c [odax::spec ci_corners] {list $c=[dict get $pairs $c liberty]+[dict get $pairs $c spef]}] {, }]"
+}
+
+# ---------------------------------------------------------------------------
+# Verdicts, each read from report text.  Each raises odax::fail when the
+# check fails or the text cannot be read, and returns a summary dict.
+
+# KLayout DRC: the merged report database and the run_drc.py log.
+proc odax::block::drc_verdict {lyrdb log} {
+    if {![file isfile $lyrdb]} { odax::fail "DRC report missing: $lyrdb" }
+    if {![file isfile $log]} { odax::fail "DRC log missing: $log" }
+    set db [odax::read_file $lyrdb]
+    set t [string trim $db]
+    if {![string match "<?xml*" $t] || ![regexp {</report-database>$} $t]
+        || [regexp -all {<report-database>} $t] != 1} {
+        odax::fail "DRC report [file tail $lyrdb] is not a whole report database"
+    }
+    if {![regexp {<categories>.*</categories>} $t]} {
+        odax::fail "DRC report [file tail $lyrdb] has no rule categories"
+    }
+    set nitems [regexp -all {<items>} $t]
+    set nend [regexp -all {</items>} $t]
+    if {$nitems != 1 || $nend != 1} {
+        if {$nitems == 0 && $nend == 0 && [regexp {<items\s*/>} $t]} {
+            set body ""
+        } else {
+            odax::fail "DRC report [file tail $lyrdb] has no readable item list"
+        }
+    } else {
+        regexp {<items>(.*)</items>} $t -> body
+    }
+    set n [regexp -all {<item>} $body]
+    if {$n != [regexp -all {</item>} $body]} {
+        odax::fail "DRC report [file tail $lyrdb] has unbalanced items"
+    }
+    set rules {}
+    foreach {- r} [regexp -all -inline {<category>'?([^<']*)'?</category>} $body] {
+        dict incr rules $r
+    }
+    if {$n != [tcl::mathop::+ 0 {*}[dict values $rules]]} {
+        odax::fail "DRC report [file tail $lyrdb]: an item without a rule"
+    }
+    set lg [odax::read_file $log]
+    set passed [regexp {KLayout DRC Check Passed} $lg]
+    set failed [regexp {KLayout DRC Check Failed} $lg]
+    if {$n > 0} {
+        set list [join [lmap {r k} $rules {list $r:$k}] {, }]
+        odax::fail "DRC: $n violation(s): $list"
+    }
+    if {$failed || !$passed} {
+        odax::fail "DRC log [file tail $log] does not say the check passed"
+    }
+    return [dict create violations 0 rules {}]
+}
+
+# KLayout LVS (run_lvs.py output, stdout and stderr in one log).  The script
+# exits 0 on a mismatch, so only the log decides.
+proc odax::block::lvs_verdict {log} {
+    if {![file isfile $log]} { odax::fail "LVS log missing: $log" }
+    set t [odax::read_file $log]
+    set st [regexp -all -inline -line {\|\s*Status\s*\|\s*(\S+)\s*\|} $t]
+    if {[llength $st] != 2} {
+        odax::fail "LVS log [file tail $log] has [expr {[llength $st]/2}] Status rows, not one (truncated or not a run_lvs.py log)"
+    }
+    set status [lindex $st 1]
+    if {$status ne "PASS"} { odax::fail "LVS status $status" }
+    if {![regexp -line {\|\s*Errors\s*\|\s*(\d+)\s*\|} $t -> errs]} {
+        odax::fail "LVS log [file tail $log] has no Errors row"
+    }
+    if {$errs != 0} { odax::fail "LVS: $errs error(s)" }
+    if {![regexp -line {\|\s*Outcome\s*\|\s*Comparison mode: PASS \(netlists match\)\.\s*\|} $t]} {
+        odax::fail "LVS log [file tail $log] has no 'Comparison mode: PASS (netlists match)' outcome"
+    }
+    if {![regexp {Congratulations! Netlists match\.} $t]} {
+        odax::fail "LVS log [file tail $log] lacks KLayout's 'Netlists match' line"
+    }
+    if {[regexp {Netlists don't match} $t]} {
+        odax::fail "LVS log [file tail $log] says the netlists do not match"
+    }
+    return [dict create status PASS errors 0]
+}
+
+# Sections of an OpenSTA report written by the script of sta_script: a dict
+# section-name -> text.
+proc odax::block::sta_sections {text} {
+    set d {}
+    set cur ""
+    foreach l [split $text \n] {
+        if {[regexp {^ODAX-SECTION (.+)$} $l -> name]} {
+            set cur [string trim $name]
+            if {[dict exists $d $cur]} { odax::fail "STA report: section '$cur' twice" }
+            dict set d $cur ""
+            continue
+        }
+        if {$cur ne ""} { dict append d $cur "$l\n" }
+    }
+    return $d
+}
+
+# Slacks of one report_checks section: a list of numbers, in report order.
+proc odax::block::sta_slacks {sec corner what} {
+    set out {}
+    foreach l [split $sec \n] {
+        if {[regexp {slack} $l]} {
+            if {![regexp {^\s*(-?[0-9]+\.[0-9]+)\s+slack \((MET|VIOLATED)\)\s*$} $l -> v tag]} {
+                odax::fail "STA $corner $what: cannot read '[string trim $l]'"
+            }
+            if {($v < 0) != ($tag eq "VIOLATED")} {
+                odax::fail "STA $corner $what: slack $v marked $tag"
+            }
+            lappend out $v
+        }
+        if {[regexp {^Corner: (\S+)} $l -> c] && $c ne $corner} {
+            odax::fail "STA $corner $what: a path of corner $c"
+        }
+    }
+    if {$out eq ""} { odax::fail "STA $corner $what: no path reported" }
+    return $out
+}
+
+proc odax::block::least {vals} {
+    set m [lindex $vals 0]
+    foreach v [lrange $vals 1 end] { if {$v < $m} { set m $v } }
+    return $m
+}
+
+# The OpenSTA verdict for the corners given: setup and hold slack not
+# negative at every corner, no limit (transition, capacitance, fanout)
+# violated, check_setup silent, and OpenSTA's own worst slack over all
+# corners equal to the least per-corner slack read here.  Returns a dict
+# corner -> {setup S hold H}.
+proc odax::block::sta_verdict {text corners} {
+    if {[regexp -line {^ODAX-STA-ERROR: (.*)$} $text -> msg]} {
+        odax::fail "OpenSTA stopped: $msg"
+    }
+    if {[regexp -line {^(Error.*)$} $text -> e]} {
+        odax::fail "OpenSTA: $e"
+    }
+    if {![regexp -line {^ODAX-END$} $text]} {
+        odax::fail "STA report is truncated (no end mark)"
+    }
+    set s [odax::block::sta_sections $text]
+    set need [list check_setup parasitics dangling summary]
+    foreach c $corners { lappend need "$c setup" "$c hold" "$c limits" }
+    foreach n $need {
+        if {![dict exists $s $n]} { odax::fail "STA report has no section '$n'" }
+    }
+    set cs [string trim [dict get $s check_setup]]
+    if {$cs ne ""} {
+        odax::fail "OpenSTA check_setup: [lindex [split $cs \n] 0]"
+    }
+    # parasitics: every driver annotated from the SPEF, except the driver of
+    # a net with no other pin (an unused flop output such as Q_N)
+    set dangling {}
+    foreach l [split [dict get $s dangling] \n] {
+        set l [string trim $l]
+        if {$l ne ""} { lappend dangling [string map {\\ {}} $l] }
+    }
+    set pa [split [string trim [dict get $s parasitics]] \n]
+    if {![regexp {^Found (\d+) unannotated drivers\.$} [string trim [lindex $pa 0]] -> nu]} {
+        odax::fail "STA parasitics section unreadable: [lindex $pa 0]"
+    }
+    if {[llength $pa] != $nu + 2
+        || ![regexp {^Found 0 partially unannotated drivers\.$} [string trim [lindex $pa end]]]} {
+        odax::fail "STA parasitics section: partially annotated drivers, or a list that does not match its count"
+    }
+    foreach l [lrange $pa 1 end-1] {
+        set pin [string map {\\ {}} [string trim $l]]
+        if {$pin ni $dangling} {
+            odax::fail "STA: driver $pin has no parasitics from the SPEF"
+        }
+    }
+    set res {}
+    foreach c $corners {
+        foreach what {setup hold} {
+            set w [odax::block::least [odax::block::sta_slacks [dict get $s "$c $what"] $c $what]]
+            dict set res $c $what $w
+        }
+        set lim [string trim [dict get $s "$c limits"]]
+        if {$lim ne ""} {
+            odax::fail "STA $c limits violated: [regsub -all {\s+} [string range $lim 0 200] { }]"
+        }
+    }
+    foreach c $corners {
+        foreach what {setup hold} {
+            set w [dict get $res $c $what]
+            if {$w < 0} { odax::fail "STA $c $what slack $w ns is negative" }
+        }
+    }
+    set sum [dict get $s summary]
+    foreach {what key} {setup max hold min} {
+        if {![regexp -line "^worst slack $key (-?\[0-9.\]+)\\s*$" $sum -> ws]} {
+            odax::fail "STA summary has no 'worst slack $key'"
+        }
+        set mine [odax::block::least [lmap c $corners {dict get $res $c $what}]]
+        if {$ws != $mine} {
+            odax::fail "STA summary worst $what slack $ws differs from the least per-corner slack $mine"
+        }
+    }
+    foreach key {tns wns} {
+        if {![regexp -line "^$key max (-?\[0-9.\]+)\\s*$" $sum -> v]} {
+            odax::fail "STA summary has no '$key max'"
+        }
+        if {$v < 0} { odax::fail "STA $key $v is negative" }
+    }
+    return $res
+}
+
+# ---------------------------------------------------------------------------
+# Netlist counts
+
+# Instances per cell type in a flat gate-level Verilog netlist.
+proc odax::block::netlist_counts {vfile} {
+    odax::need_file $vfile
+    set d {}
+    set kw {module endmodule input output inout wire reg assign supply0 supply1 tri}
+    foreach l [split [odax::read_file $vfile] \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+(\\\S+|[A-Za-z_][A-Za-z0-9_$]*)\s*\(} $l -> cell inst]} {
+            if {$cell in $kw} { continue }
+            dict incr d $cell
+        }
+    }
+    if {$d eq ""} { odax::fail "no instances read from $vfile" }
+    return $d
+}
+
+# Counts in the RTL by Yosys elaboration (odax cells as black boxes from the
+# committed Verilog models): odax cell instances and flop bits.
+proc odax::block::rtl_counts {rtl top cells vmodels dir} {
+    set out [file join $dir rtl_counts.txt]
+    file delete $out
+    set sel {}
+    foreach c $cells { append sel "; tee -q -a $out select -count t:$c" }
+    append sel "; tee -q -a $out select -count t:\$_*FF* t:\$_*DLATCH*"
+    set script "read_verilog -lib $vmodels; read_verilog $rtl; hierarchy -check -top $top; proc; flatten; opt_clean; techmap; opt_clean$sel"
+    set rc [odax::run [file join $dir rtl_counts.log] yosys -q -p $script]
+    if {$rc != 0 || ![file isfile $out]} {
+        odax::fail "Yosys could not count the RTL's cells (see [file join $dir rtl_counts.log])"
+    }
+    set n [regexp -all -inline -line {^(\d+) objects\.$} [odax::read_file $out]]
+    if {[llength $n] != 2 * ([llength $cells] + 1)} {
+        odax::fail "cannot read Yosys counts in $out"
+    }
+    set d {}
+    set i 1
+    foreach c $cells { dict set d $c [lindex $n $i]; incr i 2 }
+    dict set d flops [lindex $n $i]
+    return $d
+}
+
+# The routed netlist keeps each odax cell instance of the RTL, and its flops
+# are all the specification's register cell.
+proc odax::block::netlist_verdict {routed rtl b} {
+    set res {}
+    foreach c [dict get $b odax_cells] {
+        set r 0
+        if {[dict exists $routed $c]} { set r [dict get $routed $c] }
+        if {$r != [dict get $rtl $c]} {
+            odax::fail "routed netlist has $r $c, the RTL [dict get $rtl $c]"
+        }
+        dict set res $c $r
+    }
+    set reg [dict get $b registers]
+    set nreg 0
+    if {[dict exists $routed $reg]} { set nreg [dict get $routed $reg] }
+    foreach {cell k} $routed {
+        if {$cell ne $reg && [regexp {^sg13g2_(df|sdf|dl|lgcp|slgcp)} $cell]} {
+            odax::fail "routed netlist has $k $cell; the specification allows only $reg"
+        }
+    }
+    if {$nreg != [dict get $rtl flops]} {
+        odax::fail "routed netlist has $nreg $reg, the RTL [dict get $rtl flops] flop bits"
+    }
+    dict set res $reg $nreg
+    return $res
+}
+
+# ---------------------------------------------------------------------------
+# Tool runs
+
+# Runs a command in a folder under `timeout`; returns the exit code.
+proc odax::block::run_in {dir secs log args} {
+    set here [pwd]
+    cd $dir
+    try {
+        set rc [odax::run $log timeout --kill-after=10 $secs {*}$args]
+    } finally {
+        cd $here
+    }
+    if {$rc == 124 || $rc == 137} {
+        odax::fail "[file tail [lindex $args 0]] timed out after $secs s (see $log)"
+    }
+    return $rc
+}
+
+proc odax::block::last_error {log} {
+    if {![file isfile $log]} { return "" }
+    set lines [split [odax::read_file $log] \n]
+    foreach l [lreverse $lines] {
+        if {[regexp {ERROR|Error|error:} $l]} { return [string trim $l] }
+    }
+    return ""
+}
+
+proc odax::block::sta_script {b run res sdc kit inputs} {
+    set corners [odax::spec ci_corners]
+    set s "# OpenSTA script written by tcl/odax/block.tcl\nset rc \[catch \{\n"
+    append s "define_corners [join $corners]\n"
+    foreach c $corners {
+        append s "read_liberty -corner $c [dict get $kit lib,$c]\n"
+        append s "read_liberty -corner $c [dict get $inputs lib,$c]\n"
+    }
+    append s "read_verilog [file join $res 6_final.v]\n"
+    append s "link_design [dict get $b top]\n"
+    foreach c $corners {
+        append s "read_spef -corner $c [file join $res 6_final.spef]\n"
+    }
+    append s "read_sdc $sdc\n"
+    append s "set_propagated_clock \[all_clocks\]\n"
+    append s "puts \"ODAX-SECTION check_setup\"\ncheck_setup -verbose\n"
+    append s "puts \"ODAX-SECTION parasitics\"\nreport_parasitic_annotation -report_unannotated\n"
+    append s "puts \"ODAX-SECTION dangling\"\n"
+    append s "foreach n \[get_nets *\] \{\n"
+    append s "    set ps \[get_pins -of_objects \$n\]\n"
+    append s "    if \{\[llength \$ps\] == 1 && \[llength \[get_ports -quiet -of_objects \$n\]\] == 0\} \{ puts \[get_full_name \[lindex \$ps 0\]\] \}\n"
+    append s "\}\n"
+    foreach c $corners {
+        append s "puts \"ODAX-SECTION $c setup\"\n"
+        append s "report_checks -scenes $c -path_delay max -fields {slew cap} -digits 4\n"
+        append s "puts \"ODAX-SECTION $c hold\"\n"
+        append s "report_checks -scenes $c -path_delay min -fields {slew cap} -digits 4\n"
+        append s "puts \"ODAX-SECTION $c limits\"\n"
+        append s "report_check_types -scenes $c -max_slew -max_capacitance -max_fanout -violators\n"
+    }
+    append s "puts \"ODAX-SECTION summary\"\n"
+    append s "report_tns -digits 4\nreport_wns -digits 4\n"
+    append s "report_worst_slack -max -digits 4\nreport_worst_slack -min -digits 4\n"
+    append s "puts \"ODAX-END\"\n"
+    append s "\} msg\]\nif \{\$rc\} \{ puts \"ODAX-STA-ERROR: \[lindex \[split \$msg \\n\] 0\]\"; exit 1 \}\nexit 0\n"
+    return $s
+}
+
+# ---------------------------------------------------------------------------
+
+proc odax::block::main {args} {
+    if {[llength $args] != 1} { odax::fail "usage: odax.tcl block <block>" }
+    set block [lindex $args 0]
+    set b [odax::block::spec_entry $block]
+    odax::block::check_tools
+    set bf [odax::block::block_files $block]
+    set kit [odax::block::kit_files]
+    dict for {k f} $kit { odax::need_file $f }
+    set inputs [odax::block::odax_inputs $b]
+    odax::block::check_sdc [dict get $bf sdc] $b
+    odax::block::check_config [dict get $bf config] $b
+
+    set run [file join [odax::root] build blocks $block]
+    file delete -force $run
+    file mkdir $run
+    set t0 [clock seconds]
+    set res {}
+    set times {}
+    set why {}
+
+    # --- flow
+    set fh $::env(FLOW_HOME)
+    set flowlog [file join $run flow.log]
+    set ta [clock seconds]
+    set rc [odax::block::run_in $run [dict get $b timeout_s flow] $flowlog \
+                make -f [file join $fh Makefile] \
+                DESIGN_CONFIG=[dict get $bf config] NUM_CORES=3 \
+                WORK_HOME=$run FLOW_VARIANT=base ODAX_ROOT=[odax::root]]
+    dict set times flow [expr {[clock seconds] - $ta}]
+    set kitname [odax::spec kit]
+    set top [dict get $b top]
+    set resd [file join $run results $kitname $block base]
+    set logd [file join $run logs $kitname $block base]
+    foreach f {6_final.gds 6_final.odb 6_final.v 6_final.spef} {
+        if {![file isfile [file join $resd $f]]} {
+            set e [odax::block::last_error $flowlog]
+            odax::fail "flow (make exit $rc) gave no $f[expr {$e ne "" ? ": $e" : ""}] (see $flowlog)"
+        }
+    }
+    if {$rc != 0} { odax::fail "flow: make exit $rc (see $flowlog)" }
+    set gds [file join $resd 6_final.gds]
+
+    # --- netlist: odax instances and registers
+    if {[catch {
+        set routed [odax::block::netlist_counts [file join $resd 6_final.v]]
+        set rtl [odax::block::rtl_counts [dict get $bf rtl] $top [dict get $b odax_cells] \
+                     [dict get $inputs verilog] $run]
+        dict set res netlist [odax::block::netlist_verdict $routed $rtl $b]
+    } msg]} { dict set why netlist $msg }
+
+    # --- STA script (needed by the corner/RC check)
+    set stad [file join $run sta]
+    file mkdir $stad
+    set stascript [file join $stad sta.tcl]
+    odax::write_file $stascript [odax::block::sta_script $b $run $resd [dict get $bf sdc] $kit $inputs]
+
+    # --- corner/RC pairs
+    if {[catch {
+        set logs ""
+        foreach f [lsort [glob -nocomplain -directory $logd *.log]] {
+            append logs [odax::read_file $f] \n
+        }
+        set rcxlog [file join $logd 6_report.log]
+        odax::need_file $rcxlog
+        dict set res corner_rc [odax::block::check_corner_rc $b $logs \
+                                    [odax::read_file $rcxlog] [odax::read_file $stascript]]
+    } msg]} { dict set why corner_rc $msg }
+
+    # --- DRC
+    set drcd [file join $run drc]
+    file mkdir $drcd
+    set ta [clock seconds]
+    set drclog [file join $drcd drc.log]
+    if {[catch {
+        set rc [odax::block::run_in $drcd [dict get $b timeout_s drc] $drclog \
+            $::env(PYTHON_EXE) [dict get $kit drc] --path=$gds --topcell=$top \
+            --no_density --mp=3 --density_thr=3 --run_dir=$drcd]
+        set lyrdb [file join $drcd [file rootname [file tail $gds]]_${top}_full.lyrdb]
+        dict set res drc [odax::block::drc_verdict $lyrdb $drclog]
+        if {$rc != 0} { odax::fail "run_drc.py exit $rc although its report is clean (see $drclog)" }
+    } msg]} { dict set why drc $msg }
+    dict set times drc [expr {[clock seconds] - $ta}]
+
+    # --- LVS
+    set lvsd [file join $run lvs]
+    file mkdir $lvsd
+    set ta [clock seconds]
+    if {[catch {
+        set topcdl [file join $lvsd ${top}_top.cdl]
+        set cdlscript [file join $lvsd write_cdl.tcl]
+        odax::write_file $cdlscript "read_db [file join $resd 6_final.odb]\nwrite_cdl -include_fillers -masters {[dict get $kit cdl] [dict get $inputs cdl]} $topcdl\nexit\n"
+        set rc [odax::block::run_in $lvsd [dict get $b timeout_s lvs] [file join $lvsd write_cdl.log] \
+                    openroad -no_init -exit $cdlscript]
+        if {$rc != 0 || ![file isfile $topcdl]} {
+            odax::fail "OpenROAD write_cdl failed (see [file join $lvsd write_cdl.log])"
+        }
+        set cdl [file join $lvsd $top.cdl]
+        odax::write_file $cdl "[odax::read_file [dict get $kit cdl]]\n[odax::read_file [dict get $inputs cdl]]\n[odax::read_file $topcdl]"
+        set lvslog [file join $lvsd lvs.log]
+        set rc [odax::block::run_in $lvsd [dict get $b timeout_s lvs] $lvslog \
+            $::env(PYTHON_EXE) [dict get $kit lvs] --layout=$gds --netlist=$cdl \
+            --topcell=$top --run_mode=deep --run_dir=[file join $lvsd run]]
+        dict set res lvs [odax::block::lvs_verdict $lvslog]
+        if {$rc != 0} { odax::fail "run_lvs.py exit $rc (see $lvslog)" }
+    } msg]} { dict set why lvs $msg }
+    dict set times lvs [expr {[clock seconds] - $ta}]
+
+    # --- STA
+    set ta [clock seconds]
+    set starpt [file join $stad sta.rpt]
+    if {[catch {
+        set rc [odax::block::run_in $stad [dict get $b timeout_s sta] $starpt sta -no_init -exit $stascript]
+        dict set res sta [odax::block::sta_verdict [odax::read_file $starpt] [odax::spec ci_corners]]
+        if {$rc != 0} { odax::fail "OpenSTA exit $rc (see $starpt)" }
+    } msg]} { dict set why sta $msg }
+    dict set times sta [expr {[clock seconds] - $ta}]
+    dict set times total [expr {[clock seconds] - $t0}]
+
+    set rpt [file join $run block.rpt]
+    odax::write_file $rpt [odax::block::report $block $b $run $resd $logd $res $why $times]
+    puts [odax::read_file $rpt]
+    if {[dict size $why] > 0} {
+        set k [lindex [dict keys $why] 0]
+        odax::fail "block $block: $k: [dict get $why $k] (report: $rpt)"
+    }
+}
+
+# The text of block.rpt.
+proc odax::block::report {block b run resd logd res why times} {
+    set commit "not a git checkout"
+    if {![catch {exec git -C [odax::root] rev-parse --short HEAD} c]} {
+        set commit $c
+        if {![catch {exec git -C [odax::root] status --porcelain} st] && [string trim $st] ne ""} {
+            append commit ", working tree differs from it"
+        }
+    }
+    set r "block $block: tclsh bin/odax.tcl block $block (commit $commit)\n"
+    append r "run folder build/blocks/$block; ORFS $::env(FLOW_HOME) platform [odax::spec kit], NUM_CORES=3\n"
+    append r "times (s): [join [lmap {k v} $times {list $k=$v}] {, }]\n\n"
+    set v [file join $resd 6_final.v]
+    if {[file isfile $v] && ![catch {odax::block::netlist_counts $v} cnt]} {
+        set n 0
+        foreach {c k} $cnt { if {![string match sg13g2_fill_* $c]} { incr n $k } }
+        set fill "not read"
+        set def [file join $resd 6_final.def]
+        if {[file isfile $def]} {
+            set fill [regexp -all -line {^\s*-\s+\S+\s+sg13g2_fill_\d+\s} [odax::read_file $def]]
+        }
+        append r "cells (routed netlist 6_final.v): $n instances; fill cells (6_final.def): $fill\n"
+        foreach c [lsort [dict keys $cnt]] {
+            if {[string match sg13g2_fill_* $c]} { continue }
+            append r [format "  %-18s %d\n" $c [dict get $cnt $c]]
+        }
+    }
+    set rl [file join $logd 6_report.log]
+    if {[file isfile $rl] && [regexp -line {^Design area (\S+) um\^2 (\S+)% utilization} [odax::read_file $rl] -> a u]} {
+        append r "area: design area $a um^2, utilisation $u % (OpenROAD report_design_area, 6_report.log)\n"
+    } else {
+        append r "area: not read (6_report.log missing or without 'Design area')\n"
+    }
+    append r "floorplan: die [dict get $b die_area], core [dict get $b core_area], place density [dict get $b place_density]\n"
+    append r "clock [dict get $b clock name] period [dict get $b clock period] ns; io delay [dict get $b input_delay]/[dict get $b output_delay] ns; uncertainty [dict get $b clock_uncertainty] ns; derate [dict get $b derate]\n\n"
+    foreach k {netlist corner_rc drc lvs sta} {
+        if {[dict exists $why $k]} {
+            append r "$k: FAIL: [dict get $why $k]\n"
+            continue
+        }
+        if {![dict exists $res $k]} { append r "$k: not run\n"; continue }
+        set x [dict get $res $k]
+        switch $k {
+            netlist { append r "netlist: PASS: [join [lmap {c n} $x {list $c $n}] {, }] (odax instances as in the RTL; flops all [dict get $b registers])\n" }
+            corner_rc { append r "corner_rc: PASS: $x\n" }
+            drc { append r "drc: PASS: 0 violations (kit run_drc.py --no_density on 6_final.gds)\n" }
+            lvs { append r "lvs: PASS: Status PASS, 0 errors (kit run_lvs.py --run_mode=deep; write_cdl from 6_final.odb with the kit and odax CDL)\n" }
+            sta {
+                append r "sta: PASS (OpenSTA; per corner the kit's Liberty from libs.ref under PDK_ROOT and the odax Liberty; the flow optimised with the ORFS platform's copy of the kit Liberty, an older revision; one SPEF, 6_final.spef from OpenRCX, for both corners; propagated clock)\n"
+                foreach c [dict keys $x] {
+                    append r [format "  %-5s worst setup slack %s ns, worst hold slack %s ns\n" $c \
+                                  [dict get $x $c setup] [dict get $x $c hold]]
+                }
+            }
+        }
+    }
+    append r "\nverdict: [expr {[dict size $why] ? "FAIL" : "PASS"}]\n"
+    return $r
+}
