@@ -93,8 +93,8 @@ set char {
 #  The independent bench (tests/bench, tests/test_60_indep.tcl) against the
 #  Liberty at the report point, each relative to the bench's figure:
 #  resim_energy_rel: internal energy (floor: liberty_abs energy).  The bench
-#    and the Liberty came within 0.1 % on odax_ha_1 at typ; 5 % still sees a
-#    factor of 2 and a rise/fall swap (the two differ by 40 % or more there).
+#    and the Liberty came within 0.3 % on odax_ha_1 at typ; 3 % still sees a
+#    factor of 2 and a rise/fall swap (the two differ by 6 % or more there).
 #  resim_cap_rel: input pin capacitance and its ranges.  Came within 1.7 %
 #    (the range ends), 0.4 % (the means); 3 % still sees a factor of 2 and the
 #    least put for the greatest (7 % apart on pin A).
@@ -108,7 +108,7 @@ set tolerance {
     resim_rel      0.05
     resim_abs_ns   0.002
     lvs_mos_rel    0.01
-    resim_energy_rel 0.05
+    resim_energy_rel 0.03
     resim_cap_rel  0.03
     leak_rel       0.02
 }

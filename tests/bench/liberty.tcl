@@ -309,12 +309,13 @@ proc bench::lib::table {lib g} {
         lappend rows [lrange $flat [expr {$i * $n2}] [expr {$i * $n2 + $n2 - 1}]]
     }
     # normalise to rows over input slew, columns over output load
-    set slewvar input_net_transition
+    # power templates name the slew axis input_transition_time
+    set slewvars {input_net_transition input_transition_time}
     set loadvar total_output_net_capacitance
-    if {$vars eq [list $slewvar $loadvar]} {
+    if {[lindex $vars 0] in $slewvars && [lindex $vars 1] eq $loadvar} {
         return [dict create slews [lindex $idx 0] loads [lindex $idx 1] values $rows]
     }
-    if {$vars eq [list $loadvar $slewvar]} {
+    if {[lindex $vars 0] eq $loadvar && [lindex $vars 1] in $slewvars} {
         set t {}
         for {set j 0} {$j < $n2} {incr j} {
             set r {}
@@ -323,7 +324,7 @@ proc bench::lib::table {lib g} {
         }
         return [dict create slews [lindex $idx 1] loads [lindex $idx 0] values $t]
     }
-    bench::fail "liberty: $what: template variables '$vars' are not input_net_transition and total_output_net_capacitance"
+    bench::fail "liberty: $what: template variables '$vars' are not an input slew and total_output_net_capacitance"
 }
 
 # Value of a table at a point that lies on its axes (within 1e-9).
@@ -456,4 +457,118 @@ proc bench::bool::names {text} {
         if {$w ni $out} { lappend out $w }
     }
     return $out
+}
+
+# ---------------------------------------------------------------------------
+# Writes a tree back as Liberty text (for planted copies made in tests).
+proc bench::lib::write {g {ind ""}} {
+    set q [list apply {{v} {
+        if {[regexp {^[A-Za-z0-9_.+\-]+$} $v]} { return $v }
+        return "\"$v\""
+    }}]
+    set args [lmap a [dict get $g args] {{*}$q $a}]
+    set t "$ind[dict get $g type] ([join $args {, }]) \{\n"
+    foreach a [dict get $g attrs] {
+        append t "$ind  [lindex $a 0] : [{*}$q [lindex $a 1]];\n"
+    }
+    foreach a [dict get $g cplx] {
+        set vs [lmap v [lindex $a 1] {string cat \" $v \"}]
+        append t "$ind  [lindex $a 0] ([join $vs {, }]);\n"
+    }
+    foreach k [dict get $g kids] {
+        append t [bench::lib::write $k "$ind  "]
+    }
+    append t "$ind\}\n"
+    return $t
+}
+
+# Path-based edits of a tree.  A path is a list of steps, each {type args}
+# or {type args n} (the n-th such group, from 0), from the library group.
+proc bench::lib::get {g path} {
+    foreach step $path {
+        set g [bench::lib::step $g $step]
+    }
+    return $g
+}
+
+proc bench::lib::step {g step} {
+    lassign $step type args n
+    if {$n eq ""} { set n 0 }
+    set k [bench::lib::kids $g $type {*}[expr {$args eq "*" ? {} : [list $args]}]]
+    if {$n >= [llength $k]} { bench::fail "liberty edit: no group $step" }
+    return [lindex $k $n]
+}
+
+# Replaces the group at path with [{*}$cmd $group] (a command prefix that
+# returns the new group).
+proc bench::lib::edit {tree path cmd} {
+    if {![llength $path]} {
+        return [{*}$cmd $tree]
+    }
+    set step [lindex $path 0]
+    lassign $step type args n
+    if {$n eq ""} { set n 0 }
+    set kids [dict get $tree kids]
+    set seen -1
+    set i 0
+    foreach k $kids {
+        if {[dict get $k type] eq $type && ($args eq "*" || [dict get $k args] eq $args)} {
+            incr seen
+            if {$seen == $n} {
+                set new [bench::lib::edit $k [lrange $path 1 end] $cmd]
+                dict set tree kids [lreplace $kids $i $i $new]
+                return $tree
+            }
+        }
+        incr i
+    }
+    bench::fail "liberty edit: no group $step"
+}
+
+# Sets a simple attribute of a group (which must have it).
+proc bench::lib::set_attr {name value g} {
+    set out {}
+    set n 0
+    foreach a [dict get $g attrs] {
+        if {[lindex $a 0] eq $name} { set a [list $name $value]; incr n }
+        lappend out $a
+    }
+    if {$n != 1} { bench::fail "liberty edit: $n '$name' attributes" }
+    dict set g attrs $out
+    return $g
+}
+
+# Multiplies the value of a table group at (slew, load) by f (the table's
+# own axes; the template's variables decide which index is the slew).
+proc bench::lib::scale_point {lib slew load f g} {
+    set tab [bench::lib::table $lib $g]
+    set i [bench::lib::axis_index [dict get $tab slews] $slew]
+    set j [bench::lib::axis_index [dict get $tab loads] $load]
+    if {$i < 0 || $j < 0} { bench::fail "liberty edit: point not on the axes" }
+    set n2 [llength [dict get $tab loads]]
+    set flat [bench::lib::numbers [bench::lib::cplx $g values] values]
+    # find the storage order from the template
+    set tname [lindex [dict get $g args] 0]
+    set tm {}
+    foreach ty {lu_table_template power_lut_template} { lappend tm {*}[bench::lib::kids $lib $ty $tname] }
+    set v1 [bench::lib::attr [lindex $tm 0] variable_1]
+    if {$v1 eq "total_output_net_capacitance"} {
+        set n1 [llength [dict get $tab slews]]
+        set idx [expr {$j * $n1 + $i}]
+    } else {
+        set idx [expr {$i * $n2 + $j}]
+    }
+    lset flat $idx [expr {[lindex $flat $idx] * $f}]
+    set rows {}
+    set per [expr {$v1 eq "total_output_net_capacitance" ? [llength [dict get $tab slews]] : $n2}]
+    for {set k 0} {$k < [llength $flat]} {incr k $per} {
+        lappend rows [join [lrange $flat $k [expr {$k + $per - 1}]] {, }]
+    }
+    set cp {}
+    foreach a [dict get $g cplx] {
+        if {[lindex $a 0] eq "values"} { set a [list values $rows] }
+        lappend cp $a
+    }
+    dict set g cplx $cp
+    return $g
 }

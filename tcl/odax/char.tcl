@@ -1,0 +1,881 @@
+# Step `char`: Liberty characterisation with ngspice.  Usage:
+#   tclsh bin/odax.tcl char -corner <corner> ?-temp <C>?
+#
+# One ngspice session per run simulates every built cell on its extracted
+# netlist with parasitics (build/cells/<cell>/<cell>_pex.spice, written by
+# `odax.tcl views <cell>`) and writes lib/odax_<libname>.lib, then
+# regenerates verilog/odax.v from the Liberty files (tcl/odax/verilog.tcl).
+#
+# Method (see the Liberty file's header comment for the same in short):
+# - Input edges: the output of a two-inverter shaping stage (kit-sized
+#   sg13_lv devices, 5 fF on each stage), simulated first in the same
+#   session, sampled at fixed fractions of the supply and time-scaled so that
+#   its 20-80 % time equals the table's slew.
+# - One transient per (cell, switching input, state of the other inputs,
+#   slew, load): the input rises, the outputs settle, the input falls, the
+#   outputs settle.  Every output carries the table's load.  The deck's
+#   .control block loops over the points with `alter`; each result is written
+#   with `echo` to results.txt, which Tcl parses.  A missing, garbled or
+#   non-finite value, or an output that has not settled at the end of its
+#   window, is an error.
+# - Delay: input 50 % to output 50 %; transition: output 20-80 %; both the
+#   last crossing inside the edge's window.
+# - Internal energy of an edge: VDD times the mean of the charge drawn from
+#   VDD and the charge given to VSS over the window, less VDD * C_load *
+#   swing / 2 for each output that switches; shared equally between the
+#   outputs that switch on that edge.  Written as rise_power / fall_power of
+#   each output (the direction of that output's edge), in pJ.  On the kit's
+#   sg13g2_xor2_1 and sg13g2_and2_1 (schematic netlists, this method) this
+#   convention came within about 1 fJ of the kit's tables (xor2 A->X when
+#   !B: 1.0 fJ high on rise, 0.6 fJ low on fall, on 7-13 fJ); energy from
+#   VDD alone less C_load * VDD^2 for rising outputs was about 4 fJ off,
+#   low on rise and high on fall.
+# - Input capacitance: charge drawn from the input source over the edge's
+#   window over VDD; rise/fall_capacitance are the means over all states,
+#   slews and loads, the _range attributes their least and greatest.
+# - Leakage: an operating point for each input state; the power of the VDD
+#   source plus that of the input sources held high (gate leakage), in pW;
+#   cell_leakage_power is the plain mean.
+# - Worst-case delay over all input patterns: every single-input transition
+#   from every state (both orders of each pattern pair), at the
+#   specification's report slew and load; printed and written into the
+#   Liberty header comment.
+source [file join [file dirname [info script]] liberty.tcl]
+source [file join [file dirname [info script]] verilog.tcl]
+
+namespace eval odax::char {
+    # Fractions of the supply at which the shaping stage's output edge is
+    # sampled (the input waveform is linear between them).
+    variable levels {0.01 0.02 0.035 0.05 0.075 0.1 0.15 0.2 0.25 0.3 0.35
+        0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.925 0.95 0.965 0.98
+        0.99}
+    # Longest shaped edge that the windows allow for, in units of its 20-80 %
+    # time (checked against the simulated shape).
+    variable shape_max 4.0
+    # Window after an input edge: shape_max * slew + settle_base +
+    # settle_per_pf * load (ns).  An output that has not settled within
+    # settle_tol * VDD of its rail at the window's end is an error.
+    variable settle_base 0.5
+    variable settle_per_pf 40.0
+    variable settle_tol 0.01
+    variable edge_start 0.02
+    # Largest ngspice time step: the smaller of window / steps_per_window
+    # and (fast_t0 + fast_per_pf * load) / steps_per_edge, the first term
+    # a lower bound of the output's 20-80 % time at that load (a kit _1
+    # output stage).  ngspice's own step control alone left 60 ps output
+    # edges with two or three points (transitions up to 40 % off); with
+    # 12 steps per edge a step half as long moved no figure by more than
+    # 0.3 %; energies at the largest slew and load needed 2000 steps per
+    # transient to settle within about 1 %.
+    variable steps_per_window 2000
+    variable fast_t0 0.02
+    variable fast_per_pf 3.0
+    variable steps_per_edge 12
+    # Guard for a hung simulator: seconds before the session is killed
+    # (a time-out is an error).
+    variable timeout_s 1800
+}
+
+# ---------------------------------------------------------------------------
+# Command line
+proc odax::char::parse_args {argv} {
+    set corner ""; set temp ""
+    while {[llength $argv]} {
+        set argv [lassign $argv opt]
+        switch -- $opt {
+            -corner - -temp {
+                if {![llength $argv]} { odax::fail "option $opt needs a value" }
+                set argv [lassign $argv val]
+                set [string range $opt 1 end] $val
+            }
+            default { odax::fail "unknown option for char: $opt (usage: char -corner <corner> ?-temp <C>?)" }
+        }
+    }
+    if {$corner eq ""} { odax::fail "char needs -corner <corner> (known: [join [dict keys [odax::spec corners]] {, }])" }
+    set c [odax::check_corner $corner]
+    if {$temp eq ""} {
+        set temp [dict get $c temp]
+    } else {
+        odax::check_temp $temp
+    }
+    # 25.0 -> 25 so that file names match the kit's (typ_1p20V_25C)
+    if {$temp == int($temp)} { set temp [expr {int($temp)}] }
+    return [dict create corner $corner temp $temp]
+}
+
+proc odax::char::main {args} {
+    set o [parse_args $args]
+    set corner [dict get $o corner]
+    set temp [dict get $o temp]
+    odax::need_tool ngspice timeout
+    set cells [odax::built_cells]
+    if {![llength $cells]} {
+        odax::fail "no built cells (no cells/<cell>/<cell>.mag)"
+    }
+    set inputs {}
+    foreach cell $cells {
+        set net [file join [odax::root] build cells $cell ${cell}_pex.spice]
+        if {![file isfile $net]} {
+            odax::fail "missing netlist with parasitics: $net (run: tclsh bin/odax.tcl views $cell)"
+        }
+        set lef [file join [odax::root] lef $cell.lef]
+        odax::need_file $lef
+        lappend inputs $cell [dict create netlist $net area [lef_area $lef $cell]]
+    }
+    set libname [odax::libname $corner $temp]
+    set rundir [file join [odax::root] build char $libname]
+    set res [run $corner $temp $inputs $rundir]
+    set lib [file join $rundir odax_$libname.lib]
+    # read back what was written: it must parse and hold every cell
+    set tree [odax::liberty::read $lib]
+    foreach cell $cells { odax::liberty::cell_group $tree $cell }
+    # only now touch committed files
+    set dst [file join [odax::root] lib odax_$libname.lib]
+    odax::liberty::install $lib $dst
+    set v [odax::verilog::generate [file join [odax::root] lib]]
+    set vdst [file join [odax::root] verilog odax.v]
+    odax::write_file $vdst.tmp.[pid] $v
+    file rename -force $vdst.tmp.[pid] $vdst
+    puts "odax char: wrote [odax::liberty::relpath $dst] and [odax::liberty::relpath $vdst]"
+    foreach line [dict get $res summary] { puts "odax char: $line" }
+}
+
+# Cell area (um^2) from the LEF SIZE line of its macro.
+proc odax::char::lef_area {lef cell} {
+    set txt [odax::read_file $lef]
+    if {![regexp "MACRO\\s+$cell\\M(.*?)END\\s+$cell\\M" $txt -> body]} {
+        odax::fail "LEF $lef has no MACRO $cell"
+    }
+    if {![regexp {\n\s*SIZE\s+([0-9.eE+-]+)\s+BY\s+([0-9.eE+-]+)\s*;} $body -> w h]} {
+        odax::fail "LEF $lef: MACRO $cell has no SIZE line"
+    }
+    return [expr {$w * $h}]
+}
+
+# ---------------------------------------------------------------------------
+# Cell functions and the simulation plan
+
+# Liberty boolean (! & | ^ * + and parentheses) over a dict of 0/1 values.
+proc odax::char::eval_fn {fn vals} {
+    if {[regexp {[^A-Za-z0-9_!&|^*+() ]} $fn bad]} {
+        error "cannot evaluate function '$fn' (character '$bad')"
+    }
+    set e [string map {* & + |} $fn]
+    set out ""
+    foreach {all name other} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)|([^A-Za-z_]+)} $e] {
+        if {$name ne ""} {
+            if {![dict exists $vals $name]} { error "no value for '$name' in '$fn'" }
+            append out [dict get $vals $name]
+        } else {
+            append out [string map {& " & " | " | " ^ " ^ " ! " !"} $other]
+        }
+    }
+    return [expr "($out) ? 1 : 0"]
+}
+
+# All assignments of 0/1 to names (first name most significant).
+proc odax::char::states {names} {
+    set n [llength $names]
+    set out {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set d {}
+        set i 0
+        foreach nm $names {
+            dict set d $nm [expr {($k >> ($n - 1 - $i)) & 1}]
+            incr i
+        }
+        lappend out $d
+    }
+    return $out
+}
+
+# Liberty `when` and `sdf_cond` text of a state dict.
+proc odax::char::when_text {state} {
+    set w {}
+    dict for {k v} $state { lappend w [expr {$v ? $k : "!$k"}] }
+    return [join $w &]
+}
+proc odax::char::sdf_text {state} {
+    set w {}
+    dict for {k v} $state { lappend w "$k == 1'b$v" }
+    if {[llength $w] == 1} { return [lindex $w 0] }
+    return "([join $w {) && (}])"
+}
+
+# Per cell: the transitions to simulate.  For each input X and each state of
+# the other inputs: which outputs switch when X rises (and fall back when X
+# falls), and their final values after the rising edge.
+proc odax::char::cell_plan {cell} {
+    set c [odax::spec cells $cell]
+    set ins [dict get $c inputs]
+    set outs [dict get $c outputs]
+    set fns [dict get $c function]
+    foreach o $outs {
+        if {![dict exists $fns $o] || [dict get $fns $o] eq ""} {
+            odax::fail "cell $cell: the specification gives no function for output $o"
+        }
+    }
+    set trans {}
+    foreach x $ins {
+        set side [lsearch -all -inline -not -exact $ins $x]
+        foreach st [states $side] {
+            set lo [dict merge $st [dict create $x 0]]
+            set hi [dict merge $st [dict create $x 1]]
+            set sw {}
+            set final {}
+            set initial {}
+            foreach o $outs {
+                set f [dict get $fns $o]
+                set v0 [eval_fn $f $lo]
+                set v1 [eval_fn $f $hi]
+                dict set final $o $v1
+                dict set initial $o $v0
+                if {$v0 != $v1} { lappend sw $o }
+            }
+            # an edge that switches no output has no timing; its (hidden)
+            # energy is not written, as in the kit's Liberty files
+            if {![llength $sw]} { continue }
+            lappend trans [dict create input $x state $st switching $sw \
+                               final $final initial $initial]
+        }
+    }
+    return [dict create cell $cell inputs $ins outputs $outs functions $fns transitions $trans]
+}
+
+# ---------------------------------------------------------------------------
+# Netlist preparation: the kit's sg13_lv devices are subcircuits in the
+# ngspice models, so M cards become X cards.  The cell's .subckt line must
+# list the pins in the convention's order (outputs, inputs, VDD, VSS).
+proc odax::char::prepare_netlist {src dst cell} {
+    set txt [odax::read_file $src]
+    set c [odax::spec cells $cell]
+    set want [concat [dict get $c outputs] [dict get $c inputs] VDD VSS]
+    set found 0
+    set out {}
+    foreach line [split $txt \n] {
+        set l [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $l -> name pins]} {
+            if {$name eq $cell} {
+                set pins [lsearch -all -inline -not -regexp [split [string trim $pins]] {=|^$}]
+                if {[string toupper $pins] ne [string toupper $want]} {
+                    odax::fail "netlist $src: .subckt $cell pins are '$pins', the convention's order is '$want'"
+                }
+                set found 1
+            }
+        }
+        if {[regexp {^[Mm]} $l]} {
+            set line "X$l"
+        }
+        lappend out $line
+    }
+    if {!$found} { odax::fail "netlist $src has no .subckt $cell" }
+    odax::write_file $dst [join $out \n]
+}
+
+# ---------------------------------------------------------------------------
+# Deck generation
+
+proc odax::char::num {x} { return [format %.6g $x] }
+
+proc odax::char::model_lib {} {
+    set f [file join [odax::pdk] libs.tech ngspice models cornerMOSlv.lib]
+    odax::need_file $f
+    return $f
+}
+
+proc odax::char::spiceinit {} {
+    set d [file join [odax::pdk] libs.tech ngspice osdi]
+    set out "* written by odax char: absolute paths, one thread\n"
+    append out "set num_threads=1\n"
+    foreach f {psp103.osdi psp103_nqs.osdi} {
+        odax::need_file [file join $d $f]
+        append out "osdi '[file join $d $f]'\n"
+    }
+    return $out
+}
+
+proc odax::char::shape_deck {ctx} {
+    set vdd [dict get $ctx vdd]
+    set d "* odax char: input shaping stage (two inverters, kit _1 device sizes)\n"
+    append d ".lib '[dict get $ctx modellib]' [dict get $ctx model]\n"
+    append d ".temp [dict get $ctx temp]\n"
+    append d "Vshp vdds 0 $vdd\n"
+    append d "Vramp r 0 pwl(0 0 0.1n 0 0.16n $vdd 3n $vdd 3.06n 0)\n"
+    append d "XN1 m r 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n"
+    append d "XP1 m r vdds vdds sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n"
+    append d "Cm m 0 5f\n"
+    append d "XN2 shp m 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n"
+    append d "XP2 shp m vdds vdds sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n"
+    append d "Cshp shp 0 5f\n"
+    append d ".end\n"
+    return $d
+}
+
+proc odax::char::cell_deck {ctx plan netfile} {
+    set cell [dict get $plan cell]
+    set vdd [dict get $ctx vdd]
+    set d "* odax char: bench for $cell\n"
+    append d ".lib '[dict get $ctx modellib]' [dict get $ctx model]\n"
+    append d ".include '$netfile'\n"
+    append d ".temp [dict get $ctx temp]\n"
+    append d "Vsup vdd 0 $vdd\n"
+    foreach x [dict get $plan inputs] {
+        set lx [string tolower $x]
+        append d "vin_$lx in_$lx 0 pwl(0 0 1 0)\n"
+    }
+    set pins {}
+    foreach o [dict get $plan outputs] { lappend pins out_[string tolower $o] }
+    foreach x [dict get $plan inputs] { lappend pins in_[string tolower $x] }
+    append d "Vgnd vss 0 0\n"
+    append d "Xdut [join $pins] vdd vss $cell\n"
+    foreach o [dict get $plan outputs] {
+        set lo [string tolower $o]
+        append d "cl_$lo out_$lo 0 1f\n"
+    }
+    append d ".end\n"
+    return $d
+}
+
+# Window length (ns) after one input edge.
+proc odax::char::window {slew load} {
+    variable shape_max; variable settle_base; variable settle_per_pf; variable edge_start
+    return [expr {$edge_start + $shape_max * $slew + $settle_base + $settle_per_pf * $load}]
+}
+
+# The whole session: shaping stage first, then every cell.  Returns the
+# deck text and the list of expected result keys with what they mean.
+proc odax::char::control_deck {ctx plans} {
+    variable levels
+    variable edge_start
+    variable steps_per_window
+    variable fast_t0
+    variable fast_per_pf
+    variable steps_per_edge
+    set vdd [dict get $ctx vdd]
+    set mid [expr {$vdd * [dict get $ctx delay_pct] / 100.0}]
+    set vlo [expr {$vdd * [dict get $ctx slew_lo_pct] / 100.0}]
+    set vhi [expr {$vdd * [dict get $ctx slew_hi_pct] / 100.0}]
+    set out results.txt
+    set c "* odax char session: corner [dict get $ctx corner], [dict get $ctx temp] C\n"
+    append c ".control\n"
+    append c "set wr_singlescale\n"
+    # --- shaping stage
+    append c "source shape.cir\n"
+    append c "save v(shp)\n"
+    append c "tran 0.2p 6n\n"
+    set n [llength $levels]
+    set i 0
+    foreach f $levels {
+        # last crossings: the stage's output first kicks the wrong way
+        # (feed-through of its input edge)
+        append c "meas tran sr$i when v(shp)=[num [expr {$f * $vdd}]] rise=last from=0 to=3n\n"
+        append c "meas tran sf$i when v(shp)=[num [expr {(1.0 - $f) * $vdd}]] fall=last from=3n to=6n\n"
+        incr i
+    }
+    set i20 [lsearch -exact $levels 0.2]
+    set i80 [lsearch -exact $levels 0.8]
+    set last [expr {$n - 1}]
+    foreach e {r f} {
+        # lead-in point one sample interval before the first level; tail one
+        # interval after the last; times in units of the 20-80 % time, from
+        # the lead-in point.
+        append c "let s0$e = abs(s${e}$i80 - s${e}$i20)\n"
+        append c "let t0$e = s${e}0 - abs(s${e}1 - s${e}0)\n"
+        for {set i 0} {$i < $n} {incr i} {
+            append c "let n$e$i = abs(s$e$i - t0$e) / s0$e\n"
+        }
+        append c "let n${e}tail = n$e$last + abs(n$e$last - n$e[expr {$last - 1}])\n"
+        append c "echo R shape.$e.s0 \$&s0$e >> $out\n"
+        for {set i 0} {$i < $n} {incr i} {
+            append c "echo R shape.$e.$i \$&n$e$i >> $out\n"
+            append c "set n$e$i = \$&n$e$i\n"
+        }
+        append c "echo R shape.$e.tail \$&n${e}tail >> $out\n"
+        append c "set n${e}tail = \$&n${e}tail\n"
+    }
+    # PWL vector of one input pulse: (0,0), lead-in, levels, tail for the
+    # rising edge from TA, then the same for the falling edge from TB.
+    #   pw = TA*mtr + TB*mtf + SLEW*pwt + pwv
+    set pwt {0 0}; set pwv {0 0}; set mtr {0 0}; set mtf {0 0}
+    foreach e {r f} {
+        set items [list [list 0 0]]
+        set i 0
+        foreach f $levels { lappend items [list "\$n$e$i" $f]; incr i }
+        lappend items [list "\$n${e}tail" 1.0]
+        foreach it $items {
+            lassign $it t f
+            set v [expr {$e eq "r" ? $f * $vdd : (1.0 - $f) * $vdd}]
+            lappend pwt $t 0
+            lappend pwv 0 [num $v]
+            lappend mtr [expr {$e eq "r"}] 0
+            lappend mtf [expr {$e eq "f"}] 0
+        }
+    }
+    append c "setplot const\n"
+    append c "compose pwt values [join $pwt]\n"
+    append c "compose pwv values [join $pwv]\n"
+    append c "compose mtr values [join $mtr]\n"
+    append c "compose mtf values [join $mtf]\n"
+    append c "destroy all\n"
+    # --- cells
+    set keys {}
+    set pn 0
+    foreach plan $plans {
+        set cell [dict get $plan cell]
+        append c "source cell_$cell.cir\n"
+        set save {}
+        foreach o [dict get $plan outputs] { lappend save v(out_[string tolower $o]) }
+        foreach x [dict get $plan inputs] { set lx [string tolower $x]; lappend save v(in_$lx) i(vin_$lx) }
+        lappend save i(vsup) i(vgnd)
+        append c "save [join $save]\n"
+        # leakage: one operating point per input state
+        foreach st [states [dict get $plan inputs]] {
+            set k "leak.$cell.[join [dict values $st] {}]"
+            dict for {x v} $st {
+                set vv [expr {$v ? $vdd : 0}]
+                append c "alter @vin_[string tolower $x]\[pwl\] = \[ 0 $vv 1 $vv \]\n"
+                append c "alter vin_[string tolower $x] dc = $vv\n"
+            }
+            append c "op\n"
+            append c "echo R $k.isup \$&i(vsup) >> $out\n"
+            lappend keys $k.isup
+            foreach x [dict get $plan inputs] {
+                append c "echo R $k.i_$x \$&i(vin_[string tolower $x]) >> $out\n"
+                append c "echo R $k.v_$x \$&v(in_[string tolower $x]) >> $out\n"
+                lappend keys $k.v_$x
+                lappend keys $k.i_$x
+            }
+            append c "destroy all\n"
+        }
+        # transients
+        set si 0
+        foreach slew [dict get $ctx slews] {
+            set li 0
+            foreach load [dict get $ctx loads] {
+                set w [window $slew $load]
+                set ta $edge_start
+                set tb [expr {$w + $edge_start}]
+                set tend [expr {2.0 * $w}]
+                set step [expr {min($tend / $steps_per_window, ($fast_t0 + $fast_per_pf * $load) / $steps_per_edge)}]
+                foreach o [dict get $plan outputs] {
+                    append c "alter cl_[string tolower $o] = [num [expr {$load * 1e-12}]]\n"
+                }
+                foreach tr [dict get $plan transitions] {
+                    set x [dict get $tr input]
+                    set p p$pn
+                    incr pn
+                    dict set ctx points $p [dict create cell $cell tr $tr si $si li $li]
+                    append c "let pw = [num [expr {$ta * 1e-9}]]*const.mtr + [num [expr {$tb * 1e-9}]]*const.mtf + [num [expr {$slew * 1e-9}]]*const.pwt + const.pwv\n"
+                    append c "alter @vin_[string tolower $x]\[pwl\] = pw\n"
+                    dict for {s v} [dict get $tr state] {
+                        set vv [expr {$v ? $vdd : 0}]
+                        append c "alter @vin_[string tolower $s]\[pwl\] = \[ 0 $vv 1 $vv \]\n"
+                    }
+                    append c "tran [num [expr {$step * 1e-9}]] [num [expr {$tend * 1e-9}]]\n"
+                    foreach e {r f} from [list 0 $tb] upto [list $tb $tend] {
+                        set fr [num [expr {$from * 1e-9}]]
+                        set to [num [expr {$upto * 1e-9}]]
+                        set dir [expr {$e eq "r" ? "rise" : "fall"}]
+                        set atend [num [expr {($upto - $step) * 1e-9}]]
+                        append c "meas tran ${p}${e}_tin when v(in_[string tolower $x])=[num $mid] $dir=1 from=$fr to=$to\n"
+                        foreach o [dict get $tr switching] {
+                            # direction of this output on this edge
+                            set up [expr {[dict get $tr final $o] == ($e eq "r")}]
+                            set od [expr {$up ? "rise" : "fall"}]
+                            append c "meas tran ${p}${e}_[string tolower $o]_t50 when v(out_[string tolower $o])=[num $mid] $od=last from=$fr to=$to\n"
+                            append c "meas tran ${p}${e}_[string tolower $o]_t20 when v(out_[string tolower $o])=[num $vlo] $od=last from=$fr to=$to\n"
+                            append c "meas tran ${p}${e}_[string tolower $o]_t80 when v(out_[string tolower $o])=[num $vhi] $od=last from=$fr to=$to\n"
+                            append c "let ${p}${e}_[string tolower $o]_d = ${p}${e}_[string tolower $o]_t50 - ${p}${e}_tin\n"
+                            append c "let ${p}${e}_[string tolower $o]_tr = abs(${p}${e}_[string tolower $o]_t80 - ${p}${e}_[string tolower $o]_t20)\n"
+                            append c "echo R $p.$e.$o.delay \$&${p}${e}_[string tolower $o]_d >> $out\n"
+                            append c "echo R $p.$e.$o.trans \$&${p}${e}_[string tolower $o]_tr >> $out\n"
+                            lappend keys $p.$e.$o.delay $p.$e.$o.trans
+                        }
+                        foreach o [dict get $plan outputs] {
+                            set lo [string tolower $o]
+                            append c "meas tran ${p}${e}_${lo}_vstart find v(out_$lo) at=$fr\n"
+                            append c "meas tran ${p}${e}_${lo}_vend find v(out_$lo) at=$atend\n"
+                            append c "echo R $p.$e.$o.vstart \$&${p}${e}_${lo}_vstart >> $out\n"
+                            append c "echo R $p.$e.$o.vend \$&${p}${e}_${lo}_vend >> $out\n"
+                            lappend keys $p.$e.$o.vstart $p.$e.$o.vend
+                        }
+                        append c "meas tran ${p}${e}_qs integ i(vsup) from=$fr to=$to\n"
+                        append c "meas tran ${p}${e}_qg integ i(vgnd) from=$fr to=$to\n"
+                        append c "echo R $p.$e.qgnd \$&${p}${e}_qg >> $out\n"
+                        lappend keys $p.$e.qgnd
+                        append c "meas tran ${p}${e}_qi integ i(vin_[string tolower $x]) from=$fr to=$to\n"
+                        append c "echo R $p.$e.qsup \$&${p}${e}_qs >> $out\n"
+                        append c "echo R $p.$e.qin \$&${p}${e}_qi >> $out\n"
+                        lappend keys $p.$e.qsup $p.$e.qin
+                    }
+                    append c "destroy all\n"
+                }
+                incr li
+            }
+            incr si
+        }
+    }
+    append c "echo R done 1 >> $out\n"
+    lappend keys done
+    append c "quit\n"
+    append c ".endc\n"
+    append c ".end\n"
+    return [dict create text $c keys $keys points [dict get $ctx points]]
+}
+
+# ---------------------------------------------------------------------------
+# Results
+
+# results.txt -> dict key -> number.  Every line must read `R key number`;
+# every expected key must be there once, finite.
+proc odax::char::parse_results {file keys} {
+    if {![file isfile $file]} { odax::fail "ngspice wrote no results ($file)" }
+    set d {}
+    set ln 0
+    foreach line [split [odax::read_file $file] \n] {
+        incr ln
+        if {[string trim $line] eq ""} { continue }
+        if {![regexp {^R (\S+) (\S+)$} [string trim $line] -> k v]} {
+            odax::fail "unparsed line $ln in $file: '[string trim $line]' (a measure failed?)"
+        }
+        if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+            odax::fail "not a finite number for $k in $file: '$v'"
+        }
+        if {[dict exists $d $k]} { odax::fail "result $k written twice in $file" }
+        dict set d $k $v
+    }
+    foreach k $keys {
+        if {![dict exists $d $k]} { odax::fail "missing result $k in $file (a measure failed? see ngspice.log beside it)" }
+    }
+    return $d
+}
+
+# ---------------------------------------------------------------------------
+# The run: decks, ngspice, parse, Liberty.
+# inputs: dict cell -> {netlist PATH area UM2}.  Returns dict with the
+# Liberty data and summary lines; writes rundir/odax_<libname>.lib.
+proc odax::char::run {corner temp inputs rundir} {
+    variable timeout_s
+    set c [odax::check_corner $corner]
+    set ch [odax::spec char]
+    set ctx [dict create corner $corner model [dict get $c model] vdd [dict get $c vdd] \
+                 temp $temp modellib [model_lib] points {}]
+    foreach k {slews loads delay_pct slew_lo_pct slew_hi_pct report_slew report_load} {
+        dict set ctx $k [dict get $ch $k]
+    }
+    file delete -force $rundir
+    file mkdir $rundir
+    set plans {}
+    dict for {cell inp} $inputs {
+        set plan [cell_plan $cell]
+        prepare_netlist [dict get $inp netlist] [file join $rundir $cell.spice] $cell
+        odax::write_file [file join $rundir cell_$cell.cir] \
+            [cell_deck $ctx $plan [file join $rundir $cell.spice]]
+        lappend plans $plan
+    }
+    odax::write_file [file join $rundir .spiceinit] [spiceinit]
+    odax::write_file [file join $rundir shape.cir] [shape_deck $ctx]
+    set cd [control_deck $ctx $plans]
+    odax::write_file [file join $rundir session.cir] [dict get $cd text]
+    # one ngspice session, one thread, in the run folder (for .spiceinit)
+    set log [file join $rundir ngspice.log]
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $rundir
+    set t0 [clock milliseconds]
+    set rc [odax::run $log timeout $timeout_s ngspice -b session.cir]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    cd $here
+    if {$rc == 124} { odax::fail "ngspice timed out after $timeout_s s (see $log)" }
+    if {$rc != 0} { odax::fail "ngspice exited with code $rc (see $log)" }
+    if {[catch {parse_results [file join $rundir results.txt] [dict get $cd keys]} r opts]} {
+        # name ngspice's first complaint, if it made one
+        if {[file isfile $log] && [regexp -line -nocase {^.*error.*$} [odax::read_file $log] first]} {
+            append r " (ngspice: [string trim $first])"
+        }
+        return -options $opts $r
+    }
+    set data [assemble $ctx $plans $inputs [dict get $cd points] $r]
+    set libname [odax::libname $corner $temp]
+    dict set data libname $libname
+    dict set data sim_seconds $secs
+    set worst [worst_report $data]
+    dict set data header [header_lines $ctx $data $worst]
+    odax::write_file [file join $rundir odax_$libname.lib] [odax::liberty::write $data]
+    set summary [list "corner $corner ([dict get $c model], [dict get $c vdd] V, $temp C): ngspice session [format %.1f $secs] s"]
+    lappend summary {*}$worst
+    return [dict create data $data summary $summary]
+}
+
+proc odax::char::header_lines {ctx data worst} {
+    set l {}
+    lappend l "odax_[dict get $data libname]: Liberty of the odax cells, written by tcl/odax/char.tcl"
+    lappend l "(tclsh bin/odax.tcl char -corner [dict get $ctx corner] -temp [dict get $ctx temp])."
+    lappend l "ngspice on the extracted netlists with parasitics, kit models"
+    lappend l "cornerMOSlv.lib [dict get $ctx model], VDD [dict get $ctx vdd] V, [dict get $ctx temp] C."
+    lappend l "Input edges: a two-inverter shaping stage's output, time-scaled so that"
+    lappend l "its 20-80 % time equals the table slew.  Delays 50 %-50 %, transitions"
+    lappend l "20-80 %.  Every output carries the table load during each transient."
+    lappend l "Internal energy of an input edge: VDD times the mean of the charge drawn"
+    lappend l "from VDD and the charge given to VSS over the edge's window, less"
+    lappend l "VDD*C_load*swing/2 for each output that switches, shared equally by the"
+    lappend l "outputs that switch (the kit's tables were found near this convention)."
+    lappend l "Leakage: VDD power plus the power of inputs held high, per input state;"
+    lappend l "cell_leakage_power is the plain mean.  Input edges that switch no output"
+    lappend l "are not simulated; their energy is not in this file (as in the kit's)."
+    lappend l "Worst-case delay over all input patterns at slew [dict get $ctx report_slew] ns, load [dict get $ctx report_load] pF:"
+    foreach w $worst { lappend l "  $w" }
+    return $l
+}
+
+# Tables and figures from the raw results.
+proc odax::char::assemble {ctx plans inputs points r} {
+    set vdd [dict get $ctx vdd]
+    set ns [llength [dict get $ctx slews]]
+    set nl [llength [dict get $ctx loads]]
+    set loads [dict get $ctx loads]
+    variable settle_tol
+    # shape: normalized length must fit the windows
+    variable shape_max
+    foreach e {r f} {
+        if {[dict get $r shape.$e.tail] > $shape_max} {
+            odax::fail "shaping stage edge ($e) is [dict get $r shape.$e.tail] times its 20-80 % time, more than the $shape_max the windows allow"
+        }
+    }
+    set cells {}
+    foreach plan $plans {
+        set cell [dict get $plan cell]
+        set cd [dict create name $cell area [dict get $inputs $cell area] \
+                    inputs [dict get $plan inputs] outputs [dict get $plan outputs] \
+                    functions [dict get $plan functions]]
+        # leakage per input state, pW
+        set leak {}
+        foreach st [states [dict get $plan inputs]] {
+            set k "leak.$cell.[join [dict values $st] {}]"
+            set p [expr {-$vdd * [dict get $r $k.isup]}]
+            dict for {x v} $st {
+                if {abs([dict get $r $k.v_$x] - $v * $vdd) > 1e-6} {
+                    odax::fail "cell $cell leakage state [when_text $st]: input $x at [dict get $r $k.v_$x] V, not [expr {$v * $vdd}] V"
+                }
+            }
+            dict for {x v} $st {
+                if {$v} { set p [expr {$p - $vdd * [dict get $r $k.i_$x]}] }
+            }
+            lappend leak [list [when_text $st] [expr {$p * 1e12}]]
+        }
+        dict set cd leakage $leak
+        # empty tables
+        set arcs {}
+        set caps {}
+        dict for {p pd} $points {
+            if {[dict get $pd cell] ne $cell} { continue }
+            set tr [dict get $pd tr]
+            set si [dict get $pd si]
+            set li [dict get $pd li]
+            set x [dict get $tr input]
+            set st [dict get $tr state]
+            set load [lindex $loads $li]
+            set sw [dict get $tr switching]
+            foreach e {r f} {
+                # settledness of every output at the window's end
+                foreach o [dict get $plan outputs] {
+                    set want [expr {$e eq "r" ? [dict get $tr final $o] : [dict get $tr initial $o]}]
+                    set v [dict get $r $p.$e.$o.vend]
+                    if {abs($v - $want * $vdd) > $settle_tol * $vdd} {
+                        odax::fail "cell $cell, $x [expr {$e eq {r} ? {rise} : {fall}}] with [when_text $st], slew index $si, load index $li: output $o at [format %.4g $v] V at the window's end, not settled at [expr {$want * $vdd}] V"
+                    }
+                }
+                # VDD times the mean of the charge drawn from VDD and the
+                # charge given to VSS, less half of VDD times the charge of
+                # each switching output's load (its actual swing in the
+                # window)
+                set qavg [expr {(-[dict get $r $p.$e.qsup] + [dict get $r $p.$e.qgnd]) / 2.0}]
+                set eload 0.0
+                foreach o $sw {
+                    set dv [expr {abs([dict get $r $p.$e.$o.vend] - [dict get $r $p.$e.$o.vstart])}]
+                    set eload [expr {$eload + 0.5 * $load * $vdd * $dv}]
+                }
+                set eint [expr {($vdd * $qavg * 1e12 - $eload) / [llength $sw]}]
+                foreach o $sw {
+                    set up [expr {[dict get $tr final $o] == ($e eq "r")}]
+                    set key [list $o $x [when_text $st]]
+                    set dkind [expr {$up ? "cell_rise" : "cell_fall"}]
+                    set tkind [expr {$up ? "rise_transition" : "fall_transition"}]
+                    set pkind [expr {$up ? "rise_power" : "fall_power"}]
+                    if {![dict exists $arcs $key]} {
+                        dict set arcs $key [dict create output $o related $x state $st \
+                            sense [expr {[dict get $tr final $o] ? "positive_unate" : "negative_unate"}]]
+                    }
+                    dict set arcs $key t $dkind $si $li [expr {[dict get $r $p.$e.$o.delay] * 1e9}]
+                    dict set arcs $key t $tkind $si $li [expr {[dict get $r $p.$e.$o.trans] * 1e9}]
+                    dict set arcs $key t $pkind $si $li $eint
+                }
+                set cap [expr {abs([dict get $r $p.$e.qin]) / $vdd * 1e12}]
+                dict lappend caps $x,$e $cap
+            }
+        }
+        # arcs -> per output list, with when only where an output has more
+        # than one group for the same input
+        set outl {}
+        foreach o [dict get $plan outputs] {
+            set tl {}
+            foreach x [dict get $plan inputs] {
+                set ks {}
+                dict for {k a} $arcs {
+                    if {[lindex $k 0] eq $o && [lindex $k 1] eq $x} { lappend ks $k }
+                }
+                foreach k $ks {
+                    set a [dict get $arcs $k]
+                    set g [dict create related $x sense [dict get $a sense]]
+                    if {[llength $ks] > 1} {
+                        dict set g when [when_text [dict get $a state]]
+                        dict set g sdf_cond [sdf_text [dict get $a state]]
+                    }
+                    foreach kind {cell_rise rise_transition cell_fall fall_transition rise_power fall_power} {
+                        dict set g $kind [matrix [dict get $a t $kind] $ns $nl "$cell $o<-$x $kind"]
+                    }
+                    lappend tl $g
+                }
+            }
+            lappend outl [dict create name $o function [dict get $plan functions $o] arcs $tl]
+        }
+        dict set cd outpins $outl
+        set inl {}
+        foreach x [dict get $plan inputs] {
+            set pd [dict create name $x]
+            foreach e {r f} kind {rise fall} {
+                set l [dict get $caps $x,$e]
+                dict set pd ${kind}_capacitance [mean $l]
+                dict set pd ${kind}_range [minmax $l]
+            }
+            dict set pd capacitance [mean [list [dict get $pd rise_capacitance] [dict get $pd fall_capacitance]]]
+            lappend inl $pd
+        }
+        dict set cd inpins $inl
+        lappend cells $cd
+    }
+    return [dict create ctx $ctx cells $cells]
+}
+
+proc odax::char::matrix {t ns nl what} {
+    set rows {}
+    for {set i 0} {$i < $ns} {incr i} {
+        set row {}
+        for {set j 0} {$j < $nl} {incr j} {
+            if {![dict exists $t $i $j]} { odax::fail "no value for $what at slew index $i, load index $j" }
+            lappend row [dict get $t $i $j]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc odax::char::mean {l} {
+    if {![llength $l]} { error "mean of nothing" }
+    return [expr {[tcl::mathop::+ {*}$l] / double([llength $l])}]
+}
+
+# {least greatest} of a list of numbers.
+proc odax::char::minmax {l} {
+    if {![llength $l]} { error "min/max of nothing" }
+    set lo [lindex $l 0]; set hi $lo
+    foreach v $l {
+        if {$v < $lo} { set lo $v }
+        if {$v > $hi} { set hi $v }
+    }
+    return [list $lo $hi]
+}
+
+# Delays of every single-input transition from every input pattern, at the
+# report slew and load: list of {cell from to output edge delay}.  from and
+# to are the input patterns (bits in spec input order).
+proc odax::char::pattern_delays {data} {
+    set ctx [dict get $data ctx]
+    set si [lsearch -exact [dict get $ctx slews] [dict get $ctx report_slew]]
+    set li [lsearch -exact [dict get $ctx loads] [dict get $ctx report_load]]
+    if {$si < 0 || $li < 0} { odax::fail "report slew/load of the specification are not on the table axes" }
+    set out {}
+    foreach cd [dict get $data cells] {
+        set ins [dict get $cd inputs]
+        foreach op [dict get $cd outpins] {
+            foreach a [dict get $op arcs] {
+                set x [dict get $a related]
+                set side [lsearch -all -inline -not -exact $ins $x]
+                if {[dict exists $a when]} {
+                    set states [list [when_state [dict get $a when]]]
+                } else {
+                    # the one state of the side inputs that makes this output switch
+                    set states [sensitizing $cd [dict get $op name] $x]
+                }
+                foreach st $states {
+                    foreach xv {0 1} kind {cell_rise cell_fall} {
+                        # cell_rise: output rises; the input edge that does it
+                        set pos [expr {[dict get $a sense] eq "positive_unate"}]
+                        set xfrom [expr {$kind eq "cell_rise" ? !$pos : $pos}]
+                        set from [pattern $ins [dict merge $st [dict create $x $xfrom]]]
+                        set to [pattern $ins [dict merge $st [dict create $x [expr {!$xfrom}]]]]
+                        set d [lindex [dict get $a $kind] $si $li]
+                        lappend out [list [dict get $cd name] $from $to [dict get $op name] \
+                                         [expr {$kind eq "cell_rise" ? "rise" : "fall"}] $d]
+                    }
+                }
+            }
+        }
+    }
+    return $out
+}
+
+proc odax::char::pattern {ins st} {
+    set s ""
+    foreach x $ins { append s [dict get $st $x] }
+    return $s
+}
+
+proc odax::char::when_state {w} {
+    set d {}
+    foreach t [split $w &] {
+        if {[string index $t 0] eq "!"} { dict set d [string range $t 1 end] 0 } else { dict set d $t 1 }
+    }
+    return $d
+}
+
+proc odax::char::sensitizing {cd o x} {
+    set ins [dict get $cd inputs]
+    set f [dict get $cd functions $o]
+    set side [lsearch -all -inline -not -exact $ins $x]
+    set out {}
+    foreach st [states $side] {
+        if {[eval_fn $f [dict merge $st [dict create $x 0]]] != [eval_fn $f [dict merge $st [dict create $x 1]]]} {
+            lappend out $st
+        }
+    }
+    return $out
+}
+
+# The entry with the greatest (which max) or least (which min) delay of a
+# list of {cell from to output edge delay}; ties keep the first.
+proc odax::char::pick {entries which} {
+    if {![llength $entries]} { error "no delays to pick from" }
+    set best [lindex $entries 0]
+    foreach e [lrange $entries 1 end] {
+        set d [lindex $e 5]; set b [lindex $best 5]
+        if {($which eq "max" && $d > $b) || ($which eq "min" && $d < $b)} { set best $e }
+    }
+    return $best
+}
+
+proc odax::char::worst_report {data} {
+    set all [pattern_delays $data]
+    set lines {}
+    foreach cell [lsort -unique [lmap e $all {lindex $e 0}]] {
+        set mine [lsearch -all -inline -index 0 -exact $all $cell]
+        set ins [dict get [odax::spec cells $cell] inputs]
+        foreach which {max min} {
+            lassign [pick $mine $which] - from to o edge d
+            lappend lines [format "%s: %s delay %.4f ns: inputs %s %s -> %s, %s %s (of %d output edges: every single-input change from every input pattern, both directions)" \
+                               $cell [expr {$which eq "max" ? "worst-case (greatest)" : "least"}] $d \
+                               [join $ins {}] $from $to $o $edge [llength $mine]]
+        }
+    }
+    return $lines
+}

@@ -1,0 +1,545 @@
+# The characterisation step (tcl/odax/char.tcl, liberty.tcl, verilog.tcl):
+# - char at the CI corners (typ and slow, run at the same time) in a project
+#   copy regenerates each committed Liberty file within the specification's
+#   tolerance;
+# - the comparison itself on planted copies of the committed file: a figure of
+#   each kind just past and just inside its limit on each side, each term of
+#   the limit (relative and absolute), one table entry changed among equal
+#   ones, a delay halved (tests/cases/char_delay_halved.patch), a missing
+#   timing group, a missing leakage group, a changed condition, a garbled
+#   file;
+# - verilog/odax.v equals the model regenerated from the committed Liberty
+#   files and its path delays equal the Liberty values; iverilog compiles it;
+# - OpenSTA reads each committed Liberty file with no error or warning, and
+#   its worst arrival through the cell equals the Liberty's greatest delay;
+# - the greatest/least selections on unequal inputs in both orders;
+# - the result-file parser on missing, garbled and non-finite values;
+# - wrong corner, bad temperature, missing ngspice, missing netlist or LEF, a
+#   netlist with its pins out of order or a device model it cannot load: one
+#   line on stderr, exit 1, committed files untouched.
+# Run time: about 3.2 min measured on this machine (two ngspice sessions of
+# about 2 min side by side, one failing ngspice session of about 35 s, the
+# rest in Tcl).
+source [file join $::t::root tcl odax char.tcl]
+
+set cell odax_ha_1
+set pex [file join $::t::root build cells $cell ${cell}_pex.spice]
+
+# The extracted netlist comes from the views step; build it when this file
+# runs on its own.
+proc need_pex {} {
+    if {![file isfile $::pex]} {
+        set r [odax_cmd views $::cell]
+        check {[dict get $r rc] == 0} "views $::cell failed: [dict get $r err]"
+    }
+    check {[file isfile $::pex]} "views did not write $::pex"
+}
+
+proc copy_with_pex {tag} {
+    need_pex
+    set d [project_copy $tag]
+    file mkdir [file join $d build cells $::cell]
+    file copy -force $::pex [file join $d build cells $::cell]
+    return $d
+}
+
+proc lib_path {dir corner} {
+    return [file join $dir lib odax_[odax::libname $corner].lib]
+}
+
+# md5 of the committed views that char may write.
+proc sums {dir} {
+    set out {}
+    foreach f [lsort [concat [glob -nocomplain -directory [file join $dir lib] *] \
+                          [glob -nocomplain -directory [file join $dir verilog] *]]] {
+        lappend out [file tail $f] [lindex [exec md5sum $f] 0]
+    }
+    return $out
+}
+
+proc one_line_error {r pattern} {
+    check {[dict get $r rc] == 1} "exit code was [dict get $r rc], not 1"
+    set lines [split [string trim [dict get $r err]] \n]
+    check {[llength $lines] == 1} "stderr has [llength $lines] lines: [dict get $r err]"
+    check {[string match "odax: error: *" [lindex $lines 0]]} "stderr line: [lindex $lines 0]"
+    check {[string match $pattern [lindex $lines 0]]} "error does not match '$pattern': [lindex $lines 0]"
+}
+
+# ---------------------------------------------------------------------------
+# The real run: both CI corners at once (two ngspice processes), in a copy.
+test char.regenerated_within_tolerance {
+    set d [copy_with_pex char_regen]
+    set before [sums $::t::root]
+    set pipes {}
+    foreach corner [odax::spec ci_corners] {
+        check {[file isfile [lib_path $::t::root $corner]]} "no committed Liberty for $corner"
+        lappend pipes $corner [open "|[list [info nameofexecutable] [file join $d bin odax.tcl] char -corner $corner] 2>@1" r]
+    }
+    set outs {}
+    foreach {corner p} $pipes {
+        set txt [read $p]
+        set rc [catch {close $p} msg]
+        check {$rc == 0} "char -corner $corner failed: [string trim $txt] $msg"
+        dict set outs $corner $txt
+    }
+    foreach corner [odax::spec ci_corners] {
+        check {[regexp {worst-case \(greatest\) delay [0-9.]+ ns} [dict get $outs $corner]]} "char $corner reported no worst-case delay"
+        set diffs [odax::liberty::compare_files [lib_path $::t::root $corner] [lib_path $d $corner]]
+        check {[llength $diffs] == 0} "$corner: [llength $diffs] figures off: [join [lrange $diffs 0 2] {; }]"
+    }
+    # the copy's model was regenerated from its new files
+    check {[odax::read_file [file join $d verilog odax.v]] eq [odax::verilog::generate [file join $d lib]]} "the copy's verilog/odax.v is not the model of its Liberty files"
+    check {[sums $::t::root] eq $before} "a run in a copy changed committed files of the project"
+}
+
+# ---------------------------------------------------------------------------
+# The comparison on planted copies of the committed typ file.
+set reftext [odax::read_file [lib_path $::t::root typ]]
+set tol [odax::spec tolerance]
+
+proc lim {v kind} {
+    set t $::tol
+    return [expr {max([dict get $t liberty_rel] * abs($v), [dict get $t liberty_abs $kind])}]
+}
+
+# Position of the n-th number after the first occurrence of marker (after
+# "values (" for a table group).
+proc num_at {text marker n} {
+    set i [string first $marker $text]
+    if {$i < 0} { error "no '$marker' in the Liberty text" }
+    if {[string match "*(*" $marker] && [string match "*template*" $marker]} {
+        set i [string first "values (" $text $i]
+        incr i 8
+    } else {
+        incr i [string length $marker]
+    }
+    set re {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set all [regexp -all -inline -indices -start $i -- $re $text]
+    if {[llength $all] <= $n} { error "not $n numbers after '$marker'" }
+    return [lindex $all $n]
+}
+
+proc value_at {text marker n} {
+    lassign [num_at $text $marker $n] a b
+    return [string range $text $a $b]
+}
+
+proc plant {text marker n newval} {
+    lassign [num_at $text $marker $n] a b
+    return [string replace $text $a $b [format %.10g $newval]]
+}
+
+# kind, marker, number index, which term of the limit rules at that figure
+set cases {
+    time   {rise_transition (delay_template_7x7)} 0  abs
+    time   {cell_rise (delay_template_7x7)}       48 rel
+    cap    {rise_capacitance :}                   0  any
+    energy {fall_power (energy_template_7x7)}     0  any
+    leakage {    cell_leakage_power :}            0  rel
+    leakage {value :}                             0  rel
+}
+foreach {kind marker n term} $cases {
+    set nm [string map {{ } _ ( {} ) {} : {}} [string trim $marker]]
+    test char.compare_${kind}_${nm}_$n {
+        set v [value_at $::reftext $marker $n]
+        set l [lim $v $kind]
+        set rl [expr {[dict get $::tol liberty_rel] * abs($v)}]
+        set al [dict get $::tol liberty_abs $kind]
+        if {$term eq "abs"} { check {$al > $rl} "figure $v: the absolute term does not rule" }
+        if {$term eq "rel"} { check {$rl > $al} "figure $v: the relative term does not rule" }
+        foreach sign {1 -1} {
+            set past [plant $::reftext $marker $n [expr {$v + $sign * 1.01 * $l}]]
+            set d [odax::liberty::compare_text $::reftext $past]
+            check {[llength $d] == 1} "$kind $v moved by [expr {$sign * 1.01}] x limit: [llength $d] differences (want 1)"
+            set inside [plant $::reftext $marker $n [expr {$v + $sign * 0.99 * $l}]]
+            set d [odax::liberty::compare_text $::reftext $inside]
+            check {[llength $d] == 0} "$kind $v moved by [expr {$sign * 0.99}] x limit was flagged: $d"
+        }
+    }
+}
+
+# Each term of the limit for each kind, on synthetic figures.
+test char.within_both_terms_each_kind {
+    foreach kind {time cap energy leakage} {
+        set a [dict get $::tol liberty_abs $kind]
+        set r [dict get $::tol liberty_rel]
+        # small figure: the absolute term rules; large: the relative term
+        foreach v [list [expr {$a / $r / 10.0}] [expr {$a / $r * 10.0}]] {
+            set l [expr {max($r * $v, $a)}]
+            foreach s {1 -1} {
+                check {[odax::liberty::within $v [expr {$v + $s * 0.99 * $l}] $kind $::tol]} "$kind $v inside"
+                check {![odax::liberty::within $v [expr {$v + $s * 1.01 * $l}] $kind $::tol]} "$kind $v past"
+            }
+        }
+    }
+    check {[odax::liberty::within 0.3 0.3 exact $::tol]}
+    check {![odax::liberty::within 0.3 0.30001 exact $::tol]}
+}
+
+test char.compare_identical_passes {
+    check {[llength [odax::liberty::compare_text $::reftext $::reftext]] == 0}
+}
+
+test char.compare_one_entry_among_equal {
+    # a middle entry of one table 5 % up; all else equal
+    set v [value_at $::reftext {cell_fall (delay_template_7x7)} 24]
+    set d [odax::liberty::compare_text $::reftext [plant $::reftext {cell_fall (delay_template_7x7)} 24 [expr {$v * 1.05}]]]
+    check {[llength $d] == 1} "[llength $d] differences: $d"
+    check {[string match "*cell_fall*values\\\[24\\\]*" [lindex $d 0]]} "difference named: [lindex $d 0]"
+}
+
+test char.compare_delay_halved_patch {
+    set d [project_copy char_halved]
+    apply_patch $d char_delay_halved.patch
+    set diffs [odax::liberty::compare_files [lib_path $::t::root typ] [lib_path $d typ]]
+    check {[llength $diffs] == 1} "[llength $diffs] differences: $diffs"
+    check {[string match "*cell_rise*values\\\[8\\\]*" [lindex $diffs 0]]} "difference named: [lindex $diffs 0]"
+    # the Verilog model of the damaged file differs from the committed model
+    set v [odax::verilog::generate [file join $d lib]]
+    check {$v ne [odax::read_file [file join $::t::root verilog odax.v]]} "the halved delay did not change the Verilog model"
+}
+
+# Text of the k-th (0-based) group that starts with `opener` at its indent.
+proc cut_group {text opener k} {
+    set i -1
+    for {set j 0} {$j <= $k} {incr j} {
+        set i [string first $opener $text [expr {$i + 1}]]
+        if {$i < 0} { error "no group $k of '$opener'" }
+    }
+    set ls [string last "\n" $text $i]
+    set indent [string range $text [expr {$ls + 1}] [expr {$i - 1}]]
+    set e [string first "\n$indent\}\n" $text $i]
+    return [string replace $text [expr {$ls + 1}] [expr {$e + [string length $indent] + 2}]]
+}
+
+test char.compare_missing_timing_group {
+    set t [cut_group $::reftext "timing () \{" 1]
+    check {[string length $t] < [string length $::reftext] - 1000} "cut too little"
+    odax::liberty::parse_text $t
+    set d [odax::liberty::compare_text $::reftext $t]
+    check {[llength $d] >= 1} "a missing timing group passed"
+}
+
+test char.compare_missing_leakage_group {
+    set t [cut_group $::reftext "leakage_power () \{" 2]
+    set d [odax::liberty::compare_text $::reftext $t]
+    check {[llength $d] >= 1} "a missing leakage group passed"
+}
+
+test char.compare_changed_condition {
+    set i [string first {when : "!B";} $::reftext]
+    set t [string replace $::reftext $i [expr {$i + 11}] {when : "B"; }]
+    set d [odax::liberty::compare_text $::reftext $t]
+    check {[llength $d] >= 1} "a changed when passed"
+}
+
+test char.compare_garbled {
+    # cut in half, a stray character, a number that is not one
+    set half [string range $::reftext 0 [expr {[string length $::reftext] / 2}]]
+    must_raise { odax::liberty::compare_text $::reftext $half }
+    set i [string first "    cell_leakage_power :" $::reftext]
+    must_raise { odax::liberty::compare_text $::reftext [string replace $::reftext $i $i "@c"] }
+    set t [string map [list [value_at $::reftext {cell_rise (delay_template_7x7)} 3] x1y] $::reftext]
+    check {[llength [odax::liberty::compare_text $::reftext $t]] >= 1} "a figure that is not a number passed"
+    must_raise { odax::liberty::compare_text $::reftext "" }
+}
+
+# ---------------------------------------------------------------------------
+# What each committed Liberty file holds: area from the LEF, a leakage group
+# per input state and their plain mean, the timing and power groups of each
+# output with the right conditions and senses, input capacitances inside
+# their ranges, every table 7x7 on the specification's axes.
+test char.liberty_structure {
+    set lef [odax::read_file [file join $::t::root lef $cell.lef]]
+    check {[regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $lef -> w h]} "no SIZE in the LEF"
+    set slews [odax::spec char slews]
+    set loads [odax::spec char loads]
+    foreach corner [odax::spec ci_corners] {
+        set tree [odax::liberty::read [lib_path $::t::root $corner]]
+        check {[odax::liberty::library_name $tree] eq "odax_[odax::libname $corner]"} "$corner: library name"
+        check {[odax::liberty::cell_names $tree] eq [odax::built_cells]} "$corner: cells [odax::liberty::cell_names $tree]"
+        set cg [odax::liberty::cell_group $tree $cell]
+        check {abs([odax::liberty::attr $cg area] - $w * $h) < 1e-4} "$corner: area [odax::liberty::attr $cg area], LEF $w x $h"
+        set lk {}
+        foreach g [odax::libparse::find [lindex $cg 3] group leakage_power] {
+            dict set lk [odax::liberty::attr $g when] [odax::liberty::attr $g value]
+        }
+        check {[lsort [dict keys $lk]] eq [lsort {!A&!B !A&B A&!B A&B}]} "$corner: leakage states [dict keys $lk]"
+        set mean [expr {[tcl::mathop::+ {*}[dict values $lk]] / 4.0}]
+        check {abs([odax::liberty::attr $cg cell_leakage_power] - $mean) <= 1e-5 * $mean} "$corner: cell_leakage_power is not the mean"
+        set want {
+            S  {{A !B positive_unate} {A B negative_unate} {B !A positive_unate} {B A negative_unate}}
+            CO {{A {} positive_unate} {B {} positive_unate}}
+        }
+        foreach o {S CO} {
+            set got [lmap a [odax::liberty::arcs $tree $cell $o] {list [dict get $a related] [dict get $a when] [dict get $a sense]}]
+            check {$got eq [dict get $want $o]} "$corner $o timing groups: $got"
+            foreach a [odax::liberty::arcs $tree $cell $o] {
+                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                    set t [dict get $a $kind]
+                    check {[lmap x [dict get $t index_1] {expr {double($x)}}] eq [lmap x $slews {expr {double($x)}}]} "$corner $o $kind slew axis"
+                    check {[lmap x [dict get $t index_2] {expr {double($x)}}] eq [lmap x $loads {expr {double($x)}}]} "$corner $o $kind load axis"
+                    check {[llength [dict get $t values]] == 7 && [llength [lindex [dict get $t values] 6]] == 7} "$corner $o $kind not 7x7"
+                    foreach row [dict get $t values] { foreach v $row { check {$v > 0} "$corner $o $kind: $v" } }
+                }
+            }
+            set pw [odax::libparse::find [lindex [odax::liberty::pin_group $tree $cell $o] 3] group internal_power]
+            set got [lmap g $pw {list [odax::liberty::attr $g related_pin] [odax::liberty::attr_or $g when {}]}]
+            check {$got eq [lmap x [dict get $want $o] {lrange $x 0 1}]} "$corner $o power groups: $got"
+            foreach g $pw {
+                foreach kind {rise_power fall_power} {
+                    check {[llength [odax::libparse::find [lindex $g 3] group $kind]] == 1} "$corner $o: no $kind"
+                }
+            }
+        }
+        foreach i {A B} {
+            set pg [odax::liberty::pin_group $tree $cell $i]
+            check {[odax::liberty::attr $pg direction] eq "input"}
+            foreach e {rise fall} {
+                set c [odax::liberty::attr $pg ${e}_capacitance]
+                set rg [lindex [odax::libparse::find [lindex $pg 3] cattr ${e}_capacitance_range] 0 2]
+                check {[lindex $rg 0] <= $c && $c <= [lindex $rg 1] && [lindex $rg 0] > 0} "$corner $i $e: $c outside $rg"
+            }
+            set c [odax::liberty::attr $pg capacitance]
+            set m [expr {([odax::liberty::attr $pg rise_capacitance] + [odax::liberty::attr $pg fall_capacitance]) / 2.0}]
+            check {abs($c - $m) <= 1e-5 * $m} "$corner $i: capacitance $c is not the mean of rise and fall"
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# The Verilog model.
+test char.verilog_equals_regenerated {
+    set v [odax::read_file [file join $::t::root verilog odax.v]]
+    check {$v eq [odax::verilog::generate [file join $::t::root lib]]} "verilog/odax.v is not the model regenerated from lib/"
+    check {[odax::verilog_ports $cell] eq {S CO A B}} "port order [odax::verilog_ports $cell]"
+}
+
+test char.verilog_delays_are_liberty_values {
+    set v [odax::read_file [file join $::t::root verilog odax.v]]
+    set paths [odax::verilog::paths $v]
+    set slew [odax::spec char report_slew]
+    set load [odax::spec char report_load]
+    set typ [odax::liberty::read [lib_path $::t::root typ]]
+    set slow [odax::liberty::read [lib_path $::t::root slow]]
+    set n 0
+    foreach out {S CO} {
+        foreach a [odax::liberty::arcs $typ $cell $out] {
+            set rel [dict get $a related]
+            set cond [dict get $a sdf_cond]
+            set p [lsearch -all -inline -exact -index 3 [lsearch -all -inline -exact -index 2 [lsearch -all -inline -exact -index 1 $paths $out] $rel] $cond]
+            check {[llength $p] == 1} "[llength $p] paths for $out<-$rel if ($cond)"
+            lassign [lindex $p 0] - - - - rise fall
+            set b [odax::verilog::match_arc $slow $cell $out $a]
+            foreach kind {cell_rise cell_fall} trip [list $rise $fall] {
+                set t [odax::liberty::at [dict get $a $kind] $slew $load]
+                set s [odax::liberty::at [dict get $b $kind] $slew $load]
+                # no fast corner file: min is the typ figure
+                check {[lindex $trip 0] == $t && [lindex $trip 1] == $t && [lindex $trip 2] == $s} "$out<-$rel ($cond) $kind: model $trip, Liberty typ $t slow $s"
+            }
+            incr n
+        }
+    }
+    check {$n == 6 && [llength $paths] == 6} "$n arcs, [llength $paths] paths"
+}
+
+test char.verilog_compiles {
+    odax::need_tool iverilog
+    set out [file join [odax::build tmp] char_iverilog.out]
+    set rc [catch {exec iverilog -gspecify -o [file join [odax::build tmp] char_odax.vvp] [file join $::t::root verilog odax.v] 2>@1} msg]
+    check {$rc == 0} "iverilog: $msg"
+    check {![regexp -nocase {error} $msg]} "iverilog: $msg"
+}
+
+# ---------------------------------------------------------------------------
+# OpenSTA reads each Liberty file with no error or warning; the greatest
+# A/B -> S and -> CO arrivals it reports are the Liberty's greatest delays.
+test char.sta_reads_liberty {
+    odax::need_tool sta
+    set slew [odax::spec char report_slew]
+    set load [odax::spec char report_load]
+    set v [file join [odax::build tmp] char_sta_top.v]
+    odax::write_file $v "module top (a, b, s, co);\n  input a, b;\n  output s, co;\n  odax_ha_1 u1 (.S(s), .CO(co), .A(a), .B(b));\nendmodule\n"
+    foreach corner [odax::spec ci_corners] {
+        set lib [lib_path $::t::root $corner]
+        set tcl [file join [odax::build tmp] char_sta_$corner.tcl]
+        set s "read_liberty $lib\nread_verilog $v\nlink_design top\n"
+        append s "set_input_transition $slew \[all_inputs\]\nset_load $load \[all_outputs\]\n"
+        foreach o {s co} {
+            append s "report_checks -unconstrained -through \[get_pins u1/[string toupper $o]\] -to \[get_ports $o\] -digits 6 -path_delay max\n"
+        }
+        append s "puts ODAX_STA_DONE\n"
+        odax::write_file $tcl $s
+        set rc [catch {exec sta -no_init -exit $tcl 2>@1} out]
+        check {$rc == 0} "sta $corner: $out"
+        check {[string match "*ODAX_STA_DONE*" $out]} "sta $corner did not finish: $out"
+        foreach line [split $out \n] {
+            check {![regexp -nocase {warning|error} $line]} "sta $corner: $line"
+        }
+        set tree [odax::liberty::read $lib]
+        foreach o {S CO} {
+            set mx 0
+            foreach a [odax::liberty::arcs $tree $cell $o] {
+                foreach kind {cell_rise cell_fall} {
+                    set mx [expr {max($mx, [odax::liberty::at [dict get $a $kind] $slew $load])}]
+                }
+            }
+            check {[regexp "(\[0-9.\]+)\\s+\[0-9.\]+ \[v^\] u1/$o " $out -> got]} "no u1/$o line in sta $corner output"
+            check {abs($got - $mx) < 1e-6} "sta $corner $o: $got, Liberty greatest $mx"
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Greatest and least selections, on unequal inputs in both orders.
+test char.pick_both_orders {
+    set e1 {c 00 10 S rise 0.30}
+    set e2 {c 01 11 S fall 0.20}
+    set e3 {c 11 01 CO fall 0.25}
+    foreach l [list [list $e1 $e2 $e3] [list $e3 $e2 $e1] [list $e2 $e1 $e3]] {
+        check {[odax::char::pick $l max] eq $e1} "max of $l"
+        check {[odax::char::pick $l min] eq $e2} "min of $l"
+    }
+    check {[odax::char::minmax {0.004 0.005}] eq {0.004 0.005}}
+    check {[odax::char::minmax {0.005 0.004}] eq {0.004 0.005}}
+    check {[odax::char::minmax {0.0045 0.005 0.004}] eq {0.004 0.005}}
+    must_raise { odax::char::pick {} max }
+}
+
+# Patterns and edges of every arc, and the worst over them, on a synthetic
+# data set whose delays are all different; the arc order reversed gives the
+# same answer.
+test char.pattern_delays_worst {
+    set slews [odax::spec char slews]
+    set loads [odax::spec char loads]
+    set si [lsearch -exact $slews [odax::spec char report_slew]]
+    set li [lsearch -exact $loads [odax::spec char report_load]]
+    proc tbl {v si li} {
+        set rows {}
+        for {set i 0} {$i < 7} {incr i} {
+            set r {}
+            for {set j 0} {$j < 7} {incr j} { lappend r [expr {$i == $si && $j == $li ? $v : 9.0}] }
+            lappend rows $r
+        }
+        return $rows
+    }
+    set arcs [list \
+        [dict create related A sense positive_unate when !B sdf_cond x cell_rise [tbl 0.11 $si $li] cell_fall [tbl 0.12 $si $li]] \
+        [dict create related A sense negative_unate when B sdf_cond x cell_rise [tbl 0.31 $si $li] cell_fall [tbl 0.14 $si $li]] \
+        [dict create related B sense positive_unate when !A sdf_cond x cell_rise [tbl 0.15 $si $li] cell_fall [tbl 0.16 $si $li]] \
+        [dict create related B sense negative_unate when A sdf_cond x cell_rise [tbl 0.17 $si $li] cell_fall [tbl 0.09 $si $li]]]
+    foreach order [list $arcs [lreverse $arcs]] {
+        set data [dict create ctx [dict create slews $slews loads $loads report_slew [odax::spec char report_slew] report_load [odax::spec char report_load]] \
+                      cells [list [dict create name odax_ha_1 inputs {A B} functions {S A^B} outpins [list [dict create name S arcs $order]]]]]
+        set pd [odax::char::pattern_delays $data]
+        check {[llength $pd] == 8} "[llength $pd] transitions"
+        # greatest: A falls with B=1, S rises (0.31); least: B rises with
+        # A=1, S falls (0.09)
+        check {[lrange [odax::char::pick $pd max] 1 end] eq {11 01 S rise 0.31}} "max [odax::char::pick $pd max]"
+        check {[lrange [odax::char::pick $pd min] 1 end] eq {10 11 S fall 0.09}} "min [odax::char::pick $pd min]"
+        set froms [lsort [lmap e $pd {list [lindex $e 1] [lindex $e 2]}]]
+        check {$froms eq [lsort {{00 10} {10 00} {01 11} {11 01} {00 01} {01 00} {10 11} {11 10}}]} "patterns $froms"
+    }
+}
+
+# ---------------------------------------------------------------------------
+test char.plan_and_functions {
+    set p [odax::char::cell_plan odax_ha_1]
+    set tr [dict get $p transitions]
+    check {[llength $tr] == 4} "[llength $tr] transitions"
+    set sw {}
+    foreach t $tr { lappend sw [list [dict get $t input] [dict get $t state] [dict get $t switching]] }
+    check {$sw eq {{A {B 0} S} {A {B 1} {S CO}} {B {A 0} S} {B {A 1} {S CO}}}} "switching sets $sw"
+    foreach {f vals want} {A^B {A 1 B 1} 0 A^B {A 1 B 0} 1 A&B {A 1 B 1} 1 {(A&B)|(A&CI)|(B&CI)} {A 0 B 1 CI 1} 1
+        {!(A^B^C)} {A 1 B 0 C 0} 0 {(S&D1)|(!S&D0)} {S 0 D1 1 D0 0} 0} {
+        check {[odax::char::eval_fn $f $vals] == $want} "$f at $vals"
+    }
+    must_raise { odax::char::eval_fn A#B {A 1 B 1} }
+    must_raise { odax::char::eval_fn A^C {A 1 B 1} }
+}
+
+test char.parse_results_damaged {
+    set f [file join [odax::build tmp] char_results.txt]
+    odax::write_file $f "R a 1.5E-10\nR b -2\n"
+    check {[dict get [odax::char::parse_results $f {a b}] a] == 1.5e-10}
+    foreach bad [list "R a 1.5E-10\n" "R a 1.5E-10\nR b\n" "R a 1.5E-10\nR b nan\n" \
+                     "R a 1.5E-10\nR b inf\n" "R a 1\nR b 2\nError: measure failed\n" \
+                     "R a 1\nR a 1\nR b 2\n" "R a 1\nR b 2x\n"] {
+        odax::write_file $f $bad
+        must_raise { odax::char::parse_results $f {a b} }
+    }
+    file delete $f
+    must_raise { odax::char::parse_results $f {a b} }
+}
+
+# ---------------------------------------------------------------------------
+# Errors: one line, exit 1, committed files untouched.
+test char.errors_arguments {
+    set d [project_copy char_args]
+    set before [sums $d]
+    foreach {args pat} {
+        {-corner nokit}            {*unknown corner: nokit*}
+        {}                         {*needs -corner*}
+        {-corner typ -temp abc}    {*not a number: abc*}
+        {-corner typ -temp 175.01} {*175.01*outside*}
+        {-corner typ -temp -55.01} {*-55.01*outside*}
+        {-corner typ -temp}        {*needs a value*}
+        {-corner typ -speed 1}     {*unknown option*}
+    } {
+        one_line_error [odax_cmd -dir $d char {*}$args] $pat
+    }
+    check {[sums $d] eq $before} "a failed char changed lib/ or verilog/"
+    # the range's own ends are accepted
+    check {[dict get [odax::char::parse_args {-corner slow -temp 175}] temp] == 175}
+    check {[dict get [odax::char::parse_args {-corner slow -temp -55}] temp] == -55}
+    check {[dict get [odax::char::parse_args {-corner slow}] temp] == 125}
+    check {[odax::libname slow 125] eq "slow_1p08V_125C"}
+}
+
+test char.error_missing_ngspice {
+    set d [copy_with_pex char_nongspice]
+    set before [sums $d]
+    set keep {}
+    foreach dir [split $::env(PATH) :] {
+        if {$dir ne "" && ![file executable [file join $dir ngspice]]} { lappend keep $dir }
+    }
+    one_line_error [odax_cmd -dir $d -env [list PATH [join $keep :]] char -corner typ] {*missing tool: ngspice*}
+    check {[sums $d] eq $before} "changed committed files"
+}
+
+test char.error_missing_netlist {
+    set d [project_copy char_nonetlist]
+    set before [sums $d]
+    one_line_error [odax_cmd -dir $d char -corner typ] "*missing netlist with parasitics*${cell}_pex.spice*"
+    check {[sums $d] eq $before} "changed committed files"
+}
+
+test char.error_missing_lef {
+    set d [copy_with_pex char_nolef]
+    file delete [file join $d lef $cell.lef]
+    set before [sums $d]
+    one_line_error [odax_cmd -dir $d char -corner typ] "*missing input file*$cell.lef*"
+    check {[sums $d] eq $before} "changed committed files"
+}
+
+test char.error_netlist_pins_out_of_order {
+    set d [copy_with_pex char_pinorder]
+    set f [file join $d build cells $cell ${cell}_pex.spice]
+    set t [odax::read_file $f]
+    check {[regsub {(?n)^\.subckt odax_ha_1 S CO A B VDD VSS$} $t {.subckt odax_ha_1 CO S A B VDD VSS} t] == 1} "no .subckt line to swap"
+    odax::write_file $f $t
+    set before [sums $d]
+    one_line_error [odax_cmd -dir $d char -corner typ] "*pins are 'CO S A B VDD VSS'*"
+    check {[sums $d] eq $before} "changed committed files"
+}
+
+test char.error_netlist_unknown_model {
+    set d [copy_with_pex char_badmodel]
+    set f [file join $d build cells $cell ${cell}_pex.spice]
+    set t [odax::read_file $f]
+    check {[regsub -all {sg13_lv_nmos } $t {sg13_lv_nmosx } t] > 0} "no nmos to rename"
+    odax::write_file $f $t
+    set before [sums $d]
+    one_line_error [odax_cmd -dir $d char -corner typ] "*"
+    check {[sums $d] eq $before} "changed committed files"
+}

@@ -1,0 +1,563 @@
+# Independent re-simulation of the committed Liberty files (tests/bench/):
+# own decks, own input shaping, own Liberty reader, apart from the
+# characteriser.  Cases:
+#  a) one arc over its whole 7x7 table at the typ corner (S from A, the
+#     group that holds B low) against the Liberty within the specification's
+#     resim tolerance (resim_rel or resim_abs_ns, the larger);
+#  b) every Liberty entry type at one point (the specification's report slew
+#     and load) at typ and slow: every timing group's sense and four tables,
+#     every internal_power table, the input pin capacitances;
+#  c) leakage per input state from a separate .op bench, and
+#     cell_leakage_power as the mean of the when entries;
+#  d) OpenSTA reads each Liberty file, links one cell and reports a path
+#     whose delay is the tables' greatest (least) and the bench's;
+#  e) the bench itself against two of the kit's cells and the kit's Liberty;
+#  and planted wrong copies of the typ Liberty (made here from its text: a
+#  value doubled, edges swapped, senses swapped, the least of a range put for
+#  its greatest, a group cut, the text garbled), each of which must fail.
+# Run time: about 50 s (ngspice, one deck per edge pair, 3 processes at a
+# time).
+source [file join $::t::root tests bench indep.tcl]
+source [file join $::t::root tests bench sta.tcl]
+source [file join $::t::root tests bench kitcal.tcl]
+
+set cell odax_ha_1
+set pex [file join $::t::root build cells $cell ${cell}_pex.spice]
+# reports here; simulations in a folder of this process's own, so that two
+# test runs at once do not remove each other's runs
+set benchdir [file join $::t::root build bench $cell]
+set simdir [file join $::t::root build tmp bench.[pid]]
+set slews [odax::spec char slews]
+set loads [odax::spec char loads]
+set rs [odax::spec char report_slew]
+set rl [odax::spec char report_load]
+
+proc libfile {corner} {
+    return [file join $::t::root lib odax_[odax::libname $corner].lib]
+}
+
+proc need_pex {} {
+    if {![file isfile $::pex]} {
+        set r [odax_cmd views $::cell]
+        check {[dict get $r rc] == 0} "views $::cell failed: [dict get $r err]"
+    }
+    check {[file isfile $::pex]} "views did not write $::pex"
+}
+
+# Simulations, run once and kept for the cases below.
+array set SIM {}
+proc sim {corner} {
+    if {[info exists ::SIM($corner)]} { return $::SIM($corner) }
+    need_pex
+    set su [bench::sim::setup $corner]
+    set dir [file join $::simdir $corner]
+    file delete -force $dir
+    set c [bench::indep::cell $::cell $::pex $dir]
+    set pts [list [list $::rs $::rl]]
+    set exps [bench::indep::experiments $c $pts]
+    if {$corner eq "typ"} {
+        # the whole table of A with B low (S from A, positive unate)
+        set full {}
+        foreach s $::slews { foreach l $::loads { lappend full [list $s $l] } }
+        foreach e [bench::indep::experiments $c $full A] {
+            if {[dict get $e side] eq {B 0} && [dict get $e id] ni [lmap x $exps {dict get $x id}]} {
+                lappend exps $e
+            }
+        }
+    }
+    set res [bench::indep::run $su [file join $dir tran] $c $exps]
+    set leak [bench::sim::leakage $su [file join $dir leak] $c]
+    set ::SIM($corner) [dict create su $su cell $c res $res leak $leak vdd [dict get $su vdd]]
+    return $::SIM($corner)
+}
+
+proc lib {corner} {
+    return [bench::lib::load [libfile $corner]]
+}
+
+# All comparison rows of one corner at the report point (b and c).
+proc point_rows {corner lib} {
+    set S [sim $corner]
+    set c [dict get $S cell]; set r [dict get $S res]; set v [dict get $S vdd]
+    set rows [bench::indep::check_timing $lib $::cell $c $r $v $::rs $::rl]
+    lappend rows {*}[bench::indep::check_power $lib $::cell $c $r $v $::rs $::rl]
+    lappend rows {*}[bench::indep::check_caps $lib $::cell $c $r $v $::rs $::rl]
+    lappend rows {*}[bench::indep::check_leak $lib $::cell $c [dict get $S leak]]
+    return $rows
+}
+
+# The timing group of S from A that holds for B low.
+proc s_from_a_path {lib} {
+    set pg [bench::lib::get $lib [list [list cell $::cell] {pin S}]]
+    set n 0
+    set pick ""
+    foreach g [bench::lib::kids $pg timing] {
+        if {[bench::lib::attr $g related_pin] eq "A"} {
+            set w [bench::indep::gwhen $g]
+            if {$w eq "" && $pick eq ""} { set pick $n }
+            if {$w ne "" && [bench::bool::eval $w {B 0}] && [bench::bool::eval $w {B 1}] == 0} { set pick $n }
+        }
+        incr n
+    }
+    check {$pick ne ""} "no timing group of S from A for B low"
+    return [list [list cell $::cell] {pin S} [list timing * $pick]]
+}
+
+# a) the whole table of one arc
+proc table_rows {lib} {
+    set S [sim typ]
+    set c [dict get $S cell]; set r [dict get $S res]; set v [dict get $S vdd]
+    set g [bench::lib::get $lib [s_from_a_path $lib]]
+    set w [bench::indep::gwhen $g]
+    set rows {}
+    foreach s $::slews {
+        foreach l $::loads {
+            set ev {}
+            foreach e [bench::indep::events $c $r $v A {B 0} $s $l] {
+                if {[dict get $e out] eq "S"} { lappend ev $e }
+            }
+            check {[llength $ev] == 2} "A with B low: [llength $ev] S events at $s/$l"
+            foreach e $ev {
+                set dir [dict get $e outdir]
+                foreach kind [list cell_$dir ${dir}_transition] b [list [dict get $e delay] [dict get $e slew]] {
+                    set lv [bench::lib::at [bench::lib::table $lib [bench::lib::kid $g $kind]] $s $l]
+                    lappend rows [bench::indep::row "S<-A (B=0) $kind s=$s l=$l" $lv $b [bench::indep::tol time $b]]
+                }
+            }
+        }
+    }
+    return $rows
+}
+
+proc no_failures {rows what} {
+    set f [bench::indep::failures $rows]
+    check {![llength $f]} "$what: [llength $f] entries off: [join [lrange $f 0 3] { | }]"
+}
+
+proc writes {name text} {
+    set f [file join $::benchdir $name]
+    file mkdir [file dirname $f]
+    set fh [open $f w]; puts -nonewline $fh $text; close $fh
+    return $f
+}
+
+# ---------------------------------------------------------------------------
+test indep.table_typ_S_from_A {
+    set rows [table_rows [lib typ]]
+    writes table_typ.rpt [bench::indep::report $rows]\n
+    check {[llength $rows] == 7 * 7 * 4} "[llength $rows] rows"
+    no_failures $rows "S from A, whole table"
+}
+
+foreach corner {typ slow} {
+    test indep.point_$corner {
+        set rows [point_rows $corner [lib $corner]]
+        writes point_$corner.rpt [bench::indep::report $rows]\n
+        no_failures $rows "$corner at the report point"
+        # every kind of entry was compared
+        foreach k {timing_sense cell_rise cell_fall rise_transition fall_transition rise_power fall_power capacitance leakage cell_leakage_power} {
+            check {[lsearch -glob [lmap r $rows {dict get $r entry}] *$k*] >= 0} "no $k compared"
+        }
+    }
+}
+
+foreach corner {typ slow} {
+    test indep.sta_$corner {
+        set f [libfile $corner]
+        set r [bench::sta::check $f $cell [odax::spec cells $cell inputs] [odax::spec cells $cell outputs] \
+                   [file join $simdir sta_$corner] $rs $rl]
+        # the longest and shortest path through the cell are the greatest and
+        # least delay table values at that point
+        set lib [lib $corner]
+        set all {}
+        foreach o {S CO} {
+            foreach g [bench::lib::kids [bench::lib::get $lib [list [list cell $cell] [list pin $o]]] timing] {
+                foreach k {cell_rise cell_fall} {
+                    lappend all [bench::lib::at [bench::lib::table $lib [bench::lib::kid $g $k]] $rs $rl]
+                }
+            }
+        }
+        set mx [tcl::mathfunc::max {*}$all]
+        set mn [tcl::mathfunc::min {*}$all]
+        check {abs([dict get $r max_arrival] - $mx) < 1e-4} "sta max path [dict get $r max_arrival], tables' greatest $mx"
+        check {abs([dict get $r min_arrival] - $mn) < 1e-4} "sta min path [dict get $r min_arrival], tables' least $mn"
+        # and the bench's greatest and least delay over every input edge
+        set S [sim $corner]
+        set ds {}
+        foreach pin {A B} {
+            foreach sd [bench::indep::side_states [dict get $S cell] $pin] {
+                foreach e [bench::indep::events [dict get $S cell] [dict get $S res] [dict get $S vdd] $pin $sd $rs $rl] {
+                    if {[dict get $e out] ne ""} { lappend ds [dict get $e delay] }
+                }
+            }
+        }
+        set bx [tcl::mathfunc::max {*}$ds]
+        set bn [tcl::mathfunc::min {*}$ds]
+        writes sta_$corner.rpt "sta max path [dict get $r max_arrival] ns, bench greatest delay $bx ns\nsta min path [dict get $r min_arrival] ns, bench least delay $bn ns\n"
+        check {abs([dict get $r max_arrival] - $bx) <= [bench::indep::tol time $bx]} "sta max path [dict get $r max_arrival], bench greatest delay $bx"
+        check {abs([dict get $r min_arrival] - $bn) <= [bench::indep::tol time $bn]} "sta min path [dict get $r min_arrival], bench least delay $bn"
+    }
+}
+
+# The bench itself against the kit's own cells and the kit's Liberty: delays
+# and transitions within the resim tolerance (the bench's input shaping and
+# thresholds are the kit's); energies, capacitances and leakage are written
+# to the report only (their methods are the kit's only in part, see
+# tests/bench/indep.tcl).
+test indep.kit_calibration {
+    set pts [list [list $rs $rl] {0.0186 0.001} {0.3294 0.0648} {2.5074 0.3}]
+    set r [bench::kitcal::run typ [file join $simdir kitcal] {
+        sg13g2_inv_1  {inputs A outputs Y function {Y !A}}
+        sg13g2_and2_1 {inputs {A B} outputs X function {X A&B}}
+    } $pts]
+    set txt "Bench against the kit's sg13g2_inv_1 and sg13g2_and2_1 (kit schematic netlist), typ.\n"
+    foreach k {timing power caps leak} {
+        append txt "== $k[expr {$k eq "timing" ? " (judged)" : " (not judged)"}]\n[bench::indep::report [dict get $r $k]]\n"
+    }
+    writes ../kit_calibration.rpt $txt
+    check {[llength [dict get $r timing]] == 4 * (5 + 2 * 5)} "[llength [dict get $r timing]] timing rows"
+    no_failures [dict get $r timing] "kit cells' timing"
+}
+
+# ---------------------------------------------------------------------------
+# Planted wrong copies of the typ Liberty.  Each is the committed text read by
+# the bench's reader, changed in one place, written back as text and read
+# again; the comparison must fail, and every other entry must still pass
+# (so the failure is the planted one).
+proc planted_rows {lib} {
+    set l2 [bench::lib::parse [bench::lib::write $lib]]
+    return [point_rows typ $l2]
+}
+
+proc expect_planted_fail {lib what {pattern *}} {
+    set f [bench::indep::failures [planted_rows $lib]]
+    check {[llength $f] > 0} "planted $what passed"
+    foreach x $f {
+        check {[string match $pattern $x]} "planted $what: an entry other than the planted one failed: $x"
+    }
+}
+
+test indep.planted_roundtrip_passes {
+    # the committed text, written back by the bench's writer, still passes
+    no_failures [planted_rows [lib typ]] "round trip"
+}
+
+# A value doubled at the report point, in one group of each entry type.
+test indep.planted_double_each_table {
+    set lib [lib typ]
+    set tp [s_from_a_path $lib]
+    foreach k {cell_rise cell_fall rise_transition fall_transition} {
+        set l2 [bench::lib::edit $lib [concat $tp [list [list $k *]]] [list bench::lib::scale_point $lib $::rs $::rl 2.0]]
+        expect_planted_fail $l2 "$k x2" "*S<-A*$k*"
+    }
+    foreach o {S CO} {
+        foreach k {rise_power fall_power} {
+            set l2 [bench::lib::edit $lib [list [list cell $::cell] [list pin $o] {internal_power * 0} [list $k *]] \
+                        [list bench::lib::scale_point $lib $::rs $::rl 2.0]]
+            expect_planted_fail $l2 "$o $k x2" "*$o<-*$k*"
+        }
+    }
+}
+
+test indep.planted_double_caps_and_leakage {
+    set lib [lib typ]
+    foreach pin {A B} {
+        set v [bench::lib::num [bench::lib::get $lib [list [list cell $::cell] [list pin $pin]]] capacitance]
+        set l2 [bench::lib::edit $lib [list [list cell $::cell] [list pin $pin]] [list bench::lib::set_attr capacitance [expr {2 * $v}]]]
+        expect_planted_fail $l2 "$pin capacitance x2" "*$pin: capacitance*"
+    }
+    set n [llength [bench::lib::kids [bench::lib::cell $lib $::cell] leakage_power]]
+    for {set i 0} {$i < $n} {incr i} {
+        set g [bench::lib::get $lib [list [list cell $::cell] [list leakage_power * $i]]]
+        set l2 [bench::lib::edit $lib [list [list cell $::cell] [list leakage_power * $i]] \
+                    [list bench::lib::set_attr value [expr {2 * [bench::lib::num $g value]}]]]
+        # the mean then differs from cell_leakage_power too
+        expect_planted_fail $l2 "leakage $i x2" "*leakage*"
+    }
+    set c [bench::lib::cell $lib $::cell]
+    set l2 [bench::lib::edit $lib [list [list cell $::cell]] \
+                [list bench::lib::set_attr cell_leakage_power [expr {2 * [bench::lib::num $c cell_leakage_power]}]]]
+    expect_planted_fail $l2 "cell_leakage_power x2" "*cell_leakage_power*"
+}
+
+# Swapped edges: cell_rise with cell_fall, rise_transition with
+# fall_transition, rise_power with fall_power, in the S-from-A group.
+proc swap_tables {a b g} {
+    set kids {}
+    foreach k [dict get $g kids] {
+        if {[dict get $k type] eq $a} { dict set k type $b } elseif {[dict get $k type] eq $b} { dict set k type $a }
+        lappend kids $k
+    }
+    dict set g kids $kids
+    return $g
+}
+
+test indep.planted_swapped_edges {
+    set lib [lib typ]
+    set tp [s_from_a_path $lib]
+    set l2 [bench::lib::edit $lib $tp [list swap_tables cell_rise cell_fall]]
+    expect_planted_fail $l2 "cell_rise/cell_fall swapped" "*S<-A*cell_*"
+    set l2 [bench::lib::edit $lib $tp [list swap_tables rise_transition fall_transition]]
+    expect_planted_fail $l2 "transitions swapped" "*S<-A*_transition*"
+    # internal power, first group of each output
+    foreach o {S CO} {
+        set l2 [bench::lib::edit $lib [list [list cell $::cell] [list pin $o] {internal_power * 0}] [list swap_tables rise_power fall_power]]
+        expect_planted_fail $l2 "$o rise_power/fall_power swapped" "*$o<-*_power*"
+    }
+}
+
+# Capacitance: the least of a range put for its greatest (min for max), the
+# ends swapped, rise and fall capacitance swapped.  The last is not caught:
+# on odax_ha_1 the two differ by 1 % (pin A) or 1.4 % (pin B), inside the
+# bench's 3 % (the bench's own spread against the Liberty is up to 1.7 %);
+# the case checks that the difference stays that small, so that a change in
+# the cell that makes it visible shows here.
+proc set_range {attr lo hi g} {
+    set cp {}
+    foreach a [dict get $g cplx] {
+        if {[lindex $a 0] eq $attr} { set a [list $attr [list "$lo, $hi"]] }
+        lappend cp $a
+    }
+    dict set g cplx $cp
+    return $g
+}
+
+test indep.planted_caps_min_for_max {
+    set lib [lib typ]
+    foreach pin {A B} {
+        set pp [list [list cell $::cell] [list pin $pin]]
+        set pg [bench::lib::get $lib $pp]
+        foreach ed {rise fall} {
+            set attr ${ed}_capacitance_range
+            lassign [bench::lib::numbers [bench::lib::cplx $pg $attr] $attr] lo hi
+            if {($hi - $lo) / $lo > 2 * [odax::spec tolerance resim_cap_rel]} {
+                set l2 [bench::lib::edit $lib $pp [list set_range $attr $lo $lo]]
+                expect_planted_fail $l2 "$pin $attr greatest = least" "*$pin: $attr*"
+                set l2 [bench::lib::edit $lib $pp [list set_range $attr $hi $lo]]
+                expect_planted_fail $l2 "$pin $attr ends swapped" "*$pin: $attr*"
+            } else {
+                lappend ::narrow "$pin $attr"
+            }
+        }
+    }
+    # pin A's ranges are wide enough to be seen (7 % on the extracted netlist)
+    check {![info exists ::narrow] || [lsearch -glob $::narrow "A *"] < 0} "pin A's range is too narrow to plant: $::narrow"
+}
+
+test indep.caps_rise_fall_close {
+    set lib [lib typ]
+    foreach pin {A B} {
+        set pg [bench::lib::get $lib [list [list cell $::cell] [list pin $pin]]]
+        set r [bench::lib::num $pg rise_capacitance]
+        set f [bench::lib::num $pg fall_capacitance]
+        check {abs($r - $f) / $f < [odax::spec tolerance resim_cap_rel]} \
+            "pin $pin: rise and fall capacitance now differ by more than the bench tolerance; add a swapped-edge plant"
+    }
+}
+
+# Leakage: the values of the lowest and the highest state swapped.
+test indep.planted_leakage_states_swapped {
+    set lib [lib typ]
+    set gs [bench::lib::kids [bench::lib::cell $lib $::cell] leakage_power]
+    set vals [lmap g $gs {bench::lib::num $g value}]
+    set imin [lsearch -exact $vals [tcl::mathfunc::min {*}$vals]]
+    set imax [lsearch -exact $vals [tcl::mathfunc::max {*}$vals]]
+    set l2 [bench::lib::edit $lib [list [list cell $::cell] [list leakage_power * $imin]] [list bench::lib::set_attr value [lindex $vals $imax]]]
+    set l2 [bench::lib::edit $l2 [list [list cell $::cell] [list leakage_power * $imax]] [list bench::lib::set_attr value [lindex $vals $imin]]]
+    expect_planted_fail $l2 "leakage of states $imin and $imax swapped" "*leakage when*"
+}
+
+# Swapped sense: the when of the S-from-A group for B low put on the group
+# for B high and back (the tables stay), and the timing_sense of a group
+# flipped.
+test indep.planted_swapped_sense {
+    set lib [lib typ]
+    set pg [bench::lib::get $lib [list [list cell $::cell] {pin S}]]
+    set idx {}
+    set n 0
+    foreach g [bench::lib::kids $pg timing] {
+        if {[bench::lib::attr $g related_pin] eq "A" && [bench::indep::gwhen $g] ne ""} { lappend idx $n [bench::indep::gwhen $g] }
+        incr n
+    }
+    check {[llength $idx] == 4} "S from A should have two groups with a when (B low, B high): $idx"
+    lassign $idx i1 w1 i2 w2
+    set l2 [bench::lib::edit $lib [list [list cell $::cell] {pin S} [list timing * $i1]] [list bench::lib::set_attr when $w2]]
+    set l2 [bench::lib::edit $l2 [list [list cell $::cell] {pin S} [list timing * $i2]] [list bench::lib::set_attr when $w1]]
+    expect_planted_fail $l2 "when of S from A swapped" "*S<-A*"
+    set tp [s_from_a_path $lib]
+    set g [bench::lib::get $lib $tp]
+    set s [bench::lib::attr $g timing_sense]
+    set flip [dict get {positive_unate negative_unate negative_unate positive_unate non_unate positive_unate} $s]
+    set l2 [bench::lib::edit $lib $tp [list bench::lib::set_attr timing_sense $flip]]
+    expect_planted_fail $l2 "timing_sense $s -> $flip" "*S<-A*timing_sense*"
+}
+
+# A group cut: one timing group and one internal_power group of S (the
+# states they held are then named by no group).
+proc cut_kid {type n g} {
+    set keep {}
+    set i 0
+    foreach k [dict get $g kids] {
+        if {[dict get $k type] eq $type} {
+            if {$i == $n} { incr i; continue }
+            incr i
+        }
+        lappend keep $k
+    }
+    dict set g kids $keep
+    return $g
+}
+
+test indep.planted_group_cut {
+    set lib [lib typ]
+    foreach type {timing internal_power} {
+        set l2 [bench::lib::edit $lib [list [list cell $::cell] {pin S}] [list cut_kid $type 0]]
+        expect_planted_fail $l2 "first $type group of S cut" "*S<-*missing*"
+    }
+    set l2 [bench::lib::edit $lib [list [list cell $::cell]] [list cut_kid leakage_power 0]]
+    expect_planted_fail $l2 "first leakage_power group cut" "*leakage*"
+}
+
+# The least and greatest capacitance over the side states do not depend on
+# the order of the states: the bench results of pin A with B low and B high
+# swapped give the same range figures, and the planted "least for greatest"
+# still fails.
+test indep.caps_range_both_orders {
+    set S [sim typ]
+    set r [dict get $S res]
+    set k0 [bench::indep::exp_id A {B 0} $::rs $::rl]
+    set k1 [bench::indep::exp_id A {B 1} $::rs $::rl]
+    set sw [dict replace $r $k0 [dict get $r $k1] $k1 [dict get $r $k0]]
+    set lib [lib typ]
+    set c [dict get $S cell]
+    set a [bench::indep::check_caps $lib $::cell $c $r [dict get $S vdd] $::rs $::rl]
+    set b [bench::indep::check_caps $lib $::cell $c $sw [dict get $S vdd] $::rs $::rl]
+    set n 0
+    foreach ra $a rb $b {
+        if {[string match "A: *range*" [dict get $ra entry]]} {
+            incr n
+            check {[dict get $ra bench] == [dict get $rb bench]} "[dict get $ra entry]: [dict get $ra bench] then [dict get $rb bench]"
+        }
+    }
+    check {$n == 4} "$n range rows for pin A, expected 4"
+    set pp [list [list cell $::cell] {pin A}]
+    lassign [bench::lib::numbers [bench::lib::cplx [bench::lib::get $lib $pp] rise_capacitance_range] r] lo hi
+    set l2 [bench::lib::edit $lib $pp [list set_range rise_capacitance_range $lo $lo]]
+    foreach res [list $r $sw] {
+        set f [bench::indep::failures [bench::indep::check_caps $l2 $::cell $c $res [dict get $S vdd] $::rs $::rl]]
+        check {[llength $f] == 1 && [string match "*greatest*" [lindex $f 0]]} "least for greatest: $f"
+    }
+}
+
+# The greatest delay over the side states, on unequal data in both orders:
+# a copy in which S from A is one group without a when (the B-low group with
+# its when taken off, the B-high group cut) covers both states, so the bench
+# takes the greater delay of the two; the bench results of B low and B high
+# swapped give the same figures.
+test indep.greatest_delay_both_orders {
+    set S [sim typ]
+    set c [dict get $S cell]; set r [dict get $S res]; set v [dict get $S vdd]
+    set lib [lib typ]
+    set pg [bench::lib::get $lib [list [list cell $::cell] {pin S}]]
+    set idx {}
+    set n 0
+    foreach g [bench::lib::kids $pg timing] {
+        if {[bench::lib::attr $g related_pin] eq "A"} { lappend idx $n [bench::indep::gwhen $g] }
+        incr n
+    }
+    check {[llength $idx] == 4} "S from A: $idx"
+    lassign $idx i1 w1 i2 w2
+    set keep [expr {[bench::bool::eval $w1 {B 0}] ? $i1 : $i2}]
+    set drop [expr {$keep == $i1 ? $i2 : $i1}]
+    set l2 [bench::lib::edit $lib [list [list cell $::cell] {pin S} [list timing * $keep]] {apply {{g} {
+        set a {}
+        foreach x [dict get $g attrs] { if {[lindex $x 0] ni {when sdf_cond}} { lappend a $x } }
+        dict set g attrs $a
+        return [bench::lib::set_attr timing_sense non_unate $g]
+    }}}]
+    set l2 [bench::lib::edit $l2 [list [list cell $::cell]] [list apply {{n g} {
+        set kids {}
+        set i 0
+        foreach k [dict get $g kids] {
+            if {[dict get $k type] eq "pin" && [dict get $k args] eq "S"} {
+                set t {}
+                set j 0
+                foreach kk [dict get $k kids] {
+                    if {[dict get $kk type] eq "timing"} { if {$j == $n} { incr j; continue }; incr j }
+                    lappend t $kk
+                }
+                dict set k kids $t
+            }
+            lappend kids $k
+        }
+        dict set g kids $kids
+        return $g
+    }} $drop]]
+    set k0 [bench::indep::exp_id A {B 0} $::rs $::rl]
+    set k1 [bench::indep::exp_id A {B 1} $::rs $::rl]
+    set sw [dict replace $r $k0 [dict get $r $k1] $k1 [dict get $r $k0]]
+    set want {}
+    foreach sd {{B 0} {B 1}} {
+        foreach e [bench::indep::events $c $r $v A $sd $::rs $::rl] {
+            if {[dict get $e out] eq "S"} { dict lappend want [dict get $e outdir] [dict get $e delay] }
+        }
+    }
+    foreach res [list $r $sw] order {given swapped} {
+        set rows [bench::indep::check_timing $l2 $::cell $c $res $v $::rs $::rl]
+        set got {}
+        foreach row $rows {
+            if {[regexp {^S<-A: cell_(rise|fall)$} [dict get $row entry] -> d]} { dict set got $d [dict get $row bench] }
+            if {[dict get $row entry] eq "S<-A: timing_sense"} {
+                check {[dict get $row bench] eq "non_unate"} "$order: bench sense [dict get $row bench]"
+            }
+        }
+        foreach d {rise fall} {
+            check {[dict exists $got $d]} "$order: no S<-A cell_$d row"
+            check {[dict get $got $d] == [tcl::mathfunc::max {*}[dict get $want $d]]} \
+                "$order: cell_$d [dict get $got $d], greatest of [dict get $want $d]"
+        }
+        # the copy holds the B-low figures, less than the greatest: it fails
+        check {[llength [bench::indep::failures $rows]] > 0} "$order: the B-low (least) figures passed for the greatest"
+    }
+}
+
+# Garbled or missing Liberty text.
+test indep.garbled_liberty_fails {
+    set f [libfile typ]
+    set txt [odax::read_file $f]
+    # a closing brace cut
+    set i [string last "\}" $txt]
+    must_raise { bench::lib::parse [string replace $txt $i $i ""] }
+    # a value made unreadable
+    set j [string first "values" $txt]
+    set k [string first "\"" $txt $j]
+    set bad [string replace $txt [expr {$k + 1}] [expr {$k + 1}] "#"]
+    must_raise { point_rows typ [bench::lib::parse $bad] }
+    # a timing table cut out of its group
+    set lib [lib typ]
+    set tp [s_from_a_path $lib]
+    set l2 [bench::lib::edit $lib $tp {apply {{g} {
+        dict set g kids [lrange [dict get $g kids] 1 end]
+        return $g
+    }}}]
+    must_raise { table_rows $l2 }
+    # a pin group cut
+    set l3 [bench::lib::edit $lib [list [list cell $::cell]] {apply {{g} {
+        set keep {}
+        foreach k [dict get $g kids] { if {!([dict get $k type] eq "pin" && [dict get $k args] eq "CO")} { lappend keep $k } }
+        dict set g kids $keep
+        return $g
+    }}}]
+    must_raise { point_rows typ $l3 }
+    # the file missing
+    must_raise { bench::lib::load [file join $::benchdir no_such.lib] }
+    # sta on a garbled file
+    set gf [writes garbled.lib [string replace $txt $i $i ""]]
+    must_raise { bench::sta::check $gf $::cell {A B} {S CO} [file join $::simdir sta_garbled] $::rs $::rl }
+}
+
+# The simulation folder of this run goes when every case passed (the reports
+# stay in build/bench); on a failure it stays for a look.
+if {![llength [lsearch -all -index 1 $::t::results fail]]} {
+    file delete -force $simdir
+}
