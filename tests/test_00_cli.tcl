@@ -70,6 +70,10 @@ test cli.libname_matches_kit_naming {
     check {[odax::libname slow] eq "slow_1p08V_125C"} [odax::libname slow]
     check {[odax::libname fast] eq "fast_1p32V_m40C"} [odax::libname fast]
     check {[odax::libname slow 150] eq "slow_1p08V_150C"}
+    check {[odax::libname typ -40] eq "typ_1p20V_m40C"}
+    check {[odax::libname typ 27.5] eq "typ_1p20V_27p5C"}
+    check {[odax::libname typ -0.5] eq "typ_1p20V_m0p5C"}
+    check {[odax::libname typ 125.0] eq "typ_1p20V_125C"}
 }
 test cli.temp_range_edges {
     lassign [odax::spec temp_range] lo hi

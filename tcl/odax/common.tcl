@@ -144,7 +144,11 @@ proc odax::libname {corner {temp {}}} {
     set c [odax::check_corner $corner]
     if {$temp eq ""} { set temp [dict get $c temp] }
     set v [string map {. p} [format %.2f [dict get $c vdd]]]
-    set t [expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
+    # whole degrees as the kit writes them (25C, m40C); a fraction keeps its
+    # digits with p for the point (27p5C), so no file name holds a dot
+    set a [expr {abs(double($temp))}]
+    set t [expr {$a == floor($a) ? [format %d [expr {int($a)}]] : [string map {. p} [format %g $a]]}]
+    if {$temp < 0} { set t "m$t" }
     return "${corner}_${v}V_${t}C"
 }
 

@@ -19,8 +19,13 @@ through every sign-off step before any other cell is drawn.
 
 ## Corners and temperatures (sections 1 and 4)
 - fast corner (1.32 V, -40 C): in the specification file, not characterised
-  or checked in CI yet.
-- `make temps` (-40, 27, 125 and 150 C on every cell): not built.
+  or checked in CI yet. So the Verilog model's minimum delays are the typ
+  Liberty's (the header of verilog/odax.v says so).
+- `make temps` (-40, 27, 125 and 150 C on every cell): the functional check
+  with the VOL/VOH limits runs in CI at every temperature with the typ and
+  slow models (tests/test_55_temps.tcl); the typ Liberty files that
+  `make temps` writes for each temperature are not committed and not checked
+  in CI (a char session is about 2 minutes each).
 
 ## Blocks (section 5)
 - csla4 (4-bit carry-select adder with a binary-to-excess-1 converter, plus
@@ -37,7 +42,33 @@ through every sign-off step before any other cell is drawn.
 - two inputs of an asymmetric cell swapped, or an inner node cut: odax_ha_1 is
   symmetric in A and B; the asymmetric cell (odax_csmx_1) is not drawn.
 
+## Independent comparison of Liberty entries (developers' guide, rule 5)
+- rise_capacitance against fall_capacitance swapped: not caught. The two
+  differ by 1 to 1.4 % on odax_ha_1, inside the bench's 3 % tolerance, so a
+  swap cannot be told from agreement; `indep.caps_rise_fall_close` fails once
+  the gap grows enough for a swap to be planted.
+- the least of pin B's capacitance range put for its greatest: the range is
+  about 1.5 % wide, too narrow to be seen; that plant is made on pin A only.
+- "min for max" of a timing table: every odax_ha_1 arc holds one input state,
+  so the Liberty has no merged arc; the greatest-delay rule is tested on a
+  planted merged arc instead.
+
+## Characterisation
+- Input edges that switch no output are not simulated: their internal energy
+  is not written (the kit's tables leave it out too) and their charge is not
+  in the input capacitance. No odax_ha_1 input edge is of this kind; the
+  carry-select mux and the majority cells will have such edges.
+- Input capacitance is the charge the input's source gives over the whole
+  edge; the kit's figures for sg13g2_inv_1 are 23 % below what this method
+  gives on the kit's own netlist, so odax and kit capacitances may not be
+  comparable (build/bench/kit_calibration.rpt, written by test_60_indep).
+
+## Findings in files outside this repository
+- The kit's run_drc.py with `--mp=1` fails while merging its reports; the
+  check step runs it with `--mp=2`.
+
 ## Views and reports
 - Datasheets per cell with energy per transition and static current beside
-  the kit-built equivalent (section 4): only docs/spine.md for odax_ha_1.
+  the kit-built equivalent (section 4): only docs/spine.md for odax_ha_1, with
+  area, transistor count, delays and leakage; no energy per transition.
 - ORFS platform folder with a map file for adders: not built.
