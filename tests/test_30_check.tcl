@@ -42,7 +42,7 @@ proc one_line_error {r} {
 proc verdicts {out} {
     set d {}
     foreach line [split $out \n] {
-        if {[regexp {^(DRC cell|DRC array|LVS cell|LVS array|XOR kit)\s+(PASS|FAIL|NOT RUN)\s*(.*)$} $line -> g v rest]} {
+        if {[regexp {^(DRC cell|DRC array|LVS cell|LVS array|XOR kit|LEF pins)\s+(PASS|FAIL|NOT RUN)\s*(.*)$} $line -> g v rest]} {
             dict set d $g [list $v $rest]
         }
     }
@@ -263,12 +263,13 @@ test check.real_cell_passes {
     set r [odax_cmd check $cell]
     set vd [verdicts [dict get $r out]]
     check {[dict get $r rc] == 0} "check failed: [dict get $r err] [dict get $r out]"
-    foreach g {{DRC cell} {DRC array} {LVS cell} {LVS array} {XOR kit}} {
+    set gates {{DRC cell} {DRC array} {LVS cell} {LVS array} {XOR kit} {LEF pins}}
+    foreach g $gates {
         check {[verdict $vd $g] eq "PASS"} "$g: [dict get $vd $g]"
     }
     set rpt [file join $::t::root build cells $cell check.rpt]
     check {[file isfile $rpt]} "no check.rpt"
-    check {[regexp -all -line {PASS} [odax::read_file $rpt]] == 5} "check.rpt"
+    check {[regexp -all -line {PASS} [odax::read_file $rpt]] == [llength $gates]} "check.rpt holds [regexp -all -line {PASS} [odax::read_file $rpt]] PASS lines, not [llength $gates]"
 }
 
 # The other side of M1.b: the real cell holds Metal1 spaces of exactly the
