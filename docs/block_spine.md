@@ -19,22 +19,21 @@ tools' reports and written to build/blocks/spine/block.rpt.
 
 ## Figures
 
-From one run of `tclsh bin/odax.tcl block spine` on the working tree after
-commit ffbe401 (tcl/odax/block.tcl not yet committed then), with the odax_ha_1
-views of `views odax_ha_1` and the Liberty of `char -corner typ|slow` as
-they stood in that tree:
+From the run of `tclsh bin/odax.tcl block spine` that test_70_block made
+inside `CI=true bash .ci/run` on a clean clone of commit 8b05d87
+(build/blocks/spine/block.rpt of that run):
 
 | item | value |
 |---|---|
-| routed cells (6_final.v) | 45: 8 odax_ha_1, 14 sg13g2_dfrbp_1, 4 sg13g2_or2_1, 16 sg13g2_buf_1, 3 sg13g2_buf_2; 644 fill cells |
+| routed cells (6_final.v) | 45: 8 odax_ha_1, 14 sg13g2_dfrbp_1, 4 sg13g2_or2_1, 16 sg13g2_buf_1, 3 sg13g2_buf_2; 642 fill cells |
 | odax_ha_1 instances | 8 routed, 8 in the RTL (Yosys elaboration) |
 | design area | 1076 um^2, 32 % of the 59.52 x 56.70 um core (die 100 x 100 um) |
 | clock | clk, 5.0 ns; input and output delay 1.0 ns; uncertainty 0.10 ns; derate 0.95 early, 1.05 late |
-| typ worst setup / hold slack | 3.3885 ns / 0.2404 ns |
-| slow worst setup / hold slack | 2.6398 ns / 0.4362 ns |
+| typ worst setup / hold slack | 3.3873 ns / 0.2391 ns |
+| slow worst setup / hold slack | 2.6431 ns / 0.4342 ns |
 | kit DRC (no density) | 0 violations |
 | kit LVS (deep) | Status PASS, 0 errors |
-| times | flow 80 s, DRC 61 s, LVS 8 s, STA under 1 s (3 cores) |
+| times | flow 78 s, DRC 55 s, LVS 9 s, STA 1 s (3 cores) |
 
 The slowest register-to-register path at slow is the carry ripple: the
 first half adder's S, then four half-adder CO and OR stages, into the co
