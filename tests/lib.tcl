@@ -98,3 +98,35 @@ proc apply_patch {dir patch} {
 proc sh {args} {
     return [exec {*}$args]
 }
+
+# A failing command: exit code non-zero (1 with -code1), one line on stderr
+# that starts "odax: error: " and matches pattern.
+proc one_line_error {r {pattern *}} {
+    check {[dict get $r rc] != 0} "exit code was 0"
+    set lines [split [string trim [dict get $r err]] \n]
+    check {[llength $lines] == 1} "stderr has [llength $lines] lines: [dict get $r err]"
+    check {[string match "odax: error: *" [lindex $lines 0]]} "stderr line: [lindex $lines 0]"
+    check {[string match $pattern [lindex $lines 0]]} "error does not match '$pattern': [lindex $lines 0]"
+    check {[dict get $r rc] == 1} "exit code was [dict get $r rc], not 1"
+}
+
+# md5 sums of the files in some committed-view folders of a project tree.
+proc sums {dir {folders {lef cdl}}} {
+    set out {}
+    foreach d $folders {
+        foreach f [lsort [glob -nocomplain -directory [file join $dir $d] *]] {
+            lappend out [file join $d [file tail $f]] [lindex [exec md5sum $f] 0]
+        }
+    }
+    return $out
+}
+
+# The extracted netlist ::pex of ::cell comes from the views step; build it
+# when a test file runs on its own.
+proc need_pex {} {
+    if {![file isfile $::pex]} {
+        set r [odax_cmd views $::cell]
+        check {[dict get $r rc] == 0} "views $::cell failed: [dict get $r err]"
+    }
+    check {[file isfile $::pex]} "views did not write $::pex"
+}

@@ -1,24 +1,7 @@
 # Command-line errors: a wrong name or a missing input gives one line on
 # stderr, a non-zero exit, and leaves committed files as they were.
 
-proc committed_sums {} {
-    set out {}
-    foreach d {lef lib verilog cdl} {
-        foreach f [lsort [glob -nocomplain -directory [file join $::t::root $d] *]] {
-            lappend out $f [exec md5sum $f]
-        }
-    }
-    return $out
-}
-
-proc one_line_error {r} {
-    check {[dict get $r rc] != 0} "exit code was 0"
-    set lines [split [string trim [dict get $r err]] \n]
-    check {[llength $lines] == 1} "stderr has [llength $lines] lines: [dict get $r err]"
-    check {[string match "odax: error: *" [lindex $lines 0]]} "stderr line: [lindex $lines 0]"
-}
-
-set before [committed_sums]
+set before [sums $::t::root {lef lib verilog cdl}]
 
 test cli.no_args {
     one_line_error [odax_cmd]
@@ -61,7 +44,7 @@ test cli.block_unknown {
     check {[string match "*nokit_block*" [dict get $r err]]}
 }
 test cli.committed_files_untouched {
-    check {[committed_sums] eq $before} "a failing command changed a committed file"
+    check {[sums $::t::root {lef lib verilog cdl}] eq $before} "a failing command changed a committed file"
 }
 
 # The library procs that every step uses to judge names.

@@ -7,23 +7,6 @@
 source [file join $::t::root tcl odax views.tcl]
 set cell odax_ha_1
 
-proc sums {dir} {
-    set out {}
-    foreach d {lef cdl} {
-        foreach f [lsort [glob -nocomplain -directory [file join $dir $d] *]] {
-            lappend out [file tail $f] [lindex [exec md5sum $f] 0]
-        }
-    }
-    return $out
-}
-
-proc one_line_error {r} {
-    check {[dict get $r rc] != 0} "exit code was 0"
-    set lines [split [string trim [dict get $r err]] \n]
-    check {[llength $lines] == 1} "stderr has [llength $lines] lines: [dict get $r err]"
-    check {[string match "odax: error: *" [lindex $lines 0]]} "stderr line: [lindex $lines 0]"
-}
-
 # PATH without the folders that hold magic.
 proc path_without_magic {} {
     set keep {}

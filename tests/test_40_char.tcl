@@ -25,16 +25,6 @@ source [file join $::t::root tcl odax char.tcl]
 set cell odax_ha_1
 set pex [file join $::t::root build cells $cell ${cell}_pex.spice]
 
-# The extracted netlist comes from the views step; build it when this file
-# runs on its own.
-proc need_pex {} {
-    if {![file isfile $::pex]} {
-        set r [odax_cmd views $::cell]
-        check {[dict get $r rc] == 0} "views $::cell failed: [dict get $r err]"
-    }
-    check {[file isfile $::pex]} "views did not write $::pex"
-}
-
 proc copy_with_pex {tag} {
     need_pex
     set d [project_copy $tag]
@@ -47,29 +37,11 @@ proc lib_path {dir corner} {
     return [file join $dir lib odax_[odax::libname $corner].lib]
 }
 
-# md5 of the committed views that char may write.
-proc sums {dir} {
-    set out {}
-    foreach f [lsort [concat [glob -nocomplain -directory [file join $dir lib] *] \
-                          [glob -nocomplain -directory [file join $dir verilog] *]]] {
-        lappend out [file tail $f] [lindex [exec md5sum $f] 0]
-    }
-    return $out
-}
-
-proc one_line_error {r pattern} {
-    check {[dict get $r rc] == 1} "exit code was [dict get $r rc], not 1"
-    set lines [split [string trim [dict get $r err]] \n]
-    check {[llength $lines] == 1} "stderr has [llength $lines] lines: [dict get $r err]"
-    check {[string match "odax: error: *" [lindex $lines 0]]} "stderr line: [lindex $lines 0]"
-    check {[string match $pattern [lindex $lines 0]]} "error does not match '$pattern': [lindex $lines 0]"
-}
-
 # ---------------------------------------------------------------------------
 # The real run: both CI corners at once (two ngspice processes), in a copy.
 test char.regenerated_within_tolerance {
     set d [copy_with_pex char_regen]
-    set before [sums $::t::root]
+    set before [sums $::t::root {lib verilog}]
     set pipes {}
     foreach corner [odax::spec ci_corners] {
         check {[file isfile [lib_path $::t::root $corner]]} "no committed Liberty for $corner"
@@ -89,7 +61,7 @@ test char.regenerated_within_tolerance {
     }
     # the copy's model was regenerated from its new files
     check {[odax::read_file [file join $d verilog odax.v]] eq [odax::verilog::generate [file join $d lib]]} "the copy's verilog/odax.v is not the model of its Liberty files"
-    check {[sums $::t::root] eq $before} "a run in a copy changed committed files of the project"
+    check {[sums $::t::root {lib verilog}] eq $before} "a run in a copy changed committed files of the project"
 }
 
 # ---------------------------------------------------------------------------
@@ -476,7 +448,7 @@ test char.parse_results_damaged {
 # Errors: one line, exit 1, committed files untouched.
 test char.errors_arguments {
     set d [project_copy char_args]
-    set before [sums $d]
+    set before [sums $d {lib verilog}]
     foreach {args pat} {
         {-corner nokit}            {*unknown corner: nokit*}
         {}                         {*needs -corner*}
@@ -488,7 +460,7 @@ test char.errors_arguments {
     } {
         one_line_error [odax_cmd -dir $d char {*}$args] $pat
     }
-    check {[sums $d] eq $before} "a failed char changed lib/ or verilog/"
+    check {[sums $d {lib verilog}] eq $before} "a failed char changed lib/ or verilog/"
     # the range's own ends are accepted
     check {[dict get [odax::char::parse_args {-corner slow -temp 175}] temp] == 175}
     check {[dict get [odax::char::parse_args {-corner slow -temp -55}] temp] == -55}
@@ -498,28 +470,28 @@ test char.errors_arguments {
 
 test char.error_missing_ngspice {
     set d [copy_with_pex char_nongspice]
-    set before [sums $d]
+    set before [sums $d {lib verilog}]
     set keep {}
     foreach dir [split $::env(PATH) :] {
         if {$dir ne "" && ![file executable [file join $dir ngspice]]} { lappend keep $dir }
     }
     one_line_error [odax_cmd -dir $d -env [list PATH [join $keep :]] char -corner typ] {*missing tool: ngspice*}
-    check {[sums $d] eq $before} "changed committed files"
+    check {[sums $d {lib verilog}] eq $before} "changed committed files"
 }
 
 test char.error_missing_netlist {
     set d [project_copy char_nonetlist]
-    set before [sums $d]
+    set before [sums $d {lib verilog}]
     one_line_error [odax_cmd -dir $d char -corner typ] "*missing netlist with parasitics*${cell}_pex.spice*"
-    check {[sums $d] eq $before} "changed committed files"
+    check {[sums $d {lib verilog}] eq $before} "changed committed files"
 }
 
 test char.error_missing_lef {
     set d [copy_with_pex char_nolef]
     file delete [file join $d lef $cell.lef]
-    set before [sums $d]
+    set before [sums $d {lib verilog}]
     one_line_error [odax_cmd -dir $d char -corner typ] "*missing input file*$cell.lef*"
-    check {[sums $d] eq $before} "changed committed files"
+    check {[sums $d {lib verilog}] eq $before} "changed committed files"
 }
 
 test char.error_netlist_pins_out_of_order {
@@ -528,9 +500,9 @@ test char.error_netlist_pins_out_of_order {
     set t [odax::read_file $f]
     check {[regsub {(?n)^\.subckt odax_ha_1 S CO A B VDD VSS$} $t {.subckt odax_ha_1 CO S A B VDD VSS} t] == 1} "no .subckt line to swap"
     odax::write_file $f $t
-    set before [sums $d]
+    set before [sums $d {lib verilog}]
     one_line_error [odax_cmd -dir $d char -corner typ] "*pins are 'CO S A B VDD VSS'*"
-    check {[sums $d] eq $before} "changed committed files"
+    check {[sums $d {lib verilog}] eq $before} "changed committed files"
 }
 
 test char.error_netlist_unknown_model {
@@ -539,7 +511,7 @@ test char.error_netlist_unknown_model {
     set t [odax::read_file $f]
     check {[regsub -all {sg13_lv_nmos } $t {sg13_lv_nmosx } t] > 0} "no nmos to rename"
     odax::write_file $f $t
-    set before [sums $d]
+    set before [sums $d {lib verilog}]
     one_line_error [odax_cmd -dir $d char -corner typ] "*"
-    check {[sums $d] eq $before} "changed committed files"
+    check {[sums $d {lib verilog}] eq $before} "changed committed files"
 }

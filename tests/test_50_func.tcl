@@ -10,16 +10,6 @@ source [file join $::t::root tcl odax func.tcl]
 set cell odax_ha_1
 set pex [file join $::t::root build cells $cell ${cell}_pex.spice]
 
-# The extracted netlist comes from the views step; build it when this file
-# runs on its own.
-proc need_pex {} {
-    if {![file isfile $::pex]} {
-        set r [odax_cmd views $::cell]
-        check {[dict get $r rc] == 0} "views $::cell failed: [dict get $r err]"
-    }
-    check {[file isfile $::pex]} "views did not write $::pex"
-}
-
 # ---------------------------------------------------------------------------
 # The real run.
 foreach corner {typ slow} {

@@ -36,14 +36,6 @@ proc libfile {corner} {
     return [file join $::t::root lib odax_[odax::libname $corner].lib]
 }
 
-proc need_pex {} {
-    if {![file isfile $::pex]} {
-        set r [odax_cmd views $::cell]
-        check {[dict get $r rc] == 0} "views $::cell failed: [dict get $r err]"
-    }
-    check {[file isfile $::pex]} "views did not write $::pex"
-}
-
 # Simulations, run once and kept for the cases below.
 array set SIM {}
 proc sim {corner} {

@@ -9,13 +9,6 @@ set ::R [file join $::B results [odax::spec kit] spine base]
 
 proc case {name} { return [file join $::t::root tests cases $name] }
 
-proc one_line_error {r} {
-    check {[dict get $r rc] != 0} "exit code was 0"
-    set lines [split [string trim [dict get $r err]] \n]
-    check {[llength $lines] == 1} "stderr has [llength $lines] lines: [dict get $r err]"
-    check {[string match "odax: error: *" [lindex $lines 0]]} "stderr line: [lindex $lines 0]"
-}
-
 # A project copy holding every odax input of the block: the copy has no
 # build/, so the cell GDS is copied in.
 proc block_copy {tag} {

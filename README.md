@@ -27,10 +27,20 @@ CI runs `bash .ci/run`, which does the set-up, runs `make test`, prints
     tclsh bin/odax.tcl char -corner slow -temp 125   # one ngspice session, Liberty for that corner
     tclsh bin/odax.tcl func odax_ha_1 -corner typ    # extracted netlist against the Verilog model
     tclsh bin/odax.tcl block spine               # Yosys, OpenROAD, OpenSTA, merged DRC and LVS
+    tclsh bin/odax.tcl report odax_ha_1          # docs/spine.md from the committed LEF, CDL and Liberty
+    make temps                                   # func at -40, 27, 125, 150 C (typ, slow); typ Liberty per temperature
 
 A wrong cell, corner, temperature or block name, a missing tool or a missing
 input file gives one line on stderr and a non-zero exit, and overwrites no
 committed file.
+
+## Reports
+
+- `docs/spine.md`: odax_ha_1 beside the kit-built equivalent
+  (sg13g2_xor2_1 + sg13g2_and2_1): area, transistors, delays at the typ and
+  slow corners, leakage per input state.
+- `docs/block_spine.md`: the routed stand-in block.
+- `UNMET.md`: everything of the product requirements not built or not met.
 
 ## Where things are
 
