@@ -286,14 +286,14 @@ foreach {patch want} {
 # Verdict parsers on planted reports
 
 test block.lvs_verdict_pass_case {
-    odax::block::lvs_verdict [case block_lvs_pass.log]
+    odax::block::lvs_verdict [case block_lvs_pass_log.txt]
 }
 test block.lvs_verdict_fail_log {
-    set msg [must_raise {odax::block::lvs_verdict [case block_lvs_fail.log]}]
+    set msg [must_raise {odax::block::lvs_verdict [case block_lvs_fail_log.txt]}]
     check {[string match "*status FAIL*" $msg]} $msg
 }
 test block.lvs_verdict_truncated_log {
-    set t [odax::read_file [case block_lvs_pass.log]]
+    set t [odax::read_file [case block_lvs_pass_log.txt]]
     set cut [string range $t 0 [expr {[string first "Important Summary" $t] - 1}]]
     set f [file join [odax::build tmp] lvs_truncated.log]
     odax::write_file $f $cut
@@ -309,36 +309,36 @@ test block.lvs_verdict_missing_log {
     check {[string match "*LVS log missing*" $msg]} $msg
 }
 test block.lvs_verdict_pass_row_but_mismatch_line {
-    set t [odax::read_file [case block_lvs_pass.log]]
+    set t [odax::read_file [case block_lvs_pass_log.txt]]
     set f [file join [odax::build tmp] lvs_mixed.log]
     odax::write_file $f [string map {"INFO : Congratulations! Netlists match." "ERROR : Netlists don't match"} $t]
     must_raise {odax::block::lvs_verdict $f}
 }
 
 test block.drc_verdict_clean_case {
-    odax::block::drc_verdict [case block_drc_clean.lyrdb] [case block_drc_pass.log]
+    odax::block::drc_verdict [case block_drc_clean_lyrdb.xml] [case block_drc_pass_log.txt]
 }
 test block.drc_verdict_one_violation {
-    set msg [must_raise {odax::block::drc_verdict [case block_drc_one.lyrdb] [case block_drc_pass.log]}]
+    set msg [must_raise {odax::block::drc_verdict [case block_drc_one_lyrdb.xml] [case block_drc_pass_log.txt]}]
     check {[string match "*1 violation*M1.b*" $msg]} $msg
 }
 test block.drc_verdict_fail_log {
-    must_raise {odax::block::drc_verdict [case block_drc_clean.lyrdb] [case block_drc_fail.log]}
+    must_raise {odax::block::drc_verdict [case block_drc_clean_lyrdb.xml] [case block_drc_fail_log.txt]}
 }
 test block.drc_verdict_garbled_report {
-    set t [odax::read_file [case block_drc_clean.lyrdb]]
+    set t [odax::read_file [case block_drc_clean_lyrdb.xml]]
     set f [file join [odax::build tmp] drc_garbled.lyrdb]
     odax::write_file $f [string range $t 0 [expr {[string length $t] / 2}]]
-    set msg [must_raise {odax::block::drc_verdict $f [case block_drc_pass.log]}]
+    set msg [must_raise {odax::block::drc_verdict $f [case block_drc_pass_log.txt]}]
     check {[string match "*not a whole report database*" $msg]} $msg
     odax::write_file $f [string map {"</items>" ""} $t]
-    must_raise {odax::block::drc_verdict $f [case block_drc_pass.log]}
+    must_raise {odax::block::drc_verdict $f [case block_drc_pass_log.txt]}
     odax::write_file $f ""
-    must_raise {odax::block::drc_verdict $f [case block_drc_pass.log]}
+    must_raise {odax::block::drc_verdict $f [case block_drc_pass_log.txt]}
 }
 test block.drc_verdict_missing_files {
-    must_raise {odax::block::drc_verdict [file join [odax::build tmp] no.lyrdb] [case block_drc_pass.log]}
-    must_raise {odax::block::drc_verdict [case block_drc_clean.lyrdb] [file join [odax::build tmp] no.log]}
+    must_raise {odax::block::drc_verdict [file join [odax::build tmp] no.lyrdb] [case block_drc_pass_log.txt]}
+    must_raise {odax::block::drc_verdict [case block_drc_clean_lyrdb.xml] [file join [odax::build tmp] no.log]}
 }
 
 # STA: edits of a real report.  sta_edit sets the idx-th slack of a section;

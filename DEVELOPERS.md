@@ -30,7 +30,8 @@ magic, netgen, klayout, ngspice 45 (kit models in
 `-m slang`), openroad, sta, iverilog, and OpenROAD-flow-scripts in
 `$FLOW_HOME`. `$PYTHON_EXE` has the klayout module for the kit's run_drc.py
 and run_lvs.py. The flow's `make lvs` fails as installed: run the kit's LVS
-yourself. Never compile with `-march=native` (gcc 12.2 miscompiles under it
+yourself. Never compile for the host CPU's own instruction set (gcc's native
+arch option: gcc 12.2 miscompiles under it
 on some hosts). The tool library is at `../.library` (its README is the index): `issues`, `env`
 (machine facts and package lists), `duplicates` (repeated code), `search`
 (public documentation, issue threads and code: how a Magic, KLayout, netgen
