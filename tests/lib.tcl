@@ -130,3 +130,13 @@ proc need_pex {} {
     }
     check {[file isfile $::pex]} "views did not write $::pex"
 }
+
+# A scratch copy of the project with ::cell's extracted netlist ::pex in its
+# build folder (project_copy leaves build/ out).
+proc copy_with_pex {tag} {
+    need_pex
+    set d [project_copy $tag]
+    file mkdir [file join $d build cells $::cell]
+    file copy -force $::pex [file join $d build cells $::cell]
+    return $d
+}

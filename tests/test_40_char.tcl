@@ -25,14 +25,6 @@ source [file join $::t::root tcl odax char.tcl]
 set cell odax_ha_1
 set pex [file join $::t::root build cells $cell ${cell}_pex.spice]
 
-proc copy_with_pex {tag} {
-    need_pex
-    set d [project_copy $tag]
-    file mkdir [file join $d build cells $::cell]
-    file copy -force $::pex [file join $d build cells $::cell]
-    return $d
-}
-
 proc lib_path {dir corner} {
     return [file join $dir lib odax_[odax::libname $corner].lib]
 }

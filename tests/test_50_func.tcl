@@ -239,15 +239,6 @@ test func.verilog_output_damaged {
     must_raise { odax::func::parse_verilog "ODAXV 0 S=0 CO=0\nODAXV 1 S=1 C0=0\nODAXV end\n" {S CO} 2 }
 }
 
-# A scratch copy of the project with the extracted netlist beside it.
-proc copy_with_pex {tag} {
-    need_pex
-    set d [project_copy $tag]
-    file mkdir [file join $d build cells $::cell]
-    file copy -force $::pex [file join $d build cells $::cell]
-    return $d
-}
-
 # An ngspice that prints a garbled result (a stand-in first on PATH).
 test func.garbled_ngspice_run_fails {
     set d [copy_with_pex func_garbled]
