@@ -22,7 +22,9 @@ if {$sub ni $steps} {
     odax::die "unknown command: $sub (known: [join $steps {, }])"
 }
 set rc [catch {
-    odax::spec kit
+    # every step reads the kit: an unset PDK_ROOT, a PDK_ROOT without the
+    # specification's kit, or a kit folder without its libraries stops here
+    odax::pdk
     set f [file join $here .. tcl odax $sub.tcl]
     if {![file isfile $f]} {
         odax::fail "step $sub is not built yet (missing tcl/odax/$sub.tcl)"

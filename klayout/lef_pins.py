@@ -1,17 +1,22 @@
-# Checks a cell's LEF pins against its GDS (KLayout Python).
-# Usage: $PYTHON_EXE klayout/lef_pins.py CELL.lef CELL.gds CELL
-# For every PIN of the MACRO: each Metal1 RECT of its PORT must lie inside
-# the cell's Metal1 (8/0), and the merged Metal1 shape that holds it must
-# carry a text label with the pin's name (Metal1 text, 8/25 or 8/2 or 8/0).
-# Prints one line per pin ("pin NAME ok" or "pin NAME FAIL: why") and a last
-# line "lef_pins: PASS" or "lef_pins: FAIL"; exit 0 only on PASS.  A LEF
-# without the macro or without pins is a failure.
+# Checks a cell's LEF pins against its ports and its GDS (KLayout Python).
+# Usage: $PYTHON_EXE klayout/lef_pins.py CELL.lef CELL.gds CELL PORTS
+# PORTS: the ports of the cell's .subckt line, comma-separated.
+# Every port must be a PIN of the MACRO and every PIN a port.  For every
+# PIN: it has at least one Metal1 RECT, each Metal1 RECT of its PORT lies
+# inside the cell's Metal1 (8/0), and the merged Metal1 shape that holds it
+# carries a text label with the pin's name (Metal1 text, 8/25 or 8/2 or 8/0).
+# Prints one line per port or pin ("pin NAME ok" or "pin NAME FAIL: why")
+# and a last line "lef_pins: PASS" or "lef_pins: FAIL"; exit 0 only on PASS.
+# A LEF without the macro or without pins is a failure.
 import re, sys
 import klayout.db as db
 
-if len(sys.argv) != 4:
-    sys.exit("usage: lef_pins.py CELL.lef CELL.gds CELL")
-leff, gdsf, cell = sys.argv[1:]
+if len(sys.argv) != 5:
+    sys.exit("usage: lef_pins.py CELL.lef CELL.gds CELL PORTS")
+leff, gdsf, cell, portlist = sys.argv[1:]
+ports = [p for p in portlist.split(",") if p]
+if not ports:
+    print("lef_pins: FAIL: no port given"); sys.exit(1)
 try:
     lef = open(leff).read()
 except OSError as e:
@@ -41,6 +46,8 @@ for pm in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", macro, re.M |
             rects.append((x1, y1, x2, y2))
         elif t[0] in ("POLYGON",):
             print("lef_pins: FAIL: pin %s: POLYGON ports are not read" % name); sys.exit(1)
+    if name in pins:
+        print("lef_pins: FAIL: PIN %s appears twice" % name); sys.exit(1)
     pins[name] = rects
 if not pins:
     print("lef_pins: FAIL: MACRO %s has no pins" % cell); sys.exit(1)
@@ -73,7 +80,17 @@ for dt in (25, 2, 0):
         it.next()
 
 ok = True
+for name in ports:
+    if name not in pins:
+        ok = False
+        print("pin %s FAIL: a port of the .subckt line with no PIN in the LEF" % name)
+for name in sorted(pins):
+    if name not in ports:
+        ok = False
+        print("pin %s FAIL: a PIN of the LEF that is no port of the .subckt line" % name)
 for name, rects in sorted(pins.items()):
+    if name not in ports:
+        continue
     why = None
     if not rects:
         why = "no Metal1 RECT"

@@ -88,8 +88,11 @@ set char {
 #    the larger of rel and the absolute figure for its kind.
 #  resim: an independent re-simulation of one arc must land within the larger
 #    of rel and abs_ns of the Liberty table.
-#  lvs_mos_rel: the netgen setup's MOS W/L tolerance, measured: with W 740n in
-#    the CDL, 745n in the layout netlist matched and 750n was flagged.
+#  lvs_mos_rel: the netgen setup's MOS W/L tolerance, measured with the
+#    drawn W 740n and L 130n of one device of odax_ha_1 and the CDL changed
+#    (tests/test_30_check.tcl): W 747n and 733n, L 131.2n and 128.8n matched
+#    (0.92 to 0.95 % off); W 748n and 732n, L 131.5n and 128.5n were flagged
+#    (1.08 to 1.15 % off).
 #  The independent bench (tests/bench, tests/test_60_indep.tcl) against the
 #  Liberty at the report point, each relative to the bench's figure:
 #  resim_energy_rel: internal energy (floor: liberty_abs energy).  The bench

@@ -140,3 +140,14 @@ proc copy_with_pex {tag} {
     file copy -force $::pex [file join $d build cells $::cell]
     return $d
 }
+
+# The text of a file as committed at HEAD of the project's git repository
+# (not the working tree, which a views step may have overwritten).  Fails
+# when git or the file cannot be read.
+proc committed {path} {
+    set f [file join [odax::build tmp] committed.[pid]]
+    if {[catch {exec git -C $::t::root show HEAD:$path > $f} msg]} {
+        error "cannot read the committed $path from git: [lindex [split $msg \n] 0]"
+    }
+    return [odax::read_file $f]
+}

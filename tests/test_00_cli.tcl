@@ -66,3 +66,50 @@ test cli.temp_range_edges {
     must_raise {odax::check_temp [expr {$hi + 0.001}]}
     must_raise {odax::check_temp {}}
 }
+
+# A wrong kit: PDK_ROOT unset, a PDK_ROOT without the kit, a kit folder
+# without its libraries, and a specification file (in a copy) that names
+# the made-up kit nokit.  Every command stops with one line naming what is
+# wrong, exit 1, and no committed file written.
+set kit_cmds {{views odax_ha_1} {check odax_ha_1} {char -corner typ} {func odax_ha_1} {block spine} {report odax_ha_1}}
+
+test cli.pdk_root_unset {
+    set before [sums $::t::root {lef lib verilog cdl}]
+    foreach c $kit_cmds {
+        set r [odax_cmd -env {PDK_ROOT -unset-} {*}$c]
+        one_line_error $r "*PDK_ROOT*"
+    }
+    check {[sums $::t::root {lef lib verilog cdl}] eq $before} "a failing command changed a committed file"
+}
+
+test cli.pdk_root_without_kit {
+    set empty [file join [odax::build tmp] pdk_empty]
+    file delete -force $empty
+    file mkdir $empty
+    foreach c $kit_cmds {
+        set r [odax_cmd -env [list PDK_ROOT $empty] {*}$c]
+        one_line_error $r "*kit ihp-sg13g2 not found under PDK_ROOT*"
+    }
+}
+
+test cli.kit_folder_without_libraries {
+    set fake [file join [odax::build tmp] pdk_hollow]
+    file delete -force $fake
+    file mkdir [file join $fake ihp-sg13g2 libs.tech]
+    foreach c $kit_cmds {
+        set r [odax_cmd -env [list PDK_ROOT $fake] {*}$c]
+        one_line_error $r "*kit ihp-sg13g2 under PDK_ROOT has no libs.ref folder*"
+    }
+}
+
+test cli.spec_names_nokit {
+    set d [project_copy cli_nokit]
+    apply_patch $d spec_kit_nokit.patch
+    set before [sums $d {lef lib verilog cdl}]
+    foreach c $kit_cmds {
+        set r [odax_cmd -dir $d {*}$c]
+        one_line_error $r "*kit nokit not found under PDK_ROOT*"
+    }
+    check {[sums $d {lef lib verilog cdl}] eq $before} "a failing command changed a committed file"
+    check {![file exists [file join $d build cells]]} "a command started work in the copy"
+}

@@ -16,20 +16,48 @@ proc path_without_magic {} {
     return [join $keep :]
 }
 
+# The committed views against the views regenerated in a copy.  The
+# committed text is read from git, so that a views step run earlier in this
+# tree (it copies its outputs over lef/ and cdl/) cannot turn the comparison
+# into one of a file with itself; the regenerated files are the ones in the
+# copy's build/.  Returns the committed paths that differ.
+proc regen_diff {d committed} {
+    set r [odax_cmd -dir $d views $::cell]
+    check {[dict get $r rc] == 0} "views failed: [dict get $r err]"
+    set out [file join $d build cells $::cell]
+    set diff {}
+    dict for {f text} $committed {
+        set gen [file join $out [file tail $f]]
+        check {[file isfile $gen]} "views wrote no $gen"
+        if {$text ne [odax::read_file $gen]} { lappend diff $f }
+    }
+    return $diff
+}
+
+proc committed_views {} {
+    return [dict create lef/$::cell.lef [committed lef/$::cell.lef] cdl/odax.cdl [committed cdl/odax.cdl]]
+}
+
 test views.regenerated_equal_committed {
     set d [project_copy views_regen]
-    set r [odax_cmd -dir $d views $cell]
-    check {[dict get $r rc] == 0} "views failed: [dict get $r err]"
-    foreach f [list lef/$cell.lef cdl/odax.cdl] {
-        set a [file join $::t::root $f]
-        set b [file join $d $f]
-        check {[file isfile $a]} "committed $f is missing"
-        check {[odax::read_file $a] eq [odax::read_file $b]} "regenerated $f differs from the committed one"
-    }
+    set diff [regen_diff $d [committed_views]]
+    check {$diff eq {}} "regenerated [join $diff {, }] differs from the committed one"
     foreach f [list $cell.gds ${cell}_lvs.spice ${cell}_pex.spice] {
         set p [file join $d build cells $cell $f]
         check {[file isfile $p] && [file size $p] > 0} "views wrote no $f"
     }
+}
+
+# The same comparison fails on a committed LEF with pin S moved (the damaged
+# copy of tests/cases/fault_lef_pin_moved.patch).
+test views.regenerated_differs_from_moved_pin {
+    set d [project_copy views_moved]
+    apply_patch $d fault_lef_pin_moved.patch
+    set c [committed_views]
+    dict set c lef/$cell.lef [odax::read_file [file join $d lef $cell.lef]]
+    check {[dict get $c lef/$cell.lef] ne [committed lef/$cell.lef]} "the patch changed nothing"
+    set diff [regen_diff $d $c]
+    check {$diff eq [list lef/$cell.lef]} "differing views: {$diff}, expected the LEF alone"
 }
 
 test views.netlists_ports_and_devices {

@@ -1,20 +1,24 @@
-# The check step (tcl/odax/check.tcl): kit DRC on the cell and on the
-# abutment array, netgen LVS of the cell and of the array.
-#  - the real cell passes all four gates;
+# The check step (tcl/odax/check.tcl) and its six gates: kit DRC on the cell
+# and on the abutment array, netgen LVS of the cell and of the array, the
+# XOR against the kit cells, and the LEF pins (their own tests are in
+# tests/test_35_lef_pins.tcl).
+#  - the real cell passes all six gates;
 #  - damaged copies (patches in tests/cases): a Metal1 space below M1.b
-#    fails both DRC gates with M1.b reported; one device's W just past the
-#    netgen tolerance fails LVS, and just inside it passes; S and CO swapped
-#    in the .SUBCKT line pass the cell LVS (pins by name) and fail the array
-#    LVS (instances by position);
-#  - the verdict parsers fail on truncated or garbled reports, and on each
-#    term of their verdicts;
+#    fails both DRC gates with M1.b reported; a Metal1 shape past the cell
+#    edge passes the lone-cell DRC and fails the array DRC; one device's W
+#    or L, wider and narrower, just past the netgen tolerance fails LVS and
+#    just inside it passes; S and CO swapped in the .SUBCKT line pass the
+#    cell LVS (pins by name) and fail the array LVS (instances by position);
+#  - the verdict parsers fail on truncated, garbled or empty reports (a DRC
+#    report that lists no rule, or lacks a required rule group, or whose
+#    log has no completion line), and on each term of their verdicts;
 #  - a wrong name, a missing layout or a missing tool: one line on stderr,
-#    a non-zero exit, committed views untouched.
+#    a non-zero exit, committed views untouched;
 #  - the XOR against the kit cells passes on the real cell and finds a kit
-#    cell, as it is and mirrored under another name.
-# Run time: two full checks (four kit DRC runs, two at a time on 3 CPUs,
-# 70-100 s per check on this machine) plus seconds for the rest: about
-# 3 minutes in all.
+#    cell copied under another name in each of the four row orientations.
+# Run time: three full-DRC checks (six kit DRC runs, two at a time on 3
+# CPUs, 60-100 s per check on this machine), eight LVS-only checks of a few
+# seconds each, and seconds for the rest: about 4 to 5 minutes in all.
 
 source [file join $::t::root tcl odax views.tcl]
 source [file join $::t::root tcl odax check.tcl]
@@ -37,16 +41,21 @@ proc verdict {vd gate} {
     return [lindex [dict get $vd $gate] 0]
 }
 
-proc cdl_w {text dev} {
-    regexp -line "^$dev\\s.*\\sw=(\[0-9.\]+)(n|u)" $text -> v u
+# A device's w or l in a CDL text, in nm.
+proc cdl_prop {text dev prop} {
+    if {![regexp -line "^$dev\\s.*\\s$prop=(\[0-9.\]+)(n|u)" $text -> v u]} { error "no $prop of $dev" }
     return [expr {$u eq "u" ? $v * 1000.0 : $v}]
 }
 
 # ---------------------------------------------------------------------------
 # Verdict parsers on report text (tests/cases)
 test check.drc_parser {
-    check {[odax::check::drc_parse [odax::read_file $cases/drc_clean_lyrdb.xml]] eq {}} "clean report"
-    check {[odax::check::drc_parse [odax::read_file $cases/drc_m1b_lyrdb.xml]] eq {M1.b}} "one M1.b item"
+    set c [odax::check::drc_parse [odax::read_file $cases/drc_clean_lyrdb.xml]]
+    check {[dict get $c items] eq {}} "clean report has items"
+    check {[llength [dict get $c categories]] == 12} "clean report: [llength [dict get $c categories]] categories, not 12"
+    check {"M1.c" in [dict get $c categories] && "pSD.b" in [dict get $c categories]} [dict get $c categories]
+    set m [odax::check::drc_parse [odax::read_file $cases/drc_m1b_lyrdb.xml]]
+    check {[dict get $m items] eq {M1.b}} "one M1.b item"
     set m [must_raise {odax::check::drc_parse [odax::read_file $cases/drc_truncated_lyrdb.xml]}]
     check {[string match "*not a complete*" $m]} $m
     must_raise {odax::check::drc_parse [odax::read_file $cases/drc_garbled_lyrdb.xml]}
@@ -57,22 +66,82 @@ test check.drc_parser {
     must_raise {odax::check::drc_parse $t}
 }
 
+# The parts of a passing DRC verdict, from the committed cases: the clean
+# report, the log of a whole run, exit code 0.
+proc drc_clean {} {
+    return [odax::check::drc_parse [odax::read_file $::cases/drc_clean_lyrdb.xml]]
+}
+proc drc_log {} {
+    return [odax::read_file $::cases/drc_cell_pass_log.txt]
+}
+
 test check.drc_verdict_terms {
-    # both terms: exit code 0 and no item
-    check {[dict get [odax::check::drc_verdict 0 {}] verdict] eq "PASS"}
+    set ok [drc_clean]
+    # every term met
+    set v [odax::check::drc_verdict 0 $ok [drc_log]]
+    check {[dict get $v verdict] eq "PASS"} [dict get $v detail]
     # one item with exit code 0: fails on the item count
-    check {[dict get [odax::check::drc_verdict 0 {M1.b}] verdict] eq "FAIL"}
+    set v [odax::check::drc_verdict 0 [dict replace $ok items {M1.b}] [drc_log]]
+    check {[dict get $v verdict] eq "FAIL" && [string match "1 violations (M1.b x1)*" [dict get $v detail]]} [dict get $v detail]
     # no item with exit code 1: fails on the exit code
-    check {[dict get [odax::check::drc_verdict 1 {}] verdict] eq "FAIL"}
-    set v [odax::check::drc_verdict 1 {M1.b M1.b Cnt.b}]
+    set v [odax::check::drc_verdict 1 $ok [drc_log]]
+    check {[dict get $v verdict] eq "FAIL" && [string match "*exit code 1*" [dict get $v detail]]} [dict get $v detail]
+    set v [odax::check::drc_verdict 1 [dict replace $ok items {M1.b M1.b Cnt.b}] [drc_log]]
     check {[dict get $v verdict] eq "FAIL" && [dict get $v count] == 3}
     check {[lsort [dict get $v rules]] eq {Cnt.b M1.b}} [dict get $v rules]
+}
+
+# A run that checked no rule: a whole report database with empty categories
+# and items, exit code 0 and a whole log.
+test check.drc_empty_report_fails {
+    set t [odax::read_file $cases/drc_clean_lyrdb.xml]
+    regsub {<categories>.*</categories>} $t {<categories/>} t
+    regsub {<items>.*</items>} $t {<items/>} t
+    set rep [odax::check::drc_parse $t]
+    check {[dict get $rep categories] eq {} && [dict get $rep items] eq {}} $rep
+    set v [odax::check::drc_verdict 0 $rep [drc_log]]
+    check {[dict get $v verdict] eq "FAIL"} "a report that lists no rule passed"
+    check {[string match "*lists no rule*" [dict get $v detail]]} [dict get $v detail]
+    # the same with the sections written open and empty
+    regsub {<categories/>} $t "<categories>\n </categories>" t
+    regsub {<items/>} $t "<items>\n </items>" t
+    set v [odax::check::drc_verdict 0 [odax::check::drc_parse $t] [drc_log]]
+    check {[dict get $v verdict] eq "FAIL"} "open empty sections passed"
+}
+
+# The report's categories but the log cut before its completion line.
+test check.drc_log_without_completion_fails {
+    set lines [split [string trimright [drc_log] \n] \n]
+    set cut [join [lrange $lines 0 end-1] \n]
+    check {![odax::check::drc_done $cut]} "the cut log still has its completion line"
+    set v [odax::check::drc_verdict 0 [drc_clean] $cut]
+    check {[dict get $v verdict] eq "FAIL"} "a log without its completion line passed"
+    check {[string match "*no completion line*" [dict get $v detail]]} [dict get $v detail]
+    # no log at all
+    set v [odax::check::drc_verdict 0 [drc_clean] ""]
+    check {[dict get $v verdict] eq "FAIL"} "an empty log passed"
+}
+
+# Each rule group missing alone, the others present: fails and names it.
+test check.drc_each_group_required {
+    set ok [drc_clean]
+    foreach {group prefix} [odax::check::drc_groups] {
+        set cats [lsearch -all -inline -not -glob [dict get $ok categories] $prefix*]
+        check {[llength $cats] < [llength [dict get $ok categories]]} "the clean case holds no $group rule"
+        set v [odax::check::drc_verdict 0 [dict replace $ok categories $cats] [drc_log]]
+        check {[dict get $v verdict] eq "FAIL"} "a report without $group rules passed"
+        check {[string match "report has no $group rules *" [dict get $v detail]]} "$group: [dict get $v detail]"
+    }
+    foreach g {Activ GatPoly Cont Metal1 NWell pSD} {
+        check {$g in [dict keys [odax::check::drc_groups]]} "rule group $g is not required"
+    }
 }
 
 test check.drc_missing_report {
     set dir [file join [odax::build tmp] check_norep]
     file delete -force $dir
     file mkdir $dir
+    file copy -force $cases/drc_cell_pass_log.txt [file join $dir run_drc.out]
     set job [dict create rundir $dir log [file join $dir run_drc.out] chan [open |true r] error {}]
     set v [odax::check::drc_finish $job]
     check {[dict get $v verdict] eq "FAIL"} "a run without a report passed"
@@ -82,6 +151,16 @@ test check.drc_missing_report {
     set job [dict create rundir $dir log [file join $dir run_drc.out] chan [open |true r] error {}]
     set v [odax::check::drc_finish $job]
     check {[dict get $v verdict] eq "FAIL"} "a cut report passed"
+    # the whole clean report and log pass through the same path
+    file copy -force $cases/drc_clean_lyrdb.xml [file join $dir x_full.lyrdb]
+    set job [dict create rundir $dir log [file join $dir run_drc.out] chan [open |true r] error {}]
+    set v [odax::check::drc_finish $job]
+    check {[dict get $v verdict] eq "PASS"} [dict get $v detail]
+    # the same report with the log removed
+    file delete [file join $dir run_drc.out]
+    set job [dict create rundir $dir log [file join $dir run_drc.out] chan [open |true r] error {}]
+    set v [odax::check::drc_finish $job]
+    check {[dict get $v verdict] eq "FAIL"} "a run without its log passed"
 }
 
 test check.netgen_parser {
@@ -119,27 +198,34 @@ test check.xor_verdict_terms {
     check {[dict get [odax::check::xor_verdict 0 "Traceback (most recent call last):\n"] verdict] eq "FAIL"}
 }
 
-# A kit cell as it is, and a kit cell mirrored left-right under another
-# name, must each be found equal to a kit cell.
-test check.xor_finds_kit_copies {
-    set kit [odax::check::kit]
-    set dir [file join [odax::build tmp] check_xor]
-    file mkdir $dir
-    set v [odax::check::xor_gate sg13g2_inv_1 [dict get $kit gds] [file join $dir inv] $kit]
-    check {[dict get $v verdict] eq "FAIL"} "the kit's own inv_1 passed"
-    check {[string match "*sg13g2_inv_1 (N)*" [dict get $v detail]]} [dict get $v detail]
-    set fake [file join $dir odax_fake_1.gds]
-    exec $::env(PYTHON_EXE) -c [join [list \
-        "import klayout.db as db" \
-        "k = db.Layout(); k.read('[dict get $kit gds]')" \
-        "o = db.Layout(); o.dbu = k.dbu; c = o.create_cell('odax_fake_1'); s = k.cell('sg13g2_nand2_1')" \
-        "w = db.Region(s.begin_shapes_rec(k.find_layer(189, 4))).bbox().width()" \
-        "for li in k.layer_indexes():" \
-        "    c.shapes(o.layer(k.get_info(li))).insert(db.Region(s.begin_shapes_rec(li)).transformed(db.Trans(db.Trans.M90, w, 0)))" \
-        "o.write('$fake')"] \n]
-    set v [odax::check::xor_gate odax_fake_1 $fake [file join $dir fake] $kit]
-    check {[dict get $v verdict] eq "FAIL"} "a mirrored nand2_1 passed"
-    check {[string match "*sg13g2_nand2_1 (FN)*" [dict get $v detail]]} [dict get $v detail]
+# A kit cell copied under another name in each of the four row
+# orientations (as it is, mirrored left-right, flipped upside down, turned
+# by 180 degrees) must be found equal to that kit cell, in that orientation.
+# nand2_1 is not symmetric left-right, so FN and S are told from N and FS.
+foreach {kcell orient trans} {
+    sg13g2_inv_1   N  {db.Trans(0, False, 0, 0)}
+    sg13g2_nand2_1 FN {db.Trans(db.Trans.M90, w, 0)}
+    sg13g2_inv_1   FS {db.Trans(db.Trans.M0, 0, h)}
+    sg13g2_nand2_1 S  {db.Trans(db.Trans.R180, w, h)}
+} {
+    test check.xor_finds_kit_copy_$orient [list apply {{kcell orient trans} {
+        set kit [odax::check::kit]
+        set dir [file join [odax::build tmp] check_xor_$orient]
+        file mkdir $dir
+        set fake [file join $dir odax_fake_1.gds]
+        exec $::env(PYTHON_EXE) -c [join [list \
+            "import klayout.db as db" \
+            "k = db.Layout(); k.read('[dict get $kit gds]')" \
+            "o = db.Layout(); o.dbu = k.dbu; c = o.create_cell('odax_fake_1'); s = k.cell('$kcell')" \
+            "b = db.Region(s.begin_shapes_rec(k.find_layer(189, 4))).bbox()" \
+            "w = b.width(); h = b.height()" \
+            "for li in k.layer_indexes():" \
+            "    c.shapes(o.layer(k.get_info(li))).insert(db.Region(s.begin_shapes_rec(li)).transformed(db.Trans(-b.left, -b.bottom)).transformed($trans))" \
+            "o.write('$fake')"] \n]
+        set v [odax::check::xor_gate odax_fake_1 $fake [file join $dir xor] $kit]
+        check {[dict get $v verdict] eq "FAIL"} "a copy of $kcell in orientation $orient passed"
+        check {[string match "*$kcell ($orient)*" [dict get $v detail]]} [dict get $v detail]
+    }} $kcell $orient $trans]
 }
 
 # Equal means equal on all three layers: a copy of inv_1 with one small
@@ -241,7 +327,7 @@ test check.no_python {
 }
 
 # ---------------------------------------------------------------------------
-# The real cell: all four gates pass.
+# The real cell: all six gates pass.
 test check.real_cell_passes {
     set r [odax_cmd check $cell]
     set vd [verdicts [dict get $r out]]
@@ -304,30 +390,43 @@ proc lvs_copy {tag patch} {
     return $d
 }
 
-test check.fault_lvs_w_past_tolerance {
-    set d [lvs_copy check_w750 fault_lvs_w.patch]
-    set rel [odax::spec tolerance lvs_mos_rel]
-    set w0 [cdl_w [odax::read_file [file join $::t::root cells $cell $cell.cdl]] MN2]
-    set w1 [cdl_w [odax::read_file [file join $d cells $cell $cell.cdl]] MN2]
-    check {abs($w1 - $w0) / $w0 > $rel} "patch W $w1 n is not past the tolerance $rel of $w0 n"
-    set r [odax_cmd -dir $d check $cell -only lvs]
-    set vd [verdicts [dict get $r out]]
-    check {[dict get $r rc] != 0} "check passed W $w1 n against a drawn $w0 n"
-    check {[verdict $vd {LVS cell}] eq "FAIL"} "LVS cell: [dict get $vd {LVS cell}]"
-    check {[string match -nocase "*property errors*" [lindex [dict get $vd {LVS cell}] 1]]} [dict get $vd {LVS cell}]
-}
-
-test check.lvs_w_inside_tolerance {
-    set d [lvs_copy check_w745 lvs_w_inside.patch]
-    set rel [odax::spec tolerance lvs_mos_rel]
-    set w0 [cdl_w [odax::read_file [file join $::t::root cells $cell $cell.cdl]] MN2]
-    set w1 [cdl_w [odax::read_file [file join $d cells $cell $cell.cdl]] MN2]
-    check {$w1 != $w0 && abs($w1 - $w0) / $w0 < $rel} "patch W $w1 n is not inside the tolerance $rel of $w0 n"
-    set r [odax_cmd -dir $d check $cell -only lvs]
-    set vd [verdicts [dict get $r out]]
-    check {[dict get $r rc] == 0} "check failed W $w1 n, inside the tolerance: [dict get $r err]"
-    check {[verdict $vd {LVS cell}] eq "PASS"}
-    check {[verdict $vd {LVS array}] eq "PASS"}
+# One device's W or L, wider and narrower, just past and just inside the
+# netgen setup's tolerance (the specification's lvs_mos_rel): past fails the
+# cell LVS with property errors, inside passes both LVS gates.
+foreach {patch prop side} {
+    fault_lvs_w.patch         w past
+    lvs_w_inside.patch        w inside
+    fault_lvs_w_narrow.patch  w past
+    lvs_w_narrow_inside.patch w inside
+    fault_lvs_l_long.patch    l past
+    lvs_l_long_inside.patch   l inside
+    fault_lvs_l_short.patch   l past
+    lvs_l_short_inside.patch  l inside
+} {
+    test check.lvs_tolerance.[file rootname $patch] [list apply {{patch prop side} {
+        set d [lvs_copy check_[file rootname $patch] $patch]
+        set rel [odax::spec tolerance lvs_mos_rel]
+        set v0 [cdl_prop [odax::read_file [file join $::t::root cells $::cell $::cell.cdl]] MN2 $prop]
+        set v1 [cdl_prop [odax::read_file [file join $d cells $::cell $::cell.cdl]] MN2 $prop]
+        set off [expr {abs($v1 - $v0) / $v0}]
+        if {$side eq "past"} {
+            # past the tolerance by less than a tenth of it
+            check {$off > $rel && $off < 1.2 * $rel} "$prop $v1 n is not just past $rel of $v0 n ($off)"
+        } else {
+            check {$off > 0.9 * $rel && $off < $rel} "$prop $v1 n is not just inside $rel of $v0 n ($off)"
+        }
+        set r [odax_cmd -dir $d check $::cell -only lvs]
+        set vd [verdicts [dict get $r out]]
+        if {$side eq "past"} {
+            check {[dict get $r rc] != 0} "check passed $prop $v1 n against a drawn $v0 n"
+            check {[verdict $vd {LVS cell}] eq "FAIL"} "LVS cell: [dict get $vd {LVS cell}]"
+            check {[string match -nocase "*property errors*" [lindex [dict get $vd {LVS cell}] 1]]} [dict get $vd {LVS cell}]
+        } else {
+            check {[dict get $r rc] == 0} "check failed $prop $v1 n, inside the tolerance: [dict get $r err]"
+            check {[verdict $vd {LVS cell}] eq "PASS"}
+            check {[verdict $vd {LVS array}] eq "PASS"}
+        }
+    }} $patch $prop $side]
 }
 
 test check.fault_port_swap {
@@ -339,4 +438,18 @@ test check.fault_port_swap {
     check {[dict get $r rc] != 0} "check passed S and CO swapped in the .SUBCKT line"
     check {[verdict $vd {LVS cell}] eq "PASS"} "LVS cell (pins by name): [dict get $vd {LVS cell}]"
     check {[verdict $vd {LVS array}] eq "FAIL"} "LVS array: [dict get $vd {LVS array}]"
+}
+
+# A floating Metal1 rectangle that reaches 0.09 um past the cell's left
+# edge: clean in the lone cell, 0.01 um below M1.b beside the cell to its
+# left in the array.  The lone-cell DRC passes and the array DRC fails.
+test check.fault_m1_past_edge_array_only {
+    set d [project_copy check_m1edge]
+    apply_patch $d fault_m1_past_edge.patch
+    set r [odax_cmd -dir $d check $cell -only drc]
+    set vd [verdicts [dict get $r out]]
+    check {[dict get $r rc] != 0} "check passed a Metal1 space below the rule across the cell edge"
+    check {[verdict $vd {DRC cell}] eq "PASS"} "DRC cell: [dict get $vd {DRC cell}]"
+    check {[verdict $vd {DRC array}] eq "FAIL"} "DRC array: [dict get $vd {DRC array}]"
+    check {[string match "*(M1.b x*" [lindex [dict get $vd {DRC array}] 1]]} "DRC array does not report M1.b: [dict get $vd {DRC array}]"
 }

@@ -1,64 +1,107 @@
-# The LEF pin gate of `odax.tcl check`: every pin RECT of the committed LEF
-# lies on the Metal1 shape of the GDS that carries the pin's label.  Damaged
-# copy (odax product requirements, section 7): a LEF pin moved off its
-# shape must be caught, by this gate and by the LEF regeneration comparison.
+# The LEF pin gate of `odax.tcl check` (klayout/lef_pins.py): every port of
+# the cell's .subckt line is a PIN of the committed LEF and every PIN a port,
+# each with a Metal1 RECT on the GDS shape that carries its label.  Damaged
+# copies: a pin moved off its shape (odax product requirements, section 7),
+# a pin moved onto another net, a pin deleted, renamed or added.  The LEF
+# regeneration comparison is in tests/test_20_views.tcl.
+source [file join $::t::root tcl odax views.tcl]
 source [file join $::t::root tcl odax check.tcl]
 set cell odax_ha_1
 set gds [file join $::t::root build cells $cell $cell.gds]
+set pex [file join $::t::root build cells $cell ${cell}_pex.spice]
+set ports [odax::views::subckt_ports [odax::read_file [file join $::t::root cells $cell $cell.cdl]] $cell]
+
+# Runs lef_pins.py on a LEF file against the real GDS and the CDL's ports;
+# returns the gate's verdict dict.
+proc lef_run {lef {tag lef_run}} {
+    need_pex
+    set log [file join [odax::build tmp] $tag.out]
+    set rc [odax::run $log $::env(PYTHON_EXE) [file join $::t::root klayout lef_pins.py] \
+        $lef $::gds $::cell [join $::ports ,]]
+    return [odax::check::lef_verdict $rc [odax::read_file $log] $::ports]
+}
+
+# Writes a changed copy of the committed LEF; returns its path.
+proc lef_variant {tag text} {
+    set f [file join [odax::build tmp] $tag.lef]
+    odax::write_file $f $text
+    return $f
+}
+
+proc committed_lef {} {
+    return [committed lef/$::cell.lef]
+}
 
 test lef_pins.real_cell_passes {
+    check {$ports eq {S CO A B VDD VSS}} "ports of the .subckt line: $ports"
     set r [odax_cmd check $cell -only lef]
     check {[dict get $r rc] == 0} "check -only lef failed: [dict get $r err]"
     check {[regexp -line {^LEF pins\s+PASS\s+6 pins} [dict get $r out]]} [dict get $r out]
+    set v [lef_run [lef_variant lef_committed [committed_lef]]]
+    check {[dict get $v verdict] eq "PASS"} [dict get $v detail]
 }
 
-test lef_pins.moved_pin_fails {
-    set d [project_copy lef_moved]
-    apply_patch $d fault_lef_pin_moved.patch
-    set log [file join [odax::build tmp] lef_moved.out]
-    set rc [odax::run $log $::env(PYTHON_EXE) [file join $::t::root klayout lef_pins.py] \
-        [file join $d lef $cell.lef] $gds $cell]
-    set v [odax::check::lef_verdict $rc [odax::read_file $log]]
-    check {[dict get $v verdict] eq "FAIL"} "moved pin passed: $v"
-    check {[string match "pin S FAIL*" [dict get $v detail]]} [dict get $v detail]
-    # the comparison with a regenerated LEF also fails on it
-    set regen [file join $::t::root build cells $cell $cell.lef]
-    check {[file isfile $regen]}
-    check {[odax::read_file $regen] ne [odax::read_file [file join $d lef $cell.lef]]} "regenerated LEF equals the damaged one"
-    check {[odax::read_file $regen] eq [odax::read_file [file join $::t::root lef $cell.lef]]} "regenerated LEF differs from the committed one"
+# Damaged copies of the committed LEF (patches in tests/cases), each caught
+# by the gate with the failing pin named.
+foreach {patch want} {
+    fault_lef_pin_moved.patch     "pin S FAIL: RECT * is not inside Metal1"
+    fault_lef_pin_wrong_net.patch "pin S FAIL: the Metal1 under RECT * carries no label S"
+    fault_lef_pin_deleted.patch   "pin B FAIL: a port of the .subckt line with no PIN*"
+    fault_lef_pin_renamed.patch   "pin B FAIL: a port of the .subckt line with no PIN*"
+    fault_lef_pin_extra.patch     "pin A2 FAIL: a PIN of the LEF that is no port*"
+    fault_lef_pin_norect.patch    "pin A FAIL: no Metal1 RECT*"
+} {
+    test lef_pins.[file rootname $patch] [list apply {{patch want} {
+        set d [project_copy lef_[file rootname $patch]]
+        apply_patch $d $patch
+        set lef [file join $d lef $::cell.lef]
+        check {[odax::read_file $lef] ne [committed lef/$::cell.lef]} "$patch changed nothing"
+        set v [lef_run $lef [file rootname $patch]]
+        check {[dict get $v verdict] eq "FAIL"} "$patch passed: [dict get $v detail]"
+        check {[string match $want [dict get $v detail]]} "$patch: [dict get $v detail]"
+    }} $patch $want]
 }
 
-# A pin moved onto another net's Metal1: inside Metal1, but on the wrong label.
-test lef_pins.pin_on_wrong_net_fails {
-    set lef [odax::read_file [file join $::t::root lef $cell.lef]]
-    regexp {PIN S\n.*?RECT ([0-9. ]+) ;} $lef -> srect
-    regexp {PIN CO\n.*?RECT ([0-9. ]+) ;} $lef -> corect
-    set bad [string map [list "RECT $srect ;" "RECT $corect ;"] $lef]
-    set f [file join [odax::build tmp] wrong_net.lef]
-    odax::write_file $f $bad
-    set log [file join [odax::build tmp] wrong_net.out]
-    set rc [odax::run $log $::env(PYTHON_EXE) [file join $::t::root klayout lef_pins.py] $f $gds $cell]
-    set v [odax::check::lef_verdict $rc [odax::read_file $log]]
-    check {[dict get $v verdict] eq "FAIL"} "pin on the wrong net passed"
-    check {[string match "*carries no label S*" [dict get $v detail]]} [dict get $v detail]
+# The same through `odax.tcl check -only lef` in a copy whose build outputs
+# are current (so that the views step does not run and rewrite lef/).
+test lef_pins.check_command_pin_deleted {
+    need_pex
+    set d [project_copy lef_cmd]
+    apply_patch $d fault_lef_pin_deleted.patch
+    set out [file join $d build cells $cell]
+    file mkdir $out
+    foreach f [odax::views::outputs $cell] { file copy -force $f $out }
+    set r [odax_cmd -dir $d check $cell -only lef]
+    check {[dict get $r rc] != 0} "check -only lef passed a LEF without pin B"
+    check {[regexp -line {^LEF pins\s+FAIL\s+pin B FAIL: a port of the .subckt line with no PIN} [dict get $r out]]} [dict get $r out]
+    check {[odax::read_file [file join $d lef $cell.lef]] ne [committed lef/$cell.lef]} "the views step rewrote the damaged LEF"
 }
 
 test lef_pins.missing_or_garbled_input_fails {
-    set log [file join [odax::build tmp] lef_missing.out]
+    set v [lef_run [file join [odax::build tmp] nofile.lef] lef_missing]
+    check {[dict get $v verdict] eq "FAIL"} "a missing LEF passed"
+    set v [lef_run [lef_variant garbled [string map {RECT RECK} [committed_lef]]] lef_garbled]
+    check {[dict get $v verdict] eq "FAIL"} "a LEF without RECTs passed"
+    # the GDS missing, and the port list empty
+    set log [file join [odax::build tmp] lef_nogds.out]
     set rc [odax::run $log $::env(PYTHON_EXE) [file join $::t::root klayout lef_pins.py] \
-        [file join [odax::build tmp] nofile.lef] $gds $cell]
-    check {[dict get [odax::check::lef_verdict $rc [odax::read_file $log]] verdict] eq "FAIL"}
-    set f [file join [odax::build tmp] garbled.lef]
-    odax::write_file $f [string map {RECT RECK} [odax::read_file [file join $::t::root lef $cell.lef]]]
-    set rc [odax::run $log $::env(PYTHON_EXE) [file join $::t::root klayout lef_pins.py] $f $gds $cell]
-    check {[dict get [odax::check::lef_verdict $rc [odax::read_file $log]] verdict] eq "FAIL"} "a LEF without RECTs passed"
+        [lef_variant lef_committed [committed_lef]] [file join [odax::build tmp] nofile.gds] $cell [join $ports ,]]
+    check {[dict get [odax::check::lef_verdict $rc [odax::read_file $log] $ports] verdict] eq "FAIL"} "a missing GDS passed"
+    set rc [odax::run $log $::env(PYTHON_EXE) [file join $::t::root klayout lef_pins.py] \
+        [lef_variant lef_committed [committed_lef]] $gds $cell ""]
+    check {[dict get [odax::check::lef_verdict $rc [odax::read_file $log] {}] verdict] eq "FAIL"} "an empty port list passed"
 }
 
 test lef_pins.verdict_parser {
-    check {[dict get [odax::check::lef_verdict 0 "pin A ok (1 rects)\nlef_pins: PASS"] verdict] eq "PASS"}
+    set ok "pin A ok (1 rects)\npin B ok (1 rects)\nlef_pins: PASS"
+    check {[dict get [odax::check::lef_verdict 0 $ok {A B}] verdict] eq "PASS"}
     # exit code 0 but a FAIL line; no pin lines; no closing line; non-zero exit
-    check {[dict get [odax::check::lef_verdict 0 "pin A ok (1 rects)\npin B FAIL: x\nlef_pins: PASS"] verdict] eq "FAIL"}
-    check {[dict get [odax::check::lef_verdict 0 "lef_pins: PASS"] verdict] eq "FAIL"}
-    check {[dict get [odax::check::lef_verdict 0 "pin A ok (1 rects)"] verdict] eq "FAIL"}
-    check {[dict get [odax::check::lef_verdict 1 "pin A ok (1 rects)\nlef_pins: PASS"] verdict] eq "FAIL"}
+    check {[dict get [odax::check::lef_verdict 0 "pin A ok (1 rects)\npin B FAIL: x\nlef_pins: PASS" {A B}] verdict] eq "FAIL"}
+    check {[dict get [odax::check::lef_verdict 0 "lef_pins: PASS" {A B}] verdict] eq "FAIL"}
+    check {[dict get [odax::check::lef_verdict 0 "pin A ok (1 rects)\npin B ok (1 rects)" {A B}] verdict] eq "FAIL"}
+    check {[dict get [odax::check::lef_verdict 1 $ok {A B}] verdict] eq "FAIL"}
+    # an ok line short of the ports, an ok line past them, no port at all
+    check {[dict get [odax::check::lef_verdict 0 "pin A ok (1 rects)\nlef_pins: PASS" {A B}] verdict] eq "FAIL"}
+    check {[dict get [odax::check::lef_verdict 0 $ok {A}] verdict] eq "FAIL"}
+    check {[dict get [odax::check::lef_verdict 0 $ok {}] verdict] eq "FAIL"}
 }

@@ -1,6 +1,7 @@
 # The functional check after extraction (tcl/odax/func.tcl): the real run at
-# the typical and the slow corner, planted data just past and just inside
-# each VOL/VOH limit, a single failing item among passing ones, the worst
+# the typical and the slow corner, planted data just past, just inside and
+# at each VOL/VOH limit of every corner and temperature pair of the
+# specification, a single failing item among passing ones, the worst
 # levels on unequal data in both orders, a Verilog model with a wrong
 # function (a patch in tests/cases), a missing or garbled ngspice output and
 # a missing Verilog model.  Run time: about 12 s (four ngspice runs of a few
@@ -91,40 +92,79 @@ test func.nominal_passes {
     }
 }
 
-# For each corner and each output: one low level 1 mV past vol fails and
-# names that step and output; 1 mV inside passes; the same for voh.
-foreach corner {typ slow} {
+# Every corner and temperature pair of the specification's VOL/VOH limits,
+# each output, each limit: nominal data for every pair, then one level of
+# one output of one pair planted 1 mV past its limit.  That pair fails with
+# one failure that names the step and the output; every other pair passes.
+# 1 mV inside and exactly at the limit pass.
+proc judge_all {data} {
+    set out {}
+    dict for {key steps} $data {
+        lassign [split $key ,] corner temp
+        dict set out $key [odax::func::judge $steps {S CO} [odax::levels $corner $temp]]
+    }
+    return $out
+}
+
+proc nominal_all {} {
+    set data {}
+    foreach key [dict keys [odax::spec levels]] {
+        dict set data $key [planted [lindex [split $key ,] 0]]
+    }
+    return $data
+}
+
+# Plants value v on output o at the first step whose model value is m, in
+# pair key; returns the verdicts of every pair.
+proc plant_pair {key o m v} {
+    set data [nominal_all]
+    set st [dict get $data $key]
+    dict set data $key [plant $st [step_with $st $o $m] $o $v]
+    return [judge_all $data]
+}
+
+proc only_pair_fails {res key pattern} {
+    dict for {k r} $res {
+        if {$k eq $key} {
+            check {[dict get $r verdict] eq "FAIL"} "$k passed"
+            check {[llength [dict get $r failures]] == 1} "$k: [llength [dict get $r failures]] failures, expected 1"
+            check {[string match $pattern [lindex [dict get $r failures] 0]]} "$k: [dict get $r failures]"
+        } else {
+            check {[dict get $r verdict] eq "PASS"} "$k failed with the plant in $key: [dict get $r failures]"
+        }
+    }
+}
+
+proc all_pass {res what} {
+    dict for {k r} $res {
+        check {[dict get $r verdict] eq "PASS"} "$what: $k failed: [dict get $r failures]"
+    }
+}
+
+test func.levels_nominal_every_pair_passes {
+    check {[dict size [odax::spec levels]] >= 13} "[dict size [odax::spec levels]] pairs"
+    all_pass [judge_all [nominal_all]] nominal
+}
+
+foreach key [dict keys [odax::spec levels]] {
+    set tag [string map {, _ - m} $key]
     foreach o {S CO} {
-        test func.vol_${corner}_$o {
-            set c [odax::check_corner $corner]
-            set lv [odax::levels $corner [dict get $c temp]]
-            set vol [dict get $lv vol]
-            set st [planted $corner]
+        test func.levels.$tag.$o.vol [list apply {{key o} {
+            set vol [dict get [odax::spec levels] $key vol]
+            set st [planted [lindex [split $key ,] 0]]
             set k [step_with $st $o 0]
-            set r [verdict [plant $st $k $o [expr {$vol + 0.001}]] $corner]
-            check {[dict get $r verdict] eq "FAIL"} "vol + 1 mV passed"
-            check {[llength [dict get $r failures]] == 1} "[llength [dict get $r failures]] failures, expected 1"
-            check {[string match "step $k *output $o: low level*" [lindex [dict get $r failures] 0]]} \
-                "failure does not name step $k $o: [dict get $r failures]"
-            set r [verdict [plant $st $k $o [expr {$vol - 0.001}]] $corner]
-            check {[dict get $r verdict] eq "PASS"} "vol - 1 mV failed: [dict get $r failures]"
-            set r [verdict [plant $st $k $o $vol] $corner]
-            check {[dict get $r verdict] eq "PASS"} "exactly vol failed"
-        }
-        test func.voh_${corner}_$o {
-            set c [odax::check_corner $corner]
-            set lv [odax::levels $corner [dict get $c temp]]
-            set voh [dict get $lv voh]
-            set st [planted $corner]
+            only_pair_fails [plant_pair $key $o 0 [expr {$vol + 0.001}]] $key "step $k *output $o: low level*"
+            all_pass [plant_pair $key $o 0 [expr {$vol - 0.001}]] "vol - 1 mV"
+            all_pass [plant_pair $key $o 0 $vol] "exactly vol"
+        }} $key $o]
+        test func.levels.$tag.$o.voh [list apply {{key o} {
+            set voh [dict get [odax::spec levels] $key voh]
+            set st [planted [lindex [split $key ,] 0]]
             set k [step_with $st $o 1]
-            set r [verdict [plant $st $k $o [expr {$voh - 0.001}]] $corner]
-            check {[dict get $r verdict] eq "FAIL"} "voh - 1 mV passed"
-            check {[llength [dict get $r failures]] == 1} "[llength [dict get $r failures]] failures"
-            check {[string match "step $k *output $o: high level*" [lindex [dict get $r failures] 0]]} \
-                "failure does not name step $k $o: [dict get $r failures]"
-            set r [verdict [plant $st $k $o [expr {$voh + 0.001}]] $corner]
-            check {[dict get $r verdict] eq "PASS"} "voh + 1 mV failed: [dict get $r failures]"
-        }
+            only_pair_fails [plant_pair $key $o 1 [expr {$voh - 0.001}]] $key "step $k *output $o: high level*"
+            all_pass [plant_pair $key $o 1 [expr {$voh + 0.001}]] "voh + 1 mV"
+            all_pass [plant_pair $key $o 1 $voh] "exactly voh"
+        }} $key $o]
     }
 }
 

@@ -141,11 +141,9 @@ foreach {what rel} {
     test block.missing_$what [list apply {{what rel} {
         set dir [block_copy missing_$what]
         file delete [file join $dir $rel]
-        set t0 [clock seconds]
         set r [odax_cmd -dir $dir block spine]
         one_line_error $r
         check {[string match "*missing input file*[file tail $rel]*" [dict get $r err]]} [dict get $r err]
-        check {[clock seconds] - $t0 < 30} "the error came only after the flow ran"
         check {![file exists [file join $dir build blocks spine]]} "a run folder was made"
     }} $what $rel]
 }
@@ -204,15 +202,61 @@ set sdc_check {
 set cfg_check {
     odax::block::check_config [file join $dir blocks spine config.mk] [odax::spec blocks spine]
 }
+
+# The copy that the planted cases patch passes both checks unpatched, so each
+# planted case below fails on its one change alone.
+test block.spec_unpatched_copy_passes {
+    set dir [project_copy planted]
+    set i [copy_interp $dir]
+    $i eval [list set dir $dir]
+    set rc [catch {$i eval $::sdc_check; $i eval $::cfg_check} msg]
+    interp delete $i
+    check {$rc == 0} $msg
+}
+
+# One figure one step off per patch (the next value on the grid, one digit,
+# another cell, pin, port or clock name), in the SDC, config.mk or the
+# specification; the message must name that figure.
 foreach {patch check want} [list \
-    block_sdc_period.patch       $sdc_check "*clock period*5.01*5.0*" \
-    block_spec_input_delay.patch $sdc_check "*input delay*1.0*0.99*" \
-    block_sdc_uncertainty.patch  $sdc_check "*uncertainty*0.11*0.10*" \
-    block_sdc_derate.patch       $sdc_check "*derate -late*1.06*1.05*" \
-    block_spec_derate.patch      $sdc_check "*derate -early*0.95*0.94*" \
-    block_sdc_limit.patch        $sdc_check "*max_transition*1.01*1.0*" \
-    block_spec_limit.patch       $sdc_check "*max_capacitance*0.20*0.19*" \
-    block_config_density.patch   $cfg_check "*PLACE_DENSITY*0.61*0.60*" \
+    block_sdc_current_design.patch    $sdc_check "*constraint.sdc: current_design is 'spine2', the specification says 'spine'" \
+    block_sdc_clock_name.patch        $sdc_check "*constraint.sdc: clock name is 'clk2', the specification says 'clk'" \
+    block_sdc_clock_port.patch        $sdc_check "*constraint.sdc: clock port is 'rst_n', the specification says 'clk'" \
+    block_spec_clock_port.patch       $sdc_check "*constraint.sdc: clock port is 'clk', the specification says 'rst_n'" \
+    block_sdc_period.patch            $sdc_check "*clock period*5.01*5.0*" \
+    block_sdc_uncertainty.patch       $sdc_check "*uncertainty*0.11*0.10*" \
+    block_sdc_uncertainty_clock.patch $sdc_check "*constraint.sdc: clock of the uncertainty is 'clk2', the specification says 'clk'" \
+    block_spec_input_delay.patch      $sdc_check "*input delay*1.0*0.99*" \
+    block_sdc_input_delay_clock.patch $sdc_check "*constraint.sdc: clock of the input delay is 'clk2', the specification says 'clk'" \
+    block_sdc_input_delay_port.patch  $sdc_check "*constraint.sdc: clock port left out of the input delay is 'rst_n', the specification says 'clk'" \
+    block_sdc_output_delay.patch      $sdc_check "*constraint.sdc: output delay is 1.01, the specification says 1.0" \
+    block_sdc_output_delay_clock.patch $sdc_check "*constraint.sdc: clock of the output delay is 'clk2', the specification says 'clk'" \
+    block_sdc_driving_cell.patch      $sdc_check "*constraint.sdc: driving cell is 'sg13g2_buf_1 X', the specification says 'sg13g2_buf_2 X'" \
+    block_sdc_driving_pin.patch       $sdc_check "*constraint.sdc: driving cell is 'sg13g2_buf_2 A', the specification says 'sg13g2_buf_2 X'" \
+    block_sdc_driving_port.patch      $sdc_check "*constraint.sdc: clock port left out of the driving cell is 'rst_n', the specification says 'clk'" \
+    block_sdc_load.patch              $sdc_check "*constraint.sdc: output load is 0.011, the specification says 0.010" \
+    block_sdc_derate.patch            $sdc_check "*derate -late*1.06*1.05*" \
+    block_spec_derate.patch           $sdc_check "*derate -early*0.95*0.94*" \
+    block_sdc_limit.patch             $sdc_check "*max_transition*1.01*1.0*" \
+    block_spec_max_transition.patch   $sdc_check "*constraint.sdc: max_transition is 1.0, the specification says 0.99" \
+    block_spec_limit.patch            $sdc_check "*max_capacitance*0.20*0.19*" \
+    block_sdc_max_capacitance.patch   $sdc_check "*constraint.sdc: max_capacitance is 0.21, the specification says 0.20" \
+    block_sdc_max_fanout.patch        $sdc_check "*constraint.sdc: max_fanout is 9, the specification says 8" \
+    block_spec_max_fanout.patch       $sdc_check "*constraint.sdc: max_fanout is 8, the specification says 7" \
+    block_config_density.patch        $cfg_check "*PLACE_DENSITY*0.61*0.60*" \
+    block_config_die_area.patch       $cfg_check "*config.mk: DIE_AREA is 0 0 100 101, the specification says 0 0 100 100" \
+    block_config_core_area.patch      $cfg_check "*config.mk: CORE_AREA is 20.16 22.68 80.16 79.38, the specification says 20.16 22.68 79.68 79.38" \
+    block_config_design_name.patch    $cfg_check "*config.mk: DESIGN_NAME is 'spine2', the specification says 'spine'" \
+    block_config_platform.patch       $cfg_check "*config.mk: PLATFORM is 'nokit', the specification says 'ihp-sg13g2'" \
+    block_config_sdc_file.patch       $cfg_check "*config.mk: SDC_FILE is '*/blocks/spine/constraints.sdc', not '*/blocks/spine/constraint.sdc'*" \
+    block_config_verilog.patch        $cfg_check "*config.mk: VERILOG_FILES is '*/blocks/spine/spine.sv', not '*/blocks/spine/spine.v'*" \
+    block_config_dont_use.patch       $cfg_check "*config.mk: odax_ha_1 is not in DONT_USE_CELLS" \
+    block_config_dont_use_register.patch $cfg_check "*config.mk: the register cell sg13g2_dfrbp_1 is in DONT_USE_CELLS" \
+    block_spec_odax_cells.patch       $cfg_check "*config.mk: odax_ha_2 is not in DONT_USE_CELLS" \
+    block_config_lefs.patch           $cfg_check "*config.mk: ADDITIONAL_LEFS is '*/lef/odax_ha_2.lef', the specification's odax cells give '*/lef/odax_ha_1.lef'" \
+    block_config_gds.patch            $cfg_check "*config.mk: ADDITIONAL_GDS is '*/odax_ha_2.gds', the specification's odax cells give '*/odax_ha_1.gds'" \
+    block_config_typ_libs.patch       $cfg_check "*config.mk: ADDITIONAL_TYP_LIBS is '*/odax_typ_1p20V_26C.lib', the specification's typ corner gives '*/odax_typ_1p20V_25C.lib'" \
+    block_config_slow_libs.patch      $cfg_check "*config.mk: ADDITIONAL_SLOW_LIBS is '*/odax_slow_1p08V_126C.lib', the specification's slow corner gives '*/odax_slow_1p08V_125C.lib'" \
+    block_config_fast_libs.patch      $cfg_check "*config.mk: sets ADDITIONAL_FAST_LIBS, but the specification's corner_rc has no fast corner" \
 ] {
     test block.planted.[file rootname $patch] [list apply {{patch check want} {
         set msg [planted $patch $check]
@@ -236,7 +280,6 @@ test block.sdc_unknown_line_fails {
 test block.sdc_mismatch_stops_the_run {
     set dir [block_copy sdc_mismatch]
     apply_patch $dir block_sdc_period.patch
-    set t0 [clock seconds]
     set r [odax_cmd -dir $dir block spine]
     one_line_error $r
     check {[string match "*clock period*" [dict get $r err]]} [dict get $r err]
@@ -275,6 +318,8 @@ foreach {patch want} {
     block_spec_corner_rcx.patch  "*OpenRCX rules file*rcx_patterns.rules*IHP_rcx_patterns.rules*"
     block_spec_flow_corner.patch "*flow read Liberty*typ*slow*"
     block_sta_swap_lib.patch     "*OpenSTA corner typ reads Liberty*slow*"
+    block_spec_corner_spef.patch "*corner_rc pairs name more than one SPEF (typ 6_final.spef, slow 5_final.spef)*"
+    block_sta_spef.patch         "*OpenSTA corner slow SPEF is '', the specification says '6_final.spef'"
 } {
     test block.planted.[file rootname $patch] [list apply {{patch want} {
         set msg [planted $patch "set runB [list $::B]; set runR [list $::R]; $::rc_check"]
@@ -335,6 +380,26 @@ test block.drc_verdict_garbled_report {
     must_raise {odax::block::drc_verdict $f [case block_drc_pass_log.txt]}
     odax::write_file $f ""
     must_raise {odax::block::drc_verdict $f [case block_drc_pass_log.txt]}
+}
+# A report that lists no rule, a report without the Metal1 rules, and a log
+# cut before the deck's completion line: each fails the block's DRC verdict.
+test block.drc_verdict_rule_less_or_cut {
+    set t [odax::read_file [case block_drc_clean_lyrdb.xml]]
+    set f [file join [odax::build tmp] block_drc_norule.lyrdb]
+    regsub {<categories>.*</categories>} $t {<categories/>} e
+    odax::write_file $f $e
+    set msg [must_raise {odax::block::drc_verdict $f [case block_drc_pass_log.txt]}]
+    check {[string match "*lists no rule*" $msg]} $msg
+    regsub -all {  <category>\n   <name>M1\.[^<]*</name>\n   <description>[^<]*</description>\n   <categories>\n   </categories>\n  </category>\n} $t {} e
+    check {$e ne $t} "the case holds no Metal1 rule"
+    odax::write_file $f $e
+    set msg [must_raise {odax::block::drc_verdict $f [case block_drc_pass_log.txt]}]
+    check {[string match "*no Metal1 rules*" $msg]} $msg
+    set lines [split [string trimright [odax::read_file [case block_drc_pass_log.txt]] \n] \n]
+    set g [file join [odax::build tmp] block_drc_cut.log]
+    odax::write_file $g [join [lrange $lines 0 end-1] \n]
+    set msg [must_raise {odax::block::drc_verdict [case block_drc_clean_lyrdb.xml] $g}]
+    check {[string match "*no completion line*" $msg]} $msg
 }
 test block.drc_verdict_missing_files {
     must_raise {odax::block::drc_verdict [file join [odax::build tmp] no.lyrdb] [case block_drc_pass_log.txt]}

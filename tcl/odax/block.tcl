@@ -239,39 +239,69 @@ proc odax::block::mk_vars {text} {
     return $d
 }
 
-# Compares the floorplan of config.mk and its use of the odax cells with the
-# block's specification entry b.
+# Compares config.mk with the block's specification entry b: the block's
+# top, the kit, the floorplan, DONT_USE_CELLS, and the files the flow reads.
+# SDC_FILE and VERILOG_FILES must name the block's own files (the SDC that
+# check_sdc compares, the RTL whose odax instances are counted), the odax LEF
+# and GDS those of the specification's odax cells and no others, and
+# ADDITIONAL_<CORNER>_LIBS the odax Liberty of that corner_rc corner; a
+# Liberty variable for a corner without a corner_rc pair fails.  Paths are
+# compared as written, under $(ODAX_ROOT), the folder that bin/odax.tcl
+# passes to make.
 proc odax::block::check_config {cfgfile b} {
     odax::need_file $cfgfile
     set f [file tail $cfgfile]
+    set block [file tail [file dirname $cfgfile]]
     set v [odax::block::mk_vars [odax::read_file $cfgfile]]
     foreach {var key} {DIE_AREA die_area CORE_AREA core_area PLACE_DENSITY place_density
                        DESIGN_NAME top} {
         if {![dict exists $v $var]} { odax::fail "$f: no $var" }
         odax::block::same "$f: $var" [dict get $v $var] [dict get $b $key]
     }
+    if {![dict exists $v PLATFORM]} { odax::fail "$f: no PLATFORM" }
+    odax::block::same "$f: PLATFORM" [dict get $v PLATFORM] [odax::spec kit]
+    set R {$(ODAX_ROOT)}
+    foreach {var want what} [list \
+            SDC_FILE      $R/blocks/$block/constraint.sdc "the SDC compared with the specification" \
+            VERILOG_FILES $R/blocks/$block/$block.v      "the RTL whose odax instances are counted"] {
+        if {![dict exists $v $var]} { odax::fail "$f: no $var" }
+        if {[dict get $v $var] ne $want} {
+            odax::fail "$f: $var is '[dict get $v $var]', not '$want' ($what)"
+        }
+    }
     if {![dict exists $v DONT_USE_CELLS]} { odax::fail "$f: no DONT_USE_CELLS" }
-    set dont [dict get $v DONT_USE_CELLS]
+    set dont [split [dict get $v DONT_USE_CELLS] " "]
     foreach c [concat [dict get $b odax_cells] sg13g2_dfrbpq_1 sg13g2_dfrbpq_2] {
         if {$c ni $dont} { odax::fail "$f: $c is not in DONT_USE_CELLS" }
     }
     if {[dict get $b registers] in $dont} {
         odax::fail "$f: the register cell [dict get $b registers] is in DONT_USE_CELLS"
     }
-    foreach var {ADDITIONAL_LEFS ADDITIONAL_GDS ADDITIONAL_TYP_LIBS ADDITIONAL_SLOW_LIBS} {
+    set cells [dict get $b odax_cells]
+    foreach {var want} [list \
+            ADDITIONAL_LEFS [lmap c $cells {string cat $R/lef/$c.lef}] \
+            ADDITIONAL_GDS  [lmap c $cells {string cat $R/build/cells/$c/$c.gds}]] {
         if {![dict exists $v $var]} { odax::fail "$f: no $var" }
-    }
-    foreach c [dict get $b odax_cells] {
-        foreach {var want} [list ADDITIONAL_LEFS $c.lef ADDITIONAL_GDS $c.gds] {
-            set tails [lmap p [dict get $v $var] {file tail $p}]
-            if {$want ni $tails} { odax::fail "$f: $var lacks $want" }
+        set got [split [dict get $v $var] " "]
+        if {[lsort $got] ne [lsort $want]} {
+            odax::fail "$f: $var is '[join $got]', the specification's odax cells give '[join $want]'"
         }
     }
-    foreach {var corner} {ADDITIONAL_TYP_LIBS typ ADDITIONAL_SLOW_LIBS slow} {
-        set want odax_[dict get $b corner_rc $corner liberty].lib
-        set tails [lmap p [dict get $v $var] {file tail $p}]
-        if {$tails ne [list $want]} {
-            odax::fail "$f: $var is [join $tails], the specification's $corner corner gives $want"
+    set pairs [dict get $b corner_rc]
+    foreach c [dict keys $pairs] {
+        set var ADDITIONAL_[string toupper $c]_LIBS
+        if {![dict exists $v $var]} {
+            odax::fail "$f: no $var (the specification's corner_rc pairs corner $c)"
+        }
+        set want $R/lib/odax_[dict get $pairs $c liberty].lib
+        if {[dict get $v $var] ne $want} {
+            odax::fail "$f: $var is '[dict get $v $var]', the specification's $c corner gives '$want'"
+        }
+    }
+    foreach var [dict keys $v ADDITIONAL_*_LIBS] {
+        regexp {^ADDITIONAL_(.*)_LIBS$} $var -> c
+        if {![dict exists $pairs [string tolower $c]]} {
+            odax::fail "$f: sets $var, but the specification's corner_rc has no [string tolower $c] corner"
         }
     }
     return $v
@@ -299,12 +329,15 @@ proc odax::block::check_corner_rc {b logs rcxlog sta} {
         if {[dict get $p liberty] ne [odax::libname $c]} {
             odax::fail "corner_rc pairs corner $c with Liberty [dict get $p liberty]; the specification's corner $c is [odax::libname $c]"
         }
-        lappend rules [dict get $p rcx_rules]
-        lappend spefs [dict get $p spef]
+        dict set rules $c [dict get $p rcx_rules]
+        dict set spefs $c [dict get $p spef]
     }
-    if {[llength [lsort -unique $rules]] != 1 || [llength [lsort -unique $spefs]] != 1} {
-        odax::fail "corner_rc pairs name more than one RC set ([lsort -unique $rules] / [lsort -unique $spefs]); the platform has one"
+    foreach {what d} [list "OpenRCX rules file" $rules SPEF $spefs] {
+        if {[llength [lsort -unique [dict values $d]]] != 1} {
+            odax::fail "corner_rc pairs name more than one $what ([join [lmap {c x} $d {list $c $x}] {, }]); the platform has one RC set"
+        }
     }
+    set rules [lindex [dict values $rules] 0]
     # flow: Liberty files and RC of the OpenROAD steps
     set fc [dict get $b flow_corner]
     if {![dict exists $pairs $fc]} { odax::fail "flow_corner $fc has no corner_rc pair" }
@@ -328,7 +361,7 @@ proc odax::block::check_corner_rc {b logs rcxlog sta} {
     if {[llength $rx] != 2} {
         odax::fail "6_report.log shows [expr {[llength $rx]/2}] OpenRCX rules files, not one"
     }
-    odax::block::same "OpenRCX rules file" [file tail [lindex $rx 1]] [lindex $rules 0]
+    odax::block::same "OpenRCX rules file" [file tail [lindex $rx 1]] $rules
     # OpenSTA: Liberty and SPEF per corner
     set sd {}
     foreach {- k c f} [regexp -all -inline -line {^(read_liberty|read_spef) -corner (\S+) (\S+)$} $sta] {
@@ -351,56 +384,35 @@ proc odax::block::check_corner_rc {b logs rcxlog sta} {
         set c [lindex [split $k ,] 1]
         if {$c ni [odax::spec ci_corners]} { odax::fail "OpenSTA script reads files for corner $c, not a CI corner" }
     }
-    return "flow: $flib Liberty with setRC.tcl; SPEF by OpenRCX with [lindex $rules 0]; OpenSTA: [join [lmap c [odax::spec ci_corners] {list $c=[dict get $pairs $c liberty]+[dict get $pairs $c spef]}] {, }]"
+    return "flow: $flib Liberty with setRC.tcl; SPEF by OpenRCX with $rules; OpenSTA: [join [lmap c [odax::spec ci_corners] {list $c=[dict get $pairs $c liberty]+[dict get $pairs $c spef]}] {, }]"
 }
 
 # ---------------------------------------------------------------------------
 # Verdicts, each read from report text.  Each raises odax::fail when the
 # check fails or the text cannot be read, and returns a summary dict.
 
-# KLayout DRC: the merged report database and the run_drc.py log.
+# KLayout DRC: the merged report database and the run_drc.py log, judged
+# as the check step judges a cell (odax::check::drc_verdict: no item, every
+# required rule group listed, the deck's completion line in the log), and
+# the log must say that the check passed.  The exit code is judged by the
+# caller.
 proc odax::block::drc_verdict {lyrdb log} {
     if {![file isfile $lyrdb]} { odax::fail "DRC report missing: $lyrdb" }
     if {![file isfile $log]} { odax::fail "DRC log missing: $log" }
-    set db [odax::read_file $lyrdb]
-    set t [string trim $db]
-    if {![string match "<?xml*" $t] || ![regexp {</report-database>$} $t]
-        || [regexp -all {<report-database>} $t] != 1} {
-        odax::fail "DRC report [file tail $lyrdb] is not a whole report database"
+    if {[info commands odax::check::drc_verdict] eq ""} {
+        source [file join [odax::root] tcl odax check.tcl]
     }
-    if {![regexp {<categories>.*</categories>} $t]} {
-        odax::fail "DRC report [file tail $lyrdb] has no rule categories"
-    }
-    set nitems [regexp -all {<items>} $t]
-    set nend [regexp -all {</items>} $t]
-    if {$nitems != 1 || $nend != 1} {
-        if {$nitems == 0 && $nend == 0 && [regexp {<items\s*/>} $t]} {
-            set body ""
-        } else {
-            odax::fail "DRC report [file tail $lyrdb] has no readable item list"
-        }
-    } else {
-        regexp {<items>(.*)</items>} $t -> body
-    }
-    set n [regexp -all {<item>} $body]
-    if {$n != [regexp -all {</item>} $body]} {
-        odax::fail "DRC report [file tail $lyrdb] has unbalanced items"
-    }
-    set rules {}
-    foreach {- r} [regexp -all -inline {<category>'?([^<']*)'?</category>} $body] {
-        dict incr rules $r
-    }
-    if {$n != [tcl::mathop::+ 0 {*}[dict values $rules]]} {
-        odax::fail "DRC report [file tail $lyrdb]: an item without a rule"
+    set t [string trim [odax::read_file $lyrdb]]
+    if {![string match "<?xml*" $t] || [regexp -all {<report-database>} $t] != 1
+        || [catch {odax::check::drc_parse $t} rep]} {
+        odax::fail "DRC report [file tail $lyrdb] is not a whole report database[expr {[info exists rep] ? ": $rep" : ""}]"
     }
     set lg [odax::read_file $log]
-    set passed [regexp {KLayout DRC Check Passed} $lg]
-    set failed [regexp {KLayout DRC Check Failed} $lg]
-    if {$n > 0} {
-        set list [join [lmap {r k} $rules {list $r:$k}] {, }]
-        odax::fail "DRC: $n violation(s): $list"
+    set v [odax::check::drc_verdict 0 $rep $lg $lyrdb]
+    if {[dict get $v verdict] ne "PASS"} {
+        odax::fail "DRC: [dict get $v detail]"
     }
-    if {$failed || !$passed} {
+    if {[regexp {KLayout DRC Check Failed} $lg] || ![regexp {KLayout DRC Check Passed} $lg]} {
         odax::fail "DRC log [file tail $log] does not say the check passed"
     }
     return [dict create violations 0 rules {}]

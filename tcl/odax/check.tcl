@@ -13,9 +13,10 @@
 #   XOR kit     klayout/kit_xor.py: Activ, GatPoly and Metal1 of the cell
 #               XORed against every kit cell in four orientations; a kit
 #               cell with all three XORs empty is a copy and fails the gate
-#   LEF pins    klayout/lef_pins.py: every Metal1 RECT of every PIN in the
-#               committed lef/<cell>.lef lies on the GDS's Metal1, on the
-#               shape that carries that pin's label
+#   LEF pins    klayout/lef_pins.py: every port of the CDL's .subckt line is
+#               a PIN of the committed lef/<cell>.lef and every PIN a port;
+#               each PIN has a Metal1 RECT, and every such RECT lies on the
+#               GDS's Metal1, on the shape that carries that pin's label
 # The views step runs first when its outputs are missing or older than the
 # sources.  The two DRC runs go concurrently.  A gate that cannot run fails.
 # Writes build/cells/<cell>/check.rpt and prints one verdict line per gate;
@@ -214,19 +215,22 @@ proc odax::check::drc_finish {job} {
         set ec [dict get $opts -errorcode]
         set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}]
     }
+    set log [dict get $job log]
+    set logtext [expr {[file isfile $log] ? [odax::read_file $log] : ""}]
     set dbs [glob -nocomplain -directory [dict get $job rundir] *_full.lyrdb]
     if {[llength $dbs] != 1} {
-        return [dict create verdict FAIL rc $rc detail "no report database (exit code $rc, log [dict get $job log])"]
+        return [dict create verdict FAIL rc $rc detail "no report database (exit code $rc, log $log)"]
     }
     set db [lindex $dbs 0]
-    if {[catch {drc_parse [odax::read_file $db]} items]} {
-        return [dict create verdict FAIL rc $rc detail "report $db: $items"]
+    if {[catch {drc_parse [odax::read_file $db]} rep]} {
+        return [dict create verdict FAIL rc $rc detail "report $db: $rep"]
     }
-    return [drc_verdict $rc $items $db]
+    return [drc_verdict $rc $rep $logtext $db]
 }
 
-# Items of a KLayout report database: a list of rule names, one per
-# violation.  Raises an error when the text is not a whole report.
+# A KLayout report database: dict categories (the rule names it lists,
+# i.e. the rules the deck ran) and items (a rule name per violation).
+# Raises an error when the text is not a whole report.
 proc odax::check::drc_parse {text} {
     if {![regexp {<report-database>} $text] || ![regexp {</report-database>\s*$} $text]} {
         error "not a complete report database"
@@ -234,7 +238,7 @@ proc odax::check::drc_parse {text} {
     if {![regexp {<items>(.*)</items>} $text -> body] && ![regexp {<items\s*/>} $text]} {
         error "report database has no items section"
     }
-    if {![info exists body]} { return {} }
+    if {![info exists body]} { set body "" }
     set opens [regexp -all {<item>} $body]
     set closes [regexp -all {</item>} $body]
     if {$opens != $closes} { error "report database items are cut ($opens opened, $closes closed)" }
@@ -246,24 +250,59 @@ proc odax::check::drc_parse {text} {
         lappend rules $rule
     }
     if {[llength $rules] != $opens} { error "report database items could not all be read" }
-    return $rules
+    # the rule categories: every <category><name> before the cells section
+    set cats {}
+    set head [string range $text 0 [expr {[string first <cells $text] - 1}]]
+    if {[string first <cells $text] < 0} { error "report database has no cells section" }
+    foreach {- name} [regexp -all -inline {<category>\s*<name>([^<]*)</name>} $head] {
+        lappend cats [string trim $name "' "]
+    }
+    return [dict create categories $cats items $rules]
 }
 
-# Pass only with exit code 0 and no item.
-proc odax::check::drc_verdict {rc items {db {}}} {
+# Rule groups that the kit deck runs on any layout, as the category name
+# prefixes of its report: a report without one of them comes from a run
+# that did not check that layer.
+proc odax::check::drc_groups {} {
+    return {Activ Act. GatPoly Gat. Cont Cnt. Metal1 M1. NWell NW. pSD pSD.}
+}
+
+# The line that the kit's run_drc.py writes last, once its run, its report
+# merge and its verdict are done.
+proc odax::check::drc_done {logtext} {
+    return [regexp -line {\| INFO +\| Total DRC Run time: [0-9.]+ seconds} $logtext]
+}
+
+# Pass only with exit code 0, the deck's completion line in its log, a
+# report whose categories hold every rule group of drc_groups, and no item.
+proc odax::check::drc_verdict {rc rep logtext {db {}}} {
+    set items [dict get $rep items]
+    set cats [dict get $rep categories]
     set n [llength $items]
     set counts {}
     foreach r $items { dict incr counts $r }
     set rules [join [lmap {r c} $counts {expr {"$r x$c"}}] {, }]
-    if {$rc == 0 && $n == 0} {
-        return [dict create verdict PASS rc $rc count 0 rules {} detail "0 violations" db $db]
+    set res [dict create verdict FAIL rc $rc count $n rules [dict keys $counts] db $db]
+    if {$n > 0} {
+        return [dict replace $res detail "$n violations ($rules), exit code $rc"]
     }
-    if {$n == 0} {
-        set d "run_drc.py exit code $rc with an empty report"
-    } else {
-        set d "$n violations ($rules), exit code $rc"
+    if {![llength $cats]} {
+        return [dict replace $res detail "report lists no rule: the deck checked nothing (exit code $rc)"]
     }
-    return [dict create verdict FAIL rc $rc count $n rules [dict keys $counts] detail $d db $db]
+    set missing {}
+    foreach {group prefix} [drc_groups] {
+        if {[lsearch -glob $cats $prefix*] < 0} { lappend missing $group }
+    }
+    if {[llength $missing]} {
+        return [dict replace $res detail "report has no [join $missing {, }] rules ([llength $cats] rules listed, exit code $rc)"]
+    }
+    if {![drc_done $logtext]} {
+        return [dict replace $res detail "run_drc.py log has no completion line (exit code $rc)"]
+    }
+    if {$rc != 0} {
+        return [dict replace $res detail "run_drc.py exit code $rc with no violation in its report"]
+    }
+    return [dict replace $res verdict PASS detail "0 violations, [llength $cats] rules checked"]
 }
 
 # ---------------------------------------------------------------------------
@@ -351,27 +390,32 @@ proc odax::check::lef_gate {cell gds dir} {
     file delete -force $dir
     file mkdir $dir
     set lef [file join [odax::root] lef $cell.lef]
-    foreach f [list $gds $lef [file join [odax::root] klayout lef_pins.py]] {
+    set cdl [file join [odax::root] cells $cell $cell.cdl]
+    foreach f [list $gds $lef $cdl [file join [odax::root] klayout lef_pins.py]] {
         if {![file isfile $f]} { return [dict create verdict FAIL detail "missing $f"] }
     }
+    set ports [odax::views::subckt_ports [odax::read_file $cdl] $cell "CDL of $cell"]
     set log [file join $dir lef_pins.out]
-    set rc [odax::run $log [python] [file join [odax::root] klayout lef_pins.py] $lef $gds $cell]
-    return [lef_verdict $rc [odax::read_file $log]]
+    set rc [odax::run $log [python] [file join [odax::root] klayout lef_pins.py] $lef $gds $cell [join $ports ,]]
+    return [lef_verdict $rc [odax::read_file $log] $ports]
 }
 
-# Pass only with exit code 0, an "ok" line for every pin, no FAIL line and
-# the closing PASS line.
-proc odax::check::lef_verdict {rc text} {
+# Pass only with exit code 0, an "ok" line for every port of the .subckt
+# line and for nothing else, no FAIL line and the closing PASS line.
+proc odax::check::lef_verdict {rc text ports} {
     set bad [regexp -all -inline -line {^pin \S+ FAIL: .*$} $text]
     if {[llength $bad]} {
         return [dict create verdict FAIL detail [lindex $bad 0]]
     }
-    set n [llength [regexp -all -inline -line {^pin \S+ ok } $text]]
+    set oks [lsort [lmap {- p} [regexp -all -inline -line {^pin (\S+) ok } $text] {set p}]]
     set last [lindex [split [string trim $text] \n] end]
-    if {$rc != 0 || $n == 0 || $last ne "lef_pins: PASS"} {
-        return [dict create verdict FAIL detail "lef_pins.py: exit code $rc, $n pins ok, last line: $last"]
+    if {$rc != 0 || $last ne "lef_pins: PASS"} {
+        return [dict create verdict FAIL detail "lef_pins.py: exit code $rc, [llength $oks] pins ok, last line: $last"]
     }
-    return [dict create verdict PASS detail "$n pins on their labelled Metal1"]
+    if {![llength $ports] || $oks ne [lsort $ports]} {
+        return [dict create verdict FAIL detail "lef_pins.py: pins ok {$oks}, ports of the .subckt line {$ports}"]
+    }
+    return [dict create verdict PASS detail "[llength $oks] pins on their labelled Metal1"]
 }
 
 # ---------------------------------------------------------------------------
@@ -556,10 +600,12 @@ proc odax::check::report {cell gates res} {
     variable titles
     set lines {}
     lappend lines "odax check $cell"
-    lappend lines "Gates: the kit's run_drc.py (--no_density) on the cell and on the abutment"
-    lappend lines "array $cell\_abut; netgen with the kit setup on the cell (pins by name) and"
-    lappend lines "on the array (the CDL placed by position in the Verilog pin order);"
-    lappend lines "klayout/kit_xor.py: Activ, GatPoly, Metal1 XOR against every kit cell."
+    lappend lines "Six gates: the kit's run_drc.py (--no_density) on the cell and on the"
+    lappend lines "abutment array $cell\_abut; netgen with the kit setup on the cell (pins by"
+    lappend lines "name) and on the array (the CDL placed by position in the Verilog pin order);"
+    lappend lines "klayout/kit_xor.py: Activ, GatPoly, Metal1 XOR against every kit cell;"
+    lappend lines "klayout/lef_pins.py: every port of the CDL's .subckt line is a PIN of the"
+    lappend lines "committed LEF, with no other PIN, each on the Metal1 shape carrying its label."
     lappend lines ""
     foreach g $::odax::check::gates {
         if {$g ni $gates} {

@@ -53,6 +53,11 @@ proc odax::pdk {} {
     if {![file isdirectory $d]} {
         odax::fail "kit $kit not found under PDK_ROOT ($d)"
     }
+    foreach sub {libs.tech libs.ref} {
+        if {![file isdirectory [file join $d $sub]]} {
+            odax::fail "kit $kit under PDK_ROOT has no $sub folder ($d)"
+        }
+    }
     return $d
 }
 

@@ -1,0 +1,2 @@
+# Runner fixture: a file that records no case.
+set x 1

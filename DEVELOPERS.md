@@ -52,11 +52,14 @@ Put both rules into every helper's brief.
 - `.ci/run` installs everything it uses, apt packages too, passes with an
   empty HOME, runs the test command that the README gives, prints the unmet
   list, and ends with the line `N passed, N failed`. It must end within 60
-  minutes on this machine.
+  minutes, on a 2-core machine of this kind too (try `taskset -c 0,1`): run
+  the gates of different cells side by side, and group layouts into few
+  kit DRC runs (each costs 40 to 100 s whatever its size).
 - The README gives two commands that do all the set-up on a fresh machine:
   one runs the main job, one passes the tests.
 - One run folder per worker; one thread per ngspice run; fixed seeds; limits
-  by count, not by seconds. Commit every fixture.
+  by count, not by seconds (a hang guard may use seconds; its time-out is a
+  failure). Commit every fixture.
 - Test inputs written here go in `tests/cases/`, files from elsewhere in
   `tests/fixtures/`.
 

@@ -52,7 +52,7 @@ committed file.
 | `tcl/odax/` | the Tcl package behind `bin/odax.tcl`, a file per step |
 | `magic/` | Magic batch scripts |
 | `blocks/<name>/` | block RTL, SDC and ORFS config.mk |
-| `tests/` | `run.tcl` (runner), `test_*.tcl`, `cases/` (inputs written here, incl. the damaged-copy patches), `fixtures/` (files from elsewhere) |
+| `tests/` | `run.tcl` (runner), `test_*.tcl`, `lib.tcl` (shared helpers), `bench/` (the independent benches), `cases/` (inputs written here: the damaged-copy patches, planted reports, excerpts of tool reports from runs made here, and the runner's own test files in `cases/runner/`). No test input is taken from elsewhere, so there is no `tests/fixtures/` folder; such a file would go there. |
 | `docs/` | reports, each figure naming the command and commit that made it |
 | `build/` | generated files (GDS, extraction, logs, runs); never committed |
 
