@@ -14,9 +14,15 @@
 #  e) the bench itself against two of the kit's cells and the kit's Liberty;
 #  and planted wrong copies of the typ Liberty (made here from its text: a
 #  value doubled, edges swapped, senses swapped, the least of a range put for
-#  its greatest, a group cut, the text garbled), each of which must fail.
-# Run time: about 50 s (ngspice, one deck per edge pair, 3 processes at a
-# time).
+#  its greatest, a group cut, the text garbled), each of which must fail;
+#  f) each of the specification's bench tolerances (resim_rel, resim_abs_ns,
+#  resim_energy_rel with its floor, resim_cap_rel, leak_rel, and liberty_rel
+#  with liberty_abs leakage for cell_leakage_power against its groups): a
+#  planted figure just past the limit, Liberty above and below the bench,
+#  fails on that entry alone, and one just inside passes, for each term
+#  where the limit is the larger of two (no further ngspice run).
+# Run time: about 25 s on this machine (ngspice, one deck per edge pair, 3
+# processes at a time).
 source [file join $::t::root tests bench indep.tcl]
 source [file join $::t::root tests bench sta.tcl]
 source [file join $::t::root tests bench kitcal.tcl]
@@ -511,6 +517,343 @@ test indep.greatest_delay_both_orders {
         # the copy holds the B-low figures, less than the greatest: it fails
         check {[llength [bench::indep::failures $rows]] > 0} "$order: the B-low (least) figures passed for the greatest"
     }
+}
+
+# ---------------------------------------------------------------------------
+# The specification's bench tolerances, each side and each term.  A planted
+# Liberty figure is put at the bench figure b plus (Liberty above the bench)
+# or minus (below) k times the tolerance t: k = 1.01 is just past the limit
+# and must fail, naming that one entry alone; k = 0.99 is just inside and
+# must pass.  t is worked out here from the specification's values, apart
+# from the bench's tol and reltol.  Where the limit is the larger of a
+# relative and an absolute term, each term is tested where it is the larger
+# one, with a margin that makes the just-inside case fail if the other term
+# were applied alone.  The simulations are the ones of the cases above (no
+# new ngspice run): planted figures are a copy of the Liberty text, or the
+# bench results fed to the comparison procs, changed in one place.
+
+proc spec_tol {key} { return [odax::spec tolerance $key] }
+
+# Each case: {side k verdict value}.
+proc edge_cases {b t} {
+    set out {}
+    foreach side {above below} sgn {1 -1} {
+        foreach k {1.01 0.99} verdict {fail pass} {
+            lappend out [list $side $k $verdict [expr {$b + $sgn * $k * $t}]]
+        }
+    }
+    return $out
+}
+
+# The row named entry, which must hold the planted Liberty figure v against
+# the bench figure b (so the plant reached the row meant).
+proc planted_row {rows entry v b what} {
+    set hits [lmap x $rows {expr {[dict get $x entry] eq $entry ? $x : [continue]}}]
+    check {[llength $hits] == 1} "$what: [llength $hits] rows named '$entry'"
+    set r [lindex $hits 0]
+    check {abs([dict get $r lib] - $v) <= 1e-9 * abs($v)} "$what: '$entry' holds Liberty [dict get $r lib], planted $v"
+    check {abs([dict get $r bench] - $b) <= 1e-9 * abs($b)} "$what: '$entry' has bench [dict get $r bench], expected $b"
+    return $r
+}
+
+# Runs the four cases.  cmd: a command prefix that takes the planted
+# Liberty figure and returns the comparison rows.
+proc edge_run {what entry b t cmd} {
+    foreach c [edge_cases $b $t] {
+        lassign $c side k verdict v
+        set w "$what: Liberty $side the bench by $k x the specification's tolerance"
+        set rows [{*}$cmd $v]
+        planted_row $rows $entry $v $b $w
+        set f [bench::indep::failures $rows]
+        if {$verdict eq "fail"} {
+            check {[llength $f] == 1} "$w: [llength $f] entries failed, expected '$entry' alone: [join $f { | }]"
+            check {[string first "$entry " [lindex $f 0]] == 0 && [string match "* FAIL" [lindex $f 0]]} \
+                "$w: the failure is not '$entry': [lindex $f 0]"
+        } else {
+            check {![llength $f]} "$w: [llength $f] entries failed: [join $f { | }]"
+        }
+    }
+}
+
+# The bench figure of a row of the unplanted comparison.
+proc bench_of {rows entry} {
+    foreach r $rows {
+        if {[dict get $r entry] eq $entry} { return [dict get $r bench] }
+    }
+    error "no row '$entry'"
+}
+
+# A planted Liberty (text written and read back), compared at the report
+# point; res and leak default to the bench's own typ results.
+proc planted_point_rows {lib {res {}} {leak {}}} {
+    set S [sim typ]
+    if {$res eq ""} { set res [dict get $S res] }
+    if {$leak eq ""} { set leak [dict get $S leak] }
+    set l2 [bench::lib::parse [bench::lib::write $lib]]
+    set c [dict get $S cell]; set v [dict get $S vdd]
+    set rows [bench::indep::check_timing $l2 $::cell $c $res $v $::rs $::rl]
+    lappend rows {*}[bench::indep::check_power $l2 $::cell $c $res $v $::rs $::rl]
+    lappend rows {*}[bench::indep::check_caps $l2 $::cell $c $res $v $::rs $::rl]
+    lappend rows {*}[bench::indep::check_leak $l2 $::cell $c $leak]
+    return $rows
+}
+
+# A table of a group set to value v at (slew, load).
+proc set_point {lib slew load v g} {
+    set cur [bench::lib::at [bench::lib::table $lib $g] $slew $load]
+    return [bench::lib::scale_point $lib $slew $load [expr {double($v) / $cur}] $g]
+}
+
+# The tag of a group in the comparison rows: "O<-P when W" or "O<-P".
+proc group_tag {lib path} {
+    set g [bench::lib::get $lib $path]
+    set w [bench::indep::gwhen $g]
+    set o [lindex [lindex $path 1] 1]
+    return "$o<-[bench::lib::attr $g related_pin][expr {$w ne "" ? " when $w" : ""}]"
+}
+
+# The internal_power group of S from A that holds for B low (and not high).
+proc s_from_a_power_path {lib} {
+    set pg [bench::lib::get $lib [list [list cell $::cell] {pin S}]]
+    set n 0
+    foreach g [bench::lib::kids $pg internal_power] {
+        set w [bench::indep::gwhen $g]
+        if {[bench::lib::attr $g related_pin] eq "A" && $w ne "" && [bench::bool::eval $w {B 0}] && ![bench::bool::eval $w {B 1}]} {
+            return [list [list cell $::cell] {pin S} [list internal_power * $n]]
+        }
+        incr n
+    }
+    error "no internal_power group of S from A for B low"
+}
+
+proc planted_table_point {lib path kind slew load v} {
+    return [planted_point_rows [bench::lib::edit $lib [concat $path [list [list $kind *]]] [list set_point $lib $slew $load $v]]]
+}
+
+# Delays and transitions, relative term (resim_rel) the larger: the report
+# point, where every figure of odax_ha_1 is above 40 ps.
+test indep.tol_time_rel_point {
+    set lib [lib typ]
+    set tp [s_from_a_path $lib]
+    set tag [group_tag $lib $tp]
+    set base [point_rows typ $lib]
+    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+        set b [bench_of $base "$tag: $kind"]
+        set tr [expr {[spec_tol resim_rel] * abs($b)}]
+        set ta [spec_tol resim_abs_ns]
+        check {0.99 * $tr > $ta} "$tag $kind: bench $b ns, the relative term $tr is not the larger"
+        edge_run "$tag $kind (relative term)" "$tag: $kind" $b $tr [list planted_table_point $lib $tp $kind $::rs $::rl]
+    }
+}
+
+# Delays and transitions, absolute term (resim_abs_ns) the larger: the least
+# rise and fall transition of the whole table of S from A (B low), which are
+# under 40 ps at the least load; compared over the whole table.
+test indep.tol_time_abs_table {
+    set lib [lib typ]
+    set tp [s_from_a_path $lib]
+    set base [table_rows $lib]
+    set ta [spec_tol resim_abs_ns]
+    foreach kind {rise_transition fall_transition} {
+        set pick ""
+        foreach r $base {
+            if {[regexp "^S<-A \\(B=0\\) $kind s=(\\S+) l=(\\S+)\$" [dict get $r entry] -> s l]} {
+                if {$pick eq "" || [dict get $r bench] < [dict get $pick bench]} { set pick $r; set ps $s; set pl $l }
+            }
+        }
+        check {$pick ne ""} "no $kind row in the table"
+        set b [dict get $pick bench]
+        set tr [expr {[spec_tol resim_rel] * abs($b)}]
+        check {$tr < 0.99 * $ta} "least $kind $b ns: the absolute term is not the larger (relative $tr)"
+        set cmd [list apply {{lib tp kind s l v} {
+            table_rows [bench::lib::parse [bench::lib::write [bench::lib::edit $lib [concat $tp [list [list $kind *]]] [list set_point $lib $s $l $v]]]]
+        }} $lib $tp $kind $ps $pl]
+        edge_run "$kind s=$ps l=$pl (absolute term)" [dict get $pick entry] $b $ta $cmd
+    }
+}
+
+# The absolute term through the bench's check_timing at the report point: a
+# bench result planted at 20 ps (S rising from A rising, B low), the
+# Liberty's cell_rise of that group put around it.
+test indep.tol_time_abs_point_planted_bench {
+    set S [sim typ]
+    set lib [lib typ]
+    set tp [s_from_a_path $lib]
+    set tag [group_tag $lib $tp]
+    set id [bench::indep::exp_id A {B 0} $::rs $::rl]
+    set res [dict get $S res]
+    check {[dict exists $res $id rise out S delay_ns]} "no S delay for A rising with B low"
+    set r [dict get $res $id]
+    dict set r rise out S delay_ns 0.02
+    dict set res $id $r
+    set b 0.02
+    set ta [spec_tol resim_abs_ns]
+    check {[spec_tol resim_rel] * $b < 0.99 * $ta} "20 ps: the absolute term is not the larger"
+    set cmd [list apply {{lib tp res v} {
+        planted_point_rows [bench::lib::edit $lib [concat $tp {{cell_rise *}}] [list set_point $lib $::rs $::rl $v]] $res
+    }} $lib $tp $res]
+    edge_run "$tag cell_rise on a planted 20 ps bench delay (absolute term)" "$tag: cell_rise" $b $ta $cmd
+}
+
+# Internal energy, relative term (resim_energy_rel) the larger: the report
+# point of S from A (B low), both edges.
+test indep.tol_energy_rel {
+    set lib [lib typ]
+    set pp [s_from_a_power_path $lib]
+    set tag [group_tag $lib $pp]
+    set base [point_rows typ $lib]
+    set ea [dict get [spec_tol liberty_abs] energy]
+    foreach kind {rise_power fall_power} {
+        set b [bench_of $base "$tag: $kind"]
+        set tr [expr {[spec_tol resim_energy_rel] * abs($b)}]
+        check {0.99 * $tr > $ea} "$tag $kind: bench $b pJ, the relative term $tr is not the larger"
+        edge_run "$tag $kind (relative term)" "$tag: $kind" $b $tr [list planted_table_point $lib $pp $kind $::rs $::rl]
+    }
+}
+
+# Internal energy, the floor (liberty_abs energy) the larger: every figure of
+# odax_ha_1 at the report point is near 8 fJ, so the bench charges of one
+# input edge (A rising, B low: only S switches) are planted to give 1 fJ,
+# and the Liberty's rise_power of that group is put around it.
+test indep.tol_energy_floor_planted_bench {
+    set S [sim typ]
+    set c [dict get $S cell]; set vdd [dict get $S vdd]
+    set lib [lib typ]
+    set pp [s_from_a_power_path $lib]
+    set tag [group_tag $lib $pp]
+    set id [bench::indep::exp_id A {B 0} $::rs $::rl]
+    set res [dict get $S res]
+    set r [dict get $res $id]
+    # energy = vdd (qdd + qss) / 2 - 1/2 C vdd^2 for the one switching output
+    set q [expr {(0.001 + 0.5 * $::rl * $vdd * $vdd) / ($vdd * 1e12)}]
+    dict set r rise qdd_c $q
+    dict set r rise qss_c $q
+    dict set res $id $r
+    set ev [lmap e [bench::indep::events $c $res $vdd A {B 0} $::rs $::rl] {expr {[dict get $e inedge] eq "rise" ? $e : [continue]}}]
+    check {[llength $ev] == 1 && [dict get [lindex $ev 0] out] eq "S" && [dict get [lindex $ev 0] nswitch] == 1} "A rising with B low: $ev"
+    set b [dict get [lindex $ev 0] energy]
+    check {abs($b - 0.001) < 1e-9} "planted energy $b pJ, not 1 fJ"
+    set ea [dict get [spec_tol liberty_abs] energy]
+    check {[spec_tol resim_energy_rel] * abs($b) < 0.99 * $ea} "1 fJ: the floor is not the larger"
+    set cmd [list apply {{lib pp res v} {
+        planted_point_rows [bench::lib::edit $lib [concat $pp {{rise_power *}}] [list set_point $lib $::rs $::rl $v]] $res
+    }} $lib $pp $res]
+    edge_run "$tag rise_power on a planted 1 fJ bench energy (floor)" "$tag: rise_power" $b $ea $cmd
+}
+
+# Input capacitance: resim_cap_rel has no absolute term, so both sides of
+# the relative term are tested, on a plain attribute (capacitance) and a
+# range end (rise_capacitance_range greatest) of pin A.
+test indep.tol_cap_rel {
+    set lib [lib typ]
+    set pp [list [list cell $::cell] {pin A}]
+    set base [point_rows typ $lib]
+    set b [bench_of $base "A: capacitance"]
+    edge_run "A capacitance" "A: capacitance" $b [expr {[spec_tol resim_cap_rel] * abs($b)}] \
+        [list apply {{lib pp v} { planted_point_rows [bench::lib::edit $lib $pp [list bench::lib::set_attr capacitance $v]] }} $lib $pp]
+    set b [bench_of $base "A: rise_capacitance_range greatest"]
+    lassign [bench::lib::numbers [bench::lib::cplx [bench::lib::get $lib $pp] rise_capacitance_range] r] lo hi
+    edge_run "A rise_capacitance_range greatest" "A: rise_capacitance_range greatest" $b [expr {[spec_tol resim_cap_rel] * abs($b)}] \
+        [list apply {{lib pp lo v} { planted_point_rows [bench::lib::edit $lib $pp [list set_range rise_capacitance_range $lo $v]] }} $lib $pp $lo]
+}
+
+proc leak_path {i} { return [list [list cell $::cell] [list leakage_power * $i]] }
+
+proc set_leak_values {lib vals} {
+    set i 0
+    foreach v $vals {
+        set lib [bench::lib::edit $lib [leak_path $i] [list bench::lib::set_attr value $v]]
+        incr i
+    }
+    return $lib
+}
+
+# Leakage per input state: leak_rel has no absolute term, so both sides of
+# the relative term are tested, for each state's group (a state's value off
+# by 2 % moves the mean of the groups by 0.5 %, inside liberty_rel, so the
+# state's row alone fails).
+test indep.tol_leak_state_rel {
+    set lib [lib typ]
+    set base [point_rows typ $lib]
+    set n [llength [bench::lib::kids [bench::lib::cell $lib $::cell] leakage_power]]
+    check {$n == 4} "$n leakage_power groups, expected one per input state"
+    for {set i 0} {$i < $n} {incr i} {
+        set entry "leakage when [bench::indep::gwhen [bench::lib::get $lib [leak_path $i]]]"
+        set b [bench_of $base $entry]
+        edge_run $entry $entry $b [expr {[spec_tol leak_rel] * abs($b)}] \
+            [list apply {{lib i v} { planted_point_rows [bench::lib::edit $lib [leak_path $i] [list bench::lib::set_attr value $v]] }} $lib $i]
+    }
+}
+
+# cell_leakage_power against the mean of the bench's states (leak_rel, no
+# absolute term: both sides of the relative term).  So that this row alone
+# fails, each state's group is moved 1.5 % toward the planted side (inside
+# leak_rel), which keeps cell_leakage_power within liberty_rel of the mean
+# of the groups.
+test indep.tol_cell_leakage_rel {
+    set lib [lib typ]
+    set base [point_rows typ $lib]
+    set n [llength [bench::lib::kids [bench::lib::cell $lib $::cell] leakage_power]]
+    set bs {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend bs [bench_of $base "leakage when [bench::indep::gwhen [bench::lib::get $lib [leak_path $i]]]"]
+    }
+    set b [bench_of $base cell_leakage_power]
+    set t [expr {[spec_tol leak_rel] * abs($b)}]
+    check {0.015 < [spec_tol leak_rel] && [spec_tol leak_rel] - 0.015 + 0.01 * [spec_tol leak_rel] < [spec_tol liberty_rel] * (1 - 0.015)} \
+        "the specification's leak_rel and liberty_rel leave no room for this plant"
+    foreach side {above below} sgn {1 -1} {
+        set moved [set_leak_values $lib [lmap x $bs {expr {$x * (1 + $sgn * 0.015)}}]]
+        set cmd [list apply {{lib v} {
+            planted_point_rows [bench::lib::edit $lib [list [list cell $::cell]] [list bench::lib::set_attr cell_leakage_power $v]]
+        }} $moved]
+        foreach c [edge_cases $b $t] {
+            lassign $c cside k verdict v
+            if {$cside ne $side} { continue }
+            set rows [{*}$cmd $v]
+            set w "cell_leakage_power: Liberty $side the bench by $k x the specification's tolerance"
+            planted_row $rows cell_leakage_power $v $b $w
+            set f [bench::indep::failures $rows]
+            if {$verdict eq "fail"} {
+                check {[llength $f] == 1 && [string first "cell_leakage_power " [lindex $f 0]] == 0} "$w: failures: [join $f { | }]"
+            } else {
+                check {![llength $f]} "$w: [join $f { | }]"
+            }
+        }
+    }
+}
+
+# cell_leakage_power against the mean of the Liberty's own when entries: the
+# larger of liberty_rel and liberty_abs leakage.  Relative term: the
+# committed figures (about 276 pW).  Absolute term: the bench's states and
+# the Liberty's groups scaled together to a mean of 40 pW, where liberty_rel
+# gives 0.4 pW and liberty_abs 0.5 pW (and leak_rel, 0.8 pW, still passes
+# the bench row).
+test indep.tol_leak_mean_of_when_terms {
+    set S [sim typ]
+    set lib [lib typ]
+    set entry "cell_leakage_power = mean of when entries"
+    set n [llength [bench::lib::kids [bench::lib::cell $lib $::cell] leakage_power]]
+    set lv {}
+    for {set i 0} {$i < $n} {incr i} { lappend lv [bench::lib::num [bench::lib::get $lib [leak_path $i]] value] }
+    set la [dict get [spec_tol liberty_abs] leakage]
+    set cmd {apply {{lib leak v} {
+        planted_point_rows [bench::lib::edit $lib [list [list cell $::cell]] [list bench::lib::set_attr cell_leakage_power $v]] {} $leak
+    }}}
+    # relative term
+    set b [expr {[tcl::mathop::+ {*}$lv] / double($n)}]
+    set tr [expr {[spec_tol liberty_rel] * abs($b)}]
+    check {0.99 * $tr > $la} "mean $b pW: the relative term is not the larger"
+    edge_run "$entry (relative term)" $entry $b $tr [list {*}$cmd $lib [dict get $S leak]]
+    # absolute term
+    set k [expr {40.0 / $b}]
+    set leak {}
+    dict for {key d} [dict get $S leak] { dict set leak $key [dict replace $d power_pw [expr {[dict get $d power_pw] * $k}]] }
+    set lv2 [lmap x $lv {expr {$x * $k}}]
+    set l2 [set_leak_values $lib $lv2]
+    set b [expr {[tcl::mathop::+ {*}$lv2] / double($n)}]
+    check {[spec_tol liberty_rel] * abs($b) < 0.99 * $la} "mean $b pW: the absolute term is not the larger"
+    edge_run "$entry (absolute term)" $entry $b $la [list {*}$cmd $l2 $leak]
 }
 
 # Garbled or missing Liberty text.

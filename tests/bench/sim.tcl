@@ -79,28 +79,108 @@ proc bench::sim::cell_netlist {src dst cell} {
     return $ports
 }
 
-# Starts ngspice on deck in dir (in the background); returns the pid.
+# Starts ngspice on deck in dir (in the background) in a process group of
+# its own (setsid: the pid returned is the group's id), so that
+# bench::sim::stop can end the sh and the ngspice under it, and anything
+# they start.  The deck is named by its full path, so that the run folder
+# shows in ngspice's command line.  Returns the pid.
 proc bench::sim::start {dir deck} {
     file delete -force [file join $dir $deck.rc] [file join $dir $deck.log]
-    set cmd "cd [list $dir] && OMP_NUM_THREADS=1 ngspice -b [list $deck] > [list $deck.log] 2>&1; echo \$? > [list $deck.rc]"
-    return [exec sh -c $cmd &]
+    set cmd "cd [list $dir] && OMP_NUM_THREADS=1 ngspice -b [list [file join [file normalize $dir] $deck]] > [list $deck.log] 2>&1; echo \$? > [list $deck.rc]"
+    return [exec setsid sh -c $cmd &]
+}
+
+# Processes that are not zombies whose pid or process group is one of pgids
+# (read from /proc): a list of {pid pgid command}.
+proc bench::sim::group_members {pgids} {
+    if {![file isdirectory /proc/self]} { bench::fail "no /proc: cannot see the bench's ngspice processes" }
+    set out {}
+    foreach d [glob -nocomplain -directory /proc -tails {[0-9]*}] {
+        if {[catch {
+            set fh [open /proc/$d/stat]
+            set st [read $fh]
+            close $fh
+        }]} { continue }
+        # pid (comm) state ppid pgrp ...: comm may hold blanks and parentheses
+        set rest [string range $st [expr {[string last ")" $st] + 2}] end]
+        lassign $rest state ppid pgrp
+        if {($pgrp in $pgids || $d in $pgids) && $state ne "Z"} {
+            set cmd ""
+            catch {
+                set fh [open /proc/$d/cmdline]
+                set cmd [string map [list \0 " "] [read $fh]]
+                close $fh
+            }
+            lappend out [list $d $pgrp [string trim $cmd]]
+        }
+    }
+    return $out
+}
+
+# Ends runs started by bench::sim::start: each pid (the sh, or setsid before
+# it turns into the sh) is killed first, so that it starts nothing more, then
+# each of those process groups that still has members (the ngspice under the
+# sh and anything ngspice started).  Only groups whose id is one of pids are
+# signalled.  Looks again up to a count of 100 times, 50 ms apart, until no
+# process of those pids and groups is left but zombies; returns the ones
+# left (empty: all ended).
+proc bench::sim::stop {pids} {
+    if {![llength $pids]} { return {} }
+    # kill exits non-zero when one of them has gone already: not an error
+    catch {exec kill -KILL {*}$pids}
+    for {set n 0} {$n < 100} {incr n} {
+        set left [group_members $pids]
+        if {![llength $left]} { return {} }
+        set groups {}
+        foreach x $left {
+            set g [lindex $x 1]
+            if {$g in $pids && "-$g" ni $groups} { lappend groups -$g }
+        }
+        if {[llength $groups]} { catch {exec kill -KILL -- {*}$groups} }
+        after 50
+    }
+    return $left
 }
 
 # Runs several decks, at most maxjobs at a time; returns the logs in order.
-# Each item: {dir deckfile}.  A deck that does not end, or whose ngspice
-# exits non-zero, fails.
+# Each item: {dir deckfile}.  A deck that does not end within timeout_s
+# seconds (the hang guard), or whose ngspice exits non-zero, fails; on every
+# failure the runs still going are ended first (bench::sim::stop), and the
+# failure says so if one of them would not end.
 proc bench::sim::run_all {items {timeout_s 600}} {
-    variable maxjobs
     if {[auto_execok ngspice] eq ""} { bench::fail "missing tool: ngspice" }
-    set pending $items
+    if {[auto_execok setsid] eq ""} { bench::fail "missing tool: setsid" }
     set running {}
+    if {[catch {run_all_loop $items $timeout_s running} msg opts]} {
+        set left [stop [lmap it $running {lindex $it 2}]]
+        if {[llength $left]} {
+            append msg "; these bench processes would not end: [join $left {; }]"
+        }
+        return -code error -errorcode [dict get $opts -errorcode] $msg
+    }
+    set logs {}
+    foreach it $items {
+        lassign $it dir deck
+        set fh [open [file join $dir $deck.log]]
+        lappend logs [read $fh]
+        close $fh
+    }
+    return $logs
+}
+
+# The loop of run_all; runvar names the caller's list of running items
+# {dir deck pid}, kept up to date so that the caller can end them on a
+# failure.
+proc bench::sim::run_all_loop {items timeout_s runvar} {
+    variable maxjobs
+    upvar 1 $runvar running
+    set pending $items
     set t0 [clock seconds]
     while {[llength $pending] || [llength $running]} {
         while {[llength $running] < $maxjobs && [llength $pending]} {
             set pending [lassign $pending it]
             lassign $it dir deck
-            start $dir $deck
-            lappend running $it
+            lappend running [list $dir $deck [start $dir $deck]]
         }
         after 100
         set still {}
@@ -113,6 +193,9 @@ proc bench::sim::run_all {items {timeout_s 600}} {
             close $fh
             if {$rc eq ""} { lappend still $it; continue }
             if {$rc ne "0"} {
+                # this run has ended; the others are left in running for
+                # the caller to end
+                set running [lsearch -all -inline -exact -not $running $it]
                 bench::fail "ngspice exited $rc on $dir/$deck (see $deck.log)"
             }
         }
@@ -121,14 +204,6 @@ proc bench::sim::run_all {items {timeout_s 600}} {
             bench::fail "ngspice runs did not end within $timeout_s s"
         }
     }
-    set logs {}
-    foreach it $items {
-        lassign $it dir deck
-        set fh [open [file join $dir $deck.log]]
-        lappend logs [read $fh]
-        close $fh
-    }
-    return $logs
 }
 
 proc bench::sim::run1 {dir deck text} {
