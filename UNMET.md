@@ -32,6 +32,13 @@ through every sign-off step before any other cell is drawn.
   an 8-bit ripple adder): not built; the stand-in block `spine` (odax_ha_1
   only) goes through the flow instead. csla4 needs the full adder and the
   carry-select mux, which are not drawn.
+- The SPEF of each corner_rc pair in the specification is compared with the
+  file that the OpenSTA script reads, not with what the flow wrote: the
+  ORFS logs do not name the file that OpenRCX writes (always
+  `6_final.spef`), so there is nothing there to compare it with.
+- `ADDITIONAL_FAST_LIBS` in a block's config.mk fails the comparison until
+  the specification pairs the fast corner with an RC set (the fast corner
+  is not characterised yet, see above).
 
 ## Planted faults (section 6)
 - level driver pull-up gate tied low (odax_fapn_1): the cell is not drawn.
