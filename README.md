@@ -20,6 +20,11 @@ machine image; `bin/setup.sh` installs the Debian packages it needs):
 CI runs `bash .ci/run`, which does the set-up, runs `make test`, prints
 `UNMET.md` and ends with the `N passed, N failed` line.
 
+CI time: `CI=true HOME=$(mktemp -d) taskset -c CPUS bash .ci/run` on two
+clean clones of commit 3718d1b, run side by side on an 8-core machine of the
+`chip` kind: 326 passed, 0 failed in 644 s on 2 cores (`taskset -c 0,1`) and
+in 497 s on 6 cores (`taskset -c 2-7`).
+
 ## Commands a user types
 
     tclsh bin/odax.tcl views odax_ha_1           # Magic batch: GDS, LVS and parasitic netlists, LEF
