@@ -82,6 +82,12 @@ test lef_pins.missing_or_garbled_input_fails {
     check {[dict get $v verdict] eq "FAIL"} "a missing LEF passed"
     set v [lef_run [lef_variant garbled [string map {RECT RECK} [committed_lef]]] lef_garbled]
     check {[dict get $v verdict] eq "FAIL"} "a LEF without RECTs passed"
+    # a PIN written twice
+    set lef [committed_lef]
+    regexp "\n  PIN A\n.*?\n  END A\n" $lef blk
+    set v [lef_run [lef_variant lef_twice [string map [list $blk "$blk[string trimleft $blk \n]"] $lef]] lef_twice]
+    check {[dict get $v verdict] eq "FAIL"} "a LEF with pin A twice passed"
+    check {[string match "*PIN A appears twice*" [dict get $v detail]]} [dict get $v detail]
     # the GDS missing, and the port list empty
     set log [file join [odax::build tmp] lef_nogds.out]
     set rc [odax::run $log $::env(PYTHON_EXE) [file join $::t::root klayout lef_pins.py] \

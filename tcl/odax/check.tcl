@@ -251,9 +251,10 @@ proc odax::check::drc_parse {text} {
     }
     if {[llength $rules] != $opens} { error "report database items could not all be read" }
     # the rule categories: every <category><name> before the cells section
+    set cells [string first <cells $text]
+    if {$cells < 0} { error "report database has no cells section" }
+    set head [string range $text 0 [expr {$cells - 1}]]
     set cats {}
-    set head [string range $text 0 [expr {[string first <cells $text] - 1}]]
-    if {[string first <cells $text] < 0} { error "report database has no cells section" }
     foreach {- name} [regexp -all -inline {<category>\s*<name>([^<]*)</name>} $head] {
         lappend cats [string trim $name "' "]
     }
