@@ -60,12 +60,15 @@ proc odax_cmd {args} {
     dict for {k sv} $saved {
         if {[lindex $sv 0]} { set ::env($k) [lindex $sv 1] } else { unset -nocomplain ::env($k) }
     }
-    set code 0
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}]
-    }
-    return [dict create rc $code out [odax::read_file $out] err [odax::read_file $err]]
+    return [dict create rc [exit_code $rc $opts] out [odax::read_file $out] err [odax::read_file $err]]
+}
+
+# The exit code of an exec caught as {rc opts}: 0, the child's status, or
+# 255 when it could not start or was killed by a signal.
+proc exit_code {rc opts} {
+    if {!$rc} { return 0 }
+    set ec [dict get $opts -errorcode]
+    return [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}]
 }
 
 # A scratch copy of the project's sources (no .git, no build/) for damaged

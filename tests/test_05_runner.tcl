@@ -12,12 +12,7 @@ proc runner {args} {
     set log [file join [odax::build tmp] runner.[pid].out]
     set rc [catch {exec [info nameofexecutable] $::runner {*}$args >$log 2>@1} msg opts]
     set out [odax::read_file $log]
-    set code 0
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}]
-    }
-    return [dict create rc $code out $out]
+    return [dict create rc [exit_code $rc $opts] out $out]
 }
 
 proc last_line {out} {
