@@ -11,7 +11,7 @@ TEMPS  ?= -40 27 125 150
 # Corners whose extracted netlists `make temps` checks at every temperature.
 TEMP_CORNERS ?= typ slow
 
-.PHONY: all setup views check char block test temps
+.PHONY: all setup views check char block test temps ci-scale
 all: setup views check char block
 
 setup:
@@ -20,9 +20,11 @@ setup:
 views: setup
 	for c in $(CELLS); do $(ODAX) views $$c || exit 1; done
 
+# one kit DRC run for every cell and array, the other gates cell by cell
 check: views
-	for c in $(CELLS); do $(ODAX) check $$c || exit 1; done
+	$(ODAX) check $(CELLS)
 
+# one ngspice session a cell, as many at once as CPUs (char -jobs N)
 char: views
 	$(ODAX) char -corner typ
 	$(ODAX) char -corner slow
@@ -43,3 +45,10 @@ temps: views
 
 test: setup
 	$(TCLSH) tests/run.tcl
+
+# CI-time benchmark (not part of CI, about 40 minutes on 8 CPUs): views,
+# check and char for 1, 4 and 8 copies of odax_ha_1 under made-up names in
+# a temporary folder, on 2 CPUs and on all, the test suite on both, and the
+# projection for twenty three-input cells; writes docs/ci-time.md.
+ci-scale: setup
+	$(TCLSH) tests/ci_scale.tcl -out docs/ci-time.md

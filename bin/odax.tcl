@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # odax: open datapath cells for IHP SG13G2.  Usage:
 #   tclsh bin/odax.tcl views <cell>
-#   tclsh bin/odax.tcl check <cell>
-#   tclsh bin/odax.tcl char -corner <corner> ?-temp <C>?
+#   tclsh bin/odax.tcl check <cell> ?<cell> ...? ?-only drc|lvs|xor|lef?
+#   tclsh bin/odax.tcl char -corner <corner> ?-temp <C>? ?-jobs <N>? ?-reference?
 #   tclsh bin/odax.tcl func <cell> ?-corner <corner>? ?-temp <C>?
 #   tclsh bin/odax.tcl block <block>
 #   tclsh bin/odax.tcl report odax_ha_1

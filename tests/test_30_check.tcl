@@ -2,28 +2,45 @@
 # and on the abutment array, netgen LVS of the cell and of the array, the
 # XOR against the kit cells, and the LEF pins (their own tests are in
 # tests/test_35_lef_pins.tcl).
-#  - the real cell passes all six gates;
-#  - damaged copies (patches in tests/cases): a Metal1 space below M1.b
-#    fails both DRC gates with M1.b reported; a Metal1 shape past the cell
-#    edge passes the lone-cell DRC and fails the array DRC; one device's W
-#    or L, wider and narrower, just past the netgen tolerance fails LVS and
-#    just inside it passes; S and CO swapped in the .SUBCKT line pass the
-#    cell LVS (pins by name) and fail the array LVS (instances by position);
+#  - the real cell passes all six gates, its two DRC gates from one kit run;
+#  - damaged copies (patches in tests/cases), their views and arrays built
+#    by `check -only lvs` in each copy, then ONE kit DRC run on six slots
+#    (the real cell and array, and the cell and array of two copies): a
+#    Metal1 space below M1.b fails both DRC slots of its copy with M1.b
+#    reported and passes both LVS gates; a Metal1 shape past the cell edge
+#    passes the lone-cell slot and fails the array slot; the real slots
+#    pass.  One device's W or L, wider and narrower, just past the netgen
+#    tolerance fails LVS and just inside it passes; S and CO swapped in the
+#    .SUBCKT line pass the cell LVS (pins by name) and fail the array LVS
+#    (instances by position);
+#  - grouped DRC on committed pack reports: an item fails its own slot
+#    only, an item in a cell of no slot fails all, each exit code against
+#    the items of the whole run, a cut or garbled report fails all; the
+#    pack script fails on a missing GDS, a missing or empty top cell;
 #  - the verdict parsers fail on truncated, garbled or empty reports (a DRC
 #    report that lists no rule, or lacks a required rule group, or whose
-#    log has no completion line), and on each term of their verdicts;
+#    log has no completion line or a failed rule table), and on each term
+#    of their verdicts;
+#  - several cells in one command (a copy with a second cell): verdict
+#    lines and reports per cell, the error line names the failed cell;
 #  - a wrong name, a missing layout or a missing tool: one line on stderr,
 #    a non-zero exit, committed views untouched;
 #  - the XOR against the kit cells passes on the real cell and finds a kit
 #    cell copied under another name in each of the four row orientations.
-# Run time: three full-DRC checks (six kit DRC runs, two at a time on 3
-# CPUs, 60-100 s per check on this machine), eight LVS-only checks of a few
-# seconds each, and seconds for the rest: about 4 to 5 minutes in all.
+# Run time: two kit DRC runs (check.real_cell_passes and check.drc_six_slots,
+# 51 s and 46 s, each run_drc.py --mp=3 on 3 of 4 CPUs), eleven LVS-only
+# checks of a few seconds each, and seconds for the rest: 2 min 4 s in all
+# (`taskset -c 0-3 tclsh tests/run.tcl test_30_check`, 4 CPUs of an 8-CPU
+# machine whose other CPUs were busy), where the same command on commit
+# ce6bb1e (three full checks, six kit DRC runs) took 4 min 41 s on the
+# same CPUs.
 
 source [file join $::t::root tcl odax views.tcl]
 source [file join $::t::root tcl odax check.tcl]
 set cell odax_ha_1
 set cases [file join $::t::root tests cases]
+# need_pex (tests/lib.tcl) runs the views step when this is missing
+set pex [file join $::t::root build cells $cell ${cell}_pex.spice]
 
 # Verdict lines of a check run: dict title -> {verdict detail}.
 proc verdicts {out} {
@@ -56,6 +73,12 @@ test check.drc_parser {
     check {"M1.c" in [dict get $c categories] && "pSD.b" in [dict get $c categories]} [dict get $c categories]
     set m [odax::check::drc_parse [odax::read_file $cases/drc_m1b_lyrdb.xml]]
     check {[dict get $m items] eq {M1.b}} "one M1.b item"
+    check {[dict get $m cells] eq {odax_ha_1}} "the item's cell: [dict get $m cells]"
+    # an item without its cell
+    set t [odax::read_file $cases/drc_m1b_lyrdb.xml]
+    regsub {<cell>odax_ha_1</cell>} $t {} t
+    set m [must_raise {odax::check::drc_parse $t}]
+    check {[string match "*without a cell*" $m]} $m
     set m [must_raise {odax::check::drc_parse [odax::read_file $cases/drc_truncated_lyrdb.xml]}]
     check {[string match "*not a complete*" $m]} $m
     must_raise {odax::check::drc_parse [odax::read_file $cases/drc_garbled_lyrdb.xml]}
@@ -89,6 +112,26 @@ test check.drc_verdict_terms {
     set v [odax::check::drc_verdict 1 [dict replace $ok items {M1.b M1.b Cnt.b}] [drc_log]]
     check {[dict get $v verdict] eq "FAIL" && [dict get $v count] == 3}
     check {[lsort [dict get $v rules]] eq {Cnt.b M1.b}} [dict get $v rules]
+    # no item here and items in the other layouts of the run: exit code 1
+    # passes, 0 and 2 fail
+    set v [odax::check::drc_verdict 1 $ok [drc_log] {} 2]
+    check {[dict get $v verdict] eq "PASS"} [dict get $v detail]
+    foreach rc {0 2} {
+        set v [odax::check::drc_verdict $rc $ok [drc_log] {} 2]
+        check {[dict get $v verdict] eq "FAIL" && [string match "*exit code $rc with 2 violations in the other layouts*" [dict get $v detail]]} [dict get $v detail]
+    }
+}
+
+# A rule table of run_drc.py that raised: its rules are missing from the
+# merged report and the exit code does not show it.  The whole pass log
+# with the line that run_drc.py logs for such a table.
+test check.drc_table_failure_fails {
+    set lines [split [string trimright [drc_log] \n] \n]
+    set bad [linsert $lines end-1 "17-Dec-2026 11:07:30 | ERROR   | metal1 generated an exception: Command 'klayout -b -r ...' returned non-zero exit status 1."]
+    set v [odax::check::drc_verdict 0 [drc_clean] [join $bad \n]]
+    check {[dict get $v verdict] eq "FAIL"} "a log with a failed rule table passed"
+    check {[string match "*metal1 generated an exception*" [dict get $v detail]]} [dict get $v detail]
+    check {[odax::check::drc_table_failed [drc_log]] eq ""} "the pass log holds a failed table"
 }
 
 # A run that checked no rule: a whole report database with empty categories
@@ -137,30 +180,203 @@ test check.drc_each_group_required {
     }
 }
 
+# A grouped run's results judged by drc_slots_finish from a run folder
+# filled by hand: no report, a cut report, the clean report, the clean
+# report without its log.
+proc finish_job {dir} {
+    set drc [dict create rundir $dir log [file join $dir run_drc.out] chan [open |true r] error {}]
+    return [odax::check::drc_slots_finish [dict create rundir $dir names {a b} fails {} \
+        prefixes {a s1__ b s2__} drc $drc]]
+}
 test check.drc_missing_report {
     set dir [file join [odax::build tmp] check_norep]
     file delete -force $dir
     file mkdir $dir
     file copy -force $cases/drc_cell_pass_log.txt [file join $dir run_drc.out]
-    set job [dict create rundir $dir log [file join $dir run_drc.out] chan [open |true r] error {}]
-    set v [odax::check::drc_finish $job]
-    check {[dict get $v verdict] eq "FAIL"} "a run without a report passed"
-    check {[string match "*no report database*" [dict get $v detail]]} [dict get $v detail]
+    dict for {n v} [finish_job $dir] {
+        check {[dict get $v verdict] eq "FAIL"} "slot $n of a run without a report passed"
+        check {[string match "*no report database*" [dict get $v detail]]} [dict get $v detail]
+    }
     # a report that does not parse
     file copy -force $cases/drc_truncated_lyrdb.xml [file join $dir x_full.lyrdb]
-    set job [dict create rundir $dir log [file join $dir run_drc.out] chan [open |true r] error {}]
-    set v [odax::check::drc_finish $job]
-    check {[dict get $v verdict] eq "FAIL"} "a cut report passed"
+    dict for {n v} [finish_job $dir] {
+        check {[dict get $v verdict] eq "FAIL"} "slot $n passed on a cut report"
+    }
     # the whole clean report and log pass through the same path
     file copy -force $cases/drc_clean_lyrdb.xml [file join $dir x_full.lyrdb]
-    set job [dict create rundir $dir log [file join $dir run_drc.out] chan [open |true r] error {}]
-    set v [odax::check::drc_finish $job]
-    check {[dict get $v verdict] eq "PASS"} [dict get $v detail]
+    set vs [finish_job $dir]
+    check {[dict keys $vs] eq {a b}} [dict keys $vs]
+    dict for {n v} $vs {
+        check {[dict get $v verdict] eq "PASS"} [dict get $v detail]
+    }
     # the same report with the log removed
     file delete [file join $dir run_drc.out]
-    set job [dict create rundir $dir log [file join $dir run_drc.out] chan [open |true r] error {}]
-    set v [odax::check::drc_finish $job]
-    check {[dict get $v verdict] eq "FAIL"} "a run without its log passed"
+    dict for {n v} [finish_job $dir] {
+        check {[dict get $v verdict] eq "FAIL"} "slot $n of a run without its log passed"
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Grouped DRC: one report of a run on several slots, prefixes s1__, s2__,
+# s3__ (committed pack reports in tests/cases), the log of a whole run.
+set pfx {a s1__ b s2__ c s3__}
+proc slot_verdicts {rc case} {
+    return [odax::check::drc_slot_verdicts $rc [odax::read_file $::cases/$case] [drc_log] $::cases/$case $::pfx]
+}
+proc verdicts_are {vs want} {
+    dict for {n w} $want {
+        check {[dict get $vs $n verdict] eq $w} "slot $n: [dict get $vs $n verdict] ([dict get $vs $n detail]), not $w"
+    }
+}
+
+test check.drc_pack_item_fails_its_slot_only {
+    # one M1.b item in slot 2's cell: slot 2 fails, 1 and 3 pass with exit code 1
+    set vs [slot_verdicts 1 drc_pack_slot2_lyrdb.xml]
+    verdicts_are $vs {a PASS b FAIL c PASS}
+    check {[string match "1 violations (M1.b x1)*" [dict get $vs b detail]]} [dict get $vs b detail]
+    # items only in slot 1 (its cell and a kit cell of its copy): 2 and 3 pass
+    set vs [slot_verdicts 1 drc_pack_slot1_lyrdb.xml]
+    verdicts_are $vs {a FAIL b PASS c PASS}
+    check {[string match "2 violations (*)*" [dict get $vs a detail]]} [dict get $vs a detail]
+}
+
+test check.drc_pack_unprefixed_item_fails_all {
+    set vs [slot_verdicts 1 drc_pack_unprefixed_lyrdb.xml]
+    verdicts_are $vs {a FAIL b FAIL c FAIL}
+    dict for {n v} $vs {
+        check {[string match "*cells of no slot (M1.b x1 in odax_drc_pack)*" [dict get $v detail]]} [dict get $v detail]
+    }
+}
+
+test check.drc_pack_exit_code_terms {
+    # exit code 1 and no item anywhere: every slot fails
+    set vs [slot_verdicts 1 drc_clean_lyrdb.xml]
+    verdicts_are $vs {a FAIL b FAIL c FAIL}
+    # exit code 0 and no item: every slot passes
+    verdicts_are [slot_verdicts 0 drc_clean_lyrdb.xml] {a PASS b PASS c PASS}
+    # exit code 0 with items in slot 1: an inconsistent run, slots 2 and 3 fail
+    set vs [slot_verdicts 0 drc_pack_slot1_lyrdb.xml]
+    verdicts_are $vs {a FAIL b FAIL c FAIL}
+    check {[string match "*exit code 0 with 2 violations in the other layouts*" [dict get $vs b detail]]} [dict get $vs b detail]
+    # any other exit code fails every slot
+    foreach rc {2 124 255} {
+        verdicts_are [slot_verdicts $rc drc_pack_slot1_lyrdb.xml] {a FAIL b FAIL c FAIL}
+        verdicts_are [slot_verdicts $rc drc_clean_lyrdb.xml] {a FAIL b FAIL c FAIL}
+    }
+}
+
+test check.drc_pack_bad_report_fails_all {
+    set t [odax::read_file $cases/drc_pack_slot2_lyrdb.xml]
+    foreach {what text} [list \
+        truncated [string range $t 0 [expr {[string length $t] / 2}]] \
+        "cut after its last item" [string range $t 0 [expr {[string last </item> $t] + 6}]] \
+        garbled [odax::read_file $cases/drc_garbled_lyrdb.xml] \
+        empty ""] {
+        foreach rc {0 1} {
+            set vs [odax::check::drc_slot_verdicts $rc $text [drc_log] x.lyrdb $pfx]
+            verdicts_are $vs {a FAIL b FAIL c FAIL}
+        }
+    }
+}
+
+# The slot map read back from drc_pack.py's output.
+test check.drc_pack_map {
+    set out "slot 1 a prefix s1__ top s1__x dx 0 dy 0 bbox -0.240 -0.220 5.520 4.170\nslot 2 b prefix s2__ top s2__y dx 46 dy 0 bbox 45.760 -0.220 71.200 7.780\ndrc_pack: PASS\n"
+    set map "[join [lrange [split $out \n] 0 1] \n]\n"
+    check {[odax::check::pack_slots 0 $out $map {a b}] eq {a s1__ b s2__}}
+    must_raise {odax::check::pack_slots 1 $out $map {a b}}
+    must_raise {odax::check::pack_slots 0 "drc_pack: FAIL: slot a: missing GDS x.gds\n" "" {a b}}
+    must_raise {odax::check::pack_slots 0 $out "" {a b}}
+    must_raise {odax::check::pack_slots 0 $out $map {a b c}}
+    must_raise {odax::check::pack_slots 0 $out "[lindex [split $map \n] 0]\n" {a b}}
+    must_raise {odax::check::pack_slots 0 $out "slot 1 a prefix s1__ top\n" {a}}
+    # one prefix starting another
+    set m2 [string map {"prefix s2__" "prefix s1__x"} $map]
+    must_raise {odax::check::pack_slots 0 $out $m2 {a b}}
+}
+
+# klayout/drc_pack.py itself: two copies of the same layout (equal cell
+# names) and the abutment array keep their cells apart under their
+# prefixes, 20 um or more apart on whole microns; a missing GDS, a missing
+# top cell, an empty top cell and a name given twice fail.
+proc pack_run {tag args} {
+    set dir [file join [odax::build tmp] check_pack]
+    file mkdir $dir
+    set log [file join $dir $tag.out]
+    set rc [odax::run $log $::env(PYTHON_EXE) [file join $::t::root klayout drc_pack.py] \
+        [file join $dir $tag.gds] odax_drc_pack {*}$args]
+    return [list $rc [odax::read_file $log]]
+}
+test check.drc_pack_script {
+    need_pex
+    set gds [file join $::t::root build cells $cell $cell.gds]
+    set dir [file join [odax::build tmp] check_pack]
+    file delete -force $dir
+    file mkdir $dir
+    set empty [file join $dir no_shape.gds]
+    exec $::env(PYTHON_EXE) -c "import klayout.db as db\nl = db.Layout(); l.create_cell('odax_ha_1'); l.write('$empty')"
+    lassign [pack_run two a $gds $cell b $gds $cell] rc out
+    check {$rc == 0 && [string match "*drc_pack: PASS" [string trim $out]]} $out
+    set info [exec $::env(PYTHON_EXE) -c [join [list \
+        "import klayout.db as db" \
+        "l = db.Layout(); l.read('[file join $dir two.gds]')" \
+        "print(l.dbu, ' '.join(sorted(c.name for c in l.each_cell())), ' '.join(c.name for c in l.top_cells()))" \
+        "a = l.cell('s1__$cell'); b = l.cell('s2__$cell')" \
+        "print(a.bbox().width() == b.bbox().width(), a.bbox().height() == b.bbox().height(), l.cell('odax_drc_pack').child_instances())"] \n]]
+    lassign [split $info \n] l1 l2
+    check {$l1 eq "0.001 odax_drc_pack s1__$cell s2__$cell odax_drc_pack"} $l1
+    check {$l2 eq "True True 2"} $l2
+    set lines [split [string trim [odax::read_file [file join $dir two.slots]]] \n]
+    check {[llength $lines] == 2} $lines
+    regexp {dx (\d+) dy 0 bbox (\S+) \S+ (\S+)} [lindex $lines 0] -> dx1 l1 r1
+    regexp {dx (\d+) dy 0 bbox (\S+) \S+ (\S+)} [lindex $lines 1] -> dx2 l2 r2
+    check {$l2 - $r1 >= 20.0} "slots $r1 .. $l2 are closer than 20 um"
+    check {[string is integer -strict $dx2] && $dx2 > 0} "dx $dx2"
+    foreach {tag args pattern} [list \
+        nofile [list a [file join $dir nofile.gds] $cell] "*missing GDS*" \
+        notop  [list a $gds nokit_cell] "*no cell nokit_cell*" \
+        empty  [list a $empty odax_ha_1] "*holds no shape*" \
+        twice  [list a $gds $cell a $gds $cell] "*given twice*" \
+        second [list a $gds $cell b $gds nokit_cell] "*no cell nokit_cell*"] {
+        lassign [pack_run $tag {*}$args] rc out
+        check {$rc != 0} "drc_pack.py passed $tag"
+        check {[string match "drc_pack: FAIL: $pattern" [string trim $out]]} "$tag: $out"
+        check {![file exists [file join $dir $tag.gds]]} "drc_pack.py wrote a pack for $tag"
+    }
+}
+
+# Through drc_slots: a slot with a missing GDS fails alone before any run;
+# a pack that fails fails every slot, and no DRC run is started.
+test check.drc_slots_pack_failures {
+    need_pex
+    set kit [odax::check::kit]
+    set gds [file join $::t::root build cells $cell $cell.gds]
+    set dir [file join [odax::build tmp] check_slots_fail]
+    set vs [odax::check::drc_slots [list [list a [file join $dir nofile.gds] $cell]] $dir $kit]
+    check {[dict get $vs a verdict] eq "FAIL" && [string match "missing GDS*" [dict get $vs a detail]]} $vs
+    set vs [odax::check::drc_slots [list [list a $gds $cell] [list b $gds nokit_cell]] $dir $kit]
+    verdicts_are $vs {a FAIL b FAIL}
+    dict for {n v} $vs {
+        check {[string match "drc_pack.py: *no cell nokit_cell*" [dict get $v detail]]} [dict get $v detail]
+    }
+    check {![file exists [file join $dir run]]} "a DRC run was started on a failed pack"
+    must_raise {odax::check::drc_slots {} $dir $kit}
+    must_raise {odax::check::drc_slots [list [list a $gds $cell] [list a $gds $cell]] $dir $kit}
+}
+
+# The error line of a check over several cells names each failed cell and
+# its failed gates; one cell keeps its own line.
+test check.summary_names_cells_and_gates {
+    set gates {drc_cell lvs_cell}
+    set ok {verdict PASS detail x}
+    set bad {verdict FAIL detail x}
+    set res [dict create c1 [dict create drc_cell $ok lvs_cell $bad] c2 [dict create drc_cell $bad lvs_cell $ok] c3 [dict create drc_cell $ok lvs_cell $ok]]
+    set m [odax::check::summary {c1 c2 c3} $gates $res]
+    check {[string match "check: failed c1 (LVS cell); c2 (DRC cell) *" $m]} $m
+    check {[odax::check::summary {c3} $gates $res] eq ""}
+    check {[odax::check::summary {c1} $gates $res] eq "check c1: LVS cell failed (report build/cells/c1/check.rpt)"}
+    # a gate with no verdict at all fails
+    check {[odax::check::summary {c3} {drc_cell xor_kit} $res] ne ""}
 }
 
 test check.netgen_parser {
@@ -296,6 +512,18 @@ test check.bad_option {
     one_line_error [odax_cmd check $cell -only nokit]
 }
 
+# Several cells in one command: an unknown one among them, or one given
+# twice, stops the command before any gate runs.
+test check.several_cells_errors {
+    set before [sums $::t::root]
+    set r [odax_cmd check $cell nokit_ha_1]
+    one_line_error $r
+    check {[string match "*nokit_ha_1*" [dict get $r err]]} [dict get $r err]
+    set r [odax_cmd check $cell $cell -only drc]
+    one_line_error $r "*given twice*"
+    check {[sums $::t::root] eq $before} "committed views changed"
+}
+
 test check.missing_mag {
     set d [project_copy check_nomag]
     file delete [file join $d cells $cell $cell.mag]
@@ -339,6 +567,14 @@ test check.real_cell_passes {
     set rpt [file join $::t::root build cells $cell check.rpt]
     check {[file isfile $rpt]} "no check.rpt"
     check {[regexp -all -line {PASS} [odax::read_file $rpt]] == [llength $gates]} "check.rpt holds [regexp -all -line {PASS} [odax::read_file $rpt]] PASS lines, not [llength $gates]"
+    # both DRC gates came from one kit run on a pack of the cell and its array
+    set drc [file join $::t::root build cells $cell drc]
+    set slots [split [string trim [odax::read_file [file join $drc odax_drc_pack.slots]]] \n]
+    check {[llength $slots] == 2} $slots
+    check {[string match "slot 1 $cell/cell prefix s1__ *" [lindex $slots 0]]} [lindex $slots 0]
+    check {[string match "slot 2 $cell/array prefix s2__ *" [lindex $slots 1]]} [lindex $slots 1]
+    set reports [glob -nocomplain -directory [file join $drc run] *_full.lyrdb]
+    check {[llength $reports] == 1} "[llength $reports] merged DRC reports"
 }
 
 # The other side of M1.b: the real cell holds Metal1 spaces of exactly the
@@ -361,21 +597,119 @@ test check.real_cell_metal1_at_rule {
     check {$at > 0} "no Metal1 space at $rule um: the just-inside side is not shown"
 }
 
-# A Metal1 space of 0.175 um, one grid step below M1.b: both DRC gates fail
-# and name M1.b; LVS passes.
-test check.fault_m1_spacing {
-    set d [project_copy check_m1]
-    apply_patch $d fault_m1_spacing.patch
-    set r [odax_cmd -dir $d check $cell]
-    set vd [verdicts [dict get $r out]]
-    check {[dict get $r rc] != 0} "check passed a Metal1 space below the rule"
-    check {[verdict $vd {DRC cell}] eq "FAIL"} "DRC cell: [dict get $vd {DRC cell}]"
-    check {[verdict $vd {DRC array}] eq "FAIL"} "DRC array: [dict get $vd {DRC array}]"
-    foreach g {{DRC cell} {DRC array}} {
-        check {[string match "*(M1.b x*" [lindex [dict get $vd $g] 1]]} "$g does not report M1.b: [dict get $vd $g]"
+# The two DRC faults, built by the product's own code: `check -only lvs`
+# in each damaged copy runs the views step (the cell's GDS) and builds the
+# abutment array (its GDS), then its two LVS gates.
+#  - fault_m1_spacing.patch: a Metal1 space of 0.175 um, one grid step
+#    below M1.b; LVS still passes;
+#  - fault_m1_past_edge.patch: a floating Metal1 rectangle that reaches
+#    0.09 um past the cell's left edge: clean in the lone cell, 0.01 um
+#    below M1.b beside the cell to its left in the array.
+# Then one kit DRC run on six slots (drc_slots): the real cell and array
+# (built by check.real_cell_passes) and the cell and array of each copy.
+proc fault_copy {tag patch} {
+    set d [project_copy $tag]
+    apply_patch $d $patch
+    set r [odax_cmd -dir $d check $::cell -only lvs]
+    foreach f [list $::cell.gds abut/${::cell}_abut.gds] {
+        check {[file isfile [file join $d build cells $::cell $f]]} "check -only lvs did not build $f in the copy: [dict get $r err]"
     }
-    check {[verdict $vd {LVS cell}] eq "PASS"} "LVS cell"
-    check {[verdict $vd {LVS array}] eq "PASS"} "LVS array"
+    return [list $d $r]
+}
+
+test check.fault_m1_spacing_lvs {
+    lassign [fault_copy check_m1 fault_m1_spacing.patch] d r
+    set vd [verdicts [dict get $r out]]
+    check {[verdict $vd {LVS cell}] eq "PASS"} "LVS cell: [dict get $vd {LVS cell}]"
+    check {[verdict $vd {LVS array}] eq "PASS"} "LVS array: [dict get $vd {LVS array}]"
+    check {[dict get $r rc] == 0} [dict get $r err]
+    set ::m1dir $d
+}
+
+test check.fault_m1_past_edge_build {
+    lassign [fault_copy check_m1edge fault_m1_past_edge.patch] d r
+    set ::edgedir $d
+}
+
+test check.drc_six_slots {
+    foreach v {::m1dir ::edgedir} {
+        check {[info exists $v]} "the damaged copies were not built"
+    }
+    set slots {}
+    foreach {tag root} [list real $::t::root m1 $::m1dir edge $::edgedir] {
+        set b [file join $root build cells $cell]
+        lappend slots [list $tag/cell [file join $b $cell.gds] $cell] \
+            [list $tag/array [file join $b abut ${cell}_abut.gds] ${cell}_abut]
+    }
+    set t0 [clock seconds]
+    set ::six [odax::check::drc_slots $slots [file join [odax::build tmp] check_drc6] [odax::check::kit]]
+    puts "drc_slots: six slots in one kit DRC run, [expr {[clock seconds] - $t0}] s"
+    check {[dict keys $::six] eq [lmap s $slots {lindex $s 0}]} [dict keys $::six]
+    check {[dict get $::six real/cell verdict] eq "PASS"} "real cell: [dict get $::six real/cell detail]"
+    check {[dict get $::six real/array verdict] eq "PASS"} "real array: [dict get $::six real/array detail]"
+}
+
+proc six {slot} {
+    check {[info exists ::six]} "the grouped DRC run did not run"
+    return [dict get $::six $slot]
+}
+
+# Both DRC slots of the M1.b copy fail and name M1.b.
+test check.fault_m1_spacing {
+    foreach s {m1/cell m1/array} {
+        set v [six $s]
+        check {[dict get $v verdict] eq "FAIL"} "$s passed a Metal1 space below the rule"
+        check {[string match "*(M1.b x*" [dict get $v detail]]} "$s does not report M1.b: [dict get $v detail]"
+    }
+}
+
+# The lone cell passes and the array fails with M1.b: a single slot of the
+# copy fails while the other passes.
+test check.fault_m1_past_edge_array_only {
+    set v [six edge/cell]
+    check {[dict get $v verdict] eq "PASS"} "edge/cell: [dict get $v detail]"
+    set v [six edge/array]
+    check {[dict get $v verdict] eq "FAIL"} "edge/array passed a Metal1 space below the rule across the cell edge"
+    check {[string match "*(M1.b x*" [dict get $v detail]]} "edge/array does not report M1.b: [dict get $v detail]"
+}
+
+# Several cells in one command.  A copy of the project gets a second cell,
+# odax_ha_2 (a row of the specification with odax_ha_1's ports): odax_ha_1's
+# layout, CDL, LEF and Verilog module with the name changed, and its CDL
+# from tests/cases/fault_port_swap.patch (S and CO swapped in the .SUBCKT
+# line).  `check odax_ha_1 odax_ha_2 -only lvs`: each verdict line carries
+# its cell, each cell gets its own check.rpt, odax_ha_2's LVS array fails
+# alone and the error line names it.  (LVS only: no DRC run.)
+test check.several_cells {
+    set d [project_copy check_two]
+    apply_patch $d fault_port_swap.patch
+    file mkdir [file join $d cells odax_ha_2]
+    foreach {from to} [list cells/$cell/$cell.mag cells/odax_ha_2/odax_ha_2.mag \
+                           cells/$cell/$cell.cdl cells/odax_ha_2/odax_ha_2.cdl \
+                           lef/$cell.lef lef/odax_ha_2.lef] {
+        odax::write_file [file join $d $to] [string map [list $cell odax_ha_2] [odax::read_file [file join $d $from]]]
+    }
+    file copy -force [file join $::t::root cells $cell $cell.cdl] [file join $d cells $cell $cell.cdl]
+    set v [odax::read_file [file join $d verilog odax.v]]
+    check {[regexp "module $cell\\M.*?endmodule\n" $v mod]} "no module $cell in verilog/odax.v"
+    odax::write_file [file join $d verilog odax.v] "$v\n[string map [list $cell odax_ha_2] $mod]"
+    set r [odax_cmd -dir $d check $cell odax_ha_2 -only lvs]
+    check {[dict get $r rc] == 1} "exit code [dict get $r rc]"
+    one_line_error $r "*odax_ha_2 (LVS array)*"
+    check {![string match "*$cell (*" [dict get $r err]]} [dict get $r err]
+    set out [dict get $r out]
+    foreach {c g want} [list $cell {LVS cell} PASS $cell {LVS array} PASS odax_ha_2 {LVS cell} PASS odax_ha_2 {LVS array} FAIL] {
+        check {[regexp -line "^$c: $g +$want " $out]} "no line '$c: $g $want' in: $out"
+    }
+    check {![regexp -line {^(DRC|LVS|XOR|LEF) } $out]} "a verdict line without its cell: $out"
+    foreach c [list $cell odax_ha_2] {
+        set rpt [file join $d build cells $c check.rpt]
+        check {[file isfile $rpt]} "no check.rpt for $c"
+        set t [odax::read_file $rpt]
+        check {[string match "odax check $c\n*" $t]} "check.rpt of $c"
+        check {[regexp -all -line {^(DRC cell|DRC array|LVS cell|LVS array|XOR kit|LEF pins) } $t] == 6} $t
+    }
+    check {[regexp -line {^LVS array +FAIL } [odax::read_file [file join $d build cells odax_ha_2 check.rpt]]]}
 }
 
 # The LVS faults touch the CDL only: the layout is the real cell's, whose
@@ -438,18 +772,4 @@ test check.fault_port_swap {
     check {[dict get $r rc] != 0} "check passed S and CO swapped in the .SUBCKT line"
     check {[verdict $vd {LVS cell}] eq "PASS"} "LVS cell (pins by name): [dict get $vd {LVS cell}]"
     check {[verdict $vd {LVS array}] eq "FAIL"} "LVS array: [dict get $vd {LVS array}]"
-}
-
-# A floating Metal1 rectangle that reaches 0.09 um past the cell's left
-# edge: clean in the lone cell, 0.01 um below M1.b beside the cell to its
-# left in the array.  The lone-cell DRC passes and the array DRC fails.
-test check.fault_m1_past_edge_array_only {
-    set d [project_copy check_m1edge]
-    apply_patch $d fault_m1_past_edge.patch
-    set r [odax_cmd -dir $d check $cell -only drc]
-    set vd [verdicts [dict get $r out]]
-    check {[dict get $r rc] != 0} "check passed a Metal1 space below the rule across the cell edge"
-    check {[verdict $vd {DRC cell}] eq "PASS"} "DRC cell: [dict get $vd {DRC cell}]"
-    check {[verdict $vd {DRC array}] eq "FAIL"} "DRC array: [dict get $vd {DRC array}]"
-    check {[string match "*(M1.b x*" [lindex [dict get $vd {DRC array}] 1]]} "DRC array does not report M1.b: [dict get $vd {DRC array}]"
 }

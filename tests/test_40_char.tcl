@@ -1,7 +1,16 @@
 # The characterisation step (tcl/odax/char.tcl, liberty.tcl, verilog.tcl):
-# - char at the CI corners (typ and slow, run at the same time) in a project
-#   copy regenerates each committed Liberty file within the specification's
-#   tolerance;
+# - char at the CI corners (typ and slow) in a project copy regenerates each
+#   committed Liberty file within the specification's tolerance; the
+#   reference mode (-reference, a fine fixed step) at the same corners in a
+#   second copy, run at the same time, writes no committed file, agrees with
+#   the default mode on every figure within the same tolerance, and needs at
+#   least four times the default mode's solver iterations (counts that
+#   ngspice reports, not seconds);
+# - -jobs 1 and -jobs 3 on three cells (odax_ha_1 and two copies of it under
+#   made-up names, in a copy whose specification has a 3 x 3 table) give
+#   byte-identical Liberty files, and the runner of side-by-side sessions
+#   reports each command's own exit code, its time-out and a folder it
+#   cannot enter;
 # - the comparison itself on planted copies of the committed file: a figure of
 #   each kind just past and just inside its limit on each side, each term of
 #   the limit (relative and absolute), one table entry changed among equal
@@ -13,13 +22,11 @@
 # - OpenSTA reads each committed Liberty file with no error or warning, and
 #   its worst arrival through the cell equals the Liberty's greatest delay;
 # - the greatest/least selections on unequal inputs in both orders;
-# - the result-file parser on missing, garbled and non-finite values;
-# - wrong corner, bad temperature, missing ngspice, missing netlist or LEF, a
-#   netlist with its pins out of order or a device model it cannot load: one
-#   line on stderr, exit 1, committed files untouched.
-# Run time: about 3.2 min measured on this machine (two ngspice sessions of
-# about 2 min side by side, one failing ngspice session of about 35 s, the
-# rest in Tcl).
+# - the result-file parser on missing, garbled and non-finite values, the
+#   solver-count reader on a log without counts;
+# - wrong corner, bad temperature, bad -jobs, missing ngspice, missing
+#   netlist or LEF, a netlist with its pins out of order or a device model it
+#   cannot load: one line on stderr, exit 1, committed files untouched.
 source [file join $::t::root tcl odax char.tcl]
 
 set cell odax_ha_1
@@ -28,32 +35,151 @@ set pex [file join $::t::root build cells $cell ${cell}_pex.spice]
 proc lib_path {dir corner} {
     return [file join $dir lib odax_[odax::libname $corner].lib]
 }
+proc ref_path {dir corner} {
+    set n [odax::libname $corner]
+    return [file join $dir build char $n-reference odax_$n.lib]
+}
+
+# "<cell>: ngspice session S s, P time points, I solver iterations" lines
+# of a char run's output: dict cell -> iterations.
+proc iterations {out} {
+    set d {}
+    foreach {- c n} [regexp -all -inline -line {^odax char: (\S+): ngspice session [0-9.]+ s, \d+ time points, (\d+) solver iterations$} $out] {
+        dict set d $c $n
+    }
+    return $d
+}
 
 # ---------------------------------------------------------------------------
-# The real run: both CI corners at once (two ngspice processes), in a copy.
+# The real runs: both CI corners in the default mode in one copy and in the
+# reference mode in another, all four at once.
+set ::runs {}
 test char.regenerated_within_tolerance {
     set d [copy_with_pex char_regen]
+    set dr [copy_with_pex char_ref]
     set before [sums $::t::root {lib verilog}]
+    set rbefore [sums $dr {lib verilog}]
     set pipes {}
     foreach corner [odax::spec ci_corners] {
         check {[file isfile [lib_path $::t::root $corner]]} "no committed Liberty for $corner"
-        lappend pipes $corner [open "|[list [info nameofexecutable] [file join $d bin odax.tcl] char -corner $corner] 2>@1" r]
+        lappend pipes default,$corner [open "|[list [info nameofexecutable] [file join $d bin odax.tcl] char -corner $corner -jobs 1] 2>@1" r]
+        lappend pipes reference,$corner [open "|[list [info nameofexecutable] [file join $dr bin odax.tcl] char -corner $corner -jobs 1 -reference] 2>@1" r]
     }
     set outs {}
-    foreach {corner p} $pipes {
+    foreach {k p} $pipes {
         set txt [read $p]
         set rc [catch {close $p} msg]
-        check {$rc == 0} "char -corner $corner failed: [string trim $txt] $msg"
-        dict set outs $corner $txt
+        dict set outs $k [list $rc $txt]
     }
+    set ::runs [dict create dir $d refdir $dr outs $outs rbefore $rbefore]
     foreach corner [odax::spec ci_corners] {
-        check {[regexp {worst-case \(greatest\) delay [0-9.]+ ns} [dict get $outs $corner]]} "char $corner reported no worst-case delay"
+        lassign [dict get $outs default,$corner] rc txt
+        check {$rc == 0} "char -corner $corner failed: [string trim $txt]"
+        check {[regexp {worst-case \(greatest\) delay [0-9.]+ ns} $txt]} "char $corner reported no worst-case delay"
         set diffs [odax::liberty::compare_files [lib_path $::t::root $corner] [lib_path $d $corner]]
         check {[llength $diffs] == 0} "$corner: [llength $diffs] figures off: [join [lrange $diffs 0 2] {; }]"
     }
     # the copy's model was regenerated from its new files
     check {[odax::read_file [file join $d verilog odax.v]] eq [odax::verilog::generate [file join $d lib]]} "the copy's verilog/odax.v is not the model of its Liberty files"
     check {[sums $::t::root {lib verilog}] eq $before} "a run in a copy changed committed files of the project"
+}
+
+test char.reference_mode_agrees {
+    check {[dict size $::runs]} "the runs of char.regenerated_within_tolerance did not happen"
+    set d [dict get $::runs dir]
+    set dr [dict get $::runs refdir]
+    foreach corner [odax::spec ci_corners] {
+        lassign [dict get $::runs outs reference,$corner] rc txt
+        check {$rc == 0} "char -corner $corner -reference failed: [string trim $txt]"
+        check {[string match "*reference run: wrote build/char/*-reference/*no committed file written*" $txt]} "reference run output: $txt"
+        check {[file isfile [ref_path $dr $corner]]} "no reference Liberty for $corner"
+        # every table entry, energy, capacitance and leakage
+        set diffs [odax::liberty::compare_files [ref_path $dr $corner] [lib_path $d $corner]]
+        check {[llength $diffs] == 0} "$corner: [llength $diffs] figures of the default mode off the reference: [join [lrange $diffs 0 2] {; }]"
+    }
+    check {[sums $dr {lib verilog}] eq [dict get $::runs rbefore]} "the reference mode changed lib/ or verilog/"
+}
+
+# Solver iterations (the work of a session: PSP103 evaluations dominate it)
+# of the reference mode over the default mode, per corner: at least 4.
+test char.default_mode_quarter_of_reference_work {
+    check {[dict size $::runs]} "the runs of char.regenerated_within_tolerance did not happen"
+    foreach corner [odax::spec ci_corners] {
+        set fast [iterations [lindex [dict get $::runs outs default,$corner] 1]]
+        set ref [iterations [lindex [dict get $::runs outs reference,$corner] 1]]
+        check {[dict exists $fast $::cell] && [dict exists $ref $::cell]} "$corner: no solver counts in the outputs"
+        set ratio [expr {double([dict get $ref $::cell]) / [dict get $fast $::cell]}]
+        check {$ratio >= 4.0} "$corner: reference [dict get $ref $::cell] iterations, default [dict get $fast $::cell]: ratio [format %.2f $ratio], less than 4"
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Sessions side by side: three cells, -jobs 1 against -jobs 3.
+proc scratch_cells {d names} {
+    set net [odax::read_file $::pex]
+    set spec [odax::read_file [file join $d spec odax.tcl]]
+    foreach n $names {
+        file mkdir [file join $d cells $n] [file join $d build cells $n]
+        foreach f [list cells/$::cell/$::cell.mag cells/$::cell/$::cell.cdl lef/$::cell.lef] {
+            set dst [string map [list $::cell $n] $f]
+            odax::write_file [file join $d $dst] [string map [list $::cell $n] [odax::read_file [file join $d $f]]]
+        }
+        odax::write_file [file join $d build cells $n ${n}_pex.spice] [string map [list $::cell $n] $net]
+    }
+    # specification entries after the cell's, in the order of names
+    foreach n [lreverse $names] {
+        set re "(?n)^(\\s+)${::cell}(\\s+\\{phase 1 \[^\n\]*\\})\$"
+        check {[regsub $re $spec "&\n\\1$n\\2" spec] == 1} "no spec entry of $::cell to copy"
+    }
+    # a 3 x 3 table (the report point kept on the axes)
+    set ok [regsub {slews\s+\{[^\}]*\}} $spec {slews     {0.0186 0.0966 0.6408}} spec]
+    incr ok [regsub {loads\s+\{[^\}]*\}} $spec {loads     {0.001 0.0234 0.108}} spec]
+    check {$ok == 2} "axes not found in the specification copy"
+    odax::write_file [file join $d spec odax.tcl] $spec
+    # only typ is characterised here: the Verilog model then takes every
+    # corner from the typ file
+    foreach f [glob -nocomplain -directory [file join $d lib] *.lib] {
+        if {[file tail $f] ne "odax_[odax::libname typ].lib"} { file delete $f }
+    }
+}
+
+test char.jobs_give_identical_liberty {
+    set d [copy_with_pex char_jobs]
+    scratch_cells $d {tst_ha_a tst_ha_b}
+    set lib [lib_path $d typ]
+    set texts {}
+    foreach j {1 3} {
+        set r [odax_cmd -dir $d char -corner typ -jobs $j]
+        check {[dict get $r rc] == 0} "char -jobs $j failed: [dict get $r err]"
+        check {[string match "*3 cell sessions, $j at a time*" [dict get $r out]]} "char -jobs $j: [dict get $r out]"
+        dict set texts $j [odax::read_file $lib]
+    }
+    check {[dict get $texts 1] eq [dict get $texts 3]} "the Liberty of -jobs 1 and -jobs 3 differ"
+    # the cells in the specification's order
+    set order [lmap {- c} [regexp -all -inline {\n  cell \((\S+)\)} [dict get $texts 3]] {set c}]
+    check {$order eq {odax_ha_1 tst_ha_a tst_ha_b}} "cell order $order"
+}
+
+# The runner of side-by-side sessions: each item's own exit code, whatever
+# order they end in; a time-out is 124; a folder that cannot be entered
+# fails.
+test char.run_jobs {
+    set dir [odax::build tmp run_jobs]
+    file delete -force $dir
+    file mkdir $dir
+    set items {}
+    foreach {k secs code} {a 0.6 3 b 0.2 0 c 0.4 5} {
+        lappend items [dict create key $k dir $dir log [file join $dir $k.log] \
+                           cmd [list sh -c "sleep $secs; echo out-$k; exit $code"]]
+    }
+    lappend items [dict create key t dir $dir log [file join $dir t.log] cmd {sleep 30}]
+    lappend items [dict create key n dir [file join $dir nodir] log [file join $dir n.log] cmd {true}]
+    set r [odax::run_jobs $items 3 2]
+    foreach {k rc} {a 3 b 0 c 5 t 124} {
+        check {[dict get $r $k rc] == $rc} "$k: exit code [dict get $r $k rc], not $rc"
+    }
+    check {[dict get $r n rc] != 0} "a folder that does not exist passed"
+    check {[string trim [odax::read_file [file join $dir a.log]]] eq "out-a"} "log of a"
 }
 
 # ---------------------------------------------------------------------------
@@ -434,6 +560,11 @@ test char.parse_results_damaged {
     }
     file delete $f
     must_raise { odax::char::parse_results $f {a b} }
+    # the solver counts that the summary reports
+    set log "Transient iterations = 12\nTransient timepoints = 5\n"
+    check {[odax::char::solver_counts $log x] eq {traniter 12 tranpoints 5}}
+    must_raise { odax::char::solver_counts "Transient iterations = 12\n" x }
+    must_raise { odax::char::solver_counts "" x }
 }
 
 # ---------------------------------------------------------------------------
@@ -449,6 +580,9 @@ test char.errors_arguments {
         {-corner typ -temp -55.01} {*-55.01*outside*}
         {-corner typ -temp}        {*needs a value*}
         {-corner typ -speed 1}     {*unknown option*}
+        {-corner typ -jobs 0}      {*-jobs takes a whole number*}
+        {-corner typ -jobs x}      {*-jobs takes a whole number*}
+        {-corner typ -jobs}        {*needs a value*}
     } {
         one_line_error [odax_cmd -dir $d char {*}$args] $pat
     }
@@ -458,6 +592,9 @@ test char.errors_arguments {
     check {[dict get [odax::char::parse_args {-corner slow -temp -55}] temp] == -55}
     check {[dict get [odax::char::parse_args {-corner slow}] temp] == 125}
     check {[odax::libname slow 125] eq "slow_1p08V_125C"}
+    check {[dict get [odax::char::parse_args {-corner typ -reference -jobs 2}] mode] eq "reference"}
+    check {[dict get [odax::char::parse_args {-corner typ -reference -jobs 2}] jobs] == 2}
+    check {[dict get [odax::char::parse_args {-corner typ}] mode] eq "default"}
 }
 
 test char.error_missing_ngspice {

@@ -1,16 +1,38 @@
 # Step `char`: Liberty characterisation with ngspice.  Usage:
-#   tclsh bin/odax.tcl char -corner <corner> ?-temp <C>?
+#   tclsh bin/odax.tcl char -corner <corner> ?-temp <C>? ?-jobs <N>? ?-reference?
 #
-# One ngspice session per run simulates every built cell on its extracted
-# netlist with parasitics (build/cells/<cell>/<cell>_pex.spice, written by
-# `odax.tcl views <cell>`) and writes lib/odax_<libname>.lib, then
-# regenerates verilog/odax.v from the Liberty files (tcl/odax/verilog.tcl).
+# Simulates every built cell on its extracted netlist with parasitics
+# (build/cells/<cell>/<cell>_pex.spice, written by `odax.tcl views <cell>`)
+# and writes lib/odax_<libname>.lib, then regenerates verilog/odax.v from the
+# Liberty files (tcl/odax/verilog.tcl).
+#
+# Sessions: one short ngspice session for the corner's input shaping stage,
+# then one ngspice session for each cell, each in its own run folder
+# (build/char/<libname>/<cell>) with one thread; -jobs N sessions at a time
+# (default: the CPUs this process may use).  The Liberty file is assembled
+# from the cells' results in the specification's cell order, so it does not
+# depend on which session ended first.
+#
+# Modes (the `modes` variable below): the default mode lets ngspice's
+# truncation-error control choose the time steps (trtol 1, reltol 1e-5, a
+# charge sensor on each output, breakpoints at seven levels of each input
+# edge) under a largest step of a lower bound of the output's 20-80 % time;
+# on odax_ha_1 it needs about a fifth of the solver iterations of the
+# reference mode.  -reference keeps a fine fixed step (at least 2000 steps
+# a transient and 12 an output edge, every input sample a breakpoint,
+# ngspice's default tolerances) and longer windows, writes
+# build/char/<libname>-reference/odax_<libname>.lib and touches no committed
+# file.  tests/test_40_char.tcl compares the two on every figure at two
+# corners.
 #
 # Method (see the Liberty file's header comment for the same in short):
 # - Input edges: the output of a two-inverter shaping stage (kit-sized
-#   sg13_lv devices, 5 fF on each stage), simulated first in the same
-#   session, sampled at fixed fractions of the supply and time-scaled so that
-#   its 20-80 % time equals the table's slew.
+#   sg13_lv devices, 5 fF on each stage), simulated first, sampled at fixed
+#   fractions of the supply and time-scaled so that its 20-80 % time equals
+#   the table's slew.  Each input is a behavioural source whose value is the
+#   sampled edge (linear between samples) as a function of a normalised time
+#   (time - edge start) / slew carried by a two-point ramp source; so the
+#   edge's samples are no breakpoints of the simulator's step control.
 # - One transient per (cell, switching input, state of the other inputs,
 #   slew, load): the input rises, the outputs settle, the input falls, the
 #   outputs settle.  Every output carries the table's load.  The deck's
@@ -52,43 +74,76 @@ namespace eval odax::char {
     # Longest shaped edge that the windows allow for, in units of its 20-80 %
     # time (checked against the simulated shape).
     variable shape_max 4.0
-    # Window after an input edge: shape_max * slew + settle_base +
-    # settle_per_pf * load (ns).  An output that has not settled within
-    # settle_tol * VDD of its rail at the window's end is an error.
-    variable settle_base 0.5
-    variable settle_per_pf 40.0
+    # An output that has not settled within settle_tol * VDD of its rail at
+    # the end of its window is an error.
     variable settle_tol 0.01
     variable edge_start 0.02
-    # Largest ngspice time step: the smaller of window / steps_per_window
-    # and (fast_t0 + fast_per_pf * load) / steps_per_edge, the first term
-    # a lower bound of the output's 20-80 % time at that load (a kit _1
-    # output stage).  ngspice's own step control alone left 60 ps output
-    # edges with two or three points (transitions up to 40 % off); with
-    # 12 steps per edge a step half as long moved no figure by more than
-    # 0.3 %; energies at the largest slew and load needed 2000 steps per
-    # transient to settle within about 1 %.
-    variable steps_per_window 2000
-    variable fast_t0 0.02
-    variable fast_per_pf 3.0
-    variable steps_per_edge 12
-    # Guard for a hung simulator: seconds before the session is killed
-    # (a time-out is an error).
+    # Numerical settings of each mode.
+    #  window after an input edge (ns): shape_max * slew + settle_base +
+    #    settle_per_pf * load;
+    #  largest time step: (fast_t0 + fast_per_pf * load + fast_per_slew *
+    #    slew) / steps_per_edge, from a lower bound of the output's 20-80 %
+    #    time (a kit _1 output stage: 20 ps plus 3 ns/pF; a slow input edge
+    #    slows the output by at least 1.5 % of its slew); where
+    #    steps_per_window is not 0, at most the transient's length over it;
+    #    where steps_cap is not 0, at least the transient's length over it;
+    #  options: ngspice .options of the cell deck;
+    #  breaks: levels of the input edge that are breakpoints of the step
+    #    control, with the edge's start and end (`all`: every sampled level);
+    #  sensor: where not 0, each output drives (through an ideal voltage
+    #    copy, so that nothing loads the output) a capacitor of this value,
+    #    whose charge lies far above ngspice's chgtol: the truncation-error
+    #    control then follows the output's edges as it does a large node's,
+    #    where the output's own few fF fall under chgtol.
+    # The reference mode is the step rule of this characteriser before the
+    # default mode, with every sample of the input edge a breakpoint as the
+    # PWL sources of that version had; at typ and slow it came within a
+    # quarter of the specification's Liberty tolerance of runs at a fifth of
+    # its step with reltol 1e-5 on odax_ha_1.  The default mode's settings
+    # were chosen by runs on odax_ha_1 at typ and slow against those
+    # fifth-step runs (docs/ci-time.md): without the sensor, trtol 1 or
+    # reltol 3e-5 left the 20-80 % times of 40-70 ps output edges at slews
+    # of 0.33 ns and more up to 1.4 % long; reltol 1e-4 moved energies by
+    # more than the tolerance; three breakpoints per input edge left one
+    # capacitance range end 1.25 % off.
+    variable modes {
+        default {
+            settle_base 0.4 settle_per_pf 25.0
+            fast_t0 0.02 fast_per_pf 3.0 fast_per_slew 0.015
+            steps_per_edge 1 steps_per_window 0 steps_cap 100
+            options {trtol=1 reltol=1e-5}
+            breaks {0.1 0.2 0.35 0.5 0.65 0.8 0.9}
+            sensor 0.1p
+        }
+        reference {
+            settle_base 0.5 settle_per_pf 40.0
+            fast_t0 0.02 fast_per_pf 3.0 fast_per_slew 0.0
+            steps_per_edge 12 steps_per_window 2000 steps_cap 0
+            options {}
+            breaks all
+            sensor 0
+        }
+    }
+    # Guard for a hung simulator: seconds before a session is killed (a
+    # time-out is an error).
     variable timeout_s 1800
 }
 
 # ---------------------------------------------------------------------------
 # Command line
 proc odax::char::parse_args {argv} {
-    set corner ""; set temp ""
+    set corner ""; set temp ""; set jobs ""; set mode default
+    set usage "usage: char -corner <corner> ?-temp <C>? ?-jobs <N>? ?-reference?"
     while {[llength $argv]} {
         set argv [lassign $argv opt]
         switch -- $opt {
-            -corner - -temp {
+            -corner - -temp - -jobs {
                 if {![llength $argv]} { odax::fail "option $opt needs a value" }
                 set argv [lassign $argv val]
                 set [string range $opt 1 end] $val
             }
-            default { odax::fail "unknown option for char: $opt (usage: char -corner <corner> ?-temp <C>?)" }
+            -reference { set mode reference }
+            default { odax::fail "unknown option for char: $opt ($usage)" }
         }
     }
     if {$corner eq ""} { odax::fail "char needs -corner <corner> (known: [join [dict keys [odax::spec corners]] {, }])" }
@@ -100,13 +155,19 @@ proc odax::char::parse_args {argv} {
     }
     # 25.0 -> 25 so that file names match the kit's (typ_1p20V_25C)
     if {$temp == int($temp)} { set temp [expr {int($temp)}] }
-    return [dict create corner $corner temp $temp]
+    if {$jobs eq ""} {
+        set jobs [odax::cpus]
+    } elseif {![string is integer -strict $jobs] || $jobs < 1} {
+        odax::fail "-jobs takes a whole number of 1 or more, not '$jobs'"
+    }
+    return [dict create corner $corner temp $temp jobs $jobs mode $mode]
 }
 
 proc odax::char::main {args} {
     set o [parse_args $args]
     set corner [dict get $o corner]
     set temp [dict get $o temp]
+    set mode [dict get $o mode]
     odax::need_tool ngspice timeout
     set cells [odax::built_cells]
     if {![llength $cells]} {
@@ -124,19 +185,24 @@ proc odax::char::main {args} {
     }
     set libname [odax::libname $corner $temp]
     set rundir [file join [odax::root] build char $libname]
-    set res [run $corner $temp $inputs $rundir]
+    if {$mode eq "reference"} { append rundir -reference }
+    set res [run $corner $temp $inputs $rundir $mode [dict get $o jobs]]
     set lib [file join $rundir odax_$libname.lib]
     # read back what was written: it must parse and hold every cell
     set tree [odax::liberty::read $lib]
     foreach cell $cells { odax::liberty::cell_group $tree $cell }
-    # only now touch committed files
-    set dst [file join [odax::root] lib odax_$libname.lib]
-    odax::liberty::install $lib $dst
-    set v [odax::verilog::generate [file join [odax::root] lib]]
-    set vdst [file join [odax::root] verilog odax.v]
-    odax::write_file $vdst.tmp.[pid] $v
-    file rename -force $vdst.tmp.[pid] $vdst
-    puts "odax char: wrote [odax::liberty::relpath $dst] and [odax::liberty::relpath $vdst]"
+    if {$mode eq "reference"} {
+        puts "odax char: reference run: wrote [odax::liberty::relpath $lib] (no committed file written)"
+    } else {
+        # only now touch committed files
+        set dst [file join [odax::root] lib odax_$libname.lib]
+        odax::liberty::install $lib $dst
+        set v [odax::verilog::generate [file join [odax::root] lib]]
+        set vdst [file join [odax::root] verilog odax.v]
+        odax::write_file $vdst.tmp.[pid] $v
+        file rename -force $vdst.tmp.[pid] $vdst
+        puts "odax char: wrote [odax::liberty::relpath $dst] and [odax::liberty::relpath $vdst]"
+    }
     foreach line [dict get $res summary] { puts "odax char: $line" }
 }
 
@@ -311,17 +377,31 @@ proc odax::char::shape_deck {ctx} {
     return $d
 }
 
-proc odax::char::cell_deck {ctx plan netfile} {
+# The cell's bench.  Each input X is a behavioural source bin_x whose value
+# is VDD * (rise(v(ur_x)) - fall(v(uf_x))): rise and fall are the shaped
+# edges as functions of normalised time (tables from the shape session,
+# flat outside them), ur_x and uf_x two-point ramps (time - edge start) /
+# slew set for each transient with `alter`.  A ramp held at -hold gives 0,
+# the rise ramp held at +hold gives 1.
+proc odax::char::cell_deck {ctx plan netfile shape} {
     set cell [dict get $plan cell]
     set vdd [dict get $ctx vdd]
     set d "* odax char: bench for $cell\n"
     append d ".lib '[dict get $ctx modellib]' [dict get $ctx model]\n"
     append d ".include '$netfile'\n"
     append d ".temp [dict get $ctx temp]\n"
+    if {[dict get $ctx options] ne ""} {
+        append d ".options [dict get $ctx options]\n"
+    }
     append d "Vsup vdd 0 $vdd\n"
+    set h [hold]
+    set tr [shape_table $shape r]
+    set tf [shape_table $shape f]
     foreach x [dict get $plan inputs] {
         set lx [string tolower $x]
-        append d "vin_$lx in_$lx 0 pwl(0 0 1 0)\n"
+        append d "vur_$lx ur_$lx 0 pwl(0 -$h 1 -$h)\n"
+        append d "vuf_$lx uf_$lx 0 pwl(0 -$h 1 -$h)\n"
+        append d "bin_$lx in_$lx 0 V = $vdd * (pwl(v(ur_$lx), $tr) - pwl(v(uf_$lx), $tf))\n"
     }
     set pins {}
     foreach o [dict get $plan outputs] { lappend pins out_[string tolower $o] }
@@ -332,34 +412,87 @@ proc odax::char::cell_deck {ctx plan netfile} {
         set lo [string tolower $o]
         append d "cl_$lo out_$lo 0 1f\n"
     }
+    set sensor [dict get $ctx settings sensor]
+    if {$sensor ne "0"} {
+        foreach o [dict get $plan outputs] {
+            set lo [string tolower $o]
+            append d "esn_$lo sn_$lo 0 out_$lo 0 1\n"
+            append d "csn_$lo sn_$lo 0 $sensor\n"
+        }
+    }
     append d ".end\n"
     return $d
 }
 
-# Window length (ns) after one input edge.
-proc odax::char::window {slew load} {
-    variable shape_max; variable settle_base; variable settle_per_pf; variable edge_start
-    return [expr {$edge_start + $shape_max * $slew + $settle_base + $settle_per_pf * $load}]
+# Normalised time at which a held ramp sits: far outside every edge table.
+proc odax::char::hold {} { return 1000 }
+
+# pwl() points of a shaped edge: {u fraction} pairs, flat before the
+# lead-in point and after the tail.
+proc odax::char::shape_table {shape e} {
+    set h [hold]
+    set pts [list -$h 0 0 0]
+    foreach n [dict get $shape $e n] f [dict get $shape $e f] {
+        lappend pts [num $n] $f
+    }
+    lappend pts [num [dict get $shape $e tail]] 1 $h 1
+    return [join $pts ", "]
 }
 
-# The whole session: shaping stage first, then every cell.  Returns the
-# deck text and the list of expected result keys with what they mean.
-proc odax::char::control_deck {ctx plans} {
+# PWL points (s, normalised time) of the ramp (t - t0) / slew over 0..tend
+# (ns): a straight line, with corner-free points where the edge starts, at
+# the levels named by the mode's `breaks` and where the edge ends, so that
+# the simulator's step control lands on them (a breakpoint each).
+proc odax::char::ramp {ctx t0 slew tend e} {
     variable levels
-    variable edge_start
-    variable steps_per_window
-    variable fast_t0
-    variable fast_per_pf
-    variable steps_per_edge
+    set shape [dict get $ctx shape]
+    set us [list 0.0]
+    set breaks [dict get $ctx settings breaks]
+    if {$breaks eq "all"} { set breaks $levels }
+    foreach f $breaks {
+        set i [lsearch -exact -real $levels $f]
+        if {$i < 0} { odax::fail "break level $f is not a sampled level" }
+        lappend us [lindex [dict get $shape $e n] $i]
+    }
+    lappend us [dict get $shape $e tail]
+    set pts [list 0 [num [expr {-$t0 / $slew}]]]
+    foreach u $us {
+        lappend pts [num [expr {($t0 + $u * $slew) * 1e-9}]] [num $u]
+    }
+    lappend pts [num [expr {$tend * 1e-9}]] [num [expr {($tend - $t0) / $slew}]]
+    return [join $pts]
+}
+
+# Window length (ns) after one input edge, by the mode's rule.
+proc odax::char::window {ctx slew load} {
+    variable shape_max; variable edge_start
+    set m [dict get $ctx settings]
+    return [expr {$edge_start + $shape_max * $slew + [dict get $m settle_base] + [dict get $m settle_per_pf] * $load}]
+}
+
+# Largest time step (ns) of a transient, by the mode's rule.
+proc odax::char::max_step {ctx slew load tend} {
+    set m [dict get $ctx settings]
+    set step [expr {([dict get $m fast_t0] + [dict get $m fast_per_pf] * $load + [dict get $m fast_per_slew] * $slew) / [dict get $m steps_per_edge]}]
+    if {[dict get $m steps_per_window] > 0} {
+        set step [expr {min($tend / [dict get $m steps_per_window], $step)}]
+    }
+    if {[dict get $m steps_cap] > 0} {
+        set step [expr {max($tend / [dict get $m steps_cap], $step)}]
+    }
+    return $step
+}
+
+# The shape session: the shaping stage's output edges, sampled at the
+# levels; times in units of the edge's 20-80 % time, from a lead-in point
+# one sample interval before the first level.
+proc odax::char::shape_control {ctx} {
+    variable levels
     set vdd [dict get $ctx vdd]
-    set mid [expr {$vdd * [dict get $ctx delay_pct] / 100.0}]
-    set vlo [expr {$vdd * [dict get $ctx slew_lo_pct] / 100.0}]
-    set vhi [expr {$vdd * [dict get $ctx slew_hi_pct] / 100.0}]
     set out results.txt
-    set c "* odax char session: corner [dict get $ctx corner], [dict get $ctx temp] C\n"
+    set c "* odax char shape session: corner [dict get $ctx corner], [dict get $ctx temp] C\n"
     append c ".control\n"
     append c "set wr_singlescale\n"
-    # --- shaping stage
     append c "source shape.cir\n"
     append c "save v(shp)\n"
     append c "tran 0.2p 6n\n"
@@ -375,10 +508,8 @@ proc odax::char::control_deck {ctx plans} {
     set i20 [lsearch -exact $levels 0.2]
     set i80 [lsearch -exact $levels 0.8]
     set last [expr {$n - 1}]
+    set keys {}
     foreach e {r f} {
-        # lead-in point one sample interval before the first level; tail one
-        # interval after the last; times in units of the 20-80 % time, from
-        # the lead-in point.
         append c "let s0$e = abs(s${e}$i80 - s${e}$i20)\n"
         append c "let t0$e = s${e}0 - abs(s${e}1 - s${e}0)\n"
         for {set i 0} {$i < $n} {incr i} {
@@ -386,141 +517,166 @@ proc odax::char::control_deck {ctx plans} {
         }
         append c "let n${e}tail = n$e$last + abs(n$e$last - n$e[expr {$last - 1}])\n"
         append c "echo R shape.$e.s0 \$&s0$e >> $out\n"
+        lappend keys shape.$e.s0
         for {set i 0} {$i < $n} {incr i} {
             append c "echo R shape.$e.$i \$&n$e$i >> $out\n"
-            append c "set n$e$i = \$&n$e$i\n"
+            lappend keys shape.$e.$i
         }
         append c "echo R shape.$e.tail \$&n${e}tail >> $out\n"
-        append c "set n${e}tail = \$&n${e}tail\n"
-    }
-    # PWL vector of one input pulse: (0,0), lead-in, levels, tail for the
-    # rising edge from TA, then the same for the falling edge from TB.
-    #   pw = TA*mtr + TB*mtf + SLEW*pwt + pwv
-    set pwt {0 0}; set pwv {0 0}; set mtr {0 0}; set mtf {0 0}
-    foreach e {r f} {
-        set items [list [list 0 0]]
-        set i 0
-        foreach f $levels { lappend items [list "\$n$e$i" $f]; incr i }
-        lappend items [list "\$n${e}tail" 1.0]
-        foreach it $items {
-            lassign $it t f
-            set v [expr {$e eq "r" ? $f * $vdd : (1.0 - $f) * $vdd}]
-            lappend pwt $t 0
-            lappend pwv 0 [num $v]
-            lappend mtr [expr {$e eq "r"}] 0
-            lappend mtf [expr {$e eq "f"}] 0
-        }
-    }
-    append c "setplot const\n"
-    append c "compose pwt values [join $pwt]\n"
-    append c "compose pwv values [join $pwv]\n"
-    append c "compose mtr values [join $mtr]\n"
-    append c "compose mtf values [join $mtf]\n"
-    append c "destroy all\n"
-    # --- cells
-    set keys {}
-    set pn 0
-    foreach plan $plans {
-        set cell [dict get $plan cell]
-        append c "source cell_$cell.cir\n"
-        set save {}
-        foreach o [dict get $plan outputs] { lappend save v(out_[string tolower $o]) }
-        foreach x [dict get $plan inputs] { set lx [string tolower $x]; lappend save v(in_$lx) i(vin_$lx) }
-        lappend save i(vsup) i(vgnd)
-        append c "save [join $save]\n"
-        # leakage: one operating point per input state
-        foreach st [states [dict get $plan inputs]] {
-            set k "leak.$cell.[join [dict values $st] {}]"
-            dict for {x v} $st {
-                set vv [expr {$v ? $vdd : 0}]
-                append c "alter @vin_[string tolower $x]\[pwl\] = \[ 0 $vv 1 $vv \]\n"
-                append c "alter vin_[string tolower $x] dc = $vv\n"
-            }
-            append c "op\n"
-            append c "echo R $k.isup \$&i(vsup) >> $out\n"
-            lappend keys $k.isup
-            foreach x [dict get $plan inputs] {
-                append c "echo R $k.i_$x \$&i(vin_[string tolower $x]) >> $out\n"
-                append c "echo R $k.v_$x \$&v(in_[string tolower $x]) >> $out\n"
-                lappend keys $k.v_$x
-                lappend keys $k.i_$x
-            }
-            append c "destroy all\n"
-        }
-        # transients
-        set si 0
-        foreach slew [dict get $ctx slews] {
-            set li 0
-            foreach load [dict get $ctx loads] {
-                set w [window $slew $load]
-                set ta $edge_start
-                set tb [expr {$w + $edge_start}]
-                set tend [expr {2.0 * $w}]
-                set step [expr {min($tend / $steps_per_window, ($fast_t0 + $fast_per_pf * $load) / $steps_per_edge)}]
-                foreach o [dict get $plan outputs] {
-                    append c "alter cl_[string tolower $o] = [num [expr {$load * 1e-12}]]\n"
-                }
-                foreach tr [dict get $plan transitions] {
-                    set x [dict get $tr input]
-                    set p p$pn
-                    incr pn
-                    dict set ctx points $p [dict create cell $cell tr $tr si $si li $li]
-                    append c "let pw = [num [expr {$ta * 1e-9}]]*const.mtr + [num [expr {$tb * 1e-9}]]*const.mtf + [num [expr {$slew * 1e-9}]]*const.pwt + const.pwv\n"
-                    append c "alter @vin_[string tolower $x]\[pwl\] = pw\n"
-                    dict for {s v} [dict get $tr state] {
-                        set vv [expr {$v ? $vdd : 0}]
-                        append c "alter @vin_[string tolower $s]\[pwl\] = \[ 0 $vv 1 $vv \]\n"
-                    }
-                    append c "tran [num [expr {$step * 1e-9}]] [num [expr {$tend * 1e-9}]]\n"
-                    foreach e {r f} from [list 0 $tb] upto [list $tb $tend] {
-                        set fr [num [expr {$from * 1e-9}]]
-                        set to [num [expr {$upto * 1e-9}]]
-                        set dir [expr {$e eq "r" ? "rise" : "fall"}]
-                        set atend [num [expr {($upto - $step) * 1e-9}]]
-                        append c "meas tran ${p}${e}_tin when v(in_[string tolower $x])=[num $mid] $dir=1 from=$fr to=$to\n"
-                        foreach o [dict get $tr switching] {
-                            # direction of this output on this edge
-                            set up [expr {[dict get $tr final $o] == ($e eq "r")}]
-                            set od [expr {$up ? "rise" : "fall"}]
-                            append c "meas tran ${p}${e}_[string tolower $o]_t50 when v(out_[string tolower $o])=[num $mid] $od=last from=$fr to=$to\n"
-                            append c "meas tran ${p}${e}_[string tolower $o]_t20 when v(out_[string tolower $o])=[num $vlo] $od=last from=$fr to=$to\n"
-                            append c "meas tran ${p}${e}_[string tolower $o]_t80 when v(out_[string tolower $o])=[num $vhi] $od=last from=$fr to=$to\n"
-                            append c "let ${p}${e}_[string tolower $o]_d = ${p}${e}_[string tolower $o]_t50 - ${p}${e}_tin\n"
-                            append c "let ${p}${e}_[string tolower $o]_tr = abs(${p}${e}_[string tolower $o]_t80 - ${p}${e}_[string tolower $o]_t20)\n"
-                            append c "echo R $p.$e.$o.delay \$&${p}${e}_[string tolower $o]_d >> $out\n"
-                            append c "echo R $p.$e.$o.trans \$&${p}${e}_[string tolower $o]_tr >> $out\n"
-                            lappend keys $p.$e.$o.delay $p.$e.$o.trans
-                        }
-                        foreach o [dict get $plan outputs] {
-                            set lo [string tolower $o]
-                            append c "meas tran ${p}${e}_${lo}_vstart find v(out_$lo) at=$fr\n"
-                            append c "meas tran ${p}${e}_${lo}_vend find v(out_$lo) at=$atend\n"
-                            append c "echo R $p.$e.$o.vstart \$&${p}${e}_${lo}_vstart >> $out\n"
-                            append c "echo R $p.$e.$o.vend \$&${p}${e}_${lo}_vend >> $out\n"
-                            lappend keys $p.$e.$o.vstart $p.$e.$o.vend
-                        }
-                        append c "meas tran ${p}${e}_qs integ i(vsup) from=$fr to=$to\n"
-                        append c "meas tran ${p}${e}_qg integ i(vgnd) from=$fr to=$to\n"
-                        append c "echo R $p.$e.qgnd \$&${p}${e}_qg >> $out\n"
-                        lappend keys $p.$e.qgnd
-                        append c "meas tran ${p}${e}_qi integ i(vin_[string tolower $x]) from=$fr to=$to\n"
-                        append c "echo R $p.$e.qsup \$&${p}${e}_qs >> $out\n"
-                        append c "echo R $p.$e.qin \$&${p}${e}_qi >> $out\n"
-                        lappend keys $p.$e.qsup $p.$e.qin
-                    }
-                    append c "destroy all\n"
-                }
-                incr li
-            }
-            incr si
-        }
+        lappend keys shape.$e.tail
     }
     append c "echo R done 1 >> $out\n"
     lappend keys done
-    append c "quit\n"
-    append c ".endc\n"
-    append c ".end\n"
-    return [dict create text $c keys $keys points [dict get $ctx points]]
+    append c "quit\n.endc\n.end\n"
+    return [dict create text $c keys $keys]
+}
+
+# Shape results -> dict r|f -> {n {times} f {fractions} tail T}; the times
+# must rise with the levels and the edge must fit the windows.
+proc odax::char::shape_of {r} {
+    variable levels
+    variable shape_max
+    set shape {}
+    foreach e {r f} {
+        set ns {}
+        set prev 0.0
+        set i 0
+        foreach f $levels {
+            set n [dict get $r shape.$e.$i]
+            if {$n <= $prev} {
+                odax::fail "shaping stage edge ($e): the sample at [expr {$f * 100}] % comes at [num $n], not after the one before it ([num $prev])"
+            }
+            lappend ns $n
+            set prev $n
+            incr i
+        }
+        set tail [dict get $r shape.$e.tail]
+        if {$tail > $shape_max} {
+            odax::fail "shaping stage edge ($e) is $tail times its 20-80 % time, more than the $shape_max the windows allow"
+        }
+        dict set shape $e [dict create n $ns f $levels tail $tail]
+    }
+    return $shape
+}
+
+# One cell's session: an operating point for each input state, then the
+# transients.  Returns the deck text, the expected result keys and the
+# points (what each transient is).
+proc odax::char::cell_control {ctx plan} {
+    variable edge_start
+    set vdd [dict get $ctx vdd]
+    set mid [expr {$vdd * [dict get $ctx delay_pct] / 100.0}]
+    set vlo [expr {$vdd * [dict get $ctx slew_lo_pct] / 100.0}]
+    set vhi [expr {$vdd * [dict get $ctx slew_hi_pct] / 100.0}]
+    set h [hold]
+    set out results.txt
+    set cell [dict get $plan cell]
+    set c "* odax char session: $cell, corner [dict get $ctx corner], [dict get $ctx temp] C, mode [dict get $ctx mode]\n"
+    append c ".control\n"
+    append c "set wr_singlescale\n"
+    append c "source cell.cir\n"
+    set save {}
+    foreach o [dict get $plan outputs] { lappend save v(out_[string tolower $o]) }
+    foreach x [dict get $plan inputs] { set lx [string tolower $x]; lappend save v(in_$lx) i(bin_$lx) }
+    lappend save i(vsup) i(vgnd)
+    append c "save [join $save]\n"
+    set keys {}
+    set points {}
+    # leakage: one operating point per input state
+    foreach st [states [dict get $plan inputs]] {
+        set k "leak.$cell.[join [dict values $st] {}]"
+        dict for {x v} $st {
+            set u [expr {$v ? $h : -$h}]
+            append c "alter @vur_[string tolower $x]\[pwl\] = \[ 0 $u 1 $u \]\n"
+            append c "alter @vuf_[string tolower $x]\[pwl\] = \[ 0 -$h 1 -$h \]\n"
+        }
+        append c "op\n"
+        append c "echo R $k.isup \$&i(vsup) >> $out\n"
+        lappend keys $k.isup
+        foreach x [dict get $plan inputs] {
+            append c "echo R $k.i_$x \$&i(bin_[string tolower $x]) >> $out\n"
+            append c "echo R $k.v_$x \$&v(in_[string tolower $x]) >> $out\n"
+            lappend keys $k.v_$x $k.i_$x
+        }
+        append c "destroy all\n"
+    }
+    # transients
+    set pn 0
+    set si 0
+    foreach slew [dict get $ctx slews] {
+        set li 0
+        foreach load [dict get $ctx loads] {
+            set w [window $ctx $slew $load]
+            set ta $edge_start
+            set tb [expr {$w + $edge_start}]
+            set tend [expr {2.0 * $w}]
+            set step [max_step $ctx $slew $load $tend]
+            foreach o [dict get $plan outputs] {
+                append c "alter cl_[string tolower $o] = [num [expr {$load * 1e-12}]]\n"
+            }
+            foreach tr [dict get $plan transitions] {
+                set x [dict get $tr input]
+                set lx [string tolower $x]
+                set p p$pn
+                incr pn
+                dict set points $p [dict create cell $cell tr $tr si $si li $li]
+                # ramps: (t - ta) / slew and (t - tb) / slew
+                append c "alter @vur_$lx\[pwl\] = \[ [ramp $ctx $ta $slew $tend r] \]\n"
+                append c "alter @vuf_$lx\[pwl\] = \[ [ramp $ctx $tb $slew $tend f] \]\n"
+                dict for {s v} [dict get $tr state] {
+                    set u [expr {$v ? $h : -$h}]
+                    append c "alter @vur_[string tolower $s]\[pwl\] = \[ 0 $u 1 $u \]\n"
+                    append c "alter @vuf_[string tolower $s]\[pwl\] = \[ 0 -$h 1 -$h \]\n"
+                }
+                append c "tran [num [expr {$step * 1e-9}]] [num [expr {$tend * 1e-9}]]\n"
+                foreach e {r f} from [list 0 $tb] upto [list $tb $tend] {
+                    set fr [num [expr {$from * 1e-9}]]
+                    set to [num [expr {$upto * 1e-9}]]
+                    set dir [expr {$e eq "r" ? "rise" : "fall"}]
+                    set atend [num [expr {($upto - $step) * 1e-9}]]
+                    append c "meas tran ${p}${e}_tin when v(in_$lx)=[num $mid] $dir=1 from=$fr to=$to\n"
+                    foreach o [dict get $tr switching] {
+                        set lo [string tolower $o]
+                        # direction of this output on this edge
+                        set up [expr {[dict get $tr final $o] == ($e eq "r")}]
+                        set od [expr {$up ? "rise" : "fall"}]
+                        append c "meas tran ${p}${e}_${lo}_t50 when v(out_$lo)=[num $mid] $od=last from=$fr to=$to\n"
+                        append c "meas tran ${p}${e}_${lo}_t20 when v(out_$lo)=[num $vlo] $od=last from=$fr to=$to\n"
+                        append c "meas tran ${p}${e}_${lo}_t80 when v(out_$lo)=[num $vhi] $od=last from=$fr to=$to\n"
+                        append c "let ${p}${e}_${lo}_d = ${p}${e}_${lo}_t50 - ${p}${e}_tin\n"
+                        append c "let ${p}${e}_${lo}_tr = abs(${p}${e}_${lo}_t80 - ${p}${e}_${lo}_t20)\n"
+                        append c "echo R $p.$e.$o.delay \$&${p}${e}_${lo}_d >> $out\n"
+                        append c "echo R $p.$e.$o.trans \$&${p}${e}_${lo}_tr >> $out\n"
+                        lappend keys $p.$e.$o.delay $p.$e.$o.trans
+                    }
+                    foreach o [dict get $plan outputs] {
+                        set lo [string tolower $o]
+                        append c "meas tran ${p}${e}_${lo}_vstart find v(out_$lo) at=$fr\n"
+                        append c "meas tran ${p}${e}_${lo}_vend find v(out_$lo) at=$atend\n"
+                        append c "echo R $p.$e.$o.vstart \$&${p}${e}_${lo}_vstart >> $out\n"
+                        append c "echo R $p.$e.$o.vend \$&${p}${e}_${lo}_vend >> $out\n"
+                        lappend keys $p.$e.$o.vstart $p.$e.$o.vend
+                    }
+                    append c "meas tran ${p}${e}_qs integ i(vsup) from=$fr to=$to\n"
+                    append c "meas tran ${p}${e}_qg integ i(vgnd) from=$fr to=$to\n"
+                    append c "meas tran ${p}${e}_qi integ i(bin_$lx) from=$fr to=$to\n"
+                    append c "echo R $p.$e.qsup \$&${p}${e}_qs >> $out\n"
+                    append c "echo R $p.$e.qgnd \$&${p}${e}_qg >> $out\n"
+                    append c "echo R $p.$e.qin \$&${p}${e}_qi >> $out\n"
+                    lappend keys $p.$e.qsup $p.$e.qgnd $p.$e.qin
+                }
+                append c "destroy all\n"
+            }
+            incr li
+        }
+        incr si
+    }
+    # the solver's work in this session (read from the log)
+    append c "rusage traniter tranpoints\n"
+    append c "echo R done 1 >> $out\n"
+    lappend keys done
+    append c "quit\n.endc\n.end\n"
+    return [dict create text $c keys $keys points $points]
 }
 
 # ---------------------------------------------------------------------------
@@ -550,67 +706,122 @@ proc odax::char::parse_results {file keys} {
     return $d
 }
 
+# The solver's counts that a session's log reports last (rusage):
+# dict traniter N tranpoints N.
+proc odax::char::solver_counts {logtext what} {
+    set d {}
+    foreach {k pat} {traniter {Transient iterations} tranpoints {Transient timepoints}} {
+        set m [regexp -all -inline -line "^$pat = (\\d+)\\s*$" $logtext]
+        if {![llength $m]} { odax::fail "$what: ngspice log has no '$pat' count" }
+        dict set d $k [lindex $m end]
+    }
+    return $d
+}
+
 # ---------------------------------------------------------------------------
-# The run: decks, ngspice, parse, Liberty.
-# inputs: dict cell -> {netlist PATH area UM2}.  Returns dict with the
-# Liberty data and summary lines; writes rundir/odax_<libname>.lib.
-proc odax::char::run {corner temp inputs rundir} {
+# The run: decks, ngspice sessions, parse, Liberty.
+# inputs: dict cell -> {netlist PATH area UM2}, in the order the Liberty
+# file lists them.  mode: a key of `modes`; jobs: sessions at a time.
+# Returns dict with the Liberty data and summary lines; writes
+# rundir/odax_<libname>.lib.
+proc odax::char::run {corner temp inputs rundir {mode default} {jobs 1}} {
     variable timeout_s
+    variable modes
+    if {![dict exists $modes $mode]} { odax::fail "unknown characterisation mode: $mode" }
     set c [odax::check_corner $corner]
     set ch [odax::spec char]
     set ctx [dict create corner $corner model [dict get $c model] vdd [dict get $c vdd] \
-                 temp $temp modellib [model_lib] points {}]
+                 temp $temp modellib [model_lib] mode $mode settings [dict get $modes $mode] \
+                 options [dict get $modes $mode options]]
     foreach k {slews loads delay_pct slew_lo_pct slew_hi_pct report_slew report_load} {
         dict set ctx $k [dict get $ch $k]
     }
     file delete -force $rundir
     file mkdir $rundir
-    set plans {}
+    set init [spiceinit]
+    set ::env(OMP_NUM_THREADS) 1
+    set t0 [clock milliseconds]
+
+    # the shaping stage, once for the corner
+    set sdir [file join $rundir shape]
+    odax::write_file [file join $sdir .spiceinit] $init
+    odax::write_file [file join $sdir shape.cir] [shape_deck $ctx]
+    set sc [shape_control $ctx]
+    odax::write_file [file join $sdir session.cir] [dict get $sc text]
+    set jr [odax::run_jobs [list [dict create key shape dir $sdir log [file join $sdir ngspice.log] \
+                                      cmd {ngspice -b session.cir}]] 1 $timeout_s]
+    session_ok shape $sdir [dict get $jr shape rc]
+    set shape [shape_of [session_results $sdir [dict get $sc keys]]]
+    dict set ctx shape $shape
+
+    # one session for each cell
+    set items {}
+    set decks {}
     dict for {cell inp} $inputs {
         set plan [cell_plan $cell]
-        prepare_netlist [dict get $inp netlist] [file join $rundir $cell.spice] $cell
-        odax::write_file [file join $rundir cell_$cell.cir] \
-            [cell_deck $ctx $plan [file join $rundir $cell.spice]]
-        lappend plans $plan
+        set cdir [file join $rundir $cell]
+        odax::write_file [file join $cdir .spiceinit] $init
+        prepare_netlist [dict get $inp netlist] [file join $cdir $cell.spice] $cell
+        odax::write_file [file join $cdir cell.cir] \
+            [cell_deck $ctx $plan [file join $cdir $cell.spice] $shape]
+        set cc [cell_control $ctx $plan]
+        odax::write_file [file join $cdir session.cir] [dict get $cc text]
+        dict set decks $cell [dict create plan $plan keys [dict get $cc keys] points [dict get $cc points] dir $cdir]
+        lappend items [dict create key $cell dir $cdir log [file join $cdir ngspice.log] \
+                           cmd {ngspice -b session.cir}]
     }
-    odax::write_file [file join $rundir .spiceinit] [spiceinit]
-    odax::write_file [file join $rundir shape.cir] [shape_deck $ctx]
-    set cd [control_deck $ctx $plans]
-    odax::write_file [file join $rundir session.cir] [dict get $cd text]
-    # one ngspice session, one thread, in the run folder (for .spiceinit)
-    set log [file join $rundir ngspice.log]
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $rundir
-    set t0 [clock milliseconds]
-    set rc [odax::run $log timeout $timeout_s ngspice -b session.cir]
-    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    cd $here
-    if {$rc == 124} { odax::fail "ngspice timed out after $timeout_s s (see $log)" }
-    if {$rc != 0} { odax::fail "ngspice exited with code $rc (see $log)" }
-    if {[catch {parse_results [file join $rundir results.txt] [dict get $cd keys]} r opts]} {
-        # name ngspice's first complaint, if it made one
+    set jr [odax::run_jobs $items $jobs $timeout_s]
+    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+
+    # results, in the order of the inputs
+    set cells {}
+    set summary [list "corner $corner ([dict get $c model], [dict get $c vdd] V, $temp C), mode $mode: [dict size $inputs] cell sessions, $jobs at a time, [format %.1f $wall] s"]
+    dict for {cell dk} $decks {
+        set cdir [dict get $dk dir]
+        session_ok $cell $cdir [dict get $jr $cell rc]
+        set r [session_results $cdir [dict get $dk keys]]
+        set counts [solver_counts [odax::read_file [file join $cdir ngspice.log]] "session $cell"]
+        set data [assemble $ctx [list [dict get $dk plan]] $inputs [dict get $dk points] $r]
+        lappend cells {*}[dict get $data cells]
+        lappend summary [format "%s: ngspice session %.1f s, %d time points, %d solver iterations" \
+                             $cell [dict get $jr $cell seconds] [dict get $counts tranpoints] [dict get $counts traniter]]
+    }
+    set data [dict create ctx $ctx cells $cells]
+    set libname [odax::libname $corner $temp]
+    dict set data libname $libname
+    set worst [worst_report $data]
+    dict set data header [header_lines $ctx $data $worst]
+    odax::write_file [file join $rundir odax_$libname.lib] [odax::liberty::write $data]
+    lappend summary {*}$worst
+    return [dict create data $data summary $summary]
+}
+
+# A session's exit code: 0, or an error naming the session and its log.
+proc odax::char::session_ok {what dir rc} {
+    variable timeout_s
+    set log [file join $dir ngspice.log]
+    if {$rc == 124} { odax::fail "ngspice session $what timed out after $timeout_s s (see $log)" }
+    if {$rc != 0} { odax::fail "ngspice session $what exited with code $rc (see $log)" }
+}
+
+# A session's results; a parse error names ngspice's first complaint.
+proc odax::char::session_results {dir keys} {
+    set log [file join $dir ngspice.log]
+    if {[catch {parse_results [file join $dir results.txt] $keys} r opts]} {
         if {[file isfile $log] && [regexp -line -nocase {^.*error.*$} [odax::read_file $log] first]} {
             append r " (ngspice: [string trim $first])"
         }
         return -options $opts $r
     }
-    set data [assemble $ctx $plans $inputs [dict get $cd points] $r]
-    set libname [odax::libname $corner $temp]
-    dict set data libname $libname
-    dict set data sim_seconds $secs
-    set worst [worst_report $data]
-    dict set data header [header_lines $ctx $data $worst]
-    odax::write_file [file join $rundir odax_$libname.lib] [odax::liberty::write $data]
-    set summary [list "corner $corner ([dict get $c model], [dict get $c vdd] V, $temp C): ngspice session [format %.1f $secs] s"]
-    lappend summary {*}$worst
-    return [dict create data $data summary $summary]
+    return $r
 }
 
 proc odax::char::header_lines {ctx data worst} {
     set l {}
     lappend l "odax_[dict get $data libname]: Liberty of the odax cells, written by tcl/odax/char.tcl"
-    lappend l "(tclsh bin/odax.tcl char -corner [dict get $ctx corner] -temp [dict get $ctx temp])."
+    set cmd "tclsh bin/odax.tcl char -corner [dict get $ctx corner] -temp [dict get $ctx temp]"
+    if {[dict get $ctx mode] ne "default"} { append cmd " -[dict get $ctx mode]" }
+    lappend l "($cmd)."
     lappend l "ngspice on the extracted netlists with parasitics, kit models"
     lappend l "cornerMOSlv.lib [dict get $ctx model], VDD [dict get $ctx vdd] V, [dict get $ctx temp] C."
     lappend l "Input edges: a two-inverter shaping stage's output, time-scaled so that"
@@ -635,13 +846,6 @@ proc odax::char::assemble {ctx plans inputs points r} {
     set nl [llength [dict get $ctx loads]]
     set loads [dict get $ctx loads]
     variable settle_tol
-    # shape: normalized length must fit the windows
-    variable shape_max
-    foreach e {r f} {
-        if {[dict get $r shape.$e.tail] > $shape_max} {
-            odax::fail "shaping stage edge ($e) is [dict get $r shape.$e.tail] times its 20-80 % time, more than the $shape_max the windows allow"
-        }
-    }
     set cells {}
     foreach plan $plans {
         set cell [dict get $plan cell]

@@ -1,5 +1,5 @@
-# odax check <cell> ?-only drc|lvs|xor|lef?: the sign-off gates of one cell
-# (all of them unless -only picks one kind).
+# odax check <cell> ?<cell> ...? ?-only drc|lvs|xor|lef?: the sign-off
+# gates of one or more cells (all of them unless -only picks one kind).
 #   DRC cell    the kit's run_drc.py (--no_density) on the cell's GDS
 #   DRC array   the same on an abutment array: the cell beside itself and
 #               beside kit cells, two rows sharing a rail (the second
@@ -17,10 +17,21 @@
 #               a PIN of the committed lef/<cell>.lef and every PIN a port;
 #               each PIN has a Metal1 RECT, and every such RECT lies on the
 #               GDS's Metal1, on the shape that carries that pin's label
-# The views step runs first when its outputs are missing or older than the
-# sources.  The two DRC runs go concurrently.  A gate that cannot run fails.
-# Writes build/cells/<cell>/check.rpt and prints one verdict line per gate;
-# any failed gate gives a non-zero exit.
+# The views step runs first for each cell whose outputs are missing or
+# older than the sources.  All DRC layouts of the command (each cell and
+# its array) go into one pack GDS (klayout/drc_pack.py) and ONE run of
+# run_drc.py, in the background while the LVS, XOR and LEF gates of the
+# cells run one after another; each violation is judged in the layout
+# whose cells it is reported in (see DRC below).  A run costs 40 to 100 s
+# whatever its size: `taskset -c 0-3 tclsh bin/odax.tcl check odax_ha_1`
+# (views built, 4 CPUs of an 8-CPU machine whose other CPUs were busy, DRC
+# on 3 of them) took 48 s wall, where the two concurrent DRC runs of
+# commit ce6bb1e took 95 s on the same CPUs.  A gate that cannot run
+# fails.
+# Writes build/cells/<cell>/check.rpt for each cell and prints one verdict
+# line per gate (prefixed "<cell>: " when several cells are checked); any
+# failed gate gives a non-zero exit and one error line naming the failed
+# cells and gates.
 # The array's two VSS rails (bottom and top edge) are joined by their label
 # name only, as in a placed row whose rails the power grid joins; Magic
 # reports this as a label on two unconnected nodes (abut.log).
@@ -30,16 +41,22 @@ namespace eval odax::check {
     # Guards against hung tools (seconds).  Not limits of any check.
     variable drc_timeout 1200
     variable netgen_timeout 300
-    # CPUs that the two concurrent DRC runs (each run_drc.py --mp=2: its
-    # --mp=1 path fails to merge its reports) share, through taskset.
+    # CPUs that the DRC run may use, through taskset, with run_drc.py
+    # --mp set to their count (3 parts took 47 s on the six-slot pack of
+    # tests/test_30_check.tcl where 2 parts took 73 s, on the same 3
+    # CPUs); with fewer CPUs allowed, no taskset and --mp=2 (its --mp=1
+    # path fails to merge its reports).
     variable cores 3
+    # the top cell of a DRC pack (klayout/drc_pack.py)
+    variable pack_top odax_drc_pack
 }
 
-# odax check <cell> ?-only drc|lvs|xor|lef?
+# odax check <cell> ?<cell> ...? ?-only drc|lvs|xor|lef?
 proc odax::check::main {args} {
     variable gates
+    set usage "usage: odax.tcl check <cell> ?<cell> ...? ?-only drc|lvs|xor|lef?"
     set only {}
-    set cell {}
+    set cells {}
     while {[llength $args]} {
         set args [lassign $args a]
         switch -- $a {
@@ -48,27 +65,43 @@ proc odax::check::main {args} {
                 if {$only ni {drc lvs xor lef}} { odax::fail "check: -only takes drc, lvs, xor or lef, not '$only'" }
             }
             default {
-                if {$cell ne "" || [string match -* $a]} {
-                    odax::fail "usage: odax.tcl check <cell> ?-only drc|lvs|xor|lef?"
-                }
-                set cell $a
+                if {[string match -* $a]} { odax::fail $usage }
+                if {$a in $cells} { odax::fail "check: cell $a given twice" }
+                lappend cells $a
             }
         }
     }
-    if {$cell eq ""} { odax::fail "usage: odax.tcl check <cell> ?-only drc|lvs|xor|lef?" }
-    odax::check_cell $cell
+    if {![llength $cells]} { odax::fail $usage }
+    foreach cell $cells { odax::check_cell $cell }
     set run {}
     foreach g $gates {
         if {$only eq "" || [string match $only* $g]} { lappend run $g }
     }
-    set res [run $cell $run]
+    set res [run $cells $run]
+    set msg [summary $cells $run $res]
+    if {$msg ne ""} { odax::fail $msg }
+}
+
+# The error line of a check run: empty when every gate of every cell
+# passed, else the cells and their failed gates.
+proc odax::check::summary {cells gates res} {
     set failed {}
-    foreach g $run {
-        if {[dict get $res $g verdict] ne "PASS"} { lappend failed [title $g] }
+    foreach cell $cells {
+        set fg {}
+        foreach g $gates {
+            if {![dict exists $res $cell $g verdict] || [dict get $res $cell $g verdict] ne "PASS"} {
+                lappend fg [title $g]
+            }
+        }
+        if {[llength $fg]} { dict set failed $cell $fg }
     }
-    if {[llength $failed]} {
-        odax::fail "check $cell: [join $failed {, }] failed (report build/cells/$cell/check.rpt)"
+    if {![dict size $failed]} { return "" }
+    if {[llength $cells] == 1} {
+        set cell [lindex $cells 0]
+        return "check $cell: [join [dict get $failed $cell] {, }] failed (report build/cells/$cell/check.rpt)"
     }
+    set parts [lmap {c fg} $failed {expr {"$c ([join $fg {, }])"}}]
+    return "check: failed [join $parts {; }] (reports build/cells/<cell>/check.rpt)"
 }
 
 proc odax::check::title {g} {
@@ -97,77 +130,109 @@ proc odax::check::python {} {
 }
 
 # ---------------------------------------------------------------------------
-# The gates
-proc odax::check::run {cell gates} {
+# The gates of several cells.  Returns dict cell -> gate -> verdict dict.
+proc odax::check::run {cells gates} {
     odax::need_tool magic netgen timeout
     set kit [kit]
     if {[lsearch -glob $gates drc*] >= 0 || "xor_kit" in $gates || "lef_pins" in $gates} { python }
     source [file join [odax::root] tcl odax views.tcl]
-    if {[odax::views::stale $cell]} {
-        puts "views $cell: build outputs missing or older than the sources; running views"
-        odax::views::main $cell
+    foreach cell $cells {
+        if {[odax::views::stale $cell]} {
+            puts "views $cell: build outputs missing or older than the sources; running views"
+            odax::views::main $cell
+        }
     }
-    set dir [odax::build cells $cell]
     set res {}
-    foreach g $gates { dict set res $g [dict create verdict FAIL detail "did not run"] }
-
-    # the abutment array (layout, extraction and reference netlist)
-    set arr 0
-    if {"drc_array" in $gates || "lvs_array" in $gates} {
-        set arr [catch {array_build $cell $kit} adict aopts]
-    }
-    if {$arr} {
-        if {[dict get $aopts -errorcode] ne {ODAX FAIL}} { return -options $aopts $adict }
-        foreach g {drc_array lvs_array} {
-            if {$g in $gates} { dict set res $g detail "array not built: $adict" }
+    set arrays {}
+    # DRC slots of all cells: {name gds top}, and slot -> {cell gate}
+    set slots {}
+    set owner {}
+    foreach cell $cells {
+        set dir [odax::build cells $cell]
+        foreach g $gates { dict set res $cell $g [dict create verdict FAIL detail "did not run"] }
+        # the abutment array (layout, extraction and reference netlist)
+        if {"drc_array" in $gates || "lvs_array" in $gates} {
+            if {[catch {array_build $cell $kit} adict aopts]} {
+                if {[dict get $aopts -errorcode] ne {ODAX FAIL}} { return -options $aopts $adict }
+                foreach g {drc_array lvs_array} {
+                    if {$g in $gates} { dict set res $cell $g detail "array not built: $adict" }
+                }
+            } else {
+                dict set arrays $cell $adict
+            }
+        }
+        if {"drc_cell" in $gates} {
+            lappend slots [list $cell/cell [file join $dir $cell.gds] $cell]
+            dict set owner $cell/cell [list $cell drc_cell]
+        }
+        if {"drc_array" in $gates && [dict exists $arrays $cell]} {
+            lappend slots [list $cell/array [dict get $arrays $cell gds] [dict get $arrays $cell top]]
+            dict set owner $cell/array [list $cell drc_array]
         }
     }
 
-    # start the DRC runs, concurrently
-    set jobs {}
-    if {"drc_cell" in $gates} {
-        dict set jobs drc_cell [drc_start [file join $dir $cell.gds] $cell [file join $dir drc_cell] $kit]
-    }
-    if {"drc_array" in $gates && !$arr} {
-        dict set jobs drc_array [drc_start [dict get $adict gds] [dict get $adict top] \
-            [file join $dir drc_array] $kit]
+    # one kit DRC run for all slots, in the background
+    set job {}
+    if {[llength $slots]} {
+        if {[llength $cells] == 1} {
+            set rundir [odax::build cells [lindex $cells 0] drc]
+        } else {
+            set rundir [odax::build check [join $cells +]]
+        }
+        set job [drc_slots_start $slots $rundir $kit]
     }
 
-    # LVS and the XOR while DRC runs; an unexpected error still waits for
-    # the DRC runs before it is raised
+    # LVS, the XOR and the LEF pins while DRC runs; an unexpected error
+    # still waits for the DRC run before it is raised
     set err [catch {
-        if {"lvs_cell" in $gates} {
-            dict set res lvs_cell [netgen_gate \
-                [file join $dir ${cell}_lvs.spice] $cell \
-                [file join [odax::root] cells $cell $cell.cdl] $cell \
-                [file join $dir lvs_cell] $kit]
-        }
-        if {"lvs_array" in $gates && !$arr} {
-            dict set res lvs_array [netgen_gate \
-                [dict get $adict spice] [dict get $adict top] \
-                [dict get $adict ref] [dict get $adict top] \
-                [file join $dir lvs_array] $kit]
-        }
-
-        if {"xor_kit" in $gates} {
-            dict set res xor_kit [xor_gate $cell [file join $dir $cell.gds] [file join $dir xor_kit] $kit]
-        }
-
-        if {"lef_pins" in $gates} {
-            dict set res lef_pins [lef_gate $cell [file join $dir $cell.gds] [file join $dir lef_pins]]
+        foreach cell $cells {
+            set dir [odax::build cells $cell]
+            if {"lvs_cell" in $gates} {
+                dict set res $cell lvs_cell [netgen_gate \
+                    [file join $dir ${cell}_lvs.spice] $cell \
+                    [file join [odax::root] cells $cell $cell.cdl] $cell \
+                    [file join $dir lvs_cell] $kit]
+            }
+            if {"lvs_array" in $gates && [dict exists $arrays $cell]} {
+                set adict [dict get $arrays $cell]
+                dict set res $cell lvs_array [netgen_gate \
+                    [dict get $adict spice] [dict get $adict top] \
+                    [dict get $adict ref] [dict get $adict top] \
+                    [file join $dir lvs_array] $kit]
+            }
+            if {"xor_kit" in $gates} {
+                dict set res $cell xor_kit [xor_gate $cell [file join $dir $cell.gds] [file join $dir xor_kit] $kit]
+            }
+            if {"lef_pins" in $gates} {
+                dict set res $cell lef_pins [lef_gate $cell [file join $dir $cell.gds] [file join $dir lef_pins]]
+            }
         }
     } emsg eopts]
 
-    dict for {g job} $jobs {
-        dict set res $g [drc_finish $job]
+    if {$job ne ""} {
+        dict for {name v} [drc_slots_finish $job] {
+            lassign [dict get $owner $name] cell g
+            dict set res $cell $g $v
+        }
     }
     if {$err} { return -options $eopts $emsg }
-    report $cell $gates $res
+    foreach cell $cells {
+        foreach line [report $cell $gates [dict get $res $cell]] {
+            puts [expr {[llength $cells] == 1 ? $line : "$cell: $line"}]
+        }
+    }
     return $res
 }
 
 # ---------------------------------------------------------------------------
 # DRC
+# Several layouts (slots, each {name gds top}) go into one kit DRC run:
+# klayout/drc_pack.py copies each slot's top cell with its hierarchy into
+# one GDS, every cell of slot k renamed with the prefix s<k>__, the slots
+# in a row 40 um apart.  The kit deck runs in deep mode and reports each
+# item in the cell where it is found, so the prefix of that cell tells the
+# slot; an item in a cell of no slot (the pack's top) fails every slot.
+
 # The last `cores` CPUs this process may use, as a taskset list; empty when
 # taskset is missing or fewer CPUs are allowed.
 proc odax::check::cpu_set {} {
@@ -188,6 +253,8 @@ proc odax::check::cpu_set {} {
     return [join [lrange $cpus end-[expr {$cores - 1}] end] ,]
 }
 
+# Starts run_drc.py on one GDS in the background.  Returns a job dict
+# (rundir log chan error) for drc_wait.
 proc odax::check::drc_start {gds top rundir kit} {
     variable drc_timeout
     file delete -force $rundir
@@ -196,9 +263,11 @@ proc odax::check::drc_start {gds top rundir kit} {
     if {![file isfile $gds]} {
         return [dict create rundir $rundir log $log chan {} error "missing GDS $gds"]
     }
-    set cmd [list timeout $drc_timeout [python] [dict get $kit run_drc] \
-        --path=$gds --topcell=$top --no_density --mp=2 --run_dir=$rundir]
+    # one deck part a CPU of the taskset; --mp=2 without it
     set cpus [cpu_set]
+    set mp [expr {$cpus eq "" ? 2 : [llength [split $cpus ,]]}]
+    set cmd [list timeout $drc_timeout [python] [dict get $kit run_drc] \
+        --path=$gds --topcell=$top --no_density --mp=$mp --run_dir=$rundir]
     if {$cpus ne ""} { set cmd [concat [list taskset -c $cpus] $cmd] }
     # through sh so that the pipe carries nothing and close returns the
     # exit code once the run ends
@@ -206,30 +275,191 @@ proc odax::check::drc_start {gds top rundir kit} {
     return [dict create rundir $rundir log $log chan $chan error {}]
 }
 
-proc odax::check::drc_finish {job} {
-    if {[dict get $job error] ne ""} {
-        return [dict create verdict FAIL detail [dict get $job error]]
-    }
+# Waits for a drc_start job.  Returns dict rc, log, logtext, db (the merged
+# report database, empty when there is not exactly one) and error (why
+# the run gave nothing to judge, else empty).
+proc odax::check::drc_wait {job} {
+    set log [dict get $job log]
+    set out [dict create rc 255 log $log logtext "" db "" error [dict get $job error]]
+    if {[dict get $job error] ne ""} { return $out }
     set rc 0
     if {[catch {close [dict get $job chan]} msg opts]} {
         set ec [dict get $opts -errorcode]
         set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}]
     }
-    set log [dict get $job log]
-    set logtext [expr {[file isfile $log] ? [odax::read_file $log] : ""}]
+    dict set out rc $rc
+    if {[file isfile $log]} { dict set out logtext [odax::read_file $log] }
     set dbs [glob -nocomplain -directory [dict get $job rundir] *_full.lyrdb]
     if {[llength $dbs] != 1} {
-        return [dict create verdict FAIL rc $rc detail "no report database (exit code $rc, log $log)"]
+        dict set out error "no report database (exit code $rc, log $log)"
+    } else {
+        dict set out db [lindex $dbs 0]
     }
-    set db [lindex $dbs 0]
-    if {[catch {drc_parse [odax::read_file $db]} rep]} {
-        return [dict create verdict FAIL rc $rc detail "report $db: $rep"]
+    return $out
+}
+
+# Packs the slots and starts one run_drc.py on the pack.  A slot whose GDS
+# is missing fails alone; when the pack script fails, every slot fails.
+# Returns a job dict for drc_slots_finish.
+proc odax::check::drc_slots_start {slots rundir kit} {
+    variable pack_top
+    file delete -force $rundir
+    file mkdir $rundir
+    if {![llength $slots]} { odax::fail "DRC: no layout to check" }
+    set names {}
+    foreach s $slots {
+        if {[llength $s] != 3 || [regexp {\s} [lindex $s 0]] || [lindex $s 0] eq ""} {
+            odax::fail "DRC slot '$s' is not {name gds top} with a name of one word"
+        }
+        set n [lindex $s 0]
+        if {$n in $names} { odax::fail "DRC slot $n given twice" }
+        lappend names $n
     }
-    return [drc_verdict $rc $rep $logtext $db]
+    set job [dict create rundir $rundir names $names fails {} prefixes {} drc {}]
+    set packed {}
+    foreach s $slots {
+        lassign $s name gds top
+        if {![file isfile $gds]} {
+            dict set job fails $name "missing GDS $gds"
+        } else {
+            lappend packed $s
+        }
+    }
+    if {![llength $packed]} { return $job }
+    set script [file join [odax::root] klayout drc_pack.py]
+    set gds [file join $rundir $pack_top.gds]
+    set log [file join $rundir drc_pack.out]
+    set why {}
+    if {![file isfile $script]} {
+        set why "missing $script"
+    } else {
+        set rc [odax::run $log [python] $script $gds $pack_top {*}[concat {*}$packed]]
+        set map [file rootname $gds].slots
+        set maptext [expr {[file isfile $map] ? [odax::read_file $map] : ""}]
+        if {[catch {pack_slots $rc [odax::read_file $log] $maptext [lmap s $packed {lindex $s 0}]} prefixes]} {
+            set why "drc_pack.py: $prefixes (log $log)"
+        }
+    }
+    if {$why ne ""} {
+        foreach s $packed { dict set job fails [lindex $s 0] $why }
+        return $job
+    }
+    dict set job prefixes $prefixes
+    dict set job drc [drc_start $gds $pack_top [file join $rundir run] $kit]
+    return $job
+}
+
+# The slot map that drc_pack.py wrote, read with its exit code and output:
+# dict name -> prefix, one entry a slot in the order given.  Raises an
+# error unless the exit code is 0, the output ends with "drc_pack: PASS",
+# every slot has one line and no prefix starts another.
+proc odax::check::pack_slots {rc out maptext names} {
+    set last [lindex [split [string trim $out] \n] end]
+    if {$rc != 0 || $last ne "drc_pack: PASS"} {
+        error "exit code $rc, last line: $last"
+    }
+    set map {}
+    foreach line [split [string trim $maptext] \n] {
+        if {![regexp {^slot (\d+) (\S+) prefix (\S+) top (\S+) dx (-?\d+) dy (-?\d+) bbox( -?[0-9.]+){4}$} $line -> k n p]} {
+            error "unparsed slot line: $line"
+        }
+        if {[dict exists $map $n]} { error "slot $n listed twice" }
+        dict set map $n $p
+    }
+    if {[dict keys $map] ne $names} {
+        error "slots listed {[dict keys $map]}, not {$names}"
+    }
+    foreach {n p} $map {
+        foreach {m q} $map {
+            if {$n ne $m && [string first $p $q] == 0} { error "prefix $p of $n starts prefix $q of $m" }
+        }
+    }
+    return $map
+}
+
+# Waits for the run of a drc_slots_start job.  Returns dict name -> verdict
+# dict, in the order of the slots.
+proc odax::check::drc_slots_finish {job} {
+    set v {}
+    set prefixes [dict get $job prefixes]
+    if {[dict size $prefixes]} {
+        set r [drc_wait [dict get $job drc]]
+        if {[dict get $r error] ne ""} {
+            dict for {name p} $prefixes {
+                dict set v $name [dict create verdict FAIL rc [dict get $r rc] detail [dict get $r error]]
+            }
+        } else {
+            set v [drc_slot_verdicts [dict get $r rc] [odax::read_file [dict get $r db]] \
+                [dict get $r logtext] [dict get $r db] $prefixes]
+        }
+    }
+    set out {}
+    foreach name [dict get $job names] {
+        if {[dict exists $job fails $name]} {
+            dict set out $name [dict create verdict FAIL detail [dict get $job fails $name]]
+        } else {
+            dict set out $name [dict get $v $name]
+        }
+    }
+    return $out
+}
+
+# DRC a list of slots {name gds top} in one kit run; returns dict
+# name -> verdict dict.
+proc odax::check::drc_slots {slots rundir kit} {
+    return [drc_slots_finish [drc_slots_start $slots $rundir $kit]]
+}
+
+# The verdict of each slot of one run, from its exit code, its report
+# text, its log and the slot prefixes (dict name -> prefix).  Each item
+# goes to the slot whose prefix starts its cell name; a report that does
+# not parse, or an item in a cell of no slot, fails every slot.
+proc odax::check::drc_slot_verdicts {rc text logtext db prefixes} {
+    set out {}
+    if {[catch {drc_parse $text} rep]} {
+        dict for {name p} $prefixes {
+            dict set out $name [dict create verdict FAIL rc $rc detail "report $db: $rep"]
+        }
+        return $out
+    }
+    set own {}
+    dict for {name p} $prefixes { dict set own $name {} }
+    set stray {}
+    foreach rule [dict get $rep items] cell [dict get $rep cells] {
+        set slot {}
+        dict for {name p} $prefixes {
+            if {[string first $p $cell] == 0} { set slot $name; break }
+        }
+        if {$slot eq ""} {
+            dict incr stray "$cell $rule"
+        } else {
+            dict lappend own $slot $rule
+        }
+    }
+    set total [llength [dict get $rep items]]
+    dict for {name p} $prefixes {
+        set items [dict get $own $name]
+        set v [drc_verdict $rc [dict replace $rep items $items cells {}] $logtext $db \
+            [expr {$total - [llength $items]}]]
+        if {[dict size $stray]} {
+            set n 0
+            set what {}
+            dict for {k c} $stray {
+                incr n $c
+                lappend what "[lindex $k 1] x$c in [lindex $k 0]"
+            }
+            set d "$n violations in cells of no slot ([join $what {, }]), exit code $rc"
+            if {[dict get $v verdict] ne "PASS"} { append d "; [dict get $v detail]" }
+            set v [dict replace $v verdict FAIL detail $d]
+        }
+        dict set out $name $v
+    }
+    return $out
 }
 
 # A KLayout report database: dict categories (the rule names it lists,
-# i.e. the rules the deck ran) and items (a rule name per violation).
+# i.e. the rules the deck ran), items (a rule name per violation) and
+# cells (the cell each item is reported in, in the order of items).
 # Raises an error when the text is not a whole report.
 proc odax::check::drc_parse {text} {
     if {![regexp {<report-database>} $text] || ![regexp {</report-database>\s*$} $text]} {
@@ -243,22 +473,27 @@ proc odax::check::drc_parse {text} {
     set closes [regexp -all {</item>} $body]
     if {$opens != $closes} { error "report database items are cut ($opens opened, $closes closed)" }
     set rules {}
+    set cells {}
     foreach {- item} [regexp -all -inline {<item>(.*?)</item>} $body] {
         if {![regexp {<category>'?([^<']*)'?</category>} $item -> rule]} {
             error "report database item without a category"
         }
+        if {![regexp {<cell>([^<]+)</cell>} $item -> cell] || [string trim $cell] eq ""} {
+            error "report database item without a cell"
+        }
         lappend rules $rule
+        lappend cells [string trim $cell]
     }
     if {[llength $rules] != $opens} { error "report database items could not all be read" }
     # the rule categories: every <category><name> before the cells section
-    set cells [string first <cells $text]
-    if {$cells < 0} { error "report database has no cells section" }
-    set head [string range $text 0 [expr {$cells - 1}]]
+    set cellsec [string first <cells $text]
+    if {$cellsec < 0} { error "report database has no cells section" }
+    set head [string range $text 0 [expr {$cellsec - 1}]]
     set cats {}
     foreach {- name} [regexp -all -inline {<category>\s*<name>([^<]*)</name>} $head] {
         lappend cats [string trim $name "' "]
     }
-    return [dict create categories $cats items $rules]
+    return [dict create categories $cats items $rules cells $cells]
 }
 
 # Rule groups that the kit deck runs on any layout, as the category name
@@ -274,9 +509,20 @@ proc odax::check::drc_done {logtext} {
     return [regexp -line {\| INFO +\| Total DRC Run time: [0-9.]+ seconds} $logtext]
 }
 
-# Pass only with exit code 0, the deck's completion line in its log, a
-# report whose categories hold every rule group of drc_groups, and no item.
-proc odax::check::drc_verdict {rc rep logtext {db {}}} {
+# The line that run_drc.py logs when one of its rule tables did not run
+# through (the table's report is then missing from the merge, and the
+# exit code does not show it); empty when there is none.
+proc odax::check::drc_table_failed {logtext} {
+    if {[regexp -line {^.*generated an exception.*$} $logtext line]} { return [string trim $line] }
+    return ""
+}
+
+# Pass only with no item, a report whose categories hold every rule group
+# of drc_groups, the deck's completion line in its log, no rule table
+# that failed, and the exit code that the whole run's items call for: 0
+# when no layout of the run has an item, 1 (run_drc.py's code for
+# violations) when `others` items lie in the other layouts of the run.
+proc odax::check::drc_verdict {rc rep logtext {db {}} {others 0}} {
     set items [dict get $rep items]
     set cats [dict get $rep categories]
     set n [llength $items]
@@ -300,8 +546,15 @@ proc odax::check::drc_verdict {rc rep logtext {db {}}} {
     if {![drc_done $logtext]} {
         return [dict replace $res detail "run_drc.py log has no completion line (exit code $rc)"]
     }
-    if {$rc != 0} {
+    set bad [drc_table_failed $logtext]
+    if {$bad ne ""} {
+        return [dict replace $res detail "run_drc.py log: $bad (exit code $rc)"]
+    }
+    if {$others == 0 && $rc != 0} {
         return [dict replace $res detail "run_drc.py exit code $rc with no violation in its report"]
+    }
+    if {$others > 0 && $rc != 1} {
+        return [dict replace $res detail "run_drc.py exit code $rc with $others violations in the other layouts of its run (1 expected)"]
     }
     return [dict replace $res verdict PASS detail "0 violations, [llength $cats] rules checked"]
 }
@@ -597,13 +850,16 @@ proc odax::check::array_build {cell kit} {
 
 # ---------------------------------------------------------------------------
 # Report
+# Writes build/cells/<cell>/check.rpt; returns its verdict lines.
 proc odax::check::report {cell gates res} {
-    variable titles
     set lines {}
+    set out {}
     lappend lines "odax check $cell"
-    lappend lines "Six gates: the kit's run_drc.py (--no_density) on the cell and on the"
-    lappend lines "abutment array $cell\_abut; netgen with the kit setup on the cell (pins by"
-    lappend lines "name) and on the array (the CDL placed by position in the Verilog pin order);"
+    lappend lines "Six gates: the kit's run_drc.py (--no_density), one run on the cell and the"
+    lappend lines "abutment array $cell\_abut packed into one GDS by klayout/drc_pack.py (with the"
+    lappend lines "layouts of the other cells of the same command), each violation judged in the"
+    lappend lines "layout whose cells it is reported in; netgen with the kit setup on the cell (pins"
+    lappend lines "by name) and on the array (the CDL placed by position in the Verilog pin order);"
     lappend lines "klayout/kit_xor.py: Activ, GatPoly, Metal1 XOR against every kit cell;"
     lappend lines "klayout/lef_pins.py: every port of the CDL's .subckt line is a PIN of the"
     lappend lines "committed LEF, with no other PIN, each on the Metal1 shape carrying its label."
@@ -615,7 +871,8 @@ proc odax::check::report {cell gates res} {
             set line [format "%-10s %-8s %s" [title $g] [dict get $res $g verdict] [dict get $res $g detail]]
         }
         lappend lines $line
-        puts $line
+        lappend out $line
     }
     odax::write_file [file join [odax::build cells $cell] check.rpt] "[join $lines \n]\n"
+    return $out
 }

@@ -174,3 +174,76 @@ proc odax::verilog_ports {cell {vfile {}}} {
     }
     return $out
 }
+
+# The CPUs this process may use (its affinity list in /proc/self/status);
+# 1 when that cannot be read.
+proc odax::cpus {} {
+    if {![file readable /proc/self/status] ||
+        ![regexp -line {^Cpus_allowed_list:\s*(\S+)} [odax::read_file /proc/self/status] -> spec]} {
+        return 1
+    }
+    set n 0
+    foreach part [split $spec ,] {
+        if {[regexp {^(\d+)-(\d+)$} $part -> a b]} {
+            incr n [expr {$b - $a + 1}]
+        } elseif {[string is integer -strict $part]} {
+            incr n
+        }
+    }
+    return [expr {max(1, $n)}]
+}
+
+# Runs commands side by side, at most `jobs` at a time, each in its own
+# folder with stdout and stderr to its own log and no stdin, under
+# `timeout timeout_s`.  items: list of dicts {key dir log cmd}, started in
+# list order.  Returns dict key -> {rc <exit code> seconds <wall time>}
+# (rc 124: timed out; 255: could not be started).  Never raises on a
+# failed command: the caller judges the outcome.
+proc odax::run_jobs {items jobs timeout_s} {
+    variable rj
+    odax::need_tool timeout sh
+    set id [incr rj(seq)]
+    set rj($id,left) [llength $items]
+    set rj($id,out) {}
+    set queue $items
+    set running 0
+    while {$rj($id,left) > 0} {
+        while {$running < $jobs && [llength $queue]} {
+            set queue [lassign $queue it]
+            set key [dict get $it key]
+            set cmd [concat [list timeout $timeout_s] [dict get $it cmd]]
+            if {[catch {
+                set chan [open |[list sh -c {cd "$0" && log=$1 && shift && exec "$@" >"$log" 2>&1 </dev/null} \
+                                     [dict get $it dir] [dict get $it log] {*}$cmd] r]
+            } msg]} {
+                dict set rj($id,out) $key [dict create rc 255 seconds 0 error $msg]
+                incr rj($id,left) -1
+                continue
+            }
+            fconfigure $chan -blocking 0
+            fileevent $chan readable [list odax::run_jobs_done $id $key $chan [clock milliseconds]]
+            incr running
+        }
+        if {$rj($id,left) > 0} {
+            vwait odax::rj($id,left)
+            set running [expr {[llength $items] - [llength $queue] - [dict size $rj($id,out)]}]
+        }
+    }
+    set out $rj($id,out)
+    unset rj($id,left) rj($id,out)
+    return $out
+}
+
+proc odax::run_jobs_done {id key chan t0} {
+    variable rj
+    read $chan
+    if {![eof $chan]} { return }
+    fconfigure $chan -blocking 1
+    set rc 0
+    if {[catch {close $chan} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}]
+    }
+    dict set rj($id,out) $key [dict create rc $rc seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    incr rj($id,left) -1
+}

@@ -28,12 +28,14 @@ in 497 s on 6 cores (`taskset -c 2-7`).
 ## Commands a user types
 
     tclsh bin/odax.tcl views odax_ha_1           # Magic batch: GDS, LVS and parasitic netlists, LEF
-    tclsh bin/odax.tcl check odax_ha_1           # kit run_drc.py (cell and abutment array), netgen LVS
-    tclsh bin/odax.tcl char -corner slow -temp 125   # one ngspice session, Liberty for that corner
+    tclsh bin/odax.tcl check odax_ha_1           # one kit run_drc.py for every cell named and its abutment array, netgen LVS
+    tclsh bin/odax.tcl char -corner slow -temp 125   # one ngspice session a cell (-jobs N at a time), Liberty for that corner
+    tclsh bin/odax.tcl char -corner typ -reference   # the fine fixed-step mode, into build/char/ only
     tclsh bin/odax.tcl func odax_ha_1 -corner typ    # extracted netlist against the Verilog model
     tclsh bin/odax.tcl block spine               # Yosys, OpenROAD, OpenSTA, merged DRC and LVS
     tclsh bin/odax.tcl report odax_ha_1          # docs/spine.md from the committed LEF, CDL and Liberty
     make temps                                   # func at -40, 27, 125, 150 C (typ, slow); typ Liberty per temperature
+    make ci-scale                                # CI-time benchmark (not in CI): docs/ci-time.md
 
 A wrong cell, corner, temperature or block name, a missing tool or a missing
 input file gives one line on stderr and a non-zero exit, and overwrites no
@@ -45,6 +47,8 @@ committed file.
   (sg13g2_xor2_1 + sg13g2_and2_1): area, transistors, delays at the typ and
   slow corners, leakage per input state.
 - `docs/block_spine.md`: the routed stand-in block.
+- `docs/ci-time.md`: how the time of views, check, char and the test suite
+  grows with cells, and the projected CI time for twenty three-input cells.
 - `UNMET.md`: everything of the product requirements not built or not met.
 
 ## Where things are

@@ -25,7 +25,8 @@ through every sign-off step before any other cell is drawn.
   with the VOL/VOH limits runs in CI at every temperature with the typ and
   slow models (tests/test_55_temps.tcl); the typ Liberty files that
   `make temps` writes for each temperature are not committed and not checked
-  in CI (a char session is about 2 minutes each).
+  in CI: they come with the fast corner's Liberty work (four more char runs
+  in CI, about 30 s of one CPU each for odax_ha_1 in the default mode).
 
 ## Blocks (section 5)
 - csla4 (4-bit carry-select adder with a binary-to-excess-1 converter, plus
@@ -70,9 +71,17 @@ through every sign-off step before any other cell is drawn.
   gives on the kit's own netlist, so odax and kit capacitances may not be
   comparable (build/bench/kit_calibration.rpt, written by test_60_indep).
 
+## CI time as cells are added (developers' guide, "How work is done")
+- The functional check after extraction, the independent bench and the
+  `.op` leakage bench run cell by cell, one ngspice process at a time; only
+  `char` runs the sessions of different cells side by side (`-jobs`), and
+  only `check` groups the DRC of several cells into one kit run. The
+  projection for twenty three-input cells in docs/ci-time.md takes these
+  benches to scale as `char` does, which they do not yet.
+
 ## Findings in files outside this repository
 - The kit's run_drc.py with `--mp=1` fails while merging its reports; the
-  check step runs it with `--mp=2`.
+  check step runs it with `--mp` of 2 or more (the CPUs it is given, at least 2).
 
 ## Views and reports
 - Datasheets per cell with energy per transition and static current beside
