@@ -1,6 +1,6 @@
 # Spine report: odax_ha_1 beside its kit-built equivalent
 
-Made by `tclsh bin/odax.tcl report odax_ha_1` on the tree of commit bbc9b367d1bc.
+Made by `tclsh bin/odax.tcl report odax_ha_1` on the tree of commit f8365105e8f9.
 It reads, and does not simulate: lef/odax_ha_1.lef (area), cells/odax_ha_1/odax_ha_1.cdl
 (transistor count), lib/odax_<corner>.lib (delays and leakage, written by
 `tclsh bin/odax.tcl char -corner <corner>` from the Magic netlist with parasitics),
@@ -25,11 +25,11 @@ The kit-built S comes from sg13g2_xor2_1 (pin X), CO from sg13g2_and2_1 (pin X).
 
 | arc | when | odax rise | odax fall | kit rise | kit fall |
 |---|---|---|---|---|---|
-| A -> S | !B | 0.1858 | 0.2132 | 0.2418 | 0.1791 |
-| A -> S | B | 0.2513 | 0.2341 | 0.2238 | 0.1764 |
-| B -> S | !A | 0.1953 | 0.2155 | 0.2368 | 0.1745 |
-| B -> S | A | 0.2533 | 0.2364 | 0.2153 | 0.1761 |
-| A -> CO | - | 0.1944 | 0.1853 | 0.1682 | 0.1472 |
+| A -> S | !B | 0.1859 | 0.2133 | 0.2418 | 0.1791 |
+| A -> S | B | 0.2513 | 0.2342 | 0.2238 | 0.1764 |
+| B -> S | !A | 0.1953 | 0.2154 | 0.2368 | 0.1745 |
+| B -> S | A | 0.2533 | 0.2365 | 0.2153 | 0.1761 |
+| A -> CO | - | 0.1943 | 0.1853 | 0.1682 | 0.1472 |
 | B -> CO | - | 0.1960 | 0.1943 | 0.1714 | 0.155 |
 
 Worst delay per arc (greatest over its when-states and both edges):
@@ -38,7 +38,7 @@ Worst delay per arc (greatest over its when-states and both edges):
 |---|---|---|
 | A -> S | 0.2513 (B rise) | 0.2418 (!B rise) |
 | B -> S | 0.2533 (A rise) | 0.2368 (!A rise) |
-| A -> CO | 0.1944 (- rise) | 0.1682 (- rise) |
+| A -> CO | 0.1943 (- rise) | 0.1682 (- rise) |
 | B -> CO | 0.1960 (- rise) | 0.1714 (- rise) |
 
 Leakage per input state (pW; the kit-built figure is the sum of its two cells):
@@ -60,9 +60,9 @@ The kit-built S comes from sg13g2_xor2_1 (pin X), CO from sg13g2_and2_1 (pin X).
 |---|---|---|---|---|---|
 | A -> S | !B | 0.2784 | 0.3171 | 0.3621 | 0.2676 |
 | A -> S | B | 0.3729 | 0.3541 | 0.3309 | 0.2638 |
-| B -> S | !A | 0.2921 | 0.3250 | 0.3563 | 0.2573 |
-| B -> S | A | 0.3749 | 0.3609 | 0.3195 | 0.258 |
-| A -> CO | - | 0.2869 | 0.2711 | 0.2474 | 0.2153 |
+| B -> S | !A | 0.2922 | 0.3248 | 0.3563 | 0.2573 |
+| B -> S | A | 0.3749 | 0.3610 | 0.3195 | 0.258 |
+| A -> CO | - | 0.2868 | 0.2710 | 0.2474 | 0.2153 |
 | B -> CO | - | 0.2931 | 0.2836 | 0.2545 | 0.2253 |
 
 Worst delay per arc (greatest over its when-states and both edges):
@@ -71,7 +71,7 @@ Worst delay per arc (greatest over its when-states and both edges):
 |---|---|---|
 | A -> S | 0.3729 (B rise) | 0.3621 (!B rise) |
 | B -> S | 0.3749 (A rise) | 0.3563 (!A rise) |
-| A -> CO | 0.2869 (- rise) | 0.2474 (- rise) |
+| A -> CO | 0.2868 (- rise) | 0.2474 (- rise) |
 | B -> CO | 0.2931 (- rise) | 0.2545 (- rise) |
 
 Leakage per input state (pW; the kit-built figure is the sum of its two cells):
@@ -80,9 +80,9 @@ Leakage per input state (pW; the kit-built figure is the sum of its two cells):
 |---|---|---|
 | 0 0 | 1176.620 | 1189.065 |
 | 0 1 | 1459.680 | 1283.425 |
-| 1 0 | 1338.240 | 1417.284 |
+| 1 0 | 1338.230 | 1417.284 |
 | 1 1 | 1264.150 | 2098.243 |
-| mean | 1309.673 | 1497.004 |
+| mean | 1309.670 | 1497.004 |
 
 ## Not in this report
 
