@@ -63,7 +63,7 @@ proc make_copy {dir names} {
         if {[file tail $f] ne "odax_[odax::libname typ].lib"} { file delete $f }
     }
     set spec [odax::read_file [file join $dir spec odax.tcl]]
-    if {![regexp -line "^(\\s+)$cell(\\s+\\{phase 1 .*\\})\$" $spec -> ind entry]} {
+    if {![regexp -line "^(\\s+)${cell}(\\s+\\{phase 1 .*\\})\$" $spec -> ind entry]} {
         fail "no specification entry of $cell"
     }
     set add ""
@@ -75,7 +75,10 @@ proc make_copy {dir names} {
         }
         append add "\n$ind$n$entry"
     }
-    if {![regsub {(\nset cells \{)} $spec "\\1$add" spec]} { fail "no cells list in the specification" }
+    set at [string first "\nset cells \{" $spec]
+    if {$at < 0} { fail "no cells list in the specification" }
+    set at [expr {$at + [string length "\nset cells \{"]}]
+    set spec [string range $spec 0 [expr {$at - 1}]]$add[string range $spec $at end]
     odax::write_file [file join $dir spec odax.tcl] $spec
 }
 
