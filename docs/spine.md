@@ -1,6 +1,6 @@
 # Spine report: odax_ha_1 beside its kit-built equivalent
 
-Made by `tclsh bin/odax.tcl report odax_ha_1` on the tree of commit f8365105e8f9.
+Made by `tclsh bin/odax.tcl report odax_ha_1` on the tree of commit 724a3752f564.
 It reads, and does not simulate: lef/odax_ha_1.lef (area), cells/odax_ha_1/odax_ha_1.cdl
 (transistor count), lib/odax_<corner>.lib (delays and leakage, written by
 `tclsh bin/odax.tcl char -corner <corner>` from the Magic netlist with parasitics),
@@ -28,18 +28,18 @@ The kit-built S comes from sg13g2_xor2_1 (pin X), CO from sg13g2_and2_1 (pin X).
 | A -> S | !B | 0.1859 | 0.2133 | 0.2418 | 0.1791 |
 | A -> S | B | 0.2513 | 0.2342 | 0.2238 | 0.1764 |
 | B -> S | !A | 0.1953 | 0.2154 | 0.2368 | 0.1745 |
-| B -> S | A | 0.2533 | 0.2365 | 0.2153 | 0.1761 |
-| A -> CO | - | 0.1943 | 0.1853 | 0.1682 | 0.1472 |
-| B -> CO | - | 0.1960 | 0.1943 | 0.1714 | 0.155 |
+| B -> S | A | 0.2534 | 0.2365 | 0.2153 | 0.1761 |
+| A -> CO | - | 0.1944 | 0.1852 | 0.1682 | 0.1472 |
+| B -> CO | - | 0.1961 | 0.1943 | 0.1714 | 0.155 |
 
 Worst delay per arc (greatest over its when-states and both edges):
 
 | arc | odax_ha_1 | kit-built |
 |---|---|---|
 | A -> S | 0.2513 (B rise) | 0.2418 (!B rise) |
-| B -> S | 0.2533 (A rise) | 0.2368 (!A rise) |
-| A -> CO | 0.1943 (- rise) | 0.1682 (- rise) |
-| B -> CO | 0.1960 (- rise) | 0.1714 (- rise) |
+| B -> S | 0.2534 (A rise) | 0.2368 (!A rise) |
+| A -> CO | 0.1944 (- rise) | 0.1682 (- rise) |
+| B -> CO | 0.1961 (- rise) | 0.1714 (- rise) |
 
 Leakage per input state (pW; the kit-built figure is the sum of its two cells):
 
