@@ -46,7 +46,7 @@ temps: views
 test: setup
 	$(TCLSH) tests/run.tcl
 
-# CI-time benchmark (not part of CI, about 40 minutes on 8 CPUs): views,
+# CI-time benchmark (not part of CI, 30 minutes on 8 CPUs at 5a89ab5): views,
 # check and char for 1, 4 and 8 copies of odax_ha_1 under made-up names in
 # a temporary folder, on 2 CPUs and on all, the test suite on both, and the
 # projection for twenty three-input cells; writes docs/ci-time.md.

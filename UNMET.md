@@ -72,12 +72,29 @@ through every sign-off step before any other cell is drawn.
   comparable (build/bench/kit_calibration.rpt, written by test_60_indep).
 
 ## CI time as cells are added (developers' guide, "How work is done")
-- The functional check after extraction, the independent bench and the
-  `.op` leakage bench run cell by cell, one ngspice process at a time; only
-  `char` runs the sessions of different cells side by side (`-jobs`), and
-  only `check` groups the DRC of several cells into one kit run. The
-  projection for twenty three-input cells in docs/ci-time.md takes these
-  benches to scale as `char` does, which they do not yet.
+- Projected CI time for twenty three-input cells (docs/ci-time.md, made by
+  `make ci-scale` at commit 5a89ab5): 124 minutes on 2 CPUs and 33 minutes
+  on 8 CPUs with every cell's simulation benches side by side; 190 and 139
+  minutes as the benches are built today: over the 60-minute budget on 2
+  CPUs either way, and on 8 CPUs as built. Reasons: the functional check after extraction, the independent
+  bench and the `.op` leakage bench run cell by cell, one ngspice process at
+  a time (only `char` runs the sessions of different cells side by side,
+  and only `check` groups the DRC of several cells into one kit run); and
+  the simulation work of a three-input cell (characterisation at typ and
+  slow, about 2.3 minutes of 2 CPUs, six times odax_ha_1's 11.4 s a cell a
+  corner; and its benches) is projected at 112 of the 124 minutes on 2
+  CPUs. What would close it: the benches run side by side as `char` does
+  (needed on 8 CPUs too), and on 2 CPUs about 2.4 times less simulation
+  work per cell besides, which none of the step and tolerance settings
+  tried on odax_ha_1 reached within the Liberty tolerance.
+
+- Two test cases failed in the 8-CPU test-suite run of `make ci-scale` at
+  commit 5a89ab5 (342 passed, 2 failed; docs/ci-time.md) and their names
+  were not kept: the script deleted its work folder with the log. Two more
+  runs of the same commit passed every case (`CI=true HOME=$(mktemp -d) bash
+  .ci/run` on a clean clone, 344 passed; `taskset -c 0-7 tclsh
+  tests/run.tcl` in a clone, 344 passed, 423 s). tests/ci_scale.tcl now
+  prints each failed case and keeps the suite logs in build/ci-scale/.
 
 ## Findings in files outside this repository
 - The kit's run_drc.py with `--mp=1` fails while merging its reports; the
