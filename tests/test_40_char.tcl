@@ -5,7 +5,8 @@
 #   second copy, run at the same time, writes no committed file, agrees with
 #   the default mode on every figure within the same tolerance, and needs at
 #   least four times the default mode's solver iterations (counts that
-#   ngspice reports, not seconds);
+#   ngspice reports, not seconds; planted counts just past that limit, one
+#   cell short and cut lines fail);
 # - -jobs 1 and -jobs 3 on three cells (odax_ha_1 and two copies of it under
 #   made-up names, in a copy whose specification has a 3 x 3 table) give
 #   byte-identical Liberty files, and the runner of side-by-side sessions
@@ -102,15 +103,44 @@ test char.reference_mode_agrees {
 
 # Solver iterations (the work of a session: PSP103 evaluations dominate it)
 # of the reference mode over the default mode, per corner: at least 4.
+# quarter_work: the outputs of a default and a reference run -> "" when the
+# reference needed at least four times the default mode's iterations for
+# every cell, else what is wrong.
+proc quarter_work {fastout refout} {
+    set fast [iterations $fastout]
+    set ref [iterations $refout]
+    if {![dict size $fast] || [lsort [dict keys $fast]] ne [lsort [dict keys $ref]]} {
+        return "solver counts of cells {[dict keys $fast]} (default) and {[dict keys $ref]} (reference)"
+    }
+    dict for {c n} $fast {
+        set ratio [expr {double([dict get $ref $c]) / $n}]
+        if {!($ratio >= 4.0)} {
+            return "$c: reference [dict get $ref $c] iterations, default $n: ratio [format %.3f $ratio], less than 4"
+        }
+    }
+    return ""
+}
+
 test char.default_mode_quarter_of_reference_work {
     check {[dict size $::runs]} "the runs of char.regenerated_within_tolerance did not happen"
     foreach corner [odax::spec ci_corners] {
-        set fast [iterations [lindex [dict get $::runs outs default,$corner] 1]]
-        set ref [iterations [lindex [dict get $::runs outs reference,$corner] 1]]
-        check {[dict exists $fast $::cell] && [dict exists $ref $::cell]} "$corner: no solver counts in the outputs"
-        set ratio [expr {double([dict get $ref $::cell]) / [dict get $fast $::cell]}]
-        check {$ratio >= 4.0} "$corner: reference [dict get $ref $::cell] iterations, default [dict get $fast $::cell]: ratio [format %.2f $ratio], less than 4"
+        set why [quarter_work [lindex [dict get $::runs outs default,$corner] 1] [lindex [dict get $::runs outs reference,$corner] 1]]
+        check {$why eq ""} "$corner: $why"
     }
+}
+
+# The same judgement on planted outputs: a ratio of exactly 4 passes, one
+# iteration more in the default mode fails, as does one cell of two short;
+# outputs without counts, or with a count cut off, fail.
+test char.quarter_work_limits {
+    proc line {c n} { return "odax char: $c: ngspice session 1.0 s, 10 time points, $n solver iterations" }
+    set ref "[line a 400000]\n[line b 800000]"
+    check {[quarter_work "[line a 100000]\n[line b 200000]" $ref] eq ""} "ratio 4 failed"
+    check {[quarter_work "[line a 100001]\n[line b 200000]" $ref] ne ""} "ratio just under 4 passed (a)"
+    check {[quarter_work "[line a 100000]\n[line b 200001]" $ref] ne ""} "ratio just under 4 passed (b)"
+    check {[quarter_work "" $ref] ne ""} "no counts passed"
+    check {[quarter_work [line a 100000] $ref] ne ""} "a cell without counts passed"
+    check {[quarter_work "[line a 100000]\n[string range [line b 200000] 0 end-20]" $ref] ne ""} "a cut line passed"
 }
 
 # ---------------------------------------------------------------------------

@@ -21,8 +21,8 @@ CI runs `bash .ci/run`, which does the set-up, runs `make test`, prints
 `UNMET.md` and ends with the `N passed, N failed` line.
 
 CI time: `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
-5a89ab5 on an 8-CPU machine of the `chip` kind: 344 passed, 0 failed, its test
-cases 387 s in all. The test suite of the same commit pinned with taskset
+2d31c21 on an 8-CPU machine of the `chip` kind: 344 passed, 0 failed in 496 s
+(set-up included). The test suite of the same commit pinned with taskset
 (`make ci-scale`): 582 s on 2 CPUs, 470 s on 8 CPUs (2 cases failed in that
 8-CPU run, see UNMET.md); docs/ci-time.md has the time of each gate against
 the number of cells and the projection for twenty three-input cells.
