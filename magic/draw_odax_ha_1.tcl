@@ -1,7 +1,9 @@
 # Draws odax_ha_1 (half adder, 14 devices) box by box and saves
-# cells/odax_ha_1/odax_ha_1.mag.  The committed .mag is the source; this
-# script records how it was first drawn and is kept so the placement can be
-# read and changed.  Run from the project root:
+# cells/odax_ha_1/odax_ha_1.mag, or the file that ODAX_MAG_OUT names (path
+# without .mag).  This script is the layout's source:
+# tests/test_20_views.tcl runs it into a scratch folder and compares the
+# result with the committed .mag line by line, all but Magic's timestamp
+# line.  Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc magic/draw_odax_ha_1.tcl
 #
 # Units: microns.  Row template (specification file, "row"): height 3.78,
@@ -190,5 +192,7 @@ foreach {msg boxes} $why {
     puts "DRC: $msg: $boxes"
 }
 puts "DRC tiles: $n"
-save cells/$cell/$cell
+set out cells/$cell/$cell
+if {[info exists env(ODAX_MAG_OUT)]} { set out $env(ODAX_MAG_OUT) }
+save $out
 quit -noprompt

@@ -139,10 +139,28 @@ set cells {
     odax_gdimx_1 {phase 3 inputs {A B C} outputs {Y} function {}}
 }
 
-# Kit cells that make the kit-built equivalent of each odax cell, for the
-# datasheet comparison.
+# Kit-built equivalent of each odax cell, for the datasheet (`odax.tcl
+# report <cell>`, tcl/odax/report.tcl and datasheet.tcl): a netlist with the
+# cell's ports made of sg13g2_stdcell cells.  Form:
+#   <cell> { <instance> {<kit cell> {<kit pin> <net> ...}} ... }
+# naming every signal pin of each kit cell (pins as in the kit's CDL and
+# SPICE netlists); VDD and VSS join the cell's.  A net that is not a port of
+# the cell is an inner net and must have one driver.
+#  odax_ha_1: S = xor2(A, B); CO = and2(A, B).
+#  odax_fa_1: P = xor2(A, B); S = xor2(P, CI); G = and2(A, B);
+#    COn = a21oi(A1 = P, A2 = CI, B1 = G) = !((P & CI) | G); CO = inv(COn).
 set kit_equivalent {
-    odax_ha_1 {sg13g2_xor2_1 sg13g2_and2_1}
+    odax_ha_1 {
+        U1 {sg13g2_xor2_1 {A A B B X S}}
+        U2 {sg13g2_and2_1 {A A B B X CO}}
+    }
+    odax_fa_1 {
+        U1 {sg13g2_xor2_1  {A A B B X P}}
+        U2 {sg13g2_xor2_1  {A P B CI X S}}
+        U3 {sg13g2_and2_1  {A A B B X G}}
+        U4 {sg13g2_a21oi_1 {A1 P A2 CI B1 G Y COn}}
+        U5 {sg13g2_inv_1   {A COn Y CO}}
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -159,19 +177,36 @@ set kit_equivalent {
 #    default_max_fanout is 8, so a larger fanout limit would not be the one
 #    OpenSTA applies.
 #  die_area/core_area (x0 y0 x1 y1, core on the 0.48 x 3.78 site grid) and
-#    place_density: the floorplan.
+#    place_density: the floorplan.  spine's core, 74.40 x 71.82 um (155
+#    sites by 19 rows, 5343 um^2), was sized from the cell area of a Yosys
+#    mapping of blocks/spine/spine.v to the kit's typ Liberty (40
+#    sg13g2_dfrbp_1, 4 sg13g2_or2_1) with the LEF sizes of 8 odax_ha_1
+#    (5.28 x 3.78) and 8 odax_fa_1 (8.64 x 3.78): 2562 um^2, 48 % of the
+#    core, under the place density with room for the flow's port buffers;
+#    a smaller core was not tried.  The die keeps about 20 um of margin on
+#    each side for the power ring.
 #  flow_corner: the Liberty corner OpenROAD optimises with (the platform's
 #    LIB_FILES); the platform's setRC.tcl is the one RC set for its estimates.
 #  corner_rc: for each OpenSTA corner, the Liberty (kit and odax files named
 #    with this corner part) and the RC: the routed SPEF, one extraction by
 #    OpenRCX with the platform's rules file named here.  The platform has one
 #    RC set, so both corners pair with the same SPEF.
+#  sim: the gate-level simulation of the routed netlist (Icarus Verilog,
+#    blocks/<name>/<name>_tb.v): `vectors`, the fixed list, each
+#    {a8 b8 ci8 a b ci} in hex (the 8-bit and the 4-bit adder's inputs), then
+#    `random_vectors` more drawn with the Park-Miller generator
+#    (x <- 48271 x mod 2^31-1) from `seed`.  Every vector is checked; the
+#    verdict asks for as many checked as listed.  The fixed list: the carry
+#    chain's extremes (nothing, a full ripple from ci through all-propagate
+#    bits from either operand, all-generate with and without ci, the top bit
+#    alone, a ripple from bit 0 to the top), alternating patterns, and a
+#    generate at each bit alone.
 #  timeout_s: a step still running after this many seconds is stopped and
 #    fails (a guard, not a figure that is judged).
 set blocks {
     spine {
         top          spine
-        odax_cells   {odax_ha_1}
+        odax_cells   {odax_ha_1 odax_fa_1}
         registers    sg13g2_dfrbp_1
         clock        {name clk port clk period 5.0}
         input_delay  1.0
@@ -181,14 +216,44 @@ set blocks {
         output_load  0.010
         derate       {early 0.95 late 1.05}
         limits       {max_transition 1.0 max_capacitance 0.20 max_fanout 8}
-        die_area     {0 0 100 100}
-        core_area    {20.16 22.68 79.68 79.38}
+        die_area     {0 0 115 115}
+        core_area    {20.16 22.68 94.56 94.50}
         place_density 0.60
         flow_corner  typ
         corner_rc {
             typ  {liberty typ_1p20V_25C   rcx_rules rcx_patterns.rules spef 6_final.spef}
             slow {liberty slow_1p08V_125C rcx_rules rcx_patterns.rules spef 6_final.spef}
         }
-        timeout_s    {flow 1200 drc 600 lvs 300 sta 300}
+        sim {
+            vectors {
+                {00 00 0 0 0 0}
+                {ff 00 1 f 0 1}
+                {00 ff 1 0 f 1}
+                {ff ff 1 f f 1}
+                {ff ff 0 f f 0}
+                {80 80 0 8 8 0}
+                {7f 01 0 7 1 0}
+                {01 ff 0 1 f 0}
+                {ff 01 0 f 1 0}
+                {aa 55 0 a 5 0}
+                {aa 55 1 a 5 1}
+                {55 aa 1 5 a 1}
+                {55 aa 0 5 a 0}
+                {55 55 0 5 5 0}
+                {aa aa 1 a a 1}
+                {00 00 1 0 0 1}
+                {01 01 0 1 1 0}
+                {02 02 0 2 2 0}
+                {04 04 0 4 4 0}
+                {08 08 0 8 8 0}
+                {10 10 0 3 3 1}
+                {20 20 0 6 6 1}
+                {40 40 0 c c 1}
+                {0f f1 0 7 9 0}
+            }
+            random_vectors 200
+            seed 20261217
+        }
+        timeout_s    {flow 1200 drc 600 lvs 300 sta 300 sim 300}
     }
 }

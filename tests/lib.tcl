@@ -89,7 +89,64 @@ proc project_copy {{tag copy}} {
     return $dst
 }
 
+# The fixed list of damaged copies that every drawn cell goes through (the
+# developers' guide, "Rules for every check": the gate runs a fixed list of
+# faults on every design, none chosen by the commit).  Each is tests/cases/<cell>/<name>.patch, made for that cell;
+# its first lines say what it plants and which test must catch it.
+proc fault_list {} {
+    return {
+        fault_m1_spacing fault_m1_past_edge fault_contact_removed fault_inner_cut
+        fault_lef_pin_moved char_delay_halved
+        fault_lvs_w fault_lvs_w_narrow fault_lvs_l_long fault_lvs_l_short
+        lvs_w_inside lvs_w_narrow_inside lvs_l_long_inside lvs_l_short_inside
+        fault_port_swap
+    }
+}
+
+# A cell's patch of the list, as apply_patch takes it: "<cell>/<name>.patch".
+# Fails for a name that is not on the list.
+proc cell_patch {cell name} {
+    set name [file rootname $name]
+    if {$name ni [fault_list]} { error "$name is not on the fault list" }
+    return $cell/$name.patch
+}
+
+# The text of a patch of tests/cases (a path relative to it); fails when it
+# is missing.
+proc patch_text {patch} {
+    set p [file join $::t::root tests cases $patch]
+    if {![file isfile $p]} { error "missing patch $p" }
+    return [odax::read_file $p]
+}
+
+# The header of a patch: its lines before the first "--- " line.
+proc patch_header {patch} {
+    set t [patch_text $patch]
+    set i [string first "\n--- " "\n$t"]
+    if {$i < 0} { error "patch $patch has no '--- ' line" }
+    return [string range $t 0 [expr {$i - 1}]]
+}
+
+# The lines a patch removes and adds (hunk lines without their first
+# character): dict removed {lines} added {lines} files {paths}.
+proc patch_lines {patch} {
+    set rm {}; set add {}; set files {}
+    set inhunk 0
+    foreach l [split [patch_text $patch] \n] {
+        if {[regexp {^\+\+\+ b/(\S+)} $l -> f]} { lappend files $f; set inhunk 0; continue }
+        if {[string match "--- *" $l]} { set inhunk 0; continue }
+        if {[string match "@@ *" $l]} { set inhunk 1; continue }
+        if {!$inhunk} { continue }
+        switch -- [string index $l 0] {
+            - { lappend rm [string range $l 1 end] }
+            + { lappend add [string range $l 1 end] }
+        }
+    }
+    return [dict create removed $rm added $add files $files]
+}
+
 # Applies a patch from tests/cases to a copy; fails if it does not apply.
+# patch: a file name in tests/cases, or "<cell>/<name>.patch".
 proc apply_patch {dir patch} {
     set p [file join $::t::root tests cases $patch]
     if {![file isfile $p]} { error "missing patch $p" }
@@ -124,24 +181,44 @@ proc sums {dir {folders {lef cdl}}} {
     return $out
 }
 
-# The extracted netlist ::pex of ::cell comes from the views step; build it
-# when a test file runs on its own.
-proc need_pex {} {
-    if {![file isfile $::pex]} {
-        set r [odax_cmd views $::cell]
-        check {[dict get $r rc] == 0} "views $::cell failed: [dict get $r err]"
-    }
-    check {[file isfile $::pex]} "views did not write $::pex"
+# A cell's extracted netlist in this project's build folder.
+proc pex_of {cell} {
+    return [file join $::t::root build cells $cell ${cell}_pex.spice]
 }
 
-# A scratch copy of the project with ::cell's extracted netlist ::pex in its
-# build folder (project_copy leaves build/ out).
-proc copy_with_pex {tag} {
-    need_pex
+# The extracted netlist of a cell (default ::cell) comes from the views
+# step; build it when a test file runs on its own.
+proc need_pex {{cell {}}} {
+    if {$cell eq ""} { set cell $::cell }
+    set pex [pex_of $cell]
+    if {![file isfile $pex]} {
+        set r [odax_cmd views $cell]
+        check {[dict get $r rc] == 0} "views $cell failed: [dict get $r err]"
+    }
+    check {[file isfile $pex]} "views did not write $pex"
+}
+
+# A scratch copy of the project with the extracted netlists of cells
+# (default: every drawn cell, as `char` characterises them all) in its build
+# folder (project_copy leaves build/ out).
+proc copy_with_pex {tag {cells {}}} {
+    if {![llength $cells]} { set cells [odax::built_cells] }
+    foreach c $cells { need_pex $c }
     set d [project_copy $tag]
-    file mkdir [file join $d build cells $::cell]
-    file copy -force $::pex [file join $d build cells $::cell]
+    foreach c $cells {
+        file mkdir [file join $d build cells $c]
+        file copy -force [pex_of $c] [file join $d build cells $c]
+    }
     return $d
+}
+
+# Leaves only the named drawn cells drawn in a project copy: the layouts of
+# the others are removed, so that a step over every drawn cell (char) runs
+# on these alone.
+proc keep_only_cells {d cells} {
+    foreach c [odax::built_cells] {
+        if {$c ni $cells} { file delete [file join $d cells $c $c.mag] }
+    }
 }
 
 # The text of a file as committed at HEAD of the project's git repository

@@ -22,10 +22,13 @@ test cli.check_unknown_cell {
     check {[string match "*odax_nosuch_1*" [dict get $r err]]}
 }
 test cli.views_undrawn_cell {
-    # a cell of the product list that has no layout yet
-    set r [odax_cmd views odax_fa_1]
+    # the first cell of the product list that has no layout yet
+    set undrawn [lmap c [dict keys [odax::spec cells]] {expr {$c in [odax::built_cells] ? [continue] : $c}}]
+    check {[llength $undrawn]} "every cell of the specification is drawn"
+    set c [lindex $undrawn 0]
+    set r [odax_cmd views $c]
     one_line_error $r
-    check {[string match "*odax_fa_1*" [dict get $r err]]}
+    check {[string match "*$c*" [dict get $r err]]}
 }
 test cli.char_unknown_corner {
     set r [odax_cmd char -corner nokit]

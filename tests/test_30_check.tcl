@@ -1,18 +1,22 @@
 # The check step (tcl/odax/check.tcl) and its six gates: kit DRC on the cell
 # and on the abutment array, netgen LVS of the cell and of the array, the
 # XOR against the kit cells, and the LEF pins (their own tests are in
-# tests/test_35_lef_pins.tcl).
-#  - the real cell passes all six gates, its two DRC gates from one kit run;
-#  - damaged copies (patches in tests/cases), their views and arrays built
-#    by `check -only lvs` in each copy, then ONE kit DRC run on six slots
-#    (the real cell and array, and the cell and array of two copies): a
-#    Metal1 space below M1.b fails both DRC slots of its copy with M1.b
-#    reported and passes both LVS gates; a Metal1 shape past the cell edge
-#    passes the lone-cell slot and fails the array slot; the real slots
-#    pass.  One device's W or L, wider and narrower, just past the netgen
-#    tolerance fails LVS and just inside it passes; S and CO swapped in the
-#    .SUBCKT line pass the cell LVS (pins by name) and fail the array LVS
-#    (instances by position);
+# tests/test_35_lef_pins.tcl).  For every drawn cell (odax::built_cells):
+#  - the real cells pass all six gates, from one check command over all of
+#    them: every DRC gate from one kit run (two slots a cell);
+#  - damaged copies (tests/cases/<cell>/, the fixed list of tests/lib.tcl),
+#    their views and arrays built by `check -only lvs` in each copy, then
+#    ONE kit DRC run on six slots a cell (the real cell and array, and the
+#    cell and array of two copies): a Metal1 space below M1.b fails both DRC
+#    slots of its copy with M1.b reported and passes both LVS gates; a
+#    Metal1 shape past the cell edge passes the lone-cell slot and fails the
+#    array slot; the real slots pass.  One device's W or L (the device that
+#    each patch names), wider and narrower, just past the netgen tolerance
+#    fails LVS and just inside it passes; S and CO swapped in the .SUBCKT
+#    line pass the cell LVS (pins by name) and fail the array LVS (instances
+#    by position); an inner node cut in the layout fails the cell LVS;
+#  - the real cell holds Metal1 spaces of exactly M1.b (the passing side);
+# On odax_ha_1 alone (a gate's own logic):
 #  - grouped DRC on committed pack reports: an item fails its own slot
 #    only, an item in a cell of no slot fails all, each exit code against
 #    the items of the whole run, a cut or garbled report fails all; the
@@ -21,20 +25,19 @@
 #    report that lists no rule, or lacks a required rule group, or whose
 #    log has no completion line or a failed rule table), and on each term
 #    of their verdicts;
-#  - several cells in one command (a copy with a second cell): verdict
+#  - several cells in one command (a copy with a further cell): verdict
 #    lines and reports per cell, the error line names the failed cell;
 #  - a wrong name, a missing layout or a missing tool: one line on stderr,
 #    a non-zero exit, committed views untouched;
-#  - the XOR against the kit cells passes on the real cell and finds a kit
-#    cell copied under another name in each of the four row orientations.
-# Run time: two kit DRC runs (check.real_cell_passes and check.drc_six_slots,
-# 51 s and 46 s, each run_drc.py --mp=3 on 3 of 4 CPUs), eleven LVS-only
-# checks of a few seconds each, and seconds for the rest: 2 min 4 s in all
-# (`taskset -c 0-3 tclsh tests/run.tcl test_30_check`, 4 CPUs of an 8-CPU
-# machine whose other CPUs were busy), where the same command on commit
-# ce6bb1e (three full checks, six kit DRC runs) took 4 min 41 s on the
-# same CPUs.
-
+#  - the XOR against the kit cells finds a kit cell copied under another
+#    name in each of the four row orientations.
+# Run time with odax_ha_1 and odax_fa_1 drawn: two kit DRC runs
+# (check.real_cell_passes, 4 slots, 47 s; check.drc_slots_real_and_faults,
+# 12 slots, 59 s; each run_drc.py --mp=3 on 3 of 4 CPUs), 25 LVS-only checks
+# of 2 to 4 s each, and seconds for the rest: 2 min 51 s in all (`taskset -c
+# 0-3 tclsh tests/run.tcl test_30_check`, 4 CPUs of an 8-CPU machine whose
+# other CPUs were busy; 3 min 17 s in an earlier run).  With odax_ha_1 alone
+# the same command took 2 min 4 s.
 source [file join $::t::root tcl odax views.tcl]
 source [file join $::t::root tcl odax check.tcl]
 set cell odax_ha_1
@@ -555,134 +558,171 @@ test check.no_python {
 }
 
 # ---------------------------------------------------------------------------
-# The real cell: all six gates pass.
-test check.real_cell_passes {
-    set r [odax_cmd check $cell]
-    set vd [verdicts [dict get $r out]]
-    check {[dict get $r rc] == 0} "check failed: [dict get $r err] [dict get $r out]"
-    set gates {{DRC cell} {DRC array} {LVS cell} {LVS array} {XOR kit} {LEF pins}}
-    foreach g $gates {
-        check {[verdict $vd $g] eq "PASS"} "$g: [dict get $vd $g]"
+# The real cells: every drawn cell passes all six gates, from ONE check
+# command over all of them (one kit DRC run on a pack of each cell and its
+# array: two slots a cell).
+set gate_titles {{DRC cell} {DRC array} {LVS cell} {LVS array} {XOR kit} {LEF pins}}
+
+# The verdict of gate g of cell c in the output of a check over cells.
+proc cell_verdict {out cells c g} {
+    set pre [expr {[llength $cells] > 1 ? "$c: " : ""}]
+    if {![regexp -line "^[string map {. \\.} $pre]$g +(PASS|FAIL|NOT RUN) *(.*)$" $out -> v rest]} {
+        error "no verdict line '$pre$g' in: $out"
     }
-    set rpt [file join $::t::root build cells $cell check.rpt]
-    check {[file isfile $rpt]} "no check.rpt"
-    check {[regexp -all -line {PASS} [odax::read_file $rpt]] == [llength $gates]} "check.rpt holds [regexp -all -line {PASS} [odax::read_file $rpt]] PASS lines, not [llength $gates]"
-    # both DRC gates came from one kit run on a pack of the cell and its array
-    set drc [file join $::t::root build cells $cell drc]
+    return [list $v $rest]
+}
+
+test check.real_cell_passes {
+    set cells [odax::built_cells]
+    set r [odax_cmd check {*}$cells]
+    set out [dict get $r out]
+    check {[dict get $r rc] == 0} "check [join $cells] failed: [dict get $r err] $out"
+    foreach c $cells {
+        foreach g $::gate_titles {
+            set v [cell_verdict $out $cells $c $g]
+            check {[lindex $v 0] eq "PASS"} "$c $g: $v"
+        }
+        set rpt [file join $::t::root build cells $c check.rpt]
+        check {[file isfile $rpt]} "no check.rpt for $c"
+        set t [odax::read_file $rpt]
+        check {[string match "odax check $c\n*" $t]} "check.rpt of $c"
+        check {[regexp -all -line {PASS} $t] == [llength $::gate_titles]} "check.rpt of $c holds [regexp -all -line {PASS} $t] PASS lines, not [llength $::gate_titles]"
+    }
+    # every DRC gate came from one kit run on a pack of each cell and its array
+    set drc [expr {[llength $cells] > 1 ? [file join $::t::root build check [join $cells +]] : [file join $::t::root build cells [lindex $cells 0] drc]}]
     set slots [split [string trim [odax::read_file [file join $drc odax_drc_pack.slots]]] \n]
-    check {[llength $slots] == 2} $slots
-    check {[string match "slot 1 $cell/cell prefix s1__ *" [lindex $slots 0]]} [lindex $slots 0]
-    check {[string match "slot 2 $cell/array prefix s2__ *" [lindex $slots 1]]} [lindex $slots 1]
+    check {[llength $slots] == 2 * [llength $cells]} $slots
+    set k 0
+    foreach c $cells {
+        foreach kind {cell array} {
+            incr k
+            check {[string match "slot $k $c/$kind prefix s${k}__ *" [lindex $slots [expr {$k - 1}]]]} [lindex $slots [expr {$k - 1}]]
+        }
+    }
     set reports [glob -nocomplain -directory [file join $drc run] *_full.lyrdb]
     check {[llength $reports] == 1} "[llength $reports] merged DRC reports"
 }
 
-# The other side of M1.b: the real cell holds Metal1 spaces of exactly the
+# The other side of M1.b: each real cell holds Metal1 spaces of exactly the
 # rule's value (read from the kit's DRC rule table), and it passes both DRC
 # gates in check.real_cell_passes.
-test check.real_cell_metal1_at_rule {
-    set json [file join [odax::pdk] libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
-    odax::need_file $json
-    regexp {"M1_b":\s*([0-9.]+)} [odax::read_file $json] -> rule
-    set gds [file join $::t::root build cells $cell $cell.gds]
-    check {[file isfile $gds]} "no $gds (check.real_cell_passes builds it)"
-    set out [exec $::env(PYTHON_EXE) -c [join [list \
-        "import klayout.db as db" \
-        "l = db.Layout(); l.read('$gds'); c = l.cell('$cell')" \
-        "r = db.Region(c.begin_shapes_rec(l.find_layer(8, 0))).merged()" \
-        "d = int(round($rule / l.dbu))" \
-        "print(r.space_check(d).count(), r.space_check(d + 5).count())"] \n]]
-    lassign $out below at
-    check {$below == 0} "$below Metal1 spaces below $rule um"
-    check {$at > 0} "no Metal1 space at $rule um: the just-inside side is not shown"
+foreach bc [odax::built_cells] {
+    test check.real_cell_metal1_at_rule.$bc [list apply {{cell} {
+        set json [file join [odax::pdk] libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
+        odax::need_file $json
+        check {[regexp {"M1_b":\s*([0-9.]+)} [odax::read_file $json] -> rule]} "no M1_b in the kit's rule table"
+        set gds [file join $::t::root build cells $cell $cell.gds]
+        check {[file isfile $gds]} "no $gds (check.real_cell_passes builds it)"
+        set out [exec $::env(PYTHON_EXE) -c [join [list \
+            "import klayout.db as db" \
+            "l = db.Layout(); l.read('$gds'); c = l.cell('$cell')" \
+            "r = db.Region(c.begin_shapes_rec(l.find_layer(8, 0))).merged()" \
+            "d = int(round($rule / l.dbu))" \
+            "print(r.space_check(d).count(), r.space_check(d + 5).count())"] \n]]
+        lassign $out below at
+        check {$below == 0} "$below Metal1 spaces below $rule um"
+        check {$at > 0} "no Metal1 space at $rule um: the just-inside side is not shown"
+    }} $bc]
 }
 
-# The two DRC faults, built by the product's own code: `check -only lvs`
-# in each damaged copy runs the views step (the cell's GDS) and builds the
-# abutment array (its GDS), then its two LVS gates.
+# The two DRC faults of each cell, built by the product's own code: `check
+# -only lvs` in each damaged copy runs the views step (the cell's GDS) and
+# builds the abutment array (its GDS), then its two LVS gates.  Per cell
+# (tests/cases/<cell>/, each patch's header says where):
 #  - fault_m1_spacing.patch: a Metal1 space of 0.175 um, one grid step
 #    below M1.b; LVS still passes;
-#  - fault_m1_past_edge.patch: a floating Metal1 rectangle that reaches
-#    0.09 um past the cell's left edge: clean in the lone cell, 0.01 um
-#    below M1.b beside the cell to its left in the array.
-# Then one kit DRC run on six slots (drc_slots): the real cell and array
-# (built by check.real_cell_passes) and the cell and array of each copy.
-proc fault_copy {tag patch} {
+#  - fault_m1_past_edge.patch: a Metal1 shape that reaches past the cell's
+#    edge: clean in the lone cell, below M1.b beside its neighbour in the
+#    array.
+# Then one kit DRC run on six slots a cell (drc_slots): the real cell and
+# array (built by check.real_cell_passes) and the cell and array of each
+# copy, for every drawn cell.
+proc fault_copy {tag cell name} {
     set d [project_copy $tag]
-    apply_patch $d $patch
-    set r [odax_cmd -dir $d check $::cell -only lvs]
-    foreach f [list $::cell.gds abut/${::cell}_abut.gds] {
-        check {[file isfile [file join $d build cells $::cell $f]]} "check -only lvs did not build $f in the copy: [dict get $r err]"
+    apply_patch $d [cell_patch $cell $name]
+    set r [odax_cmd -dir $d check $cell -only lvs]
+    foreach f [list $cell.gds abut/${cell}_abut.gds] {
+        check {[file isfile [file join $d build cells $cell $f]]} "check -only lvs did not build $f in the copy: [dict get $r err]"
     }
     return [list $d $r]
 }
 
-test check.fault_m1_spacing_lvs {
-    lassign [fault_copy check_m1 fault_m1_spacing.patch] d r
-    set vd [verdicts [dict get $r out]]
-    check {[verdict $vd {LVS cell}] eq "PASS"} "LVS cell: [dict get $vd {LVS cell}]"
-    check {[verdict $vd {LVS array}] eq "PASS"} "LVS array: [dict get $vd {LVS array}]"
-    check {[dict get $r rc] == 0} [dict get $r err]
-    set ::m1dir $d
+foreach bc [odax::built_cells] {
+    test check.fault_m1_spacing_lvs.$bc [list apply {{cell} {
+        lassign [fault_copy check_m1_$cell $cell fault_m1_spacing] d r
+        set vd [verdicts [dict get $r out]]
+        check {[verdict $vd {LVS cell}] eq "PASS"} "LVS cell: [dict get $vd {LVS cell}]"
+        check {[verdict $vd {LVS array}] eq "PASS"} "LVS array: [dict get $vd {LVS array}]"
+        check {[dict get $r rc] == 0} [dict get $r err]
+        dict set ::faultdirs $cell m1 $d
+    }} $bc]
+
+    test check.fault_m1_past_edge_build.$bc [list apply {{cell} {
+        lassign [fault_copy check_m1edge_$cell $cell fault_m1_past_edge] d r
+        dict set ::faultdirs $cell edge $d
+    }} $bc]
 }
 
-test check.fault_m1_past_edge_build {
-    lassign [fault_copy check_m1edge fault_m1_past_edge.patch] d r
-    set ::edgedir $d
-}
-
-test check.drc_six_slots {
-    foreach v {::m1dir ::edgedir} {
-        check {[info exists $v]} "the damaged copies were not built"
-    }
+test check.drc_slots_real_and_faults {
     set slots {}
-    foreach {tag root} [list real $::t::root m1 $::m1dir edge $::edgedir] {
-        set b [file join $root build cells $cell]
-        lappend slots [list $tag/cell [file join $b $cell.gds] $cell] \
-            [list $tag/array [file join $b abut ${cell}_abut.gds] ${cell}_abut]
+    foreach c [odax::built_cells] {
+        foreach k {m1 edge} {
+            check {[info exists ::faultdirs] && [dict exists $::faultdirs $c $k]} "the $k copy of $c was not built"
+        }
+        foreach {tag root} [list real $::t::root m1 [dict get $::faultdirs $c m1] edge [dict get $::faultdirs $c edge]] {
+            set b [file join $root build cells $c]
+            lappend slots [list $c/$tag/cell [file join $b $c.gds] $c] \
+                [list $c/$tag/array [file join $b abut ${c}_abut.gds] ${c}_abut]
+        }
     }
     set t0 [clock seconds]
-    set ::six [odax::check::drc_slots $slots [file join [odax::build tmp] check_drc6] [odax::check::kit]]
-    puts "drc_slots: six slots in one kit DRC run, [expr {[clock seconds] - $t0}] s"
-    check {[dict keys $::six] eq [lmap s $slots {lindex $s 0}]} [dict keys $::six]
-    check {[dict get $::six real/cell verdict] eq "PASS"} "real cell: [dict get $::six real/cell detail]"
-    check {[dict get $::six real/array verdict] eq "PASS"} "real array: [dict get $::six real/array detail]"
-}
-
-proc six {slot} {
-    check {[info exists ::six]} "the grouped DRC run did not run"
-    return [dict get $::six $slot]
-}
-
-# Both DRC slots of the M1.b copy fail and name M1.b.
-test check.fault_m1_spacing {
-    foreach s {m1/cell m1/array} {
-        set v [six $s]
-        check {[dict get $v verdict] eq "FAIL"} "$s passed a Metal1 space below the rule"
-        check {[string match "*(M1.b x*" [dict get $v detail]]} "$s does not report M1.b: [dict get $v detail]"
+    set ::fslots [odax::check::drc_slots $slots [file join [odax::build tmp] check_drc_faults] [odax::check::kit]]
+    puts "drc_slots: [llength $slots] slots in one kit DRC run, [expr {[clock seconds] - $t0}] s"
+    check {[dict keys $::fslots] eq [lmap s $slots {lindex $s 0}]} [dict keys $::fslots]
+    foreach c [odax::built_cells] {
+        foreach kind {cell array} {
+            set v [dict get $::fslots $c/real/$kind]
+            check {[dict get $v verdict] eq "PASS"} "real $c $kind: [dict get $v detail]"
+        }
     }
 }
 
-# The lone cell passes and the array fails with M1.b: a single slot of the
-# copy fails while the other passes.
-test check.fault_m1_past_edge_array_only {
-    set v [six edge/cell]
-    check {[dict get $v verdict] eq "PASS"} "edge/cell: [dict get $v detail]"
-    set v [six edge/array]
-    check {[dict get $v verdict] eq "FAIL"} "edge/array passed a Metal1 space below the rule across the cell edge"
-    check {[string match "*(M1.b x*" [dict get $v detail]]} "edge/array does not report M1.b: [dict get $v detail]"
+proc fslot {slot} {
+    check {[info exists ::fslots]} "the grouped DRC run did not run"
+    return [dict get $::fslots $slot]
+}
+
+foreach bc [odax::built_cells] {
+    # Both DRC slots of the M1.b copy fail and name M1.b.
+    test check.fault_m1_spacing.$bc [list apply {{cell} {
+        foreach kind {cell array} {
+            set v [fslot $cell/m1/$kind]
+            check {[dict get $v verdict] eq "FAIL"} "$cell $kind passed a Metal1 space below the rule"
+            check {[string match "*(M1.b x*" [dict get $v detail]]} "$cell $kind does not report M1.b: [dict get $v detail]"
+        }
+    }} $bc]
+
+    # The lone cell passes and the array fails with M1.b: a single slot of
+    # the copy fails while the other passes.
+    test check.fault_m1_past_edge_array_only.$bc [list apply {{cell} {
+        set v [fslot $cell/edge/cell]
+        check {[dict get $v verdict] eq "PASS"} "$cell edge/cell: [dict get $v detail]"
+        set v [fslot $cell/edge/array]
+        check {[dict get $v verdict] eq "FAIL"} "$cell edge/array passed a Metal1 space below the rule across the cell edge"
+        check {[string match "*(M1.b x*" [dict get $v detail]]} "$cell edge/array does not report M1.b: [dict get $v detail]"
+    }} $bc]
 }
 
 # Several cells in one command.  A copy of the project gets a second cell,
 # odax_ha_2 (a row of the specification with odax_ha_1's ports): odax_ha_1's
 # layout, CDL, LEF and Verilog module with the name changed, and its CDL
-# from tests/cases/fault_port_swap.patch (S and CO swapped in the .SUBCKT
-# line).  `check odax_ha_1 odax_ha_2 -only lvs`: each verdict line carries
+# from tests/cases/odax_ha_1/fault_port_swap.patch (S and CO swapped in the
+# .SUBCKT line).  `check odax_ha_1 odax_ha_2 -only lvs`: each verdict line carries
 # its cell, each cell gets its own check.rpt, odax_ha_2's LVS array fails
 # alone and the error line names it.  (LVS only: no DRC run.)
 test check.several_cells {
     set d [project_copy check_two]
-    apply_patch $d fault_port_swap.patch
+    apply_patch $d [cell_patch $cell fault_port_swap]
     file mkdir [file join $d cells odax_ha_2]
     foreach {from to} [list cells/$cell/$cell.mag cells/odax_ha_2/odax_ha_2.mag \
                            cells/$cell/$cell.cdl cells/odax_ha_2/odax_ha_2.cdl \
@@ -714,62 +754,98 @@ test check.several_cells {
 
 # The LVS faults touch the CDL only: the layout is the real cell's, whose
 # DRC gates pass in check.real_cell_passes.  These runs take the LVS gates.
-proc lvs_copy {tag patch} {
+proc lvs_copy {tag cell name} {
     set d [project_copy $tag]
-    apply_patch $d $patch
-    foreach f [list cells/$::cell/$::cell.mag magic/views.tcl] {
+    apply_patch $d [cell_patch $cell $name]
+    foreach f [list cells/$cell/$cell.mag magic/views.tcl] {
         check {[odax::read_file [file join $d $f]] eq [odax::read_file [file join $::t::root $f]]} \
-            "$patch changes $f, not only the schematic"
+            "$name changes $f, not only the schematic"
     }
     return $d
 }
 
-# One device's W or L, wider and narrower, just past and just inside the
-# netgen setup's tolerance (the specification's lvs_mos_rel): past fails the
-# cell LVS with property errors, inside passes both LVS gates.
-foreach {patch prop side} {
-    fault_lvs_w.patch         w past
-    lvs_w_inside.patch        w inside
-    fault_lvs_w_narrow.patch  w past
-    lvs_w_narrow_inside.patch w inside
-    fault_lvs_l_long.patch    l past
-    lvs_l_long_inside.patch   l inside
-    fault_lvs_l_short.patch   l past
-    lvs_l_short_inside.patch  l inside
-} {
-    test check.lvs_tolerance.[file rootname $patch] [list apply {{patch prop side} {
-        set d [lvs_copy check_[file rootname $patch] $patch]
-        set rel [odax::spec tolerance lvs_mos_rel]
-        set v0 [cdl_prop [odax::read_file [file join $::t::root cells $::cell $::cell.cdl]] MN2 $prop]
-        set v1 [cdl_prop [odax::read_file [file join $d cells $::cell $::cell.cdl]] MN2 $prop]
-        set off [expr {abs($v1 - $v0) / $v0}]
-        if {$side eq "past"} {
-            # past the tolerance by less than a tenth of it
-            check {$off > $rel && $off < 1.2 * $rel} "$prop $v1 n is not just past $rel of $v0 n ($off)"
-        } else {
-            check {$off > 0.9 * $rel && $off < $rel} "$prop $v1 n is not just inside $rel of $v0 n ($off)"
-        }
-        set r [odax_cmd -dir $d check $::cell -only lvs]
-        set vd [verdicts [dict get $r out]]
-        if {$side eq "past"} {
-            check {[dict get $r rc] != 0} "check passed $prop $v1 n against a drawn $v0 n"
-            check {[verdict $vd {LVS cell}] eq "FAIL"} "LVS cell: [dict get $vd {LVS cell}]"
-            check {[string match -nocase "*property errors*" [lindex [dict get $vd {LVS cell}] 1]]} [dict get $vd {LVS cell}]
-        } else {
-            check {[dict get $r rc] == 0} "check failed $prop $v1 n, inside the tolerance: [dict get $r err]"
-            check {[verdict $vd {LVS cell}] eq "PASS"}
-            check {[verdict $vd {LVS array}] eq "PASS"}
-        }
-    }} $patch $prop $side]
+# The one device line that a CDL patch changes: {device old-line new-line}.
+proc patched_device {cell name} {
+    set pl [patch_lines [cell_patch $cell $name]]
+    set rm [lsearch -all -inline -regexp [dict get $pl removed] {^M}]
+    set add [lsearch -all -inline -regexp [dict get $pl added] {^M}]
+    check {[llength $rm] == 1 && [llength $add] == 1} "$name: [llength $rm] device lines removed, [llength $add] added"
+    set dev [lindex $rm 0 0]
+    check {[lindex $add 0 0] eq $dev} "$name: removes $dev, adds [lindex $add 0 0]"
+    return [list $dev [lindex $rm 0] [lindex $add 0]]
 }
 
-test check.fault_port_swap {
-    set d [lvs_copy check_swap fault_port_swap.patch]
-    set ports [odax::views::subckt_ports [odax::read_file [file join $d cells $cell $cell.cdl]] $cell]
-    check {$ports eq {CO S A B VDD VSS}} "patched ports $ports"
-    set r [odax_cmd -dir $d check $cell -only lvs]
-    set vd [verdicts [dict get $r out]]
-    check {[dict get $r rc] != 0} "check passed S and CO swapped in the .SUBCKT line"
-    check {[verdict $vd {LVS cell}] eq "PASS"} "LVS cell (pins by name): [dict get $vd {LVS cell}]"
-    check {[verdict $vd {LVS array}] eq "FAIL"} "LVS array: [dict get $vd {LVS array}]"
+# One device's W or L, wider and narrower, just past and just inside the
+# netgen setup's tolerance (the specification's lvs_mos_rel), for every
+# drawn cell (the device is the one each patch changes): past fails the
+# cell LVS with property errors, inside passes both LVS gates.
+foreach bc [odax::built_cells] {
+    foreach {name prop side} {
+        fault_lvs_w         w past
+        lvs_w_inside        w inside
+        fault_lvs_w_narrow  w past
+        lvs_w_narrow_inside w inside
+        fault_lvs_l_long    l past
+        lvs_l_long_inside   l inside
+        fault_lvs_l_short   l past
+        lvs_l_short_inside  l inside
+    } {
+        test check.lvs_tolerance.$name.$bc [list apply {{cell name prop side} {
+            lassign [patched_device $cell $name] dev old new
+            set d [lvs_copy check_${name}_$cell $cell $name]
+            set other [expr {$prop eq "w" ? "l" : "w"}]
+            set cdl0 [odax::read_file [file join $::t::root cells $cell $cell.cdl]]
+            set cdl1 [odax::read_file [file join $d cells $cell $cell.cdl]]
+            check {[cdl_prop $cdl0 $dev $other] == [cdl_prop $cdl1 $dev $other]} "$name changes $other of $dev too"
+            set rel [odax::spec tolerance lvs_mos_rel]
+            set v0 [cdl_prop $cdl0 $dev $prop]
+            set v1 [cdl_prop $cdl1 $dev $prop]
+            set off [expr {abs($v1 - $v0) / $v0}]
+            if {$side eq "past"} {
+                # past the tolerance by less than a fifth of it
+                check {$off > $rel && $off < 1.2 * $rel} "$dev $prop $v1 n is not just past $rel of $v0 n ($off)"
+            } else {
+                check {$off > 0.9 * $rel && $off < $rel} "$dev $prop $v1 n is not just inside $rel of $v0 n ($off)"
+            }
+            set r [odax_cmd -dir $d check $cell -only lvs]
+            set vd [verdicts [dict get $r out]]
+            if {$side eq "past"} {
+                check {[dict get $r rc] != 0} "check passed $dev $prop $v1 n against a drawn $v0 n"
+                check {[verdict $vd {LVS cell}] eq "FAIL"} "LVS cell: [dict get $vd {LVS cell}]"
+                check {[string match -nocase "*property errors*" [lindex [dict get $vd {LVS cell}] 1]]} [dict get $vd {LVS cell}]
+            } else {
+                check {[dict get $r rc] == 0} "check failed $dev $prop $v1 n, inside the tolerance: [dict get $r err]"
+                check {[verdict $vd {LVS cell}] eq "PASS"}
+                check {[verdict $vd {LVS array}] eq "PASS"}
+            }
+        }} $bc $name $prop $side]
+    }
+
+    # S and CO swapped in the .SUBCKT line: the cell LVS (pins by name)
+    # passes, the array LVS (the cell placed by position) fails.
+    test check.fault_port_swap.$bc [list apply {{cell} {
+        set d [lvs_copy check_swap_$cell $cell fault_port_swap]
+        set want [odax::views::expected_ports $cell]
+        set i [lsearch -exact $want S]; set j [lsearch -exact $want CO]
+        set want [lreplace [lreplace $want $i $i CO] $j $j S]
+        set ports [odax::views::subckt_ports [odax::read_file [file join $d cells $cell $cell.cdl]] $cell]
+        check {$ports eq $want} "patched ports $ports, expected $want"
+        set r [odax_cmd -dir $d check $cell -only lvs]
+        set vd [verdicts [dict get $r out]]
+        check {[dict get $r rc] != 0} "check passed S and CO swapped in the .SUBCKT line"
+        check {[verdict $vd {LVS cell}] eq "PASS"} "LVS cell (pins by name): [dict get $vd {LVS cell}]"
+        check {[verdict $vd {LVS array}] eq "FAIL"} "LVS array: [dict get $vd {LVS array}]"
+    }} $bc]
+
+    # An inner node cut in the layout (tests/cases/<cell>/fault_inner_cut.patch,
+    # its header names the node): the cell LVS fails.
+    test check.fault_inner_cut.$bc [list apply {{cell} {
+        set d [project_copy check_cut_$cell]
+        apply_patch $d [cell_patch $cell fault_inner_cut]
+        check {[odax::read_file [file join $d cells $cell $cell.mag]] ne [odax::read_file [file join $::t::root cells $cell $cell.mag]]} "the patch changed nothing"
+        set r [odax_cmd -dir $d check $cell -only lvs]
+        set vd [verdicts [dict get $r out]]
+        check {[dict get $r rc] != 0} "check -only lvs passed with an inner node cut"
+        check {[verdict $vd {LVS cell}] eq "FAIL"} "LVS cell: [dict get $vd {LVS cell}]"
+    }} $bc]
 }

@@ -1,24 +1,32 @@
 # The LEF pin gate of `odax.tcl check` (klayout/lef_pins.py): every port of
 # the cell's .subckt line is a PIN of the committed LEF and every PIN a port,
-# each with a Metal1 RECT on the GDS shape that carries its label.  Damaged
-# copies: a pin moved off its shape (odax product requirements, section 7),
-# a pin moved onto another net, a pin deleted, renamed or added.  The LEF
-# regeneration comparison is in tests/test_20_views.tcl.
+# each with a Metal1 RECT on the GDS shape that carries its label.  For every
+# drawn cell: the real LEF passes, and a pin moved off its shape (odax
+# product requirements, section 7; tests/cases/<cell>/fault_lef_pin_moved
+# .patch) fails, naming that pin.  On odax_ha_1 alone (the gate's own
+# logic): a pin moved onto another net, a pin deleted, renamed or added, a
+# missing or garbled input.  The LEF regeneration comparison is in
+# tests/test_20_views.tcl.
 source [file join $::t::root tcl odax views.tcl]
 source [file join $::t::root tcl odax check.tcl]
 set cell odax_ha_1
-set gds [file join $::t::root build cells $cell $cell.gds]
-set pex [file join $::t::root build cells $cell ${cell}_pex.spice]
-set ports [odax::views::subckt_ports [odax::read_file [file join $::t::root cells $cell $cell.cdl]] $cell]
 
-# Runs lef_pins.py on a LEF file against the real GDS and the CDL's ports;
-# returns the gate's verdict dict.
-proc lef_run {lef {tag lef_run}} {
-    need_pex
+proc ports_of {cell} {
+    return [odax::views::subckt_ports [odax::read_file [file join $::t::root cells $cell $cell.cdl]] $cell]
+}
+set ports [ports_of $cell]
+set gds [file join $::t::root build cells $cell $cell.gds]
+
+# Runs lef_pins.py on a LEF file against the real GDS and the CDL's ports
+# of a cell (default odax_ha_1); returns the gate's verdict dict.
+proc lef_run {lef {tag lef_run} {cell {}}} {
+    if {$cell eq ""} { set cell $::cell }
+    need_pex $cell
+    set ports [ports_of $cell]
     set log [file join [odax::build tmp] $tag.out]
     set rc [odax::run $log $::env(PYTHON_EXE) [file join $::t::root klayout lef_pins.py] \
-        $lef $::gds $::cell [join $::ports ,]]
-    return [odax::check::lef_verdict $rc [odax::read_file $log] $::ports]
+        $lef [file join $::t::root build cells $cell $cell.gds] $cell [join $ports ,]]
+    return [odax::check::lef_verdict $rc [odax::read_file $log] $ports]
 }
 
 # Writes a changed copy of the committed LEF; returns its path.
@@ -28,23 +36,57 @@ proc lef_variant {tag text} {
     return $f
 }
 
-proc committed_lef {} {
-    return [committed lef/$::cell.lef]
+proc committed_lef {{cell {}}} {
+    if {$cell eq ""} { set cell $::cell }
+    return [committed lef/$cell.lef]
 }
 
-test lef_pins.real_cell_passes {
-    check {$ports eq {S CO A B VDD VSS}} "ports of the .subckt line: $ports"
-    set r [odax_cmd check $cell -only lef]
-    check {[dict get $r rc] == 0} "check -only lef failed: [dict get $r err]"
-    check {[regexp -line {^LEF pins\s+PASS\s+6 pins} [dict get $r out]]} [dict get $r out]
-    set v [lef_run [lef_variant lef_committed [committed_lef]]]
-    check {[dict get $v verdict] eq "PASS"} [dict get $v detail]
+# The pin whose RECT a LEF patch moves: the PIN block of the committed LEF
+# that holds the RECT line the patch removes.
+proc moved_pin {cell name} {
+    set pl [patch_lines [cell_patch $cell $name]]
+    check {[dict get $pl files] eq [list lef/$cell.lef]} "the patch changes [dict get $pl files]"
+    set rm [dict get $pl removed]
+    check {[llength $rm] == 1 && [llength [dict get $pl added]] == 1} "the patch removes [llength $rm] lines and adds [llength [dict get $pl added]]"
+    set line [string trim [lindex $rm 0]]
+    check {[string match "RECT *" $line]} "the removed line is not a RECT: $line"
+    set pins {}
+    foreach {- pin body} [regexp -all -inline {\n  PIN (\S+)\n(.*?)\n  END \1\n} [committed_lef $cell]] {
+        if {[string first $line $body] >= 0} { lappend pins $pin }
+    }
+    check {[llength $pins] == 1} "the moved RECT '$line' lies in the PIN blocks {$pins}"
+    return [lindex $pins 0]
 }
 
-# Damaged copies of the committed LEF (patches in tests/cases), each caught
-# by the gate with the failing pin named.
+foreach bc [odax::built_cells] {
+    test lef_pins.real_cell_passes.$bc [list apply {{cell} {
+        set ports [ports_of $cell]
+        check {$ports eq [odax::views::expected_ports $cell]} "ports of the .subckt line: $ports"
+        set r [odax_cmd check $cell -only lef]
+        check {[dict get $r rc] == 0} "check -only lef failed: [dict get $r err]"
+        check {[regexp -line "^LEF pins\\s+PASS\\s+[llength $ports] pins" [dict get $r out]]} [dict get $r out]
+        set v [lef_run [lef_variant lef_committed_$cell [committed_lef $cell]] lef_run_$cell $cell]
+        check {[dict get $v verdict] eq "PASS"} [dict get $v detail]
+    }} $bc]
+
+    # A pin moved off its shape (odax product requirements, section 7),
+    # tests/cases/<cell>/fault_lef_pin_moved.patch: the gate fails and names
+    # the pin whose RECT the patch moves.
+    test lef_pins.fault_lef_pin_moved.$bc [list apply {{cell} {
+        set pin [moved_pin $cell fault_lef_pin_moved]
+        set d [project_copy lef_moved_$cell]
+        apply_patch $d [cell_patch $cell fault_lef_pin_moved]
+        set lef [file join $d lef $cell.lef]
+        check {[odax::read_file $lef] ne [committed lef/$cell.lef]} "the patch changed nothing"
+        set v [lef_run $lef lef_moved_$cell $cell]
+        check {[dict get $v verdict] eq "FAIL"} "pin $pin moved passed: [dict get $v detail]"
+        check {[string match "pin $pin FAIL: RECT * is not inside Metal1" [dict get $v detail]]} "pin $pin moved: [dict get $v detail]"
+    }} $bc]
+}
+
+# Damaged copies of odax_ha_1's committed LEF (patches in tests/cases), each
+# caught by the gate with the failing pin named.
 foreach {patch want} {
-    fault_lef_pin_moved.patch     "pin S FAIL: RECT * is not inside Metal1"
     fault_lef_pin_wrong_net.patch "pin S FAIL: the Metal1 under RECT * carries no label S"
     fault_lef_pin_deleted.patch   "pin B FAIL: a port of the .subckt line with no PIN*"
     fault_lef_pin_renamed.patch   "pin B FAIL: a port of the .subckt line with no PIN*"

@@ -1,34 +1,53 @@
-# The characterisation step (tcl/odax/char.tcl, liberty.tcl, verilog.tcl):
+# The characterisation step (tcl/odax/char.tcl, liberty.tcl, verilog.tcl),
+# which characterises every drawn cell (odax::built_cells) in one run:
 # - char at the CI corners (typ and slow) in a project copy regenerates each
 #   committed Liberty file within the specification's tolerance; the
 #   reference mode (-reference, a fine fixed step) at the same corners in a
 #   second copy, run at the same time, writes no committed file, agrees with
 #   the default mode on every figure within the same tolerance, and needs at
-#   least four times the default mode's solver iterations (counts that
-#   ngspice reports, not seconds; planted counts just past that limit, one
-#   cell short and cut lines fail);
+#   least four times the default mode's solver iterations for every cell
+#   (counts that ngspice reports, not seconds; planted counts just past that
+#   limit, one cell short and cut lines fail);
 # - -jobs 1 and -jobs 3 on three cells (odax_ha_1 and two copies of it under
-#   made-up names, in a copy whose specification has a 3 x 3 table) give
-#   byte-identical Liberty files, and the runner of side-by-side sessions
-#   reports each command's own exit code, its time-out and a folder it
-#   cannot enter;
+#   made-up names, in a copy whose specification has a 3 x 3 table and in
+#   which the other drawn cells' layouts are removed) give byte-identical
+#   Liberty files, and the runner of side-by-side sessions reports each
+#   command's own exit code, its time-out and a folder it cannot enter;
 # - the comparison itself on planted copies of the committed file: a figure of
 #   each kind just past and just inside its limit on each side, each term of
 #   the limit (relative and absolute), one table entry changed among equal
-#   ones, a delay halved (tests/cases/char_delay_halved.patch), a missing
-#   timing group, a missing leakage group, a changed condition, a garbled
-#   file;
-# - verilog/odax.v equals the model regenerated from the committed Liberty
-#   files and its path delays equal the Liberty values; iverilog compiles it;
-# - OpenSTA reads each committed Liberty file with no error or warning, and
-#   its worst arrival through the cell equals the Liberty's greatest delay;
+#   ones, a missing timing group, a missing leakage group, a changed
+#   condition, a garbled file; for every drawn cell, a delay halved
+#   (tests/cases/<cell>/char_delay_halved.patch) is the one difference found,
+#   at the cell, arc and table entry that the patch's header names;
+# - for every drawn cell: the committed Liberty files hold its area, a
+#   leakage group per input state, and the timing and power groups (related
+#   pin, when, sense) that the specification's function calls for, worked
+#   out here from the function (tests/bench/liberty.tcl's evaluator, not the
+#   characteriser's); the characteriser's plan switches the same outputs;
+#   verilog/odax.v equals the model regenerated from the committed Liberty
+#   files and the cell's path delays equal the Liberty values; OpenSTA reads
+#   each committed Liberty file with no error or warning, and its worst
+#   arrival through the cell equals the Liberty's greatest delay; iverilog
+#   compiles the model;
 # - the greatest/least selections on unequal inputs in both orders;
 # - the result-file parser on missing, garbled and non-finite values, the
 #   solver-count reader on a log without counts;
-# - wrong corner, bad temperature, bad -jobs, missing ngspice, missing
-#   netlist or LEF, a netlist with its pins out of order or a device model it
-#   cannot load: one line on stderr, exit 1, committed files untouched.
+# - on odax_ha_1 alone (in copies where it is the only drawn cell): wrong
+#   corner, bad temperature, bad -jobs, missing ngspice, missing netlist or
+#   LEF, a netlist with its pins out of order or a device model it cannot
+#   load: one line on stderr, exit 1, committed files untouched.
+# The four runs of char.regenerated_within_tolerance take each -jobs from
+# the CPUs this process may use (odax::cpus): a default run a quarter of
+# them, a reference run half of them (it is the longer), at least 1 and at
+# most the number of drawn cells.  Run time with odax_ha_1 and odax_fa_1
+# drawn: 13 min 38 s (`taskset -c 0-3 tclsh tests/run.tcl test_40_char`, 4
+# CPUs of a busy 8-CPU machine: default -jobs 1, reference -jobs 2), of
+# which 13 min are those four runs; the reference session of odax_fa_1 at
+# each corner (one ngspice session, about 13 min) sets that time, whatever
+# -jobs.  The rest takes about 40 s.
 source [file join $::t::root tcl odax char.tcl]
+source [file join $::t::root tests bench liberty.tcl]
 
 set cell odax_ha_1
 set pex [file join $::t::root build cells $cell ${cell}_pex.spice]
@@ -61,10 +80,15 @@ test char.regenerated_within_tolerance {
     set before [sums $::t::root {lib verilog}]
     set rbefore [sums $dr {lib verilog}]
     set pipes {}
+    set n [llength [odax::built_cells]]
+    set cpus [odax::cpus]
+    set jd [expr {max(1, min($n, $cpus / 4))}]
+    set jr [expr {max(1, min($n, $cpus / 2))}]
+    puts "char runs: $n cells, $cpus CPUs: default -jobs $jd, reference -jobs $jr"
     foreach corner [odax::spec ci_corners] {
         check {[file isfile [lib_path $::t::root $corner]]} "no committed Liberty for $corner"
-        lappend pipes default,$corner [open "|[list [info nameofexecutable] [file join $d bin odax.tcl] char -corner $corner -jobs 1] 2>@1" r]
-        lappend pipes reference,$corner [open "|[list [info nameofexecutable] [file join $dr bin odax.tcl] char -corner $corner -jobs 1 -reference] 2>@1" r]
+        lappend pipes default,$corner [open "|[list [info nameofexecutable] [file join $d bin odax.tcl] char -corner $corner -jobs $jd] 2>@1" r]
+        lappend pipes reference,$corner [open "|[list [info nameofexecutable] [file join $dr bin odax.tcl] char -corner $corner -jobs $jr -reference] 2>@1" r]
     }
     set outs {}
     foreach {k p} $pipes {
@@ -124,7 +148,9 @@ proc quarter_work {fastout refout} {
 test char.default_mode_quarter_of_reference_work {
     check {[dict size $::runs]} "the runs of char.regenerated_within_tolerance did not happen"
     foreach corner [odax::spec ci_corners] {
-        set why [quarter_work [lindex [dict get $::runs outs default,$corner] 1] [lindex [dict get $::runs outs reference,$corner] 1]]
+        set fo [lindex [dict get $::runs outs default,$corner] 1]
+        check {[lsort [dict keys [iterations $fo]]] eq [lsort [odax::built_cells]]} "$corner: solver counts of {[dict keys [iterations $fo]]}, drawn cells {[odax::built_cells]}"
+        set why [quarter_work $fo [lindex [dict get $::runs outs reference,$corner] 1]]
         check {$why eq ""} "$corner: $why"
     }
 }
@@ -174,7 +200,8 @@ proc scratch_cells {d names} {
 }
 
 test char.jobs_give_identical_liberty {
-    set d [copy_with_pex char_jobs]
+    set d [copy_with_pex char_jobs $::cell]
+    keep_only_cells $d $::cell
     scratch_cells $d {tst_ha_a tst_ha_b}
     set lib [lib_path $d typ]
     set texts {}
@@ -308,15 +335,30 @@ test char.compare_one_entry_among_equal {
     check {[string match "*cell_fall*values\\\[24\\\]*" [lindex $d 0]]} "difference named: [lindex $d 0]"
 }
 
-test char.compare_delay_halved_patch {
-    set d [project_copy char_halved]
-    apply_patch $d char_delay_halved.patch
-    set diffs [odax::liberty::compare_files [lib_path $::t::root typ] [lib_path $d typ]]
-    check {[llength $diffs] == 1} "[llength $diffs] differences: $diffs"
-    check {[string match "*cell_rise*values\\\[8\\\]*" [lindex $diffs 0]]} "difference named: [lindex $diffs 0]"
-    # the Verilog model of the damaged file differs from the committed model
-    set v [odax::verilog::generate [file join $d lib]]
-    check {$v ne [odax::read_file [file join $::t::root verilog odax.v]]} "the halved delay did not change the Verilog model"
+# A delay halved, for every drawn cell: the one difference found is at the
+# cell, output, related pin, when, table and entry (slew and load) that the
+# patch's header names, and its value is half the committed one.
+foreach bc [odax::built_cells] {
+    test char.compare_delay_halved_patch.$bc [list apply {{cell} {
+        set rel [cell_patch $cell char_delay_halved]
+        set h [patch_header $rel]
+        check {[regexp {(cell_rise|cell_fall|rise_transition|fall_transition) of (\S+) (\S+)<-(\S+) \(when ([^)]*)\)\s+at slew ([0-9.]+) ns, load ([0-9.]+) pF is\s+([0-9]+\.[0-9]+) in place of the characterised ([0-9]+\.[0-9]+)} $h -> kind hc out related when slew load half full]} "the header of $rel does not name the entry: $h"
+        check {$hc eq $cell} "the header names cell $hc"
+        set si [lsearch -real [odax::spec char slews] $slew]
+        set li [lsearch -real [odax::spec char loads] $load]
+        check {$si >= 0 && $li >= 0} "slew $slew or load $load is not on the axes"
+        set k [expr {$si * [llength [odax::spec char loads]] + $li}]
+        check {abs($half - $full / 2.0) <= 1e-6} "the header's $half is not half of $full"
+        set d [project_copy char_halved_$cell]
+        apply_patch $d $rel
+        set diffs [odax::liberty::compare_files [lib_path $::t::root typ] [lib_path $d typ]]
+        check {[llength $diffs] == 1} "[llength $diffs] differences: $diffs"
+        set want "library(odax_[odax::libname typ])/cell($cell)/pin($out)/timing( related_pin=$related when=$when)/$kind\\(*)/values\\\[$k\\\]: committed $full, regenerated $half *"
+        check {[string match $want [lindex $diffs 0]]} "difference named: [lindex $diffs 0], want $want"
+        # the Verilog model of the damaged file differs from the committed model
+        set v [odax::verilog::generate [file join $d lib]]
+        check {$v ne [odax::read_file [file join $::t::root verilog odax.v]]} "the halved delay did not change the Verilog model"
+    }} $bc]
 }
 
 # Text of the k-th (0-based) group that starts with `opener` at its indent.
@@ -365,66 +407,158 @@ test char.compare_garbled {
 }
 
 # ---------------------------------------------------------------------------
-# What each committed Liberty file holds: area from the LEF, a leakage group
-# per input state and their plain mean, the timing and power groups of each
-# output with the right conditions and senses, input capacitances inside
-# their ranges, every table 7x7 on the specification's axes.
-test char.liberty_structure {
-    set lef [odax::read_file [file join $::t::root lef $cell.lef]]
-    check {[regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $lef -> w h]} "no SIZE in the LEF"
-    set slews [odax::spec char slews]
-    set loads [odax::spec char loads]
+# What the specification's function of a cell calls for, worked out here
+# with the bench's own evaluator (bench::bool::eval, tests/bench/liberty.tcl).
+# Side states of an input: every assignment of the other inputs, first input
+# most significant (the Liberty's order of when groups).
+proc side_states {ins x} {
+    set others [lsearch -all -inline -not -exact $ins $x]
+    set out [list {}]
+    foreach n $others {
+        set next {}
+        foreach st $out { lappend next [concat $st [list $n 0]] [concat $st [list $n 1]] }
+        set out $next
+    }
+    return $out
+}
+
+proc when_of {st} {
+    return [join [lmap {n v} $st {expr {$v ? $n : "!$n"}}] &]
+}
+
+# Timing groups of output o: {related when sense} for each input (in the
+# specification's order) and each side state where o follows the input;
+# the only such state of an input gives a group without a when.
+proc want_arcs {cell o} {
+    set sc [odax::spec cells $cell]
+    set ins [dict get $sc inputs]
+    set fn [dict get $sc function $o]
+    set out {}
+    foreach x $ins {
+        set arcs {}
+        foreach st [side_states $ins $x] {
+            set v0 [bench::bool::eval $fn [concat $st [list $x 0]]]
+            set v1 [bench::bool::eval $fn [concat $st [list $x 1]]]
+            if {$v0 == $v1} { continue }
+            lappend arcs [list $x [when_of $st] [expr {$v1 ? "positive_unate" : "negative_unate"}]]
+        }
+        if {[llength $arcs] == 1} { set arcs [list [lreplace [lindex $arcs 0] 1 1 {}]] }
+        lappend out {*}$arcs
+    }
+    return $out
+}
+
+# Every input state as a when (leakage groups).
+proc want_states {cell} {
+    # no input is left out: every assignment of all inputs
+    set st [side_states [dict get [odax::spec cells $cell] inputs] {}]
+    return [lmap x $st {when_of $x}]
+}
+
+# The plan's switching sets (tcl/odax/char.tcl) against the function: each
+# input edge in each side state switches the outputs whose value changes,
+# and an edge that switches none is left out.
+foreach bc [odax::built_cells] {
+    test char.plan_matches_function.$bc [list apply {{cell} {
+        set sc [odax::spec cells $cell]
+        set ins [dict get $sc inputs]
+        set want {}
+        foreach x $ins {
+            foreach st [side_states $ins $x] {
+                set sw {}
+                foreach o [dict get $sc outputs] {
+                    set fn [dict get $sc function $o]
+                    if {[bench::bool::eval $fn [concat $st [list $x 0]]] != [bench::bool::eval $fn [concat $st [list $x 1]]]} { lappend sw $o }
+                }
+                if {[llength $sw]} { lappend want [list $x $st $sw] }
+            }
+        }
+        set got {}
+        foreach t [dict get [odax::char::cell_plan $cell] transitions] {
+            lappend got [list [dict get $t input] [dict get $t state] [dict get $t switching]]
+        }
+        check {$got eq $want} "plan of $cell: $got, function: $want"
+    }} $bc]
+}
+
+# What each committed Liberty file holds, for every drawn cell: area from
+# the LEF, a leakage group per input state and their plain mean, the timing
+# and power groups of each output with the conditions and senses the
+# function calls for, input capacitances inside their ranges, every table
+# 7x7 on the specification's axes.
+test char.liberty_cells_in_spec_order {
     foreach corner [odax::spec ci_corners] {
         set tree [odax::liberty::read [lib_path $::t::root $corner]]
         check {[odax::liberty::library_name $tree] eq "odax_[odax::libname $corner]"} "$corner: library name"
-        check {[odax::liberty::cell_names $tree] eq [odax::built_cells]} "$corner: cells [odax::liberty::cell_names $tree]"
-        set cg [odax::liberty::cell_group $tree $cell]
-        check {abs([odax::liberty::attr $cg area] - $w * $h) < 1e-4} "$corner: area [odax::liberty::attr $cg area], LEF $w x $h"
-        set lk {}
-        foreach g [odax::libparse::find [lindex $cg 3] group leakage_power] {
-            dict set lk [odax::liberty::attr $g when] [odax::liberty::attr $g value]
-        }
-        check {[lsort [dict keys $lk]] eq [lsort {!A&!B !A&B A&!B A&B}]} "$corner: leakage states [dict keys $lk]"
-        set mean [expr {[tcl::mathop::+ {*}[dict values $lk]] / 4.0}]
-        check {abs([odax::liberty::attr $cg cell_leakage_power] - $mean) <= 1e-5 * $mean} "$corner: cell_leakage_power is not the mean"
-        set want {
-            S  {{A !B positive_unate} {A B negative_unate} {B !A positive_unate} {B A negative_unate}}
-            CO {{A {} positive_unate} {B {} positive_unate}}
-        }
-        foreach o {S CO} {
-            set got [lmap a [odax::liberty::arcs $tree $cell $o] {list [dict get $a related] [dict get $a when] [dict get $a sense]}]
-            check {$got eq [dict get $want $o]} "$corner $o timing groups: $got"
-            foreach a [odax::liberty::arcs $tree $cell $o] {
-                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                    set t [dict get $a $kind]
-                    check {[lmap x [dict get $t index_1] {expr {double($x)}}] eq [lmap x $slews {expr {double($x)}}]} "$corner $o $kind slew axis"
-                    check {[lmap x [dict get $t index_2] {expr {double($x)}}] eq [lmap x $loads {expr {double($x)}}]} "$corner $o $kind load axis"
-                    check {[llength [dict get $t values]] == 7 && [llength [lindex [dict get $t values] 6]] == 7} "$corner $o $kind not 7x7"
-                    foreach row [dict get $t values] { foreach v $row { check {$v > 0} "$corner $o $kind: $v" } }
-                }
-            }
-            set pw [odax::libparse::find [lindex [odax::liberty::pin_group $tree $cell $o] 3] group internal_power]
-            set got [lmap g $pw {list [odax::liberty::attr $g related_pin] [odax::liberty::attr_or $g when {}]}]
-            check {$got eq [lmap x [dict get $want $o] {lrange $x 0 1}]} "$corner $o power groups: $got"
-            foreach g $pw {
-                foreach kind {rise_power fall_power} {
-                    check {[llength [odax::libparse::find [lindex $g 3] group $kind]] == 1} "$corner $o: no $kind"
-                }
-            }
-        }
-        foreach i {A B} {
-            set pg [odax::liberty::pin_group $tree $cell $i]
-            check {[odax::liberty::attr $pg direction] eq "input"}
-            foreach e {rise fall} {
-                set c [odax::liberty::attr $pg ${e}_capacitance]
-                set rg [lindex [odax::libparse::find [lindex $pg 3] cattr ${e}_capacitance_range] 0 2]
-                check {[lindex $rg 0] <= $c && $c <= [lindex $rg 1] && [lindex $rg 0] > 0} "$corner $i $e: $c outside $rg"
-            }
-            set c [odax::liberty::attr $pg capacitance]
-            set m [expr {([odax::liberty::attr $pg rise_capacitance] + [odax::liberty::attr $pg fall_capacitance]) / 2.0}]
-            check {abs($c - $m) <= 1e-5 * $m} "$corner $i: capacitance $c is not the mean of rise and fall"
-        }
+        check {[odax::liberty::cell_names $tree] eq [odax::built_cells]} "$corner: cells [odax::liberty::cell_names $tree], drawn [odax::built_cells]"
     }
+}
+
+foreach bc [odax::built_cells] {
+    test char.liberty_structure.$bc [list apply {{cell} {
+        set sc [odax::spec cells $cell]
+        set lef [odax::read_file [file join $::t::root lef $cell.lef]]
+        check {[regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $lef -> w h]} "no SIZE in the LEF"
+        set slews [odax::spec char slews]
+        set loads [odax::spec char loads]
+        set ns [llength $slews]; set nl [llength $loads]
+        foreach corner [odax::spec ci_corners] {
+            set tree [odax::liberty::read [lib_path $::t::root $corner]]
+            set cg [odax::liberty::cell_group $tree $cell]
+            check {abs([odax::liberty::attr $cg area] - $w * $h) < 1e-4} "$corner: area [odax::liberty::attr $cg area], LEF $w x $h"
+            set lk {}
+            foreach g [odax::libparse::find [lindex $cg 3] group leakage_power] {
+                dict set lk [odax::liberty::attr $g when] [odax::liberty::attr $g value]
+            }
+            set states [want_states $cell]
+            check {[dict keys $lk] eq $states} "$corner: leakage states [dict keys $lk], want $states"
+            set mean [expr {[tcl::mathop::+ {*}[dict values $lk]] / double([llength $states])}]
+            check {abs([odax::liberty::attr $cg cell_leakage_power] - $mean) <= 1e-5 * $mean} "$corner: cell_leakage_power is not the mean"
+            foreach o [dict get $sc outputs] {
+                set want [want_arcs $cell $o]
+                check {[llength $want] > 0} "the function of $o follows no input"
+                set got [lmap a [odax::liberty::arcs $tree $cell $o] {list [dict get $a related] [dict get $a when] [dict get $a sense]}]
+                check {$got eq $want} "$corner $o timing groups: $got, want $want"
+                foreach a [odax::liberty::arcs $tree $cell $o] {
+                    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                        set t [dict get $a $kind]
+                        check {[lmap x [dict get $t index_1] {expr {double($x)}}] eq [lmap x $slews {expr {double($x)}}]} "$corner $o $kind slew axis"
+                        check {[lmap x [dict get $t index_2] {expr {double($x)}}] eq [lmap x $loads {expr {double($x)}}]} "$corner $o $kind load axis"
+                        check {[llength [dict get $t values]] == $ns && [llength [lindex [dict get $t values] end]] == $nl} "$corner $o $kind not $ns x $nl"
+                        foreach row [dict get $t values] { foreach v $row { check {$v > 0} "$corner $o $kind: $v" } }
+                    }
+                }
+                set pw [odax::libparse::find [lindex [odax::liberty::pin_group $tree $cell $o] 3] group internal_power]
+                set got [lmap g $pw {list [odax::liberty::attr $g related_pin] [odax::liberty::attr_or $g when {}]}]
+                check {$got eq [lmap x $want {lrange $x 0 1}]} "$corner $o power groups: $got"
+                foreach g $pw {
+                    foreach kind {rise_power fall_power} {
+                        check {[llength [odax::libparse::find [lindex $g 3] group $kind]] == 1} "$corner $o: no $kind"
+                    }
+                }
+            }
+            foreach i [dict get $sc inputs] {
+                set pg [odax::liberty::pin_group $tree $cell $i]
+                check {[odax::liberty::attr $pg direction] eq "input"}
+                foreach e {rise fall} {
+                    set c [odax::liberty::attr $pg ${e}_capacitance]
+                    set rg [lindex [odax::libparse::find [lindex $pg 3] cattr ${e}_capacitance_range] 0 2]
+                    check {[lindex $rg 0] <= $c && $c <= [lindex $rg 1] && [lindex $rg 0] > 0} "$corner $i $e: $c outside $rg"
+                }
+                set c [odax::liberty::attr $pg capacitance]
+                set m [expr {([odax::liberty::attr $pg rise_capacitance] + [odax::liberty::attr $pg fall_capacitance]) / 2.0}]
+                check {abs($c - $m) <= 1e-5 * $m} "$corner $i: capacitance $c is not the mean of rise and fall"
+            }
+        }
+    }} $bc]
+}
+
+# The expectations above on odax_ha_1, written out: S follows each input
+# in both states of the other, CO each input when the other is high.
+test char.want_arcs_ha {
+    check {[want_arcs odax_ha_1 S] eq {{A !B positive_unate} {A B negative_unate} {B !A positive_unate} {B A negative_unate}}} [want_arcs odax_ha_1 S]
+    check {[want_arcs odax_ha_1 CO] eq {{A {} positive_unate} {B {} positive_unate}}} [want_arcs odax_ha_1 CO]
+    check {[want_states odax_ha_1] eq {!A&!B !A&B A&!B A&B}} [want_states odax_ha_1]
 }
 
 # ---------------------------------------------------------------------------
@@ -432,35 +566,42 @@ test char.liberty_structure {
 test char.verilog_equals_regenerated {
     set v [odax::read_file [file join $::t::root verilog odax.v]]
     check {$v eq [odax::verilog::generate [file join $::t::root lib]]} "verilog/odax.v is not the model regenerated from lib/"
-    check {[odax::verilog_ports $cell] eq {S CO A B}} "port order [odax::verilog_ports $cell]"
+    foreach c [odax::built_cells] {
+        set sc [odax::spec cells $c]
+        check {[odax::verilog_ports $c] eq [concat [dict get $sc outputs] [dict get $sc inputs]]} "$c: port order [odax::verilog_ports $c]"
+    }
 }
 
-test char.verilog_delays_are_liberty_values {
-    set v [odax::read_file [file join $::t::root verilog odax.v]]
-    set paths [odax::verilog::paths $v]
-    set slew [odax::spec char report_slew]
-    set load [odax::spec char report_load]
-    set typ [odax::liberty::read [lib_path $::t::root typ]]
-    set slow [odax::liberty::read [lib_path $::t::root slow]]
-    set n 0
-    foreach out {S CO} {
-        foreach a [odax::liberty::arcs $typ $cell $out] {
-            set rel [dict get $a related]
-            set cond [dict get $a sdf_cond]
-            set p [lsearch -all -inline -exact -index 3 [lsearch -all -inline -exact -index 2 [lsearch -all -inline -exact -index 1 $paths $out] $rel] $cond]
-            check {[llength $p] == 1} "[llength $p] paths for $out<-$rel if ($cond)"
-            lassign [lindex $p 0] - - - - rise fall
-            set b [odax::verilog::match_arc $slow $cell $out $a]
-            foreach kind {cell_rise cell_fall} trip [list $rise $fall] {
-                set t [odax::liberty::at [dict get $a $kind] $slew $load]
-                set s [odax::liberty::at [dict get $b $kind] $slew $load]
-                # no fast corner file: min is the typ figure
-                check {[lindex $trip 0] == $t && [lindex $trip 1] == $t && [lindex $trip 2] == $s} "$out<-$rel ($cond) $kind: model $trip, Liberty typ $t slow $s"
+foreach bc [odax::built_cells] {
+    test char.verilog_delays_are_liberty_values.$bc [list apply {{cell} {
+        set v [odax::read_file [file join $::t::root verilog odax.v]]
+        set paths [lsearch -all -inline -exact -index 0 [odax::verilog::paths $v] $cell]
+        set slew [odax::spec char report_slew]
+        set load [odax::spec char report_load]
+        set typ [odax::liberty::read [lib_path $::t::root typ]]
+        set slow [odax::liberty::read [lib_path $::t::root slow]]
+        set n 0
+        foreach out [dict get [odax::spec cells $cell] outputs] {
+            foreach a [odax::liberty::arcs $typ $cell $out] {
+                set rel [dict get $a related]
+                set cond [dict get $a sdf_cond]
+                set p [lsearch -all -inline -exact -index 3 [lsearch -all -inline -exact -index 2 [lsearch -all -inline -exact -index 1 $paths $out] $rel] $cond]
+                check {[llength $p] == 1} "[llength $p] paths for $out<-$rel if ($cond)"
+                lassign [lindex $p 0] - - - - rise fall
+                set b [odax::verilog::match_arc $slow $cell $out $a]
+                foreach kind {cell_rise cell_fall} trip [list $rise $fall] {
+                    set t [odax::liberty::at [dict get $a $kind] $slew $load]
+                    set s [odax::liberty::at [dict get $b $kind] $slew $load]
+                    # no fast corner file: min is the typ figure
+                    check {[lindex $trip 0] == $t && [lindex $trip 1] == $t && [lindex $trip 2] == $s} "$out<-$rel ($cond) $kind: model $trip, Liberty typ $t slow $s"
+                }
+                incr n
             }
-            incr n
         }
-    }
-    check {$n == 6 && [llength $paths] == 6} "$n arcs, [llength $paths] paths"
+        set want 0
+        foreach o [dict get [odax::spec cells $cell] outputs] { incr want [llength [want_arcs $cell $o]] }
+        check {$n == $want && [llength $paths] == $want} "$n arcs, [llength $paths] paths, the function calls for $want"
+    }} $bc]
 }
 
 test char.verilog_compiles {
@@ -472,42 +613,50 @@ test char.verilog_compiles {
 }
 
 # ---------------------------------------------------------------------------
-# OpenSTA reads each Liberty file with no error or warning; the greatest
-# A/B -> S and -> CO arrivals it reports are the Liberty's greatest delays.
-test char.sta_reads_liberty {
-    odax::need_tool sta
-    set slew [odax::spec char report_slew]
-    set load [odax::spec char report_load]
-    set v [file join [odax::build tmp] char_sta_top.v]
-    odax::write_file $v "module top (a, b, s, co);\n  input a, b;\n  output s, co;\n  odax_ha_1 u1 (.S(s), .CO(co), .A(a), .B(b));\nendmodule\n"
-    foreach corner [odax::spec ci_corners] {
-        set lib [lib_path $::t::root $corner]
-        set tcl [file join [odax::build tmp] char_sta_$corner.tcl]
-        set s "read_liberty $lib\nread_verilog $v\nlink_design top\n"
-        append s "set_input_transition $slew \[all_inputs\]\nset_load $load \[all_outputs\]\n"
-        foreach o {s co} {
-            append s "report_checks -unconstrained -through \[get_pins u1/[string toupper $o]\] -to \[get_ports $o\] -digits 6 -path_delay max\n"
-        }
-        append s "puts ODAX_STA_DONE\n"
-        odax::write_file $tcl $s
-        set rc [catch {exec sta -no_init -exit $tcl 2>@1} out]
-        check {$rc == 0} "sta $corner: $out"
-        check {[string match "*ODAX_STA_DONE*" $out]} "sta $corner did not finish: $out"
-        foreach line [split $out \n] {
-            check {![regexp -nocase {warning|error} $line]} "sta $corner: $line"
-        }
-        set tree [odax::liberty::read $lib]
-        foreach o {S CO} {
-            set mx 0
-            foreach a [odax::liberty::arcs $tree $cell $o] {
-                foreach kind {cell_rise cell_fall} {
-                    set mx [expr {max($mx, [odax::liberty::at [dict get $a $kind] $slew $load])}]
-                }
+# OpenSTA reads each Liberty file with no error or warning; for every drawn
+# cell, the greatest arrival it reports from the inputs to each output is
+# the Liberty's greatest delay of that output.
+foreach bc [odax::built_cells] {
+    test char.sta_reads_liberty.$bc [list apply {{cell} {
+        odax::need_tool sta
+        set sc [odax::spec cells $cell]
+        set ins [dict get $sc inputs]
+        set outs [dict get $sc outputs]
+        set slew [odax::spec char report_slew]
+        set load [odax::spec char report_load]
+        set v [file join [odax::build tmp] char_sta_top_$cell.v]
+        set nets [lmap p [concat $ins $outs] {string tolower $p}]
+        set conns [join [lmap p [concat $outs $ins] {expr {".$p\([string tolower $p]\)"}}] {, }]
+        odax::write_file $v "module top ([join $nets {, }]);\n  input [join [lmap p $ins {string tolower $p}] {, }];\n  output [join [lmap p $outs {string tolower $p}] {, }];\n  $cell u1 ($conns);\nendmodule\n"
+        foreach corner [odax::spec ci_corners] {
+            set lib [lib_path $::t::root $corner]
+            set tcl [file join [odax::build tmp] char_sta_${cell}_$corner.tcl]
+            set s "read_liberty $lib\nread_verilog $v\nlink_design top\n"
+            append s "set_input_transition $slew \[all_inputs\]\nset_load $load \[all_outputs\]\n"
+            foreach o $outs {
+                append s "report_checks -unconstrained -through \[get_pins u1/$o\] -to \[get_ports [string tolower $o]\] -digits 6 -path_delay max\n"
             }
-            check {[regexp "(\[0-9.\]+)\\s+\[0-9.\]+ \[v^\] u1/$o " $out -> got]} "no u1/$o line in sta $corner output"
-            check {abs($got - $mx) < 1e-6} "sta $corner $o: $got, Liberty greatest $mx"
+            append s "puts ODAX_STA_DONE\n"
+            odax::write_file $tcl $s
+            set rc [catch {exec sta -no_init -exit $tcl 2>@1} out]
+            check {$rc == 0} "sta $corner: $out"
+            check {[string match "*ODAX_STA_DONE*" $out]} "sta $corner did not finish: $out"
+            foreach line [split $out \n] {
+                check {![regexp -nocase {warning|error} $line]} "sta $corner: $line"
+            }
+            set tree [odax::liberty::read $lib]
+            foreach o $outs {
+                set mx 0
+                foreach a [odax::liberty::arcs $tree $cell $o] {
+                    foreach kind {cell_rise cell_fall} {
+                        set mx [expr {max($mx, [odax::liberty::at [dict get $a $kind] $slew $load])}]
+                    }
+                }
+                check {[regexp "(\[0-9.\]+)\\s+\[0-9.\]+ \[v^\] u1/$o " $out -> got]} "no u1/$o line in sta $corner output"
+                check {abs($got - $mx) < 1e-6} "sta $corner $o: $got, Liberty greatest $mx"
+            }
         }
-    }
+    }} $bc]
 }
 
 # ---------------------------------------------------------------------------
@@ -628,7 +777,8 @@ test char.errors_arguments {
 }
 
 test char.error_missing_ngspice {
-    set d [copy_with_pex char_nongspice]
+    set d [copy_with_pex char_nongspice $::cell]
+    keep_only_cells $d $::cell
     set before [sums $d {lib verilog}]
     set keep {}
     foreach dir [split $::env(PATH) :] {
@@ -640,13 +790,15 @@ test char.error_missing_ngspice {
 
 test char.error_missing_netlist {
     set d [project_copy char_nonetlist]
+    keep_only_cells $d $cell
     set before [sums $d {lib verilog}]
     one_line_error [odax_cmd -dir $d char -corner typ] "*missing netlist with parasitics*${cell}_pex.spice*"
     check {[sums $d {lib verilog}] eq $before} "changed committed files"
 }
 
 test char.error_missing_lef {
-    set d [copy_with_pex char_nolef]
+    set d [copy_with_pex char_nolef $::cell]
+    keep_only_cells $d $::cell
     file delete [file join $d lef $cell.lef]
     set before [sums $d {lib verilog}]
     one_line_error [odax_cmd -dir $d char -corner typ] "*missing input file*$cell.lef*"
@@ -654,7 +806,8 @@ test char.error_missing_lef {
 }
 
 test char.error_netlist_pins_out_of_order {
-    set d [copy_with_pex char_pinorder]
+    set d [copy_with_pex char_pinorder $::cell]
+    keep_only_cells $d $::cell
     set f [file join $d build cells $cell ${cell}_pex.spice]
     set t [odax::read_file $f]
     check {[regsub {(?n)^\.subckt odax_ha_1 S CO A B VDD VSS$} $t {.subckt odax_ha_1 CO S A B VDD VSS} t] == 1} "no .subckt line to swap"
@@ -665,7 +818,8 @@ test char.error_netlist_pins_out_of_order {
 }
 
 test char.error_netlist_unknown_model {
-    set d [copy_with_pex char_badmodel]
+    set d [copy_with_pex char_badmodel $::cell]
+    keep_only_cells $d $::cell
     set f [file join $d build cells $cell ${cell}_pex.spice]
     set t [odax::read_file $f]
     check {[regsub -all {sg13_lv_nmos } $t {sg13_lv_nmosx } t] > 0} "no nmos to rename"

@@ -1,30 +1,64 @@
-# The functional check after extraction (tcl/odax/func.tcl): the real run at
-# the typical and the slow corner, planted data just past, just inside and
-# at each VOL/VOH limit of every corner and temperature pair of the
-# specification, a single failing item among passing ones, the worst
-# levels on unequal data in both orders, a Verilog model with a wrong
-# function (a patch in tests/cases), a missing or garbled ngspice output and
-# a missing Verilog model.  Run time: about 12 s (four ngspice runs of a few
-# seconds each), plus the views step if the extracted netlist is not built.
+# The functional check after extraction (tcl/odax/func.tcl): for every drawn
+# cell, the real run at the typical and the slow corner, and the same check
+# on a copy with an inner node of the cell cut
+# (tests/cases/<cell>/fault_inner_cut.patch, views rebuilt in the copy),
+# which must fail at both corners (a wrong output, a level past VOL/VOH, or
+# a run that cannot settle); planted data just past, just inside and at each
+# VOL/VOH limit of every corner and temperature pair of the specification, a
+# single failing item among passing ones, the worst levels on unequal data
+# in both orders, a Verilog model with a wrong function (a patch in
+# tests/cases), a missing or garbled ngspice output and a missing Verilog
+# model, on odax_ha_1.  Run time: 1 min 40 s (`taskset -c 0-3 tclsh
+# tests/run.tcl test_50_func`, 4 CPUs of a busy 8-CPU machine): each
+# ngspice run of odax_ha_1 takes about 3 s, of odax_fa_1 (57 steps) about
+# 20 s, four a cell (real and cut, both corners), plus the views step if an
+# extracted netlist is not built.
 source [file join $::t::root tcl odax func.tcl]
 
 set cell odax_ha_1
 set pex [file join $::t::root build cells $cell ${cell}_pex.spice]
 
 # ---------------------------------------------------------------------------
-# The real run.
-foreach corner {typ slow} {
-    test func.real_$corner {
-        need_pex
-        set r [odax_cmd func $cell -corner $corner]
-        check {[dict get $r rc] == 0} "func $corner failed: [dict get $r err]"
-        check {[regexp {: PASS: } [dict get $r out]]} "no PASS verdict: [dict get $r out]"
-        set rpt [file join $::t::root build cells $cell func_$corner.rpt]
-        check {[file isfile $rpt]} "no report $rpt"
-        set txt [odax::read_file $rpt]
-        check {[regexp -line {^Verdict: PASS$} $txt]} "report verdict is not PASS"
-        # 13 states for two inputs: every step of the table was compared
-        check {[regexp {13 steps x 2 outputs, 26 compared} $txt]} "report does not show 26 compared levels"
+# The real runs, every drawn cell at both corners: every step of the input
+# sequence (every ordered pair of distinct states) compared on every output.
+foreach bc [odax::built_cells] {
+    foreach corner {typ slow} {
+        test func.real_$corner.$bc [list apply {{cell corner} {
+            need_pex $cell
+            set r [odax_cmd func $cell -corner $corner]
+            check {[dict get $r rc] == 0} "func $cell $corner failed: [dict get $r err]"
+            check {[regexp {: PASS: } [dict get $r out]]} "no PASS verdict: [dict get $r out]"
+            set rpt [file join $::t::root build cells $cell func_$corner.rpt]
+            check {[file isfile $rpt]} "no report $rpt"
+            set txt [odax::read_file $rpt]
+            check {[regexp -line {^Verdict: PASS$} $txt]} "report verdict is not PASS"
+            set sc [odax::spec cells $cell]
+            set N [expr {1 << [llength [dict get $sc inputs]]}]
+            set steps [expr {$N * ($N - 1) + 1}]
+            set no [llength [dict get $sc outputs]]
+            check {[regexp "$steps steps x $no outputs, [expr {$steps * $no}] compared" $txt]} "report does not show [expr {$steps * $no}] compared levels ($steps steps x $no outputs)"
+        }} $bc $corner]
+    }
+}
+
+# The inner node cut: views rebuilt from the damaged layout in a copy, then
+# the functional check at each corner must fail.  What failed is printed
+# with the case (a mismatch, a level, or an ngspice run that did not give
+# its values).
+foreach bc [odax::built_cells] {
+    foreach corner {typ slow} {
+        test func.inner_cut_fails_$corner.$bc [list apply {{cell corner} {
+            set d [project_copy func_cut_${cell}_$corner]
+            apply_patch $d [cell_patch $cell fault_inner_cut]
+            set r [odax_cmd -dir $d views $cell]
+            check {[dict get $r rc] == 0} "views of the cut $cell failed: [dict get $r err]"
+            set r [odax_cmd -dir $d func $cell -corner $corner]
+            set err [string trim [dict get $r err]]
+            puts "func.inner_cut_fails_$corner.$cell: exit [dict get $r rc]: [expr {$err eq "" ? [string trim [dict get $r out]] : $err}]"
+            check {[dict get $r rc] != 0} "the functional check passed $cell with its inner node cut: [string trim [dict get $r out]]"
+            # a failure of the check itself, one line, not a crash
+            check {[llength [split $err \n]] == 1 && [string match "odax: error: *" $err] && ![string match "*internal:*" $err]} "func $corner on the cut $cell: $err"
+        }} $bc $corner]
     }
 }
 

@@ -1,28 +1,37 @@
 # Independent re-simulation of the committed Liberty files (tests/bench/):
 # own decks, own input shaping, own Liberty reader, apart from the
 # characteriser.  Cases:
-#  a) one arc over its whole 7x7 table at the typ corner (S from A, the
-#     group that holds B low) against the Liberty within the specification's
-#     resim tolerance (resim_rel or resim_abs_ns, the larger);
-#  b) every Liberty entry type at one point (the specification's report slew
-#     and load) at typ and slow: every timing group's sense and four tables,
-#     every internal_power table, the input pin capacitances;
+#  a) one arc of odax_ha_1 over its whole 7x7 table at the typ corner (S
+#     from A, the group that holds B low) against the Liberty within the
+#     specification's resim tolerance (resim_rel or resim_abs_ns, the
+#     larger);
+#  b) for every drawn cell (odax::built_cells), every Liberty entry type at
+#     one point (the specification's report slew and load) at typ and slow:
+#     every timing group's sense and four tables (each group's when states,
+#     e.g. !B&!CI of a three-input cell, simulated apart), every
+#     internal_power table, the input pin capacitances; every timing group
+#     and every input state's leakage group of the Liberty is compared;
 #  c) leakage per input state from a separate .op bench, and
-#     cell_leakage_power as the mean of the when entries;
-#  d) OpenSTA reads each Liberty file, links one cell and reports a path
-#     whose delay is the tables' greatest (least) and the bench's;
+#     cell_leakage_power as the mean of the when entries (in b);
+#  d) for every drawn cell, OpenSTA reads each Liberty file, links the cell
+#     and reports a path whose delay is the tables' greatest (least) and the
+#     bench's;
 #  e) the bench itself against two of the kit's cells and the kit's Liberty;
-#  and planted wrong copies of the typ Liberty (made here from its text: a
-#  value doubled, edges swapped, senses swapped, the least of a range put for
-#  its greatest, a group cut, the text garbled), each of which must fail;
+#  and planted wrong copies of odax_ha_1 in the typ Liberty (made here from
+#  its text: a value doubled, edges swapped, senses swapped, the least of a
+#  range put for its greatest, a group cut, the text garbled), each of which
+#  must fail;
 #  f) each of the specification's bench tolerances (resim_rel, resim_abs_ns,
 #  resim_energy_rel with its floor, resim_cap_rel, leak_rel, and liberty_rel
-#  with liberty_abs leakage for cell_leakage_power against its groups): a
-#  planted figure just past the limit, Liberty above and below the bench,
-#  fails on that entry alone, and one just inside passes, for each term
-#  where the limit is the larger of two (no further ngspice run).
-# Run time: about 25 s on this machine (ngspice, one deck per edge pair, 3
-# processes at a time).
+#  with liberty_abs leakage for cell_leakage_power against its groups), on
+#  odax_ha_1: a planted figure just past the limit, Liberty above and below
+#  the bench, fails on that entry alone, and one just inside passes, for
+#  each term where the limit is the larger of two (no further ngspice run).
+# The planted cases and f) judge the bench's verdict logic, which is the
+# same for every cell; they run on odax_ha_1's simulations only.
+# Run time: about 25 s for odax_ha_1 on this machine (ngspice, one deck per
+# edge pair, 3 processes at a time), plus the point and leakage benches of
+# each other drawn cell at both corners.
 source [file join $::t::root tests bench indep.tcl]
 source [file join $::t::root tests bench sta.tcl]
 source [file join $::t::root tests bench kitcal.tcl]
@@ -42,18 +51,20 @@ proc libfile {corner} {
     return [file join $::t::root lib odax_[odax::libname $corner].lib]
 }
 
-# Simulations, run once and kept for the cases below.
+# Simulations of a cell (default odax_ha_1) at a corner, run once and kept
+# for the cases below.
 array set SIM {}
-proc sim {corner} {
-    if {[info exists ::SIM($corner)]} { return $::SIM($corner) }
-    need_pex
+proc sim {corner {cell {}}} {
+    if {$cell eq ""} { set cell $::cell }
+    if {[info exists ::SIM($cell,$corner)]} { return $::SIM($cell,$corner) }
+    need_pex $cell
     set su [bench::sim::setup $corner]
-    set dir [file join $::simdir $corner]
+    set dir [file join $::simdir $cell $corner]
     file delete -force $dir
-    set c [bench::indep::cell $::cell $::pex $dir]
+    set c [bench::indep::cell $cell [pex_of $cell] $dir]
     set pts [list [list $::rs $::rl]]
     set exps [bench::indep::experiments $c $pts]
-    if {$corner eq "typ"} {
+    if {$corner eq "typ" && $cell eq $::cell} {
         # the whole table of A with B low (S from A, positive unate)
         set full {}
         foreach s $::slews { foreach l $::loads { lappend full [list $s $l] } }
@@ -65,22 +76,24 @@ proc sim {corner} {
     }
     set res [bench::indep::run $su [file join $dir tran] $c $exps]
     set leak [bench::sim::leakage $su [file join $dir leak] $c]
-    set ::SIM($corner) [dict create su $su cell $c res $res leak $leak vdd [dict get $su vdd]]
-    return $::SIM($corner)
+    set ::SIM($cell,$corner) [dict create su $su cell $c res $res leak $leak vdd [dict get $su vdd]]
+    return $::SIM($cell,$corner)
 }
 
 proc lib {corner} {
     return [bench::lib::load [libfile $corner]]
 }
 
-# All comparison rows of one corner at the report point (b and c).
-proc point_rows {corner lib} {
-    set S [sim $corner]
+# All comparison rows of one corner at the report point (b and c), for a
+# cell (default odax_ha_1).
+proc point_rows {corner lib {cell {}}} {
+    if {$cell eq ""} { set cell $::cell }
+    set S [sim $corner $cell]
     set c [dict get $S cell]; set r [dict get $S res]; set v [dict get $S vdd]
-    set rows [bench::indep::check_timing $lib $::cell $c $r $v $::rs $::rl]
-    lappend rows {*}[bench::indep::check_power $lib $::cell $c $r $v $::rs $::rl]
-    lappend rows {*}[bench::indep::check_caps $lib $::cell $c $r $v $::rs $::rl]
-    lappend rows {*}[bench::indep::check_leak $lib $::cell $c [dict get $S leak]]
+    set rows [bench::indep::check_timing $lib $cell $c $r $v $::rs $::rl]
+    lappend rows {*}[bench::indep::check_power $lib $cell $c $r $v $::rs $::rl]
+    lappend rows {*}[bench::indep::check_caps $lib $cell $c $r $v $::rs $::rl]
+    lappend rows {*}[bench::indep::check_leak $lib $cell $c [dict get $S leak]]
     return $rows
 }
 
@@ -147,53 +160,70 @@ test indep.table_typ_S_from_A {
     no_failures $rows "S from A, whole table"
 }
 
-foreach corner {typ slow} {
-    test indep.point_$corner {
-        set rows [point_rows $corner [lib $corner]]
-        writes point_$corner.rpt [bench::indep::report $rows]\n
-        no_failures $rows "$corner at the report point"
-        # every kind of entry was compared
-        foreach k {timing_sense cell_rise cell_fall rise_transition fall_transition rise_power fall_power capacitance leakage cell_leakage_power} {
-            check {[lsearch -glob [lmap r $rows {dict get $r entry}] *$k*] >= 0} "no $k compared"
-        }
+foreach bc [odax::built_cells] {
+    foreach corner {typ slow} {
+        test indep.point_$corner.$bc [list apply {{cell corner} {
+            set rows [point_rows $corner [lib $corner] $cell]
+            writes ../$cell/point_$corner.rpt [bench::indep::report $rows]\n
+            no_failures $rows "$cell $corner at the report point"
+            # every kind of entry was compared
+            foreach k {timing_sense cell_rise cell_fall rise_transition fall_transition rise_power fall_power capacitance leakage cell_leakage_power} {
+                check {[lsearch -glob [lmap r $rows {dict get $r entry}] *$k*] >= 0} "no $k compared"
+            }
+            # every timing group and every leakage state of the Liberty was
+            # compared (a 3-input cell's when states included)
+            set lib [lib $corner]
+            set sc [odax::spec cells $cell]
+            foreach o [dict get $sc outputs] {
+                set ng [llength [bench::lib::kids [bench::lib::get $lib [list [list cell $cell] [list pin $o]]] timing]]
+                set nr [llength [lsearch -all -regexp [lmap r $rows {dict get $r entry}] "^$o<-\[A-Za-z0-9_\]+.*: cell_rise\$"]]
+                check {$ng > 0 && $nr == $ng} "$o: $ng timing groups, $nr cell_rise rows"
+            }
+            set nl [llength [bench::lib::kids [bench::lib::cell $lib $cell] leakage_power]]
+            check {$nl == (1 << [llength [dict get $sc inputs]])} "$nl leakage groups for [llength [dict get $sc inputs]] inputs"
+            check {[llength [lsearch -all -glob [lmap r $rows {dict get $r entry}] "leakage when *"]] == $nl} "leakage rows: [lsearch -all -inline -glob [lmap r $rows {dict get $r entry}] {leakage when *}]"
+        }} $bc $corner]
     }
 }
 
-foreach corner {typ slow} {
-    test indep.sta_$corner {
-        set f [libfile $corner]
-        set r [bench::sta::check $f $cell [odax::spec cells $cell inputs] [odax::spec cells $cell outputs] \
-                   [file join $simdir sta_$corner] $rs $rl]
-        # the longest and shortest path through the cell are the greatest and
-        # least delay table values at that point
-        set lib [lib $corner]
-        set all {}
-        foreach o {S CO} {
-            foreach g [bench::lib::kids [bench::lib::get $lib [list [list cell $cell] [list pin $o]]] timing] {
-                foreach k {cell_rise cell_fall} {
-                    lappend all [bench::lib::at [bench::lib::table $lib [bench::lib::kid $g $k]] $rs $rl]
+foreach bc [odax::built_cells] {
+    foreach corner {typ slow} {
+        test indep.sta_$corner.$bc [list apply {{cell corner} {
+            set sc [odax::spec cells $cell]
+            set f [libfile $corner]
+            set r [bench::sta::check $f $cell [dict get $sc inputs] [dict get $sc outputs] \
+                       [file join $::simdir $cell sta_$corner] $::rs $::rl]
+            # the longest and shortest path through the cell are the greatest
+            # and least delay table values at that point
+            set lib [lib $corner]
+            set all {}
+            foreach o [dict get $sc outputs] {
+                foreach g [bench::lib::kids [bench::lib::get $lib [list [list cell $cell] [list pin $o]]] timing] {
+                    foreach k {cell_rise cell_fall} {
+                        lappend all [bench::lib::at [bench::lib::table $lib [bench::lib::kid $g $k]] $::rs $::rl]
+                    }
                 }
             }
-        }
-        set mx [tcl::mathfunc::max {*}$all]
-        set mn [tcl::mathfunc::min {*}$all]
-        check {abs([dict get $r max_arrival] - $mx) < 1e-4} "sta max path [dict get $r max_arrival], tables' greatest $mx"
-        check {abs([dict get $r min_arrival] - $mn) < 1e-4} "sta min path [dict get $r min_arrival], tables' least $mn"
-        # and the bench's greatest and least delay over every input edge
-        set S [sim $corner]
-        set ds {}
-        foreach pin {A B} {
-            foreach sd [bench::indep::side_states [dict get $S cell] $pin] {
-                foreach e [bench::indep::events [dict get $S cell] [dict get $S res] [dict get $S vdd] $pin $sd $rs $rl] {
-                    if {[dict get $e out] ne ""} { lappend ds [dict get $e delay] }
+            set mx [tcl::mathfunc::max {*}$all]
+            set mn [tcl::mathfunc::min {*}$all]
+            check {abs([dict get $r max_arrival] - $mx) < 1e-4} "sta max path [dict get $r max_arrival], tables' greatest $mx"
+            check {abs([dict get $r min_arrival] - $mn) < 1e-4} "sta min path [dict get $r min_arrival], tables' least $mn"
+            # and the bench's greatest and least delay over every input edge
+            set S [sim $corner $cell]
+            set ds {}
+            foreach pin [dict get $sc inputs] {
+                foreach sd [bench::indep::side_states [dict get $S cell] $pin] {
+                    foreach e [bench::indep::events [dict get $S cell] [dict get $S res] [dict get $S vdd] $pin $sd $::rs $::rl] {
+                        if {[dict get $e out] ne ""} { lappend ds [dict get $e delay] }
+                    }
                 }
             }
-        }
-        set bx [tcl::mathfunc::max {*}$ds]
-        set bn [tcl::mathfunc::min {*}$ds]
-        writes sta_$corner.rpt "sta max path [dict get $r max_arrival] ns, bench greatest delay $bx ns\nsta min path [dict get $r min_arrival] ns, bench least delay $bn ns\n"
-        check {abs([dict get $r max_arrival] - $bx) <= [bench::indep::tol time $bx]} "sta max path [dict get $r max_arrival], bench greatest delay $bx"
-        check {abs([dict get $r min_arrival] - $bn) <= [bench::indep::tol time $bn]} "sta min path [dict get $r min_arrival], bench least delay $bn"
+            set bx [tcl::mathfunc::max {*}$ds]
+            set bn [tcl::mathfunc::min {*}$ds]
+            writes ../$cell/sta_$corner.rpt "sta max path [dict get $r max_arrival] ns, bench greatest delay $bx ns\nsta min path [dict get $r min_arrival] ns, bench least delay $bn ns\n"
+            check {abs([dict get $r max_arrival] - $bx) <= [bench::indep::tol time $bx]} "sta max path [dict get $r max_arrival], bench greatest delay $bx"
+            check {abs([dict get $r min_arrival] - $bn) <= [bench::indep::tol time $bn]} "sta min path [dict get $r min_arrival], bench least delay $bn"
+        }} $bc $corner]
     }
 }
 

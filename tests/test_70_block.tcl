@@ -1,7 +1,8 @@
 # The routed block: `bin/odax.tcl block spine` end to end, its input and tool
 # checks, its comparison with the specification (planted mismatches of each
-# kind), and the DRC, LVS, STA and netlist verdicts on planted reports.
-# The block run takes about 2-3 minutes on 3 cores; the rest a few seconds.
+# kind), the DRC, LVS, STA and netlist verdicts on planted reports, and the
+# gate-level simulation on planted netlists, testbenches and logs.
+# The block run takes a few minutes on 3 cores; the rest well under a minute.
 source [file join $::t::root tcl odax block.tcl]
 
 set ::B [file join $::t::root build blocks spine]
@@ -56,7 +57,7 @@ test block.run {
     check {[dict get $r rc] == 0} "block spine failed: [string trim [dict get $r err]]"
     set rpt [odax::read_file [file join $::B block.rpt]]
     check {[regexp -line {^verdict: PASS$} $rpt]} "block.rpt verdict is not PASS"
-    foreach k {netlist corner_rc drc lvs sta} {
+    foreach k {netlist corner_rc sim drc lvs sta} {
         check {[regexp -line "^$k: PASS" $rpt]} "block.rpt: $k is not PASS"
     }
 }
@@ -84,22 +85,26 @@ test block.run_sta_not_negative {
     }
 }
 
-# odax_ha_1 instances of the routed netlist, counted here with a plain
-# pattern, against Yosys's own statistics of the elaborated RTL.
+# Instances of each odax cell of the routed netlist, counted here with a
+# plain pattern, against Yosys's own statistics of the elaborated RTL.
 test block.run_keeps_odax_instances {
-    set routed 0
-    foreach l [split [odax::read_file [file join $::R 6_final.v]] \n] {
-        if {[regexp {^\s*odax_ha_1\s+\S+\s*\(} $l]} { incr routed }
-    }
     set out [file join [odax::build tmp] spine_rtl_stat.txt]
-    exec yosys -q -p "read_verilog -lib [file join $::t::root verilog odax.v]; read_verilog [file join $::t::root blocks spine spine.v]; hierarchy -top spine; proc; flatten; techmap; tee -q -o $out stat"
+    exec yosys -q -p "read_verilog -specify -lib [file join $::t::root verilog odax.v]; read_verilog [file join $::t::root blocks spine spine.v]; hierarchy -top spine; proc; flatten; techmap; tee -q -o $out stat" 2>@1
     set st [odax::read_file $out]
-    check {[regexp -line {^\s+(\d+)\s+odax_ha_1\s*$} $st -> rtl]} "no odax_ha_1 in the RTL statistics"
-    check {$rtl > 0}
+    set cells [odax::spec blocks spine odax_cells]
+    check {[llength $cells] == 2} "odax cells of the block: $cells"
+    foreach c $cells {
+        set routed 0
+        foreach l [split [odax::read_file [file join $::R 6_final.v]] \n] {
+            if {[regexp "^\\s*$c\\s+\\S+\\s*\\(" $l]} { incr routed }
+        }
+        check {[regexp -line "^\\s+(\\d+)\\s+$c\\s*\$" $st -> rtl]} "no $c in the RTL statistics"
+        check {$rtl == 8} "the RTL has $rtl $c, the spine RTL 8"
+        check {$routed == $rtl} "routed netlist has $routed $c, the RTL $rtl"
+    }
     set bits 0
     foreach {- n} [regexp -all -inline -line {^\s+(\d+)\s+\$_DFF\S*\s*$} $st] { incr bits $n }
     check {$bits > 0}
-    check {$routed == $rtl} "routed netlist has $routed odax_ha_1, the RTL $rtl"
     set dff 0
     foreach l [split [odax::read_file [file join $::R 6_final.v]] \n] {
         if {[regexp {^\s*sg13g2_dfrbp_1\s} $l]} { incr dff }
@@ -133,10 +138,13 @@ test block.no_name {
 
 foreach {what rel} {
     lef      lef/odax_ha_1.lef
+    lef_fa   lef/odax_fa_1.lef
     lib_typ  lib/odax_typ_1p20V_25C.lib
     lib_slow lib/odax_slow_1p08V_125C.lib
     cdl      cdl/odax.cdl
     gds      build/cells/odax_ha_1/odax_ha_1.gds
+    gds_fa   build/cells/odax_fa_1/odax_fa_1.gds
+    tb       blocks/spine/spine_tb.v
 } {
     test block.missing_$what [list apply {{what rel} {
         set dir [block_copy missing_$what]
@@ -170,7 +178,7 @@ proc path_without {tool} {
     return [join $dirs :]
 }
 
-foreach tool {openroad yosys} {
+foreach tool {openroad yosys iverilog vvp} {
     test block.missing_tool_$tool [list apply {{tool} {
         set p [path_without $tool]
         check {[auto_execok $tool] ne ""}
@@ -243,17 +251,22 @@ foreach {patch check want} [list \
     block_sdc_max_fanout.patch        $sdc_check "*constraint.sdc: max_fanout is 9, the specification says 8" \
     block_spec_max_fanout.patch       $sdc_check "*constraint.sdc: max_fanout is 8, the specification says 7" \
     block_config_density.patch        $cfg_check "*PLACE_DENSITY*0.61*0.60*" \
-    block_config_die_area.patch       $cfg_check "*config.mk: DIE_AREA is 0 0 100 101, the specification says 0 0 100 100" \
-    block_config_core_area.patch      $cfg_check "*config.mk: CORE_AREA is 20.16 22.68 80.16 79.38, the specification says 20.16 22.68 79.68 79.38" \
+    block_config_die_area.patch       $cfg_check "*config.mk: DIE_AREA is 0 0 115 116, the specification says 0 0 115 115" \
+    block_config_core_area.patch      $cfg_check "*config.mk: CORE_AREA is 20.16 22.68 95.04 94.50, the specification says 20.16 22.68 94.56 94.50" \
     block_config_design_name.patch    $cfg_check "*config.mk: DESIGN_NAME is 'spine2', the specification says 'spine'" \
     block_config_platform.patch       $cfg_check "*config.mk: PLATFORM is 'nokit', the specification says 'ihp-sg13g2'" \
     block_config_sdc_file.patch       $cfg_check "*config.mk: SDC_FILE is '*/blocks/spine/constraints.sdc', not '*/blocks/spine/constraint.sdc'*" \
     block_config_verilog.patch        $cfg_check "*config.mk: VERILOG_FILES is '*/blocks/spine/spine.sv', not '*/blocks/spine/spine.v'*" \
     block_config_dont_use.patch       $cfg_check "*config.mk: odax_ha_1 is not in DONT_USE_CELLS" \
+    block_config_dont_use_fa.patch    $cfg_check "*config.mk: odax_fa_1 is not in DONT_USE_CELLS" \
     block_config_dont_use_register.patch $cfg_check "*config.mk: the register cell sg13g2_dfrbp_1 is in DONT_USE_CELLS" \
     block_spec_odax_cells.patch       $cfg_check "*config.mk: odax_ha_2 is not in DONT_USE_CELLS" \
-    block_config_lefs.patch           $cfg_check "*config.mk: ADDITIONAL_LEFS is '*/lef/odax_ha_2.lef', the specification's odax cells give '*/lef/odax_ha_1.lef'" \
-    block_config_gds.patch            $cfg_check "*config.mk: ADDITIONAL_GDS is '*/odax_ha_2.gds', the specification's odax cells give '*/odax_ha_1.gds'" \
+    block_spec_odax_cells_one.patch   $cfg_check "*config.mk: ADDITIONAL_LEFS is '*/lef/odax_ha_1.lef */lef/odax_fa_1.lef', the specification's odax cells give '*/lef/odax_ha_1.lef'" \
+    block_config_lefs.patch           $cfg_check "*config.mk: ADDITIONAL_LEFS is '*/lef/odax_ha_2.lef */lef/odax_fa_1.lef', the specification's odax cells give '*/lef/odax_ha_1.lef */lef/odax_fa_1.lef'" \
+    block_config_lefs_fa.patch        $cfg_check "*config.mk: ADDITIONAL_LEFS is '*/lef/odax_ha_1.lef */lef/odax_fa_2.lef', the specification's odax cells give '*/lef/odax_ha_1.lef */lef/odax_fa_1.lef'" \
+    block_config_lefs_missing.patch   $cfg_check "*config.mk: ADDITIONAL_LEFS is '*/lef/odax_ha_1.lef', the specification's odax cells give '*/lef/odax_ha_1.lef */lef/odax_fa_1.lef'" \
+    block_config_gds.patch            $cfg_check "*config.mk: ADDITIONAL_GDS is '*/odax_ha_2.gds */odax_fa_1.gds', the specification's odax cells give '*/odax_ha_1.gds */odax_fa_1.gds'" \
+    block_config_gds_fa.patch         $cfg_check "*config.mk: ADDITIONAL_GDS is '*/odax_ha_1.gds */odax_fa_2.gds', the specification's odax cells give '*/odax_ha_1.gds */odax_fa_1.gds'" \
     block_config_typ_libs.patch       $cfg_check "*config.mk: ADDITIONAL_TYP_LIBS is '*/odax_typ_1p20V_26C.lib', the specification's typ corner gives '*/odax_typ_1p20V_25C.lib'" \
     block_config_slow_libs.patch      $cfg_check "*config.mk: ADDITIONAL_SLOW_LIBS is '*/odax_slow_1p08V_126C.lib', the specification's slow corner gives '*/odax_slow_1p08V_125C.lib'" \
     block_config_fast_libs.patch      $cfg_check "*config.mk: sets ADDITIONAL_FAST_LIBS, but the specification's corner_rc has no fast corner" \
@@ -513,15 +526,347 @@ test block.sta_verdict_error_line {
     must_raise {odax::block::sta_verdict $t {typ slow}}
 }
 
-# Netlist: odax instances as in the RTL, flops only the register cell.
+# Netlist: each odax cell's instances as in the RTL, flops only the register
+# cell; one cell one off (each side) while the other matches, for each cell.
 test block.netlist_verdict_planted {
     set b [odax::spec blocks spine]
-    set rtl {odax_ha_1 8 flops 14}
-    set ok {odax_ha_1 8 sg13g2_dfrbp_1 14 sg13g2_xor2_1 3}
-    odax::block::netlist_verdict $ok $rtl $b
-    must_raise {odax::block::netlist_verdict {odax_ha_1 7 sg13g2_dfrbp_1 14} $rtl $b}
-    must_raise {odax::block::netlist_verdict {odax_ha_1 9 sg13g2_dfrbp_1 14} $rtl $b}
-    must_raise {odax::block::netlist_verdict {sg13g2_dfrbp_1 14} $rtl $b}
-    must_raise {odax::block::netlist_verdict {odax_ha_1 8 sg13g2_dfrbp_1 13} $rtl $b}
-    must_raise {odax::block::netlist_verdict {odax_ha_1 8 sg13g2_dfrbp_1 13 sg13g2_dfrbpq_1 1} $rtl $b}
+    set rtl {odax_ha_1 8 odax_fa_1 8 flops 40}
+    set ok {odax_ha_1 8 odax_fa_1 8 sg13g2_dfrbp_1 40 sg13g2_or2_1 4}
+    check {[odax::block::netlist_verdict $ok $rtl $b] eq {odax_ha_1 8 odax_fa_1 8 sg13g2_dfrbp_1 40}}
+    foreach {c other} {odax_ha_1 odax_fa_1 odax_fa_1 odax_ha_1} {
+        foreach k {7 9} {
+            set msg [must_raise {odax::block::netlist_verdict [list $c $k $other 8 sg13g2_dfrbp_1 40] $rtl $b}]
+            check {$msg eq "routed netlist has $k $c, the RTL 8"} $msg
+        }
+        set msg [must_raise {odax::block::netlist_verdict [list $other 8 sg13g2_dfrbp_1 40] $rtl $b}]
+        check {$msg eq "routed netlist has 0 $c, the RTL 8"} $msg
+    }
+    must_raise {odax::block::netlist_verdict {odax_ha_1 8 odax_fa_1 8 sg13g2_dfrbp_1 39} $rtl $b}
+    must_raise {odax::block::netlist_verdict {odax_ha_1 8 odax_fa_1 8 sg13g2_dfrbp_1 41} $rtl $b}
+    must_raise {odax::block::netlist_verdict {odax_ha_1 8 odax_fa_1 8 sg13g2_dfrbp_1 39 sg13g2_dfrbpq_1 1} $rtl $b}
+}
+
+# ---------------------------------------------------------------------------
+# Gate-level simulation: the vectors, the block run's simulation, the
+# testbench on the RTL, planted netlists and testbenches, planted logs
+
+set ::V [odax::block::sim_vectors [odax::spec blocks spine]]
+set ::TB [file join $::t::root blocks spine spine_tb.v]
+
+proc sim_models_here {} {
+    return [odax::block::sim_models [odax::block::kit_files] \
+                [dict create verilog [file join $::t::root verilog odax.v]]]
+}
+
+# Runs the simulation step on a netlist (and testbench) in a folder of its
+# own under build/tmp; returns the verdict or raises.
+proc sim_on {tag netlist {tb {}}} {
+    if {$tb eq ""} { set tb $::TB }
+    set dir [file join [odax::build tmp] sim_$tag]
+    file delete -force $dir
+    set text [odax::block::sim_run $dir $netlist $tb [sim_models_here] spine $::V 300]
+    return [odax::block::sim_verdict $text $::V]
+}
+
+# The vectors: the specification's fixed list, then its draw; the carry
+# chain's extremes are in the list.
+test block.sim_vectors_listed {
+    set s [odax::spec blocks spine sim]
+    set nf [llength [dict get $s vectors]]
+    check {[llength $::V] == $nf + [dict get $s random_vectors]} "[llength $::V] vectors"
+    check {[dict get $s random_vectors] > 0 && $nf > 0}
+    # a8 b8 ci8 of the extremes, in decimal
+    foreach want {{0 0 0} {255 0 1} {0 255 1} {255 255 1} {128 128 0} {127 1 0} {170 85 0} {170 85 1} {85 170 1}} {
+        set hit 0
+        foreach v $::V { if {[lrange $v 0 2] eq $want} { set hit 1; break } }
+        check {$hit} "no vector $want"
+    }
+    # the 4-bit part's own extremes: 0+0+0, F+0+1, F+F+1, 8+8+0
+    foreach want {{0 0 0} {15 0 1} {15 15 1} {8 8 0}} {
+        set hit 0
+        foreach v $::V { if {[lrange $v 3 5] eq $want} { set hit 1; break } }
+        check {$hit} "no 4-bit vector $want"
+    }
+    # the draw uses both values of each carry input
+    foreach i {2 5} {
+        set ones 0
+        foreach v [lrange $::V $nf end] { incr ones [lindex $v $i] }
+        check {$ones > 0 && $ones < [dict get $s random_vectors]} "field $i is constant in the draw"
+    }
+}
+
+# The generator is C++'s minstd_rand: its 10000th value from seed 1 is
+# 399268537 (the C++ standard, [rand.predef]).
+test block.sim_minstd_check_value {
+    set x 1
+    for {set i 0} {$i < 10000} {incr i} { set x [odax::block::minstd $x] }
+    check {$x == 399268537} "10000th value $x"
+}
+
+test block.sim_vectors_fixed_seed {
+    set b [odax::spec blocks spine]
+    check {[odax::block::sim_vectors $b] eq $::V} "a second draw differs"
+    dict set b sim seed [expr {[dict get $b sim seed] + 1}]
+    check {[odax::block::sim_vectors $b] ne $::V} "another seed gives the same draw"
+}
+
+# A field at its limit passes, one past it fails; a field that is not hex, a
+# short vector, a seed or count out of range fail.
+test block.sim_vectors_limits {
+    set b [odax::spec blocks spine]
+    set fixed [dict get $b sim vectors]
+    foreach {idx top past} {0 ff 100 1 ff 100 2 1 2 3 f 10 4 f 10 5 1 2} {
+        set v [lreplace [lindex $fixed 0] $idx $idx $top]
+        dict set b sim vectors [lreplace $fixed 0 0 $v]
+        odax::block::sim_vectors $b
+        set v [lreplace [lindex $fixed 0] $idx $idx $past]
+        dict set b sim vectors [lreplace $fixed 0 0 $v]
+        set msg [must_raise {odax::block::sim_vectors $b}]
+        check {[string match "sim vector 0 *: $past is above*" $msg]} $msg
+    }
+    dict set b sim vectors [lreplace $fixed 0 0 {0g 00 0 0 0 0}]
+    check {[string match "*not a hex number*" [must_raise {odax::block::sim_vectors $b}]]}
+    dict set b sim vectors [lreplace $fixed 0 0 {00 00 0 0 0}]
+    check {[string match "*has 5 fields*" [must_raise {odax::block::sim_vectors $b}]]}
+    dict set b sim vectors $fixed
+    foreach {seed ok} {0 0 1 1 2147483646 1 2147483647 0 x 0} {
+        dict set b sim seed $seed
+        if {$ok} { odax::block::sim_vectors $b } else { must_raise {odax::block::sim_vectors $b} }
+    }
+    dict set b sim seed 1
+    dict set b sim random_vectors -1
+    must_raise {odax::block::sim_vectors $b}
+    dict set b sim random_vectors 0
+    check {[llength [odax::block::sim_vectors $b]] == [llength $fixed]}
+    dict unset b sim
+    check {[string match "*no sim entry*" [must_raise {odax::block::sim_vectors $b}]]}
+}
+
+# The block run's simulation: every listed vector checked, counted here
+# from the simulator's log and the vector file that the run wrote.
+test block.run_sim_all_vectors {
+    set log [file join $::B sim sim.log]
+    set v [odax::block::sim_verdict [odax::read_file $log] $::V]
+    check {[dict get $v vectors] == [llength $::V]}
+    set nv [regexp -all -line {^ODAX-SIM V \d+ } [odax::read_file $log]]
+    check {$nv == [llength $::V]} "$nv V lines, [llength $::V] vectors listed"
+    set lines [llength [split [string trim [odax::read_file [file join $::B sim vectors.txt]]] \n]]
+    check {$lines == [llength $::V]} "vectors.txt has $lines lines"
+    check {[regexp -line {^ODAX-SIM CHECKED (\d+) (\d+) MISMATCHES 0$} [odax::read_file $log] -> a b] && $a == $nv && $b == $nv}
+}
+
+# The testbench on the RTL with the odax Verilog models (no flow needed).
+test block.sim_rtl_passes {
+    set v [sim_on rtl [file join $::t::root blocks spine spine.v]]
+    check {[dict get $v vectors] == [llength $::V]}
+}
+
+# Planted wrong netlists: text edits of a copy of the routed netlist.
+# The instance statement of the nth (from 0) instance of a cell.
+proc inst_span {text cell nth} {
+    set spans [regexp -all -indices -inline "(?w)^\\s*$cell\\s+\[^;\]*;" $text]
+    if {[llength $spans] <= $nth} { error "the netlist has [llength $spans] $cell, no instance $nth" }
+    return [lindex $spans $nth]
+}
+# The text inside the parentheses of a pin of an instance statement (an
+# escaped net name keeps its closing blank), and the statement with that
+# text replaced.
+proc pin_net {stmt pin} {
+    if {![regexp "\\.$pin\\s*\\((\[^()\]+)\\)" $stmt -> net]} { error "no pin $pin in: $stmt" }
+    return $net
+}
+proc set_pin {stmt pin net} {
+    if {![regexp -indices "\\.$pin\\s*\\((\[^()\]+)\\)" $stmt -> r]} { error "no pin $pin in: $stmt" }
+    return [string replace $stmt [lindex $r 0] [lindex $r 1] $net]
+}
+# Swaps the nets on two pins of the nth instance of a cell.
+proc swap_pins {text cell nth p1 p2} {
+    lassign [inst_span $text $cell $nth] a b
+    set s [string range $text $a $b]
+    set n1 [pin_net $s $p1]; set n2 [pin_net $s $p2]
+    set s [set_pin [set_pin $s $p1 "@@1"] $p2 "@@2"]
+    set s [string map [list @@1 $n2 @@2 $n1] $s]
+    return [string replace $text $a $b $s]
+}
+# Swaps the nets on one pin of two instances of a cell (i < j).
+proc swap_between {text cell i j pin} {
+    lassign [inst_span $text $cell $i] a1 b1
+    lassign [inst_span $text $cell $j] a2 b2
+    set s1 [string range $text $a1 $b1]; set s2 [string range $text $a2 $b2]
+    set n1 [pin_net $s1 $pin]; set n2 [pin_net $s2 $pin]
+    set s1 [string map [list @@ $n2] [set_pin $s1 $pin @@]]
+    set s2 [string map [list @@ $n1] [set_pin $s2 $pin @@]]
+    set text [string replace $text $a2 $b2 $s2]
+    return [string replace $text $a1 $b1 $s1]
+}
+# The nth odax_fa_1 made an odax_ha_1 (its CI left unconnected).
+proc fa_to_ha {text nth} {
+    lassign [inst_span $text odax_fa_1 $nth] a b
+    set s [string range $text $a $b]
+    set s [regsub {odax_fa_1} $s odax_ha_1]
+    set s [regsub {,?\s*\.CI\s*\([^()]*\)} $s ""]
+    set s [regsub {\(\s*,} $s "("]
+    return [string replace $text $a $b $s]
+}
+proc routed_copy {tag text} {
+    set f [file join [odax::build tmp] sim_net_$tag.v]
+    odax::write_file $f $text
+    return $f
+}
+set ::routed_v [file join $::R 6_final.v]
+
+foreach {tag edit part} {
+    fa_s_co      {swap_pins $t odax_fa_1 3 S CO}  8-bit
+    fa_a_nets    {swap_between $t odax_fa_1 1 6 A} 8-bit
+    fa_to_ha     {fa_to_ha $t 2}                  8-bit
+    ha_s_co      {swap_pins $t odax_ha_1 1 S CO}  4-bit
+} {
+    test block.sim_planted_netlist.$tag [list apply {{tag edit part} {
+        set t [odax::read_file $::routed_v]
+        set e [eval $edit]
+        check {$e ne $t} "the edit changed nothing"
+        set msg [must_raise {sim_on $tag [routed_copy $tag $e]}]
+        check {[regexp {^simulation: mismatches: 8-bit sum wrong on (\d+) vector\(s\), 4-bit on (\d+),} $msg -> n8 n4]} "failed for another reason: $msg"
+        # the planted part fails, the other part passes
+        if {$part eq "8-bit"} { check {$n8 > 0 && $n4 == 0} $msg } else { check {$n4 > 0 && $n8 == 0} $msg }
+    }} $tag $edit $part]
+}
+
+test block.sim_routed_copy_passes {
+    # the unedited copy passes: each planted case fails on its edit alone
+    sim_on unedited [routed_copy unedited [odax::read_file $::routed_v]]
+}
+
+test block.sim_netlist_missing {
+    set msg [must_raise {sim_on missing [file join [odax::build tmp] no_such_6_final.v]}]
+    check {[string match "*missing input file*no_such_6_final.v*" $msg]} $msg
+}
+
+test block.sim_netlist_garbled {
+    set t [odax::read_file $::routed_v]
+    # cut in the middle
+    set msg [must_raise {sim_on cut [routed_copy cut [string range $t 0 [expr {[string length $t] / 2}]]]}]
+    check {[string match "*iverilog could not compile*" $msg]} $msg
+    # empty
+    set msg [must_raise {sim_on empty [routed_copy empty ""]}]
+    check {[string match "*iverilog could not compile*" $msg]} $msg
+    # one odax_fa_1 renamed to a cell that has no model
+    lassign [inst_span $t odax_fa_1 0] a b
+    set e [string replace $t $a $b [regsub odax_fa_1 [string range $t $a $b] odax_fa_9]]
+    set msg [must_raise {sim_on unknown_cell [routed_copy unknown_cell $e]}]
+    check {[string match "*iverilog could not compile*" $msg]} $msg
+}
+
+# A testbench that checks one vector fewer than listed.
+test block.sim_tb_short {
+    set dir [project_copy tbcopy_short]
+    apply_patch $dir block_sim_tb_short.patch
+    set msg [must_raise {sim_on tb_short $::routed_v [file join $dir blocks spine spine_tb.v]}]
+    check {[string match "simulation: [expr {[llength $::V] - 1}] vectors checked, [llength $::V] listed" $msg]} $msg
+}
+
+# A testbench that never compares the 8-bit sum: the verdict's own sums
+# still catch a wrong netlist, and the good netlist still passes.
+test block.sim_tb_nocompare {
+    set dir [project_copy tbcopy_nocompare]
+    apply_patch $dir block_sim_tb_nocompare.patch
+    set tb [file join $dir blocks spine spine_tb.v]
+    sim_on tb_nocompare_good $::routed_v $tb
+    set e [swap_pins [odax::read_file $::routed_v] odax_fa_1 3 S CO]
+    set msg [must_raise {sim_on tb_nocompare_bad [routed_copy nocompare $e] $tb}]
+    check {[string match "*testbench MISMATCH lines 0; first: vector * 8-bit*" $msg]} $msg
+}
+
+# The verdict on planted logs: edits of a simulator log (tests/cases).
+set ::sim_case [odax::read_file [case block_sim_pass_log.txt]]
+proc sim_verdict_of {text {vectors {}}} {
+    if {$vectors eq ""} { set vectors $::V }
+    return [odax::block::sim_verdict $text $vectors]
+}
+# The V line of vector k with field f (0 = index, 1.. = a8 b8 ci8 s8 co8 a b ci s co) set to value.
+proc sim_set_field {text k f value} {
+    set out {}
+    foreach l [split $text \n] {
+        if {[regexp "^ODAX-SIM V $k " $l]} {
+            set w [lrange [split $l " "] 2 end]
+            set l "ODAX-SIM V [join [lreplace $w $f $f $value] { }]"
+        }
+        lappend out $l
+    }
+    return [join $out \n]
+}
+proc sim_drop_last {text} {
+    set n [llength $::V]
+    set t [regsub -line "^ODAX-SIM V [expr {$n - 1}] .*\n" $text ""]
+    set t [regsub -line {^ODAX-SIM CHECKED .*$} $t "ODAX-SIM CHECKED [expr {$n - 1}] [expr {$n - 1}] MISMATCHES 0"]
+    return $t
+}
+
+test block.sim_verdict_pass_case {
+    set v [sim_verdict_of $::sim_case]
+    check {[dict get $v vectors] == [llength $::V] && [dict get $v mismatches] == 0}
+    check {[regexp -line {^ODAX-SIM READ (\d+)$} $::sim_case -> n] && $n == [llength $::V]} "the case was made with another vector list"
+}
+# counts: one vector short fails, as many as listed passes, one more listed
+# than simulated fails, one fewer listed than simulated fails
+test block.sim_verdict_counts_just_past {
+    set n [llength $::V]
+    set msg [must_raise {sim_verdict_of [sim_drop_last $::sim_case]}]
+    check {[string match "simulation: [expr {$n - 1}] vectors checked, $n listed" $msg]} $msg
+    set msg [must_raise {sim_verdict_of $::sim_case [lrange $::V 0 end-1]}]
+    check {[string match "*only [expr {$n - 1}] vectors were listed*" $msg]} $msg
+    set msg [must_raise {sim_verdict_of $::sim_case [concat $::V [list {0 0 0 0 0 0}]]}]
+    check {[string match "*read $n vectors, [expr {$n + 1}] were listed*" $msg]} $msg
+    # the testbench's own count one short or one over, the V lines complete
+    foreach c [list [expr {$n - 1}] [expr {$n + 1}]] {
+        set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $c $n MISMATCHES 0"]
+        must_raise {sim_verdict_of $t}
+        set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $n $c MISMATCHES 0"]
+        must_raise {sim_verdict_of $t}
+    }
+    set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $n $n MISMATCHES 1"]
+    check {[string match "*counts 1 mismatch*" [must_raise {sim_verdict_of $t}]]}
+}
+# one output one off, in each part and each output, while the rest is right
+test block.sim_verdict_output_off {
+    set base [sim_verdict_of $::sim_case]
+    # vector 1: ff + 00 + 1 = 100; f + 0 + 1 = 10
+    foreach {f value part} {4 01 8-bit 5 0 8-bit 9 1 4-bit 10 0 4-bit} {
+        set t [sim_set_field $::sim_case 1 $f $value]
+        check {$t ne $::sim_case}
+        set msg [must_raise {sim_verdict_of $t}]
+        if {$part eq "8-bit"} {
+            check {[string match "*8-bit sum wrong on 1 vector(s), 4-bit on 0,*" $msg]} $msg
+        } else {
+            check {[string match "*8-bit sum wrong on 0 vector(s), 4-bit on 1,*" $msg]} $msg
+        }
+    }
+    # an unknown value, wrong inputs, out of order
+    must_raise {sim_verdict_of [sim_set_field $::sim_case 3 4 xx]}
+    check {[string match "*unknown value*" [must_raise {sim_verdict_of [sim_set_field $::sim_case 3 10 z]}]]}
+    check {[string match "*vector 2 drove*" [must_raise {sim_verdict_of [sim_set_field $::sim_case 2 1 01]}]]}
+    set t [string map {"ODAX-SIM V 5 " "ODAX-SIM V 6 "} $::sim_case]
+    check {[string match "*V line for vector 6 where vector 5 was due*" [must_raise {sim_verdict_of $t}]]}
+}
+test block.sim_verdict_lines {
+    set n [llength $::V]
+    foreach {what t pat} [list \
+        mismatch_line [string map {"ODAX-SIM CHECKED" "ODAX-SIM MISMATCH 3 8-bit: planted\nODAX-SIM CHECKED"} $::sim_case] "*testbench MISMATCH lines 1*" \
+        error_line    [string map {"ODAX-SIM CHECKED" "ODAX-SIM ERROR watchdog\nODAX-SIM CHECKED"} $::sim_case] "*watchdog*" \
+        unknown_line  [string map {"ODAX-SIM CHECKED" "ODAX-SIM SKIPPED 1\nODAX-SIM CHECKED"} $::sim_case] "*unknown testbench line*" \
+        no_end        [regsub -line {^ODAX-SIM END$} $::sim_case ""] "*no END*" \
+        two_ends      [string map {"ODAX-SIM END" "ODAX-SIM END\nODAX-SIM END"} $::sim_case] "*after END*" \
+        no_checked    [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case ""] "*no CHECKED*" \
+        no_read       [regsub -line {^ODAX-SIM READ .*$} $::sim_case ""] "*no READ*" \
+        no_reset      [regsub -line {^ODAX-SIM RESET .*$} $::sim_case ""] "*no RESET*" \
+        reset_one     [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 1 0"] "*after reset*" \
+        reset_x       [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET xx 0 0 0"] "*after reset*" \
+        empty         "" "*no READ*" \
+        cut_lines     [join [lrange [split $::sim_case \n] 0 100] \n] "*vectors checked*" \
+        cut_in_line   [string range $::sim_case 0 [expr {[string first "ODAX-SIM V 100 " $::sim_case] + 20}]] "*V line unreadable*" \
+    ] {
+        check {$t ne $::sim_case} "$what: no change"
+        set msg [must_raise {sim_verdict_of $t}]
+        check {[string match $pat $msg]} "$what: $msg"
+    }
 }

@@ -1,6 +1,7 @@
 # UNMET.md names everything of the product requirements that is not built:
-# every cell of the specification without a layout, every corner outside the
-# CI list, and the product's block and faults while they are not built.
+# every cell of the specification without a layout (and no drawn cell as
+# not built), every corner outside the CI list, and the product's block and
+# faults while they are not built.
 
 set unmet [odax::read_file [file join $::t::root UNMET.md]]
 
@@ -13,10 +14,16 @@ test unmet.lists_every_undrawn_cell {
 }
 
 test unmet.no_drawn_cell_listed_as_undrawn {
-    # the "Cells not built" section must not name a drawn cell
-    regexp {## Cells not built[^\n]*?\n(.*?)\n## } $unmet -> section
+    # no list item ("- " lines and their continuation lines) of the "Cells
+    # not built" section names a drawn cell; its opening text may name the
+    # drawn ones
+    check {[regexp {## Cells not built[^\n]*?\n(.*?)\n## } $unmet -> section]} "UNMET.md has no 'Cells not built' section"
+    set items [regexp -all -inline -line {^(?:- |  ).*$} $section]
+    check {[llength $items] > 0} "the 'Cells not built' section lists no cell"
     foreach cell [odax::built_cells] {
-        check {![regexp "\\m$cell\\M" [regsub {Only \w+ is drawn} $section {}]]} "$cell is drawn but listed as not built"
+        foreach l $items {
+            check {![regexp "\\m$cell\\M" $l]} "$cell is drawn but listed as not built: $l"
+        }
     }
 }
 
@@ -27,8 +34,12 @@ test unmet.lists_every_corner_outside_ci {
     }
 }
 
+# What is not built: the product's block, the planted faults and damaged
+# copies of undrawn cells, `make temps`.  (The node H cut of odax_fa_1 is
+# built: tests/cases/odax_fa_1/fault_inner_cut.patch; a case of it that
+# fails is listed by its test name.)
 test unmet.lists_product_block_and_faults {
-    foreach word {csla4 odax_fapn_1 "node H" odax_csmx_1 "make temps"} {
+    foreach word {csla4 odax_fapn_1 odax_csmx_1 "make temps"} {
         check {[string first $word $unmet] >= 0} "UNMET.md does not mention $word"
     }
 }

@@ -1,18 +1,631 @@
-# The spine report: its procs on planted inputs, and docs/spine.md equal to
-# a report regenerated from the committed files.
+# The datasheet step (`odax.tcl report <cell>`: tcl/odax/report.tcl and its
+# bench tcl/odax/datasheet.tcl):
+# - docs/odax_ha_1.md equals a fresh run of the step, every line but the one
+#   that names the commit, and that line names the command and a commit;
+# - the datasheet's delays of odax_ha_1 at each CI corner against its
+#   Liberty files (through tcl/odax/liberty.tcl's arc reader, not the
+#   step's own lib_figures),
+#   and its kit-built delays against the kit's own Liberty tables of the
+#   kit cell that drives each output from the cell's inputs alone, within
+#   the specification's resim tolerance; the same comparison fails on
+#   planted copies of the datasheet's figures (one delay doubled, one
+#   halved, one row's rise and fall swapped), on each side; likewise the
+#   cell's internal energy per input edge and leakage per input state
+#   against its Liberty (a factor of 2 each way, an input's rise and fall
+#   edges swapped, the least and greatest state swapped);
+# - the step's own gate (simulated figures against the Liberty): each term
+#   of each kind just past and just inside its limit, a figure on one side
+#   only, one item off among several; end to end, a Liberty delay at the
+#   report point halved in a copy makes the step fail;
+# - missing inputs (netlist with parasitics, a Liberty file, the cell's
+#   Liberty group, the kit's SPICE netlists) and bad arguments: one line on
+#   stderr, exit 1, no datasheet written;
+# - the kit_equivalent check on planted entries; odax_fa_1's kit-built
+#   equivalent simulated by the bench settles at the specification's
+#   function after every input edge, and a planted mis-wiring fails;
+# - the greatest delay per arc on unequal inputs in both orders; the
+#   Liberty reader on garbled text.
 source [file join $::t::root tcl odax report.tcl]
 
-test report.eval_bool {
-    check {[odax::report::eval_bool {!A&B} {A 0 B 1}] == 1}
-    check {[odax::report::eval_bool {!A&B} {A 1 B 1}] == 0}
-    check {[odax::report::eval_bool {(A^B)} {A 1 B 0}] == 1}
-    check {[odax::report::eval_bool {A*B+!A} {A 0 B 0}] == 1}
-    check {[odax::report::eval_bool {A1&A} {A1 1 A 0}] == 0}
-    must_raise {odax::report::eval_bool {A&C} {A 1 B 1}}
-    must_raise {odax::report::eval_bool {A'} {A 1}}
-    must_raise {odax::report::eval_bool {A % B} {A 1 B 1}}
+set cell odax_ha_1
+set pex [file join $::t::root build cells $cell ${cell}_pex.spice]
+set doc [file join $::t::root docs $cell.md]
+
+# The delay tables of a datasheet's corner section: dict side (odax kit
+# lib) -> {out in state} -> {rise ns fall ns}.  A section without rows,
+# or a row that does not read, is an error.
+proc doc_delays {text corner} {
+    set at [string first "\n## $corner corner " $text]
+    if {$at < 0} { error "datasheet has no $corner corner section" }
+    set end [string first "\n## " $text [expr {$at + 1}]]
+    if {$end < 0} { set end [string length $text] }
+    set sec [string range $text $at $end]
+    set out {}
+    set n 0
+    foreach l [split $sec \n] {
+        if {![string match "| * -> *" $l]} { continue }
+        set f [lmap c [lrange [split $l |] 1 end-1] {string trim $c}]
+        if {[llength $f] != 8} { continue }
+        if {![regexp {^(\S+) -> (\S+)$} [lindex $f 0] -> x o]} { error "cannot read row '$l'" }
+        foreach side {odax kit lib} i {2 4 6} {
+            foreach e {rise fall} j {0 1} {
+                set v [lindex $f [expr {$i + $j}]]
+                if {![string is double -strict $v]} { error "not a number in row '$l': '$v'" }
+                dict set out $side [list $o $x [lindex $f 1]] $e $v
+            }
+        }
+        incr n
+    }
+    if {!$n} { error "no delay rows in the $corner section" }
+    return $out
 }
 
+# Liberty timing groups of a cell's output pin as dict {in when} -> {rise
+# fall} at the report point; a group without `when` is left out where the
+# same input has groups with one (the kit writes such a default besides
+# its state groups), and is keyed `*` otherwise.
+proc lib_delays {tree cell out} {
+    set rs [odax::spec char report_slew]
+    set rl [odax::spec char report_load]
+    set arcs [odax::liberty::arcs $tree $cell $out]
+    set withwhen {}
+    foreach a $arcs { if {[dict get $a when] ne ""} { lappend withwhen [dict get $a related] } }
+    set res {}
+    foreach a $arcs {
+        set x [dict get $a related]
+        set w [dict get $a when]
+        if {$w eq ""} {
+            if {$x in $withwhen} { continue }
+            set w *
+        }
+        dict set res [list $x $w] rise [odax::liberty::at [dict get $a cell_rise] $rs $rl]
+        dict set res [list $x $w] fall [odax::liberty::at [dict get $a cell_fall] $rs $rl]
+    }
+    return $res
+}
+
+# A kit cell's group from the kit's Liberty file of a corner, as a tree
+# that odax::liberty reads (the whole kit library is large).
+proc kit_tree {corner kc} {
+    set f [file join [odax::pdk] libs.ref sg13g2_stdcell lib sg13g2_stdcell_[odax::libname $corner].lib]
+    set txt [odax::read_file $f]
+    return [odax::liberty::parse_text "library (kit) \{ [odax::libparse::cell_text $txt $kc] \}" $f]
+}
+
+# Misfits of datasheet delays against reference delays: a list of keys
+# {out in state edge}; the limit is the larger of resim_rel of the
+# reference and resim_abs_ns.  ref: dict {out in state} -> {rise fall}.
+proc misfits {doc ref} {
+    set rel [odax::spec tolerance resim_rel]
+    set abs [odax::spec tolerance resim_abs_ns]
+    set bad {}
+    dict for {k v} $doc {
+        if {![dict exists $ref $k]} { lappend bad [concat $k missing]; continue }
+        foreach e {rise fall} {
+            set r [dict get $ref $k $e]
+            if {abs([dict get $v $e] - $r) > max($rel * abs($r), $abs)} { lappend bad [concat $k $e] }
+        }
+    }
+    return $bad
+}
+
+# The odax cell's Liberty delays keyed as the datasheet's rows: a group
+# without `when` takes the datasheet's one state of that input and output.
+proc odax_ref {corner docd} {
+    set tree [odax::liberty::read [file join $::t::root lib odax_[odax::libname $corner].lib]]
+    set ref {}
+    foreach o [dict get [odax::spec cells $::cell] outputs] {
+        dict for {xw v} [lib_delays $tree $::cell $o] {
+            lassign $xw x w
+            if {$w eq "*"} {
+                set ks [lsearch -all -inline -glob [dict keys $docd] [list $o $x *]]
+                if {[llength $ks] != 1} { error "$x -> $o: no when in the Liberty, [llength $ks] rows in the datasheet" }
+                set w [lindex $ks 0 2]
+            }
+            dict set ref [list $o $x $w] $v
+        }
+    }
+    return $ref
+}
+
+# The kit's Liberty delays for each datasheet row whose output is driven by
+# one kit cell from the cell's inputs alone (from the specification's
+# kit_equivalent): the kit pin wired to the row's input, the row's state
+# in the kit cell's pin names.
+proc kit_ref {corner docd} {
+    set eq [odax::spec kit_equivalent $::cell]
+    set ins [dict get [odax::spec cells $::cell] inputs]
+    set ref {}
+    dict for {inst d} $eq {
+        lassign $d kc map
+        set pinof {}
+        set out ""
+        dict for {p n} $map {
+            if {$n in $ins} { dict set pinof $n $p } elseif {$n in [dict get [odax::spec cells $::cell] outputs]} { set out [list $p $n] }
+        }
+        if {$out eq "" || [dict size $pinof] + 1 != [dict size $map]} { continue }
+        lassign $out kout o
+        set kd [lib_delays [kit_tree $corner $kc] $kc $kout]
+        dict for {k v} $docd {
+            lassign $k ko x st
+            if {$ko ne $o} { continue }
+            set kst {}
+            foreach t [split $st &] {
+                set neg [string match !* $t]
+                dict set kst [dict get $pinof [string trimleft $t !]] [expr {!$neg}]
+            }
+            set hit ""
+            dict for {xw kv} $kd {
+                lassign $xw kx w
+                if {$kx ne [dict get $pinof $x]} { continue }
+                if {$w eq "*" || [odax::char::when_state $w] eq $kst} { set hit $kv }
+            }
+            if {$hit eq ""} { error "kit $kc: no arc for the datasheet row $k" }
+            dict set ref $k $hit
+        }
+    }
+    if {![dict size $ref]} { error "no output of the kit-built equivalent is one kit cell's" }
+    return $ref
+}
+
+# Planted copies of a delay dict.
+proc scaled {d k e f} { dict set d $k $e [expr {[dict get $d $k $e] * $f}]; return $d }
+proc swapped {d k} {
+    set r [dict get $d $k rise]
+    dict set d $k rise [dict get $d $k fall]
+    dict set d $k fall $r
+    return $d
+}
+
+# The comparison passes on the datasheet's figures and fails on each plant
+# (doubled, halved, rise and fall swapped), naming the planted entry.
+proc planted_fail {docd ref what} {
+    check {[misfits $docd $ref] eq ""} "$what: the datasheet's delays differ from the reference: [misfits $docd $ref]"
+    set k [lindex [dict keys $docd] 0]
+    foreach plant [list [scaled $docd $k rise 2.0] [scaled $docd $k fall 0.5] [swapped $docd $k]] tag {doubled halved swapped} {
+        set m [misfits $plant $ref]
+        check {[llength $m] >= 1 && [lrange [lindex $m 0] 0 2] eq $k} "$what: $tag delay of $k not caught ($m)"
+    }
+    # rise and fall swapped on every row at once, and on each row alone
+    # where its rise and fall lie further apart than the limit allows (a row
+    # whose two edges are within the tolerance of each other cannot show a
+    # swap: CO's rows of odax_ha_1 at typ are 4.7 % apart)
+    set all $docd
+    foreach k [dict keys $docd] { set all [swapped $all $k] }
+    check {[llength [misfits $all $ref]]} "$what: every row's rise and fall swapped not caught"
+    set rel [odax::spec tolerance resim_rel]
+    set abs [odax::spec tolerance resim_abs_ns]
+    set n 0
+    dict for {k v} $ref {
+        set r [dict get $v rise]; set f [dict get $v fall]
+        if {abs($r - $f) <= 2 * max($rel * max($r, $f), $abs)} { continue }
+        check {[llength [misfits [swapped $docd $k] $ref]]} "$what: rise and fall of $k swapped not caught"
+        incr n
+    }
+    check {$n > 0} "$what: no row's rise and fall lie far enough apart to show a swap"
+}
+
+# ---------------------------------------------------------------------------
+test report.docs_equal_a_fresh_run {
+    need_pex
+    check {[file isfile $::doc]} "docs/$::cell.md is missing"
+    set tmp [file join [odax::build tmp] report_fresh.md]
+    file delete -force $tmp
+    set r [odax_cmd report $::cell -out $tmp]
+    check {[dict get $r rc] == 0} "report failed: [dict get $r err]"
+    set strip {apply {{f} {
+        set out {}
+        foreach l [split [odax::read_file $f] \n] {
+            if {[string match "Made by *" $l]} continue
+            lappend out $l
+        }
+        join $out \n
+    }}}
+    set a [{*}$strip $::doc]
+    set b [{*}$strip $tmp]
+    if {$a ne $b} {
+        set la [split $a \n]; set lb [split $b \n]
+        for {set i 0} {$i < max([llength $la], [llength $lb])} {incr i} {
+            if {[lindex $la $i] ne [lindex $lb $i]} { break }
+        }
+        error "docs/$::cell.md differs from a fresh run at line [expr {$i + 2}]: '[lindex $la $i]' / '[lindex $lb $i]'"
+    }
+    set made [lsearch -inline -glob [split [odax::read_file $::doc] \n] "Made by *"]
+    check {[regexp "^Made by `tclsh bin/odax.tcl report $::cell` on the tree of commit \[0-9a-f\]{12}\\M" $made]} \
+        "the datasheet does not name its command and commit: '$made'"
+}
+
+test report.doc_delays_against_liberty {
+    set text [odax::read_file $::doc]
+    foreach corner [odax::spec ci_corners] {
+        set dd [doc_delays $text $corner]
+        set od [dict get $dd odax]
+        set ref [odax_ref $corner $od]
+        check {[lsort [dict keys $od]] eq [lsort [dict keys $ref]]} "$corner: the datasheet's arcs {[dict keys $od]} are not the Liberty's {[dict keys $ref]}"
+        planted_fail $od $ref "$corner odax"
+        # the datasheet's own Liberty columns are the Liberty's figures
+        check {[misfits [dict get $dd lib] $ref] eq ""} "$corner: the Liberty columns differ from the Liberty"
+    }
+}
+
+test report.doc_kit_delays_against_kit_liberty {
+    set text [odax::read_file $::doc]
+    foreach corner [odax::spec ci_corners] {
+        set kd [dict get [doc_delays $text $corner] kit]
+        set ref [kit_ref $corner $kd]
+        set sub {}
+        dict for {k v} $kd { if {[dict exists $ref $k]} { dict set sub $k $v } }
+        check {[dict size $sub] == [dict size $kd]} "$corner: [expr {[dict size $kd] - [dict size $sub]}] kit-built rows without a kit Liberty arc"
+        planted_fail $sub $ref "$corner kit-built"
+    }
+}
+
+# The energy and static-current tables of a datasheet's corner section:
+# dict energy -> {in state edge} -> {outputs {o e ..} odax fJ} (internal
+# energy) and leak -> <input pattern> -> pW (leakage power of the cell).
+proc doc_power {text corner} {
+    set at [string first "\n## $corner corner " $text]
+    if {$at < 0} { error "datasheet has no $corner corner section" }
+    set end [string first "\n## " $text [expr {$at + 1}]]
+    if {$end < 0} { set end [string length $text] }
+    set res [dict create energy {} leak {}]
+    foreach l [split [string range $text $at $end] \n] {
+        if {![string match "| *" $l] || [string match "*---*" $l] || [string match "| mean*" $l]} { continue }
+        set f [lmap c [lrange [split $l |] 1 end-1] {string trim $c}]
+        if {[llength $f] == 8 && [regexp {^(\S+) (rise|fall)$} [lindex $f 0] -> x e]} {
+            set outs {}
+            foreach oe [split [lindex $f 2] ,] { lappend outs {*}[string trim $oe] }
+            set v [lindex $f 5]
+            if {![string is double -strict $v]} { error "not a number in row '$l'" }
+            dict set res energy [list $x [lindex $f 1] $e] [dict create outputs $outs odax $v]
+        } elseif {[llength $f] == 6 && [regexp {^[01]( [01])*$} [lindex $f 0]]} {
+            set v [lindex $f 3]
+            if {![string is double -strict $v]} { error "not a number in row '$l'" }
+            dict set res leak [string map {" " ""} [lindex $f 0]] $v
+        }
+    }
+    foreach k {energy leak} {
+        if {![dict size [dict get $res $k]]} { error "no $k rows in the $corner section" }
+    }
+    return $res
+}
+
+# The odax cell's Liberty at the report point, read with the generic
+# reader: internal energy per input edge (the sum over the outputs that
+# switch of their rise_power or fall_power, fJ) for the datasheet's rows,
+# and leakage_power per input pattern (pW).
+proc lib_power {corner docp} {
+    set rs [odax::spec char report_slew]
+    set rl [odax::spec char report_load]
+    set tree [odax::liberty::read [file join $::t::root lib odax_[odax::libname $corner].lib]]
+    set ins [dict get [odax::spec cells $::cell] inputs]
+    set ip {}
+    foreach o [dict get [odax::spec cells $::cell] outputs] {
+        foreach g [odax::libparse::find [lindex [odax::liberty::pin_group $tree $::cell $o] 3] group internal_power] {
+            set x [odax::liberty::attr $g related_pin]
+            set w [odax::liberty::attr_or $g when *]
+            foreach k {rise_power fall_power} {
+                set t [odax::libparse::find [lindex $g 3] group $k]
+                dict set ip [list $o $x $w] $k [expr {1000.0 * [odax::liberty::at [odax::libparse::table [lindex $t 0]] $rs $rl]}]
+            }
+        }
+    }
+    set energy {}
+    dict for {k row} [dict get $docp energy] {
+        lassign $k x st
+        set sum 0.0
+        foreach {o e} [dict get $row outputs] {
+            if {[dict exists $ip [list $o $x $st]]} {
+                set v [dict get $ip [list $o $x $st] ${e}_power]
+            } elseif {[dict exists $ip [list $o $x *]]} {
+                set v [dict get $ip [list $o $x *] ${e}_power]
+            } else {
+                error "no internal_power $x -> $o for $st"
+            }
+            set sum [expr {$sum + $v}]
+        }
+        dict set energy $k $sum
+    }
+    set leak {}
+    foreach g [odax::libparse::find [lindex [odax::liberty::cell_group $tree $::cell] 3] group leakage_power] {
+        set w [odax::liberty::attr_or $g when ""]
+        if {$w eq ""} { continue }
+        set st [odax::char::when_state $w]
+        dict set leak [join [lmap x $ins {dict get $st $x}] ""] [odax::liberty::attr $g value]
+    }
+    return [dict create energy $energy leak $leak]
+}
+
+# Misfits of datasheet figures (dict key -> value) against reference ones:
+# the limit is the larger of rel of the datasheet's figure and abs.
+proc value_misfits {doc ref rel abs} {
+    set bad {}
+    dict for {k v} $doc {
+        if {![dict exists $ref $k]} { lappend bad [list $k missing]; continue }
+        if {abs($v - [dict get $ref $k]) > max($rel * abs($v), $abs)} { lappend bad $k }
+    }
+    return $bad
+}
+
+test report.doc_energy_and_leakage_against_liberty {
+    set text [odax::read_file $::doc]
+    set erel [odax::spec tolerance resim_energy_rel]
+    set eabs [expr {1000.0 * [odax::spec tolerance liberty_abs energy]}]
+    set lrel [odax::spec tolerance leak_rel]
+    set labs [odax::spec tolerance liberty_abs leakage]
+    foreach corner [odax::spec ci_corners] {
+        set dp [doc_power $text $corner]
+        set ref [lib_power $corner $dp]
+        set de {}
+        dict for {k row} [dict get $dp energy] { dict set de $k [dict get $row odax] }
+        set dl [dict get $dp leak]
+        set ntr [llength [dict get [odax::char::cell_plan $::cell] transitions]]
+        check {[dict size $de] == 2 * $ntr} "$corner: [dict size $de] energy rows, not 2 x $ntr input edges"
+        check {[value_misfits $de [dict get $ref energy] $erel $eabs] eq ""} "$corner: internal energies differ from the Liberty: [value_misfits $de [dict get $ref energy] $erel $eabs]"
+        check {[lsort [dict keys $dl]] eq [lsort [dict keys [dict get $ref leak]]]} "$corner: leakage states differ from the Liberty's"
+        check {[value_misfits $dl [dict get $ref leak] $lrel $labs] eq ""} "$corner: leakage differs from the Liberty: [value_misfits $dl [dict get $ref leak] $lrel $labs]"
+        # plants: a factor of 2 each way, and the rise and fall input edges
+        # of one input and state swapped where they lie apart
+        set k [lindex [dict keys $de] 0]
+        foreach f {2.0 0.5} {
+            set p $de
+            dict set p $k [expr {[dict get $de $k] * $f}]
+            check {[value_misfits $p [dict get $ref energy] $erel $eabs] eq [list $k]} "$corner: energy of $k times $f not caught"
+        }
+        set n 0
+        dict for {k v} $de {
+            lassign $k x st e
+            if {$e ne "rise"} { continue }
+            set k2 [list $x $st fall]
+            set v2 [dict get $de $k2]
+            if {abs($v - $v2) <= 2 * max($erel * max($v, $v2), $eabs)} { continue }
+            set p $de
+            dict set p $k $v2
+            dict set p $k2 $v
+            check {[llength [value_misfits $p [dict get $ref energy] $erel $eabs]] == 2} "$corner: energies of $x rise and fall when $st swapped not caught"
+            incr n
+        }
+        check {$n > 0} "$corner: no input's rise and fall energies lie far enough apart to show a swap"
+        set b [lindex [dict keys $dl] 0]
+        set p $dl
+        dict set p $b [expr {[dict get $dl $b] * 2.0}]
+        check {[value_misfits $p [dict get $ref leak] $lrel $labs] eq [list $b]} "$corner: leakage of $b doubled not caught"
+        # the least and the greatest state's leakage swapped
+        set ks [lsort -real -stride 2 -index 1 $dl]
+        set lo [lindex $ks 0]; set hi [lindex $ks end-1]
+        set p $dl
+        dict set p $lo [dict get $dl $hi]
+        dict set p $hi [dict get $dl $lo]
+        check {[llength [value_misfits $p [dict get $ref leak] $lrel $labs]] == 2} "$corner: leakage of states $lo and $hi swapped not caught"
+    }
+}
+
+# ---------------------------------------------------------------------------
+# The step's gate, odax::report::disagreements, on planted figures.
+proc gate_case {} {
+    set bench [dict create \
+        delay {{S A !B} {rise 0.2 fall 0.2} {S A B} {rise 0.02 fall 0.3}} \
+        eint  {{S A !B} {rise 10.0 fall 1.0} {S A B} {rise 5.0 fall 5.0}} \
+        static {00 {ivdd 1 leak 300.0} 01 {ivdd 1 leak 10.0}}]
+    set lib [dict create \
+        delay {{S A !B} {rise 0.2 fall 0.2} {S A B} {rise 0.02 fall 0.3}} \
+        eint  {{S A !B} {rise 10.0 fall 1.0} {S A B} {rise 5.0 fall 5.0}} \
+        leak {00 300.0 01 10.0}]
+    return [list $bench $lib]
+}
+
+test report.gate_each_term_just_past_and_inside {
+    set tol [odax::spec tolerance]
+    lassign [gate_case] bench lib
+    check {[odax::report::disagreements $bench $lib $tol] eq ""} "equal figures disagree"
+    # delay, relative term: 5 % of the Liberty's 0.2 ns is 0.01 ns
+    # delay, absolute term: 0.002 ns on the Liberty's 0.02 ns
+    # energy, relative term: 3 % of the bench's 10 fJ is 0.3 fJ
+    # energy, absolute term: liberty_abs 0.00005 pJ = 0.05 fJ on the bench's 1 fJ
+    # leakage, relative term: 2 % of the bench's 300 pW is 6 pW
+    # leakage, absolute term: 0.5 pW on the bench's 10 pW
+    foreach {where key past inside} {
+        delay {{S A !B} rise} 0.0101 0.0099
+        delay {{S A B} rise}  0.0021 0.0019
+        eint  {{S A !B} rise} 0.31   0.29
+        eint  {{S A !B} fall} 0.051  0.049
+        leak  00              6.1    5.9
+        leak  01              0.51   0.49
+    } {
+        foreach sign {1 -1} {
+            foreach d [list $past $inside] verdict {1 0} {
+                # the figure moved is the one the limit is not taken from:
+                # the bench's for delays, the Liberty's for the others
+                set b2 $bench
+                set l2 $lib
+                set v [dict get $lib $where {*}$key]
+                if {$where eq "delay"} {
+                    dict set b2 delay {*}$key [expr {$v + $sign * $d}]
+                } else {
+                    dict set l2 $where {*}$key [expr {$v + $sign * $d}]
+                }
+                set m [odax::report::disagreements $b2 $l2 $tol]
+                check {[llength $m] == $verdict} "$where $key off by [expr {$sign * $d}]: [llength $m] disagreements ($m)"
+            }
+        }
+    }
+}
+
+test report.gate_one_side_only {
+    set tol [odax::spec tolerance]
+    lassign [gate_case] bench lib
+    set b2 $bench
+    dict unset b2 delay {S A B}
+    check {[llength [odax::report::disagreements $b2 $lib $tol]] == 1} "an arc of the Liberty only was not caught"
+    set l2 $lib
+    dict unset l2 eint {S A B}
+    check {[llength [odax::report::disagreements $bench $l2 $tol]] == 1} "an energy of the bench only was not caught"
+    set l2 $lib
+    dict unset l2 leak 01
+    check {[llength [odax::report::disagreements $bench $l2 $tol]] == 1} "a leakage state of the bench only was not caught"
+}
+
+# a git copy of the project: the step names the commit it ran on
+proc git_copy {tag} {
+    set d [copy_with_pex $tag]
+    exec -ignorestderr git -C $d -c init.defaultBranch=main init -q
+    exec -ignorestderr git -C $d add -A
+    exec -ignorestderr git -C $d -c user.name=odax-test -c user.email=odax-test@invalid commit -q -m copy
+    return $d
+}
+
+# A Liberty file's text with one table entry of a cell at the report point
+# multiplied by f: in pin `out`, the timing group of input `in` with
+# `when` (or "" for none), the table `kind`.
+proc lib_planted {text cell out in when kind f} {
+    set at [string first "cell ($cell)" $text]
+    set at [string first "pin ($out)" $text $at]
+    while 1 {
+        set at [string first "related_pin : \"$in\";" $text $at]
+        if {$at < 0} { error "no timing group $in -> $out when '$when'" }
+        set next [string first "related_pin" $text [expr {$at + 1}]]
+        set w [string first "when : \"$when\";" $text $at]
+        if {$when eq "" || ($w >= 0 && ($next < 0 || $w < $next))} { break }
+        set at $next
+    }
+    set at [string first "$kind (" $text $at]
+    set v [string first "values (" $text $at]
+    set si [lsearch -exact -real [odax::spec char slews] [odax::spec char report_slew]]
+    set li [lsearch -exact -real [odax::spec char loads] [odax::spec char report_load]]
+    # the rows are quoted strings, one a slew: the report slew's is row si
+    set e $v
+    for {set i 0} {$i <= $si} {incr i} {
+        set q [string first "\"" $text [expr {$e + 1}]]
+        set e [string first "\"" $text [expr {$q + 1}]]
+    }
+    set row [lmap x [split [string range $text [expr {$q + 1}] [expr {$e - 1}]] ,] {string trim $x}]
+    lset row $li [format %.6g [expr {[lindex $row $li] * $f}]]
+    return [string replace $text [expr {$q + 1}] [expr {$e - 1}] [join $row ", "]]
+}
+
+# The timing group of in -> out with `when` of a Liberty tree (odax::liberty).
+proc arc_of {tree out in when} {
+    foreach a [odax::liberty::arcs $tree $::cell $out] {
+        if {[dict get $a related] eq $in && [dict get $a when] eq $when} { return $a }
+    }
+    error "no arc $in -> $out when '$when'"
+}
+
+test report.fails_when_liberty_is_off {
+    set d [git_copy report_halved]
+    set lf [file join $d lib odax_[odax::libname typ].lib]
+    set before [odax::read_file $lf]
+    set after [lib_planted $before $::cell S A !B cell_rise 0.5]
+    check {$after ne $before} "the plant changed nothing"
+    odax::write_file $lf $after
+    # the plant halved that entry at the report point
+    set rs [odax::spec char report_slew]
+    set rl [odax::spec char report_load]
+    set new [odax::liberty::at [dict get [arc_of [odax::liberty::read $lf] S A !B] cell_rise] $rs $rl]
+    set old [odax::liberty::at [dict get [arc_of [odax::liberty::parse_text $before] S A !B] cell_rise] $rs $rl]
+    check {abs($new - 0.5 * $old) < 1e-6} "the planted entry $new is not half of $old"
+    set out [file join $d docs out.md]
+    set r [odax_cmd -dir $d report $::cell -out $out]
+    one_line_error $r "*simulated figures of $::cell lie outside the tolerance of its Liberty*A -> S when !B*"
+    check {![file exists $out]} "a failing report wrote its datasheet"
+}
+
+test report.missing_inputs_fail {
+    # no netlist with parasitics: a copy without build/
+    set d [project_copy report_nopex]
+    set out [file join $d docs out.md]
+    one_line_error [odax_cmd -dir $d report $::cell -out $out] "*missing netlist with parasitics*${::cell}_pex.spice*views $::cell*"
+    # a Liberty file of a CI corner missing
+    set d [copy_with_pex report_nolib]
+    set lf [file join $d lib odax_[odax::libname [lindex [odax::spec ci_corners] end]].lib]
+    file delete $lf
+    one_line_error [odax_cmd -dir $d report $::cell -out $out] "*missing input file: $lf"
+    # a Liberty file without the cell's group
+    set d [copy_with_pex report_nocell]
+    set lf [file join $d lib odax_[odax::libname [lindex [odax::spec ci_corners] 0]].lib]
+    odax::write_file $lf [string map [list "cell ($::cell)" "cell (odax_hx_1)"] [odax::read_file $lf]]
+    one_line_error [odax_cmd -dir $d report $::cell -out $out] "*Liberty $lf has no cell $::cell*"
+    # the kit's SPICE netlists missing: a kit folder of links without spice/
+    set fake [file join [odax::build tmp] pdk_nospice]
+    file delete -force $fake
+    set real [odax::pdk]
+    set kit [file join $fake [odax::spec kit]]
+    file mkdir [file join $kit libs.ref sg13g2_stdcell]
+    file link -symbolic [file join $kit libs.tech] [file join $real libs.tech]
+    foreach sub [glob -tails -directory [file join $real libs.ref sg13g2_stdcell] *] {
+        if {$sub eq "spice"} { continue }
+        file link -symbolic [file join $kit libs.ref sg13g2_stdcell $sub] [file join $real libs.ref sg13g2_stdcell $sub]
+    }
+    set tmp [file join [odax::build tmp] report_nospice.md]
+    file delete -force $tmp
+    one_line_error [odax_cmd -env [list PDK_ROOT $fake] report $::cell -out $tmp] "*missing input file:*spice/sg13g2_stdcell.spice"
+    check {![file exists $tmp]} "a failing report wrote its datasheet"
+    # bad arguments and a cell not drawn
+    one_line_error [odax_cmd report] "*report needs a cell*"
+    one_line_error [odax_cmd report $::cell -out] "*-out needs a file name*"
+    one_line_error [odax_cmd report $::cell -x] "*unknown option for report: -x*"
+    one_line_error [odax_cmd report odax_nocell_1] "*unknown cell: odax_nocell_1*"
+    one_line_error [odax_cmd report odax_gdimx_1] "*odax_gdimx_1 has no layout yet*"
+}
+
+# ---------------------------------------------------------------------------
+test report.kit_equivalent_check {
+    set cdl [dict get [odax::datasheet::kit_files] cdl]
+    set good [odax::spec kit_equivalent odax_ha_1]
+    odax::datasheet::equivalent odax_ha_1 $cdl $good
+    odax::datasheet::equivalent odax_fa_1 $cdl
+    set fa [odax::spec kit_equivalent odax_fa_1]
+    foreach {c eq pattern} [list \
+        odax_ha_1 {U1 {sg13g2_xor2_1 {A A B B X S}}} "*net CO has 0 drivers*" \
+        odax_ha_1 {U1 {sg13g2_xor2_1 {A A X S}} U2 {sg13g2_and2_1 {A A B B X CO}}} "*names pins*" \
+        odax_ha_1 {U1 {sg13g2_xor2_1 {A A B B X S}} U2 {sg13g2_and2_1 {A A B B X S}} U3 {sg13g2_and2_1 {A A B B X CO}}} "*net S has 2 drivers*" \
+        odax_ha_1 {U1 {sg13g2_xor2_1 {A A B B X S}} U2 {sg13g2_and2_1 {A A B B C CO}}} "*names pins*" \
+        odax_ha_1 {U1 {sg13g2_xor2_1 {A A B B X S}} U2 {sg13g2_nokit_1 {A A B B X CO}}} "*no .subckt sg13g2_nokit_1*" \
+        odax_ha_1 {U1 {sg13g2_xor2_1 {A A B A X S}} U2 {sg13g2_and2_1 {A A B A X CO}}} "*input B drives no kit cell*" \
+        odax_ha_1 {U1 {sg13g2_xor2_1 {A A B B X S}} U2 {sg13g2_and2_1 {A A B B X CO}} U3 {sg13g2_inv_1 {A S Y A}}} "*input A is driven*" \
+        odax_ha_1 {U1 {sg13g2_xor2_1 {A A B B X S}} U2 {sg13g2_and2_1 {A A B B X CO}} U3 {sg13g2_inv_1 {A S Y n1}}} "*inner net n1 drives nothing*" \
+        odax_ha_1 {U1 {sg13g2_xor2_1 {A A B B X S}} U1 {sg13g2_and2_1 {A A B B X CO}}} "*instance name is given twice*" \
+        odax_ha_1 {U1 {sg13g2_xor2_1 {A A B B A B X S}} U2 {sg13g2_and2_1 {A A B B X CO}}} "*names a pin twice*" \
+        odax_ha_1 {U1 {sg13g2_xor2_1 {A A B B X S}} U2 {sg13g2_and2_1 {A A B B X CO}} U3 {sg13g2_inv_1 {A s Y s2}}} "*differ only by case*" \
+        odax_ha_1 {U1 {sg13g2_xor2_1 {A A B B X S}} U2 {sg13g2_and2_1 {A A B VDD X CO}}} "*on a supply*" \
+        odax_fa_1 [string map {{A2 CI} {A2 Q}} $fa] "*net Q has 0 drivers*" \
+        ] {
+        set m [must_raise {odax::datasheet::equivalent $c $cdl $eq}]
+        check {[string match $pattern $m]} "planted entry for $c: '$m' does not match '$pattern'"
+    }
+    # the specification must hold an entry for the cell
+    must_raise {odax::datasheet::equivalent odax_xor3_1 $cdl}
+}
+
+# The kit-built equivalent simulated alone at typ (the bench's settledness
+# check compares every output with the specification's function at the end
+# of every input edge's window).
+proc kit_side {c eq tag} {
+    set kf [odax::datasheet::kit_files]
+    set d [file join [odax::build tmp] $tag]
+    file delete -force $d
+    set net [file join $d ${c}_kit.spice]
+    odax::write_file $net [odax::datasheet::equivalent_netlist $c [odax::datasheet::equivalent $c [dict get $kf cdl] $eq] [dict get $kf spice] ${c}_kit]
+    return [odax::datasheet::run $c typ [dict create kit [dict create name ${c}_kit netlist $net]] [file join $d run] [odax::cpus]]
+}
+
+test report.fa_1_kit_equivalent_computes_its_function {
+    set res [kit_side odax_fa_1 [odax::spec kit_equivalent odax_fa_1] report_fa_kit]
+    set f [dict get $res typ kit]
+    # 3 inputs: 8 input states; S switches on every single-input change, CO
+    # on those where the other two inputs differ: 12 + 6 arcs
+    check {[dict size [dict get $f static]] == 8} "static current states: [dict size [dict get $f static]]"
+    check {[dict size [dict get $f delay]] == 18} "arcs: [dict size [dict get $f delay]]"
+    check {[llength [dict get $f edges]] == 24} "input edges: [llength [dict get $f edges]]"
+    # a mis-wired equivalent: a21oi's A2 on A in place of CI makes CO = A
+    set bad [string map {{A2 CI} {A2 A}} [odax::spec kit_equivalent odax_fa_1]]
+    set m [must_raise {kit_side odax_fa_1 $bad report_fa_kit_bad}]
+    # CO stays at A: at the end of a window it is not where the function
+    # puts it, or its measure finds no crossing at all
+    check {[string match "*output CO at * not settled*" $m] || [string match "*.CO.delay*a measure failed*" $m]} "mis-wired equivalent: '$m'"
+}
+
+# ---------------------------------------------------------------------------
 # worst = greatest, on unequal inputs in both orders
 test report.worst_is_greatest_both_orders {
     set a {{x 0.10} {y 0.30} {z 0.20}}
@@ -21,6 +634,30 @@ test report.worst_is_greatest_both_orders {
     check {[lindex [odax::report::worst {{p 0.2} {q 0.1}}] 0] eq "p"}
     check {[lindex [odax::report::worst {{q 0.1} {p 0.2}}] 0] eq "p"}
     must_raise {odax::report::worst {}}
+}
+
+test report.greatest_per_arc_both_orders {
+    set rows {
+        {S A !B} {rise 0.10 fall 0.30}
+        {S A B}  {rise 0.20 fall 0.25}
+        {CO A B} {rise 0.50 fall 0.40}
+        {S B !A} {rise 0.35 fall 0.05}
+        {S B A}  {rise 0.15 fall 0.34}
+    }
+    set want {{A S} {{!B fall} 0.30} {A CO} {{B rise} 0.50} {B S} {{!A rise} 0.35}}
+    set rev {}
+    foreach {k v} [lreverse $rows] { dict set rev $v [dict create fall [dict get $k fall] rise [dict get $k rise]] }
+    foreach d [list $rows $rev] {
+        set g [odax::report::greatest_per_arc $d]
+        dict for {k w} $want {
+            check {[dict get $g $k] eq $w} "greatest of $k: [dict get $g $k], not $w"
+        }
+    }
+    # rise and fall change places: the greatest follows them
+    set sw {}
+    dict for {k v} $rows { dict set sw $k [dict create rise [dict get $v fall] fall [dict get $v rise]] }
+    check {[dict get [odax::report::greatest_per_arc $sw] {A S}] eq {{!B rise} 0.30}}
+    check {[dict get [odax::report::greatest_per_arc $sw] {B S}] eq {{!A fall} 0.35}}
 }
 
 test report.table_point_must_be_on_axes {
@@ -40,22 +677,4 @@ test report.liberty_parser_rejects_garbled {
     # a table value that is not a number
     set t [lindex [odax::libparse::parse {t (a) { values ("1, x"); }}] 0]
     must_raise {odax::libparse::table $t}
-}
-
-test report.docs_match_committed_files {
-    set doc [file join $::t::root docs spine.md]
-    check {[file isfile $doc]} "docs/spine.md is missing"
-    set tmp [file join [odax::build tmp] spine.md]
-    set r [odax_cmd report odax_ha_1 -out $tmp]
-    check {[dict get $r rc] == 0} "report failed: [dict get $r err]"
-    # the line naming the commit differs from run to run; the figures must not
-    set strip {apply {{f} {
-        set out {}
-        foreach l [split [odax::read_file $f] \n] {
-            if {[string match "Made by *" $l]} continue
-            lappend out $l
-        }
-        join $out \n
-    }}}
-    check {[{*}$strip $doc] eq [{*}$strip $tmp]} "docs/spine.md differs from a report made from the committed files"
 }

@@ -18,13 +18,15 @@ export SDC_FILE      = $(ODAX_ROOT)/blocks/spine/constraint.sdc
 # odax cells: LEF and GDS from `bin/odax.tcl views`, Liberty from
 # `bin/odax.tcl char`.  The block instantiates them by name; DONT_USE keeps
 # the mapper and the resizer from using them for other logic.
-export ADDITIONAL_LEFS      = $(ODAX_ROOT)/lef/odax_ha_1.lef
-export ADDITIONAL_GDS       = $(ODAX_ROOT)/build/cells/odax_ha_1/odax_ha_1.gds
+export ADDITIONAL_LEFS      = $(ODAX_ROOT)/lef/odax_ha_1.lef \
+                              $(ODAX_ROOT)/lef/odax_fa_1.lef
+export ADDITIONAL_GDS       = $(ODAX_ROOT)/build/cells/odax_ha_1/odax_ha_1.gds \
+                              $(ODAX_ROOT)/build/cells/odax_fa_1/odax_fa_1.gds
 export ADDITIONAL_TYP_LIBS  = $(ODAX_ROOT)/lib/odax_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(ODAX_ROOT)/lib/odax_slow_1p08V_125C.lib
 
 # sg13g2_dfrbpq_* out so that the flops map to sg13g2_dfrbp_1.
-export DONT_USE_CELLS += odax_ha_1 sg13g2_dfrbpq_1 sg13g2_dfrbpq_2
+export DONT_USE_CELLS += odax_ha_1 odax_fa_1 sg13g2_dfrbpq_1 sg13g2_dfrbpq_2
 
 # Fill cells only, no decap cells: the kit's decaps placed by this flow were
 # reported to give Metal1 spacing (M1.b) errors in the kit DRC.  A run of
@@ -32,10 +34,11 @@ export DONT_USE_CELLS += odax_ha_1 sg13g2_dfrbpq_1 sg13g2_dfrbpq_2
 # kit DRC, so that report is not reproduced here.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# Floorplan (microns).  The platform's power ring needs CORE_MARGIN 17.5 and
-# a core of about 54 um or more on each side.
-export DIE_AREA      = 0 0 100 100
-export CORE_AREA     = 20.16 22.68 79.68 79.38
+# Floorplan (microns): the specification's, with how it was sized.  The
+# platform's power ring needs CORE_MARGIN 17.5 and a core of about 54 um or
+# more on each side.
+export DIE_AREA      = 0 0 115 115
+export CORE_AREA     = 20.16 22.68 94.56 94.50
 export PLACE_DENSITY = 0.60
 
 # RC: the platform's one RC set, setRC.tcl for estimates during the flow and

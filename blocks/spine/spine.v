@@ -1,9 +1,14 @@
-// spine: a small stand-in for the csla4 block of the odax product
-// requirements (section 5).  A registered 4-bit adder, s = a + b + ci, built
-// from odax_ha_1 half adders instantiated by name: each bit is two half
-// adders (a^b, then with the carry in) and an OR of their carries.  The
-// registers on the inputs and outputs are inferred flops that the flow maps to
-// the kit's sg13g2_dfrbp_1 (asynchronous active-low reset).
+// spine: a stand-in for the csla4 block of the odax product requirements
+// (section 5) until the carry-select cells are drawn.  Two registered adders
+// in one block:
+//  - a 4-bit adder, s = a + b + ci, of odax_ha_1 half adders instantiated by
+//    name: each bit is two half adders (a^b, then with the carry in) and an
+//    OR of their carries;
+//  - an 8-bit ripple-carry adder, {co8, s8} = a8 + b8 + ci8, of eight
+//    odax_fa_1 full adders instantiated by name, the carry of each bit into
+//    the CI of the next.
+// The registers on the inputs and outputs are inferred flops that the flow
+// maps to the kit's sg13g2_dfrbp_1 (asynchronous active-low reset).
 module spine (
     input  wire       clk,
     input  wire       rst_n,
@@ -11,8 +16,14 @@ module spine (
     input  wire [3:0] b,
     input  wire       ci,
     output reg  [3:0] s,
-    output reg        co
+    output reg        co,
+    input  wire [7:0] a8,
+    input  wire [7:0] b8,
+    input  wire       ci8,
+    output reg  [7:0] s8,
+    output reg        co8
 );
+    // ---- 4-bit adder of odax_ha_1
     reg  [3:0] a_q, b_q;
     reg        ci_q;
     wire [3:0] p, g, sum, gc;
@@ -48,6 +59,42 @@ module spine (
         end else begin
             s  <= sum;
             co <= c[4];
+        end
+    end
+
+    // ---- 8-bit ripple-carry adder of odax_fa_1
+    reg  [7:0] a8_q, b8_q;
+    reg        ci8_q;
+    wire [7:0] sum8;
+    wire [8:0] c8;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            a8_q  <= 8'b0;
+            b8_q  <= 8'b0;
+            ci8_q <= 1'b0;
+        end else begin
+            a8_q  <= a8;
+            b8_q  <= b8;
+            ci8_q <= ci8;
+        end
+    end
+
+    assign c8[0] = ci8_q;
+
+    generate
+        for (i = 0; i < 8; i = i + 1) begin : fa_slice
+            odax_fa_1 u_fa (.S(sum8[i]), .CO(c8[i+1]), .A(a8_q[i]), .B(b8_q[i]), .CI(c8[i]));
+        end
+    endgenerate
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            s8  <= 8'b0;
+            co8 <= 1'b0;
+        end else begin
+            s8  <= sum8;
+            co8 <= c8[8];
         end
     end
 endmodule

@@ -1,6 +1,8 @@
 # Step `block`: a routed block through Yosys, OpenROAD (ORFS, ihp-sg13g2
-# platform, with the odax LEF, Liberty and GDS added), the kit's KLayout DRC
-# and LVS on the merged GDS, and OpenSTA at each CI corner.  Usage:
+# platform, with the odax LEF, Liberty and GDS added), a gate-level
+# simulation of the routed netlist (Icarus Verilog, the block's testbench),
+# the kit's KLayout DRC and LVS on the merged GDS, and OpenSTA at each CI
+# corner.  Usage:
 #   tclsh bin/odax.tcl block <block>
 # The block name must be in the specification's `blocks`.  Run folder:
 # build/blocks/<block>/ (emptied at the start of each run); report:
@@ -28,7 +30,7 @@ proc odax::block::spec_entry {block {spec {}}} {
 }
 
 proc odax::block::check_tools {} {
-    odax::need_tool yosys openroad sta klayout make timeout
+    odax::need_tool yosys openroad sta klayout make timeout iverilog vvp
     set py [odax::need_env PYTHON_EXE]
     if {[auto_execok $py] eq ""} {
         odax::fail "missing tool: PYTHON_EXE ($py) is not executable"
@@ -49,6 +51,8 @@ proc odax::block::kit_files {} {
     set ref [file join [odax::pdk] libs.ref sg13g2_stdcell]
     set d [dict create \
         cdl [file join $ref cdl sg13g2_stdcell.cdl] \
+        vmodels [file join $ref verilog sg13g2_stdcell.v] \
+        vudp [file join $ref verilog sg13g2_udp.v] \
         drc [file join [odax::pdk] libs.tech klayout tech drc run_drc.py] \
         lvs [file join [odax::pdk] libs.tech klayout tech lvs run_lvs.py]]
     foreach c [odax::spec ci_corners] {
@@ -103,8 +107,9 @@ proc odax::block::block_files {block {root {}}} {
     if {$root eq ""} { set root [odax::root] }
     set dir [file join $root blocks $block]
     set d [dict create dir $dir config [file join $dir config.mk] \
-               sdc [file join $dir constraint.sdc] rtl [file join $dir $block.v]]
-    odax::need_file [dict get $d config] [dict get $d sdc] [dict get $d rtl]
+               sdc [file join $dir constraint.sdc] rtl [file join $dir $block.v] \
+               tb [file join $dir ${block}_tb.v]]
+    odax::need_file [dict get $d config] [dict get $d sdc] [dict get $d rtl] [dict get $d tb]
     return $d
 }
 
@@ -590,14 +595,16 @@ proc odax::block::netlist_counts {vfile} {
 }
 
 # Counts in the RTL by Yosys elaboration (odax cells as black boxes from the
-# committed Verilog models): odax cell instances and flop bits.
+# committed Verilog models): odax cell instances and flop bits.  The models'
+# specify blocks need -specify: without it, Yosys 0.69 stops on the
+# two-term conditions of odax_fa_1's paths ("syntax error, unexpected '('").
 proc odax::block::rtl_counts {rtl top cells vmodels dir} {
     set out [file join $dir rtl_counts.txt]
     file delete $out
     set sel {}
     foreach c $cells { append sel "; tee -q -a $out select -count t:$c" }
     append sel "; tee -q -a $out select -count t:\$_*FF* t:\$_*DLATCH*"
-    set script "read_verilog -lib $vmodels; read_verilog $rtl; hierarchy -check -top $top; proc; flatten; opt_clean; techmap; opt_clean$sel"
+    set script "read_verilog -specify -lib $vmodels; read_verilog $rtl; hierarchy -check -top $top; proc; flatten; opt_clean; techmap; opt_clean$sel"
     set rc [odax::run [file join $dir rtl_counts.log] yosys -q -p $script]
     if {$rc != 0 || ![file isfile $out]} {
         odax::fail "Yosys could not count the RTL's cells (see [file join $dir rtl_counts.log])"
@@ -638,6 +645,229 @@ proc odax::block::netlist_verdict {routed rtl b} {
     }
     dict set res $reg $nreg
     return $res
+}
+
+# ---------------------------------------------------------------------------
+# Gate-level simulation of the routed netlist (Icarus Verilog)
+#
+# The block's testbench blocks/<block>/<block>_tb.v reads a vector file
+# (six hex fields a line: a8 b8 ci8 a b ci), drives the vectors through the
+# input registers, and prints one `ODAX-SIM V` line a vector with the outputs
+# that the simulator shows (format in the testbench's header).  The vectors
+# are the specification's fixed list followed by random_vectors drawn with
+# the Park-Miller generator (x <- 48271 x mod 2^31-1) from its seed, so the
+# list is the same on every run.
+
+# Field limits of a vector: a8 b8 ci8 a b ci.
+proc odax::block::sim_limits {} { return {255 255 1 15 15 1} }
+
+# The vectors of the block's specification entry: a list of six integers
+# each.  A field that is not hex, or out of its range, fails.
+proc odax::block::sim_vectors {b} {
+    if {![dict exists $b sim]} { odax::fail "the block's specification has no sim entry" }
+    set sim [dict get $b sim]
+    foreach k {vectors random_vectors seed} {
+        if {![dict exists $sim $k]} { odax::fail "the block's sim entry has no $k" }
+    }
+    set lim [odax::block::sim_limits]
+    set out {}
+    set i 0
+    foreach v [dict get $sim vectors] {
+        if {[llength $v] != [llength $lim]} {
+            odax::fail "sim vector $i '$v' has [llength $v] fields, not [llength $lim] (a8 b8 ci8 a b ci)"
+        }
+        set row {}
+        foreach f $v m $lim {
+            if {![regexp {^[0-9A-Fa-f]{1,8}$} $f]} {
+                odax::fail "sim vector $i '$v': '$f' is not a hex number"
+            }
+            scan $f %x x
+            if {$x > $m} { odax::fail "sim vector $i '$v': $f is above [format %X $m]" }
+            lappend row $x
+        }
+        lappend out $row
+        incr i
+    }
+    set n [dict get $sim random_vectors]
+    set x [dict get $sim seed]
+    if {![string is integer -strict $n] || $n < 0} {
+        odax::fail "sim random_vectors '$n' is not a count"
+    }
+    if {![string is integer -strict $x] || $x < 1 || $x > 2147483646} {
+        odax::fail "sim seed '$x' is not in 1..2147483646"
+    }
+    for {set k 0} {$k < $n} {incr k} {
+        set row {}
+        foreach m $lim {
+            set x [odax::block::minstd $x]
+            lappend row [expr {($x >> 12) % ($m + 1)}]
+        }
+        lappend out $row
+    }
+    if {$out eq ""} { odax::fail "the block's sim entry lists no vector" }
+    return $out
+}
+
+# One step of the Park-Miller generator with multiplier 48271 (C++'s
+# minstd_rand): x <- 48271 x mod 2^31-1.
+proc odax::block::minstd {x} {
+    return [expr {(48271 * $x) % 2147483647}]
+}
+
+# The vector file's text.
+proc odax::block::sim_vector_text {vectors} {
+    set t ""
+    foreach v $vectors { append t [format "%02x %02x %x %x %x %x\n" {*}$v] }
+    return $t
+}
+
+# Verilog model files of the simulation: the kit's stdcell models (first:
+# sim_run reads its compile messages by this path) and UDPs, and the odax
+# models.
+proc odax::block::sim_models {kit inputs} {
+    return [list [dict get $kit vmodels] [dict get $kit vudp] [dict get $inputs verilog]]
+}
+
+# The one kind of iverilog message that a clean compile prints: the kit's
+# stdcell models hold `ifnone` edge-sensitive specify paths, which iverilog
+# 13 reports as not supported (specify paths are not simulated here anyway:
+# no -gspecify).  Any other line of the compile log fails the compile.
+proc odax::block::sim_compile_line_ok {l kitmodels} {
+    set p "$kitmodels:"
+    if {[string first $p $l] != 0} { return 0 }
+    return [regexp {^\d+: sorry: ifnone with an edge-sensitive path is not supported\.$} \
+                [string range $l [string length $p] end]]
+}
+
+# Compiles and runs the testbench on a netlist in folder dir; returns the
+# simulator's output text.  A missing file, a compile error or warning, a
+# non-zero exit of iverilog or vvp, or a time-out fails.
+proc odax::block::sim_run {dir netlist tb models top vectors secs} {
+    odax::need_tool iverilog vvp timeout
+    odax::need_file $netlist $tb {*}$models
+    file mkdir $dir
+    set vf [file join $dir vectors.txt]
+    odax::write_file $vf [odax::block::sim_vector_text $vectors]
+    set vvp [file join $dir sim.vvp]
+    file delete $vvp
+    set clog [file join $dir compile.log]
+    set rc [odax::block::run_in $dir $secs $clog \
+                iverilog -g2005 -Ttyp -o $vvp -s ${top}_tb $tb $netlist {*}$models]
+    set ct [odax::read_file $clog]
+    if {$rc != 0 || ![file isfile $vvp]} {
+        set first ""
+        foreach l [split $ct \n] {
+            if {[string trim $l] ne "" && ![odax::block::sim_compile_line_ok $l [lindex $models 0]]} {
+                set first [string trim $l]
+                break
+            }
+        }
+        odax::fail "iverilog could not compile the testbench with [file tail $netlist] (exit $rc): $first (see $clog)"
+    }
+    foreach l [split $ct \n] {
+        if {[string trim $l] eq ""} { continue }
+        if {![odax::block::sim_compile_line_ok $l [lindex $models 0]]} {
+            odax::fail "iverilog: [string trim $l] (see $clog)"
+        }
+    }
+    set slog [file join $dir sim.log]
+    set rc [odax::block::run_in $dir $secs $slog vvp -n $vvp +vectors=$vf]
+    if {$rc != 0} { odax::fail "vvp exit $rc (see $slog)" }
+    return [odax::read_file $slog]
+}
+
+# The verdict on the simulator's output for the vectors given: every vector
+# has its V line, in order, with its own inputs and with outputs equal to the
+# sums computed here; the reset line shows all outputs 0; no MISMATCH or ERROR
+# line; the testbench's own counts equal the number of vectors and its
+# mismatch count is 0; one END line, the last of the testbench's lines.
+# Returns a dict {vectors N mismatches 0}.
+proc odax::block::sim_verdict {text vectors} {
+    set n [llength $vectors]
+    if {$n == 0} { odax::fail "simulation: no vector listed" }
+    set read {}; set reset {}; set checked {}; set ends 0; set vi 0; set last ""
+    set mism {}; set n8 0; set n4 0; set ntb 0
+    set hexf {([0-9a-fA-FxXzZ]+)}
+    foreach l [split $text \n] {
+        if {![regexp {^ODAX-SIM (\S+)\s*(.*)$} $l -> tag rest]} { continue }
+        if {$ends} { odax::fail "simulation: a testbench line after END: $l" }
+        set last $tag
+        switch -- $tag {
+            ERROR    { odax::fail "simulation: $rest" }
+            READ     {
+                if {$read ne "" || ![regexp {^(\d+)$} $rest -> read]} {
+                    odax::fail "simulation: READ line unreadable or twice: $l"
+                }
+            }
+            RESET    {
+                if {$reset ne "" || ![regexp "^$hexf $hexf $hexf $hexf$" $rest -> r0 r1 r2 r3]} {
+                    odax::fail "simulation: RESET line unreadable or twice: $l"
+                }
+                set reset [list $r0 $r1 $r2 $r3]
+                foreach r $reset {
+                    if {![regexp {^[0-9a-fA-F]+$} $r] || [scan $r %x] != 0} {
+                        odax::fail "simulation: outputs after reset are $reset, not all 0"
+                    }
+                }
+            }
+            V {
+                set f [regexp -inline "^(\\d+)[string repeat " $hexf" 10]$" $rest]
+                if {$f eq ""} { odax::fail "simulation: V line unreadable: $l" }
+                set f [lrange $f 1 end]
+                set k [lindex $f 0]
+                if {$k != $vi} { odax::fail "simulation: V line for vector $k where vector $vi was due" }
+                if {$vi >= $n} { odax::fail "simulation: V line for vector $k; only $n vectors were listed" }
+                lassign [lrange $f 1 end] a8 b8 ci8 s8 co8 a b ci s co
+                foreach x [list $a8 $b8 $ci8 $s8 $co8 $a $b $ci $s $co] {
+                    if {![regexp {^[0-9a-fA-F]+$} $x]} {
+                        odax::fail "simulation: vector $k shows an unknown value: [string trim $rest]"
+                    }
+                }
+                set in [lmap x [list $a8 $b8 $ci8 $a $b $ci] {scan $x %x}]
+                if {$in ne [lindex $vectors $k]} {
+                    odax::fail "simulation: vector $k drove [string trim $rest], the list gives [lindex $vectors $k]"
+                }
+                lassign $in va8 vb8 vci8 va vb vci
+                set w8 [expr {$va8 + $vb8 + $vci8}]
+                set w4 [expr {$va + $vb + $vci}]
+                set g8 [expr {[scan $co8 %x] * 256 + [scan $s8 %x]}]
+                set g4 [expr {[scan $co %x] * 16 + [scan $s %x]}]
+                if {$g8 != $w8} {
+                    incr n8
+                    lappend mism [format "vector %d 8-bit: %02x + %02x + %x gave %03x, want %03x" $k $va8 $vb8 $vci8 $g8 $w8]
+                }
+                if {$g4 != $w4} {
+                    incr n4
+                    lappend mism [format "vector %d 4-bit: %x + %x + %x gave %02x, want %02x" $k $va $vb $vci $g4 $w4]
+                }
+                incr vi
+            }
+            MISMATCH { incr ntb; lappend mism "testbench: $rest" }
+            CHECKED  {
+                if {$checked ne "" || ![regexp {^(\d+) (\d+) MISMATCHES (\d+)$} $rest -> c8 c4 cm]} {
+                    odax::fail "simulation: CHECKED line unreadable or twice: $l"
+                }
+                set checked [list $c8 $c4 $cm]
+            }
+            END { incr ends }
+            default { odax::fail "simulation: unknown testbench line: $l" }
+        }
+    }
+    if {[llength $mism]} {
+        odax::fail "simulation: mismatches: 8-bit sum wrong on $n8 vector(s), 4-bit on $n4, testbench MISMATCH lines $ntb; first: [lindex $mism 0]"
+    }
+    if {$read eq ""} { odax::fail "simulation: no READ line (the testbench did not read its vectors)" }
+    if {$read != $n} { odax::fail "simulation: the testbench read $read vectors, $n were listed" }
+    if {$reset eq ""} { odax::fail "simulation: no RESET line" }
+    if {$vi != $n} { odax::fail "simulation: $vi vectors checked, $n listed" }
+    if {$checked eq ""} { odax::fail "simulation: no CHECKED line (truncated run)" }
+    lassign $checked c8 c4 cm
+    if {$c8 != $n || $c4 != $n} {
+        odax::fail "simulation: the testbench counts $c8 8-bit and $c4 4-bit checks, $n vectors were listed"
+    }
+    if {$cm != 0} { odax::fail "simulation: the testbench counts $cm mismatch(es)" }
+    if {$ends != 1 || $last ne "END"} { odax::fail "simulation: no END line (truncated run)" }
+    return [dict create vectors $n mismatches 0]
 }
 
 # ---------------------------------------------------------------------------
@@ -718,6 +948,7 @@ proc odax::block::main {args} {
     set inputs [odax::block::odax_inputs $b]
     odax::block::check_sdc [dict get $bf sdc] $b
     odax::block::check_config [dict get $bf config] $b
+    set vectors [odax::block::sim_vectors $b]
 
     set run [file join [odax::root] build blocks $block]
     file delete -force $run
@@ -756,6 +987,16 @@ proc odax::block::main {args} {
                      [dict get $inputs verilog] $run]
         dict set res netlist [odax::block::netlist_verdict $routed $rtl $b]
     } msg]} { dict set why netlist $msg }
+
+    # --- gate-level simulation of the routed netlist
+    set ta [clock seconds]
+    if {[catch {
+        set text [odax::block::sim_run [file join $run sim] [file join $resd 6_final.v] \
+                      [dict get $bf tb] [odax::block::sim_models $kit $inputs] $top \
+                      $vectors [dict get $b timeout_s sim]]
+        dict set res sim [odax::block::sim_verdict $text $vectors]
+    } msg]} { dict set why sim $msg }
+    dict set times sim [expr {[clock seconds] - $ta}]
 
     # --- STA script (needed by the corner/RC check)
     set stad [file join $run sta]
@@ -869,7 +1110,7 @@ proc odax::block::report {block b run resd logd res why times} {
     }
     append r "floorplan: die [dict get $b die_area], core [dict get $b core_area], place density [dict get $b place_density]\n"
     append r "clock [dict get $b clock name] period [dict get $b clock period] ns; io delay [dict get $b input_delay]/[dict get $b output_delay] ns; uncertainty [dict get $b clock_uncertainty] ns; derate [dict get $b derate]\n\n"
-    foreach k {netlist corner_rc drc lvs sta} {
+    foreach k {netlist corner_rc sim drc lvs sta} {
         if {[dict exists $why $k]} {
             append r "$k: FAIL: [dict get $why $k]\n"
             continue
@@ -879,6 +1120,10 @@ proc odax::block::report {block b run resd logd res why times} {
         switch $k {
             netlist { append r "netlist: PASS: [join [lmap {c n} $x {list $c $n}] {, }] (odax instances as in the RTL; flops all [dict get $b registers])\n" }
             corner_rc { append r "corner_rc: PASS: $x\n" }
+            sim {
+                set s [dict get $b sim]
+                append r "sim: PASS: [dict get $x vectors] vectors checked, [dict get $x mismatches] mismatches ([llength [dict get $s vectors]] fixed, [dict get $s random_vectors] drawn with seed [dict get $s seed]; {co8,s8} = a8+b8+ci8 and {co,s} = a+b+ci on every vector, all outputs 0 after reset; Icarus Verilog, zero-delay functional, on 6_final.v with verilog/odax.v and the kit's sg13g2_stdcell Verilog models; testbench blocks/$block/${block}_tb.v)\n"
+            }
             drc { append r "drc: PASS: 0 violations (kit run_drc.py --no_density on 6_final.gds)\n" }
             lvs { append r "lvs: PASS: Status PASS, 0 errors (kit run_lvs.py --run_mode=deep; write_cdl from 6_final.odb with the kit and odax CDL)\n" }
             sta {

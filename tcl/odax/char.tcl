@@ -106,10 +106,14 @@ namespace eval odax::char {
     # to 1.4 % long; reltol 1e-4 moved energies by more than the tolerance;
     # three breakpoints per input edge left one capacitance range end 1.25 %
     # off; trtol 1.3 with the settings below kept every figure within the
-    # tolerance, at most 11 of them beyond half of it.
+    # tolerance, at most 11 of them beyond half of it.  settle_base was 0.4
+    # (default) and 0.5 (reference) until odax_fa_1: its S output, after A
+    # falls with B low and CI high at the slow corner and the least slew and
+    # load, crosses 50 % 0.42 ns after the input and settles 0.5 ns after
+    # it, past a 0.52 ns window; 1.0 in both modes covers it.
     variable modes {
         default {
-            settle_base 0.4 settle_per_pf 25.0
+            settle_base 1.0 settle_per_pf 25.0
             fast_t0 0.02 fast_per_pf 3.0 fast_per_slew 0.015
             steps_per_edge 1 steps_per_window 0 steps_cap 100
             options {trtol=1.3 reltol=1e-5}
@@ -117,7 +121,7 @@ namespace eval odax::char {
             sensor 0.1p
         }
         reference {
-            settle_base 0.5 settle_per_pf 40.0
+            settle_base 1.0 settle_per_pf 40.0
             fast_t0 0.02 fast_per_pf 3.0 fast_per_slew 0.0
             steps_per_edge 12 steps_per_window 2000 steps_cap 0
             options {}

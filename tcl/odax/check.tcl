@@ -18,7 +18,8 @@
 #               each PIN has a Metal1 RECT, and every such RECT lies on the
 #               GDS's Metal1, on the shape that carries that pin's label
 # The views step runs first for each cell whose outputs are missing or
-# older than the sources.  All DRC layouts of the command (each cell and
+# older than the sources (with an array gate, for each other drawn cell
+# too: the array places them).  All DRC layouts of the command (each cell and
 # its array) go into one pack GDS (klayout/drc_pack.py) and ONE run of
 # run_drc.py, in the background while the LVS, XOR and LEF gates of the
 # cells run one after another; each violation is judged in the layout
@@ -136,7 +137,13 @@ proc odax::check::run {cells gates} {
     set kit [kit]
     if {[lsearch -glob $gates drc*] >= 0 || "xor_kit" in $gates || "lef_pins" in $gates} { python }
     source [file join [odax::root] tcl odax views.tcl]
-    foreach cell $cells {
+    # the abutment array also places the other drawn cells (their LEF
+    # widths come from their build outputs), so their views are built too
+    set vcells $cells
+    if {"drc_array" in $gates || "lvs_array" in $gates} {
+        foreach o [odax::built_cells] { if {$o ni $vcells} { lappend vcells $o } }
+    }
+    foreach cell $vcells {
         if {[odax::views::stale $cell]} {
             puts "views $cell: build outputs missing or older than the sources; running views"
             odax::views::main $cell
@@ -698,20 +705,29 @@ proc odax::check::lef_pin_rects {text} {
 # the cell mirrored left-right.  CELL stands for the odax cell.
 proc odax::check::array_rows {} {
     return {
-        {N  {{k0 sg13g2_inv_1 0} {h0 CELL 0} {h1 CELL 0} {h2 CELL 1} {k1 sg13g2_fill_1 0} {h3 CELL 0} {k2 sg13g2_nand2_1 0}}}
-        {FS {{k3 sg13g2_nand2_1 0} {h4 CELL 0} {h5 CELL 1} {k4 sg13g2_inv_1 0} {h6 CELL 0} {k5 sg13g2_fill_1 0}}}
+        {N  {{k0 sg13g2_inv_1 0} {h0 CELL 0} {h1 CELL 0} {o0 OTHERS 0} {h2 CELL 1} {k1 sg13g2_fill_1 0} {h3 CELL 0} {k2 sg13g2_nand2_1 0}}}
+        {FS {{k3 sg13g2_nand2_1 0} {h4 CELL 0} {h5 CELL 1} {o1 OTHERS 1} {k4 sg13g2_inv_1 0} {h6 CELL 0} {k5 sg13g2_fill_1 0}}}
     }
 }
 
 # Placement: list of {inst cell orient x y} (x, y: where the cell's origin
 # lands) and the pin labels {name x1 y1 x2 y2}.
-proc odax::check::array_plan {cell widths pinrects} {
+# OTHERS in a row stands for each of `others` (the other drawn odax cells),
+# one instance each, named <slot>_<k>; with no others the slot is empty.
+proc odax::check::array_plan {cell widths pinrects {others {}}} {
     set H [odax::spec row height]
     set insts {}
     set labels {}
     set y0 0.0
     foreach row [array_rows] {
-        lassign $row rorient items
+        lassign $row rorient slots
+        set items {}
+        foreach it $slots {
+            lassign $it inst c mirror
+            if {$c ne "OTHERS"} { lappend items $it; continue }
+            set k 0
+            foreach o $others { lappend items [list ${inst}_$k $o $mirror]; incr k }
+        }
         set x0 0.0
         foreach it $items {
             lassign $it inst c mirror
@@ -768,11 +784,16 @@ proc odax::check::cdl_blocks {text} {
 }
 
 # Reference netlist of the array: the odax cell's CDL, the kit cells' CDL,
-# and a top subcircuit that places each cell BY POSITION.  An odax instance
-# gets its nets in the Verilog model's port order (then VDD VSS); a kit
-# instance in the kit CDL's own order.
-proc odax::check::array_reference {cell top insts labels celltext kittext vports} {
+# the other odax cells' CDL (othertext: their CDL files' text), and a top
+# subcircuit that places each cell BY POSITION.  An instance of the cell
+# under check gets its nets in the Verilog model's port order (then VDD
+# VSS); a kit or other odax instance in its CDL's own order, its pins
+# unlabelled nets of their own.
+proc odax::check::array_reference {cell top insts labels celltext kittext vports {othertext {}}} {
     set kit [cdl_blocks $kittext]
+    dict for {c b} [cdl_blocks $othertext] {
+        if {$c ne $cell} { dict set kit $c $b }
+    }
     set txt "* Reference netlist of the abutment array $top (tcl/odax/check.tcl).\n"
     append txt "* $cell is placed by position in the Verilog port order: [join $vports { }] VDD VSS.\n\n"
     append txt [string trim $celltext \n] "\n\n"
@@ -782,7 +803,7 @@ proc odax::check::array_reference {cell top insts labels celltext kittext vports
         if {$c ne $cell && $c ni $used} { lappend used $c }
     }
     foreach c $used {
-        if {![dict exists $kit $c]} { odax::fail "kit CDL has no subcircuit $c" }
+        if {![dict exists $kit $c]} { odax::fail "neither the kit CDL nor an odax CDL has a subcircuit $c" }
         append txt [dict get $kit $c] "\n"
     }
     set plist {}
@@ -821,13 +842,30 @@ proc odax::check::array_build {cell kit} {
     foreach p [odax::views::expected_ports $cell] {
         if {![dict exists $pins $p]} { odax::fail "LEF of $cell has no Metal1 shape for pin $p" }
     }
-    lassign [array_plan $cell $widths $pins] insts labels
-    set mag [file join [odax::root] cells $cell $cell.mag]
+    # the other drawn odax cells: their layouts, LEF widths and CDL
+    set others {}
+    set mags [list [file join [odax::root] cells $cell $cell.mag]]
+    set othertext ""
+    foreach o [odax::built_cells] {
+        if {$o eq $cell} { continue }
+        lappend others $o
+        set olef [file join [odax::root] build cells $o $o.lef]
+        odax::need_file $olef
+        dict set widths $o [dict get [lef_sizes [odax::read_file $olef]] $o]
+        set omag [file join [odax::root] cells $o $o.mag]
+        set ocdl [file join [odax::root] cells $o $o.cdl]
+        odax::need_file $omag
+        odax::need_file $ocdl
+        lappend mags $omag
+        append othertext [odax::read_file $ocdl] \n
+    }
+    lassign [array_plan $cell $widths $pins $others] insts labels
+    set mag [lindex $mags 0]
     set plan [file join $dir plan.tcl]
     odax::write_file $plan [join [list \
         [list set top $top] \
         [list set kitgds [dict get $kit gds]] \
-        [list set mags [list $mag]] \
+        [list set mags $mags] \
         [list set insts $insts] \
         [list set labels $labels] \
         [list set out $dir]] \n]\n
@@ -844,7 +882,7 @@ proc odax::check::array_build {cell kit} {
     set cdl [file join [odax::root] cells $cell $cell.cdl]
     odax::need_file $cdl
     odax::write_file $ref [array_reference $cell $top $insts $labels \
-        [odax::read_file $cdl] [odax::read_file [dict get $kit cdl]] [odax::verilog_ports $cell]]
+        [odax::read_file $cdl] [odax::read_file [dict get $kit cdl]] [odax::verilog_ports $cell] $othertext]
     return [dict create top $top gds $gds spice $spice ref $ref]
 }
 
@@ -856,7 +894,8 @@ proc odax::check::report {cell gates res} {
     set out {}
     lappend lines "odax check $cell"
     lappend lines "Six gates: the kit's run_drc.py (--no_density), one run on the cell and the"
-    lappend lines "abutment array $cell\_abut packed into one GDS by klayout/drc_pack.py (with the"
+    lappend lines "abutment array $cell\_abut (two rows, the second flipped: the cell, mirrored too,"
+    lappend lines "beside kit cells and the other drawn odax cells) packed into one GDS by klayout/drc_pack.py (with the"
     lappend lines "layouts of the other cells of the same command), each violation judged in the"
     lappend lines "layout whose cells it is reported in; netgen with the kit setup on the cell (pins"
     lappend lines "by name) and on the array (the CDL placed by position in the Verilog pin order);"

@@ -213,7 +213,11 @@ proc odax::run_jobs {items jobs timeout_s} {
             set key [dict get $it key]
             set cmd [concat [list timeout $timeout_s] [dict get $it cmd]]
             if {[catch {
-                set chan [open |[list sh -c {cd "$0" && log=$1 && shift && exec "$@" >"$log" 2>&1 </dev/null} \
+                # the shell waits for the command (no exec) and exits with
+                # its status: the pipe (the shell's stdout) reaches its end
+                # of file when the job ends, not when the command's output
+                # is sent to its log
+                set chan [open |[list sh -c {cd "$0" && log=$1 && shift && "$@" >"$log" 2>&1 </dev/null; exit $?} \
                                      [dict get $it dir] [dict get $it log] {*}$cmd] r]
             } msg]} {
                 dict set rj($id,out) $key [dict create rc 255 seconds 0 error $msg]

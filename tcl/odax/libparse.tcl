@@ -37,7 +37,9 @@ proc odax::libparse::tokens {text} {
             }
         }
         set pos [expr {$b + 1}]
-        if {[string trim [string range $text $pos end]] eq ""} { break }
+        # only white space left (found without copying the rest of the
+        # text at each token, which made a long file slow to read)
+        if {![regexp -start $pos {\S} $text]} { break }
     }
     return $toks
 }

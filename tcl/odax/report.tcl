@@ -1,31 +1,28 @@
-# Step `report`: the spine report docs/spine.md for odax_ha_1 beside its
-# kit-built equivalent.  Every figure is read from a committed or kit file
-# (LEF, CDL, Liberty); nothing is simulated here.  Usage:
-#   tclsh bin/odax.tcl report odax_ha_1 ?-out FILE?
+# Step `report`: the datasheet of a drawn cell beside its kit-built
+# equivalent, docs/<cell>.md.  Usage:
+#   tclsh bin/odax.tcl report <cell> ?-out FILE?
+#
+# Read: area (LEF SIZE) from lef/<cell>.lef and, for the kit-built
+# equivalent, the kit's sg13g2_stdcell LEF (its cells abutted in one row);
+# transistors from cells/<cell>/<cell>.cdl and the kit's CDL; the arcs (each
+# input -> output, each `when`) and, for comparison, the delays, internal
+# energies and leakage at the report point from lib/odax_<corner>.lib.
+# Simulated (tcl/odax/datasheet.tcl, on the procs of tcl/odax/char.tcl):
+# delay of every arc, energy per transition and static current per input
+# state, at the specification's report slew and load, at each CI corner,
+# for the cell (its netlist with parasitics from `odax.tcl views <cell>`)
+# and for the kit-built equivalent (specification `kit_equivalent`, the
+# kit's SPICE netlists) through the same bench.
+#
+# The step fails, and writes the datasheet only to build/report/<cell>.md,
+# when a simulated figure of the cell lies outside the specification's
+# tolerance of its Liberty file (the Liberty would then be stale), or when
+# the Liberty's arcs and the bench's differ.  Every input is checked before
+# the first simulation; a missing one is a one-line error naming it.
 source [file join [file dirname [info script]] libparse.tcl]
+source [file join [file dirname [info script]] datasheet.tcl]
 
 namespace eval odax::report {}
-
-# Liberty boolean over named values -> 0/1.  Accepts ! ' & * | + ^ and
-# parentheses; any other character is an error.
-proc odax::report::eval_bool {expr values} {
-    set e $expr
-    if {[regexp {[^A-Za-z0-9_!&|^*+()' ]} $e bad]} {
-        error "cannot read Liberty expression '$expr' (character '$bad')"
-    }
-    if {[string first ' $e] >= 0} { error "postfix ' is not supported in '$expr'" }
-    set e [string map {* & + |} $e]
-    set names [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e]]
-    foreach n $names {
-        if {![dict exists $values $n]} { error "no value for '$n' in '$expr'" }
-    }
-    # longest names first so that A does not replace part of A1
-    foreach n [lsort -command {apply {{a b} {expr {[string length $b] - [string length $a]}}}} $names] {
-        regsub -all "\\m$n\\M" $e [dict get $values $n] e
-    }
-    set e [string map {& " && " | " || " ^ " ^ "} $e]
-    return [expr "($e) ? 1 : 0"]
-}
 
 # The greatest of a list of {label value} pairs -> {label value}.  Ties keep
 # the first.
@@ -38,64 +35,131 @@ proc odax::report::worst {pairs} {
     return $best
 }
 
-proc odax::report::cell_body {libfile cell} {
+# Greatest delay of each input -> output pair over its states and both
+# output edges.  delay: dict {out in state} -> {rise ns fall ns}.  Returns
+# dict {in out} -> {{state edge} ns}.
+proc odax::report::greatest_per_arc {delay} {
+    set pairs {}
+    dict for {k v} $delay {
+        lassign $k o x st
+        dict for {e d} $v { dict lappend pairs [list $x $o] [list [list $st $e] $d] }
+    }
+    set out {}
+    dict for {k p} $pairs { dict set out $k [worst $p] }
+    return $out
+}
+
+# The body of a cell group of a Liberty file; corner names the char run
+# that writes the file, for the error of a file without the cell.
+proc odax::report::cell_body {libfile cell {corner {}}} {
     odax::need_file $libfile
     set txt [odax::read_file $libfile]
-    set g [lindex [odax::libparse::parse [odax::libparse::cell_text $txt $cell]] 0]
+    if {[catch {odax::libparse::cell_text $txt $cell} ct]} {
+        set hint [expr {$corner ne "" ? " (run: tclsh bin/odax.tcl char -corner $corner)" : ""}]
+        odax::fail "Liberty $libfile has no cell $cell$hint"
+    }
+    if {[catch {lindex [odax::libparse::parse $ct] 0} g]} {
+        odax::fail "cannot read cell $cell in $libfile: $g"
+    }
     return [lindex $g 3]
 }
 
-# Delay arcs from input `in` to output `out` at (slew, load): a list of
-# {when edge value} with edge rise/fall; the default (no when) arc of a
-# non-unate output is left out when when-arcs exist, as those cover it.
-proc odax::report::arcs {body in out slew load} {
-    set pin [odax::libparse::find $body group pin]
-    set res {}
-    foreach p $pin {
-        if {[lindex $p 2 0] ne $out} { continue }
-        set timings [odax::libparse::find [lindex $p 3] group timing]
-        set withwhen 0
-        foreach tg $timings {
-            if {[odax::libparse::attr [lindex $tg 3] related_pin] eq $in &&
-                [odax::libparse::has_attr [lindex $tg 3] when]} { set withwhen 1 }
-        }
-        foreach tg $timings {
-            set b [lindex $tg 3]
-            if {[odax::libparse::attr $b related_pin] ne $in} { continue }
-            set when "-"
-            if {[odax::libparse::has_attr $b when]} { set when [odax::libparse::attr $b when] }
-            if {$withwhen && $when eq "-"} { continue }
-            foreach {grp edge} {cell_rise rise cell_fall fall} {
-                set t [odax::libparse::find $b group $grp]
-                if {[llength $t] != 1} { error "no $grp for $in->$out" }
-                lappend res [list $when $edge [odax::libparse::at [odax::libparse::table [lindex $t 0]] $slew $load]]
+# The cell's figures in a Liberty file at (slew, load), keyed as the
+# bench's (odax::datasheet::figures): delay and eint {out in state} ->
+# {rise fall} (ns; fJ of internal energy), leak <input pattern> -> pW.
+proc odax::report::lib_figures {libfile cell slew load {corner {}}} {
+    set body [cell_body $libfile $cell $corner]
+    set sc [odax::spec cells $cell]
+    set cd [dict create inputs [dict get $sc inputs] functions [dict get $sc function]]
+    set res [dict create delay {} eint {} leak {}]
+    if {[catch {
+        foreach o [dict get $sc outputs] {
+            set pg [lsearch -inline -index 2 -exact [odax::libparse::find $body group pin] $o]
+            if {$pg eq ""} { error "no pin $o" }
+            foreach {grp kinds what} {timing {cell_rise cell_fall} delay internal_power {rise_power fall_power} eint} {
+                foreach tg [odax::libparse::find [lindex $pg 3] group $grp] {
+                    set b [lindex $tg 3]
+                    set x [odax::libparse::attr $b related_pin]
+                    set w [expr {[odax::libparse::has_attr $b when] ? [odax::libparse::attr $b when] : ""}]
+                    set key [list $o $x [odax::datasheet::arc_state $cd $o $x $w]]
+                    if {[dict exists $res $what $key]} { error "$grp $x -> $o for state [lindex $key 2] given twice" }
+                    foreach k $kinds e {rise fall} {
+                        set t [odax::libparse::find $b group $k]
+                        if {[llength $t] != 1} { error "[llength $t] $k tables in $grp $x -> $o ($w)" }
+                        set v [odax::libparse::at [odax::libparse::table [lindex $t 0]] $slew $load]
+                        if {$what eq "eint"} { set v [expr {$v * 1000.0}] }
+                        dict set res $what $key $e $v
+                    }
+                }
             }
         }
+        foreach lg [odax::libparse::find $body group leakage_power] {
+            set b [lindex $lg 3]
+            if {![odax::libparse::has_attr $b when]} { continue }
+            set st [odax::char::when_state [odax::libparse::attr $b when]]
+            set bits ""
+            foreach x [dict get $sc inputs] {
+                if {![dict exists $st $x]} { error "leakage when '[odax::libparse::attr $b when]' does not name $x" }
+                append bits [dict get $st $x]
+            }
+            if {[dict exists $res leak $bits]} { error "two leakage entries for inputs $bits" }
+            dict set res leak $bits [odax::libparse::attr $b value]
+        }
+    } msg]} {
+        odax::fail "Liberty $libfile, cell $cell: $msg"
     }
-    if {$res eq ""} { error "no arc $in -> $out" }
     return $res
 }
 
-# Leakage for an input state (dict pin -> 0/1), with outputs from the
-# cell's function: the `when` entry that holds in that state.
-proc odax::report::leak_in_state {body state} {
-    set vals $state
-    foreach p [odax::libparse::find $body group pin] {
-        set pb [lindex $p 3]
-        if {[odax::libparse::has_attr $pb function]} {
-            dict set vals [lindex $p 2 0] [eval_bool [odax::libparse::attr $pb function] $state]
+# Disagreements of the bench's figures of the cell with its Liberty's:
+# a list of one-line texts (empty: all within the specification's
+# tolerance).  delay: |bench - Liberty| within the larger of resim_rel of
+# the Liberty figure and resim_abs_ns; internal energy: resim_energy_rel of
+# the bench figure, at least liberty_abs energy; leakage: leak_rel of the
+# bench figure, at least liberty_abs leakage.  An arc or state on one side
+# only is a disagreement.
+proc odax::report::disagreements {bench lib tol} {
+    set out {}
+    set eabs [expr {[dict get $tol liberty_abs energy] * 1000.0}]
+    set labs [dict get $tol liberty_abs leakage]
+    foreach what {delay eint} {
+        set keys [lsort -unique [concat [dict keys [dict get $bench $what]] [dict keys [dict get $lib $what]]]]
+        foreach k $keys {
+            lassign $k o x st
+            set lbl "[expr {$what eq {delay} ? {delay} : {internal energy}}] $x -> $o when $st"
+            if {![dict exists $bench $what $k]} { lappend out "$lbl: in the Liberty, not simulated"; continue }
+            if {![dict exists $lib $what $k]} { lappend out "$lbl: simulated, not in the Liberty"; continue }
+            foreach e {rise fall} {
+                set b [dict get $bench $what $k $e]
+                set l [dict get $lib $what $k $e]
+                if {$what eq "delay"} {
+                    set lim [expr {max([dict get $tol resim_rel] * abs($l), [dict get $tol resim_abs_ns])}]
+                    set unit ns
+                } else {
+                    set lim [expr {max([dict get $tol resim_energy_rel] * abs($b), $eabs)}]
+                    set unit fJ
+                }
+                if {abs($b - $l) > $lim} {
+                    lappend out [format "%s, output %s: bench %.4f %s, Liberty %.4f %s (limit %.4f)" $lbl $e $b $unit $l $unit $lim]
+                }
+            }
         }
     }
-    set hits {}
-    foreach l [odax::libparse::find $body group leakage_power] {
-        set lb [lindex $l 3]
-        if {![odax::libparse::has_attr $lb when]} { continue }
-        if {[eval_bool [odax::libparse::attr $lb when] $vals]} {
-            lappend hits [odax::libparse::attr $lb value]
+    set bl {}
+    dict for {bits s} [dict get $bench static] { dict set bl $bits [dict get $s leak] }
+    foreach bits [lsort -unique [concat [dict keys $bl] [dict keys [dict get $lib leak]]]] {
+        if {![dict exists $bl $bits] || ![dict exists $lib leak $bits]} {
+            lappend out "leakage at inputs $bits: on one side only"
+            continue
+        }
+        set b [dict get $bl $bits]
+        set l [dict get $lib leak $bits]
+        set lim [expr {max([dict get $tol leak_rel] * abs($b), $labs)}]
+        if {abs($b - $l) > $lim} {
+            lappend out [format "leakage at inputs %s: bench %.3f pW, Liberty %.3f pW (limit %.3f)" $bits $b $l $lim]
         }
     }
-    if {[llength $hits] != 1} { error "[llength $hits] leakage entries hold in state $state" }
-    return [lindex $hits 0]
+    return $out
 }
 
 # SIZE of a MACRO in a LEF file, read line by line.
@@ -110,7 +174,7 @@ proc odax::report::lef_area {leffile cell} {
         }
         if {$in && [lindex $w 0] eq "END" && [lindex $w 1] eq $cell} { break }
     }
-    error "no SIZE for $cell in $leffile"
+    odax::fail "no SIZE for $cell in $leffile"
 }
 
 # Number of MOS devices in a .SUBCKT of a CDL file, read line by line.
@@ -124,117 +188,263 @@ proc odax::report::cdl_devices {cdlfile cell} {
         if {$k eq ".ENDS"} { if {$in} break; continue }
         if {$in && [regexp -nocase {^[MX]} $k] && [regexp {\msg13_(lv|hv)_(nmos|pmos)\M} $line]} { incr n }
     }
-    if {!$found} { error "no subckt $cell in $cdlfile" }
+    if {!$found} { odax::fail "no subckt $cell in $cdlfile" }
     return $n
 }
 
-proc odax::report::git_head {} {
+# The commit of the tree, with a note when the files that the datasheet
+# depends on differ from it.
+proc odax::report::git_head {cell} {
     if {[catch {exec git -C [odax::root] rev-parse --short=12 HEAD} h]} {
-        error "not in a git checkout: cannot name the commit"
+        odax::fail "not in a git checkout: cannot name the commit"
     }
-    if {[catch {exec git -C [odax::root] status --porcelain -- lib lef cdl cells} dirty]} { set dirty "" }
-    if {$dirty ne ""} { append h " (with uncommitted changes to lib/, lef/, cdl/ or cells/)" }
+    set paths [list lib lef/$cell.lef cells/$cell spec tcl/odax]
+    if {[catch {exec git -C [odax::root] status --porcelain -- {*}$paths} st]} {
+        odax::fail "git status failed: cannot tell whether the tree differs from its commit"
+    }
+    set changed {}
+    foreach l [split $st \n] {
+        if {[string trim $l] ne ""} { lappend changed [string range $l 3 end] }
+    }
+    if {[llength $changed]} { append h " with uncommitted changes to [join $changed {, }]" }
     return $h
 }
 
-proc odax::report::fmt {x {digits 1}} { format "%.${digits}f" $x }
+proc odax::report::parse_args {argv} {
+    set usage "usage: report <cell> ?-out FILE?"
+    set argv [lassign $argv cell]
+    if {$cell eq "" || [string index $cell 0] eq "-"} { odax::fail "report needs a cell ($usage)" }
+    set out ""
+    while {[llength $argv]} {
+        set argv [lassign $argv opt]
+        switch -- $opt {
+            -out {
+                if {![llength $argv]} { odax::fail "option -out needs a file name" }
+                set argv [lassign $argv out]
+            }
+            default { odax::fail "unknown option for report: $opt ($usage)" }
+        }
+    }
+    return [dict create cell $cell out $out]
+}
+
+proc odax::report::f4 {x} { format %.4f $x }
+proc odax::report::f2 {x} { format %.2f $x }
+proc odax::report::f1 {x} { format %.1f $x }
 
 proc odax::report::main {args} {
-    set cell [lindex $args 0]
-    if {$cell ne "odax_ha_1"} { odax::fail "report is built for odax_ha_1 only (got '$cell')" }
+    set t0 [clock milliseconds]
+    set o [parse_args $args]
+    set cell [dict get $o cell]
     odax::check_cell $cell
-    set dest [file join [odax::root] docs spine.md]
-    if {[lindex $args 1] eq "-out"} { set dest [lindex $args 2] }
     set root [odax::root]
-    set kitref [file join [odax::pdk] libs.ref sg13g2_stdcell]
+    set dest [dict get $o out]
+    if {$dest eq ""} { set dest [file join $root docs $cell.md] }
+    set cmd "tclsh bin/odax.tcl report $cell"
+    if {[dict get $o out] ne ""} { append cmd " -out [dict get $o out]" }
+    set sc [odax::spec cells $cell]
+    set ins [dict get $sc inputs]
+    set outs [dict get $sc outputs]
     set slew [odax::spec char report_slew]
     set load [odax::spec char report_load]
-    set kitcells [odax::spec kit_equivalent $cell]
-    set head [git_head]
+    set corners [odax::spec ci_corners]
+    set tol [odax::spec tolerance]
 
-    lassign [lef_area [file join $root lef $cell.lef] $cell] w h
-    set kw 0
-    foreach k $kitcells {
-        lassign [lef_area [file join $kitref lef sg13g2_stdcell.lef] $k] kwk kh
-        set kw [expr {$kw + $kwk}]
+    # every input before the first simulation
+    set pex [file join $root build cells $cell ${cell}_pex.spice]
+    if {![file isfile $pex]} {
+        odax::fail "missing netlist with parasitics: $pex (run: tclsh bin/odax.tcl views $cell)"
     }
-    set nt [cdl_devices [file join $root cells $cell $cell.cdl] $cell]
+    set lef [file join $root lef $cell.lef]
+    set cdl [file join $root cells $cell $cell.cdl]
+    odax::need_file $lef $cdl
+    set libs {}
+    foreach corner $corners {
+        set lf [file join $root lib odax_[odax::libname $corner].lib]
+        odax::need_file $lf
+        dict set libs $corner [lib_figures $lf $cell $slew $load $corner]
+    }
+    set kf [odax::datasheet::kit_files]
+    set eq [odax::datasheet::equivalent $cell [dict get $kf cdl]]
+    set kname ${cell}_kit
+    set head [git_head $cell]
+
+    # area and devices
+    lassign [lef_area $lef $cell] w h
+    set kw 0.0
     set knt 0
-    foreach k $kitcells { incr knt [cdl_devices [file join $kitref cdl sg13g2_stdcell.cdl] $k] }
+    set kcs [lmap {i d} $eq {lindex $d 0}]
+    foreach kc $kcs {
+        lassign [lef_area [dict get $kf lef] $kc] kwk khk
+        if {abs($khk - $h) > 1e-6} { odax::fail "kit cell $kc is $khk um high, $cell $h um" }
+        set kw [expr {$kw + $kwk}]
+        incr knt [cdl_devices [dict get $kf cdl] $kc]
+    }
+    set nt [cdl_devices $cdl $cell]
+    set site [odax::spec row site_width]
+
+    # the bench
+    set rd [file join [odax::build report] $cell]
+    set knet [file join [odax::build report] ${cell}_kit.spice]
+    odax::write_file $knet [odax::datasheet::equivalent_netlist $cell $eq [dict get $kf spice] $kname]
+    set sides [dict create odax [dict create name $cell netlist $pex] kit [dict create name $kname netlist $knet]]
+    set res [odax::datasheet::run $cell $corners $sides $rd [odax::cpus]]
 
     set L {}
-    lappend L "# Spine report: odax_ha_1 beside its kit-built equivalent" ""
-    lappend L "Made by \`tclsh bin/odax.tcl report odax_ha_1\` on the tree of commit $head."
-    lappend L "It reads, and does not simulate: lef/odax_ha_1.lef (area), cells/odax_ha_1/odax_ha_1.cdl"
-    lappend L "(transistor count), lib/odax_<corner>.lib (delays and leakage, written by"
-    lappend L "\`tclsh bin/odax.tcl char -corner <corner>\` from the Magic netlist with parasitics),"
-    lappend L "and for the kit-built equivalent ([join $kitcells { + }]) the kit's sg13g2_stdcell"
-    lappend L "LEF, CDL and Liberty files. The kit-built equivalent's figures are the kit's own"
-    lappend L "characterisation, not a simulation run here. tests/test_95_report.tcl checks that"
-    lappend L "the figures below equal the committed files."
+    lappend L "# $cell datasheet" ""
+    lappend L "Made by \`$cmd\` on the tree of commit $head."
+    lappend L ""
+    lappend L "$cell beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells"
+    lappend L "with the same ports, wired as the specification's \`kit_equivalent\` entry says:"
+    lappend L "" "\`\`\`"
+    dict for {inst d} $eq {
+        lassign $d kc map
+        set conn {}
+        dict for {p n} $map { lappend conn "$p=$n" }
+        lappend L "$inst $kc [join $conn { }]"
+    }
+    lappend L "\`\`\`" ""
+    lappend L "Area and transistors are read from lef/$cell.lef and cells/$cell/$cell.cdl, and for the"
+    lappend L "kit-built equivalent from the kit's sg13g2_stdcell LEF and CDL (its cells side by side in"
+    lappend L "one row, no routing). Every delay, energy and static current below was simulated by the"
+    lappend L "command above with ngspice and the kit's models (cornerMOSlv.lib), both sides through the"
+    lappend L "same bench (tcl/odax/datasheet.tcl on the procs of tcl/odax/char.tcl, its default mode),"
+    lappend L "one ngspice session a side and corner and one for each corner's input shaping stage (run"
+    lappend L "folders build/report/$cell/<corner>/):"
+    lappend L "- $cell: the netlist with parasitics that \`tclsh bin/odax.tcl views $cell\` extracts from the"
+    lappend L "  layout (build/cells/$cell/${cell}_pex.spice);"
+    lappend L "- kit-built: the kit's SPICE netlists of its cells (libs.ref/sg13g2_stdcell/spice/"
+    lappend L "  sg13g2_stdcell.spice: schematic devices with their diffusion areas, no wiring parasitics)."
+    lappend L ""
+    lappend L "Bench, at every corner: input edges from char's shaping stage (two inverters of kit _1"
+    lappend L "sizes), time-scaled to a 20-80 % time of the specification's report slew, $slew ns; the report"
+    lappend L "load, $load pF, on every output. Each single-input change from each state of the other"
+    lappend L "inputs is simulated, rising and falling, with the outputs settled at the end of its window."
+    lappend L "- Delay: input at 50 % of VDD to output at 50 %; rise and fall name the output's edge."
+    set win [odax::char::window [odax::datasheet::context [lindex $corners 0]] $slew $load]
+    lappend L "- Energy per transition: for one input edge, the energy drawn from VDD over char's window for"
+    lappend L "  that edge (about [format %.2f $win] ns from the edge's start at the report point),"
+    lappend L "  VDD times the charge that the VDD source gives, the load's charging included (a rising output"
+    lappend L "  takes about C_load x VDD^2 from VDD, a falling one none). Internal energy: the Liberty's"
+    lappend L "  convention (tcl/odax/char.tcl), VDD times the mean of the charge from VDD and the charge into"
+    lappend L "  VSS, less VDD x C_load x swing / 2 for each output that switches, summed over those outputs."
+    lappend L "- Static current: the current into the VDD pin at a DC operating point (.op) with the inputs"
+    lappend L "  held at each state, in pA. Leakage power: the Liberty's convention, the power of the VDD"
+    lappend L "  source and of the inputs held high (their gate leakage), in pW."
+    lappend L "- Liberty columns: lib/odax_<corner>.lib (\`tclsh bin/odax.tcl char -corner <corner>\`) read at"
+    lappend L "  the report point. The step fails when a simulated figure of $cell lies outside the"
+    lappend L "  specification's tolerance of it (delay: the larger of [expr {[dict get $tol resim_rel] * 100}] % and [dict get $tol resim_abs_ns] ns; internal energy:"
+    lappend L "  [expr {[dict get $tol resim_energy_rel] * 100}] %; leakage: [expr {[dict get $tol leak_rel] * 100}] %); @VERDICT@"
     lappend L ""
     lappend L "## Area and devices" ""
-    lappend L "| | odax_ha_1 | [join $kitcells { + }] |" "|---|---|---|"
-    lappend L "| width x height (um) | [format %.2f $w] x [format %.2f $h] | [format %.2f $kw] x [format %.2f $h] |"
+    lappend L "| | $cell | kit-built ([join $kcs { + }]) |" "|---|---|---|"
+    lappend L "| width x height (um) | [f2 $w] x [f2 $h] | [f2 $kw] x [f2 $h] |"
     lappend L "| area (um2) | [format %.4f [expr {$w * $h}]] | [format %.4f [expr {$kw * $h}]] |"
-    lappend L "| sites (0.48 um) | [expr {round($w / 0.48)}] | [expr {round($kw / 0.48)}] |"
+    lappend L "| sites ($site um) | [expr {round($w / $site)}] | [expr {round($kw / $site)}] |"
     lappend L "| transistors | $nt | $knt |"
     lappend L ""
 
-    foreach corner [odax::spec ci_corners] {
+    set bad {}
+    foreach corner $corners {
+        set c [odax::check_corner $corner]
         set ln [odax::libname $corner]
-        set olib [file join $root lib odax_$ln.lib]
-        set klib [file join $kitref lib sg13g2_stdcell_$ln.lib]
-        set ob [cell_body $olib $cell]
-        set kb {}
-        foreach k $kitcells { dict set kb $k [cell_body $klib $k] }
-        lappend L "## Delays at the $corner corner ($ln), slew $slew ns, load $load pF" ""
-        lappend L "Delay in ns from the Liberty tables at that exact point (50 % to 50 %)."
-        lappend L "The kit-built S comes from [lindex $kitcells 0] (pin X), CO from [lindex $kitcells 1] (pin X)." ""
-        lappend L "| arc | when | odax rise | odax fall | kit rise | kit fall |" "|---|---|---|---|---|---|"
-        foreach {out kcell} [list S [lindex $kitcells 0] CO [lindex $kitcells 1]] {
-            foreach in {A B} {
-                set oa [arcs $ob $in $out $slew $load]
-                set ka [arcs [dict get $kb $kcell] $in X $slew $load]
-                set whens [lsort -unique [lmap a $oa {lindex $a 0}]]
-                foreach wh $whens {
-                    set r {}; set f {}; set kr "-"; set kf "-"
-                    foreach a $oa { if {[lindex $a 0] eq $wh} { dict set v [lindex $a 1] [lindex $a 2] } }
-                    foreach a $ka { if {[lindex $a 0] eq $wh} { dict set kv [lindex $a 1] [lindex $a 2] } }
-                    set kr [expr {[info exists kv] ? [format %.4f [dict get $kv rise]] : "-"}]
-                    set kf [expr {[info exists kv] ? [format %.4f [dict get $kv fall]] : "-"}]
-                    lappend L "| $in -> $out | $wh | [format %.4f [dict get $v rise]] | [format %.4f [dict get $v fall]] | $kr | $kf |"
-                    unset -nocomplain v kv
+        set ob [dict get $res $corner odax]
+        set kb [dict get $res $corner kit]
+        set lb [dict get $libs $corner]
+        foreach d [disagreements $ob $lb $tol] { lappend bad "$corner: $d" }
+        set kd [dict get $kb delay]
+        set od [dict get $ob delay]
+        if {[lsort [dict keys $kd]] ne [lsort [dict keys $od]]} {
+            odax::fail "$corner: the kit-built equivalent's arcs differ from the cell's"
+        }
+        lappend L "## $corner corner ($ln: [dict get $c model], [dict get $c vdd] V, [dict get $c temp] C)" ""
+        lappend L "### Delay (ns), slew $slew ns, load $load pF" ""
+        lappend L "Every arc of lib/odax_$ln.lib; \`when\`: the state of the other inputs (an arc without a"
+        lappend L "\`when\` in the Liberty is shown with the one state that makes it switch)." ""
+        lappend L "| arc | when | $cell rise | $cell fall | kit-built rise | kit-built fall | Liberty rise | Liberty fall |"
+        lappend L "|---|---|---|---|---|---|---|---|"
+        foreach x $ins {
+            foreach out $outs {
+                foreach k [dict keys [dict get $lb delay]] {
+                    lassign $k ko kx st
+                    if {$ko ne $out || $kx ne $x} { continue }
+                    set row "| $x -> $out | $st |"
+                    foreach src [list $od $kd [dict get $lb delay]] {
+                        foreach e {rise fall} { append row " [f4 [dict get $src $k $e]] |" }
+                    }
+                    lappend L $row
                 }
-                set ow [worst [lmap a $oa {list "[lindex $a 0] [lindex $a 1]" [lindex $a 2]}]]
-                set kwst [worst [lmap a $ka {list "[lindex $a 0] [lindex $a 1]" [lindex $a 2]}]]
-                dict set worsts $corner $in$out [list $ow $kwst]
             }
         }
-        lappend L "" "Worst delay per arc (greatest over its when-states and both edges):" ""
-        lappend L "| arc | odax_ha_1 | kit-built |" "|---|---|---|"
-        foreach {in out} {A S B S A CO B CO} {
-            lassign [dict get $worsts $corner $in$out] ow kwst
-            lappend L "| $in -> $out | [format %.4f [lindex $ow 1]] ([lindex $ow 0]) | [format %.4f [lindex $kwst 1]] ([lindex $kwst 0]) |"
+        lappend L "" "Greatest delay of each arc over its states and both output edges:" ""
+        lappend L "| arc | $cell | kit-built |" "|---|---|---|"
+        set og [greatest_per_arc $od]
+        set kg [greatest_per_arc $kd]
+        foreach x $ins {
+            foreach out $outs {
+                if {![dict exists $og [list $x $out]]} { continue }
+                set row "| $x -> $out |"
+                foreach g [list $og $kg] {
+                    lassign [dict get $g [list $x $out]] lbl d
+                    append row " [f4 $d] ([lindex $lbl 0], [lindex $lbl 1]) |"
+                }
+                lappend L $row
+            }
         }
-        lappend L "" "Leakage per input state (pW; the kit-built figure is the sum of its two cells):" ""
-        lappend L "| A B | odax_ha_1 | kit-built |" "|---|---|---|"
-        set osum 0.0; set ksum 0.0
-        foreach {a b} {0 0 0 1 1 0 1 1} {
-            set st [dict create A $a B $b]
-            set ol [leak_in_state $ob $st]
-            set kl 0.0
-            foreach k $kitcells { set kl [expr {$kl + [leak_in_state [dict get $kb $k] $st]}] }
-            lappend L "| $a $b | [format %.3f $ol] | [format %.3f $kl] |"
-            set osum [expr {$osum + $ol}]; set ksum [expr {$ksum + $kl}]
+        lappend L "" "### Energy per transition (fJ), slew $slew ns, load $load pF" ""
+        lappend L "| input edge | other inputs | outputs | $cell from VDD | kit-built from VDD | $cell internal | kit-built internal | Liberty internal |"
+        lappend L "|---|---|---|---|---|---|---|---|"
+        set sums {0.0 0.0 0.0 0.0}
+        set n 0
+        foreach eo [dict get $ob edges] {
+            set ek {}
+            foreach e [dict get $kb edges] {
+                if {[dict get $e in] eq [dict get $eo in] && [dict get $e state] eq [dict get $eo state] && [dict get $e edge] eq [dict get $eo edge]} { set ek $e }
+            }
+            if {$ek eq "" || [dict get $ek outputs] ne [dict get $eo outputs]} {
+                odax::fail "$corner: the kit-built equivalent has no input edge like the cell's [dict get $eo in] [dict get $eo edge] when [dict get $eo state]"
+            }
+            set li 0.0
+            set x [dict get $eo in]
+            foreach {oo oe} [dict get $eo outputs] {
+                set li [expr {$li + [dict get $lb eint [list $oo $x [dict get $eo state]] $oe]}]
+            }
+            set outtxt [join [lmap {oo oe} [dict get $eo outputs] {string cat "$oo $oe"}] {, }]
+            set vals [list [dict get $eo evdd] [dict get $ek evdd] [dict get $eo eint] [dict get $ek eint]]
+            lappend L "| $x [dict get $eo edge] | [dict get $eo state] | $outtxt | [join [lmap v $vals {f2 $v}] { | }] | [f2 $li] |"
+            set sums [lmap s $sums v $vals {expr {$s + $v}}]
+            incr n
         }
-        lappend L "| mean | [format %.3f [expr {$osum / 4}]] | [format %.3f [expr {$ksum / 4}]] |" ""
+        lappend L "| mean of the $n edges | | | [join [lmap s $sums {f2 [expr {$s / $n}]}] { | }] | |"
+        lappend L "" "### Static current, at the operating point of each input state" ""
+        lappend L "| [join $ins { }] | $cell I(VDD) pA | kit-built I(VDD) pA | $cell leakage pW | kit-built leakage pW | Liberty leakage pW |"
+        lappend L "|---|---|---|---|---|---|"
+        set sums {0.0 0.0 0.0 0.0 0.0}
+        set n 0
+        dict for {bits s} [dict get $ob static] {
+            set ks [dict get $kb static $bits]
+            set vals [list [dict get $s ivdd] [dict get $ks ivdd] [dict get $s leak] [dict get $ks leak] [dict get $lb leak $bits]]
+            lappend L "| [join [split $bits {}] { }] | [join [lmap v $vals {f1 $v}] { | }] |"
+            set sums [lmap a $sums v $vals {expr {$a + $v}}]
+            incr n
+        }
+        lappend L "| mean | [join [lmap a $sums {f1 [expr {$a / $n}]}] { | }] |" ""
     }
-    lappend L "## Not in this report" ""
-    lappend L "Energy per transition and the fast corner are not reported here yet (UNMET.md)."
-    set tmp [file join [odax::build report] spine.md]
-    odax::write_file $tmp "[join $L \n]\n"
+    lappend L "## Not in this datasheet" ""
+    lappend L "- The fast corner: not characterised yet (UNMET.md)."
+    lappend L "- Input capacitance: not given here; the Liberty has the cell's."
+    lappend L "- The kit-built equivalent's wiring between its cells: not extracted (the kit's SPICE"
+    lappend L "  netlists carry no parasitics, and no layout of the equivalent is drawn), while $cell's"
+    lappend L "  netlist holds its own wiring."
+
+    set verdict [expr {[llength $bad] ? "[llength $bad] did in this run, and the step failed." : "none did in this run."}]
+    set tmp [file join [odax::build report] $cell.md]
+    odax::write_file $tmp [string map [list @VERDICT@ $verdict] "[join $L \n]\n"]
+    if {[llength $bad]} {
+        odax::fail "[llength $bad] simulated figures of $cell lie outside the tolerance of its Liberty (first: [lindex $bad 0]); rerun char, or see $tmp"
+    }
     file mkdir [file dirname $dest]
     file copy -force $tmp $dest
-    puts "report: wrote $dest"
+    foreach l [dict get $res summary] { puts "report: $l" }
+    puts [format "report: wrote %s (%.1f s)" $dest [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }

@@ -1,0 +1,401 @@
+# The datasheet bench of the `report` step (tcl/odax/report.tcl): an odax
+# cell and its kit-built equivalent simulated by the same code at the
+# specification's report slew and load, at each CI corner.
+#
+# - odax side: the cell's netlist with parasitics, as `odax.tcl views <cell>`
+#   writes it (build/cells/<cell>/<cell>_pex.spice), prepared as char does
+#   (odax::char::prepare_netlist: pin order checked, M cards as X cards).
+# - kit side: a .subckt <cell>_kit with the odax cell's ports (outputs,
+#   inputs, VDD, VSS), made of the kit's sg13g2_stdcell cells as the kit's
+#   SPICE netlists give them (libs.ref/sg13g2_stdcell/spice/
+#   sg13g2_stdcell.spice: schematic devices with diffusion areas and
+#   perimeters, no wiring parasitics), wired as the specification's
+#   `kit_equivalent` entry for the cell says.  Pin directions come from the
+#   kit's CDL (*.PININFO lines); the pin order of each instance from the
+#   SPICE file's .subckt line.
+# - both sides: the procs of tcl/odax/char.tcl in its default mode (shaping
+#   stage, cell bench, session deck, result parser, assembly with its
+#   settledness and input-level checks) with the slew and load axes cut to
+#   the one report point.  One ngspice session for the corner's shaping
+#   stage, then one session a side and corner, side by side (odax::run_jobs),
+#   each in its own run folder build/report/<cell>/<libname>/{shape,odax,kit},
+#   one thread each (.spiceinit num_threads=1, OMP_NUM_THREADS=1,
+#   PDK=<spec kit>).
+source [file join [file dirname [info script]] char.tcl]
+
+namespace eval odax::datasheet {
+    # Guard for a hung simulator (seconds); a time-out is an error.
+    variable timeout_s 600
+}
+
+# The kit's files that the kit side reads.
+proc odax::datasheet::kit_files {} {
+    set ref [file join [odax::pdk] libs.ref sg13g2_stdcell]
+    set d [dict create spice [file join $ref spice sg13g2_stdcell.spice] \
+               cdl [file join $ref cdl sg13g2_stdcell.cdl] \
+               lef [file join $ref lef sg13g2_stdcell.lef]]
+    dict for {k f} $d { odax::need_file $f }
+    return $d
+}
+
+# .subckt blocks of a SPICE or CDL file: dict name -> {ports {..} lines {..}
+# pininfo {pin dir ..}} for the names asked for; a name not found is an
+# error.  Continuation lines (+) are joined to the line before.
+proc odax::datasheet::subckts {file names} {
+    set lines {}
+    foreach l [split [odax::read_file $file] \n] {
+        if {[string index $l 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } else {
+            lappend lines $l
+        }
+    }
+    set out {}
+    set cur ""
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        set k [string tolower [lindex $w 0]]
+        if {$k eq ".subckt"} {
+            set cur ""
+            if {[lindex $w 1] in $names} {
+                set cur [lindex $w 1]
+                if {[dict exists $out $cur]} { odax::fail "$file defines .subckt $cur twice" }
+                dict set out $cur [dict create ports [lrange $w 2 end] lines [list $l] pininfo {}]
+            }
+            continue
+        }
+        if {$cur eq ""} { continue }
+        set cl [dict get $out $cur lines]
+        lappend cl $l
+        dict set out $cur lines $cl
+        if {[string toupper [lindex $w 0]] eq "*.PININFO"} {
+            foreach pd [lrange $w 1 end] {
+                if {![regexp {^([^:]+):([IOB])$} $pd -> p dir]} {
+                    odax::fail "$file: .subckt $cur: cannot read PININFO entry '$pd'"
+                }
+                dict set out $cur pininfo $p $dir
+            }
+        }
+        if {$k eq ".ends"} { set cur "" }
+    }
+    foreach n $names {
+        if {![dict exists $out $n]} { odax::fail "no .subckt $n in $file" }
+        if {[string tolower [lindex [dict get $out $n lines] end 0]] ne ".ends"} {
+            odax::fail ".subckt $n in $file has no .ends"
+        }
+    }
+    return $out
+}
+
+# The specification's kit-built equivalent of a cell, checked against the
+# cell's ports and the kit cells' pins.  Entry form (spec kit_equivalent):
+#   <cell> { <instance> {<kit cell> {<kit pin> <net> ...}} ... }
+# every signal pin of each kit cell named once (VDD and VSS are joined to
+# the cell's VDD and VSS).  eq: the entry (default: the specification's).
+# Returns dict instance -> {cell pins}; fails on an
+# unknown kit cell or pin, a pin left open, a net driven by two outputs or
+# by none, a cell input driven, a cell port unused, or a net named like
+# another only by case (SPICE folds case).
+proc odax::datasheet::equivalent {cell cdlfile {eq {}}} {
+    if {$eq eq ""} {
+        set eqs [odax::spec kit_equivalent]
+        if {![dict exists $eqs $cell]} {
+            odax::fail "the specification's kit_equivalent has no entry for $cell"
+        }
+        set eq [dict get $eqs $cell]
+    }
+    set sc [odax::spec cells $cell]
+    set ins [dict get $sc inputs]
+    set outs [dict get $sc outputs]
+    if {[llength $eq] == 0 || [llength $eq] % 2} {
+        odax::fail "kit_equivalent $cell: not a list of instance {kit cell {pin net ...}} pairs"
+    }
+    if {[dict size $eq] * 2 != [llength $eq]} {
+        odax::fail "kit_equivalent $cell: an instance name is given twice"
+    }
+    set kcells {}
+    dict for {inst d} $eq {
+        if {[llength $d] != 2 || [llength [lindex $d 1]] % 2} {
+            odax::fail "kit_equivalent $cell: instance $inst is not {kit cell {pin net ...}}"
+        }
+        if {[dict size [lindex $d 1]] * 2 != [llength [lindex $d 1]]} {
+            odax::fail "kit_equivalent $cell: instance $inst names a pin twice"
+        }
+        lappend kcells [lindex $d 0]
+    }
+    set kit [subckts $cdlfile [lsort -unique $kcells]]
+    set drivers {}
+    set loads {}
+    dict for {inst d} $eq {
+        lassign $d kc map
+        set pins [lsearch -all -inline -not -regexp [dict get $kit $kc ports] {^(VDD|VSS)$}]
+        set pi [dict get $kit $kc pininfo]
+        if {[lsort [dict keys $map]] ne [lsort $pins]} {
+            odax::fail "kit_equivalent $cell: instance $inst ($kc) names pins {[dict keys $map]}, the kit cell has {$pins}"
+        }
+        dict for {p net} $map {
+            if {![dict exists $pi $p]} { odax::fail "kit CDL gives no direction for $kc pin $p" }
+            if {[string toupper $net] in {VDD VSS}} {
+                odax::fail "kit_equivalent $cell: instance $inst pin $p on a supply ($net)"
+            }
+            switch -- [dict get $pi $p] {
+                O { dict lappend drivers $net "$inst.$p" }
+                I { dict lappend loads $net "$inst.$p" }
+                default { odax::fail "kit_equivalent $cell: $kc pin $p is neither input nor output" }
+            }
+        }
+    }
+    set nets [lsort -unique [concat [dict keys $drivers] [dict keys $loads] $ins $outs]]
+    set folded {}
+    foreach n $nets {
+        set u [string tolower $n]
+        if {[dict exists $folded $u]} {
+            odax::fail "kit_equivalent $cell: nets [dict get $folded $u] and $n differ only by case"
+        }
+        dict set folded $u $n
+    }
+    foreach n $nets {
+        set nd [expr {[dict exists $drivers $n] ? [llength [dict get $drivers $n]] : 0}]
+        set nl [expr {[dict exists $loads $n] ? [llength [dict get $loads $n]] : 0}]
+        if {$n in $ins} {
+            if {$nd} { odax::fail "kit_equivalent $cell: input $n is driven by [dict get $drivers $n]" }
+            if {!$nl} { odax::fail "kit_equivalent $cell: input $n drives no kit cell" }
+        } elseif {$nd != 1} {
+            odax::fail "kit_equivalent $cell: net $n has $nd drivers, not one"
+        } elseif {$n ni $outs && !$nl} {
+            odax::fail "kit_equivalent $cell: inner net $n drives nothing"
+        }
+    }
+    return $eq
+}
+
+# The kit side's netlist text: the kit cells' .subckt blocks from the kit's
+# SPICE file, then .subckt <name> with the cell's ports.
+proc odax::datasheet::equivalent_netlist {cell eq spicefile name} {
+    set sc [odax::spec cells $cell]
+    set ports [concat [dict get $sc outputs] [dict get $sc inputs] VDD VSS]
+    set kcs [lsort -unique [lmap {i d} $eq {lindex $d 0}]]
+    set kit [subckts $spicefile $kcs]
+    set t "* kit-built equivalent of $cell (specification kit_equivalent), written by\n"
+    append t "* tcl/odax/datasheet.tcl; kit cells from $spicefile\n"
+    foreach kc $kcs { append t [join [dict get $kit $kc lines] \n] \n }
+    append t ".subckt $name [join $ports]\n"
+    dict for {inst d} $eq {
+        lassign $d kc map
+        set kp [dict get $kit $kc ports]
+        set conn {}
+        foreach p $kp {
+            if {$p in {VDD VSS}} { lappend conn $p; continue }
+            if {![dict exists $map $p]} { odax::fail "kit SPICE pin $kc.$p is not in the kit_equivalent wiring (the kit's CDL and SPICE files disagree)" }
+            lappend conn [dict get $map $p]
+        }
+        dict for {p net} $map {
+            if {$p ni $kp} { odax::fail "kit_equivalent $cell: $kc has no pin $p in the kit's SPICE file" }
+        }
+        append t "X$inst [join $conn] $kc\n"
+    }
+    append t ".ends $name\n"
+    return $t
+}
+
+# The bench's context for a corner: char's default mode with the table axes
+# cut to the report point.
+proc odax::datasheet::context {corner} {
+    set c [odax::check_corner $corner]
+    set ch [odax::spec char]
+    set modes $odax::char::modes
+    set mode default
+    set ctx [dict create corner $corner model [dict get $c model] vdd [dict get $c vdd] \
+                 temp [dict get $c temp] modellib [odax::char::model_lib] mode $mode \
+                 settings [dict get $modes $mode] options [dict get $modes $mode options]]
+    foreach k {delay_pct slew_lo_pct slew_hi_pct report_slew report_load} {
+        dict set ctx $k [dict get $ch $k]
+    }
+    dict set ctx slews [list [dict get $ch report_slew]]
+    dict set ctx loads [list [dict get $ch report_load]]
+    return $ctx
+}
+
+# Runs both sides at every corner.  sides: dict side -> {name N netlist FILE}
+# where FILE holds .subckt N with the cell's ports in the convention's order
+# (the odax side's N is the cell, and its file goes through
+# prepare_netlist).  Returns dict corner -> side -> figures (see figures)
+# and a list of summary lines under key `summary`.
+proc odax::datasheet::run {cell corners sides rundir jobs} {
+    variable timeout_s
+    odax::need_tool ngspice timeout
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(PDK) [odax::spec kit]
+    set init [odax::char::spiceinit]
+    file delete -force $rundir
+    file mkdir $rundir
+    # shaping stages, one session a corner
+    set items {}
+    set ctxs {}
+    foreach corner $corners {
+        set ctx [context $corner]
+        set sdir [file join $rundir [odax::libname $corner] shape]
+        odax::write_file [file join $sdir .spiceinit] $init
+        odax::write_file [file join $sdir shape.cir] [odax::char::shape_deck $ctx]
+        set sc [odax::char::shape_control $ctx]
+        odax::write_file [file join $sdir session.cir] [dict get $sc text]
+        dict set ctxs $corner [dict create ctx $ctx sdir $sdir keys [dict get $sc keys]]
+        lappend items [dict create key $corner dir $sdir log [file join $sdir ngspice.log] \
+                           cmd {ngspice -b session.cir}]
+    }
+    set jr [odax::run_jobs $items $jobs $timeout_s]
+    foreach corner $corners {
+        set sdir [dict get $ctxs $corner sdir]
+        check_session "shape $corner" $sdir [dict get $jr $corner rc]
+        set shape [odax::char::shape_of [odax::char::session_results $sdir [dict get $ctxs $corner keys]]]
+        dict set ctxs $corner ctx shape $shape
+    }
+    # one session a side and corner
+    set base [odax::char::cell_plan $cell]
+    set items {}
+    set decks {}
+    foreach corner $corners {
+        set ctx [dict get $ctxs $corner ctx]
+        dict for {side sd} $sides {
+            set name [dict get $sd name]
+            set plan [dict replace $base cell $name]
+            set dir [file join $rundir [odax::libname $corner] $side]
+            odax::write_file [file join $dir .spiceinit] $init
+            set net [file join $dir $name.spice]
+            if {$side eq "odax"} {
+                odax::char::prepare_netlist [dict get $sd netlist] $net $cell
+            } else {
+                file copy -force [dict get $sd netlist] $net
+            }
+            odax::write_file [file join $dir cell.cir] \
+                [odax::char::cell_deck $ctx $plan $net [dict get $ctx shape]]
+            set cc [odax::char::cell_control $ctx $plan]
+            odax::write_file [file join $dir session.cir] [dict get $cc text]
+            dict set decks $corner,$side [dict create plan $plan dir $dir keys [dict get $cc keys] points [dict get $cc points]]
+            lappend items [dict create key $corner,$side dir $dir log [file join $dir ngspice.log] \
+                               cmd {ngspice -b session.cir}]
+        }
+    }
+    set t0 [clock milliseconds]
+    set jr [odax::run_jobs $items $jobs $timeout_s]
+    set out {}
+    set summary {}
+    foreach corner $corners {
+        set ctx [dict get $ctxs $corner ctx]
+        dict for {side sd} $sides {
+            set dk [dict get $decks $corner,$side]
+            set dir [dict get $dk dir]
+            check_session "$side $corner" $dir [dict get $jr $corner,$side rc]
+            set r [odax::char::session_results $dir [dict get $dk keys]]
+            set name [dict get $sd name]
+            set data [odax::char::assemble $ctx [list [dict get $dk plan]] \
+                          [dict create $name [dict create area 0]] [dict get $dk points] $r]
+            dict set out $corner $side [figures $ctx [dict get $dk plan] [lindex [dict get $data cells] 0] [dict get $dk points] $r]
+            set counts [odax::char::solver_counts [odax::read_file [file join $dir ngspice.log]] "session $side $corner"]
+            lappend summary [format "%s %s: ngspice session %.1f s, %d solver iterations (%s)" $corner $side \
+                                 [dict get $jr $corner,$side seconds] [dict get $counts traniter] $dir]
+        }
+    }
+    dict set out summary $summary
+    return $out
+}
+
+proc odax::datasheet::check_session {what dir rc} {
+    variable timeout_s
+    set log [file join $dir ngspice.log]
+    if {$rc == 124} { odax::fail "ngspice session $what timed out after $timeout_s s (see $log)" }
+    if {$rc != 0} { odax::fail "ngspice session $what exited with code $rc (see $log)" }
+}
+
+# The other inputs' state of an arc in the cell's input order, as Liberty
+# `when` text ("!B", "B&!CI"; "-" for a one-input cell).
+proc odax::datasheet::state_text {ins x st} {
+    set d {}
+    foreach i $ins {
+        if {$i eq $x} { continue }
+        if {![dict exists $st $i]} { odax::fail "no value of input $i in state {$st}" }
+        dict set d $i [dict get $st $i]
+    }
+    if {![dict size $d]} { return "-" }
+    return [odax::char::when_text $d]
+}
+
+# The state of the other inputs that a Liberty arc group stands for: its
+# `when`, or without one the one state that makes the output switch (more
+# than one is an error: the group would merge states).
+proc odax::datasheet::arc_state {cd out x when} {
+    set ins [dict get $cd inputs]
+    if {$when ne ""} {
+        set st [odax::char::when_state $when]
+        set side [lsearch -all -inline -not -exact $ins $x]
+        if {[lsort [dict keys $st]] ne [lsort $side]} {
+            odax::fail "arc $x -> $out: when '$when' does not name every other input ([join $side {, }])"
+        }
+        return [state_text $ins $x $st]
+    }
+    set sens [odax::char::sensitizing $cd $out $x]
+    if {[llength $sens] != 1} {
+        odax::fail "arc $x -> $out has no when and [llength $sens] input states make it switch: the datasheet needs one arc a state"
+    }
+    return [state_text $ins $x [lindex $sens 0]]
+}
+
+# Figures of one side at one corner from char's assembly (cd: one cell of
+# its result) and the raw results r:
+#  delay:  dict "<out> <in> <state>" -> {rise ns fall ns} (output's edge)
+#  eint:   same keys -> {rise fJ fall fJ}, internal energy per output, the
+#          Liberty's convention (char's rise_power / fall_power)
+#  edges:  list of dicts {in state edge outputs evdd eint}, one a single-input
+#          change: the input's edge (rise/fall), the outputs that switch
+#          with their edge, the energy drawn from VDD over the edge's window
+#          (fJ), the internal energy summed over the switching outputs (fJ)
+#  static: dict <input pattern> -> {ivdd pA leak pW}: the current into the
+#          VDD pin at the operating point, and char's leakage power
+proc odax::datasheet::figures {ctx plan cd points r} {
+    set vdd [dict get $ctx vdd]
+    set ins [dict get $plan inputs]
+    set name [dict get $plan cell]
+    set delay {}
+    set eint {}
+    foreach op [dict get $cd outpins] {
+        set o [dict get $op name]
+        foreach a [dict get $op arcs] {
+            set x [dict get $a related]
+            set w [expr {[dict exists $a when] ? [dict get $a when] : ""}]
+            set key [list $o $x [arc_state $cd $o $x $w]]
+            if {[dict exists $delay $key]} { odax::fail "bench: arc $key twice" }
+            foreach e {rise fall} {
+                dict set delay $key $e [lindex [dict get $a cell_$e] 0 0]
+                dict set eint $key $e [expr {[lindex [dict get $a ${e}_power] 0 0] * 1000.0}]
+            }
+        }
+    }
+    set edges {}
+    dict for {p pd} $points {
+        set tr [dict get $pd tr]
+        set x [dict get $tr input]
+        set stt [state_text $ins $x [dict get $tr state]]
+        foreach e {r f} edge {rise fall} {
+            set outs {}
+            set ei 0.0
+            foreach o [dict get $tr switching] {
+                set up [expr {[dict get $tr final $o] == ($e eq "r")}]
+                set oe [expr {$up ? "rise" : "fall"}]
+                lappend outs $o $oe
+                set ei [expr {$ei + [dict get $eint [list $o $x $stt] $oe]}]
+            }
+            set ev [expr {-$vdd * [dict get $r $p.$e.qsup] * 1e15}]
+            lappend edges [dict create in $x state $stt edge $edge outputs $outs evdd $ev eint $ei]
+        }
+    }
+    set static {}
+    set leak [dict get $cd leakage]
+    foreach st [odax::char::states $ins] {
+        set bits [join [dict values $st] {}]
+        set i [expr {-[dict get $r leak.$name.$bits.isup] * 1e12}]
+        set l [lsearch -inline -index 0 -exact $leak [odax::char::when_text $st]]
+        if {$l eq ""} { odax::fail "bench: no leakage for state $bits" }
+        dict set static $bits [dict create ivdd $i leak [lindex $l 1]]
+    }
+    return [dict create delay $delay eint $eint edges $edges static $static]
+}

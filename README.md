@@ -4,9 +4,11 @@ Open datapath cells (adders, three-input XORs, majority gates, carry-select
 muxes) for the IHP SG13G2 130 nm open process, drawn by hand in Magic, that
 drop into the kit's sg13g2_stdcell rows. Written in Tcl.
 
-Status: one cell, `odax_ha_1` (half adder), goes through every sign-off step
+Status: two cells, `odax_ha_1` (half adder, 11 sites) and `odax_fa_1` (the
+28-transistor mirror full adder, 18 sites), go through every sign-off step
 (layout, views, kit DRC, LVS, characterisation at the typ and slow corners,
-functional check after extraction, independent re-simulation, a routed block).
+functional check after extraction, independent re-simulation, a datasheet
+against a kit-built equivalent, a routed block with a gate-level simulation).
 Everything else of the product requirements is on `UNMET.md`.
 
 ## The two commands
@@ -34,8 +36,8 @@ the number of cells and the projection for twenty three-input cells.
     tclsh bin/odax.tcl char -corner slow -temp 125   # one ngspice session a cell (-jobs N at a time), Liberty for that corner
     tclsh bin/odax.tcl char -corner typ -reference   # the fine fixed-step mode, into build/char/ only
     tclsh bin/odax.tcl func odax_ha_1 -corner typ    # extracted netlist against the Verilog model
-    tclsh bin/odax.tcl block spine               # Yosys, OpenROAD, OpenSTA, merged DRC and LVS
-    tclsh bin/odax.tcl report odax_ha_1          # docs/spine.md from the committed LEF, CDL and Liberty
+    tclsh bin/odax.tcl block spine               # Yosys, OpenROAD, OpenSTA, merged DRC and LVS, Icarus on the routed netlist
+    tclsh bin/odax.tcl report odax_ha_1          # datasheet docs/odax_ha_1.md: the cell and its kit-built equivalent simulated by one bench (-out FILE to write elsewhere)
     make temps                                   # func at -40, 27, 125, 150 C (typ, slow); typ Liberty per temperature
     make ci-scale                                # CI-time benchmark (not in CI): docs/ci-time.md
 
@@ -45,10 +47,15 @@ committed file.
 
 ## Reports
 
-- `docs/spine.md`: odax_ha_1 beside the kit-built equivalent
-  (sg13g2_xor2_1 + sg13g2_and2_1): area, transistors, delays at the typ and
-  slow corners, leakage per input state.
-- `docs/block_spine.md`: the routed stand-in block.
+- `docs/<cell>.md` (`docs/odax_ha_1.md`, `docs/odax_fa_1.md`): the cell's datasheet beside its
+  kit-built equivalent (the specification's `kit_equivalent`; for odax_ha_1
+  sg13g2_xor2_1 + sg13g2_and2_1): area, sites, transistors, and at the typ
+  and slow corners the delay of every arc, energy per transition and
+  static current per input state, both sides simulated with ngspice by the
+  same bench (the cell's netlist with parasitics, the kit's SPICE
+  netlists), the cell's figures beside its Liberty's.
+- `docs/block_spine.md`: the routed stand-in block (a registered 4-bit
+  adder of odax_ha_1 and an 8-bit ripple adder of odax_fa_1).
 - `docs/ci-time.md`: how the time of views, check, char and the test suite
   grows with cells, and the projected CI time for twenty three-input cells.
 - `UNMET.md`: everything of the product requirements not built or not met.
@@ -58,7 +65,8 @@ committed file.
 | folder | what |
 |---|---|
 | `spec/odax.tcl` | the specification file: row template (with how it was measured), corners, VOL/VOH limits, tolerances, cells, blocks |
-| `cells/<cell>/` | a cell's sources: the Magic layout `.mag` and the hand-written `.cdl` |
+| `cells/<cell>/` | a cell's sources: the Magic layout `.mag` and the hand-written `.cdl` (odax_fa_1: also `sizing.tcl`, the simulation that chose its device sizes) |
+| `magic/draw_<cell>.tcl` | the script that draws a cell's `.mag`; tests/test_20_views.tcl shows that it reproduces the committed file |
 | `lef/`, `lib/`, `verilog/`, `cdl/` | committed views, named like the kit's `libs.ref/sg13g2_stdcell/` folders |
 | `tcl/odax/` | the Tcl package behind `bin/odax.tcl`, a file per step |
 | `magic/` | Magic batch scripts |

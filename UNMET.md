@@ -7,9 +7,9 @@ listed here as `test: NAME`; the test runner counts it as a listed miss, not
 as a failure. No release is cut while this list holds a row.
 
 ## Cells not built (odax product requirements, section 2)
-Only odax_ha_1 is drawn. Reason for all below: the spine issue builds one cell
-through every sign-off step before any other cell is drawn.
-- odax_fa_1 (first five)
+odax_ha_1 and odax_fa_1 are drawn. Reason for all below: the cells are
+drawn one issue at a time, each through every sign-off step, the first
+five before any other.
 - odax_fapn_1 (first five)
 - odax_xor3_1 (first five)
 - odax_csmx_1 (first five)
@@ -30,9 +30,10 @@ through every sign-off step before any other cell is drawn.
 
 ## Blocks (section 5)
 - csla4 (4-bit carry-select adder with a binary-to-excess-1 converter, plus
-  an 8-bit ripple adder): not built; the stand-in block `spine` (odax_ha_1
-  only) goes through the flow instead. csla4 needs the full adder and the
-  carry-select mux, which are not drawn.
+  an 8-bit ripple adder): not built; the stand-in block `spine` goes through
+  the flow instead: a registered 4-bit adder of odax_ha_1 and the 8-bit
+  ripple adder of odax_fa_1 with sg13g2_dfrbp_1 registers. The carry-select
+  part needs the carry-select mux, which is not drawn.
 - The SPEF of each corner_rc pair in the specification is compared with the
   file that the OpenSTA script reads, not with what the flow wrote: the
   ORFS logs do not name the file that OpenRCX writes (always
@@ -43,12 +44,13 @@ through every sign-off step before any other cell is drawn.
 
 ## Planted faults (section 6)
 - level driver pull-up gate tied low (odax_fapn_1): the cell is not drawn.
-- XOR/XNOR node H cut in odax_fa_1: the cell is not drawn.
 - S and D0 inputs of odax_csmx_1 swapped: the cell is not drawn.
 
 ## Damaged copies (section 7)
-- two inputs of an asymmetric cell swapped, or an inner node cut: odax_ha_1 is
-  symmetric in A and B; the asymmetric cell (odax_csmx_1) is not drawn.
+- two inputs of an asymmetric cell swapped: odax_ha_1 and odax_fa_1 are
+  symmetric in their inputs; the asymmetric cell (odax_csmx_1) is not
+  drawn. (The inner node cut, the other half of that item, runs on both
+  drawn cells: tests/cases/<cell>/fault_inner_cut.patch.)
 
 ## Independent comparison of Liberty entries (developers' guide, rule 5)
 - rise_capacitance against fall_capacitance swapped: not caught. The two
@@ -97,11 +99,38 @@ through every sign-off step before any other cell is drawn.
   prints each failed case and keeps the suite logs in build/ci-scale/.
 
 ## Findings in files outside this repository
+- KLayout 0.30.8 (the machine's) stopped with signal 11 inside the kit's
+  DRC deck (run_drc.py, rule table sg13g2_maximal, 3 threads) in 2 of 9
+  runs of the spine block's DRC made while the 8-bit adder was added; the
+  reruns of the same layout passed. The verdict fails on it, so a crash
+  fails CI rather than passing; its cause is not known. KLayout's issue
+  tracker has a closed report of random segfaults in this kit's DRC
+  ("iHP DRC causes segfaults randomly").
 - The kit's run_drc.py with `--mp=1` fails while merging its reports; the
   check step runs it with `--mp` of 2 or more (the CPUs it is given, at least 2).
 
+## Cell figures
+- odax_fa_1 is 18 sites wide, within the 18 that its issue allows but not
+  the 16 it aimed at: its diffusion columns need 8.24 um (17.2 sites) with
+  the channel routing drawn (two Metal1 tracks between the strips and a
+  run under the NMOS contacts for CI; magic/draw_odax_fa_1.tcl).
+- odax_fa_1's carry path is slower than its kit-built equivalent's: at typ,
+  the report slew and load, CI -> CO takes 0.3075 ns at worst against
+  0.1907 ns, and CI -> S 0.3671 ns against 0.2345 ns (docs/odax_fa_1.md);
+  A and B to S and CO are faster. An 8-bit ripple of odax_fa_1 goes
+  through CI -> CO seven times.
+
 ## Views and reports
-- Datasheets per cell with energy per transition and static current beside
-  the kit-built equivalent (section 4): only docs/spine.md for odax_ha_1, with
-  area, transistor count, delays and leakage; no energy per transition.
+- Datasheets (section 4): `odax.tcl report <cell>` writes docs/<cell>.md for
+  any drawn cell that has its Liberty files (docs/odax_ha_1.md,
+  docs/odax_fa_1.md). Not in a datasheet: the fast corner (above) and
+  input capacitance. The kit-built equivalent is simulated from the kit's
+  SPICE netlists, which carry no wiring parasitics, and no layout of it is
+  drawn here, so its figures leave out the wiring that the odax cell's
+  extracted netlist holds. Compared with no independent figure: the energy
+  drawn from VDD and the current into the VDD pin (both sides), and the
+  kit-built side's internal energy and leakage; the kit-built delays only
+  where one kit cell drives an output from the cell's inputs (every output
+  of odax_ha_1's equivalent; none of odax_fa_1's, whose outputs each come
+  through two kit cells).
 - ORFS platform folder with a map file for adders: not built.

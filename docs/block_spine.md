@@ -1,46 +1,127 @@
-# The spine block: odax_ha_1 routed in a block
+# The spine block: odax_ha_1 and odax_fa_1 routed in a block
 
 `spine` stands in for the product's csla4 block (odax product requirements,
-section 5) until the full adder and the carry-select mux are drawn. It is a
-registered 4-bit adder, s = a + b + ci, with each bit made of two odax_ha_1
-half adders (instantiated by name in `blocks/spine/spine.v`) and an OR of
-their carries; 9 input and 5 output register bits, inferred and mapped to
-the kit's sg13g2_dfrbp_1.
+section 5) until the carry-select cells are drawn. It holds two registered
+adders, routed together:
 
-Command: `tclsh bin/odax.tcl block spine` (tcl/odax/block.tcl). It checks
-the block name, the tools, the odax LEF, Liberty (typ, slow), CDL, Verilog
-and cell GDS, and compares `constraint.sdc` and `config.mk` with the
-specification file's `blocks` entry; then runs ORFS (ihp-sg13g2 platform,
-NUM_CORES=3) in build/blocks/spine/, the kit's run_drc.py (`--no_density`)
-on the merged 6_final.gds, the kit's run_lvs.py (`--run_mode=deep`) against
-a CDL written by OpenROAD's write_cdl from 6_final.odb with the kit and odax
-CDL prepended, and OpenSTA at typ and slow. The verdicts are read from the
-tools' reports and written to build/blocks/spine/block.rpt.
+- a 4-bit adder, s = a + b + ci, each bit made of two odax_ha_1 half adders
+  and an OR of their carries (9 input and 5 output register bits);
+- an 8-bit ripple-carry adder, {co8, s8} = a8 + b8 + ci8, of eight
+  odax_fa_1 full adders, the CO of each bit into the CI of the next (17
+  input and 9 output register bits).
+
+The odax cells are instantiated by name in `blocks/spine/spine.v`; the
+registers are inferred and mapped to the kit's sg13g2_dfrbp_1.
+
+Command: `tclsh bin/odax.tcl block spine` (tcl/odax/block.tcl). Before the
+flow it checks the block name, the tools (iverilog and vvp among them), the
+odax LEF, Liberty (typ, slow), CDL, Verilog and cell GDS of every odax cell
+of the specification file's `blocks spine` entry, the testbench, and
+compares `constraint.sdc` and `config.mk` with that entry (floorplan, the
+exact ADDITIONAL_LEFS and ADDITIONAL_GDS lists, DONT_USE_CELLS). Then, in
+build/blocks/spine/:
+
+1. ORFS, ihp-sg13g2 platform, NUM_CORES=3;
+2. netlist: the instances of each odax cell in the routed 6_final.v against
+   Yosys's count of the RTL, and every flop an sg13g2_dfrbp_1;
+3. corner/RC pairs of the specification against the flow logs and the
+   OpenSTA script;
+4. sim: a gate-level simulation of the routed 6_final.v (below);
+5. the kit's run_drc.py (`--no_density`) on the merged 6_final.gds;
+6. the kit's run_lvs.py (`--run_mode=deep`) against a CDL written by
+   OpenROAD's write_cdl from 6_final.odb with the kit and odax CDL prepended;
+7. OpenSTA at typ and slow with the block's SDC and 6_final.spef.
+
+Each verdict is read from the tool's own output and written to
+build/blocks/spine/block.rpt; the block passes only when all six pass.
+
+## The gate-level simulation
+
+Icarus Verilog (`iverilog -g2005 -Ttyp`, then `vvp`) compiles the routed
+6_final.v with verilog/odax.v and the kit's
+`libs.ref/sg13g2_stdcell/verilog/` models (sg13g2_stdcell.v,
+sg13g2_udp.v) and the testbench `blocks/spine/spine_tb.v`. The testbench
+lives beside the RTL because the product command reads it on every run, as
+it reads the RTL and the SDC; tests/cases holds only the tests' planted
+inputs (a short testbench, a testbench without the 8-bit compare, a
+simulator log).
+
+The vectors are the specification's: a fixed list of 24 (0+0+0; ff+00+1
+and 00+ff+1, a full ripple from ci; ff+ff+1 and ff+ff+0; 80+80+0; 7f+01+0;
+01+ff+0 and ff+01+0; the alternating patterns aa/55 with and without ci; a
+generate at each bit alone; 0f+f1+0), each with a 4-bit vector of its own,
+and 200 more drawn with the Park-Miller generator (C++'s minstd_rand) from
+seed 20261217. block.tcl writes them to sim/vectors.txt; the testbench
+holds reset for two cycles and reads the outputs (all must be 0), then
+drives one vector per cycle through the input registers and reads the
+output registers two rising edges later. It prints one line per vector
+with the inputs and the outputs as the simulator shows them, its own
+compare, and its counts. The verdict (odax::block::sim_verdict) recomputes
+a8+b8+ci8 and a+b+ci for every line itself and asks for: every listed
+vector once and in order, its own inputs, no x or z, no mismatch, the
+testbench's counts equal to the number of vectors listed, and the end line.
+A compile error or any compile message other than the kit models'
+"ifnone with an edge-sensitive path is not supported", a non-zero exit, a
+missing netlist or a time-out (300 s guard) fails.
+
+The simulation is functional: without `-gspecify` the models' specify
+delays are not applied and every cell switches in zero time. Timing is the
+OpenSTA step's.
+
+tests/test_70_block.tcl plants, on copies of the routed netlist: S and CO
+of one odax_fa_1 swapped; the A nets of two odax_fa_1 swapped; one
+odax_fa_1 replaced by an odax_ha_1 (CI left open); S and CO of one
+odax_ha_1 swapped. Each must fail with mismatches in its own part and none
+in the other. A netlist cut in half, an empty one, one with an unknown cell
+and a missing one must fail; a testbench that stops one vector early must
+fail; a testbench that never compares the 8-bit sum must still fail on the
+swapped netlist (from the verdict's own sums) and pass on the routed one.
+
+## Floorplan
+
+Die 115 x 115 um, core 20.16 22.68 94.56 94.50 (74.40 x 71.82 um, 155 sites
+by 19 rows), place density 0.60. It was sized from the cell area of a Yosys
+mapping of spine.v to the kit's typ Liberty plus the LEF sizes of the odax
+cells: 40 sg13g2_dfrbp_1, 4 sg13g2_or2_1, 8 odax_ha_1 (5.28 x 3.78 um) and
+8 odax_fa_1 (8.64 x 3.78 um) make 2562 um^2, 48 % of the core, under the
+place density with room for the flow's port buffers. A smaller core was
+not tried. The previous 100 x 100 die (core 59.52 x 56.70 um) would have
+been 76 % full before buffering, above the place density.
 
 ## Figures
 
-From the run of `tclsh bin/odax.tcl block spine` that test_70_block made
-inside `CI=true bash .ci/run` on a clean clone of commit 8b05d87
-(build/blocks/spine/block.rpt of that run):
+From two runs of `tclsh bin/odax.tcl block spine` on commit ab93703 with
+the working-tree changes that add odax_fa_1 to the block (not committed at
+the time of the runs): one by hand, one inside `tclsh tests/run.tcl
+test_70_block`. The odax_fa_1 views (LEF, Liberty typ and slow, Verilog
+model, CDL, GDS from `bin/odax.tcl views odax_fa_1`) were those of the
+working tree at each run; its layout (cells/odax_fa_1/odax_fa_1.mag) was the
+same for both, and the CDL was rewritten between them. The two
+build/blocks/spine/block.rpt agree line for line except for the times:
 
 | item | value |
 |---|---|
-| routed cells (6_final.v) | 45: 8 odax_ha_1, 14 sg13g2_dfrbp_1, 4 sg13g2_or2_1, 16 sg13g2_buf_1, 3 sg13g2_buf_2; 642 fill cells |
-| odax_ha_1 instances | 8 routed, 8 in the RTL (Yosys elaboration) |
-| design area | 1076 um^2, 32 % of the 59.52 x 56.70 um core (die 100 x 100 um) |
+| routed cells (6_final.v) | 115: 8 odax_fa_1, 8 odax_ha_1, 40 sg13g2_dfrbp_1, 4 sg13g2_or2_1, 46 sg13g2_buf_1, 9 sg13g2_buf_4; 656 fill cells (6_final.def) |
+| odax instances | 8 odax_ha_1 and 8 odax_fa_1 routed, the same in the RTL (Yosys elaboration) |
+| design area | 3026 um^2, 57 % of the core (die 115 x 115 um) |
 | clock | clk, 5.0 ns; input and output delay 1.0 ns; uncertainty 0.10 ns; derate 0.95 early, 1.05 late |
-| typ worst setup / hold slack | 3.3873 ns / 0.2391 ns |
-| slow worst setup / hold slack | 2.6431 ns / 0.4342 ns |
+| gate-level simulation | 224 vectors checked (24 fixed, 200 drawn), 0 mismatches, outputs 0 after reset |
+| typ worst setup / hold slack | 2.3146 ns / 0.2397 ns |
+| slow worst setup / hold slack | 0.8129 ns / 0.4367 ns |
 | kit DRC (no density) | 0 violations |
 | kit LVS (deep) | Status PASS, 0 errors |
-| times | flow 78 s, DRC 55 s, LVS 9 s, STA 1 s (3 cores) |
+| times (by hand) | flow 100 s, simulation under 1 s, DRC 58 s, LVS 9 s, STA under 1 s; 167 s in all (3 cores) |
+| times (in the test run) | flow 107 s, simulation under 1 s, DRC 68 s, LVS 8 s, STA 1 s; 184 s in all (3 cores) |
 
-The slowest register-to-register path at slow is the carry ripple: the
-first half adder's S, then four half-adder CO and OR stages, into the co
-register.
+The slowest register-to-register path at slow is the 8-bit carry chain:
+from the b8[0] register through seven odax_fa_1 CO stages (0.42 to 0.44 ns
+each) and the S of bit 7 into the s8[7] register (arrival 4.2267 ns,
+required 5.0396 ns).
 
 ## Limits of this run
 
+- The simulation has no delays (see above); it checks the function of the
+  routed netlist, not its timing.
 - One RC set: the platform has one (setRC.tcl for the flow's estimates,
   rcx_patterns.rules for OpenRCX), so both OpenSTA corners read the same
   6_final.spef; the slow corner's wires are not derated for temperature.
@@ -50,6 +131,17 @@ register.
 - The fast corner is not run (not a CI corner of the specification).
 - Fill cells only: decap cells are left out of FILL_CELLS. They were
   reported to give Metal1 spacing (M1.b) errors in the kit DRC; a run of
-  this block with decaps and kit cells standing in for odax_ha_1 passed the
-  kit DRC, so that report is not reproduced here.
+  the 4-bit block with decaps and kit cells standing in for odax_ha_1
+  passed the kit DRC, so that report is not reproduced here.
+- KLayout 0.30.8 crashed (signal 11, in a worker thread of the kit deck's
+  sg13g2_maximal table, `--mp=3 --density_thr=3`) in two of the block runs
+  made on the day of these figures: one of the 4-bit block, and one inside
+  a `tests/run.tcl test_70_block` run of this block (its block.run and
+  block.run_drc_zero failed on it; the rerun above passed). The block's DRC
+  verdict failed on each crash, as it should. run_drc.py run again by hand
+  on the 4-bit block's GDS, and six times on this block's 6_final.gds
+  (three with 3 KLayout threads, three with 1), reported no violation and
+  no crash each time. The crash was not reproduced on demand or explained;
+  the KLayout issue "iHP DRC causes segfaults randomly" reports crashes of
+  this kind with the kit's deck.
 - csla4 itself is not built (see the unmet list).

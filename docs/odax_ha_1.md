@@ -1,0 +1,157 @@
+# odax_ha_1 datasheet
+
+Made by `tclsh bin/odax.tcl report odax_ha_1` on the tree of commit ab937031a77c with uncommitted changes to lib/odax_slow_1p08V_125C.lib, lib/odax_typ_1p20V_25C.lib, spec/odax.tcl, tcl/odax/block.tcl, tcl/odax/char.tcl, tcl/odax/check.tcl, tcl/odax/report.tcl, tcl/odax/datasheet.tcl.
+
+odax_ha_1 beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells
+with the same ports, wired as the specification's `kit_equivalent` entry says:
+
+```
+U1 sg13g2_xor2_1 A=A B=B X=S
+U2 sg13g2_and2_1 A=A B=B X=CO
+```
+
+Area and transistors are read from lef/odax_ha_1.lef and cells/odax_ha_1/odax_ha_1.cdl, and for the
+kit-built equivalent from the kit's sg13g2_stdcell LEF and CDL (its cells side by side in
+one row, no routing). Every delay, energy and static current below was simulated by the
+command above with ngspice and the kit's models (cornerMOSlv.lib), both sides through the
+same bench (tcl/odax/datasheet.tcl on the procs of tcl/odax/char.tcl, its default mode),
+one ngspice session a side and corner and one for each corner's input shaping stage (run
+folders build/report/odax_ha_1/<corner>/):
+- odax_ha_1: the netlist with parasitics that `tclsh bin/odax.tcl views odax_ha_1` extracts from the
+  layout (build/cells/odax_ha_1/odax_ha_1_pex.spice);
+- kit-built: the kit's SPICE netlists of its cells (libs.ref/sg13g2_stdcell/spice/
+  sg13g2_stdcell.spice: schematic devices with their diffusion areas, no wiring parasitics).
+
+Bench, at every corner: input edges from char's shaping stage (two inverters of kit _1
+sizes), time-scaled to a 20-80 % time of the specification's report slew, 0.0966 ns; the report
+load, 0.0234 pF, on every output. Each single-input change from each state of the other
+inputs is simulated, rising and falling, with the outputs settled at the end of its window.
+- Delay: input at 50 % of VDD to output at 50 %; rise and fall name the output's edge.
+- Energy per transition: for one input edge, the energy drawn from VDD over char's window for
+  that edge (about 1.99 ns from the edge's start at the report point),
+  VDD times the charge that the VDD source gives, the load's charging included (a rising output
+  takes about C_load x VDD^2 from VDD, a falling one none). Internal energy: the Liberty's
+  convention (tcl/odax/char.tcl), VDD times the mean of the charge from VDD and the charge into
+  VSS, less VDD x C_load x swing / 2 for each output that switches, summed over those outputs.
+- Static current: the current into the VDD pin at a DC operating point (.op) with the inputs
+  held at each state, in pA. Leakage power: the Liberty's convention, the power of the VDD
+  source and of the inputs held high (their gate leakage), in pW.
+- Liberty columns: lib/odax_<corner>.lib (`tclsh bin/odax.tcl char -corner <corner>`) read at
+  the report point. The step fails when a simulated figure of odax_ha_1 lies outside the
+  specification's tolerance of it (delay: the larger of 5.0 % and 0.002 ns; internal energy:
+  3.0 %; leakage: 2.0 %); none did in this run.
+
+## Area and devices
+
+| | odax_ha_1 | kit-built (sg13g2_xor2_1 + sg13g2_and2_1) |
+|---|---|---|
+| width x height (um) | 5.28 x 3.78 | 6.24 x 3.78 |
+| area (um2) | 19.9584 | 23.5872 |
+| sites (0.48 um) | 11 | 13 |
+| transistors | 14 | 16 |
+
+## typ corner (typ_1p20V_25C: mos_tt, 1.20 V, 25 C)
+
+### Delay (ns), slew 0.0966 ns, load 0.0234 pF
+
+Every arc of lib/odax_typ_1p20V_25C.lib; `when`: the state of the other inputs (an arc without a
+`when` in the Liberty is shown with the one state that makes it switch).
+
+| arc | when | odax_ha_1 rise | odax_ha_1 fall | kit-built rise | kit-built fall | Liberty rise | Liberty fall |
+|---|---|---|---|---|---|---|---|
+| A -> S | !B | 0.1859 | 0.2133 | 0.2401 | 0.1744 | 0.1859 | 0.2133 |
+| A -> S | B | 0.2513 | 0.2342 | 0.2166 | 0.1757 | 0.2513 | 0.2342 |
+| A -> CO | B | 0.1944 | 0.1852 | 0.1660 | 0.1429 | 0.1944 | 0.1852 |
+| B -> S | !A | 0.1953 | 0.2156 | 0.2346 | 0.1685 | 0.1953 | 0.2156 |
+| B -> S | A | 0.2534 | 0.2365 | 0.2070 | 0.1752 | 0.2534 | 0.2365 |
+| B -> CO | A | 0.1961 | 0.1943 | 0.1706 | 0.1514 | 0.1961 | 0.1943 |
+
+Greatest delay of each arc over its states and both output edges:
+
+| arc | odax_ha_1 | kit-built |
+|---|---|---|
+| A -> S | 0.2513 (B, rise) | 0.2401 (!B, rise) |
+| A -> CO | 0.1944 (B, rise) | 0.1660 (B, rise) |
+| B -> S | 0.2534 (A, rise) | 0.2346 (!A, rise) |
+| B -> CO | 0.1961 (A, rise) | 0.1706 (A, rise) |
+
+### Energy per transition (fJ), slew 0.0966 ns, load 0.0234 pF
+
+| input edge | other inputs | outputs | odax_ha_1 from VDD | kit-built from VDD | odax_ha_1 internal | kit-built internal | Liberty internal |
+|---|---|---|---|---|---|---|---|
+| A rise | !B | S rise | 38.46 | 34.88 | 8.78 | 7.23 | 8.78 |
+| A fall | !B | S fall | 12.25 | 15.01 | 8.20 | 8.90 | 8.20 |
+| A rise | B | S fall, CO rise | 47.16 | 35.98 | 17.26 | 9.90 | 17.26 |
+| A fall | B | S rise, CO fall | 53.65 | 53.55 | 16.08 | 12.35 | 16.08 |
+| B rise | !A | S rise | 38.43 | 35.25 | 10.24 | 6.77 | 10.24 |
+| B fall | !A | S fall | 13.57 | 13.11 | 8.27 | 7.80 | 8.27 |
+| B rise | A | S fall, CO rise | 45.74 | 37.51 | 17.17 | 10.91 | 17.17 |
+| B fall | A | S rise, CO fall | 54.94 | 51.98 | 16.22 | 11.29 | 16.22 |
+| mean of the 8 edges | | | 38.02 | 34.66 | 12.78 | 9.39 | |
+
+### Static current, at the operating point of each input state
+
+| A B | odax_ha_1 I(VDD) pA | kit-built I(VDD) pA | odax_ha_1 leakage pW | kit-built leakage pW | Liberty leakage pW |
+|---|---|---|---|---|---|
+| 0 0 | 203.7 | 250.3 | 244.5 | 300.3 | 244.5 |
+| 0 1 | 199.1 | 215.2 | 279.7 | 295.7 | 279.7 |
+| 1 0 | 216.1 | 193.2 | 280.3 | 273.2 | 280.3 |
+| 1 1 | 180.5 | 190.2 | 298.3 | 354.1 | 298.3 |
+| mean | 199.9 | 212.2 | 275.7 | 305.8 | 275.7 |
+
+## slow corner (slow_1p08V_125C: mos_ss, 1.08 V, 125 C)
+
+### Delay (ns), slew 0.0966 ns, load 0.0234 pF
+
+Every arc of lib/odax_slow_1p08V_125C.lib; `when`: the state of the other inputs (an arc without a
+`when` in the Liberty is shown with the one state that makes it switch).
+
+| arc | when | odax_ha_1 rise | odax_ha_1 fall | kit-built rise | kit-built fall | Liberty rise | Liberty fall |
+|---|---|---|---|---|---|---|---|
+| A -> S | !B | 0.2784 | 0.3171 | 0.3614 | 0.2633 | 0.2784 | 0.3171 |
+| A -> S | B | 0.3729 | 0.3541 | 0.3244 | 0.2655 | 0.3729 | 0.3541 |
+| A -> CO | B | 0.2868 | 0.2710 | 0.2457 | 0.2111 | 0.2868 | 0.2710 |
+| B -> S | !A | 0.2922 | 0.3251 | 0.3551 | 0.2507 | 0.2922 | 0.3251 |
+| B -> S | A | 0.3749 | 0.3610 | 0.3099 | 0.2585 | 0.3749 | 0.3610 |
+| B -> CO | A | 0.2931 | 0.2836 | 0.2552 | 0.2224 | 0.2931 | 0.2836 |
+
+Greatest delay of each arc over its states and both output edges:
+
+| arc | odax_ha_1 | kit-built |
+|---|---|---|
+| A -> S | 0.3729 (B, rise) | 0.3614 (!B, rise) |
+| A -> CO | 0.2868 (B, rise) | 0.2457 (B, rise) |
+| B -> S | 0.3749 (A, rise) | 0.3551 (!A, rise) |
+| B -> CO | 0.2931 (A, rise) | 0.2552 (A, rise) |
+
+### Energy per transition (fJ), slew 0.0966 ns, load 0.0234 pF
+
+| input edge | other inputs | outputs | odax_ha_1 from VDD | kit-built from VDD | odax_ha_1 internal | kit-built internal | Liberty internal |
+|---|---|---|---|---|---|---|---|
+| A rise | !B | S rise | 31.21 | 28.68 | 7.04 | 6.00 | 7.04 |
+| A fall | !B | S fall | 9.78 | 11.72 | 6.62 | 7.05 | 6.62 |
+| A rise | B | S fall, CO rise | 38.11 | 29.63 | 13.78 | 8.16 | 13.78 |
+| A fall | B | S rise, CO fall | 43.16 | 42.91 | 12.86 | 9.91 | 12.86 |
+| B rise | !A | S rise | 31.19 | 28.85 | 8.15 | 5.56 | 8.15 |
+| B fall | !A | S fall | 10.77 | 10.28 | 6.69 | 6.19 | 6.69 |
+| B rise | A | S fall, CO rise | 37.01 | 30.77 | 13.68 | 8.93 | 13.68 |
+| B fall | A | S rise, CO fall | 44.15 | 41.79 | 12.97 | 9.13 | 12.97 |
+| mean of the 8 edges | | | 30.67 | 28.08 | 10.22 | 7.62 | |
+
+### Static current, at the operating point of each input state
+
+| A B | odax_ha_1 I(VDD) pA | kit-built I(VDD) pA | odax_ha_1 leakage pW | kit-built leakage pW | Liberty leakage pW |
+|---|---|---|---|---|---|
+| 0 0 | 1089.5 | 1091.1 | 1176.6 | 1178.3 | 1176.6 |
+| 0 1 | 1345.0 | 1170.3 | 1459.7 | 1270.6 | 1459.7 |
+| 1 0 | 1235.6 | 1292.1 | 1338.2 | 1402.8 | 1338.2 |
+| 1 1 | 1157.3 | 1908.8 | 1264.2 | 2084.0 | 1264.2 |
+| mean | 1206.8 | 1365.6 | 1309.7 | 1483.9 | 1309.7 |
+
+## Not in this datasheet
+
+- The fast corner: not characterised yet (UNMET.md).
+- Input capacitance: not given here; the Liberty has the cell's.
+- The kit-built equivalent's wiring between its cells: not extracted (the kit's SPICE
+  netlists carry no parasitics, and no layout of the equivalent is drawn), while odax_ha_1's
+  netlist holds its own wiring.
