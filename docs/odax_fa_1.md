@@ -1,6 +1,6 @@
 # odax_fa_1 datasheet
 
-Made by `tclsh bin/odax.tcl report odax_fa_1` on the tree of commit ab937031a77c with uncommitted changes to lib/odax_slow_1p08V_125C.lib, lib/odax_typ_1p20V_25C.lib, spec/odax.tcl, tcl/odax/block.tcl, tcl/odax/char.tcl, tcl/odax/check.tcl, tcl/odax/report.tcl, cells/odax_fa_1/, lef/odax_fa_1.lef, tcl/odax/datasheet.tcl.
+Made by `tclsh bin/odax.tcl report odax_fa_1` on the tree of commit c39524a209f4.
 
 odax_fa_1 beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells
 with the same ports, wired as the specification's `kit_equivalent` entry says:
