@@ -90,14 +90,10 @@ been 76 % full before buffering, above the place density.
 
 ## Figures
 
-From two runs of `tclsh bin/odax.tcl block spine` on commit ab93703 with
-the working-tree changes that add odax_fa_1 to the block (not committed at
-the time of the runs): one by hand, one inside `tclsh tests/run.tcl
-test_70_block`. The odax_fa_1 views (LEF, Liberty typ and slow, Verilog
-model, CDL, GDS from `bin/odax.tcl views odax_fa_1`) were those of the
-working tree at each run; its layout (cells/odax_fa_1/odax_fa_1.mag) was the
-same for both, and the CDL was rewritten between them. The two
-build/blocks/spine/block.rpt agree line for line except for the times:
+From `tclsh bin/odax.tcl block spine` on commit c39524a (the working tree
+differed from it only in the "Made by" lines of docs/odax_ha_1.md and
+docs/odax_fa_1.md, which the block does not read), 3 cores; its
+build/blocks/spine/block.rpt:
 
 | item | value |
 |---|---|
@@ -110,8 +106,7 @@ build/blocks/spine/block.rpt agree line for line except for the times:
 | slow worst setup / hold slack | 0.8129 ns / 0.4367 ns |
 | kit DRC (no density) | 0 violations |
 | kit LVS (deep) | Status PASS, 0 errors |
-| times (by hand) | flow 100 s, simulation under 1 s, DRC 58 s, LVS 9 s, STA under 1 s; 167 s in all (3 cores) |
-| times (in the test run) | flow 107 s, simulation under 1 s, DRC 68 s, LVS 8 s, STA 1 s; 184 s in all (3 cores) |
+| times | flow 94 s, simulation under 1 s, DRC 59 s, LVS 9 s, STA 1 s; 163 s in all (3 cores) |
 
 The slowest register-to-register path at slow is the 8-bit carry chain:
 from the b8[0] register through seven odax_fa_1 CO stages (0.42 to 0.44 ns
