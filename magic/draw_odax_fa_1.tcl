@@ -338,25 +338,5 @@ pin CI  5 input  signal $cil [lindex $yNJ 0] $cir [lindex $yT1 1]
 pin VDD 6 inout  power  0 3.56 $W 4.00
 pin VSS 7 inout  ground 0 -0.22 $W 0.22
 
-# ---- cell properties ----------------------------------------------------------
-property FIXED_BBOX "0 0 [f $W] $H"
-property MASKHINTS_PSD -0.07 -0.18 [f [expr {$W + 0.07}]] 0.18 -0.07 1.76 [f [expr {$W + 0.07}]] 3.60
-property LEFclass CORE
-property LEFsite CoreSite
-property LEFsymmetry "X Y"
-
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set why [drc listall why]
-set n 0
-foreach {msg boxes} $why {
-    incr n [llength $boxes]
-    puts "DRC: $msg: $boxes"
-}
-puts "DRC tiles: $n"
-set out cells/$cell/$cell
-if {[info exists env(ODAX_MAG_OUT)]} { set out $env(ODAX_MAG_OUT) }
-save $out
-quit -noprompt
+# ---- cell properties, DRC and save -------------------------------------------
+source [file join [file dirname [info script]] draw_finish.tcl]

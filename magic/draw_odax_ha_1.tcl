@@ -174,25 +174,5 @@ pin B   4 input  signal 3.695 1.51 4.01 1.81
 pin VDD 5 inout  power  0 3.56 $W 4.00
 pin VSS 6 inout  ground 0 -0.22 $W 0.22
 
-# ---- cell properties --------------------------------------------------------
-property FIXED_BBOX "0 0 $W $H"
-property MASKHINTS_PSD -0.07 -0.18 [expr {$W + 0.07}] 0.18 -0.07 1.76 [expr {$W + 0.07}] 3.60
-property LEFclass CORE
-property LEFsite CoreSite
-property LEFsymmetry "X Y"
-
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set why [drc listall why]
-set n 0
-foreach {msg boxes} $why {
-    incr n [llength $boxes]
-    puts "DRC: $msg: $boxes"
-}
-puts "DRC tiles: $n"
-set out cells/$cell/$cell
-if {[info exists env(ODAX_MAG_OUT)]} { set out $env(ODAX_MAG_OUT) }
-save $out
-quit -noprompt
+# ---- cell properties, DRC and save -------------------------------------------
+source [file join [file dirname [info script]] draw_finish.tcl]

@@ -236,7 +236,8 @@ test views.mag_compare_files {
 }
 
 # A drawing script that writes no layout (tests/cases/draw_no_save.patch:
-# its save line taken out, in a copy) fails the comparison.
+# the save line of magic/draw_finish.tcl taken out, in a copy) fails the
+# comparison.
 test views.draw_script_writes_nothing_fails {
     set d [project_copy views_draw_none]
     apply_patch $d draw_no_save.patch
