@@ -1017,6 +1017,12 @@ proc odax::block::main {args} {
     } msg]} { dict set why corner_rc $msg }
 
     # --- DRC
+    # --density_thr sets the threads of each KLayout process of the run
+    # (not only the density deck's).  With 3, KLayout 0.30.8 stopped with
+    # signal 11 in the sg13g2_maximal table in 3 of about a dozen runs of
+    # this block (UNMET.md, findings); with 1, five runs in a row passed and
+    # a run took 41 s against 59 s.  The tables still run side by side
+    # (--mp=3).
     set drcd [file join $run drc]
     file mkdir $drcd
     set ta [clock seconds]
@@ -1024,7 +1030,7 @@ proc odax::block::main {args} {
     if {[catch {
         set rc [odax::block::run_in $drcd [dict get $b timeout_s drc] $drclog \
             $::env(PYTHON_EXE) [dict get $kit drc] --path=$gds --topcell=$top \
-            --no_density --mp=3 --density_thr=3 --run_dir=$drcd]
+            --no_density --mp=3 --density_thr=1 --run_dir=$drcd]
         set lyrdb [file join $drcd [file rootname [file tail $gds]]_${top}_full.lyrdb]
         dict set res drc [odax::block::drc_verdict $lyrdb $drclog]
         if {$rc != 0} { odax::fail "run_drc.py exit $rc although its report is clean (see $drclog)" }

@@ -273,8 +273,10 @@ proc odax::check::drc_start {gds top rundir kit} {
     # one deck part a CPU of the taskset; --mp=2 without it
     set cpus [cpu_set]
     set mp [expr {$cpus eq "" ? 2 : [llength [split $cpus ,]]}]
+    # --density_thr is the thread count of each KLayout process of the run
+    # (its default: every CPU); one thread, see block.tcl's DRC step
     set cmd [list timeout $drc_timeout [python] [dict get $kit run_drc] \
-        --path=$gds --topcell=$top --no_density --mp=$mp --run_dir=$rundir]
+        --path=$gds --topcell=$top --no_density --mp=$mp --density_thr=1 --run_dir=$rundir]
     if {$cpus ne ""} { set cmd [concat [list taskset -c $cpus] $cmd] }
     # through sh so that the pipe carries nothing and close returns the
     # exit code once the run ends

@@ -89,6 +89,15 @@ five before any other.
   (needed on 8 CPUs too), and on 2 CPUs about 2.4 times less simulation
   work per cell besides, which none of the step and tolerance settings
   tried on odax_ha_1 reached within the Liberty tolerance.
+- Measured with two cells (odax_ha_1 and the three-input odax_fa_1):
+  `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone
+  of commit cf70d3e took 29 minutes (447 passed, 0 failed); with CPUs 2-7,
+  24 minutes. The longest case is char.regenerated_within_tolerance
+  (718 s with 6 CPUs): the reference-mode session of odax_fa_1, one
+  ngspice session a cell and corner, takes about 12 minutes of one CPU at
+  each corner (3.35 million solver iterations at slow against 0.66
+  million in the default mode), so each three-input cell adds about 24 CPU
+  minutes to CI for that comparison alone.
 
 - Two test cases failed in the 8-CPU test-suite run of `make ci-scale` at
   commit 5a89ab5 (342 passed, 2 failed; docs/ci-time.md) and their names
@@ -100,12 +109,14 @@ five before any other.
 
 ## Findings in files outside this repository
 - KLayout 0.30.8 (the machine's) stopped with signal 11 inside the kit's
-  DRC deck (run_drc.py, rule table sg13g2_maximal, 3 threads) in 2 of 9
-  runs of the spine block's DRC made while the 8-bit adder was added; the
-  reruns of the same layout passed. The verdict fails on it, so a crash
-  fails CI rather than passing; its cause is not known. KLayout's issue
-  tracker has a closed report of random segfaults in this kit's DRC
-  ("iHP DRC causes segfaults randomly").
+  DRC deck (run_drc.py, rule table sg13g2_maximal) in 3 of about a dozen
+  runs of the spine block's DRC with `--density_thr=3` (3 threads in each
+  KLayout process); the reruns of the same layout passed. The verdict
+  fails on it, so a crash fails CI rather than passing; KLayout's issue
+  tracker traces random segfaults in this kit's DRC to colliding threads
+  ("iHP DRC causes segfaults randomly"). The block and the check step now
+  run one thread a KLayout process (`--density_thr=1`); five block runs in
+  a row passed. Whether that ends the crash is not proven.
 - The kit's run_drc.py with `--mp=1` fails while merging its reports; the
   check step runs it with `--mp` of 2 or more (the CPUs it is given, at least 2).
 

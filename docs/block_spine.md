@@ -129,14 +129,16 @@ required 5.0396 ns).
   the 4-bit block with decaps and kit cells standing in for odax_ha_1
   passed the kit DRC, so that report is not reproduced here.
 - KLayout 0.30.8 crashed (signal 11, in a worker thread of the kit deck's
-  sg13g2_maximal table, `--mp=3 --density_thr=3`) in two of the block runs
-  made on the day of these figures: one of the 4-bit block, and one inside
-  a `tests/run.tcl test_70_block` run of this block (its block.run and
-  block.run_drc_zero failed on it; the rerun above passed). The block's DRC
-  verdict failed on each crash, as it should. run_drc.py run again by hand
-  on the 4-bit block's GDS, and six times on this block's 6_final.gds
-  (three with 3 KLayout threads, three with 1), reported no violation and
-  no crash each time. The crash was not reproduced on demand or explained;
-  the KLayout issue "iHP DRC causes segfaults randomly" reports crashes of
-  this kind with the kit's deck.
+  sg13g2_maximal table) in three runs of the block's DRC made with
+  `--mp=3 --density_thr=3` on the day of these figures: one of the 4-bit
+  block, one inside a `tests/run.tcl test_70_block` run of this block, and
+  one in a CI run of commit cf70d3e on 6 CPUs (block.run and
+  block.run_drc_zero failed on it). The block's DRC verdict failed on each
+  crash, as it should. `--density_thr` sets the thread count of every
+  KLayout process of run_drc.py, and the KLayout issue "iHP DRC causes
+  segfaults randomly" traces crashes of this kind with the kit's deck to
+  threads that collide. The DRC step now runs `--mp=3 --density_thr=1`
+  (the tables side by side, one thread each): five runs in a row on this
+  block's 6_final.gds passed, 41 to 42 s each against 59 s with 3 threads.
+  The figures above were made with 3 threads.
 - csla4 itself is not built (see the unmet list).
