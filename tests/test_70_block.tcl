@@ -853,7 +853,7 @@ test block.sim_verdict_lines {
     foreach {what t pat} [list \
         mismatch_line [string map {"ODAX-SIM CHECKED" "ODAX-SIM MISMATCH 3 8-bit: planted\nODAX-SIM CHECKED"} $::sim_case] "*testbench MISMATCH lines 1*" \
         error_line    [string map {"ODAX-SIM CHECKED" "ODAX-SIM ERROR watchdog\nODAX-SIM CHECKED"} $::sim_case] "*watchdog*" \
-        unknown_line  [string map {"ODAX-SIM CHECKED" "ODAX-SIM SKIPPED 1\nODAX-SIM CHECKED"} $::sim_case] "*unknown testbench line*" \
+        unknown_line  [string map {"ODAX-SIM CHECKED" "ODAX-SIM UNEXPECTED 1\nODAX-SIM CHECKED"} $::sim_case] "*unknown testbench line*" \
         no_end        [regsub -line {^ODAX-SIM END$} $::sim_case ""] "*no END*" \
         two_ends      [string map {"ODAX-SIM END" "ODAX-SIM END\nODAX-SIM END"} $::sim_case] "*after END*" \
         no_checked    [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case ""] "*no CHECKED*" \

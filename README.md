@@ -22,12 +22,15 @@ machine image; `bin/setup.sh` installs the Debian packages it needs):
 CI runs `bash .ci/run`, which does the set-up, runs `make test`, prints
 `UNMET.md` and ends with the `N passed, N failed` line.
 
-CI time: `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
-2d31c21 on an 8-CPU machine of the `chip` kind: 344 passed, 0 failed in 496 s
-(set-up included). The test suite of the same commit pinned with taskset
-(`make ci-scale`): 582 s on 2 CPUs, 470 s on 8 CPUs (2 cases failed in that
-8-CPU run, see UNMET.md); docs/ci-time.md has the time of each gate against
-the number of cells and the projection for twenty three-input cells.
+CI time: `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean
+clone of commit 43d8413 (two cells) on a machine of the `chip` kind: 447
+passed, 0 failed in 26 min 29 s (set-up included); the same with CPUs 2-7:
+447 passed, 0 failed in 21 min 14 s. The longest case is
+char.regenerated_within_tolerance (the reference-mode characterisation of
+odax_fa_1, about 12 minutes of one CPU a corner). docs/ci-time.md has the
+time of each gate against the number of cells, measured on copies of
+odax_ha_1 at commit 5a89ab5, and the projection for twenty three-input
+cells.
 
 ## Commands a user types
 

@@ -91,8 +91,8 @@ five before any other.
   tried on odax_ha_1 reached within the Liberty tolerance.
 - Measured with two cells (odax_ha_1 and the three-input odax_fa_1):
   `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone
-  of commit cf70d3e took 29 minutes (447 passed, 0 failed); with CPUs 2-7,
-  24 minutes. The longest case is char.regenerated_within_tolerance
+  of commit 43d8413 took 26 min 29 s (447 passed, 0 failed); with CPUs
+  2-7, 21 min 14 s. The longest case is char.regenerated_within_tolerance
   (718 s with 6 CPUs): the reference-mode session of odax_fa_1, one
   ngspice session a cell and corner, takes about 12 minutes of one CPU at
   each corner (3.35 million solver iterations at slow against 0.66
