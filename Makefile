@@ -32,13 +32,24 @@ char: views
 block: char
 	for b in $(BLOCKS); do $(ODAX) block $$b || exit 1; done
 
+# Prints the cells that have a static_current entry in the specification
+# file (the cells whose outputs can draw current at rest); exits 1 when the
+# entry cannot be read.
+STATIC_LIST = echo 'lappend auto_path tcl; package require odax; if {[catch {puts [dict keys [odax::spec static_current]]} m]} {puts stderr $$m; exit 1}' | $(TCLSH)
+
 # Every cell at every temperature: the functional check with the VOL/VOH
-# limits (typ and slow models) and a typ-model Liberty file for each
-# temperature (lib/odax_typ_1p20V_<T>C.lib, not committed: see UNMET.md).
+# limits (typ and slow models), the static-current check of each cell of
+# CELLS that the specification lists in static_current, and a typ-model
+# Liberty file for each temperature (lib/odax_typ_1p20V_<T>C.lib, not
+# committed: see UNMET.md).
 temps: views
+	sc=$$($(STATIC_LIST)) || exit 1; \
 	for t in $(TEMPS); do \
 	  for k in $(TEMP_CORNERS); do \
 	    for c in $(CELLS); do $(ODAX) func $$c -corner $$k -temp $$t || exit 1; done; \
+	    for c in $$sc; do \
+	      case " $(CELLS) " in *" $$c "*) $(ODAX) static $$c -corner $$k -temp $$t || exit 1;; esac; \
+	    done; \
 	  done; \
 	  $(ODAX) char -corner typ -temp $$t || exit 1; \
 	done
