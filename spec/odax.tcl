@@ -205,7 +205,8 @@ set cells {
 # SPICE netlists); VDD and VSS join the cell's.  A net that is not a port of
 # the cell is an inner net and must have one driver.
 #  odax_ha_1: S = xor2(A, B); CO = and2(A, B).
-#  odax_fa_1: P = xor2(A, B); S = xor2(P, CI); G = and2(A, B);
+#  odax_fa_1, odax_fapn_1 (the same function, so the same netlist):
+#    P = xor2(A, B); S = xor2(P, CI); G = and2(A, B);
 #    COn = a21oi(A1 = P, A2 = CI, B1 = G) = !((P & CI) | G); CO = inv(COn).
 set kit_equivalent {
     odax_ha_1 {
@@ -219,6 +220,26 @@ set kit_equivalent {
         U4 {sg13g2_a21oi_1 {A1 P A2 CI B1 G Y COn}}
         U5 {sg13g2_inv_1   {A COn Y CO}}
     }
+    odax_fapn_1 {
+        U1 {sg13g2_xor2_1  {A A B B X P}}
+        U2 {sg13g2_xor2_1  {A P B CI X S}}
+        U3 {sg13g2_and2_1  {A A B B X G}}
+        U4 {sg13g2_a21oi_1 {A1 P A2 CI B1 G Y COn}}
+        U5 {sg13g2_inv_1   {A COn Y CO}}
+    }
+}
+
+# A second odax cell that stands beside a cell in its datasheet (`odax.tcl
+# report <cell>`): its energy per transition (same bench, same run) and its
+# static current per input state at every CI corner and temperature, next
+# to the cell's and the kit-built equivalent's.  Form: <cell> <peer>; the
+# peer must be drawn and have the cell's inputs, outputs and function.  A
+# cell not named here has no peer.
+#  odax_fapn_1: odax_fa_1, the static 28-transistor adder of the same
+#    function, so that the pseudo-NMOS adder's static current and energy
+#    are read against the static adder's as well as the kit-built one's.
+set datasheet_peer {
+    odax_fapn_1 odax_fa_1
 }
 
 # ---------------------------------------------------------------------------

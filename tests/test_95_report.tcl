@@ -1,7 +1,25 @@
 # The datasheet step (`odax.tcl report <cell>`: tcl/odax/report.tcl and its
 # bench tcl/odax/datasheet.tcl):
-# - docs/odax_ha_1.md equals a fresh run of the step, every line but the one
-#   that names the commit, and that line names the command and a commit;
+# - for every drawn cell, docs/<cell>.md equals a fresh run of the step,
+#   every line but the one that names the commit, and that line names the
+#   command and a commit;
+# - for every drawn cell, the static current per input state and
+#   temperature: every state, circuit and temperature of the specification
+#   there, its greatest and mean rows recomputed here, the corner's own
+#   temperature against char's bench in the same datasheet, a peer's
+#   columns against the peer's own datasheet; in a scratch copy where
+#   odax_fa_1 has a peer (odax_fapn_1's schematic standing in for its
+#   netlist), the table against the static step (tcl/odax/static.tcl) for
+#   each of the three circuits at one corner and temperature, the peer's
+#   energies of input A's edges against the independent bench (tests/bench),
+#   and odax_fa_1's and the kit-built's columns unchanged by the peer; each
+#   comparison fails on planted copies (a factor of 2 each way, two states
+#   swapped, rise and fall swapped, the least put for the greatest);
+# - the specification's datasheet_peer on planted entries; a missing peer
+#   netlist, a peer that is not drawn and a garbled peer netlist end to end;
+#   the static session's results and log on planted files; the static
+#   deck's states read back line by line; the greatest state on unequal
+#   inputs in both orders;
 # - the datasheet's delays of odax_ha_1 at each CI corner against its
 #   Liberty files (through tcl/odax/liberty.tcl's arc reader, not the
 #   step's own lib_figures),
@@ -206,33 +224,41 @@ proc planted_fail {docd ref what} {
 }
 
 # ---------------------------------------------------------------------------
-test report.docs_equal_a_fresh_run {
-    need_pex
-    check {[file isfile $::doc]} "docs/$::cell.md is missing"
-    set tmp [file join [odax::build tmp] report_fresh.md]
-    file delete -force $tmp
-    set r [odax_cmd report $::cell -out $tmp]
-    check {[dict get $r rc] == 0} "report failed: [dict get $r err]"
-    set strip {apply {{f} {
-        set out {}
-        foreach l [split [odax::read_file $f] \n] {
-            if {[string match "Made by *" $l]} continue
-            lappend out $l
+# Every drawn cell: its committed datasheet equals a fresh run of the step,
+# every line but the one that names the commit, and that line names the
+# command and a commit.  The fresh runs are kept for the cases below.
+array set FRESH {}
+foreach bc [odax::built_cells] {
+    test report.docs_equal_a_fresh_run.$bc {
+        need_pex $bc
+        set dfile [file join $::t::root docs $bc.md]
+        check {[file isfile $dfile]} "docs/$bc.md is missing"
+        set tmp [file join [odax::build tmp] report_fresh_$bc.md]
+        file delete -force $tmp
+        set r [odax_cmd report $bc -out $tmp]
+        check {[dict get $r rc] == 0} "report $bc failed: [dict get $r err]"
+        set ::FRESH($bc) $tmp
+        set strip {apply {{f} {
+            set out {}
+            foreach l [split [odax::read_file $f] \n] {
+                if {[string match "Made by *" $l]} continue
+                lappend out $l
+            }
+            join $out \n
+        }}}
+        set a [{*}$strip $dfile]
+        set b [{*}$strip $tmp]
+        if {$a ne $b} {
+            set la [split $a \n]; set lb [split $b \n]
+            for {set i 0} {$i < max([llength $la], [llength $lb])} {incr i} {
+                if {[lindex $la $i] ne [lindex $lb $i]} { break }
+            }
+            error "docs/$bc.md differs from a fresh run at line [expr {$i + 2}]: '[lindex $la $i]' / '[lindex $lb $i]'"
         }
-        join $out \n
-    }}}
-    set a [{*}$strip $::doc]
-    set b [{*}$strip $tmp]
-    if {$a ne $b} {
-        set la [split $a \n]; set lb [split $b \n]
-        for {set i 0} {$i < max([llength $la], [llength $lb])} {incr i} {
-            if {[lindex $la $i] ne [lindex $lb $i]} { break }
-        }
-        error "docs/$::cell.md differs from a fresh run at line [expr {$i + 2}]: '[lindex $la $i]' / '[lindex $lb $i]'"
+        set made [lsearch -inline -glob [split [odax::read_file $dfile] \n] "Made by *"]
+        check {[regexp "^Made by `tclsh bin/odax.tcl report $bc` on the tree of commit \[0-9a-f\]{12}\\M" $made]} \
+            "the datasheet does not name its command and commit: '$made'"
     }
-    set made [lsearch -inline -glob [split [odax::read_file $::doc] \n] "Made by *"]
-    check {[regexp "^Made by `tclsh bin/odax.tcl report $::cell` on the tree of commit \[0-9a-f\]{12}\\M" $made]} \
-        "the datasheet does not name its command and commit: '$made'"
 }
 
 test report.doc_delays_against_liberty {
@@ -677,4 +703,618 @@ test report.liberty_parser_rejects_garbled {
     # a table value that is not a number
     set t [lindex [odax::libparse::parse {t (a) { values ("1, x"); }}] 0]
     must_raise {odax::libparse::table $t}
+}
+
+# ---------------------------------------------------------------------------
+# Static current per input state and temperature, and the peer that the
+# specification's datasheet_peer names (tcl/odax/report.tcl, datasheet.tcl).
+
+# A corner section of a datasheet.
+proc doc_section {text corner} {
+    set at [string first "\n## $corner corner " $text]
+    if {$at < 0} { error "datasheet has no $corner corner section" }
+    set end [string first "\n## " $text [expr {$at + 1}]]
+    if {$end < 0} { set end [string length $text] }
+    return [string range $text $at $end]
+}
+
+# The table that follows a heading starting with `head` in a section, as a
+# list of rows, each a list of its trimmed fields (the header row first,
+# the |---| row left out).  No such table is an error.
+proc doc_table {sec head} {
+    set at [string first "\n$head" $sec]
+    if {$at < 0} { error "no '$head' table" }
+    set rows {}
+    set in 0
+    foreach l [split [string range $sec [expr {$at + 1}] end] \n] {
+        if {[string match "|*" $l]} {
+            set in 1
+            if {[string match "|---*" $l]} { continue }
+            lappend rows [lmap c [lrange [split $l |] 1 end-1] {string trim $c}]
+        } elseif {$in} {
+            break
+        }
+    }
+    if {[llength $rows] < 2} { error "the '$head' table has no rows" }
+    return $rows
+}
+
+proc num {v what} {
+    if {![string is double -strict $v]} { error "$what: not a number: '$v'" }
+    return $v
+}
+
+# The static-current table per temperature of a corner: dict labels (the
+# circuits, in column order), temps, vals {label T bits} -> pA, greatest
+# {label T} -> {bits pA}, mean {label T} -> pA.  The header must name each
+# temperature and circuit in the order temperature, then circuit.
+proc doc_static_t {text corner} {
+    set rows [doc_table [doc_section $text $corner] "### Static current per input state and temperature"]
+    set hd [lrange [lindex $rows 0] 1 end]
+    set cols {}
+    set temps {}
+    set labels {}
+    foreach h $hd {
+        if {![regexp {^(-?[0-9.]+) C (\S+)$} $h -> t l]} { error "$corner: header '$h' is not '<T> C <circuit>'" }
+        lappend cols [list $l $t]
+        if {$t ni $temps} { lappend temps $t }
+        if {$l ni $labels} { lappend labels $l }
+    }
+    set want {}
+    foreach t $temps { foreach l $labels { lappend want [list $l $t] } }
+    if {$cols ne $want} { error "$corner: the columns {$cols} are not each circuit at each temperature" }
+    set res [dict create labels $labels temps $temps vals {} greatest {} mean {}]
+    foreach r [lrange $rows 1 end] {
+        set f0 [lindex $r 0]
+        if {[llength $r] != [llength $hd] + 1} { error "$corner: row '$r' has [llength $r] fields" }
+        foreach c $cols v [lrange $r 1 end] {
+            lassign $c l t
+            if {[regexp {^[01]( [01])*$} $f0]} {
+                dict set res vals [list $l $t [string map {" " ""} $f0]] [num $v "$corner row $f0"]
+            } elseif {$f0 eq "greatest (state)"} {
+                if {![regexp {^(\S+) \(([01]+)\)$} $v -> gv gb]} { error "$corner: greatest '$v' does not read" }
+                dict set res greatest [list $l $t] [list $gb [num $gv "$corner greatest"]]
+            } elseif {$f0 eq "mean"} {
+                dict set res mean [list $l $t] [num $v "$corner mean"]
+            } else {
+                error "$corner: row '$f0' not understood"
+            }
+        }
+    }
+    return $res
+}
+
+# The bench's static table of a corner (the operating point of char's
+# bench at the corner's own temperature): dict label -> bits -> I(VDD) pA,
+# for the labels of its "I(VDD) pA" columns (the cell and kit-built).
+proc doc_bench_ivdd {text corner} {
+    set rows [doc_table [doc_section $text $corner] "### Static current, at the operating point"]
+    set hd [lindex $rows 0]
+    set res {}
+    foreach r [lrange $rows 1 end] {
+        set bits [string map {" " ""} [lindex $r 0]]
+        if {![regexp {^[01]+$} $bits]} { continue }
+        foreach h $hd v $r {
+            if {[regexp {^(\S+) I\(VDD\) pA$} $h -> l]} { dict set res $l $bits [num $v "$corner bench row $bits"] }
+        }
+    }
+    return $res
+}
+
+# The energy table of a corner: dict {in state edge} -> column header ->
+# value, for the columns " from VDD" and " internal" of each circuit.
+proc doc_energy {text corner} {
+    set rows [doc_table [doc_section $text $corner] "### Energy per transition"]
+    set hd [lindex $rows 0]
+    set res {}
+    foreach r [lrange $rows 1 end] {
+        if {![regexp {^(\S+) (rise|fall)$} [lindex $r 0] -> x e]} { continue }
+        foreach h $hd v $r {
+            if {[string match "* from VDD" $h] || ([string match "* internal" $h] && $h ne "Liberty internal")} {
+                dict set res [list $x [lindex $r 1] $e] $h [num $v "$corner energy row $r"]
+            }
+        }
+    }
+    if {![dict size $res]} { error "$corner: no energy rows" }
+    return $res
+}
+
+# Misfits of figures (dict key -> value) against reference figures: within
+# the larger of rel of the reference and abs.  A key on one side only is a
+# misfit.
+proc near_misfits {got ref rel abs} {
+    set bad {}
+    foreach k [lsort -unique [concat [dict keys $got] [dict keys $ref]]] {
+        if {![dict exists $got $k] || ![dict exists $ref $k]} { lappend bad [list $k missing]; continue }
+        set a [dict get $got $k]; set b [dict get $ref $k]
+        if {abs($a - $b) > max($rel * abs($b), $abs)} { lappend bad $k }
+    }
+    return $bad
+}
+
+# The greatest and mean rows recomputed from the state rows (here, not by
+# the step): misfits of the table's greatest (state and value) and mean.
+proc greatest_misfits {st} {
+    set bad {}
+    foreach t [dict get $st temps] {
+        foreach l [dict get $st labels] {
+            set best ""
+            set sum 0.0
+            set n 0
+            dict for {k v} [dict get $st vals] {
+                if {[lrange $k 0 1] ne [list $l $t]} { continue }
+                if {$best eq "" || abs($v) > abs([lindex $best 1])} { set best [list [lindex $k 2] $v] }
+                set sum [expr {$sum + $v}]
+                incr n
+            }
+            lassign [dict get $st greatest [list $l $t]] gb gv
+            if {$gb ne [lindex $best 0] || abs($gv - [lindex $best 1]) > 0.051} { lappend bad "greatest $l $t" }
+            if {abs([dict get $st mean [list $l $t]] - $sum / $n) > 0.1} { lappend bad "mean $l $t" }
+        }
+    }
+    return $bad
+}
+
+# Planted copies of a dict key -> value: one value times f; two values
+# swapped.
+proc times {d k f} { dict set d $k [expr {[dict get $d $k] * $f}]; return $d }
+proc swap2 {d a b} {
+    set v [dict get $d $a]
+    dict set d $a [dict get $d $b]
+    dict set d $b $v
+    return $d
+}
+
+# The two keys of a dict whose values lie furthest apart.
+proc far_pair {d} {
+    set ks [lsort -real -stride 2 -index 1 $d]
+    return [list [lindex $ks 0] [lindex $ks end-1]]
+}
+
+# A comparison (a script that takes a planted dict as its last word and
+# returns misfits) passes on d and fails on d with one value doubled, one
+# halved, and the two values furthest apart swapped, which must lie apart
+# by more than twice the limit (rel of the larger, abs).
+proc plants_caught {cmp d rel abs what} {
+    set m [{*}$cmp $d]
+    check {$m eq ""} "$what: misfits on the figures themselves: $m"
+    set k [lindex [dict keys $d] 0]
+    foreach f {2.0 0.5} {
+        check {[{*}$cmp [times $d $k $f]] ne ""} "$what: $k times $f not caught"
+    }
+    lassign [far_pair $d] a b
+    set va [dict get $d $a]; set vb [dict get $d $b]
+    check {abs($va - $vb) > 2 * max($rel * max(abs($va), abs($vb)), $abs)} "$what: no two figures lie far enough apart to show a swap"
+    check {[llength [{*}$cmp [swap2 $d $a $b]]] == 2} "$what: $a and $b swapped not caught"
+}
+
+# near_misfits with the reference first (for plants_caught's planted last word).
+proc near_misfits_to {ref rel abs got} { return [near_misfits $got $ref $rel $abs] }
+
+# One circuit's columns in two datasheets (label: its column name in each;
+# each datasheet simulates it in its own run, beside other circuits): the
+# static current at every temperature within 1 % or 1 pA (one operating-point
+# session holds every circuit of a datasheet, and the solver's path, so its
+# last digits, depends on them), the energies within 0.1 % or 0.01 fJ (the
+# same deck text in both runs); each comparison fails on planted copies.
+proc same_columns {text label otext olabel what} {
+    foreach corner [odax::spec ci_corners] {
+        foreach {t l} [list $text $label $otext $olabel] v {a b} {
+            set $v {}
+            dict for {k x} [dict get [doc_static_t $t $corner] vals] {
+                if {[lindex $k 0] eq $l} { dict set $v [lrange $k 1 2] $x }
+            }
+        }
+        plants_caught [list near_misfits_to $b 0.01 1.0] $a 0.01 1.0 "$corner $what static current"
+        foreach w {"from VDD" internal} {
+            foreach {t l} [list $text $label $otext $olabel] v {a b} {
+                set $v {}
+                dict for {k row} [doc_energy $t $corner] { dict set $v $k [dict get $row "$l $w"] }
+            }
+            plants_caught [list near_misfits_to $b 0.001 0.01] $a 0.001 0.01 "$corner $what energy $w"
+        }
+    }
+}
+
+# The circuits of a cell's static table: the cell, its peer if the
+# specification names one, kit-built (read here from the specification).
+proc want_labels {c} {
+    set l [list $c]
+    set dp [odax::spec datasheet_peer]
+    if {[dict exists $dp $c]} { lappend l [dict get $dp $c] }
+    return [concat $l kit-built]
+}
+
+# Temperatures of a corner's table, from the specification.
+proc want_temps {corner} {
+    set t [concat [odax::spec temps] [dict get [odax::spec corners] $corner temp]]
+    return [lmap x [lsort -real -unique $t] {expr {$x == int($x) ? int($x) : $x}}]
+}
+
+# Every drawn cell's datasheet: the table holds every state, every
+# temperature of the specification and every circuit; its greatest and mean
+# rows are those of its state rows; at the corner's own temperature, the
+# cell's and the kit-built's columns are the bench's I(VDD) (char's bench,
+# another deck); a peer's columns (energy and static current) are the cell
+# columns of the peer's own datasheet.  Each comparison fails on planted
+# copies (a factor of 2 each way, the two states furthest apart swapped,
+# the least put for the greatest).
+foreach bc [odax::built_cells] {
+    test report.static_table.$bc {
+        set text [odax::read_file [file join $::t::root docs $bc.md]]
+        set dp [odax::spec datasheet_peer]
+        set peer [expr {[dict exists $dp $bc] ? [dict get $dp $bc] : ""}]
+        set n [expr {1 << [llength [dict get [odax::spec cells $bc] inputs]]}]
+        foreach corner [odax::spec ci_corners] {
+            set st [doc_static_t $text $corner]
+            check {[dict get $st labels] eq [want_labels $bc]} "$corner: circuits {[dict get $st labels]}, not {[want_labels $bc]}"
+            check {[dict get $st temps] eq [want_temps $corner]} "$corner: temperatures {[dict get $st temps]}, not {[want_temps $corner]}"
+            check {[dict size [dict get $st vals]] == $n * [llength [dict get $st labels]] * [llength [dict get $st temps]]} "$corner: [dict size [dict get $st vals]] figures"
+            check {[greatest_misfits $st] eq ""} "$corner: [greatest_misfits $st]"
+            # the least put for the greatest, in one column
+            set l0 [lindex [dict get $st labels] 0]
+            set t0 [lindex [dict get $st temps] 0]
+            set col {}
+            dict for {k v} [dict get $st vals] { if {[lrange $k 0 1] eq [list $l0 $t0]} { dict set col [lindex $k 2] $v } }
+            lassign [far_pair $col] lo hi
+            set p $st
+            dict set p greatest [list $l0 $t0] [list $lo [dict get $col $lo]]
+            check {[greatest_misfits $p] ne ""} "$corner: the least state put for the greatest not caught"
+            # the corner's own temperature against char's bench
+            set ct [dict get [odax::spec corners] $corner temp]
+            set bench [doc_bench_ivdd $text $corner]
+            foreach l [list $bc kit-built] {
+                set got {}
+                dict for {k v} [dict get $st vals] { if {[lrange $k 0 1] eq [list $l $ct]} { dict set got [lindex $k 2] $v } }
+                plants_caught [list near_misfits_to [dict get $bench $l] 0.01 1.0] $got 0.01 1.0 "$corner $l at $ct C against the bench"
+            }
+        }
+        if {$peer ne ""} {
+            same_columns $text $peer [odax::read_file [file join $::t::root docs $peer.md]] $peer "peer $peer against docs/$peer.md"
+        }
+    }
+}
+
+
+# ---------------------------------------------------------------------------
+# A scratch copy in which odax_fa_1 has a peer.  odax_fapn_1 (the same
+# function) is not drawn yet, so in this copy only its schematic
+# (cells/odax_fapn_1/odax_fapn_1.cdl, whose M lines the step calls as X
+# lines) stands in for its netlist with parasitics, and a placeholder file
+# for its layout (the step only asks that it exist); the copy's
+# specification names it as odax_fa_1's peer.  The report runs once; the
+# cases below read its datasheet.  For the static step's comparison the
+# copy's specification also gets static_current limits for odax_fa_1 and
+# for odax_fa_2, whose stand-in netlist is the report's kit-built
+# equivalent of odax_fa_1 renamed (the static step runs on drawn cells).
+array set PC {}
+proc peer_copy {} {
+    if {[info exists ::PC(doc)]} { return [list $::PC(dir) $::PC(doc)] }
+    set d [git_copy report_peer]
+    set sf [file join $d spec odax.tcl]
+    set sp [odax::read_file $sf]
+    set sp2 [string map [list "\n    odax_fapn_1 odax_fa_1\n" "\n    odax_fa_1 odax_fapn_1\n" \
+                             "\nset static_current \{\n" "\nset static_current \{\n    odax_fa_1 \{slow,150 1000\}\n    odax_fa_2 \{typ,125 1000\}\n"] $sp]
+    check {[string first "odax_fa_1 odax_fapn_1" $sp2] > 0 && [string first "odax_fa_2 \{typ,125" $sp2] > 0} "the copy's specification was not changed"
+    odax::write_file $sf $sp2
+    placeholder $d odax_fapn_1
+    file mkdir [file join $d build cells odax_fapn_1]
+    file copy -force [file join $::t::root cells odax_fapn_1 odax_fapn_1.cdl] [file join $d build cells odax_fapn_1 odax_fapn_1_pex.spice]
+    set out [file join $d docs peer.md]
+    set r [odax_cmd -dir $d report odax_fa_1 -out $out]
+    check {[dict get $r rc] == 0} "report with a peer failed: [dict get $r err]"
+    set kit [odax::read_file [file join $d build report odax_fa_1_kit.spice]]
+    placeholder $d odax_fa_2
+    odax::write_file [file join $d cells odax_fa_2 odax_fa_2.cdl] "* placeholder written by tests/test_95_report.tcl\n"
+    odax::write_file [file join $d build cells odax_fa_2 odax_fa_2_pex.spice] \
+        [regsub -all -line {^(\.(subckt|ends)) odax_fa_1_kit\M} $kit {\1 odax_fa_2}]
+    set ::PC(dir) $d
+    set ::PC(doc) [odax::read_file $out]
+    return [list $d $::PC(doc)]
+}
+
+# A placeholder layout file: the step takes the cell as drawn.
+proc placeholder {d c} {
+    odax::write_file [file join $d cells $c $c.mag] "magic\n# placeholder written by tests/test_95_report.tcl, not a layout\n"
+}
+
+# The per-state VDD current (pA) of a static step report (its Ivdd(nA)
+# column) -> dict <input pattern> -> pA.
+proc static_rpt {file n} {
+    set lines [split [odax::read_file $file] \n]
+    set hi [lsearch -glob $lines "state *Ivdd(nA)*"]
+    if {$hi < 0} { error "$file: no table header" }
+    set col [lsearch -exact [regexp -all -inline {\S+} [lindex $lines $hi]] Ivdd(nA)]
+    set res {}
+    foreach l [lrange $lines [expr {$hi + 1}] end] {
+        set w [regexp -all -inline {\S+} $l]
+        if {![regexp {^[01]+$} [lindex $w 0]]} { continue }
+        dict set res [lindex $w 0] [expr {[num [lindex $w $col] "$file row [lindex $w 0]"] * 1000.0}]
+    }
+    if {[dict size $res] != $n} { error "$file: [dict size $res] states, not $n" }
+    return $res
+}
+
+test report.peer_copy_static_against_static_step {
+    lassign [peer_copy] d pdoc
+    # the static step (tcl/odax/static.tcl, its own deck: an instance for
+    # each state, .temp) at a temperature other than the corner's own, on
+    # each circuit of the table: 1 % or 1 pA
+    foreach {label c corner t} {odax_fa_1 odax_fa_1 slow 150 odax_fapn_1 odax_fapn_1 typ -40 kit-built odax_fa_2 typ 125} {
+        set r [odax_cmd -dir $d static $c -corner $corner -temp $t]
+        check {[dict get $r rc] == 0} "static $c $corner $t failed: [dict get $r err]"
+        set tag [expr {$t == [dict get [odax::spec corners] $corner temp] ? $corner : "${corner}_[string map {- m} $t]C"}]
+        set ref [static_rpt [file join $d build cells $c static_$tag.rpt] 8]
+        set got {}
+        dict for {k v} [dict get [doc_static_t $pdoc $corner] vals] {
+            if {[lrange $k 0 1] eq [list $label $t]} { dict set got [lindex $k 2] $v }
+        }
+        plants_caught [list near_misfits_to $ref 0.01 1.0] $got 0.01 1.0 "$label ($c) at $corner $t C against the static step"
+    }
+}
+
+test report.peer_copy_cell_and_kit_columns_unchanged {
+    lassign [peer_copy] d pdoc
+    # odax_fa_1's and the kit-built's figures with a peer beside them are
+    # those of docs/odax_fa_1.md, made without one
+    set own [odax::read_file [file join $::t::root docs odax_fa_1.md]]
+    same_columns $pdoc odax_fa_1 $own odax_fa_1 "odax_fa_1 beside a peer against docs/odax_fa_1.md"
+    same_columns $pdoc kit-built $own kit-built "kit-built beside a peer against docs/odax_fa_1.md"
+    # and the peer's columns are not the cell's
+    check {[catch {same_columns $pdoc odax_fapn_1 $own odax_fa_1 x}]} "the peer's columns equal odax_fa_1's"
+    check {[string match "*odax_fa_1 beside odax_fapn_1, the drawn cell of the same function*" $pdoc]} "the datasheet does not name its peer"
+    check {[string match "*odax_fapn_1's area, transistors and delays: in its own datasheet*" $pdoc]} "the datasheet does not say what of the peer it leaves out"
+}
+
+# The peer's energy per input edge against the independent bench
+# (tests/bench: its own decks and input shaping, one experiment a deck) on
+# the same stand-in netlist at typ, for every edge of input A (8 edges; B
+# and CI are not re-simulated here, to save about 7 s).  Limit: the
+# specification's resim_energy_rel of the bench's figure, floor its
+# liberty_abs energy, for the energy from VDD and the internal energy
+# (the bench's convention for the internal energy of an edge is the
+# datasheet's, summed over the outputs that switch).  When this was
+# written, a run of all 24 edges of this stand-in came within 1.6 % (from
+# VDD) and 2.1 % (internal), both at A falling with B and CI high.
+test report.peer_copy_energy_against_bench {
+    lassign [peer_copy] d pdoc
+    source [file join $::t::root tests bench indep.tcl]
+    set su [bench::sim::setup typ]
+    set dir [file join [odax::build tmp] report_peer_bench.[pid]]
+    file delete -force $dir
+    set bcell [bench::indep::cell odax_fapn_1 [file join $d build cells odax_fapn_1 odax_fapn_1_pex.spice] $dir]
+    set rs [odax::spec char report_slew]
+    set rl [odax::spec char report_load]
+    set exps [bench::indep::experiments $bcell [list [list $rs $rl]] A]
+    set res [bench::indep::run $su [file join $dir tran] $bcell $exps]
+    set vdd [dict get $su vdd]
+    set ref [dict create evdd {} eint {}]
+    foreach e $exps {
+        set side [dict get $e side]
+        set st [join [lmap {k v} $side {expr {$v ? $k : "!$k"}}] &]
+        set r [dict get $res [dict get $e id]]
+        foreach ed {rise fall} {
+            set nsw 0
+            foreach o [dict get $bcell outputs] { if {[dict exists $r $ed out $o dir]} { incr nsw } }
+            set q [expr {([dict get $r $ed qdd_c] + [dict get $r $ed qss_c]) / 2.0}]
+            dict set ref evdd [list A $st $ed] [expr {[dict get $r $ed energy_pj] * 1000.0}]
+            dict set ref eint [list A $st $ed] [expr {($vdd * $q * 1e12 - 0.5 * $nsw * $rl * $vdd * $vdd) * 1000.0}]
+        }
+    }
+    set rel [odax::spec tolerance resim_energy_rel]
+    set abs [expr {1000.0 * [odax::spec tolerance liberty_abs energy]}]
+    set en [doc_energy $pdoc typ]
+    foreach k {evdd eint} h {"odax_fapn_1 from VDD" "odax_fapn_1 internal"} {
+        set got {}
+        dict for {key row} $en { if {[lindex $key 0] eq "A"} { dict set got $key [dict get $row $h] } }
+        plants_caught [list near_misfits_to [dict get $ref $k] $rel $abs] $got $rel $abs "peer $h against the bench"
+        # an input's rise and fall edges swapped, where they lie apart
+        set n 0
+        dict for {key v} $got {
+            lassign $key x st e
+            if {$e ne "rise"} { continue }
+            set k2 [list $x $st fall]
+            set v2 [dict get $got $k2]
+            if {abs($v - $v2) <= 2 * max($rel * max(abs($v), abs($v2)), $abs)} { continue }
+            check {[llength [near_misfits [swap2 $got $key $k2] [dict get $ref $k] $rel $abs]] == 2} "peer $h: rise and fall of $x when $st swapped not caught"
+            incr n
+        }
+        check {$n > 0} "peer $h: no rise and fall lie far enough apart to show a swap"
+    }
+}
+
+# ---------------------------------------------------------------------------
+# The specification's datasheet_peer, read by odax::datasheet::peer, on
+# planted values (the loaded specification is changed in this process only
+# and put back after each).
+proc with_spec {edits script} {
+    set saved $odax::spec_cache
+    odax::spec kit
+    set sc $odax::spec_cache
+    foreach {path v} $edits {
+        if {$v eq "-unset-"} { dict unset sc {*}$path } else { dict set sc {*}$path $v }
+    }
+    set odax::spec_cache $sc
+    set rc [catch {uplevel 1 $script} msg]
+    set odax::spec_cache $saved
+    if {$rc} { return -code error $msg }
+    return $msg
+}
+
+test report.peer_spec_check {
+    # the committed specification: odax_fapn_1 stands beside odax_fa_1 (the
+    # same function), no other cell has a peer
+    check {[odax::datasheet::peer odax_fapn_1] eq "odax_fa_1"}
+    foreach c [odax::built_cells] {
+        if {$c ne "odax_fapn_1"} { check {[odax::datasheet::peer $c] eq ""} "$c has a peer" }
+    }
+    check {[odax::spec kit_equivalent odax_fapn_1] eq [odax::spec kit_equivalent odax_fa_1]} "odax_fapn_1's kit-built equivalent is not odax_fa_1's"
+    check {[with_spec {datasheet_peer {odax_ha_1 odax_fa_1}} {odax::datasheet::peer odax_fa_1}] eq ""} "an entry of another cell gave odax_fa_1 a peer"
+    foreach {edits pattern} {
+        {datasheet_peer -unset-}                     "*no datasheet_peer section*"
+        {datasheet_peer odax_fa_1}                   "*does not read as cell and peer pairs*"
+        {datasheet_peer {odax_fa_1 x odax_fa_1 y}}   "*does not read as cell and peer pairs*"
+        {datasheet_peer {odax_fa_1 {odax_fa_2 odax_fa_4}}} "*is not one cell name*"
+        {datasheet_peer {odax_fa_1 odax_nocell_1}}   "*odax_nocell_1 is not a cell of the specification*"
+        {datasheet_peer {odax_fa_1 odax_fa_1}}       "*cannot stand beside itself*"
+        {datasheet_peer {odax_fa_1 odax_ha_1}}       "*odax_ha_1 has inputs {A B}, odax_fa_1 {A B CI}*"
+        {datasheet_peer {odax_fa_1 odax_xor3_1}}     "*odax_xor3_1 has inputs*"
+        {datasheet_peer {odax_fa_1 odax_fa_2} {cells odax_fa_2 function CO} {A&B}} "*odax_fa_2's output CO is not odax_fa_1's function (inputs 011)*"
+        {datasheet_peer {odax_fa_1 odax_fa_2}}       "*datasheet_peer odax_fa_1: cell odax_fa_2 has no layout yet*"
+    } {
+        set m [must_raise {with_spec $edits {odax::datasheet::peer odax_fa_1}}]
+        check {[string match $pattern $m]} "$edits: '$m' does not match '$pattern'"
+    }
+}
+
+# Missing or garbled inputs of the peer, end to end: one line, exit 1, no
+# datasheet.
+test report.peer_inputs_fail {
+    foreach {tag edit pattern} {
+        nopex  {}                "*missing netlist with parasitics of odax_fapn_1, the specification's datasheet_peer of odax_fa_1*views odax_fapn_1*"
+        undrawn odax_fa_2        "*datasheet_peer odax_fa_1: cell odax_fa_2 has no layout yet*"
+        garbled garble           "*netlist *odax_fapn_1_pex.spice: .subckt odax_fapn_1 pins are 'CO S A B CI VDD VSS'*"
+    } {
+        set d [copy_with_pex report_peer_$tag odax_fa_1]
+        set peer [expr {$edit eq "odax_fa_2" ? "odax_fa_2" : "odax_fapn_1"}]
+        set sf [file join $d spec odax.tcl]
+        odax::write_file $sf [string map [list "\n    odax_fapn_1 odax_fa_1\n" "\n    odax_fa_1 $peer\n"] [odax::read_file $sf]]
+        if {$peer eq "odax_fapn_1"} { placeholder $d odax_fapn_1 }
+        if {$edit eq "garble"} {
+            # the stand-in netlist with its two outputs swapped on its
+            # .SUBCKT line
+            set t [odax::read_file [file join $::t::root cells odax_fapn_1 odax_fapn_1.cdl]]
+            set t [string map {".SUBCKT odax_fapn_1 S CO " ".SUBCKT odax_fapn_1 CO S "} $t]
+            check {[string first ".SUBCKT odax_fapn_1 CO S " $t] > 0} "the garble changed nothing"
+            odax::write_file [file join $d build cells odax_fapn_1 odax_fapn_1_pex.spice] $t
+            exec -ignorestderr git -C $d -c init.defaultBranch=main init -q
+            exec -ignorestderr git -C $d add -A
+            exec -ignorestderr git -C $d -c user.name=odax-test -c user.email=odax-test@invalid commit -q -m copy
+        }
+        set out [file join $d docs out.md]
+        one_line_error [odax_cmd -dir $d report odax_fa_1 -out $out] $pattern
+        check {![file exists $out]} "$tag: a failing report wrote its datasheet"
+    }
+}
+
+# The static session's results read back (odax::datasheet::static_results)
+# on planted files: each value lands on its temperature, side and state; a
+# garbled, non-finite or missing value, and a log whose operating points
+# are not at the temperatures asked, fail with one line.
+proc planted_static {dir temps sides inputs} {
+    file delete -force $dir
+    file mkdir $dir
+    set keys {}
+    set res ""
+    set log ""
+    set i 0
+    foreach t $temps {
+        foreach st [odax::char::states $inputs] {
+            set bits [join [dict values $st] {}]
+            append log "Doing analysis at TEMP = [format %f $t] and TNOM = 27.000000\n"
+            foreach s $sides {
+                incr i
+                lappend keys static.$t.$s.$bits
+                append res "R static.$t.$s.$bits -[format %d $i]E-12\n"
+            }
+        }
+    }
+    lappend keys done
+    append res "R done 1\n"
+    odax::write_file [file join $dir results.txt] $res
+    odax::write_file [file join $dir ngspice.log] $log
+    return $keys
+}
+
+test report.static_results_on_planted_files {
+    set dir [file join [odax::build tmp] report_static_planted]
+    set temps {-40 27}
+    set sides {odax kit}
+    set keys [planted_static $dir $temps $sides {A B}]
+    set r [odax::datasheet::static_results $dir $keys $temps $sides {A B} planted]
+    # the i-th value written is i pA (the sign turned: out of the source)
+    set i 0
+    foreach t $temps {
+        foreach bits {00 01 10 11} {
+            foreach s $sides {
+                incr i
+                check {abs([dict get $r $t $s $bits] - $i) < 1e-9} "$t $s $bits: [dict get $r $t $s $bits], not $i"
+            }
+        }
+    }
+    foreach {what from to pattern} {
+        nan       "R static.27.kit.10 -14E-12" "R static.27.kit.10 nan"   "*not a finite number for static.27.kit.10*"
+        garbled   "R static.27.kit.10 -14E-12" "R static.27.kit.10 -1.4.E" "*not a finite number for static.27.kit.10*"
+        missing   "R static.27.kit.10 -14E-12\n" ""                      "*missing result static.27.kit.10*"
+        unparsed  "R static.27.kit.10 -14E-12" "R static.27.kit.10"      "*unparsed line*"
+    } {
+        planted_static $dir $temps $sides {A B}
+        set f [file join $dir results.txt]
+        set t [odax::read_file $f]
+        check {[string first $from $t] >= 0} "$what: the plant does not apply"
+        odax::write_file $f [string map [list $from $to] $t]
+        set m [must_raise {odax::datasheet::static_results $dir $keys $temps $sides {A B} planted}]
+        check {[string match $pattern $m] && [llength [split $m \n]] == 1} "$what: '$m'"
+    }
+    foreach {what edit} {
+        one_op_less {regsub {Doing analysis at TEMP = 27\.000000[^\n]*\n} $t {}}
+        wrong_temp  {regsub {TEMP = 27\.000000} $t {TEMP = 25.000000}}
+        no_temp     {regsub -all {Doing analysis at TEMP[^\n]*\n} $t {}}
+    } {
+        planted_static $dir $temps $sides {A B}
+        set f [file join $dir ngspice.log]
+        set t [odax::read_file $f]
+        set t2 [eval $edit]
+        check {$t2 ne $t} "$what: the plant does not apply"
+        odax::write_file $f $t2
+        set m [must_raise {odax::datasheet::static_results $dir $keys $temps $sides {A B} planted}]
+        check {[string match "planted: ngspice ran * operating points at *, not 4 at each of {-40 27} C*" $m]} "$what: '$m'"
+    }
+}
+
+# The static deck sets each side's inputs to the state whose key it writes
+# after each operating point, at the temperature set before it: read back
+# line by line here.
+test report.static_deck_states {
+    set ctx [dict create corner typ vdd 1.2 model mos_tt modellib /x/cornerMOSlv.lib]
+    set dk [odax::datasheet::static_deck $ctx {-40 150} {{odax c c.spice} {kit k k.spice}} {A B CI} {S CO}]
+    set lv {}
+    set temp ""
+    set n 0
+    set ops 0
+    foreach l [split [dict get $dk text] \n] {
+        if {[regexp {^option temp=(\S+)$} $l -> temp]} { continue }
+        if {[regexp {^alter vin_(\w+)_(\w+) dc = (\S+)$} $l -> s x v]} { dict set lv $s $x [expr {$v == 1.2 ? 1 : ($v == 0 ? 0 : "?")}]; continue }
+        if {$l eq "op"} { incr ops; continue }
+        if {[regexp {^echo R static\.(\S+)\.(\w+)\.([01]+) \$&i\(vdd_(\w+)\) >> results.txt$} $l -> t s bits src]} {
+            check {$t eq $temp} "key at $t written at temperature $temp"
+            check {$src eq $s} "key of side $s reads the VDD source of $src"
+            check {"[dict get $lv $s a][dict get $lv $s b][dict get $lv $s ci]" eq $bits} "key $bits of $s written with inputs [dict get $lv $s]"
+            incr n
+        }
+    }
+    check {$n == 2 * 2 * 8 && $ops == 2 * 8} "$n keys, $ops operating points"
+    check {[llength [dict get $dk keys]] == $n + 1}
+    # every side's instance on its own VDD source, outputs and inputs in the
+    # convention's order
+    check {[string first "X_odax o_odax_s o_odax_co i_odax_a i_odax_b i_odax_ci vdd_odax 0 c\n" [dict get $dk text]] >= 0}
+    check {[string first "Vdd_kit vdd_kit 0 1.2\n" [dict get $dk text]] >= 0}
+    # the temperatures of a corner: the specification's and the corner's own
+    foreach corner [odax::spec ci_corners] {
+        check {[odax::datasheet::static_temps $corner] == [want_temps $corner]} "$corner: [odax::datasheet::static_temps $corner]"
+    }
+}
+
+# The greatest state: by magnitude, the sign kept, on unequal inputs in
+# both orders.
+test report.greatest_state_both_orders {
+    set d {000 5.0 001 -9.0 010 7.0 011 1.0}
+    set r {}
+    foreach {k v} $d { set r [linsert $r 0 $k $v] }
+    foreach y [list $d $r] {
+        check {[odax::report::greatest_state $y] eq {001 -9.0}} "greatest of {$y}: [odax::report::greatest_state $y]"
+    }
+    check {[odax::report::greatest_state {00 1.0 01 2.0}] eq {01 2.0}}
+    check {[odax::report::greatest_state {01 2.0 00 1.0}] eq {01 2.0}}
+    must_raise {odax::report::greatest_state {}}
 }

@@ -13,14 +13,35 @@
 #   `kit_equivalent` entry for the cell says.  Pin directions come from the
 #   kit's CDL (*.PININFO lines); the pin order of each instance from the
 #   SPICE file's .subckt line.
-# - both sides: the procs of tcl/odax/char.tcl in its default mode (shaping
+# - peer side, when the specification's `datasheet_peer` names one for the
+#   cell: that second drawn odax cell of the same function, its netlist with
+#   parasitics prepared as the odax side's.
+# - every side: the procs of tcl/odax/char.tcl in its default mode (shaping
 #   stage, cell bench, session deck, result parser, assembly with its
 #   settledness and input-level checks) with the slew and load axes cut to
 #   the one report point.  One ngspice session for the corner's shaping
 #   stage, then one session a side and corner, side by side (odax::run_jobs),
-#   each in its own run folder build/report/<cell>/<libname>/{shape,odax,kit},
-#   one thread each (.spiceinit num_threads=1, OMP_NUM_THREADS=1,
-#   PDK=<spec kit>).
+#   each in its own run folder
+#   build/report/<cell>/<libname>/{shape,odax,peer,kit}, one thread each
+#   (.spiceinit num_threads=1, OMP_NUM_THREADS=1, PDK=<spec kit>).
+# - static current per input state and temperature (run's `static` flag):
+#   one more ngspice session a corner (run folder .../<libname>/static),
+#   written here and not by char: one deck holds one instance of every side,
+#   each with its own VDD source and its own ideal input sources, outputs
+#   open, all sharing VSS (node 0); the .control block sets each temperature
+#   in turn with `option temp`, and at each the inputs of every side to each
+#   state with `alter` (0 or VDD), runs `op` and writes the current out of
+#   each VDD source.  Measured here while this was written (odax_fa_1's
+#   extracted netlist and its kit-built equivalent, mos_tt): `option temp`
+#   in one session gave the same currents, to the six digits that echo
+#   prints, as separate decks with `.temp` at -40, 25 and 125 C; this deck
+#   came within 7e-5 of one with an instance for each side and state (in
+#   2.3 s against 6.3 s: the kit models' subcircuit expansion took 1.5 s
+#   there); `.options noopiter` (gmin stepping from the start: the plain
+#   Newton start did not converge on these netlists) gave the same figures
+#   with half the solver iterations.  The session's log must show one
+#   "Doing analysis at TEMP" line for each operating point, at the
+#   temperatures asked, in order.
 source [file join [file dirname [info script]] char.tcl]
 
 namespace eval odax::datasheet {
@@ -216,12 +237,144 @@ proc odax::datasheet::context {corner} {
     return $ctx
 }
 
-# Runs both sides at every corner.  sides: dict side -> {name N netlist FILE}
-# where FILE holds .subckt N with the cell's ports in the convention's order
-# (the odax side's N is the cell, and its file goes through
-# prepare_netlist).  Returns dict corner -> side -> figures (see figures)
-# and a list of summary lines under key `summary`.
-proc odax::datasheet::run {cell corners sides rundir jobs} {
+# The cell that the specification's `datasheet_peer` names to stand beside
+# cell in its datasheet, or "" when it names none.  Fails when the section
+# is missing or does not read as cell-peer pairs, or when the peer is not a
+# cell of the specification, is the cell itself, has other inputs, outputs
+# or function (compared on every input state), or is not drawn.
+proc odax::datasheet::peer {cell} {
+    if {[catch {odax::spec datasheet_peer} dp]} {
+        odax::fail "specification has no datasheet_peer section"
+    }
+    if {[catch {dict size $dp} n] || 2 * $n != [llength $dp]} {
+        odax::fail "specification's datasheet_peer does not read as cell and peer pairs (a cell given twice?)"
+    }
+    if {![dict exists $dp $cell]} { return "" }
+    set p [dict get $dp $cell]
+    if {[llength $p] != 1} {
+        odax::fail "datasheet_peer $cell: '$p' is not one cell name"
+    }
+    if {![dict exists [odax::spec cells] $p]} {
+        odax::fail "datasheet_peer $cell: $p is not a cell of the specification"
+    }
+    if {$p eq $cell} { odax::fail "datasheet_peer $cell: a cell cannot stand beside itself" }
+    set a [odax::spec cells $cell]
+    set b [odax::spec cells $p]
+    foreach k {inputs outputs} {
+        if {[dict get $a $k] ne [dict get $b $k]} {
+            odax::fail "datasheet_peer $cell: $p has $k {[dict get $b $k]}, $cell {[dict get $a $k]}"
+        }
+    }
+    foreach o [dict get $a outputs] {
+        foreach st [odax::char::states [dict get $a inputs]] {
+            if {![dict exists $b function $o] ||
+                [odax::char::eval_fn [dict get $a function $o] $st] != [odax::char::eval_fn [dict get $b function $o] $st]} {
+                odax::fail "datasheet_peer $cell: $p's output $o is not $cell's function (inputs [join [dict values $st] {}])"
+            }
+        }
+    }
+    if {[catch {odax::check_cell $p} msg]} { odax::fail "datasheet_peer $cell: $msg" }
+    return $p
+}
+
+# The temperatures of the static-current table at a corner: the
+# specification's `temps` and the corner's own, ascending.
+proc odax::datasheet::static_temps {corner} {
+    set c [odax::check_corner $corner]
+    set ts [concat [odax::spec temps] [dict get $c temp]]
+    foreach t $ts { odax::check_temp $t }
+    return [lsort -real -unique $ts]
+}
+
+# The static-current deck of one corner (text with its .control block) and
+# the keys it writes: static.<T>.<side>.<input pattern>, the current of
+# that side's VDD source in that state (ngspice's sign: negative when the
+# source delivers).  circuits: list of {side subckt netfile}, each subckt
+# with the convention's ports (outputs, inputs, VDD, VSS).
+proc odax::datasheet::static_deck {ctx temps circuits inputs outputs} {
+    set vdd [dict get $ctx vdd]
+    set d "* odax report: static current, corner [dict get $ctx corner], one instance a side\n"
+    append d ".options noopiter\n"
+    append d ".lib '[dict get $ctx modellib]' [dict get $ctx model]\n"
+    foreach c $circuits { append d ".include '[lindex $c 2]'\n" }
+    foreach c $circuits {
+        lassign $c side sub
+        append d "Vdd_$side vdd_$side 0 $vdd\n"
+        set pins {}
+        foreach o $outputs { lappend pins o_${side}_[string tolower $o] }
+        foreach x $inputs { lappend pins i_${side}_[string tolower $x] }
+        append d "X_$side [join $pins] vdd_$side 0 $sub\n"
+        foreach x $inputs {
+            append d "Vin_${side}_[string tolower $x] i_${side}_[string tolower $x] 0 0\n"
+        }
+    }
+    set keys {}
+    append d ".control\nset num_threads=1\n"
+    foreach t $temps {
+        append d "option temp=$t\n"
+        foreach st [odax::char::states $inputs] {
+            set bits [join [dict values $st] {}]
+            foreach c $circuits {
+                set side [lindex $c 0]
+                dict for {x v} $st {
+                    append d "alter vin_${side}_[string tolower $x] dc = [expr {$v ? $vdd : 0}]\n"
+                }
+            }
+            append d "op\n"
+            foreach c $circuits {
+                set side [lindex $c 0]
+                append d "echo R static.$t.$side.$bits \$&i(vdd_$side) >> results.txt\n"
+                lappend keys static.$t.$side.$bits
+            }
+            append d "destroy all\n"
+        }
+    }
+    append d "echo R done 1 >> results.txt\n"
+    lappend keys done
+    append d "quit\n.endc\n.end\n"
+    return [dict create text $d keys $keys]
+}
+
+# The figures of a static session: dict <T> -> side -> <input pattern> ->
+# current out of the VDD source, pA.  Fails on a missing, garbled or
+# non-finite value (char's result parser) and when the log does not show
+# the operating points run at the temperatures asked (each as many times as
+# there are input states), in order.
+proc odax::datasheet::static_results {dir keys temps sides inputs what} {
+    set r [odax::char::parse_results [file join $dir results.txt] $keys]
+    set log [odax::read_file [file join $dir ngspice.log]]
+    set ran [lmap {- t} [regexp -all -inline -line {^Doing analysis at TEMP = (\S+) and TNOM} $log] {set t}]
+    set want {}
+    set ns [expr {1 << [llength $inputs]}]
+    foreach t $temps { lappend want {*}[lrepeat $ns $t] }
+    set ok [expr {[llength $ran] == [llength $want]}]
+    foreach a $ran b $want {
+        if {!$ok || ![string is double -strict $a] || abs($a - $b) > 1e-6} { set ok 0; break }
+    }
+    if {!$ok} {
+        set seen [lsort -unique [lmap a $ran {expr {[string is double -strict $a] ? $a + 0 : $a}}]]
+        odax::fail "$what: ngspice ran [llength $ran] operating points at {$seen} C, not $ns at each of {$temps} C (see [file join $dir ngspice.log])"
+    }
+    set out {}
+    foreach t $temps {
+        foreach side $sides {
+            foreach st [odax::char::states $inputs] {
+                set bits [join [dict values $st] {}]
+                dict set out $t $side $bits [expr {-[dict get $r static.$t.$side.$bits] * 1e12}]
+            }
+        }
+    }
+    return $out
+}
+
+# Runs every side at every corner.  sides: dict side -> {name N netlist
+# FILE} where FILE holds .subckt N with the cell's ports in the convention's
+# order (the odax side's N is the cell, the peer side's the peer; their
+# files go through prepare_netlist).  static: when true, one static-current
+# session a corner as well (static_temps).  Returns dict corner -> side ->
+# figures (see figures), corner -> `statict` -> static_results (with
+# static), and a list of summary lines under key `summary`.
+proc odax::datasheet::run {cell corners sides rundir jobs {static 0}} {
     variable timeout_s
     odax::need_tool ngspice timeout
     set ::env(OMP_NUM_THREADS) 1
@@ -262,8 +415,8 @@ proc odax::datasheet::run {cell corners sides rundir jobs} {
             set dir [file join $rundir [odax::libname $corner] $side]
             odax::write_file [file join $dir .spiceinit] $init
             set net [file join $dir $name.spice]
-            if {$side eq "odax"} {
-                odax::char::prepare_netlist [dict get $sd netlist] $net $cell
+            if {$side in {odax peer}} {
+                odax::char::prepare_netlist [dict get $sd netlist] $net $name
             } else {
                 file copy -force [dict get $sd netlist] $net
             }
@@ -276,10 +429,48 @@ proc odax::datasheet::run {cell corners sides rundir jobs} {
                                cmd {ngspice -b session.cir}]
         }
     }
+    # static sessions, first in the list (each holds every side)
+    set sitems {}
+    set spc [odax::spec cells $cell]
+    if {$static} {
+        foreach corner $corners {
+            set ctx [dict get $ctxs $corner ctx]
+            set dir [file join $rundir [odax::libname $corner] static]
+            odax::write_file [file join $dir .spiceinit] $init
+            set circ {}
+            dict for {side sd} $sides {
+                set net [file join $dir [dict get $sd name].spice]
+                if {$side in {odax peer}} {
+                    odax::char::prepare_netlist [dict get $sd netlist] $net [dict get $sd name]
+                } else {
+                    file copy -force [dict get $sd netlist] $net
+                }
+                lappend circ [list $side [dict get $sd name] $net]
+            }
+            set temps [static_temps $corner]
+            set dk [static_deck $ctx $temps $circ [dict get $spc inputs] [dict get $spc outputs]]
+            odax::write_file [file join $dir static.cir] [dict get $dk text]
+            dict set decks $corner,static [dict create dir $dir keys [dict get $dk keys] temps $temps]
+            lappend sitems [dict create key $corner,static dir $dir log [file join $dir ngspice.log] \
+                                cmd {ngspice -b static.cir}]
+        }
+    }
+    set items [concat $sitems $items]
     set t0 [clock milliseconds]
     set jr [odax::run_jobs $items $jobs $timeout_s]
     set out {}
     set summary {}
+    if {$static} {
+        foreach corner $corners {
+            set dk [dict get $decks $corner,static]
+            set dir [dict get $dk dir]
+            check_session "static $corner" $dir [dict get $jr $corner,static rc]
+            dict set out $corner statict [static_results $dir [dict get $dk keys] [dict get $dk temps] \
+                                              [dict keys $sides] [dict get $spc inputs] "static session $corner"]
+            lappend summary [format "%s static: ngspice session %.1f s, %d temperatures (%s)" $corner \
+                                 [dict get $jr $corner,static seconds] [llength [dict get $dk temps]] $dir]
+        }
+    }
     foreach corner $corners {
         set ctx [dict get $ctxs $corner ctx]
         dict for {side sd} $sides {

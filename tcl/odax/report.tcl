@@ -12,7 +12,12 @@
 # state, at the specification's report slew and load, at each CI corner,
 # for the cell (its netlist with parasitics from `odax.tcl views <cell>`)
 # and for the kit-built equivalent (specification `kit_equivalent`, the
-# kit's SPICE netlists) through the same bench.
+# kit's SPICE netlists) through the same bench; energy per transition also
+# for the peer that the specification's `datasheet_peer` names, if any (its
+# netlist with parasitics).  Static current per input state at every
+# temperature of the specification's `temps` and the corner's own, at each
+# CI corner, for the cell, the peer and the kit-built equivalent: one
+# operating-point session a corner (datasheet.tcl, static_deck).
 #
 # The step fails, and writes the datasheet only to build/report/<cell>.md,
 # when a simulated figure of the cell lies outside the specification's
@@ -33,6 +38,13 @@ proc odax::report::worst {pairs} {
         if {[lindex $p 1] > [lindex $best 1]} { set best $p }
     }
     return $best
+}
+
+# The state of greatest magnitude of a dict <input pattern> -> value ->
+# {pattern value} (the value keeps its sign).  Ties keep the first.
+proc odax::report::greatest_state {d} {
+    set w [worst [lmap {k v} $d {list $k [expr {abs($v)}]}]]
+    return [list [lindex $w 0] [dict get $d [lindex $w 0]]]
 }
 
 # Greatest delay of each input -> output pair over its states and both
@@ -194,11 +206,12 @@ proc odax::report::cdl_devices {cdlfile cell} {
 
 # The commit of the tree, with a note when the files that the datasheet
 # depends on differ from it.
-proc odax::report::git_head {cell} {
+proc odax::report::git_head {cell {peer {}}} {
     if {[catch {exec git -C [odax::root] rev-parse --short=12 HEAD} h]} {
         odax::fail "not in a git checkout: cannot name the commit"
     }
     set paths [list lib lef/$cell.lef cells/$cell spec tcl/odax]
+    if {$peer ne ""} { lappend paths cells/$peer }
     if {[catch {exec git -C [odax::root] status --porcelain -- {*}$paths} st]} {
         odax::fail "git status failed: cannot tell whether the tree differs from its commit"
     }
@@ -258,6 +271,13 @@ proc odax::report::main {args} {
     set lef [file join $root lef $cell.lef]
     set cdl [file join $root cells $cell $cell.cdl]
     odax::need_file $lef $cdl
+    set peer [odax::datasheet::peer $cell]
+    if {$peer ne ""} {
+        set ppex [file join $root build cells $peer ${peer}_pex.spice]
+        if {![file isfile $ppex]} {
+            odax::fail "missing netlist with parasitics of $peer, the specification's datasheet_peer of $cell: $ppex (run: tclsh bin/odax.tcl views $peer)"
+        }
+    }
     set libs {}
     foreach corner $corners {
         set lf [file join $root lib odax_[odax::libname $corner].lib]
@@ -267,7 +287,7 @@ proc odax::report::main {args} {
     set kf [odax::datasheet::kit_files]
     set eq [odax::datasheet::equivalent $cell [dict get $kf cdl]]
     set kname ${cell}_kit
-    set head [git_head $cell]
+    set head [git_head $cell $peer]
 
     # area and devices
     lassign [lef_area $lef $cell] w h
@@ -287,15 +307,25 @@ proc odax::report::main {args} {
     set rd [file join [odax::build report] $cell]
     set knet [file join [odax::build report] ${cell}_kit.spice]
     odax::write_file $knet [odax::datasheet::equivalent_netlist $cell $eq [dict get $kf spice] $kname]
-    set sides [dict create odax [dict create name $cell netlist $pex] kit [dict create name $kname netlist $knet]]
-    set res [odax::datasheet::run $cell $corners $sides $rd [odax::cpus]]
+    set sides [dict create odax [dict create name $cell netlist $pex]]
+    if {$peer ne ""} { dict set sides peer [dict create name $peer netlist $ppex] }
+    dict set sides kit [dict create name $kname netlist $knet]
+    set labels [dict create odax $cell peer $peer kit kit-built]
+    set res [odax::datasheet::run $cell $corners $sides $rd [odax::cpus] 1]
 
     set L {}
     lappend L "# $cell datasheet" ""
     lappend L "Made by \`$cmd\` on the tree of commit $head."
     lappend L ""
-    lappend L "$cell beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells"
-    lappend L "with the same ports, wired as the specification's \`kit_equivalent\` entry says:"
+    if {$peer ne ""} {
+        lappend L "$cell beside $peer, the drawn cell of the same function that the specification's"
+        lappend L "\`datasheet_peer\` entry names for it (in energy per transition and static current), and"
+        lappend L "beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells with the same"
+        lappend L "ports, wired as the specification's \`kit_equivalent\` entry says:"
+    } else {
+        lappend L "$cell beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells"
+        lappend L "with the same ports, wired as the specification's \`kit_equivalent\` entry says:"
+    }
     lappend L "" "\`\`\`"
     dict for {inst d} $eq {
         lassign $d kc map
@@ -307,12 +337,16 @@ proc odax::report::main {args} {
     lappend L "Area and transistors are read from lef/$cell.lef and cells/$cell/$cell.cdl, and for the"
     lappend L "kit-built equivalent from the kit's sg13g2_stdcell LEF and CDL (its cells side by side in"
     lappend L "one row, no routing). Every delay, energy and static current below was simulated by the"
-    lappend L "command above with ngspice and the kit's models (cornerMOSlv.lib), both sides through the"
+    lappend L "command above with ngspice and the kit's models (cornerMOSlv.lib), every side through the"
     lappend L "same bench (tcl/odax/datasheet.tcl on the procs of tcl/odax/char.tcl, its default mode),"
-    lappend L "one ngspice session a side and corner and one for each corner's input shaping stage (run"
-    lappend L "folders build/report/$cell/<corner>/):"
+    lappend L "one ngspice session a side and corner, one for each corner's input shaping stage and one"
+    lappend L "a corner for the static current at every temperature (run folders"
+    lappend L "build/report/$cell/<corner>/):"
     lappend L "- $cell: the netlist with parasitics that \`tclsh bin/odax.tcl views $cell\` extracts from the"
     lappend L "  layout (build/cells/$cell/${cell}_pex.spice);"
+    if {$peer ne ""} {
+        lappend L "- $peer: its netlist with parasitics, made the same way (build/cells/$peer/${peer}_pex.spice);"
+    }
     lappend L "- kit-built: the kit's SPICE netlists of its cells (libs.ref/sg13g2_stdcell/spice/"
     lappend L "  sg13g2_stdcell.spice: schematic devices with their diffusion areas, no wiring parasitics)."
     lappend L ""
@@ -331,6 +365,17 @@ proc odax::report::main {args} {
     lappend L "- Static current: the current into the VDD pin at a DC operating point (.op) with the inputs"
     lappend L "  held at each state, in pA. Leakage power: the Liberty's convention, the power of the VDD"
     lappend L "  source and of the inputs held high (their gate leakage), in pW."
+    set tl [join [lmap c $corners {string cat "$c: " [join [odax::datasheet::static_temps $c] {, }]}] {; }]
+    lappend L "- Static current per temperature: the current out of the VDD source only, in pA, at a DC"
+    lappend L "  operating point (.op) of each input state, the inputs held at 0 or VDD by ideal voltage"
+    lappend L "  sources (their currents, the gate leakage that inputs held high feed, not counted), the"
+    lappend L "  outputs open; at each temperature of the specification's \`temps\` and the corner's own"
+    lappend L "  ($tl C)."
+    lappend L "  One session a corner holds one instance of every side, each with its own VDD and input"
+    lappend L "  sources, and runs the operating point at each temperature in turn (\`option temp\`) and each"
+    lappend L "  input state (the input sources set with \`alter\`). The \`static\` step (tcl/odax/static.tcl)"
+    lappend L "  judges the same current, from a deck of its own, against the specification's static_current"
+    lappend L "  limits. Greatest: the state of greatest magnitude."
     lappend L "- Liberty columns: lib/odax_<corner>.lib (\`tclsh bin/odax.tcl char -corner <corner>\`) read at"
     lappend L "  the report point. The step fails when a simulated figure of $cell lies outside the"
     lappend L "  specification's tolerance of it (delay: the larger of [expr {[dict get $tol resim_rel] * 100}] % and [dict get $tol resim_abs_ns] ns; internal energy:"
@@ -392,17 +437,28 @@ proc odax::report::main {args} {
             }
         }
         lappend L "" "### Energy per transition (fJ), slew $slew ns, load $load pF" ""
-        lappend L "| input edge | other inputs | outputs | $cell from VDD | kit-built from VDD | $cell internal | kit-built internal | Liberty internal |"
-        lappend L "|---|---|---|---|---|---|---|---|"
-        set sums {0.0 0.0 0.0 0.0}
+        set es [dict keys $sides]
+        set hd "| input edge | other inputs | outputs |"
+        foreach what {"from VDD" internal} {
+            foreach sd $es { append hd " [dict get $labels $sd] $what |" }
+        }
+        lappend L "$hd Liberty internal |"
+        lappend L "|[string repeat ---| [expr {4 + 2 * [llength $es]}]]"
+        set sums [lrepeat [expr {2 * [llength $es]}] 0.0]
         set n 0
         foreach eo [dict get $ob edges] {
-            set ek {}
-            foreach e [dict get $kb edges] {
-                if {[dict get $e in] eq [dict get $eo in] && [dict get $e state] eq [dict get $eo state] && [dict get $e edge] eq [dict get $eo edge]} { set ek $e }
-            }
-            if {$ek eq "" || [dict get $ek outputs] ne [dict get $eo outputs]} {
-                odax::fail "$corner: the kit-built equivalent has no input edge like the cell's [dict get $eo in] [dict get $eo edge] when [dict get $eo state]"
+            set byside [dict create odax $eo]
+            foreach sd $es {
+                if {$sd eq "odax"} { continue }
+                set ek {}
+                foreach e [dict get $res $corner $sd edges] {
+                    if {[dict get $e in] eq [dict get $eo in] && [dict get $e state] eq [dict get $eo state] && [dict get $e edge] eq [dict get $eo edge]} { set ek $e }
+                }
+                if {$ek eq "" || [dict get $ek outputs] ne [dict get $eo outputs]} {
+                    set who [expr {$sd eq "kit" ? "the kit-built equivalent" : "the peer $peer"}]
+                    odax::fail "$corner: $who has no input edge like the cell's [dict get $eo in] [dict get $eo edge] when [dict get $eo state]"
+                }
+                dict set byside $sd $ek
             }
             set li 0.0
             set x [dict get $eo in]
@@ -410,7 +466,10 @@ proc odax::report::main {args} {
                 set li [expr {$li + [dict get $lb eint [list $oo $x [dict get $eo state]] $oe]}]
             }
             set outtxt [join [lmap {oo oe} [dict get $eo outputs] {string cat "$oo $oe"}] {, }]
-            set vals [list [dict get $eo evdd] [dict get $ek evdd] [dict get $eo eint] [dict get $ek eint]]
+            set vals {}
+            foreach k {evdd eint} {
+                foreach sd $es { lappend vals [dict get $byside $sd $k] }
+            }
             lappend L "| $x [dict get $eo edge] | [dict get $eo state] | $outtxt | [join [lmap v $vals {f2 $v}] { | }] | [f2 $li] |"
             set sums [lmap s $sums v $vals {expr {$s + $v}}]
             incr n
@@ -429,13 +488,50 @@ proc odax::report::main {args} {
             incr n
         }
         lappend L "| mean | [join [lmap a $sums {f1 [expr {$a / $n}]}] { | }] |" ""
+        set stt [dict get $res $corner statict]
+        set temps [odax::datasheet::static_temps $corner]
+        lappend L "### Static current per input state and temperature (pA), $corner models, [dict get $c vdd] V" ""
+        lappend L "Current out of the VDD source at the operating point; inputs held by ideal sources, outputs open."
+        lappend L ""
+        set hd "| [join $ins { }] |"
+        foreach t $temps {
+            foreach sd [dict keys $sides] { append hd " $t C [dict get $labels $sd] |" }
+        }
+        lappend L $hd "|[string repeat ---| [expr {1 + [llength $temps] * [dict size $sides]}]]"
+        set bitsl [dict keys [dict get $stt [lindex $temps 0] odax]]
+        foreach bits $bitsl {
+            set row "| [join [split $bits {}] { }] |"
+            foreach t $temps {
+                foreach sd [dict keys $sides] { append row " [f1 [dict get $stt $t $sd $bits]] |" }
+            }
+            lappend L $row
+        }
+        set grow "| greatest (state) |"
+        set mrow "| mean |"
+        foreach t $temps {
+            foreach sd [dict keys $sides] {
+                set d [dict get $stt $t $sd]
+                lassign [greatest_state $d] gb gv
+                append grow " [f1 $gv] ($gb) |"
+                set sum 0.0
+                dict for {b v} $d { set sum [expr {$sum + $v}] }
+                append mrow " [f1 [expr {$sum / [dict size $d]}]] |"
+            }
+        }
+        lappend L $grow $mrow ""
     }
     lappend L "## Not in this datasheet" ""
-    lappend L "- The fast corner: not characterised yet (UNMET.md)."
+    lappend L "- The fast corner: not characterised yet (on the unmet list)."
     lappend L "- Input capacitance: not given here; the Liberty has the cell's."
     lappend L "- The kit-built equivalent's wiring between its cells: not extracted (the kit's SPICE"
     lappend L "  netlists carry no parasitics, and no layout of the equivalent is drawn), while $cell's"
     lappend L "  netlist holds its own wiring."
+    lappend L "- Static current per temperature at temperatures other than the corner's own is not compared"
+    lappend L "  with a Liberty file (none is written for them)."
+    if {$peer ne ""} {
+        lappend L "- $peer's area, transistors and delays: in its own datasheet (docs/$peer.md); here it"
+        lappend L "  stands beside $cell in energy per transition and static current only."
+    }
 
     set verdict [expr {[llength $bad] ? "[llength $bad] did in this run, and the step failed." : "none did in this run."}]
     set tmp [file join [odax::build report] $cell.md]

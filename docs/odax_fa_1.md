@@ -1,6 +1,6 @@
 # odax_fa_1 datasheet
 
-Made by `tclsh bin/odax.tcl report odax_fa_1` on the tree of commit c39524a209f4.
+Made by `tclsh bin/odax.tcl report odax_fa_1` on the tree of commit 4497fb322105 with uncommitted changes to spec/odax.tcl, tcl/odax/datasheet.tcl, tcl/odax/report.tcl.
 
 odax_fa_1 beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells
 with the same ports, wired as the specification's `kit_equivalent` entry says:
@@ -16,10 +16,11 @@ U5 sg13g2_inv_1 A=COn Y=CO
 Area and transistors are read from lef/odax_fa_1.lef and cells/odax_fa_1/odax_fa_1.cdl, and for the
 kit-built equivalent from the kit's sg13g2_stdcell LEF and CDL (its cells side by side in
 one row, no routing). Every delay, energy and static current below was simulated by the
-command above with ngspice and the kit's models (cornerMOSlv.lib), both sides through the
+command above with ngspice and the kit's models (cornerMOSlv.lib), every side through the
 same bench (tcl/odax/datasheet.tcl on the procs of tcl/odax/char.tcl, its default mode),
-one ngspice session a side and corner and one for each corner's input shaping stage (run
-folders build/report/odax_fa_1/<corner>/):
+one ngspice session a side and corner, one for each corner's input shaping stage and one
+a corner for the static current at every temperature (run folders
+build/report/odax_fa_1/<corner>/):
 - odax_fa_1: the netlist with parasitics that `tclsh bin/odax.tcl views odax_fa_1` extracts from the
   layout (build/cells/odax_fa_1/odax_fa_1_pex.spice);
 - kit-built: the kit's SPICE netlists of its cells (libs.ref/sg13g2_stdcell/spice/
@@ -39,6 +40,16 @@ inputs is simulated, rising and falling, with the outputs settled at the end of 
 - Static current: the current into the VDD pin at a DC operating point (.op) with the inputs
   held at each state, in pA. Leakage power: the Liberty's convention, the power of the VDD
   source and of the inputs held high (their gate leakage), in pW.
+- Static current per temperature: the current out of the VDD source only, in pA, at a DC
+  operating point (.op) of each input state, the inputs held at 0 or VDD by ideal voltage
+  sources (their currents, the gate leakage that inputs held high feed, not counted), the
+  outputs open; at each temperature of the specification's `temps` and the corner's own
+  (typ: -40, 25, 27, 125, 150; slow: -40, 27, 125, 150 C).
+  One session a corner holds one instance of every side, each with its own VDD and input
+  sources, and runs the operating point at each temperature in turn (`option temp`) and each
+  input state (the input sources set with `alter`). The `static` step (tcl/odax/static.tcl)
+  judges the same current, from a deck of its own, against the specification's static_current
+  limits. Greatest: the state of greatest magnitude.
 - Liberty columns: lib/odax_<corner>.lib (`tclsh bin/odax.tcl char -corner <corner>`) read at
   the report point. The step fails when a simulated figure of odax_fa_1 lies outside the
   specification's tolerance of it (delay: the larger of 5.0 % and 0.002 ns; internal energy:
@@ -136,6 +147,23 @@ Greatest delay of each arc over its states and both output edges:
 | 1 1 1 | 177.8 | 430.6 | 475.4 | 684.2 | 475.4 |
 | mean | 260.2 | 476.6 | 426.3 | 650.4 | 426.3 |
 
+### Static current per input state and temperature (pA), typ models, 1.20 V
+
+Current out of the VDD source at the operating point; inputs held by ideal sources, outputs open.
+
+| A B CI | -40 C odax_fa_1 | -40 C kit-built | 25 C odax_fa_1 | 25 C kit-built | 27 C odax_fa_1 | 27 C kit-built | 125 C odax_fa_1 | 125 C kit-built | 150 C odax_fa_1 | 150 C kit-built |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 0 0 | 121.2 | 203.7 | 314.0 | 544.7 | 330.2 | 573.7 | 9255.0 | 16658.7 | 21614.0 | 39137.5 |
+| 0 0 1 | 107.4 | 168.2 | 314.3 | 506.9 | 332.5 | 537.1 | 10426.2 | 17677.6 | 24426.6 | 41530.4 |
+| 0 1 0 | 90.6 | 147.4 | 282.5 | 484.0 | 299.7 | 514.8 | 10165.9 | 18461.9 | 24285.9 | 43867.3 |
+| 0 1 1 | 69.6 | 111.6 | 255.2 | 463.0 | 272.6 | 496.8 | 10204.1 | 21033.6 | 24009.5 | 51430.0 |
+| 1 0 0 | 82.6 | 136.8 | 271.4 | 462.0 | 288.6 | 492.1 | 10371.5 | 18322.6 | 25167.7 | 44102.9 |
+| 1 0 1 | 53.8 | 101.0 | 236.9 | 441.1 | 253.7 | 474.1 | 10093.1 | 20894.4 | 24205.0 | 51665.7 |
+| 1 1 0 | 53.2 | 127.0 | 229.6 | 480.6 | 246.7 | 514.0 | 10559.6 | 20270.6 | 25566.2 | 48935.4 |
+| 1 1 1 | 25.7 | 91.3 | 177.8 | 430.6 | 193.4 | 463.8 | 10053.3 | 20452.3 | 24935.2 | 49403.9 |
+| greatest (state) | 121.2 (000) | 203.7 (000) | 314.3 (001) | 544.7 (000) | 332.5 (001) | 573.7 (000) | 10559.6 (110) | 21033.6 (011) | 25566.2 (110) | 51665.7 (101) |
+| mean | 75.5 | 135.9 | 260.2 | 476.6 | 277.2 | 508.3 | 10141.1 | 19221.5 | 24276.3 | 46259.1 |
+
 ## slow corner (slow_1p08V_125C: mos_ss, 1.08 V, 125 C)
 
 ### Delay (ns), slew 0.0966 ns, load 0.0234 pF
@@ -219,10 +247,29 @@ Greatest delay of each arc over its states and both output edges:
 | 1 1 1 | 1660.6 | 3107.5 | 1839.3 | 3386.0 | 1839.3 |
 | mean | 1493.4 | 2891.5 | 1633.0 | 3136.8 | 1633.0 |
 
+### Static current per input state and temperature (pA), slow models, 1.08 V
+
+Current out of the VDD source at the operating point; inputs held by ideal sources, outputs open.
+
+| A B CI | -40 C odax_fa_1 | -40 C kit-built | 27 C odax_fa_1 | 27 C kit-built | 125 C odax_fa_1 | 125 C kit-built | 150 C odax_fa_1 | 150 C kit-built |
+|---|---|---|---|---|---|---|---|---|
+| 0 0 0 | 23.3 | 38.2 | 41.9 | 70.2 | 1248.2 | 2313.2 | 3711.0 | 7017.0 |
+| 0 0 1 | 20.2 | 31.6 | 38.5 | 61.2 | 1423.0 | 2407.1 | 4296.7 | 7269.6 |
+| 0 1 0 | 16.6 | 26.3 | 32.9 | 53.7 | 1502.1 | 2612.7 | 4795.9 | 8160.9 |
+| 0 1 1 | 13.2 | 18.5 | 28.0 | 44.7 | 1392.1 | 3366.6 | 4237.0 | 11220.3 |
+| 1 0 0 | 14.9 | 24.1 | 30.4 | 50.1 | 1630.2 | 2734.6 | 5401.2 | 8839.7 |
+| 1 0 1 | 9.6 | 16.2 | 24.0 | 41.1 | 1490.1 | 3488.5 | 4782.7 | 11899.1 |
+| 1 1 0 | 9.7 | 23.8 | 22.8 | 52.0 | 1600.7 | 3101.7 | 5231.2 | 10067.2 |
+| 1 1 1 | 4.9 | 17.2 | 15.3 | 42.5 | 1660.6 | 3107.5 | 5688.3 | 10081.4 |
+| greatest (state) | 23.3 (000) | 38.2 (000) | 41.9 (000) | 70.2 (000) | 1660.6 (111) | 3488.5 (101) | 5688.3 (111) | 11899.1 (101) |
+| mean | 14.0 | 24.5 | 29.2 | 51.9 | 1493.4 | 2891.5 | 4768.0 | 9319.4 |
+
 ## Not in this datasheet
 
-- The fast corner: not characterised yet (UNMET.md).
+- The fast corner: not characterised yet (on the unmet list).
 - Input capacitance: not given here; the Liberty has the cell's.
 - The kit-built equivalent's wiring between its cells: not extracted (the kit's SPICE
   netlists carry no parasitics, and no layout of the equivalent is drawn), while odax_fa_1's
   netlist holds its own wiring.
+- Static current per temperature at temperatures other than the corner's own is not compared
+  with a Liberty file (none is written for them).

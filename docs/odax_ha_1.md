@@ -1,6 +1,6 @@
 # odax_ha_1 datasheet
 
-Made by `tclsh bin/odax.tcl report odax_ha_1` on the tree of commit c39524a209f4.
+Made by `tclsh bin/odax.tcl report odax_ha_1` on the tree of commit 4497fb322105 with uncommitted changes to spec/odax.tcl, tcl/odax/datasheet.tcl, tcl/odax/report.tcl.
 
 odax_ha_1 beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells
 with the same ports, wired as the specification's `kit_equivalent` entry says:
@@ -13,10 +13,11 @@ U2 sg13g2_and2_1 A=A B=B X=CO
 Area and transistors are read from lef/odax_ha_1.lef and cells/odax_ha_1/odax_ha_1.cdl, and for the
 kit-built equivalent from the kit's sg13g2_stdcell LEF and CDL (its cells side by side in
 one row, no routing). Every delay, energy and static current below was simulated by the
-command above with ngspice and the kit's models (cornerMOSlv.lib), both sides through the
+command above with ngspice and the kit's models (cornerMOSlv.lib), every side through the
 same bench (tcl/odax/datasheet.tcl on the procs of tcl/odax/char.tcl, its default mode),
-one ngspice session a side and corner and one for each corner's input shaping stage (run
-folders build/report/odax_ha_1/<corner>/):
+one ngspice session a side and corner, one for each corner's input shaping stage and one
+a corner for the static current at every temperature (run folders
+build/report/odax_ha_1/<corner>/):
 - odax_ha_1: the netlist with parasitics that `tclsh bin/odax.tcl views odax_ha_1` extracts from the
   layout (build/cells/odax_ha_1/odax_ha_1_pex.spice);
 - kit-built: the kit's SPICE netlists of its cells (libs.ref/sg13g2_stdcell/spice/
@@ -36,6 +37,16 @@ inputs is simulated, rising and falling, with the outputs settled at the end of 
 - Static current: the current into the VDD pin at a DC operating point (.op) with the inputs
   held at each state, in pA. Leakage power: the Liberty's convention, the power of the VDD
   source and of the inputs held high (their gate leakage), in pW.
+- Static current per temperature: the current out of the VDD source only, in pA, at a DC
+  operating point (.op) of each input state, the inputs held at 0 or VDD by ideal voltage
+  sources (their currents, the gate leakage that inputs held high feed, not counted), the
+  outputs open; at each temperature of the specification's `temps` and the corner's own
+  (typ: -40, 25, 27, 125, 150; slow: -40, 27, 125, 150 C).
+  One session a corner holds one instance of every side, each with its own VDD and input
+  sources, and runs the operating point at each temperature in turn (`option temp`) and each
+  input state (the input sources set with `alter`). The `static` step (tcl/odax/static.tcl)
+  judges the same current, from a deck of its own, against the specification's static_current
+  limits. Greatest: the state of greatest magnitude.
 - Liberty columns: lib/odax_<corner>.lib (`tclsh bin/odax.tcl char -corner <corner>`) read at
   the report point. The step fails when a simulated figure of odax_ha_1 lies outside the
   specification's tolerance of it (delay: the larger of 5.0 % and 0.002 ns; internal energy:
@@ -99,6 +110,19 @@ Greatest delay of each arc over its states and both output edges:
 | 1 1 | 180.5 | 190.2 | 298.3 | 354.1 | 298.3 |
 | mean | 199.9 | 212.2 | 275.7 | 305.8 | 275.7 |
 
+### Static current per input state and temperature (pA), typ models, 1.20 V
+
+Current out of the VDD source at the operating point; inputs held by ideal sources, outputs open.
+
+| A B | -40 C odax_ha_1 | -40 C kit-built | 25 C odax_ha_1 | 25 C kit-built | 27 C odax_ha_1 | 27 C kit-built | 125 C odax_ha_1 | 125 C kit-built | 150 C odax_ha_1 | 150 C kit-built |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 0 | 60.1 | 92.3 | 203.7 | 250.3 | 216.9 | 263.8 | 7762.9 | 7741.9 | 18364.2 | 18233.2 |
+| 0 1 | 46.5 | 60.0 | 199.1 | 215.2 | 213.7 | 229.7 | 8839.8 | 8627.8 | 21341.8 | 20314.7 |
+| 1 0 | 55.1 | 49.4 | 216.1 | 193.2 | 231.3 | 206.9 | 8882.3 | 8488.5 | 20972.1 | 20550.2 |
+| 1 1 | 35.5 | 16.1 | 180.5 | 190.2 | 194.7 | 208.4 | 8426.5 | 11610.1 | 19913.8 | 28640.6 |
+| greatest (state) | 60.1 (00) | 92.3 (00) | 216.1 (10) | 250.3 (00) | 231.3 (10) | 263.8 (00) | 8882.3 (10) | 11610.1 (11) | 21341.8 (01) | 28640.6 (11) |
+| mean | 49.3 | 54.5 | 199.9 | 212.2 | 214.1 | 227.2 | 8477.9 | 9117.1 | 20148.0 | 21934.7 |
+
 ## slow corner (slow_1p08V_125C: mos_ss, 1.08 V, 125 C)
 
 ### Delay (ns), slew 0.0966 ns, load 0.0234 pF
@@ -148,10 +172,25 @@ Greatest delay of each arc over its states and both output edges:
 | 1 1 | 1157.3 | 1908.8 | 1264.2 | 2084.0 | 1264.2 |
 | mean | 1206.8 | 1365.6 | 1309.7 | 1483.9 | 1309.7 |
 
+### Static current per input state and temperature (pA), slow models, 1.08 V
+
+Current out of the VDD source at the operating point; inputs held by ideal sources, outputs open.
+
+| A B | -40 C odax_ha_1 | -40 C kit-built | 27 C odax_ha_1 | 27 C kit-built | 125 C odax_ha_1 | 125 C kit-built | 150 C odax_ha_1 | 150 C kit-built |
+|---|---|---|---|---|---|---|---|---|
+| 0 0 | 10.1 | 17.1 | 21.6 | 31.7 | 1089.5 | 1091.1 | 3356.0 | 3336.6 |
+| 0 1 | 7.3 | 11.2 | 18.2 | 23.6 | 1345.0 | 1170.3 | 4400.8 | 3547.6 |
+| 1 0 | 9.1 | 8.9 | 21.1 | 20.0 | 1235.6 | 1292.1 | 3813.4 | 4226.4 |
+| 1 1 | 5.9 | 2.7 | 15.9 | 13.9 | 1157.3 | 1908.8 | 3572.7 | 6469.1 |
+| greatest (state) | 10.1 (00) | 17.1 (00) | 21.6 (00) | 31.7 (00) | 1345.0 (01) | 1908.8 (11) | 4400.8 (01) | 6469.1 (11) |
+| mean | 8.1 | 10.0 | 19.2 | 22.3 | 1206.8 | 1365.6 | 3785.7 | 4394.9 |
+
 ## Not in this datasheet
 
-- The fast corner: not characterised yet (UNMET.md).
+- The fast corner: not characterised yet (on the unmet list).
 - Input capacitance: not given here; the Liberty has the cell's.
 - The kit-built equivalent's wiring between its cells: not extracted (the kit's SPICE
   netlists carry no parasitics, and no layout of the equivalent is drawn), while odax_ha_1's
   netlist holds its own wiring.
+- Static current per temperature at temperatures other than the corner's own is not compared
+  with a Liberty file (none is written for them).
