@@ -80,34 +80,35 @@ set levels {
 # leakage; a pull-up left on draws its on-current, three decades or more
 # above that leakage (odax_fapn_1's schematic with the carry pull-up's gate
 # tied to VSS, in the states with CO high: 57112 nA at slow 125 C against
-# 2.10 nA working; 100418 against 0.322 at typ 25 C; 58879 against 0.0137
-# at slow -40 C; 165678 against 163.2 at fast 150 C).  A limit 10 times
-# the working figure keeps a decade or more on each side.
+# 1.96 nA working; 100418 against 0.308 at typ 25 C; 58879 against 0.0133
+# at slow -40 C; 165673 against 158.3 at fast 150 C; same CDL and scratch
+# copy as the table below).  A limit 10 times the working figure keeps a
+# decade or more on each side.
 # Each limit is 10 times the greatest state current of two cells at that
 # corner and temperature, rounded up to one significant digit:
 #  - odax_fapn_1's schematic (cells/odax_fapn_1/odax_fapn_1.cdl, md5
-#    30d7c6c2, 29 devices, its M lines called as X lines for the kit
+#    186e4aba, 29 devices, its M lines called as X lines for the kit
 #    models) put in place of the extracted netlist;
 #  - odax_fa_1's extracted netlist (the static 28-transistor adder of the
 #    same function, every state leakage only).
 # Measured with the static step (`tclsh bin/odax.tcl static <cell> -corner
-# C -temp T`) in a scratch copy of the project at commit 0a8609c with this
-# step added, whose specification held a placeholder limit; nA, greatest
-# state in brackets:
+# C -temp T`) in scratch copies of the project: odax_fa_1 at commit 0a8609c
+# with this step added, odax_fapn_1's schematic on the tree of 0d02f96 with
+# this CDL; nA, greatest state in brackets:
 #   key        odax_fa_1        odax_fapn_1 (schematic)   limit
-#   typ,-40    0.121 (000)      0.0866 (000)              2
-#   typ,25     0.314 (001)      0.322  (000)              4
-#   typ,27     0.332 (001)      0.344  (000)              4
-#   typ,125    10.56 (110)      13.73  (001)              200
-#   typ,150    25.57 (110)      33.43  (001)              400
-#   slow,-40   0.0233 (000)     0.0137 (000)              0.3
-#   slow,27    0.0419 (000)     0.0310 (000)              0.5
-#   slow,125   1.661 (111)      2.101  (001)              30
-#   slow,150   5.688 (111)      7.076  (001)              80
-#   fast,-40   0.639 (000)      0.571  (000)              7
-#   fast,27    2.566 (001)      3.052  (000)              40
-#   fast,125   56.94 (001)      79.37  (101)              800
-#   fast,150   118.0 (110)      163.2  (101)              2000
+#   typ,-40    0.121 (000)      0.0844 (000)              2
+#   typ,25     0.314 (001)      0.308  (000)              4
+#   typ,27     0.332 (001)      0.329  (000)              4
+#   typ,125    10.56 (110)      13.25  (101)              200
+#   typ,150    25.57 (110)      31.62  (101)              400
+#   slow,-40   0.0233 (000)     0.0133 (000)              0.3
+#   slow,27    0.0419 (000)     0.0298 (000)              0.5
+#   slow,125   1.661 (111)      1.960  (001)              20
+#   slow,150   5.688 (111)      6.649  (001)              70
+#   fast,-40   0.639 (000)      0.554  (000)              7
+#   fast,27    2.566 (001)      2.898  (000)              30
+#   fast,125   56.94 (001)      77.07  (101)              800
+#   fast,150   118.0 (110)      158.3  (101)              2000
 # The figures are to be measured again on odax_fapn_1's extracted netlist
 # once its layout is drawn, and the limits set again from them.
 set static_current {
@@ -119,10 +120,10 @@ set static_current {
         typ,150  400
         slow,-40 0.3
         slow,27  0.5
-        slow,125 30
-        slow,150 80
+        slow,125 20
+        slow,150 70
         fast,-40 7
-        fast,27  40
+        fast,27  30
         fast,125 800
         fast,150 2000
     }

@@ -493,6 +493,48 @@ test static.judge_names_cause {
     }
 }
 
+# The cause by the cell's function: with the carry pull-up left on, the
+# carry's outputs may be held at the wrong level (CO low where the function
+# gives high, as a strong pull-up does); the cause is still CO high, and
+# each output at the wrong level is a failure of its own.  Without the
+# function's levels the same table names no output.  Inputs in both
+# orders; the expected levels from the specification's function of
+# odax_fa_1 (S = A^B^CI, CO = maj) checked state by state.
+test static.cause_by_function_when_output_held_wrong {
+    set fn [dict get [odax::spec cells odax_fa_1] function]
+    foreach inputs {{A B CI} {CI B A}} {
+        set ex [odax::static::expected $inputs {S CO} $fn]
+        check {[dict size $ex] == 8} "[dict size $ex] states from the function"
+        dict for {st lv} $ex {
+            set n [expr {[string index $st 0] + [string index $st 1] + [string index $st 2]}]
+            check {[dict get $lv S] == $n % 2 && [dict get $lv CO] == ($n >= 2)} "$inputs state $st: $lv"
+        }
+        set st [fa_states $inputs]
+        foreach s $st {
+            set in [dict get $s inputs]
+            if {[dict get $in A] + [dict get $in B] + [dict get $in CI] >= 2} {
+                set st [plant_state $st [dict get $s state] ivdd_na 81000.0]
+                set st [plant_state $st [dict get $s state] out CO 0.049]
+            }
+        }
+        set r [odax::static::judge $st $inputs {S CO} 30 [odax::levels slow 125] $ex]
+        check {[dict get $r verdict] eq "FAIL"}
+        check {[dict get $r cause] eq {{CO high}}} "$inputs: cause [dict get $r cause]"
+        set f [dict get $r failures]
+        check {[string match "*(* = 011 101 110 111): cause: output CO high" [lindex $f 0]]} [lindex $f 0]
+        check {[llength [lsearch -all -glob $f "state * output CO low, the function gives high"]] == 4} $f
+        set r [odax::static::judge $st $inputs {S CO} 30 [odax::levels slow 125]]
+        check {[dict get $r cause] eq {}} "without the function: [dict get $r cause]"
+        # current within the limit, one output at the wrong level: fails on
+        # that state alone
+        set one [plant_state [fa_states $inputs] 110 out S 1.079]
+        set r [odax::static::judge $one $inputs {S CO} 30 [odax::levels slow 125] $ex]
+        check {[dict get $r verdict] eq "FAIL" && [llength [dict get $r failures]] == 1} [dict get $r failures]
+        check {[string match "state 110 output S high, the function gives low" [lindex [dict get $r failures] 0]]} [dict get $r failures]
+    }
+    must_raise { odax::static::expected {A B} {S CO} {S {A^B}} }
+}
+
 # ---------------------------------------------------------------------------
 # Wrong names and options: one line on stderr, exit 1.
 test static.cli_errors {

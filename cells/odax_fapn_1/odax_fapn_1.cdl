@@ -42,12 +42,17 @@
 * Sizing: `tclsh cells/odax_fapn_1/sizing.tcl` (16 candidates for MP5,
 *  the pass gates, MP9 and MP10, picked at mos_ss 1.08 V 125 C, every
 *  candidate checked at mos_ss -40 C and 150 C, mos_tt 25 C and mos_ff
-*  -40 C; see its header).  Picked: MP5 W 0.15 um (0.30 was slower, 0.50
-*  left S unswitched at every point), pass gates 0.60, MP9 0.80, MP10
-*  0.15; at mos_ss 1.08 V 125 C, 0.0234 pF: worst S 0.6347 ns, worst CO
-*  0.4583 ns.  Other devices: NMOS 0.74 (carry pull-down, CO and S
-*  inverters) or 0.50, PMOS 1.00-1.12 (output inverters) or 0.70.  All L
-*  0.13 um.
+*  -40 C, and checked as a pseudo-NMOS gate: with MP9's gate on VSS the
+*  carry's pull-down must still hold CO at 90 % of VDD or more; see its
+*  header).  Picked: MP5 W 0.15 um (0.30 was slower; 0.50, in an earlier
+*  sweep, left S unswitched at every point), pass gates 0.60, MP9 0.50
+*  (0.80 was faster on CO but failed the ratio check: CO at 0.049 V at
+*  mos_ss 125 C with MP9 on), MP10 0.15; at mos_ss 1.08 V 125 C, 0.0234
+*  pF: worst S 0.6347 ns, worst CO 0.4747 ns.  Other devices: NMOS 0.74
+*  (carry pull-down, CO and S inverters) or 0.50, PMOS 1.00-1.12 (output
+*  inverters) or 0.70.  All L 0.13 um.  The layout is not drawn yet
+*  (layout-plan.md beside this file); its drawn widths are to replace
+*  these and the sizing run to be repeated.
 ************************************************************************
 .SUBCKT odax_fapn_1 S CO A B CI VDD VSS
 *.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
@@ -81,7 +86,7 @@ MN10 x1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN11 COB CI x2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN12 x2 P VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 * carry pull-up and its ALDC: GC = P ? CI : A (pass), charged to VDD by MP10
-MP9 COB GC VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
+MP9 COB GC VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MP10 GC COB VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MN13 GC P CI VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MN14 GC PN A VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1

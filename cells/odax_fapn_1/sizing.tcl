@@ -23,8 +23,14 @@
 # Delay: input 50 % to the last 50 % crossing of the output in its expected
 # direction inside the edge's window.  Every output and every level
 # restorer's node (SN, COB) must be within 2 % of VDD of its logic value at
-# the end of each window.  Then one .op per input state: the supply current.
-# Pick: among the candidates that settle at every point, the least sum of
+# the end of each window.  Then one .op per input state: the supply current,
+# and the ratio check: a second instance of each candidate with MP9's gate
+# on VSS (the carry pull-up always on, as a pseudo-NMOS load) must still
+# drive CO to 90 % of VDD or more in every state where CO is high, so that
+# the carry's pull-down wins against its pull-up, as a pseudo-NMOS gate's
+# must.
+# Pick: among the candidates that settle and pass the ratio check at every
+# point, the least sum of
 # the worst S delay and the worst CO delay at the pick point (both outputs
 # count; the carry is what an adder is chosen for, and the worst-overall
 # delay alone is the sum path's, which four candidates share to 0.1 ps).  Any missing ngspice, failed run, or
@@ -77,7 +83,10 @@ proc subckt {cdl} {
         lappend out "X$nm $d $g $s $b $mod $rest"
     }
     if {[lsort $seen] ne [lsort [dict keys $pmap]]} { fail "$cdl: devices [dict keys $pmap] expected, found $seen" }
-    return ".subckt odax_fapn_1 S CO A B CI VDD VSS wsr=0.3u wsp=0.6u wcu=0.5u wcd=0.3u\n[join $out \n]\n.ends\n"
+    # the ratio variant: MP9's gate on VSS (the carry pull-up always on)
+    set rat [lmap l $out {expr {[string match "XMP9 *" $l] ? [regsub {^XMP9 (\S+) GC } $l {XMP9 \1 VSS }] : $l}}]
+    if {[lsearch -glob $rat "XMP9 * VSS VDD VDD *"] < 0} { fail "$cdl: MP9 is not 'MP9 COB GC VDD VDD ...'" }
+    return ".subckt odax_fapn_1 S CO A B CI VDD VSS wsr=0.3u wsp=0.6u wcu=0.5u wcd=0.3u\n[join $out \n]\n.ends\n.subckt odax_fapn_1_ratio S CO A B CI VDD VSS wsr=0.3u wsp=0.6u wcu=0.5u wcd=0.3u\n[join $rat \n]\n.ends\n"
 }
 
 proc logic {a b ci} {
@@ -103,6 +112,7 @@ proc run_point {dir sub pt} {
         append d "Vdd$k vdd$k 0 $vdd\n"
         append d "Xc$k s$k co$k a b ci vdd$k 0 odax_fapn_1 wsr=${wsr}u wsp=${wsp}u wcu=${wcu}u wcd=${wcd}u\n"
         append d "Cs$k s$k 0 ${load_pf}p\nCco$k co$k 0 ${load_pf}p\n"
+        append d "Xr$k rs$k rco$k a b ci vdd 0 odax_fapn_1_ratio wsr=${wsr}u wsp=${wsp}u wcu=${wcu}u wcd=${wcd}u\n"
         incr k
     }
     append d ".end\n"
@@ -162,7 +172,8 @@ proc run_point {dir sub pt} {
         append c "op\n"
         for {set k 0} {$k < [llength $cands]} {incr k} {
             append c "echo R op$st.$k \$&i(vdd$k) >> results.txt\n"
-            lappend keys op$st.$k
+            append c "echo R rco$st.$k \$&v(rco$k) >> results.txt\n"
+            lappend keys op$st.$k rco$st.$k
         }
         append c "destroy all\n"
     }
@@ -217,13 +228,25 @@ proc run_point {dir sub pt} {
                 }
             }
         }
+        # ratio: with MP9 always on, CO must still reach 90 % of VDD in
+        # every state where it is high (the pull-down wins against MP9)
+        set rmin 1e9
+        foreach st {000 001 010 011 100 101 110 111} {
+            lassign [split $st ""] a b ci
+            if {[dict get [logic $a $b $ci] CO]} {
+                set v [dict get $r rco$st.$k]
+                if {$v eq "failed"} { fail "op $st of candidate $k failed" }
+                set rmin [expr {min($rmin, $v)}]
+            }
+        }
+        if {$rmin < 0.9 * $vdd && $why eq ""} { set why "ratio: CO [format %.3f $rmin] V with MP9 on" }
         set imax 0.0
         foreach st {000 001 010 011 100 101 110 111} {
             set i [dict get $r op$st.$k]
             if {$i eq "failed"} { fail "op $st of candidate $k failed" }
             set imax [expr {max($imax, -$i * 1e12)}]
         }
-        dict set out $k [dict create settled [expr {$why eq ""}] why $why S $w(S) CO $w(CO) arcS $arc(S) arcCO $arc(CO) imax $imax]
+        dict set out $k [dict create settled [expr {$why eq ""}] why $why S $w(S) CO $w(CO) arcS $arc(S) arcCO $arc(CO) imax $imax rco $rmin]
     }
     return $out
 }
@@ -286,8 +309,8 @@ proc main {} {
         puts [format "%s: #%d wsr %.2f wsp %.2f wcu %.2f wcd %.2f um: worst S + worst CO at slow 125 C %.4f ns" $what $k $wsr $wsp $wcu $wcd $wa]
         dict for {name pt} $points {
             set q [dict get $res $name $k]
-            puts [format "   %-5s %s %s %s C: worst S %.4f ns (%s), CO %.4f ns (%s), Imax %.4g pA" $name \
-                      [dict get $pt model] [dict get $pt vdd] [dict get $pt temp] [dict get $q S] [dict get $q arcS] [dict get $q CO] [dict get $q arcCO] [dict get $q imax]]
+            puts [format "   %-5s %s %s %s C: worst S %.4f ns (%s), CO %.4f ns (%s), Imax %.4g pA, CO with MP9 on %.3f V" $name \
+                      [dict get $pt model] [dict get $pt vdd] [dict get $pt temp] [dict get $q S] [dict get $q arcS] [dict get $q CO] [dict get $q arcCO] [dict get $q imax] [dict get $q rco]]
         }
     }
 }

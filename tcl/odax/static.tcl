@@ -20,8 +20,10 @@
 # a missing or unreadable limit, a failed ngspice run, a missing, garbled or
 # NaN value fails the step with one line.  A failure names every state over
 # the limit and the output whose rest level is the cause: the output (or
-# outputs) whose level is the same in every failing state and the opposite
-# in every passing state ("output unknown" when none fits).
+# outputs) whose level by the cell's function is the same in every failing
+# state and the opposite in every passing state ("output unknown" when none
+# fits); an output read at a logic level other than the function's is a
+# failure too.
 #
 # What is measured, and how it differs from the independent bench's leakage
 # (tests/bench/sim.tcl, bench::sim::leakage, compared with the Liberty in
@@ -81,7 +83,8 @@ proc odax::static::main {args} {
 
     set vals [odax::static::run_spice $dir $cell $netlist $inputs $outputs $c $temp]
     set states [odax::static::states $inputs $outputs $vals]
-    set res [odax::static::judge $states $inputs $outputs $limit $levels]
+    set res [odax::static::judge $states $inputs $outputs $limit $levels \
+                 [odax::static::expected $inputs $outputs [dict get $sc function]]]
 
     set rpt [file join [odax::build cells $cell] static_$tag.rpt]
     odax::write_file $rpt [odax::static::report $cell $corner $c $temp $limit $levels $netlist $inputs $outputs $states $res]
@@ -289,8 +292,34 @@ proc odax::static::states {inputs outputs vals} {
     return $out
 }
 
+# The rest level of every output in every input state, by the cell's
+# function in the specification file (Liberty boolean syntax, evaluated by
+# the characteriser's evaluator): dict state (e.g. 011) -> {output 0/1 ...}.
+# An empty function list (a cell whose function the specification does not
+# give yet) gives an empty dict.
+proc odax::static::expected {inputs outputs fn} {
+    if {![llength $fn]} { return {} }
+    if {![llength [info commands odax::char::eval_fn]]} {
+        source [file join [odax::root] tcl odax char.tcl]
+    }
+    set out {}
+    set n [llength $inputs]
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set b [odax::static::bits $inputs $k]
+        set vals {}
+        foreach p $inputs v $b { dict set vals $p $v }
+        foreach o $outputs {
+            if {![dict exists $fn $o]} { odax::fail "the specification gives no function for output $o" }
+            dict set out [join $b ""] $o [odax::char::eval_fn [dict get $fn $o] $vals]
+        }
+    }
+    return $out
+}
+
 # The cause of a failure, from a table of states: rows {fail 0/1 levels
-# {output 0/1 ...}}.  Returns the outputs whose level is the same in every
+# {output 0/1 ...}}; judge passes each output's rest level by the cell's
+# function when it has it (so that an output held at the wrong level by
+# the fault is still named), else the level read at the operating point.  Returns the outputs whose level is the same in every
 # failing row and the opposite in every passing row, each as "<output>
 # high" or "<output> low"; an empty list when no row fails or no output
 # fits.  An output whose level is not known in some row (off its logic
@@ -315,11 +344,14 @@ proc odax::static::cause {rows outputs} {
 }
 
 # The verdict, from data only (tests call it with planted data).  states: as
-# from odax::static::states; limit: nA; levels: dict vol voh.  Returns dict
+# from odax::static::states; limit: nA; levels: dict vol voh; expected: as
+# from odax::static::expected (optional): each output read at a logic level
+# must be at the function's level, and the cause is named from the
+# function's levels.  Returns dict
 # verdict, failures (texts), over (names of the states over the limit), the
 # cause (see cause), worst (dict state ivdd_na: the greatest magnitude),
 # summary.
-proc odax::static::judge {states inputs outputs limit levels} {
+proc odax::static::judge {states inputs outputs limit levels {expected {}}} {
     foreach key {vol voh} {
         if {![dict exists $levels $key] || ![odax::static::is_num [dict get $levels $key]]} {
             odax::fail "VOL/VOH limits lack a number for $key"
@@ -362,6 +394,21 @@ proc odax::static::judge {states inputs outputs limit levels} {
             } else {
                 lappend offlevel [format "state %s output %s at %.4f V, between vol %.3f and voh %.3f V" $st $o $v $vol $voh]
                 dict set lv $o x
+            }
+        }
+        if {[dict size $expected]} {
+            if {![dict exists $expected $st]} {
+                lappend offlevel "state $st: no level from the cell's function"
+            } else {
+                set ex [dict get $expected $st]
+                foreach o $outputs {
+                    set x [dict get $lv $o]
+                    if {$x in {0 1} && $x != [dict get $ex $o]} {
+                        lappend offlevel [format "state %s output %s %s, the function gives %s" $st $o \
+                                              [expr {$x ? "high" : "low"}] [expr {[dict get $ex $o] ? "high" : "low"}]]
+                    }
+                }
+                set lv $ex
             }
         }
         lappend rows [dict create fail $f levels $lv]

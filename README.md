@@ -39,9 +39,10 @@ cells.
     tclsh bin/odax.tcl char -corner slow -temp 125   # one ngspice session a cell (-jobs N at a time), Liberty for that corner
     tclsh bin/odax.tcl char -corner typ -reference   # the fine fixed-step mode, into build/char/ only
     tclsh bin/odax.tcl func odax_ha_1 -corner typ    # extracted netlist against the Verilog model
+    tclsh bin/odax.tcl static odax_fapn_1 -corner slow -temp 125   # supply current of every input state (.op) against the specification's static_current limit
     tclsh bin/odax.tcl block spine               # Yosys, OpenROAD, OpenSTA, merged DRC and LVS, Icarus on the routed netlist
     tclsh bin/odax.tcl report odax_ha_1          # datasheet docs/odax_ha_1.md: the cell and its kit-built equivalent simulated by one bench (-out FILE to write elsewhere)
-    make temps                                   # func at -40, 27, 125, 150 C (typ, slow); typ Liberty per temperature
+    make temps                                   # func at -40, 27, 125, 150 C (typ, slow), static for the cells with a static_current limit; typ Liberty per temperature
     make ci-scale                                # CI-time benchmark (not in CI): docs/ci-time.md
 
 A wrong cell, corner, temperature or block name, a missing tool or a missing
@@ -53,10 +54,13 @@ committed file.
 - `docs/<cell>.md` (`docs/odax_ha_1.md`, `docs/odax_fa_1.md`): the cell's datasheet beside its
   kit-built equivalent (the specification's `kit_equivalent`; for odax_ha_1
   sg13g2_xor2_1 + sg13g2_and2_1): area, sites, transistors, and at the typ
-  and slow corners the delay of every arc, energy per transition and
-  static current per input state, both sides simulated with ngspice by the
-  same bench (the cell's netlist with parasitics, the kit's SPICE
-  netlists), the cell's figures beside its Liberty's.
+  and slow corners the delay of every arc, energy per transition, and the
+  supply current of every input state at each temperature of `make temps`
+  and the corner's own, both sides simulated with ngspice by the same
+  bench (the cell's netlist with parasitics, the kit's SPICE netlists), the
+  cell's figures beside its Liberty's.  A cell that the specification's
+  `datasheet_peer` pairs with a second odax cell (odax_fapn_1 with
+  odax_fa_1) has that cell's energy and static current beside its own.
 - `docs/block_spine.md`: the routed stand-in block (a registered 4-bit
   adder of odax_ha_1 and an 8-bit ripple adder of odax_fa_1).
 - `docs/ci-time.md`: how the time of views, check, char and the test suite

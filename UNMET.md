@@ -10,7 +10,13 @@ as a failure. No release is cut while this list holds a row.
 odax_ha_1 and odax_fa_1 are drawn. Reason for all below: the cells are
 drawn one issue at a time, each through every sign-off step, the first
 five before any other.
-- odax_fapn_1 (first five)
+- odax_fapn_1 (first five): its hand CDL (29 devices) and its sizing run
+  are in cells/odax_fapn_1/, and the static-current step, its limits and
+  the datasheet's peer columns are built for it, but its layout is not
+  drawn, so no gate runs on it.  Its thirteen signal nets did not route on
+  the row template's Metal1 tracks in the column orders tried;
+  cells/odax_fapn_1/layout-plan.md holds the plan (column order, poly
+  bridges, Metal2 straps) and what is still open.
 - odax_xor3_1 (first five)
 - odax_csmx_1 (first five)
 - odax_fa_2, odax_fa_4, odax_ha_2, odax_csmx_2, odax_xnor3_1, odax_maj3_1,
@@ -43,7 +49,13 @@ five before any other.
   is not characterised yet, see above).
 
 ## Planted faults (section 6)
-- level driver pull-up gate tied low (odax_fapn_1): the cell is not drawn.
+- level driver pull-up gate tied low (odax_fapn_1): the static-current
+  step (`tclsh bin/odax.tcl static`) and the test that applies the patch
+  (static.fault_pullup_gate_low.odax_fapn_1 in tests/test_57_static.tcl)
+  are built; the patch (tests/cases/odax_fapn_1/fault_pullup_gate_low.patch)
+  changes the layout, which is not drawn.  On the schematic with MP9's
+  gate on VSS, the step fails at the slow corner, 125 C, in the four states
+  with CO high and names CO (a scratch run, not a CI test).
 - S and D0 inputs of odax_csmx_1 swapped: the cell is not drawn.
 
 ## Damaged copies (section 7)
@@ -62,6 +74,16 @@ five before any other.
 - "min for max" of a timing table: every odax_ha_1 arc holds one input state,
   so the Liberty has no merged arc; the greatest-delay rule is tested on a
   planted merged arc instead.
+
+## Static current (odax product requirements, section 4)
+- The specification's static_current limits of odax_fapn_1 are 10 times
+  the greatest state current of its schematic (its CDL taken as the
+  netlist) and of odax_fa_1's extracted netlist; they are to be set again
+  from odax_fapn_1's own extracted netlist once it is drawn.
+- The step judges the current out of VDD only: a current that an input's
+  driver alone carries to VSS through a pass transistor (an input held
+  high onto a node that an NMOS holds low) is in its report's Iin column
+  but not judged.
 
 ## Characterisation
 - Input edges that switch no output are not simulated: their internal energy
@@ -144,4 +166,10 @@ five before any other.
   where one kit cell drives an output from the cell's inputs (every output
   of odax_ha_1's equivalent; none of odax_fa_1's, whose outputs each come
   through two kit cells).
+- A datasheet peer (the specification's datasheet_peer: odax_fa_1 beside
+  odax_fapn_1) gives its energy per transition and its static current
+  per state beside the cell's; its area, transistor count and delays are
+  not repeated (its own datasheet has them).  Of the peer's energies,
+  those of input A's edges are compared with the independent bench; those
+  of B and CI are not.
 - ORFS platform folder with a map file for adders: not built.
