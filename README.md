@@ -9,7 +9,11 @@ Status: two cells, `odax_ha_1` (half adder, 11 sites) and `odax_fa_1` (the
 (layout, views, kit DRC, LVS, characterisation at the typ and slow corners,
 functional check after extraction, independent re-simulation, a datasheet
 against a kit-built equivalent, a routed block with a gate-level simulation).
-Everything else of the product requirements is on `UNMET.md`.
+`odax_fapn_1` (the lead paper's pseudo-NMOS adder with level drivers) has
+its hand CDL, its sizing run and the specification's static-current limits,
+and the `static` step checks cells like it; its layout is not drawn yet
+(`cells/odax_fapn_1/layout-plan.md`).  Everything else of the product
+requirements is on `UNMET.md`.
 
 ## The two commands
 
@@ -72,7 +76,7 @@ committed file.
 | folder | what |
 |---|---|
 | `spec/odax.tcl` | the specification file: row template (with how it was measured), corners, VOL/VOH limits, tolerances, cells, blocks |
-| `cells/<cell>/` | a cell's sources: the Magic layout `.mag` and the hand-written `.cdl` (odax_fa_1: also `sizing.tcl`, the simulation that chose its device sizes) |
+| `cells/<cell>/` | a cell's sources: the Magic layout `.mag` and the hand-written `.cdl` (odax_fa_1 and odax_fapn_1: also `sizing.tcl`, the simulation that chose its device sizes; odax_fapn_1: `layout-plan.md`, no `.mag` yet) |
 | `magic/draw_<cell>.tcl` | the script that draws a cell's `.mag`; tests/test_20_views.tcl shows that it reproduces the committed file |
 | `lef/`, `lib/`, `verilog/`, `cdl/` | committed views, named like the kit's `libs.ref/sg13g2_stdcell/` folders |
 | `tcl/odax/` | the Tcl package behind `bin/odax.tcl`, a file per step |

@@ -63,6 +63,13 @@ sg13g2_sdfbbp_1 holds Metal2 inside the cell; a Metal2 strap is vertical,
 the Metal2 preferred direction of the kit's tech LEF, and blocks one
 routing track of the block over the cell.
 
+Seen in a Magic DRC run (drc(full)) of a small test layout drawn with
+the kit's Magic tech file: Magic's via1 must be drawn 0.20 um square (the
+cut and Metal2's enclosure), with Metal1 0.005 um past it on every side;
+a lone contact's Metal1 (0.16 x 0.26 um) is under Metal1's minimum area
+of 0.09 um2 (M1.d), so a poly contact or a contact reached only through
+Metal2 needs its Metal1 grown.
+
 In a column whose NMOS and PMOS gates differ, the two gates cannot both
 have a poly contact in the channel (their poly would be 0.09 um apart):
 one of them is reached through a bridge or through NL.
