@@ -142,3 +142,17 @@ section 6 (tests/cases/odax_fapn_1/fault_pullup_gate_low.patch: MP9's gate
 tied to VSS; tests/test_57_static.tcl runs it once the `.mag` exists), the
 block, and the datasheet (docs/odax_fapn_1.md beside odax_fa_1, made by
 `tclsh bin/odax.tcl report odax_fapn_1`).
+
+## A way around the knot, not tried yet
+
+A and B reach four blocks in the plan above (the XOR, the A inverter, the
+carry pull-down and the pass transistor MN14), which is most of the
+crossing.  The P generation could instead be odax_ha_1's own structure
+(NAND2, OAI21 and two inverters: PN is its XN node, P its S output, and
+G = A&B its CO output; its layout exists and passes every gate), with the
+carry using G: the pull-down G | CI&P (three NMOS instead of four) and
+the pass transistor MN14 passing G instead of A (GC = P ? CI : G, the same
+function, since G = A = B when P is low).  A and B then stay inside that
+block, and the rest (20 devices) takes P, PN, G and CI.  The cost: 34
+devices instead of 29, and the sizing run and the static-current figures
+to be made again.
