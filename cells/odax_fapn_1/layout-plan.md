@@ -31,8 +31,11 @@ every rail strap crosses) the column orders tried here did not route:
   half-slots apart, or one with the gap drawn 0.17 um wider;
 - one run of it tried 6111 orders of up to 23 columns in six minutes and
   found none that routes.  Richer forms of the check (the NL, NJ, PJ and PH
-  tracks, contact rows, Metal2 lines along the cell) ran on a few orders
-  each and routed none.  The search and the check were scratch scripts in
+  tracks, contact rows, Metal2 lines along the cell, Metal2 for every
+  vertical join) were run on the hand-made column plans, none of which
+  routed; one of them also ran in the search on four processes for about
+  ten minutes, found nothing and was stopped before it printed how many
+  orders it had tried.  The search and the checks were scratch scripts in
   build/ and were not kept.
 
 What blocks, in the orders examined by hand: a net that joins its NMOS and
