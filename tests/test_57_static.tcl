@@ -535,6 +535,44 @@ test static.cause_by_function_when_output_held_wrong {
     must_raise { odax::static::expected {A B} {S CO} {S {A^B}} }
 }
 
+# The same on every drawn cell, from its own function in the specification
+# file: each output in turn held low (0.049 V) with a supply current over
+# the limit in every state where the function gives it high; the cause
+# names that output high, and each held state is a failure.  Input lists
+# in both orders.
+foreach cell [odax::built_cells] {
+    test static.cause_by_function.$cell [list apply {{cell} {
+        set sc [odax::spec cells $cell]
+        set outs [dict get $sc outputs]
+        set lv [odax::levels slow 125]
+        foreach inputs [list [dict get $sc inputs] [lreverse [dict get $sc inputs]]] {
+            set ex [odax::static::expected $inputs $outs [dict get $sc function]]
+            check {[dict size $ex] == (1 << [llength $inputs])} "[dict size $ex] states from the function"
+            foreach o $outs {
+                set st {}
+                set high {}
+                dict for {name e} $ex {
+                    set in {}
+                    foreach p $inputs b [split $name ""] { dict set in $p $b }
+                    set out [dict map {k v} $e {expr {$v ? 1.079 : 0.001}}]
+                    set i 1.0
+                    if {[dict get $e $o]} {
+                        dict set out $o 0.049
+                        set i 81000.0
+                        lappend high $name
+                    }
+                    lappend st [dict create state $name inputs $in out $out ivdd_na $i iin_na 0.0]
+                }
+                set r [odax::static::judge $st $inputs $outs 30 $lv $ex]
+                check {[dict get $r cause] eq [list "$o high"]} "$inputs, $o held low: cause [dict get $r cause]"
+                check {[lsort [dict get $r over]] eq [lsort $high]} "over [dict get $r over], expected $high"
+                set held [lsearch -all -glob [dict get $r failures] "state * output $o low, the function gives high"]
+                check {[llength $held] == [llength $high]} [dict get $r failures]
+            }
+        }
+    }} $cell]
+}
+
 # ---------------------------------------------------------------------------
 # Wrong names and options: one line on stderr, exit 1.
 test static.cli_errors {

@@ -251,3 +251,34 @@ proc odax::run_jobs_done {id key chan t0} {
     dict set rj($id,out) $key [dict create rc $rc seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]
     incr rj($id,left) -1
 }
+
+# A temperature as reports write it: "25 C", "27.5 C".
+proc odax::fmt_temp {t} { return "[expr {$t == int($t) ? int($t) : $t}] C" }
+
+# A path below the project root, written relative to it (others as given).
+proc odax::relpath {p} {
+    set r [odax::root]/
+    if {[string first $r $p] == 0} { return [string range $p [string length $r] end] }
+    return $p
+}
+
+# Port list of the cell's one `.subckt` line in a netlist (continuation
+# lines joined); fails unless exactly one such line is there.
+proc odax::subckt_ports {text cell} {
+    regsub -all {\n\+} $text { } text
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> name rest] && $name eq $cell} {
+            set ports {}
+            foreach w $rest {
+                if {[string first = $w] >= 0} { break }
+                lappend ports $w
+            }
+            lappend found $ports
+        }
+    }
+    if {[llength $found] != 1} {
+        odax::fail "netlist has [llength $found] '.subckt $cell' lines, expected 1"
+    }
+    return [lindex $found 0]
+}

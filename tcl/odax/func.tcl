@@ -65,20 +65,12 @@ proc odax::func::main {args} {
 
     set rpt [file join [odax::build cells $cell] func_$tag.rpt]
     odax::write_file $rpt [odax::func::report $cell $corner $c $temp $levels $netlist $steps $res]
-    set line "func $cell $corner [odax::func::fmt_t $temp]: [dict get $res verdict]: [dict get $res summary] (report [odax::func::relpath $rpt])"
+    set line "func $cell $corner [odax::fmt_temp $temp]: [dict get $res verdict]: [dict get $res summary] (report [odax::relpath $rpt])"
     if {[dict get $res verdict] ne "PASS"} {
         odax::fail "$line; [lindex [dict get $res failures] 0]"
     }
     puts $line
     return $res
-}
-
-proc odax::func::fmt_t {t} { return "[expr {$t == int($t) ? int($t) : $t}] C" }
-
-proc odax::func::relpath {p} {
-    set r [odax::root]/
-    if {[string first $r $p] == 0} { return [string range $p [string length $r] end] }
-    return $p
 }
 
 # A sequence of input states (integers, bit i = input i, first input most
@@ -119,27 +111,6 @@ proc odax::func::levels_of {inputs state} {
         incr i
     }
     return $d
-}
-
-# Port list of the cell's .subckt line in a netlist (continuation lines
-# joined).
-proc odax::func::subckt_ports {text cell} {
-    regsub -all {\n\+} $text { } text
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> name rest] && $name eq $cell} {
-            set ports {}
-            foreach w $rest {
-                if {[string first = $w] >= 0} { break }
-                lappend ports $w
-            }
-            lappend found $ports
-        }
-    }
-    if {[llength $found] != 1} {
-        odax::fail "netlist has [llength $found] '.subckt $cell' lines, expected 1"
-    }
-    return [lindex $found 0]
 }
 
 # The ngspice deck: the netlist (kit MOS devices called as the subcircuits
@@ -208,7 +179,7 @@ proc odax::func::deck {cell netlist_copy ports inputs outputs seq corner_d temp}
 
 proc odax::func::run_spice {dir cell netlist inputs outputs seq corner_d temp} {
     set text [odax::read_file $netlist]
-    set ports [odax::func::subckt_ports $text $cell]
+    set ports [odax::subckt_ports $text $cell]
     # kit MOS lines written as M devices are called as X (the kit models
     # define sg13_lv_nmos and sg13_lv_pmos as subcircuits)
     set lines {}
@@ -236,7 +207,7 @@ proc odax::func::run_spice {dir cell netlist inputs outputs seq corner_d temp} {
     unset -nocomplain ::env(OMP_NUM_THREADS)
     array set ::env $saved
     if {$rc} { odax::fail "ngspice could not run: $r" }
-    if {$r != 0} { odax::fail "ngspice exited $r on [odax::func::relpath $dir]/func.cir (log func.log)" }
+    if {$r != 0} { odax::fail "ngspice exited $r on [odax::relpath $dir]/func.cir (log func.log)" }
     return [odax::func::parse_spice [odax::read_file $log] $outputs [llength $seq]]
 }
 
@@ -305,7 +276,7 @@ proc odax::func::run_verilog {dir cell vfile inputs outputs seq} {
     }
     set rlog [file join $dir vvp.log]
     set rc [odax::run $rlog vvp -n $vvp]
-    if {$rc != 0} { odax::fail "vvp exited $rc (log [odax::func::relpath $rlog])" }
+    if {$rc != 0} { odax::fail "vvp exited $rc (log [odax::relpath $rlog])" }
     return [odax::func::parse_verilog [odax::read_file $rlog] $outputs [llength $seq]]
 }
 
@@ -414,9 +385,9 @@ proc odax::func::judge {steps outputs levels} {
 }
 
 proc odax::func::report {cell corner c temp levels netlist steps res} {
-    set r "odax func report: $cell at corner $corner ([dict get $c model], [dict get $c vdd] V, [odax::func::fmt_t $temp])\n"
+    set r "odax func report: $cell at corner $corner ([dict get $c model], [dict get $c vdd] V, [odax::fmt_temp $temp])\n"
     append r "Written by: tclsh bin/odax.tcl func $cell -corner $corner -temp $temp\n"
-    append r "Netlist: [odax::func::relpath $netlist] (ngspice, kit models)\n"
+    append r "Netlist: [odax::relpath $netlist] (ngspice, kit models)\n"
     append r "Model: verilog/odax.v (Icarus iverilog/vvp, testbench written by tcl/odax/func.tcl)\n"
     append r "Limits (specification file, levels): vol [dict get $levels vol] V, voh [dict get $levels voh] V\n"
     append r "Sequence: [llength $steps] states; each ordered pair of distinct input states is one step\n"

@@ -88,20 +88,12 @@ proc odax::static::main {args} {
 
     set rpt [file join [odax::build cells $cell] static_$tag.rpt]
     odax::write_file $rpt [odax::static::report $cell $corner $c $temp $limit $levels $netlist $inputs $outputs $states $res]
-    set line "static $cell $corner [odax::static::fmt_t $temp]: [dict get $res verdict]: [dict get $res summary] (report [odax::static::relpath $rpt])"
+    set line "static $cell $corner [odax::fmt_temp $temp]: [dict get $res verdict]: [dict get $res summary] (report [odax::relpath $rpt])"
     if {[dict get $res verdict] ne "PASS"} {
         odax::fail "$line; [join [dict get $res failures] {; }]"
     }
     puts $line
     return $res
-}
-
-proc odax::static::fmt_t {t} { return "[expr {$t == int($t) ? int($t) : $t}] C" }
-
-proc odax::static::relpath {p} {
-    set r [odax::root]/
-    if {[string first $r $p] == 0} { return [string range $p [string length $r] end] }
-    return $p
 }
 
 # A plain decimal number (no NaN, no Inf, no unit).
@@ -146,25 +138,6 @@ proc odax::static::bits {inputs s} {
     return $out
 }
 
-proc odax::static::subckt_ports {text cell} {
-    regsub -all {\n\+} $text { } text
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> name rest] && $name eq $cell} {
-            set ports {}
-            foreach w $rest {
-                if {[string first = $w] >= 0} { break }
-                lappend ports $w
-            }
-            lappend found $ports
-        }
-    }
-    if {[llength $found] != 1} {
-        odax::fail "netlist has [llength $found] '.subckt $cell' lines, expected 1"
-    }
-    return [lindex $found 0]
-}
-
 # The deck: one instance a state, each with its own VDD and input sources.
 proc odax::static::deck {cell netlist_copy ports inputs outputs corner_d temp} {
     set vdd [dict get $corner_d vdd]
@@ -205,7 +178,7 @@ proc odax::static::deck {cell netlist_copy ports inputs outputs corner_d temp} {
 
 proc odax::static::run_spice {dir cell netlist inputs outputs corner_d temp} {
     set text [odax::read_file $netlist]
-    set ports [odax::static::subckt_ports $text $cell]
+    set ports [odax::subckt_ports $text $cell]
     # kit MOS lines written as M devices are called as X (the kit models
     # define sg13_lv_nmos and sg13_lv_pmos as subcircuits)
     set lines {}
@@ -234,7 +207,7 @@ proc odax::static::run_spice {dir cell netlist inputs outputs corner_d temp} {
     unset -nocomplain ::env(OMP_NUM_THREADS)
     array set ::env $saved
     if {$rc} { odax::fail "ngspice could not run: $r" }
-    if {$r != 0} { odax::fail "ngspice exited $r on [odax::static::relpath $dir]/static.cir (log static.log)" }
+    if {$r != 0} { odax::fail "ngspice exited $r on [odax::relpath $dir]/static.cir (log static.log)" }
     return [odax::static::parse_spice [odax::read_file $log] $outputs [expr {1 << [llength $inputs]}]]
 }
 
@@ -430,9 +403,9 @@ proc odax::static::judge {states inputs outputs limit levels {expected {}}} {
 }
 
 proc odax::static::report {cell corner c temp limit levels netlist inputs outputs states res} {
-    set r "odax static report: $cell at corner $corner ([dict get $c model], [dict get $c vdd] V, [odax::static::fmt_t $temp])\n"
+    set r "odax static report: $cell at corner $corner ([dict get $c model], [dict get $c vdd] V, [odax::fmt_temp $temp])\n"
     append r "Written by: tclsh bin/odax.tcl static $cell -corner $corner -temp $temp\n"
-    append r "Netlist: [odax::static::relpath $netlist] (ngspice .op, kit models, one instance a input state, each with its own VDD source)\n"
+    append r "Netlist: [odax::relpath $netlist] (ngspice .op, kit models, one instance a input state, each with its own VDD source)\n"
     append r "Limit (specification file, static_current): $limit nA on the magnitude of each state's VDD current\n"
     append r "Levels (specification file, levels): vol [dict get $levels vol] V, voh [dict get $levels voh] V\n"
     append r "Ivdd: current out of the state's VDD source, nA; Iin: out of its input sources, nA (not judged)\n\n"
