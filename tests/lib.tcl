@@ -103,11 +103,21 @@ proc fault_list {} {
     }
 }
 
+# The planted faults of the odax product requirements, section 6, that
+# belong to one cell beside the fixed list above: tests/cases/<cell>/
+# <name>.patch, each run by the test its header names.  The odax_fa_1 node
+# H cut is the fixed list's fault_inner_cut of that cell; the csmx swap is
+# not listed until odax_csmx_1 is drawn.
+proc planted_faults_of {cell} {
+    set d {odax_fapn_1 {fault_pullup_gate_low}}
+    return [expr {[dict exists $d $cell] ? [dict get $d $cell] : {}}]
+}
+
 # A cell's patch of the list, as apply_patch takes it: "<cell>/<name>.patch".
 # Fails for a name that is not on the list.
 proc cell_patch {cell name} {
     set name [file rootname $name]
-    if {$name ni [fault_list]} { error "$name is not on the fault list" }
+    if {$name ni [fault_list] && $name ni [planted_faults_of $cell]} { error "$name is not on the fault list" }
     return $cell/$name.patch
 }
 

@@ -40,13 +40,13 @@ foreach cell [odax::built_cells] {
         set dir [file join $::t::root tests cases $cell]
         check {[file isdirectory $dir]} "no tests/cases/$cell/"
         set missing {}
-        foreach n [fault_list] {
+        foreach n [concat [fault_list] [planted_faults_of $cell]] {
             if {![file isfile [file join $dir $n.patch]]} { lappend missing $n.patch }
         }
         check {![llength $missing]} "tests/cases/$cell/ lacks [join $missing {, }]"
         set extra {}
         foreach f [glob -nocomplain -directory $dir -tails *] {
-            if {[file rootname $f] ni [fault_list] || [file extension $f] ne ".patch"} { lappend extra $f }
+            if {([file rootname $f] ni [fault_list] && [file rootname $f] ni [planted_faults_of $cell]) || [file extension $f] ne ".patch"} { lappend extra $f }
         }
         check {![llength $extra]} "tests/cases/$cell/ holds files not on the fault list: [join $extra {, }]"
     }} $cell]
@@ -58,7 +58,7 @@ foreach cell [odax::built_cells] {
     test faults.every_patch_applies.$cell [list apply {{cell} {
         set d [project_copy faults_$cell]
         set bad {}
-        foreach n [fault_list] {
+        foreach n [concat [fault_list] [planted_faults_of $cell]] {
             set rel [cell_patch $cell $n]
             if {[catch {
                 set h [patch_header $rel]

@@ -5,19 +5,24 @@
 * pass-transistor logic, a PMOS pull-up restoring each block's output
 * node, and an active level driving circuit (ALDC) on the gate of each
 * pull-up, re-sized for 1.2 V sg13_lv devices.  Schematic written by hand
-* (odax product requirements, section 4); 29 devices (the paper's 23 at
+* (odax product requirements, section 4); 34 devices (the paper's 23 at
 * 180 nm is context only).  The paper's figures are missing from its
 * text; what each part follows, and what was inferred:
-*  - P = A^B, a transmission-gate XOR (MN0-MN2, MP0-MP2), and PN = !P,
-*    CIN = !CI (inverters MN3/MP3, MN4/MP4).  Inferred: the text gives no
-*    XOR; the sum and carry blocks below need P, PN and CIN at full swing.
+*  - P = A^B, PN = !P and G = A&B from odax_ha_1's structure: the NAND
+*    N1 = !(A&B) (MN0, MN1, MP0, MP1), G = !N1 (MN2/MP2), the OAI
+*    PN = !(N1&(A|B)) (MN16-MN18, MP16-MP18) and P = !PN (MN3/MP3).
+*    Inferred: the text gives no XOR.  A first schematic used a
+*    transmission-gate XOR with the carry's pull-down on A and B; its
+*    layout did not route on the row template (cells/odax_fapn_1/
+*    layout-plan.md), and this structure keeps A and B inside one block.
+*    CIN = !CI (MN4/MP4).
 *  - Sum block, "sum block in pass transistor logic" (section 2): the node
 *    SN = !S = CI ? P : PN through two pass gates (MN5/MP11, MN6/MP12).
 *    Changed for 1.2 V: the paper's pass transistors are NMOS ("weak logic
 *    1 (i.e., Vdd-Vtn) caused by the pass transistors of sum block");
 *    with NMOS alone, SN's weak high did not turn S low at mos_ss 1.08 V
-*    -40 C (S stayed at 0.96 V in the sizing run), so each pass
-*    transistor has a PMOS beside it.
+*    -40 C (S stayed at 0.96 V in a sizing run of the first schematic), so
+*    each pass transistor has a PMOS beside it.
 *  - Sum level restorer MP5 (VDD to SN) and its ALDC (section 3.1: "a
 *    NMOS transistor connected to the inverted output and a PMOS
 *    transistor connected to Vdd for driving the gate of the pull-up"):
@@ -25,15 +30,15 @@
 *    SN).  SN low: MP6 on, MN7 off, GS = VDD, MP5 off.  SN high: MN7 on,
 *    GS = S = 0, MP5 on.
 *  - Carry block, "carry block with the pseudo-NMOS logic" (section 2):
-*    the node COB = !CO pulled down by A&B | CI&P (MN9-MN12), pulled up by
-*    MP9.  The ALDC of the carry (section 3.2: the pull-up is off while
-*    its output is low): MP10 (VDD to GC, gate COB) charges MP9's gate to
-*    VDD while COB is low; the pass transistors MN13 (GC = CI when P) and
-*    MN14 (GC = A when PN) bring the inverted output's value (GC = CO)
-*    to the gate.  Inferred: with the gate driven from COB alone (the
-*    text's reading), COB could never rise again once low, since nothing
-*    else pulls it up; the pass transistors turn MP9 on before COB must
-*    rise, and MP10, which COB low turns on, completes GC to VDD.
+*    the node COB = !CO pulled down by G | CI&P (MN9, MN11, MN12), pulled
+*    up by MP9.  The ALDC of the carry (section 3.2: the pull-up is off
+*    while its output is low): MP10 (VDD to GC, gate COB) charges MP9's
+*    gate to VDD while COB is low; the pass transistors MN13 (GC = CI when
+*    P) and MN14 (GC = G when PN) bring the inverted output's value
+*    (GC = CO) to the gate.  Inferred: with the gate driven from COB alone
+*    (the text's reading), COB could never rise again once low, since
+*    nothing else pulls it up; the pass transistors turn MP9 on before COB
+*    must rise, and MP10, which COB low turns on, completes GC to VDD.
 *  - Outputs through inverters: S = !SN (MN8/MP8), CO = !COB (MN15/MP15).
 *  With both ALDCs working, no input state has a path from VDD to VSS;
 *  MP9's gate tied to VSS (the planted fault of the product requirements,
@@ -44,28 +49,36 @@
 *  candidate checked at mos_ss -40 C and 150 C, mos_tt 25 C and mos_ff
 *  -40 C, and checked as a pseudo-NMOS gate: with MP9's gate on VSS the
 *  carry's pull-down must still hold CO at 90 % of VDD or more; see its
-*  header).  Picked: MP5 W 0.15 um (0.30 was slower; 0.50, in an earlier
-*  sweep, left S unswitched at every point), pass gates 0.60, MP9 0.50
-*  (0.80 was faster on CO but failed the ratio check: CO at 0.049 V at
-*  mos_ss 125 C with MP9 on), MP10 0.15; at mos_ss 1.08 V 125 C, 0.0234
-*  pF: worst S 0.6347 ns, worst CO 0.4747 ns.  Other devices: NMOS 0.74
-*  (carry pull-down, CO and S inverters) or 0.50, PMOS 1.00-1.12 (output
-*  inverters) or 0.70.  All L 0.13 um.  The layout is not drawn yet
-*  (layout-plan.md beside this file); its drawn widths are to replace
-*  these and the sizing run to be repeated.
+*  header).  Run on this schematic (the widths below, as drawn) on
+*  2026-12-18: picked MP5 W 0.15 um, pass gates 0.60, MP9 0.50, MP10 0.15;
+*  at mos_ss 1.08 V 125 C, 0.0234 pF: worst S 0.6255 ns, worst CO 0.6201
+*  ns.  The next-best (MP10 0.30): S 0.6259 ns, CO 0.6436 ns.  Every
+*  candidate with MP9 at 0.80 failed the ratio check (CO at 0.014 V at
+*  mos_ss 125 C with MP9 on).  Other devices: the widths of the drawn
+*  layout (magic/draw_odax_fapn_1.tcl): NMOS 0.70 (carry pull-down, CO
+*  and S inverters), 0.64/0.74 (odax_ha_1's), 0.50 (MN4, MN13, MN14),
+*  0.30 (MN7); PMOS 1.12 (MP15, MP2, MP3), 0.93 (MP8), 0.84 and 0.64
+*  (odax_ha_1's), 0.70 (MP4), 0.30 (MP6).  All L 0.13 um.
 ************************************************************************
 .SUBCKT odax_fapn_1 S CO A B CI VDD VSS
 *.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
-* P = A^B: transmission-gate XOR
-MN0 AN A VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MP0 AN A VDD VDD sg13_lv_pmos m=1 w=700.00n l=130.00n ng=1
-MN1 P AN B VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MP1 P A B VDD sg13_lv_pmos m=1 w=700.00n l=130.00n ng=1
-MN2 P B AN VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MP2 P B A VDD sg13_lv_pmos m=1 w=700.00n l=130.00n ng=1
-* PN = !P, CIN = !CI
-MN3 PN P VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MP3 PN P VDD VDD sg13_lv_pmos m=1 w=700.00n l=130.00n ng=1
+* N1 = !(A&B) (NAND), G = A&B, PN = !(N1&(A|B)) = !(A^B) (OAI), P = !PN:
+* odax_ha_1's structure
+MN0 N1 A nn1 VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 nn1 B VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 N1 A VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
+MP1 N1 B VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
+MN2 G N1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP2 G N1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN16 PN N1 nn2 VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN17 nn2 A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN18 nn2 B VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP16 PN N1 VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
+MP17 PN A pp3 VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
+MP18 pp3 B VDD VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
+MN3 P PN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP3 P PN VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+* CIN = !CI
 MN4 CIN CI VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MP4 CIN CI VDD VDD sg13_lv_pmos m=1 w=700.00n l=130.00n ng=1
 * sum block: SN = !S = CI ? P : PN, transmission gates
@@ -78,19 +91,18 @@ MP5 SN GS VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MP6 GS SN VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN7 GS SN S VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 * S = !SN
-MN8 S SN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP8 S SN VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
-* carry block: COB = !CO, pseudo-NMOS pull-down A&B | CI&P
-MN9 COB A x1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN10 x1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN11 COB CI x2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN12 x2 P VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-* carry pull-up and its ALDC: GC = P ? CI : A (pass), charged to VDD by MP10
+MN8 S SN VSS VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
+MP8 S SN VDD VDD sg13_lv_pmos m=1 w=930.00n l=130.00n ng=1
+* carry block: COB = !CO, pseudo-NMOS pull-down G | CI&P
+MN9 COB G VSS VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
+MN11 COB CI x2 VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
+MN12 x2 P VSS VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
+* carry pull-up and its ALDC: GC = P ? CI : G (pass), charged to VDD by MP10
 MP9 COB GC VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MP10 GC COB VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MN13 GC P CI VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MN14 GC PN A VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN14 GC PN G VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 * CO = !COB
-MN15 CO COB VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN15 CO COB VSS VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
 MP15 CO COB VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 .ENDS
