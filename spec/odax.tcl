@@ -78,54 +78,49 @@ set levels {
 # (tcl/odax/static.tcl), whose report lists every state.
 # Reasoning: with the level drivers working, every rest state draws only
 # leakage; a pull-up left on draws its on-current, three decades or more
-# above that leakage (odax_fapn_1's schematic with the carry pull-up's gate
-# tied to VSS, in the states with CO high: 57112 nA at slow 125 C against
-# 1.96 nA working; 100418 against 0.308 at typ 25 C; 58879 against 0.0133
-# at slow -40 C; 165673 against 158.3 at fast 150 C; same CDL and scratch
-# copy as the table below).  A limit 10 times the working figure keeps a
-# decade or more on each side.
+# above that leakage (odax_fapn_1's extracted netlist with the carry
+# pull-up's gate tied to VSS, tests/cases/odax_fapn_1/
+# fault_pullup_gate_low.patch, in the states with CO high: 58748 nA at slow
+# 125 C against 2.78 nA working).  A limit 10 times the working figure
+# keeps a decade or more on each side.
 # Each limit is 10 times the greatest state current of two cells at that
 # corner and temperature, rounded up to one significant digit:
-#  - odax_fapn_1's schematic (cells/odax_fapn_1/odax_fapn_1.cdl, md5
-#    186e4aba, 29 devices, its M lines called as X lines for the kit
-#    models) put in place of the extracted netlist;
+#  - odax_fapn_1's extracted netlist (the layout of commit 285557a);
 #  - odax_fa_1's extracted netlist (the static 28-transistor adder of the
 #    same function, every state leakage only).
 # Measured with the static step (`tclsh bin/odax.tcl static <cell> -corner
-# C -temp T`) in scratch copies of the project: odax_fa_1 at commit 0a8609c
-# with this step added, odax_fapn_1's schematic on the tree of 0d02f96 with
-# this CDL; nA, greatest state in brackets:
-#   key        odax_fa_1        odax_fapn_1 (schematic)   limit
-#   typ,-40    0.121 (000)      0.0844 (000)              2
-#   typ,25     0.314 (001)      0.308  (000)              4
-#   typ,27     0.332 (001)      0.329  (000)              4
-#   typ,125    10.56 (110)      13.25  (101)              200
-#   typ,150    25.57 (110)      31.62  (101)              400
-#   slow,-40   0.0233 (000)     0.0133 (000)              0.3
-#   slow,27    0.0419 (000)     0.0298 (000)              0.5
-#   slow,125   1.661 (111)      1.960  (001)              20
-#   slow,150   5.688 (111)      6.649  (001)              70
-#   fast,-40   0.639 (000)      0.554  (000)              7
-#   fast,27    2.566 (001)      2.898  (000)              30
-#   fast,125   56.94 (001)      77.07  (101)              800
-#   fast,150   118.0 (110)      158.3  (101)              2000
-# The figures are to be measured again on odax_fapn_1's extracted netlist
-# once its layout is drawn, and the limits set again from them.
+# C -temp T`): odax_fapn_1 on the tree of 285557a, odax_fa_1 in a scratch
+# copy of commit 0a8609c with this step added; nA, greatest state in
+# brackets:
+#   key        odax_fa_1        odax_fapn_1      limit
+#   typ,-40    0.121 (000)      0.1265 (100)     2
+#   typ,25     0.314 (001)      0.4625 (100)     5
+#   typ,27     0.332 (001)      0.4938 (100)     5
+#   typ,125    10.56 (110)      19.59  (101)     200
+#   typ,150    25.57 (110)      46.56  (011)     500
+#   slow,-40   0.0233 (000)     0.0201 (100)     0.3
+#   slow,27    0.0419 (000)     0.0449 (100)     0.5
+#   slow,125   1.661 (111)      2.782  (011)     30
+#   slow,150   5.688 (111)      8.836  (011)     90
+#   fast,-40   0.639 (000)      0.8241 (100)     9
+#   fast,27    2.566 (001)      4.522  (101)     50
+#   fast,125   56.94 (001)      111.7  (101)     2000
+#   fast,150   118.0 (110)      229.4  (101)     3000
 set static_current {
     odax_fapn_1 {
         typ,-40  2
-        typ,25   4
-        typ,27   4
+        typ,25   5
+        typ,27   5
         typ,125  200
-        typ,150  400
+        typ,150  500
         slow,-40 0.3
         slow,27  0.5
-        slow,125 20
-        slow,150 70
-        fast,-40 7
-        fast,27  30
-        fast,125 800
-        fast,150 2000
+        slow,125 30
+        slow,150 90
+        fast,-40 9
+        fast,27  50
+        fast,125 2000
+        fast,150 3000
     }
 }
 
