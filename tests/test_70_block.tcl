@@ -2,6 +2,8 @@
 # checks, its comparison with the specification (planted mismatches of each
 # kind), the DRC, LVS, STA and netlist verdicts on planted reports, and the
 # gate-level simulation on planted netlists, testbenches and logs.
+# The block's odax cells are the specification's odax_cells (odax_ha_1,
+# odax_fa_1, odax_fapn_1); the checks made per cell run for each of them.
 # The block run takes a few minutes on 3 cores; the rest well under a minute.
 source [file join $::t::root tcl odax block.tcl]
 
@@ -47,6 +49,39 @@ proc planted {patch script} {
 }
 
 # ---------------------------------------------------------------------------
+# The patches of tests/cases that this file applies (block_*.patch): each
+# says in its first line that it is a deliberate test bug for this file,
+# applies to a project copy with no fuzz and no offset (a patch made for an
+# older version of its file fails here, not as a planted case that no longer
+# lands where its header says), changes its files and reverses to them.
+test block.cases_apply_exactly {
+    set d [project_copy block_cases]
+    set pats [lsort [glob -directory [file join $::t::root tests cases] -tails block_*.patch]]
+    check {[llength $pats] > 0} "no block_*.patch in tests/cases"
+    set bad {}
+    foreach rel $pats {
+        if {[catch {
+            set h [patch_header $rel]
+            if {![string match "Deliberate test bug for tests/test_70_block.tcl: *" $h]} {
+                error "its first line does not say it is a deliberate test bug for tests/test_70_block.tcl"
+            }
+            set files [dict get [patch_lines $rel] files]
+            if {![llength $files]} { error "no file in it" }
+            set before [lmap f $files {odax::read_file [file join $d $f]}]
+            set p [file join $::t::root tests cases $rel]
+            set out [exec patch -p1 --forward --batch --fuzz=0 -d $d -i $p]
+            if {[regexp -nocase {offset|fuzz} $out]} { error "applies only with an offset or fuzz: $out" }
+            if {[lmap f $files {odax::read_file [file join $d $f]}] eq $before} { error "changes nothing" }
+            exec patch -p1 -R --batch --fuzz=0 -d $d -i $p
+            if {[lmap f $files {odax::read_file [file join $d $f]}] ne $before} { error "does not reverse to the committed files" }
+        } msg]} {
+            lappend bad "$rel: [lindex [split $msg \n] 0]"
+        }
+    }
+    check {![llength $bad]} "[llength $bad] of [llength $pats] patches: [join $bad { | }]"
+}
+
+# ---------------------------------------------------------------------------
 # The block run
 
 test block.run {
@@ -85,6 +120,11 @@ test block.run_sta_not_negative {
     }
 }
 
+# The odax cells of the spine RTL and how many of each it instantiates by
+# name: the 4-bit adder's eight odax_ha_1, the eight odax_fa_1 of the 8-bit
+# ripple and the four odax_fapn_1 of the 4-bit ripple.
+set ::spine_cells {odax_ha_1 8 odax_fa_1 8 odax_fapn_1 4}
+
 # Instances of each odax cell of the routed netlist, counted here with a
 # plain pattern, against Yosys's own statistics of the elaborated RTL.
 test block.run_keeps_odax_instances {
@@ -92,14 +132,15 @@ test block.run_keeps_odax_instances {
     exec yosys -q -p "read_verilog -specify -lib [file join $::t::root verilog odax.v]; read_verilog [file join $::t::root blocks spine spine.v]; hierarchy -top spine; proc; flatten; techmap; tee -q -o $out stat" 2>@1
     set st [odax::read_file $out]
     set cells [odax::spec blocks spine odax_cells]
-    check {[llength $cells] == 2} "odax cells of the block: $cells"
+    check {[lsort $cells] eq [lsort [dict keys $::spine_cells]]} "odax cells of the block: $cells"
     foreach c $cells {
+        set want [dict get $::spine_cells $c]
         set routed 0
         foreach l [split [odax::read_file [file join $::R 6_final.v]] \n] {
             if {[regexp "^\\s*$c\\s+\\S+\\s*\\(" $l]} { incr routed }
         }
         check {[regexp -line "^\\s+(\\d+)\\s+$c\\s*\$" $st -> rtl]} "no $c in the RTL statistics"
-        check {$rtl == 8} "the RTL has $rtl $c, the spine RTL 8"
+        check {$rtl == $want} "the RTL has $rtl $c, the spine RTL $want"
         check {$routed == $rtl} "routed netlist has $routed $c, the RTL $rtl"
     }
     set bits 0
@@ -136,16 +177,23 @@ test block.no_name {
     one_line_error [odax_cmd block]
 }
 
-foreach {what rel} {
-    lef      lef/odax_ha_1.lef
-    lef_fa   lef/odax_fa_1.lef
-    lib_typ  lib/odax_typ_1p20V_25C.lib
-    lib_slow lib/odax_slow_1p08V_125C.lib
-    cdl      cdl/odax.cdl
-    gds      build/cells/odax_ha_1/odax_ha_1.gds
-    gds_fa   build/cells/odax_fa_1/odax_fa_1.gds
+# The LEF and the cell GDS of each odax cell of the specification's block
+# entry, then the files that all cells share.
+set missing_inputs {}
+foreach c [odax::spec blocks spine odax_cells] {
+    lappend missing_inputs lef_$c lef/$c.lef gds_$c build/cells/$c/$c.gds
+}
+lappend missing_inputs \
+    lib_typ  lib/odax_typ_1p20V_25C.lib \
+    lib_slow lib/odax_slow_1p08V_125C.lib \
+    cdl      cdl/odax.cdl \
     tb       blocks/spine/spine_tb.v
-} {
+test block.missing_inputs_cover_every_cell {
+    foreach c [dict keys $::spine_cells] {
+        check {[dict exists $::missing_inputs lef_$c] && [dict exists $::missing_inputs gds_$c]} "no missing-input case for $c"
+    }
+}
+foreach {what rel} $missing_inputs {
     test block.missing_$what [list apply {{what rel} {
         set dir [block_copy missing_$what]
         file delete [file join $dir $rel]
@@ -224,7 +272,9 @@ test block.spec_unpatched_copy_passes {
 
 # One figure one step off per patch (the next value on the grid, one digit,
 # another cell, pin, port or clock name), in the SDC, config.mk or the
-# specification; the message must name that figure.
+# specification; the message must name that figure.  mkR: the root folder
+# as config.mk writes it.
+set mkR {$(ODAX_ROOT)}
 foreach {patch check want} [list \
     block_sdc_current_design.patch    $sdc_check "*constraint.sdc: current_design is 'spine2', the specification says 'spine'" \
     block_sdc_clock_name.patch        $sdc_check "*constraint.sdc: clock name is 'clk2', the specification says 'clk'" \
@@ -251,8 +301,8 @@ foreach {patch check want} [list \
     block_sdc_max_fanout.patch        $sdc_check "*constraint.sdc: max_fanout is 9, the specification says 8" \
     block_spec_max_fanout.patch       $sdc_check "*constraint.sdc: max_fanout is 8, the specification says 7" \
     block_config_density.patch        $cfg_check "*PLACE_DENSITY*0.61*0.60*" \
-    block_config_die_area.patch       $cfg_check "*config.mk: DIE_AREA is 0 0 115 116, the specification says 0 0 115 115" \
-    block_config_core_area.patch      $cfg_check "*config.mk: CORE_AREA is 20.16 22.68 95.04 94.50, the specification says 20.16 22.68 94.56 94.50" \
+    block_config_die_area.patch       $cfg_check "*config.mk: DIE_AREA is 0 0 125 126, the specification says 0 0 125 125" \
+    block_config_core_area.patch      $cfg_check "*config.mk: CORE_AREA is 20.16 22.68 105.60 105.84, the specification says 20.16 22.68 105.12 105.84" \
     block_config_design_name.patch    $cfg_check "*config.mk: DESIGN_NAME is 'spine2', the specification says 'spine'" \
     block_config_platform.patch       $cfg_check "*config.mk: PLATFORM is 'nokit', the specification says 'ihp-sg13g2'" \
     block_config_sdc_file.patch       $cfg_check "*config.mk: SDC_FILE is '*/blocks/spine/constraints.sdc', not '*/blocks/spine/constraint.sdc'*" \
@@ -261,12 +311,12 @@ foreach {patch check want} [list \
     block_config_dont_use_fa.patch    $cfg_check "*config.mk: odax_fa_1 is not in DONT_USE_CELLS" \
     block_config_dont_use_register.patch $cfg_check "*config.mk: the register cell sg13g2_dfrbp_1 is in DONT_USE_CELLS" \
     block_spec_odax_cells.patch       $cfg_check "*config.mk: odax_ha_2 is not in DONT_USE_CELLS" \
-    block_spec_odax_cells_one.patch   $cfg_check "*config.mk: ADDITIONAL_LEFS is '*/lef/odax_ha_1.lef */lef/odax_fa_1.lef', the specification's odax cells give '*/lef/odax_ha_1.lef'" \
-    block_config_lefs.patch           $cfg_check "*config.mk: ADDITIONAL_LEFS is '*/lef/odax_ha_2.lef */lef/odax_fa_1.lef', the specification's odax cells give '*/lef/odax_ha_1.lef */lef/odax_fa_1.lef'" \
-    block_config_lefs_fa.patch        $cfg_check "*config.mk: ADDITIONAL_LEFS is '*/lef/odax_ha_1.lef */lef/odax_fa_2.lef', the specification's odax cells give '*/lef/odax_ha_1.lef */lef/odax_fa_1.lef'" \
-    block_config_lefs_missing.patch   $cfg_check "*config.mk: ADDITIONAL_LEFS is '*/lef/odax_ha_1.lef', the specification's odax cells give '*/lef/odax_ha_1.lef */lef/odax_fa_1.lef'" \
-    block_config_gds.patch            $cfg_check "*config.mk: ADDITIONAL_GDS is '*/odax_ha_2.gds */odax_fa_1.gds', the specification's odax cells give '*/odax_ha_1.gds */odax_fa_1.gds'" \
-    block_config_gds_fa.patch         $cfg_check "*config.mk: ADDITIONAL_GDS is '*/odax_ha_1.gds */odax_fa_2.gds', the specification's odax cells give '*/odax_ha_1.gds */odax_fa_1.gds'" \
+    block_spec_odax_cells_one.patch   $cfg_check "*config.mk: ADDITIONAL_LEFS is '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef', the specification's odax cells give '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_1.lef'" \
+    block_config_lefs.patch           $cfg_check "*config.mk: ADDITIONAL_LEFS is '$mkR/lef/odax_ha_2.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef', the specification's odax cells give '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef'" \
+    block_config_lefs_fa.patch        $cfg_check "*config.mk: ADDITIONAL_LEFS is '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_2.lef $mkR/lef/odax_fapn_1.lef', the specification's odax cells give '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef'" \
+    block_config_lefs_missing.patch   $cfg_check "*config.mk: ADDITIONAL_LEFS is '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fapn_1.lef', the specification's odax cells give '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef'" \
+    block_config_gds.patch            $cfg_check "*config.mk: ADDITIONAL_GDS is '$mkR/build/cells/odax_ha_1/odax_ha_2.gds $mkR/build/cells/odax_fa_1/odax_fa_1.gds $mkR/build/cells/odax_fapn_1/odax_fapn_1.gds', the specification's odax cells give '$mkR/build/cells/odax_ha_1/odax_ha_1.gds $mkR/build/cells/odax_fa_1/odax_fa_1.gds $mkR/build/cells/odax_fapn_1/odax_fapn_1.gds'" \
+    block_config_gds_fa.patch         $cfg_check "*config.mk: ADDITIONAL_GDS is '$mkR/build/cells/odax_ha_1/odax_ha_1.gds $mkR/build/cells/odax_fa_1/odax_fa_2.gds $mkR/build/cells/odax_fapn_1/odax_fapn_1.gds', the specification's odax cells give '$mkR/build/cells/odax_ha_1/odax_ha_1.gds $mkR/build/cells/odax_fa_1/odax_fa_1.gds $mkR/build/cells/odax_fapn_1/odax_fapn_1.gds'" \
     block_config_typ_libs.patch       $cfg_check "*config.mk: ADDITIONAL_TYP_LIBS is '*/odax_typ_1p20V_26C.lib', the specification's typ corner gives '*/odax_typ_1p20V_25C.lib'" \
     block_config_slow_libs.patch      $cfg_check "*config.mk: ADDITIONAL_SLOW_LIBS is '*/odax_slow_1p08V_126C.lib', the specification's slow corner gives '*/odax_slow_1p08V_125C.lib'" \
     block_config_fast_libs.patch      $cfg_check "*config.mk: sets ADDITIONAL_FAST_LIBS, but the specification's corner_rc has no fast corner" \
@@ -275,6 +325,66 @@ foreach {patch check want} [list \
         set msg [planted $patch $check]
         check {[string match $want $msg]} "$patch: failed for another reason: $msg"
     }} $patch $check $want]
+}
+
+# For each odax cell of the specification's block entry, one at a time:
+# config.mk with that cell (and only it) left out of DONT_USE_CELLS, or its
+# LEF or GDS in ADDITIONAL_LEFS or ADDITIONAL_GDS replaced by the next drive
+# strength's name (<cell> with _1 made _2), or its LEF line dropped.  Each
+# edit is made here on a copy of the committed config.mk (the edited file is
+# build/tmp/config_per_cell/<case>/spine/config.mk); the comparison with the
+# specification must fail and name that cell's entry.
+proc cfg_edit {tag text} {
+    set f [file join [odax::build tmp] config_per_cell $tag spine config.mk]
+    file mkdir [file dirname $f]
+    odax::write_file $f $text
+    return $f
+}
+test block.config_per_cell {
+    set b [odax::spec blocks spine]
+    set cells [dict get $b odax_cells]
+    check {[lsort $cells] eq [lsort [dict keys $::spine_cells]]} "odax cells of the block: $cells"
+    set cfg [odax::read_file [file join $::t::root blocks spine config.mk]]
+    # the unedited copy passes, so each case below fails on its edit alone
+    odax::block::check_config [cfg_edit unedited $cfg] $b
+    set lefs [lmap x $cells {string cat $mkR/lef/$x.lef}]
+    set gdss [lmap x $cells {string cat $mkR/build/cells/$x/$x.gds}]
+    foreach c $cells {
+        check {[regexp {^(.*)_1$} $c -> stem]} "$c: no _1 drive suffix"
+        set c2 ${stem}_2
+        # DONT_USE_CELLS: the cell's word renamed on the DONT_USE_CELLS lines only
+        set out {}
+        set hits 0
+        foreach l [split $cfg \n] {
+            if {[regexp {^\s*export\s+DONT_USE_CELLS\s} $l]} {
+                incr hits [regsub -all "(^|\\s)${c}(\\s|\$)" $l "\\1${c2}\\2" l]
+            }
+            lappend out $l
+        }
+        check {$hits == 1} "$c is named $hits times in DONT_USE_CELLS"
+        set msg [must_raise {odax::block::check_config [cfg_edit dont_use_$c [join $out \n]] $b}]
+        check {$msg eq "config.mk: $c is not in DONT_USE_CELLS"} "$c DONT_USE_CELLS: $msg"
+        # ADDITIONAL_LEFS and ADDITIONAL_GDS: the cell's file renamed
+        foreach {var from to list} [list \
+                ADDITIONAL_LEFS $mkR/lef/$c.lef $mkR/lef/$c2.lef $lefs \
+                ADDITIONAL_GDS  $mkR/build/cells/$c/$c.gds $mkR/build/cells/$c/$c2.gds $gdss] {
+            check {[regexp -all -- "***=$from" $cfg] == 1} "$from is not named once in config.mk"
+            set e [string map [list $from $to] $cfg]
+            set got [lmap x $list {expr {$x eq $from ? $to : $x}}]
+            set msg [must_raise {odax::block::check_config [cfg_edit [string tolower $var]_$c $e] $b}]
+            check {$msg eq "config.mk: $var is '[join $got]', the specification's odax cells give '[join $list]'"} "$c $var: $msg"
+        }
+        # the cell's LEF dropped from ADDITIONAL_LEFS: the first word of the
+        # assignment with its line break, the continuation line, or the +=
+        # line, whichever names it
+        set e [string map [list "$mkR/lef/$c.lef \\\n                              " "" \
+                               " \\\n                              $mkR/lef/$c.lef" "" \
+                               "\nexport ADDITIONAL_LEFS += $mkR/lef/$c.lef" ""] $cfg]
+        check {$e ne $cfg} "$c: no LEF line to drop"
+        set got [lsearch -all -inline -not -exact $lefs $mkR/lef/$c.lef]
+        set msg [must_raise {odax::block::check_config [cfg_edit lef_dropped_$c $e] $b}]
+        check {$msg eq "config.mk: ADDITIONAL_LEFS is '[join $got]', the specification's odax cells give '[join $lefs]'"} "$c LEF dropped: $msg"
+    }
 }
 
 test block.sdc_unknown_line_fails {
@@ -527,23 +637,28 @@ test block.sta_verdict_error_line {
 }
 
 # Netlist: each odax cell's instances as in the RTL, flops only the register
-# cell; one cell one off (each side) while the other matches, for each cell.
+# cell; for each odax cell of the specification's block entry, that cell one
+# off (each side) or absent while the others match.
 test block.netlist_verdict_planted {
     set b [odax::spec blocks spine]
-    set rtl {odax_ha_1 8 odax_fa_1 8 flops 40}
-    set ok {odax_ha_1 8 odax_fa_1 8 sg13g2_dfrbp_1 40 sg13g2_or2_1 4}
-    check {[odax::block::netlist_verdict $ok $rtl $b] eq {odax_ha_1 8 odax_fa_1 8 sg13g2_dfrbp_1 40}}
-    foreach {c other} {odax_ha_1 odax_fa_1 odax_fa_1 odax_ha_1} {
-        foreach k {7 9} {
-            set msg [must_raise {odax::block::netlist_verdict [list $c $k $other 8 sg13g2_dfrbp_1 40] $rtl $b}]
-            check {$msg eq "routed netlist has $k $c, the RTL 8"} $msg
+    set cells [dict get $b odax_cells]
+    check {[lsort $cells] eq [lsort [dict keys $::spine_cells]]} "odax cells of the block: $cells"
+    set rtl [dict merge $::spine_cells {flops 45}]
+    set ok [dict merge $::spine_cells {sg13g2_dfrbp_1 45 sg13g2_or2_1 4}]
+    check {[odax::block::netlist_verdict $ok $rtl $b] eq [dict merge [dict filter $ok key odax_*] {sg13g2_dfrbp_1 45}]}
+    foreach c $cells {
+        set n [dict get $::spine_cells $c]
+        foreach k [list [expr {$n - 1}] [expr {$n + 1}]] {
+            set routed [dict replace $ok $c $k]
+            set msg [must_raise {odax::block::netlist_verdict $routed $rtl $b}]
+            check {$msg eq "routed netlist has $k $c, the RTL $n"} $msg
         }
-        set msg [must_raise {odax::block::netlist_verdict [list $other 8 sg13g2_dfrbp_1 40] $rtl $b}]
-        check {$msg eq "routed netlist has 0 $c, the RTL 8"} $msg
+        set msg [must_raise {odax::block::netlist_verdict [dict remove $ok $c] $rtl $b}]
+        check {$msg eq "routed netlist has 0 $c, the RTL $n"} $msg
     }
-    must_raise {odax::block::netlist_verdict {odax_ha_1 8 odax_fa_1 8 sg13g2_dfrbp_1 39} $rtl $b}
-    must_raise {odax::block::netlist_verdict {odax_ha_1 8 odax_fa_1 8 sg13g2_dfrbp_1 41} $rtl $b}
-    must_raise {odax::block::netlist_verdict {odax_ha_1 8 odax_fa_1 8 sg13g2_dfrbp_1 39 sg13g2_dfrbpq_1 1} $rtl $b}
+    must_raise {odax::block::netlist_verdict [dict replace $ok sg13g2_dfrbp_1 44] $rtl $b}
+    must_raise {odax::block::netlist_verdict [dict replace $ok sg13g2_dfrbp_1 46] $rtl $b}
+    must_raise {odax::block::netlist_verdict [dict replace $ok sg13g2_dfrbp_1 44 sg13g2_dfrbpq_1 1] $rtl $b}
 }
 
 # ---------------------------------------------------------------------------
@@ -652,7 +767,7 @@ test block.run_sim_all_vectors {
     check {$nv == [llength $::V]} "$nv V lines, [llength $::V] vectors listed"
     set lines [llength [split [string trim [odax::read_file [file join $::B sim vectors.txt]]] \n]]
     check {$lines == [llength $::V]} "vectors.txt has $lines lines"
-    check {[regexp -line {^ODAX-SIM CHECKED (\d+) (\d+) MISMATCHES 0$} [odax::read_file $log] -> a b] && $a == $nv && $b == $nv}
+    check {[regexp -line {^ODAX-SIM CHECKED (\d+) (\d+) (\d+) MISMATCHES 0$} [odax::read_file $log] -> a b c] && $a == $nv && $b == $nv && $c == $nv}
 }
 
 # The testbench on the RTL with the odax Verilog models (no flow needed).
@@ -699,11 +814,12 @@ proc swap_between {text cell i j pin} {
     set text [string replace $text $a2 $b2 $s2]
     return [string replace $text $a1 $b1 $s1]
 }
-# The nth odax_fa_1 made an odax_ha_1 (its CI left unconnected).
-proc fa_to_ha {text nth} {
-    lassign [inst_span $text odax_fa_1 $nth] a b
+# The nth instance of a full adder cell (odax_fa_1 or odax_fapn_1) made an
+# odax_ha_1 (its CI left unconnected).
+proc fa_to_ha {text nth {cell odax_fa_1}} {
+    lassign [inst_span $text $cell $nth] a b
     set s [string range $text $a $b]
-    set s [regsub {odax_fa_1} $s odax_ha_1]
+    set s [regsub $cell $s odax_ha_1]
     set s [regsub {,?\s*\.CI\s*\([^()]*\)} $s ""]
     set s [regsub {\(\s*,} $s "("]
     return [string replace $text $a $b $s]
@@ -716,19 +832,24 @@ proc routed_copy {tag text} {
 set ::routed_v [file join $::R 6_final.v]
 
 foreach {tag edit part} {
-    fa_s_co      {swap_pins $t odax_fa_1 3 S CO}  8-bit
-    fa_a_nets    {swap_between $t odax_fa_1 1 6 A} 8-bit
-    fa_to_ha     {fa_to_ha $t 2}                  8-bit
-    ha_s_co      {swap_pins $t odax_ha_1 1 S CO}  4-bit
+    fa_s_co      {swap_pins $t odax_fa_1 3 S CO}    fa
+    fa_a_nets    {swap_between $t odax_fa_1 1 6 A}   fa
+    fa_to_ha     {fa_to_ha $t 2}                    fa
+    ha_s_co      {swap_pins $t odax_ha_1 1 S CO}    ha
+    fapn_s_co    {swap_pins $t odax_fapn_1 3 S CO}  fapn
+    fapn_a_nets  {swap_between $t odax_fapn_1 1 3 A} fapn
+    fapn_to_ha   {fa_to_ha $t 2 odax_fapn_1}        fapn
 } {
     test block.sim_planted_netlist.$tag [list apply {{tag edit part} {
         set t [odax::read_file $::routed_v]
         set e [eval $edit]
         check {$e ne $t} "the edit changed nothing"
         set msg [must_raise {sim_on $tag [routed_copy $tag $e]}]
-        check {[regexp {^simulation: mismatches: 8-bit sum wrong on (\d+) vector\(s\), 4-bit on (\d+),} $msg -> n8 n4]} "failed for another reason: $msg"
+        check {[regexp {^simulation: mismatches: 8-bit sum wrong on (\d+) vector\(s\), 4-bit on (\d+), 4-bit odax_fapn_1 on (\d+),} $msg -> fa ha fapn]} "failed for another reason: $msg"
         # the planted part fails, the other part passes
-        if {$part eq "8-bit"} { check {$n8 > 0 && $n4 == 0} $msg } else { check {$n4 > 0 && $n8 == 0} $msg }
+        foreach p {fa ha fapn} {
+            if {$p eq $part} { check {[set $p] > 0} $msg } else { check {[set $p] == 0} $msg }
+        }
     }} $tag $edit $part]
 }
 
@@ -783,7 +904,7 @@ proc sim_verdict_of {text {vectors {}}} {
     if {$vectors eq ""} { set vectors $::V }
     return [odax::block::sim_verdict $text $vectors]
 }
-# The V line of vector k with field f (0 = index, 1.. = a8 b8 ci8 s8 co8 a b ci s co) set to value.
+# The V line of vector k with field f (0 = index, 1.. = a8 b8 ci8 s8 co8 a b ci s co s4p co4p) set to value.
 proc sim_set_field {text k f value} {
     set out {}
     foreach l [split $text \n] {
@@ -798,7 +919,7 @@ proc sim_set_field {text k f value} {
 proc sim_drop_last {text} {
     set n [llength $::V]
     set t [regsub -line "^ODAX-SIM V [expr {$n - 1}] .*\n" $text ""]
-    set t [regsub -line {^ODAX-SIM CHECKED .*$} $t "ODAX-SIM CHECKED [expr {$n - 1}] [expr {$n - 1}] MISMATCHES 0"]
+    set t [regsub -line {^ODAX-SIM CHECKED .*$} $t "ODAX-SIM CHECKED [expr {$n - 1}] [expr {$n - 1}] [expr {$n - 1}] MISMATCHES 0"]
     return $t
 }
 
@@ -819,31 +940,48 @@ test block.sim_verdict_counts_just_past {
     check {[string match "*read $n vectors, [expr {$n + 1}] were listed*" $msg]} $msg
     # the testbench's own count one short or one over, the V lines complete
     foreach c [list [expr {$n - 1}] [expr {$n + 1}]] {
-        set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $c $n MISMATCHES 0"]
-        must_raise {sim_verdict_of $t}
-        set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $n $c MISMATCHES 0"]
-        must_raise {sim_verdict_of $t}
+        foreach counts [list "$c $n $n" "$n $c $n" "$n $n $c"] {
+            set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $counts MISMATCHES 0"]
+            set msg [must_raise {sim_verdict_of $t}]
+            check {[string match "*the testbench counts *, $n vectors were listed" $msg]} $msg
+        }
     }
-    set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $n $n MISMATCHES 1"]
+    set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $n $n $n MISMATCHES 0"]
+    check {$t eq $::sim_case} "the case's CHECKED line is not '$n $n $n MISMATCHES 0'"
+    set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $n $n MISMATCHES 0"]
+    check {[string match "*CHECKED line unreadable*" [must_raise {sim_verdict_of $t}]]}
+    set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $n $n $n MISMATCHES 1"]
     check {[string match "*counts 1 mismatch*" [must_raise {sim_verdict_of $t}]]}
 }
 # one output one off, in each part and each output, while the rest is right
 test block.sim_verdict_output_off {
     set base [sim_verdict_of $::sim_case]
-    # vector 1: ff + 00 + 1 = 100; f + 0 + 1 = 10
-    foreach {f value part} {4 01 8-bit 5 0 8-bit 9 1 4-bit 10 0 4-bit} {
+    # vector 1: ff + 00 + 1 = 100 (the odax_fa_1 ripple); f + 0 + 1 = 10 (the
+    # odax_ha_1 adder, and the odax_fapn_1 ripple on the low four bits)
+    foreach {f value part} {4 01 fa 5 0 fa 9 1 ha 10 0 ha 11 1 fapn 12 0 fapn} {
         set t [sim_set_field $::sim_case 1 $f $value]
         check {$t ne $::sim_case}
         set msg [must_raise {sim_verdict_of $t}]
-        if {$part eq "8-bit"} {
-            check {[string match "*8-bit sum wrong on 1 vector(s), 4-bit on 0,*" $msg]} $msg
-        } else {
-            check {[string match "*8-bit sum wrong on 0 vector(s), 4-bit on 1,*" $msg]} $msg
-        }
+        set want [dict create fa 0 ha 0 fapn 0]
+        dict set want $part 1
+        check {[string match "*8-bit sum wrong on [dict get $want fa] vector(s), 4-bit on [dict get $want ha], 4-bit odax_fapn_1 on [dict get $want fapn],*" $msg]} $msg
+    }
+    # a sum whose carry is moved into a wider sum field (the value of
+    # {co,s} kept): each output must have its own width
+    foreach {fs vs fc name w} {4 100 5 s8 8 9 10 10 s 4 11 10 12 s4p 4} {
+        set t [sim_set_field [sim_set_field $::sim_case 1 $fs $vs] 1 $fc 0]
+        set msg [must_raise {sim_verdict_of $t}]
+        check {[string match "simulation: vector 1 shows $name = $vs, not a $w-bit value*" $msg]} $msg
+    }
+    foreach {f name} {5 co8 10 co 12 co4p} {
+        set msg [must_raise {sim_verdict_of [sim_set_field $::sim_case 1 $f 2]}]
+        check {[string match "simulation: vector 1 shows $name = 2, not a 1-bit value*" $msg]} $msg
     }
     # an unknown value, wrong inputs, out of order
     must_raise {sim_verdict_of [sim_set_field $::sim_case 3 4 xx]}
     check {[string match "*unknown value*" [must_raise {sim_verdict_of [sim_set_field $::sim_case 3 10 z]}]]}
+    check {[string match "*unknown value*" [must_raise {sim_verdict_of [sim_set_field $::sim_case 3 12 x]}]]}
+    check {[string match "*V line unreadable*" [must_raise {sim_verdict_of [sim_set_field $::sim_case 3 12 ""]}]]}
     check {[string match "*vector 2 drove*" [must_raise {sim_verdict_of [sim_set_field $::sim_case 2 1 01]}]]}
     set t [string map {"ODAX-SIM V 5 " "ODAX-SIM V 6 "} $::sim_case]
     check {[string match "*V line for vector 6 where vector 5 was due*" [must_raise {sim_verdict_of $t}]]}
@@ -859,8 +997,11 @@ test block.sim_verdict_lines {
         no_checked    [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case ""] "*no CHECKED*" \
         no_read       [regsub -line {^ODAX-SIM READ .*$} $::sim_case ""] "*no READ*" \
         no_reset      [regsub -line {^ODAX-SIM RESET .*$} $::sim_case ""] "*no RESET*" \
-        reset_one     [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 1 0"] "*after reset*" \
-        reset_x       [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET xx 0 0 0"] "*after reset*" \
+        reset_one     [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 1 0 0 0"] "*after reset*" \
+        reset_x       [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET xx 0 0 0 0 0"] "*after reset*" \
+        reset_fapn    [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0 1 0"] "*after reset*" \
+        reset_fapn_co [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0 0 1"] "*after reset*" \
+        reset_short   [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0"] "*RESET line unreadable*" \
         empty         "" "*no READ*" \
         cut_lines     [join [lrange [split $::sim_case \n] 0 100] \n] "*vectors checked*" \
         cut_in_line   [string range $::sim_case 0 [expr {[string first "ODAX-SIM V 100 " $::sim_case] + 20}]] "*V line unreadable*" \

@@ -1,12 +1,19 @@
 // spine: a stand-in for the csla4 block of the odax product requirements
-// (section 5) until the carry-select cells are drawn.  Two registered adders
-// in one block:
+// (section 5) until the carry-select cells are drawn.  Three registered
+// adders in one block:
 //  - a 4-bit adder, s = a + b + ci, of odax_ha_1 half adders instantiated by
 //    name: each bit is two half adders (a^b, then with the carry in) and an
 //    OR of their carries;
 //  - an 8-bit ripple-carry adder, {co8, s8} = a8 + b8 + ci8, of eight
 //    odax_fa_1 full adders instantiated by name, the carry of each bit into
-//    the CI of the next.
+//    the CI of the next;
+//  - beside it, a 4-bit ripple-carry adder, {co4p, s4p} = a8[3:0] +
+//    b8[3:0] + ci8, of four odax_fapn_1 full adders (the pseudo-NMOS adder
+//    with level drivers, the same function as odax_fa_1) instantiated by
+//    name, the carry of each bit into the CI of the next.  It reads the low
+//    four bits of the odax_fa_1 ripple's input registers (a8_q[3:0],
+//    b8_q[3:0]) and its carry-in register ci8_q, and has output registers
+//    of its own.
 // The registers on the inputs and outputs are inferred flops that the flow
 // maps to the kit's sg13g2_dfrbp_1 (asynchronous active-low reset).
 module spine (
@@ -21,7 +28,9 @@ module spine (
     input  wire [7:0] b8,
     input  wire       ci8,
     output reg  [7:0] s8,
-    output reg        co8
+    output reg        co8,
+    output reg  [3:0] s4p,
+    output reg        co4p
 );
     // ---- 4-bit adder of odax_ha_1
     reg  [3:0] a_q, b_q;
@@ -95,6 +104,29 @@ module spine (
         end else begin
             s8  <= sum8;
             co8 <= c8[8];
+        end
+    end
+
+    // ---- 4-bit ripple-carry adder of odax_fapn_1, on the low four bits of
+    // the odax_fa_1 ripple's input registers and its carry-in register
+    wire [3:0] sum4p;
+    wire [4:0] c4p;
+
+    assign c4p[0] = ci8_q;
+
+    generate
+        for (i = 0; i < 4; i = i + 1) begin : fapn_slice
+            odax_fapn_1 u_fapn (.S(sum4p[i]), .CO(c4p[i+1]), .A(a8_q[i]), .B(b8_q[i]), .CI(c4p[i]));
+        end
+    endgenerate
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            s4p  <= 4'b0;
+            co4p <= 1'b0;
+        end else begin
+            s4p  <= sum4p;
+            co4p <= c4p[4];
         end
     end
 endmodule

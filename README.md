@@ -4,16 +4,16 @@ Open datapath cells (adders, three-input XORs, majority gates, carry-select
 muxes) for the IHP SG13G2 130 nm open process, drawn by hand in Magic, that
 drop into the kit's sg13g2_stdcell rows. Written in Tcl.
 
-Status: two cells, `odax_ha_1` (half adder, 11 sites) and `odax_fa_1` (the
-28-transistor mirror full adder, 18 sites), go through every sign-off step
-(layout, views, kit DRC, LVS, characterisation at the typ and slow corners,
-functional check after extraction, independent re-simulation, a datasheet
-against a kit-built equivalent, a routed block with a gate-level simulation).
-`odax_fapn_1` (the lead paper's pseudo-NMOS adder with level drivers) has
-its hand CDL, its sizing run and the specification's static-current limits,
-and the `static` step checks cells like it; its layout is not drawn yet
-(`cells/odax_fapn_1/layout-plan.md`).  Everything else of the product
-requirements is on `UNMET.md`.
+Status: three cells go through every sign-off step (layout, views, kit
+DRC, LVS, characterisation at the typ and slow corners, functional check
+after extraction, independent re-simulation, a datasheet against a
+kit-built equivalent, a routed block with a gate-level simulation):
+`odax_ha_1` (half adder, 11 sites), `odax_fa_1` (the 28-transistor mirror
+full adder, 18 sites) and `odax_fapn_1` (the lead paper's adder: a
+pseudo-NMOS carry and a pass-gate sum, each with a level driver on its weak
+pull-up; 34 transistors, 30 sites), which the `static` step also checks
+against the specification's static-current limits.  Everything else of the
+product requirements is on `UNMET.md`.
 
 ## The two commands
 
@@ -55,7 +55,7 @@ committed file.
 
 ## Reports
 
-- `docs/<cell>.md` (`docs/odax_ha_1.md`, `docs/odax_fa_1.md`): the cell's datasheet beside its
+- `docs/<cell>.md` (`docs/odax_ha_1.md`, `docs/odax_fa_1.md`, `docs/odax_fapn_1.md`): the cell's datasheet beside its
   kit-built equivalent (the specification's `kit_equivalent`; for odax_ha_1
   sg13g2_xor2_1 + sg13g2_and2_1): area, sites, transistors, and at the typ
   and slow corners the delay of every arc, energy per transition, and the
@@ -66,7 +66,8 @@ committed file.
   `datasheet_peer` pairs with a second odax cell (odax_fapn_1 with
   odax_fa_1) has that cell's energy and static current beside its own.
 - `docs/block_spine.md`: the routed stand-in block (a registered 4-bit
-  adder of odax_ha_1 and an 8-bit ripple adder of odax_fa_1).
+  adder of odax_ha_1, an 8-bit ripple adder of odax_fa_1 and a 4-bit
+  ripple adder of odax_fapn_1).
 - `docs/ci-time.md`: how the time of views, check, char and the test suite
   grows with cells, and the projected CI time for twenty three-input cells.
 - `UNMET.md`: everything of the product requirements not built or not met.
@@ -76,7 +77,7 @@ committed file.
 | folder | what |
 |---|---|
 | `spec/odax.tcl` | the specification file: row template (with how it was measured), corners, VOL/VOH limits, tolerances, cells, blocks |
-| `cells/<cell>/` | a cell's sources: the Magic layout `.mag` and the hand-written `.cdl` (odax_fa_1 and odax_fapn_1: also `sizing.tcl`, the simulation that chose its device sizes; odax_fapn_1: `layout-plan.md`, no `.mag` yet) |
+| `cells/<cell>/` | a cell's sources: the Magic layout `.mag` and the hand-written `.cdl` (odax_fa_1 and odax_fapn_1: also `sizing.tcl`, the simulation that chose its device sizes; odax_fapn_1: `layout-plan.md`, the plan its drawing script follows) |
 | `magic/draw_<cell>.tcl` | the script that draws a cell's `.mag`; tests/test_20_views.tcl shows that it reproduces the committed file |
 | `lef/`, `lib/`, `verilog/`, `cdl/` | committed views, named like the kit's `libs.ref/sg13g2_stdcell/` folders |
 | `tcl/odax/` | the Tcl package behind `bin/odax.tcl`, a file per step |

@@ -7,16 +7,9 @@ listed here as `test: NAME`; the test runner counts it as a listed miss, not
 as a failure. No release is cut while this list holds a row.
 
 ## Cells not built (odax product requirements, section 2)
-odax_ha_1 and odax_fa_1 are drawn. Reason for all below: the cells are
-drawn one issue at a time, each through every sign-off step, the first
-five before any other.
-- odax_fapn_1 (first five): its hand CDL (29 devices) and its sizing run
-  are in cells/odax_fapn_1/, and the static-current step, its limits and
-  the datasheet's peer columns are built for it, but its layout is not
-  drawn, so no gate runs on it.  Its thirteen signal nets did not route on
-  the row template's Metal1 tracks in the column orders tried;
-  cells/odax_fapn_1/layout-plan.md holds the plan (column order, poly
-  bridges, Metal2 straps) and what is still open.
+odax_ha_1, odax_fa_1 and odax_fapn_1 are drawn. Reason for all below: the
+cells are drawn one issue at a time, each through every sign-off step, the
+first five before any other.
 - odax_xor3_1 (first five)
 - odax_csmx_1 (first five)
 - odax_fa_2, odax_fa_4, odax_ha_2, odax_csmx_2, odax_xnor3_1, odax_maj3_1,
@@ -37,9 +30,14 @@ five before any other.
 ## Blocks (section 5)
 - csla4 (4-bit carry-select adder with a binary-to-excess-1 converter, plus
   an 8-bit ripple adder): not built; the stand-in block `spine` goes through
-  the flow instead: a registered 4-bit adder of odax_ha_1 and the 8-bit
-  ripple adder of odax_fa_1 with sg13g2_dfrbp_1 registers. The carry-select
-  part needs the carry-select mux, which is not drawn.
+  the flow instead: a registered 4-bit adder of odax_ha_1, the 8-bit
+  ripple adder of odax_fa_1 and a 4-bit ripple adder of odax_fapn_1 with
+  sg13g2_dfrbp_1 registers. The carry-select part needs the carry-select
+  mux, which is not drawn.
+- The odax_fapn_1 ripple in spine is 4 bits, not 8: with eight bits the
+  slow corner's setup slack was -0.041 ns at the 5.0 ns clock of the
+  specification (a `block spine` run on 25c7cd9 with the 8-bit RTL; each
+  odax_fapn_1 CI -> CO stage takes about 0.48 ns there).
 - The SPEF of each corner_rc pair in the specification is compared with the
   file that the OpenSTA script reads, not with what the flow wrote: the
   ORFS logs do not name the file that OpenRCX writes (always
@@ -49,13 +47,6 @@ five before any other.
   is not characterised yet, see above).
 
 ## Planted faults (section 6)
-- level driver pull-up gate tied low (odax_fapn_1): the static-current
-  step (`tclsh bin/odax.tcl static`) and the test that applies the patch
-  (static.fault_pullup_gate_low.odax_fapn_1 in tests/test_57_static.tcl)
-  are built; the patch (tests/cases/odax_fapn_1/fault_pullup_gate_low.patch)
-  changes the layout, which is not drawn.  On the schematic with MP9's
-  gate on VSS, the step fails at the slow corner, 125 C, in the four states
-  with CO high and names CO (a scratch run, not a CI test).
 - S and D0 inputs of odax_csmx_1 swapped: the cell is not drawn.
 
 ## Damaged copies (section 7)
@@ -71,15 +62,28 @@ five before any other.
   the gap grows enough for a swap to be planted.
 - the least of pin B's capacitance range put for its greatest: the range is
   about 1.5 % wide, too narrow to be seen; that plant is made on pin A only.
+- test: indep.point_typ.odax_fapn_1
+- test: indep.point_slow.odax_fapn_1
+  odax_fapn_1's CI capacitance in the Liberty is not what the independent
+  bench measures at the report point (CI run on 25c7cd9): at typ,
+  capacitance 0.01724 pF against 0.01604 (7.5 %), fall_capacitance 0.01980
+  against 0.01743 (13.6 %), the greatest of fall_capacitance_range 0.03759
+  against 0.02039 (84 %); at slow 4.9 %, 8.8 % and 56 %.  The two do not
+  measure the same thing here: the Liberty takes the mean and the extremes
+  over every slew and load of the table, the bench the mean and extremes
+  over the input states at the report point, and CI's charge on a falling
+  edge varies from 0.0142 to 0.0376 pF over the table (the other inputs
+  of all three cells stay within about 15 %).  CI is the one input of the
+  cell that drives a diffusion (MN13's source, whose drain GC MP10 holds
+  at VDD until COB rises), which may make its charge depend on the edge's
+  length; no run has separated that part.  What would settle it: the bench
+  taking its extremes over the table's corner points, or a Liberty figure
+  defined at one point.
 - "min for max" of a timing table: every odax_ha_1 arc holds one input state,
   so the Liberty has no merged arc; the greatest-delay rule is tested on a
   planted merged arc instead.
 
 ## Static current (odax product requirements, section 4)
-- The specification's static_current limits of odax_fapn_1 are 10 times
-  the greatest state current of its schematic (its CDL taken as the
-  netlist) and of odax_fa_1's extracted netlist; they are to be set again
-  from odax_fapn_1's own extracted netlist once it is drawn.
 - The step judges the current out of VDD only: a current that an input's
   driver alone carries to VSS through a pass transistor (an input held
   high onto a node that an NMOS holds low) is in its report's Iin column
@@ -153,7 +157,25 @@ five before any other.
   A and B to S and CO are faster. An 8-bit ripple of odax_fa_1 goes
   through CI -> CO seven times.
 
+- odax_fapn_1 is slower, larger and uses more energy per transition than
+  odax_fa_1 and than its kit-built equivalent (docs/odax_fapn_1.md, made
+  by `tclsh bin/odax.tcl report odax_fapn_1` on the tree of 25c7cd9): at
+  typ, the report slew and load, its greatest delay is 0.5711 ns (B -> CO,
+  fall) against the kit-built 0.3875 ns; its mean energy drawn from VDD
+  over the 24 input edges is 68.86 fJ against 41.86 fJ (odax_fa_1) and
+  46.74 fJ (kit-built); its area is 54.43 um2 (30 sites) against 52.62 um2
+  of the kit-built cells side by side, unrouted.  Its carry path CI -> CO
+  takes 0.2515 ns at worst against the kit-built 0.1907 ns.  The lead
+  paper's low-power claim is not reproduced at 1.2 V with this schematic:
+  P, PN and G come from odax_ha_1's static structure (12 more devices than
+  the first schematic's transmission-gate XOR, cells/odax_fapn_1/
+  layout-plan.md) and every path from A or B goes through it.
+
 ## Views and reports
+- The 8-bit ripple of each adder beside the same ripple of its kit-built
+  equivalent (odax product requirements, section 4): not in any datasheet
+  (docs/odax_fa_1.md, docs/odax_fapn_1.md); the report step does not build
+  a ripple.
 - Datasheets (section 4): `odax.tcl report <cell>` writes docs/<cell>.md for
   any drawn cell that has its Liberty files (docs/odax_ha_1.md,
   docs/odax_fa_1.md). Not in a datasheet: the fast corner (above) and

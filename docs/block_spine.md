@@ -1,14 +1,19 @@
-# The spine block: odax_ha_1 and odax_fa_1 routed in a block
+# The spine block: odax_ha_1, odax_fa_1 and odax_fapn_1 routed in a block
 
 `spine` stands in for the product's csla4 block (odax product requirements,
-section 5) until the carry-select cells are drawn. It holds two registered
+section 5) until the carry-select cells are drawn. It holds three registered
 adders, routed together:
 
 - a 4-bit adder, s = a + b + ci, each bit made of two odax_ha_1 half adders
   and an OR of their carries (9 input and 5 output register bits);
 - an 8-bit ripple-carry adder, {co8, s8} = a8 + b8 + ci8, of eight
   odax_fa_1 full adders, the CO of each bit into the CI of the next (17
-  input and 9 output register bits).
+  input and 9 output register bits);
+- beside it, a 4-bit ripple-carry adder, {co4p, s4p} = a8[3:0] + b8[3:0] +
+  ci8, of four odax_fapn_1 full adders (the pseudo-NMOS adder with level
+  drivers), the CO of each bit into the CI of the next. It reads the low
+  four bits of the odax_fa_1 ripple's a8 and b8 registers and its ci8
+  register, and has 5 output register bits of its own.
 
 The odax cells are instantiated by name in `blocks/spine/spine.v`; the
 registers are inferred and mapped to the kit's sg13g2_dfrbp_1.
@@ -43,8 +48,8 @@ Icarus Verilog (`iverilog -g2005 -Ttyp`, then `vvp`) compiles the routed
 sg13g2_udp.v) and the testbench `blocks/spine/spine_tb.v`. The testbench
 lives beside the RTL because the product command reads it on every run, as
 it reads the RTL and the SDC; tests/cases holds only the tests' planted
-inputs (a short testbench, a testbench without the 8-bit compare, a
-simulator log).
+inputs (a short testbench, a testbench without the compare of the
+odax_fa_1 ripple's sum, a simulator log of a passing run).
 
 The vectors are the specification's: a fixed list of 24 (0+0+0; ff+00+1
 and 00+ff+1, a full ripple from ci; ff+ff+1 and ff+ff+0; 80+80+0; 7f+01+0;
@@ -56,10 +61,15 @@ holds reset for two cycles and reads the outputs (all must be 0), then
 drives one vector per cycle through the input registers and reads the
 output registers two rising edges later. It prints one line per vector
 with the inputs and the outputs as the simulator shows them, its own
-compare, and its counts. The verdict (odax::block::sim_verdict) recomputes
-a8+b8+ci8 and a+b+ci for every line itself and asks for: every listed
-vector once and in order, its own inputs, no x or z, no mismatch, the
-testbench's counts equal to the number of vectors listed, and the end line.
+compare, and its counts (one for each adder). The verdict
+(odax::block::sim_verdict) recomputes a8+b8+ci8, a+b+ci and
+a8[3:0]+b8[3:0]+ci8 for every line itself and asks for: every listed
+vector once and in order, its own inputs, no x or z, each output as wide as
+its port, no mismatch, the testbench's three counts equal to the number of
+vectors listed, and the end line. The fixed list gives the odax_fapn_1
+ripple, on the low four bits, a full ripple from ci8 (f+0+1), a ripple from
+bit 0 to its carry-out (f+1+0), all-generate and a generate at each of its
+bits alone.
 A compile error or any compile message other than the kit models'
 "ifnone with an edge-sensitive path is not supported", a non-zero exit, a
 missing netlist or a time-out (300 s guard) fails.
@@ -71,47 +81,73 @@ OpenSTA step's.
 tests/test_70_block.tcl plants, on copies of the routed netlist: S and CO
 of one odax_fa_1 swapped; the A nets of two odax_fa_1 swapped; one
 odax_fa_1 replaced by an odax_ha_1 (CI left open); S and CO of one
-odax_ha_1 swapped. Each must fail with mismatches in its own part and none
-in the other. A netlist cut in half, an empty one, one with an unknown cell
-and a missing one must fail; a testbench that stops one vector early must
-fail; a testbench that never compares the 8-bit sum must still fail on the
-swapped netlist (from the verdict's own sums) and pass on the routed one.
+odax_ha_1 swapped; and the same three for odax_fapn_1 (S and CO of one
+swapped, the A nets of two swapped, one replaced by an odax_ha_1). Each
+must fail with mismatches in its own adder and none in the other two. A
+netlist cut in half, an empty one, one with an unknown cell and a missing
+one must fail; a testbench that stops one vector early must fail; a
+testbench that never compares the odax_fa_1 ripple's sum must still fail
+on the swapped netlist (from the verdict's own sums) and pass on the routed
+one. The per-cell checks (instances kept by the flow, the netlist verdict
+with each cell one off and absent, a missing LEF or GDS, config.mk's
+DONT_USE_CELLS, ADDITIONAL_LEFS and ADDITIONAL_GDS) run for each odax cell
+of the specification's `odax_cells` with its own count: 8 odax_ha_1, 8
+odax_fa_1, 4 odax_fapn_1.
 
 ## Floorplan
 
-Die 115 x 115 um, core 20.16 22.68 94.56 94.50 (74.40 x 71.82 um, 155 sites
-by 19 rows), place density 0.60. It was sized from the cell area of a Yosys
-mapping of spine.v to the kit's typ Liberty plus the LEF sizes of the odax
-cells: 40 sg13g2_dfrbp_1, 4 sg13g2_or2_1, 8 odax_ha_1 (5.28 x 3.78 um) and
-8 odax_fa_1 (8.64 x 3.78 um) make 2562 um^2, 48 % of the core, under the
-place density with room for the flow's port buffers. A smaller core was
-not tried. The previous 100 x 100 die (core 59.52 x 56.70 um) would have
-been 76 % full before buffering, above the place density.
+Die 125 x 125 um, core 20.16 22.68 105.12 105.84 (84.96 x 83.16 um, 177
+sites by 22 rows), place density 0.60. The cell area of a Yosys 0.69
+mapping of spine.v (`synth -top spine -flatten`, `dfflibmap` without the
+sg13g2_dfrbpq cells and `abc`, both with the kit's typ Liberty, then
+`stat -liberty` with the kit's and the odax typ Liberty; the command is in
+the specification file's `blocks` comment) is 3043 um^2: 45
+sg13g2_dfrbp_1, 4 sg13g2_or2_1, 8 odax_ha_1 (5.28 x 3.78 um), 8 odax_fa_1
+(8.64 x 3.78 um) and 4 odax_fapn_1 (14.40 x 3.78 um), 43 % of the core,
+under the place density with room for the flow's port and resizer
+buffers. The core was first sized for an 8-bit odax_fapn_1 ripple (3471
+um^2 in the same mapping, 49 %) and kept when the ripple was made 4 bits.
+The core before the odax_fapn_1 ripple (74.40 x 71.82 um) would be 57 %
+full before buffering, 3 % (about 160 um^2) under the place density, while
+the flow's buffers took 464 um^2 in the run of c39524a (design area 3026
+um^2 against 2562 um^2 mapped then). A core between the two was not tried.
 
 ## Figures
 
-From `tclsh bin/odax.tcl block spine` on commit c39524a (the working tree
-differed from it only in the "Made by" lines of docs/odax_ha_1.md and
-docs/odax_fa_1.md, which the block does not read), 3 cores; its
-build/blocks/spine/block.rpt:
+From `taskset -c 4-7 tclsh bin/odax.tcl block spine` on commit 25c7cd9 with
+the working-tree changes of the task that made the odax_fapn_1 ripple 4
+bits (not yet committed; block.rpt says "working tree differs from it"),
+ORFS with NUM_CORES=3 on CPUs 4-7; its build/blocks/spine/block.rpt:
 
 | item | value |
 |---|---|
-| routed cells (6_final.v) | 115: 8 odax_fa_1, 8 odax_ha_1, 40 sg13g2_dfrbp_1, 4 sg13g2_or2_1, 46 sg13g2_buf_1, 9 sg13g2_buf_4; 656 fill cells (6_final.def) |
-| odax instances | 8 odax_ha_1 and 8 odax_fa_1 routed, the same in the RTL (Yosys elaboration) |
-| design area | 3026 um^2, 57 % of the core (die 115 x 115 um) |
+| routed cells (6_final.v) | 130: 8 odax_fa_1, 4 odax_fapn_1, 8 odax_ha_1, 45 sg13g2_dfrbp_1, 4 sg13g2_or2_1, 52 sg13g2_buf_1, 9 sg13g2_buf_4; 995 fill cells (6_final.def) |
+| odax instances | 8 odax_ha_1, 8 odax_fa_1 and 4 odax_fapn_1 routed, the same in the RTL (Yosys elaboration); 45 sg13g2_dfrbp_1, as many as the RTL's flop bits |
+| design area | 3551 um^2, 50 % of the core (die 125 x 125 um) |
 | clock | clk, 5.0 ns; input and output delay 1.0 ns; uncertainty 0.10 ns; derate 0.95 early, 1.05 late |
-| gate-level simulation | 224 vectors checked (24 fixed, 200 drawn), 0 mismatches, outputs 0 after reset |
-| typ worst setup / hold slack | 2.3146 ns / 0.2397 ns |
-| slow worst setup / hold slack | 0.8129 ns / 0.4367 ns |
+| gate-level simulation | 224 vectors checked on each of the three adders (24 fixed, 200 drawn with seed 20261217), 0 mismatches, outputs 0 after reset |
+| typ worst setup / hold slack | 2.1978 ns / 0.2409 ns |
+| slow worst setup / hold slack | 0.6566 ns / 0.4391 ns |
 | kit DRC (no density) | 0 violations |
 | kit LVS (deep) | Status PASS, 0 errors |
-| times | flow 94 s, simulation under 1 s, DRC 59 s, LVS 9 s, STA 1 s; 163 s in all (3 cores) |
+| times | flow 93 s, simulation under 1 s, DRC 41 s, LVS 6 s, STA 1 s; 141 s in all |
 
-The slowest register-to-register path at slow is the 8-bit carry chain:
-from the b8[0] register through seven odax_fa_1 CO stages (0.42 to 0.44 ns
-each) and the S of bit 7 into the s8[7] register (arrival 4.2267 ns,
-required 5.0396 ns).
+The slowest register-to-register path at slow is the odax_fa_1 ripple:
+from the ci8 register through eight odax_fa_1 stages (the CO of bits 0 to
+6, 0.43 to 0.47 ns each, then the S of bit 7) into the s8[7] register
+(arrival 4.3881 ns, required 5.0447 ns). The report gives the worst path
+only, so the odax_fapn_1 ripple's own slack is not in it; it has three CO
+stages before its last S or CO against the odax_fa_1 ripple's seven.
+
+An earlier version of this block had an 8-bit odax_fapn_1 ripple beside
+the odax_fa_1 one. Its run (same command, the tree of 25c7cd9 with that
+version's changes, never committed) passed every verdict but OpenSTA: its
+block.rpt gives a slow-corner worst setup slack of -0.0407 ns, on s8p[7],
+the top sum bit of that ripple, by the notes of the run (CI -> CO of
+odax_fapn_1 about 0.48 ns a stage at slow). The ripple was then made 4
+bits, as the issue for the cell asks ("a 4-bit ripple adder of it beside
+the odax_fa_1 one"); the clock period and the limits were left as they
+are.
 
 ## Limits of this run
 
@@ -130,15 +166,17 @@ required 5.0396 ns).
   passed the kit DRC, so that report is not reproduced here.
 - KLayout 0.30.8 crashed (signal 11, in a worker thread of the kit deck's
   sg13g2_maximal table) in three runs of the block's DRC made with
-  `--mp=3 --density_thr=3` on the day of these figures: one of the 4-bit
-  block, one inside a `tests/run.tcl test_70_block` run of this block, and
+  `--mp=3 --density_thr=3` on 17 December 2026, the day of the block's
+  figures of commit c39524a: one of the 4-bit block, one inside a
+  `tests/run.tcl test_70_block` run of the block with the odax_fa_1
+  ripple (before the odax_fapn_1 ripple was added), and
   one in a CI run of commit cf70d3e on 6 CPUs (block.run and
   block.run_drc_zero failed on it). The block's DRC verdict failed on each
   crash, as it should. `--density_thr` sets the thread count of every
   KLayout process of run_drc.py, and the KLayout issue "iHP DRC causes
   segfaults randomly" traces crashes of this kind with the kit's deck to
   threads that collide. The DRC step now runs `--mp=3 --density_thr=1`
-  (the tables side by side, one thread each): five runs in a row on this
+  (the tables side by side, one thread each): five runs in a row on that
   block's 6_final.gds passed, 41 to 42 s each against 59 s with 3 threads.
-  The figures above were made with 3 threads.
+  The figures above were made with `--density_thr=1`.
 - csla4 itself is not built (see the unmet list).

@@ -1,0 +1,280 @@
+# odax_fapn_1 datasheet
+
+Made by `tclsh bin/odax.tcl report odax_fapn_1` on the tree of commit 25c7cd983ac8.
+
+odax_fapn_1 beside odax_fa_1, the drawn cell of the same function that the specification's
+`datasheet_peer` entry names for it (in energy per transition and static current), and
+beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells with the same
+ports, wired as the specification's `kit_equivalent` entry says:
+
+```
+U1 sg13g2_xor2_1 A=A B=B X=P
+U2 sg13g2_xor2_1 A=P B=CI X=S
+U3 sg13g2_and2_1 A=A B=B X=G
+U4 sg13g2_a21oi_1 A1=P A2=CI B1=G Y=COn
+U5 sg13g2_inv_1 A=COn Y=CO
+```
+
+Area and transistors are read from lef/odax_fapn_1.lef and cells/odax_fapn_1/odax_fapn_1.cdl, and for the
+kit-built equivalent from the kit's sg13g2_stdcell LEF and CDL (its cells side by side in
+one row, no routing). Every delay, energy and static current below was simulated by the
+command above with ngspice and the kit's models (cornerMOSlv.lib), every side through the
+same bench (tcl/odax/datasheet.tcl on the procs of tcl/odax/char.tcl, its default mode),
+one ngspice session a side and corner, one for each corner's input shaping stage and one
+a corner for the static current at every temperature (run folders
+build/report/odax_fapn_1/<corner>/):
+- odax_fapn_1: the netlist with parasitics that `tclsh bin/odax.tcl views odax_fapn_1` extracts from the
+  layout (build/cells/odax_fapn_1/odax_fapn_1_pex.spice);
+- odax_fa_1: its netlist with parasitics, made the same way (build/cells/odax_fa_1/odax_fa_1_pex.spice);
+- kit-built: the kit's SPICE netlists of its cells (libs.ref/sg13g2_stdcell/spice/
+  sg13g2_stdcell.spice: schematic devices with their diffusion areas, no wiring parasitics).
+
+Bench, at every corner: input edges from char's shaping stage (two inverters of kit _1
+sizes), time-scaled to a 20-80 % time of the specification's report slew, 0.0966 ns; the report
+load, 0.0234 pF, on every output. Each single-input change from each state of the other
+inputs is simulated, rising and falling, with the outputs settled at the end of its window.
+- Delay: input at 50 % of VDD to output at 50 %; rise and fall name the output's edge.
+- Energy per transition: for one input edge, the energy drawn from VDD over char's window for
+  that edge (about 1.99 ns from the edge's start at the report point),
+  VDD times the charge that the VDD source gives, the load's charging included (a rising output
+  takes about C_load x VDD^2 from VDD, a falling one none). Internal energy: the Liberty's
+  convention (tcl/odax/char.tcl), VDD times the mean of the charge from VDD and the charge into
+  VSS, less VDD x C_load x swing / 2 for each output that switches, summed over those outputs.
+- Static current: the current into the VDD pin at a DC operating point (.op) with the inputs
+  held at each state, in pA. Leakage power: the Liberty's convention, the power of the VDD
+  source and of the inputs held high (their gate leakage), in pW.
+- Static current per temperature: the current out of the VDD source only, in pA, at a DC
+  operating point (.op) of each input state, the inputs held at 0 or VDD by ideal voltage
+  sources (their currents, the gate leakage that inputs held high feed, not counted), the
+  outputs open; at each temperature of the specification's `temps` and the corner's own
+  (typ: -40, 25, 27, 125, 150; slow: -40, 27, 125, 150 C).
+  One session a corner holds one instance of every side, each with its own VDD and input
+  sources, and runs the operating point at each temperature in turn (`option temp`) and each
+  input state (the input sources set with `alter`). The `static` step (tcl/odax/static.tcl)
+  judges the same current, from a deck of its own, against the specification's static_current
+  limits. Greatest: the state of greatest magnitude.
+- Liberty columns: lib/odax_<corner>.lib (`tclsh bin/odax.tcl char -corner <corner>`) read at
+  the report point. The step fails when a simulated figure of odax_fapn_1 lies outside the
+  specification's tolerance of it (delay: the larger of 5.0 % and 0.002 ns; internal energy:
+  3.0 %; leakage: 2.0 %); none did in this run.
+
+## Area and devices
+
+| | odax_fapn_1 | kit-built (sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_and2_1 + sg13g2_a21oi_1 + sg13g2_inv_1) |
+|---|---|---|
+| width x height (um) | 14.40 x 3.78 | 13.92 x 3.78 |
+| area (um2) | 54.4320 | 52.6176 |
+| sites (0.48 um) | 30 | 29 |
+| transistors | 34 | 34 |
+
+## typ corner (typ_1p20V_25C: mos_tt, 1.20 V, 25 C)
+
+### Delay (ns), slew 0.0966 ns, load 0.0234 pF
+
+Every arc of lib/odax_typ_1p20V_25C.lib; `when`: the state of the other inputs (an arc without a
+`when` in the Liberty is shown with the one state that makes it switch).
+
+| arc | when | odax_fapn_1 rise | odax_fapn_1 fall | kit-built rise | kit-built fall | Liberty rise | Liberty fall |
+|---|---|---|---|---|---|---|---|
+| A -> S | !B&!CI | 0.5069 | 0.5068 | 0.3875 | 0.2913 | 0.5069 | 0.5068 |
+| A -> S | !B&CI | 0.5168 | 0.4138 | 0.3350 | 0.3301 | 0.5168 | 0.4138 |
+| A -> S | B&!CI | 0.5693 | 0.4514 | 0.3619 | 0.2740 | 0.5693 | 0.4514 |
+| A -> S | B&CI | 0.4956 | 0.4728 | 0.3248 | 0.3065 | 0.4956 | 0.4728 |
+| A -> CO | !B&CI | 0.4164 | 0.4985 | 0.3324 | 0.2974 | 0.4164 | 0.4985 |
+| A -> CO | B&!CI | 0.2964 | 0.5690 | 0.2200 | 0.2238 | 0.2964 | 0.5690 |
+| B -> S | !A&!CI | 0.5199 | 0.5086 | 0.3857 | 0.2856 | 0.5199 | 0.5086 |
+| B -> S | !A&CI | 0.5189 | 0.4223 | 0.3293 | 0.3287 | 0.5189 | 0.4223 |
+| B -> S | A&!CI | 0.5695 | 0.4541 | 0.3514 | 0.2729 | 0.5695 | 0.4541 |
+| B -> S | A&CI | 0.4980 | 0.4781 | 0.3235 | 0.2945 | 0.4980 | 0.4781 |
+| B -> CO | !A&CI | 0.4250 | 0.5005 | 0.3306 | 0.2917 | 0.4250 | 0.5005 |
+| B -> CO | A&!CI | 0.2981 | 0.5711 | 0.2244 | 0.2331 | 0.2981 | 0.5711 |
+| CI -> S | !A&!B | 0.2589 | 0.2867 | 0.2345 | 0.1685 | 0.2589 | 0.2867 |
+| CI -> S | !A&B | 0.3525 | 0.2561 | 0.2068 | 0.1787 | 0.3525 | 0.2561 |
+| CI -> S | A&!B | 0.3518 | 0.2561 | 0.2068 | 0.1787 | 0.3518 | 0.2561 |
+| CI -> S | A&B | 0.2585 | 0.2630 | 0.2343 | 0.1685 | 0.2585 | 0.2630 |
+| CI -> CO | !A&B | 0.1871 | 0.2515 | 0.1852 | 0.1907 | 0.1871 | 0.2515 |
+| CI -> CO | A&!B | 0.1871 | 0.2515 | 0.1852 | 0.1907 | 0.1871 | 0.2515 |
+
+Greatest delay of each arc over its states and both output edges:
+
+| arc | odax_fapn_1 | kit-built |
+|---|---|---|
+| A -> S | 0.5693 (B&!CI, rise) | 0.3875 (!B&!CI, rise) |
+| A -> CO | 0.5690 (B&!CI, fall) | 0.3324 (!B&CI, rise) |
+| B -> S | 0.5695 (A&!CI, rise) | 0.3857 (!A&!CI, rise) |
+| B -> CO | 0.5711 (A&!CI, fall) | 0.3306 (!A&CI, rise) |
+| CI -> S | 0.3525 (!A&B, rise) | 0.2345 (!A&!B, rise) |
+| CI -> CO | 0.2515 (A&!B, fall) | 0.1907 (!A&B, fall) |
+
+### Energy per transition (fJ), slew 0.0966 ns, load 0.0234 pF
+
+| input edge | other inputs | outputs | odax_fapn_1 from VDD | odax_fa_1 from VDD | kit-built from VDD | odax_fapn_1 internal | odax_fa_1 internal | kit-built internal | Liberty internal |
+|---|---|---|---|---|---|---|---|---|---|
+| A rise | !B&!CI | S rise | 74.24 | 35.39 | 46.93 | 45.13 | 12.65 | 19.83 | 45.13 |
+| A fall | !B&!CI | S fall | 35.32 | 19.72 | 30.58 | 30.51 | 9.29 | 23.88 | 30.51 |
+| A rise | !B&CI | S fall, CO rise | 74.91 | 46.42 | 51.01 | 46.25 | 23.42 | 24.59 | 46.25 |
+| A fall | !B&CI | S rise, CO fall | 95.05 | 65.91 | 72.29 | 57.46 | 21.91 | 31.32 | 57.46 |
+| A rise | B&!CI | S fall, CO rise | 105.55 | 46.56 | 60.20 | 72.26 | 23.56 | 33.45 | 72.26 |
+| A fall | B&!CI | S rise, CO fall | 108.97 | 65.97 | 74.22 | 66.70 | 21.94 | 33.64 | 66.70 |
+| A rise | B&CI | S rise | 79.74 | 34.11 | 53.47 | 50.29 | 11.14 | 26.05 | 50.29 |
+| A fall | B&CI | S fall | 46.32 | 20.95 | 31.75 | 41.99 | 10.47 | 25.43 | 41.99 |
+| B rise | !A&!CI | S rise | 74.53 | 34.04 | 47.55 | 46.92 | 9.88 | 19.63 | 46.92 |
+| B fall | !A&!CI | S fall | 36.60 | 20.13 | 28.83 | 30.53 | 10.71 | 22.90 | 30.53 |
+| B rise | !A&CI | S fall, CO rise | 74.76 | 46.55 | 51.61 | 47.61 | 22.85 | 24.36 | 47.61 |
+| B fall | !A&CI | S rise, CO fall | 96.34 | 66.94 | 70.49 | 57.51 | 23.40 | 30.32 | 57.51 |
+| B rise | A&!CI | S fall, CO rise | 104.34 | 47.52 | 61.69 | 72.37 | 23.67 | 34.42 | 72.37 |
+| B fall | A&!CI | S rise, CO fall | 110.04 | 65.99 | 72.50 | 66.62 | 22.35 | 32.46 | 66.62 |
+| B rise | A&CI | S rise | 78.34 | 35.38 | 54.90 | 50.23 | 11.61 | 26.96 | 50.23 |
+| B fall | A&CI | S fall | 48.08 | 18.03 | 29.17 | 42.60 | 8.56 | 23.35 | 42.60 |
+| CI rise | !A&!B | S rise | 47.89 | 36.33 | 34.66 | 24.36 | 11.10 | 6.57 | 24.36 |
+| CI fall | !A&!B | S fall | 21.80 | 17.80 | 13.69 | 11.56 | 9.25 | 8.06 | 11.56 |
+| CI rise | !A&B | S fall, CO rise | 54.20 | 49.95 | 40.30 | 31.17 | 24.87 | 13.02 | 31.17 |
+| CI fall | !A&B | S rise, CO fall | 81.12 | 64.23 | 53.58 | 32.86 | 21.37 | 13.52 | 32.86 |
+| CI rise | A&!B | S fall, CO rise | 54.20 | 48.95 | 40.30 | 31.17 | 24.11 | 13.02 | 31.17 |
+| CI fall | A&!B | S rise, CO fall | 81.10 | 64.94 | 53.58 | 32.84 | 22.01 | 13.52 | 32.84 |
+| CI rise | A&B | S rise | 46.46 | 37.62 | 34.66 | 23.34 | 12.44 | 6.55 | 23.34 |
+| CI fall | A&B | S fall | 22.66 | 15.13 | 13.69 | 12.14 | 6.62 | 8.05 | 12.14 |
+| mean of the 24 edges | | | 68.86 | 41.86 | 46.74 | 42.68 | 16.63 | 21.45 | |
+
+### Static current, at the operating point of each input state
+
+| A B CI | odax_fapn_1 I(VDD) pA | kit-built I(VDD) pA | odax_fapn_1 leakage pW | kit-built leakage pW | Liberty leakage pW |
+|---|---|---|---|---|---|
+| 0 0 0 | 455.6 | 544.7 | 546.7 | 653.6 | 546.7 |
+| 0 0 1 | 424.3 | 506.9 | 555.0 | 649.9 | 555.0 |
+| 0 1 0 | 445.5 | 484.0 | 575.4 | 618.2 | 575.4 |
+| 0 1 1 | 442.5 | 463.0 | 610.0 | 660.6 | 610.0 |
+| 1 0 0 | 462.5 | 462.0 | 575.9 | 595.8 | 575.9 |
+| 1 0 1 | 459.5 | 441.1 | 610.5 | 638.2 | 610.5 |
+| 1 1 0 | 413.7 | 480.6 | 578.1 | 702.6 | 578.1 |
+| 1 1 1 | 363.6 | 430.6 | 575.4 | 684.2 | 575.4 |
+| mean | 433.4 | 476.6 | 578.4 | 650.4 | 578.4 |
+
+### Static current per input state and temperature (pA), typ models, 1.20 V
+
+Current out of the VDD source at the operating point; inputs held by ideal sources, outputs open.
+
+| A B CI | -40 C odax_fapn_1 | -40 C odax_fa_1 | -40 C kit-built | 25 C odax_fapn_1 | 25 C odax_fa_1 | 25 C kit-built | 27 C odax_fapn_1 | 27 C odax_fa_1 | 27 C kit-built | 125 C odax_fapn_1 | 125 C odax_fa_1 | 125 C kit-built | 150 C odax_fapn_1 | 150 C odax_fa_1 | 150 C kit-built |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 0 0 | 119.9 | 121.2 | 203.7 | 455.5 | 314.0 | 544.7 | 486.9 | 330.2 | 573.7 | 18626.3 | 9255.0 | 16658.7 | 44091.1 | 21614.0 | 39137.5 |
+| 0 0 1 | 102.3 | 107.4 | 168.2 | 424.3 | 314.3 | 506.9 | 455.1 | 332.5 | 537.1 | 18652.2 | 10426.2 | 17677.6 | 44505.8 | 24426.6 | 41530.4 |
+| 0 1 0 | 117.9 | 90.6 | 147.4 | 445.5 | 282.5 | 484.0 | 476.3 | 299.7 | 514.8 | 18708.0 | 10165.9 | 18461.9 | 44911.7 | 24285.9 | 43867.3 |
+| 0 1 1 | 98.7 | 69.6 | 111.6 | 442.5 | 255.2 | 463.0 | 475.4 | 272.6 | 496.8 | 19545.8 | 10204.1 | 21033.6 | 46559.0 | 24009.5 | 51430.0 |
+| 1 0 0 | 126.5 | 82.6 | 136.8 | 462.5 | 271.4 | 462.0 | 493.8 | 288.6 | 492.1 | 18750.5 | 10371.5 | 18322.6 | 44541.9 | 25167.7 | 44102.9 |
+| 1 0 1 | 107.3 | 53.8 | 101.0 | 459.5 | 236.9 | 441.1 | 493.0 | 253.7 | 474.1 | 19588.3 | 10093.1 | 20894.4 | 46189.3 | 24205.0 | 51665.7 |
+| 1 1 0 | 94.6 | 53.2 | 127.0 | 413.7 | 229.6 | 480.6 | 444.2 | 246.7 | 514.0 | 17951.3 | 10559.6 | 20270.6 | 42258.7 | 25566.2 | 48935.4 |
+| 1 1 1 | 76.8 | 25.7 | 91.3 | 363.6 | 177.8 | 430.6 | 391.4 | 193.4 | 463.8 | 16626.4 | 10053.3 | 20452.3 | 39543.7 | 24935.2 | 49403.9 |
+| greatest (state) | 126.5 (100) | 121.2 (000) | 203.7 (000) | 462.5 (100) | 314.3 (001) | 544.7 (000) | 493.8 (100) | 332.5 (001) | 573.7 (000) | 19588.3 (101) | 10559.6 (110) | 21033.6 (011) | 46559.0 (011) | 25566.2 (110) | 51665.7 (101) |
+| mean | 105.5 | 75.5 | 135.9 | 433.4 | 260.2 | 476.6 | 464.5 | 277.2 | 508.3 | 18556.1 | 10141.1 | 19221.5 | 44075.2 | 24276.3 | 46259.1 |
+
+## slow corner (slow_1p08V_125C: mos_ss, 1.08 V, 125 C)
+
+### Delay (ns), slew 0.0966 ns, load 0.0234 pF
+
+Every arc of lib/odax_slow_1p08V_125C.lib; `when`: the state of the other inputs (an arc without a
+`when` in the Liberty is shown with the one state that makes it switch).
+
+| arc | when | odax_fapn_1 rise | odax_fapn_1 fall | kit-built rise | kit-built fall | Liberty rise | Liberty fall |
+|---|---|---|---|---|---|---|---|
+| A -> S | !B&!CI | 0.7891 | 0.7851 | 0.5930 | 0.4489 | 0.7891 | 0.7851 |
+| A -> S | !B&CI | 0.7997 | 0.6494 | 0.5136 | 0.5103 | 0.7997 | 0.6494 |
+| A -> S | B&!CI | 0.8812 | 0.6996 | 0.5532 | 0.4207 | 0.8812 | 0.6996 |
+| A -> S | B&CI | 0.7690 | 0.7352 | 0.4963 | 0.4730 | 0.7690 | 0.7352 |
+| A -> CO | !B&CI | 0.6503 | 0.7616 | 0.5049 | 0.4585 | 0.6503 | 0.7616 |
+| A -> CO | B&!CI | 0.4552 | 0.8908 | 0.3317 | 0.3395 | 0.4552 | 0.8908 |
+| B -> S | !A&!CI | 0.8082 | 0.7924 | 0.5929 | 0.4369 | 0.8082 | 0.7924 |
+| B -> S | !A&CI | 0.8075 | 0.6623 | 0.5016 | 0.5108 | 0.8075 | 0.6623 |
+| B -> S | A&!CI | 0.8817 | 0.7074 | 0.5372 | 0.4144 | 0.8817 | 0.7074 |
+| B -> S | A&CI | 0.7763 | 0.7429 | 0.4891 | 0.4550 | 0.7763 | 0.7429 |
+| B -> CO | !A&CI | 0.6634 | 0.7694 | 0.5047 | 0.4465 | 0.6634 | 0.7694 |
+| B -> CO | A&!CI | 0.4615 | 0.8937 | 0.3412 | 0.3519 | 0.4615 | 0.8937 |
+| CI -> S | !A&!B | 0.3788 | 0.4408 | 0.3549 | 0.2508 | 0.3788 | 0.4408 |
+| CI -> S | !A&B | 0.5368 | 0.3878 | 0.3097 | 0.2652 | 0.5368 | 0.3878 |
+| CI -> S | A&!B | 0.5361 | 0.3878 | 0.3097 | 0.2652 | 0.5361 | 0.3878 |
+| CI -> S | A&B | 0.3783 | 0.4002 | 0.3545 | 0.2508 | 0.3783 | 0.4002 |
+| CI -> CO | !A&B | 0.2782 | 0.3678 | 0.2784 | 0.2883 | 0.2782 | 0.3678 |
+| CI -> CO | A&!B | 0.2782 | 0.3678 | 0.2784 | 0.2883 | 0.2782 | 0.3678 |
+
+Greatest delay of each arc over its states and both output edges:
+
+| arc | odax_fapn_1 | kit-built |
+|---|---|---|
+| A -> S | 0.8812 (B&!CI, rise) | 0.5930 (!B&!CI, rise) |
+| A -> CO | 0.8908 (B&!CI, fall) | 0.5049 (!B&CI, rise) |
+| B -> S | 0.8817 (A&!CI, rise) | 0.5929 (!A&!CI, rise) |
+| B -> CO | 0.8937 (A&!CI, fall) | 0.5047 (!A&CI, rise) |
+| CI -> S | 0.5368 (!A&B, rise) | 0.3549 (!A&!B, rise) |
+| CI -> CO | 0.3678 (A&!B, fall) | 0.2883 (!A&B, fall) |
+
+### Energy per transition (fJ), slew 0.0966 ns, load 0.0234 pF
+
+| input edge | other inputs | outputs | odax_fapn_1 from VDD | odax_fa_1 from VDD | kit-built from VDD | odax_fapn_1 internal | odax_fa_1 internal | kit-built internal | Liberty internal |
+|---|---|---|---|---|---|---|---|---|---|
+| A rise | !B&!CI | S rise | 58.97 | 28.92 | 38.32 | 35.26 | 10.05 | 16.06 | 35.26 |
+| A fall | !B&!CI | S fall | 28.23 | 15.49 | 23.88 | 24.47 | 7.49 | 18.77 | 24.47 |
+| A rise | !B&CI | S fall, CO rise | 60.32 | 37.71 | 41.61 | 36.98 | 18.68 | 19.87 | 36.98 |
+| A fall | !B&CI | S rise, CO fall | 75.15 | 52.69 | 57.50 | 44.83 | 17.48 | 24.68 | 44.83 |
+| A rise | B&!CI | S fall, CO rise | 84.32 | 37.81 | 48.57 | 57.57 | 18.65 | 26.60 | 57.57 |
+| A fall | B&!CI | S rise, CO fall | 86.01 | 52.76 | 59.42 | 52.13 | 17.52 | 26.86 | 52.13 |
+| A rise | B&CI | S rise | 64.00 | 28.01 | 43.17 | 39.98 | 8.94 | 20.69 | 39.98 |
+| A fall | B&CI | S fall | 36.87 | 16.35 | 25.02 | 33.53 | 8.33 | 20.19 | 33.53 |
+| B rise | !A&!CI | S rise | 59.16 | 27.83 | 38.74 | 36.58 | 7.95 | 15.86 | 36.58 |
+| B fall | !A&!CI | S fall | 29.19 | 15.89 | 22.56 | 24.49 | 8.58 | 18.03 | 24.49 |
+| B rise | !A&CI | S fall, CO rise | 60.21 | 37.83 | 42.02 | 38.01 | 18.33 | 19.66 | 38.01 |
+| B fall | !A&CI | S rise, CO fall | 76.12 | 53.71 | 56.18 | 44.88 | 18.74 | 23.92 | 44.88 |
+| B rise | A&!CI | S fall, CO rise | 83.43 | 38.54 | 49.68 | 57.67 | 18.93 | 27.34 | 57.67 |
+| B fall | A&!CI | S rise, CO fall | 86.91 | 52.94 | 58.18 | 52.20 | 17.91 | 25.99 | 52.20 |
+| B rise | A&CI | S rise | 62.93 | 28.85 | 44.23 | 39.92 | 9.26 | 21.39 | 39.92 |
+| B fall | A&CI | S fall | 38.27 | 14.30 | 23.20 | 34.07 | 6.92 | 18.73 | 34.07 |
+| CI rise | !A&!B | S rise | 38.23 | 29.62 | 28.41 | 19.04 | 8.95 | 5.40 | 19.04 |
+| CI fall | !A&!B | S fall | 17.55 | 14.21 | 10.71 | 9.41 | 7.53 | 6.40 | 9.41 |
+| CI rise | !A&B | S fall, CO rise | 43.79 | 40.45 | 33.03 | 24.95 | 19.81 | 10.66 | 24.95 |
+| CI fall | !A&B | S rise, CO fall | 63.78 | 51.62 | 43.08 | 25.30 | 17.14 | 10.91 | 25.30 |
+| CI rise | A&!B | S fall, CO rise | 43.80 | 39.73 | 33.03 | 24.95 | 19.39 | 10.66 | 24.95 |
+| CI fall | A&!B | S rise, CO fall | 63.77 | 52.09 | 43.08 | 25.29 | 17.55 | 10.91 | 25.29 |
+| CI rise | A&B | S rise | 37.05 | 30.71 | 28.41 | 18.15 | 10.07 | 5.39 | 18.15 |
+| CI fall | A&B | S fall | 18.26 | 11.99 | 10.70 | 9.91 | 5.35 | 6.39 | 9.91 |
+| mean of the 24 edges | | | 54.85 | 33.75 | 37.61 | 33.73 | 13.31 | 17.14 | |
+
+### Static current, at the operating point of each input state
+
+| A B CI | odax_fapn_1 I(VDD) pA | kit-built I(VDD) pA | odax_fapn_1 leakage pW | kit-built leakage pW | Liberty leakage pW |
+|---|---|---|---|---|---|
+| 0 0 0 | 2558.8 | 2313.2 | 2763.5 | 2498.3 | 2763.5 |
+| 0 0 1 | 2620.4 | 2407.1 | 2910.3 | 2607.1 | 2910.2 |
+| 0 1 0 | 2693.6 | 2612.7 | 2916.2 | 2828.4 | 2916.2 |
+| 0 1 1 | 2781.7 | 3366.6 | 3018.6 | 3654.7 | 3018.6 |
+| 1 0 0 | 2584.2 | 2734.6 | 2794.7 | 2960.6 | 2794.7 |
+| 1 0 1 | 2672.3 | 3488.5 | 2897.1 | 3786.9 | 2897.1 |
+| 1 1 0 | 2394.8 | 3101.7 | 2600.7 | 3372.3 | 2600.7 |
+| 1 1 1 | 2317.5 | 3107.5 | 2527.8 | 3386.0 | 2527.8 |
+| mean | 2577.9 | 2891.5 | 2803.6 | 3136.8 | 2803.6 |
+
+### Static current per input state and temperature (pA), slow models, 1.08 V
+
+Current out of the VDD source at the operating point; inputs held by ideal sources, outputs open.
+
+| A B CI | -40 C odax_fapn_1 | -40 C odax_fa_1 | -40 C kit-built | 27 C odax_fapn_1 | 27 C odax_fa_1 | 27 C kit-built | 125 C odax_fapn_1 | 125 C odax_fa_1 | 125 C kit-built | 150 C odax_fapn_1 | 150 C odax_fa_1 | 150 C kit-built |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 0 0 | 19.1 | 23.3 | 38.2 | 44.0 | 41.9 | 70.2 | 2558.8 | 1248.2 | 2313.2 | 7905.3 | 3711.0 | 7017.0 |
+| 0 0 1 | 16.7 | 20.2 | 31.6 | 40.0 | 38.5 | 61.2 | 2620.4 | 1423.0 | 2407.1 | 8260.0 | 4296.7 | 7269.6 |
+| 0 1 0 | 18.3 | 16.6 | 26.3 | 42.0 | 32.9 | 53.7 | 2693.6 | 1502.1 | 2612.7 | 8667.4 | 4795.9 | 8160.9 |
+| 0 1 1 | 15.3 | 13.2 | 18.5 | 39.1 | 28.0 | 44.7 | 2781.7 | 1392.1 | 3366.6 | 8836.0 | 4237.0 | 11220.3 |
+| 1 0 0 | 20.1 | 14.9 | 24.1 | 44.9 | 30.4 | 50.1 | 2584.2 | 1630.2 | 2734.6 | 8080.1 | 5401.2 | 8839.7 |
+| 1 0 1 | 17.1 | 9.6 | 16.2 | 42.0 | 24.0 | 41.1 | 2672.3 | 1490.1 | 3488.5 | 8248.7 | 4782.7 | 11899.1 |
+| 1 1 0 | 15.4 | 9.7 | 23.8 | 37.9 | 22.8 | 52.0 | 2394.8 | 1600.7 | 3101.7 | 7336.3 | 5231.2 | 10067.2 |
+| 1 1 1 | 13.1 | 4.9 | 17.2 | 33.1 | 15.3 | 42.5 | 2317.5 | 1660.6 | 3107.5 | 7310.9 | 5688.3 | 10081.4 |
+| greatest (state) | 20.1 (100) | 23.3 (000) | 38.2 (000) | 44.9 (100) | 41.9 (000) | 70.2 (000) | 2781.7 (011) | 1660.6 (111) | 3488.5 (101) | 8836.0 (011) | 5688.3 (111) | 11899.1 (101) |
+| mean | 16.9 | 14.0 | 24.5 | 40.4 | 29.2 | 51.9 | 2577.9 | 1493.4 | 2891.5 | 8080.6 | 4768.0 | 9319.4 |
+
+## Not in this datasheet
+
+- The fast corner: not characterised yet (on the unmet list).
+- Input capacitance: not given here; the Liberty has the cell's.
+- The kit-built equivalent's wiring between its cells: not extracted (the kit's SPICE
+  netlists carry no parasitics, and no layout of the equivalent is drawn), while odax_fapn_1's
+  netlist holds its own wiring.
+- Static current per temperature at temperatures other than the corner's own is not compared
+  with a Liberty file (none is written for them).
+- odax_fa_1's area, transistors and delays: in its own datasheet (docs/odax_fa_1.md); here it
+  stands beside odax_fapn_1 in energy per transition and static current only.
