@@ -204,6 +204,8 @@ set cells {
 #  odax_fa_1, odax_fapn_1 (the same function, so the same netlist):
 #    P = xor2(A, B); S = xor2(P, CI); G = and2(A, B);
 #    COn = a21oi(A1 = P, A2 = CI, B1 = G) = !((P & CI) | G); CO = inv(COn).
+#  odax_xor3_1: P = xor2(A, B); X = xor2(P, C) (two sg13g2_xor2_1, 16
+#    sites).
 set kit_equivalent {
     odax_ha_1 {
         U1 {sg13g2_xor2_1 {A A B B X S}}
@@ -222,6 +224,10 @@ set kit_equivalent {
         U3 {sg13g2_and2_1  {A A B B X G}}
         U4 {sg13g2_a21oi_1 {A1 P A2 CI B1 G Y COn}}
         U5 {sg13g2_inv_1   {A COn Y CO}}
+    }
+    odax_xor3_1 {
+        U1 {sg13g2_xor2_1 {A A B B X P}}
+        U2 {sg13g2_xor2_1 {A P B C X X}}
     }
 }
 

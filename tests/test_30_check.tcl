@@ -821,18 +821,24 @@ foreach bc [odax::built_cells] {
         }} $bc $name $prop $side]
     }
 
-    # S and CO swapped in the .SUBCKT line: the cell LVS (pins by name)
-    # passes, the array LVS (the cell placed by position) fails.
+    # Two ports swapped in the .SUBCKT line (the two outputs of a cell that
+    # has two, S and CO; an output and an input of a one-output cell, as the
+    # patch's header says): the cell LVS (pins by name) passes, the array
+    # LVS (the cell placed by position) fails.
     test check.fault_port_swap.$bc [list apply {{cell} {
         set d [lvs_copy check_swap_$cell $cell fault_port_swap]
         set want [odax::views::expected_ports $cell]
-        set i [lsearch -exact $want S]; set j [lsearch -exact $want CO]
-        set want [lreplace [lreplace $want $i $i CO] $j $j S]
+        set outs [dict get [odax::spec cells $cell] outputs]
+        set pair [expr {[llength $outs] >= 2 ? [lrange $outs 0 1] : [list [lindex $outs 0] [lindex [dict get [odax::spec cells $cell] inputs] 0]]}]
+        lassign $pair p q
+        set i [lsearch -exact $want $p]; set j [lsearch -exact $want $q]
+        check {$i >= 0 && $j >= 0} "ports $p and $q not in $want"
+        set want [lreplace [lreplace $want $i $i $q] $j $j $p]
         set ports [odax::views::subckt_ports [odax::read_file [file join $d cells $cell $cell.cdl]] $cell]
         check {$ports eq $want} "patched ports $ports, expected $want"
         set r [odax_cmd -dir $d check $cell -only lvs]
         set vd [verdicts [dict get $r out]]
-        check {[dict get $r rc] != 0} "check passed S and CO swapped in the .SUBCKT line"
+        check {[dict get $r rc] != 0} "check passed $p and $q swapped in the .SUBCKT line"
         check {[verdict $vd {LVS cell}] eq "PASS"} "LVS cell (pins by name): [dict get $vd {LVS cell}]"
         check {[verdict $vd {LVS array}] eq "FAIL"} "LVS array: [dict get $vd {LVS array}]"
     }} $bc]

@@ -620,7 +620,7 @@ test report.kit_equivalent_check {
         check {[string match $pattern $m]} "planted entry for $c: '$m' does not match '$pattern'"
     }
     # the specification must hold an entry for the cell
-    must_raise {odax::datasheet::equivalent odax_xor3_1 $cdl}
+    must_raise {odax::datasheet::equivalent odax_maj3_1 $cdl}
 }
 
 # The kit-built equivalent simulated alone at typ (the bench's settledness

@@ -4,16 +4,18 @@ Open datapath cells (adders, three-input XORs, majority gates, carry-select
 muxes) for the IHP SG13G2 130 nm open process, drawn by hand in Magic, that
 drop into the kit's sg13g2_stdcell rows. Written in Tcl.
 
-Status: three cells go through every sign-off step (layout, views, kit
-DRC, LVS, characterisation at the typ and slow corners, functional check
-after extraction, independent re-simulation, a datasheet against a
-kit-built equivalent, a routed block with a gate-level simulation):
-`odax_ha_1` (half adder, 11 sites), `odax_fa_1` (the 28-transistor mirror
-full adder, 18 sites) and `odax_fapn_1` (the lead paper's adder: a
-pseudo-NMOS carry and a pass-gate sum, each with a level driver on its weak
-pull-up; 34 transistors, 30 sites), which the `static` step also checks
-against the specification's static-current limits.  Everything else of the
-product requirements is on `UNMET.md`.
+Status: four cells go through every sign-off step but the routed block
+(layout, views, kit DRC, LVS, characterisation at the typ and slow
+corners, functional check after extraction, independent re-simulation, a
+datasheet against a kit-built equivalent): `odax_ha_1` (half adder, 11
+sites), `odax_fa_1` (the 28-transistor mirror full adder, 18 sites),
+`odax_fapn_1` (the lead paper's adder: a pseudo-NMOS carry and a pass-gate
+sum, each with a level driver on its weak pull-up; 34 transistors, 30
+sites), which the `static` step also checks against the specification's
+static-current limits, and `odax_xor3_1` (three-input XOR, 22
+transistors, 16 sites).  The first three also route in the block `spine`
+with a gate-level simulation.  Everything else of the product
+requirements is on `UNMET.md`.
 
 ## The two commands
 
@@ -55,7 +57,7 @@ committed file.
 
 ## Reports
 
-- `docs/<cell>.md` (`docs/odax_ha_1.md`, `docs/odax_fa_1.md`, `docs/odax_fapn_1.md`): the cell's datasheet beside its
+- `docs/<cell>.md` (`docs/odax_ha_1.md`, `docs/odax_fa_1.md`, `docs/odax_fapn_1.md`, `docs/odax_xor3_1.md`): the cell's datasheet beside its
   kit-built equivalent (the specification's `kit_equivalent`; for odax_ha_1
   sg13g2_xor2_1 + sg13g2_and2_1): area, sites, transistors, and at the typ
   and slow corners the delay of every arc, energy per transition, and the

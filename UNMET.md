@@ -7,10 +7,9 @@ listed here as `test: NAME`; the test runner counts it as a listed miss, not
 as a failure. No release is cut while this list holds a row.
 
 ## Cells not built (odax product requirements, section 2)
-odax_ha_1, odax_fa_1 and odax_fapn_1 are drawn. Reason for all below: the
-cells are drawn one issue at a time, each through every sign-off step, the
-first five before any other.
-- odax_xor3_1 (first five)
+odax_ha_1, odax_fa_1, odax_fapn_1 and odax_xor3_1 are drawn. Reason for
+all below: the cells are drawn one issue at a time, each through every
+sign-off step, the first five before any other.
 - odax_csmx_1 (first five)
 - odax_fa_2, odax_fa_4, odax_ha_2, odax_csmx_2, odax_xnor3_1, odax_maj3_1,
   odax_maji3_1, odax_gp_1, odax_fapnx_1 (second group)
@@ -34,6 +33,8 @@ first five before any other.
   ripple adder of odax_fa_1 and a 4-bit ripple adder of odax_fapn_1 with
   sg13g2_dfrbp_1 registers. The carry-select part needs the carry-select
   mux, which is not drawn.
+- odax_xor3_1 is not in a block yet: spine does not instantiate it (its
+  issue asks for it in the block with odax_csmx_1, which is not drawn).
 - The odax_fapn_1 ripple in spine is 4 bits, not 8: with eight bits the
   slow corner's setup slack was -0.041 ns at the 5.0 ns clock of the
   specification (a `block spine` run on 25c7cd9 with the 8-bit RTL; each
@@ -170,6 +171,17 @@ first five before any other.
   P, PN and G come from odax_ha_1's static structure (12 more devices than
   the first schematic's transmission-gate XOR, cells/odax_fapn_1/
   layout-plan.md) and every path from A or B goes through it.
+
+- odax_xor3_1 is 16 sites wide, as wide as its kit-built equivalent (two
+  sg13g2_xor2_1) and not the 11 sites its issue aims at: its two stages
+  take 13 columns each (sharing one) and its output inverter four more
+  (magic/draw_odax_xor3_1.tcl).  It is slower from A and B than the
+  kit-built equivalent and draws more energy (docs/odax_xor3_1.md, `tclsh
+  bin/odax.tcl report odax_xor3_1` on the tree of the commit that adds
+  the cell): at typ, the report slew and load, A -> X 0.4106 ns at worst
+  against 0.3650 ns, B -> X 0.3978 against 0.3636, C -> X 0.2359 against
+  0.2345; mean energy drawn from VDD over its 24 input edges 37.00 fJ
+  against 29.72 fJ.
 
 ## Views and reports
 - The 8-bit ripple of each adder beside the same ripple of its kit-built
