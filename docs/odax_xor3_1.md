@@ -1,6 +1,6 @@
 # odax_xor3_1 datasheet
 
-Made by `tclsh bin/odax.tcl report odax_xor3_1` on the tree of commit 77c642f6a6c8 with uncommitted changes to lib/odax_slow_1p08V_125C.lib, lib/odax_typ_1p20V_25C.lib, spec/odax.tcl, cells/odax_xor3_1/, lef/odax_xor3_1.lef.
+Made by `tclsh bin/odax.tcl report odax_xor3_1` on the tree of commit 65ed97ea433c.
 
 odax_xor3_1 beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells
 with the same ports, wired as the specification's `kit_equivalent` entry says:
