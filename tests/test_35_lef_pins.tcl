@@ -51,7 +51,7 @@ proc moved_pin {cell name} {
     set line [string trim [lindex $rm 0]]
     check {[string match "RECT *" $line]} "the removed line is not a RECT: $line"
     set pins {}
-    foreach {- pin body} [regexp -all -inline {\n  PIN (\S+)\n(.*?)\n  END \1\n} [committed_lef $cell]] {
+    foreach {- pin body} [regexp -all -inline {\n  PIN (\S+)\n(.*?)\n  END \1(?=\n)} [committed_lef $cell]] {
         if {[string first $line $body] >= 0} { lappend pins $pin }
     }
     check {[llength $pins] == 1} "the moved RECT '$line' lies in the PIN blocks {$pins}"
