@@ -260,22 +260,26 @@ set datasheet_peer {
 #  die_area/core_area (x0 y0 x1 y1, core on the 0.48 x 3.78 site grid) and
 #    place_density: the floorplan.  spine's core, 84.96 x 83.16 um (177
 #    sites by 22 rows, 7065 um^2), holds the cell area of a Yosys 0.69
-#    mapping of blocks/spine/spine.v with the 4-bit odax_fapn_1 ripple
-#    (yosys -p "read_verilog -specify -lib verilog/odax.v; read_verilog
-#    blocks/spine/spine.v; synth -top spine -flatten; dfflibmap -dont_use
-#    sg13g2_dfrbpq_* -liberty K; abc -liberty K; stat -liberty K -liberty
-#    lib/odax_typ_1p20V_25C.lib", K the kit's sg13g2_stdcell typ Liberty):
-#    45 sg13g2_dfrbp_1 (2368 um^2), 4 sg13g2_or2_1, 8 odax_ha_1 (5.28 x
-#    3.78), 8 odax_fa_1 (8.64 x 3.78) and 4 odax_fapn_1 (14.40 x 3.78), the
-#    odax areas the Liberty's, equal to the LEF sizes: 3043 um^2, 43 % of
-#    the core, under the place density with room for the flow's port and
-#    resizer buffers.  This core was first sized for an 8-bit odax_fapn_1
-#    ripple (3471 um^2 in the same mapping, 49 %) and kept when the ripple
-#    was made 4 bits.  The core before the odax_fapn_1 ripple (74.40 x
-#    71.82 um, 5343 um^2) would be 57 % full before buffering, leaving 3 %
-#    (about 160 um^2) under the place density, while the flow's buffers took
-#    464 um^2 in the block run of c39524a (design area 3026 um^2 against the
-#    2562 um^2 mapped then); a core between the two was not tried.  The die
+#    mapping of blocks/spine/spine.v with the 4-bit odax_fapn_1 ripple and
+#    the four odax_xor3_1 of the second sum s3 (yosys -p "read_verilog
+#    -specify -lib verilog/odax.v; read_verilog blocks/spine/spine.v; synth
+#    -top spine -flatten; dfflibmap -dont_use sg13g2_dfrbpq_* -liberty K;
+#    abc -liberty K; stat -liberty K -liberty lib/odax_typ_1p20V_25C.lib",
+#    K the kit's sg13g2_stdcell typ Liberty, run again when the odax_xor3_1
+#    were added): 49 sg13g2_dfrbp_1 (2578 um^2), 4 sg13g2_or2_1, 8
+#    odax_ha_1 (5.28 x 3.78), 8 odax_fa_1 (8.64 x 3.78), 4 odax_fapn_1
+#    (14.40 x 3.78) and 4 odax_xor3_1 (7.68 x 3.78), the odax areas the
+#    Liberty's, equal to the LEF sizes: 3369 um^2, 48 % of the core, under
+#    the place density with room for the flow's port and resizer buffers,
+#    so the core was kept.  Before the odax_xor3_1 the same mapping gave
+#    3043 um^2 (45 sg13g2_dfrbp_1, 43 %).  This core was first sized for an
+#    8-bit odax_fapn_1 ripple (3471 um^2 in the same mapping, 49 %) and kept
+#    when the ripple was made 4 bits.  The core before the odax_fapn_1
+#    ripple (74.40 x 71.82 um, 5343 um^2) would be 57 % full before
+#    buffering, leaving 3 % (about 160 um^2) under the place density, while
+#    the flow's buffers took 464 um^2 in the block run of c39524a (design
+#    area 3026 um^2 against the 2562 um^2 mapped then); a core between the
+#    two was not tried.  The die
 #    keeps 19 to 23 um of margin on each side for the power ring (the
 #    platform's CORE_MARGIN is 17.5 um).
 #  flow_corner: the Liberty corner OpenROAD optimises with (the platform's
@@ -291,7 +295,9 @@ set datasheet_peer {
 #    ripple reads too, and of the 4-bit odax_ha_1 adder), then
 #    `random_vectors` more drawn with the Park-Miller generator
 #    (x <- 48271 x mod 2^31-1) from `seed`.  Every vector is checked on all
-#    three adders; the verdict asks for as many checked as listed.  The
+#    three adders and on the odax_xor3_1 second sum s3 of the 4-bit adder
+#    (against the low four bits of a + b + ci); the verdict asks for as
+#    many checked as listed.  The
 #    fixed list (its low four bits of a8, b8 with ci8 give the odax_fapn_1
 #    ripple a full ripple from ci8, a ripple from bit 0 to its carry-out,
 #    all-generate and a generate at each bit alone): the carry
@@ -304,7 +310,7 @@ set datasheet_peer {
 set blocks {
     spine {
         top          spine
-        odax_cells   {odax_ha_1 odax_fa_1 odax_fapn_1}
+        odax_cells   {odax_ha_1 odax_fa_1 odax_fapn_1 odax_xor3_1}
         registers    sg13g2_dfrbp_1
         clock        {name clk port clk period 5.0}
         input_delay  1.0

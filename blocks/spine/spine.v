@@ -1,6 +1,6 @@
 // spine: a stand-in for the csla4 block of the odax product requirements
 // (section 5) until the carry-select cells are drawn.  Three registered
-// adders in one block:
+// adders and a second sum of the first in one block:
 //  - a 4-bit adder, s = a + b + ci, of odax_ha_1 half adders instantiated by
 //    name: each bit is two half adders (a^b, then with the carry in) and an
 //    OR of their carries;
@@ -13,7 +13,13 @@
 //    name, the carry of each bit into the CI of the next.  It reads the low
 //    four bits of the odax_fa_1 ripple's input registers (a8_q[3:0],
 //    b8_q[3:0]) and its carry-in register ci8_q, and has output registers
-//    of its own.
+//    of its own;
+//  - on the 4-bit adder's own registers, a second sum s3 of four
+//    odax_xor3_1 three-input XORs instantiated by name, s3[i] = a_q[i] ^
+//    b_q[i] ^ c[i], where c[i] is that adder's carry into bit i (c[0] the
+//    ci register, c[i+1] the OR of bit i's two half-adder carries), with
+//    output registers of its own; it equals s (the low four bits of
+//    a + b + ci).
 // The registers on the inputs and outputs are inferred flops that the flow
 // maps to the kit's sg13g2_dfrbp_1 (asynchronous active-low reset).
 module spine (
@@ -30,7 +36,8 @@ module spine (
     output reg  [7:0] s8,
     output reg        co8,
     output reg  [3:0] s4p,
-    output reg        co4p
+    output reg        co4p,
+    output reg  [3:0] s3
 );
     // ---- 4-bit adder of odax_ha_1
     reg  [3:0] a_q, b_q;
@@ -127,6 +134,24 @@ module spine (
         end else begin
             s4p  <= sum4p;
             co4p <= c4p[4];
+        end
+    end
+
+    // ---- second sum of the 4-bit adder of odax_ha_1: one odax_xor3_1 a
+    // bit on its input registers and its carry into that bit
+    wire [3:0] sum3;
+
+    generate
+        for (i = 0; i < 4; i = i + 1) begin : xor3_slice
+            odax_xor3_1 u_xor3 (.X(sum3[i]), .A(a_q[i]), .B(b_q[i]), .C(c[i]));
+        end
+    endgenerate
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            s3 <= 4'b0;
+        end else begin
+            s3 <= sum3;
         end
     end
 endmodule

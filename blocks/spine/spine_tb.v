@@ -9,7 +9,8 @@
 //                    a8 b8 ci8 a b ci   (the inputs of the 8-bit odax_fa_1
 //                    ripple, whose low four bits and ci8 the 4-bit
 //                    odax_fapn_1 ripple reads too, and of the 4-bit
-//                    odax_ha_1 adder)
+//                    odax_ha_1 adder, whose registers and carries the
+//                    odax_xor3_1 second sum s3 reads too)
 //                    written by block.tcl from the specification's fixed list
 //                    and its fixed-seed draw
 //
@@ -24,17 +25,19 @@
 // watchdog stops the run after MAXV+20 clock cycles.
 //
 // Every vector prints one line with what the simulator shows
-//   ODAX-SIM V <k> <a8> <b8> <ci8> <s8> <co8> <a> <b> <ci> <s> <co> <s4p> <co4p>
+//   ODAX-SIM V <k> <a8> <b8> <ci8> <s8> <co8> <a> <b> <ci> <s> <co> <s4p> <co4p> <s3>
 // (s8, co8: the 8-bit odax_fa_1 ripple; s, co: the 4-bit odax_ha_1 adder;
 // s4p, co4p: the 4-bit odax_fapn_1 ripple, fed from the low four bits of
-// the a8, b8 registers and from the ci8 register) and, when
-// {co8,s8} != a8+b8+ci8, {co,s} != a+b+ci or
-// {co4p,s4p} != a8[3:0]+b8[3:0]+ci8 (!== on every bit, so x or z fails
-// too), a line ODAX-SIM MISMATCH.  The reset line shows
-//   ODAX-SIM RESET <s8> <co8> <s> <co> <s4p> <co4p>
+// the a8, b8 registers and from the ci8 register; s3: the odax_xor3_1
+// second sum of the 4-bit adder) and, when
+// {co8,s8} != a8+b8+ci8, {co,s} != a+b+ci,
+// {co4p,s4p} != a8[3:0]+b8[3:0]+ci8 or s3 != the low four bits of a+b+ci
+// (!== on every bit, so x or z fails too), a line ODAX-SIM MISMATCH.  The
+// reset line shows
+//   ODAX-SIM RESET <s8> <co8> <s> <co> <s4p> <co4p> <s3>
 // The end lines give the counts (8-bit odax_fa_1, 4-bit odax_ha_1, 4-bit
-// odax_fapn_1):
-//   ODAX-SIM CHECKED <n8> <n4> <n4p> MISMATCHES <m>
+// odax_fapn_1, odax_xor3_1 s3):
+//   ODAX-SIM CHECKED <n8> <n4> <n4p> <n3> MISMATCHES <m>
 //   ODAX-SIM END
 // block.tcl judges these lines (odax::block::sim_verdict): it recounts the V
 // lines, recomputes each sum from their inputs and compares the counts with
@@ -57,12 +60,13 @@ module spine_tb;
     wire       co8;
     wire [3:0] s4p;
     wire       co4p;
+    wire [3:0] s3;
 
     spine dut (
         .clk(clk), .rst_n(rst_n),
         .a(a), .b(b), .ci(ci), .s(s), .co(co),
         .a8(a8), .b8(b8), .ci8(ci8), .s8(s8), .co8(co8),
-        .s4p(s4p), .co4p(co4p)
+        .s4p(s4p), .co4p(co4p), .s3(s3)
     );
 
     reg  [7:0] va8 [0:MAXV-1];
@@ -72,7 +76,7 @@ module spine_tb;
     reg  [3:0] vb [0:MAXV-1];
     reg        vci [0:MAXV-1];
 
-    integer n, j, fd, got, mism, n8, n4, n4p;
+    integer n, j, fd, got, mism, n8, n4, n4p, n3;
     reg [1023:0] vfile;
     reg [31:0] f0, f1, f2, f3, f4, f5;
     reg [8:0] want8;
@@ -122,8 +126,8 @@ module spine_tb;
             want8 = va8[i] + vb8[i] + vci8[i];
             want4 = va[i] + vb[i] + vci[i];
             want4p = va8[i][3:0] + vb8[i][3:0] + vci8[i];
-            $display("ODAX-SIM V %0d %h %h %h %h %h %h %h %h %h %h %h %h", i,
-                     va8[i], vb8[i], vci8[i], s8, co8, va[i], vb[i], vci[i], s, co, s4p, co4p);
+            $display("ODAX-SIM V %0d %h %h %h %h %h %h %h %h %h %h %h %h %h", i,
+                     va8[i], vb8[i], vci8[i], s8, co8, va[i], vb[i], vci[i], s, co, s4p, co4p, s3);
             if ({co8, s8} !== want8) begin
                 mism = mism + 1;
                 $display("ODAX-SIM MISMATCH %0d 8-bit: %h + %h + %h gave co8 %b s8 %h, want co8 %b s8 %h",
@@ -139,9 +143,15 @@ module spine_tb;
                 $display("ODAX-SIM MISMATCH %0d 4-bit odax_fapn_1: %h + %h + %h gave co4p %b s4p %h, want co4p %b s4p %h",
                          i, va8[i][3:0], vb8[i][3:0], vci8[i], co4p, s4p, want4p[4], want4p[3:0]);
             end
+            if (s3 !== want4[3:0]) begin
+                mism = mism + 1;
+                $display("ODAX-SIM MISMATCH %0d odax_xor3_1 s3: %h + %h + %h gave s3 %h, want s3 %h",
+                         i, va[i], vb[i], vci[i], s3, want4[3:0]);
+            end
             n8 = n8 + 1;
             n4 = n4 + 1;
             n4p = n4p + 1;
+            n3 = n3 + 1;
         end
     endtask
 
@@ -154,13 +164,13 @@ module spine_tb;
     end
 
     initial begin
-        mism = 0; n8 = 0; n4 = 0; n4p = 0;
+        mism = 0; n8 = 0; n4 = 0; n4p = 0; n3 = 0;
         read_vectors;
         // reset: two cycles low, outputs read at the second falling edge
         @(negedge clk);
         @(negedge clk);
-        $display("ODAX-SIM RESET %h %h %h %h %h %h", s8, co8, s, co, s4p, co4p);
-        if ({co8, s8, co, s, co4p, s4p} !== 19'b0) begin
+        $display("ODAX-SIM RESET %h %h %h %h %h %h %h", s8, co8, s, co, s4p, co4p, s3);
+        if ({co8, s8, co, s, co4p, s4p, s3} !== 23'b0) begin
             mism = mism + 1;
             $display("ODAX-SIM MISMATCH reset: outputs not 0");
         end
@@ -173,7 +183,7 @@ module spine_tb;
             end
             @(negedge clk);
         end
-        $display("ODAX-SIM CHECKED %0d %0d %0d MISMATCHES %0d", n8, n4, n4p, mism);
+        $display("ODAX-SIM CHECKED %0d %0d %0d %0d MISMATCHES %0d", n8, n4, n4p, n3, mism);
         $display("ODAX-SIM END");
         $finish;
     end

@@ -4,18 +4,17 @@ Open datapath cells (adders, three-input XORs, majority gates, carry-select
 muxes) for the IHP SG13G2 130 nm open process, drawn by hand in Magic, that
 drop into the kit's sg13g2_stdcell rows. Written in Tcl.
 
-Status: four cells go through every sign-off step but the routed block
-(layout, views, kit DRC, LVS, characterisation at the typ and slow
-corners, functional check after extraction, independent re-simulation, a
-datasheet against a kit-built equivalent): `odax_ha_1` (half adder, 11
+Status: four cells go through every sign-off step (layout, views, kit
+DRC, LVS, characterisation at the typ and slow corners, functional check
+after extraction, independent re-simulation, a datasheet against a
+kit-built equivalent, a routed block with a gate-level simulation): `odax_ha_1` (half adder, 11
 sites), `odax_fa_1` (the 28-transistor mirror full adder, 18 sites),
 `odax_fapn_1` (the lead paper's adder: a pseudo-NMOS carry and a pass-gate
 sum, each with a level driver on its weak pull-up; 34 transistors, 30
 sites), which the `static` step also checks against the specification's
 static-current limits, and `odax_xor3_1` (three-input XOR, 22
-transistors, 16 sites).  The first three also route in the block `spine`
-with a gate-level simulation.  Everything else of the product
-requirements is on `UNMET.md`.
+transistors, 16 sites).  Everything else of the product requirements is
+on `UNMET.md`.
 
 ## The two commands
 
@@ -68,8 +67,9 @@ committed file.
   `datasheet_peer` pairs with a second odax cell (odax_fapn_1 with
   odax_fa_1) has that cell's energy and static current beside its own.
 - `docs/block_spine.md`: the routed stand-in block (a registered 4-bit
-  adder of odax_ha_1, an 8-bit ripple adder of odax_fa_1 and a 4-bit
-  ripple adder of odax_fapn_1).
+  adder of odax_ha_1 with a second sum of its bits of odax_xor3_1, an
+  8-bit ripple adder of odax_fa_1 and a 4-bit ripple adder of
+  odax_fapn_1).
 - `docs/ci-time.md`: how the time of views, check, char and the test suite
   grows with cells, and the projected CI time for twenty three-input cells.
 - `UNMET.md`: everything of the product requirements not built or not met.

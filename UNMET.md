@@ -29,12 +29,10 @@ sign-off step, the first five before any other.
 ## Blocks (section 5)
 - csla4 (4-bit carry-select adder with a binary-to-excess-1 converter, plus
   an 8-bit ripple adder): not built; the stand-in block `spine` goes through
-  the flow instead: a registered 4-bit adder of odax_ha_1, the 8-bit
-  ripple adder of odax_fa_1 and a 4-bit ripple adder of odax_fapn_1 with
-  sg13g2_dfrbp_1 registers. The carry-select part needs the carry-select
+  the flow instead: a registered 4-bit adder of odax_ha_1 (its sum also
+  taken by four odax_xor3_1), the 8-bit ripple adder of odax_fa_1 and a
+  4-bit ripple adder of odax_fapn_1 with sg13g2_dfrbp_1 registers. The carry-select part needs the carry-select
   mux, which is not drawn.
-- odax_xor3_1 is not in a block yet: spine does not instantiate it (its
-  issue asks for it in the block with odax_csmx_1, which is not drawn).
 - The odax_fapn_1 ripple in spine is 4 bits, not 8: with eight bits the
   slow corner's setup slack was -0.041 ns at the 5.0 ns clock of the
   specification (a `block spine` run on 25c7cd9 with the 8-bit RTL; each
@@ -125,6 +123,20 @@ sign-off step, the first five before any other.
   each corner (3.35 million solver iterations at slow against 0.66
   million in the default mode), so each three-input cell adds about 24 CPU
   minutes to CI for that comparison alone.
+- Measured with three cells (odax_ha_1, odax_fa_1, odax_fapn_1):
+  `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone
+  of commit 77c642f took 50 min 15 s (553 passed, 0 failed, 2 listed
+  misses).  char.regenerated_within_tolerance took 808.7 s on 8 CPUs
+  (25c7cd9, with other runs beside it).  A fourth three-input cell
+  (odax_xor3_1, whose default-mode session takes about as long as
+  odax_fa_1's) adds about 22 CPU minutes of reference-mode
+  characterisation, which would put the 2-CPU run past 60 minutes (an
+  estimate from the session times, not a run); the
+  five-input odax_csmx_1 (about 3.7 times odax_fa_1's switching edges,
+  from counting them) would add about 50 more, which would put the
+  reference comparison alone near 45 minutes on 8 CPUs.  The comparison
+  on a fixed sample of table points (the issue "CI for the whole library")
+  is what would bring it down.
 
 - Two test cases failed in the 8-CPU test-suite run of `make ci-scale` at
   commit 5a89ab5 (342 passed, 2 failed; docs/ci-time.md) and their names

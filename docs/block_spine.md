@@ -1,8 +1,8 @@
-# The spine block: odax_ha_1, odax_fa_1 and odax_fapn_1 routed in a block
+# The spine block: odax_ha_1, odax_fa_1, odax_fapn_1 and odax_xor3_1 routed in a block
 
 `spine` stands in for the product's csla4 block (odax product requirements,
 section 5) until the carry-select cells are drawn. It holds three registered
-adders, routed together:
+adders and a second sum of the first, routed together:
 
 - a 4-bit adder, s = a + b + ci, each bit made of two odax_ha_1 half adders
   and an OR of their carries (9 input and 5 output register bits);
@@ -13,7 +13,12 @@ adders, routed together:
   ci8, of four odax_fapn_1 full adders (the pseudo-NMOS adder with level
   drivers), the CO of each bit into the CI of the next. It reads the low
   four bits of the odax_fa_1 ripple's a8 and b8 registers and its ci8
-  register, and has 5 output register bits of its own.
+  register, and has 5 output register bits of its own;
+- on the 4-bit adder's a and b registers, a second sum s3 of four
+  odax_xor3_1 three-input XORs, s3[i] = a[i] ^ b[i] ^ c[i], c[i] being that
+  adder's carry into bit i (c[0] its ci register, c[i+1] the OR of bit i's
+  half-adder carries), with 4 output register bits of its own; s3 equals
+  s, the low four bits of a + b + ci.
 
 The odax cells are instantiated by name in `blocks/spine/spine.v`; the
 registers are inferred and mapped to the kit's sg13g2_dfrbp_1.
@@ -60,12 +65,13 @@ seed 20261217. block.tcl writes them to sim/vectors.txt; the testbench
 holds reset for two cycles and reads the outputs (all must be 0), then
 drives one vector per cycle through the input registers and reads the
 output registers two rising edges later. It prints one line per vector
-with the inputs and the outputs as the simulator shows them, its own
-compare, and its counts (one for each adder). The verdict
-(odax::block::sim_verdict) recomputes a8+b8+ci8, a+b+ci and
-a8[3:0]+b8[3:0]+ci8 for every line itself and asks for: every listed
-vector once and in order, its own inputs, no x or z, each output as wide as
-its port, no mismatch, the testbench's three counts equal to the number of
+with the inputs and the outputs as the simulator shows them (s3 last), its
+own compare, and its counts (one for each adder and one for s3). The
+verdict (odax::block::sim_verdict) recomputes a8+b8+ci8, a+b+ci,
+a8[3:0]+b8[3:0]+ci8 and the low four bits of a+b+ci (for s3) for every
+line itself and asks for: every listed vector once and in order, its own
+inputs, no x or z, each output as wide as its port, no mismatch, all seven
+outputs 0 after reset, the testbench's four counts equal to the number of
 vectors listed, and the end line. The fixed list gives the odax_fapn_1
 ripple, on the low four bits, a full ripple from ci8 (f+0+1), a ripple from
 bit 0 to its carry-out (f+1+0), all-generate and a generate at each of its
@@ -81,9 +87,13 @@ OpenSTA step's.
 tests/test_70_block.tcl plants, on copies of the routed netlist: S and CO
 of one odax_fa_1 swapped; the A nets of two odax_fa_1 swapped; one
 odax_fa_1 replaced by an odax_ha_1 (CI left open); S and CO of one
-odax_ha_1 swapped; and the same three for odax_fapn_1 (S and CO of one
-swapped, the A nets of two swapped, one replaced by an odax_ha_1). Each
-must fail with mismatches in its own adder and none in the other two. A
+odax_ha_1 swapped; the same three for odax_fapn_1 (S and CO of one
+swapped, the A nets of two swapped, one replaced by an odax_ha_1); and for
+odax_xor3_1 the A nets of two swapped, the C nets of two swapped and the X
+nets of two swapped. Each must fail with mismatches in its own part and
+none in the others, except the odax_ha_1 swap: it puts a wrong carry on
+the chain that the odax_xor3_1 read as well, so it must fail in both the
+4-bit sum and s3 and in neither ripple. A
 netlist cut in half, an empty one, one with an unknown cell and a missing
 one must fail; a testbench that stops one vector early must fail; a
 testbench that never compares the odax_fa_1 ripple's sum must still fail
@@ -92,7 +102,7 @@ one. The per-cell checks (instances kept by the flow, the netlist verdict
 with each cell one off and absent, a missing LEF or GDS, config.mk's
 DONT_USE_CELLS, ADDITIONAL_LEFS and ADDITIONAL_GDS) run for each odax cell
 of the specification's `odax_cells` with its own count: 8 odax_ha_1, 8
-odax_fa_1, 4 odax_fapn_1.
+odax_fa_1, 4 odax_fapn_1, 4 odax_xor3_1.
 
 ## Floorplan
 
@@ -101,12 +111,14 @@ sites by 22 rows), place density 0.60. The cell area of a Yosys 0.69
 mapping of spine.v (`synth -top spine -flatten`, `dfflibmap` without the
 sg13g2_dfrbpq cells and `abc`, both with the kit's typ Liberty, then
 `stat -liberty` with the kit's and the odax typ Liberty; the command is in
-the specification file's `blocks` comment) is 3043 um^2: 45
-sg13g2_dfrbp_1, 4 sg13g2_or2_1, 8 odax_ha_1 (5.28 x 3.78 um), 8 odax_fa_1
-(8.64 x 3.78 um) and 4 odax_fapn_1 (14.40 x 3.78 um), 43 % of the core,
-under the place density with room for the flow's port and resizer
-buffers. The core was first sized for an 8-bit odax_fapn_1 ripple (3471
-um^2 in the same mapping, 49 %) and kept when the ripple was made 4 bits.
+the specification file's `blocks` comment), run again with the four
+odax_xor3_1, is 3369 um^2: 49 sg13g2_dfrbp_1, 4 sg13g2_or2_1, 8 odax_ha_1
+(5.28 x 3.78 um), 8 odax_fa_1 (8.64 x 3.78 um), 4 odax_fapn_1 (14.40 x
+3.78 um) and 4 odax_xor3_1 (7.68 x 3.78 um), 48 % of the core, under the
+place density with room for the flow's port and resizer buffers, so the
+core was kept (before the odax_xor3_1: 3043 um^2, 45 sg13g2_dfrbp_1, 43
+%). The core was first sized for an 8-bit odax_fapn_1 ripple (3471 um^2
+in the same mapping, 49 %) and kept when the ripple was made 4 bits.
 The core before the odax_fapn_1 ripple (74.40 x 71.82 um) would be 57 %
 full before buffering, 3 % (about 160 um^2) under the place density, while
 the flow's buffers took 464 um^2 in the run of c39524a (design area 3026
@@ -114,30 +126,48 @@ um^2 against 2562 um^2 mapped then). A core between the two was not tried.
 
 ## Figures
 
-From `taskset -c 4-7 tclsh bin/odax.tcl block spine` on commit 25c7cd9 with
-the working-tree changes of the task that made the odax_fapn_1 ripple 4
-bits (not yet committed; block.rpt says "working tree differs from it"),
-ORFS with NUM_CORES=3 on CPUs 4-7; its build/blocks/spine/block.rpt:
+From `taskset -c 4-7 tclsh bin/odax.tcl block spine` on commit 6a33780
+with the working-tree changes of this task (the four odax_xor3_1 of s3
+added to the block; not yet committed; block.rpt says "working tree
+differs from it"), ORFS with NUM_CORES=3 on CPUs 4-7; its
+build/blocks/spine/block.rpt:
 
 | item | value |
 |---|---|
-| routed cells (6_final.v) | 130: 8 odax_fa_1, 4 odax_fapn_1, 8 odax_ha_1, 45 sg13g2_dfrbp_1, 4 sg13g2_or2_1, 52 sg13g2_buf_1, 9 sg13g2_buf_4; 995 fill cells (6_final.def) |
-| odax instances | 8 odax_ha_1, 8 odax_fa_1 and 4 odax_fapn_1 routed, the same in the RTL (Yosys elaboration); 45 sg13g2_dfrbp_1, as many as the RTL's flop bits |
-| design area | 3551 um^2, 50 % of the core (die 125 x 125 um) |
+| routed cells (6_final.v) | 143: 8 odax_fa_1, 4 odax_fapn_1, 8 odax_ha_1, 4 odax_xor3_1, 49 sg13g2_dfrbp_1, 4 sg13g2_or2_1, 57 sg13g2_buf_1, 9 sg13g2_buf_4; 898 fill cells (6_final.def) |
+| odax instances | 8 odax_ha_1, 8 odax_fa_1, 4 odax_fapn_1 and 4 odax_xor3_1 routed, the same in the RTL (Yosys elaboration); 49 sg13g2_dfrbp_1, as many as the RTL's flop bits |
+| design area | 3914 um^2, 55 % of the core (die 125 x 125 um) |
 | clock | clk, 5.0 ns; input and output delay 1.0 ns; uncertainty 0.10 ns; derate 0.95 early, 1.05 late |
-| gate-level simulation | 224 vectors checked on each of the three adders (24 fixed, 200 drawn with seed 20261217), 0 mismatches, outputs 0 after reset |
-| typ worst setup / hold slack | 2.1978 ns / 0.2409 ns |
-| slow worst setup / hold slack | 0.6566 ns / 0.4391 ns |
+| gate-level simulation | 224 vectors checked on each of the three adders and on s3 (24 fixed, 200 drawn with seed 20261217), 0 mismatches, outputs 0 after reset |
+| typ worst setup / hold slack | 2.1519 ns / 0.2426 ns |
+| slow worst setup / hold slack | 0.5814 ns / 0.4441 ns |
 | kit DRC (no density) | 0 violations |
 | kit LVS (deep) | Status PASS, 0 errors |
-| times | flow 93 s, simulation under 1 s, DRC 41 s, LVS 6 s, STA 1 s; 141 s in all |
+| times | flow 244 s, simulation under 1 s, DRC 48 s, LVS 7 s, STA under 1 s; 299 s in all |
 
-The slowest register-to-register path at slow is the odax_fa_1 ripple:
-from the ci8 register through eight odax_fa_1 stages (the CO of bits 0 to
-6, 0.43 to 0.47 ns each, then the S of bit 7) into the s8[7] register
-(arrival 4.3881 ns, required 5.0447 ns). The report gives the worst path
-only, so the odax_fapn_1 ripple's own slack is not in it; it has three CO
-stages before its last S or CO against the odax_fa_1 ripple's seven.
+The slowest register-to-register path at slow is still the odax_fa_1
+ripple: from the ci8 register through eight odax_fa_1 stages (the CO of
+bits 0 to 6, 0.43 to 0.48 ns each, then the S of bit 7) into the s8[7]
+register (arrival 4.4662 ns, required 5.0476 ns). Before the odax_xor3_1
+were added the same path had 0.6566 ns of slack (arrival 4.3881 ns,
+required 5.0447 ns, CO stages 0.43 to 0.47 ns; the run on 25c7cd9 with
+the working-tree changes that made the odax_fapn_1 ripple 4 bits). The
+ripple's RTL is the same in both; the block was placed and routed anew,
+and why its arrival came out later was not looked into. The report gives
+the worst path only, so the odax_fapn_1 ripple's own slack is not in it;
+it has three CO stages before its last S or CO against the odax_fa_1
+ripple's seven.
+
+The s3 paths are not the worst ones either. Their own slack was read
+with an OpenSTA script (not part of the block command, made here for this
+page) that reads the same Liberty, 6_final.v, 6_final.spef and SDC as the
+block's sta/sta.tcl and runs `report_checks -to [get_pins {s3*/D}]` for
+each corner and each of max and min: worst setup slack 3.3961 ns at typ
+and 2.5165 ns at slow, from the b[0] register through bit 0's half
+adders, the three carry ORs and the odax_ha_1 carries of bits 1 and 2 into
+the odax_xor3_1 of bit 3 (its X 0.2670 ns at slow) and the s3[3]
+register; worst hold slack 0.2757 ns at typ and 0.4955 ns at slow, from
+the ci register through the odax_xor3_1 of bit 0 into s3[0].
 
 An earlier version of this block had an 8-bit odax_fapn_1 ripple beside
 the odax_fa_1 one. Its run (same command, the tree of 25c7cd9 with that
