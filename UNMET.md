@@ -189,8 +189,7 @@ sign-off step, the first five before any other.
   take 13 columns each (sharing one) and its output inverter four more
   (magic/draw_odax_xor3_1.tcl).  It is slower from A and B than the
   kit-built equivalent and draws more energy (docs/odax_xor3_1.md, `tclsh
-  bin/odax.tcl report odax_xor3_1` on the tree of the commit that adds
-  the cell): at typ, the report slew and load, A -> X 0.4106 ns at worst
+  bin/odax.tcl report odax_xor3_1` on the tree of 65ed97e): at typ, the report slew and load, A -> X 0.4106 ns at worst
   against 0.3650 ns, B -> X 0.3978 against 0.3636, C -> X 0.2359 against
   0.2345; mean energy drawn from VDD over its 24 input edges 37.00 fJ
   against 29.72 fJ.
