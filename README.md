@@ -27,15 +27,17 @@ machine image; `bin/setup.sh` installs the Debian packages it needs):
 CI runs `bash .ci/run`, which does the set-up, runs `make test`, prints
 `UNMET.md` and ends with the `N passed, N failed` line.
 
-CI time: `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean
-clone of commit 43d8413 (two cells) on a machine of the `chip` kind: 447
-passed, 0 failed in 26 min 29 s (set-up included); the same with CPUs 2-7:
-447 passed, 0 failed in 21 min 14 s. The longest case is
-char.regenerated_within_tolerance (the reference-mode characterisation of
-odax_fa_1, about 12 minutes of one CPU a corner). docs/ci-time.md has the
-time of each gate against the number of cells, measured on copies of
-odax_ha_1 at commit 5a89ab5, and the projection for twenty three-input
-cells.
+CI time, on a clean clone on a machine of the `chip` kind, set-up
+included: `CI=true HOME=$(mktemp -d) bash .ci/run` on commit 3a5ca5d (four
+cells): 611 passed, 0 failed in 41 min 48 s on 8 CPUs; `CI=true
+HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on commit 77c642f (three
+cells): 553 passed, 0 failed in 50 min 15 s pinned to 2 CPUs.  The longest
+case is char.regenerated_within_tolerance (the reference-mode
+characterisation of every cell at typ and slow: 962.9 s on 8 CPUs at
+3a5ca5d, about 12 minutes of one CPU a three-input cell and corner).
+docs/ci-time.md has the time of each gate against the number of cells,
+measured on copies of odax_ha_1 at commit 5a89ab5, and the projection for
+twenty three-input cells.
 
 ## Commands a user types
 

@@ -31,8 +31,8 @@ sign-off step, the first five before any other.
   an 8-bit ripple adder): not built; the stand-in block `spine` goes through
   the flow instead: a registered 4-bit adder of odax_ha_1 (its sum also
   taken by four odax_xor3_1), the 8-bit ripple adder of odax_fa_1 and a
-  4-bit ripple adder of odax_fapn_1 with sg13g2_dfrbp_1 registers. The carry-select part needs the carry-select
-  mux, which is not drawn.
+  4-bit ripple adder of odax_fapn_1 with sg13g2_dfrbp_1 registers. The
+  carry-select part needs the carry-select mux, which is not drawn.
 - The odax_fapn_1 ripple in spine is 4 bits, not 8: with eight bits the
   slow corner's setup slack was -0.041 ns at the 5.0 ns clock of the
   specification (a `block spine` run on 25c7cd9 with the 8-bit RTL; each
@@ -49,10 +49,11 @@ sign-off step, the first five before any other.
 - S and D0 inputs of odax_csmx_1 swapped: the cell is not drawn.
 
 ## Damaged copies (section 7)
-- two inputs of an asymmetric cell swapped: odax_ha_1 and odax_fa_1 are
-  symmetric in their inputs; the asymmetric cell (odax_csmx_1) is not
-  drawn. (The inner node cut, the other half of that item, runs on both
-  drawn cells: tests/cases/<cell>/fault_inner_cut.patch.)
+- two inputs of an asymmetric cell swapped: the drawn cells (odax_ha_1,
+  odax_fa_1, odax_fapn_1, odax_xor3_1) are symmetric in their inputs; the
+  asymmetric cell (odax_csmx_1) is not drawn. (The inner node cut, the
+  other half of that item, runs on every drawn cell:
+  tests/cases/<cell>/fault_inner_cut.patch.)
 
 ## Independent comparison of Liberty entries (developers' guide, rule 5)
 - rise_capacitance against fall_capacitance swapped: not caught. The two
