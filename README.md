@@ -31,7 +31,9 @@ CI time, on a clean clone on a machine of the `chip` kind, set-up
 included: `CI=true HOME=$(mktemp -d) bash .ci/run` on commit 3a5ca5d (four
 cells): 611 passed, 0 failed in 41 min 48 s on 8 CPUs; `CI=true
 HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on commit 77c642f (three
-cells): 553 passed, 0 failed in 50 min 15 s pinned to 2 CPUs.  The longest
+cells): 553 passed, 0 failed in 50 min 15 s pinned to 2 CPUs; on commit
+c21250a (four cells) the same was stopped by .ci/run's 55-minute guard
+(UNMET.md, "CI time as cells are added").  The longest
 case is char.regenerated_within_tolerance (the reference-mode
 characterisation of every cell at typ and slow: 962.9 s on 8 CPUs at
 3a5ca5d, about 12 minutes of one CPU a three-input cell and corner).

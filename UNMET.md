@@ -129,13 +129,16 @@ sign-off step, the first five before any other.
   of commit 77c642f took 50 min 15 s (553 passed, 0 failed, 2 listed
   misses).  char.regenerated_within_tolerance took 808.7 s on 8 CPUs
   (25c7cd9, with other runs beside it).  A fourth three-input cell
-  (odax_xor3_1, whose default-mode session takes about as long as
-  odax_fa_1's) adds about 22 CPU minutes of reference-mode
-  characterisation, which would put the 2-CPU run past 60 minutes (an
-  estimate from the session times, not a run); the
-  five-input odax_csmx_1 (about 3.7 times odax_fa_1's switching edges,
-  from counting them) would add about 50 more, which would put the
-  reference comparison alone near 45 minutes on 8 CPUs.  The comparison
+  (odax_xor3_1) put the 2-CPU run past its limit: `CI=true
+  HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of
+  c21250a (four cells) was stopped by .ci/run's 55-minute guard (3301 s,
+  "test run timed out", 323 cases passed by then, none failed);
+  char.regenerated_within_tolerance alone took 2528.5 s there.  On 8
+  CPUs the same tree's predecessor 3a5ca5d (the same tests and cells)
+  passed in 41 min 48 s.  The five-input odax_csmx_1 (about 3.7 times
+  odax_fa_1's switching edges, from counting them) would add about 50 CPU
+  minutes more, which would put the reference comparison alone near 45
+  minutes on 8 CPUs.  The comparison
   on a fixed sample of table points (the issue "CI for the whole library")
   is what would bring it down.
 
