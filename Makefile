@@ -1,7 +1,7 @@
 # odax: two commands do all the set-up on a fresh machine (README):
 #   make all    - the main job: views, checks, characterisation and the block
 #   make test   - the test suite (ends with "N passed, N failed")
-CELLS  ?= odax_ha_1 odax_fa_1 odax_fapn_1 odax_xor3_1
+CELLS  ?= odax_ha_1 odax_fa_1 odax_fapn_1 odax_xor3_1 odax_csmx_1
 BLOCKS ?= spine
 TCLSH  ?= tclsh
 ODAX   := $(TCLSH) bin/odax.tcl

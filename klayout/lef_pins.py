@@ -5,8 +5,12 @@
 # PIN: it has at least one Metal1 RECT, each Metal1 RECT of its PORT lies
 # inside the cell's Metal1 (8/0), and the merged Metal1 shape that holds it
 # carries a text label with the pin's name (Metal1 text, 8/25 or 8/2 or 8/0).
-# Prints one line per port or pin ("pin NAME ok" or "pin NAME FAIL: why")
-# and a last line "lef_pins: PASS" or "lef_pins: FAIL"; exit 0 only on PASS.
+# Cuts: every Via1 square of the GDS (19/0) lies inside a Via1 RECT of the
+# MACRO (OBS or PIN), and every Via1 RECT of the MACRO holds a GDS Via1
+# square, so that a router reading the LEF keeps its vias off the cell's.
+# Prints one line per port or pin ("pin NAME ok" or "pin NAME FAIL: why"),
+# a line "cuts Via1 ok (N)" or "cuts Via1 FAIL: why", and a last line
+# "lef_pins: PASS" or "lef_pins: FAIL"; exit 0 only on PASS.
 # A LEF without the macro or without pins is a failure.
 import re, sys
 import klayout.db as db
@@ -110,5 +114,44 @@ for name, rects in sorted(pins.items()):
         print("pin %s FAIL: %s" % (name, why))
     else:
         print("pin %s ok (%d rects)" % (name, len(rects)))
+# Via1 RECTs anywhere in the MACRO
+vrects = []
+layer = None
+for line in macro.splitlines():
+    t = line.split()
+    if not t:
+        continue
+    if t[0] == "LAYER":
+        layer = t[1]
+    elif t[0] == "RECT" and layer == "Via1":
+        try:
+            x1, y1, x2, y2 = [float(v) for v in t[1:5]]
+        except ValueError:
+            print("lef_pins: FAIL: unreadable Via1 RECT line: %s" % line.strip()); sys.exit(1)
+        vrects.append(db.Box(int(round(x1 / dbu)), int(round(y1 / dbu)), int(round(x2 / dbu)), int(round(y2 / dbu))))
+lv = ly.find_layer(19, 0)
+cuts = [] if lv is None else list(db.Region(top.begin_shapes_rec(lv)).merged().each())
+lefv = db.Region()
+for b in vrects:
+    lefv.insert(b)
+why = None
+for c in cuts:
+    if not (db.Region(c) - lefv).is_empty():
+        bb = c.bbox()
+        why = "the GDS Via1 square %g %g %g %g lies in no Via1 RECT of the LEF" % (bb.left * dbu, bb.bottom * dbu, bb.right * dbu, bb.top * dbu)
+        break
+if why is None:
+    gv = db.Region()
+    for c in cuts:
+        gv.insert(c)
+    for b in vrects:
+        if gv.interacting(db.Region(b)).is_empty():
+            why = "the Via1 RECT %g %g %g %g of the LEF holds no GDS Via1 square" % (b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu)
+            break
+if why:
+    ok = False
+    print("cuts Via1 FAIL: %s" % why)
+else:
+    print("cuts Via1 ok (%d squares, %d rects)" % (len(cuts), len(vrects)))
 print("lef_pins: %s" % ("PASS" if ok else "FAIL"))
 sys.exit(0 if ok else 1)

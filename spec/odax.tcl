@@ -126,6 +126,13 @@ set static_current {
 
 # ---------------------------------------------------------------------------
 # Characterisation.  Axes and thresholds as the kit's sg13g2_stdcell Liberty.
+#  ref_sample: the fixed sample of table points, {slew load} pairs of axis
+#    values, at which the reference mode (`char -reference`,
+#    tcl/odax/char.tcl) simulates every transition of every cell, to judge
+#    the default mode's figures there within the Liberty tolerance below
+#    (tests/test_40_char.tcl): the table's four corners (least and greatest
+#    slew with least and greatest load) and the report point.  Every pair
+#    must lie on the axes (char fails otherwise).
 set char {
     slews     {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
     loads     {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
@@ -134,6 +141,7 @@ set char {
     slew_hi_pct 80
     report_slew 0.0966
     report_load 0.0234
+    ref_sample {{0.0186 0.001} {0.0186 0.3} {2.5074 0.001} {2.5074 0.3} {0.0966 0.0234}}
 }
 
 # ---------------------------------------------------------------------------
@@ -206,6 +214,8 @@ set cells {
 #    COn = a21oi(A1 = P, A2 = CI, B1 = G) = !((P & CI) | G); CO = inv(COn).
 #  odax_xor3_1: P = xor2(A, B); X = xor2(P, C) (two sg13g2_xor2_1, 16
 #    sites).
+#  odax_csmx_1: X = mux2(A0 = D0, A1 = D1, S); CO = mux2(A0 = C0, A1 = C1,
+#    S) (two sg13g2_mux2_1, 20 sites, each with its own select inverter).
 set kit_equivalent {
     odax_ha_1 {
         U1 {sg13g2_xor2_1 {A A B B X S}}
@@ -228,6 +238,10 @@ set kit_equivalent {
     odax_xor3_1 {
         U1 {sg13g2_xor2_1 {A A B B X P}}
         U2 {sg13g2_xor2_1 {A P B C X X}}
+    }
+    odax_csmx_1 {
+        U1 {sg13g2_mux2_1 {A0 D0 A1 D1 S S X X}}
+        U2 {sg13g2_mux2_1 {A0 C0 A1 C1 S S X CO}}
     }
 }
 
@@ -260,19 +274,25 @@ set datasheet_peer {
 #  die_area/core_area (x0 y0 x1 y1, core on the 0.48 x 3.78 site grid) and
 #    place_density: the floorplan.  spine's core, 84.96 x 83.16 um (177
 #    sites by 22 rows, 7065 um^2), holds the cell area of a Yosys 0.69
-#    mapping of blocks/spine/spine.v with the 4-bit odax_fapn_1 ripple and
-#    the four odax_xor3_1 of the second sum s3 (yosys -p "read_verilog
-#    -specify -lib verilog/odax.v; read_verilog blocks/spine/spine.v; synth
-#    -top spine -flatten; dfflibmap -dont_use sg13g2_dfrbpq_* -liberty K;
-#    abc -liberty K; stat -liberty K -liberty lib/odax_typ_1p20V_25C.lib",
-#    K the kit's sg13g2_stdcell typ Liberty, run again when the odax_xor3_1
-#    were added): 49 sg13g2_dfrbp_1 (2578 um^2), 4 sg13g2_or2_1, 8
-#    odax_ha_1 (5.28 x 3.78), 8 odax_fa_1 (8.64 x 3.78), 4 odax_fapn_1
-#    (14.40 x 3.78) and 4 odax_xor3_1 (7.68 x 3.78), the odax areas the
-#    Liberty's, equal to the LEF sizes: 3369 um^2, 48 % of the core, under
-#    the place density with room for the flow's port and resizer buffers,
-#    so the core was kept.  Before the odax_xor3_1 the same mapping gave
-#    3043 um^2 (45 sg13g2_dfrbp_1, 43 %).  This core was first sized for an
+#    mapping of blocks/spine/spine.v with the 4-bit odax_fapn_1 ripple, the
+#    four odax_xor3_1 of the second sum s3 and the two odax_csmx_1 of the
+#    select m (yosys -p "read_verilog -specify -lib verilog/odax.v;
+#    read_verilog blocks/spine/spine.v; synth -top spine -flatten;
+#    dfflibmap -dont_use sg13g2_dfrbpq_* -liberty K; abc -liberty K; stat
+#    -liberty K -liberty lib/odax_typ_1p20V_25C.lib", K the kit's
+#    sg13g2_stdcell typ Liberty, run again when the odax_csmx_1 were added,
+#    on the working tree of ab59b04 with odax_csmx_1 added): 53
+#    sg13g2_dfrbp_1 (2789 um^2), 4 sg13g2_or2_1, 8 odax_ha_1 (5.28 x 3.78),
+#    8 odax_fa_1 (8.64 x 3.78), 4 odax_fapn_1 (14.40 x 3.78), 4 odax_xor3_1
+#    (7.68 x 3.78) and 2 odax_csmx_1 (6.72 x 3.78), the odax areas the
+#    Liberty's, equal to the LEF sizes: 3631 um^2, 51 % of the core, under
+#    the place density, so the core was kept.  The flow's port and resizer
+#    buffers then take the rest: the block run of that tree reports a
+#    design area of 4211 um^2, 60 % of the core, as much as the place
+#    density (3914 um^2, 55 %, before the odax_csmx_1), so a further cell
+#    may need a larger core.  Before the odax_csmx_1 the same mapping gave
+#    3369 um^2 (49 sg13g2_dfrbp_1, 48 %), before the odax_xor3_1 3043 um^2
+#    (45 sg13g2_dfrbp_1, 43 %).  This core was first sized for an
 #    8-bit odax_fapn_1 ripple (3471 um^2 in the same mapping, 49 %) and kept
 #    when the ripple was made 4 bits.  The core before the odax_fapn_1
 #    ripple (74.40 x 71.82 um, 5343 um^2) would be 57 % full before
@@ -295,9 +315,16 @@ set datasheet_peer {
 #    ripple reads too, and of the 4-bit odax_ha_1 adder), then
 #    `random_vectors` more drawn with the Park-Miller generator
 #    (x <- 48271 x mod 2^31-1) from `seed`.  Every vector is checked on all
-#    three adders and on the odax_xor3_1 second sum s3 of the 4-bit adder
-#    (against the low four bits of a + b + ci); the verdict asks for as
-#    many checked as listed.  The
+#    three adders, on the odax_xor3_1 second sum s3 of the 4-bit adder
+#    (against the low four bits of a + b + ci) and on the odax_csmx_1
+#    select m (against the low four bits of a8[3:0] + b8[3:0] + ci8 when ci
+#    is 1, of a + b + ci when ci is 0); the verdict asks for as many
+#    checked as listed.  The select's S is the ci register: the fixed list
+#    has ci 0 in 14 vectors and 1 in 10, but the two sums differ in only
+#    four of them (bit 3 of 7f+01+0, ci 0; 10+10+0, 20+20+0 and 40+40+0,
+#    ci 1), so it is the draw that gives each of the four bits, with S 0
+#    and with S 1, differing data with either value selected (19 to 32
+#    vectors for each of those 16 cases).  The
 #    fixed list (its low four bits of a8, b8 with ci8 give the odax_fapn_1
 #    ripple a full ripple from ci8, a ripple from bit 0 to its carry-out,
 #    all-generate and a generate at each bit alone): the carry
@@ -310,7 +337,7 @@ set datasheet_peer {
 set blocks {
     spine {
         top          spine
-        odax_cells   {odax_ha_1 odax_fa_1 odax_fapn_1 odax_xor3_1}
+        odax_cells   {odax_ha_1 odax_fa_1 odax_fapn_1 odax_xor3_1 odax_csmx_1}
         registers    sg13g2_dfrbp_1
         clock        {name clk port clk period 5.0}
         input_delay  1.0

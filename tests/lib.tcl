@@ -106,10 +106,12 @@ proc fault_list {} {
 # The planted faults of the odax product requirements, section 6, that
 # belong to one cell beside the fixed list above: tests/cases/<cell>/
 # <name>.patch, each run by the test its header names.  The odax_fa_1 node
-# H cut is the fixed list's fault_inner_cut of that cell; the csmx swap is
-# not listed until odax_csmx_1 is drawn.
+# H cut is the fixed list's fault_inner_cut of that cell; odax_csmx_1's S
+# and D0 inputs swapped (fault_s_d0_swap, also section 7's two inputs of an
+# asymmetric cell swapped) is run by tests/test_30_check.tcl and
+# tests/test_50_func.tcl.
 proc planted_faults_of {cell} {
-    set d {odax_fapn_1 {fault_pullup_gate_low}}
+    set d {odax_fapn_1 {fault_pullup_gate_low} odax_csmx_1 {fault_s_d0_swap}}
     return [expr {[dict exists $d $cell] ? [dict get $d $cell] : {}}]
 }
 
@@ -240,4 +242,34 @@ proc committed {path} {
         error "cannot read the committed $path from git: [lindex [split $msg \n] 0]"
     }
     return [odax::read_file $f]
+}
+
+# Runs `tclsh bin/odax.tcl ARGS` for each {key ARGS} pair side by side, as
+# many at once as CPUs this process may use (odax::cpus), each with its own
+# log under build/tmp/jobs/<tag>/ (stdout and stderr together); ARGS that
+# begin with `-dir D` run D's bin/odax.tcl (a project copy).  For the
+# benches of different cells (one ngspice process each, one thread): their
+# cases then judge the results.  Returns dict key -> {rc N out TEXT}; rc
+# 124: the hang guard (timeout_s) stopped it.
+proc odax_cmds_side_by_side {tag pairs {timeout_s 3600}} {
+    set base [file join [odax::build tmp] jobs $tag]
+    file delete -force $base
+    set items {}
+    set i 0
+    foreach {key args} $pairs {
+        set root $::t::root
+        if {[lindex $args 0] eq "-dir"} { set args [lassign $args - root] }
+        set d [file join $base [incr i]]
+        file mkdir $d
+        lappend items [dict create key $key dir $d log [file join $d out.log] \
+                           cmd [list [info nameofexecutable] [file join $root bin odax.tcl] {*}$args]]
+    }
+    set jr [odax::run_jobs $items [odax::cpus] $timeout_s]
+    set out {}
+    foreach it $items {
+        set k [dict get $it key]
+        set txt [expr {[file isfile [dict get $it log]] ? [odax::read_file [dict get $it log]] : ""}]
+        dict set out $k [dict create rc [dict get $jr $k rc] out $txt]
+    }
+    return $out
 }

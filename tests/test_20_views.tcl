@@ -270,6 +270,28 @@ test views.lef_clean_drops_gatpoly_only {
     check {[string first "RECT 3.0 1.5 3.5 1.8" $c] >= 0 && [string first "RECT 0.6 1.5 2.1 1.8" $c] >= 0} "Metal1 rectangles lost"
 }
 
+# The Via1 cuts that views adds to the LEF (odax::views::via1_cuts and
+# add_cut_obs): a via1 area split into tiles is one cut, 0.005 um inside
+# the area's edge; two areas are two cuts; an area smaller than a cut, an
+# unparsed via1 line and a .mag without magscale 1 2 fail; the cuts go at
+# the end of an OBS section, or into a new one before the macro's END.
+test views.via1_cuts_and_obs {
+    set mag "magic\ntech ihp-sg13g2\nmagscale 1 2\n<< metal1 >>\nrect 0 0 100 100\n<< via1 >>\nrect 1051 424 1091 428\nrect 1051 392 1089 424\nrect 1089 392 1091 424\nrect 1051 388 1091 392\nrect 31 626 71 666\n<< metal2 >>\nrect 0 0 10 10\n"
+    set cuts [odax::views::via1_cuts $mag]
+    check {$cuts eq {{5.260 1.945 5.450 2.135} {0.160 3.135 0.350 3.325}}} "cuts (by y, then x): $cuts"
+    check {[odax::views::via1_cuts "magic\nmagscale 1 2\n<< metal1 >>\nrect 0 0 1 1\n"] eq {}} "a layout without via1 gave cuts"
+    must_raise {odax::views::via1_cuts "magic\nmagscale 1 2\n<< via1 >>\nrect 0 0 39 40\n"}
+    must_raise {odax::views::via1_cuts "magic\nmagscale 1 2\n<< via1 >>\nrect 0 0 40\n"}
+    must_raise {odax::views::via1_cuts "magic\n<< via1 >>\nrect 0 0 40 40\n"}
+    set lef "MACRO c\n  PIN A\n  END A\n  OBS\n      LAYER Metal1 ;\n        RECT 0 0 1 1 ;\n  END\nEND c\nEND LIBRARY\n"
+    set t [odax::views::add_cut_obs $lef c {{0.1 0.2 0.29 0.39}}]
+    check {[string first "        RECT 0 0 1 1 ;\n      LAYER Via1 ;\n        RECT 0.1 0.2 0.29 0.39 ;\n  END\nEND c\n" $t] >= 0} "cut not at the end of OBS: $t"
+    set t [odax::views::add_cut_obs "MACRO c\n  PIN A\n  END A\nEND c\n" c {{0.1 0.2 0.29 0.39}}]
+    check {[string first "  END A\n  OBS\n      LAYER Via1 ;\n        RECT 0.1 0.2 0.29 0.39 ;\n  END\nEND c\n" $t] >= 0} "no new OBS: $t"
+    check {[odax::views::add_cut_obs $lef c {}] eq $lef} "no cut changed the LEF"
+    must_raise {odax::views::add_cut_obs "MACRO c\n" c {{0.1 0.2 0.29 0.39}}}
+}
+
 test views.subckt_ports_continuation {
     set t ".subckt c1 A B\n+ C D\nM1 a b c d n\n.ends\n"
     check {[odax::views::subckt_ports $t c1] eq {A B C D}}

@@ -15,6 +15,10 @@
 #    fails LVS and just inside it passes; S and CO swapped in the .SUBCKT
 #    line pass the cell LVS (pins by name) and fail the array LVS (instances
 #    by position); an inner node cut in the layout fails the cell LVS;
+#  - odax_csmx_1's S and D0 pin labels swapped in the layout (the planted
+#    fault of the odax product requirements, section 6, and section 7's
+#    two inputs of an asymmetric cell swapped): the views step passes, the
+#    array LVS (by position) and the cell LVS (by name) fail;
 #  - the real cell holds Metal1 spaces of exactly M1.b (the passing side);
 # On odax_ha_1 alone (a gate's own logic):
 #  - grouped DRC on committed pack reports: an item fails its own slot
@@ -854,4 +858,26 @@ foreach bc [odax::built_cells] {
         check {[dict get $r rc] != 0} "check -only lvs passed with an inner node cut"
         check {[verdict $vd {LVS cell}] eq "FAIL"} "LVS cell: [dict get $vd {LVS cell}]"
     }} $bc]
+}
+
+# The planted fault of the odax product requirements, section 6, which is
+# also section 7's two inputs of an asymmetric cell swapped:
+# tests/cases/odax_csmx_1/fault_s_d0_swap.patch swaps the S and D0 pin
+# labels of the layout (each name with its port number).  The views step
+# passes (the ports keep their order), the array is built, and the array
+# LVS (the cell placed by position) fails; the cell LVS (pins by name)
+# fails too.
+foreach {bc name} {odax_csmx_1 fault_s_d0_swap} {
+    test check.$name.$bc [list apply {{cell name} {
+        set d [project_copy check_${name}_$cell]
+        apply_patch $d [cell_patch $cell $name]
+        check {[odax::read_file [file join $d cells $cell $cell.mag]] ne [odax::read_file [file join $::t::root cells $cell $cell.mag]]} "the patch changed nothing"
+        set r [odax_cmd -dir $d check $cell -only lvs]
+        set vd [verdicts [dict get $r out]]
+        set abut [file join $d build cells $cell abut ${cell}_abut.gds]
+        check {[file isfile $abut]} "check -only lvs did not build the array in the copy: [dict get $r out] [dict get $r err]"
+        check {[dict get $r rc] != 0} "check -only lvs passed with S and D0 swapped"
+        check {[verdict $vd {LVS array}] eq "FAIL"} "LVS array: [dict get $vd {LVS array}]"
+        check {[verdict $vd {LVS cell}] eq "FAIL"} "LVS cell: [dict get $vd {LVS cell}]"
+    }} $bc $name]
 }

@@ -3,7 +3,8 @@
 # each with a Metal1 RECT on the GDS shape that carries its label.  For every
 # drawn cell: the real LEF passes, and a pin moved off its shape (odax
 # product requirements, section 7; tests/cases/<cell>/fault_lef_pin_moved
-# .patch) fails, naming that pin.  On odax_ha_1 alone (the gate's own
+# .patch) fails, naming that pin; the LEF's Via1 RECTs cover the GDS's Via1
+# squares and hold nothing else (a RECT added or taken out fails).  On odax_ha_1 alone (the gate's own
 # logic): a pin moved onto another net, a pin deleted, renamed or added, a
 # missing or garbled input.  The LEF regeneration comparison is in
 # tests/test_20_views.tcl.
@@ -84,6 +85,44 @@ foreach bc [odax::built_cells] {
     }} $bc]
 }
 
+# Via1 in the LEF (klayout/lef_pins.py, "cuts"): for every drawn cell, a
+# Via1 RECT added where the GDS has no Via1 square fails; for every drawn
+# cell whose GDS has Via1 squares, the LEF with its first Via1 RECT taken
+# out fails, naming the square left uncovered (the other cells have no
+# Via1 RECT to take out: their case checks that the LEF has none).
+foreach bc [odax::built_cells] {
+    test lef_pins.via1_extra_rect.$bc [list apply {{cell} {
+        set lef [committed_lef $cell]
+        set extra "      LAYER Via1 ;\n        RECT 0.000 -0.100 0.190 0.090 ;\n"
+        set i [string last "\n  END\nEND $cell" $lef]
+        if {$i < 0} {
+            set i [string last "\nEND $cell" $lef]
+            set extra "  OBS\n$extra  END"
+        }
+        check {$i >= 0} "no END $cell in the LEF"
+        set t "[string range $lef 0 $i]$extra[string range $lef [expr {$i + 1}] end]"
+        set v [lef_run [lef_variant via1_extra_$cell $t] via1_extra_$cell $cell]
+        check {[dict get $v verdict] eq "FAIL"} "an extra Via1 RECT passed: [dict get $v detail]"
+        check {[string match "cuts Via1 FAIL: the Via1 RECT 0 -0.1 0.19 0.09 of the LEF holds no GDS Via1 square" [dict get $v detail]]} [dict get $v detail]
+    }} $bc]
+    test lef_pins.via1_rect_removed.$bc [list apply {{cell} {
+        set lef [committed_lef $cell]
+        set n [regexp -all -line {^\s+LAYER Via1 ;$} $lef]
+        if {!$n} {
+            set v [lef_run [lef_variant via1_none_$cell $lef] via1_none_$cell $cell]
+            check {[string match "*pins on their labelled Metal1, 0 Via1 squares under the LEF's 0 Via1 RECTs" [dict get $v detail]]} "$cell: no Via1 RECT in the LEF, but: [dict get $v detail]"
+            return
+        }
+        check {[regexp {\n      LAYER Via1 ;\n(        RECT ([0-9.]+) ([0-9.]+) ([0-9.]+) ([0-9.]+) ;\n)} $lef -> line x1 y1 x2 y2]} "no Via1 RECT line"
+        set i [string first $line $lef]
+        set t "[string range $lef 0 [expr {$i - 1}]][string range $lef [expr {$i + [string length $line]}] end]"
+        set v [lef_run [lef_variant via1_removed_$cell $t] via1_removed_$cell $cell]
+        check {[dict get $v verdict] eq "FAIL"} "a Via1 RECT taken out passed: [dict get $v detail]"
+        set want [format "cuts Via1 FAIL: the GDS Via1 square %g %g %g %g lies in no Via1 RECT of the LEF" $x1 $y1 $x2 $y2]
+        check {[dict get $v detail] eq $want} "[dict get $v detail] (want: $want)"
+    }} $bc]
+}
+
 # Damaged copies of odax_ha_1's committed LEF (patches in tests/cases), each
 # caught by the gate with the failing pin named.
 foreach {patch want} {
@@ -141,8 +180,11 @@ test lef_pins.missing_or_garbled_input_fails {
 }
 
 test lef_pins.verdict_parser {
-    set ok "pin A ok (1 rects)\npin B ok (1 rects)\nlef_pins: PASS"
+    set ok "pin A ok (1 rects)\npin B ok (1 rects)\ncuts Via1 ok (0 squares, 0 rects)\nlef_pins: PASS"
     check {[dict get [odax::check::lef_verdict 0 $ok {A B}] verdict] eq "PASS"}
+    # the cut line missing, or failing with exit code 0
+    check {[dict get [odax::check::lef_verdict 0 "pin A ok (1 rects)\npin B ok (1 rects)\nlef_pins: PASS" {A B}] verdict] eq "FAIL"}
+    check {[dict get [odax::check::lef_verdict 0 "pin A ok (1 rects)\npin B ok (1 rects)\ncuts Via1 FAIL: x\nlef_pins: PASS" {A B}] verdict] eq "FAIL"}
     # exit code 0 but a FAIL line; no pin lines; no closing line; non-zero exit
     check {[dict get [odax::check::lef_verdict 0 "pin A ok (1 rects)\npin B FAIL: x\nlef_pins: PASS" {A B}] verdict] eq "FAIL"}
     check {[dict get [odax::check::lef_verdict 0 "lef_pins: PASS" {A B}] verdict] eq "FAIL"}

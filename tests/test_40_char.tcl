@@ -1,13 +1,49 @@
 # The characterisation step (tcl/odax/char.tcl, liberty.tcl, verilog.tcl),
 # which characterises every drawn cell (odax::built_cells) in one run:
 # - char at the CI corners (typ and slow) in a project copy regenerates each
-#   committed Liberty file within the specification's tolerance; the
-#   reference mode (-reference, a fine fixed step) at the same corners in a
-#   second copy, run at the same time, writes no committed file, agrees with
-#   the default mode on every figure within the same tolerance, and needs at
-#   least four times the default mode's solver iterations for every cell
-#   (counts that ngspice reports, not seconds; planted counts just past that
-#   limit, one cell short and cut lines fail);
+#   committed Liberty file within the specification's tolerance, and its
+#   points file (every figure of every table point, one line each) holds
+#   the figures of the Liberty file it wrote and no other;
+# - the reference mode (-reference: a fine fixed step, ngspice's default
+#   tolerances) at the same corners in a second copy, run at the same time,
+#   simulates the specification's fixed sample of table points alone (its
+#   `ref_sample`: the table's four corners and the report point), writes no
+#   Liberty and no committed file, and every figure of its points file
+#   (delay, transition, energy and input capacitance of every transition of
+#   every cell at each sampled point, leakage of every input state) agrees
+#   with the default run's same figure within the same tolerance
+#   (odax::char::compare_points; one case for all figures, one for each
+#   kind); it needs at least four times the default mode's solver
+#   iterations a transient for every cell (counts that ngspice reports over
+#   the transients of the session's deck, not seconds; planted counts just
+#   past that limit on each count and each side, one cell short, missing
+#   and cut lines fail).  Reference over default a transient, measured on
+#   the tree that brought in the sample, before its commit (`tclsh
+#   bin/odax.tcl char -corner C -jobs 1`, with and without -reference, C typ
+#   and slow, the four drawn cells, the four runs side by side pinned to
+#   CPUs 0-3): typ odax_ha_1 7.58, odax_fa_1 7.41, odax_fapn_1 6.77,
+#   odax_xor3_1 7.61; slow 8.04, 7.85, 7.20, 8.13 (the default mode 1087 to
+#   1307 iterations a transient over all 49 table points, the reference
+#   8671 to 8959 over the five sampled ones).  In the same runs, and in the
+#   two timed runs of this file below, every delay, transition, energy and
+#   leakage figure agreed; seven input-capacitance figures, all on a falling
+#   input edge at the sampled point of least slew and greatest load (0.0186
+#   ns, 0.3 pF), were off by 1.00 to 1.27 times the limit (typ: odax_ha_1 A
+#   and B, odax_xor3_1 C in two states; slow: odax_fa_1 CI, odax_xor3_1 A
+#   and B), so char.reference_mode_agrees and its capacitance case failed.
+#   The Liberty files publish the mean and the least and greatest of these
+#   figures over every state, slew and load, which the full-table
+#   comparison that this replaces judged and passed;
+# - the points comparison on planted copies of a reference run's points
+#   file (tests/cases/char_points_typ.txt): a figure of each kind (delay,
+#   transition, energy, capacitance, leakage) at one sampled point just past
+#   and just inside its limit on each side, at the file's own figure and
+#   with each term of the limit (relative and absolute) ruling; a figure
+#   missing from either file, a sampled point missing, a reference figure
+#   off the sample; garbled lines, non-finite values, empty files and a
+#   missing file fail; the specification's sample lies on the axes, and a
+#   pair off them in a copy of the specification fails char (one line,
+#   exit 1);
 # - -jobs 1 and -jobs 3 on three cells (odax_ha_1 and two copies of it under
 #   made-up names, in a copy whose specification has a 3 x 3 table and in
 #   which the other drawn cells' layouts are removed) give byte-identical
@@ -24,12 +60,24 @@
 #   leakage group per input state, and the timing and power groups (related
 #   pin, when, sense) that the specification's function calls for, worked
 #   out here from the function (tests/bench/liberty.tcl's evaluator, not the
-#   characteriser's); the characteriser's plan switches the same outputs;
+#   characteriser's), and an internal_power group of the input pin for each
+#   input and each state of the other inputs in which no output switches
+#   (none in the drawn cells; the expectation on the specification's
+#   odax_csmx_1 is written out); the characteriser's plan switches the same
+#   outputs and lists the same edges that switch none;
 #   verilog/odax.v equals the model regenerated from the committed Liberty
 #   files and the cell's path delays equal the Liberty values; OpenSTA reads
 #   each committed Liberty file with no error or warning, and its worst
 #   arrival through the cell equals the Liberty's greatest delay; iverilog
 #   compiles the model;
+# - edges that switch no output, on made-up session results for
+#   odax_csmx_1 (no layout yet): their energy and input charge in the
+#   Liberty data, an output off its value just past and just inside the
+#   settling limit on each side; the Liberty text written from them read
+#   back, compared (an energy just past and just inside its limit, each
+#   term; a group missing or extra, a changed when, the template missing),
+#   read by OpenSTA with no error or warning, and left out of the Verilog
+#   model;
 # - the greatest/least selections on unequal inputs in both orders;
 # - the result-file parser on missing, garbled and non-finite values, the
 #   solver-count reader on a log without counts;
@@ -38,14 +86,21 @@
 #   LEF, a netlist with its pins out of order or a device model it cannot
 #   load: one line on stderr, exit 1, committed files untouched.
 # The four runs of char.regenerated_within_tolerance take each -jobs from
-# the CPUs this process may use (odax::cpus): a default run a quarter of
-# them, a reference run half of them (it is the longer), at least 1 and at
-# most the number of drawn cells.  Run time with odax_ha_1 and odax_fa_1
-# drawn: 13 min 38 s (`taskset -c 0-3 tclsh tests/run.tcl test_40_char`, 4
-# CPUs of a busy 8-CPU machine: default -jobs 1, reference -jobs 2), of
-# which 13 min are those four runs; the reference session of odax_fa_1 at
-# each corner (one ngspice session, about 13 min) sets that time, whatever
-# -jobs.  The rest takes about 40 s.
+# the CPUs this process may use (odax::cpus): half of them each, rounded
+# up (the four runs together then keep twice as many sessions as CPUs, so
+# that none is idle while the longer default runs end), at least 1 and at
+# most the number of drawn cells.  Run time with the four drawn cells,
+# `taskset -c 0-3 tclsh tests/run.tcl test_40_char` on 4 CPUs of an 8-CPU
+# machine that other runs shared (load average 7 to 14): 640 s, of which
+# char.regenerated_within_tolerance 586.6 s and char.reference_mode_agrees
+# 1.5 s (default and reference -jobs 2); with the reference runs at -jobs 1
+# the same file took 590 s, those two cases 542.4 s and 1.7 s.  Of the
+# simulation, the default runs are now the larger part (about 490 s of one
+# CPU a corner for the four cells: odax_fapn_1 about 215 s, odax_fa_1 and
+# odax_xor3_1 about 130 s, odax_ha_1 20 s), the reference runs about 330 s
+# a corner (odax_fapn_1 about 138 s).  The full-table reference mode took
+# about 12 minutes of one CPU a three-input cell and corner.  The rest of
+# the file takes about 50 s.
 source [file join $::t::root tcl odax char.tcl]
 source [file join $::t::root tests bench liberty.tcl]
 
@@ -55,9 +110,14 @@ set pex [file join $::t::root build cells $cell ${cell}_pex.spice]
 proc lib_path {dir corner} {
     return [file join $dir lib odax_[odax::libname $corner].lib]
 }
+# The points file of a char run (every simulated figure, one line each):
+# the reference run's (ref_path) and the default run's (def_points).
 proc ref_path {dir corner} {
     set n [odax::libname $corner]
-    return [file join $dir build char $n-reference odax_$n.lib]
+    return [file join $dir build char $n-reference points.txt]
+}
+proc def_points {dir corner} {
+    return [file join $dir build char [odax::libname $corner] points.txt]
 }
 
 # "<cell>: ngspice session S s, P time points, I solver iterations" lines
@@ -70,10 +130,25 @@ proc iterations {out} {
     return $d
 }
 
+# "<cell>: T transients, X solver iterations a transient" lines with the
+# session lines above: dict cell -> the session's solver iterations over
+# its transients, for the cells that have both lines and T > 0.
+proc per_transient {out} {
+    set its [iterations $out]
+    set d {}
+    foreach {- c t} [regexp -all -inline -line {^odax char: (\S+): (\d+) transients, [0-9.]+ solver iterations a transient$} $out] {
+        if {[dict exists $its $c] && $t > 0} {
+            dict set d $c [expr {double([dict get $its $c]) / $t}]
+        }
+    }
+    return $d
+}
+
 # ---------------------------------------------------------------------------
 # The real runs: both CI corners in the default mode in one copy and in the
 # reference mode in another, all four at once.
 set ::runs {}
+set ::refdiffs {}
 test char.regenerated_within_tolerance {
     set d [copy_with_pex char_regen]
     set dr [copy_with_pex char_ref]
@@ -82,8 +157,8 @@ test char.regenerated_within_tolerance {
     set pipes {}
     set n [llength [odax::built_cells]]
     set cpus [odax::cpus]
-    set jd [expr {max(1, min($n, $cpus / 4))}]
-    set jr [expr {max(1, min($n, $cpus / 2))}]
+    set jd [expr {max(1, min($n, ($cpus + 1) / 2))}]
+    set jr [expr {max(1, min($n, ($cpus + 1) / 2))}]
     puts "char runs: $n cells, $cpus CPUs: default -jobs $jd, reference -jobs $jr"
     foreach corner [odax::spec ci_corners] {
         check {[file isfile [lib_path $::t::root $corner]]} "no committed Liberty for $corner"
@@ -109,37 +184,204 @@ test char.regenerated_within_tolerance {
     check {[sums $::t::root {lib verilog}] eq $before} "a run in a copy changed committed files of the project"
 }
 
+# Every figure of the reference run's points file (the specification's
+# sample of table points: delay, transition, energy and input capacitance of
+# every transition of every cell, and the leakage of every state) against
+# the default run's same figure, within the specification's Liberty
+# tolerance (odax::char::compare_points), at every CI corner.
 test char.reference_mode_agrees {
     check {[dict size $::runs]} "the runs of char.regenerated_within_tolerance did not happen"
     set d [dict get $::runs dir]
     set dr [dict get $::runs refdir]
+    set bad {}
     foreach corner [odax::spec ci_corners] {
         lassign [dict get $::runs outs reference,$corner] rc txt
         check {$rc == 0} "char -corner $corner -reference failed: [string trim $txt]"
-        check {[string match "*reference run: wrote build/char/*-reference/*no committed file written*" $txt]} "reference run output: $txt"
-        check {[file isfile [ref_path $dr $corner]]} "no reference Liberty for $corner"
-        # every table entry, energy, capacitance and leakage
-        set diffs [odax::liberty::compare_files [ref_path $dr $corner] [lib_path $d $corner]]
-        check {[llength $diffs] == 0} "$corner: [llength $diffs] figures of the default mode off the reference: [join [lrange $diffs 0 2] {; }]"
+        check {[string match "*reference run: wrote build/char/*-reference/points.txt (*no Liberty, no committed file written)*" $txt]} "reference run output: $txt"
+        check {[file isfile [ref_path $dr $corner]]} "no reference points file for $corner"
+        set libs [glob -nocomplain -directory [file dirname [ref_path $dr $corner]] *.lib]
+        check {![llength $libs]} "the reference run wrote a Liberty file: $libs"
+        set diffs [odax::char::compare_points [ref_path $dr $corner] [def_points $d $corner]]
+        dict set ::refdiffs $corner $diffs
+        if {[llength $diffs]} {
+            lappend bad "$corner: [llength $diffs] figures of the default mode off the reference: [join [lrange $diffs 0 3] {; }]"
+        }
     }
     check {[sums $dr {lib verilog}] eq [dict get $::runs rbefore]} "the reference mode changed lib/ or verilog/"
+    check {![llength $bad]} [join $bad { | }]
 }
 
-# Solver iterations (the work of a session: PSP103 evaluations dominate it)
-# of the reference mode over the default mode, per corner: at least 4.
+# The same differences, one case for each kind of figure (a difference
+# names its figure's key, whose eighth field is the kind), so that one kind
+# can fail while the others pass.
+foreach kind {delay transition energy capacitance leakage} {
+    test char.reference_mode_agrees.$kind [list apply {{kind} {
+        check {[dict size $::refdiffs] == [llength [odax::spec ci_corners]]} "the comparison of char.reference_mode_agrees did not run at every CI corner"
+        set bad {}
+        dict for {corner diffs} $::refdiffs {
+            set mine [lmap x $diffs {expr {[lindex [split $x] 7] eq "$kind:" ? $x : [continue]}}]
+            if {[llength $mine]} {
+                lappend bad "$corner: [llength $mine] $kind figures of the default mode off the reference: [join [lrange $mine 0 3] {; }]"
+            }
+        }
+        check {![llength $bad]} [join $bad { | }]
+    }} $kind]
+}
+
+# The default run's points file holds every figure of the Liberty file that
+# the same run wrote, at every table point: each delay, transition and
+# energy table entry is the point's figure (to the Liberty's six digits),
+# each input's rise/fall capacitance the mean of its points on that edge
+# and the range their least and greatest, each leakage group the state's
+# figure; and it holds no other figure.
+# the states of the other inputs (as when texts) in which output o follows
+# input x, from the specification's function (the bench's evaluator)
+proc follow_whens {cell o x} {
+    set sc [odax::spec cells $cell]
+    set fn [dict get $sc function $o]
+    set others [lsearch -all -inline -not -exact [dict get $sc inputs] $x]
+    set n [llength $others]
+    set out {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set st {}
+        set w {}
+        set i 0
+        foreach nm $others {
+            set v [expr {($k >> ($n - 1 - $i)) & 1}]
+            lappend st $nm $v
+            lappend w [expr {$v ? $nm : "!$nm"}]
+            incr i
+        }
+        if {[bench::bool::eval $fn [concat $st [list $x 0]]] != [bench::bool::eval $fn [concat $st [list $x 1]]]} {
+            lappend out [join $w &]
+        }
+    }
+    return $out
+}
+proc six_digits {lib pt} {
+    return [expr {abs($lib - $pt) <= 5.1e-6 * abs($pt) + 1e-15}]
+}
+test char.points_match_liberty {
+    check {[dict size $::runs]} "the runs of char.regenerated_within_tolerance did not happen"
+    set d [dict get $::runs dir]
+    set slews [odax::spec char slews]
+    set loads [odax::spec char loads]
+    foreach corner [odax::spec ci_corners] {
+        set pts [odax::char::read_points [def_points $d $corner]]
+        set tree [odax::liberty::read [lib_path $d $corner]]
+        set used {}
+        foreach pc [odax::built_cells] {
+            set sc [odax::spec cells $pc]
+            set cg [odax::liberty::cell_group $tree $pc]
+            foreach g [odax::libparse::find [lindex $cg 3] group leakage_power] {
+                set k [list $pc - [odax::liberty::attr $g when] - - - - leakage]
+                check {[dict exists $pts $k]} "$corner: no point $k"
+                check {[six_digits [odax::liberty::attr $g value] [dict get $pts $k]]} "$corner $k: Liberty [odax::liberty::attr $g value], point [dict get $pts $k]"
+                dict set used $k 1
+            }
+            foreach o [dict get $sc outputs] {
+                set pg [odax::liberty::pin_group $tree $pc $o]
+                set power {}
+                foreach g [odax::libparse::find [lindex $pg 3] group internal_power] {
+                    foreach kind {rise_power fall_power} {
+                        dict set power [odax::liberty::attr $g related_pin],[odax::liberty::attr_or $g when {}],$kind \
+                            [odax::libparse::table [lindex [odax::libparse::find [lindex $g 3] group $kind] 0]]
+                    }
+                }
+                foreach a [odax::liberty::arcs $tree $pc $o] {
+                    set x [dict get $a related]
+                    set when [dict get $a when]
+                    if {$when eq ""} {
+                        set ws [follow_whens $pc $o $x]
+                        check {[llength $ws] == 1} "$pc $o<-$x: no when, [llength $ws] states"
+                        set when [lindex $ws 0]
+                    }
+                    set pos [expr {[dict get $a sense] eq "positive_unate"}]
+                    foreach kind {cell_rise rise_transition rise_power cell_fall fall_transition fall_power} \
+                            fig {delay transition energy delay transition energy} \
+                            up {1 1 1 0 0 0} {
+                        set edge [expr {$up == $pos ? "rise" : "fall"}]
+                        if {[string match *power $kind]} {
+                            set t [dict get $power $x,[dict get $a when],$kind]
+                        } else {
+                            set t [dict get $a $kind]
+                        }
+                        foreach s $slews {
+                            foreach l $loads {
+                                set k [list $pc $x $when $edge [odax::char::num $s] [odax::char::num $l] $o $fig]
+                                check {[dict exists $pts $k]} "$corner: no point $k"
+                                set lv [odax::liberty::at $t $s $l]
+                                check {[six_digits $lv [dict get $pts $k]]} "$corner $k: Liberty $lv, point [dict get $pts $k]"
+                                dict set used $k 1
+                            }
+                        }
+                    }
+                }
+            }
+            foreach x [dict get $sc inputs] {
+                set pg [odax::liberty::pin_group $tree $pc $x]
+                # the input edges that switch no output: their energy
+                # (output -) at each slew and the report load is the input
+                # pin's internal_power of that state
+                set pwhens {}
+                foreach g [odax::liberty::passive_power $tree $pc $x] {
+                    set when [dict get $g when]
+                    lappend pwhens $when
+                    foreach kind {rise_power fall_power} edge {rise fall} {
+                        foreach s $slews {
+                            set k [list $pc $x $when $edge [odax::char::num $s] [odax::char::num [odax::spec char report_load]] - energy]
+                            check {[dict exists $pts $k]} "$corner: no point $k"
+                            set lv [odax::liberty::at_slew [dict get $g $kind] $s]
+                            check {[six_digits $lv [dict get $pts $k]]} "$corner $k: Liberty $lv, point [dict get $pts $k]"
+                            dict set used $k 1
+                        }
+                    }
+                }
+                foreach edge {rise fall} {
+                    set caps {}
+                    dict for {k v} $pts {
+                        if {[lindex $k 0] eq $pc && [lindex $k 1] eq $x && [lindex $k 3] eq $edge && [lindex $k 7] eq "capacitance"} {
+                            # such an edge's charge counts once for each
+                            # table load in the Liberty's mean (char's
+                            # assemble): one point a slew here
+                            set w [expr {[lindex $k 2] in $pwhens ? [llength $loads] : 1}]
+                            for {set i 0} {$i < $w} {incr i} { lappend caps $v }
+                            dict set used $k 1
+                        }
+                    }
+                    check {[llength $caps] > 0} "$corner $pc $x $edge: no capacitance points"
+                    set mean [expr {[tcl::mathop::+ {*}$caps] / double([llength $caps])}]
+                    set rg [lindex [odax::libparse::find [lindex $pg 3] cattr ${edge}_capacitance_range] 0 2]
+                    check {[six_digits [odax::liberty::attr $pg ${edge}_capacitance] $mean]} "$corner $pc $x ${edge}_capacitance: Liberty [odax::liberty::attr $pg ${edge}_capacitance], mean of [llength $caps] points $mean"
+                    check {[six_digits [lindex $rg 0] [tcl::mathfunc::min {*}$caps]] && [six_digits [lindex $rg 1] [tcl::mathfunc::max {*}$caps]]} "$corner $pc $x ${edge}_capacitance_range: Liberty $rg, points [tcl::mathfunc::min {*}$caps] to [tcl::mathfunc::max {*}$caps]"
+                }
+            }
+        }
+        set extra [lmap k [dict keys $pts] {expr {[dict exists $used $k] ? [continue] : $k}}]
+        check {![llength $extra]} "$corner: [llength $extra] figures of the points file are not in the Liberty: [lrange $extra 0 2]"
+    }
+}
+
+# Solver iterations a transient (the work of a session, PSP103 evaluations
+# dominating it, over its transients) of the reference mode over the
+# default mode, per corner: at least 4.  The reference run simulates the
+# specification's sample of table points only, so the sessions' totals are
+# not compared.
 # quarter_work: the outputs of a default and a reference run -> "" when the
-# reference needed at least four times the default mode's iterations for
-# every cell, else what is wrong.
+# reference needed at least four times the default mode's iterations a
+# transient for every cell, else what is wrong.
 proc quarter_work {fastout refout} {
-    set fast [iterations $fastout]
-    set ref [iterations $refout]
-    if {![dict size $fast] || [lsort [dict keys $fast]] ne [lsort [dict keys $ref]]} {
-        return "solver counts of cells {[dict keys $fast]} (default) and {[dict keys $ref]} (reference)"
+    set fast [per_transient $fastout]
+    set ref [per_transient $refout]
+    set cells [dict keys [iterations $fastout]]
+    if {![dict size $fast] || [lsort [dict keys $fast]] ne [lsort [dict keys $ref]]
+        || [lsort [dict keys $fast]] ne [lsort $cells] || [lsort [dict keys [iterations $refout]]] ne [lsort $cells]} {
+        return "solver counts a transient of cells {[dict keys $fast]} (default) and {[dict keys $ref]} (reference), sessions of {$cells}"
     }
     dict for {c n} $fast {
-        set ratio [expr {double([dict get $ref $c]) / $n}]
+        set ratio [expr {[dict get $ref $c] / $n}]
         if {!($ratio >= 4.0)} {
-            return "$c: reference [dict get $ref $c] iterations, default $n: ratio [format %.3f $ratio], less than 4"
+            return "$c: reference [format %.1f [dict get $ref $c]] iterations a transient, default [format %.1f $n]: ratio [format %.3f $ratio], less than 4"
         }
     }
     return ""
@@ -155,18 +397,257 @@ test char.default_mode_quarter_of_reference_work {
     }
 }
 
-# The same judgement on planted outputs: a ratio of exactly 4 passes, one
-# iteration more in the default mode fails, as does one cell of two short;
-# outputs without counts, or with a count cut off, fail.
+# The same judgement on planted outputs: a ratio of exactly 4 passes; one
+# iteration more or one transient fewer in the default mode, one iteration
+# fewer or one transient more in the reference mode fails, each for one
+# cell of two; outputs without counts, a cell without its transients line,
+# with no transients, or with a line cut off, fail.
 test char.quarter_work_limits {
-    proc line {c n} { return "odax char: $c: ngspice session 1.0 s, 10 time points, $n solver iterations" }
-    set ref "[line a 400000]\n[line b 800000]"
-    check {[quarter_work "[line a 100000]\n[line b 200000]" $ref] eq ""} "ratio 4 failed"
-    check {[quarter_work "[line a 100001]\n[line b 200000]" $ref] ne ""} "ratio just under 4 passed (a)"
-    check {[quarter_work "[line a 100000]\n[line b 200001]" $ref] ne ""} "ratio just under 4 passed (b)"
+    proc line {c n t} {
+        return "odax char: $c: ngspice session 1.0 s, 10 time points, $n solver iterations\nodax char: $c: $t transients, [format %.1f [expr {$t ? $n / double($t) : 0.0}]] solver iterations a transient"
+    }
+    # a: 1000 and 4000 a transient; b: 500 and 2000
+    set fast "[line a 100000 100]\n[line b 98000 196]"
+    set ref "[line a 40000 10]\n[line b 40000 20]"
+    check {[quarter_work $fast $ref] eq ""} "ratio 4 failed"
+    foreach {what f r} [list \
+        "one default iteration more (a)"   "[line a 100001 100]\n[line b 98000 196]" $ref \
+        "one default iteration more (b)"   "[line a 100000 100]\n[line b 98001 196]" $ref \
+        "one default transient fewer (a)"  "[line a 100000 99]\n[line b 98000 196]"  $ref \
+        "one default transient fewer (b)"  "[line a 100000 100]\n[line b 98000 195]" $ref \
+        "one reference iteration fewer (a)" $fast "[line a 39999 10]\n[line b 40000 20]" \
+        "one reference iteration fewer (b)" $fast "[line a 40000 10]\n[line b 39999 20]" \
+        "one reference transient more (a)" $fast "[line a 40000 11]\n[line b 40000 20]" \
+        "one reference transient more (b)" $fast "[line a 40000 10]\n[line b 40000 21]"] {
+        check {[quarter_work $f $r] ne ""} "$what passed"
+    }
     check {[quarter_work "" $ref] ne ""} "no counts passed"
-    check {[quarter_work [line a 100000] $ref] ne ""} "a cell without counts passed"
-    check {[quarter_work "[line a 100000]\n[string range [line b 200000] 0 end-20]" $ref] ne ""} "a cut line passed"
+    check {[quarter_work [line a 100000 100] $ref] ne ""} "a cell without counts passed"
+    check {[quarter_work "[line a 100000 100]\n[lindex [split [line b 98000 196] \n] 0]" $ref] ne ""} "a cell without its transients line passed"
+    check {[quarter_work "[line a 100000 100]\n[line b 98000 0]" $ref] ne ""} "a cell with no transients passed"
+    check {[quarter_work "[line a 100000 100]\n[string range [line b 98000 196] 0 end-20]" $ref] ne ""} "a cut line passed"
+    check {[quarter_work $fast "[line a 40000 10]\n[string range [line b 40000 20] 0 end-20]"] ne ""} "a cut reference line passed"
+}
+
+# ---------------------------------------------------------------------------
+# The comparison of points files (odax::char::compare_points) on planted
+# copies of tests/cases/char_points_typ.txt (a reference run's points file
+# of odax_ha_1 at typ: its first line says how it was made), each judged
+# against the unchanged file: a figure of each kind at one sampled point
+# just past and just inside its limit on each side, at the file's own
+# figure and with each term of the limit ruling; a missing figure on each
+# side; figures off the sample; garbled, non-finite and empty files.
+set ::ptext [odax::read_file [file join $::t::root tests cases char_points_typ.txt]]
+
+# figure lines of a points text
+proc pt_keys {text} {
+    set out {}
+    foreach line [split $text \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        lappend out [lrange [split $line] 0 7]
+    }
+    return $out
+}
+# the value of key, and the text with key's value replaced (or its line
+# removed: value "-delete-"); the key must be there once
+proc pt_value {text key} {
+    foreach line [split $text \n] {
+        if {[string index $line 0] ne "#" && [lrange [split $line] 0 7] eq $key} { return [lindex [split $line] 8] }
+    }
+    error "no line $key"
+}
+proc pt_set {text key v} {
+    set out {}
+    set n 0
+    foreach line [split $text \n] {
+        if {[string index $line 0] ne "#" && $line ne "" && [lrange [split $line] 0 7] eq $key} {
+            incr n
+            if {$v eq "-delete-"} { continue }
+            set line "[join $key] [format %.10g $v]"
+        }
+        lappend out $line
+    }
+    if {$n != 1} { error "key $key found $n times" }
+    return [join $out \n]
+}
+# compare_points on two texts (reference, default)
+proc pt_cmp {reftext newtext} {
+    set dir [odax::build tmp char_points]
+    odax::write_file [file join $dir ref.txt] $reftext
+    odax::write_file [file join $dir new.txt] $newtext
+    return [odax::char::compare_points [file join $dir ref.txt] [file join $dir new.txt]]
+}
+set ::ptol [odax::spec tolerance]
+proc kind_lim {kind v} {
+    set k [dict get {delay time transition time energy energy capacitance cap leakage leakage} $kind]
+    return [expr {max([dict get $::ptol liberty_rel] * abs($v), [dict get $::ptol liberty_abs $k])}]
+}
+# the first key of a kind at a sampled point (slew load; leakage: any)
+proc pt_key {kind slew load} {
+    foreach k [pt_keys $::ptext] {
+        if {[lindex $k 7] ne $kind} { continue }
+        if {$kind eq "leakage" || ([lindex $k 4] == $slew && [lindex $k 5] == $load)} { return $k }
+    }
+    error "no $kind figure at $slew $load"
+}
+
+test char.points_case_file {
+    # the case file holds every figure of the sample: every kind at every
+    # sampled point, and the file agrees with itself
+    set keys [pt_keys $::ptext]
+    check {[llength $keys] > 100} "[llength $keys] figures"
+    foreach pr [odax::spec char ref_sample] {
+        foreach kind {delay transition energy capacitance} {
+            pt_key $kind {*}$pr
+        }
+    }
+    pt_key leakage - -
+    check {[llength [pt_cmp $::ptext $::ptext]] == 0} "the file against itself: [pt_cmp $::ptext $::ptext]"
+}
+
+# one figure of each kind, each at its own sampled point
+set pcases {
+    delay       {2.5074 0.3}
+    transition  {0.0186 0.001}
+    energy      {0.0966 0.0234}
+    capacitance {2.5074 0.001}
+    leakage     {- -}
+}
+foreach {kind at} $pcases {
+    test char.points_compare_$kind [list apply {{kind at} {
+        set key [pt_key $kind {*}$at]
+        set al [dict get $::ptol liberty_abs [dict get {delay time transition time energy energy capacitance cap leakage leakage} $kind]]
+        set rl [dict get $::ptol liberty_rel]
+        # the file's own figure, then figures where the absolute term and
+        # where the relative term rules (set in both files)
+        foreach term {own abs rel} v [list [pt_value $::ptext $key] [expr {$al / $rl / 10.0}] [expr {$al / $rl * 10.0}]] {
+            set ref [pt_set $::ptext $key $v]
+            set v [pt_value $ref $key]
+            set l [kind_lim $kind $v]
+            if {$term eq "abs"} { check {$al > $rl * abs($v)} "$kind $v: the absolute term does not rule" }
+            if {$term eq "rel"} { check {$rl * abs($v) > $al} "$kind $v: the relative term does not rule" }
+            foreach sign {1 -1} {
+                set d [pt_cmp $ref [pt_set $ref $key [expr {$v + $sign * 1.01 * $l}]]]
+                check {[llength $d] == 1 && [string match "$key: reference *" [lindex $d 0]]} "$kind $v ($term) moved by [expr {$sign * 1.01}] x limit: $d"
+                set d [pt_cmp $ref [pt_set $ref $key [expr {$v + $sign * 0.99 * $l}]]]
+                check {[llength $d] == 0} "$kind $v ($term) moved by [expr {$sign * 0.99}] x limit was flagged: $d"
+            }
+        }
+    }} $kind $at]
+}
+
+test char.points_compare_missing {
+    foreach {kind at} $::pcases {
+        set key [pt_key $kind {*}$at]
+        set cut [pt_set $::ptext $key -delete-]
+        set d [pt_cmp $::ptext $cut]
+        check {[llength $d] == 1 && [string match "$key: in the reference file, missing from the default file" [lindex $d 0]]} "$kind figure missing from the default file: $d"
+        set d [pt_cmp $cut $::ptext]
+        check {[llength $d] == 1 && [string match "$key: in the default file, missing from the reference file" [lindex $d 0]]} "$kind figure missing from the reference file: $d"
+    }
+    # a whole sampled point missing from both files
+    set t $::ptext
+    foreach k [pt_keys $::ptext] {
+        if {[lindex $k 4] == 2.5074 && [lindex $k 5] == 0.001} { set t [pt_set $t $k -delete-] }
+    }
+    set d [pt_cmp $t $t]
+    check {[llength $d] == 1 && [string match "sampled point slew 2.5074 load 0.001: no figure*" [lindex $d 0]]} "a sampled point missing from both files: $d"
+}
+
+test char.points_compare_off_sample {
+    # a reference figure at a point off the sample (moved to load 0.039)
+    set key [pt_key delay 0.0186 0.001]
+    set moved [lreplace $key 5 5 0.039]
+    set t [string map [list "[join $key] " "[join $moved] "] $::ptext]
+    check {$t ne $::ptext}
+    set d [pt_cmp $t $::ptext]
+    check {[llength $d] == 2} "a reference figure off the sample: $d"
+    # the default file's figures at points off the sample are not judged
+    set extra "$::ptext[join $moved] 1.0\n"
+    check {[llength [pt_cmp $::ptext $extra]] == 0} "a default figure off the sample was judged: [pt_cmp $::ptext $extra]"
+}
+
+test char.points_compare_garbled {
+    set key [pt_key energy 0.0966 0.0234]
+    set line "[join $key] [pt_value $::ptext $key]"
+    set bad {}
+    lappend bad [string map [list $line [join [lrange $key 0 4]]] $::ptext]
+    lappend bad [string map [list $line "$line 1"] $::ptext]
+    lappend bad [string map [list $line "[join $key] 0.00x1"] $::ptext]
+    foreach v {nan NaN inf -inf Inf 1e999 {}} {
+        lappend bad [string map [list $line "[join $key] $v"] $::ptext]
+    }
+    lappend bad [string map [list $line [join [lreplace [split $line] 7 7 power]]] $::ptext]
+    lappend bad [string map [list $line [join [lreplace [split $line] 3 3 up]]] $::ptext]
+    lappend bad [string map [list $line [join [lreplace [split $line] 6 6 -]]] $::ptext]
+    lappend bad [string map [list $line [join [lreplace [split $line] 4 4 x]]] $::ptext]
+    lappend bad [string map [list $line [join [split $line] \t]] $::ptext]
+    lappend bad [string map [list $line "$line\n$line"] $::ptext]
+    lappend bad [string map [list $line "$line\n"] $::ptext]
+    set cap [pt_key capacitance 2.5074 0.001]
+    set cl "[join $cap] [pt_value $::ptext $cap]"
+    lappend bad [string map [list $cl [join [lreplace [split $cl] 6 6 S]]] $::ptext]
+    set lk [pt_key leakage - -]
+    set ll "[join $lk] [pt_value $::ptext $lk]"
+    lappend bad [string map [list $ll [join [lreplace [split $ll] 3 3 rise]]] $::ptext]
+    set half [string range $::ptext 0 [expr {[string length $::ptext] / 2}]]
+    set half [string range $half 0 [string last " " $half]]
+    lappend bad $half
+    set i 0
+    foreach b $bad {
+        check {$b ne $::ptext} "garbled case $i changed nothing"
+        must_raise { pt_cmp $::ptext $b }
+        must_raise { pt_cmp $b $::ptext }
+        incr i
+    }
+    # empty files, files of comments alone, a missing file
+    set comments [join [lsearch -all -inline [split $::ptext \n] #*] \n]
+    foreach e [list "" "\n" $comments] {
+        must_raise { pt_cmp $::ptext $e }
+        must_raise { pt_cmp $e $::ptext }
+    }
+    set dir [odax::build tmp char_points]
+    odax::write_file [file join $dir ref.txt] $::ptext
+    must_raise { odax::char::compare_points [file join $dir ref.txt] [file join $dir none.txt] }
+    must_raise { odax::char::compare_points [file join $dir none.txt] [file join $dir ref.txt] }
+}
+
+# The specification's sample: its own pairs lie on the axes (the table's
+# four corners and the report point); a pair off the axes, not a pair, not
+# numbers, given twice or an empty sample fails, and so does char on a copy
+# of the specification with such a pair: one line, exit 1, no committed
+# file touched.
+test char.ref_sample_on_axes {
+    set ch [odax::spec char]
+    set s [lmap p [odax::char::sample_points $ch] {list [lindex [dict get $ch slews] [lindex $p 0]] [lindex [dict get $ch loads] [lindex $p 1]]}]
+    set sl [dict get $ch slews]; set ld [dict get $ch loads]
+    foreach want [list [list [lindex $sl 0] [lindex $ld 0]] [list [lindex $sl 0] [lindex $ld end]] \
+                      [list [lindex $sl end] [lindex $ld 0]] [list [lindex $sl end] [lindex $ld end]] \
+                      [list [dict get $ch report_slew] [dict get $ch report_load]]] {
+        check {$want in $s} "the sample $s lacks $want"
+    }
+    # one pair of the sample replaced (the others kept), or the sample empty
+    # or missing
+    foreach bad {{0.0187 0.001} {0.0186 0.0011} {0.0185 0.001} {0.0186 0.0009} {2.5075 0.3} {2.5074 0.3001}
+                 {0.0186 0.001 0.3} 0.0186 {x 0.001} {0.0186 0.001}} {
+        set s [lreplace [dict get $ch ref_sample] end end $bad]
+        must_raise { odax::char::sample_points [dict replace $ch ref_sample $s] }
+    }
+    must_raise { odax::char::sample_points [dict replace $ch ref_sample {}] }
+    must_raise { odax::char::sample_points [dict remove $ch ref_sample] }
+    set d [project_copy char_sample]
+    set f [file join $d spec odax.tcl]
+    set spec [odax::read_file $f]
+    set before [sums $d {lib verilog}]
+    foreach {old new} {{2.5074 0.001} {2.5075 0.001} {0.0186 0.3} {0.0186 0.31}} {
+        set t [string map [list "\{$old\}" "\{$new\}"] $spec]
+        check {$t ne $spec} "no pair {$old} in the specification's ref_sample"
+        odax::write_file $f $t
+        foreach mode {-reference {}} {
+            one_line_error [odax_cmd -dir $d char -corner typ {*}$mode] "*ref_sample*$new*not on the*axis*"
+        }
+    }
+    check {[sums $d {lib verilog}] eq $before} "a failed char changed lib/ or verilog/"
 }
 
 # ---------------------------------------------------------------------------
@@ -191,6 +672,9 @@ proc scratch_cells {d names} {
     set ok [regsub {slews\s+\{[^\}]*\}} $spec {slews     {0.0186 0.0966 0.6408}} spec]
     incr ok [regsub {loads\s+\{[^\}]*\}} $spec {loads     {0.001 0.0234 0.108}} spec]
     check {$ok == 2} "axes not found in the specification copy"
+    # the reference mode's sample on these axes (char checks it in either
+    # mode): the table's corners and the report point
+    check {[regsub {(?n)^(\s*ref_sample\s+).*$} $spec {\1{{0.0186 0.001} {0.0186 0.108} {0.6408 0.001} {0.6408 0.108} {0.0966 0.0234}}} spec] == 1} "no ref_sample in the specification copy"
     odax::write_file [file join $d spec odax.tcl] $spec
     # only typ is characterised here: the Verilog model then takes every
     # corner from the typ file
@@ -455,9 +939,27 @@ proc want_states {cell} {
     return [lmap x $st {when_of $x}]
 }
 
+# Side states of input x in which no output changes when x does: the input
+# pin's internal_power groups (when: the state), in the order of
+# side_states.
+proc want_passive {cell x} {
+    set sc [odax::spec cells $cell]
+    set ins [dict get $sc inputs]
+    set out {}
+    foreach st [side_states $ins $x] {
+        set sw 0
+        foreach o [dict get $sc outputs] {
+            set fn [dict get $sc function $o]
+            if {[bench::bool::eval $fn [concat $st [list $x 0]]] != [bench::bool::eval $fn [concat $st [list $x 1]]]} { set sw 1 }
+        }
+        if {!$sw} { lappend out $st }
+    }
+    return $out
+}
+
 # The plan's switching sets (tcl/odax/char.tcl) against the function: each
-# input edge in each side state switches the outputs whose value changes,
-# and an edge that switches none is left out.
+# input edge in each side state switches the outputs whose value changes;
+# an edge that switches none is in the plan's passive list instead.
 foreach bc [odax::built_cells] {
     test char.plan_matches_function.$bc [list apply {{cell} {
         set sc [odax::spec cells $cell]
@@ -478,6 +980,10 @@ foreach bc [odax::built_cells] {
             lappend got [list [dict get $t input] [dict get $t state] [dict get $t switching]]
         }
         check {$got eq $want} "plan of $cell: $got, function: $want"
+        set wantp {}
+        foreach x $ins { foreach st [want_passive $cell $x] { lappend wantp [list $x $st] } }
+        set gotp [lmap t [dict get [odax::char::cell_plan $cell] passive] {list [dict get $t input] [dict get $t state]}]
+        check {$gotp eq $wantp} "edges of $cell that switch no output: plan $gotp, function: $wantp"
     }} $bc]
 }
 
@@ -491,6 +997,14 @@ test char.liberty_cells_in_spec_order {
         set tree [odax::liberty::read [lib_path $::t::root $corner]]
         check {[odax::liberty::library_name $tree] eq "odax_[odax::libname $corner]"} "$corner: library name"
         check {[odax::liberty::cell_names $tree] eq [odax::built_cells]} "$corner: cells [odax::liberty::cell_names $tree], drawn [odax::built_cells]"
+        # the template of the edges that switch no output is there when a
+        # cell has such a group, and not otherwise
+        set np 0
+        foreach c [odax::liberty::cell_names $tree] {
+            foreach i [dict get [odax::spec cells $c] inputs] { incr np [llength [odax::liberty::passive_power $tree $c $i]] }
+        }
+        set tm [lsearch -all -exact -index 2 [odax::libparse::find [lindex $tree 3] group power_lut_template] $::odax::liberty::passive_template]
+        check {[llength $tm] == ($np > 0)} "$corner: [llength $tm] templates $::odax::liberty::passive_template, $np groups of edges that switch no output"
     }
 }
 
@@ -548,6 +1062,19 @@ foreach bc [odax::built_cells] {
                 set c [odax::liberty::attr $pg capacitance]
                 set m [expr {([odax::liberty::attr $pg rise_capacitance] + [odax::liberty::attr $pg fall_capacitance]) / 2.0}]
                 check {abs($c - $m) <= 1e-5 * $m} "$corner $i: capacitance $c is not the mean of rise and fall"
+                # internal_power groups of the edges that switch no output
+                set want [lmap st [want_passive $cell $i] {when_of $st}]
+                set pp [odax::liberty::passive_power $tree $cell $i]
+                set got [lmap g $pp {dict get $g when}]
+                check {$got eq $want} "$corner $i: internal_power groups when {$got}, the function calls for {$want}"
+                foreach g $pp {
+                    foreach kind {rise_power fall_power} {
+                        check {[dict exists $g $kind]} "$corner $i when [dict get $g when]: no $kind"
+                        set t [dict get $g $kind]
+                        check {[lmap x [dict get $t index_1] {expr {double($x)}}] eq [lmap x $slews {expr {double($x)}}]} "$corner $i $kind slew axis"
+                        check {![dict exists $t index_2] && [llength [dict get $t values]] == 1 && [llength [lindex [dict get $t values] 0]] == $ns} "$corner $i $kind is not one row of $ns"
+                    }
+                }
             }
         }
     }} $bc]
@@ -559,6 +1086,380 @@ test char.want_arcs_ha {
     check {[want_arcs odax_ha_1 S] eq {{A !B positive_unate} {A B negative_unate} {B !A positive_unate} {B A negative_unate}}} [want_arcs odax_ha_1 S]
     check {[want_arcs odax_ha_1 CO] eq {{A {} positive_unate} {B {} positive_unate}}} [want_arcs odax_ha_1 CO]
     check {[want_states odax_ha_1] eq {!A&!B !A&B A&!B A&B}} [want_states odax_ha_1]
+}
+
+# The expectation of edges that switch no output, written out on the
+# specification's odax_csmx_1 (X = S ? D1 : D0, CO = S ? C1 : C0; not drawn
+# yet): a data input switches nothing while the other is selected (D0 and
+# C0 with S high, D1 and C1 with S low: 8 of the 16 states of the other
+# inputs each), S nothing while D0 equals D1 and C0 equals C1 (4 of 16);
+# odax_ha_1 has none.  The characteriser's plan lists the same edges, with
+# the outputs' values the function gives.
+test char.want_passive_csmx {
+    set cm odax_csmx_1
+    set sc [odax::spec cells $cm]
+    set ins [dict get $sc inputs]
+    check {$ins eq {D0 D1 C0 C1 S}} "inputs of $cm: $ins"
+    foreach x $ins {
+        set all [side_states $ins $x]
+        check {[llength $all] == 16} "$x: [llength $all] side states"
+        set want {}
+        foreach st $all {
+            set d [dict create {*}$st]
+            switch -- $x {
+                D0 - C0 { set p [expr {[dict get $d S] == 1}] }
+                D1 - C1 { set p [expr {[dict get $d S] == 0}] }
+                S { set p [expr {[dict get $d D0] == [dict get $d D1] && [dict get $d C0] == [dict get $d C1]}] }
+            }
+            if {$p} { lappend want $st }
+        }
+        set got [want_passive $cm $x]
+        check {$got eq $want} "$x: want_passive {$got}, written out {$want}"
+        check {[llength $got] == ($x eq "S" ? 4 : 8)} "$x: [llength $got] states"
+    }
+    foreach x {A B} { check {[want_passive odax_ha_1 $x] eq {}} "odax_ha_1 $x: [want_passive odax_ha_1 $x]" }
+    set plan [odax::char::cell_plan $cm]
+    set gotp [lmap t [dict get $plan passive] {list [dict get $t input] [dict get $t state]}]
+    set wantp {}
+    foreach x $ins { foreach st [want_passive $cm $x] { lappend wantp [list $x $st] } }
+    check {$gotp eq $wantp} "plan's edges that switch no output: $gotp"
+    check {[llength $gotp] == 36 && [llength [dict get $plan transitions]] == 5 * 16 - 36} "[llength $gotp] edges that switch no output, [llength [dict get $plan transitions]] that switch one"
+    foreach t [dict get $plan passive] {
+        set v [dict merge [dict get $t state] [dict create [dict get $t input] 0]]
+        foreach o [dict get $sc outputs] {
+            check {[dict get $t values $o] == [bench::bool::eval [dict get $sc function $o] $v]} "value of $o in $t"
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Edges that switch no output, on made-up session results (no ngspice run):
+# odax_csmx_1's plan (the specification's entry), a 3 x 3 table that holds
+# the report point, made-up input edges, and a result for every key that
+# its session would write (odax::char::cell_control).  Input charge: 3 fF
+# on a switching edge, 1.5 fF on one that switches none.  Internal energy
+# of an edge that switches no output (pJ; VDD times the mean of the charge
+# from VDD, made 1.3 times, and the charge into VSS, made 0.7 times, the
+# mean): rising 0.008, falling 0.001,
+# plus 0.0004 for each input before it in the specification's order, 0.00001
+# for each of its states before this one and 0.001 for each slew index (a
+# tenth of these steps when falling), so that each figure tells where it
+# came from.
+set ::syn_slews {0.0186 0.0966 0.6408}
+set ::syn_loads {0.001 0.0234 0.108}
+set ::syn_cs 0.003
+set ::syn_cp 0.0015
+
+proc syn_energy {cell x j e si} {
+    set k [lsearch -exact [dict get [odax::spec cells $cell] inputs] $x]
+    set step [expr {0.0004 * $k + 0.00001 * $j + 0.001 * $si}]
+    return [expr {$e eq "r" ? 0.008 + $step : 0.001 + $step / 10.0}]
+}
+
+proc syn_ctx {} {
+    set levels $::odax::char::levels
+    set n {}
+    for {set i 0} {$i < [llength $levels]} {incr i} { lappend n [expr {0.1 * ($i + 1)}] }
+    set shape [dict create r [dict create n $n f $levels tail 3.0] f [dict create n $n f $levels tail 3.0]]
+    set c [odax::check_corner typ]
+    set ctx [dict create corner typ model [dict get $c model] vdd [dict get $c vdd] temp [dict get $c temp] \
+                 modellib none mode default settings [dict get $::odax::char::modes default] options {} \
+                 slews $::syn_slews loads $::syn_loads shape $shape]
+    foreach k {delay_pct slew_lo_pct slew_hi_pct report_slew report_load} {
+        dict set ctx $k [odax::spec char $k]
+    }
+    return $ctx
+}
+
+# A session's made-up results: dict plan ctx cc (cell_control's answer) r.
+proc syn_session {{cell odax_csmx_1}} {
+    set ctx [syn_ctx]
+    set vdd [dict get $ctx vdd]
+    set plan [odax::char::cell_plan $cell]
+    set cc [odax::char::cell_control $ctx $plan]
+    set points [dict get $cc points]
+    # index of each passive edge among its input's
+    set jx {}
+    foreach pe [dict get $plan passive] {
+        set x [dict get $pe input]
+        dict set jx [list $x [dict get $pe state]] [dict size [dict filter $jx key [list $x *]]]
+    }
+    set r {}
+    foreach k [dict get $cc keys] {
+        if {$k eq "done"} { dict set r $k 1; continue }
+        if {[regexp {^leak\.[^.]+\.([01]+)\.(isup|v_|i_)(.*)$} $k -> bits what x]} {
+            switch -- $what {
+                isup { set v -1e-10 }
+                i_ { set v 0 }
+                v_ {
+                    set i [lsearch -exact [dict get $plan inputs] $x]
+                    set v [expr {[string index $bits $i] * $vdd}]
+                }
+            }
+            dict set r $k $v
+            continue
+        }
+        if {![regexp {^(p\d+|pp\d+)\.([rf])\.(.*)$} $k -> p e rest]} { error "made-up results: unknown key $k" }
+        set pd [dict get $points $p]
+        if {[dict exists $pd passive]} {
+            set pe [dict get $pd passive]
+            set q [expr {[syn_energy $cell [dict get $pe input] [dict get $jx [list [dict get $pe input] [dict get $pe state]]] $e [dict get $pd si]] / ($vdd * 1e12)}]
+            switch -regexp -matchvar m -- $rest {
+                {^(\w+)\.(vstart|vend)$} { set v [expr {[dict get $pe values [lindex $m 1]] * $vdd}] }
+                {^qsup$} { set v [expr {-1.3 * $q}] }
+                {^qgnd$} { set v [expr {0.7 * $q}] }
+                {^qin$} { set v [expr {-$::syn_cp * 1e-12 * $vdd}] }
+                default { error "made-up results: unknown key $k" }
+            }
+        } else {
+            set tr [dict get $pd tr]
+            switch -regexp -matchvar m -- $rest {
+                {^(\w+)\.delay$} { set v 1e-10 }
+                {^(\w+)\.trans$} { set v 5e-11 }
+                {^(\w+)\.(vstart|vend)$} {
+                    set o [lindex $m 1]
+                    set first [expr {$e eq "r" ? [dict get $tr initial $o] : [dict get $tr final $o]}]
+                    set last [expr {$e eq "r" ? [dict get $tr final $o] : [dict get $tr initial $o]}]
+                    set v [expr {([lindex $m 2] eq "vstart" ? $first : $last) * $vdd}]
+                }
+                {^qsup$} { set v -2e-14 }
+                {^qgnd$} { set v 2e-14 }
+                {^qin$} { set v [expr {-$::syn_cs * 1e-12 * $vdd}] }
+                default { error "made-up results: unknown key $k" }
+            }
+        }
+        dict set r $k $v
+    }
+    return [dict create plan $plan ctx $ctx cc $cc r $r]
+}
+
+proc syn_assemble {s {r {}}} {
+    if {$r eq ""} { set r [dict get $s r] }
+    set cell [dict get $s plan cell]
+    return [odax::char::assemble [dict get $s ctx] [list [dict get $s plan]] [dict create $cell {area 10.0}] \
+                [dict get $s cc points] $r]
+}
+
+set ::syn [syn_session]
+
+# The deck: a transient for each switching edge at each table point and for
+# each edge that switches no output at each slew, those at the report load.
+test char.passive_deck {
+    set cc [dict get $::syn cc]
+    set ntr [regexp -all -line {^tran } [dict get $cc text]]
+    check {$ntr == 44 * 9 + 36 * 3} "$ntr transients, 44 switching edges x 9 points + 36 others x 3 slews wanted"
+    set np 0
+    dict for {p pd} [dict get $cc points] { if {[dict exists $pd passive]} { incr np } }
+    check {$np == 36 * 3} "$np points of edges that switch no output"
+    # the loads set before the first of those transients: the report load
+    set t [dict get $cc text]
+    set i [string first "pp0r_" $t]
+    set before [string range $t 0 $i]
+    set rl [odax::char::num [expr {[odax::spec char report_load] * 1e-12}]]
+    foreach o {x co} {
+        set v none
+        regexp "alter cl_$o = (\\S+)\\n(?!.*alter cl_$o )" $before -> v
+        check {$v eq $rl} "load of $o before the first such transient: $v, report load $rl"
+    }
+}
+
+# Energies and capacitances of the Liberty data from the made-up results.
+test char.passive_assemble {
+    set data [syn_assemble $::syn]
+    set cd [lindex [dict get $data cells] 0]
+    set ns [llength $::syn_slews]
+    foreach ip [dict get $cd inpins] {
+        set x [dict get $ip name]
+        set want [lmap st [want_passive odax_csmx_1 $x] {when_of $st}]
+        set got [lmap g [dict get $ip passive] {dict get $g when}]
+        check {$got eq $want} "$x: groups when {$got}, want {$want}"
+        set j 0
+        foreach g [dict get $ip passive] {
+            foreach kind {rise_power fall_power} e {r f} {
+                set row [dict get $g $kind]
+                check {[llength $row] == $ns} "$x $kind: [llength $row] values"
+                for {set si 0} {$si < $ns} {incr si} {
+                    set w [syn_energy odax_csmx_1 $x $j $e $si]
+                    check {abs([lindex $row $si] - $w) <= 1e-9 * $w} "$x when [dict get $g when] $kind slew $si: [lindex $row $si], made up $w"
+                }
+            }
+            incr j
+        }
+        # each state weighs alike in the means: switching and passive
+        # states of the input, 3 fF and 1.5 fF
+        set np [llength $want]
+        set m [expr {((16 - $np) * $::syn_cs + $np * $::syn_cp) / 16.0}]
+        foreach kind {rise fall} {
+            check {abs([dict get $ip ${kind}_capacitance] - $m) <= 1e-9 * $m} "$x ${kind}_capacitance [dict get $ip ${kind}_capacitance], want $m"
+            set rg [dict get $ip ${kind}_range]
+            check {abs([lindex $rg 0] - $::syn_cp) <= 1e-12 && abs([lindex $rg 1] - $::syn_cs) <= 1e-12} "$x ${kind}_range $rg"
+        }
+    }
+    # the switching edges' groups are those the function calls for
+    foreach op [dict get $cd outpins] {
+        set o [dict get $op name]
+        set got [lmap a [dict get $op arcs] {list [dict get $a related] [expr {[dict exists $a when] ? [dict get $a when] : ""}] [dict get $a sense]}]
+        check {$got eq [want_arcs odax_csmx_1 $o]} "$o arcs: $got"
+    }
+}
+
+# An output of an edge that switches no output off its value at the start
+# or end of the window, by just past the settling limit (settle_tol of the
+# supply) on each side, fails; just inside passes.
+test char.passive_settle_limit {
+    set vdd [dict get $::syn ctx vdd]
+    set lim [expr {$::odax::char::settle_tol * $vdd}]
+    set r [dict get $::syn r]
+    # pp0: the first edge that switches no output (D0 with S high, all low)
+    set pd [dict get $::syn cc points pp0]
+    check {[dict get $pd passive input] eq "D0"} "pp0 is [dict get $pd passive]"
+    foreach o {X CO} {
+        foreach at {vstart vend} e {r f} {
+            set k pp0.$e.$o.$at
+            set v0 [dict get $r $k]
+            foreach sgn {1 -1} {
+                set msg [must_raise { syn_assemble $::syn [dict replace $r $k [expr {$v0 + $sgn * 1.01 * $lim}]] }]
+                check {[string match "*D0*switches no output*output $o*not settled*" $msg]} "$k off by [expr {$sgn * 1.01}] x the limit: $msg"
+                syn_assemble $::syn [dict replace $r $k [expr {$v0 + $sgn * 0.99 * $lim}]]
+            }
+        }
+    }
+    # a result missing fails
+    must_raise { syn_assemble $::syn [dict remove $r pp0.r.qsup] }
+}
+
+# The Liberty text of the made-up data: a header of the committed files'
+# length, read back with the groups and figures, the template there.
+proc syn_text {{data {}}} {
+    if {$data eq ""} { set data [syn_assemble $::syn] }
+    dict set data libname [odax::libname typ]
+    dict set data header [odax::char::header_lines [dict get $::syn ctx] $data {}]
+    return [odax::liberty::write $data]
+}
+set ::syntext [syn_text]
+
+test char.passive_liberty_read_back {
+    # as many header lines before the worst-case delays as the committed file
+    set ref [split $::reftext \n]
+    set n [lsearch -glob $ref " Worst-case delay*"]
+    check {$n > 0 && [lindex $ref 0] eq "/*"} "the committed file's header has no worst-case line"
+    set h [odax::char::header_lines [dict get $::syn ctx] [dict create libname x] {}]
+    check {[llength $h] == $n} "header of [llength $h] lines up to the worst-case delays, the committed file's $n"
+    check {[string match "*switch no output*" [join $h]] && ![string match "*not simulated*" [join $h]]} "the header does not describe the edges that switch no output: [join $h]"
+    set tree [odax::liberty::parse_text $::syntext]
+    set tm [lsearch -all -exact -index 2 [odax::libparse::find [lindex $tree 3] group power_lut_template] $::odax::liberty::passive_template]
+    check {[llength $tm] == 1} "[llength $tm] templates $::odax::liberty::passive_template"
+    set tb [lindex [odax::libparse::find [lindex $tree 3] group power_lut_template] [lindex $tm 0] 3]
+    check {[odax::libparse::attr $tb variable_1] eq "input_transition_time" && ![odax::libparse::has_attr $tb variable_2]} "template variables"
+    foreach x [dict get [odax::spec cells odax_csmx_1] inputs] {
+        set pp [odax::liberty::passive_power $tree odax_csmx_1 $x]
+        check {[lmap g $pp {dict get $g when}] eq [lmap st [want_passive odax_csmx_1 $x] {when_of $st}]} "$x: groups [lmap g $pp {dict get $g when}]"
+        set j 0
+        foreach g $pp {
+            foreach kind {rise_power fall_power} e {r f} {
+                set si 0
+                foreach s $::syn_slews {
+                    set v [odax::liberty::at_slew [dict get $g $kind] $s]
+                    set w [syn_energy odax_csmx_1 $x $j $e $si]
+                    check {abs($v - $w) <= 1e-5 * $w} "$x when [dict get $g when] $kind at $s: $v, made up $w"
+                    incr si
+                }
+            }
+            incr j
+        }
+    }
+    # the one-index look-up: a slew off the axis, a table of two indexes
+    set g [lindex [odax::liberty::passive_power $tree odax_csmx_1 S] 0]
+    must_raise { odax::liberty::at_slew [dict get $g rise_power] 0.05 }
+    must_raise { odax::liberty::at_slew [dict create index_1 {0.1 0.2} index_2 {0.1 0.2} values {{1 2} {3 4}}] 0.1 }
+    must_raise { odax::liberty::at_slew [dict create index_1 {0.1 0.2} values {{1 2} {3 4}}] 0.1 }
+    # data without such edges: no template (the drawn cells' files)
+    set d2 [syn_assemble $::syn]
+    set cells {}
+    foreach cd [dict get $d2 cells] {
+        set ips {}
+        foreach ip [dict get $cd inpins] { lappend ips [dict replace $ip passive {}] }
+        lappend cells [dict replace $cd inpins $ips]
+    }
+    check {![string match "*$::odax::liberty::passive_template*" [syn_text [dict replace $d2 cells $cells]]]} "a file without such groups has the template"
+}
+
+# The comparison of a regenerated file with the committed one on these
+# groups: an energy just past and just inside its limit on each side, where
+# the relative term rules (a rising edge, 9 fJ) and where the absolute term
+# does (a falling edge, 1.1 fJ); a group missing or extra, a changed when, the
+# template missing.
+test char.passive_compare {
+    set t $::syntext
+    check {[llength [odax::liberty::compare_text $t $t]] == 0} "the file against itself"
+    set m {rise_power (passive_energy_template_7x1)}
+    foreach marker [list $m {fall_power (passive_energy_template_7x1)}] term {rel abs} {
+        set v [value_at $t $marker 1]
+        set l [lim $v energy]
+        set rl [expr {[dict get $::tol liberty_rel] * abs($v)}]
+        set al [dict get $::tol liberty_abs energy]
+        check {$term eq "rel" ? $rl > $al : $al > $rl} "$marker $v: the $term term does not rule"
+        foreach sign {1 -1} {
+            set d [odax::liberty::compare_text $t [plant $t $marker 1 [expr {$v + $sign * 1.01 * $l}]]]
+            check {[llength $d] == 1 && [string match "*pin(D0)/internal_power( when=*)/*_power(*)/values\\\[1\\\]*(energy)" [lindex $d 0]]} "$marker $v moved by [expr {$sign * 1.01}] x limit: $d"
+            set d [odax::liberty::compare_text $t [plant $t $marker 1 [expr {$v + $sign * 0.99 * $l}]]]
+            check {[llength $d] == 0} "$marker $v moved by [expr {$sign * 0.99}] x limit: $d"
+        }
+    }
+    # the first group of pin D0 cut, or put twice
+    set at [string first "    pin (D0) \{" $t]
+    set k [regexp -all {internal_power \(\) \{} [string range $t 0 $at]]
+    set cut [cut_group $t "internal_power () \{" $k]
+    check {[string length $cut] < [string length $t]} "nothing cut"
+    check {[llength [odax::liberty::compare_text $t $cut]] >= 1} "a missing group passed"
+    set i [string first "      internal_power () \{" $t $at]
+    set e [string first "\n      \}\n" $t $i]
+    set grp [string range $t $i [expr {$e + 8}]]
+    check {[llength [odax::liberty::compare_text $t [string replace $t $i [expr {$e + 8}] "$grp$grp"]]] >= 1} "an extra group passed"
+    # a changed when
+    set w [lindex [want_passive odax_csmx_1 D0] 0]
+    set j [string first "when : \"[when_of $w]\";" $t $at]
+    check {$j > 0} "no when of D0"
+    set t2 [string replace $t $j [expr {$j + [string length "when : \"[when_of $w]\";"] - 1}] "when : \"[when_of [lreplace $w end end 0]]\";"]
+    check {[llength [odax::liberty::compare_text $t $t2]] >= 1} "a changed when passed"
+    # the template missing
+    set a [string first "  power_lut_template (passive_energy_template_7x1) \{" $t]
+    set b [string first "\n  \}\n" $t $a]
+    check {[llength [odax::liberty::compare_text $t [string replace $t $a [expr {$b + 4}] ""]]] >= 1} "a missing template passed"
+}
+
+# The Verilog model ignores the groups; OpenSTA reads them with no error or
+# warning.
+test char.passive_verilog_and_sta {
+    set dir [odax::build tmp char_passive]
+    file delete -force $dir
+    file mkdir [file join $dir with] [file join $dir without]
+    set lib [file join $dir with odax_[odax::libname typ].lib]
+    odax::write_file $lib $::syntext
+    set d2 [syn_assemble $::syn]
+    set cells {}
+    foreach cd [dict get $d2 cells] {
+        set ips {}
+        foreach ip [dict get $cd inpins] { lappend ips [dict replace $ip passive {}] }
+        lappend cells [dict replace $cd inpins $ips]
+    }
+    odax::write_file [file join $dir without odax_[odax::libname typ].lib] [syn_text [dict replace $d2 cells $cells]]
+    set v1 [odax::verilog::generate [file join $dir with]]
+    set v2 [odax::verilog::generate [file join $dir without]]
+    check {[string match "*module odax_csmx_1 *" $v1]} "no module of odax_csmx_1"
+    check {$v1 eq $v2} "the model differs with the input pins' internal_power groups"
+    odax::need_tool sta
+    set v [file join $dir top.v]
+    odax::write_file $v "module top (d0, d1, c0, c1, s, x, co);\n  input d0, d1, c0, c1, s;\n  output x, co;\n  odax_csmx_1 u1 (.X(x), .CO(co), .D0(d0), .D1(d1), .C0(c0), .C1(c1), .S(s));\nendmodule\n"
+    set tcl [file join $dir sta.tcl]
+    odax::write_file $tcl "read_liberty $lib\nread_verilog $v\nlink_design top\nset_input_transition [odax::spec char report_slew] \[all_inputs\]\nset_load [odax::spec char report_load] \[all_outputs\]\nreport_checks -unconstrained -digits 6\nputs ODAX_STA_DONE\n"
+    set rc [catch {exec sta -no_init -exit $tcl 2>@1} out]
+    check {$rc == 0} "sta: $out"
+    check {[string match "*ODAX_STA_DONE*" $out]} "sta did not finish: $out"
+    check {[regexp {u1/(X|CO) } $out]} "sta reported no path through the cell: $out"
+    foreach line [split $out \n] {
+        check {![regexp -nocase {warning|error} $line]} "sta: $line"
+    }
 }
 
 # ---------------------------------------------------------------------------

@@ -3,7 +3,11 @@
 # on a copy with an inner node of the cell cut
 # (tests/cases/<cell>/fault_inner_cut.patch, views rebuilt in the copy),
 # which must fail at both corners (a wrong output, a level past VOL/VOH, or
-# a run that cannot settle); planted data just past, just inside and at each
+# a run that cannot settle), and on a copy of odax_csmx_1 with its S and D0
+# pin labels swapped (tests/cases/odax_csmx_1/fault_s_d0_swap.patch, the
+# planted fault of the odax product requirements, section 6, and section
+# 7's two inputs of an asymmetric cell swapped), which must fail at the
+# typical corner; planted data just past, just inside and at each
 # VOL/VOH limit of every corner and temperature pair of the specification, a
 # single failing item among passing ones, the worst levels on unequal data
 # in both orders, a Verilog model with a wrong function (a patch in
@@ -19,14 +23,45 @@ set cell odax_ha_1
 set pex [file join $::t::root build cells $cell ${cell}_pex.spice]
 
 # ---------------------------------------------------------------------------
+# The runs of the cases below (the real cells, the inner node cut, the S/D0
+# swap) go side by side, one ngspice process each, as many at once as CPUs
+# (odax_cmds_side_by_side in tests/lib.tcl); the damaged copies and their
+# views are made first, one after another.  Each case judges its own run.
+set pairs {}
+set ::prep {}
+foreach bc [odax::built_cells] {
+    need_pex $bc
+    foreach corner {typ slow} {
+        lappend pairs real,$bc,$corner [list func $bc -corner $corner]
+    }
+}
+# the damaged copies: views rebuilt from the damaged layout in a copy
+proc damaged_copy {key cell name} {
+    set d [project_copy func_${name}_$cell]
+    apply_patch $d [cell_patch $cell $name]
+    set r [odax_cmd -dir $d views $cell]
+    dict set ::prep $key [dict create dir $d views $r]
+    return $d
+}
+foreach bc [odax::built_cells] {
+    set d [damaged_copy cut,$bc $bc fault_inner_cut]
+    foreach corner {typ slow} {
+        lappend pairs cut,$bc,$corner [list -dir $d func $bc -corner $corner]
+    }
+}
+foreach {bc name} {odax_csmx_1 fault_s_d0_swap} {
+    set d [damaged_copy swap,$bc $bc $name]
+    lappend pairs swap,$bc,typ [list -dir $d func $bc -corner typ]
+}
+set ::runs [odax_cmds_side_by_side func $pairs]
+
 # The real runs, every drawn cell at both corners: every step of the input
 # sequence (every ordered pair of distinct states) compared on every output.
 foreach bc [odax::built_cells] {
     foreach corner {typ slow} {
         test func.real_$corner.$bc [list apply {{cell corner} {
-            need_pex $cell
-            set r [odax_cmd func $cell -corner $corner]
-            check {[dict get $r rc] == 0} "func $cell $corner failed: [dict get $r err]"
+            set r [dict get $::runs real,$cell,$corner]
+            check {[dict get $r rc] == 0} "func $cell $corner failed (exit [dict get $r rc]): [string trim [dict get $r out]]"
             check {[regexp {: PASS: } [dict get $r out]]} "no PASS verdict: [dict get $r out]"
             set rpt [file join $::t::root build cells $cell func_$corner.rpt]
             check {[file isfile $rpt]} "no report $rpt"
@@ -41,6 +76,19 @@ foreach bc [odax::built_cells] {
     }
 }
 
+# A damaged copy's run: the views of the copy passed, the functional check
+# failed with one line of its own (not a crash).  Returns that line.
+proc damaged_fails {key what} {
+    set v [dict get $::prep [join [lrange [split $key ,] 0 1] ,] views]
+    check {[dict get $v rc] == 0} "views of $what failed: [dict get $v err]"
+    set r [dict get $::runs $key]
+    set err [string trim [dict get $r out]]
+    puts "func $key: exit [dict get $r rc]: $err"
+    check {[dict get $r rc] != 0} "the functional check passed $what: $err"
+    check {[llength [split $err \n]] == 1 && [string match "odax: error: *" $err] && ![string match "*internal:*" $err]} "func on $what: $err"
+    return $err
+}
+
 # The inner node cut: views rebuilt from the damaged layout in a copy, then
 # the functional check at each corner must fail.  What failed is printed
 # with the case (a mismatch, a level, or an ngspice run that did not give
@@ -48,18 +96,22 @@ foreach bc [odax::built_cells] {
 foreach bc [odax::built_cells] {
     foreach corner {typ slow} {
         test func.inner_cut_fails_$corner.$bc [list apply {{cell corner} {
-            set d [project_copy func_cut_${cell}_$corner]
-            apply_patch $d [cell_patch $cell fault_inner_cut]
-            set r [odax_cmd -dir $d views $cell]
-            check {[dict get $r rc] == 0} "views of the cut $cell failed: [dict get $r err]"
-            set r [odax_cmd -dir $d func $cell -corner $corner]
-            set err [string trim [dict get $r err]]
-            puts "func.inner_cut_fails_$corner.$cell: exit [dict get $r rc]: [expr {$err eq "" ? [string trim [dict get $r out]] : $err}]"
-            check {[dict get $r rc] != 0} "the functional check passed $cell with its inner node cut: [string trim [dict get $r out]]"
-            # a failure of the check itself, one line, not a crash
-            check {[llength [split $err \n]] == 1 && [string match "odax: error: *" $err] && ![string match "*internal:*" $err]} "func $corner on the cut $cell: $err"
+            damaged_fails cut,$cell,$corner "$cell with its inner node cut ($corner)"
         }} $bc $corner]
     }
+}
+
+# The planted fault of the odax product requirements, section 6, which is
+# also section 7's two inputs of an asymmetric cell swapped: the S and D0
+# pin labels of odax_csmx_1's layout swapped (each name with its port
+# number), views rebuilt from it in a copy, then the functional check at
+# the typical corner must fail on a mismatch with the Verilog model (the
+# swap changes the function; an ngspice run that fails does not show it).
+foreach {bc name} {odax_csmx_1 fault_s_d0_swap} {
+    test func.s_d0_swap_fails_typ.$bc [list apply {{cell name} {
+        set err [damaged_fails swap,$cell,typ "$cell with S and D0 swapped"]
+        check {[string match "*: mismatch, *" $err]} "func typ on $cell with S and D0 swapped did not fail on a mismatch: $err"
+    }} $bc $name]
 }
 
 # ---------------------------------------------------------------------------

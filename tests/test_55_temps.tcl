@@ -3,14 +3,26 @@
 # against the Verilog model and the VOL/VOH limits of that corner and
 # temperature (the functional half of `make temps`).  The Liberty half of
 # `make temps` is not run in CI (UNMET.md).
+# The runs of every cell, corner and temperature go side by side (one
+# ngspice process each, as many at once as CPUs: odax_cmds_side_by_side in
+# tests/lib.tcl); each case then judges its own run's exit code and line.
+set pairs {}
 foreach cell [odax::built_cells] {
     foreach corner [odax::spec ci_corners] {
         foreach temp [odax::spec temps] {
-            test temps.$cell.$corner.$temp {
-                set r [odax_cmd func $cell -corner $corner -temp $temp]
-                check {[dict get $r rc] == 0} "func $cell $corner $temp C failed: [dict get $r err]"
-                check {[regexp {: PASS: } [dict get $r out]]} [dict get $r out]
-            }
+            lappend pairs $cell,$corner,$temp [list func $cell -corner $corner -temp $temp]
+        }
+    }
+}
+set ::runs [odax_cmds_side_by_side temps $pairs]
+foreach cell [odax::built_cells] {
+    foreach corner [odax::spec ci_corners] {
+        foreach temp [odax::spec temps] {
+            test temps.$cell.$corner.$temp [list apply {{key} {
+                set r [dict get $::runs $key]
+                check {[dict get $r rc] == 0} "func [split $key ,] failed (exit [dict get $r rc]): [string trim [dict get $r out]]"
+                check {[regexp -line {^func \S+ \S+ .*: PASS: } [dict get $r out]]} [dict get $r out]
+            }} $cell,$corner,$temp]
         }
     }
 }

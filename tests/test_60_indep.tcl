@@ -9,8 +9,10 @@
 #     one point (the specification's report slew and load) at typ and slow:
 #     every timing group's sense and four tables (each group's when states,
 #     e.g. !B&!CI of a three-input cell, simulated apart), every
-#     internal_power table, the input pin capacitances; every timing group
-#     and every input state's leakage group of the Liberty is compared;
+#     internal_power table, the input pin capacitances (the edges that
+#     switch no output among the others), the input pins' internal_power
+#     groups of those edges; every timing group and every input state's
+#     leakage group of the Liberty is compared;
 #  c) leakage per input state from a separate .op bench, and
 #     cell_leakage_power as the mean of the when entries (in b);
 #  d) for every drawn cell, OpenSTA reads each Liberty file, links the cell
@@ -27,6 +29,14 @@
 #  odax_ha_1: a planted figure just past the limit, Liberty above and below
 #  the bench, fails on that entry alone, and one just inside passes, for
 #  each term where the limit is the larger of two (no further ngspice run).
+#  g) edges that switch no output (no drawn cell has one yet): on
+#  odax_csmx_1 of the specification, bench results made up at the report
+#  point and a Liberty written from them by the characteriser's writer, the
+#  energy of such an edge just past and just inside resim_energy_rel on
+#  each side (and its floor), rise and fall swapped, a group missing, a
+#  group's when put on a state where the input switches an output or on
+#  another group's state, capacitances without those edges, a one-index
+#  table garbled (no ngspice run).
 # The planted cases and f) judge the bench's verdict logic, which is the
 # same for every cell; they run on odax_ha_1's simulations only.
 # Run time: about 25 s for odax_ha_1 on this machine (ngspice, one deck per
@@ -92,6 +102,7 @@ proc point_rows {corner lib {cell {}}} {
     set c [dict get $S cell]; set r [dict get $S res]; set v [dict get $S vdd]
     set rows [bench::indep::check_timing $lib $cell $c $r $v $::rs $::rl]
     lappend rows {*}[bench::indep::check_power $lib $cell $c $r $v $::rs $::rl]
+    lappend rows {*}[bench::indep::check_passive $lib $cell $c $r $v $::rs $::rl]
     lappend rows {*}[bench::indep::check_caps $lib $cell $c $r $v $::rs $::rl]
     lappend rows {*}[bench::indep::check_leak $lib $cell $c [dict get $S leak]]
     return $rows
@@ -179,6 +190,21 @@ foreach bc [odax::built_cells] {
                 set nr [llength [lsearch -all -regexp [lmap r $rows {dict get $r entry}] "^$o<-\[A-Za-z0-9_\]+.*: cell_rise\$"]]
                 check {$ng > 0 && $nr == $ng} "$o: $ng timing groups, $nr cell_rise rows"
             }
+            # every input edge that switches no output (none in the drawn
+            # cells) had its rise_power and fall_power compared
+            set S [sim $corner $cell]
+            set np 0
+            foreach pin [dict get $sc inputs] {
+                foreach sd [bench::indep::side_states [dict get $S cell] $pin] {
+                    set sw 0
+                    foreach e [bench::indep::events [dict get $S cell] [dict get $S res] [dict get $S vdd] $pin $sd $::rs $::rl] {
+                        if {[dict get $e out] ne ""} { set sw 1 }
+                    }
+                    if {!$sw} { incr np }
+                }
+            }
+            set npr [llength [lsearch -all -regexp [lmap r $rows {dict get $r entry}] {\(no output switches\) when .*: (rise|fall)_power$}]]
+            check {$npr == 2 * $np} "$npr rows of edges that switch no output, $np such edges"
             set nl [llength [bench::lib::kids [bench::lib::cell $lib $cell] leakage_power]]
             check {$nl == (1 << [llength [dict get $sc inputs]])} "$nl leakage groups for [llength [dict get $sc inputs]] inputs"
             check {[llength [lsearch -all -glob [lmap r $rows {dict get $r entry}] "leakage when *"]] == $nl} "leakage rows: [lsearch -all -inline -glob [lmap r $rows {dict get $r entry}] {leakage when *}]"
@@ -623,6 +649,7 @@ proc planted_point_rows {lib {res {}} {leak {}}} {
     set c [dict get $S cell]; set v [dict get $S vdd]
     set rows [bench::indep::check_timing $l2 $::cell $c $res $v $::rs $::rl]
     lappend rows {*}[bench::indep::check_power $l2 $::cell $c $res $v $::rs $::rl]
+    lappend rows {*}[bench::indep::check_passive $l2 $::cell $c $res $v $::rs $::rl]
     lappend rows {*}[bench::indep::check_caps $l2 $::cell $c $res $v $::rs $::rl]
     lappend rows {*}[bench::indep::check_leak $l2 $::cell $c $leak]
     return $rows
@@ -919,6 +946,274 @@ test indep.garbled_liberty_fails {
     # sta on a garbled file
     set gf [writes garbled.lib [string replace $txt $i $i ""]]
     must_raise { bench::sta::check $gf $::cell {A B} {S CO} [file join $::simdir sta_garbled] $::rs $::rl }
+}
+
+# ---------------------------------------------------------------------------
+# g) Edges that switch no output.  No drawn cell has one yet, so these cases
+# run on odax_csmx_1 of the specification (X = S ? D1 : D0, CO = S ? C1 : C0)
+# with bench results made up here at the report point, and a Liberty of that
+# cell written from them by the characteriser's writer (tcl/odax/liberty.tcl;
+# the bench reads it with its own reader).  Made up: input charge of 3 fF on
+# a switching edge and 1.5 fF on one that switches none; the internal
+# energy of an edge that switches no output (pJ) a base for its input and
+# edge (rise/fall: D0 0.006/0.0045, D1 0.0062/0.0047, C0 0.0064/0.0049, C1
+# 0.0066/0.0051, S 0.001/0.0008) plus 0.00002 for each of its states before
+# this one; the Liberty's tables hold these at the report slew and twice
+# them at the other slews.
+source [file join $::t::root tcl odax liberty.tcl]
+
+set ::mx odax_csmx_1
+set ::mx_base {D0 {0.006 0.0045} D1 {0.0062 0.0047} C0 {0.0064 0.0049} C1 {0.0066 0.0051} S {0.001 0.0008}}
+
+proc mx_cell {} {
+    set sc [odax::spec cells $::mx]
+    return [dict create name $::mx ports [concat [dict get $sc outputs] [dict get $sc inputs] VDD VSS] \
+                inputs [dict get $sc inputs] outputs [dict get $sc outputs] function [dict get $sc function] netlist none]
+}
+
+proc mx_when {st} {
+    return [join [lmap {n v} $st {expr {$v ? $n : "!$n"}}] &]
+}
+
+# The made-up bench results (id -> results, as bench::sim::transient gives)
+# and, per input, its side states that switch no output with their made-up
+# energies: dict pin -> {state {rise E fall E} ...}.
+proc mx_bench {} {
+    set c [mx_cell]
+    set vdd [dict get [odax::check_corner typ] vdd]
+    set res {}
+    set pas {}
+    foreach pin [dict get $c inputs] {
+        set j 0
+        dict set pas $pin {}
+        foreach side [bench::indep::side_states $c $pin] {
+            set lb [bench::sim::logic $c [dict merge $side [list $pin 0]]]
+            set la [bench::sim::logic $c [dict merge $side [list $pin 1]]]
+            set sw 0
+            foreach o [dict get $c outputs] { if {[dict get $lb $o] != [dict get $la $o]} { set sw 1 } }
+            set r {}
+            foreach e {rise fall} k {0 1} {
+                set from [expr {$e eq "rise" ? $lb : $la}]
+                set to [expr {$e eq "rise" ? $la : $lb}]
+                dict set r $e tin 1e-9
+                if {$sw} {
+                    set q 2e-14
+                    dict set r $e qin_c [expr {0.003e-12 * $vdd}]
+                } else {
+                    set en [expr {[lindex [dict get $::mx_base $pin] $k] + 0.00002 * $j}]
+                    dict set pas $pin $side $e $en
+                    set q [expr {$en / ($vdd * 1e12)}]
+                    dict set r $e qin_c [expr {0.0015e-12 * $vdd}]
+                }
+                # the charge from VDD 1.3 times, the charge into VSS 0.7
+                # times their mean
+                dict set r $e qdd_c [expr {1.3 * $q}]
+                dict set r $e qss_c [expr {0.7 * $q}]
+                dict set r $e energy_pj [expr {1.3 * $q * $vdd * 1e12}]
+                foreach o [dict get $c outputs] {
+                    set v0 [expr {[dict get $from $o] * $vdd}]
+                    set v1 [expr {[dict get $to $o] * $vdd}]
+                    dict set r $e out $o v0 $v0
+                    dict set r $e out $o v1 $v1
+                    if {$v0 != $v1} {
+                        dict set r $e out $o dir [expr {$v1 > $v0 ? "rise" : "fall"}]
+                        dict set r $e out $o delay_ns 0.1
+                        dict set r $e out $o slew_ns 0.05
+                    }
+                }
+            }
+            dict set res [bench::indep::exp_id $pin $side $::rs $::rl] $r
+            if {!$sw} { incr j }
+        }
+    }
+    return [dict create cell $c res $res vdd $vdd passive $pas]
+}
+set ::MX [mx_bench]
+
+# The Liberty data of the made-up cell: input pins with the bench's
+# capacitances (every side state alike) and its energies; outputs without
+# timing groups.
+proc mx_liberty {{drop_passive_caps 0}} {
+    set c [dict get $::MX cell]
+    set vdd [dict get $::MX vdd]
+    set slews [odax::spec char slews]
+    set si [lsearch -exact $slews $::rs]
+    set inl {}
+    foreach pin [dict get $c inputs] {
+        set caps {rise {} fall {}}
+        foreach side [bench::indep::side_states $c $pin] {
+            set pas [dict exists $::MX passive $pin $side]
+            if {$pas && $drop_passive_caps} { continue }
+            foreach e {rise fall} {
+                dict lappend caps $e [expr {[dict get $::MX res [bench::indep::exp_id $pin $side $::rs $::rl] $e qin_c] / $vdd * 1e12}]
+            }
+        }
+        set ip [dict create name $pin]
+        foreach e {rise fall} {
+            set l [dict get $caps $e]
+            dict set ip ${e}_capacitance [expr {[tcl::mathop::+ {*}$l] / [llength $l]}]
+            dict set ip ${e}_range [list [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l]]
+        }
+        dict set ip capacitance [expr {([dict get $ip rise_capacitance] + [dict get $ip fall_capacitance]) / 2.0}]
+        set groups {}
+        dict for {side en} [dict get $::MX passive $pin] {
+            set g [dict create when [mx_when $side]]
+            foreach e {rise fall} {
+                set row [lrepeat [llength $slews] [expr {2.0 * [dict get $en $e]}]]
+                lset row $si [dict get $en $e]
+                dict set g ${e}_power $row
+            }
+            lappend groups $g
+        }
+        dict set ip passive $groups
+        lappend inl $ip
+    }
+    set sc [odax::spec cells $::mx]
+    set outl [lmap o [dict get $sc outputs] {dict create name $o function [dict get $sc function $o] arcs {}}]
+    set leak [lmap st [bench::indep::states [dict get $sc inputs]] {list [mx_when $st] 100.0}]
+    set cd [dict create name $::mx area 10.0 inputs [dict get $sc inputs] outputs [dict get $sc outputs] \
+                functions [dict get $sc function] leakage $leak outpins $outl inpins $inl]
+    set co [odax::check_corner typ]
+    set ctx [dict create corner typ model [dict get $co model] vdd $vdd temp [dict get $co temp] \
+                 slews $slews loads [odax::spec char loads]]
+    foreach k {delay_pct slew_lo_pct slew_hi_pct} { dict set ctx $k [odax::spec char $k] }
+    set data [dict create libname [odax::libname typ] header {made up by tests/test_60_indep.tcl} ctx $ctx cells [list $cd]]
+    return [bench::lib::parse [odax::liberty::write $data]]
+}
+set ::mxlib [mx_liberty]
+
+# Passive and capacitance rows of a (planted) copy, written and read back.
+proc mx_rows {lib {res {}}} {
+    if {$res eq ""} { set res [dict get $::MX res] }
+    set l2 [bench::lib::parse [bench::lib::write $lib]]
+    set rows [bench::indep::check_passive $l2 $::mx [dict get $::MX cell] $res [dict get $::MX vdd] $::rs $::rl]
+    lappend rows {*}[bench::indep::check_caps $l2 $::mx [dict get $::MX cell] $res [dict get $::MX vdd] $::rs $::rl]
+    return $rows
+}
+
+# The path of the n-th internal_power group of an input pin.
+proc mx_path {pin n} {
+    return [list [list cell $::mx] [list pin $pin] [list internal_power * $n]]
+}
+
+# A one-index table of a group set to value v at slew.
+proc set_point1 {lib slew v g} {
+    set tab [bench::lib::table1 $lib $g]
+    set i [bench::lib::axis_index [dict get $tab slews] $slew]
+    if {$i < 0} { error "slew $slew not on the axis" }
+    set vals [dict get $tab values]
+    lset vals $i $v
+    set cp {}
+    foreach a [dict get $g cplx] {
+        if {[lindex $a 0] eq "values"} { set a [list values [list [join $vals {, }]]] }
+        lappend cp $a
+    }
+    dict set g cplx $cp
+    return $g
+}
+
+test indep.passive_made_up_passes {
+    set rows [mx_rows $::mxlib]
+    no_failures $rows "made-up odax_csmx_1"
+    set ent [lmap r $rows {dict get $r entry}]
+    # 8 states of each data input and 4 of S, two edges each
+    set n [llength [lsearch -all -regexp $ent {\(no output switches\) when .*: (rise|fall)_power$}]]
+    check {$n == 2 * (4 * 8 + 4)} "$n rows of edges that switch no output"
+    # the figures compared are the made-up ones, at the report slew
+    set side [lindex [dict keys [dict get $::MX passive D0]] 0]
+    set b [bench_of $rows "D0 (no output switches) when [mx_when $side]: rise_power"]
+    check {abs($b - 0.006) < 1e-12} "D0 first state rise: bench $b, made up 0.006"
+    # D0's capacitance: 8 states at 3 fF, 8 at 1.5 fF
+    check {abs([bench_of $rows "D0: rise_capacitance"] - 0.00225) < 1e-12} "D0 rise_capacitance [bench_of $rows {D0: rise_capacitance}]"
+    check {abs([bench_of $rows "D0: rise_capacitance_range least"] - 0.0015) < 1e-12} "D0 least"
+}
+
+# resim_energy_rel, relative term the larger (energies of 4.5 fJ and more),
+# both edges of D0's first group; the floor (liberty_abs energy) the larger:
+# S, whose made-up energies are 0.8 and 1 fJ.
+test indep.passive_tol_energy {
+    set ea [dict get [spec_tol liberty_abs] energy]
+    foreach pin {D0 S} term {rel floor} {
+        set p [mx_path $pin 0]
+        set side [lindex [dict keys [dict get $::MX passive $pin]] 0]
+        foreach kind {rise_power fall_power} {
+            set entry "$pin (no output switches) when [mx_when $side]: $kind"
+            set b [bench_of [mx_rows $::mxlib] $entry]
+            set tr [expr {[spec_tol resim_energy_rel] * abs($b)}]
+            if {$term eq "rel"} {
+                check {0.99 * $tr > $ea} "$entry: bench $b pJ, the relative term $tr is not the larger"
+                set t $tr
+            } else {
+                check {$tr < 0.99 * $ea} "$entry: bench $b pJ, the floor is not the larger (relative $tr)"
+                set t $ea
+            }
+            edge_run "$entry ($term)" $entry $b $t [list apply {{p kind v} {
+                mx_rows [bench::lib::edit $::mxlib [concat $p [list [list $kind *]]] [list set_point1 $::mxlib $::rs $v]]
+            }} $p $kind]
+        }
+    }
+}
+
+# Rise and fall swapped in one group; a group cut; a group's when put on a
+# state in which the input switches an output, or on another group's state.
+test indep.passive_planted {
+    set p [mx_path D0 0]
+    set l2 [bench::lib::edit $::mxlib $p [list swap_tables rise_power fall_power]]
+    set f [bench::indep::failures [mx_rows $l2]]
+    check {[llength $f] == 2} "rise_power/fall_power swapped: [llength $f] failures: [join $f { | }]"
+    foreach x $f { check {[string match "D0 (no output switches) when *_power *FAIL" $x]} "swapped: $x" }
+    # the first group of D0 cut: its state is named by no group
+    set l2 [bench::lib::edit $::mxlib [list [list cell $::mx] {pin D0}] [list cut_kid internal_power 0]]
+    set f [bench::indep::failures [mx_rows $l2]]
+    check {[llength $f] == 1 && [string match "D0 (* no output switches): internal_power * 0 groups *" [lindex $f 0]]} "group cut: [join $f { | }]"
+    # when on a state where D0 switches X (S low)
+    set sides [dict keys [dict get $::MX passive D0]]
+    set s0 [lindex $sides 0]
+    set l2 [bench::lib::edit $::mxlib $p [list bench::lib::set_attr when [mx_when [dict replace $s0 S 0]]]]
+    set f [bench::indep::failures [mx_rows $l2]]
+    check {[llength $f] == 2} "when on a switching state: [join $f { | }]"
+    check {[lsearch -glob $f "*switches X*"] >= 0 && [lsearch -glob $f "*0 groups*"] >= 0} "when on a switching state: [join $f { | }]"
+    # when of the second group: that state named twice, the first's by none
+    set l2 [bench::lib::edit $::mxlib $p [list bench::lib::set_attr when [mx_when [lindex $sides 1]]]]
+    set f [bench::indep::failures [mx_rows $l2]]
+    check {[lsearch -glob $f "*2 groups*"] >= 0 && [lsearch -glob $f "*0 groups*"] >= 0} "when of another group: [join $f { | }]"
+    # a related_pin on such a group
+    set l2 [bench::lib::edit $::mxlib $p {apply {{g} { dict lappend g attrs {related_pin S}; return $g }}}]
+    check {[llength [bench::indep::failures [mx_rows $l2]]] >= 1} "a related_pin on an input pin's group passed"
+}
+
+# Capacitances worked out without the edges that switch no output (the
+# characteriser before they were simulated) fail: the bench counts them.
+test indep.passive_caps_counted {
+    set l2 [mx_liberty 1]
+    set f [bench::indep::failures [mx_rows $l2]]
+    foreach pin {D0 D1 C0 C1 S} {
+        foreach a {capacitance rise_capacitance fall_capacitance "rise_capacitance_range least" "fall_capacitance_range least"} {
+            check {[lsearch -glob $f "$pin: $a *"] >= 0} "$pin $a without those edges passed: [join $f { | }]"
+        }
+    }
+}
+
+# One-index tables that cannot be read: the template of two indexes, a
+# values list of another length, two rows, a slew off the axis.
+test indep.passive_table_garbled {
+    set p [concat [mx_path D0 0] {{rise_power *}}]
+    set g [bench::lib::get $::mxlib $p]
+    check {[llength [dict get [bench::lib::table1 $::mxlib $g] values]] == [llength $::slews]} "table1 of a written group"
+    dict set g args {energy_template_7x7}
+    must_raise { bench::lib::table1 $::mxlib $g }
+    set g [bench::lib::get $::mxlib $p]
+    set cp [lmap a [dict get $g cplx] {expr {[lindex $a 0] eq "values" ? [list values [list "1, 2, 3, 4, 5, 6"]] : $a}}]
+    must_raise { bench::lib::table1 $::mxlib [dict replace $g cplx $cp] }
+    set cp [lmap a [dict get $g cplx] {expr {[lindex $a 0] eq "values" ? [list values [list "1, 2, 3, 4, 5, 6, 7" "1, 2, 3, 4, 5, 6, 7"]] : $a}}]
+    must_raise { bench::lib::table1 $::mxlib [dict replace $g cplx $cp] }
+    must_raise { bench::lib::at1 [bench::lib::table1 $::mxlib $g] 0.05 }
+    # and through the comparison: a garbled table of one group
+    set l2 [bench::lib::edit $::mxlib $p {apply {{g} {
+        dict set g cplx [lmap a [dict get $g cplx] {expr {[lindex $a 0] eq "values" ? [list values [list "1, 2, x"]] : $a}}]
+        return $g
+    }}}]
+    must_raise { mx_rows $l2 }
 }
 
 # The simulation folder of this run goes when every case passed (the reports

@@ -51,3 +51,20 @@ test run_jobs.planted_exec_fails_the_order {
     set ordered [expr {[dict get $r b rc] == 0 && [dict get $r c seconds] < [dict get $r a seconds]}]
     check {!$ordered} "the planted runner started c when a ended and timed it right: $r"
 }
+
+# odax_cmds_side_by_side (tests/lib.tcl), which runs the benches of
+# different cells side by side for test_55_temps: two commands that fail
+# (unknown cells) in one call keep their own exit code and output, equal to
+# what odax_cmd gets from the same command run alone; one that passes
+# (func odax_ha_1 at typ, about 10 s) gets exit 0 and its PASS line.
+test run_jobs.side_by_side_keeps_each_result {
+    set direct [odax_cmd func odax_nosuch_1]
+    set r [odax_cmds_side_by_side t63 [list bad {func odax_nosuch_1} \
+                                            bad2 {check odax_nosuch_1}]]
+    check {[lsort [dict keys $r]] eq {bad bad2}} "keys: [dict keys $r]"
+    check {[dict get $r bad rc] == [dict get $direct rc] && [dict get $direct rc] != 0} "func on an unknown cell: side by side exit [dict get $r bad rc], direct [dict get $direct rc]"
+    check {[string trim [dict get $r bad out]] eq [string trim [dict get $direct err]]} "output '[dict get $r bad out]' against '[dict get $direct err]'"
+    check {[dict get $r bad2 rc] != 0 && [string match "*odax_nosuch_1*" [dict get $r bad2 out]]} "check on an unknown cell: [dict get $r bad2]"
+    set ok [odax_cmds_side_by_side t63ok [list one {func odax_ha_1 -corner typ}]]
+    check {[dict get $ok one rc] == 0 && [regexp -line {^func odax_ha_1 typ .*: PASS: } [dict get $ok one out]]} "func odax_ha_1 side by side: [dict get $ok one]"
+}

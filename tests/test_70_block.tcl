@@ -3,8 +3,8 @@
 # kind), the DRC, LVS, STA and netlist verdicts on planted reports, and the
 # gate-level simulation on planted netlists, testbenches and logs.
 # The block's odax cells are the specification's odax_cells (odax_ha_1,
-# odax_fa_1, odax_fapn_1, odax_xor3_1); the checks made per cell run for each
-# of them.
+# odax_fa_1, odax_fapn_1, odax_xor3_1, odax_csmx_1); the checks made per cell
+# run for each of them.
 # The block run takes a few minutes on 3 cores; the rest well under a minute.
 source [file join $::t::root tcl odax block.tcl]
 
@@ -123,9 +123,9 @@ test block.run_sta_not_negative {
 
 # The odax cells of the spine RTL and how many of each it instantiates by
 # name: the 4-bit adder's eight odax_ha_1, the eight odax_fa_1 of the 8-bit
-# ripple, the four odax_fapn_1 of the 4-bit ripple and the four odax_xor3_1
-# of the 4-bit adder's second sum s3.
-set ::spine_cells {odax_ha_1 8 odax_fa_1 8 odax_fapn_1 4 odax_xor3_1 4}
+# ripple, the four odax_fapn_1 of the 4-bit ripple, the four odax_xor3_1
+# of the 4-bit adder's second sum s3 and the two odax_csmx_1 of the select m.
+set ::spine_cells {odax_ha_1 8 odax_fa_1 8 odax_fapn_1 4 odax_xor3_1 4 odax_csmx_1 2}
 
 # Instances of each odax cell of the routed netlist, counted here with a
 # plain pattern, against Yosys's own statistics of the elaborated RTL.
@@ -313,12 +313,12 @@ foreach {patch check want} [list \
     block_config_dont_use_fa.patch    $cfg_check "*config.mk: odax_fa_1 is not in DONT_USE_CELLS" \
     block_config_dont_use_register.patch $cfg_check "*config.mk: the register cell sg13g2_dfrbp_1 is in DONT_USE_CELLS" \
     block_spec_odax_cells.patch       $cfg_check "*config.mk: odax_ha_2 is not in DONT_USE_CELLS" \
-    block_spec_odax_cells_one.patch   $cfg_check "*config.mk: ADDITIONAL_LEFS is '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef $mkR/lef/odax_xor3_1.lef', the specification's odax cells give '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef'" \
-    block_config_lefs.patch           $cfg_check "*config.mk: ADDITIONAL_LEFS is '$mkR/lef/odax_ha_2.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef $mkR/lef/odax_xor3_1.lef', the specification's odax cells give '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef $mkR/lef/odax_xor3_1.lef'" \
-    block_config_lefs_fa.patch        $cfg_check "*config.mk: ADDITIONAL_LEFS is '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_2.lef $mkR/lef/odax_fapn_1.lef $mkR/lef/odax_xor3_1.lef', the specification's odax cells give '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef $mkR/lef/odax_xor3_1.lef'" \
-    block_config_lefs_missing.patch   $cfg_check "*config.mk: ADDITIONAL_LEFS is '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fapn_1.lef $mkR/lef/odax_xor3_1.lef', the specification's odax cells give '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef $mkR/lef/odax_xor3_1.lef'" \
-    block_config_gds.patch            $cfg_check "*config.mk: ADDITIONAL_GDS is '$mkR/build/cells/odax_ha_1/odax_ha_2.gds $mkR/build/cells/odax_fa_1/odax_fa_1.gds $mkR/build/cells/odax_fapn_1/odax_fapn_1.gds $mkR/build/cells/odax_xor3_1/odax_xor3_1.gds', the specification's odax cells give '$mkR/build/cells/odax_ha_1/odax_ha_1.gds $mkR/build/cells/odax_fa_1/odax_fa_1.gds $mkR/build/cells/odax_fapn_1/odax_fapn_1.gds $mkR/build/cells/odax_xor3_1/odax_xor3_1.gds'" \
-    block_config_gds_fa.patch         $cfg_check "*config.mk: ADDITIONAL_GDS is '$mkR/build/cells/odax_ha_1/odax_ha_1.gds $mkR/build/cells/odax_fa_1/odax_fa_2.gds $mkR/build/cells/odax_fapn_1/odax_fapn_1.gds $mkR/build/cells/odax_xor3_1/odax_xor3_1.gds', the specification's odax cells give '$mkR/build/cells/odax_ha_1/odax_ha_1.gds $mkR/build/cells/odax_fa_1/odax_fa_1.gds $mkR/build/cells/odax_fapn_1/odax_fapn_1.gds $mkR/build/cells/odax_xor3_1/odax_xor3_1.gds'" \
+    block_spec_odax_cells_one.patch   $cfg_check "*config.mk: ADDITIONAL_LEFS is '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef $mkR/lef/odax_xor3_1.lef $mkR/lef/odax_csmx_1.lef', the specification's odax cells give '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef $mkR/lef/odax_xor3_1.lef'" \
+    block_config_lefs.patch           $cfg_check "*config.mk: ADDITIONAL_LEFS is '$mkR/lef/odax_ha_2.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef $mkR/lef/odax_xor3_1.lef $mkR/lef/odax_csmx_1.lef', the specification's odax cells give '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef $mkR/lef/odax_xor3_1.lef $mkR/lef/odax_csmx_1.lef'" \
+    block_config_lefs_fa.patch        $cfg_check "*config.mk: ADDITIONAL_LEFS is '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_2.lef $mkR/lef/odax_fapn_1.lef $mkR/lef/odax_xor3_1.lef $mkR/lef/odax_csmx_1.lef', the specification's odax cells give '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef $mkR/lef/odax_xor3_1.lef $mkR/lef/odax_csmx_1.lef'" \
+    block_config_lefs_missing.patch   $cfg_check "*config.mk: ADDITIONAL_LEFS is '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fapn_1.lef $mkR/lef/odax_xor3_1.lef $mkR/lef/odax_csmx_1.lef', the specification's odax cells give '$mkR/lef/odax_ha_1.lef $mkR/lef/odax_fa_1.lef $mkR/lef/odax_fapn_1.lef $mkR/lef/odax_xor3_1.lef $mkR/lef/odax_csmx_1.lef'" \
+    block_config_gds.patch            $cfg_check "*config.mk: ADDITIONAL_GDS is '$mkR/build/cells/odax_ha_1/odax_ha_2.gds $mkR/build/cells/odax_fa_1/odax_fa_1.gds $mkR/build/cells/odax_fapn_1/odax_fapn_1.gds $mkR/build/cells/odax_xor3_1/odax_xor3_1.gds $mkR/build/cells/odax_csmx_1/odax_csmx_1.gds', the specification's odax cells give '$mkR/build/cells/odax_ha_1/odax_ha_1.gds $mkR/build/cells/odax_fa_1/odax_fa_1.gds $mkR/build/cells/odax_fapn_1/odax_fapn_1.gds $mkR/build/cells/odax_xor3_1/odax_xor3_1.gds $mkR/build/cells/odax_csmx_1/odax_csmx_1.gds'" \
+    block_config_gds_fa.patch         $cfg_check "*config.mk: ADDITIONAL_GDS is '$mkR/build/cells/odax_ha_1/odax_ha_1.gds $mkR/build/cells/odax_fa_1/odax_fa_2.gds $mkR/build/cells/odax_fapn_1/odax_fapn_1.gds $mkR/build/cells/odax_xor3_1/odax_xor3_1.gds $mkR/build/cells/odax_csmx_1/odax_csmx_1.gds', the specification's odax cells give '$mkR/build/cells/odax_ha_1/odax_ha_1.gds $mkR/build/cells/odax_fa_1/odax_fa_1.gds $mkR/build/cells/odax_fapn_1/odax_fapn_1.gds $mkR/build/cells/odax_xor3_1/odax_xor3_1.gds $mkR/build/cells/odax_csmx_1/odax_csmx_1.gds'" \
     block_config_typ_libs.patch       $cfg_check "*config.mk: ADDITIONAL_TYP_LIBS is '*/odax_typ_1p20V_26C.lib', the specification's typ corner gives '*/odax_typ_1p20V_25C.lib'" \
     block_config_slow_libs.patch      $cfg_check "*config.mk: ADDITIONAL_SLOW_LIBS is '*/odax_slow_1p08V_126C.lib', the specification's slow corner gives '*/odax_slow_1p08V_125C.lib'" \
     block_config_fast_libs.patch      $cfg_check "*config.mk: sets ADDITIONAL_FAST_LIBS, but the specification's corner_rc has no fast corner" \
@@ -645,9 +645,9 @@ test block.netlist_verdict_planted {
     set b [odax::spec blocks spine]
     set cells [dict get $b odax_cells]
     check {[lsort $cells] eq [lsort [dict keys $::spine_cells]]} "odax cells of the block: $cells"
-    set rtl [dict merge $::spine_cells {flops 49}]
-    set ok [dict merge $::spine_cells {sg13g2_dfrbp_1 49 sg13g2_or2_1 4}]
-    check {[odax::block::netlist_verdict $ok $rtl $b] eq [dict merge [dict filter $ok key odax_*] {sg13g2_dfrbp_1 49}]}
+    set rtl [dict merge $::spine_cells {flops 53}]
+    set ok [dict merge $::spine_cells {sg13g2_dfrbp_1 53 sg13g2_or2_1 4}]
+    check {[odax::block::netlist_verdict $ok $rtl $b] eq [dict merge [dict filter $ok key odax_*] {sg13g2_dfrbp_1 53}]}
     foreach c $cells {
         set n [dict get $::spine_cells $c]
         foreach k [list [expr {$n - 1}] [expr {$n + 1}]] {
@@ -658,9 +658,9 @@ test block.netlist_verdict_planted {
         set msg [must_raise {odax::block::netlist_verdict [dict remove $ok $c] $rtl $b}]
         check {$msg eq "routed netlist has 0 $c, the RTL $n"} $msg
     }
-    must_raise {odax::block::netlist_verdict [dict replace $ok sg13g2_dfrbp_1 48] $rtl $b}
-    must_raise {odax::block::netlist_verdict [dict replace $ok sg13g2_dfrbp_1 50] $rtl $b}
-    must_raise {odax::block::netlist_verdict [dict replace $ok sg13g2_dfrbp_1 48 sg13g2_dfrbpq_1 1] $rtl $b}
+    must_raise {odax::block::netlist_verdict [dict replace $ok sg13g2_dfrbp_1 52] $rtl $b}
+    must_raise {odax::block::netlist_verdict [dict replace $ok sg13g2_dfrbp_1 54] $rtl $b}
+    must_raise {odax::block::netlist_verdict [dict replace $ok sg13g2_dfrbp_1 52 sg13g2_dfrbpq_1 1] $rtl $b}
 }
 
 # ---------------------------------------------------------------------------
@@ -709,6 +709,27 @@ test block.sim_vectors_listed {
         set ones 0
         foreach v [lrange $::V $nf end] { incr ones [lindex $v $i] }
         check {$ones > 0 && $ones < [dict get $s random_vectors]} "field $i is constant in the draw"
+    }
+    # the odax_csmx_1 select m: for each of its four bits, with S (ci) 0 and
+    # 1, some vector where the two sums differ in that bit with the selected
+    # one 0 and some with it 1
+    set seen {}
+    foreach v $::V {
+        lassign $v a8 b8 ci8 a b c
+        set w4 [expr {($a + $b + $c) & 15}]
+        set w4p [expr {(($a8 & 15) + ($b8 & 15) + $ci8) & 15}]
+        for {set i 0} {$i < 4} {incr i} {
+            set d0 [expr {($w4 >> $i) & 1}]
+            set d1 [expr {($w4p >> $i) & 1}]
+            if {$d0 != $d1} { dict set seen $i,$c,[expr {$c ? $d1 : $d0}] 1 }
+        }
+    }
+    foreach i {0 1 2 3} {
+        foreach c {0 1} {
+            foreach sel {0 1} {
+                check {[dict exists $seen $i,$c,$sel]} "m bit $i with S $c: no vector that selects $sel against [expr {1 - $sel}]"
+            }
+        }
     }
 }
 
@@ -769,7 +790,7 @@ test block.run_sim_all_vectors {
     check {$nv == [llength $::V]} "$nv V lines, [llength $::V] vectors listed"
     set lines [llength [split [string trim [odax::read_file [file join $::B sim vectors.txt]]] \n]]
     check {$lines == [llength $::V]} "vectors.txt has $lines lines"
-    check {[regexp -line {^ODAX-SIM CHECKED (\d+) (\d+) (\d+) (\d+) MISMATCHES 0$} [odax::read_file $log] -> a b c d] && $a == $nv && $b == $nv && $c == $nv && $d == $nv}
+    check {[regexp -line {^ODAX-SIM CHECKED (\d+) (\d+) (\d+) (\d+) (\d+) MISMATCHES 0$} [odax::read_file $log] -> a b c d e] && $a == $nv && $b == $nv && $c == $nv && $d == $nv && $e == $nv}
 }
 
 # The testbench on the RTL with the odax Verilog models (no flow needed).
@@ -835,29 +856,35 @@ set ::routed_v [file join $::R 6_final.v]
 
 # Each edit with the parts whose sums it must make wrong (fa: the odax_fa_1
 # ripple, ha: the odax_ha_1 adder, fapn: the odax_fapn_1 ripple, xor3: the
-# odax_xor3_1 second sum s3); every other part must stay right.  S and CO of
-# an odax_ha_1 swapped puts a wrong carry on the chain that the odax_xor3_1
-# read too, so that edit must make both the 4-bit sum and s3 wrong.
+# odax_xor3_1 second sum s3, csmx: the odax_csmx_1 select m); every other
+# part must stay right.  S and CO of an odax_ha_1 swapped puts a wrong carry
+# on the chain that the odax_xor3_1 read too, so that edit must make both
+# the 4-bit sum and s3 wrong; and the select passes on the sums of the
+# odax_ha_1 adder (ci 0) and of the odax_fapn_1 ripple (ci 1), so an edit
+# of either must make m wrong as well.
 foreach {tag edit parts} {
     fa_s_co      {swap_pins $t odax_fa_1 3 S CO}    fa
     fa_a_nets    {swap_between $t odax_fa_1 1 6 A}   fa
     fa_to_ha     {fa_to_ha $t 2}                    fa
-    ha_s_co      {swap_pins $t odax_ha_1 1 S CO}    {ha xor3}
-    fapn_s_co    {swap_pins $t odax_fapn_1 3 S CO}  fapn
-    fapn_a_nets  {swap_between $t odax_fapn_1 1 3 A} fapn
-    fapn_to_ha   {fa_to_ha $t 2 odax_fapn_1}        fapn
+    ha_s_co      {swap_pins $t odax_ha_1 1 S CO}    {ha xor3 csmx}
+    fapn_s_co    {swap_pins $t odax_fapn_1 3 S CO}  {fapn csmx}
+    fapn_a_nets  {swap_between $t odax_fapn_1 1 3 A} {fapn csmx}
+    fapn_to_ha   {fa_to_ha $t 2 odax_fapn_1}        {fapn csmx}
     xor3_a_nets  {swap_between $t odax_xor3_1 0 2 A} xor3
     xor3_c_nets  {swap_between $t odax_xor3_1 1 3 C} xor3
     xor3_x_nets  {swap_between $t odax_xor3_1 0 3 X} xor3
+    csmx_d0_d1   {swap_pins $t odax_csmx_1 0 D0 D1}  csmx
+    csmx_x_co    {swap_pins $t odax_csmx_1 1 X CO}   csmx
+    csmx_c1_nets {swap_between $t odax_csmx_1 0 1 C1} csmx
 } {
     test block.sim_planted_netlist.$tag [list apply {{tag edit parts} {
         set t [odax::read_file $::routed_v]
         set e [eval $edit]
         check {$e ne $t} "the edit changed nothing"
         set msg [must_raise {sim_on $tag [routed_copy $tag $e]}]
-        check {[regexp {^simulation: mismatches: 8-bit sum wrong on (\d+) vector\(s\), 4-bit on (\d+), 4-bit odax_fapn_1 on (\d+), odax_xor3_1 s3 on (\d+),} $msg -> fa ha fapn xor3]} "failed for another reason: $msg"
+        check {[regexp {^simulation: mismatches: 8-bit sum wrong on (\d+) vector\(s\), 4-bit on (\d+), 4-bit odax_fapn_1 on (\d+), odax_xor3_1 s3 on (\d+), odax_csmx_1 m on (\d+),} $msg -> fa ha fapn xor3 csmx]} "failed for another reason: $msg"
         # the planted parts fail, the other parts pass
-        foreach p {fa ha fapn xor3} {
+        foreach p {fa ha fapn xor3 csmx} {
             if {$p in $parts} { check {[set $p] > 0} $msg } else { check {[set $p] == 0} $msg }
         }
     }} $tag $edit $parts]
@@ -914,7 +941,7 @@ proc sim_verdict_of {text {vectors {}}} {
     if {$vectors eq ""} { set vectors $::V }
     return [odax::block::sim_verdict $text $vectors]
 }
-# The V line of vector k with field f (0 = index, 1.. = a8 b8 ci8 s8 co8 a b ci s co s4p co4p s3) set to value.
+# The V line of vector k with field f (0 = index, 1.. = a8 b8 ci8 s8 co8 a b ci s co s4p co4p s3 m) set to value.
 proc sim_set_field {text k f value} {
     set out {}
     foreach l [split $text \n] {
@@ -929,7 +956,7 @@ proc sim_set_field {text k f value} {
 proc sim_drop_last {text} {
     set n [llength $::V]
     set t [regsub -line "^ODAX-SIM V [expr {$n - 1}] .*\n" $text ""]
-    set t [regsub -line {^ODAX-SIM CHECKED .*$} $t "ODAX-SIM CHECKED [expr {$n - 1}] [expr {$n - 1}] [expr {$n - 1}] [expr {$n - 1}] MISMATCHES 0"]
+    set t [regsub -line {^ODAX-SIM CHECKED .*$} $t "ODAX-SIM CHECKED [expr {$n - 1}] [expr {$n - 1}] [expr {$n - 1}] [expr {$n - 1}] [expr {$n - 1}] MISMATCHES 0"]
     return $t
 }
 
@@ -950,19 +977,19 @@ test block.sim_verdict_counts_just_past {
     check {[string match "*read $n vectors, [expr {$n + 1}] were listed*" $msg]} $msg
     # the testbench's own count one short or one over, the V lines complete
     foreach c [list [expr {$n - 1}] [expr {$n + 1}]] {
-        foreach counts [list "$c $n $n $n" "$n $c $n $n" "$n $n $c $n" "$n $n $n $c"] {
+        foreach counts [list "$c $n $n $n $n" "$n $c $n $n $n" "$n $n $c $n $n" "$n $n $n $c $n" "$n $n $n $n $c"] {
             set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $counts MISMATCHES 0"]
             set msg [must_raise {sim_verdict_of $t}]
             check {[string match "*the testbench counts *, $n vectors were listed" $msg]} $msg
         }
     }
-    set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $n $n $n $n MISMATCHES 0"]
-    check {$t eq $::sim_case} "the case's CHECKED line is not '$n $n $n $n MISMATCHES 0'"
-    foreach short [list "$n $n" "$n $n $n"] {
+    set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $n $n $n $n $n MISMATCHES 0"]
+    check {$t eq $::sim_case} "the case's CHECKED line is not '$n $n $n $n $n MISMATCHES 0'"
+    foreach short [list "$n $n" "$n $n $n" "$n $n $n $n"] {
         set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $short MISMATCHES 0"]
         check {[string match "*CHECKED line unreadable*" [must_raise {sim_verdict_of $t}]]} "CHECKED $short"
     }
-    set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $n $n $n $n MISMATCHES 1"]
+    set t [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case "ODAX-SIM CHECKED $n $n $n $n $n MISMATCHES 1"]
     check {[string match "*counts 1 mismatch*" [must_raise {sim_verdict_of $t}]]}
 }
 # one output one off, in each part and each output, while the rest is right
@@ -970,14 +997,31 @@ test block.sim_verdict_output_off {
     set base [sim_verdict_of $::sim_case]
     # vector 1: ff + 00 + 1 = 100 (the odax_fa_1 ripple); f + 0 + 1 = 10 (the
     # odax_ha_1 adder, and the odax_fapn_1 ripple on the low four bits); s3
-    # is the low four bits of f + 0 + 1, 0
-    foreach {f value part} {4 01 fa 5 0 fa 9 1 ha 10 0 ha 11 1 fapn 12 0 fapn 13 1 xor3 13 8 xor3} {
+    # is the low four bits of f + 0 + 1, 0, and so is m
+    foreach {f value part} {4 01 fa 5 0 fa 9 1 ha 10 0 ha 11 1 fapn 12 0 fapn 13 1 xor3 13 8 xor3 14 1 csmx 14 8 csmx} {
         set t [sim_set_field $::sim_case 1 $f $value]
         check {$t ne $::sim_case}
         set msg [must_raise {sim_verdict_of $t}]
-        set want [dict create fa 0 ha 0 fapn 0 xor3 0]
+        set want [dict create fa 0 ha 0 fapn 0 xor3 0 csmx 0]
         dict set want $part 1
-        check {[string match "*8-bit sum wrong on [dict get $want fa] vector(s), 4-bit on [dict get $want ha], 4-bit odax_fapn_1 on [dict get $want fapn], odax_xor3_1 s3 on [dict get $want xor3],*" $msg]} $msg
+        check {[string match "*8-bit sum wrong on [dict get $want fa] vector(s), 4-bit on [dict get $want ha], 4-bit odax_fapn_1 on [dict get $want fapn], odax_xor3_1 s3 on [dict get $want xor3], odax_csmx_1 m on [dict get $want csmx],*" $msg]} $msg
+    }
+    # m equal to the sum that the select must not take: on a vector with ci
+    # 1 (the odax_fapn_1 ripple's sum wanted) and on one with ci 0 (the
+    # odax_ha_1 adder's), each where the two sums differ, m set to the
+    # other sum fails on m alone
+    foreach ci {1 0} {
+        set k -1
+        for {set i 0} {$i < [llength $::V]} {incr i} {
+            lassign [lindex $::V $i] a8 b8 ci8 a b c
+            set w4 [expr {($a + $b + $c) & 15}]
+            set w4p [expr {(($a8 & 15) + ($b8 & 15) + $ci8) & 15}]
+            if {$c == $ci && $w4 != $w4p} { set k $i; break }
+        }
+        check {$k >= 0} "no vector with ci $ci whose two sums differ"
+        set other [format %x [expr {$ci ? $w4 : $w4p}]]
+        set msg [must_raise {sim_verdict_of [sim_set_field $::sim_case $k 14 $other]}]
+        check {[string match "*8-bit sum wrong on 0 vector(s), 4-bit on 0, 4-bit odax_fapn_1 on 0, odax_xor3_1 s3 on 0, odax_csmx_1 m on 1,*vector $k odax_csmx_1 m: ci $ci *" $msg]} "ci $ci, vector $k: $msg"
     }
     # a sum whose carry is moved into a wider sum field (the value of
     # {co,s} kept): each output must have its own width
@@ -990,18 +1034,22 @@ test block.sim_verdict_output_off {
         set msg [must_raise {sim_verdict_of [sim_set_field $::sim_case 1 $f 2]}]
         check {[string match "simulation: vector 1 shows $name = 2, not a 1-bit value*" $msg]} $msg
     }
-    # s3 (4 bits, no carry of its own) printed with two hex digits fails
-    foreach vs {10 00} {
-        set msg [must_raise {sim_verdict_of [sim_set_field $::sim_case 1 13 $vs]}]
-        check {[string match "simulation: vector 1 shows s3 = $vs, not a 4-bit value*" $msg]} $msg
+    # s3 and m (4 bits, no carry of their own) printed with two hex digits fail
+    foreach {f name} {13 s3 14 m} {
+        foreach vs {10 00} {
+            set msg [must_raise {sim_verdict_of [sim_set_field $::sim_case 1 $f $vs]}]
+            check {[string match "simulation: vector 1 shows $name = $vs, not a 4-bit value*" $msg]} $msg
+        }
     }
     # an unknown value, wrong inputs, out of order
     must_raise {sim_verdict_of [sim_set_field $::sim_case 3 4 xx]}
     check {[string match "*unknown value*" [must_raise {sim_verdict_of [sim_set_field $::sim_case 3 10 z]}]]}
     check {[string match "*unknown value*" [must_raise {sim_verdict_of [sim_set_field $::sim_case 3 12 x]}]]}
     check {[string match "*unknown value*" [must_raise {sim_verdict_of [sim_set_field $::sim_case 3 13 x]}]]}
+    check {[string match "*unknown value*" [must_raise {sim_verdict_of [sim_set_field $::sim_case 3 14 z]}]]}
     check {[string match "*V line unreadable*" [must_raise {sim_verdict_of [sim_set_field $::sim_case 3 12 ""]}]]}
     check {[string match "*V line unreadable*" [must_raise {sim_verdict_of [sim_set_field $::sim_case 3 13 ""]}]]}
+    check {[string match "*V line unreadable*" [must_raise {sim_verdict_of [sim_set_field $::sim_case 3 14 ""]}]]}
     check {[string match "*vector 2 drove*" [must_raise {sim_verdict_of [sim_set_field $::sim_case 2 1 01]}]]}
     set t [string map {"ODAX-SIM V 5 " "ODAX-SIM V 6 "} $::sim_case]
     check {[string match "*V line for vector 6 where vector 5 was due*" [must_raise {sim_verdict_of $t}]]}
@@ -1017,14 +1065,17 @@ test block.sim_verdict_lines {
         no_checked    [regsub -line {^ODAX-SIM CHECKED .*$} $::sim_case ""] "*no CHECKED*" \
         no_read       [regsub -line {^ODAX-SIM READ .*$} $::sim_case ""] "*no READ*" \
         no_reset      [regsub -line {^ODAX-SIM RESET .*$} $::sim_case ""] "*no RESET*" \
-        reset_one     [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 1 0 0 0 0"] "*after reset*" \
-        reset_x       [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET xx 0 0 0 0 0 0"] "*after reset*" \
-        reset_fapn    [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0 1 0 0"] "*after reset*" \
-        reset_fapn_co [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0 0 1 0"] "*after reset*" \
-        reset_s3      [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0 0 0 1"] "*after reset*" \
-        reset_s3_x    [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0 0 0 x"] "*after reset*" \
+        reset_one     [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 1 0 0 0 0 0"] "*after reset*" \
+        reset_x       [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET xx 0 0 0 0 0 0 0"] "*after reset*" \
+        reset_fapn    [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0 1 0 0 0"] "*after reset*" \
+        reset_fapn_co [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0 0 1 0 0"] "*after reset*" \
+        reset_s3      [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0 0 0 1 0"] "*after reset*" \
+        reset_s3_x    [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0 0 0 x 0"] "*after reset*" \
+        reset_m       [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0 0 0 0 1"] "*after reset*" \
+        reset_m_z     [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0 0 0 0 z"] "*after reset*" \
         reset_short   [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0"] "*RESET line unreadable*" \
         reset_six     [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0 0 0"] "*RESET line unreadable*" \
+        reset_seven   [regsub -line {^ODAX-SIM RESET .*$} $::sim_case "ODAX-SIM RESET 00 0 0 0 0 0 0"] "*RESET line unreadable*" \
         empty         "" "*no READ*" \
         cut_lines     [join [lrange [split $::sim_case \n] 0 100] \n] "*vectors checked*" \
         cut_in_line   [string range $::sim_case 0 [expr {[string first "ODAX-SIM V 100 " $::sim_case] + 20}]] "*V line unreadable*" \

@@ -42,6 +42,14 @@ export ADDITIONAL_LEFS += $(ODAX_ROOT)/lef/odax_xor3_1.lef
 export ADDITIONAL_GDS  += $(ODAX_ROOT)/build/cells/odax_xor3_1/odax_xor3_1.gds
 export DONT_USE_CELLS  += odax_xor3_1
 
+# odax_csmx_1, the carry-select mux of the select m between the sums of the
+# 4-bit odax_ha_1 adder and of the odax_fapn_1 ripple: its LEF and GDS
+# added to the lists above, and kept out of the mapper and the resizer like
+# the other odax cells.
+export ADDITIONAL_LEFS += $(ODAX_ROOT)/lef/odax_csmx_1.lef
+export ADDITIONAL_GDS  += $(ODAX_ROOT)/build/cells/odax_csmx_1/odax_csmx_1.gds
+export DONT_USE_CELLS  += odax_csmx_1
+
 # Fill cells only, no decap cells: the kit's decaps placed by this flow were
 # reported to give Metal1 spacing (M1.b) errors in the kit DRC.  A run of
 # this block with decaps, kit cells standing in for odax_ha_1, passed the

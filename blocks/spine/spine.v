@@ -1,6 +1,7 @@
 // spine: a stand-in for the csla4 block of the odax product requirements
-// (section 5) until the carry-select cells are drawn.  Three registered
-// adders and a second sum of the first in one block:
+// (section 5) until the carry-select block is built.  Three registered
+// adders, a second sum of the first and a select between two sums in one
+// block:
 //  - a 4-bit adder, s = a + b + ci, of odax_ha_1 half adders instantiated by
 //    name: each bit is two half adders (a^b, then with the carry in) and an
 //    OR of their carries;
@@ -19,7 +20,14 @@
 //    b_q[i] ^ c[i], where c[i] is that adder's carry into bit i (c[0] the
 //    ci register, c[i+1] the OR of bit i's two half-adder carries), with
 //    output registers of its own; it equals s (the low four bits of
-//    a + b + ci).
+//    a + b + ci);
+//  - a select m between the sums of the 4-bit odax_ha_1 adder and of the
+//    odax_fapn_1 ripple, of two odax_csmx_1 carry-select muxes
+//    instantiated by name (X = S ? D1 : D0, CO = S ? C1 : C0), each taking
+//    two bits (X the lower, CO the upper): S is the 4-bit adder's carry-in
+//    register ci_q, D0 and C0 that adder's sum bits, D1 and C1 the
+//    odax_fapn_1 ripple's; with output registers of its own, so that
+//    m = ci ? (a8[3:0] + b8[3:0] + ci8)[3:0] : (a + b + ci)[3:0].
 // The registers on the inputs and outputs are inferred flops that the flow
 // maps to the kit's sg13g2_dfrbp_1 (asynchronous active-low reset).
 module spine (
@@ -37,7 +45,8 @@ module spine (
     output reg        co8,
     output reg  [3:0] s4p,
     output reg        co4p,
-    output reg  [3:0] s3
+    output reg  [3:0] s3,
+    output reg  [3:0] m
 );
     // ---- 4-bit adder of odax_ha_1
     reg  [3:0] a_q, b_q;
@@ -152,6 +161,28 @@ module spine (
             s3 <= 4'b0;
         end else begin
             s3 <= sum3;
+        end
+    end
+
+    // ---- select between the 4-bit odax_ha_1 adder's sum (S = 0) and the
+    // odax_fapn_1 ripple's (S = 1) by the 4-bit adder's carry-in register:
+    // two odax_csmx_1, each taking two bits (X the lower, CO the upper)
+    wire [3:0] msel;
+
+    generate
+        for (i = 0; i < 2; i = i + 1) begin : csmx_slice
+            odax_csmx_1 u_csmx (.X(msel[2*i]), .CO(msel[2*i+1]),
+                                .D0(sum[2*i]),   .D1(sum4p[2*i]),
+                                .C0(sum[2*i+1]), .C1(sum4p[2*i+1]),
+                                .S(ci_q));
+        end
+    endgenerate
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            m <= 4'b0;
+        end else begin
+            m <= msel;
         end
     end
 endmodule

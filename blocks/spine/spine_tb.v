@@ -10,7 +10,9 @@
 //                    ripple, whose low four bits and ci8 the 4-bit
 //                    odax_fapn_1 ripple reads too, and of the 4-bit
 //                    odax_ha_1 adder, whose registers and carries the
-//                    odax_xor3_1 second sum s3 reads too)
+//                    odax_xor3_1 second sum s3 reads too; the
+//                    odax_csmx_1 select m takes the sums of the 4-bit
+//                    odax_ha_1 adder and of the odax_fapn_1 ripple, by ci)
 //                    written by block.tcl from the specification's fixed list
 //                    and its fixed-seed draw
 //
@@ -25,19 +27,21 @@
 // watchdog stops the run after MAXV+20 clock cycles.
 //
 // Every vector prints one line with what the simulator shows
-//   ODAX-SIM V <k> <a8> <b8> <ci8> <s8> <co8> <a> <b> <ci> <s> <co> <s4p> <co4p> <s3>
+//   ODAX-SIM V <k> <a8> <b8> <ci8> <s8> <co8> <a> <b> <ci> <s> <co> <s4p> <co4p> <s3> <m>
 // (s8, co8: the 8-bit odax_fa_1 ripple; s, co: the 4-bit odax_ha_1 adder;
 // s4p, co4p: the 4-bit odax_fapn_1 ripple, fed from the low four bits of
 // the a8, b8 registers and from the ci8 register; s3: the odax_xor3_1
-// second sum of the 4-bit adder) and, when
+// second sum of the 4-bit adder; m: the odax_csmx_1 select, s4p's sum
+// when ci is 1 and s's when ci is 0) and, when
 // {co8,s8} != a8+b8+ci8, {co,s} != a+b+ci,
-// {co4p,s4p} != a8[3:0]+b8[3:0]+ci8 or s3 != the low four bits of a+b+ci
+// {co4p,s4p} != a8[3:0]+b8[3:0]+ci8, s3 != the low four bits of a+b+ci or
+// m != (ci ? a8[3:0]+b8[3:0]+ci8 : a+b+ci)[3:0]
 // (!== on every bit, so x or z fails too), a line ODAX-SIM MISMATCH.  The
 // reset line shows
-//   ODAX-SIM RESET <s8> <co8> <s> <co> <s4p> <co4p> <s3>
+//   ODAX-SIM RESET <s8> <co8> <s> <co> <s4p> <co4p> <s3> <m>
 // The end lines give the counts (8-bit odax_fa_1, 4-bit odax_ha_1, 4-bit
-// odax_fapn_1, odax_xor3_1 s3):
-//   ODAX-SIM CHECKED <n8> <n4> <n4p> <n3> MISMATCHES <m>
+// odax_fapn_1, odax_xor3_1 s3, odax_csmx_1 m):
+//   ODAX-SIM CHECKED <n8> <n4> <n4p> <n3> <nm> MISMATCHES <m>
 //   ODAX-SIM END
 // block.tcl judges these lines (odax::block::sim_verdict): it recounts the V
 // lines, recomputes each sum from their inputs and compares the counts with
@@ -61,12 +65,13 @@ module spine_tb;
     wire [3:0] s4p;
     wire       co4p;
     wire [3:0] s3;
+    wire [3:0] m;
 
     spine dut (
         .clk(clk), .rst_n(rst_n),
         .a(a), .b(b), .ci(ci), .s(s), .co(co),
         .a8(a8), .b8(b8), .ci8(ci8), .s8(s8), .co8(co8),
-        .s4p(s4p), .co4p(co4p), .s3(s3)
+        .s4p(s4p), .co4p(co4p), .s3(s3), .m(m)
     );
 
     reg  [7:0] va8 [0:MAXV-1];
@@ -76,12 +81,13 @@ module spine_tb;
     reg  [3:0] vb [0:MAXV-1];
     reg        vci [0:MAXV-1];
 
-    integer n, j, fd, got, mism, n8, n4, n4p, n3;
+    integer n, j, fd, got, mism, n8, n4, n4p, n3, nm;
     reg [1023:0] vfile;
     reg [31:0] f0, f1, f2, f3, f4, f5;
     reg [8:0] want8;
     reg [4:0] want4;
     reg [4:0] want4p;
+    reg [3:0] wantm;
 
     // Read the vector file; any line that is not six hex fields stops the run.
     task read_vectors;
@@ -126,8 +132,9 @@ module spine_tb;
             want8 = va8[i] + vb8[i] + vci8[i];
             want4 = va[i] + vb[i] + vci[i];
             want4p = va8[i][3:0] + vb8[i][3:0] + vci8[i];
-            $display("ODAX-SIM V %0d %h %h %h %h %h %h %h %h %h %h %h %h %h", i,
-                     va8[i], vb8[i], vci8[i], s8, co8, va[i], vb[i], vci[i], s, co, s4p, co4p, s3);
+            wantm = vci[i] ? want4p[3:0] : want4[3:0];
+            $display("ODAX-SIM V %0d %h %h %h %h %h %h %h %h %h %h %h %h %h %h", i,
+                     va8[i], vb8[i], vci8[i], s8, co8, va[i], vb[i], vci[i], s, co, s4p, co4p, s3, m);
             if ({co8, s8} !== want8) begin
                 mism = mism + 1;
                 $display("ODAX-SIM MISMATCH %0d 8-bit: %h + %h + %h gave co8 %b s8 %h, want co8 %b s8 %h",
@@ -148,10 +155,16 @@ module spine_tb;
                 $display("ODAX-SIM MISMATCH %0d odax_xor3_1 s3: %h + %h + %h gave s3 %h, want s3 %h",
                          i, va[i], vb[i], vci[i], s3, want4[3:0]);
             end
+            if (m !== wantm) begin
+                mism = mism + 1;
+                $display("ODAX-SIM MISMATCH %0d odax_csmx_1 m: ci %h between 4-bit sum %h and odax_fapn_1 sum %h gave m %h, want m %h",
+                         i, vci[i], want4[3:0], want4p[3:0], m, wantm);
+            end
             n8 = n8 + 1;
             n4 = n4 + 1;
             n4p = n4p + 1;
             n3 = n3 + 1;
+            nm = nm + 1;
         end
     endtask
 
@@ -164,13 +177,13 @@ module spine_tb;
     end
 
     initial begin
-        mism = 0; n8 = 0; n4 = 0; n4p = 0; n3 = 0;
+        mism = 0; n8 = 0; n4 = 0; n4p = 0; n3 = 0; nm = 0;
         read_vectors;
         // reset: two cycles low, outputs read at the second falling edge
         @(negedge clk);
         @(negedge clk);
-        $display("ODAX-SIM RESET %h %h %h %h %h %h %h", s8, co8, s, co, s4p, co4p, s3);
-        if ({co8, s8, co, s, co4p, s4p, s3} !== 23'b0) begin
+        $display("ODAX-SIM RESET %h %h %h %h %h %h %h %h", s8, co8, s, co, s4p, co4p, s3, m);
+        if ({co8, s8, co, s, co4p, s4p, s3, m} !== 27'b0) begin
             mism = mism + 1;
             $display("ODAX-SIM MISMATCH reset: outputs not 0");
         end
@@ -183,7 +196,7 @@ module spine_tb;
             end
             @(negedge clk);
         end
-        $display("ODAX-SIM CHECKED %0d %0d %0d %0d MISMATCHES %0d", n8, n4, n4p, n3, mism);
+        $display("ODAX-SIM CHECKED %0d %0d %0d %0d %0d MISMATCHES %0d", n8, n4, n4p, n3, nm, mism);
         $display("ODAX-SIM END");
         $finish;
     end

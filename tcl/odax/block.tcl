@@ -657,8 +657,10 @@ proc odax::block::netlist_verdict {routed rtl b} {
 # of the odax_fa_1 ripple (s8, co8), the 4-bit sum of the odax_ha_1 adder
 # (s, co), the 4-bit sum of the odax_fapn_1 ripple (s4p, co4p), which
 # reads the low four bits of the odax_fa_1 ripple's a8 and b8 and its ci8,
-# and the odax_xor3_1 second sum of the 4-bit adder (s3), the XOR of its
-# a, b registers and its carry into each bit.
+# the odax_xor3_1 second sum of the 4-bit adder (s3), the XOR of its
+# a, b registers and its carry into each bit, and the odax_csmx_1 select
+# (m), the odax_fapn_1 ripple's sum bits when ci is 1 and the 4-bit
+# adder's when ci is 0.
 # The vectors are the specification's fixed list followed
 # by random_vectors drawn with the Park-Miller generator (x <- 48271 x mod
 # 2^31-1) from its seed, so the list is the same on every run.
@@ -785,18 +787,19 @@ proc odax::block::sim_run {dir netlist tb models top vectors secs} {
 # has its V line, in order, with its own inputs and with outputs equal to the
 # sums computed here (each of the three adders: {co8,s8} against a8+b8+ci8,
 # {co,s} against a+b+ci, {co4p,s4p} against a8[3:0]+b8[3:0]+ci8; and the
-# odax_xor3_1 second sum s3 against the low four bits of a+b+ci), each
-# output printed with as many hex digits as its width takes (%h) and no
-# value above its width; the reset line shows all seven outputs 0; no
-# MISMATCH or ERROR line; the testbench's four counts each equal the number
-# of vectors and its mismatch count is 0; one END line, the last of the
-# testbench's lines.
+# odax_xor3_1 second sum s3 against the low four bits of a+b+ci; the
+# odax_csmx_1 select m against the low four bits of a8[3:0]+b8[3:0]+ci8
+# when ci is 1 and of a+b+ci when ci is 0), each output printed with as
+# many hex digits as its width takes (%h) and no value above its width; the
+# reset line shows all eight outputs 0; no MISMATCH or ERROR line; the
+# testbench's five counts each equal the number of vectors and its
+# mismatch count is 0; one END line, the last of the testbench's lines.
 # Returns a dict {vectors N mismatches 0}.
 proc odax::block::sim_verdict {text vectors} {
     set n [llength $vectors]
     if {$n == 0} { odax::fail "simulation: no vector listed" }
     set read {}; set reset {}; set checked {}; set ends 0; set vi 0; set last ""
-    set mism {}; set n8 0; set n4 0; set n4p 0; set n3 0; set ntb 0
+    set mism {}; set n8 0; set n4 0; set n4p 0; set n3 0; set nm 0; set ntb 0
     set hexf {([0-9a-fA-FxXzZ]+)}
     foreach l [split $text \n] {
         if {![regexp {^ODAX-SIM (\S+)\s*(.*)$} $l -> tag rest]} { continue }
@@ -810,10 +813,10 @@ proc odax::block::sim_verdict {text vectors} {
                 }
             }
             RESET    {
-                if {$reset ne "" || ![regexp "^$hexf $hexf $hexf $hexf $hexf $hexf $hexf$" $rest -> r0 r1 r2 r3 r4 r5 r6]} {
+                if {$reset ne "" || ![regexp "^$hexf $hexf $hexf $hexf $hexf $hexf $hexf $hexf$" $rest -> r0 r1 r2 r3 r4 r5 r6 r7]} {
                     odax::fail "simulation: RESET line unreadable or twice: $l"
                 }
-                set reset [list $r0 $r1 $r2 $r3 $r4 $r5 $r6]
+                set reset [list $r0 $r1 $r2 $r3 $r4 $r5 $r6 $r7]
                 foreach r $reset {
                     if {![regexp {^[0-9a-fA-F]+$} $r] || [scan $r %x] != 0} {
                         odax::fail "simulation: outputs after reset are $reset, not all 0"
@@ -821,19 +824,19 @@ proc odax::block::sim_verdict {text vectors} {
                 }
             }
             V {
-                set f [regexp -inline "^(\\d+)[string repeat " $hexf" 13]$" $rest]
+                set f [regexp -inline "^(\\d+)[string repeat " $hexf" 14]$" $rest]
                 if {$f eq ""} { odax::fail "simulation: V line unreadable: $l" }
                 set f [lrange $f 1 end]
                 set k [lindex $f 0]
                 if {$k != $vi} { odax::fail "simulation: V line for vector $k where vector $vi was due" }
                 if {$vi >= $n} { odax::fail "simulation: V line for vector $k; only $n vectors were listed" }
-                lassign [lrange $f 1 end] a8 b8 ci8 s8 co8 a b ci s co s4p co4p s3
-                foreach x [list $a8 $b8 $ci8 $s8 $co8 $a $b $ci $s $co $s4p $co4p $s3] {
+                lassign [lrange $f 1 end] a8 b8 ci8 s8 co8 a b ci s co s4p co4p s3 m
+                foreach x [list $a8 $b8 $ci8 $s8 $co8 $a $b $ci $s $co $s4p $co4p $s3 $m] {
                     if {![regexp {^[0-9a-fA-F]+$} $x]} {
                         odax::fail "simulation: vector $k shows an unknown value: [string trim $rest]"
                     }
                 }
-                foreach {name x w} [list s8 $s8 8 co8 $co8 1 s $s 4 co $co 1 s4p $s4p 4 co4p $co4p 1 s3 $s3 4] {
+                foreach {name x w} [list s8 $s8 8 co8 $co8 1 s $s 4 co $co 1 s4p $s4p 4 co4p $co4p 1 s3 $s3 4 m $m 4] {
                     if {[string length $x] != ($w + 3) / 4 || [scan $x %x] >= (1 << $w)} {
                         odax::fail "simulation: vector $k shows $name = $x, not a $w-bit value: [string trim $rest]"
                     }
@@ -851,6 +854,8 @@ proc odax::block::sim_verdict {text vectors} {
                 set g4p [expr {[scan $co4p %x] * 16 + [scan $s4p %x]}]
                 set w3 [expr {$w4 & 15}]
                 set g3 [scan $s3 %x]
+                set wm [expr {($vci ? $w4p : $w4) & 15}]
+                set gm [scan $m %x]
                 if {$g8 != $w8} {
                     incr n8
                     lappend mism [format "vector %d 8-bit: %02x + %02x + %x gave %03x, want %03x" $k $va8 $vb8 $vci8 $g8 $w8]
@@ -867,30 +872,34 @@ proc odax::block::sim_verdict {text vectors} {
                     incr n3
                     lappend mism [format "vector %d odax_xor3_1 s3: %x + %x + %x gave s3 %x, want %x" $k $va $vb $vci $g3 $w3]
                 }
+                if {$gm != $wm} {
+                    incr nm
+                    lappend mism [format "vector %d odax_csmx_1 m: ci %x between 4-bit sum %x and odax_fapn_1 sum %x gave m %x, want %x" $k $vci [expr {$w4 & 15}] [expr {$w4p & 15}] $gm $wm]
+                }
                 incr vi
             }
             MISMATCH { incr ntb; lappend mism "testbench: $rest" }
             CHECKED  {
-                if {$checked ne "" || ![regexp {^(\d+) (\d+) (\d+) (\d+) MISMATCHES (\d+)$} $rest -> c8 c4 c4p c3 cm]} {
+                if {$checked ne "" || ![regexp {^(\d+) (\d+) (\d+) (\d+) (\d+) MISMATCHES (\d+)$} $rest -> c8 c4 c4p c3 cmx cm]} {
                     odax::fail "simulation: CHECKED line unreadable or twice: $l"
                 }
-                set checked [list $c8 $c4 $c4p $c3 $cm]
+                set checked [list $c8 $c4 $c4p $c3 $cmx $cm]
             }
             END { incr ends }
             default { odax::fail "simulation: unknown testbench line: $l" }
         }
     }
     if {[llength $mism]} {
-        odax::fail "simulation: mismatches: 8-bit sum wrong on $n8 vector(s), 4-bit on $n4, 4-bit odax_fapn_1 on $n4p, odax_xor3_1 s3 on $n3, testbench MISMATCH lines $ntb; first: [lindex $mism 0]"
+        odax::fail "simulation: mismatches: 8-bit sum wrong on $n8 vector(s), 4-bit on $n4, 4-bit odax_fapn_1 on $n4p, odax_xor3_1 s3 on $n3, odax_csmx_1 m on $nm, testbench MISMATCH lines $ntb; first: [lindex $mism 0]"
     }
     if {$read eq ""} { odax::fail "simulation: no READ line (the testbench did not read its vectors)" }
     if {$read != $n} { odax::fail "simulation: the testbench read $read vectors, $n were listed" }
     if {$reset eq ""} { odax::fail "simulation: no RESET line" }
     if {$vi != $n} { odax::fail "simulation: $vi vectors checked, $n listed" }
     if {$checked eq ""} { odax::fail "simulation: no CHECKED line (truncated run)" }
-    lassign $checked c8 c4 c4p c3 cm
-    if {$c8 != $n || $c4 != $n || $c4p != $n || $c3 != $n} {
-        odax::fail "simulation: the testbench counts $c8 8-bit, $c4 4-bit, $c4p 4-bit odax_fapn_1 and $c3 odax_xor3_1 s3 checks, $n vectors were listed"
+    lassign $checked c8 c4 c4p c3 cmx cm
+    if {$c8 != $n || $c4 != $n || $c4p != $n || $c3 != $n || $cmx != $n} {
+        odax::fail "simulation: the testbench counts $c8 8-bit, $c4 4-bit, $c4p 4-bit odax_fapn_1, $c3 odax_xor3_1 s3 and $cmx odax_csmx_1 m checks, $n vectors were listed"
     }
     if {$cm != 0} { odax::fail "simulation: the testbench counts $cm mismatch(es)" }
     if {$ends != 1 || $last ne "END"} { odax::fail "simulation: no END line (truncated run)" }
@@ -1155,7 +1164,7 @@ proc odax::block::report {block b run resd logd res why times} {
             corner_rc { append r "corner_rc: PASS: $x\n" }
             sim {
                 set s [dict get $b sim]
-                append r "sim: PASS: [dict get $x vectors] vectors checked, [dict get $x mismatches] mismatches ([llength [dict get $s vectors]] fixed, [dict get $s random_vectors] drawn with seed [dict get $s seed]; {co8,s8} = a8+b8+ci8 (odax_fa_1), {co,s} = a+b+ci (odax_ha_1), {co4p,s4p} = a8\[3:0\]+b8\[3:0\]+ci8 (odax_fapn_1) and s3 = (a+b+ci)\[3:0\] (odax_xor3_1) on every vector, all outputs 0 after reset; Icarus Verilog, zero-delay functional, on 6_final.v with verilog/odax.v and the kit's sg13g2_stdcell Verilog models; testbench blocks/$block/${block}_tb.v)\n"
+                append r "sim: PASS: [dict get $x vectors] vectors checked, [dict get $x mismatches] mismatches ([llength [dict get $s vectors]] fixed, [dict get $s random_vectors] drawn with seed [dict get $s seed]; {co8,s8} = a8+b8+ci8 (odax_fa_1), {co,s} = a+b+ci (odax_ha_1), {co4p,s4p} = a8\[3:0\]+b8\[3:0\]+ci8 (odax_fapn_1), s3 = (a+b+ci)\[3:0\] (odax_xor3_1) and m = ci ? (a8\[3:0\]+b8\[3:0\]+ci8)\[3:0\] : (a+b+ci)\[3:0\] (odax_csmx_1) on every vector, all outputs 0 after reset; Icarus Verilog, zero-delay functional, on 6_final.v with verilog/odax.v and the kit's sg13g2_stdcell Verilog models; testbench blocks/$block/${block}_tb.v)\n"
             }
             drc { append r "drc: PASS: 0 violations (kit run_drc.py --no_density on 6_final.gds)\n" }
             lvs { append r "lvs: PASS: Status PASS, 0 errors (kit run_lvs.py --run_mode=deep; write_cdl from 6_final.odb with the kit and odax CDL)\n" }

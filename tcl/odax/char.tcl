@@ -20,10 +20,17 @@
 # on odax_ha_1 it needs about a fifth of the solver iterations of the
 # reference mode.  -reference keeps a fine fixed step (at least 2000 steps
 # a transient and 12 an output edge, every input sample a breakpoint,
-# ngspice's default tolerances) and longer windows, writes
-# build/char/<libname>-reference/odax_<libname>.lib and touches no committed
-# file.  tests/test_40_char.tcl compares the two on every figure at two
-# corners.
+# ngspice's default tolerances) and longer windows, and simulates only the
+# specification's fixed sample of table points (`ref_sample` of its `char`
+# section: every transition of every cell at each sampled slew and load)
+# and the leakage operating points; it writes no Liberty and touches no
+# committed file.  Both modes write every figure they simulated, one line
+# each, to points.txt in their run folder (build/char/<libname>/ and
+# build/char/<libname>-reference/; the format is at point_lines below), so
+# the default mode's file holds every table point; compare_points judges
+# each figure of a reference file against the default file's same figure
+# within the specification's Liberty tolerance, and tests/test_40_char.tcl
+# does so at every CI corner.
 #
 # Method (see the Liberty file's header comment for the same in short):
 # - Input edges: the output of a two-inverter shaping stage (kit-sized
@@ -52,9 +59,27 @@
 #   !B: 1.0 fJ high on rise, 0.6 fJ low on fall, on 7-13 fJ); energy from
 #   VDD alone less C_load * VDD^2 for rising outputs was about 4 fJ off,
 #   low on rise and high on fall.
+# - Input edges that switch no output ("passive" edges: for each input,
+#   the states of the other inputs in which no output changes, e.g. a mux's
+#   data input while the other is selected): one transient per (cell, input,
+#   state, slew), the input rising then falling as above, with the same
+#   windows and mode settings, every output carrying the specification's
+#   report load (passive_control).  Every output must stay within settle_tol
+#   of its value at the start and end of each window (an error otherwise).
+#   Internal energy: VDD times the mean of the charge drawn from VDD and the
+#   charge given to VSS over the window (no output switches: no load term),
+#   written in pJ as rise_power (input rising) and fall_power (input
+#   falling) of an internal_power group of the input pin, `when` the state
+#   of the other inputs, one row over the table's slews (template with one
+#   index, input_transition_time, as the kit's passive_POWER_7x1ds1 of its
+#   sg13g2_mux2_1 pin S).  A cell whose every input edge switches an output
+#   has no such group and no such template.
 # - Input capacitance: charge drawn from the input source over the edge's
 #   window over VDD; rise/fall_capacitance are the means over all states,
-#   slews and loads, the _range attributes their least and greatest.
+#   slews and loads, the _range attributes their least and greatest.  A
+#   passive edge's charge (each slew, at the report load) counts once for
+#   each load of the table, so that its state weighs in the means as a
+#   switching edge's state does.
 # - Leakage: an operating point for each input state; the power of the VDD
 #   source plus that of the input sources held high (gate leakage), in pW;
 #   cell_leakage_power is the plain mean.
@@ -170,6 +195,8 @@ proc odax::char::parse_args {argv} {
 
 proc odax::char::main {args} {
     set o [parse_args $args]
+    # the specification's sample of table points lies on its axes
+    sample_points [odax::spec char]
     set corner [dict get $o corner]
     set temp [dict get $o temp]
     set mode [dict get $o mode]
@@ -192,13 +219,21 @@ proc odax::char::main {args} {
     set rundir [file join [odax::root] build char $libname]
     if {$mode eq "reference"} { append rundir -reference }
     set res [run $corner $temp $inputs $rundir $mode [dict get $o jobs]]
-    set lib [file join $rundir odax_$libname.lib]
-    # read back what was written: it must parse and hold every cell
-    set tree [odax::liberty::read $lib]
-    foreach cell $cells { odax::liberty::cell_group $tree $cell }
+    # read back the figures of every point: they must parse and hold every
+    # cell
+    set pts [read_points [file join $rundir points.txt]]
+    foreach cell $cells {
+        if {![llength [dict filter $pts key [list $cell *]]]} {
+            odax::fail "[odax::liberty::relpath [file join $rundir points.txt]] holds no figure of $cell"
+        }
+    }
     if {$mode eq "reference"} {
-        puts "odax char: reference run: wrote [odax::liberty::relpath $lib] (no committed file written)"
+        puts "odax char: reference run: wrote [odax::liberty::relpath [file join $rundir points.txt]] (the specification's sample of table points; no Liberty, no committed file written)"
     } else {
+        set lib [file join $rundir odax_$libname.lib]
+        # read back what was written: it must parse and hold every cell
+        set tree [odax::liberty::read $lib]
+        foreach cell $cells { odax::liberty::cell_group $tree $cell }
         # only now touch committed files
         set dst [file join [odax::root] lib odax_$libname.lib]
         odax::liberty::install $lib $dst
@@ -287,6 +322,7 @@ proc odax::char::cell_plan {cell} {
         }
     }
     set trans {}
+    set passive {}
     foreach x $ins {
         set side [lsearch -all -inline -not -exact $ins $x]
         foreach st [states $side] {
@@ -303,14 +339,19 @@ proc odax::char::cell_plan {cell} {
                 dict set initial $o $v0
                 if {$v0 != $v1} { lappend sw $o }
             }
-            # an edge that switches no output has no timing; its (hidden)
-            # energy is not written, as in the kit's Liberty files
-            if {![llength $sw]} { continue }
+            # an edge that switches no output (a passive edge) has no
+            # timing; it is simulated for its energy and input charge
+            # (passive_control), the outputs held at their values
+            if {![llength $sw]} {
+                lappend passive [dict create input $x state $st values $final]
+                continue
+            }
             lappend trans [dict create input $x state $st switching $sw \
                                final $final initial $initial]
         }
     }
-    return [dict create cell $cell inputs $ins outputs $outs functions $fns transitions $trans]
+    return [dict create cell $cell inputs $ins outputs $outs functions $fns transitions $trans \
+                passive $passive]
 }
 
 # ---------------------------------------------------------------------------
@@ -611,6 +652,9 @@ proc odax::char::cell_control {ctx plan} {
     foreach slew [dict get $ctx slews] {
         set li 0
         foreach load [dict get $ctx loads] {
+            # a sampled run (ctx key sample: {slew index, load index} pairs)
+            # simulates its sample alone
+            if {[dict exists $ctx sample] && [list $si $li] ni [dict get $ctx sample]} { incr li; continue }
             set w [window $ctx $slew $load]
             set ta $edge_start
             set tb [expr {$w + $edge_start}]
@@ -676,11 +720,92 @@ proc odax::char::cell_control {ctx plan} {
         }
         incr si
     }
+    # input edges that switch no output (passive_control)
+    set pc [passive_control $ctx $plan]
+    append c [dict get $pc text]
+    lappend keys {*}[dict get $pc keys]
+    set points [dict merge $points [dict get $pc points]]
     # the solver's work in this session (read from the log)
     append c "rusage traniter tranpoints\n"
     append c "echo R done 1 >> $out\n"
     lappend keys done
     append c "quit\n.endc\n.end\n"
+    return [dict create text $c keys $keys points $points]
+}
+
+# The transients of a cell's passive edges (input edges that switch no
+# output, the plan's `passive`): for each slew of the table, each such input
+# and state of the other inputs, the input rises, then falls, as for the
+# switching edges (same windows, steps and mode settings), every output
+# carrying the specification's report load.  Measured over each edge's
+# window: the charge from VDD, into VSS and from the input's source, and
+# every output at the window's start and end (they must stay at their
+# values).  Returns the deck text, the expected result keys and the points
+# (pp<n> -> cell, passive edge, slew index).
+proc odax::char::passive_control {ctx plan} {
+    variable edge_start
+    set h [hold]
+    set out results.txt
+    set cell [dict get $plan cell]
+    set load [dict get $ctx report_load]
+    set c ""
+    set keys {}
+    set points {}
+    if {![llength [dict get $plan passive]]} {
+        return [dict create text $c keys $keys points $points]
+    }
+    set n 0
+    set si 0
+    foreach slew [dict get $ctx slews] {
+        # a sampled run (ctx key sample) simulates these edges at the
+        # sampled points that lie at the report load alone
+        if {[dict exists $ctx sample] && [list $si [lsearch -exact -real [dict get $ctx loads] $load]] ni [dict get $ctx sample]} { incr si; continue }
+        set w [window $ctx $slew $load]
+        set ta $edge_start
+        set tb [expr {$w + $edge_start}]
+        set tend [expr {2.0 * $w}]
+        set step [max_step $ctx $slew $load $tend]
+        foreach o [dict get $plan outputs] {
+            append c "alter cl_[string tolower $o] = [num [expr {$load * 1e-12}]]\n"
+        }
+        foreach pe [dict get $plan passive] {
+            set x [dict get $pe input]
+            set lx [string tolower $x]
+            set p pp$n
+            incr n
+            dict set points $p [dict create cell $cell passive $pe si $si]
+            append c "alter @vur_$lx\[pwl\] = \[ [ramp $ctx $ta $slew $tend r] \]\n"
+            append c "alter @vuf_$lx\[pwl\] = \[ [ramp $ctx $tb $slew $tend f] \]\n"
+            dict for {s v} [dict get $pe state] {
+                set u [expr {$v ? $h : -$h}]
+                append c "alter @vur_[string tolower $s]\[pwl\] = \[ 0 $u 1 $u \]\n"
+                append c "alter @vuf_[string tolower $s]\[pwl\] = \[ 0 -$h 1 -$h \]\n"
+            }
+            append c "tran [num [expr {$step * 1e-9}]] [num [expr {$tend * 1e-9}]]\n"
+            foreach e {r f} from [list 0 $tb] upto [list $tb $tend] {
+                set fr [num [expr {$from * 1e-9}]]
+                set to [num [expr {$upto * 1e-9}]]
+                set atend [num [expr {($upto - $step) * 1e-9}]]
+                foreach o [dict get $plan outputs] {
+                    set lo [string tolower $o]
+                    append c "meas tran ${p}${e}_${lo}_vstart find v(out_$lo) at=$fr\n"
+                    append c "meas tran ${p}${e}_${lo}_vend find v(out_$lo) at=$atend\n"
+                    append c "echo R $p.$e.$o.vstart \$&${p}${e}_${lo}_vstart >> $out\n"
+                    append c "echo R $p.$e.$o.vend \$&${p}${e}_${lo}_vend >> $out\n"
+                    lappend keys $p.$e.$o.vstart $p.$e.$o.vend
+                }
+                append c "meas tran ${p}${e}_qs integ i(vsup) from=$fr to=$to\n"
+                append c "meas tran ${p}${e}_qg integ i(vgnd) from=$fr to=$to\n"
+                append c "meas tran ${p}${e}_qi integ i(bin_$lx) from=$fr to=$to\n"
+                append c "echo R $p.$e.qsup \$&${p}${e}_qs >> $out\n"
+                append c "echo R $p.$e.qgnd \$&${p}${e}_qg >> $out\n"
+                append c "echo R $p.$e.qin \$&${p}${e}_qi >> $out\n"
+                lappend keys $p.$e.qsup $p.$e.qgnd $p.$e.qin
+            }
+            append c "destroy all\n"
+        }
+        incr si
+    }
     return [dict create text $c keys $keys points $points]
 }
 
@@ -727,7 +852,8 @@ proc odax::char::solver_counts {logtext what} {
 # The run: decks, ngspice sessions, parse, Liberty.
 # inputs: dict cell -> {netlist PATH area UM2}, in the order the Liberty
 # file lists them.  mode: a key of `modes`; jobs: sessions at a time.
-# Returns dict with the Liberty data and summary lines; writes
+# Returns dict with the Liberty data (empty for a sampled run) and summary
+# lines; writes rundir/points.txt and, but for a sampled run,
 # rundir/odax_<libname>.lib.
 proc odax::char::run {corner temp inputs rundir {mode default} {jobs 1}} {
     variable timeout_s
@@ -741,6 +867,9 @@ proc odax::char::run {corner temp inputs rundir {mode default} {jobs 1}} {
     foreach k {slews loads delay_pct slew_lo_pct slew_hi_pct report_slew report_load} {
         dict set ctx $k [dict get $ch $k]
     }
+    # the reference mode simulates the specification's sample of table
+    # points alone: no tables, no Liberty
+    if {$mode eq "reference"} { dict set ctx sample [sample_points $ch] }
     file delete -force $rundir
     file mkdir $rundir
     set init [spiceinit]
@@ -780,16 +909,34 @@ proc odax::char::run {corner temp inputs rundir {mode default} {jobs 1}} {
 
     # results, in the order of the inputs
     set cells {}
+    set ptext ""
     set summary [list "corner $corner ([dict get $c model], [dict get $c vdd] V, $temp C), mode $mode: [dict size $inputs] cell sessions, $jobs at a time, [format %.1f $wall] s"]
     dict for {cell dk} $decks {
         set cdir [dict get $dk dir]
         session_ok $cell $cdir [dict get $jr $cell rc]
         set r [session_results $cdir [dict get $dk keys]]
         set counts [solver_counts [odax::read_file [file join $cdir ngspice.log]] "session $cell"]
+        # every figure of every simulated point, for points.txt
+        append ptext [point_lines $ctx [dict get $dk plan] [dict get $dk points] $r]
+        # the session's transients: its deck's tran commands
+        set ntran [regexp -all -line {^tran } [odax::read_file [file join $cdir session.cir]]]
+        set tline [format "%s: %d transients, %.1f solver iterations a transient" \
+                       $cell $ntran [expr {$ntran ? [dict get $counts traniter] / double($ntran) : 0.0}]]
+        if {[dict exists $ctx sample]} {
+            # a sampled run: no tables to assemble
+            lappend summary [format "%s: ngspice session %.1f s, %d time points, %d solver iterations" \
+                                 $cell [dict get $jr $cell seconds] [dict get $counts tranpoints] [dict get $counts traniter]] $tline
+            continue
+        }
         set data [assemble $ctx [list [dict get $dk plan]] $inputs [dict get $dk points] $r]
         lappend cells {*}[dict get $data cells]
         lappend summary [format "%s: ngspice session %.1f s, %d time points, %d solver iterations" \
                              $cell [dict get $jr $cell seconds] [dict get $counts tranpoints] [dict get $counts traniter]]
+        lappend summary $tline
+    }
+    odax::write_file [file join $rundir points.txt] "[points_header $ctx]$ptext"
+    if {[dict exists $ctx sample]} {
+        return [dict create data {} summary $summary]
     }
     set data [dict create ctx $ctx cells $cells]
     set libname [odax::libname $corner $temp]
@@ -827,18 +974,20 @@ proc odax::char::header_lines {ctx data worst} {
     set cmd "tclsh bin/odax.tcl char -corner [dict get $ctx corner] -temp [dict get $ctx temp]"
     if {[dict get $ctx mode] ne "default"} { append cmd " -[dict get $ctx mode]" }
     lappend l "($cmd)."
-    lappend l "ngspice on the extracted netlists with parasitics, kit models"
-    lappend l "cornerMOSlv.lib [dict get $ctx model], VDD [dict get $ctx vdd] V, [dict get $ctx temp] C."
-    lappend l "Input edges: a two-inverter shaping stage's output, time-scaled so that"
-    lappend l "its 20-80 % time equals the table slew.  Delays 50 %-50 %, transitions"
-    lappend l "20-80 %.  Every output carries the table load during each transient."
+    # as many lines as before the passive edges were written (the damaged
+    # copies of tests/cases patch the Liberty files at fixed lines)
+    lappend l "ngspice, extracted netlists with parasitics, kit models cornerMOSlv.lib"
+    lappend l "[dict get $ctx model], VDD [dict get $ctx vdd] V, [dict get $ctx temp] C.  Input edges: a two-inverter shaping stage's"
+    lappend l "output, time-scaled so that its 20-80 % time equals the table slew."
+    lappend l "Delays 50 %-50 %, transitions 20-80 %; every output carries the table load."
     lappend l "Internal energy of an input edge: VDD times the mean of the charge drawn"
     lappend l "from VDD and the charge given to VSS over the edge's window, less"
     lappend l "VDD*C_load*swing/2 for each output that switches, shared equally by the"
     lappend l "outputs that switch (the kit's tables were found near this convention)."
     lappend l "Leakage: VDD power plus the power of inputs held high, per input state;"
-    lappend l "cell_leakage_power is the plain mean.  Input edges that switch no output"
-    lappend l "are not simulated; their energy is not in this file (as in the kit's)."
+    lappend l "cell_leakage_power is the plain mean.  Input edges that switch no output:"
+    lappend l "the input pin's internal_power (when: the other inputs), over the slew,"
+    lappend l "outputs at the report load below; their charge joins the capacitance."
     lappend l "Worst-case delay over all input patterns at slew [dict get $ctx report_slew] ns, load [dict get $ctx report_load] pF:"
     foreach w $worst { lappend l "  $w" }
     return $l
@@ -878,6 +1027,8 @@ proc odax::char::assemble {ctx plans inputs points r} {
         set caps {}
         dict for {p pd} $points {
             if {[dict get $pd cell] ne $cell} { continue }
+            # passive edges: below
+            if {[dict exists $pd passive]} { continue }
             set tr [dict get $pd tr]
             set si [dict get $pd si]
             set li [dict get $pd li]
@@ -923,6 +1074,35 @@ proc odax::char::assemble {ctx plans inputs points r} {
                 dict lappend caps $x,$e $cap
             }
         }
+        # passive edges (no output switches): every output settled at its
+        # value at the start and end of the window; energy VDD times the
+        # mean of the charge from VDD and into VSS (no load term), per
+        # slew, at the report load; the input's charge joins the pin's
+        # capacitance, counted once for each load of the table, so that the
+        # state weighs in the means as a switching state does
+        set pas {}
+        dict for {p pd} $points {
+            if {[dict get $pd cell] ne $cell || ![dict exists $pd passive]} { continue }
+            set pe [dict get $pd passive]
+            set si [dict get $pd si]
+            set x [dict get $pe input]
+            set st [dict get $pe state]
+            foreach e {r f} kind {rise_power fall_power} {
+                foreach o [dict get $plan outputs] {
+                    set want [expr {[dict get $pe values $o] * $vdd}]
+                    foreach at {vstart vend} {
+                        set v [dict get $r $p.$e.$o.$at]
+                        if {abs($v - $want) > $settle_tol * $vdd} {
+                            odax::fail "cell $cell, $x [expr {$e eq {r} ? {rise} : {fall}}] with [when_text $st] (switches no output), slew index $si: output $o at [format %.4g $v] V at the window's [expr {$at eq {vstart} ? {start} : {end}}], not settled at $want V"
+                        }
+                    }
+                }
+                set qavg [expr {(-[dict get $r $p.$e.qsup] + [dict get $r $p.$e.qgnd]) / 2.0}]
+                dict set pas [list $x [when_text $st]] $kind $si [expr {$vdd * $qavg * 1e12}]
+                set cap [expr {abs([dict get $r $p.$e.qin]) / $vdd * 1e12}]
+                for {set k 0} {$k < $nl} {incr k} { dict lappend caps $x,$e $cap }
+            }
+        }
         # arcs -> per output list, with when only where an output has more
         # than one group for the same input
         set outl {}
@@ -958,6 +1138,26 @@ proc odax::char::assemble {ctx plans inputs points r} {
                 dict set pd ${kind}_range [minmax $l]
             }
             dict set pd capacitance [mean [list [dict get $pd rise_capacitance] [dict get $pd fall_capacitance]]]
+            # internal_power of the passive edges: one group per state of
+            # the other inputs, in the plan's order, rows over the slews
+            set pl {}
+            foreach pe [dict get $plan passive] {
+                if {[dict get $pe input] ne $x} { continue }
+                set w [when_text [dict get $pe state]]
+                set g [dict create when $w]
+                foreach kind {rise_power fall_power} {
+                    if {![dict exists $pas [list $x $w] $kind]} { odax::fail "no result for $cell $x $kind when $w" }
+                    set t [dict get $pas [list $x $w] $kind]
+                    set row {}
+                    for {set i 0} {$i < $ns} {incr i} {
+                        if {![dict exists $t $i]} { odax::fail "no value for $cell $x $kind when $w at slew index $i" }
+                        lappend row [dict get $t $i]
+                    }
+                    dict set g $kind $row
+                }
+                lappend pl $g
+            }
+            dict set pd passive $pl
             lappend inl $pd
         }
         dict set cd inpins $inl
@@ -1087,4 +1287,254 @@ proc odax::char::worst_report {data} {
         }
     }
     return $lines
+}
+
+# ---------------------------------------------------------------------------
+# Points: every simulated figure, one line each, and the comparison of a
+# reference run's figures with the default mode's.
+
+# The specification's sample of table points (`ref_sample` of its `char`
+# section, {slew load} pairs of axis values) as {slew index, load index}
+# pairs, in its order.  ch: the `char` section.  A sample that is empty,
+# not a list of pairs, off the axes or with a pair given twice is an error.
+proc odax::char::sample_points {ch} {
+    foreach k {slews loads ref_sample} {
+        if {![dict exists $ch $k]} { odax::fail "the specification's char section has no $k" }
+    }
+    set s [dict get $ch ref_sample]
+    if {[catch {llength $s} n] || $n == 0} {
+        odax::fail "the specification's char ref_sample holds no {slew load} pair"
+    }
+    set out {}
+    foreach pair $s {
+        if {[catch {llength $pair} m] || $m != 2} {
+            odax::fail "the specification's char ref_sample: '$pair' is not one {slew load} pair"
+        }
+        set idx {}
+        foreach v $pair what {slew load} axis [list [dict get $ch slews] [dict get $ch loads]] {
+            if {![string is double -strict $v]} {
+                odax::fail "the specification's char ref_sample: $what '$v' of {$pair} is not a number"
+            }
+            set i -1
+            set j 0
+            foreach a $axis {
+                if {$a == $v} { set i $j; break }
+                incr j
+            }
+            if {$i < 0} {
+                odax::fail "the specification's char ref_sample: $what $v of {$pair} is not on the ${what} axis ([join $axis {, }])"
+            }
+            lappend idx $i
+        }
+        if {$idx in $out} { odax::fail "the specification's char ref_sample gives {$pair} twice" }
+        lappend out $idx
+    }
+    return $out
+}
+
+# The first lines of points.txt: what made it, and its format.
+proc odax::char::points_header {ctx} {
+    set h "# odax char points: corner [dict get $ctx corner] ([dict get $ctx model], [dict get $ctx vdd] V, [dict get $ctx temp] C), mode [dict get $ctx mode]; written by tcl/odax/char.tcl\n"
+    append h "# cell input when edge slew load output kind value: input edge rise or fall, when the state of the other inputs,\n"
+    append h "# slew (ns) and load (pF) the table's axis values; delay and transition ns, energy pJ (internal, as the Liberty's\n"
+    append h "# rise_power/fall_power of that output), capacitance pF (of the input on that edge, output -); leakage pW per input\n"
+    append h "# state (when: every input; input, edge, slew, load, output -)\n"
+    return $h
+}
+
+# Lines of points.txt for one cell's session: its leakage states, then for
+# each simulated transient (points: p -> {cell tr si li}, as cell_control
+# returns them) and each input edge, the delay, transition and energy of
+# each output that switches and the input's capacitance.  The figures are
+# worked out as assemble does for the Liberty (an unsettled output is an
+# error here too).
+proc odax::char::point_lines {ctx plan points r} {
+    variable settle_tol
+    set vdd [dict get $ctx vdd]
+    set slews [dict get $ctx slews]
+    set loads [dict get $ctx loads]
+    set cell [dict get $plan cell]
+    set out ""
+    foreach st [states [dict get $plan inputs]] {
+        set k "leak.$cell.[join [dict values $st] {}]"
+        set p [expr {-$vdd * [dict get $r $k.isup]}]
+        dict for {x v} $st {
+            if {abs([dict get $r $k.v_$x] - $v * $vdd) > 1e-6} {
+                odax::fail "cell $cell leakage state [when_text $st]: input $x at [dict get $r $k.v_$x] V, not [expr {$v * $vdd}] V"
+            }
+        }
+        dict for {x v} $st {
+            if {$v} { set p [expr {$p - $vdd * [dict get $r $k.i_$x]}] }
+        }
+        append out "$cell - [when_text $st] - - - - leakage [format %.12g [expr {$p * 1e12}]]\n"
+    }
+    dict for {p pd} $points {
+        if {[dict get $pd cell] ne $cell} { continue }
+        if {[dict exists $pd passive]} {
+            # an edge that switches no output (passive_control): its
+            # energy (output -, no load term) and the input's capacitance,
+            # at the report load; the outputs settled at the window's start
+            # and end, as assemble asks
+            set pe [dict get $pd passive]
+            set si [dict get $pd si]
+            set x [dict get $pe input]
+            set st [dict get $pe state]
+            set key "$cell $x [when_text $st]"
+            foreach e {r f} edge {rise fall} {
+                foreach o [dict get $plan outputs] {
+                    set want [expr {[dict get $pe values $o] * $vdd}]
+                    foreach at {vstart vend} {
+                        set v [dict get $r $p.$e.$o.$at]
+                        if {abs($v - $want) > $settle_tol * $vdd} {
+                            odax::fail "cell $cell, $x $edge with [when_text $st] (switches no output), slew index $si: output $o at [format %.4g $v] V at the window's [expr {$at eq {vstart} ? {start} : {end}}], not settled at $want V"
+                        }
+                    }
+                }
+                set qavg [expr {(-[dict get $r $p.$e.qsup] + [dict get $r $p.$e.qgnd]) / 2.0}]
+                set at "[num [lindex $slews $si]] [num [dict get $ctx report_load]]"
+                append out "$key $edge $at - energy [format %.12g [expr {$vdd * $qavg * 1e12}]]\n"
+                append out "$key $edge $at - capacitance [format %.12g [expr {abs([dict get $r $p.$e.qin]) / $vdd * 1e12}]]\n"
+            }
+            continue
+        }
+        set tr [dict get $pd tr]
+        set si [dict get $pd si]
+        set li [dict get $pd li]
+        set x [dict get $tr input]
+        set st [dict get $tr state]
+        set load [lindex $loads $li]
+        set sw [dict get $tr switching]
+        set at "[num [lindex $slews $si]] [num $load]"
+        foreach e {r f} edge {rise fall} {
+            foreach o [dict get $plan outputs] {
+                set want [expr {$e eq "r" ? [dict get $tr final $o] : [dict get $tr initial $o]}]
+                set v [dict get $r $p.$e.$o.vend]
+                if {abs($v - $want * $vdd) > $settle_tol * $vdd} {
+                    odax::fail "cell $cell, $x $edge with [when_text $st], slew index $si, load index $li: output $o at [format %.4g $v] V at the window's end, not settled at [expr {$want * $vdd}] V"
+                }
+            }
+            set qavg [expr {(-[dict get $r $p.$e.qsup] + [dict get $r $p.$e.qgnd]) / 2.0}]
+            set eload 0.0
+            foreach o $sw {
+                set dv [expr {abs([dict get $r $p.$e.$o.vend] - [dict get $r $p.$e.$o.vstart])}]
+                set eload [expr {$eload + 0.5 * $load * $vdd * $dv}]
+            }
+            set eint [expr {($vdd * $qavg * 1e12 - $eload) / [llength $sw]}]
+            set key "$cell $x [when_text $st] $edge $at"
+            foreach o $sw {
+                append out "$key $o delay [format %.12g [expr {[dict get $r $p.$e.$o.delay] * 1e9}]]\n"
+                append out "$key $o transition [format %.12g [expr {[dict get $r $p.$e.$o.trans] * 1e9}]]\n"
+                append out "$key $o energy [format %.12g $eint]\n"
+            }
+            append out "$key - capacitance [format %.12g [expr {abs([dict get $r $p.$e.qin]) / $vdd * 1e12}]]\n"
+        }
+    }
+    return $out
+}
+
+# A points file -> dict "cell input when edge slew load output kind" ->
+# value.  Lines starting with # are comments; every other line must read
+# as those nine fields, one space apart, with a finite decimal value; a key
+# given twice, a missing or empty file (no figure) is an error.
+proc odax::char::read_points {file} {
+    if {![file isfile $file]} { odax::fail "missing points file: $file" }
+    set text [odax::read_file $file]
+    if {[string index $text end] eq "\n"} { set text [string range $text 0 end-1] }
+    set d {}
+    set ln 0
+    set numre {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    foreach line [split $text \n] {
+        incr ln
+        if {[string index $line 0] eq "#"} { continue }
+        if {![regexp {^(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> cell x when edge slew load o kind v]} {
+            odax::fail "unparsed line $ln of $file: '$line'"
+        }
+        set ok 1
+        switch -- $kind {
+            leakage {
+                set ok [expr {"$x$edge$slew$load$o" eq "-----"}]
+            }
+            delay - transition - energy - capacitance {
+                set ok [expr {$x ne "-" && $edge in {rise fall}
+                              && [regexp $numre $slew] && [regexp $numre $load]
+                              && ($kind eq "energy" || ($kind eq "capacitance") == ($o eq "-"))}]
+            }
+            default { set ok 0 }
+        }
+        if {!$ok} { odax::fail "unparsed line $ln of $file: '$line'" }
+        if {![regexp $numre $v] || [catch {expr {double($v)}} f] || !($f == $f) || abs($f) > 1e300} {
+            odax::fail "line $ln of $file: '$v' is not a finite number"
+        }
+        set key [lrange [split $line] 0 7]
+        if {[dict exists $d $key]} { odax::fail "line $ln of $file: $key given twice" }
+        dict set d $key $v
+    }
+    if {![dict size $d]} { odax::fail "points file $file holds no figure" }
+    return $d
+}
+
+# Judges every figure of a reference run's points file (reffile) against
+# the same figure of a default run's (newfile) within the specification's
+# Liberty tolerance (liberty_rel and liberty_abs of its kind: time for
+# delay and transition, energy, cap, leakage).  sample: {slew load} pairs
+# (default: the specification's ref_sample).  Returns the differences
+# (empty: they agree): a figure off, a reference figure missing from the
+# default file or at a point off the sample, a default figure at a sampled
+# point or a leakage state missing from the reference file, a sampled
+# point the reference file does not hold.  A file that cannot be read or
+# parsed is an error.
+proc odax::char::compare_points {reffile newfile {sample {}} {tol {}}} {
+    if {$tol eq ""} { set tol [odax::spec tolerance] }
+    if {$sample eq ""} {
+        set ch [odax::spec char]
+        foreach ix [sample_points $ch] {
+            lassign $ix si li
+            lappend sample [list [lindex [dict get $ch slews] $si] [lindex [dict get $ch loads] $li]]
+        }
+    }
+    set ref [read_points $reffile]
+    set new [read_points $newfile]
+    set kinds {delay time transition time energy energy capacitance cap leakage leakage}
+    # index of the sampled pair a key lies at, -1 off the sample, "" for
+    # leakage
+    set at {apply {{key sample} {
+        lassign $key - - - - slew load - kind
+        if {$kind eq "leakage"} { return "" }
+        set i 0
+        foreach pr $sample {
+            if {$slew == [lindex $pr 0] && $load == [lindex $pr 1]} { return $i }
+            incr i
+        }
+        return -1
+    }}}
+    set diffs {}
+    set held {}
+    dict for {k v} $ref {
+        set i [{*}$at $k $sample]
+        if {$i eq "-1"} {
+            lappend diffs "$k: in the reference file, at a point off the sample"
+            continue
+        }
+        if {$i ne ""} { dict set held $i 1 }
+        if {![dict exists $new $k]} {
+            lappend diffs "$k: in the reference file, missing from the default file"
+            continue
+        }
+        set n [dict get $new $k]
+        set kind [dict get $kinds [lindex $k 7]]
+        if {![odax::liberty::within $v $n $kind $tol]} {
+            lappend diffs "$k: reference $v, default $n ($kind)"
+        }
+    }
+    dict for {k v} $new {
+        if {[{*}$at $k $sample] ne "-1" && ![dict exists $ref $k]} {
+            lappend diffs "$k: in the default file, missing from the reference file"
+        }
+    }
+    set i 0
+    foreach pr $sample {
+        if {![dict exists $held $i]} { lappend diffs "sampled point slew [lindex $pr 0] load [lindex $pr 1]: no figure in the reference file" }
+        incr i
+    }
+    return $diffs
 }

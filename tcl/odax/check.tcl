@@ -666,7 +666,7 @@ proc odax::check::lef_gate {cell gds dir} {
 # Pass only with exit code 0, an "ok" line for every port of the .subckt
 # line and for nothing else, no FAIL line and the closing PASS line.
 proc odax::check::lef_verdict {rc text ports} {
-    set bad [regexp -all -inline -line {^pin \S+ FAIL: .*$} $text]
+    set bad [regexp -all -inline -line {^(?:pin \S+|cuts Via1) FAIL: .*$} $text]
     if {[llength $bad]} {
         return [dict create verdict FAIL detail [lindex $bad 0]]
     }
@@ -678,7 +678,10 @@ proc odax::check::lef_verdict {rc text ports} {
     if {![llength $ports] || $oks ne [lsort $ports]} {
         return [dict create verdict FAIL detail "lef_pins.py: pins ok {$oks}, ports of the .subckt line {$ports}"]
     }
-    return [dict create verdict PASS detail "[llength $oks] pins on their labelled Metal1"]
+    if {![regexp -line {^cuts Via1 ok \((\d+) squares, (\d+) rects\)$} $text -> nc nr]} {
+        return [dict create verdict FAIL detail "lef_pins.py: no 'cuts Via1 ok' line"]
+    }
+    return [dict create verdict PASS detail "[llength $oks] pins on their labelled Metal1, $nc Via1 squares under the LEF's $nr Via1 RECTs"]
 }
 
 # ---------------------------------------------------------------------------

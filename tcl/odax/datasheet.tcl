@@ -563,6 +563,9 @@ proc odax::datasheet::figures {ctx plan cd points r} {
     }
     set edges {}
     dict for {p pd} $points {
+        # an edge that switches no output (char's passive_control) is not in
+        # this datasheet's tables (UNMET.md)
+        if {[dict exists $pd passive]} { continue }
         set tr [dict get $pd tr]
         set x [dict get $tr input]
         set stt [state_text $ins $x [dict get $tr state]]

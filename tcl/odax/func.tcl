@@ -163,7 +163,11 @@ proc odax::func::deck {cell netlist_copy ports inputs outputs seq corner_d temp}
     }
     set tstop [expr {[llength $seq] * $T}]
     append d ".control\nset num_threads=1\n"
-    append d "tran [format %.6g [expr {$E / 10}]] [format %.6g $tstop]\n"
+    # largest step: four input edges.  Without it, ngspice's own (tstop/50)
+    # let the odax_csmx_1 run (992 steps, 3.97 us) stop with "timestep too
+    # small" at an input change after about 2 us, whatever the integration
+    # method or reltol; with it the same deck ran to the end.
+    append d "tran [format %.6g [expr {$E / 10}]] [format %.6g $tstop] 0 [format %.6g [expr {4 * $E}]]\n"
     set k 0
     foreach st $seq {
         set ts [expr {($k + 1) * $T - $sample_before_end_ns * 1e-9}]

@@ -7,6 +7,10 @@ source [file join [file dirname [info script]] libparse.tcl]
 namespace eval odax::liberty {
     variable delay_template delay_template_7x7
     variable power_template energy_template_7x7
+    # internal energy of input edges that switch no output (input pins):
+    # one index, the input slew (the kit's passive_POWER_7x1ds1 has the same
+    # form)
+    variable passive_template passive_energy_template_7x1
 }
 
 proc odax::liberty::relpath {p} {
@@ -35,7 +39,10 @@ proc odax::liberty::axis {l} {
 #               cell_rise rise_transition cell_fall fall_transition
 #               rise_power fall_power (7x7 row lists)}}
 #     inpins: {name capacitance rise_capacitance fall_capacitance
-#              rise_range fall_range}
+#              rise_range fall_range ?passive?}; passive: internal_power
+#              groups of input edges that switch no output, {when
+#              rise_power fall_power (rows over the slews)}; the template
+#              of these is written when some cell has one
 proc odax::liberty::write {data} {
     variable delay_template
     variable power_template
@@ -101,10 +108,39 @@ proc odax::liberty::write {data} {
     append o "    index_1 ([axis $slews]);\n"
     append o "    index_2 ([axis $loads]);\n"
     append o "  }\n"
+    if {[has_passive $data]} {
+        variable passive_template
+        append o "  power_lut_template ($passive_template) {\n"
+        append o "    variable_1 : input_transition_time;\n"
+        append o "    index_1 ([axis $slews]);\n"
+        append o "  }\n"
+    }
     foreach cd [dict get $data cells] {
         append o [cell_text $cd $ctx]
     }
     append o "}\n"
+    return $o
+}
+
+# Whether a cell of the data has an input pin with internal_power groups
+# (input edges that switch no output).
+proc odax::liberty::has_passive {data} {
+    foreach cd [dict get $data cells] {
+        foreach ip [dict get $cd inpins] {
+            if {[dict exists $ip passive] && [llength [dict get $ip passive]]} { return 1 }
+        }
+    }
+    return 0
+}
+
+# A table over the input slew alone (one row).
+proc odax::liberty::row_text {ind kind template row ctx} {
+    set o "$ind$kind ($template) {\n"
+    append o "$ind  index_1 ([axis [dict get $ctx slews]]);\n"
+    append o "$ind  values ( \\\n"
+    append o "$ind    \"[join [lmap v $row {num $v}] {, }]\" \\\n"
+    append o "$ind  );\n"
+    append o "$ind}\n"
     return $o
 }
 
@@ -188,6 +224,17 @@ proc odax::liberty::cell_text {cd ctx} {
         append o "      rise_capacitance_range ([join [lmap v [dict get $ip rise_range] {num $v}] {, }]);\n"
         append o "      fall_capacitance : [num [dict get $ip fall_capacitance]];\n"
         append o "      fall_capacitance_range ([join [lmap v [dict get $ip fall_range] {num $v}] {, }]);\n"
+        if {[dict exists $ip passive]} {
+            variable passive_template
+            foreach g [dict get $ip passive] {
+                append o "      internal_power () {\n"
+                append o "        when : \"[dict get $g when]\";\n"
+                foreach kind {rise_power fall_power} {
+                    append o [row_text "        " $kind $passive_template [dict get $g $kind] $ctx]
+                }
+                append o "      }\n"
+            }
+        }
         append o "    }\n"
     }
     append o "  }\n"
@@ -266,6 +313,29 @@ proc odax::liberty::arcs {tree cell pin} {
         lappend out $d
     }
     return $out
+}
+
+# internal_power groups of an input pin (input edges that switch no
+# output): list of dicts when (text, "" when the group has none) and one
+# table dict (index_1 values) per kind present (rise_power fall_power).
+proc odax::liberty::passive_power {tree cell pin} {
+    set out {}
+    foreach g [odax::libparse::find [lindex [pin_group $tree $cell $pin] 3] group internal_power] {
+        set d [dict create when [attr_or $g when ""]]
+        foreach kind {rise_power fall_power} {
+            set t [odax::libparse::find [lindex $g 3] group $kind]
+            if {[llength $t] == 1} { dict set d $kind [odax::libparse::table [lindex $t 0]] }
+        }
+        lappend out $d
+    }
+    return $out
+}
+
+# Value of a one-index table dict (over the input slew) at a slew of its
+# axis.
+proc odax::liberty::at_slew {tbl slew} {
+    if {[catch {odax::libparse::at1 $tbl $slew} v]} { odax::fail $v }
+    return $v
 }
 
 # Value of a table dict at an exact point of its axes.

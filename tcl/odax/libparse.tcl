@@ -198,3 +198,21 @@ proc odax::libparse::at {tbl x1 x2} {
     if {$i1 < 0 || $i2 < 0} { error "liberty: point ($x1, $x2) is not on the table's axes" }
     return [lindex [dict get $tbl values] $i1 $i2]
 }
+
+# Value of a one-index table (index_1 and one row of values, as the
+# internal_power of an input edge that switches no output) at a point of its
+# axis (no interpolation).
+proc odax::libparse::at1 {tbl x1} {
+    if {[dict exists $tbl index_2]} { error "liberty: the table has two indexes" }
+    if {![dict exists $tbl index_1]} { error "liberty: the table has no index_1" }
+    set rows [dict get $tbl values]
+    if {[llength $rows] != 1 || [llength [lindex $rows 0]] != [llength [dict get $tbl index_1]]} {
+        error "liberty: a one-index table of [llength [dict get $tbl index_1]] points has [llength $rows] rows of [llength [lindex $rows 0]]"
+    }
+    set i1 -1
+    foreach v [dict get $tbl index_1] k [lsearch -all -glob [dict get $tbl index_1] *] {
+        if {abs($v - $x1) < 1e-9} { set i1 $k }
+    }
+    if {$i1 < 0} { error "liberty: point $x1 is not on the table's axis" }
+    return [lindex $rows 0 $i1]
+}

@@ -7,7 +7,9 @@
 # cell_fall at the specification's report slew and load; typ from the typ
 # corner, max from the slow corner, min from the fast corner.  A corner whose
 # Liberty file is not in lib/ is replaced by the typ corner, and the file
-# header says so.  Only the corners' own temperatures are read.
+# header says so.  Only the corners' own temperatures are read.  The input
+# pins' internal_power groups (input edges that switch no output) are not
+# read: they have no part in the model.
 source [file join [file dirname [info script]] liberty.tcl]
 
 namespace eval odax::verilog {}

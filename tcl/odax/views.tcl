@@ -146,6 +146,81 @@ proc odax::views::lef_clean {text} {
     return [join $out \n]
 }
 
+# The Via1 cuts of a cell from its .mag file, as {x1 y1 x2 y2} in um.
+# Magic's `lef write` leaves cut layers out, so a router that sees only the
+# LEF may put its own Via1 on or next to a cell's (a `block spine` run put
+# one over odax_fapn_1's CI via: kit DRC V1.a and M2.c1).  The .mag holds
+# each via1 area as tiles of 0.005 um units (magscale 1 2); touching tiles
+# are one area.  The kit's Magic GDS output (ihp-sg13g2-cifout.tech, layer
+# VIA1) fills an area with 0.19 um squares 0.005 um inside its edge, so an
+# area of one cut (0.20 um) gives the cut; a larger area is written as the
+# area less 0.005 um on each side, which covers all its cuts.
+proc odax::views::via1_cuts {mag} {
+    if {![regexp -line {^magscale 1 2$} $mag]} {
+        odax::fail "the .mag file does not give magscale 1 2 (0.005 um units)"
+    }
+    set rects {}
+    set in 0
+    foreach line [split $mag \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            set in [expr {$layer eq "via1"}]
+        } elseif {$in} {
+            if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+                odax::fail "unparsed via1 line in the .mag file: '$line'"
+            }
+            lappend rects [list $x1 $y1 $x2 $y2]
+        }
+    }
+    # merge touching tiles into areas (bounding boxes)
+    set areas {}
+    foreach r $rects {
+        set merged 1
+        while {$merged} {
+            set merged 0
+            set keep {}
+            foreach a $areas {
+                lassign $a ax1 ay1 ax2 ay2
+                lassign $r x1 y1 x2 y2
+                if {$x1 <= $ax2 && $ax1 <= $x2 && $y1 <= $ay2 && $ay1 <= $y2} {
+                    set r [list [expr {min($x1, $ax1)}] [expr {min($y1, $ay1)}] [expr {max($x2, $ax2)}] [expr {max($y2, $ay2)}]]
+                    set merged 1
+                } else {
+                    lappend keep $a
+                }
+            }
+            set areas $keep
+        }
+        lappend areas $r
+    }
+    set out {}
+    foreach a [lsort -integer -index 1 [lsort -integer -index 0 $areas]] {
+        lassign $a x1 y1 x2 y2
+        if {$x2 - $x1 < 40 || $y2 - $y1 < 40} {
+            odax::fail "a via1 area of the .mag file is smaller than one cut: [join $a]"
+        }
+        lappend out [lmap v [list [expr {$x1 + 1}] [expr {$y1 + 1}] [expr {$x2 - 1}] [expr {$y2 - 1}]] {format %.3f [expr {$v * 0.005}]}]
+    }
+    return $out
+}
+
+# A LEF text with a Via1 obstruction for each cut (as from via1_cuts) added
+# at the end of its OBS section (made if there is none).
+proc odax::views::add_cut_obs {lef cell cuts} {
+    if {![llength $cuts]} { return $lef }
+    set block "      LAYER Via1 ;\n"
+    foreach c $cuts { append block "        RECT [join $c] ;\n" }
+    set endm "END $cell"
+    set i [string last "\n$endm" $lef]
+    if {$i < 0} { odax::fail "LEF of $cell has no '$endm' line" }
+    set head [string range $lef 0 $i]
+    set tail [string range $lef [expr {$i + 1}] end]
+    if {[regexp {\n  OBS\n(.*)\n  END\n$} $head -> -]} {
+        set j [string last "  END\n" $head]
+        return "[string range $head 0 [expr {$j - 1}]]$block  END\n$tail"
+    }
+    return "$head  OBS\n$block  END\n$tail"
+}
+
 # Reads back a cell's LEF: macro, class, site, symmetry, size and a pin on
 # Metal1 for every port.
 proc odax::views::check_lef {text cell} {
@@ -239,6 +314,7 @@ proc odax::views::build {cell} {
     set raw [file join $out ${cell}_magic.lef]
     file rename -force [file join $out $cell.lef] $raw
     set lef [lef_clean [odax::read_file $raw]]
+    set lef [add_cut_obs $lef $cell [via1_cuts [odax::read_file $mag]]]
     check_lef $lef $cell
     odax::write_file [file join $out $cell.lef] $lef
     odax::write_file [file join $out odax.cdl] [cdl_library]

@@ -20,9 +20,16 @@
 #    this split (rise and fall nearly equal, as here); the other common split
 #    (energy from VDD less C vdd^2 for a rising output) has the same sum over
 #    a rise and a fall but is far from the kit's per-edge figures;
+#  - an input edge that switches no output (a data input of a mux while
+#    the other is selected): its internal energy is vdd x (charge from VDD +
+#    charge into VSS) / 2, with no load term, against the input pin's
+#    internal_power group whose when holds the other inputs' state
+#    (rise_power: the input rising), at the report slew, the outputs
+#    carrying the report load;
 #  - input capacitance: the charge the input's source gives over the whole
-#    edge, over vdd.  Not the kit's method: 2-6 % off the kit's figures for
-#    sg13g2_and2_1 but 23 % above them for sg13g2_inv_1;
+#    edge, over vdd, the edges that switch no output among the others.  Not
+#    the kit's method: 2-6 % off the kit's figures for sg13g2_and2_1 but
+#    23 % above them for sg13g2_inv_1;
 #  - leakage of an input state: power from every source at .op (VDD and the
 #    inputs held high), in pW; the kit's figures are 4-7 % higher (the kit's
 #    Liberty comes from its own netlists).
@@ -341,10 +348,78 @@ proc bench::indep::check_power {lib cellname cell res vdd slew load} {
     return $rows
 }
 
+# Input edges that switch no output, at one point: each internal_power
+# group of an input pin holds in rise_power (fall_power) the internal energy
+# (pJ) of the pin's rising (falling) edge, the mean over the group's when
+# states (other inputs), a table over the input slew read at slew.  A group
+# whose when holds a state in which the pin's edge switches an output, or
+# that holds no state, fails; every state in which the pin's edges switch no
+# output must be named by exactly one group.
+proc bench::indep::check_passive {lib cellname cell res vdd slew load} {
+    set c [bench::lib::cell $lib $cellname]
+    set rows {}
+    foreach pin [dict get $cell inputs] {
+        set pg [bench::lib::kid $c pin $pin]
+        set seen {}
+        foreach g [bench::lib::kids $pg internal_power] {
+            set when [gwhen $g]
+            set tag "$pin (no output switches)[expr {$when ne "" ? " when $when" : ""}]"
+            if {[bench::lib::has_attr $g related_pin]} {
+                lappend rows [trow "$tag: related_pin" [bench::lib::attr $g related_pin] "none on an input pin" 0]
+                continue
+            }
+            set states [when_states $cell $pin $when]
+            if {![llength $states]} {
+                lappend rows [trow "$tag: states" none "one or more" 0]
+                continue
+            }
+            set es {rise {} fall {}}
+            set bad 0
+            foreach s $states {
+                dict incr seen $s
+                foreach e [events $cell $res $vdd $pin $s $slew $load] {
+                    if {[dict get $e out] ne ""} {
+                        lappend rows [trow "$tag: state $s" "no output switches" "switches [dict get $e out]" 0]
+                        set bad 1
+                        break
+                    }
+                    dict lappend es [dict get $e inedge] [dict get $e energy]
+                }
+            }
+            if {$bad} { continue }
+            foreach dir {rise fall} {
+                set tg [bench::lib::kids $g ${dir}_power]
+                if {[llength $tg] != 1} {
+                    lappend rows [trow "$tag: ${dir}_power" "[llength $tg] tables" "one expected" 0]
+                    continue
+                }
+                set l [dict get $es $dir]
+                set b [expr {[tcl::mathop::+ {*}$l] / [llength $l]}]
+                set lv [bench::lib::at1 [bench::lib::table1 $lib [lindex $tg 0]] $slew]
+                set tl [expr {max([reltol resim_energy_rel $b], [dict get [odax::spec tolerance liberty_abs] energy])}]
+                lappend rows [row "$tag: ${dir}_power" $lv $b $tl]
+            }
+        }
+        # every state whose edges switch no output, named once
+        foreach s [side_states $cell $pin] {
+            set passive 1
+            foreach e [events $cell $res $vdd $pin $s $slew $load] {
+                if {[dict get $e out] ne ""} { set passive 0 }
+            }
+            set n [expr {[dict exists $seen $s] ? [dict get $seen $s] : 0}]
+            if {$passive && $n != 1} {
+                lappend rows [trow "$pin ($s, no output switches): internal_power" "$n groups" "one group" 0]
+            }
+        }
+    }
+    return $rows
+}
+
 # Input pin capacitance (pF): rise_capacitance from the pin's rising edges,
 # fall_capacitance from its falling edges, capacitance from both; the mean
-# over the side states, at one point; rise/fall_capacitance_range (when
-# given): the least and the greatest over the side states.
+# over the side states (those in which the pin's edges switch no output
+# among them), at one point; rise/fall_capacitance_range (when given): the
+# least and the greatest over the side states.
 proc bench::indep::check_caps {lib cellname cell res vdd slew load} {
     set c [bench::lib::cell $lib $cellname]
     set rows {}

@@ -327,6 +327,50 @@ proc bench::lib::table {lib g} {
     bench::fail "liberty: $what: template variables '$vars' are not an input slew and total_output_net_capacitance"
 }
 
+# A table over the input slew alone (the internal_power of an input edge
+# that switches no output: a template of one index, input_net_transition or
+# input_transition_time) as a dict: slews, values (one per slew).  A
+# template of two indexes, a values list of another length or more than one
+# row fails.
+proc bench::lib::table1 {lib g} {
+    set what "[dict get $g type] ([dict get $g args])"
+    set tname [lindex [dict get $g args] 0]
+    set tmpl {}
+    foreach ty {lu_table_template power_lut_template} {
+        foreach k [bench::lib::kids $lib $ty $tname] { lappend tmpl $k }
+    }
+    if {[llength $tmpl] != 1} {
+        bench::fail "liberty: $what names template '$tname', found [llength $tmpl] such templates"
+    }
+    set tmpl [lindex $tmpl 0]
+    if {[bench::lib::has_attr $tmpl variable_2]} {
+        bench::fail "liberty: $what: template '$tname' has two indexes, one (the input slew) expected"
+    }
+    set v1 [bench::lib::attr $tmpl variable_1]
+    if {$v1 ni {input_net_transition input_transition_time}} {
+        bench::fail "liberty: $what: template variable '$v1' is not an input slew"
+    }
+    set src $g
+    if {![llength [lsearch -all -index 0 [dict get $g cplx] index_1]]} { set src $tmpl }
+    set idx [bench::lib::numbers [bench::lib::cplx $src index_1] "$what index_1"]
+    set rows [bench::lib::cplx $g values]
+    if {[llength $rows] != 1} {
+        bench::fail "liberty: $what has [llength $rows] rows of values, one expected"
+    }
+    set vals [bench::lib::numbers $rows "$what values"]
+    if {[llength $vals] != [llength $idx]} {
+        bench::fail "liberty: $what has [llength $vals] values, its axis gives [llength $idx]"
+    }
+    return [dict create slews $idx values $vals]
+}
+
+# Value of a one-index table at a slew on its axis (within 1e-9).
+proc bench::lib::at1 {tab slew} {
+    set i [bench::lib::axis_index [dict get $tab slews] $slew]
+    if {$i < 0} { bench::fail "liberty: slew $slew is not on the table's axis" }
+    return [lindex [dict get $tab values] $i]
+}
+
 # Value of a table at a point that lies on its axes (within 1e-9).
 proc bench::lib::at {tab slew load} {
     set i [bench::lib::axis_index [dict get $tab slews] $slew]

@@ -4,7 +4,7 @@ Open datapath cells (adders, three-input XORs, majority gates, carry-select
 muxes) for the IHP SG13G2 130 nm open process, drawn by hand in Magic, that
 drop into the kit's sg13g2_stdcell rows. Written in Tcl.
 
-Status: four cells go through every sign-off step (layout, views, kit
+Status: five cells go through every sign-off step (layout, views, kit
 DRC, LVS, characterisation at the typ and slow corners, functional check
 after extraction, independent re-simulation, a datasheet against a
 kit-built equivalent, a routed block with a gate-level simulation): `odax_ha_1` (half adder, 11
@@ -12,9 +12,10 @@ sites), `odax_fa_1` (the 28-transistor mirror full adder, 18 sites),
 `odax_fapn_1` (the lead paper's adder: a pseudo-NMOS carry and a pass-gate
 sum, each with a level driver on its weak pull-up; 34 transistors, 30
 sites), which the `static` step also checks against the specification's
-static-current limits, and `odax_xor3_1` (three-input XOR, 22
-transistors, 16 sites).  Everything else of the product requirements is
-on `UNMET.md`.
+static-current limits, `odax_xor3_1` (three-input XOR, 22
+transistors, 16 sites) and `odax_csmx_1` (carry-select mux, X = S ? D1 :
+D0 and CO = S ? C1 : C0 on one select; 24 transistors, 14 sites).
+Everything else of the product requirements is on `UNMET.md`.
 
 ## The two commands
 
@@ -34,9 +35,14 @@ HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on commit 77c642f (three
 cells): 553 passed, 0 failed in 50 min 15 s pinned to 2 CPUs; on commit
 c21250a (four cells) the same was stopped by .ci/run's 55-minute guard
 (UNMET.md, "CI time as cells are added").  The longest
-case is char.regenerated_within_tolerance (the reference-mode
+case was char.regenerated_within_tolerance (the reference-mode
 characterisation of every cell at typ and slow: 962.9 s on 8 CPUs at
 3a5ca5d, about 12 minutes of one CPU a three-input cell and corner).
+Since then the reference mode simulates only the specification's sample
+of table points (`ref_sample`: the table's four corners and the report
+point); with the four cells that case took 586.6 s pinned to 4 CPUs of a
+shared machine (`taskset -c 0-3 tclsh tests/run.tcl test_40_char`, on the
+tree that brought the sample in; not yet run through `.ci/run`).
 docs/ci-time.md has the time of each gate against the number of cells,
 measured on copies of odax_ha_1 at commit 5a89ab5, and the projection for
 twenty three-input cells.
@@ -46,7 +52,7 @@ twenty three-input cells.
     tclsh bin/odax.tcl views odax_ha_1           # Magic batch: GDS, LVS and parasitic netlists, LEF
     tclsh bin/odax.tcl check odax_ha_1           # one kit run_drc.py for every cell named and its abutment array, netgen LVS
     tclsh bin/odax.tcl char -corner slow -temp 125   # one ngspice session a cell (-jobs N at a time), Liberty for that corner
-    tclsh bin/odax.tcl char -corner typ -reference   # the fine fixed-step mode, into build/char/ only
+    tclsh bin/odax.tcl char -corner typ -reference   # the fine fixed-step mode on the specification's sample of table points (ref_sample) only: build/char/<libname>-reference/points.txt, no Liberty
     tclsh bin/odax.tcl func odax_ha_1 -corner typ    # extracted netlist against the Verilog model
     tclsh bin/odax.tcl static odax_fapn_1 -corner slow -temp 125   # supply current of every input state (.op) against the specification's static_current limit
     tclsh bin/odax.tcl block spine               # Yosys, OpenROAD, OpenSTA, merged DRC and LVS, Icarus on the routed netlist
@@ -60,7 +66,7 @@ committed file.
 
 ## Reports
 
-- `docs/<cell>.md` (`docs/odax_ha_1.md`, `docs/odax_fa_1.md`, `docs/odax_fapn_1.md`, `docs/odax_xor3_1.md`): the cell's datasheet beside its
+- `docs/<cell>.md` (`docs/odax_ha_1.md`, `docs/odax_fa_1.md`, `docs/odax_fapn_1.md`, `docs/odax_xor3_1.md`, `docs/odax_csmx_1.md`): the cell's datasheet beside its
   kit-built equivalent (the specification's `kit_equivalent`; for odax_ha_1
   sg13g2_xor2_1 + sg13g2_and2_1): area, sites, transistors, and at the typ
   and slow corners the delay of every arc, energy per transition, and the
@@ -72,8 +78,8 @@ committed file.
   odax_fa_1) has that cell's energy and static current beside its own.
 - `docs/block_spine.md`: the routed stand-in block (a registered 4-bit
   adder of odax_ha_1 with a second sum of its bits of odax_xor3_1, an
-  8-bit ripple adder of odax_fa_1 and a 4-bit ripple adder of
-  odax_fapn_1).
+  8-bit ripple adder of odax_fa_1, a 4-bit ripple adder of odax_fapn_1,
+  and two odax_csmx_1 choosing between the two 4-bit sums).
 - `docs/ci-time.md`: how the time of views, check, char and the test suite
   grows with cells, and the projected CI time for twenty three-input cells.
 - `UNMET.md`: everything of the product requirements not built or not met.

@@ -7,10 +7,9 @@ listed here as `test: NAME`; the test runner counts it as a listed miss, not
 as a failure. No release is cut while this list holds a row.
 
 ## Cells not built (odax product requirements, section 2)
-odax_ha_1, odax_fa_1, odax_fapn_1 and odax_xor3_1 are drawn. Reason for
-all below: the cells are drawn one issue at a time, each through every
-sign-off step, the first five before any other.
-- odax_csmx_1 (first five)
+odax_ha_1, odax_fa_1, odax_fapn_1, odax_xor3_1 and odax_csmx_1 (the first
+five) are drawn. Reason for all below: the cells are drawn one issue at a
+time, each through every sign-off step.
 - odax_fa_2, odax_fa_4, odax_ha_2, odax_csmx_2, odax_xnor3_1, odax_maj3_1,
   odax_maji3_1, odax_gp_1, odax_fapnx_1 (second group)
 - odax_cmp42_1, odax_fa17_1, odax_gdimx_1 (phase 2)
@@ -30,9 +29,11 @@ sign-off step, the first five before any other.
 - csla4 (4-bit carry-select adder with a binary-to-excess-1 converter, plus
   an 8-bit ripple adder): not built; the stand-in block `spine` goes through
   the flow instead: a registered 4-bit adder of odax_ha_1 (its sum also
-  taken by four odax_xor3_1), the 8-bit ripple adder of odax_fa_1 and a
-  4-bit ripple adder of odax_fapn_1 with sg13g2_dfrbp_1 registers. The
-  carry-select part needs the carry-select mux, which is not drawn.
+  taken by four odax_xor3_1), the 8-bit ripple adder of odax_fa_1, a 4-bit
+  ripple adder of odax_fapn_1 and two odax_csmx_1 that choose between the
+  sums of the odax_ha_1 and odax_fapn_1 adders by the carry-in, with
+  sg13g2_dfrbp_1 registers. csla4 is built in its own issue, with the fast
+  corner.
 - The odax_fapn_1 ripple in spine is 4 bits, not 8: with eight bits the
   slow corner's setup slack was -0.041 ns at the 5.0 ns clock of the
   specification (a `block spine` run on 25c7cd9 with the 8-bit RTL; each
@@ -44,16 +45,6 @@ sign-off step, the first five before any other.
 - `ADDITIONAL_FAST_LIBS` in a block's config.mk fails the comparison until
   the specification pairs the fast corner with an RC set (the fast corner
   is not characterised yet, see above).
-
-## Planted faults (section 6)
-- S and D0 inputs of odax_csmx_1 swapped: the cell is not drawn.
-
-## Damaged copies (section 7)
-- two inputs of an asymmetric cell swapped: the drawn cells (odax_ha_1,
-  odax_fa_1, odax_fapn_1, odax_xor3_1) are symmetric in their inputs; the
-  asymmetric cell (odax_csmx_1) is not drawn. (The inner node cut, the
-  other half of that item, runs on every drawn cell:
-  tests/cases/<cell>/fault_inner_cut.patch.)
 
 ## Independent comparison of Liberty entries (developers' guide, rule 5)
 - rise_capacitance against fall_capacitance swapped: not caught. The two
@@ -90,10 +81,34 @@ sign-off step, the first five before any other.
   but not judged.
 
 ## Characterisation
-- Input edges that switch no output are not simulated: their internal energy
-  is not written (the kit's tables leave it out too) and their charge is not
-  in the input capacitance. No odax_ha_1 input edge is of this kind; the
-  carry-select mux and the majority cells will have such edges.
+- Input edges that switch no output (odax_csmx_1's D0 and C0 while S is
+  high, D1 and C1 while S is low, S while D0 equals D1 and C0 equals C1)
+  are simulated at every table slew with the outputs at the report load:
+  their energy is the input pin's internal_power (when: the other inputs)
+  and their charge is in the pin's capacitance.  Not written: the kit's
+  extra internal_power group without a `when`.  The datasheet (report
+  step) does not list their energy.
+- test: char.reference_mode_agrees
+- test: char.reference_mode_agrees.capacitance
+  The reference mode now runs on the specification's fixed sample of table
+  points (`ref_sample`: the table's four corners and the report point) and
+  is compared figure by figure with the default mode's figures at those
+  points.  At the corner of the least slew and the greatest load (0.0186
+  ns, 0.3 pF) the default mode's input capacitance on a falling edge lies
+  up to 1.27 times the specification's Liberty tolerance (1 %) off the
+  reference mode's: in a run of test_40_char on the tree of ab59b04 with
+  the sample added (four cells), seven figures, e.g. odax_ha_1 A when !B
+  at typ 0.005754 pF (reference) against 0.005681 (default), odax_fa_1 CI
+  when !A&B at slow 0.011039 against 0.010910.  Every delay, transition,
+  energy and leakage figure of the sample agreed (at most 0.90 of the
+  tolerance).  The default mode's figure there stands out from its own
+  neighbours along the load axis, the reference's follows them; the
+  committed fall_capacitance_range of odax_ha_1 pin B (0.00651835 pF) is
+  one such figure.  Before the sampled comparison the test compared the
+  Liberty's means and ranges only, which took these figures in without a
+  fault.  What would settle it: a default-mode step rule that holds the
+  input's charge at the fastest edge under the greatest load (not tried;
+  the default mode's settings are unchanged).
 - Input capacitance is the charge the input's source gives over the whole
   edge; the kit's figures for sg13g2_inv_1 are 23 % below what this method
   gives on the kit's own netlist, so odax and kit capacitances may not be

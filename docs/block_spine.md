@@ -1,8 +1,9 @@
-# The spine block: odax_ha_1, odax_fa_1, odax_fapn_1 and odax_xor3_1 routed in a block
+# The spine block: odax_ha_1, odax_fa_1, odax_fapn_1, odax_xor3_1 and odax_csmx_1 routed in a block
 
 `spine` stands in for the product's csla4 block (odax product requirements,
-section 5) until the carry-select cells are drawn. It holds three registered
-adders and a second sum of the first, routed together:
+section 5) until that block is built. It holds three registered adders, a
+second sum of the first and a select between two of the sums, routed
+together:
 
 - a 4-bit adder, s = a + b + ci, each bit made of two odax_ha_1 half adders
   and an OR of their carries (9 input and 5 output register bits);
@@ -18,7 +19,12 @@ adders and a second sum of the first, routed together:
   odax_xor3_1 three-input XORs, s3[i] = a[i] ^ b[i] ^ c[i], c[i] being that
   adder's carry into bit i (c[0] its ci register, c[i+1] the OR of bit i's
   half-adder carries), with 4 output register bits of its own; s3 equals
-  s, the low four bits of a + b + ci.
+  s, the low four bits of a + b + ci;
+- a select m of two odax_csmx_1 carry-select muxes (X = S ? D1 : D0, CO =
+  S ? C1 : C0), each taking two bits (X the lower, CO the upper): S is the
+  4-bit adder's ci register, D0 and C0 that adder's sum bits, D1 and C1
+  the odax_fapn_1 ripple's, with 4 output register bits of its own; so
+  m = ci ? (a8[3:0] + b8[3:0] + ci8)[3:0] : (a + b + ci)[3:0].
 
 The odax cells are instantiated by name in `blocks/spine/spine.v`; the
 registers are inferred and mapped to the kit's sg13g2_dfrbp_1.
@@ -65,17 +71,29 @@ seed 20261217. block.tcl writes them to sim/vectors.txt; the testbench
 holds reset for two cycles and reads the outputs (all must be 0), then
 drives one vector per cycle through the input registers and reads the
 output registers two rising edges later. It prints one line per vector
-with the inputs and the outputs as the simulator shows them (s3 last), its
-own compare, and its counts (one for each adder and one for s3). The
-verdict (odax::block::sim_verdict) recomputes a8+b8+ci8, a+b+ci,
-a8[3:0]+b8[3:0]+ci8 and the low four bits of a+b+ci (for s3) for every
-line itself and asks for: every listed vector once and in order, its own
-inputs, no x or z, each output as wide as its port, no mismatch, all seven
-outputs 0 after reset, the testbench's four counts equal to the number of
-vectors listed, and the end line. The fixed list gives the odax_fapn_1
-ripple, on the low four bits, a full ripple from ci8 (f+0+1), a ripple from
-bit 0 to its carry-out (f+1+0), all-generate and a generate at each of its
-bits alone.
+with the inputs and the outputs as the simulator shows them (s3, then m,
+last), its own compare, and its counts (one for each adder, one for s3 and
+one for m). The verdict (odax::block::sim_verdict) recomputes a8+b8+ci8,
+a+b+ci, a8[3:0]+b8[3:0]+ci8, the low four bits of a+b+ci (for s3) and the
+low four bits of a8[3:0]+b8[3:0]+ci8 when ci is 1, of a+b+ci when ci is 0
+(for m) for every line itself and asks for: every listed vector once and
+in order, its own inputs, no x or z, each output as wide as its port, no
+mismatch, all eight outputs 0 after reset, the testbench's five counts
+equal to the number of vectors listed, and the end line. The fixed list
+gives the odax_fapn_1 ripple, on the low four bits, a full ripple from ci8
+(f+0+1), a ripple from bit 0 to its carry-out (f+1+0), all-generate and a
+generate at each of its bits alone.
+
+The select's S is the ci register. The fixed list has ci 0 in 14 vectors
+and 1 in 10, but the two sums it selects between differ in only four of
+them: bit 3 of 7f+01+0 (vector 6, a+b+ci = 7+1+0), with S 0, and
+10+10+0, 20+20+0 and 40+40+0 (vectors 20 to 22, with a+b+ci = 3+3+1,
+6+6+1 and c+c+1 against a low-bit sum of 0), with S 1. It is the draw
+(92 vectors with ci 0, 108 with ci 1) that gives each of the four bits of
+m, with S 0 and with S 1, inputs that differ with either value on the
+selected one: 19 to 32 of the 224 vectors for each of those 16 cases,
+counted by tests/test_70_block.tcl (block.sim_vectors_listed asks for at
+least one of each).
 A compile error or any compile message other than the kit models'
 "ifnone with an edge-sensitive path is not supported", a non-zero exit, a
 missing netlist or a time-out (300 s guard) fails.
@@ -90,10 +108,14 @@ odax_fa_1 replaced by an odax_ha_1 (CI left open); S and CO of one
 odax_ha_1 swapped; the same three for odax_fapn_1 (S and CO of one
 swapped, the A nets of two swapped, one replaced by an odax_ha_1); and for
 odax_xor3_1 the A nets of two swapped, the C nets of two swapped and the X
-nets of two swapped. Each must fail with mismatches in its own part and
-none in the others, except the odax_ha_1 swap: it puts a wrong carry on
-the chain that the odax_xor3_1 read as well, so it must fail in both the
-4-bit sum and s3 and in neither ripple. A
+nets of two swapped; and for odax_csmx_1 D0 and D1 of one swapped, X and
+CO of one swapped and the C1 nets of the two swapped. Each must fail with
+mismatches in its own part and none in the others, except where a part
+reads another's: the select m passes on the 4-bit adder's sum (ci 0) and
+the odax_fapn_1 ripple's (ci 1), so the three odax_fapn_1 edits must fail
+in that ripple and in m, and the odax_ha_1 swap, which puts a wrong carry
+on the chain that the odax_xor3_1 read as well, in the 4-bit sum, s3 and
+m, and in neither ripple. A
 netlist cut in half, an empty one, one with an unknown cell and a missing
 one must fail; a testbench that stops one vector early must fail; a
 testbench that never compares the odax_fa_1 ripple's sum must still fail
@@ -102,7 +124,7 @@ one. The per-cell checks (instances kept by the flow, the netlist verdict
 with each cell one off and absent, a missing LEF or GDS, config.mk's
 DONT_USE_CELLS, ADDITIONAL_LEFS and ADDITIONAL_GDS) run for each odax cell
 of the specification's `odax_cells` with its own count: 8 odax_ha_1, 8
-odax_fa_1, 4 odax_fapn_1, 4 odax_xor3_1.
+odax_fa_1, 4 odax_fapn_1, 4 odax_xor3_1, 2 odax_csmx_1.
 
 ## Floorplan
 
@@ -111,14 +133,19 @@ sites by 22 rows), place density 0.60. The cell area of a Yosys 0.69
 mapping of spine.v (`synth -top spine -flatten`, `dfflibmap` without the
 sg13g2_dfrbpq cells and `abc`, both with the kit's typ Liberty, then
 `stat -liberty` with the kit's and the odax typ Liberty; the command is in
-the specification file's `blocks` comment), run again with the four
-odax_xor3_1, is 3369 um^2: 49 sg13g2_dfrbp_1, 4 sg13g2_or2_1, 8 odax_ha_1
-(5.28 x 3.78 um), 8 odax_fa_1 (8.64 x 3.78 um), 4 odax_fapn_1 (14.40 x
-3.78 um) and 4 odax_xor3_1 (7.68 x 3.78 um), 48 % of the core, under the
-place density with room for the flow's port and resizer buffers, so the
-core was kept (before the odax_xor3_1: 3043 um^2, 45 sg13g2_dfrbp_1, 43
-%). The core was first sized for an 8-bit odax_fapn_1 ripple (3471 um^2
-in the same mapping, 49 %) and kept when the ripple was made 4 bits.
+the specification file's `blocks` comment), run again with the two
+odax_csmx_1 on the working tree of ab59b04 with odax_csmx_1 added, is 3631
+um^2: 53 sg13g2_dfrbp_1, 4 sg13g2_or2_1, 8 odax_ha_1 (5.28 x 3.78 um), 8
+odax_fa_1 (8.64 x 3.78 um), 4 odax_fapn_1 (14.40 x 3.78 um), 4 odax_xor3_1
+(7.68 x 3.78 um) and 2 odax_csmx_1 (6.72 x 3.78 um), 51 % of the core,
+under the place density, so the core was kept (before the odax_csmx_1:
+3369 um^2, 49 sg13g2_dfrbp_1, 48 %; before the odax_xor3_1: 3043 um^2, 45
+sg13g2_dfrbp_1, 43 %). The flow's port and resizer buffers take the rest:
+the routed block of that tree has a design area of 4211 um^2, 60 % of the
+core, as much as the place density (3914 um^2, 55 %, before the
+odax_csmx_1), so a further cell in this block may need a larger core. The
+core was first sized for an 8-bit odax_fapn_1 ripple (3471 um^2 in the
+same mapping, 49 %) and kept when the ripple was made 4 bits.
 The core before the odax_fapn_1 ripple (74.40 x 71.82 um) would be 57 %
 full before buffering, 3 % (about 160 um^2) under the place density, while
 the flow's buffers took 464 um^2 in the run of c39524a (design area 3026
@@ -126,58 +153,96 @@ um^2 against 2562 um^2 mapped then). A core between the two was not tried.
 
 ## Figures
 
-From `taskset -c 4-7 tclsh bin/odax.tcl block spine` on commit 6a33780
-with the working-tree changes of this task (the four odax_xor3_1 of s3
-added to the block; not yet committed; block.rpt says "working tree
-differs from it"), ORFS with NUM_CORES=3 on CPUs 4-7; its
-build/blocks/spine/block.rpt:
+From `taskset -c 4-7 tclsh bin/odax.tcl block spine` on the working tree
+of ab59b04 with odax_csmx_1 added (the two odax_csmx_1 of the select m
+added to the block; block.rpt says "working tree differs from it"), ORFS
+with NUM_CORES=3 on CPUs 4-7; its build/blocks/spine/block.rpt. That run
+did not pass: its DRC verdict failed (below).
 
 | item | value |
 |---|---|
-| routed cells (6_final.v) | 143: 8 odax_fa_1, 4 odax_fapn_1, 8 odax_ha_1, 4 odax_xor3_1, 49 sg13g2_dfrbp_1, 4 sg13g2_or2_1, 57 sg13g2_buf_1, 9 sg13g2_buf_4; 898 fill cells (6_final.def) |
-| odax instances | 8 odax_ha_1, 8 odax_fa_1, 4 odax_fapn_1 and 4 odax_xor3_1 routed, the same in the RTL (Yosys elaboration); 49 sg13g2_dfrbp_1, as many as the RTL's flop bits |
-| design area | 3914 um^2, 55 % of the core (die 125 x 125 um) |
+| routed cells (6_final.v) | 154: 2 odax_csmx_1, 8 odax_fa_1, 4 odax_fapn_1, 8 odax_ha_1, 4 odax_xor3_1, 53 sg13g2_dfrbp_1, 4 sg13g2_or2_1, 62 sg13g2_buf_1, 9 sg13g2_buf_4; 818 fill cells (6_final.def) |
+| odax instances | 8 odax_ha_1, 8 odax_fa_1, 4 odax_fapn_1, 4 odax_xor3_1 and 2 odax_csmx_1 routed, the same in the RTL (Yosys elaboration); 53 sg13g2_dfrbp_1, as many as the RTL's flop bits |
+| design area | 4211 um^2, 60 % of the core (die 125 x 125 um) |
 | clock | clk, 5.0 ns; input and output delay 1.0 ns; uncertainty 0.10 ns; derate 0.95 early, 1.05 late |
-| gate-level simulation | 224 vectors checked on each of the three adders and on s3 (24 fixed, 200 drawn with seed 20261217), 0 mismatches, outputs 0 after reset |
-| typ worst setup / hold slack | 2.1519 ns / 0.2426 ns |
-| slow worst setup / hold slack | 0.5814 ns / 0.4441 ns |
-| kit DRC (no density) | 0 violations |
+| gate-level simulation | 224 vectors checked on each of the three adders, on s3 and on m (24 fixed, 200 drawn with seed 20261217), 0 mismatches, outputs 0 after reset |
+| typ worst setup / hold slack | 2.1907 ns / 0.2540 ns |
+| slow worst setup / hold slack | 0.6460 ns / 0.4632 ns |
+| kit DRC (no density) | FAIL: 3 violations, M2.c1 x1 and V1.a x2, all on one spot |
 | kit LVS (deep) | Status PASS, 0 errors |
-| times | flow 244 s, simulation under 1 s, DRC 48 s, LVS 7 s, STA under 1 s; 299 s in all |
+| times | flow 134 s, simulation under 1 s, DRC 92 s, LVS 13 s, STA under 1 s; 239 s in all |
+
+The three DRC items are one spot, (45.645, 50.625) to (45.875, 50.975):
+two Via1 squares 0.19 um wide that overlap, so that their union is not a
+via of the rule's size (V1.a, twice) and its Metal2 enclosure fails
+(M2.c1). One is the router's, on net c4p[3] at (45.78, 50.88) in
+6_final.def, where it enters the CI pin of fapn_slice[3].u_fapn (an
+odax_fapn_1 placed FS at 34.08, 49.14); the other is the cell's own Via1
+at (11.565, 2.105) to (11.755, 2.295) in odax_fapn_1's GDS, joining the CI
+pin's Metal1 to its Metal2. lef/odax_fapn_1.lef gives the pins' Metal1 and
+Metal2 but no Via1 shape (none of the odax LEFs has a cut layer;
+odax_fapn_1 has 15 Via1 squares in its GDS and odax_xor3_1 2, the other
+three cells none), so the router cannot see the cell's via and put its own
+over it, 0.04 um to the right and 0.16 um up. The odax_fapn_1 LEF is the
+one of 285557a, the same in the earlier runs of this block that passed the
+DRC, where the router reached that pin elsewhere. The abstract has to show
+the cuts (the LEF is made by `bin/odax.tcl views`, tcl/odax/views.tcl,
+from Magic's LEF writer); until it does, this block's DRC result depends
+on where the router happens to reach a pin with a via under it. The same
+command on a copy of that tree outside the project, with the Via1 squares
+of odax_fapn_1 and odax_xor3_1 read from their GDS and added to their LEFs
+(the four on odax_fapn_1's CI pin as Via1 shapes of that pin, the others
+as Via1 obstructions), passed every verdict (DRC 0 violations; typ worst
+setup / hold slack 2.1906 / 0.2540 ns, slow 0.6459 / 0.4632 ns); the
+project's LEFs were left as they are.
 
 The slowest register-to-register path at slow is still the odax_fa_1
 ripple: from the ci8 register through eight odax_fa_1 stages (the CO of
-bits 0 to 6, 0.43 to 0.48 ns each, then the S of bit 7) into the s8[7]
-register (arrival 4.4662 ns, required 5.0476 ns). Before the odax_xor3_1
-were added the same path had 0.6566 ns of slack (arrival 4.3881 ns,
-required 5.0447 ns, CO stages 0.43 to 0.47 ns; the run on 25c7cd9 with
-the working-tree changes that made the odax_fapn_1 ripple 4 bits). The
-ripple's RTL is the same in both; the block was placed and routed anew,
-and why its arrival came out later was not looked into. The report gives
-the worst path only, so the odax_fapn_1 ripple's own slack is not in it;
-it has three CO stages before its last S or CO against the odax_fa_1
-ripple's seven.
+bits 0 to 6, 0.42 to 0.48 ns each, then the S of bit 7, 0.49 ns) into the
+s8[7] register (arrival 4.4073 ns, required 5.0533 ns). The report gives
+the worst path only; the paths into the m registers were read with an
+OpenSTA script (not part of the block command, made here for this page)
+that reads the same Liberty, 6_final.v, 6_final.spef and SDC as the
+block's sta/sta.tcl and runs `report_checks -to [get_pins {m*/D}]` for
+each corner and each of max and min: worst setup slack 2.7802 ns at typ
+and 1.6216 ns at slow, from the b8[0] register through the odax_fapn_1
+ripple (the CO of bits 0 to 2 and the S of bit 3, arrival 3.2074 ns at
+slow) and the CO of the second odax_csmx_1 (0.2238 ns at slow) into the
+m[3] register; worst hold slack 0.3342 ns at typ and 0.5948 ns at slow,
+from the ci register through the S to CO path of the second odax_csmx_1
+into m[3]. The odax_fapn_1 ripple's own slack is not in the block report;
+the path above shows its last S at 3.2074 ns at slow, against 4.4072 ns
+for the odax_fa_1 ripple's.
 
-The s3 paths are not the worst ones either. Their own slack was read
-with an OpenSTA script (not part of the block command, made here for this
-page) that reads the same Liberty, 6_final.v, 6_final.spef and SDC as the
-block's sta/sta.tcl and runs `report_checks -to [get_pins {s3*/D}]` for
-each corner and each of max and min: worst setup slack 3.3961 ns at typ
-and 2.5165 ns at slow, from the b[0] register through bit 0's half
-adders, the three carry ORs and the odax_ha_1 carries of bits 1 and 2 into
-the odax_xor3_1 of bit 3 (its X 0.2670 ns at slow) and the s3[3]
-register; worst hold slack 0.2757 ns at typ and 0.4955 ns at slow, from
-the ci register through the odax_xor3_1 of bit 0 into s3[0].
+Earlier runs of the same command (not the figures above):
 
-An earlier version of this block had an 8-bit odax_fapn_1 ripple beside
-the odax_fa_1 one. Its run (same command, the tree of 25c7cd9 with that
-version's changes, never committed) passed every verdict but OpenSTA: its
-block.rpt gives a slow-corner worst setup slack of -0.0407 ns, on s8p[7],
-the top sum bit of that ripple, by the notes of the run (CI -> CO of
-odax_fapn_1 about 0.48 ns a stage at slow). The ripple was then made 4
-bits, as the issue for the cell asks ("a 4-bit ripple adder of it beside
-the odax_fa_1 one"); the clock period and the limits were left as they
-are.
+- The run on commit 6a33780 with the working-tree changes that added the
+  four odax_xor3_1 (before the odax_csmx_1) passed every verdict: 143
+  routed cells, design area 3914 um^2 (55 %), typ worst setup / hold slack
+  2.1519 / 0.2426 ns, slow 0.5814 / 0.4441 ns, DRC 0, LVS pass; the same
+  odax_fa_1 path had arrival 4.4662 ns, required 5.0476 ns. With the same
+  kind of OpenSTA script on that run, the s3 paths had a worst setup slack
+  of 3.3961 ns at typ and 2.5165 ns at slow (from the b[0] register
+  through bit 0's half adders, the three carry ORs and the odax_ha_1
+  carries of bits 1 and 2 into the odax_xor3_1 of bit 3, its X 0.2670 ns
+  at slow, and the s3[3] register) and a worst hold slack of 0.2757 ns at
+  typ and 0.4955 ns at slow (from the ci register through the odax_xor3_1
+  of bit 0 into s3[0]).
+- Before the odax_xor3_1, the same odax_fa_1 path had 0.6566 ns of slack
+  (arrival 4.3881 ns, required 5.0447 ns, CO stages 0.43 to 0.47 ns; the
+  run on 25c7cd9 with the working-tree changes that made the odax_fapn_1
+  ripple 4 bits). The ripple's RTL is the same in all three; the block is
+  placed and routed anew each time, and why its arrival moves was not
+  looked into.
+- An earlier version of this block had an 8-bit odax_fapn_1 ripple beside
+  the odax_fa_1 one. Its run (the tree of 25c7cd9 with that version's
+  changes, never committed) passed every verdict but OpenSTA: its
+  block.rpt gives a slow-corner worst setup slack of -0.0407 ns, on
+  s8p[7], the top sum bit of that ripple, by the notes of the run (CI ->
+  CO of odax_fapn_1 about 0.48 ns a stage at slow). The ripple was then
+  made 4 bits, as the issue for the cell asks ("a 4-bit ripple adder of it
+  beside the odax_fa_1 one"); the clock period and the limits were left as
+  they are.
 
 ## Limits of this run
 
