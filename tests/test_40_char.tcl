@@ -579,7 +579,11 @@ test char.points_compare_garbled {
     }
     lappend bad [string map [list $line [join [lreplace [split $line] 7 7 power]]] $::ptext]
     lappend bad [string map [list $line [join [lreplace [split $line] 3 3 up]]] $::ptext]
-    lappend bad [string map [list $line [join [lreplace [split $line] 6 6 -]]] $::ptext]
+    # a delay with no output (an energy may have none: an input edge that
+    # switches no output)
+    set dk [pt_key delay 0.0966 0.0234]
+    set dl "[join $dk] [pt_value $::ptext $dk]"
+    lappend bad [string map [list $dl [join [lreplace [split $dl] 6 6 -]]] $::ptext]
     lappend bad [string map [list $line [join [lreplace [split $line] 4 4 x]]] $::ptext]
     lappend bad [string map [list $line [join [split $line] \t]] $::ptext]
     lappend bad [string map [list $line "$line\n$line"] $::ptext]

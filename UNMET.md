@@ -95,11 +95,14 @@ time, each through every sign-off step.
   is compared figure by figure with the default mode's figures at those
   points.  At the corner of the least slew and the greatest load (0.0186
   ns, 0.3 pF) the default mode's input capacitance on a falling edge lies
-  up to 1.27 times the specification's Liberty tolerance (1 %) off the
-  reference mode's: in a run of test_40_char on the tree of ab59b04 with
-  the sample added (four cells), seven figures, e.g. odax_ha_1 A when !B
-  at typ 0.005754 pF (reference) against 0.005681 (default), odax_fa_1 CI
-  when !A&B at slow 0.011039 against 0.010910.  Every delay, transition,
+  up to 1.3 times the specification's Liberty tolerance (the larger of 1 %
+  and 0.00005 pF) off the reference mode's: in the CI run of ee5dfba
+  (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone), 13 figures
+  at typ (odax_ha_1 2, odax_xor3_1 2, odax_csmx_1 9) and 3 at slow
+  (odax_fa_1 1, odax_xor3_1 2), e.g. odax_ha_1 A when !B at typ 0.005754
+  pF (reference) against 0.005681 (default), odax_csmx_1 D1 when
+  D0&C0&!C1&S at typ 0.004114 against 0.004049, odax_fa_1 CI when !A&B
+  at slow 0.011039 against 0.010910.  Every delay, transition,
   energy and leakage figure of the sample agreed (at most 0.90 of the
   tolerance).  The default mode's figure there stands out from its own
   neighbours along the load axis, the reference's follows them; the
@@ -213,6 +216,17 @@ time, each through every sign-off step.
   0.2345; mean energy drawn from VDD over its 24 input edges 37.00 fJ
   against 29.72 fJ.
 
+- odax_csmx_1 is slower than its kit-built equivalent (two sg13g2_mux2_1)
+  and draws about as much energy, on 14 sites against 20
+  (docs/odax_csmx_1.md, `tclsh bin/odax.tcl report odax_csmx_1` on the
+  tree of ee5dfba): at typ, the report slew and load, its greatest delay
+  is 0.2869 ns (S -> CO, fall) against 0.2344 ns, D0 -> X 0.2329 against
+  0.1984 ns; mean energy drawn from VDD over its 88 switching input edges
+  30.07 fJ against 29.38 fJ.  Its tristate devices (NMOS 0.64, PMOS 0.77
+  um) are narrower than the kit's (0.74, 1.00 um): the row heights that
+  leave two poly-contact levels in the channel (magic/draw_odax_csmx_1.tcl);
+  the select inverter is shared by both halves.  No sizing run was made.
+
 ## Views and reports
 - The 8-bit ripple of each adder beside the same ripple of its kit-built
   equivalent (odax product requirements, section 4): not in any datasheet
@@ -220,8 +234,10 @@ time, each through every sign-off step.
   a ripple.
 - Datasheets (section 4): `odax.tcl report <cell>` writes docs/<cell>.md for
   any drawn cell that has its Liberty files (docs/odax_ha_1.md,
-  docs/odax_fa_1.md). Not in a datasheet: the fast corner (above) and
-  input capacitance. The kit-built equivalent is simulated from the kit's
+  docs/odax_fa_1.md, docs/odax_fapn_1.md, docs/odax_xor3_1.md,
+  docs/odax_csmx_1.md). Not in a datasheet: the fast corner (above),
+  input capacitance, and the energy of input edges that switch no output
+  (odax_csmx_1's; they are in its Liberty). The kit-built equivalent is simulated from the kit's
   SPICE netlists, which carry no wiring parasitics, and no layout of it is
   drawn here, so its figures leave out the wiring that the odax cell's
   extracted netlist holds. Compared with no independent figure: the energy

@@ -153,11 +153,9 @@ um^2 against 2562 um^2 mapped then). A core between the two was not tried.
 
 ## Figures
 
-From `taskset -c 4-7 tclsh bin/odax.tcl block spine` on the working tree
-of ab59b04 with odax_csmx_1 added (the two odax_csmx_1 of the select m
-added to the block; block.rpt says "working tree differs from it"), ORFS
-with NUM_CORES=3 on CPUs 4-7; its build/blocks/spine/block.rpt. That run
-did not pass: its DRC verdict failed (below).
+From the `tclsh bin/odax.tcl block spine` run of tests/test_70_block.tcl
+in `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
+ee5dfba (8 CPUs, ORFS with NUM_CORES=3); its build/blocks/spine/block.rpt.
 
 | item | value |
 |---|---|
@@ -166,35 +164,20 @@ did not pass: its DRC verdict failed (below).
 | design area | 4211 um^2, 60 % of the core (die 125 x 125 um) |
 | clock | clk, 5.0 ns; input and output delay 1.0 ns; uncertainty 0.10 ns; derate 0.95 early, 1.05 late |
 | gate-level simulation | 224 vectors checked on each of the three adders, on s3 and on m (24 fixed, 200 drawn with seed 20261217), 0 mismatches, outputs 0 after reset |
-| typ worst setup / hold slack | 2.1907 ns / 0.2540 ns |
-| slow worst setup / hold slack | 0.6460 ns / 0.4632 ns |
-| kit DRC (no density) | FAIL: 3 violations, M2.c1 x1 and V1.a x2, all on one spot |
+| typ worst setup / hold slack | 2.1906 ns / 0.2540 ns |
+| slow worst setup / hold slack | 0.6459 ns / 0.4632 ns |
+| kit DRC (no density) | 0 violations |
 | kit LVS (deep) | Status PASS, 0 errors |
-| times | flow 134 s, simulation under 1 s, DRC 92 s, LVS 13 s, STA under 1 s; 239 s in all |
+| times | flow 91 s, simulation 1 s, DRC 42 s, LVS 7 s, STA under 1 s; 141 s in all |
 
-The three DRC items are one spot, (45.645, 50.625) to (45.875, 50.975):
-two Via1 squares 0.19 um wide that overlap, so that their union is not a
-via of the rule's size (V1.a, twice) and its Metal2 enclosure fails
-(M2.c1). One is the router's, on net c4p[3] at (45.78, 50.88) in
-6_final.def, where it enters the CI pin of fapn_slice[3].u_fapn (an
-odax_fapn_1 placed FS at 34.08, 49.14); the other is the cell's own Via1
-at (11.565, 2.105) to (11.755, 2.295) in odax_fapn_1's GDS, joining the CI
-pin's Metal1 to its Metal2. lef/odax_fapn_1.lef gives the pins' Metal1 and
-Metal2 but no Via1 shape (none of the odax LEFs has a cut layer;
-odax_fapn_1 has 15 Via1 squares in its GDS and odax_xor3_1 2, the other
-three cells none), so the router cannot see the cell's via and put its own
-over it, 0.04 um to the right and 0.16 um up. The odax_fapn_1 LEF is the
-one of 285557a, the same in the earlier runs of this block that passed the
-DRC, where the router reached that pin elsewhere. The abstract has to show
-the cuts (the LEF is made by `bin/odax.tcl views`, tcl/odax/views.tcl,
-from Magic's LEF writer); until it does, this block's DRC result depends
-on where the router happens to reach a pin with a via under it. The same
-command on a copy of that tree outside the project, with the Via1 squares
-of odax_fapn_1 and odax_xor3_1 read from their GDS and added to their LEFs
-(the four on odax_fapn_1's CI pin as Via1 shapes of that pin, the others
-as Via1 obstructions), passed every verdict (DRC 0 violations; typ worst
-setup / hold slack 2.1906 / 0.2540 ns, slow 0.6459 / 0.4632 ns); the
-project's LEFs were left as they are.
+The odax LEFs show each cell's Via1 cuts as obstructions (added by
+`bin/odax.tcl views` from the layout, since Magic's LEF writer leaves cut
+layers out; klayout/lef_pins.py checks them against the GDS).  Before
+they did, a run of this block on the working tree of ab59b04 with
+odax_csmx_1 added failed the kit DRC with 3 items on one spot (V1.a twice,
+M2.c1 once): the router's Via1 on net c4p[3], where it entered the CI pin
+of an odax_fapn_1, overlapped that cell's own Via1 at (11.565, 2.105) to
+(11.755, 2.295), which the LEF did not show.
 
 The slowest register-to-register path at slow is still the odax_fa_1
 ripple: from the ci8 register through eight odax_fa_1 stages (the CO of

@@ -1,6 +1,6 @@
 # odax_csmx_1 datasheet
 
-Made by `tclsh bin/odax.tcl report odax_csmx_1` on the tree of commit ab59b0483d9f with uncommitted changes to lib/odax_slow_1p08V_125C.lib, lib/odax_typ_1p20V_25C.lib, spec/odax.tcl, tcl/odax/block.tcl, tcl/odax/char.tcl, tcl/odax/check.tcl, tcl/odax/datasheet.tcl, tcl/odax/func.tcl, tcl/odax/liberty.tcl, tcl/odax/libparse.tcl, tcl/odax/verilog.tcl, tcl/odax/views.tcl, cells/odax_csmx_1/, lef/odax_csmx_1.lef.
+Made by `tclsh bin/odax.tcl report odax_csmx_1` on the tree of commit ee5dfbac0b00.
 
 odax_csmx_1 beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells
 with the same ports, wired as the specification's `kit_equivalent` entry says:
