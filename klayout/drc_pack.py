@@ -10,10 +10,17 @@
 # bounding boxes of neighbours.
 # Writes OUT.gds and OUT.slots (OUT.gds with .gds replaced), one line a
 # slot: "slot K NAME prefix PREFIX top PREFIX+TOP dx DX dy DY bbox X1 Y1 X2
-# Y2" (um, the slot's box in the pack).  Prints one line a slot, then
-# "drc_pack: PASS", or "drc_pack: FAIL: ..." with exit 1 on a missing file,
-# a file KLayout cannot read, a missing top cell, a slot with no shape, a
-# name given twice or a cell that did not keep its prefixed name.
+# Y2" (um, the slot's box in the pack), and OUT.insts, one line for each
+# instance in a slot's top cell: "inst NAME INST CELL X1 Y1 X2 Y2", INST
+# the instance's name (the GDS property 61 that Magic writes; CELL@X,Y,
+# the origin in um, for an instance without one), CELL the placed cell's
+# own name and X1..Y2 the instance's box in the top cell's own frame (um),
+# the frame in which the kit deck reports an item of that top cell.  A
+# slot whose top places nothing (a lone cell) has no line.  Prints one line
+# a slot, then "drc_pack: PASS", or "drc_pack: FAIL: ..." with exit 1 on a
+# missing file, a file KLayout cannot read, a missing top cell, a slot with
+# no shape, a name given twice, an instance name given twice in a slot or
+# a cell that did not keep its prefixed name.
 import os
 import sys
 import klayout.db as db
@@ -23,9 +30,12 @@ UM = 1000  # database units a micron
 # Empty space between neighbouring slots (um).  Of the rule values of 5 um
 # or more in the kit deck's sg13g2_tech_default.json, those that set how
 # far a rule reaches between shapes on the layers of odax and kit cells
-# are at most 20 um (LU.a and LU.b, whose code in the deck grows the well
-# ties by 20 um); twice that keeps each slot out of the reach of its
-# neighbours.
+# are at most 20 um (LU_a and LU_b: the deck grows the well ties by that
+# much, LU.b in rule_decks/feol/7_2_latchup.drc, LU.a in
+# sg13g2_maximal.drc); twice that keeps each slot out of the reach of its
+# neighbours.  tcl/odax/check.tcl (pack_slots) reads LU_a and LU_b from
+# the kit's table and fails every slot of a pack whose neighbours lie
+# closer than twice the greater.
 GAP = 40
 
 
@@ -58,6 +68,7 @@ def main():
     pack.dbu = DBU
     top = pack.create_cell(packtop)
     lines = []
+    insts = []
     right = None
     for k, (name, gds, cellname) in enumerate(slots, 1):
         if not os.path.isfile(gds):
@@ -73,6 +84,21 @@ def main():
         if cell.bbox().empty():
             fail("slot %s: cell %s of %s holds no shape" % (name, cellname, gds))
         p = prefix(k)
+        # the instances of the slot's top, before any name changes
+        seen = set()
+        for inst in cell.each_inst():
+            b = inst.dbbox()
+            t = inst.dcplx_trans.disp
+            iname = inst.property(61)
+            iname = str(iname) if iname is not None and str(iname).strip() else \
+                "%s@%.3f,%.3f" % (inst.cell.name, t.x, t.y)
+            if any(ch.isspace() for ch in iname):
+                fail("slot %s: instance name '%s' holds a space" % (name, iname))
+            if iname in seen:
+                fail("slot %s: instance name %s given twice in %s" % (name, iname, cellname))
+            seen.add(iname)
+            insts.append("inst %s %s %s %.3f %.3f %.3f %.3f"
+                         % (name, iname, inst.cell.name, b.left, b.bottom, b.right, b.top))
         # the cells of the slot's hierarchy, renamed in the source first so
         # that the copies get these names
         tree = [cell.cell_index()] + list(cell.called_cells())
@@ -113,6 +139,8 @@ def main():
     pack.write(out)
     with open(out[:-len(".gds")] + ".slots", "w") as fh:
         fh.write("".join(l + "\n" for l in lines))
+    with open(out[:-len(".gds")] + ".insts", "w") as fh:
+        fh.write("".join(l + "\n" for l in insts))
     for l in lines:
         print(l)
     print("drc_pack: PASS")

@@ -156,17 +156,52 @@ set char {
 #    (0.92 to 0.95 % off); W 748n and 732n, L 131.5n and 128.5n were flagged
 #    (1.08 to 1.15 % off).
 #  The independent bench (tests/bench, tests/test_60_indep.tcl) against the
-#  Liberty at the report point, each relative to the bench's figure:
-#  resim_energy_rel: internal energy (floor: liberty_abs energy).  The bench
-#    and the Liberty came within 0.3 % on odax_ha_1 at typ; 3 % still sees a
-#    factor of 2 and a rise/fall swap (the two differ by 6 % or more there).
-#  resim_cap_rel: input pin capacitance and its ranges.  Came within 1.7 %
-#    (the range ends), 0.4 % (the means); 3 % still sees a factor of 2 and the
-#    least put for the greatest (7 % apart on pin A).
-#  leak_rel: leakage per input state and cell_leakage_power, from the bench's
-#    own .op run against the Liberty.  Both are .op solutions of one netlist
-#    and came within 0.01 %; 2 % leaves room for solver settings and still
-#    sees a factor of 2 and swapped states 6 % or more apart.
+#  Liberty at the report point, each relative to the bench's figure.  Set
+#  from the bench's agreement with the committed Liberty files over every
+#  drawn cell at typ and slow: the greatest |Liberty - bench| / bench of
+#  each kind of entry in `taskset -c 0-7 tclsh tests/run.tcl test_60_indep`
+#  on the working tree of 1c2e359 with these entries and the bench's
+#  settle window of 1.0 ns + 25 ns/pF (build/bench/<cell>/
+#  point_<corner>.rpt), in %, typ/slow, odax_fapn_1's pin CI left out (a
+#  listed miss on UNMET.md):
+#                     ha_1       fa_1       fapn_1     xor3_1     csmx_1
+#    internal energy  0.10/0.07  0.15/0.16  0.40/0.25  0.09/0.10  0.42/0.48
+#    capacitance      0.28/0.33  0.21/0.34  0.22/0.30  0.09/0.15  0.11/0.19
+#    range ends       1.72/1.63  1.26/1.33  1.49/1.21  0.97/1.41  1.05/0.97
+#    leakage          .0020/.0007 .0010/.0007 .0012/.0003 .0011/.0006 .0022/.0008
+#  (set first on a run with a window of 0.4 ns + 25 ns/pF on ee5dfba's
+#  working tree, where the greatest spreads were 0.82 % energy, 0.50 %
+#  capacitance, 1.82 % range ends and the same leakage)
+#  (internal energy of odax_csmx_1's input edges that switch no output:
+#  within 0.0000118 pJ, under the floor; delays within 2.34 % and
+#  transitions within 0.27 % at the report point, and within 2.39 % and
+#  1.77 % over the whole tables of resim_arc below, judged by resim_rel and
+#  resim_abs_ns).  A swap of two figures fails wherever the committed file
+#  passes when they lie more than 2 rel / (1 - rel) apart
+#  (tests/test_60_indep.tcl plants the closest such pair of each cell).
+#  indep_energy_rel: internal energy (floor: liberty_abs energy).  1 %: 1.2
+#    times the greatest spread of the first run (2.1 times the second's);
+#    odax_fa_1's rise and fall energy of B when
+#    !A&CI (2.35 % apart at typ, 2.14 % at slow) lie apart.
+#  indep_cap_rel: capacitance, rise_capacitance and fall_capacitance.
+#    0.6 %: 1.2 times the greatest spread of the first run (1.8 times the
+#    second's); rise and fall 1.21 % or more
+#    apart lie apart (pin B of odax_ha_1 and odax_fapn_1, pin A of
+#    odax_fa_1; not those of odax_xor3_1 and odax_csmx_1, at most 1.06 %
+#    apart, UNMET.md).
+#  indep_cap_range_rel: the ends of rise_ and fall_capacitance_range (the
+#    Liberty's ends are over the whole table, the bench's over the input
+#    states at the report point, so the Liberty's range is the wider on
+#    every pin).  1.9 %: above the greatest spread (odax_ha_1 pin A, fall,
+#    least, 1.82 % in the first run, 1.72 % in the second) and under 1.99 %, by which the least of odax_fa_1's pin
+#    A fall range put for its greatest lies off the bench at typ.
+#  indep_leak_rel: leakage per input state and cell_leakage_power, from the
+#    bench's own .op run against the Liberty (both .op solutions of one
+#    netlist).  0.05 %: 23 times the greatest spread (room for solver
+#    settings); states 0.1 % or more apart lie apart (closer ones: UNMET.md).
+#  resim_energy_rel, leak_rel: the datasheet step's limits for its own
+#    bench against the Liberty (tcl/odax/report.tcl), not the independent
+#    bench's; they keep the figures the independent bench had before.
 set tolerance {
     liberty_rel    0.01
     liberty_abs    {time 0.0005 cap 0.00005 energy 0.00005 leakage 0.5}
@@ -174,8 +209,25 @@ set tolerance {
     resim_abs_ns   0.002
     lvs_mos_rel    0.01
     resim_energy_rel 0.03
-    resim_cap_rel  0.03
     leak_rel       0.02
+    indep_energy_rel 0.01
+    indep_cap_rel  0.006
+    indep_cap_range_rel 0.019
+    indep_leak_rel 0.0005
+}
+
+# Whole-table re-simulation (tests/test_60_indep.tcl): for each drawn cell,
+# the one timing arc that the independent bench simulates at every slew and
+# load of the table at each CI corner and judges within resim_rel or
+# resim_abs_ns: the cell's slowest arc at the report point (the timing group
+# that holds the greatest cell_rise or cell_fall there).  pin: the output;
+# related_pin: the input; when: the group's when, as the Liberty writes it.
+set resim_arc {
+    odax_ha_1   {pin S  related_pin B when A}
+    odax_fa_1   {pin S  related_pin B when !A&CI}
+    odax_fapn_1 {pin CO related_pin B when A&!CI}
+    odax_xor3_1 {pin X  related_pin A when !B&C}
+    odax_csmx_1 {pin CO related_pin S when D0&!D1&C0&!C1}
 }
 
 # ---------------------------------------------------------------------------
@@ -199,6 +251,24 @@ set cells {
     odax_cmp42_1 {phase 3 inputs {X1 X2 X3 X4 CIN} outputs {S C COUT} function {}}
     odax_fa17_1 {phase 3 inputs {A B CI} outputs {S CO} function {S {A^B^CI} CO {(A&B)|(A&CI)|(B&CI)}}}
     odax_gdimx_1 {phase 3 inputs {A B C} outputs {Y} function {}}
+}
+
+# Inner nodes of each drawn cell: the nets, not ports, that its CDL names
+# and its layout labels (the `label`/`lab` calls of magic/draw_<cell>.tcl),
+# as the layout spells them.  The LVS cell gate of `odax.tcl check`
+# (tcl/odax/check.tcl) fails when one of them has no label, when its label
+# lies on a net that carries another label (KLayout names such a net
+# 'H,VDD' in its LVS database, H|VDD in its extracted netlist) or on a net
+# that the kit's KLayout LVS does not pair with the CDL net of that name,
+# and when a layout label names neither a port nor a node of this list.
+# A drawn cell with no entry here fails that gate.  odax_ha_1's layout
+# labels none of its inner nets (N1 and XN of its CDL), so it names none.
+set inner_nodes {
+    odax_ha_1   {}
+    odax_fa_1   {H}
+    odax_fapn_1 {COB GC G P PN SN CIN GS}
+    odax_xor3_1 {P NR N2 Y2}
+    odax_csmx_1 {Y1 Y2 Sb}
 }
 
 # Kit-built equivalent of each odax cell, for the datasheet (`odax.tcl
@@ -261,8 +331,8 @@ set datasheet_peer {
 # ---------------------------------------------------------------------------
 # Blocks.  `bin/odax.tcl block <name>` takes a name from here and, before the
 # flow starts, compares blocks/<name>/constraint.sdc and config.mk with these
-# values (tcl/odax/block.tcl); tests/test_70_block.tcl plants one value just
-# off of each kind and expects the comparison to fail.  Units: ns, pF, um.
+# values (tcl/odax/block.tcl); tests/test_70_block.tcl plants each value just
+# off, above and below, and expects the comparison to fail.  Units: ns, pF, um.
 #  odax_cells: odax cells the RTL instantiates by name (kept out of the
 #    mapper with DONT_USE_CELLS); registers: the only flop cell allowed.
 #  clock/input_delay/output_delay/clock_uncertainty/driving_cell/output_load:

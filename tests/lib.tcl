@@ -93,13 +93,16 @@ proc project_copy {{tag copy}} {
 # developers' guide, "Rules for every check": the gate runs a fixed list of
 # faults on every design, none chosen by the commit).  Each is tests/cases/<cell>/<name>.patch, made for that cell;
 # its first lines say what it plants and which test must catch it.
+# fault_label_on_supply and fault_label_deleted (the label of an inner node
+# that the specification's inner_nodes names moved onto the VDD strap, and
+# deleted) are run by tests/test_30_check.tcl: the LVS cell gate must fail.
 proc fault_list {} {
     return {
         fault_m1_spacing fault_m1_past_edge fault_contact_removed fault_inner_cut
         fault_lef_pin_moved char_delay_halved
         fault_lvs_w fault_lvs_w_narrow fault_lvs_l_long fault_lvs_l_short
         lvs_w_inside lvs_w_narrow_inside lvs_l_long_inside lvs_l_short_inside
-        fault_port_swap
+        fault_port_swap fault_label_on_supply fault_label_deleted
     }
 }
 

@@ -1,20 +1,33 @@
 # The check step (tcl/odax/check.tcl) and its six gates: kit DRC on the cell
-# and on the abutment array, netgen LVS of the cell and of the array, the
+# and on the abutment array, LVS of the cell (netgen and the kit's KLayout
+# LVS, both must match, and the labels of the inner nodes that the
+# specification's inner_nodes names) and netgen LVS of the array, the
 # XOR against the kit cells, and the LEF pins (their own tests are in
 # tests/test_35_lef_pins.tcl).  For every drawn cell (odax::built_cells):
 #  - the real cells pass all six gates, from one check command over all of
 #    them: every DRC gate from one kit run (two slots a cell);
 #  - damaged copies (tests/cases/<cell>/, the fixed list of tests/lib.tcl),
 #    their views and arrays built by `check -only lvs` in each copy, then
-#    ONE kit DRC run on six slots a cell (the real cell and array, and the
-#    cell and array of two copies): a Metal1 space below M1.b fails both DRC
-#    slots of its copy with M1.b reported and passes both LVS gates; a
-#    Metal1 shape past the cell edge passes the lone-cell slot and fails the
-#    array slot; the real slots pass.  One device's W or L (the device that
+#    ONE kit DRC run on seven slots a cell (the real cell and array, the
+#    cell and array of two copies, and the next drawn cell's array in the
+#    M1.b copy): a Metal1 space below M1.b fails both DRC slots of its copy
+#    with M1.b reported, each verdict naming the damaged cell (and in the
+#    array all its instances) as what holds every item, and passes both LVS
+#    gates; the next cell's array, which places the damaged cell, fails
+#    with the damaged cell and its instances there named, not the array's
+#    own cell, in the verdict and in the error line; a Metal1 shape past
+#    the cell edge passes the lone-cell slot and fails the array slot; the
+#    real slots pass.  One device's W or L (the device that
 #    each patch names), wider and narrower, just past the netgen tolerance
-#    fails LVS and just inside it passes; S and CO swapped in the .SUBCKT
+#    fails LVS, and just inside it passes netgen but fails the kit's
+#    KLayout LVS (no tolerance), so the cell LVS fails; S and CO swapped in the .SUBCKT
 #    line pass the cell LVS (pins by name) and fail the array LVS (instances
 #    by position); an inner node cut in the layout fails the cell LVS;
+#  - an inner node's label moved onto the VDD strap, and deleted
+#    (fault_label_on_supply, fault_label_deleted of the fixed list): the
+#    LVS cell gate fails, on the labels (and on KLayout, which names the
+#    net '<node>,VDD') while netgen passes; the specification names each
+#    cell's inner nodes, each a net of its CDL and a label of its layout;
 #  - odax_csmx_1's S and D0 pin labels swapped in the layout (the planted
 #    fault of the odax product requirements, section 6, and section 7's
 #    two inputs of an asymmetric cell swapped): the views step passes, the
@@ -24,7 +37,19 @@
 #  - grouped DRC on committed pack reports: an item fails its own slot
 #    only, an item in a cell of no slot fails all, each exit code against
 #    the items of the whole run, a cut or garbled report fails all; the
-#    pack script fails on a missing GDS, a missing or empty top cell;
+#    pack script fails on a missing GDS, a missing or empty top cell, an
+#    instance name given twice; the slots of a pack lie at least twice the
+#    kit's latch-up reach (LU_a, LU_b of its rule table) apart, and a pack
+#    0.001 um closer fails;
+#  - the naming of what holds each DRC item, on the report of a real run
+#    (odax_ha_1's array with odax_fa_1's M1.b copy placed in it) and on
+#    planted items: a cell that the array places and its instances, the
+#    instances an item of the array's own cell lies in (one, or two
+#    neighbours), the array itself for an item with no place;
+#  - the LVS cell verdict passes only with netgen, KLayout and the labels
+#    passing; the run_lvs.py verdict and the LVS database reader (on the
+#    real outputs of odax_ha_1 and odax_fa_1) fail on each term, on cut,
+#    garbled and empty input; the labels verdict fails on each rule;
 #  - the verdict parsers fail on truncated, garbled or empty reports (a DRC
 #    report that lists no rule, or lacks a required rule group, or whose
 #    log has no completion line or a failed rule table), and on each term
@@ -41,7 +66,17 @@
 # of 2 to 4 s each, and seconds for the rest: 2 min 51 s in all (`taskset -c
 # 0-3 tclsh tests/run.tcl test_30_check`, 4 CPUs of an 8-CPU machine whose
 # other CPUs were busy; 3 min 17 s in an earlier run).  With odax_ha_1 alone
-# the same command took 2 min 4 s.
+# the same command took 2 min 4 s.  With the five drawn cells,
+# check.drc_slots_real_and_faults (35 slots, the next cell's array in each
+# M1.b copy among them) took 125 s with run_drc.py --mp=2 on 2 CPUs, and
+# each check.fault_m1_spacing_lvs case (two LVS-only checks) 13 to 19 s
+# (a copy of this file holding the DRC fault cases alone, run by
+# `taskset -c 2,3 tclsh tests/run.tcl -dir <its folder> test_30_check`).
+# With the kit's KLayout LVS in the LVS cell gate (five cells): each
+# LVS-only check of one cell (views, array, netgen twice, KLayout) took 6
+# to 9 s, check.label_faults_run (ten of them side by side) 41 s, and the
+# whole file 12 min 34 s (`taskset -c 4,5 tclsh tests/run.tcl
+# test_30_check`, 2 CPUs of an 8-CPU machine).
 source [file join $::t::root tcl odax views.tcl]
 source [file join $::t::root tcl odax check.tcl]
 set cell odax_ha_1
@@ -286,26 +321,215 @@ test check.drc_pack_bad_report_fails_all {
     }
 }
 
+# Twice the greater of LU_a and LU_b in the kit's DRC rule table (um).
+proc lu_gap {} {
+    set json [file join [odax::pdk] libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
+    set t [odax::read_file $json]
+    check {[regexp {"LU_a":\s*([0-9.]+)} $t -> a] && [regexp {"LU_b":\s*([0-9.]+)} $t -> b]} "no LU_a or LU_b in $json"
+    return [expr {2.0 * max($a, $b)}]
+}
+
+# A line of drc_pack.py's slot map with the box x1 y1 x2 y2.
+proc slot_line {k n x1 y1 x2 y2} {
+    return [format "slot %d %s prefix s%d__ top s%d__x dx 0 dy 0 bbox %.3f %.3f %.3f %.3f" $k $n $k $k $x1 $y1 $x2 $y2]
+}
+
 # The slot map read back from drc_pack.py's output.
 test check.drc_pack_map {
     set out "slot 1 a prefix s1__ top s1__x dx 0 dy 0 bbox -0.240 -0.220 5.520 4.170\nslot 2 b prefix s2__ top s2__y dx 46 dy 0 bbox 45.760 -0.220 71.200 7.780\ndrc_pack: PASS\n"
     set map "[join [lrange [split $out \n] 0 1] \n]\n"
-    check {[odax::check::pack_slots 0 $out $map {a b}] eq {a s1__ b s2__}}
-    must_raise {odax::check::pack_slots 1 $out $map {a b}}
-    must_raise {odax::check::pack_slots 0 "drc_pack: FAIL: slot a: missing GDS x.gds\n" "" {a b}}
-    must_raise {odax::check::pack_slots 0 $out "" {a b}}
-    must_raise {odax::check::pack_slots 0 $out $map {a b c}}
-    must_raise {odax::check::pack_slots 0 $out "[lindex [split $map \n] 0]\n" {a b}}
-    must_raise {odax::check::pack_slots 0 $out "slot 1 a prefix s1__ top\n" {a}}
+    set gap [lu_gap]
+    check {[odax::check::pack_slots 0 $out $map {a b} $gap] eq {a s1__ b s2__}}
+    must_raise {odax::check::pack_slots 1 $out $map {a b} $gap}
+    must_raise {odax::check::pack_slots 0 "drc_pack: FAIL: slot a: missing GDS x.gds\n" "" {a b} $gap}
+    must_raise {odax::check::pack_slots 0 $out "" {a b} $gap}
+    must_raise {odax::check::pack_slots 0 $out $map {a b c} $gap}
+    must_raise {odax::check::pack_slots 0 $out "[lindex [split $map \n] 0]\n" {a b} $gap}
+    must_raise {odax::check::pack_slots 0 $out "slot 1 a prefix s1__ top\n" {a} $gap}
     # one prefix starting another
     set m2 [string map {"prefix s2__" "prefix s1__x"} $map]
-    must_raise {odax::check::pack_slots 0 $out $m2 {a b}}
+    must_raise {odax::check::pack_slots 0 $out $m2 {a b} $gap}
+}
+
+# The instance list that drc_pack.py writes beside the slot map
+# (OUT.insts): every slot gets an entry, an empty file gives empty ones;
+# a line that does not parse, a line of no slot and an instance listed
+# twice in a slot fail.
+test check.drc_pack_insts {
+    set t "inst b h0 odax_ha_1 1.200 -0.220 6.960 4.170\ninst b k0 sg13g2_inv_1 -0.240 -0.220 1.680 4.170\n"
+    set i [odax::check::pack_insts $t {a b}]
+    check {[dict get $i a] eq {}} [dict get $i a]
+    check {[dict get $i b] eq {{h0 odax_ha_1 1.200 -0.220 6.960 4.170} {k0 sg13g2_inv_1 -0.240 -0.220 1.680 4.170}}} [dict get $i b]
+    check {[odax::check::pack_insts "" {a b}] eq {a {} b {}}}
+    must_raise {odax::check::pack_insts "inst b h0 odax_ha_1 1.200 -0.220 6.960\n" {a b}}
+    must_raise {odax::check::pack_insts "inst c h0 odax_ha_1 1.200 -0.220 6.960 4.170\n" {a b}}
+    must_raise {odax::check::pack_insts "$t[lindex [split $t \n] 0]\n" {a b}}
+    must_raise {odax::check::pack_insts "garbled\n" {a b}}
+}
+
+# The least space between two slots of a pack, as the reasoning of
+# klayout/drc_pack.py needs it: twice the greater of LU_a and LU_b (the
+# latch-up rules' reach) of the kit's DRC rule table, read here from the
+# table.  pack_gap gives it; pack_slots fails a pack whose two slots lie
+# 0.001 um closer than that along x, or along y, and passes them at it;
+# of three slots, one pair just too close fails the pack while the other
+# pairs keep their distance; a table with LU_b made the greater gives
+# twice LU_b; a table without LU_a, or none, fails.
+test check.drc_pack_gap_limit {
+    set kit [odax::check::kit]
+    set need [lu_gap]
+    set gap [odax::check::pack_gap $kit]
+    check {abs($gap - $need) < 1e-9} "pack_gap $gap, not twice the latch-up reach ($need)"
+    set ok "drc_pack: PASS\n"
+    set a [slot_line 1 a 0 0 5 4]
+    foreach {what b want} [list \
+        "x at the limit"  [slot_line 2 b [expr {5 + $need}] 0 [expr {10 + $need}] 4] pass \
+        "x just past"     [slot_line 2 b [expr {5 + $need - 0.001}] 0 [expr {10 + $need}] 4] fail \
+        "y at the limit"  [slot_line 2 b 0 [expr {4 + $need}] 5 [expr {8 + $need}]] pass \
+        "y just past"     [slot_line 2 b 0 [expr {4 + $need - 0.001}] 5 [expr {8 + $need}]] fail \
+        "left of a"       [slot_line 2 b [expr {-5 - $need + 0.001}] 0 [expr {-$need + 0.001}] 4] fail \
+        "overlapping"     [slot_line 2 b 2 2 7 6] fail] {
+        set rc [catch {odax::check::pack_slots 0 $ok "$a\n$b\n" {a b} $gap} msg]
+        if {$want eq "pass"} {
+            check {$rc == 0} "$what: $msg"
+        } else {
+            check {$rc == 1 && [string match "slots a and b lie * um apart, less than *" $msg]} "$what: $msg"
+        }
+    }
+    # three slots: a and c too close by 0.001 um (c above a), b far from both
+    set b [slot_line 2 b [expr {10 + $need}] 0 [expr {15 + $need}] 4]
+    set c [slot_line 3 c 0 [expr {4 + $need - 0.001}] 5 [expr {8 + $need}]]
+    set rc [catch {odax::check::pack_slots 0 $ok "$a\n$b\n$c\n" {a b c} $gap} msg]
+    check {$rc == 1 && [string match "slots a and c lie *" $msg]} $msg
+    set c [slot_line 3 c 0 [expr {4 + $need}] 5 [expr {8 + $need}]]
+    check {[catch {odax::check::pack_slots 0 $ok "$a\n$b\n$c\n" {a b c} $gap} msg] == 0} $msg
+    # planted rule tables beside a planted run_drc.py
+    set dir [file join [odax::build tmp] check_pack_gap]
+    file delete -force $dir
+    file mkdir [file join $dir rule_decks]
+    set fake [dict replace $kit run_drc [file join $dir run_drc.py]]
+    set json [file join [odax::pdk] libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
+    set t [odax::read_file $json]
+    set tj [file join $dir rule_decks sg13g2_tech_default.json]
+    regsub {"LU_b":\s*[0-9.]+} $t "\"LU_b\": [expr {$need / 2 + 5}]" t2
+    odax::write_file $tj $t2
+    check {abs([odax::check::pack_gap $fake] - ($need + 10)) < 1e-9} "pack_gap with LU_b the greater: [odax::check::pack_gap $fake]"
+    regsub {"LU_a":\s*[0-9.]+,?} $t "" t3
+    odax::write_file $tj $t3
+    set m [must_raise {odax::check::pack_gap $fake}]
+    check {[string match "no LU_a in *" $m]} $m
+    file delete $tj
+    must_raise {odax::check::pack_gap $fake}
+}
+
+# What holds each DRC item (drc_holders), on the report of a real run:
+# tests/cases/drc_pack_other_cell_lyrdb.xml, `check odax_ha_1 -only drc`
+# in a copy with odax_fa_1's M1.b copy (its header says what was run),
+# with the instances that drc_pack.py listed for that pack
+# (tests/cases/drc_pack_other_cell_insts.txt).  The lone cell passes; the
+# array fails, every item held by odax_fa_1 in all the instances that the
+# array gives it and none by odax_ha_1, and the error line says so.
+proc other_case {} {
+    set lines [lsearch -all -inline -not -regexp [split [odax::read_file $::cases/drc_pack_other_cell_insts.txt] \n] {^#}]
+    set insts [odax::check::pack_insts [join $lines \n] {odax_ha_1/cell odax_ha_1/array}]
+    return [dict create \
+        prefixes {odax_ha_1/cell s1__ odax_ha_1/array s2__} \
+        info [dict create \
+            odax_ha_1/cell [dict create top odax_ha_1 insts [dict get $insts odax_ha_1/cell]] \
+            odax_ha_1/array [dict create top odax_ha_1_abut insts [dict get $insts odax_ha_1/array]]] \
+        insts [dict get $insts odax_ha_1/array] \
+        text [odax::read_file $::cases/drc_pack_other_cell_lyrdb.xml]]
+}
+# The instances of cell c among insts ({inst cell x1 y1 x2 y2}).
+proc insts_of {insts c} {
+    set out {}
+    foreach i $insts { if {[lindex $i 1] eq $c} { lappend out [lindex $i 0] } }
+    return [lsort -dictionary $out]
+}
+test check.drc_names_placed_cell {
+    set k [other_case]
+    set vs [odax::check::drc_slot_verdicts 1 [dict get $k text] [drc_log] x.lyrdb [dict get $k prefixes] [dict get $k info]]
+    verdicts_are $vs {odax_ha_1/cell PASS odax_ha_1/array FAIL}
+    set fa [insts_of [dict get $k insts] odax_fa_1]
+    check {[llength $fa] == 2} "the array places odax_fa_1 as {$fa}"
+    set v [dict get $vs odax_ha_1/array]
+    check {[dict get $v held] eq [list odax_fa_1 $fa]} "held: [dict get $v held]"
+    check {[string match "1 violations (M1.b x1), exit code 1; M1.b x1 in odax_fa_1 ([join $fa {, }])" [dict get $v detail]]} [dict get $v detail]
+    check {![dict exists [dict get $vs odax_ha_1/cell] held]} "the passing slot names a holder"
+    set m [odax::check::summary {odax_ha_1} {drc_cell drc_array} [dict create odax_ha_1 [dict create drc_cell [dict get $vs odax_ha_1/cell] drc_array $v]]]
+    check {$m eq "check odax_ha_1: DRC array failed (report build/cells/odax_ha_1/check.rpt); DRC array: violations in odax_fa_1 ([join $fa {, }])"} $m
+    # without the pack's instances the cell alone is named
+    set vs [odax::check::drc_slot_verdicts 1 [dict get $k text] [drc_log] x.lyrdb [dict get $k prefixes]]
+    check {[dict get $vs odax_ha_1/array held] eq {odax_fa_1 {}}} [dict get $vs odax_ha_1/array held]
+}
+
+# The report of that run with its one item replaced by a single planted
+# item, in the cell and at the place each case names; the other slot
+# passes each time.
+proc planted_item {text cell value} {
+    check {[regexp {<item>.*?</item>} $text item]} "no item in the report"
+    regsub {<cell>[^<]*</cell>} $item "<cell>$cell</cell>" item
+    regsub {<values>.*</values>} $item "<values>\n    <value>$value</value>\n   </values>" item
+    set a [string first <items> $text]
+    set b [string first </items> $text]
+    return "[string range $text 0 [expr {$a + 6}]]\n $item\n [string range $text $b end]"
+}
+proc edge_pair {x1 y1 x2 y2} {
+    return "edge-pair: ($x2,$y1;$x2,$y2)|($x1,$y2;$x1,$y1)"
+}
+test check.drc_names_planted_items {
+    set k [other_case]
+    set insts [dict get $k insts]
+    set text [dict get $k text]
+    # the box of an instance by name
+    set box {}
+    foreach i $insts { dict set box [lindex $i 0] [lrange $i 2 5] }
+    # (1) an item of the array's own cell inside one instance (h3's
+    # middle) is held by that instance alone
+    lassign [dict get $box h3] a b c d
+    set xm [expr {($a + $c) / 2.0}]; set ym [expr {($b + $d) / 2.0}]
+    set t [planted_item $text s2__odax_ha_1_abut [edge_pair [expr {$xm - 0.0875}] [expr {$ym - 0.15}] [expr {$xm + 0.0875}] [expr {$ym + 0.15}]]]
+    set vs [odax::check::drc_slot_verdicts 1 $t [drc_log] x.lyrdb [dict get $k prefixes] [dict get $k info]]
+    verdicts_are $vs {odax_ha_1/cell PASS odax_ha_1/array FAIL}
+    check {[dict get $vs odax_ha_1/array held] eq {odax_ha_1 h3}} "in h3: [dict get $vs odax_ha_1/array held]"
+    # (2) one where the boxes of k0 and h0 meet: both, each with its cell
+    lassign [dict get $box k0] - - k0r -
+    lassign [dict get $box h0] h0l h0b - h0t
+    check {$h0l < $k0r} "the boxes of k0 and h0 do not meet"
+    set xm [expr {($h0l + $k0r) / 2.0}]; set ym [expr {($h0b + $h0t) / 2.0}]
+    set t [planted_item $text s2__odax_ha_1_abut [edge_pair [expr {$xm - 0.05}] $ym [expr {$xm + 0.05}] [expr {$ym + 0.1}]]]
+    set vs [odax::check::drc_slot_verdicts 1 $t [drc_log] x.lyrdb [dict get $k prefixes] [dict get $k info]]
+    set h [dict get $vs odax_ha_1/array held]
+    check {[lsort -stride 2 $h] eq {odax_ha_1 h0 sg13g2_inv_1 k0}} "between k0 and h0: $h"
+    check {[string match "*M1.b x1 in * and *" [dict get $vs odax_ha_1/array detail]]} [dict get $vs odax_ha_1/array detail]
+    # (3) in a kit cell that the array places: every instance of it
+    set inv [insts_of $insts sg13g2_inv_1]
+    check {[llength $inv] >= 2} "sg13g2_inv_1 placed as {$inv}"
+    set t [planted_item $text s2__sg13g2_inv_1 [edge_pair 0.2 0.5 0.3 0.8]]
+    set vs [odax::check::drc_slot_verdicts 1 $t [drc_log] x.lyrdb [dict get $k prefixes] [dict get $k info]]
+    check {[dict get $vs odax_ha_1/array held] eq [list sg13g2_inv_1 $inv]} [dict get $vs odax_ha_1/array held]
+    # (4) in the array's own cell away from every instance, and (5) with
+    # no point at all: the array itself
+    foreach value [list [edge_pair -50 1 -49.9 1.2] {float: 0.17}] {
+        set t [planted_item $text s2__odax_ha_1_abut $value]
+        set vs [odax::check::drc_slot_verdicts 1 $t [drc_log] x.lyrdb [dict get $k prefixes] [dict get $k info]]
+        verdicts_are $vs {odax_ha_1/cell PASS odax_ha_1/array FAIL}
+        check {[dict get $vs odax_ha_1/array held] eq {odax_ha_1_abut {}}} "$value: [dict get $vs odax_ha_1/array held]"
+    }
+    # (6) in the lone cell's slot: that cell, the array passes
+    set t [planted_item $text s1__odax_ha_1 [edge_pair 3.52 1.51 3.695 1.81]]
+    set vs [odax::check::drc_slot_verdicts 1 $t [drc_log] x.lyrdb [dict get $k prefixes] [dict get $k info]]
+    verdicts_are $vs {odax_ha_1/cell FAIL odax_ha_1/array PASS}
+    check {[dict get $vs odax_ha_1/cell held] eq {odax_ha_1 {}}} [dict get $vs odax_ha_1/cell held]
+    check {[string match "*; M1.b x1 in odax_ha_1" [dict get $vs odax_ha_1/cell detail]]} [dict get $vs odax_ha_1/cell detail]
 }
 
 # klayout/drc_pack.py itself: two copies of the same layout (equal cell
-# names) and the abutment array keep their cells apart under their
-# prefixes, 20 um or more apart on whole microns; a missing GDS, a missing
-# top cell, an empty top cell and a name given twice fail.
+# names) keep their cells apart under their prefixes, at least twice the
+# kit's latch-up reach apart (lu_gap: what the script's reasoning needs)
+# on whole microns, and list no instance (a lone cell places none); a
+# missing GDS, a missing top cell, an empty top cell, a slot name given
+# twice and an instance name given twice in a top cell fail.
 proc pack_run {tag args} {
     set dir [file join [odax::build tmp] check_pack]
     file mkdir $dir
@@ -337,9 +561,23 @@ test check.drc_pack_script {
     check {[llength $lines] == 2} $lines
     regexp {dx (\d+) dy 0 bbox (\S+) \S+ (\S+)} [lindex $lines 0] -> dx1 l1 r1
     regexp {dx (\d+) dy 0 bbox (\S+) \S+ (\S+)} [lindex $lines 1] -> dx2 l2 r2
-    check {$l2 - $r1 >= 20.0} "slots $r1 .. $l2 are closer than 20 um"
+    set need [lu_gap]
+    check {$l2 - $r1 >= $need} "slots $r1 .. $l2 are closer than $need um (twice the kit's latch-up reach)"
     check {[string is integer -strict $dx2] && $dx2 > 0} "dx $dx2"
+    set ifile [file join $dir two.insts]
+    check {[file isfile $ifile] && [string trim [odax::read_file $ifile]] eq ""} "instances listed for two lone cells: [expr {[file isfile $ifile] ? [odax::read_file $ifile] : {no file}}]"
+    # a top cell placing a cell twice under one instance name
+    set dup [file join $dir dup_inst.gds]
+    exec $::env(PYTHON_EXE) -c [join [list \
+        "import klayout.db as db" \
+        "l = db.Layout(); l.dbu = 0.001; t = l.create_cell('odax_dup'); k = l.create_cell('kid')" \
+        "k.shapes(l.layer(8, 0)).insert(db.Box(0, 0, 500, 500))" \
+        "for x in (0, 2000):" \
+        "    i = t.insert(db.CellInstArray(k.cell_index(), db.Trans(x, 0)))" \
+        "    i.set_property(61, 'h0')" \
+        "l.write('$dup')"] \n]
     foreach {tag args pattern} [list \
+        dupinst [list a $dup odax_dup] "*instance name h0 given twice*" \
         nofile [list a [file join $dir nofile.gds] $cell] "*missing GDS*" \
         notop  [list a $gds nokit_cell] "*no cell nokit_cell*" \
         empty  [list a $empty odax_ha_1] "*holds no shape*" \
@@ -353,7 +591,8 @@ test check.drc_pack_script {
 }
 
 # Through drc_slots: a slot with a missing GDS fails alone before any run;
-# a pack that fails fails every slot, and no DRC run is started.
+# a pack that fails, or a kit without its DRC rule table, fails every
+# slot, and no DRC run is started.
 test check.drc_slots_pack_failures {
     need_pex
     set kit [odax::check::kit]
@@ -367,6 +606,15 @@ test check.drc_slots_pack_failures {
         check {[string match "drc_pack.py: *no cell nokit_cell*" [dict get $v detail]]} [dict get $v detail]
     }
     check {![file exists [file join $dir run]]} "a DRC run was started on a failed pack"
+    # a kit whose DRC rule table is missing: the slots' least space cannot
+    # be known, every slot fails and no run starts
+    set fake [dict replace $kit run_drc [file join $dir nokit run_drc.py]]
+    set vs [odax::check::drc_slots [list [list a $gds $cell] [list b $gds $cell]] $dir $fake]
+    verdicts_are $vs {a FAIL b FAIL}
+    dict for {n v} $vs {
+        check {[string match "missing the kit's DRC rule table *" [dict get $v detail]]} [dict get $v detail]
+    }
+    check {![file exists [file join $dir run]]} "a DRC run was started without the rule table"
     must_raise {odax::check::drc_slots {} $dir $kit}
     must_raise {odax::check::drc_slots [list [list a $gds $cell] [list a $gds $cell]] $dir $kit}
 }
@@ -384,6 +632,17 @@ test check.summary_names_cells_and_gates {
     check {[odax::check::summary {c1} $gates $res] eq "check c1: LVS cell failed (report build/cells/c1/check.rpt)"}
     # a gate with no verdict at all fails
     check {[odax::check::summary {c3} {drc_cell xor_kit} $res] ne ""}
+    # a failed DRC gate's cells and instances that hold its items follow
+    # (its `held`), after the cell's own name when several are checked
+    set held [dict create verdict FAIL detail x held {odax_fa_1 {o0_0 o1_0} sg13g2_inv_1 {}}]
+    set res2 [dict create c1 [dict create drc_array $held lvs_cell $ok] c3 [dict create drc_array $ok lvs_cell $ok]]
+    set m [odax::check::summary {c1} {drc_array lvs_cell} $res2]
+    check {$m eq "check c1: DRC array failed (report build/cells/c1/check.rpt); DRC array: violations in odax_fa_1 (o0_0, o1_0) and sg13g2_inv_1"} $m
+    set m [odax::check::summary {c1 c3} {drc_array lvs_cell} $res2]
+    check {$m eq "check: failed c1 (DRC array) (reports build/cells/<cell>/check.rpt); c1 DRC array: violations in odax_fa_1 (o0_0, o1_0) and sg13g2_inv_1"} $m
+    # a passed gate's held is not named
+    dict set res2 c3 drc_array held {odax_fa_1 {o0_0}}
+    check {[odax::check::summary {c3} {drc_array lvs_cell} $res2] eq ""}
 }
 
 test check.netgen_parser {
@@ -638,9 +897,12 @@ foreach bc [odax::built_cells] {
 #  - fault_m1_past_edge.patch: a Metal1 shape that reaches past the cell's
 #    edge: clean in the lone cell, below M1.b beside its neighbour in the
 #    array.
-# Then one kit DRC run on six slots a cell (drc_slots): the real cell and
-# array (built by check.real_cell_passes) and the cell and array of each
-# copy, for every drawn cell.
+# In the M1.b copy, `check -only lvs` of the next drawn cell (other_cell)
+# builds that cell's array, which places the damaged cell among the other
+# drawn cells.  Then one kit DRC run on seven slots a cell (drc_slots): the
+# real cell and array (built by check.real_cell_passes), the cell and array
+# of each copy, and the next cell's array in the M1.b copy, for every drawn
+# cell.
 proc fault_copy {tag cell name} {
     set d [project_copy $tag]
     apply_patch $d [cell_patch $cell $name]
@@ -651,6 +913,28 @@ proc fault_copy {tag cell name} {
     return [list $d $r]
 }
 
+# The drawn cell after cell in the order of odax::built_cells (the first
+# after the last): the cell whose array places cell's damaged copy.
+proc other_cell {cell} {
+    set cs [odax::built_cells]
+    set i [lsearch -exact $cs $cell]
+    check {$i >= 0 && [llength $cs] > 1} "no other drawn cell than $cell"
+    return [lindex $cs [expr {($i + 1) % [llength $cs]}]]
+}
+
+# The instance names that the array of cell `arr` in project dir gives to
+# cell `placed`, from the plan that array_build wrote (abut/plan.tcl).
+proc plan_instances {dir arr placed} {
+    set plan [file join $dir build cells $arr abut plan.tcl]
+    check {[file isfile $plan]} "no array plan $plan"
+    check {[regexp -line {^set insts .*$} [odax::read_file $plan] line]} "no instances in $plan"
+    set out {}
+    foreach i [lindex $line 2] {
+        if {[lindex $i 1] eq $placed} { lappend out [lindex $i 0] }
+    }
+    return [lsort -dictionary $out]
+}
+
 foreach bc [odax::built_cells] {
     test check.fault_m1_spacing_lvs.$bc [list apply {{cell} {
         lassign [fault_copy check_m1_$cell $cell fault_m1_spacing] d r
@@ -659,6 +943,12 @@ foreach bc [odax::built_cells] {
         check {[verdict $vd {LVS array}] eq "PASS"} "LVS array: [dict get $vd {LVS array}]"
         check {[dict get $r rc] == 0} [dict get $r err]
         dict set ::faultdirs $cell m1 $d
+        # the next cell's array in the same copy, placing this damaged cell
+        set o [other_cell $cell]
+        set r [odax_cmd -dir $d check $o -only lvs]
+        check {[file isfile [file join $d build cells $o abut ${o}_abut.gds]]} "check $o -only lvs did not build its array in the M1.b copy of $cell: [dict get $r err]"
+        check {[dict get $r rc] == 0} "check $o -only lvs in the M1.b copy of $cell: [dict get $r err]"
+        dict set ::faultdirs $cell other $o
     }} $bc]
 
     test check.fault_m1_past_edge_build.$bc [list apply {{cell} {
@@ -677,6 +967,12 @@ test check.drc_slots_real_and_faults {
             set b [file join $root build cells $c]
             lappend slots [list $c/$tag/cell [file join $b $c.gds] $c] \
                 [list $c/$tag/array [file join $b abut ${c}_abut.gds] ${c}_abut]
+        }
+        # the next cell's array in the M1.b copy (when it was built)
+        if {[dict exists $::faultdirs $c other]} {
+            set o [dict get $::faultdirs $c other]
+            lappend slots [list $c/m1/$o/array \
+                [file join [dict get $::faultdirs $c m1] build cells $o abut ${o}_abut.gds] ${o}_abut]
         }
     }
     set t0 [clock seconds]
@@ -697,13 +993,43 @@ proc fslot {slot} {
 }
 
 foreach bc [odax::built_cells] {
-    # Both DRC slots of the M1.b copy fail and name M1.b.
+    # Both DRC slots of the M1.b copy fail, name M1.b and name the damaged
+    # cell as the one that holds every item: the lone cell itself, and in
+    # its own array the cell with all its instances there (the array's
+    # plan) and no other cell.
     test check.fault_m1_spacing.$bc [list apply {{cell} {
+        set want [plan_instances [dict get $::faultdirs $cell m1] $cell $cell]
+        check {[llength $want] > 0} "no instance of $cell in its own array's plan"
         foreach kind {cell array} {
             set v [fslot $cell/m1/$kind]
             check {[dict get $v verdict] eq "FAIL"} "$cell $kind passed a Metal1 space below the rule"
             check {[string match "*(M1.b x*" [dict get $v detail]]} "$cell $kind does not report M1.b: [dict get $v detail]"
+            check {[dict exists $v held] && [dict keys [dict get $v held]] eq [list $cell]} "$cell $kind: the items are held by {[expr {[dict exists $v held] ? [dict get $v held] : {}}]}, not by $cell alone: [dict get $v detail]"
+            set got [dict get $v held $cell]
+            set exp [expr {$kind eq "cell" ? {} : $want}]
+            check {$got eq $exp} "$cell $kind: instances {$got} named, not {$exp}"
+            check {[string match "*M1.b x* in $cell*" [dict get $v detail]]} "$cell $kind: [dict get $v detail]"
         }
+    }} $bc]
+
+    # The M1.b copy of the cell placed by the next drawn cell's array (the
+    # fault lies in this cell alone): that array fails, and its verdict
+    # names this cell and its instances there (the array's plan) as the
+    # holder of every item, not the array's own cell; the error line of a
+    # check of the next cell names them too.
+    test check.fault_m1_spacing_named_in_other.$bc [list apply {{cell} {
+        check {[info exists ::faultdirs] && [dict exists $::faultdirs $cell other]} "no other cell's array was built in the M1.b copy of $cell"
+        set o [dict get $::faultdirs $cell other]
+        set want [plan_instances [dict get $::faultdirs $cell m1] $o $cell]
+        check {[llength $want] > 0} "the array of $o places no $cell"
+        set v [fslot $cell/m1/$o/array]
+        check {[dict get $v verdict] eq "FAIL"} "the array of $o passed with the M1.b copy of $cell in it"
+        check {[string match "*(M1.b x*" [dict get $v detail]]} "array of $o: [dict get $v detail]"
+        check {[dict exists $v held] && [dict keys [dict get $v held]] eq [list $cell]} "array of $o: the items are held by {[expr {[dict exists $v held] ? [dict get $v held] : {}}]}, not by $cell alone: [dict get $v detail]"
+        check {[dict get $v held $cell] eq $want} "array of $o: instances {[dict get $v held $cell]} of $cell named, not {$want}"
+        check {![string match "* in $o*" [dict get $v detail]]} "array of $o names $o: [dict get $v detail]"
+        set m [odax::check::summary [list $o] {drc_array} [dict create $o [dict create drc_array $v]]]
+        check {$m eq "check $o: DRC array failed (report build/cells/$o/check.rpt); DRC array: violations in $cell ([join $want {, }])"} $m
     }} $bc]
 
     # The lone cell passes and the array fails with M1.b: a single slot of
@@ -723,10 +1049,16 @@ foreach bc [odax::built_cells] {
 # from tests/cases/odax_ha_1/fault_port_swap.patch (S and CO swapped in the
 # .SUBCKT line).  `check odax_ha_1 odax_ha_2 -only lvs`: each verdict line carries
 # its cell, each cell gets its own check.rpt, odax_ha_2's LVS array fails
-# alone and the error line names it.  (LVS only: no DRC run.)
+# alone and the error line names it.  (LVS only: no DRC run.)  The copy's
+# specification names no inner node for odax_ha_2, as for odax_ha_1; both
+# KLayout LVS runs of the command ran (each cell's run folder).
 test check.several_cells {
     set d [project_copy check_two]
     apply_patch $d [cell_patch $cell fault_port_swap]
+    set spec [odax::read_file [file join $d spec odax.tcl]]
+    check {[regexp -line {^    odax_ha_1   \{\}$} $spec]} "no inner_nodes line of $cell in the specification"
+    regsub -line {^    odax_ha_1   \{\}$} $spec "&\n    odax_ha_2   {}" spec
+    odax::write_file [file join $d spec odax.tcl] $spec
     file mkdir [file join $d cells odax_ha_2]
     foreach {from to} [list cells/$cell/$cell.mag cells/odax_ha_2/odax_ha_2.mag \
                            cells/$cell/$cell.cdl cells/odax_ha_2/odax_ha_2.cdl \
@@ -754,6 +1086,9 @@ test check.several_cells {
         check {[regexp -all -line {^(DRC cell|DRC array|LVS cell|LVS array|XOR kit|LEF pins) } $t] == 6} $t
     }
     check {[regexp -line {^LVS array +FAIL } [odax::read_file [file join $d build cells odax_ha_2 check.rpt]]]}
+    foreach c [list $cell odax_ha_2] {
+        check {[llength [glob -nocomplain -directory [file join $d build cells $c lvs_klayout run] *.lvsdb]] == 1} "no KLayout LVS database of $c"
+    }
 }
 
 # The LVS faults touch the CDL only: the layout is the real cell's, whose
@@ -782,7 +1117,10 @@ proc patched_device {cell name} {
 # One device's W or L, wider and narrower, just past and just inside the
 # netgen setup's tolerance (the specification's lvs_mos_rel), for every
 # drawn cell (the device is the one each patch changes): past fails the
-# cell LVS with property errors, inside passes both LVS gates.
+# cell LVS with property errors, inside passes netgen on both LVS gates.
+# The kit's KLayout LVS compares MOS W and L with no tolerance (its deck,
+# rule_decks/custom_devices.lvs, sets one for inductors and diodes only),
+# so inside fails the cell LVS on KLayout while netgen passes it there.
 foreach bc [odax::built_cells] {
     foreach {name prop side} {
         fault_lvs_w         w past
@@ -818,9 +1156,11 @@ foreach bc [odax::built_cells] {
                 check {[verdict $vd {LVS cell}] eq "FAIL"} "LVS cell: [dict get $vd {LVS cell}]"
                 check {[string match -nocase "*property errors*" [lindex [dict get $vd {LVS cell}] 1]]} [dict get $vd {LVS cell}]
             } else {
-                check {[dict get $r rc] == 0} "check failed $dev $prop $v1 n, inside the tolerance: [dict get $r err]"
-                check {[verdict $vd {LVS cell}] eq "PASS"}
-                check {[verdict $vd {LVS array}] eq "PASS"}
+                check {[dict get $r rc] != 0} "check passed $dev $prop $v1 n against a drawn $v0 n (KLayout has no tolerance)"
+                check {[verdict $vd {LVS cell}] eq "FAIL"} "LVS cell: [dict get $vd {LVS cell}]"
+                set dd [lindex [dict get $vd {LVS cell}] 1]
+                check {[string match "failed KLayout: * | passed netgen: circuits match uniquely*" $dd]} "inside netgen's tolerance: $dd"
+                check {[verdict $vd {LVS array}] eq "PASS"} "LVS array: [dict get $vd {LVS array}]"
             }
         }} $bc $name $prop $side]
     }
@@ -880,4 +1220,277 @@ foreach {bc name} {odax_csmx_1 fault_s_d0_swap} {
         check {[verdict $vd {LVS array}] eq "FAIL"} "LVS array: [dict get $vd {LVS array}]"
         check {[verdict $vd {LVS cell}] eq "FAIL"} "LVS cell: [dict get $vd {LVS cell}]"
     }} $bc $name]
+}
+
+# ---------------------------------------------------------------------------
+# The kit's KLayout LVS beside netgen, and the labels of the inner nodes
+# (the LVS cell gate: tcl/odax/check.tcl, lvs_cell_verdict,
+# klayout_lvs_verdict, lvsdb_parse, label_verdict).  The real outputs
+# judged here are those of check.real_cell_passes
+# (build/cells/<cell>/lvs_klayout/).
+
+# The gate passes only when netgen, KLayout and the labels pass; its
+# detail names each failed part first.
+test check.lvs_cell_needs_all_three {
+    set ok {verdict PASS detail fine}
+    set no {verdict FAIL detail broken}
+    set v [odax::check::lvs_cell_verdict $ok $ok $ok]
+    check {[dict get $v verdict] eq "PASS"} $v
+    check {[string match "netgen: fine; KLayout: fine; labels: fine" [dict get $v detail]]} [dict get $v detail]
+    foreach {ng kl lb failed} [list $no $ok $ok netgen $ok $no $ok KLayout $ok $ok $no labels] {
+        set v [odax::check::lvs_cell_verdict $ng $kl $lb]
+        check {[dict get $v verdict] eq "FAIL"} "$failed failing passed: $v"
+        check {[string match "failed $failed: broken | passed *" [dict get $v detail]]} [dict get $v detail]
+    }
+    set v [odax::check::lvs_cell_verdict $no $no $no]
+    check {[dict get $v verdict] eq "FAIL" && ![string match "*passed*" [dict get $v detail]]} $v
+    # a part with no verdict fails
+    set v [odax::check::lvs_cell_verdict $ok {} $ok]
+    check {[dict get $v verdict] eq "FAIL" && [string match "*KLayout: no verdict*" [dict get $v detail]]} $v
+}
+
+# The output of a real passing run_lvs.py (odax_ha_1's, from
+# check.real_cell_passes) passes; each term of the verdict changed alone
+# fails, and so do a cut, a garbled and an empty output.
+proc klayout_out {c} {
+    set f [file join $::t::root build cells $c lvs_klayout run_lvs.out]
+    check {[file isfile $f]} "no $f (check.real_cell_passes writes it)"
+    return [odax::read_file $f]
+}
+test check.klayout_lvs_verdict_terms {
+    set t [klayout_out $cell]
+    set v [odax::check::klayout_lvs_verdict 0 $t]
+    check {[dict get $v verdict] eq "PASS"} [dict get $v detail]
+    check {[regexp -line {\|\s*Status\s*\|\s*PASS\s*\|} $t]} "the real output has no Status PASS row"
+    foreach {what text} [list \
+        "status FAIL"        [regsub -line {(\|\s*Status\s*\|\s*)PASS} $t {\1FAIL}] \
+        "outcome changed"    [string map {"Comparison mode: PASS (netlists match)." "Comparison mode: FAIL (netlists do not match)."} $t] \
+        "one error"          [regsub -line {(\|\s*Errors\s*\|\s*)0} $t {\11}] \
+        "no Congratulations" [string map {"Congratulations! Netlists match." "Netlists compared."} $t] \
+        "a don't-match line" "$t\nERROR : Netlists don't match\n" \
+        "two summaries"      "$t$t" \
+        "cut before its summary" [string range $t 0 [expr {[string first "Important Summary" $t] - 1}]] \
+        garbled              "Traceback (most recent call last):\n  File \"run_lvs.py\"\nKeyError: 'x'\n" \
+        empty                ""] {
+        check {$text ne $t} "$what: the case changed nothing"
+        set v [odax::check::klayout_lvs_verdict 0 $text]
+        check {[dict get $v verdict] eq "FAIL"} "run_lvs.py output with $what passed"
+    }
+    foreach rc {1 124 255} {
+        check {[dict get [odax::check::klayout_lvs_verdict $rc $t] verdict] eq "FAIL"} "exit code $rc passed"
+    }
+}
+
+# The LVS database of a real passing run (odax_fa_1's): its nets, labels
+# and pairs read back; H is a net of its own paired with the CDL's H.  A
+# cut, a garbled and an empty database raise, and fail the labels gate.
+proc klayout_db_text {c} {
+    set dbs [glob -nocomplain -directory [file join $::t::root build cells $c lvs_klayout run] *.lvsdb]
+    check {[llength $dbs] == 1} "[llength $dbs] KLayout LVS databases of $c (check.real_cell_passes writes one)"
+    return [odax::read_file [lindex $dbs 0]]
+}
+test check.lvsdb_parse_real_and_garbled {
+    set t [klayout_db_text odax_fa_1]
+    set db [odax::check::lvsdb_parse $t odax_fa_1]
+    set h {}
+    dict for {lid n} [dict get $db lnets] {
+        if {"H" in [dict get $n labels]} { lappend h $lid }
+    }
+    check {[llength $h] == 1} "H labels [llength $h] layout nets"
+    lassign [dict get $db pairs [lindex $h 0]] sid status
+    check {[dict get $db snets $sid] eq "H" && $status eq "1"} "H paired with [dict get $db snets $sid] ($status)"
+    check {[dict get $db lnets [lindex $h 0] labels] eq {H}} [dict get $db lnets [lindex $h 0]]
+    set half [string range $t 0 [expr {[string length $t] / 2}]]
+    foreach {what text} [list cut $half \
+        "an unclosed quote" [string map {"I(H)" "I('H)"} $t] \
+        "no header line" [string range $t [expr {[string first \n $t] + 1}] end] \
+        "no cross-reference" [string range $t 0 [expr {[string first "\nZ(" $t]}]] \
+        garbled "#%lvsdb-klayout\nJ(\n X(odax_fa_1\n  N(x I(H))\n )\n)\n" \
+        "not a database" "Traceback (most recent call last):\n" \
+        empty ""] {
+        check {$text ne $t} "$what: the case changed nothing"
+        must_raise {odax::check::lvsdb_parse $text odax_fa_1}
+        set v [odax::check::label_gate odax_fa_1 $text x.lvsdb]
+        check {[dict get $v verdict] eq "FAIL"} "the labels gate passed a database with $what"
+    }
+    # the database of another cell does not hold odax_fa_1
+    must_raise {odax::check::lvsdb_parse [klayout_db_text $cell] odax_fa_1}
+}
+
+# The labels verdict on odax_fa_1's real database, each rule broken alone
+# by editing the parsed nets: H's label removed, H's net given a second
+# label, H's label moved onto the VDD net, H's label put on another inner
+# net (paired with the CDL's x1), a label of no port or named node, H
+# lying on two nets, a pair that is not a match, and the specification's
+# list naming a port or a net that the CDL lacks.
+proc net_of {db text} {
+    dict for {lid n} [dict get $db lnets] {
+        if {$text in [dict get $n labels]} { return $lid }
+    }
+    error "no net labelled $text"
+}
+test check.label_verdict_terms {
+    set db [odax::check::lvsdb_parse [klayout_db_text odax_fa_1] odax_fa_1]
+    set ports [odax::views::subckt_ports [odax::read_file [file join $::t::root cells odax_fa_1 odax_fa_1.cdl]] odax_fa_1]
+    set inner [odax::spec inner_nodes odax_fa_1]
+    check {$inner eq {H}} "odax_fa_1's inner nodes: $inner"
+    set v [odax::check::label_verdict $db $ports $inner]
+    check {[dict get $v verdict] eq "PASS"} [dict get $v detail]
+    set h [net_of $db H]
+    set vdd [net_of $db VDD]
+    # an unlabelled net and the CDL net it is paired with
+    set other {}
+    dict for {lid n} [dict get $db lnets] {
+        if {![llength [dict get $n labels]] && [dict exists $db pairs $lid]} { set other $lid; break }
+    }
+    check {$other ne ""} "odax_fa_1 has no unlabelled paired net"
+    set oname [dict get $db snets [lindex [dict get $db pairs $other] 0]]
+    set base $db
+    set cases {}
+    set d $base; dict set d lnets $h labels {}
+    lappend cases "H's label removed" $d $inner "*inner node H has no label in the layout*"
+    set d $base; dict set d lnets $h labels {H VDD}
+    lappend cases "H's net labelled VDD too" $d $inner "*one net carries the labels H, VDD*"
+    set d $base; dict set d lnets $h labels {}; dict set d lnets $vdd labels {H VDD}
+    lappend cases "H's label on the VDD net" $d $inner "*one net carries the labels H, VDD*paired with the CDL's net VDD*"
+    set d $base; dict set d lnets $h labels {}; dict set d lnets $other labels {H}
+    lappend cases "H on another inner net" $d $inner "*the net labelled H is paired with the CDL's net $oname*"
+    set d $base; dict set d lnets $other labels {N9}
+    lappend cases "a stray label" $d $inner "*label N9 names neither a port*"
+    set d $base; dict set d lnets $other labels {H}
+    lappend cases "H on two nets" $d $inner "*label H lies on 2 nets*"
+    set d $base; dict set d pairs $h [list [lindex [dict get $base pairs $h] 0] 0]
+    lappend cases "H's pair not a match" $d $inner "*status '0'*"
+    set d $base; dict unset d pairs $h
+    lappend cases "H in no pair" $d $inner "*in no pair of the comparison*"
+    lappend cases "a port named as an inner node" $base {H CO} "*inner node CO is a port of the CDL*"
+    lappend cases "a node the CDL lacks" $base {H N9} "*the CDL has no net N9*"
+    foreach {what d in pattern} $cases {
+        set v [odax::check::label_verdict $d $ports $in]
+        check {[dict get $v verdict] eq "FAIL"} "$what passed: [dict get $v detail]"
+        check {[string match $pattern [dict get $v detail]]} "$what: [dict get $v detail]"
+    }
+}
+
+# A drawn cell that the specification's inner_nodes does not name fails
+# the labels gate (the specification read in this process, the entry
+# taken out and put back).
+test check.label_gate_needs_spec_entry {
+    set t [klayout_db_text odax_fa_1]
+    check {[dict get [odax::check::label_gate odax_fa_1 $t x.lvsdb] verdict] eq "PASS"}
+    set saved $::odax::spec_cache
+    try {
+        set s $saved
+        dict unset s inner_nodes odax_fa_1
+        set ::odax::spec_cache $s
+        set v [odax::check::label_gate odax_fa_1 $t x.lvsdb]
+    } finally {
+        set ::odax::spec_cache $saved
+    }
+    check {[dict get $v verdict] eq "FAIL" && [string match "specification: *inner_nodes*" [dict get $v detail]]} $v
+}
+
+# The specification's inner_nodes against the sources of every drawn
+# cell: an entry for each, each node a net of the CDL that is no port, and
+# a label of that name in the layout (.mag) that is no port; every other
+# label of the layout is a port.
+foreach bc [odax::built_cells] {
+    test check.inner_nodes_named.$bc [list apply {{cell} {
+        set inner [odax::spec inner_nodes $cell]
+        set cdl [odax::read_file [file join $::t::root cells $cell $cell.cdl]]
+        set ports [odax::views::subckt_ports $cdl $cell]
+        set nets {}
+        foreach line [odax::views::device_lines $cdl $cell M] {
+            foreach n [lrange $line 1 4] { dict set nets [string toupper $n] 1 }
+        }
+        set mag [odax::read_file [file join $::t::root cells $cell $cell.mag]]
+        set labels {}
+        foreach {- name} [regexp -all -inline -line {^rlabel \S+ -?\d+ -?\d+ -?\d+ -?\d+ \d+ (\S+)$} $mag] {
+            dict set labels $name 1
+        }
+        foreach n $inner {
+            check {$n ni $ports} "inner node $n is a port"
+            check {[dict exists $nets [string toupper $n]]} "inner node $n is no net of the CDL"
+            check {[dict exists $labels $n]} "inner node $n has no label in the .mag"
+        }
+        foreach l [dict keys $labels] {
+            check {$l in $ports || $l in $inner} "label $l of the .mag is neither a port nor a named inner node"
+        }
+    }} $bc]
+}
+
+# The KLayout LVS runs of check.real_cell_passes (every drawn cell in one
+# command) went side by side: with two CPUs or more allowed, two runs'
+# spans (the first and last time stamps of their logs) overlap.
+test check.klayout_lvs_side_by_side {
+    if {[odax::cpus] < 2 || [llength [odax::built_cells]] < 2} { return }
+    set spans {}
+    foreach c [odax::built_cells] {
+        set stamps [regexp -all -inline -line {^(\d\d-[A-Za-z]{3}-\d{4} \d\d:\d\d:\d\d) \|} [klayout_out $c]]
+        check {[llength $stamps] >= 4} "the run_lvs.py output of $c has no time stamps"
+        lappend spans [list [clock scan [lindex $stamps 1] -format {%d-%b-%Y %H:%M:%S}] \
+                            [clock scan [lindex $stamps end] -format {%d-%b-%Y %H:%M:%S}]]
+    }
+    set overlap 0
+    foreach a $spans {
+        foreach b $spans {
+            if {$a ne $b && [lindex $a 0] < [lindex $b 1] && [lindex $b 0] < [lindex $a 1]} { set overlap 1 }
+        }
+    }
+    check {$overlap} "no two KLayout LVS runs overlap: $spans"
+}
+
+# The label faults of the fixed list (fault_list, tests/lib.tcl), on every
+# drawn cell: tests/cases/<cell>/fault_label_on_supply.patch moves the label
+# of an inner node that the specification names onto the VDD strap (the
+# node and place in its header); fault_label_deleted.patch deletes it.
+# `check <cell> -only lvs` in a damaged copy of each, all side by side
+# (odax_cmds_side_by_side).  The LVS cell gate fails: on the supply, KLayout
+# (a net named '<node>,VDD') and the labels fail; deleted, netgen and KLayout
+# pass and the labels fail.  odax_ha_1 labels no inner node: its copies
+# add the CDL's N1 on the VDD strap (KLayout and the labels fail) and
+# delete the label of its port CO (the views step fails on the ports of
+# the extracted netlist, before any gate).
+set label_faults [lsearch -all -inline -glob [fault_list] fault_label_*]
+test check.label_faults_run {
+    check {[llength $::label_faults] == 2} "label faults on the fixed list: $::label_faults"
+    set pairs {}
+    foreach c [odax::built_cells] {
+        foreach name $::label_faults {
+            set d [project_copy check_${name}_$c]
+            apply_patch $d [cell_patch $c $name]
+            check {[odax::read_file [file join $d cells $c $c.mag]] ne [odax::read_file [file join $::t::root cells $c $c.mag]]} "$c $name changed nothing"
+            lappend pairs $c/$name [list -dir $d check $c -only lvs]
+        }
+    }
+    set t0 [clock seconds]
+    set ::label_runs [odax_cmds_side_by_side check_label_faults $pairs 1200]
+    puts "label faults: [llength [dict keys $::label_runs]] check runs side by side, [expr {[clock seconds] - $t0}] s"
+}
+
+foreach name $label_faults {
+    foreach bc [odax::built_cells] {
+        test check.$name.$bc [list apply {{cell name} {
+            check {[info exists ::label_runs] && [dict exists $::label_runs $cell/$name]} "the check run of $cell $name did not run"
+            set r [dict get $::label_runs $cell/$name]
+            set out [dict get $r out]
+            check {[dict get $r rc] != 0} "check -only lvs passed $name on $cell: $out"
+            if {![llength [odax::spec inner_nodes $cell]] && $name eq "fault_label_deleted"} {
+                check {[string match "*odax: error: LVS netlist of $cell has ports*" $out]} "the views step did not fail on the ports: $out"
+                return
+            }
+            set vd [verdicts $out]
+            check {[verdict $vd {LVS cell}] eq "FAIL"} "LVS cell: [dict get $vd {LVS cell}]"
+            set d [lindex [dict get $vd {LVS cell}] 1]
+            check {[regexp {^failed (.*?)(?: \| passed (.*))?$} $d -> failed passed]} "LVS cell detail: $d"
+            check {[string match "*labels: *" $failed]} "the labels did not fail: $d"
+            if {$name eq "fault_label_on_supply"} {
+                check {[string match "*KLayout: *" $failed]} "KLayout did not fail: $d"
+                check {[string match "*one net carries the labels *VDD*" $failed]} "no net with two labels: $d"
+            } else {
+                check {[string match "*netgen: *" $passed] && [string match "*KLayout: *" $passed]} "netgen and KLayout should pass a deleted label: $d"
+                check {[string match "*has no label in the layout*" $failed]} $d
+            }
+        }} $bc $name]
+    }
 }

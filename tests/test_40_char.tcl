@@ -707,24 +707,35 @@ test char.jobs_give_identical_liberty {
 
 # The runner of side-by-side sessions: each item's own exit code, whatever
 # order they end in; a time-out is 124; a folder that cannot be entered
-# fails.
+# fails.  The order in which a, b and c end is set by the items, not by a
+# clock: b writes b.done as it ends, c waits for that file and writes
+# c.done, a waits for c.done, so a, started first, ends last.  Their hang
+# guard (run_jobs's time-out, 120 s) ends a wait that never ends (one item
+# at a time: a would wait for ever) with exit code 124, which fails the
+# case, far past the fraction of a second the items take.  The time-out
+# runs on its own: an item that would sleep 120 s under a 1 s limit.
 test char.run_jobs {
     set dir [odax::build tmp run_jobs]
     file delete -force $dir
     file mkdir $dir
+    set wait {while [ ! -e "$0" ]; do sleep 0.05; done}
     set items {}
-    foreach {k secs code} {a 0.6 3 b 0.2 0 c 0.4 5} {
-        lappend items [dict create key $k dir $dir log [file join $dir $k.log] \
-                           cmd [list sh -c "sleep $secs; echo out-$k; exit $code"]]
+    foreach {k script arg} [list \
+        a "$wait; echo out-a; exit 3" c.done \
+        b {touch b.done; exit 0} - \
+        c "$wait; touch c.done; exit 5" b.done] {
+        lappend items [dict create key $k dir $dir log [file join $dir $k.log] cmd [list sh -c $script $arg]]
     }
-    lappend items [dict create key t dir $dir log [file join $dir t.log] cmd {sleep 30}]
     lappend items [dict create key n dir [file join $dir nodir] log [file join $dir n.log] cmd {true}]
-    set r [odax::run_jobs $items 3 2]
-    foreach {k rc} {a 3 b 0 c 5 t 124} {
+    set r [odax::run_jobs $items 3 120]
+    foreach {k rc} {a 3 b 0 c 5} {
         check {[dict get $r $k rc] == $rc} "$k: exit code [dict get $r $k rc], not $rc"
     }
     check {[dict get $r n rc] != 0} "a folder that does not exist passed"
     check {[string trim [odax::read_file [file join $dir a.log]]] eq "out-a"} "log of a"
+    # the time-out
+    set r [odax::run_jobs [list [dict create key t dir $dir log [file join $dir t.log] cmd {sleep 120}]] 1 1]
+    check {[dict get $r t rc] == 124} "t: exit code [dict get $r t rc], not 124 (the time-out)"
 }
 
 # ---------------------------------------------------------------------------

@@ -1,7 +1,9 @@
 # The routed block: `bin/odax.tcl block spine` end to end, its input and tool
 # checks, its comparison with the specification (planted mismatches of each
-# kind), the DRC, LVS, STA and netlist verdicts on planted reports, and the
-# gate-level simulation on planted netlists, testbenches and logs.
+# kind; each numeric figure one step above and one step below the
+# specification's value), the DRC, LVS, STA and netlist verdicts on planted
+# reports, and the gate-level simulation on planted netlists, testbenches
+# and logs.
 # The block's odax cells are the specification's odax_cells (odax_ha_1,
 # odax_fa_1, odax_fapn_1, odax_xor3_1, odax_csmx_1); the checks made per cell
 # run for each of them.
@@ -274,37 +276,59 @@ test block.spec_unpatched_copy_passes {
 
 # One figure one step off per patch (the next value on the grid, one digit,
 # another cell, pin, port or clock name), in the SDC, config.mk or the
-# specification; the message must name that figure.  mkR: the root folder
+# specification; the message must name that figure.  A numeric figure is
+# planted on both sides of the specification's value: the file's value one
+# step above it and one step below it (block_sdc_*_low.patch and
+# block_config_*_low.patch lower the file's value, block_spec_*_high.patch
+# raises the specification's; block.planted_numeric_figures_both_sides
+# below holds every numeric figure to that).  The comparison's limit is
+# equality, so one step either way is just past it.  mkR: the root folder
 # as config.mk writes it.
 set mkR {$(ODAX_ROOT)}
-foreach {patch check want} [list \
+set ::planted_cases [list \
     block_sdc_current_design.patch    $sdc_check "*constraint.sdc: current_design is 'spine2', the specification says 'spine'" \
     block_sdc_clock_name.patch        $sdc_check "*constraint.sdc: clock name is 'clk2', the specification says 'clk'" \
     block_sdc_clock_port.patch        $sdc_check "*constraint.sdc: clock port is 'rst_n', the specification says 'clk'" \
     block_spec_clock_port.patch       $sdc_check "*constraint.sdc: clock port is 'clk', the specification says 'rst_n'" \
-    block_sdc_period.patch            $sdc_check "*clock period*5.01*5.0*" \
-    block_sdc_uncertainty.patch       $sdc_check "*uncertainty*0.11*0.10*" \
+    block_sdc_period.patch            $sdc_check "*constraint.sdc: clock period is 5.01, the specification says 5.0" \
+    block_sdc_period_low.patch        $sdc_check "*constraint.sdc: clock period is 4.99, the specification says 5.0" \
+    block_sdc_uncertainty.patch       $sdc_check "*constraint.sdc: clock uncertainty is 0.11, the specification says 0.10" \
+    block_sdc_uncertainty_low.patch   $sdc_check "*constraint.sdc: clock uncertainty is 0.09, the specification says 0.10" \
     block_sdc_uncertainty_clock.patch $sdc_check "*constraint.sdc: clock of the uncertainty is 'clk2', the specification says 'clk'" \
-    block_spec_input_delay.patch      $sdc_check "*input delay*1.0*0.99*" \
+    block_spec_input_delay.patch      $sdc_check "*constraint.sdc: input delay is 1.0, the specification says 0.99" \
+    block_spec_input_delay_high.patch $sdc_check "*constraint.sdc: input delay is 1.0, the specification says 1.01" \
     block_sdc_input_delay_clock.patch $sdc_check "*constraint.sdc: clock of the input delay is 'clk2', the specification says 'clk'" \
     block_sdc_input_delay_port.patch  $sdc_check "*constraint.sdc: clock port left out of the input delay is 'rst_n', the specification says 'clk'" \
     block_sdc_output_delay.patch      $sdc_check "*constraint.sdc: output delay is 1.01, the specification says 1.0" \
+    block_sdc_output_delay_low.patch  $sdc_check "*constraint.sdc: output delay is 0.99, the specification says 1.0" \
     block_sdc_output_delay_clock.patch $sdc_check "*constraint.sdc: clock of the output delay is 'clk2', the specification says 'clk'" \
     block_sdc_driving_cell.patch      $sdc_check "*constraint.sdc: driving cell is 'sg13g2_buf_1 X', the specification says 'sg13g2_buf_2 X'" \
     block_sdc_driving_pin.patch       $sdc_check "*constraint.sdc: driving cell is 'sg13g2_buf_2 A', the specification says 'sg13g2_buf_2 X'" \
     block_sdc_driving_port.patch      $sdc_check "*constraint.sdc: clock port left out of the driving cell is 'rst_n', the specification says 'clk'" \
     block_sdc_load.patch              $sdc_check "*constraint.sdc: output load is 0.011, the specification says 0.010" \
-    block_sdc_derate.patch            $sdc_check "*derate -late*1.06*1.05*" \
-    block_spec_derate.patch           $sdc_check "*derate -early*0.95*0.94*" \
-    block_sdc_limit.patch             $sdc_check "*max_transition*1.01*1.0*" \
+    block_sdc_load_low.patch          $sdc_check "*constraint.sdc: output load is 0.009, the specification says 0.010" \
+    block_sdc_derate.patch            $sdc_check "*constraint.sdc: derate -late is 1.06, the specification says 1.05" \
+    block_sdc_derate_low.patch        $sdc_check "*constraint.sdc: derate -late is 1.04, the specification says 1.05" \
+    block_spec_derate.patch           $sdc_check "*constraint.sdc: derate -early is 0.95, the specification says 0.94" \
+    block_spec_derate_high.patch      $sdc_check "*constraint.sdc: derate -early is 0.95, the specification says 0.96" \
+    block_sdc_limit.patch             $sdc_check "*constraint.sdc: max_transition is 1.01, the specification says 1.0" \
+    block_sdc_limit_low.patch         $sdc_check "*constraint.sdc: max_transition is 0.99, the specification says 1.0" \
     block_spec_max_transition.patch   $sdc_check "*constraint.sdc: max_transition is 1.0, the specification says 0.99" \
-    block_spec_limit.patch            $sdc_check "*max_capacitance*0.20*0.19*" \
+    block_spec_max_transition_high.patch $sdc_check "*constraint.sdc: max_transition is 1.0, the specification says 1.01" \
+    block_spec_limit.patch            $sdc_check "*constraint.sdc: max_capacitance is 0.20, the specification says 0.19" \
+    block_spec_limit_high.patch       $sdc_check "*constraint.sdc: max_capacitance is 0.20, the specification says 0.21" \
     block_sdc_max_capacitance.patch   $sdc_check "*constraint.sdc: max_capacitance is 0.21, the specification says 0.20" \
+    block_sdc_max_capacitance_low.patch $sdc_check "*constraint.sdc: max_capacitance is 0.19, the specification says 0.20" \
     block_sdc_max_fanout.patch        $sdc_check "*constraint.sdc: max_fanout is 9, the specification says 8" \
+    block_sdc_max_fanout_low.patch    $sdc_check "*constraint.sdc: max_fanout is 7, the specification says 8" \
     block_spec_max_fanout.patch       $sdc_check "*constraint.sdc: max_fanout is 8, the specification says 7" \
-    block_config_density.patch        $cfg_check "*PLACE_DENSITY*0.61*0.60*" \
+    block_spec_max_fanout_high.patch  $sdc_check "*constraint.sdc: max_fanout is 8, the specification says 9" \
+    block_config_density.patch        $cfg_check "*config.mk: PLACE_DENSITY is 0.61, the specification says 0.60" \
+    block_config_density_low.patch    $cfg_check "*config.mk: PLACE_DENSITY is 0.59, the specification says 0.60" \
     block_config_die_area.patch       $cfg_check "*config.mk: DIE_AREA is 0 0 125 126, the specification says 0 0 125 125" \
+    block_config_die_area_low.patch   $cfg_check "*config.mk: DIE_AREA is 0 0 125 124, the specification says 0 0 125 125" \
     block_config_core_area.patch      $cfg_check "*config.mk: CORE_AREA is 20.16 22.68 105.60 105.84, the specification says 20.16 22.68 105.12 105.84" \
+    block_config_core_area_low.patch  $cfg_check "*config.mk: CORE_AREA is 20.16 22.68 104.64 105.84, the specification says 20.16 22.68 105.12 105.84" \
     block_config_design_name.patch    $cfg_check "*config.mk: DESIGN_NAME is 'spine2', the specification says 'spine'" \
     block_config_platform.patch       $cfg_check "*config.mk: PLATFORM is 'nokit', the specification says 'ihp-sg13g2'" \
     block_config_sdc_file.patch       $cfg_check "*config.mk: SDC_FILE is '*/blocks/spine/constraints.sdc', not '*/blocks/spine/constraint.sdc'*" \
@@ -322,7 +346,8 @@ foreach {patch check want} [list \
     block_config_typ_libs.patch       $cfg_check "*config.mk: ADDITIONAL_TYP_LIBS is '*/odax_typ_1p20V_26C.lib', the specification's typ corner gives '*/odax_typ_1p20V_25C.lib'" \
     block_config_slow_libs.patch      $cfg_check "*config.mk: ADDITIONAL_SLOW_LIBS is '*/odax_slow_1p08V_126C.lib', the specification's slow corner gives '*/odax_slow_1p08V_125C.lib'" \
     block_config_fast_libs.patch      $cfg_check "*config.mk: sets ADDITIONAL_FAST_LIBS, but the specification's corner_rc has no fast corner" \
-] {
+]
+foreach {patch check want} $::planted_cases {
     test block.planted.[file rootname $patch] [list apply {{patch check want} {
         set msg [planted $patch $check]
         check {[string match $want $msg]} "$patch: failed for another reason: $msg"
@@ -386,6 +411,118 @@ test block.config_per_cell {
         set got [lsearch -all -inline -not -exact $lefs $mkR/lef/$c.lef]
         set msg [must_raise {odax::block::check_config [cfg_edit lef_dropped_$c $e] $b}]
         check {$msg eq "config.mk: ADDITIONAL_LEFS is '[join $got]', the specification's odax cells give '[join $lefs]'"} "$c LEF dropped: $msg"
+    }
+}
+
+# Every numeric figure that check_sdc and check_config compare (the block
+# entry's numeric figures but those of sim, which the simulation cases
+# below judge, and timeout_s, the step's own guards), with its planted
+# patches among the cases above and the side of the specification's value
+# each puts the file's value on.  Each figure has a case on each side, and
+# each patch changes one number, equal to that figure (or one of its
+# numbers) before the change, to the side it is listed for.
+set ::numeric_plants {
+    {clock period}           {block_sdc_period.patch above block_sdc_period_low.patch below}
+    clock_uncertainty        {block_sdc_uncertainty.patch above block_sdc_uncertainty_low.patch below}
+    input_delay              {block_spec_input_delay.patch above block_spec_input_delay_high.patch below}
+    output_delay             {block_sdc_output_delay.patch above block_sdc_output_delay_low.patch below}
+    output_load              {block_sdc_load.patch above block_sdc_load_low.patch below}
+    {derate early}           {block_spec_derate.patch above block_spec_derate_high.patch below}
+    {derate late}            {block_sdc_derate.patch above block_sdc_derate_low.patch below}
+    {limits max_transition}  {block_sdc_limit.patch above block_spec_max_transition.patch above
+                              block_sdc_limit_low.patch below block_spec_max_transition_high.patch below}
+    {limits max_capacitance} {block_sdc_max_capacitance.patch above block_spec_limit.patch above
+                              block_sdc_max_capacitance_low.patch below block_spec_limit_high.patch below}
+    {limits max_fanout}      {block_sdc_max_fanout.patch above block_spec_max_fanout.patch above
+                              block_sdc_max_fanout_low.patch below block_spec_max_fanout_high.patch below}
+    place_density            {block_config_density.patch above block_config_density_low.patch below}
+    die_area                 {block_config_die_area.patch above block_config_die_area_low.patch below}
+    core_area                {block_config_core_area.patch above block_config_core_area_low.patch below}
+}
+
+# A value that is one or more numbers.
+proc all_numbers {v} {
+    if {[catch {llength $v} n] || !$n} { return 0 }
+    foreach x $v { if {![string is double -strict $x]} { return 0 } }
+    return 1
+}
+
+# The numeric figures of a block entry but sim and timeout_s: each a key,
+# or a key and a sub-key, whose value is one or more numbers.
+proc numeric_figures {b} {
+    set out {}
+    dict for {k v} $b {
+        if {$k in {sim timeout_s}} { continue }
+        if {[all_numbers $v]} { lappend out [list $k]; continue }
+        if {[catch {llength $v} n] || $n < 2 || $n % 2} { continue }
+        dict for {sk sv} $v { if {[all_numbers $sv]} { lappend out [list $k $sk] } }
+    }
+    return $out
+}
+
+# The one number a patch of tests/cases changes: dict file old new.  The
+# patch must remove one line and add one, the same words but one number.
+proc patch_number {patch} {
+    set pl [patch_lines $patch]
+    set rm [dict get $pl removed]
+    set add [dict get $pl added]
+    if {[llength [dict get $pl files]] != 1 || [llength $rm] != 1 || [llength $add] != 1} {
+        error "$patch: not one line of one file changed"
+    }
+    set a [regexp -all -inline {[^\s{}]+} [lindex $rm 0]]
+    set b [regexp -all -inline {[^\s{}]+} [lindex $add 0]]
+    set at {}
+    foreach x $a y $b i [lsearch -all $a *] { if {$x ne $y} { lappend at $i } }
+    if {[llength $a] != [llength $b] || [llength $at] != 1} { error "$patch: not one word changed" }
+    set old [lindex $a $at]; set new [lindex $b $at]
+    if {![string is double -strict $old] || ![string is double -strict $new]} { error "$patch: '$old' -> '$new' is not a number changed" }
+    return [dict create file [lindex [dict get $pl files] 0] old $old new $new]
+}
+
+test block.planted_numeric_figures_both_sides {
+    set b [odax::spec blocks spine]
+    set figs [numeric_figures $b]
+    check {[lsort [dict keys $::numeric_plants]] eq [lsort $figs]} "numeric figures with plants {[dict keys $::numeric_plants]}, of the specification {$figs}"
+    set run [lmap {p c w} $::planted_cases {set p}]
+    foreach {fig plants} $::numeric_plants {
+        set sides {}
+        foreach {patch side} $plants {
+            check {$patch in $run} "$patch is not a planted case"
+            set n [patch_number $patch]
+            set old [dict get $n old]; set new [dict get $n new]
+            check {[lsearch -exact -real [dict get $b {*}$fig] $old] >= 0} "$patch changes $old, not a number of $fig ([dict get $b {*}$fig])"
+            # the file's value less the specification's
+            set d [expr {[dict get $n file] eq "spec/odax.tcl" ? $old - $new : $new - $old}]
+            set got [expr {$d > 0 ? "above" : ($d < 0 ? "below" : "at")}]
+            check {$got eq $side} "$patch puts the file's value $got the specification's, listed as $side"
+            lappend sides $side
+        }
+        check {"above" in $sides && "below" in $sides} "$fig: planted [lsort -unique $sides] only"
+    }
+}
+
+# Each number of DIE_AREA and CORE_AREA one step above and one step below
+# the specification's, on a copy of the committed config.mk (the edited
+# file is build/tmp/config_per_cell/<case>/spine/config.mk): DIE_AREA 1 um,
+# CORE_AREA one site in x and one row in y (the specification's row
+# site_width and height).  The comparison must fail and name the area.
+test block.config_floorplan_each_number {
+    set b [odax::spec blocks spine]
+    set cfg [odax::read_file [file join $::t::root blocks spine config.mk]]
+    set sw [odax::spec row site_width]
+    set rh [odax::spec row height]
+    foreach {var key steps} [list DIE_AREA die_area {1 1 1 1} CORE_AREA core_area [list $sw $rh $sw $rh]] {
+        set want [dict get $b $key]
+        check {[regexp -line "^export $var\\s*=\\s*(.*)\$" $cfg -> cur] && $cur eq $want} "config.mk's $var line is not the specification's '$want'"
+        for {set i 0} {$i < 4} {incr i} {
+            foreach sign {1 -1} dir {above below} {
+                set v [lreplace $want $i $i [format %g [expr {[lindex $want $i] + $sign * [lindex $steps $i]}]]]
+                set e [regsub -line "^(export $var\\s*=\\s*).*\$" $cfg "\\1$v"]
+                check {$e ne $cfg} "$var $i $dir: the edit changed nothing"
+                set msg [must_raise {odax::block::check_config [cfg_edit floorplan_${key}_${i}_$dir $e] $b}]
+                check {$msg eq "config.mk: $var is $v, the specification says $want"} "$var number $i one step $dir: $msg"
+            }
+        }
     }
 }
 

@@ -1,8 +1,14 @@
 # The datasheet step (`odax.tcl report <cell>`: tcl/odax/report.tcl and its
 # bench tcl/odax/datasheet.tcl):
-# - for every drawn cell, docs/<cell>.md equals a fresh run of the step,
-#   every line but the one that names the commit, and that line names the
-#   command and a commit;
+# - for every drawn cell, docs/<cell>.md against a fresh run of the step
+#   (the cells' runs side by side), figure by figure: every line but the
+#   one that names the command and commit equal as printed, each table
+#   figure that differs named by its line, row and column; that line names
+#   the command and a commit; on planted copies of each committed datasheet
+#   made here (its first delay halved, one unit of that delay's last digit
+#   up and down, the file cut, a table cell dropped, the "Made by" line
+#   dropped or doubled, an empty and a missing file) the comparison fails,
+#   and on a planted delay it names that figure alone;
 # - for every drawn cell, the static current per input state and
 #   temperature: every state, circuit and temperature of the specification
 #   there, its greatest and mean rows recomputed here, the corner's own
@@ -224,41 +230,229 @@ proc planted_fail {docd ref what} {
 }
 
 # ---------------------------------------------------------------------------
-# Every drawn cell: its committed datasheet equals a fresh run of the step,
-# every line but the one that names the commit, and that line names the
-# command and a commit.  The fresh runs are kept for the cases below.
-array set FRESH {}
+# Every drawn cell: its committed datasheet against a fresh run of the step,
+# figure by figure.  The fresh runs (`report <cell> -out FILE`, every drawn
+# cell of the specification's cell list) go side by side
+# (odax_cmds_side_by_side in tests/lib.tcl); a cell whose netlist with
+# parasitics cannot be made has no run, and its cases fail.
+#
+# The comparison takes every line but the one that names the command and
+# commit ("Made by ...", one in each file), in order; a table figure that
+# differs is named by its line, section, row and column.  The limit is
+# equality as printed, which lies inside the specification's tolerance for
+# a regenerated figure (its liberty_abs terms are five units of the last
+# digit the datasheet prints for each kind: 0.0005 ns against a delay's
+# 0.0001 ns, 0.05 fJ against an energy's 0.01 fJ, 0.5 pW against a
+# leakage's 0.1 pW).
+set ::fresh {}
+set pairs {}
 foreach bc [odax::built_cells] {
-    test report.docs_equal_a_fresh_run.$bc {
-        need_pex $bc
-        set dfile [file join $::t::root docs $bc.md]
-        check {[file isfile $dfile]} "docs/$bc.md is missing"
-        set tmp [file join [odax::build tmp] report_fresh_$bc.md]
-        file delete -force $tmp
-        set r [odax_cmd report $bc -out $tmp]
-        check {[dict get $r rc] == 0} "report $bc failed: [dict get $r err]"
-        set ::FRESH($bc) $tmp
-        set strip {apply {{f} {
-            set out {}
-            foreach l [split [odax::read_file $f] \n] {
-                if {[string match "Made by *" $l]} continue
-                lappend out $l
-            }
-            join $out \n
-        }}}
-        set a [{*}$strip $dfile]
-        set b [{*}$strip $tmp]
-        if {$a ne $b} {
-            set la [split $a \n]; set lb [split $b \n]
-            for {set i 0} {$i < max([llength $la], [llength $lb])} {incr i} {
-                if {[lindex $la $i] ne [lindex $lb $i]} { break }
-            }
-            error "docs/$bc.md differs from a fresh run at line [expr {$i + 2}]: '[lindex $la $i]' / '[lindex $lb $i]'"
-        }
-        set made [lsearch -inline -glob [split [odax::read_file $dfile] \n] "Made by *"]
-        check {[regexp "^Made by `tclsh bin/odax.tcl report $bc` on the tree of commit \[0-9a-f\]{12}\\M" $made]} \
-            "the datasheet does not name its command and commit: '$made'"
+    set f [file join [odax::build tmp] report_fresh_$bc.md]
+    file delete -force $f
+    dict set ::fresh $bc file $f
+    if {[catch {need_pex $bc} msg]} {
+        dict set ::fresh $bc err "no netlist with parasitics of $bc: $msg"
+        continue
     }
+    lappend pairs $bc [list report $bc -out $f]
+}
+set ::fresh_runs [expr {[llength $pairs] ? [odax_cmds_side_by_side report $pairs] : {}}]
+
+# A datasheet file's text; a missing or empty file fails.
+proc doc_text {f what} {
+    if {![file isfile $f]} { error "$what is missing: $f" }
+    set t [odax::read_file $f]
+    if {[string trim $t] eq ""} { error "$what is empty: $f" }
+    return $t
+}
+
+# The text of a cell's fresh datasheet; fails when the cell had no run, its
+# run failed or it wrote no datasheet.
+proc fresh_text {bc} {
+    set fr [dict get $::fresh $bc]
+    if {[dict exists $fr err]} { error [dict get $fr err] }
+    set r [dict get $::fresh_runs $bc]
+    if {[dict get $r rc] != 0} { error "report $bc failed (exit [dict get $r rc]): [string trim [dict get $r out]]" }
+    return [doc_text [dict get $fr file] "the fresh datasheet of $bc"]
+}
+
+# A datasheet's lines but its "Made by" line: each a dict n (its line
+# number), text, where (the section and subsection it lies under), and for
+# a table row its cells (row) and the table's header cells (header).  A
+# text without exactly one "Made by" line fails.
+proc doc_lines {text what} {
+    set out {}
+    set made 0
+    set h2 ""; set h3 ""
+    set hdr {}
+    set intable 0
+    set n 0
+    foreach l [split $text \n] {
+        incr n
+        if {[string match "Made by *" $l]} { incr made; continue }
+        if {[string match "## *" $l]} { set h2 [string range $l 3 end]; set h3 "" }
+        if {[string match "### *" $l]} { set h3 [string range $l 4 end] }
+        set row {}
+        if {[string match "|*" $l]} {
+            set cells [lmap c [lrange [split $l |] 1 end-1] {string trim $c}]
+            if {!$intable} {
+                set hdr $cells
+                set intable 1
+            } elseif {![string match "|---*" $l]} {
+                set row $cells
+            }
+        } else {
+            set intable 0
+        }
+        set where [join [lsearch -all -inline -not -exact [list $h2 $h3] ""] " / "]
+        lappend out [dict create n $n text $l where $where header $hdr row $row]
+    }
+    if {$made != 1} { error "$what has $made lines 'Made by ...', not 1" }
+    return $out
+}
+
+# The name of a table row: its first cell, and the cells after it whose
+# column is a `when`, `other inputs` or `outputs` column.
+proc doc_row_name {header row} {
+    set name [list [lindex $row 0]]
+    foreach h [lrange $header 1 end] c [lrange $row 1 end] {
+        if {$h ni {when {other inputs} outputs}} { break }
+        lappend name $c
+    }
+    return [join $name " | "]
+}
+
+# Misfits of a datasheet's text against a fresh run's (see above): a list,
+# empty when every line but the "Made by" line is equal as printed.  A table
+# row whose cells differ gives one misfit a cell; any other line that
+# differs gives one for the line; a file with more or fewer lines one more.
+proc doc_misfits {doc fresh} {
+    set a [doc_lines $doc "the datasheet"]
+    set b [doc_lines $fresh "the fresh run"]
+    set bad {}
+    foreach x $a y $b {
+        if {$x eq "" || $y eq ""} {
+            lappend bad "the datasheet has [llength $a] lines, the fresh run [llength $b] (the 'Made by' line left out)"
+            break
+        }
+        if {[dict get $x text] eq [dict get $y text]} { continue }
+        set n [dict get $x n]
+        set ra [dict get $x row]
+        set rb [dict get $y row]
+        set h [dict get $x header]
+        set cells {}
+        if {[llength $ra] && [llength $ra] == [llength $rb] && [llength $ra] == [llength $h] && $h eq [dict get $y header]} {
+            foreach ca $ra cb $rb hc $h {
+                if {$ca ne $cb} {
+                    lappend cells "line $n ([dict get $x where]), row '[doc_row_name $h $ra]', column '$hc': the datasheet '$ca', the fresh run '$cb'"
+                }
+            }
+        }
+        if {[llength $cells]} {
+            lappend bad {*}$cells
+        } else {
+            lappend bad "line $n ([dict get $x where]): the datasheet '[dict get $x text]', the fresh run '[dict get $y text]'"
+        }
+    }
+    return $bad
+}
+
+# The "Made by" line of a cell's datasheet names its command and a commit.
+proc made_line_ok {text bc} {
+    set made [lsearch -inline -glob [split $text \n] "Made by *"]
+    return [regexp "^Made by `tclsh bin/odax.tcl report $bc` on the tree of commit \[0-9a-f\]{12}\\M" $made]
+}
+
+# A datasheet's text with one figure planted: the cell's first delay of the
+# first CI corner (the first row of that corner's Delay table, the first
+# `rise` column, which is the cell's own) made `how`: halved, up or down
+# (one unit of its last printed digit each way).  Returns dict text, n (its
+# line number), row, column, old, new.
+proc doc_plant_delay {text how} {
+    set corner [lindex [odax::spec ci_corners] 0]
+    set ls [split $text \n]
+    set at -1
+    set sec 0
+    for {set i 0} {$i < [llength $ls]} {incr i} {
+        set l [lindex $ls $i]
+        if {[string match "## $corner corner *" $l]} { set sec 1; continue }
+        if {$sec && [string match "### Delay *" $l]} { set at $i; break }
+    }
+    if {$at < 0} { error "no Delay table in the $corner corner section" }
+    for {set i $at} {$i < [llength $ls] && ![string match "| arc |*" [lindex $ls $i]]} {incr i} {}
+    set hdr [lmap c [lrange [split [lindex $ls $i] |] 1 end-1] {string trim $c}]
+    set col [lsearch -glob $hdr "* rise"]
+    incr i 2
+    set l [lindex $ls $i]
+    set cells [lrange [split $l |] 1 end-1]
+    set old [string trim [lindex $cells $col]]
+    if {$col < 0 || ![regexp {^[0-9]+\.([0-9]+)$} $old -> frac]} { error "line [expr {$i + 1}] has no delay in a rise column: '$l'" }
+    set d [string length $frac]
+    set u [expr {round($old * 10**$d)}]
+    switch -- $how {
+        halved { set new [format %.${d}f [expr {$old / 2.0}]] }
+        up     { set new [format %.${d}f [expr {($u + 1) / double(10**$d)}]] }
+        down   { set new [format %.${d}f [expr {($u - 1) / double(10**$d)}]] }
+    }
+    if {$new eq $old} { error "the plant '$how' leaves $old as it was" }
+    lset cells $col " $new "
+    lset ls $i "|[join $cells |]|"
+    return [dict create text [join $ls \n] n [expr {$i + 1}] row [doc_row_name $hdr [lmap c $cells {string trim $c}]] \
+                column [lindex $hdr $col] old $old new $new]
+}
+
+foreach bc [odax::built_cells] {
+    test report.docs_equal_a_fresh_run.$bc [list apply {{bc} {
+        set doc [doc_text [file join $::t::root docs $bc.md] "docs/$bc.md"]
+        set m [doc_misfits $doc [fresh_text $bc]]
+        check {![llength $m]} "docs/$bc.md differs from a fresh run in [llength $m] places: [join [lrange $m 0 4] { | }]"
+        check {[made_line_ok $doc $bc]} "docs/$bc.md does not name its command and commit: '[lsearch -inline -glob [split $doc \n] {Made by *}]'"
+    }} $bc]
+
+    # Planted copies of the committed datasheet, made here, against the
+    # fresh run: the cell's first delay halved, and one unit of its last
+    # digit up and down (just past the limit on each side), each give the
+    # one misfit of that figure; the file cut in the middle, that row with
+    # a cell dropped, the "Made by" line dropped or doubled, an empty and a
+    # missing file fail; the "Made by" line without its commit or naming
+    # another cell fails its own check.
+    test report.docs_planted_copy_fails.$bc [list apply {{bc} {
+        set doc [doc_text [file join $::t::root docs $bc.md] "docs/$bc.md"]
+        set fresh [fresh_text $bc]
+        check {[doc_misfits $doc $fresh] eq ""} "docs/$bc.md differs from the fresh run unplanted, so no plant can be judged"
+        foreach how {halved up down} {
+            set p [doc_plant_delay $doc $how]
+            set m [doc_misfits [dict get $p text] $fresh]
+            set want "line [dict get $p n] (* corner */ Delay *), row '[dict get $p row]', column '$bc rise': the datasheet '[dict get $p new]', the fresh run '[dict get $p old]'"
+            check {[llength $m] == 1 && [string match $want [lindex $m 0]]} "$how delay ([dict get $p old] made [dict get $p new]): [llength $m] misfits: [join [lrange $m 0 2] { | }]"
+        }
+        # garbled
+        set p [doc_plant_delay $doc halved]
+        set n [dict get $p n]
+        set ls [split $doc \n]
+        set cut [string range $doc 0 [expr {[string length $doc] / 2}]]
+        check {[llength [doc_misfits $cut $fresh]]} "the datasheet cut in the middle passed"
+        set row [lindex $ls [expr {$n - 1}]]
+        set short [join [lreplace $ls [expr {$n - 1}] [expr {$n - 1}] [regsub {\|[^|]*\|$} $row |]] \n]
+        check {$short ne $doc} "dropping a cell changed nothing"
+        set m [doc_misfits $short $fresh]
+        check {[llength $m] == 1 && [string match "line $n (*): the datasheet '|*" [lindex $m 0]]} "row of line $n with a cell dropped: $m"
+        set nomade [join [lsearch -all -inline -not -glob $ls "Made by *"] \n]
+        check {[string match "*has 0 lines 'Made by ...'*" [must_raise {doc_misfits $nomade $fresh}]]} "no 'Made by' line"
+        set made [lsearch -inline -glob $ls "Made by *"]
+        set twice [string map [list $made "$made\n$made"] $doc]
+        check {[string match "*has 2 lines 'Made by ...'*" [must_raise {doc_misfits $twice $fresh}]]} "two 'Made by' lines"
+        # empty and missing files
+        set f [file join [odax::build tmp] report_planted_$bc.md]
+        odax::write_file $f ""
+        check {[string match "*is empty*" [must_raise {doc_text $f planted}]]} "an empty datasheet was read"
+        file delete -force $f
+        check {[string match "*is missing*" [must_raise {doc_text $f planted}]]} "a missing datasheet was read"
+        # the "Made by" line
+        check {![made_line_ok [regsub { on the tree of commit [0-9a-f]+} $doc ""] $bc]} "a 'Made by' line without its commit passed"
+        set other [expr {$bc eq "odax_ha_1" ? "odax_fa_1" : "odax_ha_1"}]
+        check {![made_line_ok [string map [list "report $bc`" "report $other`"] $doc] $bc]} "a 'Made by' line naming $other passed"
+    }} $bc]
 }
 
 test report.doc_delays_against_liberty {

@@ -4,8 +4,20 @@
 #   DRC array   the same on an abutment array: the cell beside itself and
 #               beside kit cells, two rows sharing a rail (the second
 #               flipped upside down), the cell also mirrored left-right
-#   LVS cell    netgen with the kit setup: the extracted cell against its
-#               hand-written CDL (pins paired by name)
+#   LVS cell    two LVS runs of the cell against its hand-written CDL, both
+#               must match: netgen with the kit setup on Magic's extraction
+#               (pins paired by name), and the kit's KLayout LVS
+#               (run_lvs.py --run_mode=deep) on the cell's GDS; then the
+#               labels, read from KLayout's LVS database: every inner node
+#               that the specification's inner_nodes names for the cell
+#               carries its label on one net of its own (no other label
+#               on it), the net that the comparison pairs with the CDL net
+#               of that name; no net carries two names; and no label names
+#               anything but a port or such a node.  A label on the wrong
+#               metal passes netgen (Magic keeps one name of a net); KLayout
+#               names such a net 'H,VDD' in its LVS database (H|VDD in its
+#               extracted netlist).  The KLayout runs of all cells of the
+#               command go side by side (up to one a CPU).
 #   LVS array   netgen: the array extracted by Magic (labels on the pins of
 #               every odax instance) against a reference netlist that places
 #               the CDL subcircuit by position, in the Verilog model's pin
@@ -23,7 +35,8 @@
 # its array) go into one pack GDS (klayout/drc_pack.py) and ONE run of
 # run_drc.py, in the background while the LVS, XOR and LEF gates of the
 # cells run one after another; each violation is judged in the layout
-# whose cells it is reported in (see DRC below).  A run costs 40 to 100 s
+# whose cells it is reported in, and named by the cell and instances that
+# hold it (see DRC below).  A run costs 40 to 100 s
 # whatever its size: `taskset -c 0-3 tclsh bin/odax.tcl check odax_ha_1`
 # (views built, 4 CPUs of an 8-CPU machine whose other CPUs were busy, DRC
 # on 3 of them) took 48 s wall, where the two concurrent DRC runs of
@@ -42,6 +55,7 @@ namespace eval odax::check {
     # Guards against hung tools (seconds).  Not limits of any check.
     variable drc_timeout 1200
     variable netgen_timeout 300
+    variable klayout_lvs_timeout 300
     # CPUs that the DRC run may use, through taskset, with run_drc.py
     # --mp set to their count (3 parts took 47 s on the six-slot pack of
     # tests/test_30_check.tcl where 2 parts took 73 s, on the same 3
@@ -84,25 +98,32 @@ proc odax::check::main {args} {
 }
 
 # The error line of a check run: empty when every gate of every cell
-# passed, else the cells and their failed gates.
+# passed, else the cells and their failed gates, then for each failed DRC
+# gate the cells and instances that hold its violations (its `held`).
 proc odax::check::summary {cells gates res} {
     set failed {}
+    set held {}
     foreach cell $cells {
         set fg {}
         foreach g $gates {
             if {![dict exists $res $cell $g verdict] || [dict get $res $cell $g verdict] ne "PASS"} {
                 lappend fg [title $g]
+                if {[dict exists $res $cell $g held] && [dict size [dict get $res $cell $g held]]} {
+                    set who [expr {[llength $cells] == 1 ? "" : "$cell "}]
+                    lappend held "$who[title $g]: violations in [held_text [dict get $res $cell $g held]]"
+                }
             }
         }
         if {[llength $fg]} { dict set failed $cell $fg }
     }
     if {![dict size $failed]} { return "" }
+    set tail [expr {[llength $held] ? "; [join $held {; }]" : ""}]
     if {[llength $cells] == 1} {
         set cell [lindex $cells 0]
-        return "check $cell: [join [dict get $failed $cell] {, }] failed (report build/cells/$cell/check.rpt)"
+        return "check $cell: [join [dict get $failed $cell] {, }] failed (report build/cells/$cell/check.rpt)$tail"
     }
     set parts [lmap {c fg} $failed {expr {"$c ([join $fg {, }])"}}]
-    return "check: failed [join $parts {; }] (reports build/cells/<cell>/check.rpt)"
+    return "check: failed [join $parts {; }] (reports build/cells/<cell>/check.rpt)$tail"
 }
 
 proc odax::check::title {g} {
@@ -117,6 +138,7 @@ proc odax::check::kit {} {
     set d [dict create \
         run_drc  [file join $pdk libs.tech klayout tech drc run_drc.py] \
         netgen_setup [file join $pdk libs.tech netgen ihp-sg13g2_setup.tcl] \
+        run_lvs  [file join $pdk libs.tech klayout tech lvs run_lvs.py] \
         gds [file join $pdk libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds] \
         cdl [file join $pdk libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl] \
         lef [file join $pdk libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]]
@@ -135,7 +157,7 @@ proc odax::check::python {} {
 proc odax::check::run {cells gates} {
     odax::need_tool magic netgen timeout
     set kit [kit]
-    if {[lsearch -glob $gates drc*] >= 0 || "xor_kit" in $gates || "lef_pins" in $gates} { python }
+    if {[lsearch -glob $gates drc*] >= 0 || "xor_kit" in $gates || "lef_pins" in $gates || "lvs_cell" in $gates} { python }
     source [file join [odax::root] tcl odax views.tcl]
     # the abutment array also places the other drawn cells (their LEF
     # widths come from their build outputs), so their views are built too
@@ -192,13 +214,17 @@ proc odax::check::run {cells gates} {
     # LVS, the XOR and the LEF pins while DRC runs; an unexpected error
     # still waits for the DRC run before it is raised
     set err [catch {
+        # the kit's KLayout LVS of every cell, side by side
+        if {"lvs_cell" in $gates} { set klvs [klayout_lvs_cells $cells $kit] }
         foreach cell $cells {
             set dir [odax::build cells $cell]
             if {"lvs_cell" in $gates} {
-                dict set res $cell lvs_cell [netgen_gate \
+                set ng [netgen_gate \
                     [file join $dir ${cell}_lvs.spice] $cell \
                     [file join [odax::root] cells $cell $cell.cdl] $cell \
                     [file join $dir lvs_cell] $kit]
+                dict set res $cell lvs_cell [lvs_cell_verdict $ng \
+                    [dict get $klvs $cell klayout] [dict get $klvs $cell labels]]
             }
             if {"lvs_array" in $gates && [dict exists $arrays $cell]} {
                 set adict [dict get $arrays $cell]
@@ -236,9 +262,15 @@ proc odax::check::run {cells gates} {
 # Several layouts (slots, each {name gds top}) go into one kit DRC run:
 # klayout/drc_pack.py copies each slot's top cell with its hierarchy into
 # one GDS, every cell of slot k renamed with the prefix s<k>__, the slots
-# in a row 40 um apart.  The kit deck runs in deep mode and reports each
-# item in the cell where it is found, so the prefix of that cell tells the
-# slot; an item in a cell of no slot (the pack's top) fails every slot.
+# in a row 40 um apart (pack_slots fails the pack when two slots lie
+# closer than twice the latch-up reach of the kit's rule table).  The kit
+# deck runs in deep mode and reports each item in the cell where it is
+# found, so the prefix of that cell tells the slot; an item in a cell of
+# no slot (the pack's top) fails every slot.  Within its slot an item is
+# named by the cell that holds it and that cell's instances in the slot's
+# top (drc_holders): an abutment array also places the other drawn cells,
+# and a fault in one of them fails the array of every cell, so the
+# verdict says whose it is.
 
 # The last `cores` CPUs this process may use, as a taskset list; empty when
 # taskset is missing or fewer CPUs are allowed.
@@ -324,7 +356,7 @@ proc odax::check::drc_slots_start {slots rundir kit} {
         if {$n in $names} { odax::fail "DRC slot $n given twice" }
         lappend names $n
     }
-    set job [dict create rundir $rundir names $names fails {} prefixes {} drc {}]
+    set job [dict create rundir $rundir names $names fails {} prefixes {} slotinfo {} drc {}]
     set packed {}
     foreach s $slots {
         lassign $s name gds top
@@ -341,12 +373,20 @@ proc odax::check::drc_slots_start {slots rundir kit} {
     set why {}
     if {![file isfile $script]} {
         set why "missing $script"
+    } elseif {[catch {pack_gap $kit} gap]} {
+        set why $gap
     } else {
         set rc [odax::run $log [python] $script $gds $pack_top {*}[concat {*}$packed]]
         set map [file rootname $gds].slots
         set maptext [expr {[file isfile $map] ? [odax::read_file $map] : ""}]
-        if {[catch {pack_slots $rc [odax::read_file $log] $maptext [lmap s $packed {lindex $s 0}]} prefixes]} {
+        set ifile [file rootname $gds].insts
+        set pnames [lmap s $packed {lindex $s 0}]
+        if {[catch {pack_slots $rc [odax::read_file $log] $maptext $pnames $gap} prefixes]} {
             set why "drc_pack.py: $prefixes (log $log)"
+        } elseif {![file isfile $ifile]} {
+            set why "drc_pack.py wrote no [file tail $ifile] (log $log)"
+        } elseif {[catch {pack_insts [odax::read_file $ifile] $pnames} insts]} {
+            set why "drc_pack.py: $insts ($ifile)"
         }
     }
     if {$why ne ""} {
@@ -354,26 +394,66 @@ proc odax::check::drc_slots_start {slots rundir kit} {
         return $job
     }
     dict set job prefixes $prefixes
+    foreach s $packed {
+        lassign $s name - top
+        dict set job slotinfo $name [dict create top $top insts [dict get $insts $name]]
+    }
     dict set job drc [drc_start $gds $pack_top [file join $rundir run] $kit]
     return $job
+}
+
+# The least empty space (um) between two slots of a pack: twice the
+# greater of LU_a and LU_b in the kit's DRC rule table (the deck grows the
+# well ties of a layout by that much to judge the latch-up rules, the
+# farthest reach of a rule between the shapes of odax and kit cells;
+# klayout/drc_pack.py), so that no slot's ties reach another slot's
+# devices.  Raises an error when the table or either value is missing.
+proc odax::check::pack_gap {kit} {
+    set json [file join [file dirname [dict get $kit run_drc]] rule_decks sg13g2_tech_default.json]
+    if {![file isfile $json]} { error "missing the kit's DRC rule table $json" }
+    set text [odax::read_file $json]
+    set reach 0.0
+    foreach r {LU_a LU_b} {
+        if {![regexp "\"$r\":\\s*(\[0-9.\]+)" $text -> v] || ![string is double -strict $v] || $v <= 0} {
+            error "no $r in the kit's DRC rule table $json"
+        }
+        set reach [expr {max($reach, $v)}]
+    }
+    return [expr {2.0 * $reach}]
 }
 
 # The slot map that drc_pack.py wrote, read with its exit code and output:
 # dict name -> prefix, one entry a slot in the order given.  Raises an
 # error unless the exit code is 0, the output ends with "drc_pack: PASS",
-# every slot has one line and no prefix starts another.
-proc odax::check::pack_slots {rc out maptext names} {
+# every slot has one line, no prefix starts another and the boxes of every
+# two slots lie at least gap um apart along x or y (pack_gap).
+proc odax::check::pack_slots {rc out maptext names gap} {
     set last [lindex [split [string trim $out] \n] end]
     if {$rc != 0 || $last ne "drc_pack: PASS"} {
         error "exit code $rc, last line: $last"
     }
     set map {}
+    set boxes {}
     foreach line [split [string trim $maptext] \n] {
-        if {![regexp {^slot (\d+) (\S+) prefix (\S+) top (\S+) dx (-?\d+) dy (-?\d+) bbox( -?[0-9.]+){4}$} $line -> k n p]} {
+        if {![regexp {^slot (\d+) (\S+) prefix (\S+) top (\S+) dx (-?\d+) dy (-?\d+) bbox (-?[0-9.]+) (-?[0-9.]+) (-?[0-9.]+) (-?[0-9.]+)$} $line -> k n p - - - x1 y1 x2 y2]} {
             error "unparsed slot line: $line"
         }
         if {[dict exists $map $n]} { error "slot $n listed twice" }
         dict set map $n $p
+        dict set boxes $n [list $x1 $y1 $x2 $y2]
+    }
+    # the space between every two slots, against the least (the boxes
+    # are written to 0.001 um)
+    set bnames [dict keys $boxes]
+    for {set i 0} {$i < [llength $bnames]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $bnames]} {incr j} {
+            lassign [dict get $boxes [lindex $bnames $i]] a1 b1 a2 b2
+            lassign [dict get $boxes [lindex $bnames $j]] c1 d1 c2 d2
+            set sep [expr {max($c1 - $a2, $a1 - $c2, $d1 - $b2, $b1 - $d2)}]
+            if {$sep < $gap - 0.0005} {
+                error "slots [lindex $bnames $i] and [lindex $bnames $j] lie [format %.3f $sep] um apart, less than $gap um (twice the kit's latch-up reach)"
+            }
+        }
     }
     if {[dict keys $map] ne $names} {
         error "slots listed {[dict keys $map]}, not {$names}"
@@ -384,6 +464,26 @@ proc odax::check::pack_slots {rc out maptext names} {
         }
     }
     return $map
+}
+
+# The instances in each slot's top that drc_pack.py listed ("inst NAME
+# INST CELL X1 Y1 X2 Y2"): dict name -> list of {inst cell x1 y1 x2 y2},
+# an entry (maybe empty) for every slot of names.  Raises an error on a
+# line that does not parse, a slot not in names or an instance twice.
+proc odax::check::pack_insts {text names} {
+    set out {}
+    foreach n $names { dict set out $n {} }
+    set num {(-?[0-9]+(?:\.[0-9]+)?)}
+    set lines [expr {[string trim $text] eq "" ? {} : [split [string trim $text] \n]}]
+    foreach line $lines {
+        if {![regexp "^inst (\\S+) (\\S+) (\\S+) $num $num $num $num\$" $line -> n i c x1 y1 x2 y2]} {
+            error "unparsed instance line: $line"
+        }
+        if {![dict exists $out $n]} { error "instance line of no slot: $line" }
+        if {[lsearch -exact -index 0 [dict get $out $n] $i] >= 0} { error "instance $i of slot $n listed twice" }
+        dict lappend out $n [list $i $c $x1 $y1 $x2 $y2]
+    }
+    return $out
 }
 
 # Waits for the run of a drc_slots_start job.  Returns dict name -> verdict
@@ -398,8 +498,9 @@ proc odax::check::drc_slots_finish {job} {
                 dict set v $name [dict create verdict FAIL rc [dict get $r rc] detail [dict get $r error]]
             }
         } else {
+            set info [expr {[dict exists $job slotinfo] ? [dict get $job slotinfo] : {}}]
             set v [drc_slot_verdicts [dict get $r rc] [odax::read_file [dict get $r db]] \
-                [dict get $r logtext] [dict get $r db] $prefixes]
+                [dict get $r logtext] [dict get $r db] $prefixes $info]
         }
     }
     set out {}
@@ -420,10 +521,15 @@ proc odax::check::drc_slots {slots rundir kit} {
 }
 
 # The verdict of each slot of one run, from its exit code, its report
-# text, its log and the slot prefixes (dict name -> prefix).  Each item
-# goes to the slot whose prefix starts its cell name; a report that does
-# not parse, or an item in a cell of no slot, fails every slot.
-proc odax::check::drc_slot_verdicts {rc text logtext db prefixes} {
+# text, its log, the slot prefixes (dict name -> prefix) and what the pack
+# placed (slotinfo: dict name -> {top TOP insts {{inst cell x1 y1 x2 y2}
+# ...}}, drc_pack.py's .insts; a slot without an entry is named by cells
+# alone).  Each item goes to the slot whose prefix starts its cell name; a
+# report that does not parse, or an item in a cell of no slot, fails every
+# slot.  A failed slot's detail ends with each item's rule, count and the
+# cell and instances that hold it (drc_holders), and its verdict carries
+# them all as `held` (dict cell -> instances).
+proc odax::check::drc_slot_verdicts {rc text logtext db prefixes {slotinfo {}}} {
     set out {}
     if {[catch {drc_parse $text} rep]} {
         dict for {name p} $prefixes {
@@ -432,9 +538,11 @@ proc odax::check::drc_slot_verdicts {rc text logtext db prefixes} {
         return $out
     }
     set own {}
-    dict for {name p} $prefixes { dict set own $name {} }
+    set where {}
+    set held {}
+    dict for {name p} $prefixes { dict set own $name {}; dict set where $name {}; dict set held $name {} }
     set stray {}
-    foreach rule [dict get $rep items] cell [dict get $rep cells] {
+    foreach rule [dict get $rep items] cell [dict get $rep cells] box [dict get $rep boxes] {
         set slot {}
         dict for {name p} $prefixes {
             if {[string first $p $cell] == 0} { set slot $name; break }
@@ -443,13 +551,36 @@ proc odax::check::drc_slot_verdicts {rc text logtext db prefixes} {
             dict incr stray "$cell $rule"
         } else {
             dict lappend own $slot $rule
+            # the cell and instances that hold the item
+            set holder [string range $cell [string length [dict get $prefixes $slot]] end]
+            set top $holder
+            set insts {}
+            if {[dict exists $slotinfo $slot]} {
+                set top [dict get $slotinfo $slot top]
+                set insts [dict get $slotinfo $slot insts]
+            }
+            set h [drc_holders $holder $top $insts $box]
+            # items of one rule held by the same cells count together
+            set w [dict get $where $slot]
+            set key [list $rule [dict keys $h]]
+            set e [expr {[dict exists $w $key] ? [dict get $w $key] : {n 0 held {}}}]
+            dict incr e n
+            dict set e held [held_merge [dict get $e held] $h]
+            dict set w $key $e
+            dict set where $slot $w
+            dict set held $slot [held_merge [dict get $held $slot] $h]
         }
     }
     set total [llength [dict get $rep items]]
     dict for {name p} $prefixes {
         set items [dict get $own $name]
-        set v [drc_verdict $rc [dict replace $rep items $items cells {}] $logtext $db \
+        set v [drc_verdict $rc [dict replace $rep items $items cells {} boxes {}] $logtext $db \
             [expr {$total - [llength $items]}]]
+        if {[llength $items]} {
+            set ws [lmap {k e} [dict get $where $name] {expr {"[lindex $k 0] x[dict get $e n] in [held_text [dict get $e held]]"}}]
+            dict set v detail "[dict get $v detail]; [join $ws {, }]"
+            dict set v held [dict get $held $name]
+        }
         if {[dict size $stray]} {
             set n 0
             set what {}
@@ -466,9 +597,63 @@ proc odax::check::drc_slot_verdicts {rc text logtext db prefixes} {
     return $out
 }
 
+# The cells and instances that hold one item of a slot: dict cell ->
+# instance names (sorted; empty for a cell that the slot's top does not
+# place).  holder: the cell the item is reported in, without the slot's
+# prefix; top: the slot's top cell; insts: the instances of that top
+# ({inst cell x1 y1 x2 y2}, drc_pack.py's .insts); box: the item's extent
+# in the holder's own frame ({x1 y1 x2 y2} um, {} when the report gave
+# none).  An item in a cell that the top places is held by that cell, in
+# each of its instances; an item in the top itself by the instances whose
+# box its box meets (the kit deck reports there an item that depends on
+# the instance's surroundings or orientation), or by the top when it meets
+# none.
+proc odax::check::drc_holders {holder top insts box} {
+    set out {}
+    if {$holder ne $top} {
+        set names {}
+        foreach i $insts {
+            if {[lindex $i 1] eq $holder} { lappend names [lindex $i 0] }
+        }
+        dict set out $holder [lsort -dictionary $names]
+        return $out
+    }
+    if {[llength $box] == 4} {
+        lassign $box x1 y1 x2 y2
+        foreach i $insts {
+            lassign $i n c a b e f
+            if {$x1 <= $e && $a <= $x2 && $y1 <= $f && $b <= $y2} { dict lappend out $c $n }
+        }
+    }
+    if {![dict size $out]} { return [dict create $holder {}] }
+    dict for {c is} $out { dict set out $c [lsort -dictionary $is] }
+    return $out
+}
+
+# Two dicts cell -> instances merged: every cell of either, with the
+# instances of both (sorted, each once).
+proc odax::check::held_merge {a b} {
+    dict for {c is} $b {
+        set old [expr {[dict exists $a $c] ? [dict get $a $c] : {}}]
+        dict set a $c [lsort -dictionary -unique [concat $old $is]]
+    }
+    return $a
+}
+
+# "cell (inst, inst) and cell ..." of a dict cell -> instances.
+proc odax::check::held_text {held} {
+    set parts {}
+    dict for {c is} $held {
+        lappend parts [expr {[llength $is] ? "$c ([join $is {, }])" : $c}]
+    }
+    return [join $parts { and }]
+}
+
 # A KLayout report database: dict categories (the rule names it lists,
-# i.e. the rules the deck ran), items (a rule name per violation) and
-# cells (the cell each item is reported in, in the order of items).
+# i.e. the rules the deck ran), items (a rule name per violation), cells
+# (the cell each item is reported in, in the order of items) and boxes
+# (each item's extent {x1 y1 x2 y2} in um over the points of its values,
+# in its cell's frame; {} for an item whose values hold no point).
 # Raises an error when the text is not a whole report.
 proc odax::check::drc_parse {text} {
     if {![regexp {<report-database>} $text] || ![regexp {</report-database>\s*$} $text]} {
@@ -483,6 +668,8 @@ proc odax::check::drc_parse {text} {
     if {$opens != $closes} { error "report database items are cut ($opens opened, $closes closed)" }
     set rules {}
     set cells {}
+    set boxes {}
+    set num {-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
     foreach {- item} [regexp -all -inline {<item>(.*?)</item>} $body] {
         if {![regexp {<category>'?([^<']*)'?</category>} $item -> rule]} {
             error "report database item without a category"
@@ -492,6 +679,18 @@ proc odax::check::drc_parse {text} {
         }
         lappend rules $rule
         lappend cells [string trim $cell]
+        set box {}
+        foreach {- vals} [regexp -all -inline {<value>([^<]*)</value>} $item] {
+            foreach {- x y} [regexp -all -inline "($num),($num)" $vals] {
+                if {![llength $box]} {
+                    set box [list $x $y $x $y]
+                } else {
+                    lassign $box a b c d
+                    set box [list [expr {min($a, $x)}] [expr {min($b, $y)}] [expr {max($c, $x)}] [expr {max($d, $y)}]]
+                }
+            }
+        }
+        lappend boxes $box
     }
     if {[llength $rules] != $opens} { error "report database items could not all be read" }
     # the rule categories: every <category><name> before the cells section
@@ -502,7 +701,7 @@ proc odax::check::drc_parse {text} {
     foreach {- name} [regexp -all -inline {<category>\s*<name>([^<]*)</name>} $head] {
         lappend cats [string trim $name "' "]
     }
-    return [dict create categories $cats items $rules cells $cells]
+    return [dict create categories $cats items $rules cells $cells boxes $boxes]
 }
 
 # Rule groups that the kit deck runs on any layout, as the category name
@@ -614,6 +813,352 @@ proc odax::check::netgen_verdict {text} {
         return [dict create verdict FAIL detail "final result: $final"]
     }
     return [dict create verdict PASS detail "circuits match uniquely, no property errors"]
+}
+
+# ---------------------------------------------------------------------------
+# LVS (the kit's KLayout deck) and the labels of the inner nodes
+# The cell's LVS verdict: netgen's, KLayout's and the labels', each from a
+# run of its own; it passes only when all three pass, and its detail names
+# the ones that failed first.
+proc odax::check::lvs_cell_verdict {netgen klayout labels} {
+    set failed {}
+    set passed {}
+    foreach {name v} [list netgen $netgen KLayout $klayout labels $labels] {
+        if {![dict exists $v verdict] || ![dict exists $v detail]} {
+            lappend failed "$name: no verdict"
+        } elseif {[dict get $v verdict] eq "PASS"} {
+            lappend passed "$name: [dict get $v detail]"
+        } else {
+            lappend failed "$name: [dict get $v detail]"
+        }
+    }
+    if {![llength $failed]} {
+        return [dict create verdict PASS detail [join $passed {; }]]
+    }
+    set d "failed [join $failed {; }]"
+    if {[llength $passed]} { append d " | passed [join $passed {; }]" }
+    return [dict create verdict FAIL detail $d]
+}
+
+# The kit's KLayout LVS (run_lvs.py --run_mode=deep) of each cell: its GDS
+# from the views step against its CDL, in build/cells/<cell>/lvs_klayout/,
+# the cells side by side (odax::run_jobs, as many at once as CPUs this
+# process may use), then the labels read from each run's LVS database.
+# Returns dict cell -> {klayout <verdict dict> labels <verdict dict>}.
+proc odax::check::klayout_lvs_cells {cells kit} {
+    variable klayout_lvs_timeout
+    set py [python]
+    set items {}
+    set out {}
+    foreach cell $cells {
+        set dir [odax::build cells $cell lvs_klayout]
+        file delete -force $dir
+        file mkdir $dir
+        set gds [file join [odax::root] build cells $cell $cell.gds]
+        set cdl [file join [odax::root] cells $cell $cell.cdl]
+        set missing {}
+        foreach f [list $gds $cdl [dict get $kit run_lvs]] {
+            if {![file isfile $f]} { lappend missing $f }
+        }
+        if {[llength $missing]} {
+            set v [dict create verdict FAIL detail "missing [join $missing {, }]"]
+            dict set out $cell [dict create klayout $v labels [dict create verdict FAIL detail "no KLayout LVS run"]]
+            continue
+        }
+        lappend items [dict create key $cell dir $dir log [file join $dir run_lvs.out] \
+            cmd [list $py [dict get $kit run_lvs] --layout=$gds --netlist=$cdl \
+                     --topcell=$cell --run_mode=deep --run_dir=[file join $dir run]]]
+    }
+    set jr {}
+    if {[llength $items]} {
+        set jr [odax::run_jobs $items [odax::cpus] $klayout_lvs_timeout]
+    }
+    foreach it $items {
+        set cell [dict get $it key]
+        set log [dict get $it log]
+        set rc [dict get $jr $cell rc]
+        set text [expr {[file isfile $log] ? [odax::read_file $log] : ""}]
+        set kv [klayout_lvs_verdict $rc $text]
+        if {[dict get $kv verdict] eq "PASS"} {
+            dict set kv detail "[dict get $kv detail] in [format %.1f [dict get $jr $cell seconds]] s"
+        }
+        set rundir [file join [dict get $it dir] run]
+        set dbs [glob -nocomplain -directory $rundir *.lvsdb]
+        if {[llength $dbs] != 1} {
+            set lv [dict create verdict FAIL detail "[llength $dbs] KLayout LVS databases in $rundir, not one (exit code $rc)"]
+        } else {
+            set dbtext [odax::read_file [lindex $dbs 0]]
+            set lv [label_gate $cell $dbtext [lindex $dbs 0]]
+            # a failed comparison: the first error that KLayout logged for
+            # the cell
+            if {[dict get $kv verdict] ne "PASS" && ![catch {lvsdb_parse $dbtext $cell} db]} {
+                set errs [lsearch -all -inline -index 0 [dict get $db log] E]
+                if {[llength $errs]} {
+                    dict set kv detail "[dict get $kv detail]; KLayout's first error: [lindex $errs 0 1]"
+                }
+            }
+        }
+        dict set out $cell [dict create klayout $kv labels $lv]
+    }
+    return $out
+}
+
+# Verdict from the output of run_lvs.py (stdout and stderr together) and
+# its exit code.  The script exits 0 on a mismatch, so the text decides
+# too: exit code 0, exactly one summary table whose Status is PASS, whose
+# Outcome is "Comparison mode: PASS (netlists match)." and whose Errors
+# are 0, KLayout's "Congratulations! Netlists match." line and no "Netlists
+# don't match" line.
+proc odax::check::klayout_lvs_verdict {rc text} {
+    set st [regexp -all -inline -line {\|\s*Status\s*\|\s*(\S+)\s*\|} $text]
+    if {[llength $st] != 2} {
+        return [dict create verdict FAIL detail "run_lvs.py output has [expr {[llength $st] / 2}] Status rows, not one (exit code $rc)"]
+    }
+    set status [lindex $st 1]
+    if {![regexp -line {\|\s*Outcome\s*\|\s*(.*?)\s*\|\s*$} $text -> outcome]} {
+        return [dict create verdict FAIL detail "run_lvs.py output has no Outcome row (exit code $rc)"]
+    }
+    if {![regexp -line {\|\s*Errors\s*\|\s*(\d+)\s*\|} $text -> errs]} {
+        return [dict create verdict FAIL detail "run_lvs.py output has no Errors row (exit code $rc)"]
+    }
+    if {$status ne "PASS" || $outcome ne "Comparison mode: PASS (netlists match)."} {
+        return [dict create verdict FAIL detail "status [string tolower $status], outcome: $outcome, exit code $rc"]
+    }
+    if {$errs != 0} {
+        return [dict create verdict FAIL detail "$errs errors in run_lvs.py's summary, exit code $rc"]
+    }
+    if {![regexp {Congratulations! Netlists match\.} $text]} {
+        return [dict create verdict FAIL detail "KLayout's 'Netlists match' line is missing, exit code $rc"]
+    }
+    if {[regexp {Netlists don't match} $text]} {
+        return [dict create verdict FAIL detail "KLayout says the netlists do not match, exit code $rc"]
+    }
+    if {$rc != 0} {
+        return [dict create verdict FAIL detail "run_lvs.py exit code $rc"]
+    }
+    return [dict create verdict PASS detail "netlists match (kit run_lvs.py, 0 errors)"]
+}
+
+# A KLayout LVS database (the text of a .lvsdb file) read into a tree:
+# each item {w <word>} or {g <key> <items>} for a group `key(...)`; names
+# in quotes are unquoted.  Raises an error on text that is not such a
+# database, on unbalanced brackets and on characters outside its syntax
+# (KLayout's format: words, quoted names, brackets, commas and white
+# space; comment lines start with #).
+proc odax::check::lvsdb_tree {text} {
+    if {![string match "#%lvsdb-klayout*" $text]} {
+        error "not a KLayout LVS database (no #%lvsdb-klayout line)"
+    }
+    regsub -all -line {^[ \t]*#.*$} $text {} text
+    set re {'(?:[^'\\]|\\.)*'|"(?:[^"\\]|\\.)*"|[()]|[^\s(),'"]+}
+    set stack {}
+    set cur {}
+    set prev -1
+    set prevword 0
+    foreach pair [regexp -all -inline -indices $re $text] {
+        lassign $pair a b
+        set gap [string range $text [expr {$prev + 1}] [expr {$a - 1}]]
+        if {![regexp {^[\s,]*$} $gap]} {
+            error "unreadable text at character [expr {$prev + 1}]: [string range $gap 0 30]"
+        }
+        set tok [string range $text $a $b]
+        if {$tok eq "("} {
+            set key ""
+            if {$prevword && $prev == $a - 1} {
+                set key [lindex $cur end 1]
+                set cur [lrange $cur 0 end-1]
+            }
+            lappend stack [list $key $cur]
+            set cur {}
+            set prevword 0
+        } elseif {$tok eq ")"} {
+            if {![llength $stack]} { error "a ')' with no '(' at character $a" }
+            lassign [lindex $stack end] key parent
+            set stack [lrange $stack 0 end-1]
+            lappend parent [list g $key $cur]
+            set cur $parent
+            set prevword 0
+        } elseif {[string index $tok 0] in {' \"}} {
+            lappend cur [list w [regsub -all {\\(.)} [string range $tok 1 end-1] {\1}]]
+            set prevword 0
+        } else {
+            lappend cur [list w $tok]
+            set prevword 1
+        }
+        set prev $b
+    }
+    if {![regexp {^[\s,]*$} [string range $text [expr {$prev + 1}] end]]} {
+        error "unreadable text at character [expr {$prev + 1}]"
+    }
+    if {[llength $stack]} { error "cut: [llength $stack] groups not closed" }
+    return $cur
+}
+
+# The groups with key `key` among items.
+proc odax::check::lvsdb_groups {items key} {
+    set out {}
+    foreach it $items {
+        if {[lindex $it 0] eq "g" && [lindex $it 1] eq $key} { lappend out [lindex $it 2] }
+    }
+    return $out
+}
+
+# The one group with key `key` among items (its items); raises an error
+# naming `what` unless there is exactly one.
+proc odax::check::lvsdb_one {items key what} {
+    set g [lvsdb_groups $items $key]
+    if {[llength $g] != 1} { error "[llength $g] $what sections, not one" }
+    return [lindex $g 0]
+}
+
+# The word of item i of a group's items, or "" when it is a group (an
+# empty id "()") or missing.
+proc odax::check::lvsdb_word {items i} {
+    set it [lindex $items $i]
+    return [expr {[lindex $it 0] eq "w" ? [lindex $it 1] : ""}]
+}
+
+# The circuit `name` among the X groups of items (nocase: the reference
+# netlist's names are upper case); raises an error unless there is one.
+proc odax::check::lvsdb_circuit {items name what {nocase 0}} {
+    set found {}
+    foreach x [lvsdb_groups $items X] {
+        set n [lvsdb_word $x 0]
+        if {$n eq $name || ($nocase && [string equal -nocase $n $name])} { lappend found $x }
+    }
+    if {[llength $found] != 1} { error "[llength $found] circuits $name in the $what, not one" }
+    return [lindex $found 0]
+}
+
+# The nets of a KLayout LVS database for one cell: dict
+#   lnets  layout net id -> {name <KLayout's net name> labels <label texts>}
+#   snets  reference (CDL) net id -> name
+#   pairs  layout net id -> {<CDL net id or ""> <status>} (the comparison's
+#          cross-reference: status 1 is a match)
+#   log    the comparison's log entries for the cell: {<level E, W or I>
+#          <message>} each
+# Raises an error when a section, the cell's circuit in it, or a net's id
+# is missing.
+proc odax::check::lvsdb_parse {text cell} {
+    set top [lvsdb_tree $text]
+    set lay [lvsdb_circuit [lvsdb_one $top J "layout netlist (J)"] $cell "layout netlist"]
+    set ref [lvsdb_circuit [lvsdb_one $top H "reference netlist (H)"] $cell "reference netlist" 1]
+    set xr [lvsdb_circuit [lvsdb_one $top Z "cross-reference (Z)"] $cell "cross-reference"]
+    set lnets {}
+    foreach n [lvsdb_groups $lay N] {
+        set id [lvsdb_word $n 0]
+        if {![string is integer -strict $id]} { error "a layout net of $cell without an id" }
+        set name ""
+        foreach i [lvsdb_groups $n I] { set name [lvsdb_word $i 0] }
+        set labels {}
+        foreach j [lvsdb_groups $n J] {
+            set t [lvsdb_word $j 1]
+            if {$t eq ""} { error "a label of layout net $id of $cell without its text" }
+            lappend labels $t
+        }
+        dict set lnets $id [dict create name $name labels $labels]
+    }
+    if {![dict size $lnets]} { error "the layout netlist of $cell has no net" }
+    set snets {}
+    foreach n [lvsdb_groups $ref N] {
+        set id [lvsdb_word $n 0]
+        if {![string is integer -strict $id]} { error "a CDL net of $cell without an id" }
+        set name ""
+        foreach i [lvsdb_groups $n I] { set name [lvsdb_word $i 0] }
+        dict set snets $id $name
+    }
+    if {![dict size $snets]} { error "the reference netlist of $cell has no net" }
+    set log {}
+    foreach l [lvsdb_groups $xr L] {
+        foreach m [lvsdb_groups $l M] {
+            set msg ""
+            foreach b [lvsdb_groups $m B] { set msg [lvsdb_word $b 0] }
+            lappend log [list [lvsdb_word $m 0] $msg]
+        }
+    }
+    set pairs {}
+    foreach z [lvsdb_groups $xr Z] {
+        foreach n [lvsdb_groups $z N] {
+            set l [lvsdb_word $n 0]
+            set s [lvsdb_word $n 1]
+            if {$l eq ""} { continue }
+            if {![dict exists $lnets $l]} { error "the cross-reference names layout net $l, which the layout netlist of $cell lacks" }
+            if {$s ne "" && ![dict exists $snets $s]} { error "the cross-reference names CDL net $s, which the reference netlist of $cell lacks" }
+            dict set pairs $l [list $s [lvsdb_word $n 2]]
+        }
+    }
+    return [dict create lnets $lnets snets $snets pairs $pairs log $log]
+}
+
+# The labels gate of a cell: its LVS database text (path: for messages),
+# the ports of its CDL's .subckt line and the specification's inner_nodes
+# entry for it.  A missing entry or an unreadable database fails.
+proc odax::check::label_gate {cell text path} {
+    if {[catch {odax::spec inner_nodes $cell} inner]} {
+        return [dict create verdict FAIL detail "specification: $inner"]
+    }
+    set cdl [file join [odax::root] cells $cell $cell.cdl]
+    if {[catch {odax::views::subckt_ports [odax::read_file $cdl] $cell "CDL of $cell"} ports]} {
+        return [dict create verdict FAIL detail $ports]
+    }
+    if {[catch {lvsdb_parse $text $cell} db]} {
+        return [dict create verdict FAIL detail "KLayout LVS database $path: $db"]
+    }
+    return [label_verdict $db $ports $inner]
+}
+
+# Labels against the ports and the named inner nodes (db from
+# lvsdb_parse).  Fails when a net carries two label texts (KLayout's
+# `A|B` net names), a label text lies on two nets, a label names neither
+# a port nor a named inner node, or a named inner node is a port, is no
+# net of the CDL, has no label, or labels a net that the comparison does
+# not pair (status 1) with the CDL net of its name.
+proc odax::check::label_verdict {db ports inner} {
+    set bad {}
+    set where {}
+    dict for {lid n} [dict get $db lnets] {
+        set texts [lsort -unique [dict get $n labels]]
+        if {[llength $texts] > 1} {
+            lappend bad "one net carries the labels [join $texts {, }] (KLayout's net '[dict get $n name]')"
+        }
+        foreach t $texts { dict lappend where $t $lid }
+    }
+    dict for {t lids} $where {
+        if {[llength $lids] > 1} { lappend bad "label $t lies on [llength $lids] nets" }
+        if {$t ni $ports && $t ni $inner} {
+            lappend bad "label $t names neither a port of the CDL nor an inner node of the specification"
+        }
+    }
+    set snames {}
+    dict for {sid name} [dict get $db snets] { dict set snames [string toupper $name] $sid }
+    foreach n $inner {
+        if {$n in $ports} { lappend bad "inner node $n is a port of the CDL"; continue }
+        if {![dict exists $snames [string toupper $n]]} { lappend bad "the CDL has no net $n" }
+        if {![dict exists $where $n]} { lappend bad "inner node $n has no label in the layout"; continue }
+        set lids [dict get $where $n]
+        if {[llength $lids] != 1} { continue }
+        set lid [lindex $lids 0]
+        if {![dict exists $db pairs $lid]} {
+            lappend bad "the net labelled $n is in no pair of the comparison"
+            continue
+        }
+        lassign [dict get $db pairs $lid] sid status
+        if {$sid eq ""} {
+            lappend bad "the net labelled $n is paired with no CDL net"
+        } elseif {![string equal -nocase [dict get $db snets $sid] $n]} {
+            lappend bad "the net labelled $n is paired with the CDL's net [dict get $db snets $sid]"
+        } elseif {$status ne "1"} {
+            lappend bad "the net labelled $n is paired with the CDL's $n with status '$status', not a match (1)"
+        }
+    }
+    if {[llength $bad]} {
+        return [dict create verdict FAIL detail [join $bad {; }]]
+    }
+    set nl [dict size $where]
+    if {![llength $inner]} {
+        return [dict create verdict PASS detail "the specification names no inner node; $nl label names, each on one net of its own"]
+    }
+    return [dict create verdict PASS detail "inner nodes [join $inner {, }] each labelled on its own net, paired with the CDL's; $nl label names, each on one net of its own"]
 }
 
 # ---------------------------------------------------------------------------
@@ -904,6 +1449,9 @@ proc odax::check::report {cell gates res} {
     lappend lines "layouts of the other cells of the same command), each violation judged in the"
     lappend lines "layout whose cells it is reported in; netgen with the kit setup on the cell (pins"
     lappend lines "by name) and on the array (the CDL placed by position in the Verilog pin order);"
+    lappend lines "on the cell also the kit's KLayout LVS (run_lvs.py --run_mode=deep, the GDS against the"
+    lappend lines "CDL; both runs must match) and its labels: each inner node of the specification's"
+    lappend lines "inner_nodes on one net of its own, paired with the CDL net of its name, no net with two names;"
     lappend lines "klayout/kit_xor.py: Activ, GatPoly, Metal1 XOR against every kit cell;"
     lappend lines "klayout/lef_pins.py: every port of the CDL's .subckt line is a PIN of the"
     lappend lines "committed LEF, with no other PIN, each on the Metal1 shape carrying its label."

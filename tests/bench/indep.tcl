@@ -157,13 +157,25 @@ proc bench::indep::trow {entry lib bench ok} {
     return [dict create entry $entry lib $lib bench $bench tol - ok $ok]
 }
 
+# The allowed difference of a Liberty figure from a bench figure (value),
+# by the kind of entry, from the specification's tolerance entries: time
+# (delays, transitions; ns): the larger of resim_rel and resim_abs_ns;
+# energy (internal energy; pJ): the larger of indep_energy_rel and
+# liberty_abs energy; cap (input capacitance, rise and fall capacitance;
+# pF): indep_cap_rel; cap_range (the ends of a capacitance range; pF):
+# indep_cap_range_rel; leak (leakage; pW): indep_leak_rel.
 proc bench::indep::tol {kind value} {
+    set t [odax::spec tolerance]
     switch $kind {
         time {
-            set rel [odax::spec tolerance resim_rel]
-            set abs [odax::spec tolerance resim_abs_ns]
-            return [expr {max($rel * abs($value), $abs)}]
+            return [expr {max([dict get $t resim_rel] * abs($value), [dict get $t resim_abs_ns])}]
         }
+        energy {
+            return [expr {max([dict get $t indep_energy_rel] * abs($value), [dict get $t liberty_abs energy])}]
+        }
+        cap { return [expr {[dict get $t indep_cap_rel] * abs($value)}] }
+        cap_range { return [expr {[dict get $t indep_cap_range_rel] * abs($value)}] }
+        leak { return [expr {[dict get $t indep_leak_rel] * abs($value)}] }
         default { bench::fail "no tolerance kind $kind" }
     }
 }
@@ -287,7 +299,7 @@ proc bench::indep::rowtext {r} {
     set l [dict get $r lib]; set b [dict get $r bench]; set t [dict get $r tol]
     if {[string is double -strict $l] && [string is double -strict $b]} {
         set d [expr {$b != 0 ? 100.0 * ($l - $b) / abs($b) : 0}]
-        return [format "%-44s lib %10.6g bench %10.6g diff %+6.1f%% tol %.3g %s" \
+        return [format "%-44s lib %10.6g bench %10.6g diff %+8.4f%% tol %.3g %s" \
                     [dict get $r entry] $l $b $d $t [expr {[dict get $r ok] ? "ok" : "FAIL"}]]
     }
     return [format "%-44s lib %s bench %s %s" [dict get $r entry] $l $b [expr {[dict get $r ok] ? "ok" : "FAIL"}]]
@@ -297,10 +309,6 @@ proc bench::indep::report {rows} {
     set out {}
     foreach r $rows { lappend out [rowtext $r] }
     return [join $out \n]
-}
-
-proc bench::indep::reltol {key value} {
-    return [expr {[odax::spec tolerance $key] * abs($value)}]
 }
 
 # Internal power groups under the output pins at one point: rise_power and
@@ -339,8 +347,7 @@ proc bench::indep::check_power {lib cellname cell res vdd slew load} {
                 }
                 set b [expr {[tcl::mathop::+ {*}$es] / [llength $es]}]
                 set lv [bench::lib::at [bench::lib::table $lib [lindex $tg 0]] $slew $load]
-                set tl [expr {max([reltol resim_energy_rel $b], [dict get [odax::spec tolerance liberty_abs] energy])}]
-                lappend rows [row "$tag: ${dir}_power" $lv $b $tl]
+                lappend rows [row "$tag: ${dir}_power" $lv $b [tol energy $b]]
             }
         }
     }
@@ -396,8 +403,7 @@ proc bench::indep::check_passive {lib cellname cell res vdd slew load} {
                 set l [dict get $es $dir]
                 set b [expr {[tcl::mathop::+ {*}$l] / [llength $l]}]
                 set lv [bench::lib::at1 [bench::lib::table1 $lib [lindex $tg 0]] $slew]
-                set tl [expr {max([reltol resim_energy_rel $b], [dict get [odax::spec tolerance liberty_abs] energy])}]
-                lappend rows [row "$tag: ${dir}_power" $lv $b $tl]
+                lappend rows [row "$tag: ${dir}_power" $lv $b [tol energy $b]]
             }
         }
         # every state whose edges switch no output, named once
@@ -442,7 +448,7 @@ proc bench::indep::check_caps {lib cellname cell res vdd slew load} {
             set l [dict get $want $attr]
             set b [expr {[tcl::mathop::+ {*}$l] / [llength $l]}]
             set lv [bench::lib::num $pg $attr]
-            lappend rows [row "$pin: $attr" $lv $b [reltol resim_cap_rel $b]]
+            lappend rows [row "$pin: $attr" $lv $b [tol cap $b]]
         }
         # ranges: least and greatest over the side states
         foreach ed {rise fall} {
@@ -456,8 +462,8 @@ proc bench::indep::check_caps {lib cellname cell res vdd slew load} {
             set l [dict get $caps $ed]
             set bmin [tcl::mathfunc::min {*}$l]
             set bmax [tcl::mathfunc::max {*}$l]
-            lappend rows [row "$pin: $attr least" [lindex $rg 0] $bmin [reltol resim_cap_rel $bmin]]
-            lappend rows [row "$pin: $attr greatest" [lindex $rg 1] $bmax [reltol resim_cap_rel $bmax]]
+            lappend rows [row "$pin: $attr least" [lindex $rg 0] $bmin [tol cap_range $bmin]]
+            lappend rows [row "$pin: $attr greatest" [lindex $rg 1] $bmax [tol cap_range $bmax]]
         }
     }
     return $rows
@@ -494,7 +500,7 @@ proc bench::indep::check_leak {lib cellname cell leak} {
             continue
         }
         set b [expr {[tcl::mathop::+ {*}$ps] / [llength $ps]}]
-        lappend rows [row "leakage when $when" $lv $b [reltol leak_rel $b]]
+        lappend rows [row "leakage when $when" $lv $b [tol leak $b]]
     }
     dict for {key d} $leak {
         set n [expr {[dict exists $cover $key] ? [dict get $cover $key] : 0}]
@@ -507,6 +513,6 @@ proc bench::indep::check_leak {lib cellname cell leak} {
     set bs {}
     dict for {key d} $leak { lappend bs [dict get $d power_pw] }
     set bmean [expr {[tcl::mathop::+ {*}$bs] / [llength $bs]}]
-    lappend rows [row "cell_leakage_power" $cl $bmean [reltol leak_rel $bmean]]
+    lappend rows [row "cell_leakage_power" $cl $bmean [tol leak $bmean]]
     return $rows
 }

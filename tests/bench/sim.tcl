@@ -354,8 +354,12 @@ proc bench::sim::fmt {x} { return [format %.6g $x] }
 # cell: dict name, ports (the .subckt order), inputs, outputs, function
 # (output -> Liberty boolean expression), netlist (path of the copy made by
 # cell_netlist).
+# The time an output is given to settle after an input edge: 1.0 ns plus
+# 25 ns/pF of load, the base that char's windows use since odax_fa_1 (a
+# base of 0.4 ns left odax_fapn_1's outputs unsettled at the least load and
+# the fastest edge, and odax_xor3_1's X at 1.054 V at slow).
 proc bench::sim::settle_ns {load} {
-    return [expr {0.4 + 25.0 * $load}]
+    return [expr {1.0 + 25.0 * $load}]
 }
 
 proc bench::sim::plan {shape exp} {

@@ -50,7 +50,7 @@ twenty three-input cells.
 ## Commands a user types
 
     tclsh bin/odax.tcl views odax_ha_1           # Magic batch: GDS, LVS and parasitic netlists, LEF
-    tclsh bin/odax.tcl check odax_ha_1           # one kit run_drc.py for every cell named and its abutment array, netgen LVS
+    tclsh bin/odax.tcl check odax_ha_1           # one kit run_drc.py for every cell named and its abutment array; LVS: netgen and the kit's KLayout deck on the cell (and its inner-node labels), netgen on the array
     tclsh bin/odax.tcl char -corner slow -temp 125   # one ngspice session a cell (-jobs N at a time), Liberty for that corner
     tclsh bin/odax.tcl char -corner typ -reference   # the fine fixed-step mode on the specification's sample of table points (ref_sample) only: build/char/<libname>-reference/points.txt, no Liberty
     tclsh bin/odax.tcl func odax_ha_1 -corner typ    # extracted netlist against the Verilog model

@@ -47,19 +47,62 @@ time, each through every sign-off step.
   is not characterised yet, see above).
 
 ## Independent comparison of Liberty entries (developers' guide, rule 5)
-- rise_capacitance against fall_capacitance swapped: not caught. The two
-  differ by 1 to 1.4 % on odax_ha_1, inside the bench's 3 % tolerance, so a
-  swap cannot be told from agreement; `indep.caps_rise_fall_close` fails once
-  the gap grows enough for a swap to be planted.
-- the least of pin B's capacitance range put for its greatest: the range is
-  about 1.5 % wide, too narrow to be seen; that plant is made on pin A only.
+- Swaps of two figures that lie less than twice the bench's tolerance
+  apart (2 rel / (1 - rel): spec/odax.tcl, tolerances) may pass.
+  tests/test_60_indep.tcl plants, on each drawn cell at typ and slow, the
+  closest pair of each kind that lies further apart; these lie closer
+  (figures of the committed Liberty files at the report point):
+  - rise_capacitance against fall_capacitance (1.21 % with indep_cap_rel
+    0.6 %; the bench agrees within 0.50 %): no pin of odax_xor3_1 (at most
+    pin B, 0.00653517 against 0.00646631 pF at typ, 1.05 %; 0.00625647
+    against 0.00619021 at slow, 1.06 %) or of odax_csmx_1 (at most pin S,
+    0.010877 against 0.0107727 pF at typ, 0.96 %; 0.0104444 against
+    0.0103476 at slow, 0.93 %) lies further apart, so these cells' cases
+    fail; nor do odax_ha_1's pin A (0.86 %), odax_fa_1's pins B and CI
+    (0.75 and 0.87 %) and odax_fapn_1's pin A (0.85 %).
+  - the two ends of a capacitance range (3.87 % with indep_cap_range_rel
+    1.9 %): odax_ha_1's pin B ranges (1.5 % and 2.3 % wide at typ; the
+    least of its rise range put for the greatest lies 0.96 % off the bench)
+    and odax_fa_1's pin A ranges (3.2 to 3.7 %) are not planted; the plant
+    is made on each cell's narrowest range that is wider.
+  - rise_power against fall_power of an internal_power group (2.02 % with
+    indep_energy_rel 1 %): odax_xor3_1's X from C when !A&B and when A&!B
+    (0.0135055 against 0.0133655 pJ at typ, 1.04 %; 1.16 % at slow);
+    odax_csmx_1's X and CO from S when !D0&D1&C0&!C1 and when D0&!D1&!C0&C1
+    (0.0128706 against 0.0130001 pJ at typ, 1.00 %; 1.26 % at slow) and
+    four more of its groups from S (1.41 to 1.88 %); odax_fapn_1's S and CO
+    from CI when !A&B and when A&!B at slow (0.0126482 against 0.0124745
+    pJ, 1.37 %; 1.34 %).
+  - the leakage of two input states (0.1 % with indep_leak_rel 0.05 %,
+    which leaves room for solver settings above the bench's agreement
+    within 0.0022 %): odax_fa_1 !A&!B&CI 424.842 and !A&B&CI
+    425.136 pW at typ (0.069 %), !A&B&!CI 1634.5 and A&!B&CI 1633.91 pW at
+    slow (0.036 %); odax_fapn_1 at typ !A&B&!CI 575.388, A&!B&!CI 575.935
+    and A&B&CI 575.369 pW (0.003 to 0.098 %), !A&B&CI 609.998 and A&!B&CI
+    610.548 pW (0.090 %); odax_xor3_1 at slow !A&!B&C 1647.44 and A&!B&!C
+    1647.1 pW (0.021 %), A&!B&C 1961.06 and A&B&C 1959.53 pW (0.078 %);
+    odax_csmx_1, states that differ by D0 and C0 taken for each other and
+    D1 and C1 taken for each other: eight pairs within 0.001 % at typ (e.g.
+    !D0&!D1&!C0&C1&!S 339.54 and !D0&D1&!C0&!C1&!S 339.538 pW), and four
+    at typ and twelve at slow equal to the printed digits (a swap of those
+    leaves the file as it was).
+- test: indep.planted_caps_rise_fall_swapped_typ.odax_xor3_1
+- test: indep.planted_caps_rise_fall_swapped_slow.odax_xor3_1
+- test: indep.planted_caps_rise_fall_swapped_typ.odax_csmx_1
+- test: indep.planted_caps_rise_fall_swapped_slow.odax_csmx_1
+  (the rise_capacitance against fall_capacitance cases of the two cells
+  whose pins all lie closer, above).
 - test: indep.point_typ.odax_fapn_1
 - test: indep.point_slow.odax_fapn_1
   odax_fapn_1's CI capacitance in the Liberty is not what the independent
   bench measures at the report point (CI run on 25c7cd9): at typ,
   capacitance 0.01724 pF against 0.01604 (7.5 %), fall_capacitance 0.01980
   against 0.01743 (13.6 %), the greatest of fall_capacitance_range 0.03759
-  against 0.02039 (84 %); at slow 4.9 %, 8.8 % and 56 %.  The two do not
+  against 0.02039 (84 %); at slow 4.9 %, 8.8 % and 56 %.  With the
+  bench's range tolerance at 1.9 % (indep_cap_range_rel, spec/odax.tcl),
+  the greatest of CI's rise_capacitance_range is off too: 0.0151419 pF
+  against 0.014853 at typ (1.95 %), 0.0148078 against 0.0145264 at slow
+  (1.94 %).  The two do not
   measure the same thing here: the Liberty takes the mean and the extremes
   over every slew and load of the table, the bench the mean and extremes
   over the input states at the report point, and CI's charge on a falling
@@ -70,9 +113,10 @@ time, each through every sign-off step.
   length; no run has separated that part.  What would settle it: the bench
   taking its extremes over the table's corner points, or a Liberty figure
   defined at one point.
-- "min for max" of a timing table: every odax_ha_1 arc holds one input state,
-  so the Liberty has no merged arc; the greatest-delay rule is tested on a
-  planted merged arc instead.
+- "min for max" of a timing table: every arc of the drawn cells holds one
+  input state in which its input switches its output, so the Liberty has no
+  merged arc; the greatest-delay and greatest-transition rules are tested
+  on a planted merged arc of each drawn cell instead.
 
 ## Static current (odax product requirements, section 4)
 - The step judges the current out of VDD only: a current that an input's
@@ -253,3 +297,12 @@ time, each through every sign-off step.
   those of input A's edges are compared with the independent bench; those
   of B and CI are not.
 - ORFS platform folder with a map file for adders: not built.
+- odax_ha_1's layout labels none of its inner nodes (N1 and XN of its
+  CDL), so the specification's inner_nodes names none for it and the
+  labels part of its LVS cell gate checks only that each label names a
+  port on one net of its own.  Its fault_label_deleted copy deletes the
+  label of port CO instead of an inner node's, which the views step
+  catches (the ports of the extracted netlist), not the labels check; its
+  fault_label_on_supply copy adds an N1 label on the VDD strap.  What
+  would close it: N1 and XN labelled in magic/draw_odax_ha_1.tcl and named
+  in inner_nodes.
