@@ -1431,10 +1431,13 @@ test check.klayout_lvs_side_by_side {
         lappend spans [list [clock scan [lindex $stamps 1] -format {%d-%b-%Y %H:%M:%S}] \
                             [clock scan [lindex $stamps end] -format {%d-%b-%Y %H:%M:%S}]]
     }
+    # two runs (by position: equal spans are runs that overlap wholly)
     set overlap 0
-    foreach a $spans {
-        foreach b $spans {
-            if {$a ne $b && [lindex $a 0] < [lindex $b 1] && [lindex $b 0] < [lindex $a 1]} { set overlap 1 }
+    set n [llength $spans]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set a [lindex $spans $i]; set b [lindex $spans $j]
+            if {[lindex $a 0] < [lindex $b 1] && [lindex $b 0] < [lindex $a 1]} { set overlap 1 }
         }
     }
     check {$overlap} "no two KLayout LVS runs overlap: $spans"
