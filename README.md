@@ -29,20 +29,16 @@ CI runs `bash .ci/run`, which does the set-up, runs `make test`, prints
 `UNMET.md` and ends with the `N passed, N failed` line.
 
 CI time, on a clean clone on a machine of the `chip` kind, set-up
-included: `CI=true HOME=$(mktemp -d) bash .ci/run` on commit 3a5ca5d (four
-cells): 611 passed, 0 failed in 41 min 48 s on 8 CPUs; `CI=true
-HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on commit 77c642f (three
-cells): 553 passed, 0 failed in 50 min 15 s pinned to 2 CPUs; on commit
-c21250a (four cells) the same was stopped by .ci/run's 55-minute guard
-(UNMET.md, "CI time as cells are added").  The longest
-case was char.regenerated_within_tolerance (the reference-mode
-characterisation of every cell at typ and slow: 962.9 s on 8 CPUs at
-3a5ca5d, about 12 minutes of one CPU a three-input cell and corner).
-Since then the reference mode simulates only the specification's sample
-of table points (`ref_sample`: the table's four corners and the report
-point); with the four cells that case took 586.6 s pinned to 4 CPUs of a
-shared machine (`taskset -c 0-3 tclsh tests/run.tcl test_40_char`, on the
-tree that brought the sample in; not yet run through `.ci/run`).
+included: `CI=true HOME=$(mktemp -d) bash .ci/run` on commit f5c2d5e (five
+cells): 906 passed, 1 failed in 34 min 46 s on 8 CPUs; on 7f19b5c (the
+same tests, that case mended) pinned to 6 CPUs (`taskset -c 2-7`) beside
+a 2-CPU run: 907 passed, 0 failed in 42 min 50 s.  Pinned to 2 CPUs
+(`taskset -c 0,1`) the run of 7f19b5c was stopped by .ci/run's 55-minute guard (512 cases passed by then, none failed); three cells (77c642f)
+took 50 min 15 s there (UNMET.md, "CI time as cells are added").  The
+longest cases are char.regenerated_within_tolerance (the default mode at
+typ and slow on every cell, and the reference mode on the
+specification's sample of table points: 450.2 s on 8 CPUs at ee5dfba),
+the check cases and the independent bench.
 docs/ci-time.md has the time of each gate against the number of cells,
 measured on copies of odax_ha_1 at commit 5a89ab5, and the projection for
 twenty three-input cells.

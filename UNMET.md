@@ -203,6 +203,21 @@ time, each through every sign-off step.
   minutes on 8 CPUs.  The comparison
   on a fixed sample of table points (the issue "CI for the whole library")
   is what would bring it down.
+- Measured with five cells, the reference mode on its fixed sample and the
+  functional checks side by side: `CI=true HOME=$(mktemp -d) bash
+  .ci/run` on a clean clone of ee5dfba took 23 min 7 s on 8 CPUs (708
+  passed).  The gates of the issue "Every gate on every drawn cell" then
+  added about 12 minutes: on a clean clone of f5c2d5e it took 34 min 46 s
+  on 8 CPUs (906 passed, 1 failed), the check cases 621.5 s (331.2 s on
+  ee5dfba: the kit's KLayout LVS beside netgen in every LVS case, more
+  abutment slots) and the independent bench 569.6 s (180.5 s: every
+  planted copy and the whole table on every cell, at both corners).  On
+  7f19b5c, pinned to CPUs 2-7 (6 CPUs) with a 2-CPU run beside it on
+  CPUs 0-1: 42 min 50 s, 907 passed, 0 failed; the 2-CPU run
+  (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`) was stopped by .ci/run's 55-minute guard (55 min 16 s in all, set-up included; 512 cases passed by then, none failed, the independent bench still running; char.regenerated_within_tolerance 1645.7 s, against 2528.5 s with four cells and the whole-table reference).
+  What would bring it down: the independent bench's and the LVS cases'
+  simulations side by side as the functional checks now are, and the
+  remaining items of the issue "CI for the whole library".
 
 - Two test cases failed in the 8-CPU test-suite run of `make ci-scale` at
   commit 5a89ab5 (342 passed, 2 failed; docs/ci-time.md) and their names
