@@ -154,7 +154,10 @@ set char {
 #    drawn W 740n and L 130n of one device of odax_ha_1 and the CDL changed
 #    (tests/test_30_check.tcl): W 747n and 733n, L 131.2n and 128.8n matched
 #    (0.92 to 0.95 % off); W 748n and 732n, L 131.5n and 128.5n were flagged
-#    (1.08 to 1.15 % off).
+#    (1.08 to 1.15 % off).  netgen's alone: the kit's KLayout LVS deck,
+#    which the cell LVS gate runs beside netgen, compares MOS W and L with
+#    no tolerance (its setup gives tolerances to inductors and diodes
+#    only), so the cell gate as a whole flags any W or L change.
 #  The independent bench (tests/bench, tests/test_60_indep.tcl) against the
 #  Liberty at the report point, each relative to the bench's figure.  Set
 #  from the bench's agreement with the committed Liberty files over every

@@ -123,6 +123,25 @@ foreach bc [odax::built_cells] {
     }} $bc]
 }
 
+# A Via1 RECT line that cannot be read fails the gate on every drawn cell
+# (one added at the end of the macro, as via1_extra_rect adds one).
+foreach bc [odax::built_cells] {
+    test lef_pins.via1_rect_garbled.$bc [list apply {{cell} {
+        set lef [committed_lef $cell]
+        set bad "      LAYER Via1 ;\n        RECT 0.000 -0.100 x 0.090 ;\n"
+        set i [string last "\n  END\nEND $cell" $lef]
+        if {$i < 0} {
+            set i [string last "\nEND $cell" $lef]
+            set bad "  OBS\n$bad  END"
+        }
+        check {$i >= 0} "no END $cell in the LEF"
+        set t "[string range $lef 0 $i]$bad[string range $lef [expr {$i + 1}] end]"
+        set v [lef_run [lef_variant via1_garbled_$cell $t] via1_garbled_$cell $cell]
+        check {[dict get $v verdict] eq "FAIL"} "a garbled Via1 RECT passed: [dict get $v detail]"
+        check {[string match "*unreadable Via1 RECT line*" [dict get $v detail]]} [dict get $v detail]
+    }} $bc]
+}
+
 # Damaged copies of odax_ha_1's committed LEF (patches in tests/cases), each
 # caught by the gate with the failing pin named.
 foreach {patch want} {

@@ -198,11 +198,10 @@ time, each through every sign-off step.
   char.regenerated_within_tolerance alone took 2528.5 s there.  On 8
   CPUs the same tree's predecessor 3a5ca5d (the same tests and cells)
   passed in 41 min 48 s.  The five-input odax_csmx_1 (about 3.7 times
-  odax_fa_1's switching edges, from counting them) would add about 50 CPU
-  minutes more, which would put the reference comparison alone near 45
-  minutes on 8 CPUs.  The comparison
-  on a fixed sample of table points (the issue "CI for the whole library")
-  is what would bring it down.
+  odax_fa_1's switching edges, from counting them) was projected then to
+  add about 50 CPU minutes to the whole-table reference comparison; the
+  comparison on a fixed sample of table points replaced it before that
+  cell landed (below).
 - Measured with five cells, the reference mode on its fixed sample and the
   functional checks side by side: `CI=true HOME=$(mktemp -d) bash
   .ci/run` on a clean clone of ee5dfba took 23 min 7 s on 8 CPUs (708
