@@ -23,6 +23,7 @@ views: setup
 # one kit DRC run for every cell and array, the other gates cell by cell
 check: views
 	$(ODAX) check $(CELLS)
+	$(ODAX) pex $(CELLS)
 
 # one ngspice session a cell, as many at once as CPUs (char -jobs N)
 char: views

@@ -5,6 +5,7 @@
 #   tclsh bin/odax.tcl char -corner <corner> ?-temp <C>? ?-jobs <N>? ?-reference?
 #   tclsh bin/odax.tcl func <cell> ?-corner <corner>? ?-temp <C>?
 #   tclsh bin/odax.tcl static <cell> ?-corner <corner>? ?-temp <C>?
+#   tclsh bin/odax.tcl pex <cell> ?<cell> ...? ?-jobs <N>? | pex -kit ?-jobs <N>?
 #   tclsh bin/odax.tcl block <block>
 #   tclsh bin/odax.tcl report odax_ha_1
 # Any error: one line on stderr, exit 1, no committed file written.
@@ -13,11 +14,11 @@ lappend auto_path [file join $here .. tcl]
 package require odax
 
 proc usage {} {
-    odax::die "usage: odax.tcl views|check <cell> | char -corner <corner> ?-temp <C>? | func|static <cell> ?-corner <corner>? ?-temp <C>? | block <block>"
+    odax::die "usage: odax.tcl views|check|pex <cell> | char -corner <corner> ?-temp <C>? | func|static <cell> ?-corner <corner>? ?-temp <C>? | block <block>"
 }
 
 set argv_ [lassign $argv sub]
-set steps {views check char func static block report}
+set steps {views check pex char func static block report}
 if {$sub ni $steps} {
     if {$sub eq ""} { usage }
     odax::die "unknown command: $sub (known: [join $steps {, }])"

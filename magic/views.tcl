@@ -5,8 +5,11 @@
 #   ODAX_MAG   the cell's .mag file
 #   ODAX_OUT   output folder (build/cells/<cell>)
 # Writes into ODAX_OUT: <cell>.gds, <cell>_lvs.spice (LVS netlist, M
-# devices), <cell>_pex.spice (parasitic netlist: X devices, C with cthresh 0
-# and R from extresist), <cell>.lef (Magic's LEF, before the odax clean-up).
+# devices), <cell>_pex_rc.spice (X devices, R from extresist, C with
+# cthresh 0 as ext2spice writes them beside extresist), <cell>_pex_cc.spice
+# (the same extraction without extresist: X devices and C, each coupling
+# capacitor once), <cell>.lef (Magic's LEF, before the odax clean-up).
+# tcl/odax/views.tcl assembles <cell>_pex.spice from the two netlists.
 # Prints "ODAX-VIEWS-DONE" when every step ran, or "ODAX-ERROR: ..." and
 # stops; the caller checks both the marker and the files.
 
@@ -55,7 +58,12 @@ proc odax_views {} {
     ext2spice rthresh 0
     ext2spice extresist on
     ext2spice subcircuit top on
-    ext2spice -p $pdir -o [file join $out ${cell}_pex.spice]
+    ext2spice -p $pdir -o [file join $out ${cell}_pex_rc.spice]
+    # the same extraction without extresist: each coupling capacitance
+    # once, every node whole (the capacitances of the netlist with
+    # parasitics; tcl/odax/views.tcl puts them on the resistor network)
+    ext2spice extresist off
+    ext2spice -p $pdir -o [file join $out ${cell}_pex_cc.spice]
     cd $out
 
     # LEF (class, site and symmetry come from the cell's properties)

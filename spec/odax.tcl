@@ -219,6 +219,38 @@ set tolerance {
     indep_leak_rel 0.0005
 }
 
+# Capacitance of the netlist with parasitics (`odax.tcl pex`,
+# tcl/odax/pex.tcl; odax product requirements, section 4).  Each named
+# signal net's total (every capacitor on both of its nodes) of the netlist
+# that `views` writes (P) is judged against Magic's coupled extraction of
+# the same .mag (M, magic/pex_cc.tcl, no resistance extraction) and
+# klayout-pex (K, kpex_version, --2.5D --mode CC, on the GDS of `views`).
+#  cc_rel: P/M within 1 +- cc_rel.  P takes its capacitors from M's
+#    extraction with `extract do resistance` on: the two differed by at
+#    most 0.3 % on the 41 named signal nets of the five drawn cells
+#    (`tclsh bin/odax.tcl pex` on the working tree after 0d904b1); 5 % is
+#    room for that, and a netlist with one capacitor counted twice on a
+#    net shows up well before the 1.2 to 1.9 times of the netlist that
+#    Magic's extresist and ext2spice wrote before (UNMET.md had no row
+#    for it).
+#  kpex_band: P/K within lo..hi, the least and greatest M/K on the signal
+#    ports of kit_cells, each extracted from the kit's GDS by Magic as M
+#    is and by klayout-pex, rounded outward to 0.01.  `tclsh bin/odax.tcl
+#    pex -kit` measures it again and fails unless it gives this band
+#    (build/pex/kit_band.rpt).  The two extractors model fringe and
+#    coupling differently (Magic the higher on every net measured).
+#  kit_cells: the kit cells of the kit-built equivalents (xor2, and2,
+#    a21oi, inv, mux2), the register of the blocks (dfrbp_1) and five
+#    more single-stage cells.
+set pex {
+    cc_rel       0.05
+    kpex_band    {1.11 1.64}
+    kpex_version 0.6.12
+    kit_cells    {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_and2_1 sg13g2_xor2_1
+                  sg13g2_xnor2_1 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_a22oi_1 sg13g2_mux2_1
+                  sg13g2_dfrbp_1}
+}
+
 # Whole-table re-simulation (tests/test_60_indep.tcl): for each drawn cell,
 # the one timing arc that the independent bench simulates at every slew and
 # load of the table at each CI corner and judges within resim_rel or
@@ -228,7 +260,7 @@ set tolerance {
 set resim_arc {
     odax_ha_1   {pin S  related_pin B when A}
     odax_fa_1   {pin S  related_pin B when !A&CI}
-    odax_fapn_1 {pin CO related_pin B when A&!CI}
+    odax_fapn_1 {pin S  related_pin A when B&!CI}
     odax_xor3_1 {pin X  related_pin A when !B&C}
     odax_csmx_1 {pin CO related_pin S when D0&!D1&C0&!C1}
 }

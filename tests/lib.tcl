@@ -276,3 +276,13 @@ proc odax_cmds_side_by_side {tag pairs {timeout_s 3600}} {
     }
     return $out
 }
+
+# The test names that the project's UNMET.md lists as misses (`test:
+# NAME`), as tests/run.tcl reads them.
+proc listed_names {} {
+    set f [file join $::t::root UNMET.md]
+    if {![file isfile $f]} { error "missing $f" }
+    set out {}
+    foreach {- m} [regexp -all -inline {test: ([A-Za-z0-9_.:/-]+)} [odax::read_file $f]] { lappend out $m }
+    return $out
+}

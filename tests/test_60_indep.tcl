@@ -15,7 +15,10 @@
 #     the input pin capacitances (the edges that switch no output among the
 #     others), the input pins' internal_power groups of those edges; every
 #     timing group and every input state's leakage group of the Liberty is
-#     compared;
+#     compared.  A failing entry fails the case unless UNMET.md lists that
+#     entry by a name of its own (indep.entry_<corner>.<cell>.<entry>, a
+#     case of its own); the case also fails on a planted copy with one
+#     delay halved, on every drawn cell at both corners;
 #  c) leakage per input state from a separate .op bench, and
 #     cell_leakage_power as the mean of the when entries (in b);
 #  d) for every drawn cell, OpenSTA reads each Liberty file, links the cell
@@ -56,8 +59,8 @@
 #  garbled (no ngspice run).
 # A planted copy holds the one cell's group of the library (with the
 # library's templates), written as text and read back.  Where the committed
-# file already fails an entry (odax_fapn_1's pin CI, a listed miss of
-# indep.point_typ/slow.odax_fapn_1 on UNMET.md), a planted copy is judged by
+# file already fails an entry (one that UNMET.md lists as
+# indep.entry_<corner>.<cell>.<entry>), a planted copy is judged by
 # the entries that fail in it and not in the committed file; no swap is
 # picked among, and no figure is planted on, an entry that fails in the
 # committed file.
@@ -314,12 +317,50 @@ proc passive_edges {cell corner} {
     return $out
 }
 
+# A comparison entry as a test name's last part: ": " becomes ".", any
+# other character a listed name cannot hold "_" ("CI: capacitance" ->
+# "CI.capacitance").
+proc entry_slug {entry} {
+    regsub -all {[^A-Za-z0-9_.:/-]} [string map {": " .} $entry] _ s
+    return $s
+}
+
+# The entries of a cell's comparison at the report point at one corner
+# that UNMET.md lists as misses, each by a name of its own:
+# indep.entry_<corner>.<cell>.<entry_slug>.  Only such entries are let
+# through by the point case; each is then a case of its own.
+proc listed_entries {corner cell} {
+    set pre indep.entry_$corner.$cell.
+    set out {}
+    foreach n [listed_names] {
+        if {[string first $pre $n] == 0} { lappend out [string range $n [string length $pre] end] }
+    }
+    return $out
+}
+
+# The failing rows (texts) of a point comparison that UNMET.md does not
+# list; raises when UNMET.md lists an entry that the comparison does not
+# hold (a listing that covers nothing).
+proc point_failures {corner cell rows} {
+    set listed [listed_entries $corner $cell]
+    set slugs [lmap r $rows {entry_slug [dict get $r entry]}]
+    foreach e $listed {
+        if {$e ni $slugs} { error "UNMET.md lists indep.entry_$corner.$cell.$e, which names no entry of the comparison" }
+    }
+    set out {}
+    foreach r $rows {
+        if {![dict get $r ok] && [entry_slug [dict get $r entry]] ni $listed} { lappend out [bench::indep::rowtext $r] }
+    }
+    return $out
+}
+
 foreach bc [odax::built_cells] {
     foreach corner {typ slow} {
         test indep.point_$corner.$bc [list apply {{cell corner} {
             set rows [point_rows $corner [lib $corner] $cell]
             writes $cell/point_$corner.rpt [bench::indep::report $rows]\n
-            no_failures $rows "$cell $corner at the report point"
+            set f [point_failures $corner $cell $rows]
+            check {![llength $f]} "$cell $corner at the report point: [llength $f] entries off: [join [lrange $f 0 3] { | }]"
             # every kind of entry was compared
             foreach k {timing_sense cell_rise cell_fall rise_transition fall_transition rise_power fall_power capacitance leakage cell_leakage_power} {
                 check {[lsearch -glob [lmap r $rows {dict get $r entry}] *$k*] >= 0} "no $k compared"
@@ -343,6 +384,23 @@ foreach bc [odax::built_cells] {
             check {$nl == (1 << [llength [dict get $sc inputs]])} "$nl leakage groups for [llength [dict get $sc inputs]] inputs"
             check {[llength [lsearch -all -glob [lmap r $rows {dict get $r entry}] "leakage when *"]] == $nl} "leakage rows: [lsearch -all -inline -glob [lmap r $rows {dict get $r entry}] {leakage when *}]"
         }} $bc $corner]
+    }
+}
+
+# Each entry that UNMET.md lists for a cell and corner, judged alone.
+foreach bc [odax::built_cells] {
+    foreach corner {typ slow} {
+        foreach e [listed_entries $corner $bc] {
+            test indep.entry_$corner.$bc.$e [list apply {{cell corner e} {
+                foreach r [base_rows $corner $cell] {
+                    if {[entry_slug [dict get $r entry]] eq $e} {
+                        check {[dict get $r ok]} [bench::indep::rowtext $r]
+                        return
+                    }
+                }
+                error "no entry $e in the comparison"
+            }} $bc $corner $e]
+        }
     }
 }
 
@@ -566,6 +624,29 @@ proc group_tag {lib path} {
 # figure b plus (Liberty above the bench) or minus (below) k times the
 # tolerance t: k = 1.01 is just past the limit and must fail, naming that
 # one entry alone; k = 0.99 is just inside and must pass.
+
+# The point case's verdict on a planted copy: one cell_rise of each cell
+# halved at the report point (odax product requirements, section 7: a
+# Liberty delay halved), in the first timing group of its first output
+# from its first input (odax_fapn_1: S<-A when !B&!CI), must fail the
+# point case and name that entry, whatever UNMET.md lists for the cell.
+per_cell_corner indep.point_halved_delay {
+    set lib [lib $corner]
+    set sc [odax::spec cells $cell]
+    set o [lindex [dict get $sc outputs] 0]
+    set a [lindex [dict get $sc inputs] 0]
+    set n 0
+    set p {}
+    foreach g [bench::lib::kids [bench::lib::get $lib [list [list cell $cell] [list pin $o]]] timing] {
+        if {[bench::lib::attr $g related_pin] eq $a} { set p [list [list cell $cell] [list pin $o] [list timing * $n]]; break }
+        incr n
+    }
+    check {$p ne ""} "$cell: no timing group of $o from $a"
+    set tag [group_tag $lib $p]
+    set l2 [bench::lib::edit $lib [concat $p [list [list cell_rise *]]] [list bench::lib::scale_point $lib $::rs $::rl 0.5]]
+    set f [point_failures $corner $cell [planted_rows $corner $cell $l2]]
+    check {[llength $f] == 1 && [string match "$tag: cell_rise *" [lindex $f 0]]} "halved $tag cell_rise: the point case's failures: [join $f { | }]"
+}
 
 proc spec_tol {key} { return [odax::spec tolerance $key] }
 

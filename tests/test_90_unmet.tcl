@@ -43,3 +43,12 @@ test unmet.lists_product_block_and_faults {
         check {[string first $word $unmet] >= 0} "UNMET.md does not mention $word"
     }
 }
+
+# The calibration of the extraction and characterisation chain on kit
+# cells (odax product requirements, section 4, docs/calibration.md) is on
+# the list while that report is not built.
+test unmet.lists_calibration_while_not_built {
+    if {![file isfile [file join $::t::root docs calibration.md]]} {
+        check {[string first "docs/calibration.md" $unmet] >= 0} "docs/calibration.md is not built and UNMET.md does not say so"
+    }
+}

@@ -1,6 +1,7 @@
 # odax views <cell>: Magic batch run (magic/views.tcl) that writes the GDS,
-# the LVS netlist, the parasitic netlist and the LEF of one cell into
-# build/cells/<cell>/, then the committed views lef/<cell>.lef and
+# the LVS netlist, two netlists of one parasitic extraction (R+C and C
+# only, which pex_assemble joins into the netlist with parasitics) and the
+# LEF of one cell into build/cells/<cell>/, then the committed views lef/<cell>.lef and
 # cdl/odax.cdl.  Committed files are written only after every output has
 # been found and read back; a failure leaves them as they were.
 namespace eval odax::views {
@@ -123,6 +124,201 @@ proc odax::views::device_lines {text name letter} {
         if {$in && [string match -nocase "$letter*" $w]} { lappend out $line }
     }
     return $out
+}
+
+# A SPICE capacitance value in fF: Magic writes "0.19587f" or "0"; the
+# suffixes a, f, p and n and plain farads are read, anything else fails.
+proc odax::views::cap_ff {v} {
+    if {[regexp -nocase {^([-+0-9.eE]+)([afpn]?)$} $v -> num suf] && [string is double -strict $num]} {
+        set k [dict get {"" 1e15 a 1e-3 f 1.0 p 1e3 n 1e6} [string tolower $suf]]
+        return [expr {$num * $k}]
+    }
+    odax::fail "unreadable capacitance value '$v'"
+}
+
+# The cards of `.subckt name` in a SPICE text (continuation lines joined),
+# each as a list of words; fails when the subcircuit is not there.
+proc odax::views::subckt_cards {text name {what netlist}} {
+    regsub -all {\n\+} $text { } text
+    set in 0
+    set found 0
+    set out {}
+    foreach line [split $text \n] {
+        set w [regexp -inline -all {\S+} $line]
+        set k [string tolower [lindex $w 0]]
+        if {$k eq ".subckt"} { set in [expr {[lindex $w 1] eq $name}]; incr found $in; continue }
+        if {$k eq ".ends"} { set in 0; continue }
+        if {$in && [llength $w] && ![string match {[*$]*} $k]} { lappend out $w }
+    }
+    if {!$found} { odax::fail "$what has no .subckt $name" }
+    return $out
+}
+
+# The capacitors of a netlist as {node1 node2 fF} (cards of `cards`).
+proc odax::views::caps_of {cards what} {
+    set out {}
+    foreach w $cards {
+        if {![string match -nocase C* [lindex $w 0]]} { continue }
+        if {[llength $w] < 4} { odax::fail "$what: capacitor card with no value: [join $w]" }
+        lappend out [list [lindex $w 1] [lindex $w 2] [cap_ff [lindex $w 3]]]
+    }
+    return $out
+}
+
+# The nodes of the device (X, M), resistor and capacitor cards and ports.
+proc odax::views::nodes_of {cards ports what} {
+    set n [dict create]
+    foreach p $ports { dict set n $p 1 }
+    foreach w $cards {
+        switch -glob -nocase -- [lindex $w 0] {
+            X* - M* { set t [lrange $w 1 4] }
+            R* - C* { set t [lrange $w 1 2] }
+            default { odax::fail "$what: unexpected card [join $w]" }
+        }
+        foreach x $t { dict set n $x 1 }
+    }
+    return [dict keys $n]
+}
+
+# The net of a node of Magic's R+C netlist among the nets of its C-only
+# netlist: the node itself, or the net whose sub-node it is (extresist
+# names the pieces of net N, or of an unnamed net a_X_Y#, N.nK and N.tK).
+# Fails when the node belongs to no net.
+proc odax::views::net_of_node {node nets} {
+    if {[dict exists $nets $node]} { return $node }
+    if {[regexp {^(.+)\.[nt]\d+$} $node -> base]} {
+        foreach b [list $base "$base#"] {
+            if {[dict exists $nets $b]} { return $b }
+        }
+    }
+    odax::fail "node $node of the R+C netlist lies on no net of the C netlist"
+}
+
+# The netlist with parasitics of a cell from Magic's two netlists of one
+# extraction.  rc: extresist's resistor network (X devices on its
+# sub-nodes, R cards) with the capacitors ext2spice writes beside it,
+# which count capacitance twice: extresist turns each coupling capacitor
+# into two capacitors to the substrate on its sub-nodes, ext2spice still
+# writes the coupling capacitor, and a net whose sub-node keeps the net's
+# name gets its own substrate capacitance twice.  cc: the same extraction
+# without extresist, each capacitor once on whole nets.
+# Kept from rc: every card but the capacitors.  The capacitors are cc's:
+# a capacitor to `ground` (the substrate net, VSS) is spread over the
+# sub-nodes of its other net in proportion to the substrate capacitance
+# that rc gives each sub-node (equally when rc gives none); a coupling
+# capacitor joins the two nets' hubs, each the node named as the net when
+# there is one, else its sub-node of the greatest substrate capacitance.
+# Fails on a node or net that the other netlist does not hold, and checks
+# that each net's total capacitance is cc's.
+proc odax::views::pex_assemble {rc cc cell {ground VSS}} {
+    set rcc [subckt_cards $rc $cell "R+C netlist of $cell"]
+    set ccc [subckt_cards $cc $cell "C netlist of $cell"]
+    set ports [odax::subckt_ports $rc $cell]
+    if {[odax::subckt_ports $cc $cell] ne $ports} {
+        odax::fail "the R+C and C netlists of $cell have different ports"
+    }
+    if {$ground ni $ports} { odax::fail "$cell has no port $ground" }
+    set nets [dict create]
+    foreach x [nodes_of $ccc $ports "C netlist of $cell"] { dict set nets $x {} }
+    # nodes of each net, and each node's substrate capacitance in rc
+    set netof [dict create]
+    set w [dict create]
+    foreach x [nodes_of $rcc $ports "R+C netlist of $cell"] {
+        set n [net_of_node $x $nets]
+        dict set netof $x $n
+        dict lappend nets $n $x
+        dict set w $x 0.0
+    }
+    dict for {n xs} $nets {
+        if {![llength $xs]} { odax::fail "net $n of the C netlist of $cell has no node in the R+C netlist" }
+    }
+    foreach c [caps_of $rcc "R+C netlist of $cell"] {
+        lassign $c a b v
+        set na [dict get $netof $a]
+        set nb [dict get $netof $b]
+        if {$nb eq $ground && $na ne $ground} { dict set w $a [expr {[dict get $w $a] + $v}] }
+        if {$na eq $ground && $nb ne $ground} { dict set w $b [expr {[dict get $w $b] + $v}] }
+    }
+    set hub [dict create]
+    dict for {n xs} $nets {
+        if {$n in $xs} { dict set hub $n $n; continue }
+        set best {}
+        foreach x [lsort $xs] {
+            if {$best eq "" || [dict get $w $x] > [dict get $w $best]} { set best $x }
+        }
+        dict set hub $n $best
+    }
+    set cards {}
+    set k 0
+    set want [dict create]
+    foreach c [lsort -index 1 [lsort -index 0 [caps_of $ccc "C netlist of $cell"]]] {
+        lassign $c a b v
+        if {$v == 0.0} { continue }
+        foreach x [list $a $b] {
+            set x [string trimright $x #]
+            dict set want $x [expr {([dict exists $want $x] ? [dict get $want $x] : 0.0) + $v}]
+        }
+        if {$a eq $ground} { lassign [list $b $a] a b }
+        if {$b eq $ground && $a ne $ground} {
+            set xs [dict get $nets $a]
+            set tot 0.0
+            foreach x $xs { set tot [expr {$tot + [dict get $w $x]}] }
+            foreach x $xs {
+                set f [expr {$tot > 0 ? [dict get $w $x] / $tot : 1.0 / [llength $xs]}]
+                if {$f <= 0} { continue }
+                lappend cards [format "C%d %s %s %.6gf" $k $x $ground [expr {$v * $f}]]
+                incr k
+            }
+        } else {
+            lappend cards [format "C%d %s %s %.6gf" $k [dict get $hub $a] [dict get $hub $b] $v]
+            incr k
+        }
+    }
+    # the rc text less its capacitor cards, cc's capacitors before .ends
+    set out {}
+    set in 0
+    set skip 0
+    foreach line [split $rc \n] {
+        set first [string tolower [lindex [regexp -inline -all {\S+} $line] 0]]
+        if {$first eq "+"} {
+            if {!$skip} { lappend out $line }
+            continue
+        }
+        set skip 0
+        if {$first eq ".subckt" && [lindex $line 1] eq $cell} { set in 1 }
+        if {$in && $first eq ".ends"} {
+            lappend out {*}$cards
+            set in 0
+        }
+        if {$in && [string match c* $first]} { set skip 1; continue }
+        lappend out $line
+    }
+    set text [join $out \n]
+    # each net's total as in cc
+    set got [net_caps $text $cell]
+    dict for {n v} $want {
+        set g [expr {[dict exists $got $n] ? [dict get $got $n] : 0.0}]
+        if {abs($g - $v) > 1e-6 + 1e-6 * $v} {
+            odax::fail "assembled netlist of $cell gives net $n [format %.6g $g] fF, the C netlist [format %.6g $v] fF"
+        }
+    }
+    return $text
+}
+
+# Total capacitance of each net of a netlist, fF: every capacitor counted
+# on both of its nodes, sub-nodes N.nK and N.tK folded onto N, a trailing
+# '#' dropped (Magic's name of an unnamed net).
+proc odax::views::net_caps {text cell} {
+    set tot [dict create]
+    foreach c [caps_of [subckt_cards $text $cell] "netlist of $cell"] {
+        lassign $c a b v
+        foreach x [list $a $b] {
+            regsub {\.[nt]\d+$} $x {} x
+            set x [string trimright $x #]
+            dict set tot $x [expr {([dict exists $tot $x] ? [dict get $tot $x] : 0.0) + $v}]
+        }
+    }
+    return $tot
 }
 
 # Magic writes the poly under a pin into the LEF pin and obstruction; the
@@ -270,14 +466,14 @@ proc odax::views::build {cell} {
     set mag [file join [odax::root] cells $cell $cell.mag]
     odax::need_file $mag
     set out [odax::build cells $cell]
-    foreach f [list $cell.gds ${cell}_lvs.spice ${cell}_pex.spice $cell.lef ${cell}_magic.lef] {
+    foreach f [list $cell.gds ${cell}_lvs.spice ${cell}_pex.spice ${cell}_pex_rc.spice ${cell}_pex_cc.spice $cell.lef ${cell}_magic.lef] {
         file delete -force [file join $out $f]
     }
     file delete -force [file join $out lvs] [file join $out pex]
     run_magic [file join [odax::root] magic views.tcl] [file join $out views.log] \
         [list ODAX_CELL $cell ODAX_MAG $mag ODAX_OUT $out] ODAX-VIEWS-DONE
 
-    foreach f [list $cell.gds ${cell}_lvs.spice ${cell}_pex.spice $cell.lef] {
+    foreach f [list $cell.gds ${cell}_lvs.spice ${cell}_pex_rc.spice ${cell}_pex_cc.spice $cell.lef] {
         set p [file join $out $f]
         if {![file isfile $p] || [file size $p] == 0} {
             odax::fail "magic wrote no $f for $cell (log [file join $out views.log])"
@@ -292,7 +488,9 @@ proc odax::views::build {cell} {
     set ndev [llength [device_lines $lvs $cell M]]
     if {$ndev == 0} { odax::fail "LVS netlist of $cell has no devices" }
 
-    set pex [odax::read_file [file join $out ${cell}_pex.spice]]
+    set pex [pex_assemble [odax::read_file [file join $out ${cell}_pex_rc.spice]] \
+        [odax::read_file [file join $out ${cell}_pex_cc.spice]] $cell]
+    odax::write_file [file join $out ${cell}_pex.spice] $pex
     set got [subckt_ports $pex $cell "parasitic netlist of $cell"]
     if {$got ne $want} {
         odax::fail "parasitic netlist of $cell has ports {$got}, expected {$want}"

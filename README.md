@@ -45,7 +45,9 @@ twenty three-input cells.
 
 ## Commands a user types
 
-    tclsh bin/odax.tcl views odax_ha_1           # Magic batch: GDS, LVS and parasitic netlists, LEF
+    tclsh bin/odax.tcl views odax_ha_1           # Magic batch: GDS, LVS netlist, netlist with parasitics (extresist's resistors, each capacitance once), LEF
+    tclsh bin/odax.tcl pex odax_ha_1             # capacitance of each named net of that netlist against Magic's coupled extraction and klayout-pex
+    tclsh bin/odax.tcl pex -kit                  # the band of Magic against klayout-pex, measured again on kit cells
     tclsh bin/odax.tcl check odax_ha_1           # one kit run_drc.py for every cell named and its abutment array; LVS: netgen and the kit's KLayout deck on the cell (and its inner-node labels), netgen on the array
     tclsh bin/odax.tcl char -corner slow -temp 125   # one ngspice session a cell (-jobs N at a time), Liberty for that corner
     tclsh bin/odax.tcl char -corner typ -reference   # the fine fixed-step mode on the specification's sample of table points (ref_sample) only: build/char/<libname>-reference/points.txt, no Liberty
@@ -72,6 +74,12 @@ committed file.
   cell's figures beside its Liberty's.  A cell that the specification's
   `datasheet_peer` pairs with a second odax cell (odax_fapn_1 with
   odax_fa_1) has that cell's energy and static current beside its own.
+- `build/cells/<cell>/pex.rpt` (not committed; written by `odax.tcl pex`):
+  each named signal net's capacitance in the netlist with parasitics (P),
+  in Magic's coupled extraction of the same layout (M) and in
+  klayout-pex's (K), judged P/M within the specification's `pex cc_rel`
+  and P/K inside its `kpex_band`, the band of M/K on kit cells
+  (`build/pex/kit_band.rpt`, from `odax.tcl pex -kit`).
 - `docs/block_spine.md`: the routed stand-in block (a registered 4-bit
   adder of odax_ha_1 with a second sum of its bits of odax_xor3_1, an
   8-bit ripple adder of odax_fa_1, a 4-bit ripple adder of odax_fapn_1,
@@ -95,9 +103,32 @@ committed file.
 | `docs/` | reports, each figure naming the command and commit that made it |
 | `build/` | generated files (GDS, extraction, logs, runs); never committed |
 
+## The netlist with parasitics
+
+`views` extracts the layout once with Magic (`extract do resistance`,
+`extresist`) and writes two netlists of that extraction: extresist's
+resistor network, and the same extraction without extresist (each
+capacitor once, on whole nets).  Magic's own R+C netlist counts
+capacitance twice (extresist turns each coupling capacitor into two
+capacitors to the substrate and ext2spice still writes the coupling
+capacitor; an open report against Magic says so), so `views` keeps its
+devices and resistors and puts the C-only netlist's capacitors on them
+(tcl/odax/views.tcl, `pex_assemble`): each capacitor to the substrate
+spread over its net's pieces in proportion to extresist's figures, each
+coupling capacitor between the two nets' main nodes.  Each net's total
+is the C-only netlist's, and `views` fails otherwise.  `pex` then judges
+each named signal net against Magic's coupled extraction run on its own
+and against klayout-pex.  The Liberty files, datasheets and every bench
+read this netlist.
+
 ## Tools
 
 magic, netgen, klayout, ngspice 45 with the kit models, yosys, openroad,
 sta, iverilog, OpenROAD-flow-scripts in `$FLOW_HOME`, `$PYTHON_EXE` with the
 klayout module for the kit's run_drc.py and run_lvs.py. All are taken from
 the machine image, where they lie; none is copied into this repository.
+klayout-pex (PyPI `klayout-pex`, the version of the specification's `pex`
+entry, 0.6.12) is not on the image: `bin/setup.sh` installs it once a
+machine into `/opt/odax-kpex-<version>` (a Python 3.12-or-newer virtual
+environment; it brings its own klayout module), and `pex` runs it from
+there (or from `$ODAX_KPEX`).

@@ -51,68 +51,83 @@ time, each through every sign-off step.
   apart (2 rel / (1 - rel): spec/odax.tcl, tolerances) may pass.
   tests/test_60_indep.tcl plants, on each drawn cell at typ and slow, the
   closest pair of each kind that lies further apart; these lie closer
-  (figures of the committed Liberty files at the report point):
+  (figures of the Liberty files that `char` wrote from the netlists with
+  each capacitance counted once, on the working tree after cfed786, at the
+  report point):
+  - cell_rise against cell_fall of a timing group (10.5 % with resim_rel
+    5 %): no timing group of odax_csmx_1 has them further apart (at most
+    about 9.9 % at typ), so its cases fail (below).
   - rise_capacitance against fall_capacitance (1.21 % with indep_cap_rel
-    0.6 %; the bench agrees within 0.50 %): no pin of odax_xor3_1 (at most
-    pin B, 0.00653517 against 0.00646631 pF at typ, 1.05 %; 0.00625647
-    against 0.00619021 at slow, 1.06 %) or of odax_csmx_1 (at most pin S,
-    0.010877 against 0.0107727 pF at typ, 0.96 %; 0.0104444 against
-    0.0103476 at slow, 0.93 %) lies further apart, so these cells' cases
-    fail; nor do odax_ha_1's pin A (0.86 %), odax_fa_1's pins B and CI
-    (0.75 and 0.87 %) and odax_fapn_1's pin A (0.85 %).
+    0.6 %): no pin of odax_xor3_1 (at most pin B, 1.16 % at typ and 1.13 %
+    at slow) or of odax_csmx_1 (at most pin S, 1.05 % at both corners)
+    lies further apart, so these cells' cases fail; nor do odax_ha_1's pin
+    A (0.79 %), odax_fa_1's pins B and CI (0.78 and 1.01 %) and
+    odax_fapn_1's pin A (0.75 %).
   - the two ends of a capacitance range (3.87 % with indep_cap_range_rel
-    1.9 %): odax_ha_1's pin B ranges (1.5 % and 2.3 % wide at typ; the
-    least of its rise range put for the greatest lies 0.96 % off the bench)
-    and odax_fa_1's pin A ranges (3.2 to 3.7 %) are not planted; the plant
-    is made on each cell's narrowest range that is wider.
+    1.9 %): odax_fa_1's pin A ranges (2.5 to 3.4 % wide) are not planted;
+    the plant is made on each cell's narrowest range that is wider.
   - rise_power against fall_power of an internal_power group (2.02 % with
-    indep_energy_rel 1 %): odax_xor3_1's X from C when !A&B and when A&!B
-    (0.0135055 against 0.0133655 pJ at typ, 1.04 %; 1.16 % at slow);
-    odax_csmx_1's X and CO from S when !D0&D1&C0&!C1 and when D0&!D1&!C0&C1
-    (0.0128706 against 0.0130001 pJ at typ, 1.00 %; 1.26 % at slow) and
-    four more of its groups from S (1.41 to 1.88 %); odax_fapn_1's S and CO
-    from CI when !A&B and when A&!B at slow (0.0126482 against 0.0124745
-    pJ, 1.37 %; 1.34 %).
+    indep_energy_rel 1 %): odax_ha_1's S and CO from A (1.23 % at typ,
+    0.92 % at slow); odax_fa_1's S from CI when !A&!B (0.77 %, 0.39 %);
+    odax_fapn_1's S and CO from B when A&!CI and from A when B&!CI (0.42
+    to 0.45 % at typ, 1.91 % at slow); odax_xor3_1's X from A when !B&C
+    (0.07 %, 0.38 %) and from B when A&C (1.28 %, 1.74 %); odax_csmx_1's X
+    from D0 when D1&!C0&!C1&!S at typ (0.00801917 against 0.00818445 pJ,
+    2.02 %).
   - the leakage of two input states (0.1 % with indep_leak_rel 0.05 %,
     which leaves room for solver settings above the bench's agreement
-    within 0.0022 %): odax_fa_1 !A&!B&CI 424.842 and !A&B&CI
-    425.136 pW at typ (0.069 %), !A&B&!CI 1634.5 and A&!B&CI 1633.91 pW at
-    slow (0.036 %); odax_fapn_1 at typ !A&B&!CI 575.388, A&!B&!CI 575.935
-    and A&B&CI 575.369 pW (0.003 to 0.098 %), !A&B&CI 609.998 and A&!B&CI
-    610.548 pW (0.090 %); odax_xor3_1 at slow !A&!B&C 1647.44 and A&!B&!C
-    1647.1 pW (0.021 %), A&!B&C 1961.06 and A&B&C 1959.53 pW (0.078 %);
-    odax_csmx_1, states that differ by D0 and C0 taken for each other and
-    D1 and C1 taken for each other: eight pairs within 0.001 % at typ (e.g.
-    !D0&!D1&!C0&C1&!S 339.54 and !D0&D1&!C0&!C1&!S 339.538 pW), and four
-    at typ and twelve at slow equal to the printed digits (a swap of those
-    leaves the file as it was).
+    within 0.0022 %): odax_fa_1 !A&!B&CI 424.845 and !A&B&CI 425.133 pW
+    at typ (0.068 %), !A&B&!CI 1634.5 and A&!B&CI 1633.91 pW at slow
+    (0.036 %); odax_fapn_1 at typ !A&B&!CI 575.388 against A&B&CI 575.354
+    and A&!B&!CI 575.939 pW (0.006 and 0.096 %), !A&B&CI 609.995 and
+    A&!B&CI 610.546 pW (0.090 %); odax_xor3_1 at slow !A&!B&C 1647.44 and
+    A&!B&!C 1647.1 pW (0.021 %), A&!B&C 1961.05 and A&B&C 1959.53 pW
+    (0.078 %); odax_csmx_1, twelve pairs at each corner equal to the
+    printed digits (states that differ by D0 and C0 taken for each other,
+    or D1 and C1; a swap of those leaves the file as it was).
+- test: indep.planted_delays_swapped_typ.odax_csmx_1
+- test: indep.planted_delays_swapped_slow.odax_csmx_1
+  (the cell_rise against cell_fall cases of odax_csmx_1, above: since its
+  netlist counts each capacitance once its rise and fall delays lie
+  within 10.5 % of each other in every timing group).
 - test: indep.planted_caps_rise_fall_swapped_typ.odax_xor3_1
 - test: indep.planted_caps_rise_fall_swapped_slow.odax_xor3_1
 - test: indep.planted_caps_rise_fall_swapped_typ.odax_csmx_1
 - test: indep.planted_caps_rise_fall_swapped_slow.odax_csmx_1
   (the rise_capacitance against fall_capacitance cases of the two cells
   whose pins all lie closer, above).
-- test: indep.point_typ.odax_fapn_1
-- test: indep.point_slow.odax_fapn_1
+- Entries of the comparison at the report point that fail, each listed
+  alone; the case indep.point_<corner>.<cell> judges every other entry of
+  the cell and fails on any of them.
+  - test: indep.entry_typ.odax_fapn_1.CI.capacitance
+  - test: indep.entry_typ.odax_fapn_1.CI.fall_capacitance
+  - test: indep.entry_typ.odax_fapn_1.CI.fall_capacitance_range_greatest
+  - test: indep.entry_slow.odax_fapn_1.CI.capacitance
+  - test: indep.entry_slow.odax_fapn_1.CI.fall_capacitance
+  - test: indep.entry_slow.odax_fapn_1.CI.fall_capacitance_range_greatest
   odax_fapn_1's CI capacitance in the Liberty is not what the independent
-  bench measures at the report point (CI run on 25c7cd9): at typ,
-  capacitance 0.01724 pF against 0.01604 (7.5 %), fall_capacitance 0.01980
-  against 0.01743 (13.6 %), the greatest of fall_capacitance_range 0.03759
-  against 0.02039 (84 %); at slow 4.9 %, 8.8 % and 56 %.  With the
-  bench's range tolerance at 1.9 % (indep_cap_range_rel, spec/odax.tcl),
-  the greatest of CI's rise_capacitance_range is off too: 0.0151419 pF
-  against 0.014853 at typ (1.95 %), 0.0148078 against 0.0145264 at slow
-  (1.94 %).  The two do not
-  measure the same thing here: the Liberty takes the mean and the extremes
-  over every slew and load of the table, the bench the mean and extremes
-  over the input states at the report point, and CI's charge on a falling
-  edge varies from 0.0142 to 0.0376 pF over the table (the other inputs
-  of all three cells stay within about 15 %).  CI is the one input of the
+  bench measures at the report point (`tclsh tests/run.tcl test_60_indep`
+  on the working tree after cfed786): at typ, capacitance 0.0133753 pF
+  against 0.0121963 (9.7 %), fall_capacitance 0.0157264 against 0.0133939
+  (17.4 %), the greatest of fall_capacitance_range 0.0326029 against
+  0.0157592 (107 %); at slow 6.3 %, 11.4 % and 72 %.  The two do not
+  measure the same thing here: the Liberty takes the mean and the
+  extremes over every slew and load of the table, the bench the mean and
+  extremes over the input states at the report point, and CI's charge on
+  a falling edge varies from 0.0108 to 0.0326 pF over the table at typ
+  (its rising edge from 0.0107 to 0.0113).  CI is the one input of the
   cell that drives a diffusion (MN13's source, whose drain GC MP10 holds
   at VDD until COB rises), which may make its charge depend on the edge's
   length; no run has separated that part.  What would settle it: the bench
   taking its extremes over the table's corner points, or a Liberty figure
   defined at one point.
+  - test: indep.entry_slow.odax_ha_1.A.fall_capacitance_range_greatest
+  odax_ha_1's pin A at slow: the greatest of fall_capacitance_range is
+  0.00552617 pF against the bench's 0.00541147 (2.12 %, with
+  indep_cap_range_rel 1.9 %), in the same run.  The range's greatest is
+  the default mode's figure at the table's fastest slew and greatest
+  load, where the default mode's input charge stands out from its
+  neighbours (char.reference_mode_agrees.capacitance, below).
 - "min for max" of a timing table: every arc of the drawn cells holds one
   input state in which its input switches its output, so the Liberty has no
   merged arc; the greatest-delay and greatest-transition rules are tested
@@ -123,6 +138,22 @@ time, each through every sign-off step.
   driver alone carries to VSS through a pass transistor (an input held
   high onto a node that an NMOS holds low) is in its report's Iin column
   but not judged.
+
+## Extraction (odax product requirements, section 4)
+- The calibration of the extraction and characterisation chain on kit
+  cells against the kit's own Liberty (`docs/calibration.md`): not built,
+  and there is no `docs/calibration.md`.  What is built of that sentence:
+  the netlist with parasitics counts each capacitance once (`views`
+  assembles it, README "The netlist with parasitics"), and `odax.tcl pex`
+  checks each named signal net against Magic's coupled extraction and
+  against klayout-pex, within the band of Magic against klayout-pex
+  measured on eleven kit cells (`pex -kit`).  No step extracts kit cells
+  by the `views` recipe and characterises them with `char`'s bench
+  against the kit's Liberty tables, so how far the chain's delays,
+  transitions and capacitances lie from the kit's own figures is not
+  measured (the input-capacitance note below is the one such figure).
+  Until this is done the odax Liberty files and the kit's are not known
+  to be comparable.
 
 ## Characterisation
 - Input edges that switch no output (odax_csmx_1's D0 and C0 while S is
