@@ -98,7 +98,7 @@ proc project_copy {{tag copy}} {
 # deleted) are run by tests/test_30_check.tcl: the LVS cell gate must fail.
 proc fault_list {} {
     return {
-        fault_m1_spacing fault_m1_past_edge fault_contact_removed fault_inner_cut
+        fault_m1_spacing fault_m1_past_edge fault_m1_left_self fault_contact_removed fault_inner_cut
         fault_lef_pin_moved char_delay_halved
         fault_lvs_w fault_lvs_w_narrow fault_lvs_l_long fault_lvs_l_short
         lvs_w_inside lvs_w_narrow_inside lvs_l_long_inside lvs_l_short_inside

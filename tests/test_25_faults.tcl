@@ -11,7 +11,7 @@
 
 test faults.list_is_fixed {
     set l [fault_list]
-    check {[llength $l] == 17} "[llength $l] names on the fault list"
+    check {[llength $l] == 18} "[llength $l] names on the fault list"
     check {[llength [lsort -unique $l]] == [llength $l]} "a name twice on the fault list"
     check {[cell_patch odax_fa_1 fault_inner_cut] eq "odax_fa_1/fault_inner_cut.patch"}
     check {[cell_patch odax_fa_1 fault_inner_cut.patch] eq "odax_fa_1/fault_inner_cut.patch"}

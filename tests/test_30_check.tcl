@@ -760,8 +760,56 @@ test check.array_plan_abuts {
     # h2 is mirrored: its S label sits at the left of its slot
     set l [lsearch -inline -index 0 $labels h2_S]
     check {$l eq {h2_S 12.260 0.520 12.585 3.050}} "mirrored label $l"
-    set l [lsearch -inline -index 0 $labels h4_S]
-    check {$l eq {h4_S 6.615 4.510 6.940 7.040}} "flipped label $l"
+    # the first instance of the flipped row, after sg13g2_nand2_1
+    set f [lsearch -inline -index 2 $insts FS]
+    set l [lsearch -inline -index 0 $labels [lindex $f 0]_S]
+    check {[lrange $l 1 end] eq {6.615 4.510 6.940 7.040}} "flipped label $l"
+}
+
+# Every drawn cell's array (its plan with the real widths): in each row,
+# normal and flipped, the cell meets itself with every pair of its edges
+# (right to left, right to right, left to left) and every other drawn
+# cell and every kit cell of the array with every pair of the two cells'
+# edges; the slots abut.  An edge is the cell's own left (L) or right (R)
+# edge: a mirrored instance shows its R on its left side.
+foreach bc [odax::built_cells] {
+    test check.array_pairs_every_edge.$bc [list apply {{cell} {
+        need_pex $cell
+        set kit [odax::check::kit]
+        set widths [odax::check::lef_sizes [odax::read_file [dict get $kit lef]]]
+        set others {}
+        foreach c [odax::built_cells] {
+            need_pex $c
+            dict set widths $c [dict get [odax::check::lef_sizes [odax::read_file [file join $::t::root build cells $c $c.lef]]] $c]
+            if {$c ne $cell} { lappend others $c }
+        }
+        set pins [odax::check::lef_pin_rects [odax::read_file [file join $::t::root build cells $cell $cell.lef]]]
+        lassign [odax::check::array_plan $cell $widths $pins $others] insts labels
+        foreach row {N FS} {
+            set ri [lsearch -all -inline -regexp -index 2 $insts [expr {$row eq "N" ? {^F?N$} : {^F?S$}}]]
+            set ri [lsort -real -index 3 [lmap i $ri {
+                lassign $i n c o x y
+                set w [dict get $widths $c]
+                set m [expr {$o in {FN S}}]
+                list $n $c $m [expr {$m ? $x - $w : $x}] [expr {$m ? $x : $x + $w}]
+            }]]
+            set pairs {}
+            foreach a [lrange $ri 0 end-1] b [lrange $ri 1 end] {
+                lassign $a an ac am ax1 ax2
+                lassign $b bn bc bm bx1 bx2
+                check {abs($ax2 - $bx1) < 1e-6} "$row: $an ends at $ax2, $bn starts at $bx1"
+                set ea [expr {$am ? "L" : "R"}]
+                set eb [expr {$bm ? "R" : "L"}]
+                dict set pairs [lsort [list "$ac $ea" "$bc $eb"]] 1
+            }
+            set want [list [list "$cell L" "$cell R"] [list "$cell R" "$cell R"] [list "$cell L" "$cell L"]]
+            foreach y [concat $others $odax::check::array_kits] {
+                foreach e1 {L R} { foreach e2 {L R} { lappend want [lsort [list "$cell $e1" "$y $e2"]] } }
+            }
+            set miss [lmap p $want {expr {[dict exists $pairs $p] ? [continue] : [join $p |]}}]
+            check {![llength $miss]} "row $row of the array of $cell lacks [join $miss {, }]"
+        }
+    }} $bc]
 }
 
 # ---------------------------------------------------------------------------
@@ -896,7 +944,10 @@ foreach bc [odax::built_cells] {
 #    below M1.b; LVS still passes;
 #  - fault_m1_past_edge.patch: a Metal1 shape that reaches past the cell's
 #    edge: clean in the lone cell, below M1.b beside its neighbour in the
-#    array.
+#    array;
+#  - fault_m1_left_self.patch: Metal1 brought to 0.06 um of the cell's left
+#    edge: clean in the lone cell, below M1.b where the array puts the
+#    cell's left edge against the left edge of a mirrored copy of itself.
 # In the M1.b copy, `check -only lvs` of the next drawn cell (other_cell)
 # builds that cell's array, which places the damaged cell among the other
 # drawn cells.  Then one kit DRC run on seven slots a cell (drc_slots): the
@@ -955,15 +1006,20 @@ foreach bc [odax::built_cells] {
         lassign [fault_copy check_m1edge_$cell $cell fault_m1_past_edge] d r
         dict set ::faultdirs $cell edge $d
     }} $bc]
+
+    test check.fault_m1_left_self_build.$bc [list apply {{cell} {
+        lassign [fault_copy check_m1self_$cell $cell fault_m1_left_self] d r
+        dict set ::faultdirs $cell self $d
+    }} $bc]
 }
 
 test check.drc_slots_real_and_faults {
     set slots {}
     foreach c [odax::built_cells] {
-        foreach k {m1 edge} {
+        foreach k {m1 edge self} {
             check {[info exists ::faultdirs] && [dict exists $::faultdirs $c $k]} "the $k copy of $c was not built"
         }
-        foreach {tag root} [list real $::t::root m1 [dict get $::faultdirs $c m1] edge [dict get $::faultdirs $c edge]] {
+        foreach {tag root} [list real $::t::root m1 [dict get $::faultdirs $c m1] edge [dict get $::faultdirs $c edge] self [dict get $::faultdirs $c self]] {
             set b [file join $root build cells $c]
             lappend slots [list $c/$tag/cell [file join $b $c.gds] $c] \
                 [list $c/$tag/array [file join $b abut ${c}_abut.gds] ${c}_abut]
@@ -1040,6 +1096,18 @@ foreach bc [odax::built_cells] {
         set v [fslot $cell/edge/array]
         check {[dict get $v verdict] eq "FAIL"} "$cell edge/array passed a Metal1 space below the rule across the cell edge"
         check {[string match "*(M1.b x*" [dict get $v detail]]} "$cell edge/array does not report M1.b: [dict get $v detail]"
+    }} $bc]
+
+    # Metal1 at 0.06 um of the left edge: the lone cell passes; the array
+    # fails with M1.b held by two instances of the cell itself, the pair
+    # that the array puts left edge to left edge (array_rows).
+    test check.fault_m1_left_self_array_only.$bc [list apply {{cell} {
+        set v [fslot $cell/self/cell]
+        check {[dict get $v verdict] eq "PASS"} "$cell self/cell: [dict get $v detail]"
+        set v [fslot $cell/self/array]
+        check {[dict get $v verdict] eq "FAIL"} "$cell self/array passed Metal1 0.12 um from its mirror image across the left edges"
+        check {[string match "*(M1.b x*" [dict get $v detail]]} "$cell self/array does not report M1.b: [dict get $v detail]"
+        check {[regexp "M1\\.b x\\d+ in $cell \\(h\\d+, h\\d+\[^)\]*\\)(,|\$)" [dict get $v detail]]} "$cell self/array: no M1.b item held by two instances of $cell alone: [dict get $v detail]"
     }} $bc]
 }
 

@@ -1,9 +1,12 @@
 # odax check <cell> ?<cell> ...? ?-only drc|lvs|xor|lef?: the sign-off
 # gates of one or more cells (all of them unless -only picks one kind).
 #   DRC cell    the kit's run_drc.py (--no_density) on the cell's GDS
-#   DRC array   the same on an abutment array: the cell beside itself and
-#               beside kit cells, two rows sharing a rail (the second
-#               flipped upside down), the cell also mirrored left-right
+#   DRC array   the same on an abutment array: two rows sharing a rail
+#               (the second flipped upside down), in each the cell beside
+#               itself with every pair of its edges (right to left, right
+#               to right, left to left: mirrored and not), beside every
+#               other drawn odax cell and beside six kit cells with every
+#               pair of the two cells' edges (array_rows)
 #   LVS cell    two LVS runs of the cell against its hand-written CDL, both
 #               must match: netgen with the kit setup on Magic's extraction
 #               (pins paired by name), and the kit's KLayout LVS
@@ -1251,32 +1254,60 @@ proc odax::check::lef_pin_rects {text} {
     return $d
 }
 
-# Rows of the array: each {orient {inst cell mirror} ...}; mirror 1 places
-# the cell mirrored left-right.  CELL stands for the odax cell.
-proc odax::check::array_rows {} {
-    return {
-        {N  {{k0 sg13g2_inv_1 0} {h0 CELL 0} {h1 CELL 0} {o0 OTHERS 0} {h2 CELL 1} {k1 sg13g2_fill_1 0} {h3 CELL 0} {k2 sg13g2_nand2_1 0}}}
-        {FS {{k3 sg13g2_nand2_1 0} {h4 CELL 0} {h5 CELL 1} {o1 OTHERS 1} {k4 sg13g2_inv_1 0} {h6 CELL 0} {k5 sg13g2_fill_1 0}}}
-    }
+# Kit cells of the abutment array: each meets the odax cell on both of
+# the cell's edges, the cell mirrored and not (array_rows).  Those of the
+# kit-built equivalents' kinds, the blocks' register, a filler.
+namespace eval odax::check {
+    variable array_kits {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_xor2_1 sg13g2_a21oi_1 sg13g2_dfrbp_1 sg13g2_fill_1}
+}
+
+# Rows of the array: each {orient {cell mirror} ...}, the slots from left
+# to right, abutting; mirror 1 places the cell mirrored left-right; CELL
+# stands for the odax cell X, `others` are the other drawn odax cells.
+# Both rows (the second flipped upside down, sharing the VDD rail) hold
+# one chain; the first starts with sg13g2_inv_1 and the second with
+# sg13g2_nand2_1, so that different slots lie over each other.  The chain
+# puts every pair of edges side by side once (Xm: X mirrored; an edge is a
+# cell's own left L or right R edge, wherever the mirroring puts it):
+#   X X Xm X        X beside itself: R|L, R|R (X Xm), L|L (Xm X)
+#   Y Xm Ym X       each other cell Y after an X: XR|YL, YR|XR, XL|YR, YL|XL
+#   K Xm K X        each kit cell K after an X: XR|KL, KR|XR, XL|KL, KR|XL
+# (a pair of edges and its mirror image are one test: Ym|Xm is X|Y).
+proc odax::check::array_rows {{others {}}} {
+    variable array_kits
+    set chain {{CELL 0} {CELL 0} {CELL 1} {CELL 0}}
+    foreach o $others { lappend chain [list $o 0] {CELL 1} [list $o 1] {CELL 0} }
+    foreach k $array_kits { lappend chain [list $k 0] {CELL 1} [list $k 0] {CELL 0} }
+    return [list [list N [concat {{sg13g2_inv_1 0}} $chain]] [list FS [concat {{sg13g2_nand2_1 0}} $chain]]]
 }
 
 # Placement: list of {inst cell orient x y} (x, y: where the cell's origin
-# lands) and the pin labels {name x1 y1 x2 y2}.
-# OTHERS in a row stands for each of `others` (the other drawn odax cells),
-# one instance each, named <slot>_<k>; with no others the slot is empty.
+# lands) and the pin labels {name x1 y1 x2 y2}.  Instances of the cell are
+# named h0, h1, ..., of kit cells k0, k1, ..., of the j-th other odax cell
+# o<j>_0, o<j>_1, ..., each in the order of the rows.
 proc odax::check::array_plan {cell widths pinrects {others {}}} {
     set H [odax::spec row height]
     set insts {}
     set labels {}
     set y0 0.0
-    foreach row [array_rows] {
+    set nh 0
+    set nk 0
+    set no {}
+    foreach row [array_rows $others] {
         lassign $row rorient slots
         set items {}
         foreach it $slots {
-            lassign $it inst c mirror
-            if {$c ne "OTHERS"} { lappend items $it; continue }
-            set k 0
-            foreach o $others { lappend items [list ${inst}_$k $o $mirror]; incr k }
+            lassign $it c mirror
+            if {$c eq "CELL"} {
+                set inst h$nh; incr nh
+            } elseif {$c in $others} {
+                set j [lsearch -exact $others $c]
+                dict incr no $j
+                set inst o${j}_[expr {[dict get $no $j] - 1}]
+            } else {
+                set inst k$nk; incr nk
+            }
+            lappend items [list $inst $c $mirror]
         }
         set x0 0.0
         foreach it $items {
