@@ -1,6 +1,6 @@
 # odax_ha_1 datasheet
 
-Made by `tclsh bin/odax.tcl report odax_ha_1` on the tree of commit cc3ff67be23b.
+Made by `tclsh bin/odax.tcl report odax_ha_1` on the tree of commit 3d6169af7e54.
 
 odax_ha_1 beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells
 with the same ports, wired as the specification's `kit_equivalent` entry says:
@@ -70,35 +70,35 @@ Every arc of lib/odax_typ_1p20V_25C.lib; `when`: the state of the other inputs (
 
 | arc | when | odax_ha_1 rise | odax_ha_1 fall | kit-built rise | kit-built fall | Liberty rise | Liberty fall |
 |---|---|---|---|---|---|---|---|
-| A -> S | !B | 0.1859 | 0.2133 | 0.2401 | 0.1744 | 0.1859 | 0.2133 |
-| A -> S | B | 0.2513 | 0.2342 | 0.2166 | 0.1757 | 0.2513 | 0.2342 |
-| A -> CO | B | 0.1944 | 0.1852 | 0.1660 | 0.1429 | 0.1944 | 0.1852 |
-| B -> S | !A | 0.1953 | 0.2156 | 0.2346 | 0.1685 | 0.1953 | 0.2156 |
-| B -> S | A | 0.2534 | 0.2365 | 0.2070 | 0.1752 | 0.2534 | 0.2365 |
-| B -> CO | A | 0.1961 | 0.1943 | 0.1706 | 0.1514 | 0.1961 | 0.1943 |
+| A -> S | !B | 0.1901 | 0.2184 | 0.2401 | 0.1744 | 0.1901 | 0.2184 |
+| A -> S | B | 0.2586 | 0.2419 | 0.2166 | 0.1757 | 0.2586 | 0.2419 |
+| A -> CO | B | 0.1993 | 0.1903 | 0.1660 | 0.1429 | 0.1993 | 0.1903 |
+| B -> S | !A | 0.1994 | 0.2205 | 0.2346 | 0.1685 | 0.1994 | 0.2205 |
+| B -> S | A | 0.2601 | 0.2436 | 0.2070 | 0.1752 | 0.2601 | 0.2436 |
+| B -> CO | A | 0.2005 | 0.1991 | 0.1706 | 0.1514 | 0.2005 | 0.1991 |
 
 Greatest delay of each arc over its states and both output edges:
 
 | arc | odax_ha_1 | kit-built |
 |---|---|---|
-| A -> S | 0.2513 (B, rise) | 0.2401 (!B, rise) |
-| A -> CO | 0.1944 (B, rise) | 0.1660 (B, rise) |
-| B -> S | 0.2534 (A, rise) | 0.2346 (!A, rise) |
-| B -> CO | 0.1961 (A, rise) | 0.1706 (A, rise) |
+| A -> S | 0.2586 (B, rise) | 0.2401 (!B, rise) |
+| A -> CO | 0.1993 (B, rise) | 0.1660 (B, rise) |
+| B -> S | 0.2601 (A, rise) | 0.2346 (!A, rise) |
+| B -> CO | 0.2005 (A, rise) | 0.1706 (A, rise) |
 
 ### Energy per transition (fJ), slew 0.0966 ns, load 0.0234 pF
 
 | input edge | other inputs | outputs | odax_ha_1 from VDD | kit-built from VDD | odax_ha_1 internal | kit-built internal | Liberty internal |
 |---|---|---|---|---|---|---|---|
-| A rise | !B | S rise | 38.46 | 34.88 | 8.78 | 7.23 | 8.78 |
-| A fall | !B | S fall | 12.25 | 15.01 | 8.20 | 8.90 | 8.20 |
-| A rise | B | S fall, CO rise | 47.16 | 35.98 | 17.26 | 9.90 | 17.26 |
-| A fall | B | S rise, CO fall | 53.65 | 53.55 | 16.08 | 12.35 | 16.08 |
-| B rise | !A | S rise | 38.43 | 35.25 | 10.24 | 6.77 | 10.24 |
-| B fall | !A | S fall | 13.57 | 13.11 | 8.27 | 7.80 | 8.27 |
-| B rise | A | S fall, CO rise | 45.74 | 37.51 | 17.17 | 10.91 | 17.17 |
-| B fall | A | S rise, CO fall | 54.94 | 51.98 | 16.22 | 11.29 | 16.22 |
-| mean of the 8 edges | | | 38.02 | 34.66 | 12.78 | 9.39 | |
+| A rise | !B | S rise | 38.90 | 34.88 | 9.33 | 7.23 | 9.33 |
+| A fall | !B | S fall | 12.37 | 15.01 | 8.22 | 8.90 | 8.22 |
+| A rise | B | S fall, CO rise | 47.69 | 35.98 | 17.52 | 9.90 | 17.52 |
+| A fall | B | S rise, CO fall | 54.60 | 53.55 | 17.30 | 12.35 | 17.30 |
+| B rise | !A | S rise | 38.91 | 35.25 | 10.63 | 6.77 | 10.63 |
+| B fall | !A | S fall | 13.60 | 13.11 | 8.41 | 7.80 | 8.41 |
+| B rise | A | S fall, CO rise | 46.28 | 37.51 | 17.24 | 10.91 | 17.24 |
+| B fall | A | S rise, CO fall | 55.87 | 51.98 | 17.63 | 11.29 | 17.63 |
+| mean of the 8 edges | | | 38.53 | 34.66 | 13.29 | 9.39 | |
 
 ### Static current, at the operating point of each input state
 
@@ -132,35 +132,35 @@ Every arc of lib/odax_slow_1p08V_125C.lib; `when`: the state of the other inputs
 
 | arc | when | odax_ha_1 rise | odax_ha_1 fall | kit-built rise | kit-built fall | Liberty rise | Liberty fall |
 |---|---|---|---|---|---|---|---|
-| A -> S | !B | 0.2784 | 0.3171 | 0.3614 | 0.2633 | 0.2784 | 0.3171 |
-| A -> S | B | 0.3729 | 0.3541 | 0.3244 | 0.2655 | 0.3729 | 0.3541 |
-| A -> CO | B | 0.2868 | 0.2710 | 0.2457 | 0.2111 | 0.2868 | 0.2710 |
-| B -> S | !A | 0.2922 | 0.3251 | 0.3551 | 0.2507 | 0.2922 | 0.3251 |
-| B -> S | A | 0.3749 | 0.3610 | 0.3099 | 0.2585 | 0.3749 | 0.3610 |
-| B -> CO | A | 0.2931 | 0.2836 | 0.2552 | 0.2224 | 0.2931 | 0.2836 |
+| A -> S | !B | 0.2853 | 0.3256 | 0.3614 | 0.2633 | 0.2853 | 0.3256 |
+| A -> S | B | 0.3848 | 0.3666 | 0.3244 | 0.2655 | 0.3848 | 0.3666 |
+| A -> CO | B | 0.2948 | 0.2790 | 0.2457 | 0.2111 | 0.2948 | 0.2790 |
+| B -> S | !A | 0.2990 | 0.3333 | 0.3551 | 0.2507 | 0.2990 | 0.3333 |
+| B -> S | A | 0.3860 | 0.3728 | 0.3099 | 0.2585 | 0.3860 | 0.3728 |
+| B -> CO | A | 0.3004 | 0.2912 | 0.2552 | 0.2224 | 0.3004 | 0.2912 |
 
 Greatest delay of each arc over its states and both output edges:
 
 | arc | odax_ha_1 | kit-built |
 |---|---|---|
-| A -> S | 0.3729 (B, rise) | 0.3614 (!B, rise) |
-| A -> CO | 0.2868 (B, rise) | 0.2457 (B, rise) |
-| B -> S | 0.3749 (A, rise) | 0.3551 (!A, rise) |
-| B -> CO | 0.2931 (A, rise) | 0.2552 (A, rise) |
+| A -> S | 0.3848 (B, rise) | 0.3614 (!B, rise) |
+| A -> CO | 0.2948 (B, rise) | 0.2457 (B, rise) |
+| B -> S | 0.3860 (A, rise) | 0.3551 (!A, rise) |
+| B -> CO | 0.3004 (A, rise) | 0.2552 (A, rise) |
 
 ### Energy per transition (fJ), slew 0.0966 ns, load 0.0234 pF
 
 | input edge | other inputs | outputs | odax_ha_1 from VDD | kit-built from VDD | odax_ha_1 internal | kit-built internal | Liberty internal |
 |---|---|---|---|---|---|---|---|
-| A rise | !B | S rise | 31.21 | 28.68 | 7.04 | 6.00 | 7.04 |
-| A fall | !B | S fall | 9.78 | 11.72 | 6.62 | 7.05 | 6.62 |
-| A rise | B | S fall, CO rise | 38.11 | 29.63 | 13.78 | 8.16 | 13.78 |
-| A fall | B | S rise, CO fall | 43.16 | 42.91 | 12.86 | 9.91 | 12.86 |
-| B rise | !A | S rise | 31.19 | 28.85 | 8.15 | 5.56 | 8.15 |
-| B fall | !A | S fall | 10.77 | 10.28 | 6.69 | 6.19 | 6.69 |
-| B rise | A | S fall, CO rise | 37.01 | 30.77 | 13.68 | 8.93 | 13.68 |
-| B fall | A | S rise, CO fall | 44.15 | 41.79 | 12.97 | 9.13 | 12.97 |
-| mean of the 8 edges | | | 30.67 | 28.08 | 10.22 | 7.62 | |
+| A rise | !B | S rise | 31.58 | 28.68 | 7.50 | 6.00 | 7.50 |
+| A fall | !B | S fall | 9.90 | 11.72 | 6.66 | 7.05 | 6.66 |
+| A rise | B | S fall, CO rise | 38.58 | 29.63 | 14.02 | 8.16 | 14.02 |
+| A fall | B | S rise, CO fall | 43.98 | 42.91 | 13.89 | 9.91 | 13.89 |
+| B rise | !A | S rise | 31.59 | 28.85 | 8.48 | 5.56 | 8.48 |
+| B fall | !A | S fall | 10.82 | 10.28 | 6.82 | 6.19 | 6.82 |
+| B rise | A | S fall, CO rise | 37.48 | 30.77 | 13.76 | 8.93 | 13.76 |
+| B fall | A | S rise, CO fall | 44.93 | 41.79 | 14.14 | 9.13 | 14.14 |
+| mean of the 8 edges | | | 31.11 | 28.08 | 10.66 | 7.62 | |
 
 ### Static current, at the operating point of each input state
 
