@@ -275,21 +275,22 @@ time, each through every sign-off step.
   the 16 it aimed at: its diffusion columns need 8.24 um (17.2 sites) with
   the channel routing drawn (two Metal1 tracks between the strips and a
   run under the NMOS contacts for CI; magic/draw_odax_fa_1.tcl).
-- odax_fa_1's carry path is slower than its kit-built equivalent's: at typ,
-  the report slew and load, CI -> CO takes 0.3075 ns at worst against
-  0.1907 ns, and CI -> S 0.3671 ns against 0.2345 ns (docs/odax_fa_1.md);
-  A and B to S and CO are faster. An 8-bit ripple of odax_fa_1 goes
-  through CI -> CO seven times.
+- odax_fa_1's carry path is slower than its kit-built equivalent's:
+  at typ, the report slew and load, CI -> CO takes 0.2846 ns at worst
+  against 0.1907 ns, and CI -> S 0.3476 ns against 0.2345 ns
+  (docs/odax_fa_1.md, `tclsh bin/odax.tcl report odax_fa_1` on the tree
+  of 3d6169a); A and B to S and CO are faster. An 8-bit ripple of
+  odax_fa_1 goes through CI -> CO seven times.
 
 - odax_fapn_1 is slower, larger and uses more energy per transition than
   odax_fa_1 and than its kit-built equivalent (docs/odax_fapn_1.md, made
-  by `tclsh bin/odax.tcl report odax_fapn_1` on the tree of 25c7cd9): at
-  typ, the report slew and load, its greatest delay is 0.5711 ns (B -> CO,
-  fall) against the kit-built 0.3875 ns; its mean energy drawn from VDD
-  over the 24 input edges is 68.86 fJ against 41.86 fJ (odax_fa_1) and
+  by `tclsh bin/odax.tcl report odax_fapn_1` on the tree of 3d6169a): at
+  typ, the report slew and load, its greatest delay is 0.5221 ns (A -> S,
+  rise) against the kit-built 0.3875 ns; its mean energy drawn from VDD
+  over the 24 input edges is 62.33 fJ against 41.31 fJ (odax_fa_1) and
   46.74 fJ (kit-built); its area is 54.43 um2 (30 sites) against 52.62 um2
   of the kit-built cells side by side, unrouted.  Its carry path CI -> CO
-  takes 0.2515 ns at worst against the kit-built 0.1907 ns.  The lead
+  takes 0.2351 ns at worst against the kit-built 0.1907 ns.  The lead
   paper's low-power claim is not reproduced at 1.2 V with this schematic:
   P, PN and G come from odax_ha_1's static structure (12 more devices than
   the first schematic's transmission-gate XOR, cells/odax_fapn_1/
@@ -300,21 +301,23 @@ time, each through every sign-off step.
   take 13 columns each (sharing one) and its output inverter four more
   (magic/draw_odax_xor3_1.tcl).  It is slower from A and B than the
   kit-built equivalent and draws more energy (docs/odax_xor3_1.md, `tclsh
-  bin/odax.tcl report odax_xor3_1` on the tree of 65ed97e): at typ, the report slew and load, A -> X 0.4106 ns at worst
-  against 0.3650 ns, B -> X 0.3978 against 0.3636, C -> X 0.2359 against
-  0.2345; mean energy drawn from VDD over its 24 input edges 37.00 fJ
+  bin/odax.tcl report odax_xor3_1` on the tree of 3d6169a): at typ, the
+  report slew and load, A -> X 0.3765 ns at worst against 0.3650 ns,
+  B -> X 0.3678 against 0.3636; C -> X is faster (0.2257 against
+  0.2345); mean energy drawn from VDD over its 24 input edges 35.11 fJ
   against 29.72 fJ.
 
-- odax_csmx_1 is slower than its kit-built equivalent (two sg13g2_mux2_1)
-  and draws about as much energy, on 14 sites against 20
+- odax_csmx_1 is slower than its kit-built equivalent (two sg13g2_mux2_1),
+  on 14 sites against 20, and draws a little less energy
   (docs/odax_csmx_1.md, `tclsh bin/odax.tcl report odax_csmx_1` on the
-  tree of ee5dfba): at typ, the report slew and load, its greatest delay
-  is 0.2869 ns (S -> CO, fall) against 0.2344 ns, D0 -> X 0.2329 against
-  0.1984 ns; mean energy drawn from VDD over its 88 switching input edges
-  30.07 fJ against 29.38 fJ.  Its tristate devices (NMOS 0.64, PMOS 0.77
-  um) are narrower than the kit's (0.74, 1.00 um): the row heights that
-  leave two poly-contact levels in the channel (magic/draw_odax_csmx_1.tcl);
-  the select inverter is shared by both halves.  No sizing run was made.
+  tree of 3d6169a): at typ, the report slew and load, its greatest delay
+  is 0.2698 ns (S -> X and S -> CO, fall) against 0.2344 ns, D0 -> X
+  0.2209 against 0.1984 ns; mean energy drawn from VDD over its 88
+  switching input edges 29.06 fJ against 29.38 fJ.  Its tristate devices
+  (NMOS 0.64, PMOS 0.77 um) are narrower than the kit's (0.74, 1.00 um):
+  the row heights that leave two poly-contact levels in the channel
+  (magic/draw_odax_csmx_1.tcl); the select inverter is shared by both
+  halves.  No sizing run was made.
 
 ## Views and reports
 - The 8-bit ripple of each adder beside the same ripple of its kit-built
