@@ -2,7 +2,8 @@
 # Usage: $PYTHON_EXE klayout/lef_pins.py CELL.lef CELL.gds CELL PORTS
 # PORTS: the ports of the cell's .subckt line, comma-separated.
 # Every port must be a PIN of the MACRO and every PIN a port.  For every
-# PIN: it has at least one Metal1 RECT, each Metal1 RECT of its PORT lies
+# PIN: its PORT holds Metal1 alone (rails and pins on Metal1, odax product
+# requirements, section 3), it has at least one Metal1 RECT, each Metal1 RECT of its PORT lies
 # inside the cell's Metal1 (8/0), and the merged Metal1 shape that holds it
 # carries a text label with the pin's name (Metal1 text, 8/25 or 8/2 or 8/0).
 # Cuts: every Via1 square of the GDS (19/0) lies inside a Via1 RECT of the
@@ -30,6 +31,7 @@ if not m:
     print("lef_pins: FAIL: no MACRO %s in %s" % (cell, leff)); sys.exit(1)
 macro = m.group(1)
 pins = {}
+offm1 = {}
 for pm in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", macro, re.M | re.S):
     name, body = pm.group(1), pm.group(2)
     rects = []
@@ -39,7 +41,9 @@ for pm in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", macro, re.M |
         if not t:
             continue
         if t[0] == "LAYER":
-            layer = t[1]
+            layer = t[1].rstrip(";")
+            if layer != "Metal1":
+                offm1.setdefault(name, set()).add(layer)
         elif t[0] == "RECT":
             if layer != "Metal1":
                 continue
@@ -98,6 +102,8 @@ for name, rects in sorted(pins.items()):
     why = None
     if not rects:
         why = "no Metal1 RECT"
+    elif name in offm1:
+        why = "its PORT holds %s: pins are on Metal1 alone" % ", ".join("LAYER " + l for l in sorted(offm1[name]))
     for r in rects:
         b = db.Box(int(round(r[0] / dbu)), int(round(r[1] / dbu)), int(round(r[2] / dbu)), int(round(r[3] / dbu)))
         rr = db.Region(b)

@@ -214,3 +214,32 @@ test lef_pins.verdict_parser {
     check {[dict get [odax::check::lef_verdict 0 $ok {A}] verdict] eq "FAIL"}
     check {[dict get [odax::check::lef_verdict 0 $ok {}] verdict] eq "FAIL"}
 }
+
+# Pins on Metal1 alone (odax product requirements, section 3), on every
+# drawn cell: the committed LEF's PORTs hold Metal1 only; a Metal2 RECT
+# planted in the PORT of the cell's first output fails the LEF pin gate
+# (naming that pin) and the views step's read-back; views moves such a
+# layer group of Magic's LEF into OBS.
+foreach bc [odax::built_cells] {
+    test lef_pins.metal1_alone.$bc [list apply {{cell} {
+        set lef [committed_lef $cell]
+        foreach {- p body} [regexp -all -inline {\n  PIN (\S+)\n(.*?)\n  END \1(?=\n)} $lef] {
+            foreach {- l} [regexp -all -inline {LAYER\s+(\S+)\s*;} $body] {
+                check {$l eq "Metal1"} "committed lef/$cell.lef: pin $p has a LAYER $l"
+            }
+        }
+        odax::views::check_lef $lef $cell
+        set pin [lindex [dict get [odax::spec cells $cell] outputs] 0]
+        set re "(\n  PIN $pin\n.*?\n    PORT\n)"
+        check {[regexp $re $lef]} "no PORT of pin $pin"
+        regsub $re $lef "\\1      LAYER Metal2 ;\n        RECT 0.000 1.000 0.200 1.200 ;\n" bad
+        set v [lef_run [lef_variant lef_m2_$cell $bad] lef_m2_$cell $cell]
+        check {[dict get $v verdict] eq "FAIL"} "a Metal2 RECT in pin $pin passed: [dict get $v detail]"
+        check {[string match "*$pin*LAYER Metal2*" [dict get $v detail]]} [dict get $v detail]
+        set m [must_raise { odax::views::check_lef $bad $cell }]
+        check {[string match "*pin $pin has a shape on Metal2*" $m]} $m
+        set fixed [odax::views::lef_pins_metal1 $bad]
+        odax::views::check_lef $fixed $cell
+        check {[regexp {\n  OBS\n.*LAYER Metal2 ;\n        RECT 0.000 1.000 0.200 1.200 ;\n(.*\n)?  END\n} $fixed]} "the Metal2 RECT did not go to OBS"
+    }} $bc]
+}

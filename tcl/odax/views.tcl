@@ -417,8 +417,41 @@ proc odax::views::add_cut_obs {lef cell cuts} {
     return "$head  OBS\n$block  END\n$tail"
 }
 
+# Pins are on Metal1 alone (odax product requirements, section 3: rails
+# and pins on Metal1).  Magic's LEF gives a pin every layer of its net
+# that the cell draws (odax_fapn_1 routes CI on Metal2 between its blocks),
+# so each PIN's other layers (their LAYER groups of the PORT) are moved to
+# the OBS section (made if there is none): a router reaches the pin on
+# Metal1 and keeps off the cell's Metal2.
+proc odax::views::lef_pins_metal1 {text} {
+    set out {}
+    set moved {}
+    set inport 0
+    set keep 1
+    foreach line [split $text \n] {
+        set t [string trim $line]
+        if {$t eq "PORT"} { set inport 1; set keep 1; lappend out $line; continue }
+        if {$inport && $t eq "END"} { set inport 0; set keep 1; lappend out $line; continue }
+        if {$inport && [regexp {^LAYER\s+(\S+)\s*;$} $t -> layer]} {
+            set keep [expr {$layer eq "Metal1"}]
+        }
+        if {$inport && !$keep} { lappend moved $line; continue }
+        lappend out $line
+    }
+    if {![llength $moved]} { return $text }
+    set text [join $out \n]
+    set block "[join $moved \n]\n"
+    if {[regexp -indices {\n  OBS\n.*?\n  END\n} $text r]} {
+        set j [expr {[lindex $r 1] - 6}]
+        return "[string range $text 0 $j]$block[string range $text [expr {$j + 1}] end]"
+    }
+    set i [string last "\nEND " $text]
+    if {$i < 0} { odax::fail "LEF has no END line of its MACRO" }
+    return "[string range $text 0 $i]  OBS\n$block  END\n[string range $text [expr {$i + 1}] end]"
+}
+
 # Reads back a cell's LEF: macro, class, site, symmetry, size and a pin on
-# Metal1 for every port.
+# Metal1 for every port, on Metal1 alone.
 proc odax::views::check_lef {text cell} {
     if {![regexp "MACRO $cell\\s" $text]} { odax::fail "LEF has no MACRO $cell" }
     foreach {re what} {
@@ -442,6 +475,11 @@ proc odax::views::check_lef {text cell} {
     foreach p [expected_ports $cell] {
         if {![regexp "PIN $p\\s.*?LAYER Metal1 ;.*?END $p\\s" $text]} {
             odax::fail "LEF of $cell: pin $p has no Metal1 shape"
+        }
+    }
+    foreach {- p body} [regexp -all -inline {\n\s*PIN (\S+)\n(.*?)\n\s*END \1(?=\n)} $text] {
+        foreach {- l} [regexp -all -inline {LAYER\s+(\S+)\s*;} $body] {
+            if {$l ne "Metal1"} { odax::fail "LEF of $cell: pin $p has a shape on $l (pins are on Metal1 alone)" }
         }
     }
     if {[string first GatPoly $text] >= 0} { odax::fail "LEF of $cell still holds GatPoly" }
@@ -511,7 +549,7 @@ proc odax::views::build {cell} {
 
     set raw [file join $out ${cell}_magic.lef]
     file rename -force [file join $out $cell.lef] $raw
-    set lef [lef_clean [odax::read_file $raw]]
+    set lef [lef_pins_metal1 [lef_clean [odax::read_file $raw]]]
     set lef [add_cut_obs $lef $cell [via1_cuts [odax::read_file $mag]]]
     check_lef $lef $cell
     odax::write_file [file join $out $cell.lef] $lef
