@@ -1,9 +1,11 @@
 # Checks a cell's LEF pins against its ports and its GDS (KLayout Python).
-# Usage: $PYTHON_EXE klayout/lef_pins.py CELL.lef CELL.gds CELL PORTS
-# PORTS: the ports of the cell's .subckt line, comma-separated.
+# Usage: $PYTHON_EXE klayout/lef_pins.py CELL.lef CELL.gds CELL PORTS [ALLOWED]
+# PORTS: the ports of the cell's .subckt line, comma-separated.  ALLOWED:
+# PIN:LAYER items, comma-separated, the layers besides Metal1 that a pin
+# may hold (the specification's pin_layers).
 # Every port must be a PIN of the MACRO and every PIN a port.  For every
-# PIN: its PORT holds Metal1 alone (rails and pins on Metal1, odax product
-# requirements, section 3), it has at least one Metal1 RECT, each Metal1 RECT of its PORT lies
+# PIN: its PORT holds no layer but Metal1 and its ALLOWED ones (rails and
+# pins on Metal1, odax product requirements, section 3), it has at least one Metal1 RECT, each Metal1 RECT of its PORT lies
 # inside the cell's Metal1 (8/0), and the merged Metal1 shape that holds it
 # carries a text label with the pin's name (Metal1 text, 8/25 or 8/2 or 8/0).
 # Cuts: every Via1 square of the GDS (19/0) lies inside a Via1 RECT of the
@@ -16,10 +18,19 @@
 import re, sys
 import klayout.db as db
 
-if len(sys.argv) != 5:
-    sys.exit("usage: lef_pins.py CELL.lef CELL.gds CELL PORTS")
-leff, gdsf, cell, portlist = sys.argv[1:]
+if len(sys.argv) not in (5, 6):
+    sys.exit("usage: lef_pins.py CELL.lef CELL.gds CELL PORTS [PIN:LAYER,...]")
+leff, gdsf, cell, portlist = sys.argv[1:5]
 ports = [p for p in portlist.split(",") if p]
+# layers besides Metal1 that a pin may hold (the specification's pin_layers)
+allowed = {}
+for item in (sys.argv[5].split(",") if len(sys.argv) == 6 else []):
+    if not item:
+        continue
+    if item.count(":") != 1:
+        print("lef_pins: FAIL: unreadable PIN:LAYER item %r" % item); sys.exit(1)
+    pn, ln = item.split(":")
+    allowed.setdefault(pn, set()).add(ln)
 if not ports:
     print("lef_pins: FAIL: no port given"); sys.exit(1)
 try:
@@ -102,8 +113,8 @@ for name, rects in sorted(pins.items()):
     why = None
     if not rects:
         why = "no Metal1 RECT"
-    elif name in offm1:
-        why = "its PORT holds %s: pins are on Metal1 alone" % ", ".join("LAYER " + l for l in sorted(offm1[name]))
+    elif offm1.get(name, set()) - allowed.get(name, set()):
+        why = "its PORT holds %s: pins are on Metal1, and no other layer is allowed for it" % ", ".join("LAYER " + l for l in sorted(offm1[name] - allowed.get(name, set())))
     for r in rects:
         b = db.Box(int(round(r[0] / dbu)), int(round(r[1] / dbu)), int(round(r[2] / dbu)), int(round(r[3] / dbu)))
         rr = db.Region(b)

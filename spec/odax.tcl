@@ -219,6 +219,22 @@ set tolerance {
     indep_leak_rel 0.0005
 }
 
+# Pins that the LEF gives on more layers than Metal1.  The odax product
+# requirements (section 3) put rails and pins on Metal1; each pin here is
+# an exception, listed on UNMET.md with its reason.  The views step keeps
+# these layers in the pin and moves any other pin layer to OBS; its LEF
+# read-back and the LEF pin gate of `check` fail on a pin shape on a layer
+# not named here.  Form: <cell> {<pin> {<layer> ...} ...}.
+#  odax_fapn_1 CI: the cell routes CI on Metal2 between its three blocks
+#    (cells/odax_fapn_1/layout-plan.md) and every Metal1 piece of CI lies
+#    under that Metal2 or its Via1.  With the Metal2 moved to OBS the
+#    router found no access point to CI: `tclsh bin/odax.tcl block spine`
+#    on the working tree after 5175d15 stopped in global routing with
+#    DRT-0073 "No access point" on the CI pin of each odax_fapn_1.
+set pin_layers {
+    odax_fapn_1 {CI {Metal2}}
+}
+
 # Capacitance of the netlist with parasitics (`odax.tcl pex`,
 # tcl/odax/pex.tcl; odax product requirements, section 4).  Each named
 # signal net's total (every capacitor on both of its nodes) of the netlist

@@ -20,13 +20,14 @@ set gds [file join $::t::root build cells $cell $cell.gds]
 
 # Runs lef_pins.py on a LEF file against the real GDS and the CDL's ports
 # of a cell (default odax_ha_1); returns the gate's verdict dict.
-proc lef_run {lef {tag lef_run} {cell {}}} {
+proc lef_run {lef {tag lef_run} {cell {}} {allowed -spec}} {
     if {$cell eq ""} { set cell $::cell }
+    if {$allowed eq "-spec"} { set allowed [odax::check::allowed_pin_layers $cell] }
     need_pex $cell
     set ports [ports_of $cell]
     set log [file join [odax::build tmp] $tag.out]
     set rc [odax::run $log $::env(PYTHON_EXE) [file join $::t::root klayout lef_pins.py] \
-        $lef [file join $::t::root build cells $cell $cell.gds] $cell [join $ports ,]]
+        $lef [file join $::t::root build cells $cell $cell.gds] $cell [join $ports ,] $allowed]
     return [odax::check::lef_verdict $rc [odax::read_file $log] $ports]
 }
 
@@ -215,21 +216,32 @@ test lef_pins.verdict_parser {
     check {[dict get [odax::check::lef_verdict 0 $ok {}] verdict] eq "FAIL"}
 }
 
-# Pins on Metal1 alone (odax product requirements, section 3), on every
-# drawn cell: the committed LEF's PORTs hold Metal1 only; a Metal2 RECT
-# planted in the PORT of the cell's first output fails the LEF pin gate
-# (naming that pin) and the views step's read-back; views moves such a
-# layer group of Magic's LEF into OBS.
+# Pins on Metal1 (odax product requirements, section 3), on every drawn
+# cell: the committed LEF's PORTs hold Metal1 and no layer but those that
+# the specification's pin_layers names for the pin (each such pin is on
+# UNMET.md, tests/test_90_unmet.tcl); without that allowance the LEF pin
+# gate fails on such a pin; a Metal2 RECT planted in the PORT of the
+# cell's first output fails the LEF pin gate (naming that pin) and the
+# views step's read-back; views moves such a layer group of Magic's LEF
+# into OBS.
 foreach bc [odax::built_cells] {
     test lef_pins.metal1_alone.$bc [list apply {{cell} {
         set lef [committed_lef $cell]
+        set extra {}
         foreach {- p body} [regexp -all -inline {\n  PIN (\S+)\n(.*?)\n  END \1(?=\n)} $lef] {
             foreach {- l} [regexp -all -inline {LAYER\s+(\S+)\s*;} $body] {
-                check {$l eq "Metal1"} "committed lef/$cell.lef: pin $p has a LAYER $l"
+                check {$l eq "Metal1" || $l in [odax::views::pin_extra_layers $cell $p]} "committed lef/$cell.lef: pin $p has a LAYER $l"
+                if {$l ne "Metal1"} { lappend extra $p }
             }
         }
         odax::views::check_lef $lef $cell
+        if {[llength $extra]} {
+            set v [lef_run [lef_variant lef_noallow_$cell $lef] lef_noallow_$cell $cell {}]
+            check {[dict get $v verdict] eq "FAIL"} "pins {$extra} off Metal1 passed without the allowance: [dict get $v detail]"
+            check {[string match "*[lindex $extra 0]*LAYER*" [dict get $v detail]]} [dict get $v detail]
+        }
         set pin [lindex [dict get [odax::spec cells $cell] outputs] 0]
+        check {[odax::views::pin_extra_layers $cell $pin] eq ""} "the specification allows $cell's $pin other layers"
         set re "(\n  PIN $pin\n.*?\n    PORT\n)"
         check {[regexp $re $lef]} "no PORT of pin $pin"
         regsub $re $lef "\\1      LAYER Metal2 ;\n        RECT 0.000 1.000 0.200 1.200 ;\n" bad
@@ -238,7 +250,7 @@ foreach bc [odax::built_cells] {
         check {[string match "*$pin*LAYER Metal2*" [dict get $v detail]]} [dict get $v detail]
         set m [must_raise { odax::views::check_lef $bad $cell }]
         check {[string match "*pin $pin has a shape on Metal2*" $m]} $m
-        set fixed [odax::views::lef_pins_metal1 $bad]
+        set fixed [odax::views::lef_pins_metal1 $bad $cell]
         odax::views::check_lef $fixed $cell
         check {[regexp {\n  OBS\n.*LAYER Metal2 ;\n        RECT 0.000 1.000 0.200 1.200 ;\n(.*\n)?  END\n} $fixed]} "the Metal2 RECT did not go to OBS"
     }} $bc]

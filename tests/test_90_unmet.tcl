@@ -52,3 +52,13 @@ test unmet.lists_calibration_while_not_built {
         check {[string first "docs/calibration.md" $unmet] >= 0} "docs/calibration.md is not built and UNMET.md does not say so"
     }
 }
+
+# Every pin that the specification's pin_layers lets off Metal1 (odax
+# product requirements, section 3: pins on Metal1) is named on UNMET.md.
+test unmet.lists_pins_off_metal1 {
+    dict for {c pins} [odax::spec pin_layers] {
+        foreach p [dict keys $pins] {
+            check {[regexp "\\m$c\\M\[^\n\]*\\mpin $p\\M|\\m$c\\M's $p pin" $unmet]} "pin $p of $c is off Metal1 and not on UNMET.md"
+        }
+    }
+}

@@ -1207,8 +1207,21 @@ proc odax::check::lef_gate {cell gds dir} {
     }
     set ports [odax::views::subckt_ports [odax::read_file $cdl] $cell "CDL of $cell"]
     set log [file join $dir lef_pins.out]
-    set rc [odax::run $log [python] [file join [odax::root] klayout lef_pins.py] $lef $gds $cell [join $ports ,]]
+    set rc [odax::run $log [python] [file join [odax::root] klayout lef_pins.py] $lef $gds $cell [join $ports ,] [allowed_pin_layers $cell]]
     return [lef_verdict $rc [odax::read_file $log] $ports]
+}
+
+# The specification's pin_layers of a cell as lef_pins.py takes them:
+# "PIN:LAYER,..." (empty for a cell it does not name).
+proc odax::check::allowed_pin_layers {cell} {
+    set d [odax::spec pin_layers]
+    set out {}
+    if {[dict exists $d $cell]} {
+        dict for {pin layers} [dict get $d $cell] {
+            foreach l $layers { lappend out $pin:$l }
+        }
+    }
+    return [join $out ,]
 }
 
 # Pass only with exit code 0, an "ok" line for every port of the .subckt

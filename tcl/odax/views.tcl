@@ -417,23 +417,32 @@ proc odax::views::add_cut_obs {lef cell cuts} {
     return "$head  OBS\n$block  END\n$tail"
 }
 
-# Pins are on Metal1 alone (odax product requirements, section 3: rails
-# and pins on Metal1).  Magic's LEF gives a pin every layer of its net
-# that the cell draws (odax_fapn_1 routes CI on Metal2 between its blocks),
-# so each PIN's other layers (their LAYER groups of the PORT) are moved to
-# the OBS section (made if there is none): a router reaches the pin on
-# Metal1 and keeps off the cell's Metal2.
-proc odax::views::lef_pins_metal1 {text} {
+# The layers besides Metal1 that the specification's pin_layers allows a
+# pin of a cell (empty for most pins).
+proc odax::views::pin_extra_layers {cell pin} {
+    set d [odax::spec pin_layers]
+    if {[dict exists $d $cell $pin]} { return [dict get $d $cell $pin] }
+    return {}
+}
+
+# Pins are on Metal1 (odax product requirements, section 3: rails and pins
+# on Metal1).  Magic's LEF gives a pin every layer of its net that the
+# cell draws, so each PIN's other layers (their LAYER groups of the PORT)
+# are moved to the OBS section (made if there is none), but those that the
+# specification's pin_layers names for that pin of the cell.
+proc odax::views::lef_pins_metal1 {text cell} {
     set out {}
     set moved {}
     set inport 0
     set keep 1
+    set pin {}
     foreach line [split $text \n] {
         set t [string trim $line]
+        if {[regexp {^PIN\s+(\S+)$} $t -> p]} { set pin $p }
         if {$t eq "PORT"} { set inport 1; set keep 1; lappend out $line; continue }
         if {$inport && $t eq "END"} { set inport 0; set keep 1; lappend out $line; continue }
         if {$inport && [regexp {^LAYER\s+(\S+)\s*;$} $t -> layer]} {
-            set keep [expr {$layer eq "Metal1"}]
+            set keep [expr {$layer eq "Metal1" || $layer in [pin_extra_layers $cell $pin]}]
         }
         if {$inport && !$keep} { lappend moved $line; continue }
         lappend out $line
@@ -451,7 +460,8 @@ proc odax::views::lef_pins_metal1 {text} {
 }
 
 # Reads back a cell's LEF: macro, class, site, symmetry, size and a pin on
-# Metal1 for every port, on Metal1 alone.
+# Metal1 for every port, and no pin shape on another layer but those of
+# the specification's pin_layers.
 proc odax::views::check_lef {text cell} {
     if {![regexp "MACRO $cell\\s" $text]} { odax::fail "LEF has no MACRO $cell" }
     foreach {re what} {
@@ -479,7 +489,9 @@ proc odax::views::check_lef {text cell} {
     }
     foreach {- p body} [regexp -all -inline {\n\s*PIN (\S+)\n(.*?)\n\s*END \1(?=\n)} $text] {
         foreach {- l} [regexp -all -inline {LAYER\s+(\S+)\s*;} $body] {
-            if {$l ne "Metal1"} { odax::fail "LEF of $cell: pin $p has a shape on $l (pins are on Metal1 alone)" }
+            if {$l ne "Metal1" && $l ni [pin_extra_layers $cell $p]} {
+                odax::fail "LEF of $cell: pin $p has a shape on $l (pins are on Metal1; the specification's pin_layers names no $l for it)"
+            }
         }
     }
     if {[string first GatPoly $text] >= 0} { odax::fail "LEF of $cell still holds GatPoly" }
@@ -549,7 +561,7 @@ proc odax::views::build {cell} {
 
     set raw [file join $out ${cell}_magic.lef]
     file rename -force [file join $out $cell.lef] $raw
-    set lef [lef_pins_metal1 [lef_clean [odax::read_file $raw]]]
+    set lef [lef_pins_metal1 [lef_clean [odax::read_file $raw]] $cell]
     set lef [add_cut_obs $lef $cell [via1_cuts [odax::read_file $mag]]]
     check_lef $lef $cell
     odax::write_file [file join $out $cell.lef] $lef

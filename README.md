@@ -103,6 +103,16 @@ committed file.
 | `docs/` | reports, each figure naming the command and commit that made it |
 | `build/` | generated files (GDS, extraction, logs, runs); never committed |
 
+## Pins
+
+Pins are on Metal1, as the row template asks, with one exception that
+the specification's `pin_layers` names and UNMET.md explains:
+odax_fapn_1's CI pin is on Metal1 and Metal2 (the cell routes CI on
+Metal2 across its blocks, so a router may reach CI on Metal2 along 6.9 um
+of the cell, and those Metal2 tracks are not free).  `views` moves every
+other pin layer of Magic's LEF into the obstructions, and the LEF pin gate
+of `check` fails any pin shape off Metal1 that `pin_layers` does not name.
+
 ## The netlist with parasitics
 
 `views` extracts the layout once with Magic (`extract do resistance`,

@@ -319,6 +319,22 @@ time, each through every sign-off step.
   (magic/draw_odax_csmx_1.tcl); the select inverter is shared by both
   halves.  No sizing run was made.
 
+## Row template (odax product requirements, section 3)
+- Pins on Metal1: odax_fapn_1's CI pin is on Metal1 and Metal2 in
+  lef/odax_fapn_1.lef (the specification's pin_layers names it; every
+  other pin of the five drawn cells is on Metal1 alone, and the LEF pin
+  gate fails any other pin shape off Metal1).  Why: the cell routes CI on
+  Metal2 between its three blocks (cells/odax_fapn_1/layout-plan.md), and
+  every Metal1 piece of CI lies under that Metal2 or its Via1.  With the
+  Metal2 moved into OBS the router found no access point to the pin:
+  `tclsh bin/odax.tcl block spine` on the working tree after 5175d15
+  stopped in global routing with DRT-0073 "No access point" on the CI pin
+  of each odax_fapn_1.  The router's view: CI may be reached on Metal2
+  anywhere along its 6.9 um run across the cell (RECT 4.915 2.100 11.805
+  2.300 and six more), and those Metal2 tracks over the cell are not
+  free.  What would close it: a layout of odax_fapn_1 with a Metal1 piece
+  of CI clear of its Metal2, then the Metal2 as an obstruction.
+
 ## Views and reports
 - The 8-bit ripple of each adder beside the same ripple of its kit-built
   equivalent (odax product requirements, section 4): not in any datasheet

@@ -64,11 +64,10 @@ the NMOS (y 0.43..0.59) or on a contact strap:
 Each Metal2 piece keeps 0.21 um from the rail band (y below 0.22 and above
 3.56), where a block's power grid may put vias on the rails.  The kit's
 own sg13g2_sdfbbp_1 holds Metal2 inside the cell too.  Metal2 inside the
-cell is an obstruction in the LEF, CI's too: pins are on Metal1 alone
-(odax product requirements, section 3), so the views step moves the
-Metal2 that Magic's LEF gives the CI pin into the OBS section
-(tcl/odax/views.tcl, lef_pins_metal1), and a router reaches CI on its
-Metal1 shapes.
+cell is an obstruction in the LEF, except CI's, which the LEF gives as part
+of the CI pin (the specification's pin_layers; UNMET.md, "Row template":
+with that Metal2 as an obstruction the router found no access point to
+CI).
 
 ## What was checked, and how
 
