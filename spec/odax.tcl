@@ -229,7 +229,7 @@ set tolerance {
 #    (cells/odax_fapn_1/layout-plan.md) and every Metal1 piece of CI lies
 #    under that Metal2 or its Via1.  With the Metal2 moved to OBS the
 #    router found no access point to CI: `tclsh bin/odax.tcl block spine`
-#    on the working tree after 5175d15 stopped in global routing with
+#    on the tree of a1061de stopped in global routing with
 #    DRT-0073 "No access point" on the CI pin of each odax_fapn_1.
 set pin_layers {
     odax_fapn_1 {CI {Metal2}}

@@ -327,7 +327,7 @@ time, each through every sign-off step.
   Metal2 between its three blocks (cells/odax_fapn_1/layout-plan.md), and
   every Metal1 piece of CI lies under that Metal2 or its Via1.  With the
   Metal2 moved into OBS the router found no access point to the pin:
-  `tclsh bin/odax.tcl block spine` on the working tree after 5175d15
+  `tclsh bin/odax.tcl block spine` on the tree of a1061de
   stopped in global routing with DRT-0073 "No access point" on the CI pin
   of each odax_fapn_1.  The router's view: CI may be reached on Metal2
   anywhere along its 6.9 um run across the cell (RECT 4.915 2.100 11.805
