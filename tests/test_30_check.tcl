@@ -745,7 +745,7 @@ test check.array_reference_by_position {
 }
 
 test check.array_plan_abuts {
-    set widths {odax_ha_1 5.28 sg13g2_inv_1 1.44 sg13g2_nand2_1 1.92 sg13g2_fill_1 0.48}
+    set widths {odax_ha_1 5.28 sg13g2_inv_1 1.44 sg13g2_nand2_1 1.92 sg13g2_fill_1 0.48 sg13g2_xor2_1 3.84 sg13g2_a21oi_1 2.4 sg13g2_dfrbp_1 13.92}
     set pins {S {4.695 0.52 5.02 3.05} VDD {0 3.56 5.28 4.0}}
     lassign [odax::check::array_plan odax_ha_1 $widths $pins] insts labels
     set orients {}
@@ -761,7 +761,8 @@ test check.array_plan_abuts {
     set l [lsearch -inline -index 0 $labels h2_S]
     check {$l eq {h2_S 12.260 0.520 12.585 3.050}} "mirrored label $l"
     # the first instance of the flipped row, after sg13g2_nand2_1
-    set f [lsearch -inline -index 2 $insts FS]
+    set f {}
+    foreach i $insts { if {[lindex $i 1] eq "odax_ha_1" && [lindex $i 2] eq "FS"} { set f $i; break } }
     set l [lsearch -inline -index 0 $labels [lindex $f 0]_S]
     check {[lrange $l 1 end] eq {6.615 4.510 6.940 7.040}} "flipped label $l"
 }
