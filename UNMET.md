@@ -187,6 +187,21 @@ time, each through every sign-off step.
   fault.  What would settle it: a default-mode step rule that holds the
   input's charge at the fastest edge under the greatest load (not tried;
   the default mode's settings are unchanged).
+- test: char.reference_mode_agrees.energy
+  Since the netlists count each capacitance once, the default mode's
+  internal energy at the same table corner (0.0186 ns, 0.3 pF) lies off
+  the reference mode's by more than the Liberty tolerance (1 %) in 16
+  figures at slow (a `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean
+  clone of a1061de's successor 294a1f0, stopped after this case): e.g.
+  odax_fa_1 S from A when B&CI falling 0.0087529 pJ against 0.0088670
+  (1.3 %), odax_fapn_1 S from CI when A&B rising 0.0145119 against
+  0.0143484 (1.1 %), odax_csmx_1 X from D0 when D1&!C0&!C1&!S rising
+  0.0069009 against 0.0068309 (1.0 %).  Every delay, transition and
+  leakage figure of the sample agreed.  The same default-mode step rule
+  at that corner is behind the capacitance miss above; what would settle
+  both: a default-mode step rule that holds the input's charge and the
+  supply's charge at the fastest edge under the greatest load (not tried
+  here; the default mode's settings are unchanged).
 - Input capacitance is the charge the input's source gives over the whole
   edge; the kit's figures for sg13g2_inv_1 are 23 % below what this method
   gives on the kit's own netlist, so odax and kit capacitances may not be
