@@ -192,7 +192,7 @@ time, each through every sign-off step.
   internal energy at the same table corner (0.0186 ns, 0.3 pF) lies off
   the reference mode's by more than the Liberty tolerance (1 %) in 16
   figures at slow (a `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean
-  clone of a1061de's successor 294a1f0, stopped after this case): e.g.
+  clone of 64829cb, stopped after this case): e.g.
   odax_fa_1 S from A when B&CI falling 0.0087529 pJ against 0.0088670
   (1.3 %), odax_fapn_1 S from CI when A&B rising 0.0145119 against
   0.0143484 (1.1 %), odax_csmx_1 X from D0 when D1&!C0&!C1&!S rising
