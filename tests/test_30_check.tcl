@@ -769,9 +769,9 @@ test check.array_plan_abuts {
 
 # Every drawn cell's array (its plan with the real widths): in each row,
 # normal and flipped, the cell meets itself with every pair of its edges
-# (right to left, right to right, left to left) and every other drawn
-# cell and every kit cell of the array with every pair of the two cells'
-# edges; the slots abut.  An edge is the cell's own left (L) or right (R)
+# (right to left, right to right, left to left); in the normal row every
+# other drawn cell and every kit cell of the array meet it with every pair
+# of the two cells' edges; the slots abut.  An edge is the cell's own left (L) or right (R)
 # edge: a mirrored instance shows its R on its left side.
 foreach bc [odax::built_cells] {
     test check.array_pairs_every_edge.$bc [list apply {{cell} {
@@ -804,8 +804,10 @@ foreach bc [odax::built_cells] {
                 dict set pairs [lsort [list "$ac $ea" "$bc $eb"]] 1
             }
             set want [list [list "$cell L" "$cell R"] [list "$cell R" "$cell R"] [list "$cell L" "$cell L"]]
-            foreach y [concat $others $odax::check::array_kits] {
-                foreach e1 {L R} { foreach e2 {L R} { lappend want [lsort [list "$cell $e1" "$y $e2"]] } }
+            if {$row eq "N"} {
+                foreach y [concat $others $odax::check::array_kits] {
+                    foreach e1 {L R} { foreach e2 {L R} { lappend want [lsort [list "$cell $e1" "$y $e2"]] } }
+                }
             }
             set miss [lmap p $want {expr {[dict exists $pairs $p] ? [continue] : [join $p |]}}]
             check {![llength $miss]} "row $row of the array of $cell lacks [join $miss {, }]"

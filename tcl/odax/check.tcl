@@ -4,9 +4,9 @@
 #   DRC array   the same on an abutment array: two rows sharing a rail
 #               (the second flipped upside down), in each the cell beside
 #               itself with every pair of its edges (right to left, right
-#               to right, left to left: mirrored and not), beside every
-#               other drawn odax cell and beside six kit cells with every
-#               pair of the two cells' edges (array_rows)
+#               to right, left to left: mirrored and not); in the first
+#               also beside every other drawn odax cell and three kit
+#               cells with every pair of the two cells' edges (array_rows)
 #   LVS cell    two LVS runs of the cell against its hand-written CDL, both
 #               must match: netgen with the kit setup on Magic's extraction
 #               (pins paired by name), and the kit's KLayout LVS
@@ -1268,30 +1268,37 @@ proc odax::check::lef_pin_rects {text} {
 }
 
 # Kit cells of the abutment array: each meets the odax cell on both of
-# the cell's edges, the cell mirrored and not (array_rows).  Those of the
-# kit-built equivalents' kinds, the blocks' register, a filler.
+# the cell's edges, the cell mirrored and not (array_rows): an inverter, a
+# two-input gate and a filler (each kit cell more adds eight slots to the
+# array that every LVS case of tests/test_30_check.tcl extracts).
 namespace eval odax::check {
-    variable array_kits {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_xor2_1 sg13g2_a21oi_1 sg13g2_dfrbp_1 sg13g2_fill_1}
+    variable array_kits {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_fill_1}
 }
 
 # Rows of the array: each {orient {cell mirror} ...}, the slots from left
 # to right, abutting; mirror 1 places the cell mirrored left-right; CELL
 # stands for the odax cell X, `others` are the other drawn odax cells.
-# Both rows (the second flipped upside down, sharing the VDD rail) hold
-# one chain; the first starts with sg13g2_inv_1 and the second with
-# sg13g2_nand2_1, so that different slots lie over each other.  The chain
-# puts every pair of edges side by side once (Xm: X mirrored; an edge is a
-# cell's own left L or right R edge, wherever the mirroring puts it):
+# The first row starts with sg13g2_inv_1 and holds the whole chain; the
+# second (flipped upside down, sharing the VDD rail) starts with
+# sg13g2_nand2_1 and holds X beside itself again, then sg13g2_fill_1, so
+# that other slots lie over the first row's.  The chain puts every pair of
+# edges side by side once (Xm: X mirrored; an edge is a cell's own left L
+# or right R edge, wherever the mirroring puts it):
 #   X X Xm X        X beside itself: R|L, R|R (X Xm), L|L (Xm X)
 #   Y Xm Ym X       each other cell Y after an X: XR|YL, YR|XR, XL|YR, YL|XL
 #   K Xm K X        each kit cell K after an X: XR|KL, KR|XR, XL|KL, KR|XL
-# (a pair of edges and its mirror image are one test: Ym|Xm is X|Y).
+# (a pair of edges and its mirror image are one test: Ym|Xm is X|Y).  So
+# X meets itself with every pair of its edges in a normal and in a flipped
+# row, and every other drawn cell and kit cell of array_kits with every
+# pair of edges in the normal row.
 proc odax::check::array_rows {{others {}}} {
     variable array_kits
-    set chain {{CELL 0} {CELL 0} {CELL 1} {CELL 0}}
+    set self {{CELL 0} {CELL 0} {CELL 1} {CELL 0}}
+    set chain $self
     foreach o $others { lappend chain [list $o 0] {CELL 1} [list $o 1] {CELL 0} }
     foreach k $array_kits { lappend chain [list $k 0] {CELL 1} [list $k 0] {CELL 0} }
-    return [list [list N [concat {{sg13g2_inv_1 0}} $chain]] [list FS [concat {{sg13g2_nand2_1 0}} $chain]]]
+    return [list [list N [concat {{sg13g2_inv_1 0}} $chain]] \
+                 [list FS [concat {{sg13g2_nand2_1 0}} $self {{sg13g2_fill_1 0}}]]]
 }
 
 # Placement: list of {inst cell orient x y} (x, y: where the cell's origin

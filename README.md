@@ -30,15 +30,22 @@ CI runs `bash .ci/run`, which does the set-up, runs `make test`, prints
 
 CI time, on a clean clone on a machine of the `chip` kind, set-up
 included: `CI=true HOME=$(mktemp -d) bash .ci/run` on commit f5c2d5e (five
-cells): 906 passed, 1 failed in 34 min 46 s on 8 CPUs; on 7f19b5c (the
-same tests, that case mended) pinned to 6 CPUs (`taskset -c 2-7`) beside
-a 2-CPU run: 907 passed, 0 failed in 42 min 50 s.  Pinned to 2 CPUs
-(`taskset -c 0,1`) the run of 7f19b5c was stopped by .ci/run's 55-minute guard (512 cases passed by then, none failed); three cells (77c642f)
-took 50 min 15 s there (UNMET.md, "CI time as cells are added").  The
-longest cases are char.regenerated_within_tolerance (the default mode at
-typ and slow on every cell, and the reference mode on the
-specification's sample of table points: 450.2 s on 8 CPUs at ee5dfba),
-the check cases and the independent bench.
+cells): 906 passed, 1 failed in 34 min 46 s on 8 CPUs; on 7f19b5c pinned
+to 6 CPUs: 907 passed, 0 failed in 42 min 50 s.  Pinned to 2 CPUs
+(`taskset -c 0,1`) the run of 7f19b5c was stopped by .ci/run's guard
+(then 55 minutes; 512 cases passed by then, none failed): CI does not end
+within 60 minutes on a 2-CPU machine (UNMET.md, "CI time as cells are
+added").  Since then the abutment array grew (every pair of edges of the
+cell with itself, the other cells and three kit cells) and the `pex` gate
+came in: on 5662b0f, with an array of 90 slots, the check cases alone
+took 1773 s on 8 CPUs (one grouped kit DRC run of 45 layouts 409 s); the
+array now has 39 slots.  A whole CI run of the last commit was not
+finished in the session that made it, so no CI time of it is given here.
+.ci/run now stops the test run after 57 minutes, so that the whole run
+ends within 60.  The longest cases are char.regenerated_within_tolerance
+(the default mode at typ and slow on every cell, and the reference mode on
+the specification's sample of table points), the check cases and the
+independent bench.
 docs/ci-time.md has the time of each gate against the number of cells,
 measured on copies of odax_ha_1 at commit 5a89ab5, and the projection for
 twenty three-input cells.

@@ -25,6 +25,18 @@ time, each through every sign-off step.
   in CI: they come with the fast corner's Liberty work (four more char runs
   in CI, about 30 s of one CPU each for odax_ha_1 in the default mode).
 
+- test: temps.odax_fapn_1.slow.-40
+  The functional check of odax_fapn_1 at the slow corner and -40 C stops:
+  ngspice "Timestep too small" at 200 ns, node a_1405_142.t0 (CI of
+  5662b0f, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone;
+  `tclsh bin/odax.tcl func odax_fapn_1 -corner slow -temp -40` gives the
+  same).  It began with the netlist in which each capacitance is counted
+  once (about half of the capacitance of before on each net).  Tried in
+  the func deck: gmin 1e-15 (still stops), Gear integration (this run
+  ends, the typ run at -40 C then stops the same way), reltol 1e-4 (this
+  run ends; not tried on the others).  The deck is unchanged; every other
+  cell, corner and temperature passes.
+
 ## Blocks (section 5)
 - csla4 (4-bit carry-select adder with a binary-to-excess-1 converter, plus
   an 8-bit ripple adder): not built; the stand-in block `spine` goes through
