@@ -8,16 +8,39 @@ namespace eval t {
 }
 
 # test name body: the case passes when body returns, fails when it raises.
+# Each result is {name verdict why secs cpu}: wall seconds, and the CPU
+# seconds of this process and of the children it waited for (tools run by
+# exec), read from /proc/self/stat; cpu is "?" where that cannot be read.
 proc test {name body} {
     set t0 [clock milliseconds]
+    set c0 [t::cpu_secs]
     set rc [catch {uplevel 1 $body} msg opts]
     set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set c1 [t::cpu_secs]
+    set cpu [expr {$c0 ne "?" && $c1 ne "?" ? [format %.1f [expr {$c1 - $c0}]] : "?"}]
     if {$rc == 1} {
-        lappend ::t::results [list $name fail [lindex [split $msg \n] 0] $secs]
+        lappend ::t::results [list $name fail [lindex [split $msg \n] 0] $secs $cpu]
         if {[info exists ::env(ODAX_DEBUG)]} { puts [dict get $opts -errorinfo] }
     } else {
-        lappend ::t::results [list $name pass "" $secs]
+        lappend ::t::results [list $name pass "" $secs $cpu]
     }
+}
+
+# CPU seconds (user + system) of this process and its waited-for children,
+# from fields 14 to 17 of /proc/self/stat at 100 ticks a second; "?" when
+# the file cannot be read.
+proc t::cpu_secs {} {
+    if {[catch {open /proc/self/stat} f]} { return ? }
+    set s [read $f]; close $f
+    set rest [split [string trim [string range $s [string last ) $s]+2 end]]]
+    # rest starts at field 3 (state); fields 14..17 are rest 11..14
+    if {[llength $rest] < 15} { return ? }
+    set ticks 0
+    foreach v [lrange $rest 11 14] {
+        if {![string is integer -strict $v]} { return ? }
+        incr ticks $v
+    }
+    return [expr {$ticks / 100.0}]
 }
 
 proc check {cond {what {}}} {

@@ -42,16 +42,18 @@ if {[file isfile $unmet]} {
 set pass 0; set fail 0; set miss 0
 proc emit {r} {
     global pass fail miss listed unmet
-    lassign $r name verdict why secs
+    lassign $r name verdict why secs cpu
+    set t "$secs s"
+    if {$cpu ne ""} { append t ", cpu $cpu s" }
     if {$verdict eq "pass"} {
         incr pass
-        puts "PASS  $name ($secs s)"
+        puts "PASS  $name ($t)"
     } elseif {$name in $listed} {
         incr miss
-        puts "MISS  $name ($secs s): $why  (listed in [file tail $unmet])"
+        puts "MISS  $name ($t): $why  (listed in [file tail $unmet])"
     } else {
         incr fail
-        puts "FAIL  $name ($secs s): $why"
+        puts "FAIL  $name ($t): $why"
     }
     flush stdout
 }
