@@ -169,7 +169,7 @@ foreach {ncores cpus} $cpusets {
     set text [odax::read_file $log]
     if {![regexp -line {^(\d+) passed, (\d+) failed$} $text -> np nf]} { fail "test suite on $ncores CPUs: no summary line (log $log)" }
     set files {}
-    foreach {- v name secs} [regexp -all -inline -line {^(PASS|FAIL|MISS)  (\S+) \(([0-9.]+) s\)} $text] {
+    foreach {- v name secs} [regexp -all -inline -line {^(PASS|FAIL|MISS)  (\S+) \(([0-9.]+) s[,)]} $text] {
         set f [lindex [split $name .] 0]
         dict set files $f [expr {[dict exists $files $f] ? [dict get $files $f] + $secs : $secs}]
     }
