@@ -1,8 +1,11 @@
 # The test runner itself (tests/run.tcl), run as a separate process on the
 # small folder of test files in tests/cases/runner: a passing case, a listed
-# miss, an unlisted failure, a file that raises outside any case, and a file
-# that records no case.  A run that selects no test file, a file that records
-# no case and a file that raises each fail the run.
+# miss, an unlisted failure, a file that raises outside any case, a file
+# that records no case, two files of one lane (the second passes only when
+# the first ended before it started) and a file whose process exits inside
+# a case.  A run that selects no test file, a file that records no case, a
+# file that raises and a file whose process ends without its results each
+# fail the run; -jobs takes a whole number of 1 or more.
 
 set rdir [file join $::t::root tests cases runner]
 set runner [file join $::t::root tests run.tcl]
@@ -86,5 +89,34 @@ test runner.whole_fixture_folder {
     set r [runner -dir $rdir -unmet [file join $rdir unmet.md]]
     check {[dict get $r rc] == 1} "exit [dict get $r rc]: [dict get $r out]"
     check {[has_line [dict get $r out] "1 listed misses*"]} [dict get $r out]
-    check {[last_line [dict get $r out]] eq "2 passed, 3 failed"} [dict get $r out]
+    check {[last_line [dict get $r out]] eq "4 passed, 4 failed"} [dict get $r out]
+}
+
+test runner.lane_runs_in_order {
+    file delete -force [file join [odax::build tmp] runner_lane_fx.marker]
+    foreach j {1 4} {
+        set r [runner -dir $rdir -unmet [file join $rdir unmet.md] -jobs $j test_e_lane_first test_f_lane_second]
+        check {[dict get $r rc] == 0} "-jobs $j: exit [dict get $r rc]: [dict get $r out]"
+        check {[has_line [dict get $r out] "PASS  runner_f.after_first_of_lane *"]} [dict get $r out]
+        check {[last_line [dict get $r out]] eq "2 passed, 0 failed"} [dict get $r out]
+    }
+    # the second file alone finds no marker: it fails
+    set r [runner -dir $rdir -unmet [file join $rdir unmet.md] test_f_lane_second]
+    check {[dict get $r rc] == 1} "exit [dict get $r rc]: [dict get $r out]"
+    check {[last_line [dict get $r out]] eq "0 passed, 1 failed"} [dict get $r out]
+}
+
+test runner.process_without_results_fails {
+    set r [runner -dir $rdir -unmet [file join $rdir unmet.md] test_a_pass test_g_exits]
+    check {[dict get $r rc] == 1} "exit [dict get $r rc]: [dict get $r out]"
+    check {[has_line [dict get $r out] "FAIL  test_g_exits *ended without its results*"]} [dict get $r out]
+    check {[last_line [dict get $r out]] eq "1 passed, 1 failed"} [dict get $r out]
+}
+
+test runner.bad_jobs {
+    foreach j {0 -1 two ""} {
+        set r [runner -dir $rdir -jobs $j test_a_pass]
+        check {[dict get $r rc] != 0} "-jobs '$j': exit 0: [dict get $r out]"
+        check {[string match "*-jobs takes a whole number*" [dict get $r out]]} [dict get $r out]
+    }
 }

@@ -10,6 +10,8 @@
 # row and a missing kpex fail.  The kit band (`pex -kit`) is measured again
 # and must be the specification's; ratios just past either end fail, in
 # both orders.
+# lane: pex 2 (tests/run.tcl: the files of a lane run one after another,
+#   lanes side by side; here: `pex` on this tree writes build/pex)
 source [file join $::t::root tcl odax pex.tcl]
 
 set cells [odax::built_cells]

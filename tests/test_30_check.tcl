@@ -77,6 +77,8 @@
 # to 9 s, check.label_faults_run (ten of them side by side) 41 s, and the
 # whole file 12 min 34 s (`taskset -c 4,5 tclsh tests/run.tcl
 # test_30_check`, 2 CPUs of an 8-CPU machine).
+# lane: check 7 (tests/run.tcl: the files of a lane run one after another,
+#   lanes side by side; here: `check` on this tree writes build/cells/<cell>/ and build/check)
 source [file join $::t::root tcl odax views.tcl]
 source [file join $::t::root tcl odax check.tcl]
 set cell odax_ha_1

@@ -6,6 +6,8 @@
 # Metal1 and the poly of its gates); the pin named in the patch's header is
 # that pin.  Without it LVS must fail.  The copy is rebuilt from source by
 # the check step (views first).  About 2 s a cell.
+# lane: contact 1 (tests/run.tcl: the files of a lane run one after another,
+#   lanes side by side; here: its own copies)
 
 # Rectangles of one section (<< polycont >>, ...) of a .mag text.
 proc mag_rects {mag layer} {

@@ -8,6 +8,8 @@
 # logic): a pin moved onto another net, a pin deleted, renamed or added, a
 # missing or garbled input.  The LEF regeneration comparison is in
 # tests/test_20_views.tcl.
+# lane: check 7 (tests/run.tcl: the files of a lane run one after another,
+#   lanes side by side; here: `check` on this tree writes build/cells/<cell>/ and build/check)
 source [file join $::t::root tcl odax views.tcl]
 source [file join $::t::root tcl odax check.tcl]
 set cell odax_ha_1

@@ -101,6 +101,8 @@
 # a corner (odax_fapn_1 about 138 s).  The full-table reference mode took
 # about 12 minutes of one CPU a three-input cell and corner.  The rest of
 # the file takes about 50 s.
+# lane: char 9 (tests/run.tcl: the files of a lane run one after another,
+#   lanes side by side; here: its own copies)
 source [file join $::t::root tcl odax char.tcl]
 source [file join $::t::root tests bench liberty.tcl]
 

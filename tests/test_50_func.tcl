@@ -17,6 +17,8 @@
 # ngspice run of odax_ha_1 takes about 3 s, of odax_fa_1 (57 steps) about
 # 20 s, four a cell (real and cut, both corners), plus the views step if an
 # extracted netlist is not built.
+# lane: func 3 (tests/run.tcl: the files of a lane run one after another,
+#   lanes side by side; here: `func` and `static` on this tree write build/cells/<cell>/func_* and static_*)
 source [file join $::t::root tcl odax func.tcl]
 
 set cell odax_ha_1

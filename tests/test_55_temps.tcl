@@ -6,6 +6,8 @@
 # The runs of every cell, corner and temperature go side by side (one
 # ngspice process each, as many at once as CPUs: odax_cmds_side_by_side in
 # tests/lib.tcl); each case then judges its own run's exit code and line.
+# lane: func 3 (tests/run.tcl: the files of a lane run one after another,
+#   lanes side by side; here: `func` and `static` on this tree write build/cells/<cell>/func_* and static_*)
 set pairs {}
 foreach cell [odax::built_cells] {
     foreach corner [odax::spec ci_corners] {

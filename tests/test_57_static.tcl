@@ -31,6 +31,8 @@
 # test_00_cli`, odax_ha_1 and odax_fa_1 drawn), of which about 8 s are this
 # file; each ngspice run of an 8-state cell takes about 1 to 1.5 s, and each
 # drawn cell listed in static_current adds 8 real runs.
+# lane: func 3 (tests/run.tcl: the files of a lane run one after another,
+#   lanes side by side; here: `func` and `static` on this tree write build/cells/<cell>/func_* and static_*)
 source [file join $::t::root tcl odax static.tcl]
 
 # Drawn cells that the specification lists in static_current.  A missing

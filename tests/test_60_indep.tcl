@@ -70,6 +70,8 @@
 # whole-table benches of every drawn cell at both corners (one deck per
 # experiment, 3 ngspice processes at a time); the comparisons of the
 # planted copies take the rest (odax_csmx_1's 32 leakage states 50 s).
+# lane: bench 6 (tests/run.tcl: the files of a lane run one after another,
+#   lanes side by side; here: the bench writes build/bench)
 source [file join $::t::root tests bench indep.tcl]
 source [file join $::t::root tests bench sta.tcl]
 source [file join $::t::root tests bench kitcal.tcl]

@@ -8,6 +8,8 @@
 # Processes are found by reading /proc: a process whose command line names
 # the test's run folder or whose working folder is in it (zombies, which run
 # no more, are not counted).  Run time: about 5 s.
+# lane: bench 6 (tests/run.tcl: the files of a lane run one after another,
+#   lanes side by side; here: the bench writes build/bench)
 source [file join $::t::root tests bench indep.tcl]
 
 set guarddir [file join $::t::root build tmp guard.[pid]]

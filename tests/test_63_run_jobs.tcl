@@ -15,6 +15,8 @@
 # (tests/cases/run_jobs_exec.patch, applied to a copy) must fail it in
 # either of the two orders in which it may serve the jobs' ends.  Run
 # time: about 8 s.
+# lane: bench 6 (tests/run.tcl: the files of a lane run one after another,
+#   lanes side by side; here: the bench writes build/bench)
 
 # Runs the three jobs with the run_jobs of the odax package under `root`
 # in a tclsh of its own; returns the dict run_jobs returned.

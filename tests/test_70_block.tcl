@@ -8,6 +8,8 @@
 # odax_fa_1, odax_fapn_1, odax_xor3_1, odax_csmx_1); the checks made per cell
 # run for each of them.
 # The block run takes a few minutes on 3 cores; the rest well under a minute.
+# lane: block 4 (tests/run.tcl: the files of a lane run one after another,
+#   lanes side by side; here: `block spine` writes build/blocks/spine)
 source [file join $::t::root tcl odax block.tcl]
 
 set ::B [file join $::t::root build blocks spine]

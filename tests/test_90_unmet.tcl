@@ -2,6 +2,8 @@
 # every cell of the specification without a layout (and no drawn cell as
 # not built), every corner outside the CI list, and the product's block and
 # faults while they are not built.
+# lane: unmet 0 (tests/run.tcl: the files of a lane run one after another,
+#   lanes side by side; here: reads UNMET.md alone)
 
 set unmet [odax::read_file [file join $::t::root UNMET.md]]
 

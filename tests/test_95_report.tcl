@@ -49,6 +49,8 @@
 #   function after every input edge, and a planted mis-wiring fails;
 # - the greatest delay per arc on unequal inputs in both orders; the
 #   Liberty reader on garbled text.
+# lane: report 5 (tests/run.tcl: the files of a lane run one after another,
+#   lanes side by side; here: `report` writes build/report)
 source [file join $::t::root tcl odax report.tcl]
 
 set cell odax_ha_1
