@@ -250,6 +250,37 @@ proc copy_with_pex {tag {cells {}}} {
     return $d
 }
 
+# Seeds a project copy that a patch of tests/cases damaged with this
+# project's views (the files that `views` writes at the top of
+# build/cells/<cell>/) of every drawn cell whose folder cells/<cell>/ the
+# patch leaves alone, so that a step in the copy rebuilds the damaged
+# cell's views alone (a step rebuilds views that are missing or older than
+# their sources, odax::views::stale; `file copy` keeps each file's time, so
+# the seeded views stay newer than the sources they were built from, and
+# the patched files are newer than both).  A patch that changes a file
+# outside cells/ seeds nothing.  Returns the cells seeded.
+proc seed_views {d patch} {
+    set files [dict get [patch_lines $patch] files]
+    set touched {}
+    foreach f $files {
+        if {![regexp {^cells/([^/]+)/} $f -> c]} { return {} }
+        lappend touched $c
+    }
+    set out {}
+    foreach c [odax::built_cells] {
+        if {$c in $touched} { continue }
+        set src [file join $::t::root build cells $c]
+        if {![file isdirectory $src]} { continue }
+        set dst [file join $d build cells $c]
+        file mkdir $dst
+        foreach f [glob -nocomplain -type f -directory $src *] {
+            file copy -force $f $dst
+        }
+        lappend out $c
+    }
+    return $out
+}
+
 # Leaves only the named drawn cells drawn in a project copy: the layouts of
 # the others are removed, so that a step over every drawn cell (char) runs
 # on these alone.

@@ -60,23 +60,18 @@
 #    a non-zero exit, committed views untouched;
 #  - the XOR against the kit cells finds a kit cell copied under another
 #    name in each of the four row orientations.
-# Run time with odax_ha_1 and odax_fa_1 drawn: two kit DRC runs
-# (check.real_cell_passes, 4 slots, 47 s; check.drc_slots_real_and_faults,
-# 12 slots, 59 s; each run_drc.py --mp=3 on 3 of 4 CPUs), 25 LVS-only checks
-# of 2 to 4 s each, and seconds for the rest: 2 min 51 s in all (`taskset -c
-# 0-3 tclsh tests/run.tcl test_30_check`, 4 CPUs of an 8-CPU machine whose
-# other CPUs were busy; 3 min 17 s in an earlier run).  With odax_ha_1 alone
-# the same command took 2 min 4 s.  With the five drawn cells,
-# check.drc_slots_real_and_faults (35 slots, the next cell's array in each
-# M1.b copy among them) took 125 s with run_drc.py --mp=2 on 2 CPUs, and
-# each check.fault_m1_spacing_lvs case (two LVS-only checks) 13 to 19 s
-# (a copy of this file holding the DRC fault cases alone, run by
-# `taskset -c 2,3 tclsh tests/run.tcl -dir <its folder> test_30_check`).
-# With the kit's KLayout LVS in the LVS cell gate (five cells): each
-# LVS-only check of one cell (views, array, netgen twice, KLayout) took 6
-# to 9 s, check.label_faults_run (ten of them side by side) 41 s, and the
-# whole file 12 min 34 s (`taskset -c 4,5 tclsh tests/run.tcl
-# test_30_check`, 2 CPUs of an 8-CPU machine).
+# The `check -only lvs` runs of the damaged copies (71 with the five drawn
+# cells) run side by side in check.fault_copies_run, each copy holding this
+# project's views of the cells its patch leaves alone (tests/lib.tcl,
+# seed_views); the label faults likewise in check.label_faults_run.  Each
+# such run of one cell (views of the damaged cell, array, netgen twice,
+# the kit's KLayout LVS) takes about 7 to 12 s of one CPU, KLayout's LVS
+# about 6 s of it.  Run time (`tclsh tests/run.tcl test_30_check` on all
+# 8 CPUs of this machine, with an unrelated test run beside it, on the
+# tree of the commit that brought these runs side by side): 393 s, of
+# which the fault copies 113 s, the grouped kit DRC run of 45 slots 154 s
+# and check.real_cell_passes about 65 s; the same file with the runs one
+# after another took 995 s on the tree before it.
 # lane: check 7 (tests/run.tcl: the files of a lane run one after another,
 #   lanes side by side; here: `check` on this tree writes build/cells/<cell>/ and build/check)
 source [file join $::t::root tcl odax views.tcl]
@@ -962,11 +957,31 @@ foreach bc [odax::built_cells] {
 proc fault_copy {tag cell name} {
     set d [project_copy $tag]
     apply_patch $d [cell_patch $cell $name]
-    set r [odax_cmd -dir $d check $cell -only lvs]
-    foreach f [list $cell.gds abut/${cell}_abut.gds] {
-        check {[file isfile [file join $d build cells $cell $f]]} "check -only lvs did not build $f in the copy: [dict get $r err]"
-    }
-    return [list $d $r]
+    seed_views $d [cell_patch $cell $name]
+    return $d
+}
+
+# Every `check -only lvs` run of a damaged copy in this file (the DRC
+# faults above, the LVS faults and the inner node cut below, odax_csmx_1's
+# S and D0 swapped) runs in check.fault_copies_run, side by side (as many
+# at once as CPUs, tests/lib.tcl odax_cmds_side_by_side), each copy seeded
+# with this project's views of the drawn cells that its patch leaves alone
+# (seed_views): a first wave of one run a copy, then the next drawn cell's
+# check in each M1.b copy.  The cases below judge those runs.  ::copyrun:
+# key -> {cell dir args}; ::lvsruns: key -> {rc out err}, err the same
+# text as out (one log of both).
+set ::copyrun {}
+set ::lvsruns {}
+proc copy_run {key cell d} {
+    dict set ::copyrun $key [dict create cell $cell dir $d]
+}
+proc lvsrun {key} {
+    check {[dict exists $::lvsruns $key]} "the check run $key did not run (check.fault_copies_run)"
+    return [dict get $::lvsruns $key]
+}
+proc copydir {key} {
+    check {[dict exists $::copyrun $key]} "the copy $key was not made (check.fault_copies_run)"
+    return [dict get $::copyrun $key dir]
 }
 
 # The drawn cell after cell in the order of odax::built_cells (the first
@@ -991,9 +1006,90 @@ proc plan_instances {dir arr placed} {
     return [lsort -dictionary $out]
 }
 
+# The LVS faults touch the CDL only: the layout is the real cell's, whose
+# DRC gates pass in check.real_cell_passes.  These runs take the LVS gates.
+proc lvs_copy {tag cell name} {
+    set d [project_copy $tag]
+    apply_patch $d [cell_patch $cell $name]
+    foreach f [list cells/$cell/$cell.mag magic/views.tcl] {
+        check {[odax::read_file [file join $d $f]] eq [odax::read_file [file join $::t::root $f]]} \
+            "$name changes $f, not only the schematic"
+    }
+    seed_views $d [cell_patch $cell $name]
+    return $d
+}
+
+# The one device line that a CDL patch changes: {device old-line new-line}.
+proc patched_device {cell name} {
+    set pl [patch_lines [cell_patch $cell $name]]
+    set rm [lsearch -all -inline -regexp [dict get $pl removed] {^M}]
+    set add [lsearch -all -inline -regexp [dict get $pl added] {^M}]
+    check {[llength $rm] == 1 && [llength $add] == 1} "$name: [llength $rm] device lines removed, [llength $add] added"
+    set dev [lindex $rm 0 0]
+    check {[lindex $add 0 0] eq $dev} "$name: removes $dev, adds [lindex $add 0 0]"
+    return [list $dev [lindex $rm 0] [lindex $add 0]]
+}
+
+# The damaged copies and their LVS-only check runs (see ::copyrun above).
+# LVS faults: one device's W or L past and inside the netgen tolerance,
+# two ports swapped in the .SUBCKT line, an inner node cut (their cases
+# below); odax_csmx_1's S and D0 swapped.
+set lvs_faults {
+    fault_lvs_w         w past
+    lvs_w_inside        w inside
+    fault_lvs_w_narrow  w past
+    lvs_w_narrow_inside w inside
+    fault_lvs_l_long    l past
+    lvs_l_long_inside   l inside
+    fault_lvs_l_short   l past
+    lvs_l_short_inside  l inside
+}
+test check.fault_copies_run {
+    # a procedure body of its own: the loop variables stay out of the
+    # globals that later cases read (::cell)
+    apply {{} {
+        set pairs {}
+        foreach cell [odax::built_cells] {
+            foreach {k name tag} {m1 fault_m1_spacing check_m1_ edge fault_m1_past_edge check_m1edge_ self fault_m1_left_self check_m1self_} {
+                copy_run $cell/$k $cell [fault_copy $tag$cell $cell $name]
+            }
+            foreach {name prop side} $::lvs_faults {
+                copy_run $cell/$name $cell [lvs_copy check_${name}_$cell $cell $name]
+            }
+            copy_run $cell/fault_port_swap $cell [lvs_copy check_swap_$cell $cell fault_port_swap]
+            copy_run $cell/fault_inner_cut $cell [fault_copy check_cut_$cell $cell fault_inner_cut]
+            foreach name [planted_faults_of $cell] {
+                if {$name eq "fault_s_d0_swap"} {
+                    copy_run $cell/$name $cell [fault_copy check_${name}_$cell $cell $name]
+                }
+            }
+        }
+        dict for {k v} $::copyrun {
+            lappend pairs $k [list -dir [dict get $v dir] check [dict get $v cell] -only lvs]
+        }
+        set t0 [clock seconds]
+        set runs [odax_cmds_side_by_side check_fault_copies $pairs 1800]
+        # the next drawn cell's check in each M1.b copy, once its own cell's
+        # views and array are built
+        set pairs {}
+        foreach cell [odax::built_cells] {
+            lappend pairs $cell/m1other [list -dir [copydir $cell/m1] check [other_cell $cell] -only lvs]
+        }
+        set runs [dict merge $runs [odax_cmds_side_by_side check_fault_copies_other $pairs 1800]]
+        dict for {k r} $runs {
+            dict set ::lvsruns $k [dict create rc [dict get $r rc] out [dict get $r out] err [dict get $r out]]
+        }
+        puts "fault copies: [dict size $runs] check runs side by side, [expr {[clock seconds] - $t0}] s"
+    }}
+}
+
 foreach bc [odax::built_cells] {
     test check.fault_m1_spacing_lvs.$bc [list apply {{cell} {
-        lassign [fault_copy check_m1_$cell $cell fault_m1_spacing] d r
+        set d [copydir $cell/m1]
+        set r [lvsrun $cell/m1]
+        foreach f [list $cell.gds abut/${cell}_abut.gds] {
+            check {[file isfile [file join $d build cells $cell $f]]} "check -only lvs did not build $f in the copy: [dict get $r err]"
+        }
         set vd [verdicts [dict get $r out]]
         check {[verdict $vd {LVS cell}] eq "PASS"} "LVS cell: [dict get $vd {LVS cell}]"
         check {[verdict $vd {LVS array}] eq "PASS"} "LVS array: [dict get $vd {LVS array}]"
@@ -1001,21 +1097,22 @@ foreach bc [odax::built_cells] {
         dict set ::faultdirs $cell m1 $d
         # the next cell's array in the same copy, placing this damaged cell
         set o [other_cell $cell]
-        set r [odax_cmd -dir $d check $o -only lvs]
+        set r [lvsrun $cell/m1other]
         check {[file isfile [file join $d build cells $o abut ${o}_abut.gds]]} "check $o -only lvs did not build its array in the M1.b copy of $cell: [dict get $r err]"
         check {[dict get $r rc] == 0} "check $o -only lvs in the M1.b copy of $cell: [dict get $r err]"
         dict set ::faultdirs $cell other $o
     }} $bc]
 
-    test check.fault_m1_past_edge_build.$bc [list apply {{cell} {
-        lassign [fault_copy check_m1edge_$cell $cell fault_m1_past_edge] d r
-        dict set ::faultdirs $cell edge $d
-    }} $bc]
-
-    test check.fault_m1_left_self_build.$bc [list apply {{cell} {
-        lassign [fault_copy check_m1self_$cell $cell fault_m1_left_self] d r
-        dict set ::faultdirs $cell self $d
-    }} $bc]
+    foreach {k tag} {edge past_edge self left_self} {
+        test check.fault_m1_${tag}_build.$bc [list apply {{cell k} {
+            set d [copydir $cell/$k]
+            set r [lvsrun $cell/$k]
+            foreach f [list $cell.gds abut/${cell}_abut.gds] {
+                check {[file isfile [file join $d build cells $cell $f]]} "check -only lvs did not build $f in the copy: [dict get $r err]"
+            }
+            dict set ::faultdirs $cell $k $d
+        }} $bc $k]
+    }
 }
 
 test check.drc_slots_real_and_faults {
@@ -1164,29 +1261,6 @@ test check.several_cells {
     }
 }
 
-# The LVS faults touch the CDL only: the layout is the real cell's, whose
-# DRC gates pass in check.real_cell_passes.  These runs take the LVS gates.
-proc lvs_copy {tag cell name} {
-    set d [project_copy $tag]
-    apply_patch $d [cell_patch $cell $name]
-    foreach f [list cells/$cell/$cell.mag magic/views.tcl] {
-        check {[odax::read_file [file join $d $f]] eq [odax::read_file [file join $::t::root $f]]} \
-            "$name changes $f, not only the schematic"
-    }
-    return $d
-}
-
-# The one device line that a CDL patch changes: {device old-line new-line}.
-proc patched_device {cell name} {
-    set pl [patch_lines [cell_patch $cell $name]]
-    set rm [lsearch -all -inline -regexp [dict get $pl removed] {^M}]
-    set add [lsearch -all -inline -regexp [dict get $pl added] {^M}]
-    check {[llength $rm] == 1 && [llength $add] == 1} "$name: [llength $rm] device lines removed, [llength $add] added"
-    set dev [lindex $rm 0 0]
-    check {[lindex $add 0 0] eq $dev} "$name: removes $dev, adds [lindex $add 0 0]"
-    return [list $dev [lindex $rm 0] [lindex $add 0]]
-}
-
 # One device's W or L, wider and narrower, just past and just inside the
 # netgen setup's tolerance (the specification's lvs_mos_rel), for every
 # drawn cell (the device is the one each patch changes): past fails the
@@ -1195,19 +1269,10 @@ proc patched_device {cell name} {
 # rule_decks/custom_devices.lvs, sets one for inductors and diodes only),
 # so inside fails the cell LVS on KLayout while netgen passes it there.
 foreach bc [odax::built_cells] {
-    foreach {name prop side} {
-        fault_lvs_w         w past
-        lvs_w_inside        w inside
-        fault_lvs_w_narrow  w past
-        lvs_w_narrow_inside w inside
-        fault_lvs_l_long    l past
-        lvs_l_long_inside   l inside
-        fault_lvs_l_short   l past
-        lvs_l_short_inside  l inside
-    } {
+    foreach {name prop side} $lvs_faults {
         test check.lvs_tolerance.$name.$bc [list apply {{cell name prop side} {
             lassign [patched_device $cell $name] dev old new
-            set d [lvs_copy check_${name}_$cell $cell $name]
+            set d [copydir $cell/$name]
             set other [expr {$prop eq "w" ? "l" : "w"}]
             set cdl0 [odax::read_file [file join $::t::root cells $cell $cell.cdl]]
             set cdl1 [odax::read_file [file join $d cells $cell $cell.cdl]]
@@ -1222,7 +1287,7 @@ foreach bc [odax::built_cells] {
             } else {
                 check {$off > 0.9 * $rel && $off < $rel} "$dev $prop $v1 n is not just inside $rel of $v0 n ($off)"
             }
-            set r [odax_cmd -dir $d check $cell -only lvs]
+            set r [lvsrun $cell/$name]
             set vd [verdicts [dict get $r out]]
             if {$side eq "past"} {
                 check {[dict get $r rc] != 0} "check passed $dev $prop $v1 n against a drawn $v0 n"
@@ -1243,7 +1308,7 @@ foreach bc [odax::built_cells] {
     # patch's header says): the cell LVS (pins by name) passes, the array
     # LVS (the cell placed by position) fails.
     test check.fault_port_swap.$bc [list apply {{cell} {
-        set d [lvs_copy check_swap_$cell $cell fault_port_swap]
+        set d [copydir $cell/fault_port_swap]
         set want [odax::views::expected_ports $cell]
         set outs [dict get [odax::spec cells $cell] outputs]
         set pair [expr {[llength $outs] >= 2 ? [lrange $outs 0 1] : [list [lindex $outs 0] [lindex [dict get [odax::spec cells $cell] inputs] 0]]}]
@@ -1253,7 +1318,7 @@ foreach bc [odax::built_cells] {
         set want [lreplace [lreplace $want $i $i $q] $j $j $p]
         set ports [odax::views::subckt_ports [odax::read_file [file join $d cells $cell $cell.cdl]] $cell]
         check {$ports eq $want} "patched ports $ports, expected $want"
-        set r [odax_cmd -dir $d check $cell -only lvs]
+        set r [lvsrun $cell/fault_port_swap]
         set vd [verdicts [dict get $r out]]
         check {[dict get $r rc] != 0} "check passed $p and $q swapped in the .SUBCKT line"
         check {[verdict $vd {LVS cell}] eq "PASS"} "LVS cell (pins by name): [dict get $vd {LVS cell}]"
@@ -1263,10 +1328,9 @@ foreach bc [odax::built_cells] {
     # An inner node cut in the layout (tests/cases/<cell>/fault_inner_cut.patch,
     # its header names the node): the cell LVS fails.
     test check.fault_inner_cut.$bc [list apply {{cell} {
-        set d [project_copy check_cut_$cell]
-        apply_patch $d [cell_patch $cell fault_inner_cut]
+        set d [copydir $cell/fault_inner_cut]
         check {[odax::read_file [file join $d cells $cell $cell.mag]] ne [odax::read_file [file join $::t::root cells $cell $cell.mag]]} "the patch changed nothing"
-        set r [odax_cmd -dir $d check $cell -only lvs]
+        set r [lvsrun $cell/fault_inner_cut]
         set vd [verdicts [dict get $r out]]
         check {[dict get $r rc] != 0} "check -only lvs passed with an inner node cut"
         check {[verdict $vd {LVS cell}] eq "FAIL"} "LVS cell: [dict get $vd {LVS cell}]"
@@ -1282,10 +1346,9 @@ foreach bc [odax::built_cells] {
 # fails too.
 foreach {bc name} {odax_csmx_1 fault_s_d0_swap} {
     test check.$name.$bc [list apply {{cell name} {
-        set d [project_copy check_${name}_$cell]
-        apply_patch $d [cell_patch $cell $name]
+        set d [copydir $cell/$name]
         check {[odax::read_file [file join $d cells $cell $cell.mag]] ne [odax::read_file [file join $::t::root cells $cell $cell.mag]]} "the patch changed nothing"
-        set r [odax_cmd -dir $d check $cell -only lvs]
+        set r [lvsrun $cell/$name]
         set vd [verdicts [dict get $r out]]
         set abut [file join $d build cells $cell abut ${cell}_abut.gds]
         check {[file isfile $abut]} "check -only lvs did not build the array in the copy: [dict get $r out] [dict get $r err]"
@@ -1535,6 +1598,7 @@ test check.label_faults_run {
         foreach name $::label_faults {
             set d [project_copy check_${name}_$c]
             apply_patch $d [cell_patch $c $name]
+            seed_views $d [cell_patch $c $name]
             check {[odax::read_file [file join $d cells $c $c.mag]] ne [odax::read_file [file join $::t::root cells $c $c.mag]]} "$c $name changed nothing"
             lappend pairs $c/$name [list -dir $d check $c -only lvs]
         }

@@ -4,8 +4,10 @@
 # finds which one, finds the pin label over it, and shows that it is the
 # only poly contact under that label (the one contact between the pin's
 # Metal1 and the poly of its gates); the pin named in the patch's header is
-# that pin.  Without it LVS must fail.  The copy is rebuilt from source by
-# the check step (views first).  About 2 s a cell.
+# that pin.  Without it LVS must fail.  The damaged cell is rebuilt from
+# source by the check step (views first); the copy holds this project's
+# views of the other drawn cells, which the array places (seed_views,
+# tests/lib.tcl).
 # lane: contact 1 (tests/run.tcl: the files of a lane run one after another,
 #   lanes side by side; here: its own copies)
 
@@ -67,6 +69,7 @@ foreach bc [odax::built_cells] {
         set pin [lindex [removed_contact $cell] 0]
         set d [project_copy contact_removed_$cell]
         apply_patch $d [cell_patch $cell fault_contact_removed]
+        seed_views $d [cell_patch $cell fault_contact_removed]
         set r [odax_cmd -dir $d check $cell -only lvs]
         check {[dict get $r rc] != 0} "check -only lvs passed with $pin's only contact removed"
         check {[regexp -line {^LVS cell\s+FAIL} [dict get $r out]]} "LVS cell did not fail: [dict get $r out]"

@@ -155,8 +155,10 @@ namespace eval odax::char {
         }
     }
     # Guard for a hung simulator: seconds before a session is killed (a
-    # time-out is an error).
-    variable timeout_s 1800
+    # time-out is an error).  Not a limit of any check: a session of
+    # odax_csmx_1 at slow takes about 900 s of one CPU, and under the test
+    # runner's lanes on 2 CPUs it may get a third of one.
+    variable timeout_s 3600
 }
 
 # ---------------------------------------------------------------------------
