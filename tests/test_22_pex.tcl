@@ -216,6 +216,50 @@ test pex.assemble_guards {
     check {[regexp -all -line {^R} $t] == 2} "resistors lost: $t"
 }
 
+# Magic writes the capacitors of one extraction in an order, each with its
+# nodes in an order, that changes from run to run (two views runs of one
+# layout gave the same capacitors in different orders); the netlist with
+# parasitics must not change with it.  For every drawn cell: its two
+# netlists from views with every capacitor card's nodes swapped and the
+# cards in reverse order (and, a second time, in a fixed shuffle: expr
+# srand 7) assemble to the same text as the netlists as written.
+proc shuffle_caps {text mode} {
+    set caps {}; set idx {}
+    set lines [split $text \n]
+    set i 0
+    foreach line $lines {
+        if {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> n a b rest]} {
+            lappend caps "$n $b $a $rest"; lappend idx $i
+        }
+        incr i
+    }
+    if {$mode eq "reverse"} {
+        set caps [lreverse $caps]
+    } else {
+        expr {srand(7)}
+        set keyed [lmap c $caps {list [expr {rand()}] $c}]
+        set caps [lmap k [lsort -real -index 0 $keyed] {lindex $k 1}]
+    }
+    foreach i $idx c $caps { lset lines $i $c }
+    return [join $lines \n]
+}
+foreach bc $cells {
+    test pex.assemble_order_free.$bc [list apply {{cell} {
+        set d [file join $::t::root build cells $cell]
+        set rc [odax::read_file [file join $d ${cell}_pex_rc.spice]]
+        set cc [odax::read_file [file join $d ${cell}_pex_cc.spice]]
+        set t0 [odax::views::pex_assemble $rc $cc $cell]
+        check {$t0 eq [odax::read_file [file join $d ${cell}_pex.spice]]} "the assembled netlist is not the one views wrote"
+        foreach mode {reverse shuffle} {
+            set rc1 [shuffle_caps $rc $mode]
+            set cc1 [shuffle_caps $cc $mode]
+            check {$rc1 ne $rc && $cc1 ne $cc} "$mode: the shuffle changed nothing"
+            set t1 [odax::views::pex_assemble $rc1 $cc1 $cell]
+            check {$t1 eq $t0} "$mode: the capacitors in another order give another netlist"
+        }
+    }} $bc]
+}
+
 # The kit band, measured again on the specification's kit cells.
 test pex.kit_band_measured {
     set r [odax_cmd pex -kit]

@@ -1293,15 +1293,21 @@ per_cell indep.tol_time_rel_point {
     }
 }
 
-# Delays and transitions, absolute term (resim_abs_ns) the larger: the
-# least rise and fall transition of the whole table of the resim_arc at
-# typ, compared over the whole table.
+# Delays and transitions, absolute term (resim_abs_ns) the larger: of each
+# of the four tables of the resim_arc at typ (cell_rise, cell_fall,
+# rise_transition, fall_transition), the least figure, compared over the
+# whole table, wherever the absolute term is the larger for it; at least
+# one table of every cell must have such a figure (the least
+# rise_transition of odax_fapn_1's S<-A when B&!CI, 0.052 ns, lies where
+# the relative term is the larger, so that table is not planted there).
 per_cell indep.tol_time_abs_table {
     set lib [lib typ]
     set tp [arc_path $lib $cell]
     set base [table_rows typ $lib $cell]
     set ta [spec_tol resim_abs_ns]
-    foreach kind {rise_transition fall_transition} {
+    set planted 0
+    set skipped {}
+    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
         set pick ""
         foreach r $base {
             if {[regexp "^.*: $kind s=(\\S+) l=(\\S+)\$" [dict get $r entry] -> s l]} {
@@ -1312,13 +1318,18 @@ per_cell indep.tol_time_abs_table {
         check {[dict get $pick ok]} "[dict get $pick entry] fails on the committed file"
         set b [dict get $pick bench]
         set tr [expr {[spec_tol resim_rel] * abs($b)}]
-        check {$tr < 0.99 * $ta} "least $kind $b ns: the absolute term is not the larger (relative $tr)"
+        if {$tr >= 0.99 * $ta} {
+            lappend skipped "least $kind $b ns (relative term $tr)"
+            continue
+        }
+        incr planted
         set cmd [list apply {{lib cell tp kind s l v} {
             set l2 [bench::lib::edit $lib [concat $tp [list [list $kind *]]] [list set_point $lib $s $l $v]]
             table_rows typ [bench::lib::parse [bench::lib::write [cell_lib $l2 $cell]]] $cell
         }} $lib $cell $tp $kind $ps $pl]
         edge_run "$cell $kind s=$ps l=$pl (absolute term)" [dict get $pick entry] $b $ta $cmd
     }
+    check {$planted > 0} "no table of the resim_arc has a least figure where the absolute term is the larger: [join $skipped {; }]"
 }
 
 # The absolute term through the bench's check_timing at the report point:

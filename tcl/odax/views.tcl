@@ -165,6 +165,18 @@ proc odax::views::caps_of {cards what} {
     return $out
 }
 
+# Capacitors {a b value} in a fixed order: each with its two nodes sorted
+# by name, then sorted by the first node, the second and the value.
+proc odax::views::canon_caps {caps} {
+    set out {}
+    foreach c $caps {
+        lassign $c a b v
+        if {[string compare $a $b] > 0} { lassign [list $b $a] a b }
+        lappend out [list $a $b $v]
+    }
+    return [lsort -index 0 [lsort -index 1 [lsort -real -index 2 $out]]]
+}
+
 # The nodes of the device (X, M), resistor and capacitor cards and ports.
 proc odax::views::nodes_of {cards ports what} {
     set n [dict create]
@@ -209,7 +221,12 @@ proc odax::views::net_of_node {node nets} {
 # capacitor joins the two nets' hubs, each the node named as the net when
 # there is one, else its sub-node of the greatest substrate capacitance.
 # Fails on a node or net that the other netlist does not hold, and checks
-# that each net's total capacitance is cc's.
+# that each net's total capacitance is cc's.  Magic writes the capacitors
+# of one extraction in an order (and each with its two nodes in an order)
+# that changes from run to run; they are read in a fixed order here
+# (canon_caps, the sub-nodes of a net sorted by name), so that one layout
+# gives the same netlist text every time (ngspice's figures move in their
+# last digits with the order of the cards).
 proc odax::views::pex_assemble {rc cc cell {ground VSS}} {
     set rcc [subckt_cards $rc $cell "R+C netlist of $cell"]
     set ccc [subckt_cards $cc $cell "C netlist of $cell"]
@@ -232,7 +249,7 @@ proc odax::views::pex_assemble {rc cc cell {ground VSS}} {
     dict for {n xs} $nets {
         if {![llength $xs]} { odax::fail "net $n of the C netlist of $cell has no node in the R+C netlist" }
     }
-    foreach c [caps_of $rcc "R+C netlist of $cell"] {
+    foreach c [canon_caps [caps_of $rcc "R+C netlist of $cell"]] {
         lassign $c a b v
         set na [dict get $netof $a]
         set nb [dict get $netof $b]
@@ -251,7 +268,7 @@ proc odax::views::pex_assemble {rc cc cell {ground VSS}} {
     set cards {}
     set k 0
     set want [dict create]
-    foreach c [lsort -index 1 [lsort -index 0 [caps_of $ccc "C netlist of $cell"]]] {
+    foreach c [canon_caps [caps_of $ccc "C netlist of $cell"]] {
         lassign $c a b v
         if {$v == 0.0} { continue }
         foreach x [list $a $b] {
@@ -260,7 +277,7 @@ proc odax::views::pex_assemble {rc cc cell {ground VSS}} {
         }
         if {$a eq $ground} { lassign [list $b $a] a b }
         if {$b eq $ground && $a ne $ground} {
-            set xs [dict get $nets $a]
+            set xs [lsort [dict get $nets $a]]
             set tot 0.0
             foreach x $xs { set tot [expr {$tot + [dict get $w $x]}] }
             foreach x $xs {

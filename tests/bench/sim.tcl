@@ -3,7 +3,9 @@
 # code with tcl/odax/char.tcl.  Needs the odax package (spec, pdk, fail).
 namespace eval bench {}
 namespace eval bench::sim {
-    variable maxjobs 3
+    # ngspice processes at once (one thread each): the CPUs this process
+    # may use
+    variable maxjobs [odax::cpus]
     variable tmax_factor 0.06
 }
 
