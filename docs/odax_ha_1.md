@@ -1,6 +1,6 @@
 # odax_ha_1 datasheet
 
-Made by `tclsh bin/odax.tcl report odax_ha_1` on the tree of commit 3d6169af7e54.
+Made by `tclsh bin/odax.tcl report odax_ha_1` on the tree of commit d775a341437e.
 
 odax_ha_1 beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells
 with the same ports, wired as the specification's `kit_equivalent` entry says:
