@@ -233,7 +233,7 @@ proc passing {rows} {
 # a) the whole table of a cell's resim_arc: at each slew and load, the
 # greatest delay and transition of the related pin's edges in the arc's
 # when states that switch its output, each way.
-proc table_rows {corner lib cell} {
+proc table_rows {corner lib cell {res {}}} {
     set S [sim $corner $cell]
     set c [dict get $S cell]; set v [dict get $S vdd]
     set g [bench::lib::get $lib [arc_path $lib $cell]]
@@ -243,7 +243,7 @@ proc table_rows {corner lib cell} {
     foreach kind {cell_rise cell_fall rise_transition fall_transition} {
         dict set tabs $kind [bench::lib::table $lib [bench::lib::kid $g $kind]]
     }
-    set r [dict get [table_sim $corner $cell] res]
+    set r [expr {$res ne "" ? $res : [dict get [table_sim $corner $cell] res]}]
     set a [arc_spec $cell]
     set o [dict get $a pin]; set pin [dict get $a related_pin]; set w [dict get $a when]
     set sides [bench::indep::when_states $c $pin $w]
@@ -1293,20 +1293,23 @@ per_cell indep.tol_time_rel_point {
     }
 }
 
-# Delays and transitions, absolute term (resim_abs_ns) the larger: of each
-# of the four tables of the resim_arc at typ (cell_rise, cell_fall,
-# rise_transition, fall_transition), the least figure, compared over the
-# whole table, wherever the absolute term is the larger for it; at least
-# one table of every cell must have such a figure (the least
-# rise_transition of odax_fapn_1's S<-A when B&!CI, 0.052 ns, lies where
-# the relative term is the larger, so that table is not planted there).
+# Delays and transitions, absolute term (resim_abs_ns) the larger, over
+# the whole table of the resim_arc at typ, for each of its four tables
+# (cell_rise, cell_fall, rise_transition, fall_transition): at the table's
+# least figure, the Liberty entry planted around the bench figure where the
+# absolute term is the larger for it; where it is not (every figure of
+# odax_fapn_1's S<-A when B&!CI lies above 0.04 ns), the bench's figures of
+# that point and output edge are planted at 20 ps first and the Liberty
+# entry around them.
 per_cell indep.tol_time_abs_table {
     set lib [lib typ]
     set tp [arc_path $lib $cell]
     set base [table_rows typ $lib $cell]
     set ta [spec_tol resim_abs_ns]
-    set planted 0
-    set skipped {}
+    set S [sim typ $cell]
+    set a [arc_spec $cell]
+    set o [dict get $a pin]; set p [dict get $a related_pin]
+    set sides [bench::indep::when_states [dict get $S cell] $p [dict get $a when]]
     foreach kind {cell_rise cell_fall rise_transition fall_transition} {
         set pick ""
         foreach r $base {
@@ -1317,19 +1320,35 @@ per_cell indep.tol_time_abs_table {
         check {$pick ne ""} "no $kind row in the table"
         check {[dict get $pick ok]} "[dict get $pick entry] fails on the committed file"
         set b [dict get $pick bench]
-        set tr [expr {[spec_tol resim_rel] * abs($b)}]
-        if {$tr >= 0.99 * $ta} {
-            lappend skipped "least $kind $b ns (relative term $tr)"
-            continue
+        set res {}
+        if {[spec_tol resim_rel] * abs($b) >= 0.99 * $ta} {
+            # the bench side planted at 20 ps at this point
+            set res [dict get [table_sim typ $cell] res]
+            set dir [expr {[string match *rise* $kind] ? "rise" : "fall"}]
+            set field [expr {[string match cell_* $kind] ? "delay_ns" : "slew_ns"}]
+            set n 0
+            foreach sd $sides {
+                set id [bench::indep::exp_id $p $sd $ps $pl]
+                foreach e {rise fall} {
+                    if {[dict exists $res $id $e out $o dir] && [dict get $res $id $e out $o dir] eq $dir} {
+                        dict set res $id $e out $o $field 0.02
+                        incr n
+                    }
+                }
+            }
+            check {$n > 0} "$kind s=$ps l=$pl: no $dir edge of $o to plant"
+            set b 0.02
+            check {[spec_tol resim_rel] * $b < 0.99 * $ta} "20 ps: the absolute term is not the larger"
+            set what "$cell $kind s=$ps l=$pl on planted 20 ps bench figures (absolute term)"
+        } else {
+            set what "$cell $kind s=$ps l=$pl (absolute term)"
         }
-        incr planted
-        set cmd [list apply {{lib cell tp kind s l v} {
+        set cmd [list apply {{lib cell tp kind s l res v} {
             set l2 [bench::lib::edit $lib [concat $tp [list [list $kind *]]] [list set_point $lib $s $l $v]]
-            table_rows typ [bench::lib::parse [bench::lib::write [cell_lib $l2 $cell]]] $cell
-        }} $lib $cell $tp $kind $ps $pl]
-        edge_run "$cell $kind s=$ps l=$pl (absolute term)" [dict get $pick entry] $b $ta $cmd
+            table_rows typ [bench::lib::parse [bench::lib::write [cell_lib $l2 $cell]]] $cell $res
+        }} $lib $cell $tp $kind $ps $pl $res]
+        edge_run $what [dict get $pick entry] $b $ta $cmd
     }
-    check {$planted > 0} "no table of the resim_arc has a least figure where the absolute term is the larger: [join $skipped {; }]"
 }
 
 # The absolute term through the bench's check_timing at the report point:
