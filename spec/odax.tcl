@@ -454,7 +454,10 @@ set datasheet_peer {
 #    alone, a ripple from bit 0 to the top), alternating patterns, and a
 #    generate at each bit alone.
 #  timeout_s: a step still running after this many seconds is stopped and
-#    fails (a guard, not a figure that is judged).
+#    fails (a guard, not a figure that is judged).  The flow takes about 5
+#    minutes alone; in the test suite it shares the CPUs with the other
+#    lanes (tests/run.tcl), and on 6 CPUs its earlier guard of 1200 s
+#    stopped it after 259 s of CPU (618447f).
 set blocks {
     spine {
         top          spine
@@ -506,6 +509,6 @@ set blocks {
             random_vectors 200
             seed 20261217
         }
-        timeout_s    {flow 1200 drc 600 lvs 300 sta 300 sim 300}
+        timeout_s    {flow 3000 drc 1800 lvs 900 sta 900 sim 900}
     }
 }

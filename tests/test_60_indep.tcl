@@ -64,12 +64,12 @@
 # the entries that fail in it and not in the committed file; no swap is
 # picked among, and no figure is planted on, an entry that fails in the
 # committed file.
-# Run time: 640 s pinned to two CPUs (`taskset -c 0,1 tclsh tests/run.tcl
-# test_60_indep` on the working tree of ee5dfba with the five drawn cells),
-# 475 s of it in the cases of a), which run the point, leakage and
-# whole-table benches of every drawn cell at both corners (one deck per
-# experiment, 3 ngspice processes at a time); the comparisons of the
-# planted copies take the rest (odax_csmx_1's 32 leakage states 50 s).
+# Run time: 575 s on 6 CPUs (`taskset -c 2-7 tclsh tests/run.tcl
+# test_60_indep` on the tree of 618447f, a CI run pinned to the other two
+# CPUs beside it), about 1800 s of CPU: the cases of a) run the point,
+# leakage and whole-table benches of every drawn cell at both corners (one
+# deck per experiment, as many ngspice processes at once as CPUs); the
+# comparisons of the planted copies take the rest, one CPU.
 # lane: bench 6 (tests/run.tcl: the files of a lane run one after another,
 #   lanes side by side; here: the bench writes build/bench)
 source [file join $::t::root tests bench indep.tcl]

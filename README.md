@@ -28,24 +28,41 @@ machine image; `bin/setup.sh` installs the Debian packages it needs):
 CI runs `bash .ci/run`, which does the set-up, runs `make test`, prints
 `UNMET.md` and ends with the `N passed, N failed` line.
 
+How the test suite runs (tests/run.tcl): each test file in a tclsh
+process of its own; the files without a `# lane:` line first, one after
+another (they build the views that the others read), then the lanes side
+by side, as many at once as CPUs, the files of one lane one after another
+(they write the same folders of the build tree).  Inside the files, the
+`check -only lvs` runs of the damaged copies, the independent bench's
+ngspice runs and `char`'s cell sessions run side by side too.
+
 CI time, on a clean clone on a machine of the `chip` kind, set-up
-included: `CI=true HOME=$(mktemp -d) bash .ci/run` on commit f5c2d5e (five
-cells): 906 passed, 1 failed in 34 min 46 s on 8 CPUs; on 7f19b5c pinned
-to 6 CPUs: 907 passed, 0 failed in 42 min 50 s.  Pinned to 2 CPUs
-(`taskset -c 0,1`) the run of 7f19b5c was stopped by .ci/run's guard
-(then 55 minutes; 512 cases passed by then, none failed): CI does not end
-within 60 minutes on a 2-CPU machine (UNMET.md, "CI time as cells are
-added").  Since then the abutment array grew (every pair of edges of the
-cell with itself, the other cells and three kit cells) and the `pex` gate
-came in: on 5662b0f, with an array of 90 slots, the check cases alone
-took 1773 s on 8 CPUs (one grouped kit DRC run of 45 layouts 409 s); the
-array now has 39 slots.  A whole CI run of the last commit was not
-finished in the session that made it, so no CI time of it is given here.
-.ci/run now stops the test run after 57 minutes, so that the whole run
-ends within 60.  The longest cases are char.regenerated_within_tolerance
-(the default mode at typ and slow on every cell, and the reference mode on
-the specification's sample of table points), the check cases and the
-independent bench.
+included: `CI=true HOME=$(mktemp -d) bash .ci/run` on commit ea61d31
+took 24 min 49 s on 8 CPUs (1003 passed, 1 failed:
+indep.tol_time_abs_table.odax_fapn_1, a test case that its next commit,
+618447f, mends); by `/usr/bin/time -v` its processes used 9452 s of user
+CPU time and 210 s of system time, so the same work needs at least 80
+minutes on 2 CPUs.
+Pinned to 2 CPUs (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash
+.ci/run`, a second CI run on the other six CPUs) the run of 618447f was
+stopped by .ci/run's guard after 57 min 1 s ("test run timed out"; 277
+cases had passed and none had failed, the `char` and bench lanes were
+still running): CI does not end within 60 minutes on a 2-CPU machine
+(UNMET.md, "CI time on 2 CPUs").  The run beside it, on CPUs 2-7, took
+37 min 16 s with 973 passed and 31 failed, every failure the block's:
+its flow was stopped by the block's own guard of 1200 s after 259 s of
+CPU, and the cases after it found nothing to judge; the specification's
+block guards (`timeout_s`) have been raised since (flow 3000 s).
+In the run of ea61d31 the longest lane was `char` (test_40_char, 1466 s):
+char.regenerated_within_tolerance took about 4500 s of CPU, the default
+mode at typ and slow on every cell a little over half of it, the reference
+mode on the specification's sample of table points the rest, and
+odax_csmx_1's sessions about 40 % of both (its Liberty has a timing group
+for each state of the four other inputs, 44 switching edges against 12 of
+a three-input cell).  The other large parts: the independent bench about
+1800 s of CPU, the check cases about 1440 s, the block about 800 s.
+.ci/run stops the test run after 57 minutes, so that the whole run ends
+within 60.
 docs/ci-time.md has the time of each gate against the number of cells,
 measured on copies of odax_ha_1 at commit 5a89ab5, and the projection for
 twenty three-input cells.

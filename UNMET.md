@@ -219,63 +219,41 @@ time, each through every sign-off step.
   gives on the kit's own netlist, so odax and kit capacitances may not be
   comparable (build/bench/kit_calibration.rpt, written by test_60_indep).
 
-## CI time as cells are added (developers' guide, "How work is done")
-- Projected CI time for twenty three-input cells (docs/ci-time.md, made by
-  `make ci-scale` at commit 5a89ab5): 124 minutes on 2 CPUs and 33 minutes
-  on 8 CPUs with every cell's simulation benches side by side; 190 and 139
-  minutes as the benches are built today: over the 60-minute budget on 2
-  CPUs either way, and on 8 CPUs as built. Reasons: the functional check after extraction, the independent
-  bench and the `.op` leakage bench run cell by cell, one ngspice process at
-  a time (only `char` runs the sessions of different cells side by side,
-  and only `check` groups the DRC of several cells into one kit run); and
-  the simulation work of a three-input cell (characterisation at typ and
-  slow, about 2.3 minutes of 2 CPUs, six times odax_ha_1's 11.4 s a cell a
-  corner; and its benches) is projected at 112 of the 124 minutes on 2
-  CPUs. What would close it: the benches run side by side as `char` does
-  (needed on 8 CPUs too), and on 2 CPUs about 2.4 times less simulation
-  work per cell besides, which none of the step and tolerance settings
-  tried on odax_ha_1 reached within the Liberty tolerance.
-- Measured with two cells (odax_ha_1 and the three-input odax_fa_1):
-  `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone
-  of commit 43d8413 took 26 min 29 s (447 passed, 0 failed); with CPUs
-  2-7, 21 min 14 s. The longest case is char.regenerated_within_tolerance
-  (718 s with 6 CPUs): the reference-mode session of odax_fa_1, one
-  ngspice session a cell and corner, takes about 12 minutes of one CPU at
-  each corner (3.35 million solver iterations at slow against 0.66
-  million in the default mode), so each three-input cell adds about 24 CPU
-  minutes to CI for that comparison alone.
-- Measured with three cells (odax_ha_1, odax_fa_1, odax_fapn_1):
-  `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone
-  of commit 77c642f took 50 min 15 s (553 passed, 0 failed, 2 listed
-  misses).  char.regenerated_within_tolerance took 808.7 s on 8 CPUs
-  (25c7cd9, with other runs beside it).  A fourth three-input cell
-  (odax_xor3_1) put the 2-CPU run past its limit: `CI=true
-  HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of
-  c21250a (four cells) was stopped by .ci/run's 55-minute guard (3301 s,
-  "test run timed out", 323 cases passed by then, none failed);
-  char.regenerated_within_tolerance alone took 2528.5 s there.  On 8
-  CPUs the same tree's predecessor 3a5ca5d (the same tests and cells)
-  passed in 41 min 48 s.  The five-input odax_csmx_1 (about 3.7 times
-  odax_fa_1's switching edges, from counting them) was projected then to
-  add about 50 CPU minutes to the whole-table reference comparison; the
-  comparison on a fixed sample of table points replaced it before that
-  cell landed (below).
-- Measured with five cells, the reference mode on its fixed sample and the
-  functional checks side by side: `CI=true HOME=$(mktemp -d) bash
-  .ci/run` on a clean clone of ee5dfba took 23 min 7 s on 8 CPUs (708
-  passed).  The gates of the issue "Every gate on every drawn cell" then
-  added about 12 minutes: on a clean clone of f5c2d5e it took 34 min 46 s
-  on 8 CPUs (906 passed, 1 failed), the check cases 621.5 s (331.2 s on
-  ee5dfba: the kit's KLayout LVS beside netgen in every LVS case, more
-  abutment slots) and the independent bench 569.6 s (180.5 s: every
-  planted copy and the whole table on every cell, at both corners).  On
-  7f19b5c, pinned to CPUs 2-7 (6 CPUs) with a 2-CPU run beside it on
-  CPUs 0-1: 42 min 50 s, 907 passed, 0 failed; the 2-CPU run
-  (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`) was stopped by .ci/run's 55-minute guard (55 min 16 s in all, set-up included; 512 cases passed by then, none failed, the independent bench still running; char.regenerated_within_tolerance 1645.7 s, against 2528.5 s with four cells and the whole-table reference).
-  What would bring it down: the independent bench's and the LVS cases'
-  simulations side by side as the functional checks now are, and the
-  remaining items of the issue "CI for the whole library".
-
+## CI time on 2 CPUs (developers' guide, "How work is done")
+- CI does not end within 60 minutes on a 2-CPU machine.  The whole test
+  suite's work, measured by `/usr/bin/time -v` around `CI=true
+  HOME=$(mktemp -d) bash .ci/run` on a clean clone of ea61d31 (8 CPUs,
+  24 min 49 s): 9452 s of user and 210 s of system CPU time, at least 80
+  minutes on 2 CPUs however the work is spread.
+- Measured: `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a
+  clean clone of 618447f (a second CI run on the other six CPUs) was
+  stopped by .ci/run's guard after 57 min 1 s: 277 cases had passed and
+  none had failed; the `char` lane (test_40_char) and the bench lane
+  (test_60_indep) were still running.
+- Where that work goes (the same run, CPU seconds of each case, tests/run.tcl):
+  char.regenerated_within_tolerance about 4500 (the default mode at typ
+  and slow on every drawn cell, about 54 % of it, and the reference mode on
+  the specification's sample of table points; odax_csmx_1's sessions
+  about 40 % of both), the independent bench about 1800 (its whole-table
+  runs of the resim_arc of every cell at both corners about 1460), the
+  check cases about 1440 (71 `check -only lvs` runs of damaged copies
+  about 730, in each the kit's KLayout LVS takes about 6 s of one CPU;
+  check.real_cell_passes and the grouped kit DRC run of the damaged
+  copies about 590), the block about 800.
+- What would close it, not built: odax_csmx_1's timing and power groups
+  named by the states of the inputs that each output depends on (S, D0,
+  D1 for X; S, C0, C1 for CO) rather than by all four other inputs, which
+  would cut its switching edges from 44 to 12 and its part of the
+  characterisation and reference runs by about three quarters (about 1350
+  s of CPU); and about 1700 s more, which none of the step and tolerance
+  settings tried on odax_ha_1 (docs/ci-time.md) reached within the
+  Liberty tolerance.
+- History: on 2 CPUs, `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash
+  .ci/run` took 26 min 29 s with two cells (43d8413) and 50 min 15 s
+  with three (77c642f); with four (c21250a) and with five (7f19b5c) it
+  was stopped by the guard of .ci/run.  docs/ci-time.md has the time of
+  each gate against the number of cells, measured on copies of odax_ha_1
+  at commit 5a89ab5.
 - Two test cases failed in the 8-CPU test-suite run of `make ci-scale` at
   commit 5a89ab5 (342 passed, 2 failed; docs/ci-time.md) and their names
   were not kept: the script deleted its work folder with the log. Two more
