@@ -5,7 +5,7 @@
 # with one line naming what is missing.
 set -u
 need_apt=()
-for pkg in tcl tcllib patch make; do
+for pkg in tcl tcllib patch make procps util-linux; do
     dpkg -s "$pkg" >/dev/null 2>&1 || need_apt+=("$pkg")
 done
 if [ ${#need_apt[@]} -gt 0 ]; then

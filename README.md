@@ -43,6 +43,10 @@ indep.tol_time_abs_table.odax_fapn_1, a test case that its next commit,
 618447f, mends); by `/usr/bin/time -v` its processes used 9452 s of user
 CPU time and 210 s of system time, so the same work needs at least 80
 minutes on 2 CPUs.
+On commit 1b611fa, 8 CPUs: 33 min 21 s, 1004 passed, 0 failed (two
+ngspice sessions left running by the stopped 2-CPU run below held two of
+the CPUs for its first 20 minutes; .ci/run now kills what a test run
+leaves behind).
 Pinned to 2 CPUs (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash
 .ci/run`, a second CI run on the other six CPUs) the run of 618447f was
 stopped by .ci/run's guard after 57 min 1 s ("test run timed out"; 277
