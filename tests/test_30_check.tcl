@@ -68,7 +68,7 @@
 # the kit's KLayout LVS) takes about 7 to 12 s of one CPU, KLayout's LVS
 # about 6 s of it.  Run time (`tclsh tests/run.tcl test_30_check` on all
 # 8 CPUs of this machine, with an unrelated test run beside it, on the
-# tree of the commit that brought these runs side by side): 393 s, of
+# tree committed as e1e309d): 393 s, of
 # which the fault copies 113 s, the grouped kit DRC run of 45 slots 154 s
 # and check.real_cell_passes about 65 s; the same file with the runs one
 # after another took 995 s on the tree before it.
