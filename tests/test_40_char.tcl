@@ -927,9 +927,49 @@ proc when_of {st} {
     return [join [lmap {n v} $st {expr {$v ? $n : "!$n"}}] &]
 }
 
+# The side inputs of input x: every other input of the outputs whose
+# function depends on x (changes with x in some state of the other
+# inputs), in the specification's order.  The Liberty's groups of x name
+# their state; the inputs outside them are held low.
+proc side_of {cell x} {
+    set sc [odax::spec cells $cell]
+    set ins [dict get $sc inputs]
+    set feeds {}
+    foreach o [dict get $sc outputs] {
+        set fn [dict get $sc function $o]
+        set sup {}
+        foreach i $ins {
+            foreach st [side_states $ins $i] {
+                if {[bench::bool::eval $fn [concat $st [list $i 0]]] != [bench::bool::eval $fn [concat $st [list $i 1]]]} {
+                    lappend sup $i
+                    break
+                }
+            }
+        }
+        if {$x in $sup} { lappend feeds {*}$sup }
+    }
+    return [lmap i $ins {expr {$i ne $x && $i in $feeds ? $i : [continue]}}]
+}
+
+# Every state of x's side inputs ({name value ...}, first most
+# significant), and the other inputs held low ({name 0 ...}).
+proc side_states_of {cell x} {
+    set side [side_of $cell $x]
+    return [side_states $side {}]
+}
+proc rest_of {cell x} {
+    set side [side_of $cell $x]
+    set out {}
+    foreach i [dict get [odax::spec cells $cell] inputs] {
+        if {$i ne $x && $i ni $side} { lappend out $i 0 }
+    }
+    return $out
+}
+
 # Timing groups of output o: {related when sense} for each input (in the
-# specification's order) and each side state where o follows the input;
-# the only such state of an input gives a group without a when.
+# specification's order) and each state of its side inputs where o
+# follows the input; the only such state of an input gives a group without
+# a when.
 proc want_arcs {cell o} {
     set sc [odax::spec cells $cell]
     set ins [dict get $sc inputs]
@@ -937,9 +977,10 @@ proc want_arcs {cell o} {
     set out {}
     foreach x $ins {
         set arcs {}
-        foreach st [side_states $ins $x] {
-            set v0 [bench::bool::eval $fn [concat $st [list $x 0]]]
-            set v1 [bench::bool::eval $fn [concat $st [list $x 1]]]
+        set rest [rest_of $cell $x]
+        foreach st [side_states_of $cell $x] {
+            set v0 [bench::bool::eval $fn [concat $rest $st [list $x 0]]]
+            set v1 [bench::bool::eval $fn [concat $rest $st [list $x 1]]]
             if {$v0 == $v1} { continue }
             lappend arcs [list $x [when_of $st] [expr {$v1 ? "positive_unate" : "negative_unate"}]]
         }
@@ -956,18 +997,18 @@ proc want_states {cell} {
     return [lmap x $st {when_of $x}]
 }
 
-# Side states of input x in which no output changes when x does: the input
-# pin's internal_power groups (when: the state), in the order of
-# side_states.
+# States of the side inputs of x in which no output changes when x does
+# (the other inputs low): the input pin's internal_power groups (when: the
+# state), in the order of side_states_of.
 proc want_passive {cell x} {
     set sc [odax::spec cells $cell]
-    set ins [dict get $sc inputs]
     set out {}
-    foreach st [side_states $ins $x] {
+    set rest [rest_of $cell $x]
+    foreach st [side_states_of $cell $x] {
         set sw 0
         foreach o [dict get $sc outputs] {
             set fn [dict get $sc function $o]
-            if {[bench::bool::eval $fn [concat $st [list $x 0]]] != [bench::bool::eval $fn [concat $st [list $x 1]]]} { set sw 1 }
+            if {[bench::bool::eval $fn [concat $rest $st [list $x 0]]] != [bench::bool::eval $fn [concat $rest $st [list $x 1]]]} { set sw 1 }
         }
         if {!$sw} { lappend out $st }
     }
@@ -975,26 +1016,28 @@ proc want_passive {cell x} {
 }
 
 # The plan's switching sets (tcl/odax/char.tcl) against the function: each
-# input edge in each side state switches the outputs whose value changes;
-# an edge that switches none is in the plan's passive list instead.
+# input edge in each state of its side inputs (the other inputs low)
+# switches the outputs whose value changes; an edge that switches none is
+# in the plan's passive list instead.
 foreach bc [odax::built_cells] {
     test char.plan_matches_function.$bc [list apply {{cell} {
         set sc [odax::spec cells $cell]
         set ins [dict get $sc inputs]
         set want {}
         foreach x $ins {
-            foreach st [side_states $ins $x] {
+            set rest [rest_of $cell $x]
+            foreach st [side_states_of $cell $x] {
                 set sw {}
                 foreach o [dict get $sc outputs] {
                     set fn [dict get $sc function $o]
-                    if {[bench::bool::eval $fn [concat $st [list $x 0]]] != [bench::bool::eval $fn [concat $st [list $x 1]]]} { lappend sw $o }
+                    if {[bench::bool::eval $fn [concat $rest $st [list $x 0]]] != [bench::bool::eval $fn [concat $rest $st [list $x 1]]]} { lappend sw $o }
                 }
-                if {[llength $sw]} { lappend want [list $x $st $sw] }
+                if {[llength $sw]} { lappend want [list $x $st $rest $sw] }
             }
         }
         set got {}
         foreach t [dict get [odax::char::cell_plan $cell] transitions] {
-            lappend got [list [dict get $t input] [dict get $t state] [dict get $t switching]]
+            lappend got [list [dict get $t input] [dict get $t state] [dict get $t rest] [dict get $t switching]]
         }
         check {$got eq $want} "plan of $cell: $got, function: $want"
         set wantp {}
@@ -1106,20 +1149,22 @@ test char.want_arcs_ha {
 }
 
 # The expectation of edges that switch no output, written out on the
-# specification's odax_csmx_1 (X = S ? D1 : D0, CO = S ? C1 : C0; not drawn
-# yet): a data input switches nothing while the other is selected (D0 and
-# C0 with S high, D1 and C1 with S low: 8 of the 16 states of the other
-# inputs each), S nothing while D0 equals D1 and C0 equals C1 (4 of 16);
-# odax_ha_1 has none.  The characteriser's plan lists the same edges, with
-# the outputs' values the function gives.
+# specification's odax_csmx_1 (X = S ? D1 : D0, CO = S ? C1 : C0): the side
+# inputs of D0 are D1 and S (the inputs of X), of C0 C1 and S, and so on,
+# of S all four others; a data input switches nothing while the other is
+# selected (D0 and C0 with S high, D1 and C1 with S low: 2 of the 4 states
+# of their side inputs each), S nothing while D0 equals D1 and C0 equals C1
+# (4 of 16); odax_ha_1 has none.  The characteriser's plan lists the same
+# edges, with the outputs' values the function gives.
 test char.want_passive_csmx {
     set cm odax_csmx_1
     set sc [odax::spec cells $cm]
     set ins [dict get $sc inputs]
     check {$ins eq {D0 D1 C0 C1 S}} "inputs of $cm: $ins"
-    foreach x $ins {
-        set all [side_states $ins $x]
-        check {[llength $all] == 16} "$x: [llength $all] side states"
+    foreach x $ins want_side {{D1 S} {D0 S} {C1 S} {C0 S} {D0 D1 C0 C1}} {
+        check {[side_of $cm $x] eq $want_side} "$x: side inputs [side_of $cm $x], written out $want_side"
+        set all [side_states_of $cm $x]
+        check {[llength $all] == ($x eq "S" ? 16 : 4)} "$x: [llength $all] side states"
         set want {}
         foreach st $all {
             set d [dict create {*}$st]
@@ -1132,7 +1177,7 @@ test char.want_passive_csmx {
         }
         set got [want_passive $cm $x]
         check {$got eq $want} "$x: want_passive {$got}, written out {$want}"
-        check {[llength $got] == ($x eq "S" ? 4 : 8)} "$x: [llength $got] states"
+        check {[llength $got] == ($x eq "S" ? 4 : 2)} "$x: [llength $got] states"
     }
     foreach x {A B} { check {[want_passive odax_ha_1 $x] eq {}} "odax_ha_1 $x: [want_passive odax_ha_1 $x]" }
     set plan [odax::char::cell_plan $cm]
@@ -1140,9 +1185,9 @@ test char.want_passive_csmx {
     set wantp {}
     foreach x $ins { foreach st [want_passive $cm $x] { lappend wantp [list $x $st] } }
     check {$gotp eq $wantp} "plan's edges that switch no output: $gotp"
-    check {[llength $gotp] == 36 && [llength [dict get $plan transitions]] == 5 * 16 - 36} "[llength $gotp] edges that switch no output, [llength [dict get $plan transitions]] that switch one"
+    check {[llength $gotp] == 12 && [llength [dict get $plan transitions]] == 4 * 4 + 16 - 12} "[llength $gotp] edges that switch no output, [llength [dict get $plan transitions]] that switch one"
     foreach t [dict get $plan passive] {
-        set v [dict merge [dict get $t state] [dict create [dict get $t input] 0]]
+        set v [dict merge [dict get $t rest] [dict get $t state] [dict create [dict get $t input] 0]]
         foreach o [dict get $sc outputs] {
             check {[dict get $t values $o] == [bench::bool::eval [dict get $sc function $o] $v]} "value of $o in $t"
         }
@@ -1264,10 +1309,20 @@ set ::syn [syn_session]
 test char.passive_deck {
     set cc [dict get $::syn cc]
     set ntr [regexp -all -line {^tran } [dict get $cc text]]
-    check {$ntr == 44 * 9 + 36 * 3} "$ntr transients, 44 switching edges x 9 points + 36 others x 3 slews wanted"
+    check {$ntr == 20 * 9 + 12 * 3} "$ntr transients, 20 switching edges x 9 points + 12 others x 3 slews wanted"
     set np 0
     dict for {p pd} [dict get $cc points] { if {[dict exists $pd passive]} { incr np } }
-    check {$np == 36 * 3} "$np points of edges that switch no output"
+    check {$np == 12 * 3} "$np points of edges that switch no output"
+    # every transient sets every input other than the switching one: the
+    # state of its side inputs and the others low
+    set t [dict get $cc text]
+    set ins [dict get [odax::spec cells odax_csmx_1] inputs]
+    foreach blk [lrange [split [string map [list "destroy all\n" \x01] $t] \x01] 0 end-1] {
+        if {![regexp -line {^tran } $blk]} { continue }
+        set set {}
+        foreach {- nm u} [regexp -all -inline -line {^alter @vur_(\w+)\[pwl\] = \[ (.*) \]$} $blk] { lappend set $nm }
+        check {[lsort $set] eq [lsort [string tolower $ins]]} "a transient sets the inputs {$set}"
+    }
     # the loads set before the first of those transients: the report load
     set t [dict get $cc text]
     set i [string first "pp0r_" $t]
@@ -1305,7 +1360,8 @@ test char.passive_assemble {
         # each state weighs alike in the means: switching and passive
         # states of the input, 3 fF and 1.5 fF
         set np [llength $want]
-        set m [expr {((16 - $np) * $::syn_cs + $np * $::syn_cp) / 16.0}]
+        set nst [llength [side_states_of odax_csmx_1 $x]]
+        set m [expr {(($nst - $np) * $::syn_cs + $np * $::syn_cp) / double($nst)}]
         foreach kind {rise fall} {
             check {abs([dict get $ip ${kind}_capacitance] - $m) <= 1e-9 * $m} "$x ${kind}_capacitance [dict get $ip ${kind}_capacitance], want $m"
             set rg [dict get $ip ${kind}_range]

@@ -376,12 +376,18 @@ foreach bc [odax::built_cells] {
                 set nr [llength [lsearch -all -regexp [lmap r $rows {dict get $r entry}] "^$o<-\[A-Za-z0-9_\]+.*: cell_rise\$"]]
                 check {$ng > 0 && $nr == $ng} "$o: $ng timing groups, $nr cell_rise rows"
             }
-            # every input edge that switches no output had its rise_power
-            # and fall_power compared
-            set S [sim $corner $cell]
+            # every internal_power group of an input pin had its rise_power
+            # and fall_power compared (check_passive also fails a state
+            # whose edges switch no output and that no group, or more than
+            # one, names); a cell has such groups if and only if it has
+            # such states
             set np [llength [passive_edges $cell $corner]]
+            set ng 0
+            foreach i [dict get $sc inputs] {
+                incr ng [llength [bench::lib::kids [bench::lib::get $lib [list [list cell $cell] [list pin $i]]] internal_power]]
+            }
             set npr [llength [lsearch -all -regexp [lmap r $rows {dict get $r entry}] {\(no output switches\) when .*: (rise|fall)_power$}]]
-            check {$npr == 2 * $np} "$npr rows of edges that switch no output, $np such edges"
+            check {$npr == 2 * $ng && ($ng > 0) == ($np > 0)} "$npr rows of edges that switch no output, $ng input-pin internal_power groups, $np states whose edges switch no output"
             set nl [llength [bench::lib::kids [bench::lib::cell $lib $cell] leakage_power]]
             check {$nl == (1 << [llength [dict get $sc inputs]])} "$nl leakage groups for [llength [dict get $sc inputs]] inputs"
             check {[llength [lsearch -all -glob [lmap r $rows {dict get $r entry}] "leakage when *"]] == $nl} "leakage rows: [lsearch -all -inline -glob [lmap r $rows {dict get $r entry}] {leakage when *}]"

@@ -40,7 +40,21 @@
 #   sampled edge (linear between samples) as a function of a normalised time
 #   (time - edge start) / slew carried by a two-point ramp source; so the
 #   edge's samples are no breakpoints of the simulator's step control.
-# - One transient per (cell, switching input, state of the other inputs,
+# - Side inputs of an input X (side_inputs): every other input of the
+#   outputs whose function depends on X.  Their state is the `when` of X's
+#   groups; the inputs outside them feed no output that X feeds and are
+#   held low in X's transients (a group's `when` does not name them and
+#   stands for both of their values).  In a cell whose every output depends
+#   on every input these are all the other inputs; in odax_csmx_1 (X from
+#   S, D0, D1; CO from S, C0, C1) D0's are D1 and S, S's all four others.
+#   On odax_csmx_1's extracted netlist at the report slew and load, the
+#   independent bench's figures of an edge of D0, D1, C0 or C1 in the four
+#   states of the inputs outside its side inputs lay within 0.003 % of each
+#   other (delays), 0.011 % (transitions), 0.004 % (input charge) and
+#   0.14 % (internal energy, the largest on the few-fJ edges that switch no
+#   output), typ and slow (the bench's point runs in a `CI=true
+#   HOME=$(mktemp -d) bash .ci/run` on a clean clone of 47fd862).
+# - One transient per (cell, switching input, state of its side inputs,
 #   slew, load): the input rises, the outputs settle, the input falls, the
 #   outputs settle.  Every output carries the table's load.  The deck's
 #   .control block loops over the points with `alter`; each result is written
@@ -60,7 +74,7 @@
 #   VDD alone less C_load * VDD^2 for rising outputs was about 4 fJ off,
 #   low on rise and high on fall.
 # - Input edges that switch no output ("passive" edges: for each input,
-#   the states of the other inputs in which no output changes, e.g. a mux's
+#   the states of its side inputs in which no output changes, e.g. a mux's
 #   data input while the other is selected): one transient per (cell, input,
 #   state, slew), the input rising then falling as above, with the same
 #   windows and mode settings, every output carrying the specification's
@@ -70,12 +84,13 @@
 #   charge given to VSS over the window (no output switches: no load term),
 #   written in pJ as rise_power (input rising) and fall_power (input
 #   falling) of an internal_power group of the input pin, `when` the state
-#   of the other inputs, one row over the table's slews (template with one
+#   of its side inputs, one row over the table's slews (template with one
 #   index, input_transition_time, as the kit's passive_POWER_7x1ds1 of its
 #   sg13g2_mux2_1 pin S).  A cell whose every input edge switches an output
 #   has no such group and no such template.
 # - Input capacitance: charge drawn from the input source over the edge's
-#   window over VDD; rise/fall_capacitance are the means over all states,
+#   window over VDD; rise/fall_capacitance are the means over all states
+#   of the side inputs,
 #   slews and loads, the _range attributes their least and greatest.  A
 #   passive edge's charge (each slew, at the report load) counts once for
 #   each load of the table, so that its state weighs in the means as a
@@ -85,8 +100,10 @@
 #   cell_leakage_power is the plain mean.
 # - Worst-case delay over all input patterns: every single-input transition
 #   from every state (both orders of each pattern pair), at the
-#   specification's report slew and load; printed and written into the
-#   Liberty header comment.
+#   specification's report slew and load, each taken from the timing group
+#   whose `when` holds it (the inputs that the `when` does not name were
+#   low in its transient); printed and written into the Liberty header
+#   comment.
 source [file join [file dirname [info script]] liberty.tcl]
 source [file join [file dirname [info script]] verilog.tcl]
 
@@ -310,9 +327,55 @@ proc odax::char::sdf_text {state} {
     return "([join $w {) && (}])"
 }
 
+# The inputs an output's function depends on (its support), in the order
+# of ins: those whose change flips the function's value in some state of
+# the other inputs.
+proc odax::char::support {fn ins} {
+    set out {}
+    foreach x $ins {
+        set side [lsearch -all -inline -not -exact $ins $x]
+        foreach st [states $side] {
+            if {[eval_fn $fn [dict merge $st [dict create $x 0]]] != [eval_fn $fn [dict merge $st [dict create $x 1]]]} {
+                lappend out $x
+                break
+            }
+        }
+    }
+    return $out
+}
+
+# The side inputs of input x: every other input of the outputs whose
+# support holds x, in the order of ins.  The state of these inputs is the
+# `when` of x's timing and power groups (and of its input-pin groups of
+# edges that switch no output); the inputs outside it feed none of the
+# outputs that x feeds and are held low in x's transitions.  For a cell
+# whose every output depends on every input this is every other input.
+# fns: dict output -> function.
+proc odax::char::side_inputs {ins fns x} {
+    set feeds {}
+    dict for {o f} $fns {
+        set sup [support $f $ins]
+        if {$x in $sup} { lappend feeds {*}$sup }
+    }
+    set out {}
+    foreach i $ins {
+        if {$i ne $x && $i in $feeds} { lappend out $i }
+    }
+    return $out
+}
+
+# The levels an input edge's transient gives the inputs other than the
+# switching one: the state of the side inputs and the rest held low (a
+# plan entry's state and rest; an entry without rest: its state alone).
+proc odax::char::levels {tr} {
+    if {[dict exists $tr rest]} { return [dict merge [dict get $tr rest] [dict get $tr state]] }
+    return [dict get $tr state]
+}
+
 # Per cell: the transitions to simulate.  For each input X and each state of
-# the other inputs: which outputs switch when X rises (and fall back when X
-# falls), and their final values after the rising edge.
+# its side inputs (side_inputs; the other inputs held low): which outputs
+# switch when X rises (and fall back when X falls), and their final values
+# after the rising edge.
 proc odax::char::cell_plan {cell} {
     set c [odax::spec cells $cell]
     set ins [dict get $c inputs]
@@ -326,10 +389,14 @@ proc odax::char::cell_plan {cell} {
     set trans {}
     set passive {}
     foreach x $ins {
-        set side [lsearch -all -inline -not -exact $ins $x]
+        set side [side_inputs $ins $fns $x]
+        set rest {}
+        foreach i $ins {
+            if {$i ne $x && $i ni $side} { dict set rest $i 0 }
+        }
         foreach st [states $side] {
-            set lo [dict merge $st [dict create $x 0]]
-            set hi [dict merge $st [dict create $x 1]]
+            set lo [dict merge $rest $st [dict create $x 0]]
+            set hi [dict merge $rest $st [dict create $x 1]]
             set sw {}
             set final {}
             set initial {}
@@ -345,10 +412,10 @@ proc odax::char::cell_plan {cell} {
             # timing; it is simulated for its energy and input charge
             # (passive_control), the outputs held at their values
             if {![llength $sw]} {
-                lappend passive [dict create input $x state $st values $final]
+                lappend passive [dict create input $x state $st rest $rest values $final]
                 continue
             }
-            lappend trans [dict create input $x state $st switching $sw \
+            lappend trans [dict create input $x state $st rest $rest switching $sw \
                                final $final initial $initial]
         }
     }
@@ -674,7 +741,7 @@ proc odax::char::cell_control {ctx plan} {
                 # ramps: (t - ta) / slew and (t - tb) / slew
                 append c "alter @vur_$lx\[pwl\] = \[ [ramp $ctx $ta $slew $tend r] \]\n"
                 append c "alter @vuf_$lx\[pwl\] = \[ [ramp $ctx $tb $slew $tend f] \]\n"
-                dict for {s v} [dict get $tr state] {
+                dict for {s v} [levels $tr] {
                     set u [expr {$v ? $h : -$h}]
                     append c "alter @vur_[string tolower $s]\[pwl\] = \[ 0 $u 1 $u \]\n"
                     append c "alter @vuf_[string tolower $s]\[pwl\] = \[ 0 -$h 1 -$h \]\n"
@@ -737,7 +804,7 @@ proc odax::char::cell_control {ctx plan} {
 
 # The transients of a cell's passive edges (input edges that switch no
 # output, the plan's `passive`): for each slew of the table, each such input
-# and state of the other inputs, the input rises, then falls, as for the
+# and state of its side inputs (the other inputs low), the input rises, then falls, as for the
 # switching edges (same windows, steps and mode settings), every output
 # carrying the specification's report load.  Measured over each edge's
 # window: the charge from VDD, into VSS and from the input's source, and
@@ -778,7 +845,7 @@ proc odax::char::passive_control {ctx plan} {
             dict set points $p [dict create cell $cell passive $pe si $si]
             append c "alter @vur_$lx\[pwl\] = \[ [ramp $ctx $ta $slew $tend r] \]\n"
             append c "alter @vuf_$lx\[pwl\] = \[ [ramp $ctx $tb $slew $tend f] \]\n"
-            dict for {s v} [dict get $pe state] {
+            dict for {s v} [levels $pe] {
                 set u [expr {$v ? $h : -$h}]
                 append c "alter @vur_[string tolower $s]\[pwl\] = \[ 0 $u 1 $u \]\n"
                 append c "alter @vuf_[string tolower $s]\[pwl\] = \[ 0 -$h 1 -$h \]\n"
@@ -987,8 +1054,8 @@ proc odax::char::header_lines {ctx data worst} {
     lappend l "VDD*C_load*swing/2 for each output that switches, shared equally by the"
     lappend l "outputs that switch (the kit's tables were found near this convention)."
     lappend l "Leakage: VDD power plus the power of inputs held high, per input state;"
-    lappend l "cell_leakage_power is the plain mean.  Input edges that switch no output:"
-    lappend l "the input pin's internal_power (when: the other inputs), over the slew,"
+    lappend l "cell_leakage_power is the plain mean.  A group's when names the other inputs of the outputs its pin feeds (the others were held low)."
+    lappend l "Input edges that switch no output: the input pin's internal_power, over the slew,"
     lappend l "outputs at the report load below; their charge joins the capacitance."
     lappend l "Worst-case delay over all input patterns at slew [dict get $ctx report_slew] ns, load [dict get $ctx report_load] pF:"
     foreach w $worst { lappend l "  $w" }
@@ -1141,7 +1208,7 @@ proc odax::char::assemble {ctx plans inputs points r} {
             }
             dict set pd capacitance [mean [list [dict get $pd rise_capacitance] [dict get $pd fall_capacitance]]]
             # internal_power of the passive edges: one group per state of
-            # the other inputs, in the plan's order, rows over the slews
+            # the side inputs, in the plan's order, rows over the slews
             set pl {}
             foreach pe [dict get $plan passive] {
                 if {[dict get $pe input] ne $x} { continue }
@@ -1218,7 +1285,16 @@ proc odax::char::pattern_delays {data} {
                     # the one state of the side inputs that makes this output switch
                     set states [sensitizing $cd [dict get $op name] $x]
                 }
+                # the inputs that neither x nor the group's state names
+                # take both values (the group stands for every such
+                # pattern; char simulated it with them low)
+                set named [concat [list $x] [dict keys [lindex $states 0]]]
+                set free [lmap i $ins {expr {$i in $named ? [continue] : $i}}]
+                set full {}
                 foreach st $states {
+                    foreach fs [states $free] { lappend full [dict merge $fs $st] }
+                }
+                foreach st $full {
                     foreach xv {0 1} kind {cell_rise cell_fall} {
                         # cell_rise: output rises; the input edge that does it
                         set pos [expr {[dict get $a sense] eq "positive_unate"}]
@@ -1250,13 +1326,20 @@ proc odax::char::when_state {w} {
     return $d
 }
 
+# The states of x's side inputs (side_inputs; the other inputs low) in
+# which x switches output o.
 proc odax::char::sensitizing {cd o x} {
     set ins [dict get $cd inputs]
-    set f [dict get $cd functions $o]
-    set side [lsearch -all -inline -not -exact $ins $x]
+    set fns [dict get $cd functions]
+    set f [dict get $fns $o]
+    set side [side_inputs $ins $fns $x]
+    set rest {}
+    foreach i $ins {
+        if {$i ne $x && $i ni $side} { dict set rest $i 0 }
+    }
     set out {}
     foreach st [states $side] {
-        if {[eval_fn $f [dict merge $st [dict create $x 0]]] != [eval_fn $f [dict merge $st [dict create $x 1]]]} {
+        if {[eval_fn $f [dict merge $rest $st [dict create $x 0]]] != [eval_fn $f [dict merge $rest $st [dict create $x 1]]]} {
             lappend out $st
         }
     }
@@ -1337,7 +1420,7 @@ proc odax::char::sample_points {ch} {
 # The first lines of points.txt: what made it, and its format.
 proc odax::char::points_header {ctx} {
     set h "# odax char points: corner [dict get $ctx corner] ([dict get $ctx model], [dict get $ctx vdd] V, [dict get $ctx temp] C), mode [dict get $ctx mode]; written by tcl/odax/char.tcl\n"
-    append h "# cell input when edge slew load output kind value: input edge rise or fall, when the state of the other inputs,\n"
+    append h "# cell input when edge slew load output kind value: input edge rise or fall, when the state of its side inputs,\n"
     append h "# slew (ns) and load (pF) the table's axis values; delay and transition ns, energy pJ (internal, as the Liberty's\n"
     append h "# rise_power/fall_power of that output), capacitance pF (of the input on that edge, output -); leakage pW per input\n"
     append h "# state (when: every input; input, edge, slew, load, output -)\n"

@@ -498,12 +498,13 @@ proc odax::datasheet::check_session {what dir rc} {
     if {$rc != 0} { odax::fail "ngspice session $what exited with code $rc (see $log)" }
 }
 
-# The other inputs' state of an arc in the cell's input order, as Liberty
-# `when` text ("!B", "B&!CI"; "-" for a one-input cell).
-proc odax::datasheet::state_text {ins x st} {
+# The state of an input's side inputs (odax::char::side_inputs: the other
+# inputs of the outputs it feeds) in the cell's input order, as Liberty
+# `when` text ("!B", "B&!CI"; "-" when there are none).  fns: dict output
+# -> function.
+proc odax::datasheet::state_text {ins fns x st} {
     set d {}
-    foreach i $ins {
-        if {$i eq $x} { continue }
+    foreach i [odax::char::side_inputs $ins $fns $x] {
         if {![dict exists $st $i]} { odax::fail "no value of input $i in state {$st}" }
         dict set d $i [dict get $st $i]
     }
@@ -511,24 +512,25 @@ proc odax::datasheet::state_text {ins x st} {
     return [odax::char::when_text $d]
 }
 
-# The state of the other inputs that a Liberty arc group stands for: its
+# The state of the side inputs that a Liberty arc group stands for: its
 # `when`, or without one the one state that makes the output switch (more
 # than one is an error: the group would merge states).
 proc odax::datasheet::arc_state {cd out x when} {
     set ins [dict get $cd inputs]
+    set fns [dict get $cd functions]
     if {$when ne ""} {
         set st [odax::char::when_state $when]
-        set side [lsearch -all -inline -not -exact $ins $x]
+        set side [odax::char::side_inputs $ins $fns $x]
         if {[lsort [dict keys $st]] ne [lsort $side]} {
-            odax::fail "arc $x -> $out: when '$when' does not name every other input ([join $side {, }])"
+            odax::fail "arc $x -> $out: when '$when' does not name the side inputs of $x ([join $side {, }])"
         }
-        return [state_text $ins $x $st]
+        return [state_text $ins $fns $x $st]
     }
     set sens [odax::char::sensitizing $cd $out $x]
     if {[llength $sens] != 1} {
         odax::fail "arc $x -> $out has no when and [llength $sens] input states make it switch: the datasheet needs one arc a state"
     }
-    return [state_text $ins $x [lindex $sens 0]]
+    return [state_text $ins $fns $x [lindex $sens 0]]
 }
 
 # Figures of one side at one corner from char's assembly (cd: one cell of
@@ -568,7 +570,7 @@ proc odax::datasheet::figures {ctx plan cd points r} {
         if {[dict exists $pd passive]} { continue }
         set tr [dict get $pd tr]
         set x [dict get $tr input]
-        set stt [state_text $ins $x [dict get $tr state]]
+        set stt [state_text $ins [dict get $plan functions] $x [dict get $tr state]]
         foreach e {r f} edge {rise fall} {
             set outs {}
             set ei 0.0

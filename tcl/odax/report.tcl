@@ -404,8 +404,9 @@ proc odax::report::main {args} {
         }
         lappend L "## $corner corner ($ln: [dict get $c model], [dict get $c vdd] V, [dict get $c temp] C)" ""
         lappend L "### Delay (ns), slew $slew ns, load $load pF" ""
-        lappend L "Every arc of lib/odax_$ln.lib; \`when\`: the state of the other inputs (an arc without a"
-        lappend L "\`when\` in the Liberty is shown with the one state that makes it switch)." ""
+        lappend L "Every arc of lib/odax_$ln.lib; \`when\`: the state of the other inputs of the outputs that the"
+        lappend L "input feeds, the rest held low (an arc without a \`when\` in the Liberty is shown with the one"
+        lappend L "state that makes it switch)." ""
         lappend L "| arc | when | $cell rise | $cell fall | kit-built rise | kit-built fall | Liberty rise | Liberty fall |"
         lappend L "|---|---|---|---|---|---|---|---|"
         foreach x $ins {
