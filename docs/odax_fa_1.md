@@ -1,6 +1,6 @@
 # odax_fa_1 datasheet
 
-Made by `tclsh bin/odax.tcl report odax_fa_1` on the tree of commit d775a341437e.
+Made by `tclsh bin/odax.tcl report odax_fa_1` on the tree of commit 79971d4d3471.
 
 odax_fa_1 beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells
 with the same ports, wired as the specification's `kit_equivalent` entry says:
@@ -68,8 +68,9 @@ inputs is simulated, rising and falling, with the outputs settled at the end of 
 
 ### Delay (ns), slew 0.0966 ns, load 0.0234 pF
 
-Every arc of lib/odax_typ_1p20V_25C.lib; `when`: the state of the other inputs (an arc without a
-`when` in the Liberty is shown with the one state that makes it switch).
+Every arc of lib/odax_typ_1p20V_25C.lib; `when`: the state of the other inputs of the outputs that the
+input feeds, the rest held low (an arc without a `when` in the Liberty is shown with the one
+state that makes it switch).
 
 | arc | when | odax_fa_1 rise | odax_fa_1 fall | kit-built rise | kit-built fall | Liberty rise | Liberty fall |
 |---|---|---|---|---|---|---|---|
@@ -168,8 +169,9 @@ Current out of the VDD source at the operating point; inputs held by ideal sourc
 
 ### Delay (ns), slew 0.0966 ns, load 0.0234 pF
 
-Every arc of lib/odax_slow_1p08V_125C.lib; `when`: the state of the other inputs (an arc without a
-`when` in the Liberty is shown with the one state that makes it switch).
+Every arc of lib/odax_slow_1p08V_125C.lib; `when`: the state of the other inputs of the outputs that the
+input feeds, the rest held low (an arc without a `when` in the Liberty is shown with the one
+state that makes it switch).
 
 | arc | when | odax_fa_1 rise | odax_fa_1 fall | kit-built rise | kit-built fall | Liberty rise | Liberty fall |
 |---|---|---|---|---|---|---|---|
@@ -244,7 +246,7 @@ Greatest delay of each arc over its states and both output edges:
 | 1 0 0 | 1630.2 | 2734.6 | 1776.9 | 2960.6 | 1776.9 |
 | 1 0 1 | 1490.1 | 3488.5 | 1633.9 | 3786.9 | 1633.9 |
 | 1 1 0 | 1600.7 | 3101.7 | 1761.6 | 3372.3 | 1761.6 |
-| 1 1 1 | 1660.6 | 3107.5 | 1839.3 | 3386.0 | 1839.3 |
+| 1 1 1 | 1660.6 | 3107.5 | 1839.3 | 3386.0 | 1839.2 |
 | mean | 1493.4 | 2891.5 | 1633.0 | 3136.8 | 1633.0 |
 
 ### Static current per input state and temperature (pA), slow models, 1.08 V

@@ -1,6 +1,6 @@
 # odax_ha_1 datasheet
 
-Made by `tclsh bin/odax.tcl report odax_ha_1` on the tree of commit d775a341437e.
+Made by `tclsh bin/odax.tcl report odax_ha_1` on the tree of commit 79971d4d3471.
 
 odax_ha_1 beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells
 with the same ports, wired as the specification's `kit_equivalent` entry says:
@@ -65,8 +65,9 @@ inputs is simulated, rising and falling, with the outputs settled at the end of 
 
 ### Delay (ns), slew 0.0966 ns, load 0.0234 pF
 
-Every arc of lib/odax_typ_1p20V_25C.lib; `when`: the state of the other inputs (an arc without a
-`when` in the Liberty is shown with the one state that makes it switch).
+Every arc of lib/odax_typ_1p20V_25C.lib; `when`: the state of the other inputs of the outputs that the
+input feeds, the rest held low (an arc without a `when` in the Liberty is shown with the one
+state that makes it switch).
 
 | arc | when | odax_ha_1 rise | odax_ha_1 fall | kit-built rise | kit-built fall | Liberty rise | Liberty fall |
 |---|---|---|---|---|---|---|---|
@@ -127,8 +128,9 @@ Current out of the VDD source at the operating point; inputs held by ideal sourc
 
 ### Delay (ns), slew 0.0966 ns, load 0.0234 pF
 
-Every arc of lib/odax_slow_1p08V_125C.lib; `when`: the state of the other inputs (an arc without a
-`when` in the Liberty is shown with the one state that makes it switch).
+Every arc of lib/odax_slow_1p08V_125C.lib; `when`: the state of the other inputs of the outputs that the
+input feeds, the rest held low (an arc without a `when` in the Liberty is shown with the one
+state that makes it switch).
 
 | arc | when | odax_ha_1 rise | odax_ha_1 fall | kit-built rise | kit-built fall | Liberty rise | Liberty fall |
 |---|---|---|---|---|---|---|---|

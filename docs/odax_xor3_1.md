@@ -1,6 +1,6 @@
 # odax_xor3_1 datasheet
 
-Made by `tclsh bin/odax.tcl report odax_xor3_1` on the tree of commit d775a341437e.
+Made by `tclsh bin/odax.tcl report odax_xor3_1` on the tree of commit 79971d4d3471.
 
 odax_xor3_1 beside its kit-built equivalent, a netlist of the kit's sg13g2_stdcell cells
 with the same ports, wired as the specification's `kit_equivalent` entry says:
@@ -65,8 +65,9 @@ inputs is simulated, rising and falling, with the outputs settled at the end of 
 
 ### Delay (ns), slew 0.0966 ns, load 0.0234 pF
 
-Every arc of lib/odax_typ_1p20V_25C.lib; `when`: the state of the other inputs (an arc without a
-`when` in the Liberty is shown with the one state that makes it switch).
+Every arc of lib/odax_typ_1p20V_25C.lib; `when`: the state of the other inputs of the outputs that the
+input feeds, the rest held low (an arc without a `when` in the Liberty is shown with the one
+state that makes it switch).
 
 | arc | when | odax_xor3_1 rise | odax_xor3_1 fall | kit-built rise | kit-built fall | Liberty rise | Liberty fall |
 |---|---|---|---|---|---|---|---|
@@ -125,15 +126,15 @@ Greatest delay of each arc over its states and both output edges:
 
 | A B C | odax_xor3_1 I(VDD) pA | kit-built I(VDD) pA | odax_xor3_1 leakage pW | kit-built leakage pW | Liberty leakage pW |
 |---|---|---|---|---|---|
-| 0 0 0 | 278.9 | 309.9 | 334.7 | 371.8 | 334.6 |
+| 0 0 0 | 278.9 | 309.9 | 334.7 | 371.8 | 334.7 |
 | 0 0 1 | 278.0 | 277.5 | 357.6 | 350.4 | 357.6 |
 | 0 1 0 | 305.0 | 259.3 | 413.7 | 328.5 | 413.7 |
 | 0 1 1 | 303.4 | 241.8 | 459.5 | 350.0 | 459.5 |
 | 1 0 0 | 285.2 | 239.0 | 366.2 | 328.1 | 366.2 |
-| 1 0 1 | 283.6 | 221.4 | 412.1 | 349.5 | 412.0 |
+| 1 0 1 | 283.6 | 221.4 | 412.1 | 349.5 | 412.1 |
 | 1 1 0 | 209.7 | 239.6 | 347.3 | 371.4 | 347.3 |
 | 1 1 1 | 208.8 | 207.2 | 370.2 | 350.0 | 370.2 |
-| mean | 269.1 | 249.5 | 382.7 | 350.0 | 382.6 |
+| mean | 269.1 | 249.5 | 382.7 | 350.0 | 382.7 |
 
 ### Static current per input state and temperature (pA), typ models, 1.20 V
 
@@ -156,8 +157,9 @@ Current out of the VDD source at the operating point; inputs held by ideal sourc
 
 ### Delay (ns), slew 0.0966 ns, load 0.0234 pF
 
-Every arc of lib/odax_slow_1p08V_125C.lib; `when`: the state of the other inputs (an arc without a
-`when` in the Liberty is shown with the one state that makes it switch).
+Every arc of lib/odax_slow_1p08V_125C.lib; `when`: the state of the other inputs of the outputs that the
+input feeds, the rest held low (an arc without a `when` in the Liberty is shown with the one
+state that makes it switch).
 
 | arc | when | odax_xor3_1 rise | odax_xor3_1 fall | kit-built rise | kit-built fall | Liberty rise | Liberty fall |
 |---|---|---|---|---|---|---|---|
@@ -221,7 +223,7 @@ Greatest delay of each arc over its states and both output edges:
 | 0 1 0 | 1436.1 | 1397.2 | 1559.3 | 1512.2 | 1559.3 |
 | 0 1 1 | 1719.0 | 1767.1 | 1873.3 | 1919.4 | 1873.3 |
 | 1 0 0 | 1521.2 | 1528.3 | 1647.1 | 1657.8 | 1647.1 |
-| 1 0 1 | 1804.1 | 1898.2 | 1961.1 | 2065.0 | 1961.0 |
+| 1 0 1 | 1804.1 | 1898.2 | 1961.1 | 2065.0 | 1961.1 |
 | 1 1 0 | 1488.5 | 1748.8 | 1624.4 | 1903.7 | 1624.4 |
 | 1 1 1 | 1794.9 | 1760.4 | 1959.5 | 1919.4 | 1959.5 |
 | mean | 1562.6 | 1573.0 | 1698.1 | 1707.9 | 1698.1 |
