@@ -60,11 +60,13 @@
 #   leakage group per input state, and the timing and power groups (related
 #   pin, when, sense) that the specification's function calls for, worked
 #   out here from the function (tests/bench/liberty.tcl's evaluator, not the
-#   characteriser's), and an internal_power group of the input pin for each
-#   input and each state of the other inputs in which no output switches
-#   (none in the drawn cells; the expectation on the specification's
-#   odax_csmx_1 is written out); the characteriser's plan switches the same
-#   outputs and lists the same edges that switch none;
+#   characteriser's), their when over the side inputs of the group's pin
+#   (the other inputs of the outputs whose function reads it), and an
+#   internal_power group of the input pin for each input and each state of
+#   its side inputs in which no output switches (odax_csmx_1's alone among
+#   the drawn cells; its expectation is also written out by hand); the
+#   characteriser's plan switches the same outputs and lists the same
+#   edges that switch none;
 #   verilog/odax.v equals the model regenerated from the committed Liberty
 #   files and the cell's path delays equal the Liberty values; OpenSTA reads
 #   each committed Liberty file with no error or warning, and its worst
@@ -236,26 +238,76 @@ foreach kind {delay transition energy capacitance leakage} {
 # each input's rise/fall capacitance the mean of its points on that edge
 # and the range their least and greatest, each leakage group the state's
 # figure; and it holds no other figure.
-# the states of the other inputs (as when texts) in which output o follows
-# input x, from the specification's function (the bench's evaluator)
-proc follow_whens {cell o x} {
+# ---------------------------------------------------------------------------
+# What the specification's function of a cell calls for, worked out here
+# with the bench's own evaluator (bench::bool::eval, tests/bench/liberty.tcl).
+# Side states of an input: every assignment of the other inputs, first input
+# most significant (the Liberty's order of when groups).
+proc side_states {ins x} {
+    set others [lsearch -all -inline -not -exact $ins $x]
+    set out [list {}]
+    foreach n $others {
+        set next {}
+        foreach st $out { lappend next [concat $st [list $n 0]] [concat $st [list $n 1]] }
+        set out $next
+    }
+    return $out
+}
+
+proc when_of {st} {
+    return [join [lmap {n v} $st {expr {$v ? $n : "!$n"}}] &]
+}
+
+# The side inputs of input x: every other input of the outputs whose
+# function depends on x (changes with x in some state of the other
+# inputs), in the specification's order.  The Liberty's groups of x name
+# their state; the inputs outside them are held low.
+proc side_of {cell x} {
     set sc [odax::spec cells $cell]
-    set fn [dict get $sc function $o]
-    set others [lsearch -all -inline -not -exact [dict get $sc inputs] $x]
-    set n [llength $others]
-    set out {}
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-        set st {}
-        set w {}
-        set i 0
-        foreach nm $others {
-            set v [expr {($k >> ($n - 1 - $i)) & 1}]
-            lappend st $nm $v
-            lappend w [expr {$v ? $nm : "!$nm"}]
-            incr i
+    set ins [dict get $sc inputs]
+    set feeds {}
+    foreach o [dict get $sc outputs] {
+        set fn [dict get $sc function $o]
+        set sup {}
+        foreach i $ins {
+            foreach st [side_states $ins $i] {
+                if {[bench::bool::eval $fn [concat $st [list $i 0]]] != [bench::bool::eval $fn [concat $st [list $i 1]]]} {
+                    lappend sup $i
+                    break
+                }
+            }
         }
-        if {[bench::bool::eval $fn [concat $st [list $x 0]]] != [bench::bool::eval $fn [concat $st [list $x 1]]]} {
-            lappend out [join $w &]
+        if {$x in $sup} { lappend feeds {*}$sup }
+    }
+    return [lmap i $ins {expr {$i ne $x && $i in $feeds ? $i : [continue]}}]
+}
+
+# Every state of x's side inputs ({name value ...}, first most
+# significant), and the other inputs held low ({name 0 ...}).
+proc side_states_of {cell x} {
+    set side [side_of $cell $x]
+    return [side_states $side {}]
+}
+proc rest_of {cell x} {
+    set side [side_of $cell $x]
+    set out {}
+    foreach i [dict get [odax::spec cells $cell] inputs] {
+        if {$i ne $x && $i ni $side} { lappend out $i 0 }
+    }
+    return $out
+}
+
+# the states of x's side inputs (as when texts; side_of, below) in which
+# output o follows input x, the other inputs held low, from the
+# specification's function (the bench's evaluator)
+proc follow_whens {cell o x} {
+    set fn [dict get [odax::spec cells $cell] function $o]
+    set rest [rest_of $cell $x]
+    set out {}
+    foreach st [side_states_of $cell $x] {
+        set v [concat $st $rest]
+        if {[bench::bool::eval $fn [concat $v [list $x 0]]] != [bench::bool::eval $fn [concat $v [list $x 1]]]} {
+            lappend out [when_of $st]
         }
     }
     return $out
@@ -907,64 +959,6 @@ test char.compare_garbled {
     must_raise { odax::liberty::compare_text $::reftext "" }
 }
 
-# ---------------------------------------------------------------------------
-# What the specification's function of a cell calls for, worked out here
-# with the bench's own evaluator (bench::bool::eval, tests/bench/liberty.tcl).
-# Side states of an input: every assignment of the other inputs, first input
-# most significant (the Liberty's order of when groups).
-proc side_states {ins x} {
-    set others [lsearch -all -inline -not -exact $ins $x]
-    set out [list {}]
-    foreach n $others {
-        set next {}
-        foreach st $out { lappend next [concat $st [list $n 0]] [concat $st [list $n 1]] }
-        set out $next
-    }
-    return $out
-}
-
-proc when_of {st} {
-    return [join [lmap {n v} $st {expr {$v ? $n : "!$n"}}] &]
-}
-
-# The side inputs of input x: every other input of the outputs whose
-# function depends on x (changes with x in some state of the other
-# inputs), in the specification's order.  The Liberty's groups of x name
-# their state; the inputs outside them are held low.
-proc side_of {cell x} {
-    set sc [odax::spec cells $cell]
-    set ins [dict get $sc inputs]
-    set feeds {}
-    foreach o [dict get $sc outputs] {
-        set fn [dict get $sc function $o]
-        set sup {}
-        foreach i $ins {
-            foreach st [side_states $ins $i] {
-                if {[bench::bool::eval $fn [concat $st [list $i 0]]] != [bench::bool::eval $fn [concat $st [list $i 1]]]} {
-                    lappend sup $i
-                    break
-                }
-            }
-        }
-        if {$x in $sup} { lappend feeds {*}$sup }
-    }
-    return [lmap i $ins {expr {$i ne $x && $i in $feeds ? $i : [continue]}}]
-}
-
-# Every state of x's side inputs ({name value ...}, first most
-# significant), and the other inputs held low ({name 0 ...}).
-proc side_states_of {cell x} {
-    set side [side_of $cell $x]
-    return [side_states $side {}]
-}
-proc rest_of {cell x} {
-    set side [side_of $cell $x]
-    set out {}
-    foreach i [dict get [odax::spec cells $cell] inputs] {
-        if {$i ne $x && $i ni $side} { lappend out $i 0 }
-    }
-    return $out
-}
 
 # Timing groups of output o: {related when sense} for each input (in the
 # specification's order) and each state of its side inputs where o

@@ -84,8 +84,9 @@ time, each through every sign-off step.
     odax_fapn_1's S and CO from B when A&!CI and from A when B&!CI (0.42
     to 0.45 % at typ, 1.91 % at slow); odax_xor3_1's X from A when !B&C
     (0.07 %, 0.38 %) and from B when A&C (1.28 %, 1.74 %); odax_csmx_1's X
-    from D0 when D1&!C0&!C1&!S at typ (0.00801917 against 0.00818445 pJ,
-    2.02 %).
+    from D0 when D1&!S at typ (0.00801917 against 0.00818445 pJ, 2.02 %;
+    the Liberty files of 79971d4, whose groups of odax_csmx_1 name the
+    side inputs alone, hold the same figures).
   - the leakage of two input states (0.1 % with indep_leak_rel 0.05 %,
     which leaves room for solver settings above the bench's agreement
     within 0.0022 %): odax_fa_1 !A&!B&CI 424.845 and !A&B&CI 425.133 pW
@@ -171,8 +172,9 @@ time, each through every sign-off step.
 - Input edges that switch no output (odax_csmx_1's D0 and C0 while S is
   high, D1 and C1 while S is low, S while D0 equals D1 and C0 equals C1)
   are simulated at every table slew with the outputs at the report load:
-  their energy is the input pin's internal_power (when: the other inputs)
-  and their charge is in the pin's capacitance.  Not written: the kit's
+  their energy is the input pin's internal_power (when: the pin's side
+  inputs, the other inputs of the outputs whose function reads it; the
+  rest held low) and their charge is in the pin's capacitance.  Not written: the kit's
   extra internal_power group without a `when`.  The datasheet (report
   step) does not list their energy.
 - test: char.reference_mode_agrees
@@ -182,19 +184,19 @@ time, each through every sign-off step.
   is compared figure by figure with the default mode's figures at those
   points.  At the corner of the least slew and the greatest load (0.0186
   ns, 0.3 pF) the default mode's input capacitance on a falling edge lies
-  up to 1.3 times the specification's Liberty tolerance (the larger of 1 %
-  and 0.00005 pF) off the reference mode's: in the CI run of ee5dfba
-  (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone), 13 figures
-  at typ (odax_ha_1 2, odax_xor3_1 2, odax_csmx_1 9) and 3 at slow
-  (odax_fa_1 1, odax_xor3_1 2), e.g. odax_ha_1 A when !B at typ 0.005754
-  pF (reference) against 0.005681 (default), odax_csmx_1 D1 when
-  D0&C0&!C1&S at typ 0.004114 against 0.004049, odax_fa_1 CI when !A&B
-  at slow 0.011039 against 0.010910.  Every delay, transition,
-  energy and leakage figure of the sample agreed (at most 0.90 of the
-  tolerance).  The default mode's figure there stands out from its own
-  neighbours along the load axis, the reference's follows them; the
-  committed fall_capacitance_range of odax_ha_1 pin B (0.00651835 pF) is
-  one such figure.  Before the sampled comparison the test compared the
+  up to 1.9 times the specification's Liberty tolerance (the larger of 1 %
+  and 0.00005 pF) off the reference mode's: in a test run (`tclsh
+  tests/run.tcl`, 8 CPUs) of the tree committed as 79971d4, 2 figures at
+  typ (odax_ha_1 A when !B, B when !A) and 9 at slow (odax_ha_1 2,
+  odax_fa_1 2, odax_fapn_1 1, odax_xor3_1 4), e.g. odax_ha_1 B when !A at
+  typ 0.0060885 pF (reference) against 0.0059723 (default), odax_fa_1 CI
+  when A&B at slow 0.0108461 against 0.0106732.  The CI run of ee5dfba
+  had 13 at typ and 3 at slow, 9 of them odax_csmx_1's
+  under its former when groups.  Every delay, transition and leakage
+  figure of the sample agreed.  The default mode's figure there stands
+  out from its own neighbours along the load axis, the reference's
+  follows them; the greatest end of odax_ha_1 pin A's committed
+  fall_capacitance_range at typ (0.00572148 pF) is one such figure.  Before the sampled comparison the test compared the
   Liberty's means and ranges only, which took these figures in without a
   fault.  What would settle it: a default-mode step rule that holds the
   input's charge at the fastest edge under the greatest load (not tried;
@@ -202,13 +204,15 @@ time, each through every sign-off step.
 - test: char.reference_mode_agrees.energy
   Since the netlists count each capacitance once, the default mode's
   internal energy at the same table corner (0.0186 ns, 0.3 pF) lies off
-  the reference mode's by more than the Liberty tolerance (1 %) in 16
-  figures at slow (a `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean
-  clone of 64829cb, stopped after this case): e.g.
+  the reference mode's by more than the Liberty tolerance (1 %) in 5
+  figures at slow and none at typ (the test run of 79971d4's tree above):
   odax_fa_1 S from A when B&CI falling 0.0087529 pJ against 0.0088670
   (1.3 %), odax_fapn_1 S from CI when A&B rising 0.0145119 against
-  0.0143484 (1.1 %), odax_csmx_1 X from D0 when D1&!C0&!C1&!S rising
-  0.0069009 against 0.0068309 (1.0 %).  Every delay, transition and
+  0.0143484 (1.1 %), odax_csmx_1 X from D0 when D1&!S rising 0.0069009
+  against 0.0068309 (1.0 %), X from D1 when D0&S rising 0.0067923
+  against 0.0067200 (1.1 %) and CO from C1 when C0&S rising 0.0067965
+  against 0.0067253 (1.1 %); a CI run of 64829cb had 16 at
+  slow.  Every delay, transition and
   leakage figure of the sample agreed.  The same default-mode step rule
   at that corner is behind the capacitance miss above; what would settle
   both: a default-mode step rule that holds the input's charge and the
@@ -315,10 +319,11 @@ time, each through every sign-off step.
 - odax_csmx_1 is slower than its kit-built equivalent (two sg13g2_mux2_1),
   on 14 sites against 20, and draws a little less energy
   (docs/odax_csmx_1.md, `tclsh bin/odax.tcl report odax_csmx_1` on the
-  tree of 3d6169a): at typ, the report slew and load, its greatest delay
+  tree of 79971d4): at typ, the report slew and load, its greatest delay
   is 0.2698 ns (S -> X and S -> CO, fall) against 0.2344 ns, D0 -> X
-  0.2209 against 0.1984 ns; mean energy drawn from VDD over its 88
-  switching input edges 29.06 fJ against 29.38 fJ.  Its tristate devices
+  0.2209 against 0.1984 ns; mean energy drawn from VDD over its 40
+  switching input edges (each state of the input's side inputs, the rest
+  held low) 34.05 fJ against 34.70 fJ.  Its tristate devices
   (NMOS 0.64, PMOS 0.77 um) are narrower than the kit's (0.74, 1.00 um):
   the row heights that leave two poly-contact levels in the channel
   (magic/draw_odax_csmx_1.tcl); the select inverter is shared by both
