@@ -1056,9 +1056,19 @@ proc odax::block::main {args} {
     # --density_thr sets the threads of each KLayout process of the run
     # (not only the density deck's).  With 3, KLayout 0.30.8 stopped with
     # signal 11 in the sg13g2_maximal table in 3 of about a dozen runs of
-    # this block (UNMET.md, findings); with 1, five runs in a row passed and
-    # a run took 41 s against 59 s.  The tables still run side by side
-    # (--mp=3).
+    # this block (UNMET.md, findings); with 1, five runs in a row passed.
+    # --mp=1 takes run_drc.py's single-process path: the whole main deck in
+    # one KLayout process, then the sg13g2_maximal deck, against a process
+    # for each of its 36 rule tables with --mp=3, each reading the layout
+    # and deriving its layers again.  On the 6_final.gds of this block
+    # (the tree of 5b401e1, CPU 7 of an 8-CPU machine that two CI runs
+    # shared): 70.8 s of CPU and 74 s of wall time, the same 862 rule
+    # categories in the merged report as the --mp=3 run of the same layout;
+    # on the DRC pack of the five drawn cells, 76 s of CPU against 252 s
+    # with --mp=2.  The report is judged only for being clean here (the
+    # check step's packs, whose items are named by cell, keep --mp: the
+    # single-process path reports an item in the variants of the cells
+    # that the array places).
     set drcd [file join $run drc]
     file mkdir $drcd
     set ta [clock seconds]
@@ -1066,7 +1076,7 @@ proc odax::block::main {args} {
     if {[catch {
         set rc [odax::block::run_in $drcd [dict get $b timeout_s drc] $drclog \
             $::env(PYTHON_EXE) [dict get $kit drc] --path=$gds --topcell=$top \
-            --no_density --mp=3 --density_thr=1 --run_dir=$drcd]
+            --no_density --mp=1 --density_thr=1 --run_dir=$drcd]
         set lyrdb [file join $drcd [file rootname [file tail $gds]]_${top}_full.lyrdb]
         dict set res drc [odax::block::drc_verdict $lyrdb $drclog]
         if {$rc != 0} { odax::fail "run_drc.py exit $rc although its report is clean (see $drclog)" }

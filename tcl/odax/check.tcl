@@ -62,8 +62,14 @@ namespace eval odax::check {
     # CPUs that the DRC run may use, through taskset, with run_drc.py
     # --mp set to their count (3 parts took 47 s on the six-slot pack of
     # tests/test_30_check.tcl where 2 parts took 73 s, on the same 3
-    # CPUs); with fewer CPUs allowed, no taskset and --mp=2 (its --mp=1
-    # path fails to merge its reports).
+    # CPUs); with fewer CPUs allowed, no taskset and --mp=2.  Not --mp=1:
+    # run_drc.py's single-process path (the whole main deck in one KLayout
+    # process, about a third of the CPU time) reports an item in the
+    # variants of the cells it lies near (on the damaged-copy pack of
+    # tests/test_30_check.tcl, tree of 5b401e1: the Metal1 past the edge of
+    # odax_ha_1 in its array in odax_fa_1:m90 and three other placed
+    # cells, where the table processes report it in the array), so the
+    # items would not name the cell that holds them.
     variable cores 3
     # the top cell of a DRC pack (klayout/drc_pack.py)
     variable pack_top odax_drc_pack
