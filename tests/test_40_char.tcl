@@ -91,18 +91,12 @@
 # the CPUs this process may use (odax::cpus): half of them each, rounded
 # up (the four runs together then keep twice as many sessions as CPUs, so
 # that none is idle while the longer default runs end), at least 1 and at
-# most the number of drawn cells.  Run time with the four drawn cells,
-# `taskset -c 0-3 tclsh tests/run.tcl test_40_char` on 4 CPUs of an 8-CPU
-# machine that other runs shared (load average 7 to 14): 640 s, of which
-# char.regenerated_within_tolerance 586.6 s and char.reference_mode_agrees
-# 1.5 s (default and reference -jobs 2); with the reference runs at -jobs 1
-# the same file took 590 s, those two cases 542.4 s and 1.7 s.  Of the
-# simulation, the default runs are now the larger part (about 490 s of one
-# CPU a corner for the four cells: odax_fapn_1 about 215 s, odax_fa_1 and
-# odax_xor3_1 about 130 s, odax_ha_1 20 s), the reference runs about 330 s
-# a corner (odax_fapn_1 about 138 s).  The full-table reference mode took
-# about 12 minutes of one CPU a three-input cell and corner.  The rest of
-# the file takes about 50 s.
+# most the number of drawn cells.  Run time with the five drawn cells
+# (`/usr/bin/time taskset -c 2-7 tclsh tests/run.tcl -jobs 6
+# test_40_char` on the tree of 5b401e1, beside the other lanes' files run
+# the same way, so that CPUs 2-7 of the 8-CPU machine were busy): 26 min 42
+# s, 3737 s of CPU time (user and system); tests/run.tcl's CPU time of
+# char.regenerated_within_tolerance was 3621 s.
 # lane: char 9 (tests/run.tcl: the files of a lane run one after another,
 #   lanes side by side; here: its own copies)
 source [file join $::t::root tcl odax char.tcl]

@@ -37,34 +37,45 @@ by side, as many at once as CPUs, the files of one lane one after another
 ngspice runs and `char`'s cell sessions run side by side too.
 
 CI time, on a clean clone on a machine of the `chip` kind, set-up
-included: `CI=true HOME=$(mktemp -d) bash .ci/run` on commit ea61d31
-took 24 min 49 s on 8 CPUs (1003 passed, 1 failed:
-indep.tol_time_abs_table.odax_fapn_1, a test case that its next commit,
-618447f, mends); by `/usr/bin/time -v` its processes used 9452 s of user
-CPU time and 210 s of system time, so the same work needs at least 80
-minutes on 2 CPUs.
-On commit 1b611fa, 8 CPUs: 33 min 21 s, 1004 passed, 0 failed (two
-ngspice sessions left running by the stopped 2-CPU run below held two of
-the CPUs for its first 20 minutes; .ci/run now kills what a test run
-leaves behind).
-Pinned to 2 CPUs (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash
-.ci/run`, a second CI run on the other six CPUs) the run of 618447f was
-stopped by .ci/run's guard after 57 min 1 s ("test run timed out"; 277
-cases had passed and none had failed, the `char` and bench lanes were
-still running): CI does not end within 60 minutes on a 2-CPU machine
-(UNMET.md, "CI time on 2 CPUs").  The run beside it, on CPUs 2-7, took
-37 min 16 s with 973 passed and 31 failed, every failure the block's:
-its flow was stopped by the block's own guard of 1200 s after 259 s of
-CPU, and the cases after it found nothing to judge; the specification's
-block guards (`timeout_s`) have been raised since (flow 3000 s).
-In the run of ea61d31 the longest lane was `char` (test_40_char, 1466 s):
-char.regenerated_within_tolerance took about 4500 s of CPU, the default
-mode at typ and slow on every cell a little over half of it, the reference
-mode on the specification's sample of table points the rest, and
-odax_csmx_1's sessions about 40 % of both (its Liberty has a timing group
-for each state of the four other inputs, 44 switching edges against 12 of
-a three-input cell).  The other large parts: the independent bench about
-1800 s of CPU, the check cases about 1440 s, the block about 800 s.
+included.  **Pinned to 2 CPUs, CI does not end within 60 minutes on this
+machine: the test run is stopped by .ci/run's guard at 57 minutes and
+the run fails** (UNMET.md, "CI time on 2 CPUs").  What was run on
+commit 5b401e1, two clean clones at once (`CI=true HOME=$(mktemp -d)
+/usr/bin/time -v taskset -c 0,1 bash .ci/run` and the same with
+`taskset -c 2-7`):
+- 2 CPUs: stopped by the guard after 57 min 2 s, "test run timed out",
+  "0 passed, 1 failed"; 391 cases had passed and none had failed; the
+  check, char and report lanes had ended, the bench, func, block, pex
+  and contact lanes had not.  Its processes used 5622 s of user and
+  214 s of system CPU time in those 57 minutes.
+- 6 CPUs (CPUs 2-7, beside it): 31 min 39 s, 1004 passed, 0 failed;
+  9258 s of user and 344 s of system CPU time.
+The test suite's work, then, is about 9600 s of CPU time on this
+machine, about 80 minutes on 2 CPUs however it is spread.  By lane (each
+lane's files run alone under `/usr/bin/time`, all lanes at once on CPUs
+2-7, the tree of 5b401e1 with the block's DRC as in 3c4ae6d; user +
+system seconds): char 3737 (char.regenerated_within_tolerance 3621: the
+default mode at typ and slow on every drawn cell and the reference mode
+on the specification's sample), check 1793 (the 71 `check -only lvs` runs
+of the damaged copies 888, the grouped kit DRC of their pack 450, the
+real cells 329), bench 1704 (the whole-table runs of each cell's
+resim_arc at typ and slow about 1290), block 630, func 506, pex 220,
+report 190, contact 60.  The CPU time of the same work varies between
+runs on this machine: commit 47fd862, which has more of it (odax_csmx_1's
+88 switching edges), took 5617 s of user and 240 s of system CPU time on
+a run before the machine's restart today (`CI=true HOME=$(mktemp -d)
+/usr/bin/time -v bash .ci/run`, 8 CPUs: 15 min 11 s, 1004 passed, 0
+failed), and one fixed ngspice deck (the first 60 transients of
+odax_ha_1's char session at typ, alone on one CPU) took 6.2 to 9.1 s of
+CPU time in runs minutes apart.
+Cut since: odax_csmx_1's timing and power groups name only the side
+inputs of their pin (the other inputs of the outputs that read it), 40
+switching edges where there were 88 (79971d4); the block's kit DRC runs
+run_drc.py's single-process path (3c4ae6d).  Not cut: the checks
+themselves (every figure of both committed Liberty files regenerated,
+the reference mode's sample, the bench's whole tables, every damaged
+copy through LVS and DRC); what is left would need them loosened, which
+is not done.
 .ci/run stops the test run after 57 minutes, so that the whole run ends
 within 60.
 docs/ci-time.md has the time of each gate against the number of cells,

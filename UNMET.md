@@ -224,34 +224,49 @@ time, each through every sign-off step.
   comparable (build/bench/kit_calibration.rpt, written by test_60_indep).
 
 ## CI time on 2 CPUs (developers' guide, "How work is done")
-- CI does not end within 60 minutes on a 2-CPU machine.  The whole test
-  suite's work, measured by `/usr/bin/time -v` around `CI=true
-  HOME=$(mktemp -d) bash .ci/run` on a clean clone of ea61d31 (8 CPUs,
-  24 min 49 s): 9452 s of user and 210 s of system CPU time, at least 80
-  minutes on 2 CPUs however the work is spread.
-- Measured: `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a
-  clean clone of 618447f (a second CI run on the other six CPUs) was
-  stopped by .ci/run's guard after 57 min 1 s: 277 cases had passed and
-  none had failed; the `char` lane (test_40_char) and the bench lane
-  (test_60_indep) were still running.
-- Where that work goes (the same run, CPU seconds of each case, tests/run.tcl):
-  char.regenerated_within_tolerance about 4500 (the default mode at typ
-  and slow on every drawn cell, about 54 % of it, and the reference mode on
-  the specification's sample of table points; odax_csmx_1's sessions
-  about 40 % of both), the independent bench about 1800 (its whole-table
-  runs of the resim_arc of every cell at both corners about 1460), the
-  check cases about 1440 (71 `check -only lvs` runs of damaged copies
-  about 730, in each the kit's KLayout LVS takes about 6 s of one CPU;
-  check.real_cell_passes and the grouped kit DRC run of the damaged
-  copies about 590), the block about 800.
-- What would close it, not built: odax_csmx_1's timing and power groups
-  named by the states of the inputs that each output depends on (S, D0,
-  D1 for X; S, C0, C1 for CO) rather than by all four other inputs, which
-  would cut its switching edges from 44 to 12 and its part of the
-  characterisation and reference runs by about three quarters (about 1350
-  s of CPU); and about 1700 s more, which none of the step and tolerance
-  settings tried on odax_ha_1 (docs/ci-time.md) reached within the
-  Liberty tolerance.
+- CI does not end within 60 minutes on a 2-CPU machine: pinned to 2
+  CPUs, .ci/run's guard stops the test run at 57 minutes and the run
+  fails.  Measured on commit 5b401e1, two clean clones at once: `CI=true
+  HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 bash .ci/run` was
+  stopped after 57 min 2 s ("test run timed out", "0 passed, 1 failed";
+  391 cases had passed, none had failed; the bench, func, block, pex and
+  contact lanes had not ended), 5622 s of user and 214 s of system CPU
+  time; the same on CPUs 2-7 beside it passed (1004 passed, 0 failed) in
+  31 min 39 s with 9258 s of user and 344 s of system CPU time, about
+  80 minutes on 2 CPUs however the work is spread.
+- Where that work goes, by lane (each lane's test files run alone under
+  `/usr/bin/time`, all lanes at once on CPUs 2-7, the tree of 5b401e1
+  with the block's DRC as in 3c4ae6d; user + system seconds): char 3737
+  (char.regenerated_within_tolerance 3621: the default mode at typ and
+  slow on every drawn cell and the reference mode on the specification's
+  sample of table points), check 1793 (the 71 `check -only lvs` runs of
+  damaged copies 888, in each the kit's KLayout LVS about 6 s of one CPU,
+  of which about 2.7 s is KLayout starting; the grouped kit DRC of the
+  damaged copies' pack 450; the real cells 329), bench 1704 (the
+  whole-table runs of each cell's resim_arc at typ and slow about 1290),
+  block 630, func 506, pex 220, report 190, contact 60.
+- The CPU time of the same work varies between runs on this machine:
+  47fd862, which had more of it, took 5857 s of CPU time on a run before
+  the machine's restart today (8 CPUs, 15 min 11 s, 1004 passed), and one
+  fixed ngspice deck took 6.2 to 9.1 s of CPU time in runs minutes apart;
+  at that run's CPU time the work alone is about 49 minutes on 2 CPUs
+  (5857 s / 2), close to the guard's 57.
+- Cut: odax_csmx_1's timing and power groups now name only the side
+  inputs of their pin (79971d4: 1064 transients a corner against 2408,
+  40 switching input edges against 88); the block's kit DRC runs
+  run_drc.py's single-process path (3c4ae6d: 70.8 s of CPU on the spine
+  block).  Tried and not kept: the single-process DRC path for the check
+  step's packs (76 s of CPU against 252 s on the real cells' pack, but it
+  reports items in cell variants, so that an item no longer names the
+  cell that holds it: tcl/odax/check.tcl); ngspice's KLU solver (a
+  char session that takes 9 s with the default solver ran for more than
+  11 minutes).
+- What would close it, not done: about 3000 s of CPU less.  What is left
+  is the checks' own work: every figure of both committed Liberty files
+  regenerated, the reference mode at the specification's sample, the
+  bench's whole table of each resim_arc at both corners, every damaged
+  copy through LVS and the kit DRC.  Cutting any of them would loosen a
+  check, which is not done.
 - History: on 2 CPUs, `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash
   .ci/run` took 26 min 29 s with two cells (43d8413) and 50 min 15 s
   with three (77c642f); with four (c21250a) and with five (7f19b5c) it
