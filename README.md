@@ -37,22 +37,27 @@ by side, as many at once as CPUs, the files of one lane one after another
 ngspice runs and `char`'s cell sessions run side by side too.
 
 CI time, on a clean clone on a machine of the `chip` kind, set-up
-included.  **Pinned to 2 CPUs, CI does not end within 60 minutes on this
-machine: the test run is stopped by .ci/run's guard at 57 minutes and
-the run fails** (UNMET.md, "CI time on 2 CPUs").  What was run on
-commit 5b401e1, two clean clones at once (`CI=true HOME=$(mktemp -d)
-/usr/bin/time -v taskset -c 0,1 bash .ci/run` and the same with
-`taskset -c 2-7`):
-- 2 CPUs: stopped by the guard after 57 min 2 s, "test run timed out",
-  "0 passed, 1 failed"; 391 cases had passed and none had failed; the
-  check, char and report lanes had ended, the bench, func, block, pex
-  and contact lanes had not.  Its processes used 5622 s of user and
-  214 s of system CPU time in those 57 minutes.
-- 6 CPUs (CPUs 2-7, beside it): 31 min 39 s, 1004 passed, 0 failed;
-  9258 s of user and 344 s of system CPU time.
-The test suite's work, then, is about 9600 s of CPU time on this
-machine, about 80 minutes on 2 CPUs however it is spread.  By lane (each
-lane's files run alone under `/usr/bin/time`, all lanes at once on CPUs
+included.  **Pinned to 2 CPUs, CI ends within 60 minutes only when
+nothing else runs on the machine, and then with 4 minutes to spare:
+with the other CPUs busy it does not** (UNMET.md, "CI time on 2 CPUs").
+- Commit bbeb7ab, `CI=true HOME=$(mktemp -d) /usr/bin/time -v taskset -c
+  0,1 bash .ci/run` on a clean clone, the other six CPUs idle: 53 min 5
+  s, 1004 passed, 0 failed; 6093 s of user and 230 s of system CPU time.
+  .ci/run's guard stops the test run at 57 minutes.
+- Commit 5b401e1 (the same work but for the block's DRC, which 3c4ae6d
+  made cheaper), two clean clones at once (`CI=true HOME=$(mktemp -d)
+  /usr/bin/time -v taskset -c 0,1 bash .ci/run` and the same with
+  `taskset -c 2-7`):
+  - 2 CPUs: stopped by the guard after 57 min 2 s, "test run timed
+    out", "0 passed, 1 failed"; 391 cases had passed and none had
+    failed; the check, char and report lanes had ended, the bench, func,
+    block, pex and contact lanes had not.  Its processes used 5622 s of
+    user and 214 s of system CPU time in those 57 minutes.
+  - 6 CPUs (CPUs 2-7, beside it): 31 min 39 s, 1004 passed, 0 failed;
+    9258 s of user and 344 s of system CPU time.
+With every CPU of the machine busy the suite's work took about 9600 s of
+CPU time, about 80 minutes on 2 CPUs; alone on 2 CPUs it took 6323 s.
+By lane (each lane's files run alone under `/usr/bin/time`, all lanes at once on CPUs
 2-7, the tree of 5b401e1 with the block's DRC as in 3c4ae6d; user +
 system seconds): char 3737 (char.regenerated_within_tolerance 3621: the
 default mode at typ and slow on every drawn cell and the reference mode
@@ -74,10 +79,15 @@ switching edges where there were 88 (79971d4); the block's kit DRC runs
 run_drc.py's single-process path (3c4ae6d).  Not cut: the checks
 themselves (every figure of both committed Liberty files regenerated,
 the reference mode's sample, the bench's whole tables, every damaged
-copy through LVS and DRC); what is left would need them loosened, which
-is not done.
+copy through LVS and DRC): what would give CI room on 2 CPUs beside busy
+ones (about 3000 s of CPU less) would need them loosened, which is not
+done.
 .ci/run stops the test run after 57 minutes, so that the whole run ends
 within 60.
+On all 8 CPUs CI passes: `CI=true HOME=$(mktemp -d) /usr/bin/time -v
+bash .ci/run` on a clean clone of bbeb7ab took 19 min 46 s, 1004 passed,
+0 failed, with 7360 s of user and 275 s of system CPU time (for its
+first 13 minutes or so an unrelated ngspice run held one of the CPUs).
 docs/ci-time.md has the time of each gate against the number of cells,
 measured on copies of odax_ha_1 at commit 5a89ab5, and the projection for
 twenty three-input cells.

@@ -224,16 +224,21 @@ time, each through every sign-off step.
   comparable (build/bench/kit_calibration.rpt, written by test_60_indep).
 
 ## CI time on 2 CPUs (developers' guide, "How work is done")
-- CI does not end within 60 minutes on a 2-CPU machine: pinned to 2
-  CPUs, .ci/run's guard stops the test run at 57 minutes and the run
-  fails.  Measured on commit 5b401e1, two clean clones at once: `CI=true
-  HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 bash .ci/run` was
+- Pinned to 2 CPUs, CI ends within 60 minutes only with nothing else
+  running on the machine, and then with 4 minutes to spare: `CI=true
+  HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 bash .ci/run` on a
+  clean clone of bbeb7ab, the other six CPUs idle, took 53 min 5 s (1004
+  passed, 0 failed; 6093 s of user and 230 s of system CPU time), where
+  .ci/run's guard stops the test run at 57 minutes.  With the other CPUs
+  busy it does not end within 60 minutes: on commit 5b401e1 (the same
+  work but for the block's DRC, made cheaper since), two clean clones at
+  once, the one pinned to CPUs 0 and 1 was
   stopped after 57 min 2 s ("test run timed out", "0 passed, 1 failed";
   391 cases had passed, none had failed; the bench, func, block, pex and
   contact lanes had not ended), 5622 s of user and 214 s of system CPU
   time; the same on CPUs 2-7 beside it passed (1004 passed, 0 failed) in
-  31 min 39 s with 9258 s of user and 344 s of system CPU time, about
-  80 minutes on 2 CPUs however the work is spread.
+  31 min 39 s with 9258 s of user and 344 s of system CPU time: with
+  every CPU busy the work took about 80 minutes of 2 CPUs.
 - Where that work goes, by lane (each lane's test files run alone under
   `/usr/bin/time`, all lanes at once on CPUs 2-7, the tree of 5b401e1
   with the block's DRC as in 3c4ae6d; user + system seconds): char 3737
@@ -248,20 +253,20 @@ time, each through every sign-off step.
 - The CPU time of the same work varies between runs on this machine:
   47fd862, which had more of it, took 5857 s of CPU time on a run before
   the machine's restart today (8 CPUs, 15 min 11 s, 1004 passed), and one
-  fixed ngspice deck took 6.2 to 9.1 s of CPU time in runs minutes apart;
-  at that run's CPU time the work alone is about 49 minutes on 2 CPUs
-  (5857 s / 2), close to the guard's 57.
+  fixed ngspice deck took 6.2 to 9.1 s of CPU time in runs minutes apart.
 - Cut: odax_csmx_1's timing and power groups now name only the side
-  inputs of their pin (79971d4: 1064 transients a corner against 2408,
-  40 switching input edges against 88); the block's kit DRC runs
-  run_drc.py's single-process path (3c4ae6d: 70.8 s of CPU on the spine
+  inputs of their pin (79971d4: its char session 1064 transients a
+  corner against 2408, 40 switching input edges against 88); the block's
+  kit DRC runs run_drc.py's single-process path (3c4ae6d: 70.8 s of CPU on the spine
   block).  Tried and not kept: the single-process DRC path for the check
   step's packs (76 s of CPU against 252 s on the real cells' pack, but it
   reports items in cell variants, so that an item no longer names the
-  cell that holds it: tcl/odax/check.tcl); ngspice's KLU solver (a
-  char session that takes 9 s with the default solver ran for more than
-  11 minutes).
-- What would close it, not done: about 3000 s of CPU less.  What is left
+  cell that holds it: tcl/odax/check.tcl); ngspice's KLU solver
+  (`.options klu`: the first 60 transients of odax_ha_1's char session
+  at typ, 6 to 9 s of CPU with the default solver, took 753 s of CPU with
+  it; a second such run was stopped after 686 s).
+- What would close it, not done: about 3000 s of CPU less with every CPU
+  busy, and room beyond the 4 minutes with them idle.  What is left
   is the checks' own work: every figure of both committed Liberty files
   regenerated, the reference mode at the specification's sample, the
   bench's whole table of each resim_arc at both corners, every damaged
