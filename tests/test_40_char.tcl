@@ -80,7 +80,10 @@
 #   term; a group missing or extra, a changed when, the template missing),
 #   read by OpenSTA with no error or warning, and left out of the Verilog
 #   model;
-# - the greatest/least selections on unequal inputs in both orders;
+# - the greatest/least selections on unequal inputs in both orders; the
+#   worst-case patterns of made-up groups, in both orders of the groups,
+#   and of groups whose when leaves inputs out (every pattern of those
+#   inputs taken);
 # - the result-file parser on missing, garbled and non-finite values, the
 #   solver-count reader on a log without counts;
 # - on odax_ha_1 alone (in copies where it is the only drawn cell): wrong
@@ -1640,20 +1643,21 @@ test char.pick_both_orders {
 # Patterns and edges of every arc, and the worst over them, on a synthetic
 # data set whose delays are all different; the arc order reversed gives the
 # same answer.
+# A 7 x 7 table holding v at row si, column li and 9.0 elsewhere.
+proc tbl {v si li} {
+    set rows {}
+    for {set i 0} {$i < 7} {incr i} {
+        set r {}
+        for {set j 0} {$j < 7} {incr j} { lappend r [expr {$i == $si && $j == $li ? $v : 9.0}] }
+        lappend rows $r
+    }
+    return $rows
+}
 test char.pattern_delays_worst {
     set slews [odax::spec char slews]
     set loads [odax::spec char loads]
     set si [lsearch -exact $slews [odax::spec char report_slew]]
     set li [lsearch -exact $loads [odax::spec char report_load]]
-    proc tbl {v si li} {
-        set rows {}
-        for {set i 0} {$i < 7} {incr i} {
-            set r {}
-            for {set j 0} {$j < 7} {incr j} { lappend r [expr {$i == $si && $j == $li ? $v : 9.0}] }
-            lappend rows $r
-        }
-        return $rows
-    }
     set arcs [list \
         [dict create related A sense positive_unate when !B sdf_cond x cell_rise [tbl 0.11 $si $li] cell_fall [tbl 0.12 $si $li]] \
         [dict create related A sense negative_unate when B sdf_cond x cell_rise [tbl 0.31 $si $li] cell_fall [tbl 0.14 $si $li]] \
@@ -1670,6 +1674,47 @@ test char.pattern_delays_worst {
         check {[lrange [odax::char::pick $pd min] 1 end] eq {10 11 S fall 0.09}} "min [odax::char::pick $pd min]"
         set froms [lsort [lmap e $pd {list [lindex $e 1] [lindex $e 2]}]]
         check {$froms eq [lsort {{00 10} {10 00} {01 11} {11 01} {00 01} {01 00} {10 11} {11 10}}]} "patterns $froms"
+    }
+}
+
+# A group's when need not name every input (odax_csmx_1's D0 groups name
+# D1 and S): its delay stands for every pattern of the inputs it leaves
+# out, each of them taken both ways, so that the worst case runs over every
+# input pattern; in both orders of the arcs.
+test char.pattern_delays_unnamed_inputs {
+    set slews [odax::spec char slews]
+    set loads [odax::spec char loads]
+    set si [lsearch -exact $slews [odax::spec char report_slew]]
+    set li [lsearch -exact $loads [odax::spec char report_load]]
+    set arcs [list \
+        [dict create related D0 sense positive_unate when !D1&!S sdf_cond x cell_rise [tbl 0.21 $si $li] cell_fall [tbl 0.22 $si $li]] \
+        [dict create related D0 sense positive_unate when D1&!S sdf_cond x cell_rise [tbl 0.23 $si $li] cell_fall [tbl 0.24 $si $li]]]
+    # inputs D0 D1 C0 C1 S: D0 changes with S low, D1, C0 and C1 each way
+    set want {}
+    foreach d1 {0 1} {
+        foreach c0 {0 1} {
+            foreach c1 {0 1} {
+                lappend want [list 0$d1$c0${c1}0 1$d1$c0${c1}0] [list 1$d1$c0${c1}0 0$d1$c0${c1}0]
+            }
+        }
+    }
+    foreach order [list $arcs [lreverse $arcs]] {
+        set data [dict create ctx [dict create slews $slews loads $loads report_slew [odax::spec char report_slew] report_load [odax::spec char report_load]] \
+                      cells [list [dict create name odax_csmx_1 inputs {D0 D1 C0 C1 S} \
+                                       functions {X (S&D1)|(!S&D0) CO (S&C1)|(!S&C0)} \
+                                       outpins [list [dict create name X arcs $order]]]]]
+        set pd [odax::char::pattern_delays $data]
+        check {[llength $pd] == 16} "[llength $pd] transitions, 16 expected (2 groups x 4 patterns of C0 C1 x 2 edges)"
+        set froms [lsort [lmap e $pd {list [lindex $e 1] [lindex $e 2]}]]
+        check {$froms eq [lsort $want]} "patterns $froms"
+        check {[lindex [odax::char::pick $pd max] end] == 0.24} "max [odax::char::pick $pd max]"
+        check {[lindex [odax::char::pick $pd min] end] == 0.21} "min [odax::char::pick $pd min]"
+        # every pattern of D1=1 carries the second group's delays
+        foreach e $pd {
+            set d1 [string index [lindex $e 1] 1]
+            set v [lindex $e end]
+            check {($d1 == 1) == ($v > 0.225)} "pattern [lindex $e 1] -> [lindex $e 2]: delay $v"
+        }
     }
 }
 

@@ -364,6 +364,16 @@ proc odax::char::side_inputs {ins fns x} {
     return $out
 }
 
+# The inputs other than x outside its side inputs, each held low: a dict
+# input -> 0 in the order of ins.
+proc odax::char::held_low {ins x side} {
+    set rest {}
+    foreach i $ins {
+        if {$i ne $x && $i ni $side} { dict set rest $i 0 }
+    }
+    return $rest
+}
+
 # The levels an input edge's transient gives the inputs other than the
 # switching one: the state of the side inputs and the rest held low (a
 # plan entry's state and rest; an entry without rest: its state alone).
@@ -390,10 +400,7 @@ proc odax::char::cell_plan {cell} {
     set passive {}
     foreach x $ins {
         set side [side_inputs $ins $fns $x]
-        set rest {}
-        foreach i $ins {
-            if {$i ne $x && $i ni $side} { dict set rest $i 0 }
-        }
+        set rest [held_low $ins $x $side]
         foreach st [states $side] {
             set lo [dict merge $rest $st [dict create $x 0]]
             set hi [dict merge $rest $st [dict create $x 1]]
@@ -804,9 +811,9 @@ proc odax::char::cell_control {ctx plan} {
 
 # The transients of a cell's passive edges (input edges that switch no
 # output, the plan's `passive`): for each slew of the table, each such input
-# and state of its side inputs (the other inputs low), the input rises, then falls, as for the
-# switching edges (same windows, steps and mode settings), every output
-# carrying the specification's report load.  Measured over each edge's
+# and state of its side inputs (the other inputs low), the input rises,
+# then falls, as for the switching edges (same windows, steps and mode
+# settings), every output carrying the specification's report load.  Measured over each edge's
 # window: the charge from VDD, into VSS and from the input's source, and
 # every output at the window's start and end (they must stay at their
 # values).  Returns the deck text, the expected result keys and the points
@@ -1333,10 +1340,7 @@ proc odax::char::sensitizing {cd o x} {
     set fns [dict get $cd functions]
     set f [dict get $fns $o]
     set side [side_inputs $ins $fns $x]
-    set rest {}
-    foreach i $ins {
-        if {$i ne $x && $i ni $side} { dict set rest $i 0 }
-    }
+    set rest [held_low $ins $x $side]
     set out {}
     foreach st [states $side] {
         if {[eval_fn $f [dict merge $rest $st [dict create $x 0]]] != [eval_fn $f [dict merge $rest $st [dict create $x 1]]]} {
