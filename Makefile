@@ -25,10 +25,13 @@ check: views
 	$(ODAX) check $(CELLS)
 	$(ODAX) pex $(CELLS)
 
-# one ngspice session a cell, as many at once as CPUs (char -jobs N)
+# one ngspice session a cell, as many at once as CPUs (char -jobs N); then
+# what each file declares against what was characterised (libcheck)
 char: views
 	$(ODAX) char -corner typ
+	$(ODAX) libcheck -corner typ
 	$(ODAX) char -corner slow
+	$(ODAX) libcheck -corner slow
 
 block: char
 	for b in $(BLOCKS); do $(ODAX) block $$b || exit 1; done
@@ -53,6 +56,7 @@ temps: views
 	    done; \
 	  done; \
 	  $(ODAX) char -corner typ -temp $$t || exit 1; \
+	  $(ODAX) libcheck -corner typ -temp $$t || exit 1; \
 	done
 
 test: setup

@@ -3,6 +3,7 @@
 #   tclsh bin/odax.tcl views <cell>
 #   tclsh bin/odax.tcl check <cell> ?<cell> ...? ?-only drc|lvs|xor|lef?
 #   tclsh bin/odax.tcl char -corner <corner> ?-temp <C>? ?-jobs <N>? ?-reference?
+#   tclsh bin/odax.tcl libcheck -corner <corner> ?-temp <C>? ?-lib <file>?
 #   tclsh bin/odax.tcl func <cell> ?-corner <corner>? ?-temp <C>?
 #   tclsh bin/odax.tcl static <cell> ?-corner <corner>? ?-temp <C>?
 #   tclsh bin/odax.tcl pex <cell> ?<cell> ...? ?-jobs <N>? | pex -kit ?-jobs <N>?
@@ -14,11 +15,11 @@ lappend auto_path [file join $here .. tcl]
 package require odax
 
 proc usage {} {
-    odax::die "usage: odax.tcl views|check|pex <cell> | char -corner <corner> ?-temp <C>? | func|static <cell> ?-corner <corner>? ?-temp <C>? | block <block>"
+    odax::die "usage: odax.tcl views|check|pex <cell> | char|libcheck -corner <corner> ?-temp <C>? | func|static <cell> ?-corner <corner>? ?-temp <C>? | block <block>"
 }
 
 set argv_ [lassign $argv sub]
-set steps {views check pex char func static block report}
+set steps {views check pex char libcheck func static block report}
 if {$sub ni $steps} {
     if {$sub eq ""} { usage }
     odax::die "unknown command: $sub (known: [join $steps {, }])"

@@ -133,6 +133,12 @@ set static_current {
 #    (tests/test_40_char.tcl): the table's four corners (least and greatest
 #    slew with least and greatest load) and the report point.  Every pair
 #    must lie on the axes (char fails otherwise).
+#  units: the units of the Liberty header, as the kit's sg13g2_stdcell
+#    Liberty files give them (tests/test_10_spec.tcl compares them with the
+#    kit's files); char writes every figure in these units, and `libcheck`
+#    (tcl/odax/libcheck.tcl) fails a file whose header gives others.  The
+#    thresholds and the grid's ends are compared with the kit's files by
+#    the same test.
 set char {
     slews     {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
     loads     {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
@@ -142,6 +148,10 @@ set char {
     report_slew 0.0966
     report_load 0.0234
     ref_sample {{0.0186 0.001} {0.0186 0.3} {2.5074 0.001} {2.5074 0.3} {0.0966 0.0234}}
+    units {
+        capacitive_load_unit {1 pf} current_unit 1uA leakage_power_unit 1pW
+        pulling_resistance_unit 1kohm time_unit 1ns voltage_unit 1V
+    }
 }
 
 # ---------------------------------------------------------------------------

@@ -74,7 +74,7 @@ test cli.temp_range_edges {
 # without its libraries, and a specification file (in a copy) that names
 # the made-up kit nokit.  Every command stops with one line naming what is
 # wrong, exit 1, and no committed file written.
-set kit_cmds {{views odax_ha_1} {check odax_ha_1} {char -corner typ} {func odax_ha_1} {static odax_ha_1} {block spine} {report odax_ha_1}}
+set kit_cmds {{views odax_ha_1} {check odax_ha_1} {char -corner typ} {libcheck -corner typ} {func odax_ha_1} {static odax_ha_1} {block spine} {report odax_ha_1}}
 
 test cli.pdk_root_unset {
     set before [sums $::t::root {lef lib verilog cdl}]

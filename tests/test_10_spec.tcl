@@ -103,3 +103,58 @@ test spec.levels_complete {
     must_raise {odax::levels typ 99}
     must_raise {odax::levels nokit 25}
 }
+
+# The characterisation's units, thresholds and grid are the kit's: for each
+# corner of the specification, the header of the kit's sg13g2_stdcell
+# Liberty file of that corner (read up to its first cell) gives the same
+# units, delay and slew thresholds, nominal voltage and temperature, and
+# default limits at the grid's ends, and its 7x7 delay and power templates
+# the same axes.  `libcheck` judges the project's files against these
+# values of the specification (tests/test_42_libcheck.tcl).
+proc kit_header {corner} {
+    set f [file join [odax::pdk] libs.ref sg13g2_stdcell lib sg13g2_stdcell_[odax::libname $corner].lib]
+    odax::need_file $f
+    set fh [open $f]
+    set text [read $fh 200000]
+    close $fh
+    set k [string first "\n  cell (" $text]
+    if {$k < 0} { error "no cell group in the first 200000 characters of $f" }
+    return [odax::liberty::parse_text "[string range $text 0 $k]\}\n" [file tail $f]]
+}
+
+test spec.char_header_matches_kit {
+    source [file join $::t::root tcl odax liberty.tcl]
+    set ch [odax::spec char]
+    foreach corner [dict keys [odax::spec corners]] {
+        set c [odax::check_corner $corner]
+        set body [lindex [kit_header $corner] 3]
+        dict for {k v} [dict get $ch units] {
+            if {$k eq "capacitive_load_unit"} {
+                set got [lindex [odax::libparse::find $body cattr $k] 0 2]
+            } else {
+                set got [odax::libparse::attr $body $k]
+            }
+            check {$got eq $v} "$corner: kit $k '$got', specification '$v'"
+        }
+        foreach {keys want} [list {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall} [dict get $ch delay_pct] \
+                                 {slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall} [dict get $ch slew_lo_pct] \
+                                 {slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall} [dict get $ch slew_hi_pct] \
+                                 default_max_capacitance [lindex [dict get $ch loads] end] \
+                                 default_max_transition [lindex [dict get $ch slews] end] \
+                                 nom_voltage [dict get $c vdd] nom_temperature [dict get $c temp]] {
+            foreach k $keys {
+                set got [odax::libparse::attr $body $k]
+                check {$got == $want} "$corner: kit $k $got, specification $want"
+            }
+        }
+        foreach {kind name} {lu_table_template TIMING_DELAY_7x7ds1 power_lut_template POWER_7x7ds1} {
+            set g [lsearch -inline -exact -index 2 [odax::libparse::find $body group $kind] $name]
+            check {[llength $g]} "$corner: the kit has no $kind $name"
+            foreach {ix axis} [list index_1 [dict get $ch slews] index_2 [dict get $ch loads]] {
+                set v [string map {, " "} [lindex [odax::libparse::find [lindex $g 3] cattr $ix] 0 2 0]]
+                check {[llength $v] == [llength $axis]} "$corner: kit $name $ix ($v), specification ($axis)"
+                foreach a $v b $axis { check {$a == $b} "$corner: kit $name $ix ($v), specification ($axis)" }
+            }
+        }
+    }
+}

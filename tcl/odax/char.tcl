@@ -106,6 +106,7 @@
 #   comment.
 source [file join [file dirname [info script]] liberty.tcl]
 source [file join [file dirname [info script]] verilog.tcl]
+source [file join [file dirname [info script]] libcheck.tcl]
 
 namespace eval odax::char {
     # Fractions of the supply at which the shaping stage's output edge is
@@ -253,6 +254,12 @@ proc odax::char::main {args} {
         # read back what was written: it must parse and hold every cell
         set tree [odax::liberty::read $lib]
         foreach cell $cells { odax::liberty::cell_group $tree $cell }
+        # and declare what was characterised: header, grid and each pin's
+        # limits (the Liberty reading of `libcheck`, tcl/odax/libcheck.tcl)
+        set lp [odax::libcheck::own_problems $tree $corner $temp]
+        if {[llength $lp]} {
+            odax::fail "[odax::liberty::relpath $lib] does not declare what was characterised: [join $lp {; }] (no committed file written)"
+        }
         # only now touch committed files
         set dst [file join [odax::root] lib odax_$libname.lib]
         odax::liberty::install $lib $dst

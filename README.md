@@ -99,6 +99,7 @@ twenty three-input cells.
     tclsh bin/odax.tcl pex -kit                  # the band of Magic against klayout-pex, measured again on kit cells
     tclsh bin/odax.tcl check odax_ha_1           # one kit run_drc.py for every cell named and its abutment array; LVS: netgen and the kit's KLayout deck on the cell (and its inner-node labels), netgen on the array
     tclsh bin/odax.tcl char -corner slow -temp 125   # one ngspice session a cell (-jobs N at a time), Liberty for that corner
+    tclsh bin/odax.tcl libcheck -corner slow     # what lib/odax_slow_1p08V_125C.lib declares against what was characterised, read by this project's reader and by OpenSTA (below)
     tclsh bin/odax.tcl char -corner typ -reference   # the fine fixed-step mode on the specification's sample of table points (ref_sample) only: build/char/<libname>-reference/points.txt, no Liberty
     tclsh bin/odax.tcl func odax_ha_1 -corner typ    # extracted netlist against the Verilog model
     tclsh bin/odax.tcl static odax_fapn_1 -corner slow -temp 125   # supply current of every input state (.op) against the specification's static_current limit
@@ -110,6 +111,27 @@ twenty three-input cells.
 A wrong cell, corner, temperature or block name, a missing tool or a missing
 input file gives one line on stderr and a non-zero exit, and overwrites no
 committed file.
+
+`libcheck` (tcl/odax/libcheck.tcl; `make char` runs it after each corner)
+judges what a Liberty file declares, in two readings:
+- this project's reader: the header (units, delay and slew thresholds,
+  nominal and operating conditions, voltage map, default limits, table
+  templates) against the specification file, whose units, thresholds and
+  grid tests/test_10_spec.tcl compares with the kit's own Liberty files;
+  every table's axes against the specification's grid; and each pin's
+  limits against the range its own tables cover (an output's
+  `min_capacitance` and `max_capacitance` the greatest first and least last
+  load of its tables, its `max_transition` the least last slew of the
+  library's tables, an input's `max_transition` the least last slew of the
+  tables of its edges).  `char` runs this reading on each file it writes
+  and installs none that fails it.
+- OpenSTA: one instance of each cell, each output loaded just past its
+  greatest and below its least characterised load, each input driven just
+  past the greatest characterised slew, then each at the limit.  Every
+  pin's limit as OpenSTA reads it must be the grid's end (within OpenSTA's
+  single precision), the probes past it VIOLATED and those at it MET.  An
+  output's `max_transition` is read for its limit alone: its slew is the
+  cell's own, so no probe drives it past the limit.
 
 ## Reports
 
@@ -148,7 +170,7 @@ committed file.
 | `tcl/odax/` | the Tcl package behind `bin/odax.tcl`, a file per step |
 | `magic/` | Magic batch scripts |
 | `blocks/<name>/` | block RTL, SDC and ORFS config.mk |
-| `tests/` | `run.tcl` (runner), `test_*.tcl`, `lib.tcl` (shared helpers), `bench/` (the independent benches), `cases/` (inputs written here: the damaged-copy patches, planted reports, excerpts of tool reports from runs made here, and the runner's own test files in `cases/runner/`). No test input is taken from elsewhere, so there is no `tests/fixtures/` folder; such a file would go there. |
+| `tests/` | `run.tcl` (runner), `test_*.tcl`, `lib.tcl` (shared helpers), `bench/` (the independent benches), `cases/` (inputs written here: the damaged-copy patches, planted reports, excerpts of tool reports from runs made here, and the runner's own test files in `cases/runner/`). `fixtures/` (files from elsewhere: the checker's case c-libmaxcap, copied unchanged with a README). |
 | `docs/` | reports, each figure naming the command and commit that made it |
 | `build/` | generated files (GDS, extraction, logs, runs); never committed |
 
