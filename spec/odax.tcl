@@ -215,6 +215,15 @@ set char {
 #  resim_energy_rel, leak_rel: the datasheet step's limits for its own
 #    bench against the Liberty (tcl/odax/report.tcl), not the independent
 #    bench's; they keep the figures the independent bench had before.
+#  lef_antenna_abs: the LEF's ANTENNAGATEAREA and ANTENNADIFFAREA of each
+#    signal pin (Magic's `lef write`, from the layout's geometry) against
+#    the areas of the cell's extracted netlist (Magic's LVS extraction:
+#    W x L of the gates on the pin's net, AD and AS of the drains and
+#    sources on it), in um^2.  On the 25 signal pins of the five drawn
+#    cells the two agreed within 5e-7 um^2 (views on the tree of 6e7cfbb;
+#    the LEF prints 6 decimals, the netlist 4 significant digits of an
+#    area on the 5 nm grid); 1e-5 um^2 is room for that and lies under
+#    the 2.5e-5 um^2 of one grid square of area.
 set tolerance {
     liberty_rel    0.01
     liberty_abs    {time 0.0005 cap 0.00005 energy 0.00005 leakage 0.5}
@@ -227,6 +236,7 @@ set tolerance {
     indep_cap_rel  0.006
     indep_cap_range_rel 0.019
     indep_leak_rel 0.0005
+    lef_antenna_abs 1e-5
 }
 
 # Pins that the LEF gives on more layers than Metal1.  The odax product

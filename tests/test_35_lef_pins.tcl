@@ -4,7 +4,12 @@
 # drawn cell: the real LEF passes, and a pin moved off its shape (odax
 # product requirements, section 7; tests/cases/<cell>/fault_lef_pin_moved
 # .patch) fails, naming that pin; the LEF's Via1 RECTs cover the GDS's Via1
-# squares and hold nothing else (a RECT added or taken out fails).  On odax_ha_1 alone (the gate's own
+# squares and hold nothing else (a RECT added or taken out fails); each
+# signal pin's antenna areas are the extracted netlist's (a line moved
+# just past the specification's tolerance on each side, removed, doubled,
+# garbled or added where the netlist has no such area fails, naming that
+# pin alone; the checker's case c-lefantenna fails views and the gate,
+# naming every signal pin).  On odax_ha_1 alone (the gate's own
 # logic): a pin moved onto another net, a pin deleted, renamed or added, a
 # missing or garbled input.  The LEF regeneration comparison is in
 # tests/test_20_views.tcl.
@@ -256,4 +261,182 @@ foreach bc [odax::built_cells] {
         odax::views::check_lef $fixed $cell
         check {[regexp {\n  OBS\n.*LAYER Metal2 ;\n        RECT 0.000 1.000 0.200 1.200 ;\n(.*\n)?  END\n} $fixed]} "the Metal2 RECT did not go to OBS"
     }} $bc]
+}
+
+# ---------------------------------------------------------------------------
+# Antenna areas of the LEF pins (odax::views::antenna_problems, run by the
+# views step before it writes the LEF and by the LEF pin gate of `check`):
+# each signal pin's ANTENNAGATEAREA and ANTENNADIFFAREA against the cell's
+# extracted netlist (<cell>_lvs.spice), within the specification's
+# lef_antenna_abs.
+
+# The antenna areas of a cell's extracted netlist and committed LEF.
+proc antenna_inputs {cell} {
+    need_pex $cell
+    return [list [committed_lef $cell] [odax::read_file [file join $::t::root build cells $cell ${cell}_lvs.spice]]]
+}
+
+# A LEF text with the antenna line `name` of pin `pin` replaced (value),
+# removed (-delete-) or written twice (-twice-); with -add-, a line
+# "name value ;" put after the pin's USE line.
+proc antenna_plant {lef pin name value {add {}}} {
+    set re "(\n  PIN $pin\n.*?)(\n    $name (\[^\n\]*) ;)(.*?\n  END $pin\n)"
+    if {$add ne ""} {
+        set re2 "(\n  PIN $pin\n.*?\n    USE SIGNAL ;)"
+        check {[regsub $re2 $lef "\\1\n    $name $add ;" out] == 1} "no USE line in PIN $pin"
+        return $out
+    }
+    check {[regexp $re $lef -> a line v b]} "no $name line in PIN $pin"
+    switch -- $value {
+        -delete- { set line "" }
+        -twice-  { set line "$line$line" }
+        default  { set line "\n    $name $value ;" }
+    }
+    check {[regsub $re $lef "\\1[string map {\\ \\\\ & \\&} $line]\\4" out] == 1} "PIN $pin: $name not replaced"
+    return $out
+}
+
+foreach bc [odax::built_cells] {
+    # The committed LEF agrees with the netlist on every signal port, and
+    # the gate says so.
+    test lef_pins.antenna_real_passes.$bc [list apply {{cell} {
+        lassign [antenna_inputs $cell] lef spice
+        set p [odax::views::antenna_problems $lef $spice $cell n]
+        check {$p eq {}} $p
+        set sig [llength [lsearch -all -inline -not -regexp [odax::views::expected_ports $cell] {^VDD$|^VSS$}]]
+        check {$n == $sig} "$n signal pins judged, $sig signal ports"
+        set v [odax::check::lef_gate $cell [file join $::t::root build cells $cell $cell.gds] [odax::build tmp antenna_real_$cell]]
+        check {[dict get $v verdict] eq "PASS"} [dict get $v detail]
+        check {[string match "*antenna areas of the $sig signal pins as the extracted netlist's" [dict get $v detail]]} [dict get $v detail]
+    }} $bc]
+
+    # Each antenna line of each signal pin, one at a time: moved just past
+    # the tolerance on each side fails naming that pin alone, just inside
+    # passes; removed or written twice fails; an area the netlist does not
+    # have (a gate area on an output, a diffusion area on an input that
+    # reaches none) fails; a line that does not read fails.
+    test lef_pins.antenna_planted.$bc [list apply {{cell} {
+        lassign [antenna_inputs $cell] lef spice
+        set tol [odax::spec tolerance lef_antenna_abs]
+        set want [odax::views::antenna_from_netlist $spice $cell]
+        set have [odax::views::lef_antenna $lef]
+        set planted 0
+        dict for {pin w} $want {
+            foreach {key name} {gate ANTENNAGATEAREA diff ANTENNADIFFAREA} {
+                set a [dict get $w $key]
+                if {$a == 0} {
+                    set t [antenna_plant $lef $pin $name {} 0.100000]
+                    set p [odax::views::antenna_problems $t $spice $cell]
+                    check {[llength $p] == 1 && [string match "$cell pin $pin: $name 0.100000 um2 in the LEF, but its net reaches no *" [lindex $p 0]]} "$name added to $pin: $p"
+                    continue
+                }
+                set v [lindex [dict get $have $pin $key] 0]
+                foreach {f bad} {1.1 1 -1.1 1 0.9 0 -0.9 0} {
+                    set nv [format %.6f [expr {$a + $f * $tol}]]
+                    set p [odax::views::antenna_problems [antenna_plant $lef $pin $name $nv] $spice $cell]
+                    if {$bad} {
+                        check {[llength $p] == 1 && [string match "$cell pin $pin: $name $nv um2, the extracted netlist gives *" [lindex $p 0]]} "$pin $name $v -> $nv: $p"
+                    } else {
+                        check {$p eq {}} "$pin $name $v -> $nv (inside the tolerance): $p"
+                    }
+                }
+                set p [odax::views::antenna_problems [antenna_plant $lef $pin $name -delete-] $spice $cell]
+                check {[llength $p] == 1 && [string match "$cell pin $pin: no $name in the LEF; *" [lindex $p 0]]} "$pin $name removed: $p"
+                set p [odax::views::antenna_problems [antenna_plant $lef $pin $name -twice-] $spice $cell]
+                check {[llength $p] == 1 && [string match "$cell pin $pin: $name given 2 times" [lindex $p 0]]} "$pin $name twice: $p"
+                must_raise { odax::views::antenna_problems [antenna_plant $lef $pin $name x0.5] $spice $cell }
+                incr planted
+            }
+        }
+        check {$planted > 0} "no antenna line planted"
+    }} $bc]
+}
+
+# The checker's case c-lefantenna (tests/fixtures/c-lefantenna): the views
+# step that leaves the antenna lines out, and the committed LEFs without
+# them, on a copy.  views fails on every drawn cell naming each signal
+# pin; with the step restored and this project's views seeded (so that
+# views does not run again), the LEF pin gate of `check` fails on every
+# drawn cell, naming each signal pin.
+proc apply_fixture {dir patch} {
+    set p [file join $::t::root tests fixtures $patch]
+    if {![file isfile $p]} { error "missing fixture $p" }
+    if {[catch {exec patch -p1 --forward --batch -d $dir -i $p} msg]} {
+        error "fixture $patch does not apply: $msg"
+    }
+    check {![string match "*fuzz*" $msg] && ![string match "*offset*" $msg]} "fixture $patch applies only with fuzz or offset: $msg"
+}
+
+test lef_pins.fixture_lef_no_antenna {
+    set cells [odax::built_cells]
+    foreach c $cells { need_pex $c }
+    set d [project_copy lef_antenna_fixture]
+    apply_fixture $d c-lefantenna/lef_no_antenna.patch
+    foreach c $cells {
+        set r [odax_cmd -dir $d views $c]
+        one_line_error $r "*LEF of $c: *"
+        foreach pin [lsearch -all -inline -not -regexp [odax::views::expected_ports $c] {^VDD$|^VSS$}] {
+            check {[regexp "$c pin $pin: no ANTENNA(GATE|DIFF)AREA in the LEF" [dict get $r err]]} "views of $c does not name pin $pin: [dict get $r err]"
+        }
+    }
+    # the gate on the committed LEFs of the copy
+    file copy -force [file join $::t::root tcl odax views.tcl] [file join $d tcl odax views.tcl]
+    foreach c $cells {
+        set out [file join $d build cells $c]
+        file delete -force $out
+        file mkdir $out
+        foreach f [odax::views::outputs $c] { file copy -force $f $out }
+    }
+    set r [odax_cmd -dir $d check {*}$cells -only lef]
+    check {[dict get $r rc] != 0} "check -only lef passed LEFs without antenna areas"
+    foreach c $cells {
+        check {[regexp -line "^$c: LEF pins\\s+FAIL\\s+antenna areas: (.*)\$" [dict get $r out] -> det]} "no failing LEF pins line of $c: [dict get $r out]"
+        foreach pin [lsearch -all -inline -not -regexp [odax::views::expected_ports $c] {^VDD$|^VSS$}] {
+            check {[regexp "$c pin $pin: no ANTENNA(GATE|DIFF)AREA in the LEF" $det]} "the gate does not name $c pin $pin: $det"
+        }
+    }
+}
+
+# The netlist's side: its units read, a pass transistor's gate and
+# source both counted on the nets they touch, a diffusion shared by two
+# devices counted once a device; a card without its areas, an unread
+# value or a missing netlist fails.
+test lef_pins.antenna_netlist_reading {
+    foreach {v k want} {0.74u length 0.74 740n length 0.74 7.4e-7 length 0.74
+                        0.2516p area 0.2516 251.6f area 0.2516 2.516e-13 area 0.2516} {
+        check {abs([odax::views::spice_um $v $k] - $want) < 1e-12} "$v ($k): [odax::views::spice_um $v $k]"
+    }
+    foreach v {0.74x abc {} 1..2u} { must_raise { odax::views::spice_um $v length } }
+    set sp ".subckt tst Y A B VDD VSS\nM1 Y A n1 VSS sg13_lv_nmos w=0.5u l=0.13u\n+ ad=0.1p pd=1u as=0.05p ps=1u\nM2 n1 B Y VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.05p as=0.1p\nM3 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.2p as=0.3p\n.ends\n"
+    set a [odax::views::antenna_from_netlist $sp tst]
+    check {[dict keys $a] eq {Y A B}} [dict keys $a]
+    check {abs([dict get $a A gate] - (0.5 + 1.0) * 0.13) < 1e-12} [dict get $a A gate]
+    check {abs([dict get $a B gate] - 0.4 * 0.13) < 1e-12} [dict get $a B gate]
+    check {abs([dict get $a Y diff] - (0.1 + 0.1 + 0.2)) < 1e-12} [dict get $a Y diff]
+    check {[dict get $a Y gate] == 0 && [dict get $a A diff] == 0} $a
+    # B: a gate and a source on one net (a pass transistor's input)
+    set sp2 [string map {"M2 n1 B Y" "M2 B B Y"} $sp]
+    set a2 [odax::views::antenna_from_netlist $sp2 tst]
+    check {abs([dict get $a2 B diff] - 0.05) < 1e-12 && abs([dict get $a2 B gate] - 0.052) < 1e-12} $a2
+    must_raise { odax::views::antenna_from_netlist [string map {"ad=0.05p " ""} $sp] tst }
+    must_raise { odax::views::antenna_from_netlist [string map {"w=1u" "w=1x"} $sp] tst }
+    must_raise { odax::views::antenna_from_netlist [string map {"as=0.3p" "as"} $sp] tst }
+    must_raise { odax::views::antenna_from_netlist $sp other }
+    # a netlist whose device on pin A is gone: A's gate area falls short
+    set cell $::cell
+    lassign [antenna_inputs $cell] lef spice
+    set lines [split $spice \n]
+    set k [lsearch -regexp $lines "^M\\S+ \\S+ A "]
+    check {$k >= 0} "no device with its gate on A"
+    set cut [lreplace $lines $k $k]
+    if {[string match "+*" [lindex $cut $k]]} { set cut [lreplace $cut $k $k] }
+    set p [odax::views::antenna_problems $lef [join $cut \n] $cell]
+    check {[llength $p] == 1 && [string match "$cell pin A: ANTENNAGATEAREA * um2, the extracted netlist gives *" [lindex $p 0]]} $p
+    # the gate without the netlist
+    set dir [odax::build tmp antenna_nonet]
+    file delete -force $dir
+    file mkdir $dir
+    file copy -force [file join $::t::root build cells $cell $cell.gds] $dir
+    set v [odax::check::lef_gate $cell [file join $dir $cell.gds] [file join $dir gate]]
+    check {[dict get $v verdict] eq "FAIL" && [string match "missing *${cell}_lvs.spice*" [dict get $v detail]]} [dict get $v detail]
 }

@@ -31,7 +31,12 @@
 #   LEF pins    klayout/lef_pins.py: every port of the CDL's .subckt line is
 #               a PIN of the committed lef/<cell>.lef and every PIN a port;
 #               each PIN has a Metal1 RECT, and every such RECT lies on the
-#               GDS's Metal1, on the shape that carries that pin's label
+#               GDS's Metal1, on the shape that carries that pin's label;
+#               and each signal PIN's ANTENNAGATEAREA and ANTENNADIFFAREA
+#               are those of the extracted netlist (odax::views::
+#               antenna_problems: W x L of the gates on the pin's net, AD
+#               and AS of the diffusion on it), each given where the
+#               netlist has such an area and absent where it has none
 # The views step runs first for each cell whose outputs are missing or
 # older than the sources (with an array gate, for each other drawn cell
 # too: the array places them).  All DRC layouts of the command (each cell and
@@ -1203,10 +1208,11 @@ proc odax::check::xor_verdict {rc text} {
 
 # ---------------------------------------------------------------------------
 # LEF pins against the GDS
-proc odax::check::lef_gate {cell gds dir} {
+# lef: the LEF to judge (default: the committed lef/<cell>.lef).
+proc odax::check::lef_gate {cell gds dir {lef {}}} {
     file delete -force $dir
     file mkdir $dir
-    set lef [file join [odax::root] lef $cell.lef]
+    if {$lef eq ""} { set lef [file join [odax::root] lef $cell.lef] }
     set cdl [file join [odax::root] cells $cell $cell.cdl]
     foreach f [list $gds $lef $cdl [file join [odax::root] klayout lef_pins.py]] {
         if {![file isfile $f]} { return [dict create verdict FAIL detail "missing $f"] }
@@ -1214,7 +1220,25 @@ proc odax::check::lef_gate {cell gds dir} {
     set ports [odax::views::subckt_ports [odax::read_file $cdl] $cell "CDL of $cell"]
     set log [file join $dir lef_pins.out]
     set rc [odax::run $log [python] [file join [odax::root] klayout lef_pins.py] $lef $gds $cell [join $ports ,] [allowed_pin_layers $cell]]
-    return [lef_verdict $rc [odax::read_file $log] $ports]
+    set v [lef_verdict $rc [odax::read_file $log] $ports]
+    # the antenna areas of the signal pins against the extracted netlist
+    # that the views step wrote beside the GDS
+    set spice [file join [file dirname $gds] ${cell}_lvs.spice]
+    if {![file isfile $spice]} {
+        return [dict create verdict FAIL detail "missing $spice (the antenna areas are judged against it)"]
+    }
+    if {[catch {odax::views::antenna_problems [odax::read_file $lef] [odax::read_file $spice] $cell n} ap]} {
+        return [dict create verdict FAIL detail "antenna areas: $ap"]
+    }
+    if {[llength $ap]} {
+        set d "antenna areas: [join $ap {; }]"
+        if {[dict get $v verdict] ne "PASS"} { set d "[dict get $v detail]; $d" }
+        return [dict create verdict FAIL detail $d]
+    }
+    if {[dict get $v verdict] eq "PASS"} {
+        dict append v detail ", antenna areas of the $n signal pins as the extracted netlist's"
+    }
+    return $v
 }
 
 # The specification's pin_layers of a cell as lef_pins.py takes them:

@@ -514,6 +514,134 @@ proc odax::views::check_lef {text cell} {
     if {[string first GatPoly $text] >= 0} { odax::fail "LEF of $cell still holds GatPoly" }
 }
 
+# ---------------------------------------------------------------------------
+# Antenna areas.  A router reads each signal pin's ANTENNAGATEAREA (the
+# gate area its net reaches) and ANTENNADIFFAREA (the diffusion area on
+# it) from the LEF; Magic's `lef write` gives them from the layout's
+# geometry.  They are judged against the cell's extracted netlist (Magic's
+# LVS extraction, <cell>_lvs.spice), within the specification's
+# tolerance lef_antenna_abs.
+
+# A SPICE length or area value in um or um^2: Magic writes "0.74u" and
+# "0.2516p" (an area in p is um^2, in f 1e-3 um^2); plain numbers are
+# metres or square metres.
+proc odax::views::spice_um {v kind} {
+    if {![regexp -nocase {^([-+0-9.eE]+)([afpnum]?)$} $v -> num suf] || ![string is double -strict $num]} {
+        odax::fail "unreadable $kind value '$v'"
+    }
+    set suf [string tolower $suf]
+    if {$kind eq "length"} {
+        set k [dict get {"" 1e6 a 1e-12 f 1e-9 p 1e-6 n 1e-3 u 1.0 m 1e3} $suf]
+    } else {
+        # area: the SPICE scale letter applies to m^2
+        set k [dict get {"" 1e12 a 1e-6 f 1e-3 p 1.0 n 1e3 u 1e6 m 1e9} $suf]
+    }
+    return [expr {$num * $k}]
+}
+
+# The antenna areas of each signal port of a cell (the ports of its
+# .subckt line but VDD and VSS) from its extracted netlist: dict port ->
+# {gate um2 diff um2 terms {text ...}}.  A MOS card is "M<name> D G S B
+# model w= l= ad= as= ...": the gate term is W x L where G is the port,
+# the diffusion term AD where D is and AS where S is (Magic shares a
+# diffusion region between the devices that touch it, so a shared region
+# counts once).  A card without these values fails.
+proc odax::views::antenna_from_netlist {spice cell} {
+    set ports [subckt_ports $spice $cell "extracted netlist of $cell"]
+    set out {}
+    foreach p $ports {
+        if {$p in {VDD VSS}} { continue }
+        dict set out $p [dict create gate 0.0 diff 0.0 terms {}]
+    }
+    foreach line [device_lines $spice $cell M] {
+        set w [regexp -inline -all {\S+} $line]
+        if {[llength $w] < 6} { odax::fail "extracted netlist of $cell: short device card: $line" }
+        lassign $w name d g s b model
+        set par {}
+        foreach kv [lrange $w 6 end] {
+            if {![regexp {^([A-Za-z]+)=(\S+)$} $kv -> k v]} { odax::fail "extracted netlist of $cell: unread parameter '$kv' in $name" }
+            dict set par [string tolower $k] $v
+        }
+        foreach k {w l ad as} {
+            if {![dict exists $par $k]} { odax::fail "extracted netlist of $cell: device $name has no $k" }
+        }
+        set W [spice_um [dict get $par w] length]
+        set L [spice_um [dict get $par l] length]
+        foreach {node key val what} [list $g gate [expr {$W * $L}] "$name gate [format %g $W] x [format %g $L]"                                          $d diff [spice_um [dict get $par ad] area] "$name drain"                                          $s diff [spice_um [dict get $par as] area] "$name source"] {
+            if {![dict exists $out $node]} { continue }
+            dict set out $node $key [expr {[dict get $out $node $key] + $val}]
+            dict lappend out $node terms "$what [format %g $val]"
+        }
+    }
+    return $out
+}
+
+# The antenna lines of each PIN of a LEF text: dict pin -> {gate {values}
+# diff {values}} (a value list, so that a line given twice is seen); a
+# line that does not read fails.
+proc odax::views::lef_antenna {text} {
+    set out {}
+    foreach {- p body} [regexp -all -inline {\n\s*PIN (\S+)\n(.*?)\n\s*END \1(?=\n)} $text] {
+        set d [dict create gate {} diff {}]
+        foreach line [split $body \n] {
+            set l [string trim $line]
+            if {![string match ANTENNA* $l]} { continue }
+            if {[regexp {^ANTENNA(GATE|DIFF)AREA\s+([-+0-9.eE]+)\s*(?:LAYER\s+\S+\s*)?;$} $l -> k v] && [string is double -strict $v]} {
+                dict lappend d [string tolower $k] $v
+            } elseif {[regexp {^ANTENNAMODEL\s+\S+\s*;$} $l]} {
+            } else {
+                odax::fail "LEF pin $p: unread antenna line '$l'"
+            }
+        }
+        dict set out $p $d
+    }
+    return $out
+}
+
+# Problems of the antenna areas of a cell's LEF text against its extracted
+# netlist: for each signal port, each area the netlist gives above zero
+# must be in the LEF once and within lef_antenna_abs of it, and an area
+# the netlist does not give must be absent (a port that reaches neither a
+# gate nor a diffusion is LVS's to judge, not this check's).  Returns the
+# list (empty: all agree) and, in nVar, the number of signal ports judged.
+proc odax::views::antenna_problems {lef spice cell {nVar {}}} {
+    if {$nVar ne ""} { upvar 1 $nVar n }
+    set tol [odax::spec tolerance lef_antenna_abs]
+    set want [antenna_from_netlist $spice $cell]
+    set got [lef_antenna $lef]
+    set p {}
+    set n 0
+    dict for {port w} $want {
+        incr n
+        if {![dict exists $got $port]} {
+            lappend p "$cell pin $port: no PIN in the LEF"
+            continue
+        }
+        foreach {key name} {gate ANTENNAGATEAREA diff ANTENNADIFFAREA} {
+            set a [dict get $w $key]
+            set vs [dict get $got $port $key]
+            set from [expr {$key eq "gate" ? "W x L of the gates on its net" : "AD and AS of the diffusion on its net"}]
+            if {$a > 0} {
+                if {![llength $vs]} {
+                    lappend p "$cell pin $port: no $name in the LEF; the extracted netlist gives [format %.6f $a] um2 ($from)"
+                } elseif {[llength $vs] > 1} {
+                    lappend p "$cell pin $port: $name given [llength $vs] times"
+                } elseif {abs([lindex $vs 0] - $a) > $tol} {
+                    lappend p "$cell pin $port: $name [lindex $vs 0] um2, the extracted netlist gives [format %.6f $a] um2 ($from; tolerance $tol)"
+                }
+            } elseif {[llength $vs]} {
+                lappend p "$cell pin $port: $name [join $vs { and }] um2 in the LEF, but its net reaches no [expr {$key eq "gate" ? "gate" : "diffusion"}] in the extracted netlist"
+            }
+        }
+    }
+    dict for {port d} $got {
+        if {![dict exists $want $port] && ([llength [dict get $d gate]] || [llength [dict get $d diff]]) && $port ni {VDD VSS}} {
+            lappend p "$cell pin $port: antenna areas on a PIN that is no signal port of the extracted netlist"
+        }
+    }
+    return $p
+}
+
 # cdl/odax.cdl: a header and the hand-written CDL of every drawn cell, in
 # the specification's order.
 proc odax::views::cdl_library {} {
@@ -581,6 +709,11 @@ proc odax::views::build {cell} {
     set lef [lef_pins_metal1 [lef_clean [odax::read_file $raw]] $cell]
     set lef [add_cut_obs $lef $cell [via1_cuts [odax::read_file $mag]]]
     check_lef $lef $cell
+    # the antenna areas a router reads, against the extracted netlist
+    set ap [antenna_problems $lef $lvs $cell]
+    if {[llength $ap]} {
+        odax::fail "LEF of $cell: [join $ap {; }]"
+    }
     odax::write_file [file join $out $cell.lef] $lef
     odax::write_file [file join $out odax.cdl] [cdl_library]
     return $out

@@ -170,7 +170,7 @@ judges what a Liberty file declares, in two readings:
 | `tcl/odax/` | the Tcl package behind `bin/odax.tcl`, a file per step |
 | `magic/` | Magic batch scripts |
 | `blocks/<name>/` | block RTL, SDC and ORFS config.mk |
-| `tests/` | `run.tcl` (runner), `test_*.tcl`, `lib.tcl` (shared helpers), `bench/` (the independent benches), `cases/` (inputs written here: the damaged-copy patches, planted reports, excerpts of tool reports from runs made here, and the runner's own test files in `cases/runner/`). `fixtures/` (files from elsewhere: the checker's case c-libmaxcap, copied unchanged with a README). |
+| `tests/` | `run.tcl` (runner), `test_*.tcl`, `lib.tcl` (shared helpers), `bench/` (the independent benches), `cases/` (inputs written here: the damaged-copy patches, planted reports, excerpts of tool reports from runs made here, and the runner's own test files in `cases/runner/`). `fixtures/` (files from elsewhere: the checker's cases c-libmaxcap and c-lefantenna, each with a README that says what was changed). |
 | `docs/` | reports, each figure naming the command and commit that made it |
 | `build/` | generated files (GDS, extraction, logs, runs); never committed |
 
@@ -183,6 +183,19 @@ Metal2 across its blocks, so a router may reach CI on Metal2 along 6.9 um
 of the cell, and those Metal2 tracks are not free).  `views` moves every
 other pin layer of Magic's LEF into the obstructions, and the LEF pin gate
 of `check` fails any pin shape off Metal1 that `pin_layers` does not name.
+
+Each signal pin carries the antenna areas a router reads: ANTENNAGATEAREA
+(the gate area its net reaches) and ANTENNADIFFAREA (the diffusion on its
+net), as Magic's `lef write` gives them from the layout.  `views` (before
+it writes the LEF) and the LEF pin gate of `check` (on the committed LEF)
+judge them against the cell's extracted netlist, `<cell>_lvs.spice`: W x L
+of the gates on the pin's net, AD and AS of the drains and sources on it,
+within the specification's `lef_antenna_abs` (1e-5 um2).  Each area the
+netlist gives must be in the LEF once; an area it does not give must be
+absent.  The kit's own LEF gives the same two areas on its signal pins
+(sg13g2_inv_1: A 0.2418 um2, the W x L of its two gates; Y 0.6324 um2,
+the areas of its two drains), written with `LAYER Metal1` and an
+ANTENNAMODEL, which Magic's LEF leaves out; the check reads either form.
 
 ## The netlist with parasitics
 
