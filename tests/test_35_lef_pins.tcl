@@ -60,7 +60,7 @@ proc moved_pin {cell name} {
     set line [string trim [lindex $rm 0]]
     check {[string match "RECT *" $line]} "the removed line is not a RECT: $line"
     set pins {}
-    foreach {- pin body} [regexp -all -inline {\n  PIN (\S+)\n(.*?)\n  END \1(?=\n)} [committed_lef $cell]] {
+    foreach {- pin body} [odax::views::pin_blocks [committed_lef $cell]] {
         if {[string first $line $body] >= 0} { lappend pins $pin }
     }
     check {[llength $pins] == 1} "the moved RECT '$line' lies in the PIN blocks {$pins}"
@@ -235,7 +235,7 @@ foreach bc [odax::built_cells] {
     test lef_pins.metal1_alone.$bc [list apply {{cell} {
         set lef [committed_lef $cell]
         set extra {}
-        foreach {- p body} [regexp -all -inline {\n  PIN (\S+)\n(.*?)\n  END \1(?=\n)} $lef] {
+        foreach {- p body} [odax::views::pin_blocks $lef] {
             foreach {- l} [regexp -all -inline {LAYER\s+(\S+)\s*;} $body] {
                 check {$l eq "Metal1" || $l in [odax::views::pin_extra_layers $cell $p]} "committed lef/$cell.lef: pin $p has a LAYER $l"
                 if {$l ne "Metal1"} { lappend extra $p }
@@ -349,6 +349,39 @@ foreach bc [odax::built_cells] {
             }
         }
         check {$planted > 0} "no antenna line planted"
+    }} $bc]
+}
+
+# DIRECTION and USE of each PIN, one pin at a time on every drawn cell:
+# changed to each other value a LEF may give, removed or written twice
+# fails naming that pin alone; the committed LEF passes.
+foreach bc [odax::built_cells] {
+    test lef_pins.direction_use_planted.$bc [list apply {{cell} {
+        set lef [committed_lef $cell]
+        check {[odax::views::pin_attr_problems $lef $cell] eq {}} [odax::views::pin_attr_problems $lef $cell]
+        foreach pin [odax::views::expected_ports $cell] {
+            set re "(\n  PIN $pin\n    DIRECTION )(\\S+)( ;\n    USE )(\\S+)( ;\n)"
+            check {[regexp $re $lef -> - dir - use -]} "no DIRECTION and USE lines in PIN $pin"
+            set cases {}
+            foreach d {INPUT OUTPUT INOUT FEEDTHRU} {
+                if {$d ne $dir} { lappend cases "\\1$d\\3$use\\5" "DIRECTION $d, expected $dir" }
+            }
+            foreach u {SIGNAL POWER GROUND CLOCK ANALOG} {
+                if {$u ne $use} { lappend cases "\\1$dir\\3$u\\5" "USE $u, expected $use" }
+            }
+            lappend cases "\\1$dir ;\n    DIRECTION $dir\\3$use\\5" "DIRECTION given 2 times"
+            lappend cases "\\1$dir\\3$use ;\n    USE $use\\5" "USE given 2 times"
+            foreach {sub want} $cases {
+                check {[regsub $re $lef $sub t] == 1} "PIN $pin not changed"
+                set p [odax::views::pin_attr_problems $t $cell]
+                check {[llength $p] == 1 && [lindex $p 0] eq "$cell pin $pin: $want"} "$pin -> $want: $p"
+            }
+            foreach key {DIRECTION USE} {
+                check {[regsub "(\n  PIN $pin\n(?:    \[^\n\]*\n)*?)    $key \\S+ ;\n" $lef {\1} t] == 1} "no $key line in PIN $pin"
+                set p [odax::views::pin_attr_problems $t $cell]
+                check {[llength $p] == 1 && [string match "$cell pin $pin: no $key *" [lindex $p 0]]} "$pin without $key: $p"
+            }
+        }
     }} $bc]
 }
 

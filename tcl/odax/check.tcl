@@ -32,6 +32,9 @@
 #               a PIN of the committed lef/<cell>.lef and every PIN a port;
 #               each PIN has a Metal1 RECT, and every such RECT lies on the
 #               GDS's Metal1, on the shape that carries that pin's label;
+#               each PIN's DIRECTION and USE are those of the specification
+#               (odax::views::pin_attr_problems: outputs OUTPUT SIGNAL,
+#               inputs INPUT SIGNAL, VDD INOUT POWER, VSS INOUT GROUND);
 #               and each signal PIN's ANTENNAGATEAREA and ANTENNADIFFAREA
 #               are those of the extracted netlist (odax::views::
 #               antenna_problems: W x L of the gates on the pin's net, AD
@@ -1230,13 +1233,14 @@ proc odax::check::lef_gate {cell gds dir {lef {}}} {
     if {[catch {odax::views::antenna_problems [odax::read_file $lef] [odax::read_file $spice] $cell n} ap]} {
         return [dict create verdict FAIL detail "antenna areas: $ap"]
     }
-    if {[llength $ap]} {
-        set d "antenna areas: [join $ap {; }]"
+    set dp [odax::views::pin_attr_problems [odax::read_file $lef] $cell]
+    if {[llength $dp] || [llength $ap]} {
+        set d [join [concat [lmap x $dp {string cat "direction and use: " $x}] [lmap x $ap {string cat "antenna areas: " $x}]] {; }]
         if {[dict get $v verdict] ne "PASS"} { set d "[dict get $v detail]; $d" }
         return [dict create verdict FAIL detail $d]
     }
     if {[dict get $v verdict] eq "PASS"} {
-        dict append v detail ", antenna areas of the $n signal pins as the extracted netlist's"
+        dict append v detail ", DIRECTION and USE of every pin as the specification's, antenna areas of the $n signal pins as the extracted netlist's"
     }
     return $v
 }

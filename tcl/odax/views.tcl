@@ -476,6 +476,30 @@ proc odax::views::lef_pins_metal1 {text cell} {
     return "[string range $text 0 $i]  OBS\n$block  END\n[string range $text [expr {$i + 1}] end]"
 }
 
+# The PIN blocks of a LEF text, as a flat list {- pin body ...} (the form
+# of `regexp -all -inline` with two groups): a line "PIN <name>" opens a
+# block, the line "END <name>" closes it, and the body is the text between
+# them.  Read line by line (a regular expression with a back-reference
+# took about a second on one cell's LEF).
+proc odax::views::pin_blocks {text} {
+    set out {}
+    set pin ""
+    set body {}
+    foreach line [split $text \n] {
+        if {$pin eq ""} {
+            if {[regexp {^\s*PIN\s+(\S+)\s*$} $line -> pin]} { set body {} }
+            continue
+        }
+        if {[regexp {^\s*END\s+(\S+)\s*$} $line -> e] && $e eq $pin} {
+            lappend out - $pin [join $body \n]
+            set pin ""
+            continue
+        }
+        lappend body $line
+    }
+    return $out
+}
+
 # Reads back a cell's LEF: macro, class, site, symmetry, size and a pin on
 # Metal1 for every port, and no pin shape on another layer but those of
 # the specification's pin_layers.
@@ -504,7 +528,7 @@ proc odax::views::check_lef {text cell} {
             odax::fail "LEF of $cell: pin $p has no Metal1 shape"
         }
     }
-    foreach {- p body} [regexp -all -inline {\n\s*PIN (\S+)\n(.*?)\n\s*END \1(?=\n)} $text] {
+    foreach {- p body} [pin_blocks $text] {
         foreach {- l} [regexp -all -inline {LAYER\s+(\S+)\s*;} $body] {
             if {$l ne "Metal1" && $l ni [pin_extra_layers $cell $p]} {
                 odax::fail "LEF of $cell: pin $p has a shape on $l (pins are on Metal1; the specification's pin_layers names no $l for it)"
@@ -581,7 +605,7 @@ proc odax::views::antenna_from_netlist {spice cell} {
 # line that does not read fails.
 proc odax::views::lef_antenna {text} {
     set out {}
-    foreach {- p body} [regexp -all -inline {\n\s*PIN (\S+)\n(.*?)\n\s*END \1(?=\n)} $text] {
+    foreach {- p body} [pin_blocks $text] {
         set d [dict create gate {} diff {}]
         foreach line [split $body \n] {
             set l [string trim $line]
@@ -596,6 +620,41 @@ proc odax::views::lef_antenna {text} {
         dict set out $p $d
     }
     return $out
+}
+
+# Problems of the DIRECTION and USE of each PIN of a cell's LEF text, which
+# a router and a placer read: an output of the specification's cell is
+# OUTPUT and SIGNAL, an input INPUT and SIGNAL, VDD INOUT and POWER, VSS
+# INOUT and GROUND (as the kit's LEF gives them); each given once.
+proc odax::views::pin_attr_problems {lef cell} {
+    set sc [odax::spec cells $cell]
+    set want {}
+    foreach o [dict get $sc outputs] { dict set want $o {OUTPUT SIGNAL} }
+    foreach i [dict get $sc inputs] { dict set want $i {INPUT SIGNAL} }
+    dict set want VDD {INOUT POWER}
+    dict set want VSS {INOUT GROUND}
+    set p {}
+    set seen {}
+    foreach {- pin body} [pin_blocks $lef] {
+        dict set seen $pin 1
+        if {![dict exists $want $pin]} { continue }
+        # the PIN's own lines, before its first PORT
+        set head [lindex [regexp -inline {^(.*?)\n\s*PORT\s*\n} $body] 1]
+        foreach key {DIRECTION USE} w [dict get $want $pin] {
+            set vs [lmap {- v} [regexp -all -inline -line "^\\s*$key\\s+(\\S+)\\s*;\\s*\$" $head] {set v}]
+            if {![llength $vs]} {
+                lappend p "$cell pin $pin: no $key (expected $w)"
+            } elseif {[llength $vs] > 1} {
+                lappend p "$cell pin $pin: $key given [llength $vs] times"
+            } elseif {[lindex $vs 0] ne $w} {
+                lappend p "$cell pin $pin: $key [lindex $vs 0], expected $w"
+            }
+        }
+    }
+    dict for {pin w} $want {
+        if {![dict exists $seen $pin]} { lappend p "$cell pin $pin: no PIN in the LEF" }
+    }
+    return $p
 }
 
 # Problems of the antenna areas of a cell's LEF text against its extracted
@@ -709,8 +768,9 @@ proc odax::views::build {cell} {
     set lef [lef_pins_metal1 [lef_clean [odax::read_file $raw]] $cell]
     set lef [add_cut_obs $lef $cell [via1_cuts [odax::read_file $mag]]]
     check_lef $lef $cell
-    # the antenna areas a router reads, against the extracted netlist
-    set ap [antenna_problems $lef $lvs $cell]
+    # the pins' direction and use, and the antenna areas a router reads
+    # (against the extracted netlist)
+    set ap [concat [pin_attr_problems $lef $cell] [antenna_problems $lef $lvs $cell]]
     if {[llength $ap]} {
         odax::fail "LEF of $cell: [join $ap {; }]"
     }

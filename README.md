@@ -184,6 +184,10 @@ of the cell, and those Metal2 tracks are not free).  `views` moves every
 other pin layer of Magic's LEF into the obstructions, and the LEF pin gate
 of `check` fails any pin shape off Metal1 that `pin_layers` does not name.
 
+Each PIN's DIRECTION and USE are judged too (outputs OUTPUT and SIGNAL,
+inputs INPUT and SIGNAL, VDD INOUT and POWER, VSS INOUT and GROUND, as the
+kit's LEF gives them), by `views` and by the same gate.
+
 Each signal pin carries the antenna areas a router reads: ANTENNAGATEAREA
 (the gate area its net reaches) and ANTENNADIFFAREA (the diffusion on its
 net), as Magic's `lef write` gives them from the layout.  `views` (before
