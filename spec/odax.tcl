@@ -220,10 +220,10 @@ set char {
 #    the areas of the cell's extracted netlist (Magic's LVS extraction:
 #    W x L of the gates on the pin's net, AD and AS of the drains and
 #    sources on it), in um^2.  On the 25 signal pins of the five drawn
-#    cells the two agreed within 5e-7 um^2 (views on the tree of 6e7cfbb;
-#    the LEF prints 6 decimals, the netlist 4 significant digits of an
-#    area on the 5 nm grid); 1e-5 um^2 is room for that and lies under
-#    the 2.5e-5 um^2 of one grid square of area.
+#    cells the two agreed to 1.1e-16 um^2, float rounding (the views of
+#    the tree of 534f8e3); the LEF prints 6 decimals.  1e-5 um^2 leaves
+#    room for rounding and lies under the 2.5e-5 um^2 of one 5 nm grid
+#    square, the least area by which a drawn shape can change.
 set tolerance {
     liberty_rel    0.01
     liberty_abs    {time 0.0005 cap 0.00005 energy 0.00005 leakage 0.5}
