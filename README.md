@@ -88,6 +88,11 @@ On all 8 CPUs CI passes: `CI=true HOME=$(mktemp -d) /usr/bin/time -v
 bash .ci/run` on a clean clone of bbeb7ab took 19 min 46 s, 1004 passed,
 0 failed, with 7360 s of user and 275 s of system CPU time (for its
 first 13 minutes or so an unrelated ngspice run held one of the CPUs).
+The same command on a clean clone of 1ffc01b (libcheck and the LEF's
+antenna, direction and use checks added), nothing else running: 33 min
+58 s, 1046 passed, 0 failed, with 13491 s of user and 387 s of system CPU
+time; char.regenerated_within_tolerance alone took 5824 s of CPU for the
+ngspice work that took 3621 s on 5b401e1's tree (UNMET.md).
 docs/ci-time.md has the time of each gate against the number of cells,
 measured on copies of odax_ha_1 at commit 5a89ab5, and the projection for
 twenty three-input cells.

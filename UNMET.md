@@ -254,6 +254,16 @@ time, each through every sign-off step.
   47fd862, which had more of it, took 5857 s of CPU time on a run before
   the machine's restart today (8 CPUs, 15 min 11 s, 1004 passed), and one
   fixed ngspice deck took 6.2 to 9.1 s of CPU time in runs minutes apart.
+- 1ffc01b (the Liberty check of libcheck and the LEF's antenna areas,
+  direction and use added: about 80 s of CPU in the libcheck lane, and
+  about 100 s less in tests/test_35_lef_pins.tcl), `CI=true
+  HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a clean clone, all
+  8 CPUs, nothing else running: 33 min 58 s, 1046 passed, 0 failed,
+  13491 s of user and 387 s of system CPU time.  Its
+  char.regenerated_within_tolerance took 5824 s of CPU for the same
+  ngspice work that took 3621 s on 5b401e1's tree: on this machine that
+  day the same work took about 1.6 times the CPU time.  Not run on 2
+  CPUs; at that rate it would not end within 60 minutes.
 - Cut: odax_csmx_1's timing and power groups now name only the side
   inputs of their pin (79971d4: its char session 1064 transients a
   corner against 2408, 40 switching input edges against 88); the block's
