@@ -193,6 +193,19 @@ proc apply_patch {dir patch} {
     }
 }
 
+# Applies a file of tests/fixtures (files from elsewhere) to a copy; fails
+# when it does not apply, or applies only with fuzz or an offset (then it
+# no longer lands where its README says).  patch: a path under
+# tests/fixtures.
+proc apply_fixture {dir patch} {
+    set p [file join $::t::root tests fixtures $patch]
+    if {![file isfile $p]} { error "missing fixture $p" }
+    if {[catch {exec patch -p1 --forward --batch -d $dir -i $p} msg]} {
+        error "fixture $patch does not apply: $msg"
+    }
+    check {![string match "*fuzz*" $msg] && ![string match "*offset*" $msg]} "fixture $patch applies only with fuzz or offset: $msg"
+}
+
 proc sh {args} {
     return [exec {*}$args]
 }

@@ -391,15 +391,6 @@ foreach bc [odax::built_cells] {
 # pin; with the step restored and this project's views seeded (so that
 # views does not run again), the LEF pin gate of `check` fails on every
 # drawn cell, naming each signal pin.
-proc apply_fixture {dir patch} {
-    set p [file join $::t::root tests fixtures $patch]
-    if {![file isfile $p]} { error "missing fixture $p" }
-    if {[catch {exec patch -p1 --forward --batch -d $dir -i $p} msg]} {
-        error "fixture $patch does not apply: $msg"
-    }
-    check {![string match "*fuzz*" $msg] && ![string match "*offset*" $msg]} "fixture $patch applies only with fuzz or offset: $msg"
-}
-
 test lef_pins.fixture_lef_no_antenna {
     set cells [odax::built_cells]
     foreach c $cells { need_pex $c }

@@ -18,6 +18,9 @@
 #    each side or removed fails naming it alone;
 #  - the covered range of a pin's tables is the greatest first and the least
 #    last value, on unequal tables in both orders;
+#  - the file's structure on every drawn cell: a cell twice or undrawn, an
+#    input with a capacitance limit, a direction neither input nor output
+#    or given twice; a supply not the cells', two operating conditions;
 #  - garbled and missing inputs: a missing or cut file, a missing tool, an
 #    OpenSTA that fails, warns, stops early or prints a line not read.
 # lane: libcheck 1 (tests/run.tcl: the files of a lane run one after another,
@@ -51,22 +54,30 @@ proc nudge {v side} {
     return [format %.6g [expr {$v * (1 + $side * 1e-5)}]]
 }
 
-# A parsed item (a group {group TYPE ARGS BODY}) with one item of its body
-# replaced or removed.  path: selectors {kind name ?arg0?} down to the item;
-# value: the new value of an attribute or the new arguments of a complex
-# attribute, or -delete-.
-proc tree_edit {tree path value} {
-    set body [lindex $tree 3]
-    lassign [lindex $path 0] kind name arg
-    set idx -1
-    set i 0
+# Selectors of items of a parsed group's body: {kind name ?arg0? ?nth?},
+# the nth (from 0) item of that kind and name whose first argument is arg0
+# (any, when arg0 is empty).  Returns the index in the body, -1 if none.
+proc tree_index {body sel} {
+    lassign $sel kind name arg nth
+    if {$nth eq ""} { set nth 0 }
+    set i 0; set n 0
     foreach it $body {
         if {[lindex $it 0] eq $kind && [lindex $it 1] eq $name && ($arg eq "" || [lindex $it 2 0] eq $arg)} {
-            set idx $i
-            break
+            if {$n == $nth} { return $i }
+            incr n
         }
         incr i
     }
+    return -1
+}
+
+# A parsed group (a group {group TYPE ARGS BODY}) with one item of its body
+# replaced or removed.  path: selectors down to the item; value: the new
+# value of an attribute or the new arguments of a complex attribute or
+# group, or -delete-.
+proc tree_edit {tree path value} {
+    set body [lindex $tree 3]
+    set idx [tree_index $body [lindex $path 0]]
     if {$idx < 0} { error "tree_edit: no [lindex $path 0]" }
     if {[llength $path] == 1} {
         if {$value eq "-delete-"} {
@@ -82,18 +93,30 @@ proc tree_edit {tree path value} {
     return [lreplace $tree 3 3 $body]
 }
 
-# The value of an item of a parsed group (the first that matches).
-proc tree_get {tree path} {
+# A parsed group with an item added at the end of the body of the group at
+# path (the top group itself when path is empty).
+proc tree_append {tree path item} {
     set body [lindex $tree 3]
-    lassign [lindex $path 0] kind name arg
-    foreach it $body {
-        if {[lindex $it 0] eq $kind && [lindex $it 1] eq $name && ($arg eq "" || [lindex $it 2 0] eq $arg)} {
-            if {[llength $path] == 1} { return [lindex $it 2] }
-            return [tree_get $it [lrange $path 1 end]]
-        }
-    }
-    error "tree_get: no [lindex $path 0]"
+    if {![llength $path]} { return [lreplace $tree 3 3 [concat $body [list $item]]] }
+    set idx [tree_index $body [lindex $path 0]]
+    if {$idx < 0} { error "tree_append: no [lindex $path 0]" }
+    set body [lreplace $body $idx $idx [tree_append [lindex $body $idx] [lrange $path 1 end] $item]]
+    return [lreplace $tree 3 3 $body]
 }
+
+# The item at path of a parsed group.
+proc tree_item {tree path} {
+    foreach sel $path {
+        set idx [tree_index [lindex $tree 3] $sel]
+        if {$idx < 0} { error "tree_item: no $sel" }
+        set tree [lindex $tree 3 $idx]
+    }
+    return $tree
+}
+
+# The value (an attribute's value, a complex attribute's or a group's
+# arguments) of the item at path.
+proc tree_get {tree path} { return [lindex [tree_item $tree $path] 2] }
 
 # The Liberty text of a corner with one attribute line of one pin replaced
 # (value) or removed (-delete-); the line must be found once, in the pin's
@@ -158,16 +181,8 @@ foreach corner $::corners {
     }} $corner]
 }
 
-# The checker's case c-libmaxcap: its patch on a copy.
-proc apply_fixture {dir patch} {
-    set p [file join $::t::root tests fixtures $patch]
-    if {![file isfile $p]} { error "missing fixture $p" }
-    if {[catch {exec patch -p1 --forward --batch -d $dir -i $p} msg]} {
-        error "fixture $patch does not apply: $msg"
-    }
-    check {![string match "*fuzz*" $msg] && ![string match "*offset*" $msg]} "fixture $patch applies only with fuzz or offset: $msg"
-}
-
+# The checker's case c-libmaxcap: its patch on a copy (tests/lib.tcl
+# apply_fixture).
 test libcheck.fixture_max_capacitance_x10 {
     set d [project_copy libcheck_maxcap]
     apply_fixture $d c-libmaxcap/max_capacitance_x10.patch
@@ -372,39 +387,50 @@ test libcheck.covered_both_orders {
     set pg [odax::liberty::pin_group $tree $cell $o]
     set ng [llength [odax::libparse::find [lindex $pg 3] group timing]]
     foreach which [list 0 [expr {$ng - 1}]] {
-        # the timing group index `which` of the pin
-        set body [lindex $pg 3]
-        set k -1; set n -1
-        foreach it $body {
-            incr k
-            if {[lindex $it 0] eq "group" && [lindex $it 1] eq "timing" && [incr n] == $which} { break }
-        }
-        set tg [lindex $body $k]
-        set rel [odax::libparse::attr [lindex $tg 3] related_pin]
+        set tpath [list [list group cell $cell] [list group pin $o] [list group timing {} $which]]
+        set rel [tree_get $tree [concat $tpath [list {attr related_pin}]]]
         foreach {axis pos new want} [list index_2 end 0.18 "$cell/$o: max_capacitance [lindex [dict get $::ch loads] end], expected 0.18 *" \
                                           index_2 0 0.0234 "$cell/$o: min_capacitance [lindex [dict get $::ch loads] 0], expected 0.0234 *" \
                                           index_1 end 1.263 "$cell/$rel: max_transition [lindex [dict get $::ch slews] end], expected 1.263 *"] {
-            set tb [lindex $tg 3]
-            set kk [lsearch -exact -index 1 $tb cell_rise]
-            set t [lindex $tb $kk]
-            set ix [lsearch -exact -index 1 [lindex $t 3] $axis]
-            set ax [split [lindex $t 3 $ix 2 0] ,]
-            set ax [lreplace $ax $pos $pos " $new"]
-            lset t 3 $ix 2 [list [string trimleft [join $ax ,]]]
-            set tg2 [lreplace $tg 3 3 [lreplace $tb $kk $kk $t]]
-            set pg2 [lreplace $pg 3 3 [lreplace $body $k $k $tg2]]
-            set cg [odax::liberty::cell_group $tree $cell]
-            set cb [lindex $cg 3]
-            set pk -1
-            foreach it $cb { incr pk; if {[lindex $it 0] eq "group" && [lindex $it 1] eq "pin" && [lindex $it 2 0] eq $o} { break } }
-            set cg2 [lreplace $cg 3 3 [lreplace $cb $pk $pk $pg2]]
-            set lb [lindex $tree 3]
-            set ck [lsearch -exact $lb $cg]
-            set tree2 [lreplace $tree 3 3 [lreplace $lb $ck $ck $cg2]]
-            set p [odax::libcheck::own_problems $tree2 $corner $temp]
+            set apath [concat $tpath [list {group cell_rise} [list cattr $axis]]]
+            set ax [lreplace [split [lindex [tree_get $tree $apath] 0] ,] $pos $pos " $new"]
+            set p [odax::libcheck::own_problems [tree_edit $tree $apath [list [string trimleft [join $ax ,]]]] $corner $temp]
             check {[llength [lsearch -all -glob $p $want]] == 1} "timing group $which of $cell/$o, $axis $pos -> $new: no '$want' in $p"
         }
     }
+}
+
+# The file's structure, on every drawn cell: its cell group given twice or
+# under a name the specification does not draw, an input pin with a
+# capacitance limit, a pin whose direction is neither input nor output or
+# given twice; and a supply the cells do not have in the voltage map, two
+# operating_conditions groups.  Each fails alone, naming what is wrong.
+test libcheck.planted_structure {
+    set corner [lindex $::corners 0]
+    set tree [tree_of $corner]
+    set temp [temp_of $corner]
+    set one {{p want} {
+        check {[llength $p] == 1 && [string match $want [lindex $p 0]]} "wanted one problem '$want': $p"
+    }}
+    foreach cell [odax::built_cells] {
+        set cg [odax::liberty::cell_group $tree $cell]
+        apply $one [odax::libcheck::own_problems [tree_append $tree {} $cg] $corner $temp] "*cell $cell given twice*"
+        apply $one [odax::libcheck::own_problems [tree_append $tree {} [lreplace $cg 2 2 odax_nokit_1]] $corner $temp] "*cell odax_nokit_1 is not a drawn cell*"
+        set i [lindex [dict get [odax::spec cells $cell] inputs] 0]
+        set o [lindex [dict get [odax::spec cells $cell] outputs] 0]
+        foreach k {min_capacitance max_capacitance} {
+            apply $one [odax::libcheck::own_problems [tree_append $tree [list [list group cell $cell] [list group pin $i]] [list attr $k 0.3]] $corner $temp] "$cell/$i: an input pin with $k"
+        }
+        foreach pin [list $i $o] {
+            set path [list [list group cell $cell] [list group pin $pin] {attr direction}]
+            apply $one [odax::libcheck::own_problems [tree_edit $tree $path inout] $corner $temp] "$cell/$pin: direction inout *"
+            set dir [tree_get $tree $path]
+            apply $one [odax::libcheck::own_problems [tree_append $tree [lrange $path 0 1] [list attr direction $dir]] $corner $temp] "$cell/$pin: 2 direction attributes *"
+        }
+    }
+    apply $one [odax::libcheck::own_problems [tree_append $tree {} {cattr voltage_map {VDDX 1.2}}] $corner $temp] "*voltage_map (VDDX) names a supply*"
+    set oc [lindex [odax::libparse::find [lindex $tree 3] group operating_conditions] 0]
+    apply $one [odax::libcheck::own_problems [tree_append $tree {} $oc] $corner $temp] "*2 operating_conditions groups*"
 }
 
 # ---------------------------------------------------------------------------

@@ -1230,10 +1230,11 @@ proc odax::check::lef_gate {cell gds dir {lef {}}} {
     if {![file isfile $spice]} {
         return [dict create verdict FAIL detail "missing $spice (the antenna areas are judged against it)"]
     }
-    if {[catch {odax::views::antenna_problems [odax::read_file $lef] [odax::read_file $spice] $cell n} ap]} {
+    set leftext [odax::read_file $lef]
+    if {[catch {odax::views::antenna_problems $leftext [odax::read_file $spice] $cell n} ap]} {
         return [dict create verdict FAIL detail "antenna areas: $ap"]
     }
-    set dp [odax::views::pin_attr_problems [odax::read_file $lef] $cell]
+    set dp [odax::views::pin_attr_problems $leftext $cell]
     if {[llength $dp] || [llength $ap]} {
         set d [join [concat [lmap x $dp {string cat "direction and use: " $x}] [lmap x $ap {string cat "antenna areas: " $x}]] {; }]
         if {[dict get $v verdict] ne "PASS"} { set d "[dict get $v detail]; $d" }

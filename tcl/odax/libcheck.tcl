@@ -65,7 +65,7 @@ proc odax::libcheck::main {args} {
     file delete -force $dir
     file mkdir $dir
 
-    set own [own_problems $tree $corner $temp]
+    set own [own_problems $tree $corner $temp ntables]
     set sr [sta_reading $lib $tree $corner $temp $dir]
     set sp [dict get $sr problems]
 
@@ -73,7 +73,7 @@ proc odax::libcheck::main {args} {
     set n [pin_count $tree]
     set lines {}
     lappend lines "libcheck $rel: corner $corner, [odax::fmt_temp $temp]"
-    lappend lines "Liberty reading  [expr {[llength $own] ? "FAIL" : "PASS"}]  [llength [odax::liberty::cell_names $tree]] cells, $n pins, [table_count $tree] tables"
+    lappend lines "Liberty reading  [expr {[llength $own] ? "FAIL" : "PASS"}]  [llength [odax::liberty::cell_names $tree]] cells, $n pins, $ntables tables"
     lappend lines "OpenSTA reading  [expr {[llength $sp] ? "FAIL" : "PASS"}]  [dict get $sr records] pin checks"
     foreach p $own { lappend lines "  Liberty reading: $p" }
     foreach p $sp { lappend lines "  OpenSTA reading: $p" }
@@ -192,25 +192,12 @@ proc odax::libcheck::pin_count {tree} {
     return $n
 }
 
-proc odax::libcheck::table_count {tree} {
-    set n 0
-    foreach cg [odax::libparse::find [lindex $tree 3] group cell] {
-        foreach pg [odax::libparse::find [lindex $cg 3] group pin] {
-            foreach g [lindex $pg 3] {
-                if {[lindex $g 0] eq "group" && [lindex $g 1] in {timing internal_power}} {
-                    set dummy {}
-                    incr n [llength [tables_of [lindex $g 3] x dummy]]
-                }
-            }
-        }
-    }
-    return $n
-}
-
 # Every problem of a parsed Liberty file (odax::liberty::read) of the
 # corner and temperature; an empty list: the file declares what was
-# characterised.
-proc odax::libcheck::own_problems {tree corner temp} {
+# characterised.  nVar: set to the number of tables read.
+proc odax::libcheck::own_problems {tree corner temp {nVar {}}} {
+    if {$nVar ne ""} { upvar 1 $nVar ntables }
+    set ntables 0
     set c [odax::check_corner $corner]
     set ch [odax::spec char]
     set slews [dict get $ch slews]
@@ -364,6 +351,7 @@ proc odax::libcheck::own_problems {tree corner temp} {
         }
     }
     set libslew [covered $all index_1]
+    set ntables [llength $all]
 
     # each pin's limits against its tables
     foreach cg $cgs {
