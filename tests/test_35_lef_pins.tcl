@@ -349,6 +349,14 @@ foreach bc [odax::built_cells] {
             }
         }
         check {$planted > 0} "no antenna line planted"
+        # an area on a supply pin; a signal pin's PIN block taken out
+        check {[regsub "(\n  PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;)" $lef "\\1\n    ANTENNADIFFAREA 0.100000 ;" t] == 1} "no PIN VDD block"
+        set p [odax::views::antenna_problems $t $spice $cell]
+        check {[llength $p] == 1 && [string match "$cell pin VDD: antenna areas on a PIN that is no signal port*" [lindex $p 0]]} "an area on VDD: $p"
+        set o [lindex [dict get [odax::spec cells $cell] outputs] 0]
+        check {[regsub "\n  PIN $o\n.*?\n  END $o\n" $lef "\n" t] == 1} "no PIN $o block"
+        set p [odax::views::antenna_problems $t $spice $cell]
+        check {[llength $p] == 1 && [lindex $p 0] eq "$cell pin $o: no PIN in the LEF"} "PIN $o taken out: $p"
     }} $bc]
 }
 

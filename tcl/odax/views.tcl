@@ -694,7 +694,7 @@ proc odax::views::antenna_problems {lef spice cell {nVar {}}} {
         }
     }
     dict for {port d} $got {
-        if {![dict exists $want $port] && ([llength [dict get $d gate]] || [llength [dict get $d diff]]) && $port ni {VDD VSS}} {
+        if {![dict exists $want $port] && ([llength [dict get $d gate]] || [llength [dict get $d diff]])} {
             lappend p "$cell pin $port: antenna areas on a PIN that is no signal port of the extracted netlist"
         }
     }
