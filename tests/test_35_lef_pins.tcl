@@ -389,6 +389,9 @@ foreach bc [odax::built_cells] {
                 set p [odax::views::pin_attr_problems $t $cell]
                 check {[llength $p] == 1 && [string match "$cell pin $pin: no $key *" [lindex $p 0]]} "$pin without $key: $p"
             }
+            check {[regsub "\n  PIN $pin\n.*?\n  END $pin\n" $lef "\n" t] == 1} "no PIN $pin block"
+            set p [odax::views::pin_attr_problems $t $cell]
+            check {$p eq [list "$cell pin $pin: no PIN in the LEF"]} "PIN $pin taken out: $p"
         }
     }} $bc]
 }

@@ -542,4 +542,30 @@ test libcheck.sta_report_parse {
             check {[string first "$cell/$pin: past_max: OpenSTA reports no max_slew check" [dict get $r err]] >= 0} "$cell/$pin not named"
         }
     }
+    # a fake OpenSTA that writes the real reports with one record given
+    # twice, one of a pin the netlist does not have and one of a check not
+    # asked for: each is named
+    set saved [file join [odax::build tmp libcheck_report_real]]
+    file delete -force $saved
+    file mkdir $saved
+    foreach f {past_max past_min at_max at_min} { file copy -force [file join $dir $f.rpt] $saved }
+    set recs [split [string trim [odax::read_file [file join $saved at_min.rpt]]] \n]
+    # the first record of at_min.rpt (min capacitance): its lines after the
+    # section's title, up to its Slack line
+    set k [lsearch -regexp $recs {^Slack}]
+    set rec [join [lrange $recs 1 $k] \n]
+    check {[regexp -line {^Pin (\S+) } $rec -> rpin]} "no Pin line in: $rec"
+    set text "[join $recs \n]\n\n$rec\n\n[string map [list "Pin $rpin " "Pin u_nokit/Z "] $rec]\n"
+    regsub -all -line {^min capacitance } $rec {max slew } srec
+    regsub -all -line {^capacitance } $srec {slew } srec
+    odax::write_file [file join $saved at_min_bad.rpt] "$text\nmax slew\n\n$srec\n"
+    set out [file join [file normalize [odax::build libcheck [odax::libname $corner]]]]
+    odax::write_file $fake "#!/bin/sh\nfor f in past_max past_min at_max; do cp \"$saved/\$f.rpt\" \"$out/\$f.rpt\"; done\ncp \"$saved/at_min_bad.rpt\" \"$out/at_min.rpt\"\necho 'odax libcheck: OpenSTA done'\n"
+    set r [odax_cmd -env [list PATH $bin:$::env(PATH)] libcheck -corner $corner]
+    one_line_error $r "*"
+    foreach w [list "at_min: OpenSTA reports min_capacitance of $rpin twice" \
+                   "at_min: OpenSTA reports min_capacitance of u_nokit/Z, not a pin of the netlist" \
+                   "at_min: OpenSTA reports max_slew, not asked for"] {
+        check {[string first $w [dict get $r err]] >= 0} "'$w' not named: [dict get $r err]"
+    }
 }
