@@ -203,7 +203,8 @@ test libcheck.fixture_max_capacitance_x10 {
     }
 }
 
-# The patched writer in char: odax_ha_1 alone on a 3 x 3 grid (the
+# The patched writer in char: odax_ha_1 alone on a 3 x 3 grid (UNMET.md,
+# "Characterisation", says why not every drawn cell; the
 # specification copy's axes and sample, as tests/test_40_char.tcl's
 # scratch cells); char fails before it installs the file it wrote, and
 # leaves lib/ and verilog/ as they were.

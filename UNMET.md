@@ -218,6 +218,16 @@ time, each through every sign-off step.
   both: a default-mode step rule that holds the input's charge and the
   supply's charge at the fastest edge under the greatest load (not tried
   here; the default mode's settings are unchanged).
+- The Liberty writer's fault of the checker's case c-libmaxcap run
+  through `char` itself (libcheck.fixture_writer_stopped_by_char) runs on
+  odax_ha_1 alone, on a 3 x 3 grid: with all five drawn cells the same
+  run took 298 s of user CPU time (`tclsh bin/odax.tcl char -corner typ
+  -jobs 8` on a copy of 947dd42's tree with that grid; it failed before
+  installing, naming every cell's output pins), more than the CI time
+  on 2 CPUs leaves.  The check that `char` runs before it installs a file
+  is libcheck's Liberty reading, which tests/test_42_libcheck.tcl plants
+  on every pin of every drawn cell at typ and slow, and the patch's
+  committed files fail libcheck on all nine output pins.
 - Input capacitance is the charge the input's source gives over the whole
   edge; the kit's figures for sg13g2_inv_1 are 23 % below what this method
   gives on the kit's own netlist, so odax and kit capacitances may not be
